@@ -1,0 +1,48 @@
+"""Shared readers for the checks"""
+
+import tomllib
+from pathlib import Path
+
+from iris import IrisError
+
+ACCEPTANCE = Path("spec/acceptance.toml")
+
+
+def acceptance(section: str, key: str, path: Path = ACCEPTANCE) -> float:
+    try:
+        data = tomllib.loads(Path(path).read_text())
+        return float(data[section][key])
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise IrisError(f"{path}: no readable [{section}] {key}: {error}") from error
+
+
+def read_library(path: Path) -> dict:
+    """Rise and fall capacitance of every input of every cell in a written library."""
+    from liberty.parser import parse_liberty
+    path = Path(path)
+    if not path.is_file():
+        raise IrisError(f"library {path} not found")
+    try:
+        library = parse_liberty(path.read_text())
+    except Exception as error:
+        raise IrisError(f"library {path} is unreadable: {error}") from error
+    unit = library["capacitive_load_unit"]
+    if unit is None or [str(item).lower() for item in unit] != ["1", "ff"]:
+        raise IrisError(f"library {path}: capacitive_load_unit is {unit}, expected (1,ff)")
+    cells = {}
+    for cell in library.get_groups("cell"):
+        pins = {}
+        for pin in cell.get_groups("pin"):
+            if pin["direction"] != "input":
+                continue
+            try:
+                pins[str(pin.args[0])] = {"rise": float(pin["rise_capacitance"]),
+                                          "fall": float(pin["fall_capacitance"]),
+                                          "capacitance": float(pin["capacitance"])}
+            except (TypeError, ValueError) as error:
+                raise IrisError(f"library {path}: {cell.args[0]}/{pin.args[0]} lacks a "
+                                f"capacitance: {error}") from error
+        cells[str(cell.args[0])] = pins
+    if not cells:
+        raise IrisError(f"library {path} holds no cell")
+    return cells

@@ -1,0 +1,370 @@
+"""Pin capacitance by charge integration"""
+
+import itertools
+import json
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import jinja2
+
+from iris import IrisError, kit
+from iris.run import OPTIONS, Deck, Point, run_decks
+
+SLEWS_PS = (5, 10, 20, 40, 80)
+LIBERTY_SLEW_PS = 20
+START_PS = 10.0
+TAIL_PS = 200.0
+STEPS_PER_RAMP = 50
+HOLD = "1u"
+STORAGE_BAND = (0.1, 0.9)
+EDGES = ("rise", "fall")
+
+TEMPLATES = jinja2.Environment(
+    loader=jinja2.FileSystemLoader(Path(__file__).parent / "templates"),
+    undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+
+
+@dataclass
+class Latch:
+    name: str
+    open: str
+    high: str
+    low: str
+
+
+@dataclass
+class CellSpec:
+    name: str
+    inputs: list
+    outputs: dict
+    clocks: list = field(default_factory=list)
+    latches: list = field(default_factory=list)
+    group: str | None = None
+    group_state: list = field(default_factory=list)
+    group_attributes: dict = field(default_factory=dict)
+
+
+@dataclass
+class State:
+    levels: dict
+    stored: int | None
+
+    @property
+    def label(self) -> str:
+        words = [f"{pin}={level}" for pin, level in self.levels.items()]
+        if self.stored is not None:
+            words.append(f"stored={self.stored}")
+        return " ".join(words) or "only"
+
+
+def load_cells(path: Path | None = None) -> dict:
+    path = Path(path or Path(__file__).parent / "cells.toml")
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise IrisError(f"cell table {path} is unreadable: {error}") from error
+    cells = {}
+    for name, entry in data.get("cell", {}).items():
+        try:
+            latches = [Latch(**latch) for latch in entry.get("latches", [])]
+            cells[name] = CellSpec(name, list(entry["inputs"]), dict(entry["outputs"]),
+                                   list(entry.get("clocks", [])), latches, entry.get("group"),
+                                   list(entry.get("group_state", [])),
+                                   dict(entry.get("group_attributes", {})))
+        except (KeyError, TypeError) as error:
+            raise IrisError(f"{path}: cell {name} is incomplete: {error}") from error
+    return cells
+
+
+def cell_spec(name: str) -> CellSpec:
+    cells = load_cells()
+    if name not in cells:
+        raise IrisError(f"cell {name} is not in the project's cell table")
+    return cells[name]
+
+
+def evaluate(expression: str, levels: dict) -> bool:
+    """Evaluate a Liberty-style condition (!, &, |, *, +, parentheses) on pin levels."""
+    text = expression.replace("!", " not ").replace("&", " and ").replace("*", " and ")
+    text = text.replace("|", " or ").replace("+", " or ")
+    names = {pin: bool(level) for pin, level in levels.items()}
+    try:
+        return bool(eval(text, {"__builtins__": {}}, names))
+    except Exception as error:
+        raise IrisError(f"condition '{expression}' cannot be evaluated on {levels}") from error
+
+
+def states(spec: CellSpec, pin: str, edge: str) -> list:
+    """Every static state of the other inputs and of the stored value before the ramp."""
+    if pin not in spec.inputs:
+        raise IrisError(f"{spec.name} has no input {pin}")
+    others = [name for name in spec.inputs if name != pin]
+    start = 0 if edge == "rise" else 1
+    found = []
+    for combination in itertools.product((0, 1), repeat=len(others)):
+        levels = dict(zip(others, combination))
+        every = dict(levels, **{pin: start})
+        opaque = [latch for latch in spec.latches if not evaluate(latch.open, every)]
+        for stored in ((0, 1) if opaque else (None,)):
+            found.append(State(levels, stored))
+    return found
+
+
+def adjacent_nets(netlist: kit.CellNetlist, pin: str) -> list:
+    """Drain and source nets of the devices that the pin gates, and nets coupled to it."""
+    net_of = lambda node: netlist.node_net.get(node, node)
+    nets = set()
+    for device in netlist.devices:
+        if net_of(device.gate) == pin:
+            nets.update((net_of(device.drain), net_of(device.source)))
+    for first, second in netlist.couplings():
+        if net_of(first) == pin:
+            nets.add(net_of(second))
+        elif net_of(second) == pin:
+            nets.add(net_of(first))
+    nets -= {pin, "VDD", "VSS", "0"}
+    return sorted(nets)
+
+
+def held_subckt(netlist: kit.CellNetlist, pin: str) -> tuple[str, str, list]:
+    name = f"{netlist.cell}__held_{pin}"
+    nets = adjacent_nets(netlist, pin)
+    lines = list(netlist.lines)
+    header = lines[0].split()
+    header[1] = name
+    body = [" ".join(header)] + lines[1:-1]
+    count = 0
+    for net in nets:
+        nodes = netlist.net_nodes(net) or [net]
+        for node in nodes:
+            count += 1
+            body.append(f"chold{count} {node} 0 {HOLD}")
+    body.append(lines[-1])
+    return name, "\n".join(body), nets
+
+
+def _probe_node(netlist: kit.CellNetlist, net: str) -> str:
+    nodes = netlist.net_nodes(net)
+    if not nodes:
+        raise IrisError(f"{netlist.cell}: storage net {net} has no node in the netlist")
+    gates = {device.gate for device in netlist.devices}
+    for node in nodes:
+        if node in gates:
+            return node
+    return nodes[0]
+
+
+def _number(value: float) -> str:
+    return f"{value:.6g}"
+
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    temp: float
+    slew_low: float
+    slew_high: float
+    model_card: Path
+    osdi: Path | None
+
+    @classmethod
+    def from_kit(cls, name: str, flavour: str = "R") -> "Corner":
+        the_kit = kit.get_kit()
+        header = kit.read_header(name, flavour, the_kit)
+        return cls(name, header["vdd"], header["temp"], header["slew_low"], header["slew_high"],
+                   the_kit.model_card(name), the_kit.osdi)
+
+
+def build_deck(spec: CellSpec, netlist_path: Path, pin: str, corner: Corner,
+               slews_ps=SLEWS_PS, require_devices: bool = True, copies=("full", "held"),
+               only: dict | None = None, steps_per_ramp: int = STEPS_PER_RAMP,
+               name: str = "pincap") -> Deck:
+    """One deck a pin: every state, both edges, full and held copy, every slew."""
+    netlist = kit.read_cell(netlist_path, spec.name, require_devices=require_devices)
+    for port in netlist.ports:
+        if port.upper() not in kit.SUPPLIES and port not in spec.inputs and port not in spec.outputs:
+            raise IrisError(f"{spec.name}: port {port} is neither an input nor an output")
+    held_name, held_text, held_nets = held_subckt(netlist, pin)
+    span = corner.slew_high - corner.slew_low
+
+    # instances
+    instances = []
+    for edge in EDGES:
+        for number, state in enumerate(states(spec, pin, edge)):
+            if only is not None and only.get(edge) != state.label:
+                continue
+            for copy, subckt in (("full", spec.name), ("held", held_name)):
+                if copy not in copies:
+                    continue
+                label = f"{copy[0]}{edge[0]}{number}"
+                ports = []
+                for port in netlist.ports:
+                    upper = port.upper()
+                    if upper == "VSS":
+                        ports.append("0")
+                    elif upper == "VDD":
+                        ports.append("vdd")
+                    elif port == pin:
+                        ports.append(f"p_{label}")
+                    elif port in state.levels:
+                        ports.append("vdd" if state.levels[port] else "0")
+                    else:
+                        ports.append(f"o_{label}_{port}")
+                every = dict(state.levels, **{pin: 0 if edge == "rise" else 1})
+                initial, probes = [], []
+                for latch in spec.latches:
+                    for side, net in (("h", latch.high), ("l", latch.low)):
+                        probes.append({"name": f"s_{label}_{latch.name}_{side}",
+                                       "node": _probe_node(netlist, net), "latch": latch.name,
+                                       "side": side})
+                    # set one node a storage net: .ic on every piece of it stalls the operating point
+                    if state.stored is not None and not evaluate(latch.open, every):
+                        for net, level in ((latch.high, state.stored), (latch.low, 1 - state.stored)):
+                            initial.append((_probe_node(netlist, net), _number(level * corner.vdd)))
+                instances.append({
+                    "name": label, "copy": copy, "edge": edge, "state": state, "label": state.label,
+                    "subckt": subckt, "ports": " ".join(ports), "ic": initial, "probes": probes,
+                    "start": _number(0 if edge == "rise" else corner.vdd),
+                    "end": _number(corner.vdd if edge == "rise" else 0),
+                })
+
+    # points
+    points = []
+    for index, slew in enumerate(slews_ps, 1):
+        ramp = slew / span
+        t0, t1 = START_PS * 1e-12, (START_PS + ramp) * 1e-12
+        stop = (START_PS + ramp + TAIL_PS) * 1e-12
+        measures = []
+        for inst in instances:
+            measures += [f"qt_{inst['name']}", f"qw_{inst['name']}"]
+            measures += [probe["name"] for probe in inst["probes"]]
+        points.append({"index": index, "slew": slew, "t0": _number(t0), "t1": _number(t1),
+                       "stop": _number(stop), "step": _number(ramp * 1e-12 / steps_per_ramp),
+                       "measures": measures})
+    text = TEMPLATES.get_template("pincap.sp").render(
+        cell=spec.name, pin=pin, corner=corner.name, model_card=corner.model_card,
+        netlist=Path(netlist_path).resolve(), options=OPTIONS, temp=_number(corner.temp),
+        vdd=_number(corner.vdd), hold=f"{HOLD}F", held_subckt=held_text,
+        instances=instances, points=points)
+    inputs = [path for path in (corner.osdi, corner.model_card, netlist_path) if path is not None]
+    return Deck(
+        name=f"{name}/{corner.name}/{spec.name}/{pin}", text=text, inputs=inputs,
+        points=[Point(p["index"], f"slew {p['slew']} ps", float(p["stop"]), p["measures"])
+                for p in points],
+        osdi=corner.osdi,
+        meta={"cell": spec.name, "pin": pin, "corner": corner.name, "vdd": corner.vdd,
+              "instances": instances, "slews": list(slews_ps), "held_nets": held_nets})
+
+
+def records_of(deck: Deck, result: dict) -> list:
+    """Turn measured charges into capacitances, and hold every storage net to its band."""
+    meta = deck.meta
+    vdd = meta["vdd"]
+    low, high = STORAGE_BAND[0] * vdd, STORAGE_BAND[1] * vdd
+    by_key = {}
+    for index, slew in enumerate(meta["slews"], 1):
+        values = result["points"][index]
+        for inst in meta["instances"]:
+            sign = -1.0 if inst["edge"] == "rise" else 1.0
+            state = inst["state"]
+            for probe in inst["probes"]:
+                level = values[probe["name"]]
+                where = (f"{meta['cell']} {meta['pin']} {inst['edge']} {inst['label']} "
+                         f"slew {slew} ps, {inst['copy']} copy")
+                if low < level < high:
+                    raise IrisError(f"{where}: storage net of {probe['latch']} sits at "
+                                    f"{level:.3f} V, inside {STORAGE_BAND[0]:.0%} to "
+                                    f"{STORAGE_BAND[1]:.0%} of VDD")
+            key = (inst["edge"], inst["label"], slew)
+            entry = by_key.setdefault(key, {
+                "cell": meta["cell"], "pin": meta["pin"], "corner": meta["corner"],
+                "edge": inst["edge"], "state": inst["label"], "levels": state.levels,
+                "stored": state.stored, "slew_ps": slew})
+            total = sign * values[f"qt_{inst['name']}"] / vdd * 1e15
+            window = sign * values[f"qw_{inst['name']}"] / vdd * 1e15
+            if inst["copy"] == "full":
+                entry["total_ff"] = total
+                entry["window_ff"] = window
+            else:
+                entry["static_ff"] = total
+    records = []
+    for entry in by_key.values():
+        if "static_ff" in entry:
+            entry["miller_ff"] = entry["total_ff"] - entry["static_ff"]
+        records.append(entry)
+    return records
+
+
+def largest_states(records: list, slew_ps: float = LIBERTY_SLEW_PS) -> dict:
+    """The record of the largest state at the Liberty slew, per pin and edge."""
+    values = {}
+    for record in records:
+        if record["slew_ps"] != slew_ps:
+            continue
+        pin = values.setdefault(record["pin"], {})
+        best = pin.get(record["edge"])
+        if best is None or record["total_ff"] > best["total_ff"]:
+            pin[record["edge"]] = record
+    for name, pin in values.items():
+        missing = [edge for edge in EDGES if edge not in pin]
+        if missing:
+            raise IrisError(f"pin {name} has no {missing[0]} record at {slew_ps} ps")
+    return values
+
+
+def liberty_values(records: list, slew_ps: float = LIBERTY_SLEW_PS) -> dict:
+    return {name: {edge: pin[edge]["total_ff"] for edge in EDGES}
+            for name, pin in largest_states(records, slew_ps).items()}
+
+
+def record_path(build: Path, corner: str, cell: str) -> Path:
+    return Path(build) / "pincap" / corner / f"{cell}.json"
+
+
+def characterise(cells: list, corner_name: str, build: Path, workers: int = 2,
+                 pins: dict | None = None) -> dict:
+    """Measure every input of the given cells at one corner and write their records."""
+    build = Path(build)
+    specs = load_cells()
+    decks = []
+    for cell in cells:
+        if cell not in specs:
+            raise IrisError(f"cell {cell} is not in the project's cell table")
+        netlist = kit.write_netlist(cell, build / "netlists")
+        corner = Corner.from_kit(corner_name, kit.flavour_of(cell))
+        for pin in (pins or {}).get(cell, specs[cell].inputs):
+            if pin not in specs[cell].inputs:
+                raise IrisError(f"{cell} has no input {pin}")
+            decks.append(build_deck(specs[cell], netlist, pin, corner))
+    results = run_decks(decks, build, workers)
+    by_cell = {}
+    for deck, result in zip(decks, results):
+        by_cell.setdefault(deck.meta["cell"], []).extend(records_of(deck, result))
+    for cell, records in by_cell.items():
+        path = record_path(build, corner_name, cell)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        partial = path.with_suffix(".json.part")
+        partial.write_text(json.dumps({"cell": cell, "corner": corner_name, "records": records},
+                                      indent=1))
+        partial.replace(path)
+    return {"decks": len(decks), "points": sum(len(deck.points) for deck in decks),
+            "cached": sum(1 for result in results if result["cached"]), "cells": by_cell}
+
+
+def read_records(build: Path, corner: str, cell: str) -> list:
+    path = record_path(build, corner, cell)
+    if not path.is_file():
+        raise IrisError(f"no measured records for {cell} at {corner}: {path} is missing")
+    try:
+        data = json.loads(path.read_text())
+        records = data["records"]
+        for record in records:
+            for key in ("pin", "edge", "slew_ps", "total_ff", "static_ff", "miller_ff"):
+                record[key]
+    except (ValueError, KeyError, TypeError) as error:
+        raise IrisError(f"records {path} are garbled: {error}") from error
+    if not records:
+        raise IrisError(f"records {path} are empty")
+    return records

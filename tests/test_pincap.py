@@ -1,0 +1,113 @@
+from pathlib import Path
+
+import pytest
+
+from iris import IrisError, kit, pincap
+from iris.run import run_deck
+from conftest import CASES
+
+FLOP = "DFFHQNx2_ASAP7_75t_R"
+
+
+def test_flop_clock_has_both_stored_values():
+    spec = pincap.cell_spec(FLOP)
+    for edge in pincap.EDGES:
+        labels = [state.label for state in pincap.states(spec, "CLK", edge)]
+        print(f"CLK {edge}: {labels}")
+        assert "D=1 stored=0" in labels and "D=1 stored=1" in labels
+
+
+def test_transparent_latch_has_no_free_stored_value():
+    spec = pincap.cell_spec("DLLx1_ASAP7_75t_R")
+    labels = [state.label for state in pincap.states(spec, "D", "rise")]
+    print(labels)
+    assert labels == ["CLK=0", "CLK=1 stored=0", "CLK=1 stored=1"]
+
+
+def test_conditions():
+    assert pincap.evaluate("!CLK", {"CLK": 0})
+    assert not pincap.evaluate("CLK & !SE", {"CLK": 1, "SE": 1})
+    assert pincap.evaluate("CLK | SE", {"CLK": 0, "SE": 1})
+    with pytest.raises(IrisError):
+        pincap.evaluate("CLK &", {"CLK": 1})
+
+
+def test_adjacent_nets_of_flop_data():
+    netlist = kit.kit_cell(FLOP)
+    nets = pincap.adjacent_nets(netlist, "D")
+    print(f"nets held for D: {nets}")
+    assert {"12", "16"} <= set(nets)
+    assert "D" not in nets and "VDD" not in nets
+
+
+def record(pin, edge, state, total, slew=20):
+    return {"pin": pin, "edge": edge, "state": state, "slew_ps": slew, "total_ff": total,
+            "static_ff": total, "miller_ff": 0.0}
+
+
+def test_largest_state_in_both_orders():
+    small, large = 0.45, 0.56
+    for order in ((small, large), (large, small)):
+        records = [record("D", "rise", f"s{i}", value) for i, value in enumerate(order)]
+        records += [record("D", "fall", "s0", 0.5), record("D", "rise", "s9", 0.9, slew=40)]
+        values = pincap.liberty_values(records)
+        print(order, values)
+        assert values["D"] == {"rise": large, "fall": 0.5}
+
+
+def test_missing_edge_fails():
+    with pytest.raises(IrisError, match="no fall record"):
+        pincap.liberty_values([record("D", "rise", "s0", 0.5)])
+
+
+def fake_deck(probe_level):
+    state = pincap.State({"CLK": 0}, 0)
+    instances = [{"name": f"{copy[0]}r0", "copy": copy, "edge": "rise", "state": state,
+                  "label": state.label,
+                  "probes": [{"name": f"s_{copy[0]}r0_slave_h", "latch": "slave", "side": "h"}]}
+                 for copy in ("full", "held")]
+    meta = {"cell": FLOP, "pin": "D", "corner": "tt", "vdd": 0.7, "slews": [20],
+            "instances": instances}
+    values = {"qt_fr0": -3.9e-16, "qw_fr0": -3.6e-16, "qt_hr0": -3.1e-16, "qw_hr0": -3.1e-16,
+              "s_fr0_slave_h": probe_level, "s_hr0_slave_h": probe_level}
+    return pincap.Deck("fake", "", [], [], meta=meta), {"points": {1: values}}
+
+
+def test_storage_band_edges():
+    vdd = 0.7
+    for level in (0.1 * vdd - 1e-4, 0.9 * vdd + 1e-4, 0.0, vdd):
+        deck, result = fake_deck(level)
+        records = pincap.records_of(deck, result)
+        assert records[0]["total_ff"] == pytest.approx(0.39 / 0.7, rel=1e-9)
+    for level in (0.1 * vdd + 1e-4, 0.9 * vdd - 1e-4, 0.35):
+        deck, result = fake_deck(level)
+        print(f"storage net at {level:.4f} V")
+        with pytest.raises(IrisError, match="storage net of slave"):
+            pincap.records_of(deck, result)
+
+
+def test_one_femtofarad_reads_one_femtofarad(build):
+    spec = pincap.CellSpec("CAP1F", ["A"], {})
+    corner = pincap.Corner.from_kit("tt")
+    deck = pincap.build_deck(spec, CASES / "cap1f.sp", "A", corner, slews_ps=(20,),
+                             require_devices=False)
+    records = pincap.records_of(deck, run_deck(deck, build))
+    for entry in records:
+        print(f"{entry['edge']}: total {entry['total_ff']:.5f} fF, window {entry['window_ff']:.5f} fF")
+        assert entry["total_ff"] == pytest.approx(1.0, rel=0.005)
+        assert entry["window_ff"] == pytest.approx(1.0, rel=0.005)
+    assert {entry["edge"] for entry in records} == {"rise", "fall"}
+
+
+def test_flop_clock_rows_for_each_stored_value(build):
+    spec = pincap.cell_spec(FLOP)
+    netlist = kit.write_netlist(FLOP, build / "netlists")
+    corner = pincap.Corner.from_kit("tt")
+    deck = pincap.build_deck(spec, netlist, "CLK", corner, slews_ps=(20,), copies=("full",))
+    records = pincap.records_of(deck, run_deck(deck, build))
+    rise = {entry["state"]: entry["total_ff"] for entry in records if entry["edge"] == "rise"}
+    print(rise)
+    assert set(rise) == {"D=0 stored=0", "D=0 stored=1", "D=1 stored=0", "D=1 stored=1"}
+
+    # a rising clock that changes the stored value switches QN and draws more charge
+    assert rise["D=1 stored=0"] > rise["D=1 stored=1"]
