@@ -22,7 +22,7 @@ def _pincap(args) -> int:
 
 
 def _liberty(args) -> int:
-    command = f"iris liberty --corner {args.corner} --out {args.out}"
+    command = f"iris liberty --corner {args.corner}"
     path = liberty.write_library(args.cells, args.corner, Path(args.build), Path(args.out), command)
     print(f"liberty: wrote {path}")
     return 0
