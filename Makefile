@@ -59,7 +59,6 @@ test: install
 	$(MAKE) sample
 	$(MAKE) checks
 	$(MAKE) signoff
-	$(MAKE) pending
 
 benchmark: install
 	$(PYTHON) benchmarks/pincap.py
