@@ -111,3 +111,18 @@ def test_flop_clock_rows_for_each_stored_value(build):
 
     # a rising clock that changes the stored value switches QN and draws more charge
     assert rise["D=1 stored=0"] > rise["D=1 stored=1"]
+
+
+def test_held_copy_pins_the_coupled_net(build):
+    spec = pincap.CellSpec("COUPLED", ["A"], {})
+    corner = pincap.Corner.from_kit("tt")
+    deck = pincap.build_deck(spec, CASES / "coupled.sp", "A", corner, slews_ps=(20,),
+                             require_devices=False)
+    assert deck.meta["held_nets"] == ["X"]
+    for entry in pincap.records_of(deck, run_deck(deck, build)):
+        print(f"{entry['edge']}: total {entry['total_ff']:.5f} fF, static {entry['static_ff']:.5f} fF")
+
+        # free, the two capacitors are in series; held, only the coupling capacitor is seen
+        assert entry["total_ff"] == pytest.approx(0.5, rel=0.005)
+        assert entry["static_ff"] == pytest.approx(1.0, rel=0.005)
+        assert entry["miller_ff"] == pytest.approx(-0.5, rel=0.01)

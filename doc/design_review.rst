@@ -1,0 +1,172 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. Each row gives the
+failing case they showed, its severity, the fix taken into the plan, and the test or run that
+covers it. A row whose part is not built yet names the pending row that holds it.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - O1
+     - 20 um of M2 in 100 segments at a 15 ps slew is judged small by one segment's tau, and
+       two_term reads 8.2 % high, lumped 8.3 %.
+     - high
+     - The gate is judged per model, a missed model is left out of every boundary library and
+       listed with its worst error, and two_term_moment and a chain column are reported.
+     - Not built yet: ``study:gate`` and ``boundary:library`` on the pending list.
+   * - O2
+     - No held-out tau reaches the large regime, so two_node has no claimed point and its gate
+       passes empty.
+     - high
+     - tau = 1e-10 and 3e-9 s join the grids, and a method with no claimed point fails the gate.
+     - Not built yet: ``study:gate``.
+   * - O3
+     - A reduced SPEF puts the clock at the route's head, so the timed path loses about 170 ps of
+       wire delay.
+     - high
+     - The boundary library is a macro cell whose clock arc is characterised on the full route and
+       flop.
+     - Not built yet: ``paths:clk_to_qn``.
+   * - O4
+     - The nC fault can land closer to the direct run than (n + 1)C, and no gate looks at lumped.
+     - medium
+     - The small regime claims lumped, and the boundary check recomputes (n + 1)C + C_L from the
+       detector's counts.
+     - Not built yet: ``faults:nC``.
+   * - O5
+     - The ICG length fault agrees with itself, and the largest rise and fall gap lies under the
+       factor of 1.35 that ``signoff`` applies to capacitance.
+     - high
+     - The adapter compares every copied device with the kit, and the pin check holds rise and
+       fall to their records within 0.5 % and measures DFFHQNx2_ASAP7_75t_R D again.
+     - ``tests/test_kit.py`` (doubled L, changed nfin and model, dropped device), the pin check in
+       ``make test``, and the fault ``rise_fall_swapped`` in ``signoff/iris_cells.toml``. The ICG
+       part is not built yet: ``faults:icg_length``.
+   * - L1
+     - A failed ``tran`` inside a deck leaves ngspice running its loop, and stale values are cached.
+     - high
+     - Each point prints its index, plot, last time and measures, then destroys its plot. The
+       runner rejects a point with any ngspice warning or error in its part of the log, and caches
+       by rename only after every point passed.
+     - ``tests/test_run.py::test_non_increasing_pwl_raises_on_point_two_and_caches_nothing``
+       (ngspice only warns on that PWL and finishes the point, so the warning is what fails it).
+   * - L2
+     - As O2, found on its own.
+     - high
+     - As O2.
+     - Not built yet: ``study:gate``.
+   * - L3
+     - The nC and sign faults move their values by less than the 3 % or 0.05 fF bound.
+     - medium
+     - The boundary check recomputes lumped and the two_term term from the detector's counts
+       within 1e-6, with the window closed before the ramp's end corner.
+     - Not built yet: ``faults:nC`` and ``faults:two_term_sign``.
+   * - L4
+     - The operating point picks each latch's stored value, so the Miller part of CLK can be missed.
+     - high
+     - The stored value of each opaque latch is a state of its own, set with ``.ic``, and a storage
+       net between 10 % and 90 % of VDD at the ramp's start fails the run.
+     - ``tests/test_pincap.py`` (both stored values of DFFHQNx2_ASAP7_75t_R CLK in ngspice, and
+       the band just inside and just outside each edge).
+   * - L5
+     - Interior-node errors divide by nearly zero at n = 4, miss the crossing at n = 100, and
+       probe nodes that do not exist at n = 6.
+     - medium
+     - Probe nodes (kn + 2)//4, give the error in ps, and run a second transient long enough to
+       cross.
+     - Not built yet: ``study:ladder``.
+   * - B1
+     - The CI study slice takes about 34 minutes at a fixed step.
+     - high
+     - Two transients a point, the second stepped from the modal solution.
+     - Not built yet: ``study:gate``. ``.ci/run`` prints the time of each stage.
+   * - B2
+     - ngspice keeps every vector of every plot, 6.5 GB for one slice deck.
+     - high
+     - A deck saves only the vectors that it reads and destroys each point's plot.
+     - ``iris/templates/pincap.sp``, and ``benchmarks/pincap.py``, which prints the peak memory of
+       a pin deck. The direct-run decks are not built yet.
+   * - B3
+     - ``make release`` takes about 19 hours.
+     - medium
+     - With B1 and B2 about 8 CPU hours, and the release prints its deck and point counts first.
+     - Not built yet: the design grid.
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - On demo CLK (n = 128, n squared tau about 8 t_w) only admittance can be claimed and pass,
+       so the planted nC fault changes no written value.
+     - high
+     - Small macros whose routes let each method be claimed and pass, with the boundary faults
+       planted there.
+     - Not built yet: ``boundary:demo_claims``.
+   * - R2
+     - The boundary capacitance holds at one design slew, while a weaker driver sees about twice
+       the effective capacitance.
+     - high
+     - Iterate each pin's design slew until it agrees with OpenSTA's slew from the named driver,
+       and write it as ``max_transition``.
+     - Not built yet: ``boundary:design_slew``.
+   * - R3
+     - A change that moves every capacitance by 15 % leaves stale ff and ss libraries that CI
+       never measures.
+     - high
+     - The pin check fails on any library value without a record from the same build, and CI
+       measures every pin state at each written corner.
+     - The first half is in ``iris/checks/pins.py`` and ``tests/test_checks.py``. The ff and ss
+       corners are not built yet: ``cells:ff_ss_records``.
+
+Changes made while building
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - ``.ic`` on every piece of a storage net made the operating point of an 8-instance deck take
+       about 17 s instead of about 1 s.
+     - medium
+     - ``.ic`` is set on one node of each storage net (a gate node where there is one).
+     - The storage band check, which reads each storage net at the ramp's start.
+   * - C2
+     - The first Newton pass of some states reports a singular matrix at a floating stack node,
+       which the runner would reject although gmin stepping then converges.
+     - low
+     - A singular-matrix warning is accepted only when the next notes are the start and the
+       completion of dynamic gmin stepping.
+     - ``tests/test_run.py::test_singular_matrix_passes_only_when_gmin_stepping_recovers``
+   * - C3
+     - The held copy needs each adjacent net's operating-point value, which a separate ``op`` run
+       per state would have to supply.
+     - low
+     - Each adjacent net is pinned by 1 uF to ground, charged at the operating point of the same
+       transient. The pin's charge moves it by nanovolts.
+     - ``tests/test_pincap.py::test_held_copy_pins_the_coupled_net``: a pin coupled by 1 fF to a
+       net with 1 fF to ground reads 0.5 fF free and 1 fF held.
