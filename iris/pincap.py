@@ -215,10 +215,14 @@ def build_deck(spec: CellSpec, netlist_path: Path, pin: str, corner: Corner,
                 every = dict(state.levels, **{pin: 0 if edge == "rise" else 1})
                 initial, probes = [], []
                 for latch in spec.latches:
+                    holds = state.stored is not None and not evaluate(latch.open, every)
                     for side, net in (("h", latch.high), ("l", latch.low)):
+                        expected = None
+                        if holds:
+                            expected = state.stored if side == "h" else 1 - state.stored
                         probes.append({"name": f"s_{label}_{latch.name}_{side}",
                                        "node": _probe_node(netlist, net), "latch": latch.name,
-                                       "side": side})
+                                       "side": side, "expected": expected})
                     # set one node a storage net: .ic on every piece of it stalls the operating point
                     if state.stored is not None and not evaluate(latch.open, every):
                         for net, level in ((latch.high, state.stored), (latch.low, 1 - state.stored)):
@@ -277,6 +281,10 @@ def records_of(deck: Deck, result: dict) -> list:
                     raise IrisError(f"{where}: storage net of {probe['latch']} sits at "
                                     f"{level:.3f} V, inside {STORAGE_BAND[0]:.0%} to "
                                     f"{STORAGE_BAND[1]:.0%} of VDD")
+                expected = probe.get("expected")
+                if expected is not None and (level >= high) != bool(expected):
+                    raise IrisError(f"{where}: {probe['latch']} lost its stored value "
+                                    f"(storage net at {level:.3f} V)")
             key = (inst["edge"], inst["label"], slew)
             entry = by_key.setdefault(key, {
                 "cell": meta["cell"], "pin": meta["pin"], "corner": meta["corner"],

@@ -1,3 +1,4 @@
+import math
 from pathlib import Path
 
 import pytest
@@ -60,11 +61,12 @@ def test_missing_edge_fails():
         pincap.liberty_values([record("D", "rise", "s0", 0.5)])
 
 
-def fake_deck(probe_level):
+def fake_deck(probe_level, expected=None):
     state = pincap.State({"CLK": 0}, 0)
     instances = [{"name": f"{copy[0]}r0", "copy": copy, "edge": "rise", "state": state,
                   "label": state.label,
-                  "probes": [{"name": f"s_{copy[0]}r0_slave_h", "latch": "slave", "side": "h"}]}
+                  "probes": [{"name": f"s_{copy[0]}r0_slave_h", "latch": "slave", "side": "h",
+                              "expected": expected}]}
                  for copy in ("full", "held")]
     meta = {"cell": FLOP, "pin": "D", "corner": "tt", "vdd": 0.7, "slews": [20],
             "instances": instances}
@@ -126,3 +128,30 @@ def test_held_copy_pins_the_coupled_net(build):
         assert entry["total_ff"] == pytest.approx(0.5, rel=0.005)
         assert entry["static_ff"] == pytest.approx(1.0, rel=0.005)
         assert entry["miller_ff"] == pytest.approx(-0.5, rel=0.01)
+
+
+def test_latch_that_lost_its_value_fails():
+    for level, expected in ((0.0, 0), (0.7, 1)):
+        deck, result = fake_deck(level, expected)
+        pincap.records_of(deck, result)
+    for level, expected in ((0.7, 0), (0.0, 1)):
+        deck, result = fake_deck(level, expected)
+        print(f"stored {expected}, storage net at {level} V")
+        with pytest.raises(IrisError, match="lost its stored value"):
+            pincap.records_of(deck, result)
+
+
+def test_ramp_window_of_an_rc_load_matches_the_closed_form(build):
+    spec = pincap.CellSpec("RC10K", ["A"], {})
+    corner = pincap.Corner.from_kit("tt")
+    deck = pincap.build_deck(spec, CASES / "rc10k.sp", "A", corner, slews_ps=(20,),
+                             require_devices=False)
+
+    # a ramp of T = 25 ps into 10 kohm and 1 fF leaves the capacitor at k (T - tau (1 - exp(-T/tau)))
+    ramp, tau = 25.0, 10.0
+    window = (ramp - tau * (1 - math.exp(-ramp / tau))) / ramp
+    for entry in pincap.records_of(deck, run_deck(deck, build)):
+        print(f"{entry['edge']}: window {entry['window_ff']:.5f} fF, hand {window:.5f} fF, "
+              f"total {entry['total_ff']:.5f} fF")
+        assert entry["window_ff"] == pytest.approx(window, rel=0.005)
+        assert entry["total_ff"] == pytest.approx(1.0, rel=0.005)
