@@ -75,7 +75,8 @@ Findings of the first review
      - The operating point picks each latch's stored value, so the Miller part of CLK can be missed.
      - high
      - The stored value of each opaque latch is a state of its own, set with ``.ic``, and a storage
-       net between 10 % and 90 % of VDD at the ramp's start fails the run.
+       net between 10 % and 90 % of VDD at the ramp's start fails the run, as does an opaque
+       latch that ends on the other rail.
      - ``tests/test_pincap.py`` (both stored values of DFFHQNx2_ASAP7_75t_R CLK in ngspice, and
        the band just inside and just outside each edge).
    * - L5

@@ -47,9 +47,11 @@ def _card(corner: str) -> str:
 def get_kit(name: str = "asap7") -> Kit:
     if name != "asap7":
         raise IrisError(f"unknown kit '{name}': this project runs on asap7 only")
-    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    flow_home = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
-    kit = Kit(name, Path(pdk_root) / "asap7", Path(flow_home) / "platforms" / "asap7")
+    for variable in ("PDK_ROOT", "FLOW_HOME"):
+        if not os.environ.get(variable):
+            raise IrisError(f"{variable} is not set, so kit '{name}' cannot be found")
+    kit = Kit(name, Path(os.environ["PDK_ROOT"]) / "asap7",
+              Path(os.environ["FLOW_HOME"]) / "platforms" / "asap7")
     for path in (kit.pdk, kit.platform):
         if not path.is_dir():
             raise IrisError(f"kit '{name}' not found at {path}")

@@ -14,6 +14,12 @@ def test_unknown_kit_is_refused():
         kit.get_kit("nokit")
 
 
+def test_unset_kit_root_is_refused(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(IrisError, match="PDK_ROOT is not set"):
+        kit.get_kit()
+
+
 def test_missing_cell_names_the_netlist():
     print("asking for a cell that the kit does not have")
     with pytest.raises(IrisError, match=r"NOSUCHx1_ASAP7_75t_R not found in .*asap7sc7p5t_28_R\.sp"):

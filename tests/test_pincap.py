@@ -88,12 +88,15 @@ def test_storage_band_edges():
             pincap.records_of(deck, result)
 
 
+def passive(cell, case, build):
+    spec = pincap.CellSpec(cell, ["A"], {})
+    deck = pincap.build_deck(spec, CASES / case, "A", pincap.Corner.from_kit("tt"),
+                             slews_ps=(20,), require_devices=False)
+    return deck, pincap.records_of(deck, run_deck(deck, build))
+
+
 def test_one_femtofarad_reads_one_femtofarad(build):
-    spec = pincap.CellSpec("CAP1F", ["A"], {})
-    corner = pincap.Corner.from_kit("tt")
-    deck = pincap.build_deck(spec, CASES / "cap1f.sp", "A", corner, slews_ps=(20,),
-                             require_devices=False)
-    records = pincap.records_of(deck, run_deck(deck, build))
+    deck, records = passive("CAP1F", "cap1f.sp", build)
     for entry in records:
         print(f"{entry['edge']}: total {entry['total_ff']:.5f} fF, window {entry['window_ff']:.5f} fF")
         assert entry["total_ff"] == pytest.approx(1.0, rel=0.005)
@@ -116,12 +119,9 @@ def test_flop_clock_rows_for_each_stored_value(build):
 
 
 def test_held_copy_pins_the_coupled_net(build):
-    spec = pincap.CellSpec("COUPLED", ["A"], {})
-    corner = pincap.Corner.from_kit("tt")
-    deck = pincap.build_deck(spec, CASES / "coupled.sp", "A", corner, slews_ps=(20,),
-                             require_devices=False)
+    deck, records = passive("COUPLED", "coupled.sp", build)
     assert deck.meta["held_nets"] == ["X"]
-    for entry in pincap.records_of(deck, run_deck(deck, build)):
+    for entry in records:
         print(f"{entry['edge']}: total {entry['total_ff']:.5f} fF, static {entry['static_ff']:.5f} fF")
 
         # free, the two capacitors are in series; held, only the coupling capacitor is seen
@@ -142,15 +142,12 @@ def test_latch_that_lost_its_value_fails():
 
 
 def test_ramp_window_of_an_rc_load_matches_the_closed_form(build):
-    spec = pincap.CellSpec("RC10K", ["A"], {})
-    corner = pincap.Corner.from_kit("tt")
-    deck = pincap.build_deck(spec, CASES / "rc10k.sp", "A", corner, slews_ps=(20,),
-                             require_devices=False)
+    deck, records = passive("RC10K", "rc10k.sp", build)
 
     # a ramp of T = 25 ps into 10 kohm and 1 fF leaves the capacitor at k (T - tau (1 - exp(-T/tau)))
     ramp, tau = 25.0, 10.0
     window = (ramp - tau * (1 - math.exp(-ramp / tau))) / ramp
-    for entry in pincap.records_of(deck, run_deck(deck, build)):
+    for entry in records:
         print(f"{entry['edge']}: window {entry['window_ff']:.5f} fF, hand {window:.5f} fF, "
               f"total {entry['total_ff']:.5f} fF")
         assert entry["window_ff"] == pytest.approx(window, rel=0.005)
