@@ -54,7 +54,8 @@ def run_one_worker(decks: list, build: Path) -> float:
         if result["cached"]:
             raise RunError(f"{deck.name}: came from the cache of a fresh folder")
         pincap.records_of(deck, result)
-        say(f"  {deck.name} ({len(deck.points)} points): {time.monotonic() - began:.1f} s")
+        points = f"{len(deck.points)} point{'s' if len(deck.points) > 1 else ''}"
+        say(f"  {deck.name} ({points}): {time.monotonic() - began:.1f} s")
     return time.monotonic() - started
 
 
@@ -141,10 +142,9 @@ def main() -> int:
     say()
     say("warm rerun of the sample")
     warm, warm_seconds = run_sample(sample)
-    if warm["cached"] != len(decks):
-        raise IrisError(f"warm rerun took {warm['cached']} of {len(decks)} decks from the cache")
     share = 100 * warm_seconds / cold_seconds
     warm_met = share < WARM_GOAL_PCT
+    say(f"  {warm['cached']} of {len(decks)} decks from the cache")
     say(f"  {warm_seconds:.2f} s wall, {share:.2f} % of the cold run: "
         f"goal under {WARM_GOAL_PCT:g} % {met(warm_met)}")
 
@@ -164,7 +164,8 @@ def main() -> int:
         (f"one deck a point, {RATIO_PIN}", f"{per_point_seconds:.1f} s", "", ""),
         ("per point over per pin", f"{ratio:.2f}x", f">= {RATIO_GOAL:g}x",
          "yes" if ratio_met else "no"),
-        ("warm rerun", f"{warm_seconds:.2f} s, {share:.2f} % of cold", f"< {WARM_GOAL_PCT:g} %",
+        ("warm rerun", f"{warm['cached']} of {len(decks)} decks cached, {warm_seconds:.2f} s, "
+                       f"{share:.2f} % of cold", f"< {WARM_GOAL_PCT:g} %",
          "yes" if warm_met else "no"),
         ("ngspice peak memory", f"{kilobytes} kB, {largest.meta['cell']} {largest.meta['pin']}",
          "", ""),

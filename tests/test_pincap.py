@@ -152,3 +152,13 @@ def test_ramp_window_of_an_rc_load_matches_the_closed_form(build):
               f"total {entry['total_ff']:.5f} fF")
         assert entry["window_ff"] == pytest.approx(window, rel=0.005)
         assert entry["total_ff"] == pytest.approx(1.0, rel=0.005)
+
+
+def test_same_pin_renders_the_same_deck(build):
+    netlist = kit.write_netlist(FLOP, build / "netlists")
+    corner = pincap.Corner.from_kit("tt")
+    first = pincap.build_deck(pincap.cell_spec(FLOP), netlist, "D", corner)
+    second = pincap.build_deck(pincap.cell_spec(FLOP), netlist, "D", corner)
+    print(f"deck key {first.key()[:12]}")
+    assert first.text == second.text and first.key() == second.key()
+    assert "* fr0: full copy, rise, CLK=0 stored=0" in first.text

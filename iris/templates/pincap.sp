@@ -9,7 +9,7 @@
 
 vdd vdd 0 {{ vdd }}
 {% for inst in instances %}
-* {{ inst.name }}: {{ inst.copy }} copy, {{ inst.edge }}, {{ inst.label }}
+* {{ inst.name }}: {{ inst["copy"] }} copy, {{ inst.edge }}, {{ inst.label }}
 vp_{{ inst.name }} p_{{ inst.name }} 0 pwl(0 {{ inst.start }} {{ points[0].t0 }} {{ inst.start }} {{ points[0].t1 }} {{ inst.end }})
 x{{ inst.name }} {{ inst.ports }} {{ inst.subckt }}
 {% for node, value in inst.ic %}.ic v(x{{ inst.name }}.{{ node }})={{ value }}
