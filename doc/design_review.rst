@@ -151,8 +151,8 @@ Changes made while building
      - Fix
      - Covered by
    * - C1
-     - ``.ic`` on every piece of a storage net made the operating point of an 8-instance deck take
-       about 17 s instead of about 1 s.
+     - ``.ic`` on every piece of a storage net made the operating point of a deck with several
+       instances many times slower than ``.ic`` on one node of each net.
      - medium
      - ``.ic`` is set on one node of each storage net (a gate node where there is one).
      - The storage band check, which reads each storage net at the ramp's start.

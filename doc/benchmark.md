@@ -16,7 +16,5 @@ and CI does not run it.
 The ratio goal is missed because loading the model card and the netlist costs little next to
 the points themselves. Each point runs every state of both edges, full and held, as parallel
 instances in one transient, and its operating point with `.ic` on the stored latches takes most
-of the time. That cost grows faster than the number of instances (a 2-instance point takes
-about 1 s, an 8-instance point about 8 s and a 16-instance point about 25 s at 20 ps), so
-sharing one session across the five slews saves almost nothing. The miss stands on
+of the time, so sharing one session across the five slews saves almost nothing. The miss stands on
 `signoff/pending` as `bench:deck_per_pin`.
