@@ -100,4 +100,4 @@ check holds the tighter bound.
 | `spec/acceptance.toml` | the specification's figures (locked) |
 | `tests/` | unit tests; `tests/cases/` holds inputs written here, `tests/faults/` the planted faults |
 | `benchmarks/` | `benchmarks/pincap.py`, run with `make benchmark` |
-| `doc/` | the design review table and the report |
+| `doc/` | the design review table, the report and the benchmark figures |
