@@ -70,7 +70,7 @@ def write_library(cells: list, corner: str, build: Path, out: Path, command: str
         cell_header = kit.read_header(corner, kit.flavour_of(cell))
         if header is None:
             header = cell_header
-        elif [a for a in cell_header["attributes"]] != [a for a in header["attributes"]]:
+        elif cell_header["attributes"] != header["attributes"]:
             raise IrisError(f"{cell}: the kit's header at {corner} differs between flavours")
         values = pincap.liberty_values(pincap.read_records(build, corner, cell))
         entries.append(cell_entry(specs[cell], values, kit.cell_area(cell)))

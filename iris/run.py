@@ -95,7 +95,7 @@ def _bad_lines(lines: list) -> list:
             if text.startswith(".model"):
                 continue
             in_model_block = False
-        if text.startswith("@") or text.startswith("Note:"):
+        if text.startswith("@"):
             continue
         if FAILURE.search(text):
             bad.append(text)

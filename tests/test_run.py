@@ -82,6 +82,8 @@ def test_singular_matrix_passes_only_when_gmin_stepping_recovers():
               "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n")
     with pytest.raises(RunError, match="singular matrix"):
         parse_log(deck, log_of(failed + GOOD.format(i=1)), "synthetic")
+    with pytest.raises(RunError, match="Note: gmin stepping failed"):
+        parse_log(deck, log_of("Note: gmin stepping failed\n" + GOOD.format(i=1)), "synthetic")
 
 
 def test_only_known_model_card_warnings_pass():

@@ -78,13 +78,13 @@ def against_fresh(library: dict, fresh: dict, cell: str, pin: str,
 
 def run(library_path: str, corner: str, build: Path, fresh: bool = True) -> tuple[list, dict]:
     library = read_library(library_path)
-    records = {}
+    records, unread = {}, []
     for cell in library:
         try:
             records[cell] = pincap.read_records(build, corner, cell)
-        except IrisError:
-            pass
-    problems = against_records(library, records)
+        except IrisError as error:
+            unread.append(str(error))
+    problems = unread + against_records(library, records)
     values = {}
     if fresh:
         cell, pin = FRESH_PIN
