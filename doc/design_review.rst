@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it. Each row gives the
 failing case they showed, its severity, the fix taken into the plan, and the test or run that
-covers it. A row whose part is not built yet names the pending row that holds it.
+covers it. A row whose part is not built yet names the pending row that holds it. The figures
+in the first two tables are the reviewers' own, worked by hand from the plan, and none of them
+comes from a run of this project.
 
 Findings of the first review
 ----------------------------
