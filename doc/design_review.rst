@@ -173,3 +173,81 @@ Changes made while building
        transient. The pin's charge moves it by nanovolts.
      - ``tests/test_pincap.py::test_held_copy_pins_the_coupled_net``: a pin coupled by 1 fF to a
        net with 1 fF to ground reads 0.5 fF free and 1 fF held.
+
+Cases found by a trial run
+--------------------------
+
+A trial of commit 7926f91 as a new user would run it, with faults and bad inputs planted in a
+copy, found the cases below. Each test plants its fault in a temporary folder or a patched copy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - One charge of a cache entry was changed, and the next ``make run`` wrote a library 25 %
+       high on DLLx1_ASAP7_75t_R D. NaN and Infinity in an entry reached the records.
+     - high
+     - Each entry stores a digest of its deck key, name and values. On every read the digest is
+       checked and the values pass the checks of a fresh log. A bad entry is moved to
+       ``build/cache/rejected/`` with a one-line note naming it and its deck, and the deck runs
+       again.
+     - ``tests/test_run.py``: ``test_changed_number_in_a_cache_entry_is_set_aside_and_run_again``,
+       ``test_non_finite_values_in_a_cache_entry_are_never_served`` and
+       ``test_entry_with_a_matching_digest_still_passes_the_log_checks``.
+   * - T2
+     - A truncated or garbled cache entry stopped every later run with a traceback that named no
+       file.
+     - medium
+     - As T1, with the one-line ``iris:`` note naming the file.
+     - ``tests/test_run.py::test_truncated_or_garbled_entry_gives_one_line_naming_the_file``.
+   * - T3
+     - With one state of DLLx1_ASAP7_75t_R D taken out of its records, the library was written
+       about 20 % low and every check passed. A cell named twice doubled its records.
+     - high
+     - Records are checked against the cell table (every pin, edge, state and slew of the cell's
+       decks, once each, with finite values) before anything reads them. A cell named twice is
+       refused, and so is a cell whose kit Liberty stores a value while the cell table names no
+       storage nets.
+     - ``tests/test_records.py``.
+   * - T4
+     - Records carried no mark of the code that measured them, so old records passed the pin
+       check after the measuring code changed.
+     - medium
+     - Each records file carries the digest of the measuring code, template and cell table, and
+       every reader refuses records with another digest, naming the file.
+     - ``tests/test_records.py::test_pin_check_fails_on_records_of_other_code`` and
+       ``test_changed_measuring_code_makes_old_records_stale``.
+   * - T5
+     - SIGTERM to a run left the pool's workers and their ngspice running, and they wrote the
+       cache.
+     - medium
+     - SIGTERM raises in the pool's owner, which makes joblib kill each worker's process tree.
+       Each ngspice also runs under ``setpriv --pdeathsig KILL``, so it dies with its worker.
+       The run exits 143 with one line.
+     - ``tests/test_stop.py`` on a slow passive ladder.
+   * - T6
+     - Runs started together in one clone failed at random, because the netlist, records and
+       library were written through fixed temporary names.
+     - medium
+     - Every file is written through a temporary name of its own (process number and a random
+       part) and renamed into place.
+     - ``tests/test_files.py``: a second writer forced between a write and its rename, and two
+       processes writing the same netlist and records.
+   * - T7
+     - A read-only folder, a ``--build`` that names a file and a full disk ended in tracebacks or
+       blamed a point ("no transient plot of its own").
+     - low
+     - The command line turns an ``OSError`` into one ``iris:`` line naming the path, and every
+       deck ends with an ``@end`` marker, so a log cut short is named as such first.
+     - ``tests/test_cli.py`` and ``tests/test_run.py::test_log_cut_short_is_named_before_a_point``.
+   * - T8
+     - The cache key held the clone's path, so a moved clone ran every deck again.
+     - low
+     - The key names each input by its place in the deck's input list and digests its bytes.
+     - ``tests/test_run.py::test_key_does_not_depend_on_where_the_clone_lies``.

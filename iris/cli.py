@@ -6,14 +6,20 @@ import sys
 import time
 from pathlib import Path
 
-from iris import IrisError, kit, liberty, pincap
+from iris import ROOT, IrisError, kit, liberty, pincap, write_text
+from iris.run import Stopped
 
 SAMPLE = ["DFFHQNx2_ASAP7_75t_R", "DLLx1_ASAP7_75t_R"]
 
 
+def _say(text: str) -> None:
+    print(f"pincap: {text}", flush=True)
+
+
 def _pincap(args) -> int:
     started = time.monotonic()
-    summary = pincap.characterise(args.cells, args.corner, Path(args.build), args.workers)
+    summary = pincap.characterise(args.cells, args.corner, Path(args.build), args.workers,
+                                  progress=_say)
     for cell, records in summary["cells"].items():
         print(f"{cell} {args.corner}: {len(records)} records")
     print(f"pincap: {summary['decks']} decks, {summary['points']} points, "
@@ -31,8 +37,7 @@ def _liberty(args) -> int:
 def _report(args) -> int:
     from iris.checks import kitref
     median, rows, problems = kitref.run(args.lib, args.corner)
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
-                            text=True).stdout.strip() or "uncommitted"
+    commit = _commit(Path(args.out))
     lines = [f"| Cell | Pin | Edge | iris (fF) | kit (fF) | Error (%) |", "|---|---|---|---|---|---|"]
     for row in rows:
         lines.append(f"| {row['cell']} | {row['pin']} | {row['edge']} | {row['ours_ff']:.4f} "
@@ -47,9 +52,28 @@ def _report(args) -> int:
     text = TEMPLATE.format(corner=args.corner, commit=commit, median=median,
                            count=len(rows), table="\n".join(lines), lib=args.lib,
                            states="\n".join(records), slew=pincap.LIBERTY_SLEW_PS)
-    Path(args.out).write_text(text)
+    write_text(Path(args.out), text)
     print(f"report: kit median error {median:.2f} % over {len(rows)} pin edges, wrote {args.out}")
     return 0
+
+
+def _commit(report: Path, root: Path = ROOT) -> str:
+    """The commit of the tree, and whether anything but the report itself was changed."""
+    def git(*words):
+        return subprocess.run(["git", *words], cwd=root, capture_output=True, text=True)
+
+    head = git("rev-parse", "--short", "HEAD")
+    if head.returncode != 0:
+        return "none (the tree is not a git checkout)"
+    report, root = report.resolve(), Path(root).resolve()
+    exclude = [f":(exclude){report.relative_to(root)}"] if report.is_relative_to(root) else []
+    changed = git("status", "--porcelain", "--untracked-files=no", "--", ".", *exclude)
+    if changed.returncode != 0:
+        return f"{head.stdout.strip()} (git status failed, so the tree may hold uncommitted changes)"
+    if changed.stdout.strip():
+        files = len(changed.stdout.strip().splitlines())
+        return f"{head.stdout.strip()}, with uncommitted changes in {files} file{'s' if files > 1 else ''}"
+    return head.stdout.strip()
 
 
 TEMPLATE = """# iris-ladder report
@@ -108,7 +132,7 @@ def main(argv=None) -> int:
     def common(sub, lib=False):
         sub.add_argument("--corner", default="tt", choices=sorted(kit.CORNER_CARDS))
         sub.add_argument("--cells", nargs="+", default=SAMPLE)
-        sub.add_argument("--build", default="build")
+        sub.add_argument("--build", default=str(ROOT / "build"))
         if lib:
             sub.add_argument("--lib", required=True)
 
@@ -124,7 +148,7 @@ def main(argv=None) -> int:
 
     sub = commands.add_parser("report", help="write the pin capacitance report")
     common(sub, lib=True)
-    sub.add_argument("--out", default="doc/report.md")
+    sub.add_argument("--out", default=str(ROOT / "doc" / "report.md"))
     sub.set_defaults(run=_report)
 
     sub = commands.add_parser("check", help="run one of the project's checks")
@@ -138,10 +162,25 @@ def main(argv=None) -> int:
     if getattr(args, "what", None) in ("kit", "pins") and not args.lib:
         parser.error("--lib is required")
     try:
+        if Path(args.build).exists() and not Path(args.build).is_dir():
+            raise IrisError(f"--build {args.build} is a file, not a folder")
+        pincap.unique_cells(args.cells)
         return args.run(args)
+    except Stopped as error:
+        print(f"iris: {error}", file=sys.stderr)
+        return 128 + error.number
     except IrisError as error:
         print(f"iris: {error}", file=sys.stderr)
         return 2
+    except OSError as error:
+        print(f"iris: {_system_error(error)}", file=sys.stderr)
+        return 2
+
+
+def _system_error(error: OSError) -> str:
+    reason = error.strerror or str(error)
+    paths = [str(path) for path in (error.filename, error.filename2) if path is not None]
+    return f"{reason}: {' -> '.join(paths)}" if paths else reason
 
 
 if __name__ == "__main__":

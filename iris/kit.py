@@ -6,7 +6,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from iris import IrisError
+from iris import IrisError, staged
 
 CORNER_CARDS = {"tt": "TT", "ff": "FF", "ss": "SS"}
 FLAVOURS = {"R": "RVT", "L": "LVT", "SL": "SLVT"}
@@ -232,10 +232,9 @@ def write_netlist(cell: str, out_dir: Path, kit: Kit | None = None) -> Path:
         else:
             text.append(_strip_position(line))
     target = out_dir / f"{cell}.sp"
-    partial = target.with_suffix(".sp.part")
-    partial.write_text("\n".join(text) + "\n")
-    compare_devices(cell, partial, kit)
-    partial.replace(target)
+    with staged(target) as partial:
+        partial.write_text("\n".join(text) + "\n")
+        compare_devices(cell, partial, kit)
     return target
 
 
@@ -321,16 +320,29 @@ def parse_header(path: Path) -> dict:
     return header
 
 
-def kit_pin_capacitance(cell: str, corner: str, kit: Kit | None = None) -> dict:
-    """The kit's NLDM rise and fall capacitance of every input of a cell."""
+STORAGE_GROUPS = ("ff", "latch", "ff_bank", "latch_bank", "statetable")
+
+
+def _kit_cell_group(cell: str, corner: str, kit: Kit | None = None):
     kit = kit or get_kit()
     path = kit.liberty(flavour_of(cell), corner)
     library = _parse_liberty(path)
     groups = [group for group in library.get_groups("cell") if str(group.args[0]) == cell]
     if not groups:
         raise IrisError(f"cell {cell} not found in {path}")
+    return groups[0]
+
+
+def kit_storage_groups(cell: str, corner: str, kit: Kit | None = None) -> list:
+    """Names of the groups that hold a stored value in the kit's Liberty of a cell."""
+    return [group.group_name for group in _kit_cell_group(cell, corner, kit).groups
+            if group.group_name in STORAGE_GROUPS]
+
+
+def kit_pin_capacitance(cell: str, corner: str, kit: Kit | None = None) -> dict:
+    """The kit's NLDM rise and fall capacitance of every input of a cell."""
     result = {}
-    for pin in groups[0].get_groups("pin"):
+    for pin in _kit_cell_group(cell, corner, kit).get_groups("pin"):
         if pin["direction"] != "input":
             continue
         result[str(pin.args[0])] = {"rise": float(pin["rise_capacitance"]),

@@ -2,7 +2,7 @@
 
 from pathlib import Path
 
-from iris import IrisError, kit, pincap
+from iris import IrisError, kit, pincap, write_text
 
 GENERATOR = "iris liberty"
 HEADER_LAST = "default_operating_conditions"
@@ -64,7 +64,7 @@ def write_library(cells: list, corner: str, build: Path, out: Path, command: str
     """Write one corner's library from measured records; nothing is written on any error."""
     specs = pincap.load_cells()
     entries, header = [], None
-    for cell in cells:
+    for cell in pincap.unique_cells(cells):
         if cell not in specs:
             raise IrisError(f"cell {cell} is not in the project's cell table")
         cell_header = kit.read_header(corner, kit.flavour_of(cell))
@@ -79,7 +79,4 @@ def write_library(cells: list, corner: str, build: Path, out: Path, command: str
     text = render(f"iris_seq_{corner}", header, entries, command)
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    partial = out.with_suffix(out.suffix + ".part")
-    partial.write_text(text)
-    partial.replace(out)
-    return out
+    return write_text(out, text)

@@ -1,14 +1,16 @@
 """Pin capacitance by charge integration"""
 
+import hashlib
 import itertools
 import json
+import math
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import jinja2
 
-from iris import IrisError, kit
+from iris import IrisError, kit, write_text
 from iris.run import OPTIONS, Deck, Point, run_decks
 
 SLEWS_PS = (5, 10, 20, 40, 80)
@@ -19,6 +21,12 @@ STEPS_PER_RAMP = 50
 HOLD = "1u"
 STORAGE_BAND = (0.1, 0.9)
 EDGES = ("rise", "fall")
+PACKAGE = Path(__file__).parent
+CELL_TABLE = PACKAGE / "cells.toml"
+
+# Files whose change can change a measured value; records carry their digest
+MEASURING_CODE = ("run.py", "pincap.py", "kit.py", "templates/pincap.sp", "cells.toml")
+RECORD_VALUES = ("total_ff", "window_ff", "static_ff", "miller_ff")
 
 TEMPLATES = jinja2.Environment(
     loader=jinja2.FileSystemLoader(Path(__file__).parent / "templates"),
@@ -59,7 +67,7 @@ class State:
 
 
 def load_cells(path: Path | None = None) -> dict:
-    path = Path(path or Path(__file__).parent / "cells.toml")
+    path = Path(path or CELL_TABLE)
     try:
         data = tomllib.loads(path.read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
@@ -331,48 +339,117 @@ def record_path(build: Path, corner: str, cell: str) -> Path:
     return Path(build) / "pincap" / corner / f"{cell}.json"
 
 
+def code_digest() -> str:
+    digest = hashlib.sha256()
+    for name in MEASURING_CODE:
+        digest.update(name.encode() + b"\0" + (PACKAGE / name).read_bytes() + b"\0")
+    return digest.hexdigest()
+
+
+def check_storage(spec: CellSpec, corner: str) -> None:
+    """A cell that stores a value in the kit's Liberty must name its storage nets here."""
+    groups = kit.kit_storage_groups(spec.name, corner)
+    if groups and not spec.latches:
+        raise IrisError(f"{spec.name}: the kit's Liberty has a {groups[0]} group, but the cell "
+                        f"table names no storage nets, so its stored value would go unset")
+
+
+def unique_cells(cells: list) -> list:
+    seen = set()
+    for cell in cells:
+        if cell in seen:
+            raise IrisError(f"cell {cell} is named twice")
+        seen.add(cell)
+    return list(cells)
+
+
 def characterise(cells: list, corner_name: str, build: Path, workers: int = 2,
-                 pins: dict | None = None) -> dict:
+                 progress=None) -> dict:
     """Measure every input of the given cells at one corner and write their records."""
     build = Path(build)
     specs = load_cells()
     decks = []
-    for cell in cells:
+    for cell in unique_cells(cells):
         if cell not in specs:
             raise IrisError(f"cell {cell} is not in the project's cell table")
+        check_storage(specs[cell], corner_name)
         netlist = kit.write_netlist(cell, build / "netlists")
         corner = Corner.from_kit(corner_name, kit.flavour_of(cell))
-        for pin in (pins or {}).get(cell, specs[cell].inputs):
-            if pin not in specs[cell].inputs:
-                raise IrisError(f"{cell} has no input {pin}")
+        for pin in specs[cell].inputs:
             decks.append(build_deck(specs[cell], netlist, pin, corner))
-    results = run_decks(decks, build, workers)
+    if progress:
+        progress(f"{len(decks)} decks, {sum(len(deck.points) for deck in decks)} points, "
+                 f"{workers} workers")
+    results = run_decks(decks, build, workers, progress)
     by_cell = {}
     for deck, result in zip(decks, results):
         by_cell.setdefault(deck.meta["cell"], []).extend(records_of(deck, result))
+    code = code_digest()
     for cell, records in by_cell.items():
         path = record_path(build, corner_name, cell)
+        check_records(specs[cell], corner_name, records, str(path))
         path.parent.mkdir(parents=True, exist_ok=True)
-        partial = path.with_suffix(".json.part")
-        partial.write_text(json.dumps({"cell": cell, "corner": corner_name, "records": records},
-                                      indent=1))
-        partial.replace(path)
+        write_text(path, json.dumps({"cell": cell, "corner": corner_name, "code": code,
+                                     "records": records}, indent=1, allow_nan=False))
     return {"decks": len(decks), "points": sum(len(deck.points) for deck in decks),
             "cached": sum(1 for result in results if result["cached"]), "cells": by_cell}
 
 
+def expected_records(spec: CellSpec) -> set:
+    """Pin, edge, state and slew of every record that a cell's decks measure."""
+    return {(pin, edge, state.label, slew)
+            for pin in spec.inputs for edge in EDGES
+            for state in states(spec, pin, edge) for slew in SLEWS_PS}
+
+
+def check_records(spec: CellSpec, corner: str, records: list, where: str) -> None:
+    """Every record that the cell's decks measure, once, with finite values."""
+    found = set()
+    for record in records:
+        if not isinstance(record, dict):
+            raise IrisError(f"{where}: a record is {type(record).__name__}, not a table")
+        try:
+            key = (record["pin"], record["edge"], record["state"], record["slew_ps"])
+            values = [record[name] for name in RECORD_VALUES]
+            cell, at = record["cell"], record["corner"]
+        except KeyError as error:
+            raise IrisError(f"{where}: a record lacks {error}") from error
+        name = f"{key[0]} {key[1]} {key[2]} at {key[3]} ps"
+        if (cell, at) != (spec.name, corner):
+            raise IrisError(f"{where}: record {name} is of {cell} at {at}")
+        for label, value in zip(RECORD_VALUES, values):
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise IrisError(f"{where}: record {name} has {label} {value!r}")
+        if key in found:
+            raise IrisError(f"{where}: record {name} stands twice")
+        found.add(key)
+    expected = expected_records(spec)
+    for label, keys in (("missing", expected - found), ("not measured by the cell's decks", found - expected)):
+        if keys:
+            pin, edge, state, slew = sorted(keys, key=str)[0]
+            raise IrisError(f"{where}: record {pin} {edge} {state} at {slew} ps is {label}"
+                            f"{f' ({len(keys)} in all)' if len(keys) > 1 else ''}")
+
+
 def read_records(build: Path, corner: str, cell: str) -> list:
+    """A cell's records, checked against the cell table and the measuring code."""
     path = record_path(build, corner, cell)
     if not path.is_file():
         raise IrisError(f"no measured records for {cell} at {corner}: {path} is missing")
     try:
         data = json.loads(path.read_text())
-        records = data["records"]
-        for record in records:
-            for key in ("pin", "edge", "slew_ps", "total_ff", "static_ff", "miller_ff"):
-                record[key]
-    except (ValueError, KeyError, TypeError) as error:
+        records, code = data["records"], data["code"]
+        owner = (data["cell"], data["corner"])
+    except KeyError as error:
+        raise IrisError(f"records {path} are garbled: they lack the field {error}") from error
+    except (OSError, UnicodeDecodeError, ValueError, TypeError) as error:
         raise IrisError(f"records {path} are garbled: {error}") from error
-    if not records:
+    if owner != (cell, corner):
+        raise IrisError(f"records {path} are of {owner[0]} at {owner[1]}, not {cell} at {corner}")
+    if code != code_digest():
+        raise IrisError(f"records {path} were measured by other code (digest {str(code)[:12]}, "
+                        f"the current code's {code_digest()[:12]}); run iris pincap again")
+    if not isinstance(records, list) or not records:
         raise IrisError(f"records {path} are empty")
+    check_records(cell_spec(cell), corner, records, str(path))
     return records

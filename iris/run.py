@@ -1,19 +1,26 @@
 """ngspice runner and cache"""
 
+import contextlib
 import hashlib
 import json
 import math
 import os
 import re
+import secrets
 import shutil
+import signal
 import subprocess
+import sys
+import threading
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from iris import IrisError
+from iris import IrisError, write_text
 
 OPTIONS = "klu method=gear reltol=1e-3 chgtol=1e-16"
 WORKERS = 2
+END = "@end"
 
 # Model-card parameters that BSIM-CMG's OSDI build does not know; ngspice warns and ignores them
 KNOWN_MODEL_WARNINGS = {"version", "coremod", "capmod", "nseg"}
@@ -24,6 +31,15 @@ NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 
 class RunError(IrisError):
     """A deck that ngspice did not finish, or whose output is incomplete."""
+
+
+class Stopped(IrisError):
+    """The run was stopped by a signal; whatever was still running was killed."""
+
+    def __init__(self, number: int):
+        self.number = number
+        super().__init__(f"stopped by {signal.Signals(number).name}; every ngspice still "
+                         f"running was killed and nothing of its deck was cached")
 
 
 @dataclass
@@ -44,13 +60,21 @@ class Deck:
     meta: dict = field(default_factory=dict)
 
     def key(self) -> str:
-        digest = hashlib.sha256(self.text.encode())
-        for path in self.inputs:
+        """SHA-256 of the deck and the bytes of its inputs, wherever the clone lies."""
+        text = self.text
+        contents = []
+        for number, path in enumerate(self.inputs):
             path = Path(path)
             if not path.is_file():
                 raise RunError(f"deck {self.name}: input {path} not found")
-            digest.update(b"\0" + str(path).encode() + b"\0")
-            digest.update(path.read_bytes())
+
+            # name each input by its place in the list, so that moving the clone keeps the key
+            for spelling in sorted({str(path), str(path.resolve())}, key=len, reverse=True):
+                text = text.replace(spelling, f"@input{number}@")
+            contents.append(path.read_bytes())
+        digest = hashlib.sha256(text.encode())
+        for content in contents:
+            digest.update(b"\0" + hashlib.sha256(content).digest())
         return digest.hexdigest()
 
 
@@ -62,16 +86,21 @@ def spiceinit(osdi: Path | None) -> str:
     return "\n".join(lines) + "\n"
 
 
-def _segments(log: str) -> tuple[list, dict]:
-    preamble, segments, current = [], {}, None
+# Log reading
+
+def _segments(log: str) -> tuple[list, dict, bool]:
+    preamble, segments, current, ended = [], {}, None, False
     for line in log.splitlines():
+        if line.strip() == END:
+            ended, current = True, None
+            continue
         match = re.match(r"^@begin (\d+)\s*$", line)
         if match:
             current = int(match.group(1))
             segments[current] = []
             continue
         (segments[current] if current is not None else preamble).append(line)
-    return preamble, segments
+    return preamble, segments, ended
 
 
 def _bad_lines(lines: list) -> list:
@@ -116,7 +145,15 @@ def _gmin_recovers(lines: list) -> bool:
 
 def parse_log(deck: Deck, log: str, where: str) -> dict:
     """Accept a deck only when every point reached its stop time and every measure parsed."""
-    preamble, segments = _segments(log)
+    preamble, segments, ended = _segments(log)
+
+    # a log cut short (a full disk, a killed ngspice) is named before any point is blamed
+    if not ended:
+        lines = log.splitlines()
+        last = lines[-1].strip() if lines else "nothing"
+        inside = f", inside point {max(segments)}" if segments else ""
+        raise RunError(f"{where}: the log ends early, after {len(lines)} lines{inside} "
+                       f"(last line '{last[:80]}'), so ngspice did not reach the end of the deck")
     bad = _bad_lines(preamble)
     if bad:
         raise RunError(f"{where}: ngspice reported '{bad[0]}' before the first point")
@@ -150,6 +187,7 @@ def parse_log(deck: Deck, log: str, where: str) -> dict:
         if missing:
             raise RunError(f"{tag}: measure {missing[0]} did not parse")
         results[point.index] = {name: values[name.lower()] for name in point.measures}
+    check_points(deck, results, where)
     return results
 
 
@@ -163,17 +201,106 @@ def _number(fields: list, tag: str, line: str) -> float:
     return value
 
 
+def check_points(deck: Deck, points: dict, where: str) -> None:
+    """Every point of the deck, every measure, and nothing but finite numbers."""
+    expected = {point.index for point in deck.points}
+    extra = sorted(set(points) - expected)
+    if extra:
+        raise RunError(f"{where}: point {extra[0]} is not a point of the deck")
+    for point in deck.points:
+        tag = f"{where}: point {point.index} ({point.label})"
+        values = points.get(point.index)
+        if not isinstance(values, dict):
+            raise RunError(f"{tag}: no values")
+        unknown = sorted(set(values) - set(point.measures))
+        if unknown:
+            raise RunError(f"{tag}: measure {unknown[0]} is not a measure of the point")
+        for name in point.measures:
+            value = values.get(name)
+            if isinstance(value, bool) or not isinstance(value, (int, float)):
+                raise RunError(f"{tag}: measure {name} is {value!r}, not a number")
+            if not math.isfinite(value):
+                raise RunError(f"{tag}: measure {name} is {value}, not a finite number")
+
+
+# Cache
+
+def _entry_digest(key: str, name: str, points: dict) -> str:
+    body = json.dumps({"key": key, "name": name, "points": points}, sort_keys=True,
+                      allow_nan=False)
+    return hashlib.sha256(body.encode()).hexdigest()
+
+
+def write_entry(path: Path, deck: Deck, key: str, points: dict) -> None:
+    stored = {str(index): values for index, values in points.items()}
+    entry = {"name": deck.name, "key": key, "points": stored,
+             "digest": _entry_digest(key, deck.name, stored)}
+    path.parent.mkdir(parents=True, exist_ok=True)
+    write_text(path, json.dumps(entry, indent=1, allow_nan=False))
+
+
+def read_entry(path: Path, deck: Deck, key: str) -> dict:
+    """A cache entry's points, checked against its digest and the deck on every read."""
+    where = f"cache entry {path} of deck {deck.name}"
+    try:
+        entry = json.loads(Path(path).read_text())
+    except (OSError, UnicodeDecodeError, ValueError) as error:
+        raise RunError(f"{where} is unreadable ({error})") from error
+    if not isinstance(entry, dict) or sorted(entry) != ["digest", "key", "name", "points"]:
+        raise RunError(f"{where} is garbled (fields {sorted(entry) if isinstance(entry, dict) else type(entry).__name__})")
+    if entry["key"] != key or entry["name"] != deck.name:
+        raise RunError(f"{where} belongs to deck {entry['name']} with key {str(entry['key'])[:12]}")
+    stored = entry["points"]
+    try:
+        digest = _entry_digest(key, deck.name, stored)
+    except (TypeError, ValueError) as error:
+        raise RunError(f"{where} holds a value that is not a finite number ({error})") from error
+    if digest != entry["digest"]:
+        raise RunError(f"{where} does not match its digest, so its content was changed")
+    if not isinstance(stored, dict) or not all(re.fullmatch(r"\d+", index) for index in stored):
+        raise RunError(f"{where} is garbled (point indices)")
+    points = {int(index): values for index, values in stored.items()}
+    check_points(deck, points, where)
+    return points
+
+
+def _set_aside(path: Path) -> Path:
+    folder = path.parent / "rejected"
+    folder.mkdir(parents=True, exist_ok=True)
+    aside = folder / f"{path.stem}.{os.getpid()}.{secrets.token_hex(4)}.json"
+    path.replace(aside)
+    return aside
+
+
+# Running
+
+def _ngspice_command(deck_name: str, log_name: str) -> list:
+    # ngspice dies with the process that started it, so a killed worker leaves no orphan
+    command = ["ngspice", "-b", "-o", log_name, deck_name]
+    if sys.platform.startswith("linux") and shutil.which("setpriv"):
+        command = ["setpriv", "--pdeathsig", "KILL", "--"] + command
+    return command
+
+
 def run_deck(deck: Deck, build: Path) -> dict:
-    """Run one deck in this worker's own folder, or return its cached result."""
+    """Run one deck in this worker's own folder, or return its checked cached result."""
+    started = time.monotonic()
     build = Path(build)
     key = deck.key()
     cache = build / "cache" / f"{key}.json"
-    if cache.is_file():
-        stored = json.loads(cache.read_text())
-        return {"name": deck.name, "key": key, "cached": True,
-                "points": {int(k): v for k, v in stored["points"].items()}}
+    notes = []
+    if cache.exists():
+        try:
+            points = read_entry(cache, deck, key)
+            return {"name": deck.name, "key": key, "cached": True, "points": points,
+                    "notes": notes, "seconds": time.monotonic() - started}
+        except RunError as error:
+            aside = _set_aside(cache)
+            notes.append(f"{error}; moved to {aside}, running the deck again")
 
     # run in the worker's folder
+    if shutil.which("ngspice") is None:
+        raise RunError("ngspice is not on PATH")
     folder = build / "run" / f"worker{os.getpid()}"
     folder.mkdir(parents=True, exist_ok=True)
     stem = re.sub(r"[^A-Za-z0-9_.-]+", "_", deck.name)
@@ -181,26 +308,67 @@ def run_deck(deck: Deck, build: Path) -> dict:
     log_path = folder / f"{stem}.log"
     (folder / ".spiceinit").write_text(spiceinit(deck.osdi))
     deck_path.write_text(deck.text)
-    if shutil.which("ngspice") is None:
-        raise RunError("ngspice is not on PATH")
-    completed = subprocess.run(["ngspice", "-b", "-o", log_path.name, deck_path.name],
+    log_path.unlink(missing_ok=True)
+    completed = subprocess.run(_ngspice_command(deck_path.name, log_path.name),
                                cwd=folder, capture_output=True, text=True)
     log = log_path.read_text(errors="replace") if log_path.is_file() else ""
     if completed.returncode != 0:
-        raise RunError(f"{deck_path}: ngspice exited {completed.returncode}: "
-                       f"{(completed.stderr or log).strip().splitlines()[-1:]}")
+        said = (completed.stderr or log).strip().splitlines()[-1:]
+        raise RunError(f"{deck_path}: ngspice exited {completed.returncode}: {said}")
     points = parse_log(deck, log, str(deck_path))
 
     # store only what passed
-    cache.parent.mkdir(parents=True, exist_ok=True)
-    partial = cache.with_suffix(f".part{os.getpid()}")
-    partial.write_text(json.dumps({"name": deck.name, "points": points}, indent=1))
-    partial.replace(cache)
-    return {"name": deck.name, "key": key, "cached": False, "points": points}
+    write_entry(cache, deck, key, points)
+    return {"name": deck.name, "key": key, "cached": False, "points": points, "notes": notes,
+            "seconds": time.monotonic() - started}
 
 
-def run_decks(decks: list, build: Path, workers: int = WORKERS) -> list:
+@contextlib.contextmanager
+def _stop_on_sigterm():
+    if threading.current_thread() is not threading.main_thread():
+        yield
+        return
+
+    def stop(number, frame):
+        raise Stopped(number)
+
+    previous = signal.signal(signal.SIGTERM, stop)
+    try:
+        yield
+    finally:
+        signal.signal(signal.SIGTERM, previous)
+
+
+def _report(result: dict, done: int, total: int, progress) -> None:
+    for note in result.get("notes", []):
+        print(f"iris: {note}", file=sys.stderr, flush=True)
+    if progress:
+        how = "from the cache" if result["cached"] else "ran"
+        progress(f"deck {done}/{total} {result['name']}: {how}, {result['seconds']:.1f} s")
+
+
+def run_decks(decks: list, build: Path, workers: int = WORKERS, progress=None) -> list:
+    """Run decks in a pool; SIGTERM kills the workers and their ngspice and caches nothing."""
     from joblib import Parallel, delayed
-    if workers <= 1 or len(decks) <= 1:
-        return [run_deck(deck, build) for deck in decks]
-    return Parallel(n_jobs=workers, backend="loky")(delayed(run_deck)(deck, build) for deck in decks)
+    results = [None] * len(decks)
+    with _stop_on_sigterm():
+        if workers <= 1 or len(decks) <= 1:
+            for number, deck in enumerate(decks):
+                results[number] = run_deck(deck, build)
+                _report(results[number], number + 1, len(decks), progress)
+            return results
+        pool = Parallel(n_jobs=workers, backend="loky", return_as="generator_unordered")
+        finished = pool(delayed(_numbered)(number, deck, build) for number, deck in enumerate(decks))
+
+        # closing the generator on a signal or failure makes joblib kill the workers' trees
+        try:
+            for done, (number, result) in enumerate(finished, 1):
+                results[number] = result
+                _report(result, done, len(decks), progress)
+        finally:
+            finished.close()
+    return results
+
+
+def _numbered(number: int, deck: Deck, build: Path) -> tuple[int, dict]:
+    return number, run_deck(deck, build)

@@ -1,7 +1,10 @@
+import json
 import os
 from pathlib import Path
 
 import pytest
+
+from iris import pincap
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -19,3 +22,19 @@ def build(tmp_path):
 
 def pytest_report_header():
     return f"iris tests from {ROOT}, PDK_ROOT={os.environ.get('PDK_ROOT', '(unset)')}"
+
+
+def write_records(build, cell, values, corner="tt"):
+    """A complete records file of one cell, every state and slew of a pin at its given value."""
+    spec = pincap.cell_spec(cell)
+    records = []
+    for pin, edge, state, slew in sorted(pincap.expected_records(spec)):
+        total = values[pin][0 if edge == "rise" else 1]
+        records.append({"cell": cell, "pin": pin, "corner": corner, "edge": edge, "state": state,
+                        "slew_ps": slew, "total_ff": total, "static_ff": total,
+                        "miller_ff": 0.0, "window_ff": total})
+    path = pincap.record_path(build, corner, cell)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps({"cell": cell, "corner": corner, "code": pincap.code_digest(),
+                                "records": records}))
+    return path

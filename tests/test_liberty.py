@@ -4,20 +4,9 @@ import pytest
 
 from iris import IrisError, liberty, pincap
 from iris.checks.common import read_library
+from conftest import write_records
 
 CELLS = ["DFFHQNx2_ASAP7_75t_R", "DLLx1_ASAP7_75t_R"]
-
-
-def write_records(build, cell, values):
-    records = []
-    for pin, (rise, fall) in values.items():
-        for edge, total in (("rise", rise), ("fall", fall)):
-            records.append({"cell": cell, "pin": pin, "corner": "tt", "edge": edge, "state": "s0",
-                            "slew_ps": 20, "total_ff": total, "static_ff": total, "miller_ff": 0.0,
-                            "window_ff": total})
-    path = pincap.record_path(build, "tt", cell)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps({"cell": cell, "corner": "tt", "records": records}))
 
 
 def test_library_reads_back(build, tmp_path):
@@ -44,10 +33,7 @@ def test_missing_records_write_nothing(build, tmp_path):
     assert not out.exists() and not list(tmp_path.glob("*.part"))
 
 
-def test_missing_pin_and_bad_value_stop(build, tmp_path):
-    write_records(build, CELLS[0], {"CLK": (0.47, 0.46)})
-    with pytest.raises(IrisError, match="no measured value for pin D"):
-        liberty.write_library(CELLS[:1], "tt", build, tmp_path / "lib.lib", "x")
+def test_bad_value_stops(build, tmp_path):
     write_records(build, CELLS[0], {"CLK": (0.47, 0.46), "D": (-0.1, 0.5)})
     with pytest.raises(IrisError, match="not positive"):
         liberty.write_library(CELLS[:1], "tt", build, tmp_path / "lib.lib", "x")

@@ -1,9 +1,11 @@
+import json
+import re
 import shutil
 from pathlib import Path
 
 import pytest
 
-from iris.run import Deck, Point, RunError, parse_log, run_deck
+from iris.run import Deck, Point, RunError, _entry_digest, parse_log, run_deck, run_decks
 from conftest import CASES
 
 POINTS = [Point(index, f"point {index}", 100e-12, ["q"]) for index in (1, 2, 3)]
@@ -48,11 +50,11 @@ def test_missing_input_fails(tmp_path):
         deck.key()
 
 
-def log_of(*segments, preamble=""):
+def log_of(*segments, preamble="", ended=True):
     text = preamble
     for index, body in enumerate(segments, 1):
         text += f"@begin {index}\n{body}"
-    return text
+    return text + ("@end\n" if ended else "")
 
 
 GOOD = "@point {i} tran1\n@tlast 1E-10\n@meas q -7E-16\n"
@@ -67,7 +69,7 @@ def test_short_run_missing_measure_and_garbled_value_fail():
     with pytest.raises(RunError, match="unparsed value"):
         parse_log(deck, log_of("@point 1 tran1\n@tlast 1E-10\n@meas q nan(x)\n"), "synthetic")
     with pytest.raises(RunError, match="never started"):
-        parse_log(deck, "", "synthetic")
+        parse_log(deck, log_of(), "synthetic")
     with pytest.raises(RunError, match="no transient plot"):
         parse_log(deck, log_of("@tlast 1E-10\n@meas q 1\n"), "synthetic")
 
@@ -100,3 +102,115 @@ def test_missing_ngspice_fails(build, monkeypatch):
     monkeypatch.setattr(shutil, "which", lambda name: None)
     with pytest.raises(RunError, match="ngspice is not on PATH"):
         run_deck(deck_of("three_points.sp"), build)
+
+
+def test_log_cut_short_is_named_before_a_point():
+    deck = Deck("synthetic", "", [], POINTS[:2])
+    cut = log_of(GOOD.format(i=1), "@point 2 tran2\nError: tran simulation interrupted\n", ended=False)
+    print("reading a log that stops inside point 2, as a full disk leaves it")
+    with pytest.raises(RunError, match=r"log ends early, after \d+ lines, inside point 2"):
+        parse_log(deck, cut, "synthetic")
+
+
+# Cache entries
+
+def cached_entry(build):
+    deck = deck_of("three_points.sp")
+    first = run_deck(deck, build)
+    path = build / "cache" / f"{first['key']}.json"
+    assert path.is_file() and not first["cached"]
+    return deck, first, path
+
+
+def rejected(build):
+    folder = build / "cache" / "rejected"
+    return sorted(folder.iterdir()) if folder.is_dir() else []
+
+
+def test_changed_number_in_a_cache_entry_is_set_aside_and_run_again(build):
+    deck, first, path = cached_entry(build)
+    text = path.read_text()
+    assert '"q": -7e-16' in text
+    path.write_text(text.replace('"q": -7e-16', '"q": -9e-16', 1))
+    print("one charge of the entry changed, as a stray edit or a bad disk would")
+    second = run_deck(deck, build)
+    print(second["notes"])
+    assert not second["cached"] and second["points"] == first["points"]
+    assert len(second["notes"]) == 1
+    assert str(path) in second["notes"][0] and deck.name in second["notes"][0]
+    assert "does not match its digest" in second["notes"][0]
+    assert len(rejected(build)) == 1
+    assert run_deck(deck, build)["cached"]
+
+
+def test_non_finite_values_in_a_cache_entry_are_never_served(build):
+    deck, first, path = cached_entry(build)
+    for bad in ("NaN", "Infinity", "-Infinity"):
+        path.write_text(path.read_text().replace("-7e-16", bad, 1))
+        print(f"entry holding {bad}")
+        again = run_deck(deck, build)
+        assert not again["cached"] and again["points"] == first["points"]
+        assert "not a finite number" in again["notes"][0]
+    assert len(rejected(build)) == 3
+
+
+def test_entry_with_a_matching_digest_still_passes_the_log_checks(build):
+    deck, first, path = cached_entry(build)
+    original = json.loads(path.read_text())
+    cases = {
+        "measure q is 'abc', not a number": {"1": {"q": "abc"}, "2": original["points"]["2"],
+                                             "3": original["points"]["3"]},
+        "point 3 (point 3): no values": {"1": original["points"]["1"], "2": original["points"]["2"]},
+        "measure q is None": {"1": {}, "2": original["points"]["2"], "3": original["points"]["3"]},
+    }
+    for says, points in cases.items():
+        entry = dict(original, points=points, digest=_entry_digest(original["key"], deck.name, points))
+        path.write_text(json.dumps(entry))
+        print(f"entry with its digest made afresh: {says}")
+        again = run_deck(deck, build)
+        assert not again["cached"] and says in again["notes"][0]
+
+
+def test_truncated_or_garbled_entry_gives_one_line_naming_the_file(build, capsys):
+    deck, first, path = cached_entry(build)
+    text = path.read_text()
+    for label, damaged in (("truncated", text[: len(text) // 2]), ("not JSON", "][")):
+        path.write_text(damaged)
+        results = run_decks([deck], build, workers=1)
+        lines = capsys.readouterr().err.strip().splitlines()
+        print(label, lines)
+        assert results[0]["points"] == first["points"]
+        assert len(lines) == 1 and lines[0].startswith(f"iris: cache entry {path} of deck")
+        assert "unreadable" in lines[0] and "running the deck again" in lines[0]
+
+
+def test_progress_names_each_deck_as_it_finishes(build):
+    said = []
+    other = (CASES / "three_points.sp").read_text().replace("10p 0 50p", "10p 0 40p")
+    decks = [deck_of("three_points.sp"), Deck("other", other, [], POINTS)]
+    run_decks(decks, build, workers=2, progress=said.append)
+    print(said)
+    assert len(said) == 2
+    assert {line.split(":")[0].split()[1] for line in said} == {"1/2", "2/2"}
+    assert {line.split(":")[0].split()[2] for line in said} == {"three_points.sp", "other"}
+    assert all(re.search(r": ran, \d+\.\d s$", line) for line in said)
+
+
+# Cache key
+
+def test_key_does_not_depend_on_where_the_clone_lies(tmp_path):
+    from iris import pincap
+    keys = []
+    for place in ("first", "second/deeper"):
+        folder = tmp_path / place
+        folder.mkdir(parents=True)
+        netlist = folder / "cap1f.sp"
+        shutil.copy(CASES / "cap1f.sp", netlist)
+        deck = pincap.build_deck(pincap.CellSpec("CAP1F", ["A"], {}), netlist, "A",
+                                 pincap.Corner.from_kit("tt"), slews_ps=(20,), require_devices=False)
+        assert str(netlist.resolve()) in deck.text
+        keys.append(deck.key())
+    print(f"keys {keys[0][:12]} and {keys[1][:12]}")
+    assert keys[0] == keys[1]
+    netlist.write_text(netlist.read_text() + "* changed\n")
+    assert deck.key() != keys[0]

@@ -3,9 +3,9 @@
 import tomllib
 from pathlib import Path
 
-from iris import IrisError
+from iris import ROOT, IrisError
 
-ACCEPTANCE = Path("spec/acceptance.toml")
+ACCEPTANCE = ROOT / "spec" / "acceptance.toml"
 
 
 def acceptance(section: str, key: str, path: Path = ACCEPTANCE) -> float:

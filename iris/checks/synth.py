@@ -9,6 +9,8 @@ import tempfile
 from collections import Counter
 from pathlib import Path
 
+from iris import ROOT
+
 EXPECTED_CELL = "DFFHQNx2_ASAP7_75t_R"
 
 WORD_STORAGE = {
@@ -206,7 +208,7 @@ def judge_mapped(mapped: dict, premap: dict, top: str, liberty: str, expected: s
 
 def check_mapping(
     liberty: str,
-    verilog: str = "synth/regs.v",
+    verilog: str = str(ROOT / "synth" / "regs.v"),
     top: str = "regs",
     expected: str = EXPECTED_CELL,
 ) -> tuple[list[str], dict]:
@@ -266,7 +268,7 @@ def check_mapping(
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="iris-synth", description="Map the register design onto the library flops with Yosys.")
     parser.add_argument("--liberty", required=True, help="Liberty file holding the flop")
-    parser.add_argument("--verilog", default="synth/regs.v", help="register design")
+    parser.add_argument("--verilog", default=str(ROOT / "synth" / "regs.v"), help="register design")
     parser.add_argument("--top", default="regs", help="top module")
     parser.add_argument("--expected", default=EXPECTED_CELL, help="cell every register must become")
     args = parser.parse_args(argv)

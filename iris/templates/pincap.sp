@@ -33,5 +33,6 @@ echo "@meas qw_{{ inst.name }} $&qw_{{ inst.name }}"
 echo "@meas {{ probe.name }} $&{{ probe.name }}"
 {% endfor %}{% endfor %}destroy $curplot
 {% endfor %}
+echo "@end"
 .endc
 .end

@@ -31,5 +31,6 @@ echo "@tlast $&tlast"
 meas tran q integ i(vp) from=10p to=100p
 echo "@meas q $&q"
 destroy $curplot
+echo "@end"
 .endc
 .end

@@ -5,36 +5,106 @@ per-cell Liberty that macro integrators load. Later steps put a uniform RC ladde
 each pin, compare the reduced load models of the RC long-chain paper against full
 transistor-level runs, and write the macro-boundary Liberty.
 
-## Commands
+## Before you start
 
-| Command | What it does |
-|---|---|
-| `make run` | Installs what it needs into `.venv`, characterises the default sample (DFFHQNx2_ASAP7_75t_R and DLLx1_ASAP7_75t_R at tt), and writes `lib/iris_seq_tt.lib` and `doc/report.md` |
-| `make test` | Runs the unit tests, rebuilds the sample into `build/`, runs the project's checks and then `signoff run signoff/iris_cells.toml` |
+You need these tools on your PATH and the two kit variables set.
 
-`.ci/run` installs the Debian and Python packages that it uses into a fresh virtual environment,
-runs `make test` with an empty HOME, prints the time of each stage and then prints
-`signoff/pending`.
-
-## Tools
-
-The project needs these tools on PATH, as the `chip` machine provides them:
-
-| Tool | Use |
+| Tool or variable | Use |
 |---|---|
 | ngspice 45 with OSDI | every simulation, with the kit's `bsimcmg.osdi` and `7nm_TT.pm`, `7nm_FF.pm` and `7nm_SS.pm` |
 | OpenSTA (`sta`) | reads every Liberty file, through `signoff` |
 | Yosys | maps `synth/regs.v` onto the written library with `dfflibmap` |
 | `signoff` | the project's sign-off |
+| Python 3.11 or newer, `make`, `git`, `patch` | the package, the make targets, the report's commit line and the planted faults |
+| `setpriv` and `pgrep` (util-linux and procps) | stopping a run cleanly |
+| `PDK_ROOT` | the folder that holds `asap7/` (netlists, model cards, the OSDI model) |
+| `FLOW_HOME` | the flow folder that holds `platforms/asap7/` (the kit's SEQ Liberty and the LEF) |
+
+`make install` makes a virtual environment in `.venv` and installs the package into it with
+NumPy, joblib, Jinja2, liberty-parser and pytest from PyPI.
 
 `signoff` is the sign-off. The last line of `signoff run` is its verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on
 `signoff/pending`. The pending list also names every cell, corner, model and fault of the
 specification that is not built yet, so a release can be cut only when it is empty.
 
-The kit is ASAP7 under `$PDK_ROOT` (netlists and model cards) and the flow's ASAP7 platform
-under `$FLOW_HOME` (the shipped SEQ Liberty headers and the LEF). The Python packages are
-NumPy, joblib, Jinja2, liberty-parser and pytest, all from PyPI.
+## Your first run
+
+From the project's root, type:
+
+```
+make run
+```
+
+It installs what it needs, measures the default sample (DFFHQNx2_ASAP7_75t_R and
+DLLx1_ASAP7_75t_R at tt) on two workers, and writes `lib/iris_seq_tt.lib` and
+`doc/report.md`. The pin stage runs four decks, one a pin. Each deck takes one to two minutes,
+and the stage prints a line as each deck finishes:
+
+```
+=== stage pincap: .venv/bin/python -m iris.cli pincap --corner tt --cells ...
+pincap: 4 decks, 20 points, 2 workers
+pincap: deck 1/4 pincap/tt/DFFHQNx2_ASAP7_75t_R/D: ran, 91.0 s
+...
+pincap: 4 decks, 20 points, 0 from cache, 238.4 s
+```
+
+A second `make run` takes every deck from the cache and ends in seconds. You can stop a run with
+Ctrl-C or SIGTERM. The workers and every ngspice that they started are killed, nothing of an
+unfinished deck is cached, and the next run starts again from the decks that were cached.
+
+## Where things go
+
+| Path | Contents |
+|---|---|
+| `build/netlists/CELL.sp` | the cell copied from the kit for ngspice's OSDI model |
+| `build/run/workerPID/` | each worker's decks (`.sp`), their ngspice logs (`.log`) and `.spiceinit` |
+| `build/cache/KEY.json` | one entry a deck that passed, with its measured values and their digest |
+| `build/cache/rejected/` | entries that failed their check on reading, kept for you to look at |
+| `build/pincap/CORNER/CELL.json` | the records of a cell: every pin, edge, state and slew |
+| `build/lib/` | the libraries that `make sample` rebuilds for the checks |
+| `build/signoff/` | the reports of `signoff run` |
+| `lib/` | the committed libraries, written by `make run` |
+| `doc/report.md` | the pin capacitance report, written by `make run` |
+
+## Running iris yourself
+
+The command is `.venv/bin/iris` (or `.venv/bin/python -m iris.cli`). It finds the project's
+root by itself, so `build/`, `doc/report.md` and `spec/acceptance.toml` are found from any folder.
+Paths that you give it (`--out`, `--lib`, `--build`) are taken from your current folder.
+
+| Command | What it does |
+|---|---|
+| `iris pincap --corner tt --cells CELL ...` | measures every input of the cells and writes their records |
+| `iris liberty --corner tt --cells CELL ... --out LIB` | writes a per-cell library from the records |
+| `iris report --corner tt --lib LIB` | writes `doc/report.md` from a library and the records |
+| `iris check adapter --cells CELL ...` | compares each copied device with the kit's netlist |
+| `iris check kit --corner tt --lib LIB` | compares a library with the kit's NLDM pin capacitances |
+| `iris check pins --corner tt --lib LIB` | compares a library with its records and measures one pin again |
+
+Each command prints one line starting `iris:` and exits 2 when it stops on bad input, a failed
+run or a file that it cannot read or write. A run stopped by SIGTERM exits 143.
+
+## Make targets
+
+| Target | What it does |
+|---|---|
+| `make install` | makes `.venv` and installs the package with its test packages |
+| `make run` | measures the default sample, writes `lib/iris_seq_tt.lib` and `doc/report.md` |
+| `make lib` | writes `lib/iris_seq_tt.lib` again from the records in `build/` |
+| `make report` | writes `doc/report.md` again from the committed library and the records |
+| `make unit` | runs the unit tests |
+| `make sample` | measures the sample into `build/` and writes `build/lib/iris_seq_tt.lib` |
+| `make checks` | runs the adapter, kit, pin and synthesis checks |
+| `make check-pins` | runs the pin check without its second ngspice run |
+| `make signoff` | runs `signoff run signoff/iris_cells.toml` |
+| `make test` | runs `unit`, `sample`, `checks` and `signoff` in that order |
+| `make pending` | prints `signoff/pending` |
+| `make benchmark` | runs `benchmarks/pincap.py` |
+
+`make test` is the test command, and `.ci/run` calls it. `.ci/run` installs the Debian and
+Python packages that it uses into a fresh virtual environment, runs `make test` with an empty
+HOME, prints the time of each stage and then prints `signoff/pending`.
 
 ## How a pin is measured
 
@@ -50,7 +120,8 @@ the start of the ramp until 200 ps after its end, and the charge over VDD is the
 that edge. Every static state of the other inputs and of the stored value is measured at 5, 10,
 20, 40 and 80 ps. The stored value of an opaque latch is set with `.ic` on one node of each of
 its two storage nets, and a run fails when a storage net sits between 10 % and 90 % of VDD at
-the start of the ramp.
+the start of the ramp. A cell that stores a value in the kit's Liberty (an `ff`, `latch` or
+`statetable` group) must name its storage nets in `iris/cells.toml`, or it is refused.
 
 A held copy of the cell runs beside the full copy in the same transient. In it the drain and
 source nets of the devices that the pin gates, and the nets coupled to the pin by a parasitic
@@ -62,16 +133,31 @@ models.
 The Liberty value of a pin and edge is its largest state at 20 ps, and `capacitance` is the
 larger of rise and fall. `doc/report.md` keeps every state.
 
-## Runs and the cache
+## Runs, the cache and the records
 
 One deck holds every state, edge and copy of one pin, and every slew runs inside that one
 ngspice session as a `.control` sequence of `alter` and `tran`, so the models load once a deck.
 Decks run in a joblib pool of two workers, each in its own folder, with `set num_threads=1`.
-The cache key is the SHA-256 of the deck text and the bytes of the OSDI binary, the model card
-and the cell netlist. A deck is accepted only when every point has its own transient plot that
-reached its stop time, every measure parsed, and ngspice printed no warning or error beyond the
-known model-card notices. A failed deck raises with its path and point, and nothing of it is
-cached.
+A deck is accepted only when its log reaches the deck's closing marker, every point has its own
+transient plot that reached its stop time, every measure parsed as a finite number, and ngspice
+printed no warning or error beyond the known model-card notices. A log that stops early (a full
+disk, a killed ngspice) is reported as such before any point is blamed. A failed deck raises
+with its path and point, and nothing of it is cached.
+
+The cache key is the SHA-256 of the deck text, with each input's path replaced by its place in
+the deck's list, and the bytes of the OSDI binary, the model card and the cell netlist. Moving
+the clone therefore keeps its cache. Each entry stores a digest of its key, deck name and values.
+On every read the digest is checked and the values pass the same checks as a fresh log. An entry
+that fails is moved to `build/cache/rejected/`, named in one `iris:` line, and its deck runs
+again.
+
+Each records file carries the digest of the measuring code (`iris/run.py`, `iris/pincap.py`,
+`iris/kit.py`, `iris/templates/pincap.sp` and `iris/cells.toml`). Before anything reads records,
+they are checked against that digest and against the cell table: every pin, edge, state and
+slew that the cell's decks measure must stand exactly once, with finite values. Records of other
+code, or with a state missing, stop the reader with the file and the record named. Every file is
+written through a temporary name of its own and renamed into place, so runs started together in
+one clone do not disturb each other.
 
 ## Checks
 
@@ -82,10 +168,10 @@ cached.
 | pins | `iris check pins --lib LIB` | every rise and fall capacitance within 0.5 % of its record, and DFFHQNx2_ASAP7_75t_R D within 0.5 % of a second ngspice run |
 | synthesis | `python -m iris.checks.synth --liberty LIB` | every register of `synth/regs.v` maps to DFFHQNx2_ASAP7_75t_R |
 
-The pin check fails on a library value that has no record from the same build, so a library that
-was not rebuilt with the current measurement code cannot pass it. `signoff` compares each pin
-capacitance with its own charge over swing only within a factor of 1.35, which is why the pin
-check holds the tighter bound.
+The pin check fails on a library value that has no record from the same build and on records
+made by other measuring code, so a library that was not rebuilt with the current measurement
+code cannot pass it. `signoff` compares each pin capacitance with its own charge over swing only
+within a factor of 1.35, which is why the pin check holds the tighter bound.
 
 ## Layout
 
