@@ -1,6 +1,7 @@
 """iris command line"""
 
 import argparse
+import signal
 import subprocess
 import sys
 import time
@@ -169,6 +170,9 @@ def main(argv=None) -> int:
     except Stopped as error:
         print(f"iris: {error}", file=sys.stderr)
         return 128 + error.number
+    except KeyboardInterrupt:
+        print(f"iris: {Stopped(signal.SIGINT)}", file=sys.stderr)
+        return 128 + signal.SIGINT
     except IrisError as error:
         print(f"iris: {error}", file=sys.stderr)
         return 2

@@ -414,6 +414,8 @@ def check_records(spec: CellSpec, corner: str, records: list, where: str) -> Non
             cell, at = record["cell"], record["corner"]
         except KeyError as error:
             raise IrisError(f"{where}: a record lacks {error}") from error
+        if not all(isinstance(part, str) for part in key[:3]) or isinstance(key[3], (bool, list, dict)):
+            raise IrisError(f"{where}: a record's pin, edge, state or slew is garbled: {key!r}")
         name = f"{key[0]} {key[1]} {key[2]} at {key[3]} ps"
         if (cell, at) != (spec.name, corner):
             raise IrisError(f"{where}: record {name} is of {cell} at {at}")

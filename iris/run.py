@@ -246,8 +246,10 @@ def read_entry(path: Path, deck: Deck, key: str) -> dict:
         entry = json.loads(Path(path).read_text())
     except (OSError, UnicodeDecodeError, ValueError) as error:
         raise RunError(f"{where} is unreadable ({error})") from error
-    if not isinstance(entry, dict) or sorted(entry) != ["digest", "key", "name", "points"]:
-        raise RunError(f"{where} is garbled (fields {sorted(entry) if isinstance(entry, dict) else type(entry).__name__})")
+    if not isinstance(entry, dict):
+        raise RunError(f"{where} is garbled (a {type(entry).__name__}, not a table)")
+    if sorted(entry) != ["digest", "key", "name", "points"]:
+        raise RunError(f"{where} is garbled (fields {', '.join(sorted(entry))})")
     if entry["key"] != key or entry["name"] != deck.name:
         raise RunError(f"{where} belongs to deck {entry['name']} with key {str(entry['key'])[:12]}")
     stored = entry["points"]
@@ -264,22 +266,25 @@ def read_entry(path: Path, deck: Deck, key: str) -> dict:
     return points
 
 
-def _set_aside(path: Path) -> Path:
+def _set_aside(path: Path) -> str:
     folder = path.parent / "rejected"
     folder.mkdir(parents=True, exist_ok=True)
     aside = folder / f"{path.stem}.{os.getpid()}.{secrets.token_hex(4)}.json"
-    path.replace(aside)
-    return aside
+    try:
+        path.replace(aside)
+    except FileNotFoundError:
+        return "moved aside by another run"
+    return f"moved to {aside}"
 
 
 # Running
 
 def _ngspice_command(deck_name: str, log_name: str) -> list:
     # ngspice dies with the process that started it, so a killed worker leaves no orphan
-    command = ["ngspice", "-b", "-o", log_name, deck_name]
-    if sys.platform.startswith("linux") and shutil.which("setpriv"):
-        command = ["setpriv", "--pdeathsig", "KILL", "--"] + command
-    return command
+    for tool in ("ngspice", "setpriv"):
+        if shutil.which(tool) is None:
+            raise RunError(f"{tool} is not on PATH")
+    return ["setpriv", "--pdeathsig", "KILL", "--", "ngspice", "-b", "-o", log_name, deck_name]
 
 
 def run_deck(deck: Deck, build: Path) -> dict:
@@ -295,22 +300,19 @@ def run_deck(deck: Deck, build: Path) -> dict:
             return {"name": deck.name, "key": key, "cached": True, "points": points,
                     "notes": notes, "seconds": time.monotonic() - started}
         except RunError as error:
-            aside = _set_aside(cache)
-            notes.append(f"{error}; moved to {aside}, running the deck again")
+            notes.append(f"{error}; {_set_aside(cache)}, running the deck again")
 
     # run in the worker's folder
-    if shutil.which("ngspice") is None:
-        raise RunError("ngspice is not on PATH")
+    stem = re.sub(r"[^A-Za-z0-9_.-]+", "_", deck.name)
+    command = _ngspice_command(f"{stem}.sp", f"{stem}.log")
     folder = build / "run" / f"worker{os.getpid()}"
     folder.mkdir(parents=True, exist_ok=True)
-    stem = re.sub(r"[^A-Za-z0-9_.-]+", "_", deck.name)
     deck_path = folder / f"{stem}.sp"
     log_path = folder / f"{stem}.log"
     (folder / ".spiceinit").write_text(spiceinit(deck.osdi))
     deck_path.write_text(deck.text)
     log_path.unlink(missing_ok=True)
-    completed = subprocess.run(_ngspice_command(deck_path.name, log_path.name),
-                               cwd=folder, capture_output=True, text=True)
+    completed = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     log = log_path.read_text(errors="replace") if log_path.is_file() else ""
     if completed.returncode != 0:
         said = (completed.stderr or log).strip().splitlines()[-1:]

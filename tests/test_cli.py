@@ -76,3 +76,12 @@ def test_report_commit_line_says_when_the_tree_was_changed(tmp_path):
 
 def test_report_outside_a_checkout(tmp_path):
     assert cli._commit(tmp_path / "report.md", tmp_path) == "none (the tree is not a git checkout)"
+
+
+def test_interrupt_gives_one_line(tmp_path, capsys, monkeypatch):
+    def interrupted(*args, **kwargs):
+        raise KeyboardInterrupt
+
+    monkeypatch.setattr(cli.liberty, "write_library", interrupted)
+    status = cli.main(["liberty", "--cells", FLOP, "--out", str(tmp_path / "x.lib")])
+    assert status == 130 and one_line(capsys).startswith("iris: stopped by SIGINT")

@@ -62,6 +62,10 @@ def test_non_finite_and_missing_values_are_named(build):
     edited(path, lambda data: data["records"][3].pop("window_ff"))
     with pytest.raises(IrisError, match="lacks 'window_ff'"):
         pincap.read_records(build, "tt", LATCH)
+    path = write_records(build, LATCH, VALUES)
+    edited(path, lambda data: data["records"][3].update(state=["CLK=0"]))
+    with pytest.raises(IrisError, match="pin, edge, state or slew is garbled"):
+        pincap.read_records(build, "tt", LATCH)
     path.write_text(path.read_text()[:200])
     with pytest.raises(IrisError, match=f"records {path} are garbled"):
         pincap.read_records(build, "tt", LATCH)

@@ -214,3 +214,12 @@ def test_key_does_not_depend_on_where_the_clone_lies(tmp_path):
     assert keys[0] == keys[1]
     netlist.write_text(netlist.read_text() + "* changed\n")
     assert deck.key() != keys[0]
+
+
+def test_entry_that_is_not_a_table_or_lacks_fields(build):
+    deck, first, path = cached_entry(build)
+    for damaged, says in (("[1, 2]", "a list, not a table"), ('{"name": "x"}', "fields name")):
+        path.write_text(damaged)
+        again = run_deck(deck, build)
+        print(again["notes"])
+        assert not again["cached"] and says in again["notes"][0]

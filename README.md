@@ -38,16 +38,22 @@ make run
 
 It installs what it needs, measures the default sample (DFFHQNx2_ASAP7_75t_R and
 DLLx1_ASAP7_75t_R at tt) on two workers, and writes `lib/iris_seq_tt.lib` and
-`doc/report.md`. The pin stage runs four decks, one a pin. Each deck takes one to two minutes,
-and the stage prints a line as each deck finishes:
+`doc/report.md`. The pin stage runs four decks, one a pin, and prints a line as each deck
+finishes. The first run in a clean clone took 4 minutes on two cores (`taskset -c 2,3 make run`
+at commit a04b890), and printed this in its pin stage:
 
 ```
-=== stage pincap: .venv/bin/python -m iris.cli pincap --corner tt --cells ...
 pincap: 4 decks, 20 points, 2 workers
-pincap: deck 1/4 pincap/tt/DFFHQNx2_ASAP7_75t_R/D: ran, 91.0 s
-...
-pincap: 4 decks, 20 points, 0 from cache, 238.4 s
+pincap: deck 1/4 pincap/tt/DFFHQNx2_ASAP7_75t_R/D: ran, 89.2 s
+pincap: deck 2/4 pincap/tt/DLLx1_ASAP7_75t_R/CLK: ran, 54.1 s
+pincap: deck 3/4 pincap/tt/DLLx1_ASAP7_75t_R/D: ran, 15.7 s
+pincap: deck 4/4 pincap/tt/DFFHQNx2_ASAP7_75t_R/CLK: ran, 216.6 s
+DFFHQNx2_ASAP7_75t_R tt: 80 records
+DLLx1_ASAP7_75t_R tt: 60 records
+pincap: 4 decks, 20 points, 0 from cache, 218.0 s
 ```
+
+The DFFHQNx2_ASAP7_75t_R CLK deck, with 16 instances, sets the length of the stage.
 
 A second `make run` takes every deck from the cache and ends in seconds. You can stop a run with
 Ctrl-C or SIGTERM. The workers and every ngspice that they started are killed, nothing of an
