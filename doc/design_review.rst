@@ -178,7 +178,9 @@ Cases found by a trial run
 --------------------------
 
 A trial of commit 7926f91 as a new user would run it, with faults and bad inputs planted in a
-copy, found the cases below. Each test plants its fault in a temporary folder or a patched copy.
+copy, found the cases below. The figures in the failing cases are the trial's own, from its
+report, and not runs of this project. Each test plants its fault in a temporary folder or a
+patched copy.
 
 .. list-table::
    :header-rows: 1

@@ -60,37 +60,37 @@ def alive(pids) -> list:
     return [pid for pid in pids if pid in table and table[pid][2] != "Z"]
 
 
+def wait_until(condition) -> bool:
+    for _ in range(POLLS):
+        if condition():
+            return True
+        time.sleep(POLL_SECONDS)
+    return condition()
+
+
 def test_sigterm_kills_workers_and_ngspice_and_caches_nothing(build):
     build.mkdir(parents=True)
     run = subprocess.Popen([sys.executable, "-c", SCRIPT, str(CASES / "slow_ladder.sp"), str(build)],
                            cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
     seen = {}
+
+    def both_running() -> bool:
+        seen.update(descendants(run.pid))
+        return len(alive([pid for pid, name in seen.items() if name == "ngspice"])) == 2
+
     try:
         print("waiting for two ngspice runs under the pool")
-        for _ in range(POLLS):
-            seen.update(descendants(run.pid))
-            if sum(1 for pid, name in seen.items() if name == "ngspice" and alive([pid])) == 2:
-                break
-            time.sleep(POLL_SECONDS)
-        ngspice = [pid for pid, name in seen.items() if name == "ngspice"]
+        assert wait_until(both_running), "the two slow decks never both started"
         print(f"processes under the run: {seen}")
-        assert len(ngspice) == 2, "the two slow decks never both started"
 
         os.kill(run.pid, signal.SIGTERM)
-        for _ in range(POLLS):
-            if run.poll() is not None:
-                break
-            time.sleep(POLL_SECONDS)
-        out, err = run.communicate() if run.poll() is not None else ("", "")
+        assert wait_until(lambda: run.poll() is not None), "the run did not stop"
+        err = run.communicate()[1]
         print(f"exit {run.returncode}, stderr {err.strip()!r}")
         assert run.returncode == 128 + signal.SIGTERM
-        assert err.strip().splitlines() == [err.strip().splitlines()[-1]]
-        assert "stopped by SIGTERM" in err
+        assert len(err.strip().splitlines()) == 1 and "stopped by SIGTERM" in err
 
-        for _ in range(POLLS):
-            if not alive(seen):
-                break
-            time.sleep(POLL_SECONDS)
+        wait_until(lambda: not alive(seen))
         left = alive(seen)
         print(f"still running: {[(pid, seen[pid]) for pid in left]}")
         assert left == []
