@@ -4,10 +4,9 @@ VENV ?= .venv
 PYTHON ?= $(VENV)/bin/python
 IRIS = $(PYTHON) -m iris.cli
 STAGE = tools/stage
-CORNER ?= tt
-SAMPLE = DFFHQNx2_ASAP7_75t_R DLLx1_ASAP7_75t_R
-LIB = lib/iris_seq_$(CORNER).lib
-BUILT_LIB = build/lib/iris_seq_$(CORNER).lib
+WORKERS ?= 2
+CORNERS = tt ff ss
+LIBS = $(foreach corner,$(CORNERS),lib/iris_seq_$(corner).lib)
 
 .PHONY: install run lib report check-pins checks unit sample signoff pending test benchmark
 
@@ -17,35 +16,40 @@ $(VENV)/bin/python:
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet -e ".[test]"
 
-# main job: characterise the default sample and write the committed library
+# main job: every slew and state of the four cells at every corner, and the committed libraries
 run: install
-	$(STAGE) pincap $(IRIS) pincap --corner $(CORNER) --cells $(SAMPLE)
-	$(STAGE) liberty $(IRIS) liberty --corner $(CORNER) --cells $(SAMPLE) --out $(LIB)
-	$(STAGE) report $(IRIS) report --corner $(CORNER) --cells $(SAMPLE) --lib $(LIB)
+	$(STAGE) pincap $(IRIS) pincap --sample run --workers $(WORKERS)
+	$(STAGE) liberty $(MAKE) --no-print-directory lib
+	$(STAGE) report $(IRIS) report --lib $(LIBS)
 
 lib:
-	$(IRIS) liberty --corner $(CORNER) --cells $(SAMPLE) --out $(LIB)
+	for corner in $(CORNERS); do \
+	    $(IRIS) liberty --corner $$corner --out lib/iris_seq_$$corner.lib || exit 1; done
 
 report:
-	$(IRIS) report --corner $(CORNER) --cells $(SAMPLE) --lib $(LIB)
+	$(IRIS) report --lib $(LIBS)
 
 check-pins:
-	$(IRIS) check pins --corner $(CORNER) --lib $(LIB) --no-fresh
+	for corner in $(CORNERS); do \
+	    $(IRIS) check pins --corner $$corner --lib lib/iris_seq_$$corner.lib --no-fresh || exit 1; done
 
 unit:
 	$(STAGE) unit $(PYTHON) -m pytest -q tests
 
-# rebuild the sample into build/ for the checks and the rebuilt comparison
+# CI sample: every state at 20 ps at every corner, rebuilt into build/lib for the rebuilt comparison
 sample:
-	$(STAGE) sample $(IRIS) pincap --corner $(CORNER) --cells $(SAMPLE)
-	$(STAGE) liberty $(IRIS) liberty --corner $(CORNER) --cells $(SAMPLE) --out $(BUILT_LIB)
+	$(STAGE) sample $(IRIS) pincap --sample ci --workers $(WORKERS)
+	$(STAGE) liberty sh -c 'for corner in $(CORNERS); do \
+	    $(IRIS) liberty --corner $$corner --out build/lib/iris_seq_$$corner.lib || exit 1; done'
 
 checks:
-	$(STAGE) adapter $(IRIS) check adapter --cells $(SAMPLE)
-	$(STAGE) kit $(IRIS) check kit --corner $(CORNER) --lib $(LIB)
-	$(STAGE) pins $(IRIS) check pins --corner $(CORNER) --lib $(LIB)
-	$(STAGE) synth $(PYTHON) -m iris.checks.synth --liberty $(LIB)
-	$(STAGE) synth-built $(PYTHON) -m iris.checks.synth --liberty $(BUILT_LIB)
+	$(STAGE) adapter $(IRIS) check adapter
+	$(STAGE) kit $(IRIS) check kit --lib $(LIBS)
+	$(STAGE) pins-tt $(IRIS) check pins --corner tt --lib lib/iris_seq_tt.lib
+	$(STAGE) pins-ff $(IRIS) check pins --corner ff --lib lib/iris_seq_ff.lib --no-fresh
+	$(STAGE) pins-ss $(IRIS) check pins --corner ss --lib lib/iris_seq_ss.lib --no-fresh
+	$(STAGE) synth sh -c 'for lib in $(LIBS) $(LIBS:lib/%=build/lib/%); do \
+	    $(PYTHON) -m iris.checks.synth --liberty $$lib || exit 1; done'
 
 signoff:
 	$(STAGE) signoff signoff run signoff/iris_cells.toml

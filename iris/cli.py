@@ -10,7 +10,7 @@ from pathlib import Path
 from iris import ROOT, IrisError, kit, liberty, pincap, write_text
 from iris.run import Stopped
 
-SAMPLE = ["DFFHQNx2_ASAP7_75t_R", "DLLx1_ASAP7_75t_R"]
+DEFAULT_SAMPLE = "run"
 
 
 def _say(text: str) -> None:
@@ -19,10 +19,14 @@ def _say(text: str) -> None:
 
 def _pincap(args) -> int:
     started = time.monotonic()
-    summary = pincap.characterise(args.cells, args.corner, Path(args.build), args.workers,
-                                  progress=_say)
-    for cell, records in summary["cells"].items():
-        print(f"{cell} {args.corner}: {len(records)} records")
+    sample = pincap.load_sample(args.sample)
+    corners = args.corner or sample.corners
+    cells = args.cells or sample.cells
+    _say(f"sample {sample.name}: {' '.join(cells)} at {' '.join(corners)}")
+    summary = pincap.characterise(cells, corners, Path(args.build), args.workers,
+                                  progress=_say, sample=sample)
+    for (corner, cell), records in summary["records"].items():
+        print(f"{cell} {corner}: {len(records)} records")
     print(f"pincap: {summary['decks']} decks, {summary['points']} points, "
           f"{summary['cached']} from cache, {time.monotonic() - started:.1f} s")
     return 0
@@ -30,32 +34,46 @@ def _pincap(args) -> int:
 
 def _liberty(args) -> int:
     command = f"iris liberty --corner {args.corner}"
-    path = liberty.write_library(args.cells, args.corner, Path(args.build), Path(args.out), command)
+    cells = args.cells or pincap.load_sample(DEFAULT_SAMPLE).cells
+    path = liberty.write_library(cells, args.corner, Path(args.build), Path(args.out), command)
     print(f"liberty: wrote {path}")
     return 0
 
 
 def _report(args) -> int:
     from iris.checks import kitref
-    median, rows, problems = kitref.run(args.lib, args.corner)
+    median, medians, rows, problems = kitref.run(args.lib)
     commit = _commit(Path(args.out))
-    lines = [f"| Cell | Pin | Edge | iris (fF) | kit (fF) | Error (%) |", "|---|---|---|---|---|---|"]
+    lines = ["| Corner | Cell | Pin | Edge | iris (fF) | kit (fF) | Error (%) | iris range (fF) "
+             "| kit range (fF) |", "|---|---|---|---|---|---|---|---|---|"]
     for row in rows:
-        lines.append(f"| {row['cell']} | {row['pin']} | {row['edge']} | {row['ours_ff']:.4f} "
-                     f"| {row['kit_ff']:.4f} | {row['error_pct']:+.2f} |")
+        lines.append(f"| {row['corner']} | {row['cell']} | {row['pin']} | {row['edge']} "
+                     f"| {row['ours_ff']:.4f} | {row['kit_ff']:.4f} | {row['error_pct']:+.2f} "
+                     f"| {_range(row['ours_range'])} | {_range(row['kit_range'])} |")
+    corners = [f"| {corner} | {value:.2f} | {sum(1 for row in rows if row['corner'] == corner)} |"
+               for corner, value in medians.items()]
     records = []
-    for cell in sorted({row["cell"] for row in rows}):
-        for record in pincap.read_records(Path(args.build), args.corner, cell):
-            if record["slew_ps"] == pincap.LIBERTY_SLEW_PS:
-                records.append(f"| {cell} | {record['pin']} | {record['edge']} | {record['state']} "
-                               f"| {record['total_ff']:.4f} | {record['static_ff']:.4f} "
-                               f"| {record['miller_ff']:+.4f} | {record['window_ff']:.4f} |")
-    text = TEMPLATE.format(corner=args.corner, commit=commit, median=median,
-                           count=len(rows), table="\n".join(lines), lib=args.lib,
-                           states="\n".join(records), slew=pincap.LIBERTY_SLEW_PS)
+    for corner in medians:
+        for cell in sorted({row["cell"] for row in rows if row["corner"] == corner}):
+            for record in pincap.read_records(Path(args.build), corner, cell):
+                if record["slew_ps"] != pincap.LIBERTY_SLEW_PS:
+                    continue
+                static = (f"{record['static_ff']:.4f} | {record['miller_ff']:+.4f}"
+                          if "static_ff" in record else "not measured | not measured")
+                records.append(f"| {corner} | {cell} | {record['pin']} | {record['edge']} "
+                               f"| {record['state']} | {record['total_ff']:.4f} | {static} "
+                               f"| {record['window_ff']:.4f} | {100 * record['end_share']:.3f} |")
+    text = TEMPLATE.format(commit=commit, median=median, count=len(rows),
+                           corners="\n".join(corners), table="\n".join(lines),
+                           libs=" ".join(args.lib), states="\n".join(records),
+                           slew=pincap.LIBERTY_SLEW_PS, end=100 * pincap.END_SHARE)
     write_text(Path(args.out), text)
     print(f"report: kit median error {median:.2f} % over {len(rows)} pin edges, wrote {args.out}")
     return 0
+
+
+def _range(pair) -> str:
+    return f"{pair[0]:.4f} to {pair[1]:.4f}"
 
 
 def _commit(report: Path, root: Path = ROOT) -> str:
@@ -79,25 +97,34 @@ def _commit(report: Path, root: Path = ROOT) -> str:
 
 TEMPLATE = """# iris-ladder report
 
-This file is generated by `make report` from the committed library and the measured records.
+This file is generated by `make report` from the committed libraries and the measured records.
 
 ## Pin capacitance against the kit
 
-The median error of the per-cell library against the kit's shipped NLDM pin capacitances at
-{corner} is {median:.2f} % over {count} pin edges. The limit is 25 % for plain netlists.
-These figures were made by `make report` (which runs `iris report --corner {corner} --lib {lib}`)
-at commit {commit}.
+The median error of the per-cell libraries against the kit's shipped NLDM pin capacitances is
+{median:.2f} % over {count} pin edges, every cell, pin, edge and corner taken together. The limit
+is 25 % for plain netlists, and it gates `rise_capacitance` and `fall_capacitance` only.
+These figures were made by `make report` (which runs `iris report --lib {libs}`) at commit
+{commit}.
+
+| Corner | Median error (%) | Pin edges |
+|---|---|---|
+{corners}
+
+The ranges run from the least to the largest state at {slew} ps. They are reported beside the
+kit's ranges and are not gated.
 
 {table}
 
 ## Every state at {slew} ps
 
 Total, static and Miller capacitance of each measured state, and the ramp-window capacitance
-that the ladder models will use as the end load, all in fF. The Liberty value of a pin and edge
-is the largest total.
+that the ladder models will use as the end load, all in fF. The last column is the source
+current at the end of the window as a share of its peak, which must stay under {end:g} %. The
+Liberty value of a pin and edge is the largest total.
 
-| Cell | Pin | Edge | State | Total | Static | Miller | Ramp window |
-|---|---|---|---|---|---|---|---|
+| Corner | Cell | Pin | Edge | State | Total | Static | Miller | Ramp window | End current (%) |
+|---|---|---|---|---|---|---|---|---|---|
 {states}
 """
 
@@ -106,18 +133,24 @@ def _check(args) -> int:
     problems = []
     if args.what == "kit":
         from iris.checks import kitref
-        median, rows, problems = kitref.run(args.lib, args.corner)
+        median, medians, rows, problems = kitref.run(args.lib)
         for row in rows:
-            print(f"  {row['cell']}/{row['pin']} {row['edge']}: {row['ours_ff']:.4f} fF, "
-                  f"kit {row['kit_ff']:.4f} fF, {row['error_pct']:+.2f} %")
-        print(f"kit check: median error {median:.2f} % over {len(rows)} pin edges")
+            print(f"  {row['corner']} {row['cell']}/{row['pin']} {row['edge']}: "
+                  f"{row['ours_ff']:.4f} fF, kit {row['kit_ff']:.4f} fF, {row['error_pct']:+.2f} %; "
+                  f"range {_range(row['ours_range'])} fF, kit {_range(row['kit_range'])} fF")
+        for corner, value in medians.items():
+            count = sum(1 for row in rows if row["corner"] == corner)
+            print(f"kit check: {corner} median error {value:.2f} % over {count} pin edges")
+        print(f"kit check: median error {median:.2f} % over {len(rows)} pin edges, every corner")
     elif args.what == "pins":
         from iris.checks import pins
-        problems, fresh = pins.run(args.lib, args.corner, Path(args.build), not args.no_fresh)
+        if len(args.lib) != 1:
+            raise IrisError("the pin check reads one library a run")
+        problems, fresh = pins.run(args.lib[0], args.corner, Path(args.build), not args.no_fresh)
         for edge, value in fresh.items():
             print(f"  second run {pins.FRESH_PIN[0]}/{pins.FRESH_PIN[1]} {edge}: {value:.6f} fF")
     elif args.what == "adapter":
-        for cell in args.cells:
+        for cell in args.cells or pincap.load_sample(DEFAULT_SAMPLE).cells:
             kit.compare_devices(cell, Path(args.build) / "netlists" / f"{cell}.sp")
             print(f"  {cell}: every device matches the kit in model, L and nfin")
     for problem in problems:
@@ -130,15 +163,19 @@ def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="iris")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    def common(sub, lib=False):
-        sub.add_argument("--corner", default="tt", choices=sorted(kit.CORNER_CARDS))
-        sub.add_argument("--cells", nargs="+", default=SAMPLE)
+    def common(sub, lib=False, corner=True):
+        if corner:
+            sub.add_argument("--corner", default="tt", choices=sorted(kit.CORNER_CARDS))
+        sub.add_argument("--cells", nargs="+")
         sub.add_argument("--build", default=str(ROOT / "build"))
         if lib:
-            sub.add_argument("--lib", required=True)
+            sub.add_argument("--lib", nargs="+", required=True)
 
     sub = commands.add_parser("pincap", help="measure pin capacitance")
-    common(sub)
+    common(sub, corner=False)
+    sub.add_argument("--sample", default=DEFAULT_SAMPLE)
+    sub.add_argument("--corner", nargs="+", choices=sorted(kit.CORNER_CARDS),
+                     help="narrow the sample's corners")
     sub.add_argument("--workers", type=int, default=2)
     sub.set_defaults(run=_pincap)
 
@@ -148,14 +185,14 @@ def main(argv=None) -> int:
     sub.set_defaults(run=_liberty)
 
     sub = commands.add_parser("report", help="write the pin capacitance report")
-    common(sub, lib=True)
+    common(sub, lib=True, corner=False)
     sub.add_argument("--out", default=str(ROOT / "doc" / "report.md"))
     sub.set_defaults(run=_report)
 
     sub = commands.add_parser("check", help="run one of the project's checks")
     sub.add_argument("what", choices=["kit", "pins", "adapter"])
     common(sub)
-    sub.add_argument("--lib")
+    sub.add_argument("--lib", nargs="+")
     sub.add_argument("--no-fresh", action="store_true")
     sub.set_defaults(run=_check)
 
@@ -165,7 +202,7 @@ def main(argv=None) -> int:
     try:
         if Path(args.build).exists() and not Path(args.build).is_dir():
             raise IrisError(f"--build {args.build} is a file, not a folder")
-        pincap.unique_cells(args.cells)
+        pincap.unique_cells(args.cells or [])
         return args.run(args)
     except Stopped as error:
         print(f"iris: {error}", file=sys.stderr)

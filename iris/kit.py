@@ -25,20 +25,20 @@ class Kit:
         return self.pdk / "models" / "osdi" / "bsimcmg.osdi"
 
     def model_card(self, corner: str) -> Path:
-        return self.pdk / "models" / "ngspice" / f"7nm_{_card(corner)}.pm"
+        return self.pdk / "models" / "ngspice" / f"7nm_{corner_card(corner)}.pm"
 
     def netlist(self, flavour: str) -> Path:
         return self.pdk / "netlist" / f"asap7sc7p5t_28_{flavour}.sp"
 
     def liberty(self, flavour: str, corner: str) -> Path:
-        name = f"asap7sc7p5t_SEQ_{FLAVOURS[flavour]}_{_card(corner)}_nldm_220123.lib"
+        name = f"asap7sc7p5t_SEQ_{FLAVOURS[flavour]}_{corner_card(corner)}_nldm_220123.lib"
         return self.platform / "lib" / "NLDM" / name
 
     def lef(self, flavour: str) -> Path:
         return self.platform / "lef" / f"asap7sc7p5t_28_{flavour}_1x_220121a.lef"
 
 
-def _card(corner: str) -> str:
+def corner_card(corner: str) -> str:
     if corner not in CORNER_CARDS:
         raise IrisError(f"unknown corner '{corner}' (known: {', '.join(CORNER_CARDS)})")
     return CORNER_CARDS[corner]
@@ -345,8 +345,11 @@ def kit_pin_capacitance(cell: str, corner: str, kit: Kit | None = None) -> dict:
     for pin in _kit_cell_group(cell, corner, kit).get_groups("pin"):
         if pin["direction"] != "input":
             continue
-        result[str(pin.args[0])] = {"rise": float(pin["rise_capacitance"]),
-                                    "fall": float(pin["fall_capacitance"])}
+        entry = {}
+        for edge in ("rise", "fall"):
+            entry[edge] = float(pin[f"{edge}_capacitance"])
+            entry[f"{edge}_range"] = tuple(float(value) for value in pin[f"{edge}_capacitance_range"])
+        result[str(pin.args[0])] = entry
     return result
 
 

@@ -7,6 +7,9 @@ from iris import IrisError, kit, pincap, write_text
 GENERATOR = "iris liberty"
 HEADER_LAST = "default_operating_conditions"
 
+# Liberty takes these as bare words (L, H, N, T, X), not strings
+BARE = {"clear_preset_var1", "clear_preset_var2"}
+
 
 def _format_value(value) -> str:
     if isinstance(value, list):
@@ -34,14 +37,23 @@ def cell_entry(spec: pincap.CellSpec, values: dict, area: float) -> dict:
         if pin not in values:
             raise IrisError(f"{spec.name}: no measured value for pin {pin}")
         rise, fall = values[pin]["rise"], values[pin]["fall"]
+        ranges = {}
+        for edge in pincap.EDGES:
+            least, largest = values[pin][f"{edge}_range"]
+            if not least <= largest == values[pin][edge]:
+                raise IrisError(f"{spec.name}/{pin}: {edge} range ({least}, {largest}) does not "
+                                f"end at the {edge} capacitance {values[pin][edge]}")
+            ranges[f"{edge}_range"] = (_capacitance(least), _capacitance(largest))
         inputs.append({"name": pin, "clock": pin in spec.clocks, "rise": _capacitance(rise),
-                       "fall": _capacitance(fall), "capacitance": _capacitance(max(rise, fall))})
+                       "fall": _capacitance(fall), "capacitance": _capacitance(max(rise, fall)),
+                       **ranges})
     outputs = [{"name": name, "function": function} for name, function in spec.outputs.items()]
     if spec.group not in ("ff", "latch"):
         raise IrisError(f"{spec.name}: storage group '{spec.group}' is not ff or latch")
     return {"name": spec.name, "area": f"{area:g}", "inputs": inputs, "outputs": outputs,
             "group": spec.group, "state": ",".join(spec.group_state),
-            "group_attributes": list(spec.group_attributes.items())}
+            "group_attributes": [(key, value if key in BARE else f'"{value}"')
+                                 for key, value in spec.group_attributes.items()]}
 
 
 def render(library: str, header: dict, cells: list, command: str) -> str:

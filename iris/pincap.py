@@ -20,13 +20,17 @@ TAIL_PS = 200.0
 STEPS_PER_RAMP = 50
 HOLD = "1u"
 STORAGE_BAND = (0.1, 0.9)
+END_SHARE = 0.01
 EDGES = ("rise", "fall")
+COPIES = ("full", "held")
 PACKAGE = Path(__file__).parent
 CELL_TABLE = PACKAGE / "cells.toml"
+SAMPLES = PACKAGE / "samples.toml"
 
 # Files whose change can change a measured value; records carry their digest
 MEASURING_CODE = ("run.py", "pincap.py", "kit.py", "templates/pincap.sp", "cells.toml")
-RECORD_VALUES = ("total_ff", "window_ff", "static_ff", "miller_ff")
+RECORD_VALUES = ("total_ff", "window_ff", "end_share")
+HELD_VALUES = ("static_ff", "miller_ff")
 
 TEMPLATES = jinja2.Environment(
     loader=jinja2.FileSystemLoader(Path(__file__).parent / "templates"),
@@ -39,6 +43,13 @@ class Latch:
     open: str
     high: str
     low: str
+    forced: str | None = None
+
+    def free(self, levels: dict) -> bool:
+        """Opaque and not set by an asynchronous pin, so it keeps whatever it stored."""
+        if evaluate(self.open, levels):
+            return False
+        return self.forced is None or not evaluate(self.forced, levels)
 
 
 @dataclass
@@ -113,8 +124,8 @@ def states(spec: CellSpec, pin: str, edge: str) -> list:
     for combination in itertools.product((0, 1), repeat=len(others)):
         levels = dict(zip(others, combination))
         every = dict(levels, **{pin: start})
-        opaque = [latch for latch in spec.latches if not evaluate(latch.open, every)]
-        for stored in ((0, 1) if opaque else (None,)):
+        free = [latch for latch in spec.latches if latch.free(every)]
+        for stored in ((0, 1) if free else (None,)):
             found.append(State(levels, stored))
     return found
 
@@ -186,20 +197,24 @@ class Corner:
 
 
 def build_deck(spec: CellSpec, netlist_path: Path, pin: str, corner: Corner,
-               slews_ps=SLEWS_PS, require_devices: bool = True, copies=("full", "held"),
+               edges=EDGES, slews_ps=SLEWS_PS, copies=COPIES, require_devices: bool = True,
                only: dict | None = None, steps_per_ramp: int = STEPS_PER_RAMP,
-               name: str = "pincap") -> Deck:
-    """One deck a pin: every state, both edges, full and held copy, every slew."""
+               name: str | None = None, profile: bool = False) -> Deck:
+    """Every state of the given edges and copies as parallel instances, every slew a point."""
     netlist = kit.read_cell(netlist_path, spec.name, require_devices=require_devices)
     for port in netlist.ports:
         if port.upper() not in kit.SUPPLIES and port not in spec.inputs and port not in spec.outputs:
             raise IrisError(f"{spec.name}: port {port} is neither an input nor an output")
+    unknown = [word for word in (*edges, *copies) if word not in EDGES + COPIES]
+    if unknown or not edges or not copies or not slews_ps:
+        raise IrisError(f"{spec.name}/{pin}: a deck needs edges, copies and slews, "
+                        f"not {list(edges)}, {list(copies)} and {list(slews_ps)}")
     held_name, held_text, held_nets = held_subckt(netlist, pin)
     span = corner.slew_high - corner.slew_low
 
     # instances
     instances = []
-    for edge in EDGES:
+    for edge in edges:
         for number, state in enumerate(states(spec, pin, edge)):
             if only is not None and only.get(edge) != state.label:
                 continue
@@ -223,7 +238,7 @@ def build_deck(spec: CellSpec, netlist_path: Path, pin: str, corner: Corner,
                 every = dict(state.levels, **{pin: 0 if edge == "rise" else 1})
                 initial, probes = [], []
                 for latch in spec.latches:
-                    holds = state.stored is not None and not evaluate(latch.open, every)
+                    holds = state.stored is not None and latch.free(every)
                     for side, net in (("h", latch.high), ("l", latch.low)):
                         expected = None
                         if holds:
@@ -231,8 +246,9 @@ def build_deck(spec: CellSpec, netlist_path: Path, pin: str, corner: Corner,
                         probes.append({"name": f"s_{label}_{latch.name}_{side}",
                                        "node": _probe_node(netlist, net), "latch": latch.name,
                                        "side": side, "expected": expected})
+
                     # set one node a storage net: .ic on every piece of it stalls the operating point
-                    if state.stored is not None and not evaluate(latch.open, every):
+                    if holds:
                         for net, level in ((latch.high, state.stored), (latch.low, 1 - state.stored)):
                             initial.append((_probe_node(netlist, net), _number(level * corner.vdd)))
                 instances.append({
@@ -241,6 +257,8 @@ def build_deck(spec: CellSpec, netlist_path: Path, pin: str, corner: Corner,
                     "start": _number(0 if edge == "rise" else corner.vdd),
                     "end": _number(corner.vdd if edge == "rise" else 0),
                 })
+    if not instances:
+        raise IrisError(f"{spec.name}/{pin}: no state to measure for {only}")
 
     # points
     points = []
@@ -250,7 +268,7 @@ def build_deck(spec: CellSpec, netlist_path: Path, pin: str, corner: Corner,
         stop = (START_PS + ramp + TAIL_PS) * 1e-12
         measures = []
         for inst in instances:
-            measures += [f"qt_{inst['name']}", f"qw_{inst['name']}"]
+            measures += [f"{kind}_{inst['name']}" for kind in ("qt", "qw", "ipk", "iend")]
             measures += [probe["name"] for probe in inst["probes"]]
         points.append({"index": index, "slew": slew, "t0": _number(t0), "t1": _number(t1),
                        "stop": _number(stop), "step": _number(ramp * 1e-12 / steps_per_ramp),
@@ -259,10 +277,12 @@ def build_deck(spec: CellSpec, netlist_path: Path, pin: str, corner: Corner,
         cell=spec.name, pin=pin, corner=corner.name, model_card=corner.model_card,
         netlist=Path(netlist_path).resolve(), options=OPTIONS, temp=_number(corner.temp),
         vdd=_number(corner.vdd), hold=f"{HOLD}F", held_subckt=held_text,
-        instances=instances, points=points)
+        instances=instances, points=points, profile=profile)
     inputs = [path for path in (corner.osdi, corner.model_card, netlist_path) if path is not None]
+    if name is None:
+        name = deck_name(corner.name, spec.name, pin, edges, copies)
     return Deck(
-        name=f"{name}/{corner.name}/{spec.name}/{pin}", text=text, inputs=inputs,
+        name=name, text=text, inputs=inputs,
         points=[Point(p["index"], f"slew {p['slew']} ps", float(p["stop"]), p["measures"])
                 for p in points],
         osdi=corner.osdi,
@@ -270,8 +290,38 @@ def build_deck(spec: CellSpec, netlist_path: Path, pin: str, corner: Corner,
               "instances": instances, "slews": list(slews_ps), "held_nets": held_nets})
 
 
+def deck_name(corner: str, cell: str, pin: str, edges=EDGES, copies=COPIES,
+              state: str | None = None) -> str:
+    parts = ["pincap", corner, cell, pin]
+    if tuple(edges) != EDGES:
+        parts.append("+".join(edges))
+    if state is not None:
+        parts.append(state.replace(" ", ","))
+    if tuple(copies) != COPIES:
+        parts.append("+".join(copies))
+    return "/".join(parts)
+
+
+def pin_decks(spec: CellSpec, netlist_path: Path, pin: str, corner: Corner, plan: dict) -> list:
+    """A deck of the full copy over the plan's slews for each edge and state, and one of the
+    held copy at the Liberty slew where the plan holds it."""
+    decks = []
+    for edge in EDGES:
+        for state in states(spec, pin, edge):
+            runs = [(("full",), plan["slews"])]
+            if plan["held"]:
+                runs.append((("held",), (LIBERTY_SLEW_PS,)))
+            for copies, slews in runs:
+                decks.append(build_deck(
+                    spec, netlist_path, pin, corner, edges=(edge,), slews_ps=slews,
+                    copies=copies, only={edge: state.label},
+                    name=deck_name(corner.name, spec.name, pin, (edge,), copies, state.label)))
+    return decks
+
+
 def records_of(deck: Deck, result: dict) -> list:
-    """Turn measured charges into capacitances, and hold every storage net to its band."""
+    """Turn measured charges into capacitances, and hold every storage net to its band and
+    every source current to its end share."""
     meta = deck.meta
     vdd = meta["vdd"]
     low, high = STORAGE_BAND[0] * vdd, STORAGE_BAND[1] * vdd
@@ -281,10 +331,10 @@ def records_of(deck: Deck, result: dict) -> list:
         for inst in meta["instances"]:
             sign = -1.0 if inst["edge"] == "rise" else 1.0
             state = inst["state"]
+            where = (f"{meta['cell']} {meta['pin']} {inst['edge']} {inst['label']} at "
+                     f"{meta['corner']}, slew {slew} ps, {inst['copy']} copy")
             for probe in inst["probes"]:
                 level = values[probe["name"]]
-                where = (f"{meta['cell']} {meta['pin']} {inst['edge']} {inst['label']} "
-                         f"slew {slew} ps, {inst['copy']} copy")
                 if low < level < high:
                     raise IrisError(f"{where}: storage net of {probe['latch']} sits at "
                                     f"{level:.3f} V, inside {STORAGE_BAND[0]:.0%} to "
@@ -293,35 +343,61 @@ def records_of(deck: Deck, result: dict) -> list:
                 if expected is not None and (level >= high) != bool(expected):
                     raise IrisError(f"{where}: {probe['latch']} lost its stored value "
                                     f"(storage net at {level:.3f} V)")
+            share = end_share(values[f"ipk_{inst['name']}"], values[f"iend_{inst['name']}"], where)
             key = (inst["edge"], inst["label"], slew)
             entry = by_key.setdefault(key, {
                 "cell": meta["cell"], "pin": meta["pin"], "corner": meta["corner"],
                 "edge": inst["edge"], "state": inst["label"], "levels": state.levels,
                 "stored": state.stored, "slew_ps": slew})
             total = sign * values[f"qt_{inst['name']}"] / vdd * 1e15
-            window = sign * values[f"qw_{inst['name']}"] / vdd * 1e15
             if inst["copy"] == "full":
                 entry["total_ff"] = total
-                entry["window_ff"] = window
+                entry["window_ff"] = sign * values[f"qw_{inst['name']}"] / vdd * 1e15
+                entry["end_share"] = share
             else:
                 entry["static_ff"] = total
-    records = []
+    return list(by_key.values())
+
+
+def end_share(peak: float, end: float, where: str) -> float:
+    """The source current at the end of the window over its peak, under END_SHARE."""
+    if not peak > 0:
+        raise IrisError(f"{where}: the source drew no current (peak {peak:g} A)")
+    share = abs(end) / peak
+    if share >= END_SHARE:
+        raise IrisError(f"{where}: the source current at the end of the window is "
+                        f"{share:.2%} of its peak ({abs(end):.3g} A of {peak:.3g} A), not under "
+                        f"{END_SHARE:.0%}, so the charge is cut short")
+    return share
+
+
+def merged(records: list) -> list:
+    """Full and held copies of one state and slew joined, with the Miller part."""
+    by_key = {}
+    for record in records:
+        key = (record["pin"], record["edge"], record["state"], record["slew_ps"])
+        entry = by_key.setdefault(key, {})
+        for name, value in record.items():
+            if name in entry and entry[name] != value:
+                raise IrisError(f"{record['cell']} {' '.join(map(str, key))} ps: {name} was "
+                                f"measured twice")
+            entry[name] = value
     for entry in by_key.values():
-        if "static_ff" in entry:
+        if "static_ff" in entry and "total_ff" in entry:
             entry["miller_ff"] = entry["total_ff"] - entry["static_ff"]
-        records.append(entry)
-    return records
+    return list(by_key.values())
 
 
-def largest_states(records: list, slew_ps: float = LIBERTY_SLEW_PS) -> dict:
-    """The record of the largest state at the Liberty slew, per pin and edge."""
+def largest_states(records: list, slew_ps: float = LIBERTY_SLEW_PS, smallest: bool = False) -> dict:
+    """The record of the largest (or least) state at the Liberty slew, per pin and edge."""
     values = {}
     for record in records:
         if record["slew_ps"] != slew_ps:
             continue
         pin = values.setdefault(record["pin"], {})
         best = pin.get(record["edge"])
-        if best is None or record["total_ff"] > best["total_ff"]:
+        if best is None or (record["total_ff"] < best["total_ff"] if smallest
+                            else record["total_ff"] > best["total_ff"]):
             pin[record["edge"]] = record
     for name, pin in values.items():
         missing = [edge for edge in EDGES if edge not in pin]
@@ -331,8 +407,15 @@ def largest_states(records: list, slew_ps: float = LIBERTY_SLEW_PS) -> dict:
 
 
 def liberty_values(records: list, slew_ps: float = LIBERTY_SLEW_PS) -> dict:
-    return {name: {edge: pin[edge]["total_ff"] for edge in EDGES}
-            for name, pin in largest_states(records, slew_ps).items()}
+    """Each pin's largest state per edge, and the range from its least state."""
+    largest = largest_states(records, slew_ps)
+    least = largest_states(records, slew_ps, smallest=True)
+    values = {}
+    for name, pin in largest.items():
+        values[name] = {edge: pin[edge]["total_ff"] for edge in EDGES}
+        for edge in EDGES:
+            values[name][f"{edge}_range"] = (least[name][edge]["total_ff"], pin[edge]["total_ff"])
+    return values
 
 
 def record_path(build: Path, corner: str, cell: str) -> Path:
@@ -363,54 +446,143 @@ def unique_cells(cells: list) -> list:
     return list(cells)
 
 
-def characterise(cells: list, corner_name: str, build: Path, workers: int = 2,
-                 progress=None) -> dict:
-    """Measure every input of the given cells at one corner and write their records."""
+# Samples and plans
+
+@dataclass
+class Sample:
+    name: str
+    cells: list
+    corners: list
+    slews: list
+    held: bool
+    more: list
+
+    def plan(self, cell: str, corner: str, spec: CellSpec) -> dict:
+        """Slews and held copies of every input of a cell at one corner."""
+        plan = {pin: {"slews": list(self.slews), "held": self.held} for pin in spec.inputs}
+        for extra in self.more:
+            if corner not in extra.get("corners", self.corners):
+                continue
+            for name in extra.get("pins", []):
+                owner, _, pin = name.partition("/")
+                if owner != cell:
+                    continue
+                if pin not in plan:
+                    raise IrisError(f"sample {self.name}: {cell} has no input {pin}")
+                if "slews" in extra:
+                    plan[pin]["slews"] = sorted(set(plan[pin]["slews"]) | set(extra["slews"]))
+                if extra.get("held"):
+                    plan[pin]["held"] = True
+        return check_plan(spec, plan, f"sample {self.name}")
+
+
+def load_sample(name: str, path: Path | None = None) -> Sample:
+    path = Path(path or SAMPLES)
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise IrisError(f"sample table {path} is unreadable: {error}") from error
+    if name not in data:
+        raise IrisError(f"sample '{name}' is not in {path} (known: {', '.join(sorted(data))})")
+    entry = data[name]
+    try:
+        sample = Sample(name, list(entry["cells"]), list(entry["corners"]), list(entry["slews"]),
+                        bool(entry["held"]), list(entry.get("more", [])))
+    except (KeyError, TypeError) as error:
+        raise IrisError(f"{path}: sample {name} is incomplete: {error}") from error
+    for corner in sample.corners + [c for extra in sample.more for c in extra.get("corners", [])]:
+        kit.corner_card(corner)
+    for extra in sample.more:
+        for pin in extra.get("pins", []):
+            if pin.partition("/")[0] not in sample.cells:
+                raise IrisError(f"{path}: sample {name} names {pin}, whose cell it does not hold")
+    return sample
+
+
+def check_plan(spec: CellSpec, plan, where: str) -> dict:
+    """Every input, at least the Liberty slew, known slews only, held as true or false."""
+    if not isinstance(plan, dict) or sorted(plan) != sorted(spec.inputs):
+        pins = sorted(plan) if isinstance(plan, dict) else plan
+        raise IrisError(f"{where}: the plan of {spec.name} covers {pins}, not its inputs "
+                        f"{sorted(spec.inputs)}")
+    for pin, entry in plan.items():
+        slews = entry.get("slews") if isinstance(entry, dict) else None
+        held = entry.get("held") if isinstance(entry, dict) else None
+        if (not isinstance(slews, list) or not isinstance(held, bool)
+                or not all(isinstance(slew, int) and not isinstance(slew, bool) for slew in slews)):
+            raise IrisError(f"{where}: the plan of {spec.name}/{pin} is garbled: {entry!r}")
+        if LIBERTY_SLEW_PS not in slews or not set(slews) <= set(SLEWS_PS) or len(set(slews)) != len(slews):
+            raise IrisError(f"{where}: the plan of {spec.name}/{pin} has slews {slews}, which must "
+                            f"hold {LIBERTY_SLEW_PS} ps and only {list(SLEWS_PS)}")
+    return plan
+
+
+def full_plan(spec: CellSpec) -> dict:
+    return {pin: {"slews": list(SLEWS_PS), "held": True} for pin in spec.inputs}
+
+
+def characterise(cells: list, corners: list, build: Path, workers: int = 2, progress=None,
+                 sample: Sample | None = None) -> dict:
+    """Measure every input of the given cells at each corner and write their records."""
     build = Path(build)
     specs = load_cells()
-    decks = []
-    for cell in unique_cells(cells):
-        if cell not in specs:
-            raise IrisError(f"cell {cell} is not in the project's cell table")
-        check_storage(specs[cell], corner_name)
-        netlist = kit.write_netlist(cell, build / "netlists")
-        corner = Corner.from_kit(corner_name, kit.flavour_of(cell))
-        for pin in specs[cell].inputs:
-            decks.append(build_deck(specs[cell], netlist, pin, corner))
+    decks, plans = [], {}
+    for corner_name in corners:
+        for cell in unique_cells(cells):
+            if cell not in specs:
+                raise IrisError(f"cell {cell} is not in the project's cell table")
+            spec = specs[cell]
+            check_storage(spec, corner_name)
+            netlist = kit.write_netlist(cell, build / "netlists")
+            corner = Corner.from_kit(corner_name, kit.flavour_of(cell))
+            plan = sample.plan(cell, corner_name, spec) if sample else full_plan(spec)
+            plans[corner_name, cell] = plan
+            for pin in spec.inputs:
+                decks += pin_decks(spec, netlist, pin, corner, plan[pin])
     if progress:
         progress(f"{len(decks)} decks, {sum(len(deck.points) for deck in decks)} points, "
                  f"{workers} workers")
     results = run_decks(decks, build, workers, progress)
-    by_cell = {}
+    measured = {key: [] for key in plans}
     for deck, result in zip(decks, results):
-        by_cell.setdefault(deck.meta["cell"], []).extend(records_of(deck, result))
+        measured[deck.meta["corner"], deck.meta["cell"]] += records_of(deck, result)
     code = code_digest()
-    for cell, records in by_cell.items():
+    written = {}
+    for (corner_name, cell), records in measured.items():
+        records = merged(records)
         path = record_path(build, corner_name, cell)
-        check_records(specs[cell], corner_name, records, str(path))
+        check_records(specs[cell], corner_name, records, plans[corner_name, cell], str(path))
         path.parent.mkdir(parents=True, exist_ok=True)
         write_text(path, json.dumps({"cell": cell, "corner": corner_name, "code": code,
-                                     "records": records}, indent=1, allow_nan=False))
+                                     "plan": plans[corner_name, cell], "records": records},
+                                    indent=1, allow_nan=False))
+        written[corner_name, cell] = records
     return {"decks": len(decks), "points": sum(len(deck.points) for deck in decks),
-            "cached": sum(1 for result in results if result["cached"]), "cells": by_cell}
+            "cached": sum(1 for result in results if result["cached"]), "records": written}
 
 
-def expected_records(spec: CellSpec) -> set:
-    """Pin, edge, state and slew of every record that a cell's decks measure."""
-    return {(pin, edge, state.label, slew)
+def expected_records(spec: CellSpec, plan: dict) -> dict:
+    """Pin, edge, state and slew of every record that a plan measures, and whether it holds
+    the static and Miller parts."""
+    return {(pin, edge, state.label, slew): plan[pin]["held"] and slew == LIBERTY_SLEW_PS
             for pin in spec.inputs for edge in EDGES
-            for state in states(spec, pin, edge) for slew in SLEWS_PS}
+            for state in states(spec, pin, edge) for slew in plan[pin]["slews"]}
 
 
-def check_records(spec: CellSpec, corner: str, records: list, where: str) -> None:
-    """Every record that the cell's decks measure, once, with finite values."""
+def _finite(value) -> bool:
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)
+
+
+def check_records(spec: CellSpec, corner: str, records: list, plan: dict, where: str) -> None:
+    """Every record that the plan measures, once, with finite values."""
+    check_plan(spec, plan, where)
+    expected = expected_records(spec, plan)
     found = set()
     for record in records:
         if not isinstance(record, dict):
             raise IrisError(f"{where}: a record is {type(record).__name__}, not a table")
         try:
             key = (record["pin"], record["edge"], record["state"], record["slew_ps"])
-            values = [record[name] for name in RECORD_VALUES]
             cell, at = record["cell"], record["corner"]
         except KeyError as error:
             raise IrisError(f"{where}: a record lacks {error}") from error
@@ -419,14 +591,24 @@ def check_records(spec: CellSpec, corner: str, records: list, where: str) -> Non
         name = f"{key[0]} {key[1]} {key[2]} at {key[3]} ps"
         if (cell, at) != (spec.name, corner):
             raise IrisError(f"{where}: record {name} is of {cell} at {at}")
-        for label, value in zip(RECORD_VALUES, values):
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-                raise IrisError(f"{where}: record {name} has {label} {value!r}")
         if key in found:
             raise IrisError(f"{where}: record {name} stands twice")
         found.add(key)
-    expected = expected_records(spec)
-    for label, keys in (("missing", expected - found), ("not measured by the cell's decks", found - expected)):
+        if key not in expected:
+            continue
+        wanted = RECORD_VALUES + (HELD_VALUES if expected[key] else ())
+        for label in RECORD_VALUES + HELD_VALUES:
+            if label in wanted and label not in record:
+                raise IrisError(f"{where}: record {name} lacks '{label}'")
+            if label in wanted and not _finite(record[label]):
+                raise IrisError(f"{where}: record {name} has {label} {record[label]!r}")
+            if label not in wanted and label in record:
+                raise IrisError(f"{where}: record {name} has {label}, which its plan does not measure")
+        if not 0 <= record["end_share"] < END_SHARE:
+            raise IrisError(f"{where}: record {name} has end_share {record['end_share']!r}, "
+                            f"not under {END_SHARE:.0%}")
+    for label, keys in (("missing", set(expected) - found),
+                        ("not measured by the plan", found - set(expected))):
         if keys:
             pin, edge, state, slew = sorted(keys, key=str)[0]
             raise IrisError(f"{where}: record {pin} {edge} {state} at {slew} ps is {label}"
@@ -434,13 +616,13 @@ def check_records(spec: CellSpec, corner: str, records: list, where: str) -> Non
 
 
 def read_records(build: Path, corner: str, cell: str) -> list:
-    """A cell's records, checked against the cell table and the measuring code."""
+    """A cell's records, checked against the cell table, their plan and the measuring code."""
     path = record_path(build, corner, cell)
     if not path.is_file():
         raise IrisError(f"no measured records for {cell} at {corner}: {path} is missing")
     try:
         data = json.loads(path.read_text())
-        records, code = data["records"], data["code"]
+        records, code, plan = data["records"], data["code"], data["plan"]
         owner = (data["cell"], data["corner"])
     except KeyError as error:
         raise IrisError(f"records {path} are garbled: they lack the field {error}") from error
@@ -453,5 +635,5 @@ def read_records(build: Path, corner: str, cell: str) -> list:
                         f"the current code's {code_digest()[:12]}); run iris pincap again")
     if not isinstance(records, list) or not records:
         raise IrisError(f"records {path} are empty")
-    check_records(cell_spec(cell), corner, records, str(path))
+    check_records(cell_spec(cell), corner, records, plan, str(path))
     return records

@@ -18,7 +18,7 @@ from pathlib import Path
 
 from iris import IrisError, write_text
 
-OPTIONS = "klu method=gear reltol=1e-3 chgtol=1e-16"
+OPTIONS = "klu method=gear reltol=1e-3 chgtol=1e-16 rshunt=1e12"
 WORKERS = 2
 END = "@end"
 
@@ -103,14 +103,31 @@ def _segments(log: str) -> tuple[list, dict, bool]:
     return preamble, segments, ended
 
 
-def _bad_lines(lines: list) -> list:
-    bad, in_model_block = [], False
-    for number, line in enumerate(lines):
-        text = line.strip()
+# ngspice tries these methods in turn when Newton's method fails from its first guess
+STEPPING_LINES = {
+    "starting": [f"note: starting {step}" for step in ("dynamic gmin stepping",
+                                                       "true gmin stepping", "source stepping")]
+    + ["note: transient op started"],
+    "failed": [f"warning: {step} failed" for step in ("dynamic gmin stepping", "true gmin stepping",
+                                                      "spice3 gmin stepping", "source stepping")],
+    "completed": [f"note: {step} completed" for step in ("dynamic gmin stepping",
+                                                         "true gmin stepping", "source stepping")]
+    + ["note: transient op finished successfully"],
+}
 
-        # a singular first Newton pass is accepted only when gmin stepping then converged
-        if text.startswith("Warning: singular matrix") and _gmin_recovers(lines[number + 1:]):
-            continue
+
+def _bad_lines(lines: list) -> list:
+    bad, in_model_block, number = [], False, 0
+    while number < len(lines):
+        text = lines[number].strip()
+        number += 1
+
+        # an operating point that a later stepping method reached is accepted
+        if text.startswith("Warning: singular matrix") or _stepping(text) == "starting":
+            end = _recovered(lines, number - 1)
+            if end is not None:
+                number = end
+                continue
         if text.startswith("Warning: Model issue on line"):
             in_model_block = True
             continue
@@ -131,16 +148,27 @@ def _bad_lines(lines: list) -> list:
     return bad
 
 
-def _gmin_recovers(lines: list) -> bool:
-    following = [line.strip() for line in lines if line.strip()]
-    if not following or following[0] != "Note: Starting dynamic gmin stepping":
-        return False
-    for text in following[1:]:
-        if text == "Note: Dynamic gmin stepping completed":
-            return True
-        if not text.startswith("Note:"):
-            return False
-    return False
+def _stepping(text: str) -> str | None:
+    """Whether a line starts, fails or completes one of ngspice's operating point methods."""
+    lowered = text.lower()
+    for kind, lines in STEPPING_LINES.items():
+        if lowered in lines:
+            return kind
+    return None
+
+
+def _recovered(lines: list, start: int) -> int | None:
+    """The line after the stepping method that completed, or None when none did."""
+    for number in range(start, len(lines)):
+        text = lines[number].strip()
+        if not text or text.startswith("Warning: singular matrix"):
+            continue
+        kind = _stepping(text)
+        if kind == "completed":
+            return number + 1
+        if kind is None:
+            return None
+    return None
 
 
 def parse_log(deck: Deck, log: str, where: str) -> dict:

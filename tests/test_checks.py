@@ -40,14 +40,20 @@ def test_kit_errors_sign_and_edges():
         kitref.judge([], 25)
 
 
+LEAST = 0.8
+
+
 def records(pin, rise, fall):
-    return [{"pin": pin, "edge": edge, "state": "s0", "slew_ps": 20, "total_ff": value,
-             "static_ff": value, "miller_ff": 0.0} for edge, value in (("rise", rise), ("fall", fall))]
+    """Two states a pin and edge, the second at LEAST of the first."""
+    return [{"pin": pin, "edge": edge, "state": state, "slew_ps": 20, "total_ff": value * share}
+            for edge, value in (("rise", rise), ("fall", fall))
+            for state, share in (("s0", 1.0), ("s1", LEAST))]
 
 
 def library(rise, fall, capacitance=None):
     return {"CELL": {"D": {"rise": rise, "fall": fall,
-                           "capacitance": capacitance if capacitance is not None else max(rise, fall)}}}
+                           "capacitance": capacitance if capacitance is not None else max(rise, fall),
+                           "rise_range": (LEAST * rise, rise), "fall_range": (LEAST * fall, fall)}}}
 
 
 def test_record_tolerance_just_past_half_a_percent():
@@ -60,11 +66,25 @@ def test_record_tolerance_just_past_half_a_percent():
     assert problems and "CELL/D fall_capacitance" in problems[0]
 
 
+def test_range_ends_just_past_half_a_percent():
+    measured = {"CELL": records("D", 0.5, 0.4)}
+    written = library(0.5, 0.4)
+    written["CELL"]["D"]["rise_range"] = (LEAST * 0.5 * 1.0049, 0.5)
+    assert pins.against_records(written, measured) == []
+    written["CELL"]["D"]["rise_range"] = (LEAST * 0.5 * 1.0051, 0.5)
+    problems = pins.against_records(written, measured)
+    print(problems)
+    assert len(problems) == 1 and "CELL/D rise_range least end" in problems[0]
+    written = library(0.5, 0.4)
+    del written["CELL"]["D"]["fall_range"]
+    assert pins.against_records(written, measured) == ["CELL/D: no fall_range in the library"]
+
+
 def test_swapped_edges_are_caught():
     measured = {"CELL": records("D", 0.5616, 0.5557)}
     problems = pins.against_records(library(0.5557, 0.5616), measured)
     print(problems)
-    assert len(problems) == 2
+    assert len(problems) == 6
 
 
 def test_capacitance_is_the_larger_edge_in_both_orders():

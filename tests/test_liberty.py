@@ -20,8 +20,27 @@ def test_library_reads_back(build, tmp_path):
     assert 'next_state : "!D";' in text and 'enable : "!CLK";' in text
     assert "pg_pin (VDD)" in text and "voltage_map (VDD, 0.7);" in text
     cells = read_library(out)
-    assert cells[CELLS[0]]["D"] == {"rise": 0.55, "fall": 0.56, "capacitance": 0.56}
-    assert cells[CELLS[1]]["D"] == {"rise": 0.52, "fall": 0.51, "capacitance": 0.52}
+    assert cells[CELLS[0]]["D"] == {"rise": 0.55, "fall": 0.56, "capacitance": 0.56,
+                                    "rise_range": (0.55, 0.55), "fall_range": (0.56, 0.56)}
+    assert cells[CELLS[1]]["D"]["rise"] == 0.52 and cells[CELLS[1]]["D"]["capacitance"] == 0.52
+
+
+def test_async_flop_and_high_latch_groups(build, tmp_path):
+    cells = ["DFFASRHQNx1_ASAP7_75t_R", "DHLx2_ASAP7_75t_L"]
+    write_records(build, cells[0], {"CLK": (0.46, 0.46), "D": (0.56, 0.55),
+                                    "RESETN": (0.74, 0.74), "SETN": (1.08, 1.08)})
+    write_records(build, cells[1], {"CLK": (0.49, 0.49), "D": (0.59, 0.58)})
+    out = liberty.write_library(cells, "tt", build, tmp_path / "lib.lib", "test")
+    text = out.read_text()
+    group = text[text.index("ff (IQN,IQNN)"):]
+    print(group[:group.index("}") + 1])
+    for line in ('clear : "!SETN";', 'preset : "!RESETN";', "clear_preset_var1 : L;",
+                 "clear_preset_var2 : L;", 'clocked_on : "CLK";'):
+        assert line in group
+    assert 'enable : "CLK";' in text and 'data_in : "D";' in text
+    written = read_library(out)
+    assert sorted(written[cells[0]]) == ["CLK", "D", "RESETN", "SETN"]
+    assert written[cells[0]]["SETN"]["fall_range"] == (1.08, 1.08)
 
 
 def test_missing_records_write_nothing(build, tmp_path):

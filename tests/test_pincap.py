@@ -46,14 +46,49 @@ def record(pin, edge, state, total, slew=20):
             "static_ff": total, "miller_ff": 0.0}
 
 
-def test_largest_state_in_both_orders():
-    small, large = 0.45, 0.56
-    for order in ((small, large), (large, small)):
+def test_largest_state_and_range_in_both_orders():
+    small, middle, large = 0.45, 0.50, 0.56
+    for order in ((small, middle, large), (large, middle, small)):
         records = [record("D", "rise", f"s{i}", value) for i, value in enumerate(order)]
-        records += [record("D", "fall", "s0", 0.5), record("D", "rise", "s9", 0.9, slew=40)]
+        records += [record("D", "fall", "s0", 0.5), record("D", "rise", "s9", 0.9, slew=40),
+                    record("D", "rise", "s8", 0.1, slew=40)]
         values = pincap.liberty_values(records)
         print(order, values)
-        assert values["D"] == {"rise": large, "fall": 0.5}
+        assert values["D"] == {"rise": large, "fall": 0.5, "rise_range": (small, large),
+                               "fall_range": (0.5, 0.5)}
+
+
+def test_async_flop_states():
+    spec = pincap.cell_spec("DFFASRHQNx1_ASAP7_75t_R")
+    rising = [state.label for state in pincap.states(spec, "RESETN", "rise")]
+    falling = [state.label for state in pincap.states(spec, "RESETN", "fall")]
+    print(f"RESETN rise: {rising}")
+    print(f"RESETN fall: {falling}")
+
+    # low RESETN sets both latches before the rise, so nothing is stored of its own
+    assert len(rising) == 8 and not any("stored" in label for label in rising)
+    assert len(falling) == 12
+    assert "CLK=0 D=1 SETN=1 stored=0" in falling and "CLK=0 D=1 SETN=0" in falling
+    clock = [state.label for state in pincap.states(spec, "CLK", "rise")]
+    assert "D=1 RESETN=1 SETN=1 stored=0" in clock and "D=1 RESETN=0 SETN=1" in clock
+    assert len(clock) == 10
+
+
+def test_one_deck_a_state_and_held_copies_at_the_liberty_slew_only(build):
+    spec = pincap.cell_spec(FLOP)
+    netlist = kit.write_netlist(FLOP, build / "netlists")
+    corner = pincap.Corner.from_kit("tt")
+    decks = pincap.pin_decks(spec, netlist, "D", corner, {"slews": [5, 20, 80], "held": True})
+    names = [deck.name for deck in decks]
+    print("\n".join(names))
+    assert len(decks) == 2 * 4 * 2 and len(set(names)) == len(names)
+    for deck in decks:
+        assert len(deck.meta["instances"]) == 1
+        copy = deck.meta["instances"][0]["copy"]
+        assert deck.meta["slews"] == ([5, 20, 80] if copy == "full" else [20])
+    assert "pincap/tt/DFFHQNx2_ASAP7_75t_R/D/rise/CLK=1,stored=0/held" in names
+    decks = pincap.pin_decks(spec, netlist, "D", corner, {"slews": [20], "held": False})
+    assert len(decks) == 8 and all(deck.meta["instances"][0]["copy"] == "full" for deck in decks)
 
 
 def test_missing_edge_fails():
@@ -71,7 +106,8 @@ def fake_deck(probe_level, expected=None):
     meta = {"cell": FLOP, "pin": "D", "corner": "tt", "vdd": 0.7, "slews": [20],
             "instances": instances}
     values = {"qt_fr0": -3.9e-16, "qw_fr0": -3.6e-16, "qt_hr0": -3.1e-16, "qw_hr0": -3.1e-16,
-              "s_fr0_slave_h": probe_level, "s_hr0_slave_h": probe_level}
+              "s_fr0_slave_h": probe_level, "s_hr0_slave_h": probe_level,
+              "ipk_fr0": 1.4e-5, "iend_fr0": 2e-9, "ipk_hr0": 1.1e-5, "iend_hr0": 1e-9}
     return pincap.Deck("fake", "", [], [], meta=meta), {"points": {1: values}}
 
 
@@ -92,7 +128,33 @@ def passive(cell, case, build):
     spec = pincap.CellSpec(cell, ["A"], {})
     deck = pincap.build_deck(spec, CASES / case, "A", pincap.Corner.from_kit("tt"),
                              slews_ps=(20,), require_devices=False)
-    return deck, pincap.records_of(deck, run_deck(deck, build))
+    return deck, pincap.merged(pincap.records_of(deck, run_deck(deck, build)))
+
+
+def test_end_share_just_past_and_inside_the_limit():
+    where = "CELL A rise only at tt, slew 20 ps, full copy"
+    assert pincap.end_share(1e-5, 0.99e-7, where) == pytest.approx(0.0099)
+    assert pincap.end_share(1e-5, -0.99e-7, where) == pytest.approx(0.0099)
+    for end in (1.01e-7, -1.01e-7):
+        with pytest.raises(IrisError, match=f"{where}: the source current at the end of the "
+                                            "window is 1.01% of its peak"):
+            pincap.end_share(1e-5, end, where)
+    for peak in (0.0, -1e-6):
+        with pytest.raises(IrisError, match="drew no current"):
+            pincap.end_share(peak, 0.0, where)
+
+
+def test_slow_load_fails_the_end_current_check(build):
+    # 10 kohm and 4.5 fF leave exp(-200/45) = 1.17 % of the peak 200 ps after the ramp
+    with pytest.raises(IrisError, match=r"RC45P A (rise|fall) only at tt, slew 20 ps, full copy: "
+                                        r"the source current at the end of the window is 1\.1\d%"):
+        passive("RC45P", "rc45p.sp", build)
+
+    # 10 kohm and 4.25 fF leave exp(-200/42.5) = 0.90 %
+    deck, records = passive("RC42P5", "rc42p5.sp", build)
+    for entry in records:
+        print(f"{entry['edge']}: end share {100 * entry['end_share']:.3f} %")
+        assert entry["end_share"] == pytest.approx(math.exp(-200 / 42.5), rel=0.03)
 
 
 def test_one_femtofarad_reads_one_femtofarad(build):

@@ -19,10 +19,71 @@ def edited(path, change):
 
 
 def test_every_expected_record_of_the_latch():
-    keys = pincap.expected_records(pincap.cell_spec(LATCH))
+    spec = pincap.cell_spec(LATCH)
+    keys = pincap.expected_records(spec, pincap.full_plan(spec))
     print(f"{len(keys)} records expected")
     assert len(keys) == 2 * 2 * 3 * len(pincap.SLEWS_PS)
-    assert ("D", "rise", "CLK=0", 20) in keys
+    assert keys[("D", "rise", "CLK=0", 20)] is True and keys[("D", "rise", "CLK=0", 40)] is False
+    plan = {"CLK": {"slews": [20], "held": False}, "D": {"slews": [5, 20], "held": True}}
+    keys = pincap.expected_records(spec, plan)
+    assert len(keys) == 2 * 3 + 2 * 3 * 2
+    assert keys[("CLK", "fall", "D=1 stored=0", 20)] is False and ("CLK", "fall", "D=1 stored=0", 5) not in keys
+
+
+def test_records_of_a_ci_plan(build, tmp_path):
+    plan = {"CLK": {"slews": [20], "held": False}, "D": {"slews": [5, 10, 20, 40, 80], "held": False}}
+    path = write_records(build, LATCH, VALUES, plan=plan)
+    records = pincap.read_records(build, "tt", LATCH)
+    assert not any("static_ff" in record for record in records)
+    liberty.write_library([LATCH], "tt", build, tmp_path / "lib.lib", "x")
+
+    # a held value where the plan measured none
+    edited(path, lambda data: data["records"][0].update(static_ff=0.4, miller_ff=0.0))
+    with pytest.raises(IrisError, match="which its plan does not measure"):
+        pincap.read_records(build, "tt", LATCH)
+
+
+def test_garbled_plans_are_refused(build):
+    spec = pincap.cell_spec(LATCH)
+    for plan, words in (
+            ({"CLK": {"slews": [20], "held": False}}, "covers"),
+            ({"CLK": {"slews": [40], "held": False}, "D": {"slews": [20], "held": False}}, "must hold 20 ps"),
+            ({"CLK": {"slews": [20, 30], "held": False}, "D": {"slews": [20], "held": False}}, "must hold 20 ps"),
+            ({"CLK": {"slews": [20], "held": "no"}, "D": {"slews": [20], "held": False}}, "garbled"),
+            ({"CLK": [20], "D": {"slews": [20], "held": False}}, "garbled"),
+            ([20], "covers")):
+        print(plan)
+        with pytest.raises(IrisError, match=words):
+            pincap.check_plan(spec, plan, "test")
+    path = write_records(build, LATCH, VALUES)
+    edited(path, lambda data: data.pop("plan"))
+    with pytest.raises(IrisError, match="lack the field 'plan'"):
+        pincap.read_records(build, "tt", LATCH)
+
+
+def test_samples(tmp_path):
+    ci = pincap.load_sample("ci")
+    spec = pincap.cell_spec(FLOP)
+    assert ci.plan(FLOP, "tt", spec) == {pin: {"slews": list(pincap.SLEWS_PS), "held": True}
+                                         for pin in ("CLK", "D")}
+    assert ci.plan(FLOP, "ss", spec) == {pin: {"slews": [20], "held": False} for pin in ("CLK", "D")}
+    latch = ci.plan(LATCH, "tt", pincap.cell_spec(LATCH))
+    assert latch["CLK"] == {"slews": [20], "held": False} and latch["D"]["slews"] == list(pincap.SLEWS_PS)
+    run = pincap.load_sample("run")
+    assert run.corners == ["tt", "ff", "ss"] and len(run.cells) == 4
+    with pytest.raises(IrisError, match="sample 'nosample' is not in"):
+        pincap.load_sample("nosample")
+    table = tmp_path / "samples.toml"
+    table.write_text('[x]\ncells = ["A"]\ncorners = ["nokit"]\nslews = [20]\nheld = false\n')
+    with pytest.raises(IrisError, match="unknown corner 'nokit'"):
+        pincap.load_sample("x", table)
+    table.write_text('[x]\ncells = ["A"]\ncorners = ["tt"]\nslews = [20]\nheld = false\n'
+                     '[[x.more]]\npins = ["B/D"]\nslews = [5]\n')
+    with pytest.raises(IrisError, match="names B/D, whose cell it does not hold"):
+        pincap.load_sample("x", table)
+    table.write_text('[x]\ncells = ["A"]\nslews = [20]\nheld = false\n')
+    with pytest.raises(IrisError, match="incomplete"):
+        pincap.load_sample("x", table)
 
 
 def test_missing_state_is_named(build, tmp_path):
@@ -43,7 +104,7 @@ def test_duplicate_and_foreign_records_are_named(build):
         pincap.read_records(build, "tt", LATCH)
     path = write_records(build, LATCH, VALUES)
     edited(path, lambda data: data["records"].append(dict(data["records"][0], slew_ps=30)))
-    with pytest.raises(IrisError, match="not measured by the cell's decks"):
+    with pytest.raises(IrisError, match="not measured by the plan"):
         pincap.read_records(build, "tt", LATCH)
     path = write_records(build, LATCH, VALUES)
     edited(path, lambda data: data["records"][0].update(cell=FLOP))
@@ -104,7 +165,7 @@ def test_cell_named_twice_is_refused(build, tmp_path, capsys):
     print(err)
     assert status == 2 and err == f"iris: cell {LATCH} is named twice\n"
     with pytest.raises(IrisError, match="named twice"):
-        pincap.characterise([LATCH, LATCH], "tt", build)
+        pincap.characterise([LATCH, LATCH], ["tt"], build)
 
 
 def test_stored_cell_without_storage_nets_is_refused(build, tmp_path, monkeypatch):
@@ -119,5 +180,5 @@ def test_stored_cell_without_storage_nets_is_refused(build, tmp_path, monkeypatc
     print("the latch's storage nets taken out of a copy of the cell table")
     with pytest.raises(IrisError, match=f"{LATCH}: the kit's Liberty has a latch group, but the "
                                         "cell table names no storage nets"):
-        pincap.characterise([LATCH], "tt", build)
+        pincap.characterise([LATCH], ["tt"], build)
     assert not (build / "cache").exists()

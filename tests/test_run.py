@@ -88,6 +88,27 @@ def test_singular_matrix_passes_only_when_gmin_stepping_recovers():
         parse_log(deck, log_of("Note: gmin stepping failed\n" + GOOD.format(i=1)), "synthetic")
 
 
+def test_operating_point_reached_by_a_later_method_passes():
+    deck = Deck("synthetic", "", [], POINTS[:1])
+    source = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+              "Note: Starting true gmin stepping\nWarning: True gmin stepping failed\n"
+              "Note: Starting source stepping\nNote: Source stepping completed\n")
+    assert parse_log(deck, log_of(source + GOOD.format(i=1)), "synthetic")[1]["q"] == -7e-16
+    transient = source.replace("Note: Source stepping completed", "Warning: source stepping failed")
+    transient += ("Note: Transient op started\nWarning: singular matrix:  check node x1.n_d_3\n"
+                  "Note: Transient op finished successfully\n")
+    assert parse_log(deck, log_of(transient + GOOD.format(i=1)), "synthetic")[1]["q"] == -7e-16
+    failed = transient.replace("Note: Transient op finished successfully",
+                               "Error: Transient op failed, timestep too small")
+    with pytest.raises(RunError, match="Dynamic gmin stepping failed"):
+        parse_log(deck, log_of(failed + GOOD.format(i=1)), "synthetic")
+
+    # a stepping line in the middle of other output recovers nothing
+    stray = "Note: Starting source stepping\nsomething else failed\nNote: Source stepping completed\n"
+    with pytest.raises(RunError, match="something else failed"):
+        parse_log(deck, log_of(stray + GOOD.format(i=1)), "synthetic")
+
+
 def test_only_known_model_card_warnings_pass():
     deck = Deck("synthetic", "", [], POINTS[:1])
     known = ("Warning: Model issue on line 99 :\n  .model nmos_rvt bsimcmg_va type=1 ...\n"

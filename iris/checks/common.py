@@ -16,8 +16,9 @@ def acceptance(section: str, key: str, path: Path = ACCEPTANCE) -> float:
         raise IrisError(f"{path}: no readable [{section}] {key}: {error}") from error
 
 
-def read_library(path: Path) -> dict:
-    """Rise and fall capacitance of every input of every cell in a written library."""
+def read_library(path: Path, header: bool = False):
+    """Rise and fall capacitance and ranges of every input of every cell in a written
+    library, and with header=True its name, nominal voltage and temperature too."""
     from liberty.parser import parse_liberty
     path = Path(path)
     if not path.is_file():
@@ -36,13 +37,24 @@ def read_library(path: Path) -> dict:
             if pin["direction"] != "input":
                 continue
             try:
-                pins[str(pin.args[0])] = {"rise": float(pin["rise_capacitance"]),
-                                          "fall": float(pin["fall_capacitance"]),
-                                          "capacitance": float(pin["capacitance"])}
+                entry = {"capacitance": float(pin["capacitance"])}
+                for edge in ("rise", "fall"):
+                    entry[edge] = float(pin[f"{edge}_capacitance"])
+                    ends = pin[f"{edge}_capacitance_range"]
+                    if ends is None or len(ends) != 2:
+                        raise ValueError(f"{edge}_capacitance_range is {ends}")
+                    entry[f"{edge}_range"] = tuple(float(value) for value in ends)
+                pins[str(pin.args[0])] = entry
             except (TypeError, ValueError) as error:
                 raise IrisError(f"library {path}: {cell.args[0]}/{pin.args[0]} lacks a "
                                 f"capacitance: {error}") from error
         cells[str(cell.args[0])] = pins
     if not cells:
         raise IrisError(f"library {path} holds no cell")
-    return cells
+    if not header:
+        return cells
+    try:
+        nominal = (float(library["nom_voltage"]), float(library["nom_temperature"]))
+    except (TypeError, ValueError) as error:
+        raise IrisError(f"library {path} lacks a nominal voltage or temperature") from error
+    return cells, {"name": str(library.args[0]), "voltage": nominal[0], "temperature": nominal[1]}

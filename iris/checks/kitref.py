@@ -1,12 +1,15 @@
 """Pin capacitance against the kit's NLDM tables"""
 
+import re
 import statistics
 
 from iris import IrisError, kit
 from iris.checks.common import acceptance, read_library
 
+LIBRARY_NAME = re.compile(r"^iris_seq_(\w+)$")
 
-def errors(ours: dict, theirs: dict) -> list:
+
+def errors(ours: dict, theirs: dict, corner: str = "tt") -> list:
     """Relative error of every cell, pin and edge that both sides have."""
     rows = []
     for cell, pins in sorted(ours.items()):
@@ -19,9 +22,11 @@ def errors(ours: dict, theirs: dict) -> list:
                 reference = theirs[cell][pin][edge]
                 if not reference > 0:
                     raise IrisError(f"the kit's {edge} capacitance of {cell}/{pin} is {reference}")
-                rows.append({"cell": cell, "pin": pin, "edge": edge, "ours_ff": values[edge],
-                             "kit_ff": reference,
-                             "error_pct": 100 * (values[edge] - reference) / reference})
+                rows.append({"corner": corner, "cell": cell, "pin": pin, "edge": edge,
+                             "ours_ff": values[edge], "kit_ff": reference,
+                             "error_pct": 100 * (values[edge] - reference) / reference,
+                             "ours_range": values.get(f"{edge}_range"),
+                             "kit_range": theirs[cell][pin].get(f"{edge}_range")})
     return rows
 
 
@@ -35,9 +40,38 @@ def judge(rows: list, limit_pct: float) -> tuple[float, list]:
     return median, problems
 
 
-def run(library_path: str, corner: str) -> tuple[float, list, list]:
-    ours = read_library(library_path)
-    theirs = {cell: kit.kit_pin_capacitance(cell, corner) for cell in ours}
-    rows = errors(ours, theirs)
+def corner_medians(rows: list) -> dict:
+    """The median error of each corner, in the order that the corners first appear."""
+    corners = list(dict.fromkeys(row["corner"] for row in rows))
+    return {corner: statistics.median(abs(row["error_pct"]) for row in rows
+                                      if row["corner"] == corner) for corner in corners}
+
+
+def library_corner(path: str, header: dict) -> str:
+    """The corner that a library names, held to that corner's kit voltage and temperature."""
+    match = LIBRARY_NAME.match(header["name"])
+    if not match:
+        raise IrisError(f"library {path} is named {header['name']}, not iris_seq_CORNER")
+    corner = match.group(1)
+    kit.corner_card(corner)
+    reference = kit.read_header(corner)
+    if (header["voltage"], header["temperature"]) != (reference["vdd"], reference["temp"]):
+        raise IrisError(f"library {path} names corner {corner} but holds {header['voltage']} V "
+                        f"and {header['temperature']} C, not {reference['vdd']} V and "
+                        f"{reference['temp']} C")
+    return corner
+
+
+def run(library_paths: list) -> tuple[float, dict, list, list]:
+    """Every cell, pin, edge and corner of the libraries against the kit, judged together."""
+    rows, seen = [], {}
+    for path in library_paths:
+        ours, header = read_library(path, header=True)
+        corner = library_corner(path, header)
+        if corner in seen:
+            raise IrisError(f"libraries {seen[corner]} and {path} are both at {corner}")
+        seen[corner] = path
+        theirs = {cell: kit.kit_pin_capacitance(cell, corner) for cell in ours}
+        rows += errors(ours, theirs, corner)
     median, problems = judge(rows, acceptance("pin_capacitance", "kit_median_error_pct"))
-    return median, rows, problems
+    return median, corner_medians(rows), rows, problems

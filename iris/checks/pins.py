@@ -32,6 +32,16 @@ def against_records(library: dict, records: dict, tolerance: float = RECORD_TOLE
                 if error > tolerance:
                     problems.append(f"{cell}/{pin} {edge}_capacitance {values[edge]:.6f} fF is "
                                     f"{100 * error:.2f} % from its record {measured[pin][edge]:.6f} fF")
+            for edge in pincap.EDGES:
+                key = f"{edge}_range"
+                if key not in values:
+                    problems.append(f"{cell}/{pin}: no {key} in the library")
+                    continue
+                for end, written, record in zip(("least", "largest"), values[key], measured[pin][key]):
+                    error = _relative(written, record)
+                    if error > tolerance:
+                        problems.append(f"{cell}/{pin} {key} {end} end {written:.6f} fF is "
+                                        f"{100 * error:.2f} % from its record {record:.6f} fF")
             largest = max(values["rise"], values["fall"])
             if _relative(values["capacitance"], largest) > tolerance:
                 problems.append(f"{cell}/{pin} capacitance {values['capacitance']:.6f} fF is not "
@@ -51,8 +61,9 @@ def fresh_values(build: Path, corner: str, cell: str, pin: str, states: dict) ->
     for edge in pincap.EDGES:
         decks.append(pincap.build_deck(
             spec, netlist, pin, pincap.Corner.from_kit(corner, kit.flavour_of(cell)),
-            slews_ps=(pincap.LIBERTY_SLEW_PS,), copies=("full",), only={edge: states[edge]},
-            steps_per_ramp=FRESH_STEPS_PER_RAMP, name=f"fresh-{edge}"))
+            edges=(edge,), slews_ps=(pincap.LIBERTY_SLEW_PS,), copies=("full",),
+            only={edge: states[edge]}, steps_per_ramp=FRESH_STEPS_PER_RAMP,
+            name=f"fresh/{corner}/{cell}/{pin}/{edge}"))
     for deck, result in zip(decks, run_decks(decks, build)):
         for record in pincap.records_of(deck, result):
             values[record["edge"]] = record["total_ff"]

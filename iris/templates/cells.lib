@@ -23,7 +23,9 @@ library ({{ library }}) {
       related_ground_pin : VSS;
       capacitance : {{ pin.capacitance }};
       rise_capacitance : {{ pin.rise }};
+      rise_capacitance_range ({{ pin.rise_range[0] }}, {{ pin.rise_range[1] }});
       fall_capacitance : {{ pin.fall }};
+      fall_capacitance_range ({{ pin.fall_range[0] }}, {{ pin.fall_range[1] }});
     }
 {% endfor %}{% for pin in cell.outputs %}    pin ({{ pin.name }}) {
       direction : output;
@@ -32,7 +34,7 @@ library ({{ library }}) {
       related_ground_pin : VSS;
     }
 {% endfor %}    {{ cell.group }} ({{ cell.state }}) {
-{% for key, value in cell.group_attributes %}      {{ key }} : "{{ value }}";
+{% for key, value in cell.group_attributes %}      {{ key }} : {{ value }};
 {% endfor %}    }
   }
 {% endfor %}}

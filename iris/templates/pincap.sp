@@ -18,7 +18,8 @@ x{{ inst.name }} {{ inst.ports }} {{ inst.subckt }}
 {% for inst in instances %}{% for probe in inst.probes %}.save v(x{{ inst.name }}.{{ probe.node }})
 {% endfor %}{% endfor %}
 .control
-{% for point in points %}
+{% if profile %}rusage all
+{% endif %}{% for point in points %}
 echo "@begin {{ point.index }}"
 {% for inst in instances %}alter @vp_{{ inst.name }}[pwl] = [ 0 {{ inst.start }} {{ point.t0 }} {{ inst.start }} {{ point.t1 }} {{ inst.end }} ]
 {% endfor %}tran {{ point.step }} {{ point.stop }} 0 {{ point.step }}
@@ -29,9 +30,15 @@ echo "@tlast $&tlast"
 meas tran qw_{{ inst.name }} integ i(vp_{{ inst.name }}) from={{ point.t0 }} to={{ point.t1 }}
 echo "@meas qt_{{ inst.name }} $&qt_{{ inst.name }}"
 echo "@meas qw_{{ inst.name }} $&qw_{{ inst.name }}"
+let ia = abs(i(vp_{{ inst.name }}))
+let ipk_{{ inst.name }} = vecmax(ia)
+let iend_{{ inst.name }} = ia[length(time)-1]
+echo "@meas ipk_{{ inst.name }} $&ipk_{{ inst.name }}"
+echo "@meas iend_{{ inst.name }} $&iend_{{ inst.name }}"
 {% for probe in inst.probes %}meas tran {{ probe.name }} find v(x{{ inst.name }}.{{ probe.node }}) at={{ point.t0 }}
 echo "@meas {{ probe.name }} $&{{ probe.name }}"
-{% endfor %}{% endfor %}destroy $curplot
+{% endfor %}{% endfor %}{% if profile %}rusage all
+{% endif %}destroy $curplot
 {% endfor %}
 echo "@end"
 .endc

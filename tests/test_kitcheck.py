@@ -1,0 +1,79 @@
+import pytest
+
+from iris import IrisError, kit, liberty
+from iris.checks import kitref
+from conftest import write_records
+
+FLOP = "DFFHQNx2_ASAP7_75t_R"
+
+
+def library_at(build, tmp_path, corner, factor, name=None):
+    """A library of the flop whose every value is the kit's own times factor."""
+    reference = kit.kit_pin_capacitance(FLOP, corner)
+    values = {pin: (entry["rise"] * factor, entry["fall"] * factor) for pin, entry in reference.items()}
+    write_records(build, FLOP, values, corner)
+    out = tmp_path / f"{name or corner}.lib"
+    liberty.write_library([FLOP], corner, build, out, "test")
+    return out
+
+
+def test_two_corners_with_different_medians(build, tmp_path):
+    tt = library_at(build, tmp_path, "tt", 1.10)
+    ff = library_at(build, tmp_path, "ff", 0.70)
+    for order in ([tt, ff], [ff, tt]):
+        median, medians, rows, problems = kitref.run([str(path) for path in order])
+        print(f"{[path.stem for path in order]}: {medians}, all {median:.2f} %")
+        assert medians["tt"] == pytest.approx(10.0, abs=1e-3) and medians["ff"] == pytest.approx(30.0, abs=1e-3)
+        assert median == pytest.approx(20.0, abs=1e-3) and problems == []
+        assert len(rows) == 8 and {row["corner"] for row in rows} == {"tt", "ff"}
+
+    # one corner over the limit alone still fails
+    median, medians, rows, problems = kitref.run([str(ff)])
+    assert medians == {"ff": pytest.approx(30.0, abs=1e-3)} and problems
+
+
+def test_ranges_are_reported_beside_the_kit(build, tmp_path):
+    lib = library_at(build, tmp_path, "tt", 1.0)
+    _, _, rows, _ = kitref.run([str(lib)])
+    row = next(row for row in rows if row["pin"] == "D" and row["edge"] == "rise")
+    print(row)
+    assert row["ours_range"][1] == pytest.approx(row["ours_ff"], rel=1e-5)
+    assert row["kit_range"][0] < row["kit_range"][1] == pytest.approx(row["kit_ff"])
+
+
+def test_corner_that_does_not_exist_is_named(build, tmp_path):
+    lib = library_at(build, tmp_path, "tt", 1.0)
+    lib.write_text(lib.read_text().replace("library (iris_seq_tt)", "library (iris_seq_nokit)"))
+    with pytest.raises(IrisError, match="unknown corner 'nokit'"):
+        kitref.run([str(lib)])
+
+
+def test_library_whose_header_is_of_another_corner(build, tmp_path):
+    lib = library_at(build, tmp_path, "ff", 1.0)
+    lib.write_text(lib.read_text().replace("library (iris_seq_ff)", "library (iris_seq_tt)"))
+    with pytest.raises(IrisError, match="names corner tt but holds 0.77 V and 0.0 C"):
+        kitref.run([str(lib)])
+
+
+def test_two_libraries_of_one_corner_fail(build, tmp_path):
+    first = library_at(build, tmp_path, "tt", 1.0)
+    second = library_at(build, tmp_path, "tt", 1.0, name="again")
+    with pytest.raises(IrisError, match="both at tt"):
+        kitref.run([str(first), str(second)])
+
+
+def test_flavour_without_a_shipped_library_fails(tmp_path):
+    real = kit.get_kit()
+    folder = tmp_path / "platform" / "lib" / "NLDM"
+    folder.mkdir(parents=True)
+    rvt = real.liberty("R", "tt")
+    (folder / rvt.name).symlink_to(rvt)
+    partial = kit.Kit("asap7", real.pdk, tmp_path / "platform")
+    assert kit.kit_pin_capacitance(FLOP, "tt", partial)
+    print("the platform copy holds only the RVT SEQ library at tt")
+    for cell in ("DHLx2_ASAP7_75t_L", "DFFHQNx2_ASAP7_75t_R"):
+        corner = "tt" if cell.endswith("_L") else "ss"
+        with pytest.raises(IrisError, match="kit Liberty .* not found"):
+            kit.kit_pin_capacitance(cell, corner, partial)
+        with pytest.raises(IrisError, match="kit Liberty .* not found"):
+            kit.read_header(corner, kit.flavour_of(cell), partial)
