@@ -98,7 +98,8 @@ Findings of the first review
      - high
      - A deck saves only the vectors that it reads and destroys each point's plot.
      - ``iris/templates/pincap.sp``, and ``benchmarks/pincap.py``, which prints the peak memory of
-       a pin deck. The direct-run decks are not built yet.
+       the largest pin deck and of the old one-deck-a-pin form. The direct-run decks are not built
+       yet.
    * - B3
      - ``make release`` takes about 19 hours.
      - medium
@@ -118,27 +119,83 @@ Cases of the second review
      - Fix
      - Covered by
    * - R1
-     - On demo CLK (n = 128, n squared tau about 8 t_w) only admittance can be claimed and pass,
-       so the planted nC fault changes no written value.
+     - On the single demonstration macro's CLK route (n = 128, n squared tau about 8 t_w) only
+       admittance can be claimed and pass, so the planted nC fault changes no written value.
      - high
-     - Small macros whose routes let each method be claimed and pass, with the boundary faults
-       planted there.
-     - Not built yet: ``boundary:demo_claims``.
+     - Three small macros, ``short``, ``long`` and ``resistive``, each holding routes of one
+       class, so each method is written where it is claimed. The boundary check's hand
+       calculation runs on every method of every pin, and the nC and sign faults sit on
+       ``short``.
+     - Not built yet: ``boundary:macros``, ``faults:nC`` and ``faults:two_term_sign``.
    * - R2
      - The boundary capacitance holds at one design slew, while a weaker driver sees about twice
        the effective capacitance.
      - high
-     - Iterate each pin's design slew until it agrees with OpenSTA's slew from the named driver,
-       and write it as ``max_transition``.
-     - Not built yet: ``boundary:design_slew``.
+     - Each pin's design slew is iterated with the named driver in OpenSTA until it agrees within
+       0.5 %, written as ``max_transition``, and the slew check holds each value to a direct run
+       at OpenSTA's slew.
+     - Not built yet: ``boundary:option_slew``.
    * - R3
      - A change that moves every capacitance by 15 % leaves stale ff and ss libraries that CI
        never measures.
      - high
-     - The pin check fails on any library value without a record from the same build, and CI
-       measures every pin state at each written corner.
-     - The first half is in ``iris/checks/pins.py`` and ``tests/test_checks.py``. The ff and ss
-       corners are not built yet: ``cells:ff_ss_records``.
+     - CI measures every state of every pin at 20 ps at tt, ff and ss, and the pin check at each
+       corner fails on any library value, range end included, without a record from the same
+       build and code.
+     - ``make test`` (the ``ci`` sample of ``iris/samples.toml`` and the pin check at each
+       corner), ``tests/test_records.py``, and ``signoff`` rebuilt on each committed library.
+
+Cases of the review of the revision
+-----------------------------------
+
+The figures are the reviewer's own, from a modal solution of each ladder and the kit's BUFx2
+tables, and none of them comes from a run of this project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4
+     - At n = 100, tau = 1e-15 s and 15 ps the rule claims lumped, which reads 24 % high, and a
+       listed study row made CI green while an accuracy gate stood on the list.
+     - high
+     - The listed unit is a model (method, route class by kappa, corner), a listed model is left
+       out of every boundary option of its class and corner, and the gate fails on any miss of
+       an unlisted model, a stale row, a corner with a method that has no claimed point, and an
+       empty judgement.
+     - Not built yet: ``study:gate``.
+   * - R5
+     - Options other than admittance overshot a ``max_transition`` found on admittance, and the
+       passes climbing from 20 ps stopped short of the fixed point.
+     - medium
+     - Each option finds its own design slew, starting from the slew into (n + 1)C + C_L and
+       falling towards the answer, and writes the last slew rounded up to 0.1 ps.
+     - Not built yet: ``boundary:option_slew``.
+   * - R6
+     - One ``max_transition`` cannot guard two edges (56.2 ps rising against 38.4 ps falling on
+       ``long`` CLK at tt).
+     - medium
+     - Each pin takes the slower edge's design slew for both edges, the slew check fails a value
+       low against either edge, and the faster edge's excess is reported.
+     - Not built yet: ``boundary:option_slew`` and ``paths:clk_to_qn``.
+   * - R7
+     - The CI slice covered tt only, so the gate had no claimed point at ff and ss.
+     - high
+     - A reduced slice at ff and ss (one pin a cell, n = 6 and 100, tau = 1e-15 and 3e-9 s, 15
+       and 60 ps, both edges).
+     - Not built yet: ``study:gate``.
+   * - R8
+     - The resistive macro cannot fail, because its 0.2 fF segments put the whole value under
+       the 0.05 fF floor.
+     - medium
+     - 2 fF segments of 100 kohm, the report shows two_node beside the head capacitor, BUFx2 is
+       characterised down to the smallest written load, and short ENA is cut to 5 um.
+     - Not built yet: ``boundary:macros`` and ``cells:BUFx2_ASAP7_75t_R``.
 
 Changes made while building
 ---------------------------
@@ -160,11 +217,14 @@ Changes made while building
      - The storage band check, which reads each storage net at the ramp's start.
    * - C2
      - The first Newton pass of some states reports a singular matrix at a floating stack node,
-       which the runner would reject although gmin stepping then converges.
+       and at ff some states reach their operating point only by source stepping or the
+       transient operating point, which the runner would reject although the point is sound.
      - low
-     - A singular-matrix warning is accepted only when the next notes are the start and the
-       completion of dynamic gmin stepping.
-     - ``tests/test_run.py::test_singular_matrix_passes_only_when_gmin_stepping_recovers``
+     - ngspice's stepping notes and failures, and singular-matrix warnings among them, are
+       accepted only when a later method reports its completion. A log that ends the sequence
+       any other way fails.
+     - ``tests/test_run.py``: ``test_singular_matrix_passes_only_when_gmin_stepping_recovers``
+       and ``test_operating_point_reached_by_a_later_method_passes``.
    * - C3
      - The held copy needs each adjacent net's operating-point value, which a separate ``op`` run
        per state would have to supply.
@@ -173,6 +233,28 @@ Changes made while building
        transient. The pin's charge moves it by nanovolts.
      - ``tests/test_pincap.py::test_held_copy_pins_the_coupled_net``: a pin coupled by 1 fF to a
        net with 1 fF to ground reads 0.5 fF free and 1 fF held.
+   * - C4
+     - With its states as parallel instances, the operating point of DFFASRHQNx1_ASAP7_75t_R
+       failed in every method (20 of the 210 four-state subsets of CLK rising at tt), and a
+       single state at ff failed too (CLK rising, D = 0, RESETN = 0, SETN = 1).
+     - high
+     - One deck a pin, edge and state, with every slew a point, and 1 pS from every node to
+       ground (``rshunt=1e12``) for near-floating stack nodes. The shunt moves DFFHQNx2_ASAP7_75t_R D
+       at tt by -0.029 % rising and +0.001 % falling. Parallel states in one deck also cost
+       more CPU. The four falling states of DFFHQNx2_ASAP7_75t_R CLK took 32.9 s together
+       against 7.8 s as four decks, because together they need far more Newton iterations a
+       time point than any of them alone.
+     - The ``ci`` sample at every corner in ``make test``,
+       ``tests/test_pincap.py::test_shunt_to_ground_moves_a_flop_pin_by_under_a_tenth_of_a_percent``,
+       and the Figures and Profile sections of the pin capacitance benchmark for the CPU.
+   * - C5
+     - A node still switching at the end of the window would cut the charge short without any
+       sign.
+     - medium
+     - Each point reads the source current's peak and its value at the window's end, and fails
+       at 1 % or more, naming the cell, pin, edge, state, corner, slew and copy.
+     - ``tests/test_pincap.py``: a 10 kohm load of 4.5 fF (1.17 %) fails and one of 4.25 fF
+       (0.90 %) passes, and the share just past and inside 1 % in both signs.
 
 Cases found by a trial run
 --------------------------

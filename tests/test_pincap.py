@@ -224,3 +224,24 @@ def test_same_pin_renders_the_same_deck(build):
     print(f"deck key {first.key()[:12]}")
     assert first.text == second.text and first.key() == second.key()
     assert "* fr0: full copy, rise, CLK=0 stored=0" in first.text
+
+
+def test_shunt_to_ground_moves_a_flop_pin_by_under_a_tenth_of_a_percent(build, monkeypatch):
+    spec = pincap.cell_spec(FLOP)
+    netlist = kit.write_netlist(FLOP, build / "netlists")
+    corner = pincap.Corner.from_kit("tt")
+    shunted = pincap.OPTIONS
+    assert shunted.endswith(" rshunt=1e12")
+    values = {}
+    for label, options in (("with", shunted), ("without", shunted.replace(" rshunt=1e12", ""))):
+        monkeypatch.setattr(pincap, "OPTIONS", options)
+        for edge in pincap.EDGES:
+            deck = pincap.build_deck(spec, netlist, "D", corner, edges=(edge,), copies=("full",),
+                                     slews_ps=(20,), only={edge: "CLK=0 stored=1"},
+                                     name=f"shunt/{edge}/{label}")
+            values[edge, label] = pincap.records_of(deck, run_deck(deck, build))[0]["total_ff"]
+    for edge in pincap.EDGES:
+        change = values[edge, "with"] / values[edge, "without"] - 1
+        print(f"D {edge}, CLK=0 stored=1: {values[edge, 'with']:.6f} fF with the shunt, "
+              f"{values[edge, 'without']:.6f} fF without, {100 * change:+.4f} %")
+        assert abs(change) < 1e-3

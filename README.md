@@ -1,7 +1,7 @@
 # iris-ladder
 
 iris-ladder measures the input pins of ASAP7 sequential cells in ngspice and writes the
-per-cell Liberty that macro integrators load. Later steps put a uniform RC ladder in front of
+per-cell Liberty that macro integrators load, one library a corner (tt, ff and ss). Later steps put a uniform RC ladder in front of
 each pin, compare the reduced load models of the RC long-chain paper against full
 transistor-level runs, and write the macro-boundary Liberty.
 
@@ -36,28 +36,40 @@ From the project's root, type:
 make run
 ```
 
-It installs what it needs, measures the default sample (DFFHQNx2_ASAP7_75t_R and
-DLLx1_ASAP7_75t_R at tt) on two workers, and writes `lib/iris_seq_tt.lib` and
-`doc/report.md`. The pin stage runs four decks, one a pin, and prints a line as each deck
-finishes. The first run in a clean clone took 4 minutes on two cores (`taskset -c 2,3 make run`
-at commit a04b890), and printed this in its pin stage:
+It installs what it needs, measures the default sample on two workers, and writes
+`lib/iris_seq_tt.lib`, `lib/iris_seq_ff.lib`, `lib/iris_seq_ss.lib` and `doc/report.md`. The
+sample is every input of the four cells below at every corner, every slew and every state.
+
+| Cell | Flavour | Inputs | Storage |
+|---|---|---|---|
+| DFFHQNx2_ASAP7_75t_R | RVT | CLK, D | `ff`, rising edge |
+| DLLx1_ASAP7_75t_R | RVT | CLK, D | `latch`, transparent while CLK is low |
+| DHLx2_ASAP7_75t_L | LVT | CLK, D | `latch`, transparent while CLK is high |
+| DFFASRHQNx1_ASAP7_75t_R | RVT | CLK, D, RESETN, SETN | `ff` with `clear` (SETN) and `preset` (RESETN) |
+
+The pin stage runs 720 decks and prints a line as each one finishes. The first run in a clean
+clone took 8 minutes on two cores (`taskset -c 2,3 make run` at commit 7c199b1, 483 s in all, of
+which the pin stage took 449 s), wrote the three libraries byte for byte as committed, and
+printed this at the start and end of its pin stage:
 
 ```
-pincap: 4 decks, 20 points, 2 workers
-pincap: deck 1/4 pincap/tt/DFFHQNx2_ASAP7_75t_R/D: ran, 89.2 s
-pincap: deck 2/4 pincap/tt/DLLx1_ASAP7_75t_R/CLK: ran, 54.1 s
-pincap: deck 3/4 pincap/tt/DLLx1_ASAP7_75t_R/D: ran, 15.7 s
-pincap: deck 4/4 pincap/tt/DFFHQNx2_ASAP7_75t_R/CLK: ran, 216.6 s
+pincap: sample run: DFFHQNx2_ASAP7_75t_R DLLx1_ASAP7_75t_R DHLx2_ASAP7_75t_L DFFASRHQNx1_ASAP7_75t_R at tt ff ss
+pincap: 720 decks, 2160 points, 2 workers
+pincap: deck 1/720 pincap/tt/DFFHQNx2_ASAP7_75t_R/CLK/rise/D=0,stored=0/held: ran, 0.3 s
+...
+pincap: deck 720/720 pincap/ss/DFFASRHQNx1_ASAP7_75t_R/SETN/fall/CLK=1,D=1,RESETN=1,stored=1/full: ran, 2.4 s
 DFFHQNx2_ASAP7_75t_R tt: 80 records
-DLLx1_ASAP7_75t_R tt: 60 records
-pincap: 4 decks, 20 points, 0 from cache, 218.0 s
+...
+DFFASRHQNx1_ASAP7_75t_R ss: 400 records
+pincap: 720 decks, 2160 points, 0 from cache, 448.1 s
 ```
 
-The DFFHQNx2_ASAP7_75t_R CLK deck, with 16 instances, sets the length of the stage.
+A deck is named by its corner, cell, pin, edge, state and copy.
 
-A second `make run` takes every deck from the cache and ends in seconds. You can stop a run with
-Ctrl-C or SIGTERM. The workers and every ngspice that they started are killed, nothing of an
-unfinished deck is cached, and the next run starts again from the decks that were cached.
+You can give more workers with `make run WORKERS=6`. A second `make run` takes every deck from
+the cache and ends in seconds. You can stop a run with Ctrl-C or SIGTERM. The workers and every
+ngspice that they started are killed, nothing of an unfinished deck is cached, and the next run
+starts again from the decks that were cached.
 
 ## Where things go
 
@@ -67,10 +79,10 @@ unfinished deck is cached, and the next run starts again from the decks that wer
 | `build/run/workerPID/` | each worker's decks (`.sp`), their ngspice logs (`.log`) and `.spiceinit` |
 | `build/cache/KEY.json` | one entry a deck that passed, with its measured values and their digest |
 | `build/cache/rejected/` | entries that failed their check on reading, kept for you to look at |
-| `build/pincap/CORNER/CELL.json` | the records of a cell: every pin, edge, state and slew |
-| `build/lib/` | the libraries that `make sample` rebuilds for the checks |
+| `build/pincap/CORNER/CELL.json` | the records of a cell at a corner, with the plan of slews and copies that made them |
+| `build/lib/` | the libraries that `make sample` rebuilds from the CI sample for the checks |
 | `build/signoff/` | the reports of `signoff run` |
-| `lib/` | the committed libraries, written by `make run` |
+| `lib/` | the committed libraries, one a corner, written by `make run` |
 | `doc/report.md` | the pin capacitance report, written by `make run` |
 
 ## Running iris yourself
@@ -81,12 +93,20 @@ Paths that you give it (`--out`, `--lib`, `--build`) are taken from your current
 
 | Command | What it does |
 |---|---|
-| `iris pincap --corner tt --cells CELL ...` | measures every input of the cells and writes their records |
-| `iris liberty --corner tt --cells CELL ... --out LIB` | writes a per-cell library from the records |
-| `iris report --corner tt --lib LIB` | writes `doc/report.md` from a library and the records |
-| `iris check adapter --cells CELL ...` | compares each copied device with the kit's netlist |
-| `iris check kit --corner tt --lib LIB` | compares a library with the kit's NLDM pin capacitances |
-| `iris check pins --corner tt --lib LIB` | compares a library with its records and measures one pin again |
+| `iris pincap [--sample run] [--corner C ...] [--cells CELL ...]` | measures every input of the sample's cells at its corners and writes their records |
+| `iris liberty --corner C [--cells CELL ...] --out LIB` | writes a per-cell library from the records of one corner |
+| `iris report --lib LIB ...` | writes `doc/report.md` from the libraries and the records |
+| `iris check adapter [--cells CELL ...]` | compares each copied device with the kit's netlist |
+| `iris check kit --lib LIB ...` | compares libraries with the kit's NLDM pin capacitances |
+| `iris check pins --corner C --lib LIB` | compares a library with its records and measures one pin again |
+
+A sample is a named entry of `iris/samples.toml`: its cells, corners and slews, whether held
+copies run, and extra slews or held copies on named pins. `run` is every slew and state with
+held copies. `ci` is every state at 20 ps at every corner, with every slew on the pins that the
+macros will use (DFFHQNx2_ASAP7_75t_R CLK and D, DLLx1_ASAP7_75t_R D and
+DFFASRHQNx1_ASAP7_75t_R SETN) and held copies on DFFHQNx2_ASAP7_75t_R, all at tt. `--corner`
+and `--cells` narrow a sample. The kit check finds each library's corner from its name
+(`iris_seq_tt`) and fails when the library's voltage and temperature are not that corner's.
 
 Each command prints one line starting `iris:` and exits 2 when it stops on bad input, a failed
 run or a file that it cannot read or write. A run stopped by SIGTERM exits 143.
@@ -96,13 +116,13 @@ run or a file that it cannot read or write. A run stopped by SIGTERM exits 143.
 | Target | What it does |
 |---|---|
 | `make install` | makes `.venv` and installs the package with its test packages |
-| `make run` | measures the default sample, writes `lib/iris_seq_tt.lib` and `doc/report.md` |
-| `make lib` | writes `lib/iris_seq_tt.lib` again from the records in `build/` |
-| `make report` | writes `doc/report.md` again from the committed library and the records |
+| `make run` | measures the `run` sample and writes the three libraries and `doc/report.md` |
+| `make lib` | writes the three libraries again from the records in `build/` |
+| `make report` | writes `doc/report.md` again from the committed libraries and the records |
 | `make unit` | runs the unit tests |
-| `make sample` | measures the sample into `build/` and writes `build/lib/iris_seq_tt.lib` |
-| `make checks` | runs the adapter, kit, pin and synthesis checks |
-| `make check-pins` | runs the pin check without its second ngspice run |
+| `make sample` | measures the `ci` sample into `build/` and writes the three libraries under `build/lib/` |
+| `make checks` | runs the adapter, kit, pin (each corner) and synthesis checks |
+| `make check-pins` | runs the pin check at each corner without its second ngspice run |
 | `make signoff` | runs `signoff run signoff/iris_cells.toml` |
 | `make test` | runs `unit`, `sample`, `checks` and `signoff` in that order |
 | `make pending` | prints `signoff/pending` |
@@ -114,41 +134,59 @@ HOME, prints the time of each stage and then prints `signoff/pending`.
 
 ## How a pin is measured
 
-`iris/kit.py` copies each cell from the kit's `.sp` netlist, with its parasitic subckts, into
-`build/netlists/CELL.sp`. Each device is renamed with a leading N, because ngspice binds OSDI
-devices by that letter, and `W=` is dropped, because BSIM-CMG takes `nfin`. After the copy every
-device's model, L and nfin is compared with the kit's netlist, and any difference stops the run
-with the cell and device named.
+`iris/kit.py` copies each cell from the kit's `.sp` netlist of its flavour, with its parasitic
+subckts, into `build/netlists/CELL.sp`. Each device is renamed with a leading N, because ngspice
+binds OSDI devices by that letter, and `W=` is dropped, because BSIM-CMG takes `nfin`. After the
+copy every device's model, L and nfin is compared with the kit's netlist, and any difference
+stops the run with the cell and device named. Each cell runs with its own flavour's models from
+the corner's model card, and its thresholds, voltage and temperature come from the header of its
+own flavour's SEQ library at that corner.
 
 The pin is driven by an ideal ramp whose full-rail time is the slew over the span between the
 slew thresholds of the kit's header (0.8 for 10 % to 90 %). The source current is integrated from
 the start of the ramp until 200 ps after its end, and the charge over VDD is the capacitance of
-that edge. Every static state of the other inputs and of the stored value is measured at 5, 10,
-20, 40 and 80 ps. The stored value of an opaque latch is set with `.ic` on one node of each of
-its two storage nets, and a run fails when a storage net sits between 10 % and 90 % of VDD at
-the start of the ramp. A cell that stores a value in the kit's Liberty (an `ff`, `latch` or
-`statetable` group) must name its storage nets in `iris/cells.toml`, or it is refused.
+that edge. The ramp runs at a fixed largest step of a fiftieth of its full-rail time. Each point
+also checks that the source current at the end of the window is under 1 % of its peak, and fails
+naming the cell, pin, edge, state, corner, slew and copy when it is not, so a node still
+switching at the end of the window cannot cut the charge short.
 
-A held copy of the cell runs beside the full copy in the same transient. In it the drain and
-source nets of the devices that the pin gates, and the nets coupled to the pin by a parasitic
-capacitor, are pinned at their operating point by 1 uF to ground, which holds them within
-nanovolts. Its charge is the static part, and the Miller part is the total less the static part.
-The charge during the ramp alone is recorded as the ramp-window capacitance for the ladder
-models.
+Every static state of the other inputs and of the stored value is measured at 5, 10, 20, 40 and
+80 ps. The stored value of a latch that is opaque and not set by an asynchronous pin (RESETN or
+SETN low) is a state of its own, set with `.ic` on one node of each of its two storage nets. A
+run fails when a storage net sits between 10 % and 90 % of VDD at the start of the ramp. A cell
+that stores a value in the kit's Liberty (an `ff`, `latch` or `statetable` group) must name its
+storage nets in `iris/cells.toml`, or it is refused.
 
-The Liberty value of a pin and edge is its largest state at 20 ps, and `capacitance` is the
-larger of rise and fall. `doc/report.md` keeps every state.
+A held copy of the cell runs at 20 ps only. In it the drain and source nets of the devices that
+the pin gates, and the nets coupled to the pin by a parasitic capacitor, are pinned at their
+operating point by 1 uF to ground, which holds them within nanovolts. Its charge is the static
+part, and the Miller part is the total less the static part. The charge during the ramp alone is
+recorded as the ramp-window capacitance for the ladder models.
+
+The Liberty value of a pin and edge is its largest state at 20 ps, `capacitance` is the larger
+of rise and fall, and `rise_capacitance_range` and `fall_capacitance_range` run from the least
+to the largest state at 20 ps. `doc/report.md` keeps every state.
 
 ## Runs, the cache and the records
 
-One deck holds every state, edge and copy of one pin, and every slew runs inside that one
-ngspice session as a `.control` sequence of `alter` and `tran`, so the models load once a deck.
+A deck holds one pin, edge and state, with the full copy at every slew of the plan, or the held
+copy at 20 ps. Every slew runs inside that one ngspice session as a `.control` sequence of
+`alter` and `tran`, so the models load once a deck. Several states of one pin were first run as
+parallel instances of one deck, but the operating point of DFFASRHQNx1_ASAP7_75t_R then failed
+in every method, and states that share a deck need far more Newton iterations a time point than
+any of them alone (case C4 of the design review, and the pin capacitance benchmark). Every node also has 1 pS to
+ground (`rshunt=1e12`), because near-floating stack nodes stopped some operating points at ff.
+The shunt moves DFFHQNx2_ASAP7_75t_R D at tt by -0.029 % rising and +0.001 % falling, and its
+test holds the change under 0.1 %.
+
 Decks run in a joblib pool of two workers, each in its own folder, with `set num_threads=1`.
 A deck is accepted only when its log reaches the deck's closing marker, every point has its own
 transient plot that reached its stop time, every measure parsed as a finite number, and ngspice
-printed no warning or error beyond the known model-card notices. A log that stops early (a full
-disk, a killed ngspice) is reported as such before any point is blamed. A failed deck raises
-with its path and point, and nothing of it is cached.
+printed no warning or error beyond the known model-card notices. An operating point that ngspice
+reached by gmin stepping, source stepping or its transient operating point is accepted only when
+the log reports that method's completion. A log that stops early (a full disk, a killed ngspice)
+is reported as such before any point is blamed. A failed deck raises with its path and point,
+and nothing of it is cached.
 
 The cache key is the SHA-256 of the deck text, with each input's path replaced by its place in
 the deck's list, and the bytes of the OSDI binary, the model card and the cell netlist. Moving
@@ -158,26 +196,30 @@ that fails is moved to `build/cache/rejected/`, named in one `iris:` line, and i
 again.
 
 Each records file carries the digest of the measuring code (`iris/run.py`, `iris/pincap.py`,
-`iris/kit.py`, `iris/templates/pincap.sp` and `iris/cells.toml`). Before anything reads records,
-they are checked against that digest and against the cell table: every pin, edge, state and
-slew that the cell's decks measure must stand exactly once, with finite values. Records of other
-code, or with a state missing, stop the reader with the file and the record named. Every file is
-written through a temporary name of its own and renamed into place, so runs started together in
-one clone do not disturb each other.
+`iris/kit.py`, `iris/templates/pincap.sp` and `iris/cells.toml`) and the plan that made it (the
+slews of each pin and whether its held copies ran). Before anything reads records, they are
+checked against that digest, the cell table and the plan: every pin, edge, state and slew of the
+plan must stand exactly once with finite values, and static and Miller parts stand exactly where
+held copies ran. Records of other code, or with a state missing, stop the reader with the file
+and the record named. Every file is written through a temporary name of its own and renamed into
+place, so runs started together in one clone do not disturb each other.
 
 ## Checks
 
 | Check | Command | Bound |
 |---|---|---|
 | adapter | `iris check adapter` | every device's model, L and nfin equal to the kit's |
-| kit | `iris check kit --lib LIB` | median error against the kit's NLDM pin capacitances at most 25 % |
-| pins | `iris check pins --lib LIB` | every rise and fall capacitance within 0.5 % of its record, and DFFHQNx2_ASAP7_75t_R D within 0.5 % of a second ngspice run |
+| kit | `iris check kit --lib LIB ...` | median error of `rise_capacitance` and `fall_capacitance` against the kit's NLDM tables at most 25 %, over every cell, pin, edge and corner together |
+| pins | `iris check pins --corner C --lib LIB` | every rise and fall capacitance and both ends of each range within 0.5 % of its record, and at tt DFFHQNx2_ASAP7_75t_R D within 0.5 % of a second ngspice run |
 | synthesis | `python -m iris.checks.synth --liberty LIB` | every register of `synth/regs.v` maps to DFFHQNx2_ASAP7_75t_R |
 
-The pin check fails on a library value that has no record from the same build and on records
-made by other measuring code, so a library that was not rebuilt with the current measurement
-code cannot pass it. `signoff` compares each pin capacitance with its own charge over swing only
-within a factor of 1.35, which is why the pin check holds the tighter bound.
+The kit check also prints each corner's median and both ends of every range beside the kit's,
+and these are not gated. The pin check runs at every corner in CI and fails on a library value
+that has no record from the same build and on records made by other measuring code, so a library
+that was not rebuilt with the current measurement code cannot pass it. `signoff` compares each
+pin capacitance with its own charge over swing only within a factor of 1.35, which is why the pin
+check holds the tighter bound. `signoff` judges the three libraries at their corners, and its
+`[[rebuilt]]` items hold each committed library to the one that CI rebuilds within 1 %.
 
 ## Layout
 
@@ -186,6 +228,7 @@ within a factor of 1.35, which is why the pin check holds the tighter bound.
 | `iris/` | the package: kit adapter, runner, pin capacitance, Liberty writer, command line |
 | `iris/templates/` | SPICE deck and Liberty templates |
 | `iris/cells.toml` | the cells, their functions and their storage nets |
+| `iris/samples.toml` | the `run` and `ci` samples of pin capacitance |
 | `iris/checks/` | the project's own checks |
 | `lib/` | committed libraries, generated by `make run` |
 | `signoff/` | the `signoff` configuration, the locked limits and the pending list |

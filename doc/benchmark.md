@@ -1,20 +1,118 @@
 # Pin capacitance benchmark
 
-These figures were printed by `python benchmarks/pincap.py` (also `make benchmark`) at commit
-faed3bc, on an 8-core machine with two workers. The script is a benchmark, not a timed test,
-and CI does not run it.
+The benchmark runs one pin, DFFHQNx2_ASAP7_75t_R CLK at tt, in three deck forms that are rendered
+by the same code, and compares their CPU time. Each deck is rendered with ngspice `rusage all`
+lines, one before the first point and one after each point, so the log shows where the deck's
+time goes. The pin has eight states over its two edges (D and the stored value, four on each edge).
+
+| Form | Decks | Instances a deck | Points a deck |
+|---|---|---|---|
+| Old form, one deck a pin (as at commit 7926f91) | 1 | 16, every state of both edges, full and held | 5 |
+| New form, one deck a pin, edge and state (the product form) | 16 | 1 | 5 for the full copy, 1 at 20 ps for the held copy |
+| Parallel states per edge, for comparison | 4 | 4, every state of one edge | 5 for the full copies, 1 at 20 ps for the held copies |
+
+The new form was chosen because the operating point of DFFASRHQNx1_ASAP7_75t_R failed with
+several states as parallel instances (case C4 of the design review), and because it costs less
+CPU, as the figures below show.
+
+## Running the benchmark
+
+You run the benchmark with `make benchmark` or `.venv/bin/python benchmarks/pincap.py`. CI does
+not run it. The script deletes `build/benchmark/` first, so no deck can come from the cache, and
+it runs every deck on one worker, one after another, so the forms never compete for cores. A run
+takes about eight minutes, most of it in the old-form deck. To keep it off the cores that other
+jobs use, you can start it under `taskset`.
+
+The script prints the command, the commit, one line a deck as it runs, the profile of every
+point and a summary table. A missed goal prints "no" in the table and the script still exits 0.
+A deck that fails, a result that comes from the cache of the fresh folder, or an rusage line that
+cannot be parsed stops the script with exit status 1.
+
+The figures are taken as follows.
+
+| Figure | Source |
+|---|---|
+| CPU of a deck | user and system time of the ngspice child, from `getrusage(RUSAGE_CHILDREN)` before and after the deck |
+| CPU per state and edge | CPU of all decks of a form over the eight states |
+| Load time | ngspice's "Total elapsed time" at the rusage call before the first point, which covers loading the OSDI model, the model card and the netlist |
+| Load share | load time over the "Total elapsed time" at the end of the deck |
+| Time points | increase of "Transient timepoints" over the point |
+| Iterations | increase of "Transient iterations" over the point |
+| Transient | increase of "Transient analysis time" over the point |
+| Operating point | increase of "Total analysis time" less that of "Transient analysis time" |
+| Point | increase of "Total elapsed time" over the point |
+| Warm rerun | wall time of a second run of the new-form decks, over the wall time of their cold run |
+| Peak memory | `/usr/bin/time -f %M` around ngspice |
+
+ngspice's rusage counters add up over the session, so each point's figures are differences
+between the calls around it. ngspice starts its transient clock after the initial solution is
+printed, so the operating point time also holds the analysis setup and that printout. The
+profiled new-form decks are checked to be the product decks apart from their rusage lines.
+
+## Figures
+
+The figures were printed by `/work/main/.venv/bin/python benchmarks/pincap.py`, started under
+`taskset -c 6,7`, at commit 7c199b1 (with uncommitted changes). The uncommitted changes were this
+script and this page, and the script was committed unchanged in the next commit, so the decks
+and the measuring code are those of 7c199b1. The machine has 8 cores, each
+ngspice runs on one thread (`set num_threads=1`), and the decks ran one after another.
 
 | Measure | Figure | Goal | Met |
 |---|---|---|---|
-| cold run of the sample (DFFHQNx2_ASAP7_75t_R and DLLx1_ASAP7_75t_R at tt) | 4 decks, 20 points, 218.2 s | | |
-| DFFHQNx2_ASAP7_75t_R D as one deck with five slews, one worker | 96.6 s | | |
-| the same pin as five decks of one slew, one worker | 94.1 s | | |
-| one deck a point over one deck a pin | 0.97x | at least 3x | no |
-| warm rerun of the sample | 4 of 4 decks cached, 0.06 s, 0.03 % of the cold run | under 5 % | yes |
-| peak resident memory of ngspice, DFFHQNx2_ASAP7_75t_R CLK deck (16 instances, 5 points) | 34,424 kB | | |
+| Old form, CPU | 1 deck, 16 instances, 5 points, 205.2 s | | |
+| New form, CPU | 16 decks, 16 instances, 48 points, 17.0 s | | |
+| Parallel states per edge, CPU | 4 decks, 16 instances, 12 points, 44.1 s | | |
+| Load share over the new form's 16 decks | 0.90 % (0.153 s of 16.915 s) | under 5 % | yes |
+| Load share of the largest new-form deck | 6.06 % (0.014 s of 0.231 s) | under 5 % | no |
+| CPU per state and edge, old form | 25.65 s | | |
+| CPU per state and edge, new form | 2.12 s | | |
+| CPU per state and edge, parallel states per edge | 5.51 s | | |
+| Old form over new form | 12.09x | at least 1.6x | yes |
+| Warm rerun of the new form | 16 of 16 decks cached, 0.02 s against 17.3 s cold, 0.13 % | under 5 % | yes |
+| ngspice peak memory, largest new-form deck (CLK rise, D=0, stored=0, full copy, 5 points) | 13,672 kB | | |
+| ngspice peak memory, old-form deck | 35,556 kB | | |
 
-The ratio goal is missed because loading the model card and the netlist costs little next to
-the points themselves. Each point runs every state of both edges, full and held, as parallel
-instances in one transient, and its operating point with `.ic` on the stored latches takes most
-of the time, so sharing one session across the five slews saves almost nothing. The miss stands on
-`signoff/pending` as `bench:deck_per_pin`.
+The old form also runs its held copies at every slew, where the new form runs them at 20 ps
+only, so part of the CPU gain comes from the four held points that the new form leaves out.
+
+The load share goal is met over the pin but missed by one deck. The held decks have one point and
+take 0.22 s to 0.27 s, so a load of 9 ms to 14 ms is 3.4 % to 6.1 % of each of them. The held
+deck of CLK falling with D=1 and stored=0 loaded in 14 ms and reached 6.06 %, and the other seven
+held decks stayed under 4.6 %. The miss stands on the pending list as `bench:load_share`.
+
+## Profile
+
+The old-form deck loaded in 0.055 s of its 205.2 s.
+
+| Slew (ps) | Time points | Iterations | Operating point (s) | Transient (s) | Point (s) |
+|---|---|---|---|---|---|
+| 5 | 1744 | 4142 | 4.903 | 17.308 | 22.228 |
+| 10 | 904 | 2600 | 4.851 | 11.870 | 16.742 |
+| 20 | 615 | 12990 | 4.492 | 53.770 | 58.278 |
+| 40 | 785 | 22897 | 4.941 | 96.619 | 101.575 |
+| 80 | 169 | 463 | 4.645 | 1.683 | 6.345 |
+
+The new form's decks loaded in 0.153 s together, of their 16.915 s. The table sums each point
+over the eight states, so each row holds eight decks.
+
+| Copy | Slew (ps) | Time points | Iterations | Operating point (s) | Transient (s) | Point (s) |
+|---|---|---|---|---|---|---|
+| full | 5 | 13952 | 29867 | 0.469 | 5.322 | 5.801 |
+| full | 10 | 7232 | 16300 | 0.467 | 2.922 | 3.398 |
+| full | 20 | 3872 | 10771 | 0.470 | 1.902 | 2.379 |
+| full | 40 | 2195 | 9810 | 0.467 | 1.711 | 2.184 |
+| full | 80 | 1352 | 3347 | 0.466 | 0.596 | 1.072 |
+| held | 20 | 3872 | 8134 | 0.479 | 1.442 | 1.928 |
+
+The transient takes most of a deck's time in both forms, 88 % of the old-form deck (181.3 s) and
+82 % of the new form (13.9 s). The operating point takes 12 % of the old-form deck and 17 % of
+the new form, and loading the model card and the netlist takes under 1 %. The earlier version of
+this page said that the operating point took most of a deck's time, which this run does not bear
+out.
+
+Most of the old form's time goes to its 20 ps and 40 ps points, which took 150.4 s of transient
+at 21 and 29 Newton iterations an accepted time point. The single-state decks needed 2 to 7
+iterations a time point. The parallel fall deck of the third form shows the same rise at 20 ps
+and 40 ps (12,152 and 23,210 iterations) while the parallel rise deck does not. The falling states of one
+deck share one time step and one Newton solve, and together they need far more iterations a
+time point than any of them alone.
