@@ -62,7 +62,7 @@ def _report(args) -> int:
                           if "static_ff" in record else "not measured | not measured")
                 records.append(f"| {corner} | {cell} | {record['pin']} | {record['edge']} "
                                f"| {record['state']} | {record['total_ff']:.4f} | {static} "
-                               f"| {record['window_ff']:.4f} | {100 * record['end_share']:.3f} |")
+                               f"| {record['window_ff']:.4f} | {100 * record['end_share']:.1e} |")
     text = TEMPLATE.format(commit=commit, median=median, count=len(rows),
                            corners="\n".join(corners), table="\n".join(lines),
                            libs=" ".join(args.lib), states="\n".join(records),
