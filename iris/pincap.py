@@ -526,14 +526,16 @@ def characterise(cells: list, corners: list, build: Path, workers: int = 2, prog
     """Measure every input of the given cells at each corner and write their records."""
     build = Path(build)
     specs = load_cells()
-    decks, plans = [], {}
+    decks, plans, netlists = [], {}, {}
     for corner_name in corners:
         for cell in unique_cells(cells):
             if cell not in specs:
                 raise IrisError(f"cell {cell} is not in the project's cell table")
             spec = specs[cell]
             check_storage(spec, corner_name)
-            netlist = kit.write_netlist(cell, build / "netlists")
+            if cell not in netlists:
+                netlists[cell] = kit.write_netlist(cell, build / "netlists")
+            netlist = netlists[cell]
             corner = Corner.from_kit(corner_name, kit.flavour_of(cell))
             plan = sample.plan(cell, corner_name, spec) if sample else full_plan(spec)
             plans[corner_name, cell] = plan
