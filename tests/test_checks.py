@@ -31,11 +31,12 @@ def test_kit_median_in_both_orders():
 
 def test_kit_errors_sign_and_edges():
     rows = kitref.errors({"CELL": {"D": {"rise": 0.6, "fall": 0.4}}},
-                         {"CELL": {"D": {"rise": 0.5, "fall": 0.5}}})
+                         {"CELL": {"D": {"rise": 0.5, "fall": 0.5}}}, "ss")
+    assert {row["corner"] for row in rows} == {"ss"}
     by_edge = {row["edge"]: row["error_pct"] for row in rows}
     assert by_edge == {"rise": pytest.approx(20.0), "fall": pytest.approx(-20.0)}
     with pytest.raises(IrisError, match="no pin CELL/CLK"):
-        kitref.errors({"CELL": {"CLK": {"rise": 1, "fall": 1}}}, {"CELL": {"D": {}}})
+        kitref.errors({"CELL": {"CLK": {"rise": 1, "fall": 1}}}, {"CELL": {"D": {}}}, "tt")
     with pytest.raises(IrisError, match="no pin to compare"):
         kitref.judge([], 25)
 

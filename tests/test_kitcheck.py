@@ -1,7 +1,7 @@
 import pytest
 
 from iris import IrisError, kit, liberty
-from iris.checks import kitref
+from iris.checks import kitref, pins
 from conftest import write_records
 
 FLOP = "DFFHQNx2_ASAP7_75t_R"
@@ -77,3 +77,10 @@ def test_flavour_without_a_shipped_library_fails(tmp_path):
             kit.kit_pin_capacitance(cell, corner, partial)
         with pytest.raises(IrisError, match="kit Liberty .* not found"):
             kit.read_header(corner, kit.flavour_of(cell), partial)
+
+
+def test_pin_check_refuses_a_library_of_another_corner(build, tmp_path):
+    lib = library_at(build, tmp_path, "ff", 1.0)
+    assert pins.run(str(lib), "ff", build, fresh=False)[0] == []
+    with pytest.raises(IrisError, match=f"library {lib} is of corner ff, not tt"):
+        pins.run(str(lib), "tt", build, fresh=False)

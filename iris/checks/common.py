@@ -1,11 +1,13 @@
 """Shared readers for the checks"""
 
+import re
 import tomllib
 from pathlib import Path
 
-from iris import ROOT, IrisError
+from iris import ROOT, IrisError, kit
 
 ACCEPTANCE = ROOT / "spec" / "acceptance.toml"
+LIBRARY_NAME = re.compile(r"^iris_seq_(\w+)$")
 
 
 def acceptance(section: str, key: str, path: Path = ACCEPTANCE) -> float:
@@ -58,3 +60,17 @@ def read_library(path: Path, header: bool = False):
     except (TypeError, ValueError) as error:
         raise IrisError(f"library {path} lacks a nominal voltage or temperature") from error
     return cells, {"name": str(library.args[0]), "voltage": nominal[0], "temperature": nominal[1]}
+
+
+def library_corner(path: str, header: dict) -> str:
+    """The corner that a library names, held to that corner's kit voltage and temperature."""
+    match = LIBRARY_NAME.match(header["name"])
+    if not match:
+        raise IrisError(f"library {path} is named {header['name']}, not iris_seq_CORNER")
+    corner = match.group(1)
+    reference = kit.read_header(corner)
+    if (header["voltage"], header["temperature"]) != (reference["vdd"], reference["temp"]):
+        raise IrisError(f"library {path} names corner {corner} but holds {header['voltage']} V "
+                        f"and {header['temperature']} C, not {reference['vdd']} V and "
+                        f"{reference['temp']} C")
+    return corner

@@ -1,15 +1,12 @@
 """Pin capacitance against the kit's NLDM tables"""
 
-import re
 import statistics
 
 from iris import IrisError, kit
-from iris.checks.common import acceptance, read_library
-
-LIBRARY_NAME = re.compile(r"^iris_seq_(\w+)$")
+from iris.checks.common import acceptance, library_corner, read_library
 
 
-def errors(ours: dict, theirs: dict, corner: str = "tt") -> list:
+def errors(ours: dict, theirs: dict, corner: str) -> list:
     """Relative error of every cell, pin and edge that both sides have."""
     rows = []
     for cell, pins in sorted(ours.items()):
@@ -45,21 +42,6 @@ def corner_medians(rows: list) -> dict:
     corners = list(dict.fromkeys(row["corner"] for row in rows))
     return {corner: statistics.median(abs(row["error_pct"]) for row in rows
                                       if row["corner"] == corner) for corner in corners}
-
-
-def library_corner(path: str, header: dict) -> str:
-    """The corner that a library names, held to that corner's kit voltage and temperature."""
-    match = LIBRARY_NAME.match(header["name"])
-    if not match:
-        raise IrisError(f"library {path} is named {header['name']}, not iris_seq_CORNER")
-    corner = match.group(1)
-    kit.corner_card(corner)
-    reference = kit.read_header(corner)
-    if (header["voltage"], header["temperature"]) != (reference["vdd"], reference["temp"]):
-        raise IrisError(f"library {path} names corner {corner} but holds {header['voltage']} V "
-                        f"and {header['temperature']} C, not {reference['vdd']} V and "
-                        f"{reference['temp']} C")
-    return corner
 
 
 def run(library_paths: list) -> tuple[float, dict, list, list]:

@@ -3,7 +3,7 @@
 from pathlib import Path
 
 from iris import IrisError, kit, pincap
-from iris.checks.common import read_library
+from iris.checks.common import library_corner, read_library
 from iris.run import run_decks
 
 RECORD_TOLERANCE = 0.005
@@ -88,7 +88,10 @@ def against_fresh(library: dict, fresh: dict, cell: str, pin: str,
 
 
 def run(library_path: str, corner: str, build: Path, fresh: bool = True) -> tuple[list, dict]:
-    library = read_library(library_path)
+    library, header = read_library(library_path, header=True)
+    named = library_corner(library_path, header)
+    if named != corner:
+        raise IrisError(f"library {library_path} is of corner {named}, not {corner}")
     records, unread = {}, []
     for cell in library:
         try:

@@ -105,8 +105,9 @@ copies run, and extra slews or held copies on named pins. `run` is every slew an
 held copies. `ci` is every state at 20 ps at every corner, with every slew on the pins that the
 macros will use (DFFHQNx2_ASAP7_75t_R CLK and D, DLLx1_ASAP7_75t_R D and
 DFFASRHQNx1_ASAP7_75t_R SETN) and held copies on DFFHQNx2_ASAP7_75t_R, all at tt. `--corner`
-and `--cells` narrow a sample. The kit check finds each library's corner from its name
-(`iris_seq_tt`) and fails when the library's voltage and temperature are not that corner's.
+and `--cells` narrow a sample. The kit and pin checks find each library's corner from its name
+(`iris_seq_tt`) and fail when the library's voltage and temperature are not that corner's. The
+pin check also fails when that corner is not the one given with `--corner`.
 
 Each command prints one line starting `iris:` and exits 2 when it stops on bad input, a failed
 run or a file that it cannot read or write. A run stopped by SIGTERM exits 143.
