@@ -236,14 +236,17 @@ Changes made while building
    * - C4
      - With its states as parallel instances, the operating point of DFFASRHQNx1_ASAP7_75t_R
        failed in every method (20 of the 210 four-state subsets of CLK rising at tt), and a
-       single state at ff failed too (CLK rising, D = 0, RESETN = 0, SETN = 1).
+       single state at ff failed too (CLK rising, D = 0, RESETN = 0, SETN = 1). Both figures
+       come from probe scripts run on the code of commit 7c199b1 without the shunt, which were
+       not kept in the project.
      - high
      - One deck a pin, edge and state, with every slew a point, and 1 pS from every node to
        ground (``rshunt=1e12``) for near-floating stack nodes. The shunt moves DFFHQNx2_ASAP7_75t_R D
-       at tt by -0.029 % rising and +0.001 % falling. Parallel states in one deck also cost
+       at tt by -0.029 % rising and +0.001 % falling (``pytest -s tests/test_pincap.py -k
+       shunt`` at commit 5259f3a). Parallel states in one deck also cost
        more CPU. The four falling states of DFFHQNx2_ASAP7_75t_R CLK took 32.9 s together
-       against 7.8 s as four decks, because together they need far more Newton iterations a
-       time point than any of them alone.
+       against 7.8 s as four decks (the pin capacitance benchmark, at commit 7c199b1), because
+       together they need far more Newton iterations a time point than any of them alone.
      - The ``ci`` sample at every corner in ``make test``,
        ``tests/test_pincap.py::test_shunt_to_ground_moves_a_flop_pin_by_under_a_tenth_of_a_percent``,
        and the Figures and Profile sections of the pin capacitance benchmark for the CPU.

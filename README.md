@@ -177,8 +177,9 @@ parallel instances of one deck, but the operating point of DFFASRHQNx1_ASAP7_75t
 in every method, and states that share a deck need far more Newton iterations a time point than
 any of them alone (case C4 of the design review, and the pin capacitance benchmark). Every node also has 1 pS to
 ground (`rshunt=1e12`), because near-floating stack nodes stopped some operating points at ff.
-The shunt moves DFFHQNx2_ASAP7_75t_R D at tt by -0.029 % rising and +0.001 % falling, and its
-test holds the change under 0.1 %.
+The shunt moves DFFHQNx2_ASAP7_75t_R D at tt by -0.029 % rising and +0.001 % falling
+(`pytest -s tests/test_pincap.py -k shunt` at commit 5259f3a), and that test holds the change
+under 0.1 %.
 
 Decks run in a joblib pool of two workers, each in its own folder, with `set num_threads=1`.
 A deck is accepted only when its log reaches the deck's closing marker, every point has its own
