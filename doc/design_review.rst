@@ -237,7 +237,8 @@ Changes made while building
      - With its states as parallel instances, the operating point of DFFASRHQNx1_ASAP7_75t_R
        failed in every method (20 of the 210 four-state subsets of CLK rising at tt), and a
        single state at ff failed too (CLK rising, D = 0, RESETN = 0, SETN = 1). Both figures
-       come from probe scripts run on the code of commit 7c199b1 without the shunt, which were
+       come from probe scripts run on the code that became commit 7c199b1, before the shunt and the
+       wider acceptance of operating-point methods (case C2) were added. The scripts were
        not kept in the project.
      - high
      - One deck a pin, edge and state, with every slew a point, and 1 pS from every node to
