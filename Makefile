@@ -8,7 +8,7 @@ WORKERS ?= 2
 CORNERS = tt ff ss
 LIBS = $(foreach corner,$(CORNERS),lib/iris_seq_$(corner).lib)
 
-.PHONY: install run lib report check-pins checks unit sample signoff pending test benchmark
+.PHONY: install run lib report check-pins check-adapter checks unit sample signoff pending test benchmark
 
 install: $(PYTHON)
 
@@ -16,7 +16,7 @@ $(VENV)/bin/python:
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet -e ".[test]"
 
-# main job: every slew and state of the four cells at every corner, and the committed libraries
+# main job: every slew and state of the six cells at every corner, and the committed libraries
 run: install
 	$(STAGE) pincap $(IRIS) pincap --sample run --workers $(WORKERS)
 	$(STAGE) liberty $(MAKE) --no-print-directory lib
@@ -33,6 +33,9 @@ check-pins:
 	for corner in $(CORNERS); do \
 	    $(IRIS) check pins --corner $$corner --lib lib/iris_seq_$$corner.lib --no-fresh || exit 1; done
 
+check-adapter:
+	$(IRIS) check adapter
+
 unit:
 	$(STAGE) unit $(PYTHON) -m pytest -q tests
 
@@ -43,7 +46,7 @@ sample:
 	    $(IRIS) liberty --corner $$corner --out build/lib/iris_seq_$$corner.lib || exit 1; done'
 
 checks:
-	$(STAGE) adapter $(IRIS) check adapter
+	$(STAGE) adapter $(MAKE) --no-print-directory check-adapter
 	$(STAGE) kit $(IRIS) check kit --lib $(LIBS)
 	$(STAGE) pins-tt $(IRIS) check pins --corner tt --lib lib/iris_seq_tt.lib
 	$(STAGE) pins-ff $(IRIS) check pins --corner ff --lib lib/iris_seq_ff.lib --no-fresh

@@ -9,6 +9,7 @@ HEADER_LAST = "default_operating_conditions"
 
 # Liberty takes these as bare words (L, H, N, T, X), not strings
 BARE = {"clear_preset_var1", "clear_preset_var2"}
+GROUPS = ("ff", "latch", "statetable")
 
 
 def _format_value(value) -> str:
@@ -46,14 +47,47 @@ def cell_entry(spec: pincap.CellSpec, values: dict, area: float) -> dict:
             ranges[f"{edge}_range"] = (_capacitance(least), _capacitance(largest))
         inputs.append({"name": pin, "clock": pin in spec.clocks, "rise": _capacitance(rise),
                        "fall": _capacitance(fall), "capacitance": _capacitance(max(rise, fall)),
-                       **ranges})
-    outputs = [{"name": name, "function": function} for name, function in spec.outputs.items()]
-    if spec.group not in ("ff", "latch"):
-        raise IrisError(f"{spec.name}: storage group '{spec.group}' is not ff or latch")
-    return {"name": spec.name, "area": f"{area:g}", "inputs": inputs, "outputs": outputs,
-            "group": spec.group, "state": ",".join(spec.group_state),
-            "group_attributes": [(key, value if key in BARE else f'"{value}"')
-                                 for key, value in spec.group_attributes.items()]}
+                       "attributes": _bare_attributes(spec.pin_attributes.get(pin, {})), **ranges})
+    outputs = []
+    for name, function in spec.outputs.items():
+        kind, text = ("function", function) if isinstance(function, str) else _one_function(spec, name, function)
+        outputs.append({"name": name, "kind": kind, "function": text,
+                        "attributes": _bare_attributes(spec.pin_attributes.get(name, {}))})
+    if spec.group not in GROUPS:
+        raise IrisError(f"{spec.name}: storage group '{spec.group}' is not one of {', '.join(GROUPS)}")
+    if spec.group == "statetable":
+        if len(spec.group_state) != 2 or not spec.table or spec.group_attributes:
+            raise IrisError(f"{spec.name}: a statetable needs its input and state names and "
+                            f"table rows, and no other attribute")
+        state = ", ".join(f'"{names}"' for names in spec.group_state)
+        rows = ", \\\n               ".join(spec.table)
+        group_attributes = [("table", f'"{rows}"')]
+    else:
+        state = ",".join(spec.group_state)
+        group_attributes = [(key, value if key in BARE else f'"{value}"')
+                            for key, value in spec.group_attributes.items()]
+    return {"name": spec.name, "area": f"{area:g}", "attributes": _bare_attributes(spec.attributes),
+            "inputs": inputs, "outputs": outputs, "internal": spec.internal,
+            "group": spec.group, "state": state, "group_attributes": group_attributes}
+
+
+def _one_function(spec: pincap.CellSpec, name: str, function: dict) -> tuple[str, str]:
+    if len(function) != 1 or next(iter(function)) not in ("function", "state_function"):
+        raise IrisError(f"{spec.name}/{name}: an output takes one function or state_function, "
+                        f"not {function}")
+    return next(iter(function.items()))
+
+
+def _bare_attributes(attributes: dict) -> list:
+    """Liberty's simple attributes that take a bare word (true, latch_posedge_precontrol)."""
+    pairs = []
+    for key, value in attributes.items():
+        if isinstance(value, bool):
+            value = "true" if value else "false"
+        if not isinstance(value, str) or not value.replace("_", "").isalnum():
+            raise IrisError(f"attribute {key} takes a bare word, not {value!r}")
+        pairs.append((key, value))
+    return pairs
 
 
 def render(library: str, header: dict, cells: list, command: str) -> str:

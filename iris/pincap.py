@@ -1,5 +1,6 @@
 """Pin capacitance by charge integration"""
 
+import dataclasses
 import hashlib
 import itertools
 import json
@@ -62,6 +63,10 @@ class CellSpec:
     group: str | None = None
     group_state: list = field(default_factory=list)
     group_attributes: dict = field(default_factory=dict)
+    table: list = field(default_factory=list)
+    internal: list = field(default_factory=list)
+    attributes: dict = field(default_factory=dict)
+    pin_attributes: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -84,15 +89,19 @@ def load_cells(path: Path | None = None) -> dict:
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise IrisError(f"cell table {path} is unreadable: {error}") from error
     cells = {}
+    known = {item.name for item in dataclasses.fields(CellSpec)} - {"name"}
     for name, entry in data.get("cell", {}).items():
+        unknown = sorted(set(entry) - known)
+        if unknown:
+            raise IrisError(f"{path}: cell {name} has unknown keys {', '.join(unknown)}")
         try:
-            latches = [Latch(**latch) for latch in entry.get("latches", [])]
-            cells[name] = CellSpec(name, list(entry["inputs"]), dict(entry["outputs"]),
-                                   list(entry.get("clocks", [])), latches, entry.get("group"),
-                                   list(entry.get("group_state", [])),
-                                   dict(entry.get("group_attributes", {})))
-        except (KeyError, TypeError) as error:
-            raise IrisError(f"{path}: cell {name} is incomplete: {error}") from error
+            fields = dict(entry, latches=[Latch(**latch) for latch in entry.get("latches", [])])
+            cells[name] = CellSpec(name, **fields)
+        except TypeError as error:
+            raise IrisError(f"{path}: cell {name} is incomplete or garbled: {error}") from error
+        for pin in cells[name].pin_attributes:
+            if pin not in [*cells[name].inputs, *cells[name].outputs]:
+                raise IrisError(f"{path}: cell {name} gives attributes to {pin}, which is no pin of it")
     return cells
 
 
@@ -456,24 +465,35 @@ class Sample:
     slews: list
     held: bool
     more: list
+    less: list = field(default_factory=list)
 
     def plan(self, cell: str, corner: str, spec: CellSpec) -> dict:
         """Slews and held copies of every input of a cell at one corner."""
         plan = {pin: {"slews": list(self.slews), "held": self.held} for pin in spec.inputs}
         for extra in self.more:
-            if corner not in extra.get("corners", self.corners):
-                continue
-            for name in extra.get("pins", []):
-                owner, _, pin = name.partition("/")
-                if owner != cell:
-                    continue
-                if pin not in plan:
-                    raise IrisError(f"sample {self.name}: {cell} has no input {pin}")
+            for pin in self._pins(extra, cell, corner, plan):
                 if "slews" in extra:
                     plan[pin]["slews"] = sorted(set(plan[pin]["slews"]) | set(extra["slews"]))
                 if extra.get("held"):
                     plan[pin]["held"] = True
+        for omitted in self.less:
+            for pin in self._pins(omitted, cell, corner, plan):
+                plan[pin]["slews"] = [slew for slew in plan[pin]["slews"]
+                                      if slew not in omitted["slews"]]
         return check_plan(spec, plan, f"sample {self.name}")
+
+    def _pins(self, entry: dict, cell: str, corner: str, plan: dict) -> list:
+        if corner not in entry.get("corners", self.corners):
+            return []
+        pins = []
+        for name in entry.get("pins", []):
+            owner, _, pin = name.partition("/")
+            if owner != cell:
+                continue
+            if pin not in plan:
+                raise IrisError(f"sample {self.name}: {cell} has no input {pin}")
+            pins.append(pin)
+        return pins
 
 
 def load_sample(name: str, path: Path | None = None) -> Sample:
@@ -487,15 +507,20 @@ def load_sample(name: str, path: Path | None = None) -> Sample:
     entry = data[name]
     try:
         sample = Sample(name, list(entry["cells"]), list(entry["corners"]), list(entry["slews"]),
-                        bool(entry["held"]), list(entry.get("more", [])))
+                        bool(entry["held"]), list(entry.get("more", [])), list(entry.get("less", [])))
     except (KeyError, TypeError) as error:
         raise IrisError(f"{path}: sample {name} is incomplete: {error}") from error
-    for corner in sample.corners + [c for extra in sample.more for c in extra.get("corners", [])]:
+    entries = sample.more + sample.less
+    for corner in sample.corners + [c for extra in entries for c in extra.get("corners", [])]:
         kit.corner_card(corner)
-    for extra in sample.more:
+    for extra in entries:
         for pin in extra.get("pins", []):
             if pin.partition("/")[0] not in sample.cells:
                 raise IrisError(f"{path}: sample {name} names {pin}, whose cell it does not hold")
+    for omitted in sample.less:
+        if not isinstance(omitted.get("slews"), list) or set(omitted) - {"corners", "pins", "slews"}:
+            raise IrisError(f"{path}: sample {name} leaves out {omitted!r}, which is not a list "
+                            f"of corners, pins and slews")
     return sample
 
 

@@ -84,3 +84,24 @@ def test_pin_check_refuses_a_library_of_another_corner(build, tmp_path):
     assert pins.run(str(lib), "ff", build, fresh=False)[0] == []
     with pytest.raises(IrisError, match=f"library {lib} is of corner ff, not tt"):
         pins.run(str(lib), "tt", build, fresh=False)
+
+
+def test_three_pin_cell_with_unequal_errors_in_both_orders(build, tmp_path):
+    gate = "ICGx3_ASAP7_75t_L"
+    reference = kit.kit_pin_capacitance(gate, "tt")
+    pins_of = ["CLK", "ENA", "SE"]
+    for errors, median_pct, fails in (((4.0, -12.0, 30.0), 12.0, False),
+                                      ((30.0, -12.0, 4.0), 12.0, False),
+                                      ((4.0, 26.0, -40.0), 26.0, True),
+                                      ((-40.0, 26.0, 4.0), 26.0, True),
+                                      ((4.0, -24.9, 40.0), 24.9, False)):
+        values = {pin: tuple(reference[pin][edge] * (1 + error / 100) for edge in ("rise", "fall"))
+                  for pin, error in zip(pins_of, errors)}
+        write_records(build, gate, values)
+        out = liberty.write_library([gate], "tt", build, tmp_path / "iris_seq_tt.lib", "test")
+        median, _, rows, problems = kitref.run([str(out)])
+        print(f"errors {errors}: median {median:.3f} %, {problems}")
+        assert median == pytest.approx(median_pct, abs=1e-3)
+        assert bool(problems) == fails
+        for row in rows:
+            assert row["error_pct"] == pytest.approx(errors[pins_of.index(row["pin"])], abs=1e-3)

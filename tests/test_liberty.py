@@ -1,4 +1,5 @@
 import json
+import subprocess
 
 import pytest
 
@@ -41,6 +42,50 @@ def test_async_flop_and_high_latch_groups(build, tmp_path):
     written = read_library(out)
     assert sorted(written[cells[0]]) == ["CLK", "D", "RESETN", "SETN"]
     assert written[cells[0]]["SETN"]["fall_range"] == (1.08, 1.08)
+
+
+def test_clock_gate_and_scan_flop_groups(build, tmp_path):
+    cells = ["ICGx3_ASAP7_75t_L", "SDFLx1_ASAP7_75t_SL"]
+    write_records(build, cells[0], {"CLK": (2.18, 2.25), "ENA": (0.437, 0.436),
+                                    "SE": (0.43, 0.44)})
+    write_records(build, cells[1], {"CLK": (0.48, 0.48), "D": (0.57, 0.575),
+                                    "SE": (1.45, 1.449), "SI": (0.61, 0.606)})
+    out = liberty.write_library(cells, "tt", build, tmp_path / "lib.lib", "test")
+    text = out.read_text()
+    gate = text[text.index("cell (ICGx3_ASAP7_75t_L)"):text.index("cell (SDFLx1_ASAP7_75t_SL)")]
+    print(gate)
+    for line in ("clock_gating_integrated_cell : latch_posedge_precontrol;",
+                 "clock_gate_clock_pin : true;", "clock_gate_enable_pin : true;",
+                 "clock_gate_test_pin : true;", "clock_gate_out_pin : true;",
+                 'state_function : "CLK & IQ";', 'internal_node : "IQ";',
+                 'statetable ("CLK ENA SE", "IQ") {', "H - - : - : N"):
+        assert line in gate
+    assert "function : \"CLK" not in gate.replace("state_function", "")
+    assert 'clocked_on : "!CLK";' in text and 'next_state : "(SE * !SI) + (!SE * !D)";' in text
+
+    # OpenSTA reads both groups without a warning
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {out}\nputs \"cells [llength [get_lib_cells */*]]\"\nexit\n")
+    result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
+                            capture_output=True, text=True)
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0 and "cells 2" in result.stdout
+    assert "Warning" not in result.stdout + result.stderr
+    written = read_library(out)
+    assert written[cells[0]]["ENA"]["rise"] == 0.437 and sorted(written[cells[1]]) == ["CLK", "D", "SE", "SI"]
+
+
+def test_output_with_two_functions_stops(build, tmp_path):
+    spec = pincap.cell_spec("ICGx3_ASAP7_75t_L")
+    spec.outputs = {"GCLK": {"state_function": "CLK & IQ", "function": "CLK"}}
+    values = {pin: {"rise": 0.4, "fall": 0.4, "rise_range": (0.4, 0.4), "fall_range": (0.4, 0.4)}
+              for pin in spec.inputs}
+    with pytest.raises(IrisError, match="one function or state_function"):
+        liberty.cell_entry(spec, values, 0.29)
+    spec.outputs = {"GCLK": {"state_function": "CLK & IQ"}}
+    spec.attributes = {"clock_gating_integrated_cell": "latch posedge"}
+    with pytest.raises(IrisError, match="bare word"):
+        liberty.cell_entry(spec, values, 0.29)
 
 
 def test_missing_records_write_nothing(build, tmp_path):

@@ -1,3 +1,4 @@
+import itertools
 import math
 from pathlib import Path
 
@@ -72,6 +73,74 @@ def test_async_flop_states():
     clock = [state.label for state in pincap.states(spec, "CLK", "rise")]
     assert "D=1 RESETN=1 SETN=1 stored=0" in clock and "D=1 RESETN=0 SETN=1" in clock
     assert len(clock) == 10
+
+
+def state_labels(spec, pin, edge):
+    labels = [state.label for state in pincap.states(spec, pin, edge)]
+    print(f"{spec.name}/{pin} {edge}: {len(labels)} states")
+    assert len(set(labels)) == len(labels)
+    return labels
+
+
+def test_clock_gate_states():
+    spec = pincap.cell_spec("ICGx3_ASAP7_75t_L")
+
+    # the enable latch is open while CLK is low, so a stored value exists only with CLK high
+    assert state_labels(spec, "CLK", "rise") == ["ENA=0 SE=0", "ENA=0 SE=1", "ENA=1 SE=0",
+                                                 "ENA=1 SE=1"]
+    falling = state_labels(spec, "CLK", "fall")
+    assert falling == [f"ENA={ena} SE={se} stored={stored}"
+                       for ena in (0, 1) for se in (0, 1) for stored in (0, 1)]
+    for pin, other in (("ENA", "SE"), ("SE", "ENA")):
+        for edge in pincap.EDGES:
+            assert state_labels(spec, pin, edge) == [
+                f"CLK=0 {other}=0", f"CLK=0 {other}=1", f"CLK=1 {other}=0 stored=0",
+                f"CLK=1 {other}=0 stored=1", f"CLK=1 {other}=1 stored=0",
+                f"CLK=1 {other}=1 stored=1"]
+
+
+def test_scan_flop_states():
+    spec = pincap.cell_spec("SDFLx1_ASAP7_75t_SL")
+    for pin in spec.inputs:
+        others = [name for name in spec.inputs if name != pin]
+        for edge in pincap.EDGES:
+            labels = state_labels(spec, pin, edge)
+
+            # one of the two latches is always opaque, so every level of the others stores 0 and 1
+            expected = [" ".join(f"{name}={level}" for name, level in zip(others, levels))
+                        + f" stored={stored}"
+                        for levels in itertools.product((0, 1), repeat=3) for stored in (0, 1)]
+            assert labels == expected
+
+
+def test_stored_value_is_set_only_on_the_opaque_latch(build):
+    spec = pincap.cell_spec("SDFLx1_ASAP7_75t_SL")
+    netlist = kit.write_netlist(spec.name, build / "netlists")
+    corner = pincap.Corner.from_kit("tt", "SL")
+    for state, free in (("CLK=0 SE=0 SI=1 stored=1", "master"), ("CLK=1 SE=0 SI=1 stored=1", "slave")):
+        deck = pincap.build_deck(spec, netlist, "D", corner, edges=("rise",), slews_ps=(20,),
+                                 copies=("full",), only={"rise": state})
+        probes = deck.meta["instances"][0]["probes"]
+        print(state, [(probe["latch"], probe["side"], probe["expected"]) for probe in probes])
+        for probe in probes:
+            wanted = None if probe["latch"] != free else (1 if probe["side"] == "h" else 0)
+            assert probe["expected"] == wanted
+        assert len(deck.meta["instances"][0]["ic"]) == 2
+
+
+def test_cell_table_refuses_unknown_keys_and_strange_pins(tmp_path):
+    table = tmp_path / "cells.toml"
+    good = '[cell.X]\ninputs = ["A"]\noutputs = { Y = "A" }\n'
+    table.write_text(good)
+    assert pincap.load_cells(table)["X"].outputs == {"Y": "A"}
+    for text, message in (
+            (good + 'pin_atributes = { A = { clock = true } }\n', "unknown keys pin_atributes"),
+            (good + 'pin_attributes = { B = { clock = true } }\n', "B, which is no pin"),
+            ('[cell.X]\noutputs = { Y = "A" }\n', "incomplete or garbled"),
+            (good + 'latches = [{ name = "l", open = "A", high = "1", lo = "2" }]\n', "garbled")):
+        table.write_text(text)
+        with pytest.raises(IrisError, match=message):
+            pincap.load_cells(table)
 
 
 def test_one_deck_a_state_and_held_copies_at_the_liberty_slew_only(build):

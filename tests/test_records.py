@@ -70,7 +70,11 @@ def test_samples(tmp_path):
     latch = ci.plan(LATCH, "tt", pincap.cell_spec(LATCH))
     assert latch["CLK"] == {"slews": [20], "held": False} and latch["D"]["slews"] == list(pincap.SLEWS_PS)
     run = pincap.load_sample("run")
-    assert run.corners == ["tt", "ff", "ss"] and len(run.cells) == 4
+    assert run.corners == ["tt", "ff", "ss"] and len(run.cells) == 6
+    scan = pincap.cell_spec("SDFLx1_ASAP7_75t_SL")
+    assert run.plan(scan.name, "ss", scan)["D"]["slews"] == [5, 10, 20, 40]
+    assert run.plan(scan.name, "tt", scan)["D"]["slews"] == list(pincap.SLEWS_PS)
+    assert run.plan(scan.name, "ss", scan)["SE"]["slews"] == list(pincap.SLEWS_PS)
     with pytest.raises(IrisError, match="sample 'nosample' is not in"):
         pincap.load_sample("nosample")
     table = tmp_path / "samples.toml"
@@ -84,6 +88,21 @@ def test_samples(tmp_path):
     table.write_text('[x]\ncells = ["A"]\nslews = [20]\nheld = false\n')
     with pytest.raises(IrisError, match="incomplete"):
         pincap.load_sample("x", table)
+
+    # a left-out slew, and the Liberty slew, which can never be left out
+    base = (f'[x]\ncells = ["{FLOP}"]\ncorners = ["tt", "ss"]\nslews = [5, 20]\nheld = false\n'
+            f'[[x.less]]\ncorners = ["ss"]\npins = ["{FLOP}/D"]\n')
+    table.write_text(base + "slews = [5]\n")
+    plan = pincap.load_sample("x", table).plan(FLOP, "ss", spec)
+    assert plan == {"CLK": {"slews": [5, 20], "held": False}, "D": {"slews": [20], "held": False}}
+    assert pincap.load_sample("x", table).plan(FLOP, "tt", spec)["D"]["slews"] == [5, 20]
+    table.write_text(base + "slews = [20]\n")
+    with pytest.raises(IrisError, match="must hold 20 ps"):
+        pincap.load_sample("x", table).plan(FLOP, "ss", spec)
+    for garbled in ("slews = 5\n", "slews = [5]\nheld = true\n"):
+        table.write_text(base + garbled)
+        with pytest.raises(IrisError, match="not a list of corners, pins and slews"):
+            pincap.load_sample("x", table)
 
 
 def test_missing_state_is_named(build, tmp_path):

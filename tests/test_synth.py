@@ -21,19 +21,38 @@ def run_check(liberty: Path, **options) -> tuple[list[str], dict]:
 def test_good_library_maps_every_register():
     problems, summary = run_check(CASES / "good.lib")
     assert problems == []
-    assert summary == {EXPECTED_CELL: 4}
+    assert summary == {EXPECTED_CELL: 5}
+
+
+def test_scan_flop_is_passed_over_for_the_falling_edge():
+    problems, summary = run_check(CASES / "scan.lib")
+    assert problems == []
+    assert summary == {EXPECTED_CELL: 5}
+
+
+def test_falling_edge_register_without_inverter_fails(tmp_path):
+    design = tmp_path / "fall.v"
+    design.write_text("module regs (input wire clk, input wire d, output reg q);\n"
+                      "    always @(negedge clk)\n        q <= d;\nendmodule\n")
+    problems, _ = run_check(CASES / "negedge.lib", verilog=str(design))
+    assert problems == ["falling-edge register q (DFFHQNx2_ASAP7_75t_R) is not clocked through "
+                        "one inverter from clk"]
+    problems, _ = run_check(CASES / "good.lib", verilog=str(design))
+    assert problems == []
 
 
 def test_latch_library_names_leftover_registers():
     problems, summary = run_check(CASES / "latch.lib")
     assert any("yosys exited" in problem for problem in problems)
     assert any("q[0]" in problem and "$_DFF_P_" in problem for problem in problems)
-    assert summary == {"$_DFF_P_": 4}
+    assert any("q_fall" in problem and "$_DFF_N_" in problem for problem in problems)
+    assert summary == {"$_DFF_P_": 4, "$_DFF_N_": 1}
 
 
 def test_negative_edge_flop_fails():
     problems, _ = run_check(CASES / "negedge.lib")
-    assert any("not clocked straight from clk" in problem for problem in problems)
+    assert any("q[0]" in problem and "not clocked straight from clk" in problem for problem in problems)
+    assert any("q_fall" in problem and "through one inverter" in problem for problem in problems)
 
 
 def test_missing_liberty_fails():
@@ -51,7 +70,7 @@ def test_wrong_expected_cell_fails():
     problems, summary = run_check(CASES / "good.lib", expected="DFFHQNx1_ASAP7_75t_R")
     assert any("holds no cell DFFHQNx1_ASAP7_75t_R" in problem for problem in problems)
     assert any("became DFFHQNx2_ASAP7_75t_R" in problem for problem in problems)
-    assert summary == {EXPECTED_CELL: 4}
+    assert summary == {EXPECTED_CELL: 5}
 
 
 def test_missing_verilog_fails(tmp_path):

@@ -164,6 +164,32 @@ def leftover_registers(module: dict) -> tuple[list[str], Counter]:
     return problems, summary
 
 
+def register_edges(module: dict) -> dict[str, str]:
+    """Clock edge of each register before mapping, by its output name."""
+    names = bit_names(module)
+    edges = {}
+    for name, cell in module.get("cells", {}).items():
+        if cell["type"].startswith("$_DFF_") and len(cell["type"]) > 6:
+            edge = "falling" if cell["type"][6] == "N" else "rising"
+            edges[register_label(name, cell, names, {})] = edge
+    return edges
+
+
+def clock_inverted(cell: dict, module: dict, clocks: set[str]) -> bool:
+    """True where the cell's clock input is the output of one inverter fed by a design clock."""
+    names = bit_names(module)
+    driven = {gate["connections"]["Y"][0]: gate["connections"]["A"][0]
+              for gate in module.get("cells", {}).values() if gate["type"] == "$_NOT_"}
+    directions = cell.get("port_directions", {})
+    for port, bits in cell["connections"].items():
+        if directions.get(port) != "input":
+            continue
+        for bit in bits:
+            if bit in driven and {label for _, label in names.get(driven[bit], [])} & clocks:
+                return True
+    return False
+
+
 def judge_mapped(mapped: dict, premap: dict, top: str, liberty: str, expected: str) -> tuple[list[str], Counter]:
     problems = []
     modules = mapped.get("modules", {})
@@ -176,8 +202,10 @@ def judge_mapped(mapped: dict, premap: dict, top: str, liberty: str, expected: s
     if expected not in library_cells:
         problems.append(f"library {liberty} holds no cell {expected}")
 
-    # Take the clock nets from before mapping
-    clocks = clock_labels(premap["modules"][top]) if top in premap.get("modules", {}) else set()
+    # Take the clock nets and edges from before mapping
+    before = premap.get("modules", {}).get(top, {})
+    clocks = clock_labels(before) if before else set()
+    edges = register_edges(before) if before else {}
     clock_text = ", ".join(sorted(label for label in clocks if not label.startswith("$"))) or "the design clock"
 
     # Sort leftover flops from mapped registers
@@ -194,8 +222,16 @@ def judge_mapped(mapped: dict, premap: dict, top: str, liberty: str, expected: s
             problems.append(f"register {label} became {cell['type']}, expected {expected}")
             continue
 
-        # Reject a flop whose clock pin lost its straight link to the design clock
-        if not input_labels(cell, names) & clocks:
+        # A rising-edge register takes the clock straight, and a falling-edge one through an
+        # inverter, because the library's only falling-edge flop is a scan flop
+        if edges.get(label) == "falling":
+            if not clock_inverted(cell, module, clocks):
+                problems.append(f"falling-edge register {label} ({cell['type']}) is not clocked "
+                                f"through one inverter from {clock_text}")
+        elif edges.get(label) != "rising":
+            problems.append(f"register {label} ({cell['type']}) has no register of that name "
+                            f"before mapping, so its clock edge is unknown")
+        elif not input_labels(cell, names) & clocks:
             problems.append(
                 f"register {label} ({cell['type']}) is not clocked straight from {clock_text}, "
                 "so its clock passes through an inverter or other logic"
@@ -285,7 +321,8 @@ def main(argv: list[str] | None = None) -> int:
     if problems:
         print(f"synth: FAIL with {len(problems)} problem(s)")
         return 1
-    print(f"synth: PASS, all {sum(summary.values())} registers became {args.expected}")
+    print(f"synth: PASS, all {sum(summary.values())} registers became {args.expected}, each "
+          f"falling-edge one behind a clock inverter")
     return 0
 
 

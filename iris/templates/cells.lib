@@ -8,7 +8,8 @@ library ({{ library }}) {
 {% endif %}
 {% for cell in cells %}  cell ({{ cell.name }}) {
     area : {{ cell.area }};
-    pg_pin (VDD) {
+{% for key, value in cell.attributes %}    {{ key }} : {{ value }};
+{% endfor %}    pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : "VDD";
     }
@@ -19,7 +20,8 @@ library ({{ library }}) {
 {% for pin in cell.inputs %}    pin ({{ pin.name }}) {
       direction : input;
 {% if pin.clock %}      clock : true;
-{% endif %}      related_power_pin : VDD;
+{% endif %}{% for key, value in pin.attributes %}      {{ key }} : {{ value }};
+{% endfor %}      related_power_pin : VDD;
       related_ground_pin : VSS;
       capacitance : {{ pin.capacitance }};
       rise_capacitance : {{ pin.rise }};
@@ -29,9 +31,14 @@ library ({{ library }}) {
     }
 {% endfor %}{% for pin in cell.outputs %}    pin ({{ pin.name }}) {
       direction : output;
-      function : "{{ pin.function }}";
+{% for key, value in pin.attributes %}      {{ key }} : {{ value }};
+{% endfor %}      {{ pin.kind }} : "{{ pin.function }}";
       related_power_pin : VDD;
       related_ground_pin : VSS;
+    }
+{% endfor %}{% for name in cell.internal %}    pin ({{ name }}) {
+      direction : internal;
+      internal_node : "{{ name }}";
     }
 {% endfor %}    {{ cell.group }} ({{ cell.state }}) {
 {% for key, value in cell.group_attributes %}      {{ key }} : {{ value }};
