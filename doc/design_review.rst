@@ -52,8 +52,11 @@ Findings of the first review
      - The adapter compares every copied device with the kit, and the pin check holds rise and
        fall to their records within 0.5 % and measures DFFHQNx2_ASAP7_75t_R D again.
      - ``tests/test_kit.py`` (doubled L, changed nfin and model, dropped device), the pin check in
-       ``make test``, and the fault ``rise_fall_swapped`` in ``signoff/iris_cells.toml``. The ICG
-       part is not built yet: ``faults:icg_length``.
+       ``make test``, and the faults ``rise_fall_swapped``, ``icg_length`` and
+       ``icg_length_adapter`` in ``signoff/iris_cells.toml``. The doubled ENA length moves
+       ICGx3_ASAP7_75t_L ENA from 0.4370 to 0.5297 fF rising (+21.2 %), which ``signoff``
+       rebuilt catches on the tt library, and the adapter check names device NM0.
+       ``tests/test_faults.py`` runs the fault's netlist step on a copy.
    * - L1
      - A failed ``tran`` inside a deck leaves ngspice running its loop, and stale values are cached.
      - high
@@ -98,8 +101,9 @@ Findings of the first review
      - high
      - A deck saves only the vectors that it reads and destroys each point's plot.
      - ``iris/templates/pincap.sp``, and ``benchmarks/pincap.py``, which prints the peak memory of
-       the largest pin deck and of the old one-deck-a-pin form. The direct-run decks are not built
-       yet.
+       the largest pin deck and of the old one-deck-a-pin form. ``benchmarks/scan_flop.py`` runs
+       every SDFLx1_ASAP7_75t_SL deck at ss, whose largest takes 14 MB. The direct-run decks
+       are not built yet.
    * - B3
      - ``make release`` takes about 19 hours.
      - medium
@@ -259,6 +263,29 @@ Changes made while building
        at 1 % or more, naming the cell, pin, edge, state, corner, slew and copy.
      - ``tests/test_pincap.py``: a 10 kohm load of 4.5 fF (1.17 %) fails and one of 4.25 fF
        (0.90 %) passes, and the share just past and inside 1 % in both signs.
+   * - C6
+     - At ss the unselected input of SDFLx1_ASAP7_75t_SL (D with SE=1, SI with SE=0) gates a
+       stack whose nodes float, and they leak for over a nanosecond after the ramp. At 80 ps
+       the source still draws 28 to 31 nA at the end of the window, 1.03 % to 1.28 % of its
+       peak, in five states, and the charge grows with the tail (D rising, CLK=0 SE=1 SI=0
+       stored=1: 0.3702 fF at 200 ps, 0.4285 fF at 1600 ps).
+     - medium
+     - The end-current check fails these points as designed. The ``run`` sample leaves out the
+       80 ps point of SDFLx1_ASAP7_75t_SL D and SI at ss, and the miss stands on the pending
+       list. None of these states is the largest of its pin, so no Liberty value comes from
+       them. Two of them (SI falling, CLK=1 D=1 SE=0) set the lower end of SI's fall range at
+       ss, where their 20 ps points pass the check at 0.30 % of the peak.
+     - ``pincap:SDFLx1_ASAP7_75t_SL/ss/80ps`` on the pending list, and the tail figures in the
+       pin capacitance benchmark.
+   * - C7
+     - Yosys ``dfflibmap`` takes only a flop whose ``next_state`` is one pin or its complement,
+       so the scan flop SDFLx1_ASAP7_75t_SL, the library's only falling-edge flop, cannot take a
+       falling-edge register.
+     - low
+     - The falling-edge register of ``synth/regs.v`` maps to DFFHQNx2_ASAP7_75t_R behind a clock
+       inverter, and the synthesis check requires exactly that. The inverter stays a Yosys gate,
+       because the library holds no combinational cell.
+     - ``tests/test_synth.py`` (a library with the scan flop, and one whose flop is falling-edge).
 
 Cases found by a trial run
 --------------------------

@@ -38,14 +38,25 @@ make run
 
 It installs what it needs, measures the default sample on two workers, and writes
 `lib/iris_seq_tt.lib`, `lib/iris_seq_ff.lib`, `lib/iris_seq_ss.lib` and `doc/report.md`. The
-sample is every input of the four cells below at every corner, every slew and every state.
+sample is every input of the six cells below at every corner, every slew and every state.
 
 | Cell | Flavour | Inputs | Storage |
 |---|---|---|---|
 | DFFHQNx2_ASAP7_75t_R | RVT | CLK, D | `ff`, rising edge |
 | DLLx1_ASAP7_75t_R | RVT | CLK, D | `latch`, transparent while CLK is low |
 | DHLx2_ASAP7_75t_L | LVT | CLK, D | `latch`, transparent while CLK is high |
+| ICGx3_ASAP7_75t_L | LVT | CLK, ENA, SE | `statetable` of the enable latch IQ, transparent while CLK is low, and GCLK = CLK & IQ |
+| SDFLx1_ASAP7_75t_SL | SLVT | CLK, D, SE, SI | `ff`, falling edge, next state SE ? SI : D |
 | DFFASRHQNx1_ASAP7_75t_R | RVT | CLK, D, RESETN, SETN | `ff` with `clear` (SETN) and `preset` (RESETN) |
+
+ASYNC_DFFHx1_ASAP7_75t_R, which the specification names, has neither a netlist nor a Liberty in
+the kit on this machine, so DFFASRHQNx1_ASAP7_75t_R stands in for its asynchronous pins, and the
+missing cell stays on the pending list. The clock gate is written as the kit writes it, with
+`clock_gating_integrated_cell : latch_posedge_precontrol`, the `clock_gate_clock_pin`,
+`clock_gate_enable_pin`, `clock_gate_test_pin` and `clock_gate_out_pin` attributes and GCLK's
+`state_function`. The run sample leaves out one group of points: the 80 ps point of
+SDFLx1_ASAP7_75t_SL D and SI at ss, which misses the end-current check (see "How a pin is
+measured") and stands on the pending list.
 
 The pin stage runs 720 decks and prints a line as each one finishes. The first run in a clean
 clone took 8 minutes on two cores (`taskset -c 2,3 make run` at commit 7c199b1, 483 s in all, of
@@ -104,8 +115,9 @@ A sample is a named entry of `iris/samples.toml`: its cells, corners and slews, 
 copies run, and extra slews or held copies on named pins. `run` is every slew and state with
 held copies. `ci` is every state at 20 ps at every corner, with every slew on the pins that the
 macros will use (DFFHQNx2_ASAP7_75t_R CLK and D, DLLx1_ASAP7_75t_R D and
-DFFASRHQNx1_ASAP7_75t_R SETN) and held copies on DFFHQNx2_ASAP7_75t_R, all at tt. `--corner`
-and `--cells` narrow a sample. The kit and pin checks find each library's corner from its name
+DFFASRHQNx1_ASAP7_75t_R SETN at tt, and ICGx3_ASAP7_75t_L ENA at every corner) and held copies
+on DFFHQNx2_ASAP7_75t_R at tt. An entry can also leave slews out of named pins at named corners,
+but never the Liberty slew of 20 ps. `--corner` and `--cells` narrow a sample. The kit and pin checks find each library's corner from its name
 (`iris_seq_tt`) and fail when the library's voltage and temperature are not that corner's. The
 pin check also fails when that corner is not the one given with `--corner`.
 
@@ -124,6 +136,7 @@ run or a file that it cannot read or write. A run stopped by SIGTERM exits 143.
 | `make sample` | measures the `ci` sample into `build/` and writes the three libraries under `build/lib/` |
 | `make checks` | runs the adapter, kit, pin (each corner) and synthesis checks |
 | `make check-pins` | runs the pin check at each corner without its second ngspice run |
+| `make check-adapter` | runs the adapter check on every cell of the `run` sample |
 | `make signoff` | runs `signoff run signoff/iris_cells.toml` |
 | `make test` | runs `unit`, `sample`, `checks` and `signoff` in that order |
 | `make pending` | prints `signoff/pending` |
@@ -149,7 +162,10 @@ the start of the ramp until 200 ps after its end, and the charge over VDD is the
 that edge. The ramp runs at a fixed largest step of a fiftieth of its full-rail time. Each point
 also checks that the source current at the end of the window is under 1 % of its peak, and fails
 naming the cell, pin, edge, state, corner, slew and copy when it is not, so a node still
-switching at the end of the window cannot cut the charge short.
+switching at the end of the window cannot cut the charge short. At ss the unselected scan input
+of SDFLx1_ASAP7_75t_SL (D with SE high, SI with SE low) gates a stack whose nodes float and leak
+for over a nanosecond, so its 80 ps points fail this check. `benchmarks/tail.py` shows the
+charge of such a state against longer tails.
 
 Every static state of the other inputs and of the stored value is measured at 5, 10, 20, 40 and
 80 ps. The stored value of a latch that is opaque and not set by an asynchronous pin (RESETN or
@@ -213,7 +229,7 @@ place, so runs started together in one clone do not disturb each other.
 | adapter | `iris check adapter` | every device's model, L and nfin equal to the kit's |
 | kit | `iris check kit --lib LIB ...` | median error of `rise_capacitance` and `fall_capacitance` against the kit's NLDM tables at most 25 %, over every cell, pin, edge and corner together |
 | pins | `iris check pins --corner C --lib LIB` | every rise and fall capacitance and both ends of each range within 0.5 % of its record, and at tt DFFHQNx2_ASAP7_75t_R D within 0.5 % of a second ngspice run |
-| synthesis | `python -m iris.checks.synth --liberty LIB` | every register of `synth/regs.v` maps to DFFHQNx2_ASAP7_75t_R |
+| synthesis | `python -m iris.checks.synth --liberty LIB` | every register of `synth/regs.v` maps to DFFHQNx2_ASAP7_75t_R, the rising-edge ones clocked straight from `clk` and the falling-edge one through one inverter |
 
 The kit check also prints each corner's median and both ends of every range beside the kit's,
 and these are not gated. The pin check runs at every corner in CI and fails on a library value
@@ -222,6 +238,24 @@ that was not rebuilt with the current measurement code cannot pass it. `signoff`
 pin capacitance with its own charge over swing only within a factor of 1.35, which is why the pin
 check holds the tighter bound. `signoff` judges the three libraries at their corners, and its
 `[[rebuilt]]` items hold each committed library to the one that CI rebuilds within 1 %.
+
+`synth/regs.v` holds four rising-edge registers and one falling-edge register. Yosys maps the
+falling-edge register to DFFHQNx2_ASAP7_75t_R with an inverter on its clock, which stays a Yosys
+gate because the library holds no combinational cell. It cannot map it to SDFLx1_ASAP7_75t_SL,
+the library's only falling-edge flop, because `dfflibmap` takes only a flop whose `next_state`
+is one pin or its complement, and the scan flop's is the multiplexer of D and SI.
+
+## Planted faults
+
+`signoff run` plants each fault of `signoff/iris_cells.toml` in a copy of the project and its
+build, and requires the named check or command to fail there.
+
+| Fault | Planted by | Must fail |
+|---|---|---|
+| `rise_fall_swapped` | `tests/faults/swap_rise_fall.patch` swaps rise and fall of DFFHQNx2_ASAP7_75t_R D in the writer | the pin check, naming that pin |
+| `ff_as_pf` | `tests/faults/ff_as_pf.patch` writes the unit as pF | `signoff` arcs, on the capacitances |
+| `icg_length` | `tests/faults/icg_length.py` doubles L of each device that ENA gates in `build/netlists/ICGx3_ASAP7_75t_L.sp` and characterises the cell again at tt | `signoff` rebuilt on `lib/iris_seq_tt.lib`, where ENA reads 0.5297 fF against 0.4370 fF |
+| `icg_length_adapter` | the same script with `--edit-only` | the adapter check, naming device NM0 |
 
 ## Layout
 
@@ -236,5 +270,5 @@ check holds the tighter bound. `signoff` judges the three libraries at their cor
 | `signoff/` | the `signoff` configuration, the locked limits and the pending list |
 | `spec/acceptance.toml` | the specification's figures (locked) |
 | `tests/` | unit tests; `tests/cases/` holds inputs written here, `tests/faults/` the planted faults |
-| `benchmarks/` | `benchmarks/pincap.py`, run with `make benchmark` |
+| `benchmarks/` | `benchmarks/pincap.py` (run with `make benchmark`), `benchmarks/scan_flop.py` and `benchmarks/tail.py` |
 | `doc/` | the design review table, the report and the benchmark figures |

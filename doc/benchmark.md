@@ -116,3 +116,50 @@ iterations a time point. The parallel fall deck of the third form shows the same
 and 40 ps (12,152 and 23,210 iterations) while the parallel rise deck does not. The falling states of one
 deck share one time step and one Newton solve, and together they need far more iterations a
 time point than any of them alone.
+
+## Scan flop decks
+
+SDFLx1_ASAP7_75t_SL has four inputs, so each pin has 16 states an edge (the other three inputs
+and the stored value, because one of its two latches is always opaque). Each state runs as a
+deck of its own, as for every cell, so no deck holds more than one instance.
+`benchmarks/scan_flop.py` runs every deck of the cell at ss in the `run` sample without the
+cache, four at a time, each ngspice under `/usr/bin/time`, and reads each log for the method
+that reached each operating point.
+
+The figures were printed by `/work/main/.venv/bin/python benchmarks/scan_flop.py`, started under
+`taskset -c 4-7`, at commit 5a4c1ad. The tree held uncommitted changes to the README, the design
+review and the pending list only, so the decks and the measuring code are those of 5a4c1ad.
+
+| Measure | Figure |
+|---|---|
+| Decks (full copies at 5 to 80 ps, held copies at 20 ps) | 256, with 704 points |
+| Decks that reached every point | 256 |
+| ngspice peak memory, median deck | 14,002 kB |
+| ngspice peak memory, largest deck (D fall, CLK=0 SE=1 SI=0 stored=1, full copy) | 14,396 kB |
+| Operating points reached by dynamic gmin stepping | 704 of 704 |
+| Operating points that needed true gmin stepping, source stepping or the transient op | 0 |
+
+Every operating point of the cell's decks needs dynamic gmin stepping, which the runner accepts
+because ngspice reports its completion each time, and none needs a later method. No deck needs to
+be split further.
+
+## Charge against the tail
+
+The end-current check fails the 80 ps points of SDFLx1_ASAP7_75t_SL D (with SE high) and SI
+(with SE low) at ss (case C6 of the design review). `benchmarks/tail.py` runs the full copy of
+one such state with the product's 200 ps tail and with longer ones. The figures below were
+printed by `/work/main/.venv/bin/python benchmarks/tail.py` (its defaults: D rising, CLK=0 SE=1
+SI=0 stored=1, ss, 80 ps) at commit 5a4c1ad.
+
+| Tail (ps) | Total (fF) | Ramp window (fF) | End current (A) | Share of peak (%) |
+|---|---|---|---|---|
+| 200 | 0.3702 | 0.3599 | 3.08e-08 | 1.28 |
+| 400 | 0.3798 | 0.3599 | 3.02e-08 | 1.26 |
+| 800 | 0.3986 | 0.3599 | 2.86e-08 | 1.19 |
+| 1600 | 0.4285 | 0.3599 | 1.38e-08 | 0.57 |
+
+The ramp-window capacitance does not move, but the total grows by 16 % from a 200 ps to a
+1600 ps tail, because the floating stack under the unselected input keeps leaking. At 20 ps the
+same state reads 0.3674 fF with an end current of 0.33 % of its peak, between the least state
+(0.3451 fF) and the largest (0.5237 fF) of D rising at ss in the records of `make run`, so it
+sets neither end of the written range.
