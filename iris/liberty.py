@@ -47,12 +47,12 @@ def cell_entry(spec: pincap.CellSpec, values: dict, area: float) -> dict:
             ranges[f"{edge}_range"] = (_capacitance(least), _capacitance(largest))
         inputs.append({"name": pin, "clock": pin in spec.clocks, "rise": _capacitance(rise),
                        "fall": _capacitance(fall), "capacitance": _capacitance(max(rise, fall)),
-                       "attributes": _bare_attributes(spec.pin_attributes.get(pin, {})), **ranges})
+                       "attributes": _bare_attributes(spec, spec.pin_attributes.get(pin, {})), **ranges})
     outputs = []
     for name, function in spec.outputs.items():
         kind, text = ("function", function) if isinstance(function, str) else _one_function(spec, name, function)
         outputs.append({"name": name, "kind": kind, "function": text,
-                        "attributes": _bare_attributes(spec.pin_attributes.get(name, {}))})
+                        "attributes": _bare_attributes(spec, spec.pin_attributes.get(name, {}))})
     if spec.group not in GROUPS:
         raise IrisError(f"{spec.name}: storage group '{spec.group}' is not one of {', '.join(GROUPS)}")
     if spec.group == "statetable":
@@ -66,7 +66,7 @@ def cell_entry(spec: pincap.CellSpec, values: dict, area: float) -> dict:
         state = ",".join(spec.group_state)
         group_attributes = [(key, value if key in BARE else f'"{value}"')
                             for key, value in spec.group_attributes.items()]
-    return {"name": spec.name, "area": f"{area:g}", "attributes": _bare_attributes(spec.attributes),
+    return {"name": spec.name, "area": f"{area:g}", "attributes": _bare_attributes(spec, spec.attributes),
             "inputs": inputs, "outputs": outputs, "internal": spec.internal,
             "group": spec.group, "state": state, "group_attributes": group_attributes}
 
@@ -78,14 +78,14 @@ def _one_function(spec: pincap.CellSpec, name: str, function: dict) -> tuple[str
     return next(iter(function.items()))
 
 
-def _bare_attributes(attributes: dict) -> list:
+def _bare_attributes(spec: pincap.CellSpec, attributes: dict) -> list:
     """Liberty's simple attributes that take a bare word (true, latch_posedge_precontrol)."""
     pairs = []
     for key, value in attributes.items():
         if isinstance(value, bool):
             value = "true" if value else "false"
         if not isinstance(value, str) or not value.replace("_", "").isalnum():
-            raise IrisError(f"attribute {key} takes a bare word, not {value!r}")
+            raise IrisError(f"{spec.name}: attribute {key} takes a bare word, not {value!r}")
         pairs.append((key, value))
     return pairs
 

@@ -91,6 +91,8 @@ def load_cells(path: Path | None = None) -> dict:
     cells = {}
     known = {item.name for item in dataclasses.fields(CellSpec)} - {"name"}
     for name, entry in data.get("cell", {}).items():
+        if not isinstance(entry, dict):
+            raise IrisError(f"{path}: cell {name} is {entry!r}, not a table")
         unknown = sorted(set(entry) - known)
         if unknown:
             raise IrisError(f"{path}: cell {name} has unknown keys {', '.join(unknown)}")

@@ -137,7 +137,8 @@ def test_cell_table_refuses_unknown_keys_and_strange_pins(tmp_path):
             (good + 'pin_atributes = { A = { clock = true } }\n', "unknown keys pin_atributes"),
             (good + 'pin_attributes = { B = { clock = true } }\n', "B, which is no pin"),
             ('[cell.X]\noutputs = { Y = "A" }\n', "incomplete or garbled"),
-            (good + 'latches = [{ name = "l", open = "A", high = "1", lo = "2" }]\n', "garbled")):
+            (good + 'latches = [{ name = "l", open = "A", high = "1", lo = "2" }]\n', "garbled"),
+            ('cell.X = 5\n', "is 5, not a table")):
         table.write_text(text)
         with pytest.raises(IrisError, match=message):
             pincap.load_cells(table)

@@ -2,7 +2,7 @@
 
 from pathlib import Path
 
-from iris.checks.synth import EXPECTED_CELL, check_mapping, main
+from iris.checks.synth import EXPECTED_CELL, check_mapping, main, register_edges
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "synth"
@@ -98,3 +98,16 @@ def test_main_exit_codes(capsys):
     assert "PASS" in capsys.readouterr().out
     assert main(["--liberty", str(CASES / "latch.lib"), "--verilog", REGS]) == 1
     assert "FAIL" in capsys.readouterr().out
+
+
+def test_register_edges_read_the_clock_sense_of_each_flop_kind():
+    def flop(kind, bit):
+        return {"type": kind, "port_directions": {"Q": "output"}, "connections": {"Q": [bit]}}
+
+    module = {"netnames": {"a": {"bits": [2]}, "b": {"bits": [3]}, "c": {"bits": [4]},
+                           "l": {"bits": [5]}},
+              "cells": {"1": flop("$_DFFE_NP_", 2), "2": flop("$_SDFF_PP0_", 3),
+                        "3": flop("$_DFFSR_NPP_", 4), "4": flop("$_DLATCH_P_", 5)}}
+    edges = register_edges(module)
+    print(edges)
+    assert edges == {"a": "falling", "b": "rising", "c": "falling"}

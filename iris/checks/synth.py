@@ -169,8 +169,10 @@ def register_edges(module: dict) -> dict[str, str]:
     names = bit_names(module)
     edges = {}
     for name, cell in module.get("cells", {}).items():
-        if cell["type"].startswith("$_DFF_") and len(cell["type"]) > 6:
-            edge = "falling" if cell["type"][6] == "N" else "rising"
+        # gate-level flops name the clock sense first after the kind ($_DFFE_PN_ is rising)
+        parts = cell["type"].split("_")
+        if is_storage(cell["type"]) and "DFF" in parts[1] and len(parts) > 2 and parts[2][:1] in ("P", "N"):
+            edge = "falling" if parts[2][0] == "N" else "rising"
             edges[register_label(name, cell, names, {})] = edge
     return edges
 
