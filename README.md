@@ -58,21 +58,21 @@ missing cell stays on the pending list. The clock gate is written as the kit wri
 SDFLx1_ASAP7_75t_SL D and SI at ss, which misses the end-current check (see "How a pin is
 measured") and stands on the pending list.
 
-The pin stage runs 720 decks and prints a line as each one finishes. The first run in a clean
-clone took 8 minutes on two cores (`taskset -c 2,3 make run` at commit 7c199b1, 483 s in all, of
-which the pin stage took 449 s), wrote the three libraries byte for byte as committed, and
+The pin stage runs 1704 decks and prints a line as each one finishes. The first run in a clean
+clone took 22 minutes on two cores (`taskset -c 2,3 make run` at commit 5a4c1ad, 1296 s in all,
+of which the pin stage took 1257 s), wrote the three libraries byte for byte as committed, and
 printed this at the start and end of its pin stage:
 
 ```
-pincap: sample run: DFFHQNx2_ASAP7_75t_R DLLx1_ASAP7_75t_R DHLx2_ASAP7_75t_L DFFASRHQNx1_ASAP7_75t_R at tt ff ss
-pincap: 720 decks, 2160 points, 2 workers
-pincap: deck 1/720 pincap/tt/DFFHQNx2_ASAP7_75t_R/CLK/rise/D=0,stored=0/held: ran, 0.3 s
+pincap: sample run: DFFHQNx2_ASAP7_75t_R DLLx1_ASAP7_75t_R DHLx2_ASAP7_75t_L ICGx3_ASAP7_75t_L SDFLx1_ASAP7_75t_SL DFFASRHQNx1_ASAP7_75t_R at tt ff ss
+pincap: 1704 decks, 5048 points, 2 workers
+pincap: deck 1/1704 pincap/tt/DFFHQNx2_ASAP7_75t_R/CLK/rise/D=0,stored=0/held: ran, 0.3 s
 ...
-pincap: deck 720/720 pincap/ss/DFFASRHQNx1_ASAP7_75t_R/SETN/fall/CLK=1,D=1,RESETN=1,stored=1/full: ran, 2.4 s
+pincap: deck 1704/1704 pincap/ss/DFFASRHQNx1_ASAP7_75t_R/SETN/fall/CLK=1,D=1,RESETN=1,stored=1/full: ran, 2.4 s
 DFFHQNx2_ASAP7_75t_R tt: 80 records
 ...
 DFFASRHQNx1_ASAP7_75t_R ss: 400 records
-pincap: 720 decks, 2160 points, 0 from cache, 448.1 s
+pincap: 1704 decks, 5048 points, 0 from cache, 1255.5 s
 ```
 
 A deck is named by its corner, cell, pin, edge, state and copy.
