@@ -55,7 +55,8 @@ Findings of the first review
        ``make test``, and the faults ``rise_fall_swapped``, ``icg_length`` and
        ``icg_length_adapter`` in ``signoff/iris_cells.toml``. The doubled ENA length moves
        ICGx3_ASAP7_75t_L ENA from 0.4370 to 0.5297 fF rising (+21.2 %), which ``signoff``
-       rebuilt catches on the tt library, and the adapter check names device NM0.
+       rebuilt catches on the tt library, and the adapter check names device NM0 (``signoff
+       run`` in ``.ci/run`` at commit f9030d3).
        ``tests/test_faults.py`` runs the fault's netlist step on a copy.
    * - L1
      - A failed ``tran`` inside a deck leaves ngspice running its loop, and stale values are cached.
@@ -102,7 +103,8 @@ Findings of the first review
      - A deck saves only the vectors that it reads and destroys each point's plot.
      - ``iris/templates/pincap.sp``, and ``benchmarks/pincap.py``, which prints the peak memory of
        the largest pin deck and of the old one-deck-a-pin form. ``benchmarks/scan_flop.py`` runs
-       every SDFLx1_ASAP7_75t_SL deck at ss, whose largest takes 14 MB. The direct-run decks
+       every SDFLx1_ASAP7_75t_SL deck at ss, whose largest takes 14 MB (at commit 5a4c1ad, the
+       scan flop section of the pin capacitance benchmark). The direct-run decks
        are not built yet.
    * - B3
      - ``make release`` takes about 19 hours.
@@ -268,7 +270,10 @@ Changes made while building
        stack whose nodes float, and they leak for over a nanosecond after the ramp. At 80 ps
        the source still draws 28 to 31 nA at the end of the window, 1.03 % to 1.28 % of its
        peak, in five states, and the charge grows with the tail (D rising, CLK=0 SE=1 SI=0
-       stored=1: 0.3702 fF at 200 ps, 0.4285 fF at 1600 ps).
+       stored=1: 0.3702 fF at 200 ps, 0.4285 fF at 1600 ps, from ``benchmarks/tail.py`` at
+       commit 5a4c1ad). The currents come from ``iris pincap --sample run`` and a probe script
+       that read every deck's result, run on the code that became commit 8808ca9 before the
+       80 ps points were left out. The script was not kept in the project.
      - medium
      - The end-current check fails these points as designed. The ``run`` sample leaves out the
        80 ps point of SDFLx1_ASAP7_75t_SL D and SI at ss, and the miss stands on the pending

@@ -254,7 +254,7 @@ build, and requires the named check or command to fail there.
 |---|---|---|
 | `rise_fall_swapped` | `tests/faults/swap_rise_fall.patch` swaps rise and fall of DFFHQNx2_ASAP7_75t_R D in the writer | the pin check, naming that pin |
 | `ff_as_pf` | `tests/faults/ff_as_pf.patch` writes the unit as pF | `signoff` arcs, on the capacitances |
-| `icg_length` | `tests/faults/icg_length.py` doubles L of each device that ENA gates in `build/netlists/ICGx3_ASAP7_75t_L.sp` and characterises the cell again at tt | `signoff` rebuilt on `lib/iris_seq_tt.lib`, where ENA reads 0.5297 fF against 0.4370 fF |
+| `icg_length` | `tests/faults/icg_length.py` doubles L of each device that ENA gates in `build/netlists/ICGx3_ASAP7_75t_L.sp` and characterises the cell again at tt | `signoff` rebuilt on `lib/iris_seq_tt.lib`, where ENA reads 0.5297 fF against 0.4370 fF (`signoff run` in `.ci/run` at commit f9030d3) |
 | `icg_length_adapter` | the same script with `--edit-only` | the adapter check, naming device NM0 |
 
 ## Layout
