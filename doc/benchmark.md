@@ -161,5 +161,6 @@ SI=0 stored=1, ss, 80 ps) at commit 5a4c1ad.
 The ramp-window capacitance does not move, but the total grows by 16 % from a 200 ps to a
 1600 ps tail, because the floating stack under the unselected input keeps leaking. At 20 ps the
 same state reads 0.3674 fF with an end current of 0.33 % of its peak, between the least state
-(0.3451 fF) and the largest (0.5237 fF) of D rising at ss in the records of `make run`, so it
+(0.3451 fF) and the largest (0.5237 fF) of D rising at ss in the records of the clean-clone
+`make run` at commit 5a4c1ad, so it
 sets neither end of the written range.
