@@ -12,7 +12,7 @@ from iris.run import run_decks
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "benchmark_tail"
-TAILS_PS = (200, 400, 800, 1600)
+TAILS_PS = (200, 400, 800, 1600, 3200)
 
 
 def main(argv=None) -> int:
@@ -37,25 +37,17 @@ def main(argv=None) -> int:
     spec = pincap.cell_spec(args.cell)
     netlist = kit.write_netlist(args.cell, BUILD / "netlists")
     corner = pincap.Corner.from_kit(args.corner, kit.flavour_of(args.cell))
-    product_tail = pincap.TAIL_PS
-    print("| Tail (ps) | Total (fF) | Ramp window (fF) | End current (A) | Share of peak (%) |")
-    print("|---|---|---|---|---|")
-    try:
-        for tail in TAILS_PS:
-            pincap.TAIL_PS = tail
-            deck = pincap.build_deck(spec, netlist, args.pin, corner, edges=(args.edge,),
-                                     slews_ps=(args.slew,), copies=("full",),
-                                     only={args.edge: args.state}, name=f"tail/{tail}")
-            values = run_decks([deck], BUILD, 1)[0]["points"][1]
-            name = deck.meta["instances"][0]["name"]
-            sign = -1.0 if args.edge == "rise" else 1.0
-            total = sign * values[f"qt_{name}"] / corner.vdd * 1e15
-            window = sign * values[f"qw_{name}"] / corner.vdd * 1e15
-            peak, end = values[f"ipk_{name}"], abs(values[f"iend_{name}"])
-            print(f"| {tail} | {total:.4f} | {window:.4f} | {end:.3g} | {100 * end / peak:.2f} |",
-                  flush=True)
-    finally:
-        pincap.TAIL_PS = product_tail
+    print("| Tail (ps) | Total (fF) | Ramp window (fF) | Static current (fF) | To come (%) | Settled |")
+    print("|---|---|---|---|---|---|")
+    for tail in TAILS_PS:
+        deck = pincap.build_deck(spec, netlist, args.pin, corner, edges=(args.edge,),
+                                 slews_ps=(args.slew,), copies=("full",),
+                                 only={args.edge: args.state}, name=f"tail/{tail}", tail_ps=tail)
+        record = pincap.records_of(deck, run_decks([deck], BUILD, 1)[0])[0]
+        share = record["settle_share"]
+        print(f"| {tail} | {record['total_ff']:.4f} | {record['window_ff']:.4f} "
+              f"| {record['leakage_ff']:+.5f} | {100 * share:.2f} "
+              f"| {'yes' if pincap.settled(share) else 'no'} |", flush=True)
     return 0
 
 

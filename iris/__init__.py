@@ -13,6 +13,21 @@ class IrisError(Exception):
 
 
 @contextlib.contextmanager
+def named(path: Path, *stand_ins: Path):
+    """Put path into an OSError that names no file, or only one of its stand-ins.
+
+    A write that fails once the file is open, as on a full disk, raises an OSError without a
+    file name, so the command line would print the reason alone.
+    """
+    try:
+        yield
+    except OSError as error:
+        if error.errno is None or error.filename not in (None, *map(str, stand_ins)):
+            raise
+        raise OSError(error.errno, error.strerror, str(path)) from error
+
+
+@contextlib.contextmanager
 def staged(path: Path):
     """Yield a temporary name of this process's own beside path, renamed into place on success.
 
@@ -22,8 +37,9 @@ def staged(path: Path):
     path = Path(path)
     temporary = path.with_name(f"{path.name}.{os.getpid()}.{secrets.token_hex(4)}.part")
     try:
-        yield temporary
-        temporary.replace(path)
+        with named(path, temporary):
+            yield temporary
+            temporary.replace(path)
     finally:
         temporary.unlink(missing_ok=True)
 

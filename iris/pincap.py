@@ -1,6 +1,5 @@
 """Pin capacitance by charge integration"""
 
-import dataclasses
 import hashlib
 import itertools
 import json
@@ -15,13 +14,27 @@ from iris import IrisError, kit, write_text
 from iris.run import OPTIONS, Deck, Point, run_decks
 
 SLEWS_PS = (5, 10, 20, 40, 80)
+
+# A plan may add these for the end loads of long ladders, whose end slews run far slower
+SLOW_SLEWS_PS = (160, 320, 640)
 LIBERTY_SLEW_PS = 20
 START_PS = 10.0
 TAIL_PS = 200.0
+TAIL_DOUBLINGS = 4
+HORIZON_PS = TAIL_PS * 2 ** TAIL_DOUBLINGS
+UNSETTLED_MARGIN = 0.03
+SETTLE_SHARE = 0.01
 STEPS_PER_RAMP = 50
+
+# A 16 ps step on a 640 ps clock edge stopped DFFHQNx2_ASAP7_75t_R CLK (fall, D=1, stored=0) at
+# tt with "timestep too small", so no step is longer than this
+LARGEST_STEP_PS = 4.0
 HOLD = "1u"
 STORAGE_BAND = (0.1, 0.9)
-END_SHARE = 0.01
+
+# Storage and held nets are forced through these only for the final state's operating point
+OPEN_FORCE = "1e15"
+CLOSED_FORCE = "1e3"
 EDGES = ("rise", "fall")
 COPIES = ("full", "held")
 PACKAGE = Path(__file__).parent
@@ -30,8 +43,11 @@ SAMPLES = PACKAGE / "samples.toml"
 
 # Files whose change can change a measured value; records carry their digest
 MEASURING_CODE = ("run.py", "pincap.py", "kit.py", "templates/pincap.sp", "cells.toml")
-RECORD_VALUES = ("total_ff", "window_ff", "end_share")
-HELD_VALUES = ("static_ff", "miller_ff")
+POINT_MEASURES = ("qt", "qw", "i0", "imid", "iend")
+RECORD_VALUES = ("total_ff", "window_ff", "tail_ps", "settle_share", "start_current_a",
+                 "final_current_a", "leakage_ff")
+HELD_VALUES = ("static_ff", "miller_ff", "static_tail_ps", "static_settle_share",
+               "static_start_current_a", "static_final_current_a", "static_leakage_ff")
 
 TEMPLATES = jinja2.Environment(
     loader=jinja2.FileSystemLoader(Path(__file__).parent / "templates"),
@@ -82,25 +98,80 @@ class State:
         return " ".join(words) or "only"
 
 
+# Value types of the cell and sample tables, by the words that name them in an error
+
+def _list_of(test):
+    return lambda value: isinstance(value, list) and all(test(item) for item in value)
+
+
+def _table_of(test):
+    return lambda value: isinstance(value, dict) and all(test(item) for item in value.values())
+
+
+def _text(value) -> bool:
+    return isinstance(value, str)
+
+
+def _word(value) -> bool:
+    return isinstance(value, (str, bool))
+
+
+VALUE_KINDS = {
+    "a string": _text,
+    "true or false": lambda value: isinstance(value, bool),
+    "a table": lambda value: isinstance(value, dict),
+    "a list of strings": _list_of(_text),
+    "a list of whole picoseconds": _list_of(lambda item: type(item) is int),
+    "a list of tables": _list_of(lambda item: isinstance(item, dict)),
+    "a table of strings": _table_of(_text),
+    "a table of strings and booleans": _table_of(_word),
+    "a table of pin tables of strings and booleans": _table_of(_table_of(_word)),
+    "a table of output functions": _table_of(lambda item: _text(item) or _table_of(_text)(item)),
+}
+
+
+def _check_entry(path: Path, where: str, entry, keys: dict, required=()) -> dict:
+    """Refuse an entry that is no table, has an unknown key, lacks a required one or holds a
+    value of the wrong type, naming the file, the entry and the key."""
+    if not isinstance(entry, dict):
+        raise IrisError(f"{path}: {where} is {entry!r}, not a table")
+    for key in entry:
+        if key not in keys:
+            raise IrisError(f"{path}: {where} has unknown key '{key}' (known: {', '.join(keys)})")
+    for key in required:
+        if key not in entry:
+            raise IrisError(f"{path}: {where} lacks key '{key}'")
+    for key, value in entry.items():
+        if not VALUE_KINDS[keys[key]](value):
+            raise IrisError(f"{path}: {where}: key '{key}' is {value!r}, not {keys[key]}")
+    return entry
+
+
 def load_cells(path: Path | None = None) -> dict:
     path = Path(path or CELL_TABLE)
+    cell_keys = {"inputs": "a list of strings", "outputs": "a table of output functions",
+                 "clocks": "a list of strings", "latches": "a list of tables",
+                 "group": "a string", "group_state": "a list of strings",
+                 "group_attributes": "a table of strings", "table": "a list of strings",
+                 "internal": "a list of strings", "attributes": "a table of strings and booleans",
+                 "pin_attributes": "a table of pin tables of strings and booleans"}
+    latch_keys = {"name": "a string", "open": "a string", "high": "a string", "low": "a string",
+                  "forced": "a string"}
     try:
         data = tomllib.loads(path.read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise IrisError(f"cell table {path} is unreadable: {error}") from error
+    _check_entry(path, "the cell table", data, {"cell": "a table"})
     cells = {}
-    known = {item.name for item in dataclasses.fields(CellSpec)} - {"name"}
     for name, entry in data.get("cell", {}).items():
-        if not isinstance(entry, dict):
-            raise IrisError(f"{path}: cell {name} is {entry!r}, not a table")
-        unknown = sorted(set(entry) - known)
-        if unknown:
-            raise IrisError(f"{path}: cell {name} has unknown keys {', '.join(unknown)}")
-        try:
-            fields = dict(entry, latches=[Latch(**latch) for latch in entry.get("latches", [])])
-            cells[name] = CellSpec(name, **fields)
-        except TypeError as error:
-            raise IrisError(f"{path}: cell {name} is incomplete or garbled: {error}") from error
+        where = f"cell {name}"
+        _check_entry(path, where, entry, cell_keys, required=("inputs", "outputs"))
+        latches = []
+        for number, latch in enumerate(entry.get("latches", []), 1):
+            _check_entry(path, f"{where}, latch {number}", latch, latch_keys,
+                         required=("name", "open", "high", "low"))
+            latches.append(Latch(**latch))
+        cells[name] = CellSpec(name, **dict(entry, latches=latches))
         for pin in cells[name].pin_attributes:
             if pin not in [*cells[name].inputs, *cells[name].outputs]:
                 raise IrisError(f"{path}: cell {name} gives attributes to {pin}, which is no pin of it")
@@ -210,7 +281,7 @@ class Corner:
 def build_deck(spec: CellSpec, netlist_path: Path, pin: str, corner: Corner,
                edges=EDGES, slews_ps=SLEWS_PS, copies=COPIES, require_devices: bool = True,
                only: dict | None = None, steps_per_ramp: int = STEPS_PER_RAMP,
-               name: str | None = None, profile: bool = False) -> Deck:
+               name: str | None = None, profile: bool = False, tail_ps: float = TAIL_PS) -> Deck:
     """Every state of the given edges and copies as parallel instances, every slew a point."""
     netlist = kit.read_cell(netlist_path, spec.name, require_devices=require_devices)
     for port in netlist.ports:
@@ -233,38 +304,17 @@ def build_deck(spec: CellSpec, netlist_path: Path, pin: str, corner: Corner,
                 if copy not in copies:
                     continue
                 label = f"{copy[0]}{edge[0]}{number}"
-                ports = []
-                for port in netlist.ports:
-                    upper = port.upper()
-                    if upper == "VSS":
-                        ports.append("0")
-                    elif upper == "VDD":
-                        ports.append("vdd")
-                    elif port == pin:
-                        ports.append(f"p_{label}")
-                    elif port in state.levels:
-                        ports.append("vdd" if state.levels[port] else "0")
-                    else:
-                        ports.append(f"o_{label}_{port}")
-                every = dict(state.levels, **{pin: 0 if edge == "rise" else 1})
-                initial, probes = [], []
-                for latch in spec.latches:
-                    holds = state.stored is not None and latch.free(every)
-                    for side, net in (("h", latch.high), ("l", latch.low)):
-                        expected = None
-                        if holds:
-                            expected = state.stored if side == "h" else 1 - state.stored
-                        probes.append({"name": f"s_{label}_{latch.name}_{side}",
-                                       "node": _probe_node(netlist, net), "latch": latch.name,
-                                       "side": side, "expected": expected})
-
-                    # set one node a storage net: .ic on every piece of it stalls the operating point
-                    if holds:
-                        for net, level in ((latch.high, state.stored), (latch.low, 1 - state.stored)):
-                            initial.append((_probe_node(netlist, net), _number(level * corner.vdd)))
+                ports, initial, probes = wiring(spec, netlist, pin, edge, state, label, corner,
+                                                f"p_{label}")
+                forced = sorted({probe["node"] for probe in probes})
+                if copy == "held":
+                    forced += [node for node in ((netlist.net_nodes(net) or [net])[0]
+                                                 for net in held_nets) if node not in forced]
                 instances.append({
                     "name": label, "copy": copy, "edge": edge, "state": state, "label": state.label,
-                    "subckt": subckt, "ports": " ".join(ports), "ic": initial, "probes": probes,
+                    "subckt": subckt, "ports": ports, "ic": initial, "probes": probes,
+                    "forced": [{"name": f"{label}_{number}", "node": node}
+                               for number, node in enumerate(forced)],
                     "start": _number(0 if edge == "rise" else corner.vdd),
                     "end": _number(corner.vdd if edge == "rise" else 0),
                 })
@@ -276,29 +326,71 @@ def build_deck(spec: CellSpec, netlist_path: Path, pin: str, corner: Corner,
     for index, slew in enumerate(slews_ps, 1):
         ramp = slew / span
         t0, t1 = START_PS * 1e-12, (START_PS + ramp) * 1e-12
-        stop = (START_PS + ramp + TAIL_PS) * 1e-12
+        stop = (START_PS + ramp + tail_ps) * 1e-12
+        middle = (START_PS + ramp + tail_ps / 2) * 1e-12
         measures = []
         for inst in instances:
-            measures += [f"{kind}_{inst['name']}" for kind in ("qt", "qw", "ipk", "iend")]
+            measures += [f"{kind}_{inst['name']}" for kind in POINT_MEASURES]
             measures += [probe["name"] for probe in inst["probes"]]
         points.append({"index": index, "slew": slew, "t0": _number(t0), "t1": _number(t1),
-                       "stop": _number(stop), "step": _number(ramp * 1e-12 / steps_per_ramp),
+                       "stop": _number(stop), "middle": _number(middle),
+                       "step": _number(min(ramp / steps_per_ramp, LARGEST_STEP_PS) * 1e-12),
                        "measures": measures})
+    final = {"index": len(points) + 1, "measures": [f"idc_{inst['name']}" for inst in instances]}
     text = TEMPLATES.get_template("pincap.sp").render(
         cell=spec.name, pin=pin, corner=corner.name, model_card=corner.model_card,
         netlist=Path(netlist_path).resolve(), options=OPTIONS, temp=_number(corner.temp),
         vdd=_number(corner.vdd), hold=f"{HOLD}F", held_subckt=held_text,
-        instances=instances, points=points, profile=profile)
+        instances=instances, points=points, final=final, profile=profile,
+        open_force=OPEN_FORCE, closed_force=CLOSED_FORCE)
     inputs = [path for path in (corner.osdi, corner.model_card, netlist_path) if path is not None]
     if name is None:
         name = deck_name(corner.name, spec.name, pin, edges, copies)
     return Deck(
         name=name, text=text, inputs=inputs,
         points=[Point(p["index"], f"slew {p['slew']} ps", float(p["stop"]), p["measures"])
-                for p in points],
+                for p in points] + [Point(final["index"], "final state", 0.0, final["measures"],
+                                          analysis="op")],
         osdi=corner.osdi,
         meta={"cell": spec.name, "pin": pin, "corner": corner.name, "vdd": corner.vdd,
-              "instances": instances, "slews": list(slews_ps), "held_nets": held_nets})
+              "instances": instances, "slews": list(slews_ps), "held_nets": held_nets,
+              "tail_ps": tail_ps, "span": span})
+
+
+def wiring(spec: CellSpec, netlist: kit.CellNetlist, pin: str, edge: str, state: State,
+           label: str, corner: Corner, pin_node: str) -> tuple[str, list, list]:
+    """Port nodes of one instance in a state, the .ic of its stored value and its storage
+    probes."""
+    ports = []
+    for port in netlist.ports:
+        upper = port.upper()
+        if upper == "VSS":
+            ports.append("0")
+        elif upper == "VDD":
+            ports.append("vdd")
+        elif port == pin:
+            ports.append(pin_node)
+        elif port in state.levels:
+            ports.append("vdd" if state.levels[port] else "0")
+        else:
+            ports.append(f"o_{label}_{port}")
+    every = dict(state.levels, **{pin: 0 if edge == "rise" else 1})
+    initial, probes = [], []
+    for latch in spec.latches:
+        holds = state.stored is not None and latch.free(every)
+        for side, net in (("h", latch.high), ("l", latch.low)):
+            expected = None
+            if holds:
+                expected = state.stored if side == "h" else 1 - state.stored
+            probes.append({"name": f"s_{label}_{latch.name}_{side}",
+                           "node": _probe_node(netlist, net), "latch": latch.name,
+                           "side": side, "expected": expected})
+
+        # set one node a storage net: .ic on every piece of it stalls the operating point
+        if holds:
+            for net, level in ((latch.high, state.stored), (latch.low, 1 - state.stored)):
+                initial.append((_probe_node(netlist, net), _number(level * corner.vdd)))
+    return " ".join(ports), initial, probes
 
 
 def deck_name(corner: str, cell: str, pin: str, edges=EDGES, copies=COPIES,
@@ -317,9 +409,11 @@ def pin_decks(spec: CellSpec, netlist_path: Path, pin: str, corner: Corner, plan
     """A deck of the full copy over the plan's slews for each edge and state, and one of the
     held copy at the Liberty slew where the plan holds it."""
     decks = []
+    omitted = {tuple(point) for point in plan.get("omit", [])}
     for edge in EDGES:
         for state in states(spec, pin, edge):
-            runs = [(("full",), plan["slews"])]
+            slews = [slew for slew in plan["slews"] if (edge, state.label, slew) not in omitted]
+            runs = [(("full",), slews)]
             if plan["held"]:
                 runs.append((("held",), (LIBERTY_SLEW_PS,)))
             for copies, slews in runs:
@@ -331,11 +425,13 @@ def pin_decks(spec: CellSpec, netlist_path: Path, pin: str, corner: Corner, plan
 
 
 def records_of(deck: Deck, result: dict) -> list:
-    """Turn measured charges into capacitances, and hold every storage net to its band and
-    every source current to its end share."""
+    """Turn measured charges into capacitances less the static current, hold every storage
+    net to its band, and judge whether each point's charge has settled."""
     meta = deck.meta
     vdd = meta["vdd"]
     low, high = STORAGE_BAND[0] * vdd, STORAGE_BAND[1] * vdd
+    final = result["points"][len(meta["slews"]) + 1]
+    tail = meta["tail_ps"] * 1e-12
     by_key = {}
     for index, slew in enumerate(meta["slews"], 1):
         values = result["points"][index]
@@ -354,32 +450,53 @@ def records_of(deck: Deck, result: dict) -> list:
                 if expected is not None and (level >= high) != bool(expected):
                     raise IrisError(f"{where}: {probe['latch']} lost its stored value "
                                     f"(storage net at {level:.3f} V)")
-            share = end_share(values[f"ipk_{inst['name']}"], values[f"iend_{inst['name']}"], where)
+
+            # static currents: the initial one until the ramp's middle, the final one after it
+            name = inst["name"]
+            ramp = slew / meta["span"] * 1e-12
+            start, final_current = values[f"i0_{name}"], final[f"idc_{name}"]
+            leakage = start * ramp / 2 + final_current * (ramp / 2 + tail)
+            total = values[f"qt_{name}"] - leakage
+            window = values[f"qw_{name}"] - (start + final_current) * ramp / 2
+            share = settle_share(values[f"imid_{name}"] - final_current,
+                                 values[f"iend_{name}"] - final_current, tail / 2, total, where)
             key = (inst["edge"], inst["label"], slew)
             entry = by_key.setdefault(key, {
                 "cell": meta["cell"], "pin": meta["pin"], "corner": meta["corner"],
                 "edge": inst["edge"], "state": inst["label"], "levels": state.levels,
                 "stored": state.stored, "slew_ps": slew})
-            total = sign * values[f"qt_{inst['name']}"] / vdd * 1e15
+            part = {"total_ff" if inst["copy"] == "full" else "static_ff":
+                    sign * total / vdd * 1e15}
             if inst["copy"] == "full":
-                entry["total_ff"] = total
-                entry["window_ff"] = sign * values[f"qw_{inst['name']}"] / vdd * 1e15
-                entry["end_share"] = share
-            else:
-                entry["static_ff"] = total
+                part["window_ff"] = sign * window / vdd * 1e15
+            prefix = "" if inst["copy"] == "full" else "static_"
+            part.update({f"{prefix}tail_ps": meta["tail_ps"], f"{prefix}settle_share": share,
+                         f"{prefix}start_current_a": start, f"{prefix}final_current_a": final_current,
+                         f"{prefix}leakage_ff": sign * leakage / vdd * 1e15})
+            entry.update(part)
     return list(by_key.values())
 
 
-def end_share(peak: float, end: float, where: str) -> float:
-    """The source current at the end of the window over its peak, under END_SHARE."""
-    if not peak > 0:
-        raise IrisError(f"{where}: the source drew no current (peak {peak:g} A)")
-    share = abs(end) / peak
-    if share >= END_SHARE:
-        raise IrisError(f"{where}: the source current at the end of the window is "
-                        f"{share:.2%} of its peak ({abs(end):.3g} A of {peak:.3g} A), not under "
-                        f"{END_SHARE:.0%}, so the charge is cut short")
-    return share
+def settle_share(middle: float, end: float, half_tail: float, charge: float, where: str) -> float:
+    """The charge still to come over the point's charge, from the excess of the source current
+    over the final static current at the middle and the end of the tail.
+
+    A decaying excess brings end * tau_d more, with tau_d from its decay over the last half
+    of the tail. An excess that does not decay is charged over the whole horizon of the
+    longest tail: a few pA of mismatch between the operating point and the transient's final
+    state never decay, and carry nothing, so they must not fail the point forever.
+    """
+    if not charge:
+        raise IrisError(f"{where}: the source delivered no charge beyond its static current")
+    if middle and (middle > 0) == (end > 0) and 0 < abs(end) < abs(middle):
+        decay = half_tail / math.log(middle / end)
+    else:
+        decay = HORIZON_PS * 1e-12
+    return abs(end * decay / charge)
+
+
+def settled(share: float) -> bool:
+    return share < SETTLE_SHARE
 
 
 def merged(records: list) -> list:
@@ -403,7 +520,7 @@ def largest_states(records: list, slew_ps: float = LIBERTY_SLEW_PS, smallest: bo
     """The record of the largest (or least) state at the Liberty slew, per pin and edge."""
     values = {}
     for record in records:
-        if record["slew_ps"] != slew_ps:
+        if record["slew_ps"] != slew_ps or not settled(record["settle_share"]):
             continue
         pin = values.setdefault(record["pin"], {})
         best = pin.get(record["edge"])
@@ -421,6 +538,17 @@ def liberty_values(records: list, slew_ps: float = LIBERTY_SLEW_PS) -> dict:
     """Each pin's largest state per edge, and the range from its least state."""
     largest = largest_states(records, slew_ps)
     least = largest_states(records, slew_ps, smallest=True)
+    for record in records:
+        if record["slew_ps"] != slew_ps or settled(record["settle_share"]):
+            continue
+        best = largest.get(record["pin"], {}).get(record["edge"])
+        if best is None or record["total_ff"] > (1 - UNSETTLED_MARGIN) * best["total_ff"]:
+            raise IrisError(
+                f"{record['cell']}/{record['pin']} {record['edge']} at {record['corner']}: state "
+                f"{record['state']} is unsettled at {slew_ps} ps (charges at each tail "
+                f"{record['tail_charges_ff']} fF), and its last charge is not more than "
+                f"{UNSETTLED_MARGIN:.0%} below the largest settled state, so the pin and edge "
+                f"cannot be written")
     values = {}
     for name, pin in largest.items():
         values[name] = {edge: pin[edge]["total_ff"] for edge in EDGES}
@@ -438,6 +566,68 @@ def code_digest() -> str:
     for name in MEASURING_CODE:
         digest.update(name.encode() + b"\0" + (PACKAGE / name).read_bytes() + b"\0")
     return digest.hexdigest()
+
+
+# Records seal
+
+SEALED_FIELDS = ("cell", "corner", "code", "plan", "records")
+KIT_FILES = {"netlist": "cell netlist", "model_card": "model card", "osdi": "OSDI binary"}
+
+
+def kit_files(build: Path, corner: str, cell: str) -> dict:
+    """The files whose bytes made a cell's values at a corner, keyed as in the seal."""
+    the_kit = kit.get_kit()
+    return {"netlist": Path(build) / "netlists" / f"{cell}.sp",
+            "model_card": the_kit.model_card(corner), "osdi": the_kit.osdi}
+
+
+def file_digest(path: Path) -> str:
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def records_digest(data: dict) -> str:
+    body = json.dumps({name: data[name] for name in SEALED_FIELDS}, sort_keys=True,
+                      allow_nan=False)
+    return hashlib.sha256(body.encode()).hexdigest()
+
+
+def write_records(build: Path, corner: str, cell: str, code: str, plan: dict,
+                  records: list) -> Path:
+    """Write a cell's records with the digest of their content and of each kit file."""
+    data = {"cell": cell, "corner": corner, "code": code, "plan": plan, "records": records}
+    data["digest"] = records_digest(data)
+    data["kit"] = {name: file_digest(path) for name, path in kit_files(build, corner, cell).items()}
+    path = record_path(build, corner, cell)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    return write_text(path, json.dumps(data, indent=1, allow_nan=False))
+
+
+def check_seal(data: dict, build: Path, path: Path) -> None:
+    """The records' digest and the digest of each kit file, against what is there now."""
+    again = "; run iris pincap again"
+    digest, sealed = data.get("digest"), data.get("kit")
+    if not isinstance(digest, str) or not isinstance(sealed, dict):
+        raise IrisError(f"records {path} are not sealed (no digest of their values and kit "
+                        f"files){again}")
+    try:
+        changed = digest != records_digest(data)
+    except ValueError:
+        changed = True
+    if changed:
+        raise IrisError(f"records {path} do not match their digest, so their values were changed "
+                        f"after iris pincap wrote them{again}")
+
+    # the cache keys on these same bytes, so iris pincap runs the changed file's decks again
+    for name, source in kit_files(build, data["corner"], data["cell"]).items():
+        label = KIT_FILES[name]
+        if not source.is_file():
+            raise IrisError(f"records {path} were measured with the {label} {source}, which is "
+                            f"missing{again}")
+        now = file_digest(source)
+        if sealed.get(name) != now:
+            raise IrisError(f"records {path} were measured with another version of the {label} "
+                            f"{source} (sha256 {str(sealed.get(name))[:12]} then, {now[:12]} "
+                            f"now){again}")
 
 
 def check_storage(spec: CellSpec, corner: str) -> None:
@@ -478,10 +668,12 @@ class Sample:
                     plan[pin]["slews"] = sorted(set(plan[pin]["slews"]) | set(extra["slews"]))
                 if extra.get("held"):
                     plan[pin]["held"] = True
-        for omitted in self.less:
+        for number, omitted in enumerate(self.less, 1):
             for pin in self._pins(omitted, cell, corner, plan):
-                plan[pin]["slews"] = [slew for slew in plan[pin]["slews"]
-                                      if slew not in omitted["slews"]]
+                chosen = set(omit_points(spec, pin, omitted, plan[pin]["slews"],
+                                         f"sample {self.name}, less entry {number}"))
+                chosen |= {tuple(point) for point in plan[pin].get("omit", [])}
+                plan[pin]["omit"] = [list(point) for point in sorted(chosen)]
         return check_plan(spec, plan, f"sample {self.name}")
 
     def _pins(self, entry: dict, cell: str, corner: str, plan: dict) -> list:
@@ -499,31 +691,87 @@ class Sample:
 
 
 def load_sample(name: str, path: Path | None = None) -> Sample:
+    """One sample of the table, once every sample in it has passed its checks."""
     path = Path(path or SAMPLES)
+
+    # keys of a sample and of its more and less entries
+    sample_keys = {"cells": "a list of strings", "corners": "a list of strings",
+                   "slews": "a list of whole picoseconds", "held": "true or false",
+                   "more": "a list of tables", "less": "a list of tables"}
+    sample_required = ("cells", "corners", "slews", "held")
+    more_keys = {"corners": "a list of strings", "pins": "a list of strings",
+                 "slews": "a list of whole picoseconds", "held": "true or false"}
+    more_required = ("pins",)
+    less_keys = {"corners": "a list of strings", "pins": "a list of strings",
+                 "slews": "a list of whole picoseconds", "states": "a list of strings",
+                 "when": "a string"}
+    less_required = ("pins", "slews")
+
+
     try:
         data = tomllib.loads(path.read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise IrisError(f"sample table {path} is unreadable: {error}") from error
-    if name not in data:
-        raise IrisError(f"sample '{name}' is not in {path} (known: {', '.join(sorted(data))})")
-    entry = data[name]
-    try:
-        sample = Sample(name, list(entry["cells"]), list(entry["corners"]), list(entry["slews"]),
-                        bool(entry["held"]), list(entry.get("more", [])), list(entry.get("less", [])))
-    except (KeyError, TypeError) as error:
-        raise IrisError(f"{path}: sample {name} is incomplete: {error}") from error
-    entries = sample.more + sample.less
-    for corner in sample.corners + [c for extra in entries for c in extra.get("corners", [])]:
-        kit.corner_card(corner)
-    for extra in entries:
-        for pin in extra.get("pins", []):
-            if pin.partition("/")[0] not in sample.cells:
-                raise IrisError(f"{path}: sample {name} names {pin}, whose cell it does not hold")
-    for omitted in sample.less:
-        if not isinstance(omitted.get("slews"), list) or set(omitted) - {"corners", "pins", "slews"}:
-            raise IrisError(f"{path}: sample {name} leaves out {omitted!r}, which is not a list "
-                            f"of corners, pins and slews")
-    return sample
+
+    def known_corners(where: str, corners: list) -> None:
+        for corner in corners:
+            if corner not in kit.CORNER_CARDS:
+                raise IrisError(f"{path}: {where}: key 'corners' names unknown corner '{corner}' "
+                                f"(known: {', '.join(kit.CORNER_CARDS)})")
+
+    samples = {}
+    for label, entry in data.items():
+        where = f"sample {label}"
+        _check_entry(path, where, entry, sample_keys, sample_required)
+        known_corners(where, entry["corners"])
+        for kind, keys, required in (("more", more_keys, more_required),
+                                     ("less", less_keys, less_required)):
+            for number, extra in enumerate(entry.get(kind, []), 1):
+                part = f"{where}, {kind} entry {number}"
+                _check_entry(path, part, extra, keys, required)
+                known_corners(part, extra.get("corners", []))
+                for pin in extra["pins"]:
+                    owner, slash, input_name = pin.partition("/")
+                    if not slash or not input_name:
+                        raise IrisError(f"{path}: {part}: key 'pins' names '{pin}', which is not "
+                                        f"CELL/PIN")
+                    if owner not in entry["cells"]:
+                        raise IrisError(f"{path}: {part}: key 'pins' names {pin}, whose cell it "
+                                        f"does not hold")
+        samples[label] = Sample(label, entry["cells"], entry["corners"], entry["slews"],
+                                entry["held"], entry.get("more", []), entry.get("less", []))
+    if name not in samples:
+        raise IrisError(f"sample '{name}' is not in {path} (known: {', '.join(sorted(samples))})")
+    return samples[name]
+
+
+def omit_points(spec: CellSpec, pin: str, entry: dict, slews: list, where: str) -> list:
+    """Edge, state and slew of every point that a less entry leaves out of one pin.
+
+    An entry names states by label or by a condition on the other inputs, never a whole pin,
+    so the state that sets a pin's Liberty value keeps its records at every other slew.
+    """
+    if ("states" in entry) == ("when" in entry):
+        raise IrisError(f"{where}: a less entry names its states by 'states' or by 'when', "
+                        f"exactly one of the two")
+    if LIBERTY_SLEW_PS in entry["slews"]:
+        raise IrisError(f"{where}: the Liberty slew of {LIBERTY_SLEW_PS} ps is never left out")
+    points, named = [], set()
+    for edge in EDGES:
+        for state in states(spec, pin, edge):
+            if "states" in entry:
+                chosen = state.label in entry["states"]
+            else:
+                chosen = evaluate(entry["when"], state.levels)
+            if chosen:
+                named.add(state.label)
+                points += [(edge, state.label, slew) for slew in entry["slews"] if slew in slews]
+    unknown = sorted(set(entry.get("states", [])) - named)
+    if unknown:
+        raise IrisError(f"{where}: {spec.name}/{pin} has no state '{unknown[0]}'")
+    if not points:
+        raise IrisError(f"{where}: it leaves out no point of {spec.name}/{pin}")
+    return points
 
 
 def check_plan(spec: CellSpec, plan, where: str) -> dict:
@@ -538,9 +786,20 @@ def check_plan(spec: CellSpec, plan, where: str) -> dict:
         if (not isinstance(slews, list) or not isinstance(held, bool)
                 or not all(isinstance(slew, int) and not isinstance(slew, bool) for slew in slews)):
             raise IrisError(f"{where}: the plan of {spec.name}/{pin} is garbled: {entry!r}")
-        if LIBERTY_SLEW_PS not in slews or not set(slews) <= set(SLEWS_PS) or len(set(slews)) != len(slews):
+        known = SLEWS_PS + SLOW_SLEWS_PS
+        if LIBERTY_SLEW_PS not in slews or not set(slews) <= set(known) or len(set(slews)) != len(slews):
             raise IrisError(f"{where}: the plan of {spec.name}/{pin} has slews {slews}, which must "
-                            f"hold {LIBERTY_SLEW_PS} ps and only {list(SLEWS_PS)}")
+                            f"hold {LIBERTY_SLEW_PS} ps and only {list(known)}")
+        unknown = sorted(set(entry) - {"slews", "held", "omit"})
+        if unknown:
+            raise IrisError(f"{where}: the plan of {spec.name}/{pin} has unknown key {unknown[0]}")
+        labels = {(edge, state.label) for edge in EDGES for state in states(spec, pin, edge)}
+        for point in entry.get("omit", []):
+            if (not isinstance(point, list) or len(point) != 3 or tuple(point[:2]) not in labels
+                    or point[2] not in slews or point[2] == LIBERTY_SLEW_PS):
+                raise IrisError(f"{where}: the plan of {spec.name}/{pin} leaves out {point!r}, "
+                                f"which is no point of its states and slews other than "
+                                f"{LIBERTY_SLEW_PS} ps")
     return plan
 
 
@@ -553,7 +812,7 @@ def characterise(cells: list, corners: list, build: Path, workers: int = 2, prog
     """Measure every input of the given cells at each corner and write their records."""
     build = Path(build)
     specs = load_cells()
-    decks, plans, netlists = [], {}, {}
+    decks, plans, netlists, corners_of = [], {}, {}, {}
     for corner_name in corners:
         for cell in unique_cells(cells):
             if cell not in specs:
@@ -564,6 +823,7 @@ def characterise(cells: list, corners: list, build: Path, workers: int = 2, prog
                 netlists[cell] = kit.write_netlist(cell, build / "netlists")
             netlist = netlists[cell]
             corner = Corner.from_kit(corner_name, kit.flavour_of(cell))
+            corners_of[corner_name, cell] = corner
             plan = sample.plan(cell, corner_name, spec) if sample else full_plan(spec)
             plans[corner_name, cell] = plan
             for pin in spec.inputs:
@@ -572,9 +832,14 @@ def characterise(cells: list, corners: list, build: Path, workers: int = 2, prog
         progress(f"{len(decks)} decks, {sum(len(deck.points) for deck in decks)} points, "
                  f"{workers} workers")
     results = run_decks(decks, build, workers, progress)
-    measured = {key: [] for key in plans}
+    parts = {}
     for deck, result in zip(decks, results):
-        measured[deck.meta["corner"], deck.meta["cell"]] += records_of(deck, result)
+        for record in records_of(deck, result):
+            parts[_part_key(deck, record)] = record
+    retried = settle(parts, specs, netlists, corners_of, build, workers, progress)
+    measured = {key: [] for key in plans}
+    for key, record in parts.items():
+        measured[key[0], key[1]].append(record)
     code = code_digest()
     written = {}
     for (corner_name, cell), records in measured.items():
@@ -582,12 +847,72 @@ def characterise(cells: list, corners: list, build: Path, workers: int = 2, prog
         path = record_path(build, corner_name, cell)
         check_records(specs[cell], corner_name, records, plans[corner_name, cell], str(path))
         path.parent.mkdir(parents=True, exist_ok=True)
-        write_text(path, json.dumps({"cell": cell, "corner": corner_name, "code": code,
-                                     "plan": plans[corner_name, cell], "records": records},
-                                    indent=1, allow_nan=False))
+        write_records(build, corner_name, cell, code, plans[corner_name, cell], records)
         written[corner_name, cell] = records
-    return {"decks": len(decks), "points": sum(len(deck.points) for deck in decks),
-            "cached": sum(1 for result in results if result["cached"]), "records": written}
+    return {"decks": len(decks) + retried["decks"],
+            "points": sum(len(deck.points) for deck in decks) + retried["points"],
+            "cached": sum(1 for result in results if result["cached"]) + retried["cached"],
+            "records": written, "longer_tails": retried["longer"],
+            "unsettled": retried["unsettled"]}
+
+
+def _part_key(deck: Deck, record: dict) -> tuple:
+    meta = deck.meta
+    copy = "full" if "total_ff" in record else "held"
+    return (meta["corner"], meta["cell"], meta["pin"], record["edge"], record["state"], copy,
+            record["slew_ps"])
+
+
+def _unsettled(record: dict) -> bool:
+    prefix = "" if "total_ff" in record else "static_"
+    return not settled(record[f"{prefix}settle_share"])
+
+
+def settle(parts: dict, specs: dict, netlists: dict, corners: dict, build: Path, workers: int,
+           progress=None, require_devices: bool = True) -> dict:
+    """Run every unsettled point again with its tail doubled, at most TAIL_DOUBLINGS times, and
+    keep the charge of the first tail where it settles. A point unsettled at the last tail
+    keeps its charge at each tail."""
+    history = {key: {record.get("tail_ps", record.get("static_tail_ps")): record}
+               for key, record in parts.items() if _unsettled(record)}
+    counts = {"decks": 0, "points": 0, "cached": 0, "longer": 0, "unsettled": []}
+    for doubling in range(1, TAIL_DOUBLINGS + 1):
+        waiting = sorted(key for key in history if _unsettled(parts[key]))
+        if not waiting:
+            break
+        tail = TAIL_PS * 2 ** doubling
+        groups = {}
+        for key in waiting:
+            groups.setdefault(key[:6], []).append(key[6])
+        decks = []
+        for (corner_name, cell, pin, edge, state, copy), slews in sorted(groups.items()):
+            name = deck_name(corner_name, cell, pin, (edge,), (copy,), state) + f"/tail{tail:g}"
+            decks.append(build_deck(specs[cell], netlists[cell], pin, corners[corner_name, cell],
+                                    edges=(edge,),
+                                    slews_ps=sorted(slews), copies=(copy,), only={edge: state},
+                                    name=name, tail_ps=tail, require_devices=require_devices))
+        if progress:
+            progress(f"{len(waiting)} points unsettled, running them again with a {tail:g} ps "
+                     f"tail in {len(decks)} decks")
+        results = run_decks(decks, build, workers, progress)
+        counts["decks"] += len(decks)
+        counts["points"] += sum(len(deck.points) for deck in decks)
+        counts["cached"] += sum(1 for result in results if result["cached"])
+        for deck, result in zip(decks, results):
+            for record in records_of(deck, result):
+                key = _part_key(deck, record)
+                history[key][tail] = record
+                parts[key] = record
+    for key, tails in history.items():
+        record = parts[key]
+        if not _unsettled(record):
+            counts["longer"] += 1
+            continue
+        prefix = "" if key[5] == "full" else "static_"
+        value = f"{prefix}total_ff" if key[5] == "full" else "static_ff"
+        record[f"{prefix}tail_charges_ff"] = [[tail, tails[tail][value]] for tail in sorted(tails)]
+        counts["unsettled"].append(key)
+    return counts
 
 
 def expected_records(spec: CellSpec, plan: dict) -> dict:
@@ -595,7 +920,8 @@ def expected_records(spec: CellSpec, plan: dict) -> dict:
     the static and Miller parts."""
     return {(pin, edge, state.label, slew): plan[pin]["held"] and slew == LIBERTY_SLEW_PS
             for pin in spec.inputs for edge in EDGES
-            for state in states(spec, pin, edge) for slew in plan[pin]["slews"]}
+            for state in states(spec, pin, edge) for slew in plan[pin]["slews"]
+            if [edge, state.label, slew] not in plan[pin].get("omit", [])}
 
 
 def _finite(value) -> bool:
@@ -633,9 +959,8 @@ def check_records(spec: CellSpec, corner: str, records: list, plan: dict, where:
                 raise IrisError(f"{where}: record {name} has {label} {record[label]!r}")
             if label not in wanted and label in record:
                 raise IrisError(f"{where}: record {name} has {label}, which its plan does not measure")
-        if not 0 <= record["end_share"] < END_SHARE:
-            raise IrisError(f"{where}: record {name} has end_share {record['end_share']!r}, "
-                            f"not under {END_SHARE:.0%}")
+        for prefix in ("", "static_") if expected[key] else ("",):
+            check_settled(record, prefix, f"{where}: record {name}")
     for label, keys in (("missing", set(expected) - found),
                         ("not measured by the plan", found - set(expected))):
         if keys:
@@ -644,8 +969,29 @@ def check_records(spec: CellSpec, corner: str, records: list, plan: dict, where:
                             f"{f' ({len(keys)} in all)' if len(keys) > 1 else ''}")
 
 
+def check_settled(record: dict, prefix: str, where: str) -> None:
+    """A settled point with its tail, or an unsettled one at the last tail with its charge at
+    each tail."""
+    tails = [TAIL_PS * 2 ** doubling for doubling in range(TAIL_DOUBLINGS + 1)]
+    share, tail = record[f"{prefix}settle_share"], record[f"{prefix}tail_ps"]
+    history = record.get(f"{prefix}tail_charges_ff")
+    if tail not in tails or share < 0:
+        raise IrisError(f"{where} has {prefix}tail_ps {tail!r} and {prefix}settle_share "
+                        f"{share!r}")
+    if settled(share):
+        if history is not None:
+            raise IrisError(f"{where} settled but carries {prefix}tail_charges_ff")
+        return
+    if tail != tails[-1] or not isinstance(history, list) or [
+            item[0] if isinstance(item, list) and len(item) == 2 else None
+            for item in history] != tails or not all(_finite(item[1]) for item in history):
+        raise IrisError(f"{where} is unsettled ({prefix}settle_share {share:.3g}) without a "
+                        f"charge at every tail to {tails[-1]:g} ps")
+
+
 def read_records(build: Path, corner: str, cell: str) -> list:
-    """A cell's records, checked against the cell table, their plan and the measuring code."""
+    """A cell's records, checked against the cell table, their plan, the measuring code and
+    their seal."""
     path = record_path(build, corner, cell)
     if not path.is_file():
         raise IrisError(f"no measured records for {cell} at {corner}: {path} is missing")
@@ -665,4 +1011,5 @@ def read_records(build: Path, corner: str, cell: str) -> list:
     if not isinstance(records, list) or not records:
         raise IrisError(f"records {path} are empty")
     check_records(cell_spec(cell), corner, records, plan, str(path))
+    check_seal(data, build, path)
     return records

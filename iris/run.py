@@ -16,7 +16,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from iris import IrisError, write_text
+from iris import IrisError, named, write_text
 
 OPTIONS = "klu method=gear reltol=1e-3 chgtol=1e-16 rshunt=1e12"
 WORKERS = 2
@@ -24,6 +24,10 @@ END = "@end"
 
 # Model-card parameters that BSIM-CMG's OSDI build does not know; ngspice warns and ignores them
 KNOWN_MODEL_WARNINGS = {"version", "coremod", "capmod", "nseg"}
+
+# A transient that may end early reports these two lines and nothing else
+STOPPED = (re.compile(r"doAnalyses: TRAN:\s+Timestep too small"),
+           re.compile(r"^tran simulation\(s\) aborted$"))
 
 FAILURE = re.compile(r"warning|error|too small|abort|fail|not found|singular|cannot|can't", re.I)
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
@@ -48,6 +52,8 @@ class Point:
     label: str
     stop: float
     measures: list
+    analysis: str = "tran"
+    may_stop: bool = False
 
 
 @dataclass
@@ -71,7 +77,8 @@ class Deck:
             # name each input by its place in the list, so that moving the clone keeps the key
             for spelling in sorted({str(path), str(path.resolve())}, key=len, reverse=True):
                 text = text.replace(spelling, f"@input{number}@")
-            contents.append(path.read_bytes())
+            with named(path):
+                contents.append(path.read_bytes())
         digest = hashlib.sha256(text.encode())
         for content in contents:
             digest.update(b"\0" + hashlib.sha256(content).digest())
@@ -191,6 +198,12 @@ def parse_log(deck: Deck, log: str, where: str) -> dict:
         if point.index not in segments:
             raise RunError(f"{tag}: never started")
         lines = segments[point.index]
+        stopped = False
+        if point.may_stop:
+            kept = [line for line in lines if not any(pattern.search(line.strip())
+                                                      for pattern in STOPPED)]
+            stopped = len(kept) != len(lines)
+            lines = kept
         bad = _bad_lines(lines)
         if bad:
             raise RunError(f"{tag}: ngspice reported '{bad[0]}'")
@@ -207,10 +220,18 @@ def parse_log(deck: Deck, log: str, where: str) -> dict:
                 if len(fields) != 3:
                     raise RunError(f"{tag}: garbled measure '{line}'")
                 values[fields[1].lower()] = _number(fields, tag, line)
-        if plot is None or not plot.startswith("tran"):
-            raise RunError(f"{tag}: no transient plot of its own")
-        if last is None or last < point.stop * (1 - 1e-6):
-            raise RunError(f"{tag}: stopped at {last} s, short of {point.stop} s")
+        if plot is None or not plot.startswith(point.analysis):
+            kind = {"tran": "transient", "op": "operating point"}.get(point.analysis,
+                                                                       point.analysis)
+            raise RunError(f"{tag}: no {kind} plot of its own")
+
+        # the last value of the sweep: time of a transient, frequency of an ac point
+        unit = "Hz" if point.analysis == "ac" else "s"
+        if last is None and stopped:
+            raise RunError(f"{tag}: stopped early and gave no last time")
+        if point.analysis != "op" and not stopped and (last is None
+                                                       or last < point.stop * (1 - 1e-6)):
+            raise RunError(f"{tag}: stopped at {last} {unit}, short of {point.stop} {unit}")
         missing = [name for name in point.measures if name.lower() not in values]
         if missing:
             raise RunError(f"{tag}: measure {missing[0]} did not parse")
@@ -337,11 +358,12 @@ def run_deck(deck: Deck, build: Path) -> dict:
     folder.mkdir(parents=True, exist_ok=True)
     deck_path = folder / f"{stem}.sp"
     log_path = folder / f"{stem}.log"
-    (folder / ".spiceinit").write_text(spiceinit(deck.osdi))
-    deck_path.write_text(deck.text)
+    write_text(folder / ".spiceinit", spiceinit(deck.osdi))
+    write_text(deck_path, deck.text)
     log_path.unlink(missing_ok=True)
     completed = subprocess.run(command, cwd=folder, capture_output=True, text=True)
-    log = log_path.read_text(errors="replace") if log_path.is_file() else ""
+    with named(log_path):
+        log = log_path.read_text(errors="replace") if log_path.is_file() else ""
     if completed.returncode != 0:
         said = (completed.stderr or log).strip().splitlines()[-1:]
         raise RunError(f"{deck_path}: ngspice exited {completed.returncode}: {said}")

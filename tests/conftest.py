@@ -1,10 +1,12 @@
-import json
 import os
 from pathlib import Path
 
+# one BLAS thread, as every ngspice runs on one: numpy's threads crawl beside busy workers
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
 import pytest
 
-from iris import pincap
+from iris import kit, pincap
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -24,20 +26,25 @@ def pytest_report_header():
     return f"iris tests from {ROOT}, PDK_ROOT={os.environ.get('PDK_ROOT', '(unset)')}"
 
 
+def settled_parts(prefix):
+    return {f"{prefix}tail_ps": pincap.TAIL_PS, f"{prefix}settle_share": 0.001,
+            f"{prefix}start_current_a": 1e-12, f"{prefix}final_current_a": -1e-11,
+            f"{prefix}leakage_ff": 0.0001}
+
+
 def write_records(build, cell, values, corner="tt", plan=None):
-    """A complete records file of one cell, every state and slew of a pin at its given value."""
+    """A complete sealed records file of one cell, every state and slew of a pin at its given
+    value, beside the cell's netlist that the seal names."""
     spec = pincap.cell_spec(cell)
     plan = plan or pincap.full_plan(spec)
     records = []
     for (pin, edge, state, slew), held in sorted(pincap.expected_records(spec, plan).items()):
         total = values[pin][0 if edge == "rise" else 1]
         record = {"cell": cell, "pin": pin, "corner": corner, "edge": edge, "state": state,
-                  "slew_ps": slew, "total_ff": total, "window_ff": total, "end_share": 0.001}
+                  "slew_ps": slew, "total_ff": total, "window_ff": total}
+        record.update(settled_parts(""))
         if held:
-            record.update(static_ff=total, miller_ff=0.0)
+            record.update(static_ff=total, miller_ff=0.0, **settled_parts("static_"))
         records.append(record)
-    path = pincap.record_path(build, corner, cell)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps({"cell": cell, "corner": corner, "code": pincap.code_digest(),
-                                "plan": plan, "records": records}))
-    return path
+    kit.write_netlist(cell, build / "netlists")
+    return pincap.write_records(build, corner, cell, pincap.code_digest(), plan, records)

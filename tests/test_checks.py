@@ -46,7 +46,8 @@ LEAST = 0.8
 
 def records(pin, rise, fall):
     """Two states a pin and edge, the second at LEAST of the first."""
-    return [{"pin": pin, "edge": edge, "state": state, "slew_ps": 20, "total_ff": value * share}
+    return [{"pin": pin, "edge": edge, "state": state, "slew_ps": 20, "total_ff": value * share,
+             "settle_share": 0.001}
             for edge, value in (("rise", rise), ("fall", fall))
             for state, share in (("s0", 1.0), ("s1", LEAST))]
 
@@ -101,7 +102,7 @@ def test_missing_records_fail():
     assert problems == ["CELL: no measured record"]
     problems = pins.against_records(library(0.5, 0.4), {"CELL": records("CLK", 0.5, 0.4)})
     assert "CELL/D: no measured record" in problems
-    assert "CELL/CLK: measured but missing from the library" in problems
+    assert "the library lacks CELL/CLK, which its records hold" in problems
 
 
 def test_fresh_run_tolerance_and_missing_edge():

@@ -1,10 +1,12 @@
 import pytest
 
-from iris import IrisError, kit, liberty
+from iris import IrisError, kit, liberty, pincap
 from iris.checks import kitref, pins
 from conftest import write_records
 
 FLOP = "DFFHQNx2_ASAP7_75t_R"
+LATCH = "DLLx1_ASAP7_75t_R"
+GATE = "ICGx3_ASAP7_75t_L"
 
 
 def library_at(build, tmp_path, corner, factor, name=None):
@@ -21,20 +23,20 @@ def test_two_corners_with_different_medians(build, tmp_path):
     tt = library_at(build, tmp_path, "tt", 1.10)
     ff = library_at(build, tmp_path, "ff", 0.70)
     for order in ([tt, ff], [ff, tt]):
-        median, medians, rows, problems = kitref.run([str(path) for path in order])
+        median, medians, rows, problems = kitref.run([str(path) for path in order], [FLOP])
         print(f"{[path.stem for path in order]}: {medians}, all {median:.2f} %")
         assert medians["tt"] == pytest.approx(10.0, abs=1e-3) and medians["ff"] == pytest.approx(30.0, abs=1e-3)
         assert median == pytest.approx(20.0, abs=1e-3) and problems == []
         assert len(rows) == 8 and {row["corner"] for row in rows} == {"tt", "ff"}
 
     # one corner over the limit alone still fails
-    median, medians, rows, problems = kitref.run([str(ff)])
+    median, medians, rows, problems = kitref.run([str(ff)], [FLOP])
     assert medians == {"ff": pytest.approx(30.0, abs=1e-3)} and problems
 
 
 def test_ranges_are_reported_beside_the_kit(build, tmp_path):
     lib = library_at(build, tmp_path, "tt", 1.0)
-    _, _, rows, _ = kitref.run([str(lib)])
+    _, _, rows, _ = kitref.run([str(lib)], [FLOP])
     row = next(row for row in rows if row["pin"] == "D" and row["edge"] == "rise")
     print(row)
     assert row["ours_range"][1] == pytest.approx(row["ours_ff"], rel=1e-5)
@@ -59,7 +61,7 @@ def test_two_libraries_of_one_corner_fail(build, tmp_path):
     first = library_at(build, tmp_path, "tt", 1.0)
     second = library_at(build, tmp_path, "tt", 1.0, name="again")
     with pytest.raises(IrisError, match="both at tt"):
-        kitref.run([str(first), str(second)])
+        kitref.run([str(first), str(second)], [FLOP])
 
 
 def test_flavour_without_a_shipped_library_fails(tmp_path):
@@ -81,7 +83,7 @@ def test_flavour_without_a_shipped_library_fails(tmp_path):
 
 def test_pin_check_refuses_a_library_of_another_corner(build, tmp_path):
     lib = library_at(build, tmp_path, "ff", 1.0)
-    assert pins.run(str(lib), "ff", build, fresh=False)[0] == []
+    assert pins.run(str(lib), "ff", build, fresh=False, cells=[FLOP])[0] == []
     with pytest.raises(IrisError, match=f"library {lib} is of corner ff, not tt"):
         pins.run(str(lib), "tt", build, fresh=False)
 
@@ -99,9 +101,59 @@ def test_three_pin_cell_with_unequal_errors_in_both_orders(build, tmp_path):
                   for pin, error in zip(pins_of, errors)}
         write_records(build, gate, values)
         out = liberty.write_library([gate], "tt", build, tmp_path / "iris_seq_tt.lib", "test")
-        median, _, rows, problems = kitref.run([str(out)])
+        median, _, rows, problems = kitref.run([str(out)], [gate])
         print(f"errors {errors}: median {median:.3f} %, {problems}")
         assert median == pytest.approx(median_pct, abs=1e-3)
         assert bool(problems) == fails
         for row in rows:
             assert row["error_pct"] == pytest.approx(errors[pins_of.index(row["pin"])], abs=1e-3)
+
+
+def without_group(text, *headers):
+    """The library text less the group that the last header opens, looked for after the
+    headers before it."""
+    start = 0
+    for header in headers:
+        start = text.index(header, start)
+    depth, end = 0, text.index("{", start)
+    while True:
+        depth += {"{": 1, "}": -1}.get(text[end], 0)
+        if depth == 0:
+            break
+        end += 1
+    return text[:start] + text[end + 1:].lstrip(" ").removeprefix("\n")
+
+
+def every_cell_at(build, tmp_path, corner):
+    """A library of every cell of the cell table at the kit's own values."""
+    cells = list(pincap.load_cells())
+    for cell in cells:
+        reference = kit.kit_pin_capacitance(cell, corner)
+        write_records(build, cell, {pin: (entry["rise"], entry["fall"])
+                                    for pin, entry in reference.items()}, corner)
+    return liberty.write_library(cells, corner, build, tmp_path / f"iris_seq_{corner}.lib", "test")
+
+
+def test_library_without_a_cell_fails_both_checks(build, tmp_path):
+    lib = every_cell_at(build, tmp_path, "ss")
+    assert pins.run(str(lib), "ss", build, fresh=False)[0] == []
+    assert kitref.run([str(lib)])[3] == []
+    lib.write_text(without_group(lib.read_text(), f"cell ({GATE})"))
+    assert f"cell ({GATE})" not in lib.read_text()
+    print(f"the whole cell ({GATE}) group taken out of {lib}")
+    line = f"library {lib} lacks cell {GATE} (inputs CLK, ENA, SE)"
+    problems, _ = pins.run(str(lib), "ss", build, fresh=False)
+    print(f"pin check: {problems}")
+    assert problems == [line]
+    problems = kitref.run([str(lib)])[3]
+    print(f"kit check: {problems}")
+    assert problems == [line]
+
+
+def test_library_without_a_pin_fails_the_pin_check(build, tmp_path):
+    lib = every_cell_at(build, tmp_path, "tt")
+    lib.write_text(without_group(lib.read_text(), f"cell ({LATCH})", "pin (D)"))
+    print(f"pin D taken out of {LATCH} in {lib}")
+    problems, _ = pins.run(str(lib), "tt", build, fresh=False)
+    print(problems)
+    assert problems == [f"library {lib} lacks {LATCH}/D, which its records hold"]

@@ -44,7 +44,7 @@ def test_adjacent_nets_of_flop_data():
 
 def record(pin, edge, state, total, slew=20):
     return {"pin": pin, "edge": edge, "state": state, "slew_ps": slew, "total_ff": total,
-            "static_ff": total, "miller_ff": 0.0}
+            "static_ff": total, "miller_ff": 0.0, "settle_share": 0.001}
 
 
 def test_largest_state_and_range_in_both_orders():
@@ -134,10 +134,11 @@ def test_cell_table_refuses_unknown_keys_and_strange_pins(tmp_path):
     table.write_text(good)
     assert pincap.load_cells(table)["X"].outputs == {"Y": "A"}
     for text, message in (
-            (good + 'pin_atributes = { A = { clock = true } }\n', "unknown keys pin_atributes"),
+            (good + 'pin_atributes = { A = { clock = true } }\n', "unknown key 'pin_atributes'"),
             (good + 'pin_attributes = { B = { clock = true } }\n', "B, which is no pin"),
-            ('[cell.X]\noutputs = { Y = "A" }\n', "incomplete or garbled"),
-            (good + 'latches = [{ name = "l", open = "A", high = "1", lo = "2" }]\n', "garbled"),
+            ('[cell.X]\noutputs = { Y = "A" }\n', "cell X lacks key 'inputs'"),
+            (good + 'latches = [{ name = "l", open = "A", high = "1", lo = "2" }]\n',
+             "cell X, latch 1 has unknown key 'lo'"),
             ('cell.X = 5\n', "is 5, not a table")):
         table.write_text(text)
         with pytest.raises(IrisError, match=message):
@@ -174,11 +175,13 @@ def fake_deck(probe_level, expected=None):
                               "expected": expected}]}
                  for copy in ("full", "held")]
     meta = {"cell": FLOP, "pin": "D", "corner": "tt", "vdd": 0.7, "slews": [20],
-            "instances": instances}
+            "instances": instances, "tail_ps": 200.0, "span": 0.8}
     values = {"qt_fr0": -3.9e-16, "qw_fr0": -3.6e-16, "qt_hr0": -3.1e-16, "qw_hr0": -3.1e-16,
               "s_fr0_slave_h": probe_level, "s_hr0_slave_h": probe_level,
-              "ipk_fr0": 1.4e-5, "iend_fr0": 2e-9, "ipk_hr0": 1.1e-5, "iend_hr0": 1e-9}
-    return pincap.Deck("fake", "", [], [], meta=meta), {"points": {1: values}}
+              "i0_fr0": 0.0, "imid_fr0": -2e-9, "iend_fr0": -1e-12,
+              "i0_hr0": 0.0, "imid_hr0": -1e-9, "iend_hr0": -1e-12}
+    final = {"idc_fr0": 0.0, "idc_hr0": 0.0}
+    return pincap.Deck("fake", "", [], [], meta=meta), {"points": {1: values, 2: final}}
 
 
 def test_storage_band_edges():
@@ -194,6 +197,45 @@ def test_storage_band_edges():
             pincap.records_of(deck, result)
 
 
+def test_static_currents_are_taken_out_of_the_charge():
+    # 20 ps at a span of 0.8 is a 25 ps ramp; 1 nA before its middle and 3 nA after it
+    deck, result = fake_deck(0.0)
+    result["points"][1].update(i0_fr0=1e-9, imid_fr0=3e-9 - 2e-9, iend_fr0=3e-9 - 1e-12)
+    result["points"][2]["idc_fr0"] = 3e-9
+    record = pincap.records_of(deck, result)[0]
+    total = -(-3.9e-16 - 1e-9 * 12.5e-12 - 3e-9 * (12.5e-12 + 200e-12)) / 0.7 * 1e15
+    window = -(-3.6e-16 - (1e-9 + 3e-9) * 12.5e-12) / 0.7 * 1e15
+    print(f"total {record['total_ff']:.6f} fF against {total:.6f}, window {record['window_ff']:.6f} "
+          f"against {window:.6f}")
+    assert record["total_ff"] == pytest.approx(total, rel=1e-12)
+    assert record["window_ff"] == pytest.approx(window, rel=1e-12)
+    assert record["start_current_a"] == 1e-9 and record["final_current_a"] == 3e-9
+
+
+def test_settle_share_just_inside_and_past_one_percent():
+    where = "CELL A rise only at tt, slew 20 ps, full copy"
+    charge = 1e-16
+
+    # an excess that falls by e over the last 100 ps brings end * 100 ps more
+    for share, expected in ((0.0099, True), (0.0101, False)):
+        for sign in (1, -1):
+            end = sign * share * charge / 100e-12
+            found = pincap.settle_share(math.e * end, end, 100e-12, sign * charge, where)
+            print(f"share {share}, sign {sign}: {found:.6f}")
+            assert found == pytest.approx(share, rel=1e-9)
+            assert pincap.settled(found) is expected
+
+    # an excess that grows, holds or turns over is charged over the whole horizon
+    horizon = pincap.HORIZON_PS * 1e-12
+    for middle, end in ((1e-12, 2e-12), (2e-12, 2e-12), (-1e-12, 2e-12), (0.0, 2e-12)):
+        found = pincap.settle_share(middle, end, 100e-12, charge, where)
+        print(f"middle {middle:g} A, end {end:g} A: {found:.6f}")
+        assert found == pytest.approx(2e-12 * horizon / charge, rel=1e-12)
+    assert pincap.settle_share(1e-9, 0.0, 100e-12, charge, where) == 0.0
+    with pytest.raises(IrisError, match=f"{where}: the source delivered no charge"):
+        pincap.settle_share(1e-9, 1e-10, 100e-12, 0.0, where)
+
+
 def passive(cell, case, build):
     spec = pincap.CellSpec(cell, ["A"], {})
     deck = pincap.build_deck(spec, CASES / case, "A", pincap.Corner.from_kit("tt"),
@@ -201,30 +243,85 @@ def passive(cell, case, build):
     return deck, pincap.merged(pincap.records_of(deck, run_deck(deck, build)))
 
 
-def test_end_share_just_past_and_inside_the_limit():
-    where = "CELL A rise only at tt, slew 20 ps, full copy"
-    assert pincap.end_share(1e-5, 0.99e-7, where) == pytest.approx(0.0099)
-    assert pincap.end_share(1e-5, -0.99e-7, where) == pytest.approx(0.0099)
-    for end in (1.01e-7, -1.01e-7):
-        with pytest.raises(IrisError, match=f"{where}: the source current at the end of the "
-                                            "window is 1.01% of its peak"):
-            pincap.end_share(1e-5, end, where)
-    for peak in (0.0, -1e-6):
-        with pytest.raises(IrisError, match="drew no current"):
-            pincap.end_share(peak, 0.0, where)
+def settled_passive(cell, case, build):
+    """The passive cell through the tail doublings of characterise."""
+    spec = pincap.CellSpec(cell, ["A"], {})
+    corner = pincap.Corner.from_kit("tt")
+    deck = pincap.build_deck(spec, CASES / case, "A", corner, slews_ps=(20,),
+                             require_devices=False, copies=("full",))
+    parts = {pincap._part_key(deck, record): record
+             for record in pincap.records_of(deck, run_deck(deck, build))}
+    counts = pincap.settle(parts, {cell: spec}, {cell: CASES / case}, {("tt", cell): corner},
+                           build, workers=1, progress=print, require_devices=False)
+    return parts, counts
 
 
-def test_slow_load_fails_the_end_current_check(build):
-    # 10 kohm and 4.5 fF leave exp(-200/45) = 1.17 % of the peak 200 ps after the ramp
-    with pytest.raises(IrisError, match=r"RC45P A (rise|fall) only at tt, slew 20 ps, full copy: "
-                                        r"the source current at the end of the window is 1\.1\d%"):
-        passive("RC45P", "rc45p.sp", build)
+def test_slow_loads_settle_by_doubling_the_tail(build):
+    # 10 kohm and 4.5 fF leave 0.90 % to come 200 ps after the ramp, 4.7 fF leave 1.10 %
+    parts, counts = settled_passive("RC45P", "rc45p.sp", build)
+    for record in parts.values():
+        print(f"RC45P {record['edge']}: share {record['settle_share']:.5f} at {record['tail_ps']} ps")
+        assert record["tail_ps"] == 200 and 0.0085 < record["settle_share"] < 0.0095
+    assert counts["longer"] == 0
 
-    # 10 kohm and 4.25 fF leave exp(-200/42.5) = 0.90 %
-    deck, records = passive("RC42P5", "rc42p5.sp", build)
+    parts, counts = settled_passive("RC47P", "rc47p.sp", build)
+    for record in parts.values():
+        print(f"RC47P {record['edge']}: share {record['settle_share']:.2e} at {record['tail_ps']} ps, "
+              f"{record['total_ff']:.5f} fF")
+        assert record["tail_ps"] == 400 and record["settle_share"] < 0.001
+        assert record["total_ff"] == pytest.approx(4.7, rel=0.005)
+    assert counts["longer"] == 2 and counts["unsettled"] == []
+
+
+def test_load_that_never_settles_is_named_with_its_charge_at_each_tail(build):
+    parts, counts = settled_passive("RC5N", "rc5n.sp", build)
+    assert sorted(key[3] for key in counts["unsettled"]) == ["fall", "rise"]
+    for key, record in parts.items():
+        charges = record["tail_charges_ff"]
+        print(f"{key}: share {record['settle_share']:.3f}, charges {charges}")
+        assert [tail for tail, _ in charges] == [200, 400, 800, 1600, 3200]
+        assert all(first < second for (_, first), (_, second) in zip(charges, charges[1:]))
+        pincap.check_settled(record, "", "RC5N")
+
+    # its pin is not written unless it stays more than 3 % under a settled state
+    record = dict(next(iter(parts.values())), pin="A", state="only", slew_ps=20)
+    with pytest.raises(IrisError, match="RC5N/A .* state only is unsettled at 20 ps"):
+        pincap.liberty_values([record])
+
+
+def test_static_current_of_a_leak_is_not_charge(build):
+    # 1 fF beside 1 Mohm: the leak carries 0.7 uA at the end, 0.14 fF worth over the tail
+    deck, records = passive("LEAK1MEG", "leak1meg.sp", build)
     for entry in records:
-        print(f"{entry['edge']}: end share {100 * entry['end_share']:.3f} %")
-        assert entry["end_share"] == pytest.approx(math.exp(-200 / 42.5), rel=0.03)
+        print(f"{entry['edge']}: total {entry['total_ff']:.5f} fF, window {entry['window_ff']:.5f} fF, "
+              f"static {entry['start_current_a']:.3g} A then {entry['final_current_a']:.3g} A")
+        assert entry["total_ff"] == pytest.approx(1.0, rel=0.005)
+        assert pincap.settled(entry["settle_share"])
+
+
+def record_at(state, total, share=0.001, tail=200, charges=None):
+    entry = {"cell": FLOP, "corner": "tt", "pin": "D", "edge": "rise", "state": state,
+             "slew_ps": 20, "total_ff": total, "settle_share": share, "tail_ps": tail}
+    if charges is not None:
+        entry["tail_charges_ff"] = charges
+    return entry
+
+
+def test_unsettled_state_just_above_and_below_three_percent_under_the_largest():
+    fall = [dict(record_at("s0", 0.5), edge="fall")]
+    charges = [[200, 0.3], [400, 0.35], [800, 0.4], [1600, 0.45], [3200, 0.50]]
+    for unsettled_value, written in ((0.6 * 0.969, True), (0.6 * 0.971, False)):
+        for order in (1, -1):
+            records = [record_at("s1", 0.6), record_at("s2", 0.4),
+                       record_at("s3", unsettled_value, share=0.2, tail=3200, charges=charges)]
+            records = records[::order] + fall
+            print(f"unsettled {unsettled_value:.4f} fF beside 0.6 fF, order {order}")
+            if written:
+                values = pincap.liberty_values(records)
+                assert values["D"]["rise"] == 0.6 and values["D"]["rise_range"] == (0.4, 0.6)
+            else:
+                with pytest.raises(IrisError, match="state s3 is unsettled"):
+                    pincap.liberty_values(records)
 
 
 def test_one_femtofarad_reads_one_femtofarad(build):
@@ -315,3 +412,37 @@ def test_shunt_to_ground_moves_a_flop_pin_by_under_a_tenth_of_a_percent(build, m
         print(f"D {edge}, CLK=0 stored=1: {values[edge, 'with']:.6f} fF with the shunt, "
               f"{values[edge, 'without']:.6f} fF without, {100 * change:+.4f} %")
         assert abs(change) < 1e-3
+
+
+def test_settled_scan_input_agrees_with_one_run_to_the_last_tail(build):
+    # the unselected scan input at ss, whose floating stack keeps drawing current for nanoseconds
+    cell, pin, state = "SDFLx1_ASAP7_75t_SL", "SI", "CLK=0 D=0 SE=0 stored=1"
+    spec = pincap.cell_spec(cell)
+    netlist = kit.write_netlist(cell, build / "netlists")
+    corner = pincap.Corner.from_kit("ss", "SL")
+    deck = pincap.build_deck(spec, netlist, pin, corner, edges=("rise",), slews_ps=(20,),
+                             copies=("full",), only={"rise": state})
+    parts = {pincap._part_key(deck, record): record
+             for record in pincap.records_of(deck, run_deck(deck, build))}
+    pincap.settle(parts, {cell: spec}, {cell: netlist}, {("ss", cell): corner}, build, workers=1,
+                  progress=print)
+    settled = next(iter(parts.values()))
+
+    # one run of the same deck to the last tail
+    longest = pincap.TAIL_PS * 2 ** pincap.TAIL_DOUBLINGS
+    deck = pincap.build_deck(spec, netlist, pin, corner, edges=("rise",), slews_ps=(20,),
+                             copies=("full",), only={"rise": state}, tail_ps=longest,
+                             name="second run")
+    single = pincap.records_of(deck, run_deck(deck, build))[0]
+    print(f"settled at {settled['tail_ps']} ps: {settled['total_ff']:.5f} fF; one run to "
+          f"{longest:g} ps: {single['total_ff']:.5f} fF")
+    assert settled["tail_ps"] > pincap.TAIL_PS and pincap.settled(settled["settle_share"])
+    assert settled["total_ff"] == pytest.approx(single["total_ff"], rel=0.005)
+
+    # a run twice as long adds less than the settle bound
+    deck = pincap.build_deck(spec, netlist, pin, corner, edges=("rise",), slews_ps=(20,),
+                             copies=("full",), only={"rise": state}, tail_ps=2 * longest,
+                             name="twice the last tail")
+    longer = pincap.records_of(deck, run_deck(deck, build))[0]
+    print(f"one run to {2 * longest:g} ps: {longer['total_ff']:.5f} fF")
+    assert abs(longer["total_ff"] / settled["total_ff"] - 1) < pincap.SETTLE_SHARE

@@ -1,15 +1,22 @@
 import json
+import re
 import shutil
 
 import pytest
 
-from iris import IrisError, cli, liberty, pincap
+from iris import IrisError, cli, kit, liberty, pincap
 from iris.checks import pins
 from conftest import write_records
 
 LATCH = "DLLx1_ASAP7_75t_R"
 FLOP = "DFFHQNx2_ASAP7_75t_R"
 VALUES = {"CLK": (0.40, 0.41), "D": (0.52, 0.51)}
+EVERY_SLEW = list(pincap.SLEWS_PS + pincap.SLOW_SLEWS_PS)
+
+# Sink pins whose end loads the study reads at slow end slews
+END_LOAD_PINS = ("DFFHQNx2_ASAP7_75t_R/CLK", "DFFHQNx2_ASAP7_75t_R/D", "DLLx1_ASAP7_75t_R/D",
+                 "DHLx2_ASAP7_75t_L/D", "ICGx3_ASAP7_75t_L/ENA", "SDFLx1_ASAP7_75t_SL/SE",
+                 "DFFASRHQNx1_ASAP7_75t_R/SETN")
 
 
 def edited(path, change):
@@ -61,20 +68,46 @@ def test_garbled_plans_are_refused(build):
         pincap.read_records(build, "tt", LATCH)
 
 
+def test_plan_takes_the_slow_slews_and_no_other():
+    spec = pincap.cell_spec(LATCH)
+    plan = {"CLK": {"slews": [20], "held": False}, "D": {"slews": [5, 20, 160], "held": False}}
+    assert pincap.check_plan(spec, plan, "test") is plan
+    keys = pincap.expected_records(spec, plan)
+    print(f"{len(keys)} records expected with 160 ps on D")
+    assert ("D", "rise", "CLK=0", 160) in keys and len(keys) == 2 * 3 + 2 * 3 * 3
+    plan["D"]["slews"] = [20, 100]
+    with pytest.raises(IrisError, match=re.escape(
+            "has slews [20, 100], which must hold 20 ps and only [5, 10, 20, 40, 80, 160, 320, 640]")):
+        pincap.check_plan(spec, plan, "test")
+
+
 def test_samples(tmp_path):
     ci = pincap.load_sample("ci")
     spec = pincap.cell_spec(FLOP)
-    assert ci.plan(FLOP, "tt", spec) == {pin: {"slews": list(pincap.SLEWS_PS), "held": True}
+    assert ci.plan(FLOP, "tt", spec) == {pin: {"slews": EVERY_SLEW, "held": True}
                                          for pin in ("CLK", "D")}
     assert ci.plan(FLOP, "ss", spec) == {pin: {"slews": [20], "held": False} for pin in ("CLK", "D")}
     latch = ci.plan(LATCH, "tt", pincap.cell_spec(LATCH))
-    assert latch["CLK"] == {"slews": [20], "held": False} and latch["D"]["slews"] == list(pincap.SLEWS_PS)
+    assert latch["CLK"] == {"slews": [20], "held": False} and latch["D"]["slews"] == EVERY_SLEW
     run = pincap.load_sample("run")
     assert run.corners == ["tt", "ff", "ss"] and len(run.cells) == 6
     scan = pincap.cell_spec("SDFLx1_ASAP7_75t_SL")
-    assert run.plan(scan.name, "ss", scan)["D"]["slews"] == [5, 10, 20, 40]
-    assert run.plan(scan.name, "tt", scan)["D"]["slews"] == list(pincap.SLEWS_PS)
-    assert run.plan(scan.name, "ss", scan)["SE"]["slews"] == list(pincap.SLEWS_PS)
+    for corner in run.corners:
+        assert run.plan(scan.name, corner, scan)["D"] == {"slews": list(pincap.SLEWS_PS), "held": True}
+
+    # slow slews on the end-load pins at tt in both samples, and nowhere else
+    for sample in (ci, run):
+        slow = []
+        for cell in sample.cells:
+            owner = pincap.cell_spec(cell)
+            for corner in sample.corners:
+                for pin, entry in sample.plan(cell, corner, owner).items():
+                    if set(entry["slews"]) & set(pincap.SLOW_SLEWS_PS):
+                        assert entry["slews"] == EVERY_SLEW
+                        slow.append((corner, f"{cell}/{pin}"))
+        print(f"sample {sample.name}: slow slews on {slow}")
+        assert sorted(slow) == sorted(("tt", pin) for pin in END_LOAD_PINS)
+
     with pytest.raises(IrisError, match="sample 'nosample' is not in"):
         pincap.load_sample("nosample")
     table = tmp_path / "samples.toml"
@@ -86,22 +119,27 @@ def test_samples(tmp_path):
     with pytest.raises(IrisError, match="names B/D, whose cell it does not hold"):
         pincap.load_sample("x", table)
     table.write_text('[x]\ncells = ["A"]\nslews = [20]\nheld = false\n')
-    with pytest.raises(IrisError, match="incomplete"):
+    with pytest.raises(IrisError, match="sample x lacks key 'corners'"):
         pincap.load_sample("x", table)
 
     # a left-out slew, and the Liberty slew, which can never be left out
     base = (f'[x]\ncells = ["{FLOP}"]\ncorners = ["tt", "ss"]\nslews = [5, 20]\nheld = false\n'
             f'[[x.less]]\ncorners = ["ss"]\npins = ["{FLOP}/D"]\n')
     table.write_text(base + "slews = [5]\n")
-    plan = pincap.load_sample("x", table).plan(FLOP, "ss", spec)
-    assert plan == {"CLK": {"slews": [5, 20], "held": False}, "D": {"slews": [20], "held": False}}
-    assert pincap.load_sample("x", table).plan(FLOP, "tt", spec)["D"]["slews"] == [5, 20]
-    table.write_text(base + "slews = [20]\n")
-    with pytest.raises(IrisError, match="must hold 20 ps"):
+    with pytest.raises(IrisError, match="names its states by 'states' or by 'when'"):
         pincap.load_sample("x", table).plan(FLOP, "ss", spec)
-    for garbled in ("slews = 5\n", "slews = [5]\nheld = true\n"):
+    table.write_text(base + 'slews = [5]\nwhen = "CLK"\n')
+    plan = pincap.load_sample("x", table).plan(FLOP, "ss", spec)
+    assert plan["CLK"] == {"slews": [5, 20], "held": False}
+    assert plan["D"]["slews"] == [5, 20] and all("CLK=1" in point[1] for point in plan["D"]["omit"])
+    assert pincap.load_sample("x", table).plan(FLOP, "tt", spec)["D"] == {"slews": [5, 20], "held": False}
+    table.write_text(base + 'slews = [20]\nwhen = "CLK"\n')
+    with pytest.raises(IrisError, match="Liberty slew of 20 ps is never left out"):
+        pincap.load_sample("x", table).plan(FLOP, "ss", spec)
+    for garbled, words in (("slews = 5\n", "key 'slews' is 5, not a list of whole picoseconds"),
+                           ("slews = [5]\nheld = true\n", "has unknown key 'held'")):
         table.write_text(base + garbled)
-        with pytest.raises(IrisError, match="not a list of corners, pins and slews"):
+        with pytest.raises(IrisError, match=f"sample x, less entry 1:? {words}"):
             pincap.load_sample("x", table)
 
 
@@ -155,10 +193,10 @@ def test_pin_check_fails_on_records_of_other_code(build, tmp_path):
     write_records(build, FLOP, {"CLK": (0.47, 0.46), "D": (0.55, 0.56)})
     lib = tmp_path / "lib.lib"
     liberty.write_library([FLOP], "tt", build, lib, "x")
-    assert pins.run(str(lib), "tt", build, fresh=False)[0] == []
+    assert pins.run(str(lib), "tt", build, fresh=False, cells=[FLOP])[0] == []
     path = pincap.record_path(build, "tt", FLOP)
     edited(path, lambda data: data.update(code="0" * 64))
-    problems, _ = pins.run(str(lib), "tt", build, fresh=False)
+    problems, _ = pins.run(str(lib), "tt", build, fresh=False, cells=[FLOP])
     print(problems)
     assert f"records {path} were measured by other code" in problems[0]
 
@@ -201,3 +239,149 @@ def test_stored_cell_without_storage_nets_is_refused(build, tmp_path, monkeypatc
                                         "cell table names no storage nets"):
         pincap.characterise([LATCH], ["tt"], build)
     assert not (build / "cache").exists()
+
+
+def test_edited_value_is_refused(build, tmp_path):
+    path = write_records(build, LATCH, VALUES)
+    lib = liberty.write_library([LATCH], "tt", build, tmp_path / "lib.lib", "x")
+    assert pins.run(str(lib), "tt", build, fresh=False, cells=[LATCH])[0] == []
+    text = path.read_text()
+    assert '"total_ff": 0.52,' in text
+    path.write_text(text.replace('"total_ff": 0.52,', '"total_ff": 0.65,', 1))
+    print(f"one total_ff of {LATCH} D raised from 0.52 to 0.65 fF, the file otherwise intact")
+    refusal = f"records {re.escape(str(path))} do not match their digest, so their values were changed"
+    with pytest.raises(IrisError, match=refusal):
+        pincap.read_records(build, "tt", LATCH)
+
+    # neither the writer nor the pin check takes the edited value
+    with pytest.raises(IrisError, match=refusal):
+        liberty.write_library([LATCH], "tt", build, tmp_path / "again.lib", "x")
+    assert not (tmp_path / "again.lib").exists()
+    problems, _ = pins.run(str(lib), "tt", build, fresh=False, cells=[LATCH])
+    print(problems)
+    assert re.match(refusal, problems[0])
+
+
+@pytest.mark.parametrize("name", ["model_card", "osdi"])
+def test_changed_kit_file_is_refused(build, tmp_path, monkeypatch, name):
+    real = kit.get_kit()
+    source = real.model_card("tt") if name == "model_card" else real.osdi
+    copy = tmp_path / "kit" / source.name
+    copy.parent.mkdir()
+    shutil.copyfile(source, copy)
+    if name == "model_card":
+        monkeypatch.setattr(kit.Kit, "model_card", lambda self, corner: copy)
+    else:
+        monkeypatch.setattr(kit.Kit, "osdi", property(lambda self: copy))
+    write_records(build, FLOP, {"CLK": (0.47, 0.46), "D": (0.55, 0.56)})
+    lib = liberty.write_library([FLOP], "tt", build, tmp_path / "lib.lib", "x")
+    assert pins.run(str(lib), "tt", build, fresh=False, cells=[FLOP])[0] == []
+
+    # one byte of the copy changed after the records were written
+    content = bytearray(copy.read_bytes())
+    content[len(content) // 2] ^= 1
+    copy.write_bytes(bytes(content))
+    label = pincap.KIT_FILES[name]
+    print(f"one byte of the {label} {copy} changed after the records were written")
+    refusal = (f"records {re.escape(str(pincap.record_path(build, 'tt', FLOP)))} were measured with "
+               f"another version of the {label} {re.escape(str(copy))} .*; run iris pincap again")
+    with pytest.raises(IrisError, match=refusal):
+        pincap.read_records(build, "tt", FLOP)
+    problems, _ = pins.run(str(lib), "tt", build, fresh=False, cells=[FLOP])
+    print(problems)
+    assert re.match(refusal, problems[0])
+
+
+def test_changed_or_missing_netlist_is_refused(build):
+    path = write_records(build, LATCH, VALUES)
+    netlist = build / "netlists" / f"{LATCH}.sp"
+    pincap.read_records(build, "tt", LATCH)
+    text = netlist.read_text()
+    assert "L=2e-08" in text
+    netlist.write_text(text.replace("L=2e-08", "L=4e-08", 1))
+    print(f"the first device of {netlist} at double length")
+    with pytest.raises(IrisError, match=f"records {re.escape(str(path))} were measured with another "
+                                        f"version of the cell netlist {re.escape(str(netlist))}"):
+        pincap.read_records(build, "tt", LATCH)
+    netlist.unlink()
+    print(f"{netlist} removed")
+    with pytest.raises(IrisError, match=f"the cell netlist {re.escape(str(netlist))}, which is missing"):
+        pincap.read_records(build, "tt", LATCH)
+
+
+def test_unsealed_records_are_refused(build):
+    path = write_records(build, LATCH, VALUES)
+    edited(path, lambda data: (data.pop("digest"), data.pop("kit")))
+    print("the seal taken out, as in a records file written before records were sealed")
+    with pytest.raises(IrisError, match=f"records {re.escape(str(path))} are not sealed .*; "
+                                        f"run iris pincap again"):
+        pincap.read_records(build, "tt", LATCH)
+
+
+SCAN = "SDFLx1_ASAP7_75t_SL"
+LESS_SAMPLE = """[x]
+cells = ["SDFLx1_ASAP7_75t_SL"]
+corners = ["tt", "ss"]
+slews = [5, 10, 20, 40, 80]
+held = true
+
+[[x.less]]
+corners = ["ss"]
+pins = ["SDFLx1_ASAP7_75t_SL/D"]
+slews = [80]
+{names}
+"""
+
+
+def test_less_entry_leaves_out_states_not_pins(build, tmp_path):
+    spec = pincap.cell_spec(SCAN)
+    table = tmp_path / "samples.toml"
+    by_label = 'states = ["CLK=0 SE=1 SI=0 stored=1", "CLK=1 SE=1 SI=1 stored=0"]'
+    for names in (by_label, 'when = "SE"'):
+        table.write_text(LESS_SAMPLE.format(names=names))
+        sample = pincap.load_sample("x", table)
+        plan = sample.plan(SCAN, "ss", spec)
+        omitted = plan["D"]["omit"]
+        print(f"{names}: {len(omitted)} points left out, first {omitted[0]}")
+        assert all(point[2] == 80 for point in omitted)
+        assert all("SE=1" in point[1] for point in omitted)
+        assert "omit" not in sample.plan(SCAN, "tt", spec)["D"]
+        assert "omit" not in plan["SI"]
+
+        # the largest state of D keeps its 80 ps record, every other state of D its other slews
+        expected = pincap.expected_records(spec, plan)
+        kept = {(edge, state) for pin, edge, state, slew in expected if pin == "D" and slew == 80}
+        assert kept and not {(edge, state) for edge, state, _ in omitted} & kept
+        decks = pincap.pin_decks(spec, kit.write_netlist(SCAN, build / "netlists"), "D",
+                                 pincap.Corner.from_kit("ss", "SL"), plan["D"])
+        points = sum(len(deck.meta["slews"]) for deck in decks if deck.meta["instances"][0]["copy"] == "full")
+        assert points == sum(1 for key in expected if key[0] == "D")
+    assert len(pincap.load_sample("x", table).plan(SCAN, "ss", spec)["D"]["omit"]) == 16
+
+
+def test_less_entry_that_names_a_whole_pin_or_the_liberty_slew_is_refused(tmp_path):
+    spec = pincap.cell_spec(SCAN)
+    table = tmp_path / "samples.toml"
+    cases = (("", "by 'states' or by 'when'"),
+             ('states = ["CLK=0"]\nwhen = "SE"', "by 'states' or by 'when'"),
+             ('states = ["CLK=9 SE=1"]', "has no state 'CLK=9 SE=1'"),
+             ('when = "SE & !SE"', "leaves out no point"))
+    for names, message in cases:
+        table.write_text(LESS_SAMPLE.format(names=names))
+        print(f"{names!r}: {message}")
+        with pytest.raises(IrisError, match=message):
+            pincap.load_sample("x", table).plan(SCAN, "ss", spec)
+    table.write_text(LESS_SAMPLE.format(names='when = "SE"').replace("slews = [80]", "slews = [20, 80]"))
+    with pytest.raises(IrisError, match="Liberty slew of 20 ps is never left out"):
+        pincap.load_sample("x", table).plan(SCAN, "ss", spec)
+
+
+def test_plan_with_a_garbled_omission_is_refused():
+    spec = pincap.cell_spec(SCAN)
+    for point in (["rise", "CLK=0 SE=1 SI=0 stored=1", 20], ["rise", "nostate", 80], "x",
+                  ["up", "CLK=0 SE=1 SI=0 stored=1", 80]):
+        plan = pincap.full_plan(spec)
+        plan["D"]["omit"] = [point]
+        print(point)
+        with pytest.raises(IrisError, match="leaves out"):
+            pincap.check_plan(spec, plan, "test")

@@ -74,6 +74,35 @@ def test_short_run_missing_measure_and_garbled_value_fail():
         parse_log(deck, log_of("@tlast 1E-10\n@meas q 1\n"), "synthetic")
 
 
+def test_ac_point_needs_an_ac_plot_that_reached_its_frequency():
+    deck = Deck("synthetic", "", [], [Point(1, "1 GHz", 1e9, ["yr"], analysis="ac")])
+    good = parse_log(deck, log_of("@point 1 ac1\n@tlast 1E+09\n@meas yr 2E-06\n"), "synthetic")
+    print(good)
+    assert good == {1: {"yr": 2e-06}}
+    with pytest.raises(RunError, match="no ac plot"):
+        parse_log(deck, log_of("@point 1 tran1\n@tlast 1E+09\n@meas yr 2E-06\n"), "synthetic")
+    with pytest.raises(RunError, match="stopped at 999000000.0 Hz"):
+        parse_log(deck, log_of("@point 1 ac1\n@tlast 9.99E+08\n@meas yr 2E-06\n"), "synthetic")
+
+
+def test_transient_that_stops_early_passes_only_where_the_point_allows_it():
+    stopped = ("doAnalyses: TRAN:  Timestep too small; time = 5.2e-08, timestep = 6e-23: trouble "
+               "with node \"h1\"\n\ntran simulation(s) aborted\n")
+    body = "@point 1 tran1\n" + stopped + "@tlast 5.2E-08\n@meas q -7E-16\n"
+    allowed = Deck("synthetic", "", [], [Point(1, "crossings", 1e-7, ["q"], may_stop=True)])
+    print(parse_log(allowed, log_of(body), "synthetic"))
+    assert parse_log(allowed, log_of(body), "synthetic") == {1: {"q": -7e-16}}
+    strict = Deck("synthetic", "", [], [Point(1, "crossings", 1e-7, ["q"])])
+    with pytest.raises(RunError, match="Timestep too small"):
+        parse_log(strict, log_of(body), "synthetic")
+    with pytest.raises(RunError, match="stopped early and gave no last time"):
+        parse_log(allowed, log_of("@point 1 tran1\n" + stopped + "@meas q -7E-16\n"), "synthetic")
+
+    # any other complaint in an allowed point still fails it
+    with pytest.raises(RunError, match="singular"):
+        parse_log(allowed, log_of(body + "Error: singular matrix\n"), "synthetic")
+
+
 def test_singular_matrix_passes_only_when_gmin_stepping_recovers():
     deck = Deck("synthetic", "", [], POINTS[:1])
     recovered = ("Warning: singular matrix:  check node x1.n_13_1\n\n"

@@ -4,7 +4,7 @@ import re
 import tomllib
 from pathlib import Path
 
-from iris import ROOT, IrisError, kit
+from iris import ROOT, IrisError, kit, pincap
 
 ACCEPTANCE = ROOT / "spec" / "acceptance.toml"
 LIBRARY_NAME = re.compile(r"^iris_seq_(\w+)$")
@@ -60,6 +60,13 @@ def read_library(path: Path, header: bool = False):
     except (TypeError, ValueError) as error:
         raise IrisError(f"library {path} lacks a nominal voltage or temperature") from error
     return cells, {"name": str(library.args[0]), "voltage": nominal[0], "temperature": nominal[1]}
+
+
+def missing_cells(path: str, library: dict, cells: list | None = None) -> list:
+    """A line for each cell of the cell table, or of cells, that the library lacks."""
+    wanted = list(pincap.load_cells()) if cells is None else cells
+    return [f"library {path} lacks cell {cell} (inputs {', '.join(pincap.cell_spec(cell).inputs)})"
+            for cell in wanted if cell not in library]
 
 
 def library_corner(path: str, header: dict) -> str:

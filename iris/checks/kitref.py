@@ -3,7 +3,7 @@
 import statistics
 
 from iris import IrisError, kit
-from iris.checks.common import acceptance, library_corner, read_library
+from iris.checks.common import acceptance, library_corner, missing_cells, read_library
 
 
 def errors(ours: dict, theirs: dict, corner: str) -> list:
@@ -44,16 +44,18 @@ def corner_medians(rows: list) -> dict:
                                       if row["corner"] == corner) for corner in corners}
 
 
-def run(library_paths: list) -> tuple[float, dict, list, list]:
-    """Every cell, pin, edge and corner of the libraries against the kit, judged together."""
-    rows, seen = [], {}
+def run(library_paths: list, cells: list | None = None) -> tuple[float, dict, list, list]:
+    """Every cell, pin, edge and corner of the libraries against the kit, judged together, and
+    every cell of the cell table (or of cells) in each library."""
+    rows, seen, missing = [], {}, []
     for path in library_paths:
         ours, header = read_library(path, header=True)
         corner = library_corner(path, header)
         if corner in seen:
             raise IrisError(f"libraries {seen[corner]} and {path} are both at {corner}")
         seen[corner] = path
+        missing += missing_cells(path, ours, cells)
         theirs = {cell: kit.kit_pin_capacitance(cell, corner) for cell in ours}
         rows += errors(ours, theirs, corner)
     median, problems = judge(rows, acceptance("pin_capacitance", "kit_median_error_pct"))
-    return median, corner_medians(rows), rows, problems
+    return median, corner_medians(rows), rows, missing + problems

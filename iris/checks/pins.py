@@ -3,7 +3,7 @@
 from pathlib import Path
 
 from iris import IrisError, kit, pincap
-from iris.checks.common import library_corner, read_library
+from iris.checks.common import library_corner, missing_cells, read_library
 from iris.run import run_decks
 
 RECORD_TOLERANCE = 0.005
@@ -15,8 +15,10 @@ def _relative(ours: float, reference: float) -> float:
     return abs(ours - reference) / abs(reference)
 
 
-def against_records(library: dict, records: dict, tolerance: float = RECORD_TOLERANCE) -> list:
-    """Every written rise and fall capacitance within tolerance of its record."""
+def against_records(library: dict, records: dict, tolerance: float = RECORD_TOLERANCE,
+                    name: str = "the library") -> list:
+    """Every written rise and fall capacitance within tolerance of its record, and every
+    measured pin in the library."""
     problems = []
     for cell, pins in sorted(library.items()):
         if cell not in records:
@@ -48,7 +50,7 @@ def against_records(library: dict, records: dict, tolerance: float = RECORD_TOLE
                                 f"the larger of rise and fall ({largest:.6f} fF)")
         missing = sorted(set(measured) - set(pins))
         for pin in missing:
-            problems.append(f"{cell}/{pin}: measured but missing from the library")
+            problems.append(f"{name} lacks {cell}/{pin}, which its records hold")
     return problems
 
 
@@ -87,7 +89,10 @@ def against_fresh(library: dict, fresh: dict, cell: str, pin: str,
     return problems
 
 
-def run(library_path: str, corner: str, build: Path, fresh: bool = True) -> tuple[list, dict]:
+def run(library_path: str, corner: str, build: Path, fresh: bool = True,
+        cells: list | None = None) -> tuple[list, dict]:
+    """The library against its records and a second run, holding every cell of the cell table
+    (or of cells)."""
     library, header = read_library(library_path, header=True)
     named = library_corner(library_path, header)
     if named != corner:
@@ -98,7 +103,8 @@ def run(library_path: str, corner: str, build: Path, fresh: bool = True) -> tupl
             records[cell] = pincap.read_records(build, corner, cell)
         except IrisError as error:
             unread.append(str(error))
-    problems = unread + against_records(library, records)
+    problems = (missing_cells(library_path, library, cells) + unread
+                + against_records(library, records, name=f"library {library_path}"))
     values = {}
     if fresh:
         cell, pin = FRESH_PIN
