@@ -8,7 +8,7 @@ WORKERS ?= 2
 CORNERS = tt ff ss
 LIBS = $(foreach corner,$(CORNERS),lib/iris_seq_$(corner).lib)
 
-.PHONY: install run lib report check-pins check-adapter checks unit sample signoff pending test benchmark
+.PHONY: install run lib report study check-pins check-adapter checks unit sample signoff pending test benchmark benchmark-ladder benchmark-direct
 
 install: $(PYTHON)
 
@@ -20,32 +20,42 @@ $(VENV)/bin/python:
 run: install
 	$(STAGE) pincap $(IRIS) pincap --sample run --workers $(WORKERS)
 	$(STAGE) liberty $(MAKE) --no-print-directory lib
+	$(STAGE) ladder $(IRIS) check ladder --workers $(WORKERS)
+	$(STAGE) study $(IRIS) study --slice --corner tt --workers $(WORKERS) --out slice
 	$(STAGE) report $(IRIS) report --lib $(LIBS)
 
-lib:
+lib: install
 	for corner in $(CORNERS); do \
 	    $(IRIS) liberty --corner $$corner --out lib/iris_seq_$$corner.lib || exit 1; done
 
-report:
+report: install
+	$(IRIS) check ladder --workers $(WORKERS)
+	$(IRIS) study --slice --corner tt --workers $(WORKERS) --out slice
 	$(IRIS) report --lib $(LIBS)
 
-check-pins:
+check-pins: install
 	for corner in $(CORNERS); do \
 	    $(IRIS) check pins --corner $$corner --lib lib/iris_seq_$$corner.lib --no-fresh || exit 1; done
 
-check-adapter:
+check-adapter: install
 	$(IRIS) check adapter
 
-unit:
+unit: install
 	$(STAGE) unit $(PYTHON) -m pytest -q tests
 
 # CI sample: every state at 20 ps at every corner, rebuilt into build/lib for the rebuilt comparison
-sample:
+sample: install
 	$(STAGE) sample $(IRIS) pincap --sample ci --workers $(WORKERS)
 	$(STAGE) liberty sh -c 'for corner in $(CORNERS); do \
 	    $(IRIS) liberty --corner $$corner --out build/lib/iris_seq_$$corner.lib || exit 1; done'
 
-checks:
+# held-out slice of the study at tt, direct runs of ladder and cell
+study: install
+	$(STAGE) study $(IRIS) study --slice --corner tt --workers $(WORKERS) --out slice
+
+checks: install
+	$(STAGE) ladder $(IRIS) check ladder --workers $(WORKERS)
+	$(STAGE) study-gate $(IRIS) check study
 	$(STAGE) adapter $(MAKE) --no-print-directory check-adapter
 	$(STAGE) kit $(IRIS) check kit --lib $(LIBS)
 	$(STAGE) pins-tt $(IRIS) check pins --corner tt --lib lib/iris_seq_tt.lib
@@ -64,8 +74,15 @@ pending:
 test: install
 	$(MAKE) unit
 	$(MAKE) sample
+	$(MAKE) study
 	$(MAKE) checks
 	$(MAKE) signoff
 
 benchmark: install
 	$(PYTHON) benchmarks/pincap.py
+
+benchmark-ladder: install
+	$(PYTHON) benchmarks/ladder.py
+
+benchmark-direct: install
+	$(PYTHON) benchmarks/direct_run.py

@@ -25,13 +25,20 @@ Findings of the first review
      - high
      - The gate is judged per model, a missed model is left out of every boundary library and
        listed with its worst error, and two_term_moment and a chain column are reported.
-     - Not built yet: ``study:gate`` and ``boundary:library`` on the pending list.
+     - The gate of ``iris check study`` on the held-out slice at tt in ``make test``: lumped and
+       two_term on long routes miss at every claimed point (+26.0 % and +25.7 % at n = 100,
+       tau = 1e-15 s, 15 ps), and stand on the pending list, while two_term_moment passes
+       there (+0.39 %). The section of ``doc/report.md`` gives the chain column beside it. The
+       boundary libraries are not built yet: ``boundary:library``.
    * - O2
      - No held-out tau reaches the large regime, so two_node has no claimed point and its gate
        passes empty.
      - high
      - tau = 1e-10 and 3e-9 s join the grids, and a method with no claimed point fails the gate.
-     - Not built yet: ``study:gate``.
+     - The design grid of ``iris/grids.py`` holds both values, with C = 2 fF from 1e-10 s up, and
+       ``tests/test_regime.py`` puts a point just past each regime boundary on both sides.
+       ``tests/test_study_gate.py`` fails a corner at which a method has no claimed point, and
+       two_node has 108 claimed points in the slice at tt, all within 0.03 %.
    * - O3
      - A reduced SPEF puts the clock at the route's head, so the timed path loses about 170 ps of
        wire delay.
@@ -44,7 +51,9 @@ Findings of the first review
      - medium
      - The small regime claims lumped, and the boundary check recomputes (n + 1)C + C_L from the
        detector's counts.
-     - Not built yet: ``faults:nC``.
+     - The claims of ``iris/regime.py`` (small claims lumped, two_term and two_term_moment,
+       admittance and regime are claimed in every regime), checked in ``tests/test_regime.py``.
+       The boundary check's hand calculation is not built yet: ``faults:nC``.
    * - O5
      - The ICG length fault agrees with itself, and the largest rise and fall gap lies under the
        factor of 1.35 that ``signoff`` applies to capacitance.
@@ -70,13 +79,17 @@ Findings of the first review
      - As O2, found on its own.
      - high
      - As O2.
-     - Not built yet: ``study:gate``.
+     - As O2.
    * - L3
      - The nC and sign faults move their values by less than the 3 % or 0.05 fF bound.
      - medium
      - The boundary check recomputes lumped and the two_term term from the detector's counts
        within 1e-6, with the window closed before the ramp's end corner.
-     - Not built yet: ``faults:nC`` and ``faults:two_term_sign``.
+     - ``tests/test_loads.py`` compares each model with a closed form worked by hand within 1e-6,
+       two_term with the window closed before the end corner. The fault ``two_term_sign`` of
+       ``signoff/iris_cells.toml`` flips the term's sign in a copy and must fail
+       ``test_two_term_matches_hand_calculation`` by name. The boundary check's hand calculations
+       are not built yet: ``faults:nC`` and ``faults:two_term_sign``.
    * - L4
      - The operating point picks each latch's stored value, so the Miller part of CLK can be missed.
      - high
@@ -91,12 +104,20 @@ Findings of the first review
      - medium
      - Probe nodes (kn + 2)//4, give the error in ps, and run a second transient long enough to
        cross.
-     - Not built yet: ``study:ladder``.
+     - ``iris/ladder.py`` gives the probe nodes and each node's crossing from the modal solution,
+       and ``iris check ladder`` runs the second transient to twice the end node's crossing plus
+       the ramp. The study gives each probe node's crossing error in ps, as a share where the
+       direct delay spans more than ten steps, and counts model nodes that never cross apart
+       from direct nodes not crossed (the report's study section). ``tests/test_study.py``
+       compares the deck form with a capacitor in place of the cell against the exact ladder at
+       one point of each regime.
    * - B1
      - The CI study slice takes about 34 minutes at a fixed step.
      - high
      - Two transients a point, the second stepped from the modal solution.
-     - Not built yet: ``study:gate``. ``.ci/run`` prints the time of each stage.
+     - ``iris/templates/direct.sp``, whose slice of 648 points took 241 s on six workers
+       (``iris study --slice`` on the code of commit e98c772), and ``benchmarks/direct_run.py``.
+       ``.ci/run`` prints the time of each stage.
    * - B2
      - ngspice keeps every vector of every plot, 6.5 GB for one slice deck.
      - high
@@ -104,8 +125,8 @@ Findings of the first review
      - ``iris/templates/pincap.sp``, and ``benchmarks/pincap.py``, which prints the peak memory of
        the largest pin deck and of the old one-deck-a-pin form. ``benchmarks/scan_flop.py`` runs
        every SDFLx1_ASAP7_75t_SL deck at ss, whose largest takes 14 MB (at commit 5a4c1ad, the
-       scan flop section of the pin capacitance benchmark). The direct-run decks
-       are not built yet.
+       scan flop section of the pin capacitance benchmark). The direct-run deck saves the head
+       current and the probe nodes only, and destroys each point's plot.
    * - B3
      - ``make release`` takes about 19 hours.
      - medium
@@ -132,7 +153,8 @@ Cases of the second review
        class, so each method is written where it is claimed. The boundary check's hand
        calculation runs on every method of every pin, and the nC and sign faults sit on
        ``short``.
-     - Not built yet: ``boundary:macros``, ``faults:nC`` and ``faults:two_term_sign``.
+     - Not built yet: ``boundary:macros``, ``faults:nC``, and the boundary part of
+       ``faults:two_term_sign``.
    * - R2
      - The boundary capacitance holds at one design slew, while a weaker driver sees about twice
        the effective capacitance.
@@ -174,7 +196,8 @@ tables, and none of them comes from a run of this project.
        out of every boundary option of its class and corner, and the gate fails on any miss of
        an unlisted model, a stale row, a corner with a method that has no claimed point, and an
        empty judgement.
-     - Not built yet: ``study:gate``.
+     - ``tests/test_study_gate.py`` (a stale row, a row of a model never judged, an unlisted
+       miss, no rows) and the four listed models of the slice at tt.
    * - R5
      - Options other than admittance overshot a ``max_transition`` found on admittance, and the
        passes climbing from 20 ps stopped short of the fixed point.
@@ -194,7 +217,7 @@ tables, and none of them comes from a run of this project.
      - high
      - A reduced slice at ff and ss (one pin a cell, n = 6 and 100, tau = 1e-15 and 3e-9 s, 15
        and 60 ps, both edges).
-     - Not built yet: ``study:gate``.
+     - Not built yet: ``study:corners``. The gate names the corners that it judged (tt).
    * - R8
      - The resistive macro cannot fail, because its 0.2 fF segments put the whole value under
        the 0.05 fF floor.
@@ -202,6 +225,70 @@ tables, and none of them comes from a run of this project.
      - 2 fF segments of 100 kohm, the report shows two_node beside the head capacitor, BUFx2 is
        characterised down to the smallest written load, and short ENA is cut to 5 um.
      - Not built yet: ``boundary:macros`` and ``cells:BUFx2_ASAP7_75t_R``.
+
+Cases of the third review
+-------------------------
+
+An independent second simulation of four pins at ff and ss, and one reviewer who had no part
+in the plan, read the revised plan after the cells and corners were built. The figures are the
+reviewer's own, from a modal solution of each ladder, RC-only ngspice decks and the kit's BUFx2
+tables, and not runs of this project, except where the last column names one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R9
+     - CI measured the study and macro pins at 5 to 80 ps only, while the exact end slew at
+       n = 24, tau = 1e-13 s and 60 ps is 91.5 ps, and doubling C_L there moves C_eff by 3 %.
+     - high
+     - The CI sample carries 160, 320 and 640 ps on the study and macro pins at every corner
+       where they run.
+     - The ``ci`` and ``run`` samples at tt, on the seven sink pins. ff and ss come with
+       ``study:corners``. ``tests/test_loads.py`` holds the rule beyond the slowest record just
+       inside and past 0.1 %.
+   * - R10
+     - The end-current check passed SDFLx1_ASAP7_75t_SL SI rising at ss (CLK=0 D=0 SE=0
+       stored=1, 20 ps) at 0.30 % of its peak while its charge later grew by 16.9 %, and a bound
+       on end current times tail is wrong at both short and long tails. Gate tunnelling adds a
+       static current that never decays.
+     - high
+     - Each deck ends with an operating point of the final state, whose static current is taken
+       out of the charge with the initial one. The charge still to come, the end excess over
+       the static current times its decay time constant, must be under 1 % of the charge, and
+       an unsettled point runs again with its tail doubled, at most four times.
+     - ``tests/test_pincap.py``: the share just inside and past 1 % in both signs, 4.5 fF behind
+       10 kohm (0.91 %, settled at 200 ps) and 4.7 fF (settled at 400 ps), 5 fF behind 1 Mohm
+       (unsettled at 3200 ps, named with its charge at each tail), a 1 Mohm leak beside 1 fF
+       (1.000 fF), and the SDFLx1_ASAP7_75t_SL SI state, which reads 0.3958 fF at 200 ps and
+       settles at 3200 ps at 0.4626 fF against 0.4626 fF from one run to 3200 ps and to 6400 ps
+       (``pytest -s tests/test_pincap.py`` and ``benchmarks/tail.py`` at commit 8474316).
+   * - R11
+     - With 100 kohm segments the resistive macro is of the same order at ss, where no two_node
+       option can be written.
+     - medium
+     - 200 kohm segments (tau = 400 ps), and the boundary report fails when a macro's claim does
+       not hold at a corner's design slew.
+     - Not built yet: ``boundary:macros``.
+   * - R12
+     - At tau = 3e-9 s with C = 0.1845 fF the 0.05 fF floor is 27 % of C_eff, so the head
+       capacitor alone and a two_node with its resistor at R/10 both pass the gate.
+     - high
+     - Points at tau = 1e-10 s and above use C = 2 fF.
+     - ``iris/grids.py`` (``segment_capacitance``), and
+       ``tests/test_study_gate.py::test_two_node_at_a_tenth_of_its_resistor_misses`` (+10.15 %
+       against the exact ladder, where the true two_node reads within 0.01 %).
+   * - R13
+     - The release can never be cut: the kit lacks ASYNC_DFFHx1_ASAP7_75t_R, and the paper's rule
+       claims lumped on long routes where it reads +58 %.
+     - low
+     - None. No release is cut while a row stands, and the rule is not eased.
+     - A standing reason: ``cells:ASYNC_DFFHx1_ASAP7_75t_R`` and the study's listed models.
 
 Changes made while building
 ---------------------------
@@ -280,7 +367,8 @@ Changes made while building
        list. None of these states is the largest of its pin, so no Liberty value comes from
        them. Two of them (SI falling, CLK=1 D=1 SE=0) set the lower end of SI's fall range at
        ss, where their 20 ps points pass the check at 0.30 % of the peak.
-     - ``pincap:SDFLx1_ASAP7_75t_SL/ss/80ps`` on the pending list, and the tail figures in the
+     - Replaced by the settle check of case R10, under which every point of the cell settles by
+       3200 ps, so the ``less`` entry and the pending row are gone. The tail figures stay in the
        pin capacitance benchmark.
    * - C7
      - Yosys ``dfflibmap`` takes only a flop whose ``next_state`` is one pin or its complement,
@@ -291,6 +379,39 @@ Changes made while building
        inverter, and the synthesis check requires exactly that. The inverter stays a Yosys gate,
        because the library holds no combinational cell.
      - ``tests/test_synth.py`` (a library with the scan flop, and one whose flop is falling-edge).
+   * - C8
+     - Under the settle check of case R10 as first written, an excess that did not decay failed
+       its point at every tail. A probe of four pins (DFFHQNx2_ASAP7_75t_R D and CLK at tt,
+       SDFLx1_ASAP7_75t_SL SI at ss, DLLx1_ASAP7_75t_R D at ff, slews 5, 20 and 80 ps, 216
+       points, a probe script run on the code that became commit 870ab18 and not kept in the
+       project) found 56 such points, most of them held copies,
+       whose excess of 1e-14 to 5e-13 A is a mismatch between the final operating point and the
+       transient's final state and carries about 1e-21 C.
+     - medium
+     - An excess that grows, holds or changes sign is charged over the longest tail, 3200 ps,
+       in place of its decay time constant. The same probe then left 24 points unsettled at
+       200 ps, all of them SDFLx1_ASAP7_75t_SL SI at ss, and every one settled by 3200 ps.
+     - ``tests/test_pincap.py::test_settle_share_just_inside_and_past_one_percent`` (growing,
+       constant and turning excesses), and the settling table of ``doc/report.md``.
+   * - C9
+     - A 16 ps largest step on a 640 ps clock edge stopped the deck of DFFHQNx2_ASAP7_75t_R CLK
+       (fall, D=1, stored=0) at tt with "timestep too small" (``iris pincap --sample run`` on the
+       code that became commit e98c772).
+     - medium
+     - No pin capacitance point steps more than 4 ps, which moves no slew up to 160 ps.
+     - The 160 to 640 ps points of the ``run`` and ``ci`` samples at tt.
+   * - C10
+     - Behind 1.5 Mohm segments (n = 24, tau = 3e-9 s) the direct run of DFFHQNx2_ASAP7_75t_R
+       CLK rising stopped with "timestep too small" when the flop switched on the slow edge,
+       whatever the solver options (trap, reltol 1e-4, itl4 1000, gmin and chgtol, each tried
+       in ngspice on that one deck, built by the code that became commit e98c772).
+     - medium
+     - The crossing transient stops once the end node crosses, and it may end early with that
+       message and nothing else. Its C_eff comes from the first transient, which must complete,
+       and the nodes that it did not cross are counted apart in the report (9 of 648 points,
+       all DFFHQNx2_ASAP7_75t_R CLK rising, in ``make test`` at commit c932458).
+     - ``tests/test_run.py::test_transient_that_stops_early_passes_only_where_the_point_allows_it``
+       and the slice in ``make test``.
 
 Cases found by a trial run
 --------------------------

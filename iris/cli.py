@@ -2,6 +2,7 @@
 
 import argparse
 import signal
+import statistics
 import subprocess
 import sys
 import time
@@ -27,8 +28,50 @@ def _pincap(args) -> int:
                                   progress=_say, sample=sample)
     for (corner, cell), records in summary["records"].items():
         print(f"{cell} {corner}: {len(records)} records")
+    print(f"pincap: {summary['longer_tails']} points settled at a longer tail, "
+          f"{len(summary['unsettled'])} unsettled at the last")
+    for key in summary["unsettled"]:
+        corner, cell, pin, edge, state, copy, slew = key
+        print(f"pincap: unsettled at the last tail: {cell}/{pin} {edge} {state} at {corner}, "
+              f"{slew} ps, {copy} copy")
     print(f"pincap: {summary['decks']} decks, {summary['points']} points, "
           f"{summary['cached']} from cache, {time.monotonic() - started:.1f} s")
+    return 0
+
+
+def _study(args) -> int:
+    from iris import study
+    started = time.monotonic()
+    if args.slice:
+        points = [point for corner in args.corner for point in study.held_out(corner)]
+    else:
+        if not args.pins:
+            raise IrisError("give --slice or the points to run with --pins CELL/PIN and the "
+                            "other axes")
+        points = []
+        for name in args.pins:
+            cell, slash, pin = name.partition("/")
+            if not slash:
+                raise IrisError(f"--pins {name} is not CELL/PIN")
+            points += [study.StudyPoint(cell, pin, corner, edge, n, tau, slew)
+                       for corner in args.corner for edge in args.edges for n in args.n
+                       for tau in args.tau for slew in args.slews]
+    rows = study.run(points, Path(args.build), args.workers,
+                     progress=lambda text: print(f"study: {text}", flush=True))
+    for row in rows:
+        print(f"{row['cell']}/{row['pin']} {row['edge']} {row['state']} at {row['corner']}, "
+              f"n = {row['n']}, tau = {row['tau']:g} s, {row['slew_ps']:g} ps: direct "
+              f"{row['direct_ff']:.4f} fF; regime {row['regime']}, chain {row['chain_regime']}, "
+              f"kappa {row['kappa']:.4g} ({row['route']})")
+        for method, entry in row["methods"].items():
+            claim = "claimed" if entry["claimed"] else "not claimed"
+            chain = "claimed" if entry["chain_claimed"] else "not claimed"
+            print(f"  {method:16s} {entry['c_eff_ff']:.4f} fF {entry['error_pct']:+8.3f} % "
+                  f"({claim}; chain column {chain})")
+        print("  regime at alpha " + ", ".join(f"{alpha}: {pair[0]} (chain {pair[1]})"
+                                                 for alpha, pair in row["sweep"].items()))
+    path = study.write(rows, Path(args.build), args.out)
+    print(f"study: {len(rows)} points, wrote {path}, {time.monotonic() - started:.1f} s")
     return 0
 
 
@@ -52,24 +95,150 @@ def _report(args) -> int:
                      f"| {_range(row['ours_range'])} | {_range(row['kit_range'])} |")
     corners = [f"| {corner} | {value:.2f} | {sum(1 for row in rows if row['corner'] == corner)} |"
                for corner, value in medians.items()]
-    records = []
+    records, every = [], {}
     for corner in medians:
         for cell in sorted({row["cell"] for row in rows if row["corner"] == corner}):
-            for record in pincap.read_records(Path(args.build), corner, cell):
+            every[corner, cell] = pincap.read_records(Path(args.build), corner, cell)
+            for record in every[corner, cell]:
                 if record["slew_ps"] != pincap.LIBERTY_SLEW_PS:
                     continue
                 static = (f"{record['static_ff']:.4f} | {record['miller_ff']:+.4f}"
                           if "static_ff" in record else "not measured | not measured")
                 records.append(f"| {corner} | {cell} | {record['pin']} | {record['edge']} "
                                f"| {record['state']} | {record['total_ff']:.4f} | {static} "
-                               f"| {record['window_ff']:.4f} | {100 * record['end_share']:.1e} |")
+                               f"| {record['window_ff']:.4f} | {record['tail_ps']:g} "
+                               f"| {100 * record['settle_share']:.1e} | {record['leakage_ff']:+.5f} |")
     text = TEMPLATE.format(commit=commit, median=median, count=len(rows),
                            corners="\n".join(corners), table="\n".join(lines),
                            libs=" ".join(args.lib), states="\n".join(records),
-                           slew=pincap.LIBERTY_SLEW_PS, end=100 * pincap.END_SHARE)
+                           slew=pincap.LIBERTY_SLEW_PS, settle=100 * pincap.SETTLE_SHARE,
+                           settling=_settling_section(every))
+    text += _ladder_section(Path(args.build), commit)
+    text += _study_section(Path(args.build), commit)
     write_text(Path(args.out), text)
     print(f"report: kit median error {median:.2f} % over {len(rows)} pin edges, wrote {args.out}")
     return 0
+
+
+def _settling_section(every: dict) -> str:
+    """Points that needed a longer tail, and what the static current changes in each
+    Liberty value."""
+    tails = [pincap.TAIL_PS * 2 ** doubling for doubling in range(pincap.TAIL_DOUBLINGS + 1)]
+    rows, changes = [], {}
+    for corner in dict.fromkeys(corner for corner, _ in every):
+        counts = {tail: 0 for tail in tails}
+        unsettled = []
+        for (at, cell), records in every.items():
+            if at != corner:
+                continue
+            for record in records:
+                for prefix in ("", "static_"):
+                    if f"{prefix}tail_ps" not in record:
+                        continue
+                    if pincap.settled(record[f"{prefix}settle_share"]):
+                        counts[record[f"{prefix}tail_ps"]] += 1
+                    else:
+                        unsettled.append(f"{cell}/{record['pin']} {record['edge']} "
+                                         f"{record['state']} at {record['slew_ps']} ps")
+            for pin in pincap.largest_states(records).values():
+                for record in pin.values():
+                    changes.setdefault(corner, []).append(
+                        100 * abs(record["leakage_ff"]) / (record["total_ff"] + record["leakage_ff"]))
+        rows.append(f"| {corner} | " + " | ".join(str(counts[tail]) for tail in tails)
+                    + f" | {len(unsettled)} | {', '.join(unsettled) or 'none'} |")
+    every_change = [value for values in changes.values() for value in values]
+    lines = [f"| {corner} | {len(values)} | {statistics.median(values):.4f} | {max(values):.4f} |"
+             for corner, values in changes.items()]
+    lines.append(f"| all | {len(every_change)} | {statistics.median(every_change):.4f} "
+                 f"| {max(every_change):.4f} |")
+    header = " | ".join(f"{tail:g} ps" for tail in tails)
+    return (f"| Corner | {header} | Unsettled at {tails[-1]:g} ps | Unsettled points |\n|---|"
+            + "---|" * len(tails) + "---|---|\n" + "\n".join(rows) + "\n\n"
+            + "| Corner | Liberty values | Median change (%) | Largest change (%) |\n"
+            "|---|---|---|---|\n" + "\n".join(lines))
+
+
+def _study_section(build: Path, commit: str) -> str:
+    from iris import study
+    from iris.checks import study as gate
+    rows = study.read(build, "slice")
+    report = gate.judge(rows)
+    bound_pct, bound_ff = gate.bounds()
+    models = []
+    for key, model in report["models"].items():
+        worst = model["worst"]
+        models.append(f"| {key} | {model['claimed']} | {model['missed']} "
+                      f"| {worst['error_pct']:+.2f} | {worst['error_ff']:+.4f} "
+                      f"| {worst['cell']} {worst['pin']} {worst['edge']}, n = {worst['n']}, "
+                      f"tau = {worst['tau']:g} s, {worst['slew_ps']:g} ps |")
+
+    # the same bound where the rule judges the chain's Elmore time constant
+    chain, nodes = {}, {}
+    for row in rows:
+        for method, entry in row["methods"].items():
+            key = (method, row["route"], row["corner"])
+            error = abs(entry["c_eff_ff"] - row["direct_ff"])
+            miss = error > max(bound_pct / 100 * row["direct_ff"], bound_ff)
+            for column, claimed in (("paper", entry["claimed"]), ("chain", entry["chain_claimed"])):
+                counts = chain.setdefault(key, {"paper": [0, 0], "chain": [0, 0]})
+                if claimed:
+                    counts[column][0] += 1
+                    counts[column][1] += miss
+            for number, node in entry["nodes"].items():
+                figures = nodes.setdefault(method, {"error_ps": 0.0, "error_pct": 0.0,
+                                                    "swing": 0.0, "model": 0, "direct": 0})
+                if node["delay_ps"] is None:
+                    figures["model"] += 1
+                    continue
+                if row["nodes"][number]["delay_ps"] is None:
+                    figures["direct"] += 1
+                    continue
+                figures["error_ps"] = max(figures["error_ps"], abs(node["error_ps"]))
+                if node["error_pct"] is not None:
+                    figures["error_pct"] = max(figures["error_pct"], abs(node["error_pct"]))
+                figures["swing"] = max(figures["swing"], abs(node["swing_error"]))
+    chains = [f"| {method}/{route}/{corner} | {counts['paper'][0]} | {counts['paper'][1]} "
+              f"| {counts['chain'][0]} | {counts['chain'][1]} |"
+              for (method, route, corner), counts in sorted(chain.items())]
+    node_rows = [f"| {method} | {figures['error_ps']:.3f} | {figures['error_pct']:.2f} "
+                 f"| {figures['swing']:.4f} | {figures['model']} | {figures['direct']} |"
+                 for method, figures in nodes.items()]
+    corners = ", ".join(report["corners"])
+    stopped = [row for row in rows if not row["end_crossed"]]
+    stopped_pins = ", ".join(sorted({f"{row['cell']}/{row['pin']} {row['edge']}" for row in stopped}))
+    return STUDY_TEMPLATE.format(commit=commit, points=len(rows), corners=corners,
+                                 stopped=len(stopped), stopped_pins=stopped_pins or "none",
+                                 bound_pct=bound_pct, bound_ff=bound_ff,
+                                 models="\n".join(models), chains="\n".join(chains),
+                                 nodes="\n".join(node_rows))
+
+
+def _ladder_section(build: Path, commit: str) -> str:
+    from iris.checks import ladder as ladder_check
+    summary = ladder_check.read(build)
+    worst_rows = []
+    for row in summary["ac"]:
+        magnitude, phase = row["magnitude"], row["phase"]
+        part = "Y_n at the head" if row["part"] == "head" else "probe nodes"
+        worst_rows.append(
+            f"| {row['n']} | {part} | {row['points']} | {row['below']} "
+            f"| {100 * magnitude['magnitude']:.5f} "
+            f"| {_where(magnitude)} | {phase['phase']:.5f} | {_where(phase)} |")
+    transient_rows = []
+    for row in summary["transient"]:
+        transient_rows.append(
+            f"| {row['regime']} | {row['n']} | {row['tau']:.3g} | {row['slew_ps']:g} "
+            f"| {row['c_eff_ff']:.5f} | {row['ngspice_ff']:.5f} | {100 * row['charge_error']:.4f} "
+            f"| {row['crossing_ps']:.4f} | {row['ngspice_crossing_ps']:.4f} "
+            f"| {row['crossing_error_ps']:.4f} | {row['crossing_allowed_ps']:.4f} |")
+    return LADDER_TEMPLATE.format(commit=commit, points=summary["points"],
+                                  worst="\n".join(worst_rows),
+                                  transient="\n".join(transient_rows))
+
+
+def _where(row: dict) -> str:
+    node = "head" if row["node"] == "head" else f"node {row['node']}"
+    return f"{node}, tau {row['tau']:.3g} s, {row['frequency']:.4g} Hz"
 
 
 def _range(pair) -> str:
@@ -116,20 +285,106 @@ kit's ranges and are not gated.
 
 {table}
 
+## Settling and static current
+
+Each point's charge is the source charge less the static current of the initial state until
+the ramp's middle and of the final state after it. A point is settled when the charge still to
+come, estimated from the decay of the excess current over the last half of the tail, is under
+{settle:g} % of its charge. An unsettled point runs again with its tail doubled. The first
+table counts the points of every pin, edge, state, slew and copy of the records by the tail at
+which they settled, and names those still unsettled at the last tail, which stand on the
+pending list. The second gives, for every Liberty value, the share of the charge that the
+static current carried and that was taken out of it.
+
+{settling}
+
 ## Every state at {slew} ps
 
 Total, static and Miller capacitance of each measured state, and the ramp-window capacitance
-that the ladder models will use as the end load, all in fF. The last column is the source
-current at the end of the window as a share of its peak, which must stay under {end:g} %. The
-Liberty value of a pin and edge is the largest total.
+that the ladder models will use as the end load, all in fF. The tail is the one at which the
+full copy settled, the next column its charge still to come as a share of its charge, and the
+last the static current's charge that was taken out, in fF. The Liberty value of a pin and
+edge is the largest total.
 
-| Corner | Cell | Pin | Edge | State | Total | Static | Miller | Ramp window | End current (%) |
-|---|---|---|---|---|---|---|---|---|---|
+| Corner | Cell | Pin | Edge | State | Total | Static | Miller | Ramp window | Tail (ps) | To come (%) | Static current (fF) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
 {states}
 """
 
 
+STUDY_TEMPLATE = """
+## Load models against direct runs
+
+Each held-out point is a direct ngspice run of the ladder with the cell's transistor netlist as
+its end, in the state that sets the pin's Liberty value on that edge, against every load model
+with its end load read from the same state's records. The slice holds one pin a cell
+(DFFHQNx2_ASAP7_75t_R CLK, DLLx1_ASAP7_75t_R D, DHLx2_ASAP7_75t_L D, ICGx3_ASAP7_75t_L ENA,
+SDFLx1_ASAP7_75t_SL SE and DFFASRHQNx1_ASAP7_75t_R SETN), n = 6, 24 and 100, segment time
+constants from 1e-17 to 3e-9 s, slews of 15, 33 and 60 ps and both edges, {points} points at
+{corners}. No value of it chose a constant of any model, threshold or alpha. These figures were
+made by `make report` (which runs `iris study --slice` first) at commit {commit}.
+
+Where the paper's rule at alpha = 10 claims a method, its C_eff must lie within {bound_pct:g} % or
+{bound_ff:g} fF of the direct run, whichever is larger. A model is one method on one route class
+(short below kappa = 0.03, long above) at one corner. A model that misses stands on the pending
+list by name, and the gate fails on a miss of a model that is not listed.
+
+| Model | Claimed points | Missed | Worst error (%) | Worst error (fF) | At |
+|---|---|---|---|---|---|
+{models}
+
+The chain column applies the same rule to the chain's Elmore time constant n(n + 1)tau/2, and is
+reported, not gated.
+
+| Model | Claimed by the paper's rule | Missed | Claimed by the chain column | Missed |
+|---|---|---|---|---|
+{chains}
+
+Inside the chain, each probe node's 50 % crossing is compared in ps, and as a share of the
+direct delay where that delay spans more than ten steps of the second transient. The swing error
+is the model's node voltage at the end of the ramp less the direct run's, over VDD. A model node
+that never crosses (two_node beyond node 1, held at the start level) is counted apart, and so is
+a node that the direct run did not cross before its crossing run ended: that run stops at the end
+node's crossing, or earlier where ngspice gives up on the cell switching behind a slow line
+({stopped} of {points} points: {stopped_pins}). These are reported, not gated.
+
+| Method | Worst crossing error (ps) | Worst crossing error (%) | Worst swing error | Model nodes that never cross | Nodes the direct run did not cross |
+|---|---|---|---|---|---|
+{nodes}
+"""
+
+
+LADDER_TEMPLATE = """
+## Ladder formulas against ngspice
+
+The stable form of the ladder admittance Y_n and of the transfer to each probe node was compared
+with an ngspice `.ac` sweep of the same ladder at 20 log-spaced frequencies from 1 MHz to 1 THz,
+for n = 4, 6, 24, 100 and 128 and segment time constants of 1e-17, 1e-15, 1e-13, 1e-11, 1e-10
+and 3e-9 s, with an end load of 0.56 fF ({points} compared values). The limits are 0.1 % in
+magnitude and 0.1 degree in phase. Where the exact magnitude lies below the normal double range
+(deep inside long ladders at high frequency), ngspice must lie there too. These figures were
+made by `make report` (which runs `iris check ladder` first) at commit {commit}.
+
+| n | Compared | Values | Below the double range | Worst magnitude error (%) | At | Worst phase error (degrees) | At |
+|---|---|---|---|---|---|---|---|
+{worst}
+
+At one point of each regime, an ngspice transient of the ladder alone under a rising ideal ramp
+was compared with the modal solution. The head charge until the ramp ends (C_eff) must agree
+within 0.1 %, and the 50 % crossing of the end node within 0.1 % or one transient step,
+whichever is larger.
+
+| Regime | n | tau (s) | Slew (ps) | C_eff (fF) | ngspice (fF) | Error (%) | End crossing (ps) | ngspice (ps) | Error (ps) | Allowed (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|
+{transient}
+"""
+
+
 def _check(args) -> int:
+    if args.corner is not None and args.what != "pins":
+        hint = (": it reads each library's corner from its name, so give --lib only the libraries "
+                "of that corner" if args.what == "kit" else "")
+        raise IrisError(f"check {args.what} takes no --corner{hint}")
     problems = []
     if args.what == "kit":
         from iris.checks import kitref
@@ -146,9 +401,34 @@ def _check(args) -> int:
         from iris.checks import pins
         if len(args.lib) != 1:
             raise IrisError("the pin check reads one library a run")
-        problems, fresh = pins.run(args.lib[0], args.corner, Path(args.build), not args.no_fresh)
+        problems, fresh = pins.run(args.lib[0], args.corner or "tt", Path(args.build),
+                                   not args.no_fresh)
         for edge, value in fresh.items():
             print(f"  second run {pins.FRESH_PIN[0]}/{pins.FRESH_PIN[1]} {edge}: {value:.6f} fF")
+    elif args.what == "ladder":
+        from iris.checks import ladder as ladder_check
+        summary = ladder_check.run(Path(args.build), args.workers,
+                                   progress=lambda text: print(f"ladder: {text}", flush=True))
+        for row in summary["ac"]:
+            magnitude, phase = row["magnitude"], row["phase"]
+            print(f"  ac n = {row['n']} {row['part']}: {row['points']} values ({row['below']} below "
+                  f"the double range on both sides), worst magnitude "
+                  f"{100 * magnitude['magnitude']:.5f} % ({_where(magnitude)}), worst phase "
+                  f"{phase['phase']:.5f} degrees ({_where(phase)})")
+        for row in summary["transient"]:
+            print(f"  transient {row['regime']} n = {row['n']} tau = {row['tau']:.3g} s: C_eff "
+                  f"{row['c_eff_ff']:.5f} fF, ngspice {row['ngspice_ff']:.5f} fF "
+                  f"({100 * row['charge_error']:.4f} %); end crossing {row['crossing_ps']:.4f} ps, "
+                  f"ngspice {row['ngspice_crossing_ps']:.4f} ps")
+        problems = summary["problems"]
+        ladder_check.write(summary, Path(args.build))
+    elif args.what == "study":
+        from iris import study
+        from iris.checks import study as gate
+        rows = study.read(Path(args.build), args.name)
+        report, problems = gate.gate(rows, Path(args.pending))
+        for line in gate.summary_lines(report):
+            print(f"  {line}")
     elif args.what == "adapter":
         for cell in args.cells or pincap.load_sample(DEFAULT_SAMPLE).cells:
             kit.compare_devices(cell, Path(args.build) / "netlists" / f"{cell}.sp")
@@ -179,6 +459,19 @@ def main(argv=None) -> int:
     sub.add_argument("--workers", type=int, default=2)
     sub.set_defaults(run=_pincap)
 
+    sub = commands.add_parser("study", help="run load models against direct runs")
+    sub.add_argument("--slice", action="store_true", help="the held-out slice of each corner")
+    sub.add_argument("--pins", nargs="+", help="CELL/PIN of each sink")
+    sub.add_argument("--corner", nargs="+", default=["tt"], choices=sorted(kit.CORNER_CARDS))
+    sub.add_argument("--edges", nargs="+", default=list(pincap.EDGES), choices=pincap.EDGES)
+    sub.add_argument("--n", nargs="+", type=int, default=[24])
+    sub.add_argument("--tau", nargs="+", type=float, default=[1e-13])
+    sub.add_argument("--slews", nargs="+", type=float, default=[33.0])
+    sub.add_argument("--out", default="points")
+    sub.add_argument("--build", default=str(ROOT / "build"))
+    sub.add_argument("--workers", type=int, default=2)
+    sub.set_defaults(run=_study, cells=None)
+
     sub = commands.add_parser("liberty", help="write the per-cell library")
     common(sub)
     sub.add_argument("--out", required=True)
@@ -190,10 +483,14 @@ def main(argv=None) -> int:
     sub.set_defaults(run=_report)
 
     sub = commands.add_parser("check", help="run one of the project's checks")
-    sub.add_argument("what", choices=["kit", "pins", "adapter"])
+    sub.add_argument("what", choices=["kit", "pins", "adapter", "ladder", "study"])
     common(sub)
+    sub.set_defaults(corner=None)
     sub.add_argument("--lib", nargs="+")
     sub.add_argument("--no-fresh", action="store_true")
+    sub.add_argument("--name", default="slice", help="the study results that the gate reads")
+    sub.add_argument("--pending", default=str(ROOT / "signoff" / "pending"))
+    sub.add_argument("--workers", type=int, default=2)
     sub.set_defaults(run=_check)
 
     args = parser.parse_args(argv)
@@ -203,6 +500,8 @@ def main(argv=None) -> int:
         if Path(args.build).exists() and not Path(args.build).is_dir():
             raise IrisError(f"--build {args.build} is a file, not a folder")
         pincap.unique_cells(args.cells or [])
+        if getattr(args, "workers", 1) < 1:
+            raise IrisError(f"--workers {args.workers}: a run needs at least one worker")
         return args.run(args)
     except Stopped as error:
         print(f"iris: {error}", file=sys.stderr)

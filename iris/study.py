@@ -1,0 +1,297 @@
+"""Load models against direct runs of ladder and cell"""
+
+import json
+import math
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+import jinja2
+
+from iris import IrisError, grids, kit, loads, pincap, regime, write_text
+from iris.ladder import Ladder, probe_nodes
+from iris.run import OPTIONS, Deck, Point, run_decks
+
+# One pin a cell, the held-out ladders and ramps
+SLICE_PINS = (("DFFHQNx2_ASAP7_75t_R", "CLK"), ("DLLx1_ASAP7_75t_R", "D"),
+              ("DHLx2_ASAP7_75t_L", "D"), ("ICGx3_ASAP7_75t_L", "ENA"),
+              ("SDFLx1_ASAP7_75t_SL", "SE"), ("DFFASRHQNx1_ASAP7_75t_R", "SETN"))
+HELD_OUT_SEGMENTS = (6, 24, 100)
+HELD_OUT_SLEWS_PS = (15, 33, 60)
+
+HEAD_STEPS = regime.STEPS_PER_WINDOW
+CROSS_STEPS = 2000
+
+# Crossing errors count as a share only where the direct delay spans this many steps
+SHARE_STEPS = 10
+
+TEMPLATES = jinja2.Environment(
+    loader=jinja2.FileSystemLoader(Path(__file__).parent / "templates"),
+    undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+
+
+@dataclass(frozen=True)
+class StudyPoint:
+    cell: str
+    pin: str
+    corner: str
+    edge: str
+    n: int
+    tau: float
+    slew_ps: float
+
+    def label(self) -> str:
+        return (f"{self.cell}/{self.pin} {self.edge} at {self.corner}, n = {self.n}, "
+                f"tau = {self.tau:g} s, {self.slew_ps:g} ps")
+
+
+def check_point(point: StudyPoint) -> StudyPoint:
+    """A point that the study can run, or a refusal naming the value."""
+    if isinstance(point.n, bool) or not isinstance(point.n, int) or not 1 <= point.n <= 128:
+        raise IrisError(f"n is {point.n!r}, it must be a whole number from 1 to 128")
+    for name, value in (("tau", point.tau), ("slew", point.slew_ps)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0 \
+                or not math.isfinite(value):
+            raise IrisError(f"{name} is {value!r}, it must be a finite number above zero")
+    if point.edge not in pincap.EDGES:
+        raise IrisError(f"edge {point.edge!r} is not rise or fall")
+    kit.corner_card(point.corner)
+    spec = pincap.cell_spec(point.cell)
+    if point.pin not in spec.inputs:
+        raise IrisError(f"{point.cell} has no input {point.pin}")
+    return point
+
+
+def held_out(corner: str = "tt") -> list:
+    return [StudyPoint(cell, pin, corner, edge, n, tau, float(slew))
+            for cell, pin in SLICE_PINS for edge in pincap.EDGES
+            for n in HELD_OUT_SEGMENTS for tau in grids.DESIGN_TAUS
+            for slew in HELD_OUT_SLEWS_PS]
+
+
+def sink_state(records: list, pin: str, edge: str) -> str:
+    """The state that sets the pin's Liberty value on that edge."""
+    largest = pincap.largest_states(records)
+    if pin not in largest:
+        raise IrisError(f"the records hold no pin {pin}")
+    return largest[pin][edge]["state"]
+
+
+def end_load(records: list, pin: str, edge: str, state: str) -> loads.EndLoad:
+    chosen = [record for record in records
+              if (record["pin"], record["edge"], record["state"]) == (pin, edge, state)]
+    for record in chosen:
+        if not pincap.settled(record["settle_share"]):
+            raise IrisError(f"{record['cell']}/{pin} {edge} {state} at {record['slew_ps']} ps "
+                            f"is unsettled, so it cannot serve as an end load")
+    return loads.EndLoad.from_records(chosen, pin, edge, state)
+
+
+def _number(value: float) -> str:
+    return f"{value:.6g}"
+
+
+@dataclass
+class Group:
+    """One deck: a cell, pin, edge, state, corner, n and tau, with its slews as points."""
+    cell: str
+    pin: str
+    corner: str
+    edge: str
+    n: int
+    tau: float
+    slews: list
+    state: str = ""
+
+
+def group_points(points: list) -> list:
+    groups = {}
+    for point in points:
+        key = (point.cell, point.pin, point.corner, point.edge, point.n, point.tau)
+        groups.setdefault(key, Group(*key, []))
+        if point.slew_ps in groups[key].slews:
+            raise IrisError(f"point {point.label()} is named twice")
+        groups[key].slews.append(point.slew_ps)
+    return list(groups.values())
+
+
+def direct_deck(group: Group, netlist: Path, corner: pincap.Corner,
+                cross_stops: list, capacitor: float | None = None) -> Deck:
+    spec = pincap.cell_spec(group.cell)
+    cell_netlist = kit.read_cell(netlist, group.cell)
+    state = next(item for item in pincap.states(spec, group.pin, group.edge)
+                 if item.label == group.state)
+    route = grids.tau_route(group.tau, group.n)
+    nodes = probe_nodes(group.n)
+    ports, initial, probes = pincap.wiring(spec, cell_netlist, group.pin, group.edge, state,
+                                           "x1", corner, f"h{group.n}")
+    if capacitor is not None:
+        initial, probes = [], []
+    span = corner.slew_high - corner.slew_low
+    rise = group.edge == "rise"
+    points, deck_points = [], []
+    for number, (slew, stop) in enumerate(zip(group.slews, cross_stops)):
+        t_w = slew / span * 1e-12
+        t0 = pincap.START_PS * 1e-12
+        stop = t0 + stop
+        head, cross = 2 * number + 1, 2 * number + 2
+        points.append({"slew": _number(slew), "head": head, "cross": cross, "t0": _number(t0),
+                       "t1": _number(t0 + t_w), "head_step": _number(t_w / HEAD_STEPS),
+                       "stop": _number(stop), "cross_step": _number(stop / CROSS_STEPS)})
+        head_measures = ["qhead", "i0", *[probe["name"] for probe in probes],
+                         *[f"vw{node}" for node in nodes]]
+        deck_points += [Point(head, f"{slew:g} ps head charge", float(points[-1]["t1"]),
+                              head_measures),
+                        Point(cross, f"{slew:g} ps crossings", t0,
+                              ["reached", *[f"tx{node}" for node in nodes]], may_stop=True)]
+    text = TEMPLATES.get_template("direct.sp").render(
+        cell=group.cell, pin=group.pin, corner=corner.name, n=group.n, tau=f"{group.tau:g}",
+        model_card=corner.model_card, netlist=Path(netlist).resolve(), options=OPTIONS,
+        temp=_number(corner.temp), vdd=_number(corner.vdd),
+        start=_number(0 if rise else corner.vdd), end=_number(corner.vdd if rise else 0),
+        r=f"{route.r:.12g}", c=f"{route.c:.12g}", ports=ports, ic=initial, probes=probes,
+        nodes=nodes, points=points, head_steps=HEAD_STEPS, cross_steps=CROSS_STEPS,
+        extreme="vecmax" if rise else "vecmin", beyond=">" if rise else "<",
+        half=_number(corner.vdd / 2), sense="rise" if rise else "fall",
+        capacitor=f"{capacitor:.12g}" if capacitor is not None else "")
+    name = (f"direct/{group.corner}/{group.cell}/{group.pin}/{group.edge}/n{group.n}/"
+            f"tau{group.tau:g}" + ("" if capacitor is None else f"/capacitor{capacitor:.6g}"))
+    inputs = [path for path in (corner.osdi, corner.model_card, netlist) if path is not None]
+    return Deck(name=name, text=text, inputs=inputs, points=deck_points, osdi=corner.osdi,
+                meta={"group": group, "nodes": nodes, "points": points, "probes": probes,
+                      "vdd": corner.vdd, "span": span, "low": corner.slew_low,
+                      "high": corner.slew_high, "route": route})
+
+
+def cross_stop(estimate: loads.Estimate, route: grids.Route, t_w: float) -> float:
+    """Twice the end node's 50 % crossing plus the ramp, from the exact ladder."""
+    ladder = Ladder(route.n, route.r, route.c, estimate.load)
+    return 2 * (ladder.modes.crossing(route.n, 0.5, t_w) + t_w)
+
+
+def _estimates(route: grids.Route, t_w: float, load, low: float, high: float) -> dict:
+    return {method: loads.estimate(method, route.n, route.r, route.c, t_w, load, low, high)
+            for method in regime.METHODS}
+
+
+def run(points: list, build: Path, workers: int = 2, progress=None) -> list:
+    """Direct runs of every point and every method's estimate beside them."""
+    build = Path(build)
+    points = [check_point(point) for point in points]
+    groups = group_points(points)
+    records, netlists, corners, prepared, decks = {}, {}, {}, [], []
+    for group in groups:
+        key = (group.corner, group.cell)
+        if key not in records:
+            records[key] = pincap.read_records(build, group.corner, group.cell)
+            corners[key] = pincap.Corner.from_kit(group.corner, kit.flavour_of(group.cell))
+        if group.cell not in netlists:
+            netlists[group.cell] = kit.write_netlist(group.cell, build / "netlists")
+        corner = corners[key]
+        group.state = sink_state(records[key], group.pin, group.edge)
+        load = end_load(records[key], group.pin, group.edge, group.state)
+        route = grids.tau_route(group.tau, group.n)
+        span = corner.slew_high - corner.slew_low
+        estimates, stops = [], []
+        for slew in group.slews:
+            t_w = slew / span * 1e-12
+            estimates.append(_estimates(route, t_w, load, corner.slew_low, corner.slew_high))
+            stops.append(cross_stop(estimates[-1]["admittance"], route, t_w))
+        decks.append(direct_deck(group, netlists[group.cell], corner, stops))
+        prepared.append((group, estimates))
+    if progress:
+        progress(f"{len(decks)} direct-run decks, {len(points)} points, {workers} workers")
+    results = run_decks(decks, build, workers, progress)
+    rows = []
+    for deck, result, (group, estimates) in zip(decks, results, prepared):
+        rows += rows_of(deck, result, estimates)
+    return rows
+
+
+def rows_of(deck: Deck, result: dict, estimates: list) -> list:
+    meta = deck.meta
+    group, vdd, nodes = meta["group"], meta["vdd"], meta["nodes"]
+    sign = -1.0 if group.edge == "rise" else 1.0
+    low, high = pincap.STORAGE_BAND[0] * vdd, pincap.STORAGE_BAND[1] * vdd
+    rows = []
+    for point, estimate in zip(meta["points"], estimates):
+        head, cross = result["points"][point["head"]], result["points"][point["cross"]]
+        slew = float(point["slew"])
+        t0, t1 = float(point["t0"]), float(point["t1"])
+        t_w = t1 - t0
+        where = (f"{group.cell}/{group.pin} {group.edge} {group.state} at {group.corner}, "
+                 f"n = {group.n}, tau = {group.tau:g} s, {slew:g} ps")
+        for probe in meta["probes"]:
+            level = head[probe["name"]]
+            if low < level < high:
+                raise IrisError(f"{where}: storage net of {probe['latch']} sits at {level:.3f} V")
+
+        # the crossing run stops at the end node's crossing, or earlier where the cell
+        # switching behind a slow line makes ngspice give up; nodes not crossed by then are marked
+        row_reached = cross["reached"]
+
+        # direct C_eff less the static current over the window
+        direct = sign * (head["qhead"] - head["i0"] * t_w) / vdd
+        step = float(point["cross_step"])
+        judgement = regime.judge(group.n, group.tau, t_w)
+        row = {"cell": group.cell, "pin": group.pin, "corner": group.corner, "edge": group.edge,
+               "state": group.state, "n": group.n, "tau": group.tau, "slew_ps": slew,
+               "t_w_ps": t_w * 1e12, "direct_ff": direct * 1e15, "kappa": judgement.kappa,
+               "route": judgement.route, "regime": judgement.regime,
+               "chain_regime": judgement.chain_regime,
+               "sweep": {f"{alpha:g}": list(pair) for alpha, pair in
+                         regime.sweep(group.n, group.tau, t_w).items()},
+               "methods": {}, "nodes": {}, "reached_ps": (row_reached - t0) * 1e12,
+               "end_crossed": cross[f"tx{group.n}"] >= 0}
+        for node in nodes:
+            crossed = cross[f"tx{node}"]
+            delay = crossed - t0 if crossed >= 0 else None
+            swing = (head[f"vw{node}"] if group.edge == "rise" else vdd - head[f"vw{node}"]) / vdd
+            row["nodes"][str(node)] = {"delay_ps": None if delay is None else delay * 1e12,
+                                       "swing": swing,
+                                       "share_allowed": delay is not None
+                                       and delay > SHARE_STEPS * step}
+        for method, found in estimate.items():
+            entry = {"c_eff_ff": found.c_eff * 1e15, "model": found.model,
+                     "claimed": judgement.claimed(method),
+                     "chain_claimed": method in judgement.chain_claims,
+                     "error_pct": 100 * (found.c_eff - direct) / direct, "nodes": {}}
+            for node in nodes:
+                crossing = found.nodes.crossing(node, 0.5, t_w)
+                swing = found.nodes.voltage(node, t_w, t_w)
+                direct_node = row["nodes"][str(node)]
+                error = None
+                if crossing is not None and direct_node["delay_ps"] is not None:
+                    error = crossing * 1e12 - direct_node["delay_ps"]
+                entry["nodes"][str(node)] = {
+                    "delay_ps": None if crossing is None else crossing * 1e12,
+                    "error_ps": error,
+                    "error_pct": (100 * error / direct_node["delay_ps"]
+                                  if error is not None and direct_node["share_allowed"] else None),
+                    "swing_error": swing - direct_node["swing"]}
+            row["methods"][method] = entry
+        rows.append(row)
+    return rows
+
+
+def result_path(build: Path, name: str) -> Path:
+    return Path(build) / "study" / f"{name}.json"
+
+
+def write(rows: list, build: Path, name: str) -> Path:
+    path = result_path(build, name)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    return write_text(path, json.dumps({"rows": rows}, indent=1, allow_nan=False))
+
+
+def read(build: Path, name: str) -> list:
+    path = result_path(build, name)
+    try:
+        data = json.loads(path.read_text())
+        rows = data["rows"]
+    except FileNotFoundError as error:
+        raise IrisError(f"{path} is missing; run iris study first") from error
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise IrisError(f"{path} is unreadable or garbled: {error}") from error
+    if not isinstance(rows, list) or not rows:
+        raise IrisError(f"{path} holds no rows")
+    return rows

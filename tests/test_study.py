@@ -1,0 +1,105 @@
+import json
+from pathlib import Path
+
+import pytest
+
+from iris import IrisError, cli, grids, kit, loads, pincap, study
+from iris.ladder import Ladder
+from iris.run import RunError, parse_log, run_deck
+
+LATCH = "DLLx1_ASAP7_75t_R"
+END_LOAD = 0.56e-15
+
+# one point of each regime at alpha = 10
+REGIME_POINTS = (("small", 24, 1e-15, 15.0), ("same", 24, 1e-13, 33.0), ("large", 6, 3e-9, 33.0))
+
+
+def capacitor_deck(build, n, tau, slew, edge="rise"):
+    """The direct-run deck with a linear capacitor in place of the cell."""
+    corner = pincap.Corner.from_kit("tt", "R")
+    group = study.Group(LATCH, "D", "tt", edge, n, tau, [slew], state="CLK=0")
+    route = grids.tau_route(tau, n)
+    t_w = slew / (corner.slew_high - corner.slew_low) * 1e-12
+    ladder = Ladder(n, route.r, route.c, END_LOAD)
+    stop = 2 * (ladder.modes.crossing(n, 0.5, t_w) + t_w)
+    netlist = kit.write_netlist(LATCH, build / "netlists")
+    deck = study.direct_deck(group, netlist, corner, [stop], capacitor=END_LOAD)
+    return deck, ladder, t_w
+
+
+def test_capacitor_in_place_of_the_cell_matches_the_admittance_model(build):
+    for regime, n, tau, slew in REGIME_POINTS:
+        for edge in pincap.EDGES:
+            deck, ladder, t_w = capacitor_deck(build, n, tau, slew, edge)
+            points = run_deck(deck, build)["points"]
+            sign = -1.0 if edge == "rise" else 1.0
+            direct = sign * (points[1]["qhead"] - points[1]["i0"] * t_w) / deck.meta["vdd"]
+            model = loads.estimate("admittance", n, ladder.r, ladder.c, t_w,
+                                   loads.FixedLoad(END_LOAD)).c_eff
+            crossing = points[2][f"tx{n}"] - pincap.START_PS * 1e-12
+            exact = ladder.modes.crossing(n, 0.5, t_w)
+            step = float(deck.meta["points"][0]["cross_step"])
+            print(f"{regime} {edge}: C_eff {direct * 1e15:.5f} fF against {model * 1e15:.5f} fF, "
+                  f"end crossing {crossing * 1e12:.4f} ps against {exact * 1e12:.4f} ps")
+            assert abs(direct / model - 1) < 1e-3
+            assert abs(crossing - exact) <= max(1e-3 * exact, step)
+
+
+def test_direct_log_cut_short_names_the_point(build):
+    deck, _, _ = capacitor_deck(build, 6, 1e-13, 33.0)
+    run_deck(deck, build)
+    log = next((build / "run").glob("worker*/direct_tt_*capacitor*.log")).read_text()
+    cut = log[:log.index("@begin 2") + 200]
+    print(cut.splitlines()[-1])
+    with pytest.raises(RunError, match="the log ends early.*inside point 2"):
+        parse_log(deck, cut, "cut")
+
+
+def test_sink_state_and_end_load_need_their_records():
+    records = [{"cell": LATCH, "pin": "D", "edge": edge, "state": state, "slew_ps": slew,
+                "total_ff": total, "window_ff": total - 0.01, "settle_share": share}
+               for edge in pincap.EDGES for state, total, share in (("CLK=0", 0.56, 0.001),
+                                                                    ("CLK=1 stored=0", 0.45, 0.001))
+               for slew in (5, 20, 80)]
+    assert study.sink_state(records, "D", "rise") == "CLK=0"
+    assert study.sink_state(list(reversed(records)), "D", "fall") == "CLK=0"
+    with pytest.raises(IrisError, match="no pin CLK"):
+        study.sink_state(records, "CLK", "rise")
+    with pytest.raises(loads.LoadError, match="no records of state CLK=1 stored=1"):
+        study.end_load(records, "D", "rise", "CLK=1 stored=1")
+    records[0]["settle_share"] = 0.5
+    with pytest.raises(IrisError, match="at 5 ps is unsettled"):
+        study.end_load(records, "D", "rise", "CLK=0")
+
+
+@pytest.mark.parametrize("field, value, words", [
+    ("n", 0, "n is 0"), ("n", 129, "n is 129"), ("tau", 0.0, "tau is 0.0"),
+    ("tau", -1e-13, "tau is -1e-13"), ("slew_ps", 0.0, "slew is 0.0"),
+    ("edge", "up", "edge 'up'"), ("corner", "nokit", "nokit"), ("pin", "Q", "has no input Q"),
+    ("cell", "NOCELL_ASAP7_75t_R", "NOCELL")])
+def test_point_refused_naming_the_value(field, value, words):
+    point = dict(cell=LATCH, pin="D", corner="tt", edge="rise", n=24, tau=1e-13, slew_ps=33.0)
+    point[field] = value
+    print(point)
+    with pytest.raises(IrisError, match=words):
+        study.check_point(study.StudyPoint(**point))
+
+
+def test_held_out_slice_counts():
+    points = study.held_out("tt")
+    decks = study.group_points(points)
+    print(f"{len(points)} points in {len(decks)} decks")
+    assert len(points) == 648 and len(decks) == 216
+
+
+def test_study_answers_for_a_point_in_no_set(build, capsys):
+    # records of the latch at every slew, measured here
+    pincap.characterise([LATCH], ["tt"], build, workers=2)
+    status = cli.main(["study", "--pins", f"{LATCH}/D", "--n", "10", "--tau", "2e-14",
+                       "--slews", "25", "--edges", "fall", "--build", str(build)])
+    out = capsys.readouterr().out
+    print(out)
+    assert status == 0
+    assert "n = 10, tau = 2e-14 s, 25 ps: direct" in out and "admittance" in out
+    rows = json.loads(study.result_path(build, "points").read_text())["rows"]
+    assert len(rows) == 1 and set(rows[0]["methods"]) == set(loads.METHODS)

@@ -1,9 +1,11 @@
 # iris-ladder
 
 iris-ladder measures the input pins of ASAP7 sequential cells in ngspice and writes the
-per-cell Liberty that macro integrators load, one library a corner (tt, ff and ss). Later steps put a uniform RC ladder in front of
-each pin, compare the reduced load models of the RC long-chain paper against full
-transistor-level runs, and write the macro-boundary Liberty.
+per-cell Liberty that macro integrators load, one library a corner (tt, ff and ss). It also
+holds the uniform RC ladder that stands in front of each pin, with its exact admittance and the
+reduced load models of the RC long-chain paper, checked against ngspice. Later steps compare
+those models against full transistor-level runs of ladder and cell, and write the
+macro-boundary Liberty.
 
 ## Before you start
 
@@ -21,7 +23,7 @@ You need these tools on your PATH and the two kit variables set.
 | `FLOW_HOME` | the flow folder that holds `platforms/asap7/` (the kit's SEQ Liberty and the LEF) |
 
 `make install` makes a virtual environment in `.venv` and installs the package into it with
-NumPy, joblib, Jinja2, liberty-parser and pytest from PyPI.
+NumPy, SciPy, joblib, Jinja2, liberty-parser and pytest from PyPI.
 
 `signoff` is the sign-off. The last line of `signoff run` is its verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on
@@ -54,26 +56,35 @@ the kit on this machine, so DFFASRHQNx1_ASAP7_75t_R stands in for its asynchrono
 missing cell stays on the pending list. The clock gate is written as the kit writes it, with
 `clock_gating_integrated_cell : latch_posedge_precontrol`, the `clock_gate_clock_pin`,
 `clock_gate_enable_pin`, `clock_gate_test_pin` and `clock_gate_out_pin` attributes and GCLK's
-`state_function`. The run sample leaves out one group of points: the 80 ps point of
-SDFLx1_ASAP7_75t_SL D and SI at ss, which misses the end-current check (see "How a pin is
-measured") and stands on the pending list.
+`state_function`.
 
-The pin stage runs 1704 decks and prints a line as each one finishes. The first run in a clean
-clone took 22 minutes on two cores (`taskset -c 2,3 make run` at commit 5a4c1ad, 1296 s in all,
-of which the pin stage took 1257 s), wrote the three libraries byte for byte as committed, and
-printed this at the start and end of its pin stage:
+The pin stage runs 1704 decks and prints a line as each one finishes. It then runs every point
+whose charge has not settled again with a longer tail (see "How a pin is measured"), in 126 more
+decks. The first run after the settle check came in took 1312 s on six workers (`taskset -c 2-7
+.venv/bin/python -m iris.cli pincap --sample run --workers 6`, whose decks and measuring code are
+those of commit 870ab18). It printed this at the start, at the first and last rounds of longer
+tails, and at the end:
 
 ```
 pincap: sample run: DFFHQNx2_ASAP7_75t_R DLLx1_ASAP7_75t_R DHLx2_ASAP7_75t_L ICGx3_ASAP7_75t_L SDFLx1_ASAP7_75t_SL DFFASRHQNx1_ASAP7_75t_R at tt ff ss
-pincap: 1704 decks, 5048 points, 2 workers
-pincap: deck 1/1704 pincap/tt/DFFHQNx2_ASAP7_75t_R/CLK/rise/D=0,stored=0/held: ran, 0.3 s
+pincap: 1704 decks, 6816 points, 6 workers
+pincap: deck 1/1704 pincap/tt/DFFHQNx2_ASAP7_75t_R/CLK/rise/D=0,stored=0/held: ran, 0.6 s
 ...
-pincap: deck 1704/1704 pincap/ss/DFFASRHQNx1_ASAP7_75t_R/SETN/fall/CLK=1,D=1,RESETN=1,stored=1/full: ran, 2.4 s
+pincap: deck 1704/1704 pincap/ss/DFFASRHQNx1_ASAP7_75t_R/SETN/fall/CLK=1,D=1,RESETN=1,stored=1/full: ran, 4.0 s
+pincap: 176 points unsettled, running them again with a 400 ps tail in 43 decks
+...
+pincap: 102 points unsettled, running them again with a 3200 ps tail in 23 decks
+...
+pincap: deck 23/23 pincap/tt/SDFLx1_ASAP7_75t_SL/SI/rise/CLK=0,D=0,SE=0,stored=1/full/tail3200: ran, 43.2 s
 DFFHQNx2_ASAP7_75t_R tt: 80 records
 ...
 DFFASRHQNx1_ASAP7_75t_R ss: 400 records
-pincap: 1704 decks, 5048 points, 0 from cache, 1255.5 s
+pincap: 1830 decks, 7495 points, 0 from cache, 1312.5 s
 ```
+
+A run from the cache also prints how many points settled at a longer tail and names each point
+still unsettled at 3200 ps (106 and 70 in this run). Each deck's points are its slews and one
+operating point of the final state.
 
 A deck is named by its corner, cell, pin, edge, state and copy.
 
@@ -110,14 +121,23 @@ Paths that you give it (`--out`, `--lib`, `--build`) are taken from your current
 | `iris check adapter [--cells CELL ...]` | compares each copied device with the kit's netlist |
 | `iris check kit --lib LIB ...` | compares libraries with the kit's NLDM pin capacitances |
 | `iris check pins --corner C --lib LIB` | compares a library with its records and measures one pin again |
+| `iris check ladder [--workers N]` | compares the ladder formulas with ngspice `.ac` sweeps and transients |
+| `iris study (--slice \| --pins CELL/PIN ...) [--corner C ...] [--n ...] [--tau ...] [--slews ...] [--edges ...]` | runs direct runs and every load model at the given points |
+| `iris check study` | runs the study's gate on the slice |
 
 A sample is a named entry of `iris/samples.toml`: its cells, corners and slews, whether held
-copies run, and extra slews or held copies on named pins. `run` is every slew and state with
-held copies. `ci` is every state at 20 ps at every corner, with every slew on the pins that the
-macros will use (DFFHQNx2_ASAP7_75t_R CLK and D, DLLx1_ASAP7_75t_R D and
-DFFASRHQNx1_ASAP7_75t_R SETN at tt, and ICGx3_ASAP7_75t_L ENA at every corner) and held copies
-on DFFHQNx2_ASAP7_75t_R at tt. An entry can also leave slews out of named pins at named corners,
-but never the Liberty slew of 20 ps. `--corner` and `--cells` narrow a sample. The kit and pin checks find each library's corner from its name
+copies run, and extra slews or held copies on named pins. A pin's slews are taken from 5, 10,
+20, 40 and 80 ps, for the end loads of long ladders also from 160, 320 and 640 ps, and always
+include 20 ps. `run` is every state at 5 to 80 ps with held copies, and adds 160, 320 and 640 ps
+at tt on the sink pins whose end loads the ladder study reads (DFFHQNx2_ASAP7_75t_R CLK and D,
+DLLx1_ASAP7_75t_R D, DHLx2_ASAP7_75t_L D, ICGx3_ASAP7_75t_L ENA, SDFLx1_ASAP7_75t_SL SE and
+DFFASRHQNx1_ASAP7_75t_R SETN). `ci` is every state at 20 ps at every corner, with every slew
+from 5 to 640 ps on those seven pins at tt, 5 to 80 ps on ICGx3_ASAP7_75t_L ENA at ff and ss,
+and held copies on DFFHQNx2_ASAP7_75t_R at tt. A `less` entry can leave slews out of named
+states of named pins
+at named corners, with the states given by label (`states = ["CLK=0 SE=1 SI=0 stored=1"]`) or
+by a condition on the other inputs (`when = "SE"`), but never a whole pin and never the Liberty
+slew of 20 ps. Neither sample has one now. `--corner` and `--cells` narrow a sample. The kit and pin checks find each library's corner from its name
 (`iris_seq_tt`) and fail when the library's voltage and temperature are not that corner's. The
 pin check also fails when that corner is not the one given with `--corner`.
 
@@ -131,16 +151,19 @@ run or a file that it cannot read or write. A run stopped by SIGTERM exits 143.
 | `make install` | makes `.venv` and installs the package with its test packages |
 | `make run` | measures the `run` sample and writes the three libraries and `doc/report.md` |
 | `make lib` | writes the three libraries again from the records in `build/` |
-| `make report` | writes `doc/report.md` again from the committed libraries and the records |
+| `make report` | runs the ladder check and writes `doc/report.md` again from the committed libraries, the records and the ladder check |
 | `make unit` | runs the unit tests |
 | `make sample` | measures the `ci` sample into `build/` and writes the three libraries under `build/lib/` |
-| `make checks` | runs the adapter, kit, pin (each corner) and synthesis checks |
+| `make checks` | runs the ladder, adapter, kit, pin (each corner) and synthesis checks |
 | `make check-pins` | runs the pin check at each corner without its second ngspice run |
 | `make check-adapter` | runs the adapter check on every cell of the `run` sample |
 | `make signoff` | runs `signoff run signoff/iris_cells.toml` |
-| `make test` | runs `unit`, `sample`, `checks` and `signoff` in that order |
+| `make test` | runs `unit`, `sample`, `study`, `checks` and `signoff` in that order |
 | `make pending` | prints `signoff/pending` |
 | `make benchmark` | runs `benchmarks/pincap.py` |
+| `make benchmark-ladder` | runs `benchmarks/ladder.py` |
+| `make benchmark-direct` | runs `benchmarks/direct_run.py` (after `make run` or `make sample`, since it reads the records) |
+| `make study` | runs the held-out slice of the study at tt |
 
 `make test` is the test command, and `.ci/run` calls it. `.ci/run` installs the Debian and
 Python packages that it uses into a fresh virtual environment, runs `make test` with an empty
@@ -159,13 +182,38 @@ own flavour's SEQ library at that corner.
 The pin is driven by an ideal ramp whose full-rail time is the slew over the span between the
 slew thresholds of the kit's header (0.8 for 10 % to 90 %). The source current is integrated from
 the start of the ramp until 200 ps after its end, and the charge over VDD is the capacitance of
-that edge. The ramp runs at a fixed largest step of a fiftieth of its full-rail time. Each point
-also checks that the source current at the end of the window is under 1 % of its peak, and fails
-naming the cell, pin, edge, state, corner, slew and copy when it is not, so a node still
-switching at the end of the window cannot cut the charge short. At ss the unselected scan input
-of SDFLx1_ASAP7_75t_SL (D with SE high, SI with SE low) gates a stack whose nodes float and leak
-for over a nanosecond, so its 80 ps points fail this check. `benchmarks/tail.py` shows the
-charge of such a state against longer tails.
+that edge. The ramp runs at a fixed largest step of a fiftieth of its full-rail time, and at
+most 4 ps, because a 16 ps step on a 640 ps clock edge of DFFHQNx2_ASAP7_75t_R (CLK falling,
+D=1, stored=0, tt) stopped with "timestep too small".
+
+The model cards enable gate tunnelling (`igcmod = 1`), so an input draws a static current of a
+few pA that is leakage, not capacitance. Each deck ends with an operating point of the final
+state, with the input at its final level and the storage nets (and, in a held copy, the held
+nets) forced through 1 kohm to where the last point left them. That gives the final static
+current. The charge of a point is the source charge less the initial static current (the
+transient's current at time zero) until the ramp's middle and the final one after it.
+
+Each point then checks that its charge has settled. The excess of the source current over the
+final static current is read at the middle and at the end of the tail. A decaying excess gives
+a time constant tau_d = (tail/2)/ln(I_mid/I_end), and the charge still to come, the end excess
+times tau_d, must be under 1 % of the point's charge. An excess that grows, holds or changes
+sign is charged over 3200 ps, the longest tail, in place of tau_d. A point that fails runs again
+with its tail doubled, at most four times (400, 800, 1600 and 3200 ps), and its value is the
+charge at the first tail where it settles. Each record keeps its tail, its charge still to come
+and its static currents, and `doc/report.md` counts the points by the tail at which they
+settled.
+
+At ss the unselected scan input of SDFLx1_ASAP7_75t_SL (D with SE high, SI with SE low) gates a
+stack whose nodes float and leak for over a nanosecond, and these states settle only at 1600 or
+3200 ps. SI rising in state CLK=0 D=0 SE=0 stored=1 at 20 ps reads 0.3958 fF at a 200 ps tail
+and settles at 0.4626 fF at 3200 ps, and a single run to 6400 ps reads 0.4626 fF
+(`benchmarks/tail.py --pin SI --state "CLK=0 D=0 SE=0 stored=1" --slew 20` and `pytest -s
+tests/test_pincap.py -k scan_input`, both at commit 8474316). `benchmarks/tail.py` prints the
+charge of one state against every tail.
+
+A point still unsettled at 3200 ps keeps its charge at each tail in its record. Its pin and edge
+are written only where its last charge lies more than 3 % below the largest settled state at the
+same slew, and otherwise the library writer stops, naming the cell, pin, edge, corner and state.
 
 Every static state of the other inputs and of the stored value is measured at 5, 10, 20, 40 and
 80 ps. The stored value of a latch that is opaque and not set by an asynchronous pin (RESETN or
@@ -183,6 +231,120 @@ recorded as the ramp-window capacitance for the ladder models.
 The Liberty value of a pin and edge is its largest state at 20 ps, `capacitance` is the larger
 of rise and fall, and `rise_capacitance_range` and `fall_capacitance_range` run from the least
 to the largest state at 20 ps. `doc/report.md` keeps every state.
+
+## The ladder and its load models
+
+A ladder has n equal resistors R and n + 1 equal capacitors C to ground, with n from 1 to 128.
+Node 0 is the head, where the ideal ramp is applied, and node n is the end, where the sink pin
+adds its end load C_L. The segment time constant is tau = RC.
+
+`iris/ladder.py` gives the port admittance Y_n(s) and the transfer to every node in closed form.
+The node recurrence has roots a and b = 1/a, and the textbook form with powers of a overflows at
+n = 128 above about 1e-10 s and 100 GHz. The code therefore writes every node voltage in powers
+of b alone (|b| < 1), with the end load folded into one factor, and keeps 1 - b from its own
+formula, so no digits are lost where b is within 1e-11 of one. The same module gives the first
+three moments of Y_n and the time response under an ideal ramp from the modal expansion of the
+tridiagonal system (`scipy.linalg.eigh_tridiagonal`). The effective capacitance C_eff is the
+charge that the ramp delivers until it reaches its final value, over VDD.
+
+`iris/loads.py` holds the reduced models, each of which gives C_eff under an ideal ramp of
+full-rail time t_w and a response at every node.
+
+| Method | C_eff | Nodes inside the chain |
+|---|---|---|
+| `admittance` | the exact ladder with its end load | exact, from the modal solution |
+| `lumped` | (n + 1)C + C_L | every node at the head voltage |
+| `two_term` | (n + 1)C + C_L - n(n + 1)RC^2/(2 t_w) | every node at the head voltage |
+| `two_term_moment` | (n + 1)C + C_L less the exact second moment of Y_n over t_w | every node at the head voltage |
+| `two_node` | the first two nodes (C, R, C), the rest removed | nodes 0 and 1, the rest held at the start level |
+| `regime` | the method that the regime rule picks | as that method |
+
+The two_term window closes just before the ramp's end corner, so only the start corner's step
+of dV/dt counts in its second-derivative term. The exact second moment with the end load is
+R(C^2 n(n + 1)(2n + 1)/6 + C C_L n(n + 1) + C_L^2 n), which equals the paper's coefficient only
+at n = 1 without a load.
+
+The end load C_L is the sink pin's ramp-window capacitance from its records, for one pin, edge
+and state, interpolated linearly in log slew. The lumped and two-term models read it at the head
+slew, because they put the end node at the head voltage. The admittance model reads it at the
+exact end slew, found by passes from the head slew that stop when two agree within 0.5 % (at most
+ten), where a pass outside the records holds the nearest one. Nothing is extrapolated. A slew
+below the fastest record is refused. A slew past the slowest record takes that record only where
+doubling and halving it both move the exact ladder's C_eff by under 0.1 %, and otherwise the
+point is refused. Either refusal names the pin, the slew and that change of C_eff.
+
+`iris/regime.py` holds the paper's regime rule. With the transient step s = t_w/200 and the
+window d = t_w, a segment is small when tau < s/alpha, large when tau > alpha d, and of the same
+order between. alpha is 10, and the sweep runs over 1, 2, 5, 10, 20, 50 and 100, both read from
+`spec/acceptance.toml`.
+
+| Regime | Methods claimed | The regime method uses |
+|---|---|---|
+| small | admittance, lumped, two_term, two_term_moment, regime | two_term |
+| same order | admittance, regime | the full ladder |
+| large | admittance, two_node, regime | two_node |
+
+The rule judges one segment. The chain column applies the same rule to the chain's Elmore time
+constant n(n + 1)tau/2, and the route class is short below kappa = n(n + 1)tau/(2 t_w) = 0.03 and
+long above it.
+
+`iris check ladder` compares the formulas with ngspice. An `.ac` sweep at 20 log-spaced
+frequencies from 1 MHz to 1 THz, for n = 4, 6, 24, 100 and 128 at six segment time constants from
+1e-17 to 3e-9 s, must match Y_n and the transfer to nodes (kn + 2)//4 (k = 1, 2, 3) and n within
+0.1 % in magnitude and 0.1 degree in phase. Where the exact value lies below the normal double
+range, ngspice must lie there too. At one point of each regime an ngspice transient of the
+ladder alone must match the modal head charge at t_w within 0.1 %, and the end node's 50 %
+crossing within 0.1 % or one transient step. The first transient runs at the fixed step t_w/200
+until t_w, and the second from zero at a largest step of a 2000th of twice the end crossing plus
+the ramp. The check writes `build/ladder/check.json`, from which `make report` writes its
+section of `doc/report.md`.
+
+## The study
+
+`iris study` runs direct ngspice runs of a ladder with the cell's transistor netlist as its end
+and compares every load model with them. The sink is one state of the pin, the state that sets
+the pin's Liberty value on that edge at 20 ps, held as the pin capacitance decks hold it, and
+every model reads its end load from that same state's records. A point given by its segment
+time constant uses C = 0.1845 fF (one micron of M2) and R = tau/C, and C = 2 fF from 1e-10 s up.
+
+A deck holds one cell, pin, edge, state, corner, n and tau, with the slews as points. Each slew
+is two transients in the same session. The first runs at the fixed step t_w/200 until the ramp
+ends and gives the head charge, so C_eff and the rule's step come from the same run. The second
+starts again from zero, at a largest step of a 2000th of twice the end node's crossing plus the
+ramp (from the modal solution with the admittance model's end load), and gives the 50 %
+crossing of nodes (kn + 2)//4 (k = 1, 2, 3) and n. The deck saves only the vectors that it reads
+and destroys each point's plot.
+
+You run any set of points with, for example:
+
+```
+.venv/bin/iris study --pins DLLx1_ASAP7_75t_R/D --n 10 --tau 2e-14 --slews 25 --edges fall
+```
+
+It prints for each point the direct C_eff, each method's C_eff and error with whether the rule
+claims it (and whether the chain column would), the regime at every alpha of the sweep, and
+kappa with its route class, and writes `build/study/points.json`. A point is refused, naming the
+value, when n lies outside 1 to 128, tau or a slew is not above zero, or the pin or corner is
+unknown. The records of the sink's cell at that corner must hold the slews that the ladder puts
+at its end: the `run` and `ci` samples carry 5 to 640 ps at tt on DFFHQNx2_ASAP7_75t_R CLK and D,
+DLLx1_ASAP7_75t_R D, DHLx2_ASAP7_75t_L D, ICGx3_ASAP7_75t_L ENA, SDFLx1_ASAP7_75t_SL SE and
+DFFASRHQNx1_ASAP7_75t_R SETN.
+
+`make study` runs the held-out slice at tt: those six pins apart from DFFHQNx2_ASAP7_75t_R D,
+n = 6, 24 and 100, the six segment time constants from 1e-17 to 3e-9 s, slews of 15, 33 and
+60 ps and both edges (648 points in 216 decks), into `build/study/slice.json`. No value of the
+slice chose a constant of any model, a threshold or alpha. `iris check study` then runs the gate
+on it.
+
+| Gate rule | |
+|---|---|
+| Bound | C_eff within 3 % or 0.05 fF of the direct run, whichever is larger, at every point where the rule at alpha = 10 claims the method |
+| Unit | a model: one method on one route class (short below kappa = 0.03, long above) at one corner |
+| Listed | a model that misses stands on `signoff/pending` as `study:METHOD/CLASS/CORNER` with its figures, and is left out of every boundary option of its class and corner |
+| Fails | a miss of a model that is not listed, a listed model that passes or was not judged, a judged corner at which a method has no claimed point, and no rows at all |
+
+The gate never stands on the pending list. Points outside the claimed regime, the chain column
+and the errors inside the chain are reported in `doc/report.md` and not gated.
 
 ## Runs, the cache and the records
 
@@ -215,29 +377,40 @@ again.
 
 Each records file carries the digest of the measuring code (`iris/run.py`, `iris/pincap.py`,
 `iris/kit.py`, `iris/templates/pincap.sp` and `iris/cells.toml`) and the plan that made it (the
-slews of each pin and whether its held copies ran). Before anything reads records, they are
-checked against that digest, the cell table and the plan: every pin, edge, state and slew of the
-plan must stand exactly once with finite values, and static and Miller parts stand exactly where
-held copies ran. Records of other code, or with a state missing, stop the reader with the file
-and the record named. Every file is written through a temporary name of its own and renamed into
-place, so runs started together in one clone do not disturb each other.
+slews of each pin and whether its held copies ran). It is sealed with the SHA-256 of its cell,
+corner, code digest, plan and records (JSON with sorted keys), and with the SHA-256 of each kit
+file that made its values: the cell netlist in `build/netlists/`, the corner's model card and the
+OSDI binary. Before anything reads records, they are checked against the code's digest, the cell
+table and the plan: every pin, edge, state and slew of the plan must stand exactly once with finite
+values, and static and Miller parts stand exactly where held copies ran. The seal must then match
+the file's content and the kit files as they are now. Records of other code, with a state
+missing, with a value edited, without a seal or made from another version of a kit file stop the
+reader with the file named, and the record or kit file that differs. Run `iris pincap` again to
+write them anew: a changed kit file changes the cache key of every deck that read it, so those
+decks run again and the others come from the cache. Every file is written through a temporary
+name of its own and renamed into place, so runs started together in one clone do not disturb each
+other.
 
 ## Checks
 
 | Check | Command | Bound |
 |---|---|---|
+| ladder | `iris check ladder` | Y_n and the probe-node transfers within 0.1 % and 0.1 degree of ngspice `.ac`; head charge within 0.1 % and end crossing within 0.1 % or one step of an ngspice transient, at one point of each regime |
 | adapter | `iris check adapter` | every device's model, L and nfin equal to the kit's |
-| kit | `iris check kit --lib LIB ...` | median error of `rise_capacitance` and `fall_capacitance` against the kit's NLDM tables at most 25 %, over every cell, pin, edge and corner together |
-| pins | `iris check pins --corner C --lib LIB` | every rise and fall capacitance and both ends of each range within 0.5 % of its record, and at tt DFFHQNx2_ASAP7_75t_R D within 0.5 % of a second ngspice run |
+| kit | `iris check kit --lib LIB ...` | median error of `rise_capacitance` and `fall_capacitance` against the kit's NLDM tables at most 25 %, over every cell, pin, edge and corner together; every cell of the cell table in each library |
+| pins | `iris check pins --corner C --lib LIB` | every cell of the cell table and every measured pin in the library; every rise and fall capacitance and both ends of each range within 0.5 % of its record, and at tt DFFHQNx2_ASAP7_75t_R D within 0.5 % of a second ngspice run |
 | synthesis | `python -m iris.checks.synth --liberty LIB` | every register of `synth/regs.v` maps to DFFHQNx2_ASAP7_75t_R, the rising-edge ones clocked straight from `clk` and the falling-edge one through one inverter |
 
 The kit check also prints each corner's median and both ends of every range beside the kit's,
 and these are not gated. The pin check runs at every corner in CI and fails on a library value
-that has no record from the same build and on records made by other measuring code, so a library
-that was not rebuilt with the current measurement code cannot pass it. `signoff` compares each
-pin capacitance with its own charge over swing only within a factor of 1.35, which is why the pin
-check holds the tighter bound. `signoff` judges the three libraries at their corners, and its
-`[[rebuilt]]` items hold each committed library to the one that CI rebuilds within 1 %.
+that has no record from the same build, on records made by other measuring code or other kit
+files, on records edited after they were written and on a cell or measured pin that the library
+lacks, so a library that was not rebuilt from the current records of every cell cannot pass it.
+The kit check fails on a missing cell too, and both name the library, cell and pins of each
+missing cell. `signoff` compares each pin capacitance with its own charge over swing only within
+a factor of 1.35, which is why the pin check holds the tighter bound. `signoff` judges the three
+libraries at their corners, and its `[[rebuilt]]` items hold each committed library to the one
+that CI rebuilds within 1 %.
 
 `synth/regs.v` holds four rising-edge registers and one falling-edge register. Yosys maps the
 falling-edge register to DFFHQNx2_ASAP7_75t_R with an inverter on its clock, which stays a Yosys
@@ -256,12 +429,13 @@ build, and requires the named check or command to fail there.
 | `ff_as_pf` | `tests/faults/ff_as_pf.patch` writes the unit as pF | `signoff` arcs, on the capacitances |
 | `icg_length` | `tests/faults/icg_length.py` doubles L of each device that ENA gates in `build/netlists/ICGx3_ASAP7_75t_L.sp` and characterises the cell again at tt | `signoff` rebuilt on `lib/iris_seq_tt.lib`, where ENA reads 0.5297 fF against 0.4370 fF (`signoff run` in `.ci/run` at commit f9030d3) |
 | `icg_length_adapter` | the same script with `--edit-only` | the adapter check, naming device NM0 |
+| `two_term_sign` | `tests/faults/two_term_sign.patch` flips the sign of the second-derivative term of two_term | `test_two_term_matches_hand_calculation` of `tests/test_loads.py`, by name |
 
 ## Layout
 
 | Path | Contents |
 |---|---|
-| `iris/` | the package: kit adapter, runner, pin capacitance, Liberty writer, command line |
+| `iris/` | the package: kit adapter, runner, pin capacitance, Liberty writer, ladder, load models, regime rule, command line |
 | `iris/templates/` | SPICE deck and Liberty templates |
 | `iris/cells.toml` | the cells, their functions and their storage nets |
 | `iris/samples.toml` | the `run` and `ci` samples of pin capacitance |
@@ -270,5 +444,5 @@ build, and requires the named check or command to fail there.
 | `signoff/` | the `signoff` configuration, the locked limits and the pending list |
 | `spec/acceptance.toml` | the specification's figures (locked) |
 | `tests/` | unit tests; `tests/cases/` holds inputs written here, `tests/faults/` the planted faults |
-| `benchmarks/` | `benchmarks/pincap.py` (run with `make benchmark`), `benchmarks/scan_flop.py` and `benchmarks/tail.py` |
+| `benchmarks/` | `benchmarks/pincap.py` (run with `make benchmark`), `benchmarks/ladder.py` (run with `make benchmark-ladder`), `benchmarks/direct_run.py` (run with `make benchmark-direct`), `benchmarks/scan_flop.py` and `benchmarks/tail.py` |
 | `doc/` | the design review table, the report and the benchmark figures |

@@ -145,8 +145,11 @@ be split further.
 
 ## Charge against the tail
 
-The end-current check fails the 80 ps points of SDFLx1_ASAP7_75t_SL D (with SE high) and SI
-(with SE low) at ss (case C6 of the design review). `benchmarks/tail.py` runs the full copy of
+The end-current check of commit 5a4c1ad failed the 80 ps points of SDFLx1_ASAP7_75t_SL D (with
+SE high) and SI (with SE low) at ss (case C6 of the design review). That check has since been
+replaced by the settle check (case R10), and the script now prints each tail's charge less the
+static current and its charge still to come. The table below is the earlier script's, at the
+earlier commit. `benchmarks/tail.py` runs the full copy of
 one such state with the product's 200 ps tail and with longer ones. The figures below were
 printed by `/work/main/.venv/bin/python benchmarks/tail.py` (its defaults: D rising, CLK=0 SE=1
 SI=0 stored=1, ss, 80 ps) at commit 5a4c1ad.
@@ -164,3 +167,73 @@ same state reads 0.3674 fF with an end current of 0.33 % of its peak, between th
 (0.3451 fF) and the largest (0.5237 fF) of D rising at ss in the records of the clean-clone
 `make run` at commit 5a4c1ad, so it
 sets neither end of the written range.
+
+With the settle check, `.venv/bin/python benchmarks/tail.py --pin SI --state "CLK=0 D=0 SE=0
+stored=1" --slew 20` at commit 8474316 (SDFLx1_ASAP7_75t_SL SI rising at ss, the state of case
+R10) printed this. The static current is the charge taken out, and the state settles only at
+the last tail.
+
+| Tail (ps) | Total (fF) | Ramp window (fF) | Static current (fF) | To come (%) | Settled |
+|---|---|---|---|---|---|
+| 200 | 0.3958 | 0.3815 | +0.00000 | 175.64 | no |
+| 400 | 0.4055 | 0.3815 | +0.00001 | 129.72 | no |
+| 800 | 0.4243 | 0.3815 | +0.00002 | 81.79 | no |
+| 1600 | 0.4554 | 0.3815 | +0.00004 | 7.34 | no |
+| 3200 | 0.4626 | 0.3815 | +0.00007 | 0.00 | yes |
+
+## Load models against one ngspice ladder run
+
+`benchmarks/ladder.py` (run with `make benchmark-ladder`) times the six load methods of
+`iris/loads.py` over the design grid of the study, and one ngspice run of the ladder alone at
+the grid's largest n. The grid holds 84 ladders (n = 4, 8, 16, 32, 64 and 128, at each of the
+six segment time constants and each of eight M2 and M3 routes of 20, 50, 100 and 200 um), four
+slews (10, 20, 40 and 80 ps) and both edges, 672 points in all. The end load is a fixed 0.56 fF
+capacitor, because the benchmark reads no pin records. The ngspice run is the two-transient deck
+of `iris check ladder` at n = 128, tau = 1e-11 s and 20 ps, from a fresh folder so that nothing
+comes from the cache. Model time is the Python process's CPU time, and ngspice time is the
+child's user and system time.
+
+The figures below are the medians of three runs of `.venv/bin/python benchmarks/ladder.py`
+under `taskset -c 7` at commit 1d23001.
+
+| Method | CPU over 672 points (s) |
+|---|---|
+| admittance | 2.434 |
+| lumped | 0.007 |
+| two_term | 0.007 |
+| two_term_moment | 0.039 |
+| two_node | 0.099 |
+| regime | 1.401 |
+| all six | 3.947 |
+| one ngspice run of the ladder, n = 128 | 0.079 |
+
+All six methods over the whole grid cost about 52 ngspice runs of the bare ladder (47.0, 52.0
+and 52.1 in the three runs). The admittance method takes most of it, because it finds the exact
+end slew by passes, and each pass solves for two crossings of the end node. The regime method
+calls it wherever the rule finds the same order.
+
+## Direct run in one transient and in two
+
+`benchmarks/direct_run.py` runs one point of the study, DFFHQNx2_ASAP7_75t_R CLK rising at tt
+with n = 100, tau = 1e-11 s and a 15 ps slew, in the study's own deck and in two other forms.
+The two-transient form is the product: the head charge at the fixed step t_w/200 until the ramp
+ends, then the crossings from zero at a largest step of a 2000th of the stop time. The
+one-transient form runs the whole point at the fixed step t_w/200 until the end node crosses.
+The third form is the product with its second transient at half its step. Every ngspice ran
+under `/usr/bin/time` from a fresh folder, so nothing came from the cache. Time points are each
+transient's `length(time)`, CPU is the child's user and system time, and peak memory is
+`/usr/bin/time`'s maximum resident set.
+
+The figures below were printed by `.venv/bin/python benchmarks/direct_run.py` under
+`taskset -c 7` at commit 863f1c0, with the time-point count that commit 6e6a930 added to the script.
+
+| Form | Time points | CPU (s) | Peak memory (kB) | C_eff (fF) | End crossing (ps) |
+|---|---|---|---|---|---|
+| two transients (the product) | 1370 | 1.7 | 13,764 | 0.30093 | 41302.3 |
+| one fixed-step transient | 440,667 | 282.4 | 54,616 | 0.30093 | 41301.2 |
+| two transients, second at half its step | 2395 | 1.5 | 13,568 | 0.30093 | 41301.7 |
+
+The two forms agree on C_eff to five digits and on the end crossing within 1.1 ps of 41.3 ns.
+The one-transient form costs about 166 times the CPU and four times the memory, although it
+saves only the vectors that the deck reads. Halving the second transient's step moves the end
+crossing by 0.0015 %, under the 0.1 % that the study needs.

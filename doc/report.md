@@ -8,7 +8,7 @@ The median error of the per-cell libraries against the kit's shipped NLDM pin ca
 1.09 % over 102 pin edges, every cell, pin, edge and corner taken together. The limit
 is 25 % for plain netlists, and it gates `rise_capacitance` and `fall_capacitance` only.
 These figures were made by `make report` (which runs `iris report --lib lib/iris_seq_tt.lib lib/iris_seq_ff.lib lib/iris_seq_ss.lib`) at commit
-c17f977.
+e98c772, with uncommitted changes in 2 files.
 
 | Corner | Median error (%) | Pin edges |
 |---|---|---|
@@ -29,13 +29,13 @@ kit's ranges and are not gated.
 | tt | DFFASRHQNx1_ASAP7_75t_R | RESETN | fall | 0.7539 | 0.7373 | +2.25 | 0.6071 to 0.7539 | 0.5941 to 0.7373 |
 | tt | DFFASRHQNx1_ASAP7_75t_R | SETN | rise | 1.0946 | 1.0772 | +1.61 | 0.8477 to 1.0946 | 0.8191 to 1.0772 |
 | tt | DFFASRHQNx1_ASAP7_75t_R | SETN | fall | 1.0969 | 1.0795 | +1.62 | 0.8330 to 1.0969 | 0.8072 to 1.0795 |
-| tt | DFFHQNx2_ASAP7_75t_R | CLK | rise | 0.4697 | 0.4749 | -1.09 | 0.4697 to 0.4697 | 0.3553 to 0.4749 |
+| tt | DFFHQNx2_ASAP7_75t_R | CLK | rise | 0.4697 | 0.4749 | -1.09 | 0.4696 to 0.4697 | 0.3553 to 0.4749 |
 | tt | DFFHQNx2_ASAP7_75t_R | CLK | fall | 0.4697 | 0.4745 | -1.01 | 0.4697 to 0.4697 | 0.3517 to 0.4745 |
-| tt | DFFHQNx2_ASAP7_75t_R | D | rise | 0.5614 | 0.5590 | +0.43 | 0.4491 to 0.5614 | 0.4988 to 0.5590 |
+| tt | DFFHQNx2_ASAP7_75t_R | D | rise | 0.5613 | 0.5590 | +0.40 | 0.4491 to 0.5613 | 0.4988 to 0.5590 |
 | tt | DFFHQNx2_ASAP7_75t_R | D | fall | 0.5557 | 0.5559 | -0.04 | 0.4479 to 0.5557 | 0.4851 to 0.5559 |
 | tt | DHLx2_ASAP7_75t_L | CLK | rise | 0.4839 | 0.4946 | -2.16 | 0.4839 to 0.4839 | 0.3822 to 0.4946 |
 | tt | DHLx2_ASAP7_75t_L | CLK | fall | 0.4840 | 0.4902 | -1.27 | 0.4840 to 0.4840 | 0.3744 to 0.4902 |
-| tt | DHLx2_ASAP7_75t_L | D | rise | 0.5807 | 0.5854 | -0.81 | 0.4655 to 0.5807 | 0.4625 to 0.5854 |
+| tt | DHLx2_ASAP7_75t_L | D | rise | 0.5807 | 0.5854 | -0.81 | 0.4654 to 0.5807 | 0.4625 to 0.5854 |
 | tt | DHLx2_ASAP7_75t_L | D | fall | 0.5759 | 0.5817 | -0.99 | 0.4629 to 0.5759 | 0.4646 to 0.5817 |
 | tt | DLLx1_ASAP7_75t_R | CLK | rise | 0.4704 | 0.4763 | -1.24 | 0.4703 to 0.4704 | 0.3585 to 0.4763 |
 | tt | DLLx1_ASAP7_75t_R | CLK | fall | 0.4704 | 0.4799 | -1.98 | 0.4704 to 0.4704 | 0.3509 to 0.4799 |
@@ -43,40 +43,40 @@ kit's ranges and are not gated.
 | tt | DLLx1_ASAP7_75t_R | D | fall | 0.5526 | 0.5578 | -0.93 | 0.4410 to 0.5526 | 0.4394 to 0.5578 |
 | tt | ICGx3_ASAP7_75t_L | CLK | rise | 2.1763 | 2.2042 | -1.27 | 1.6673 to 2.1763 | 1.5405 to 2.2042 |
 | tt | ICGx3_ASAP7_75t_L | CLK | fall | 2.2453 | 2.2694 | -1.06 | 1.6487 to 2.2453 | 1.5839 to 2.2694 |
-| tt | ICGx3_ASAP7_75t_L | ENA | rise | 0.4370 | 0.4420 | -1.13 | 0.2647 to 0.4370 | 0.3555 to 0.4420 |
+| tt | ICGx3_ASAP7_75t_L | ENA | rise | 0.4370 | 0.4420 | -1.14 | 0.4369 to 0.4370 | 0.3555 to 0.4420 |
 | tt | ICGx3_ASAP7_75t_L | ENA | fall | 0.4369 | 0.4420 | -1.14 | 0.2542 to 0.4369 | 0.3090 to 0.4420 |
 | tt | ICGx3_ASAP7_75t_L | SE | rise | 0.4315 | 0.4397 | -1.85 | 0.3465 to 0.4315 | 0.3704 to 0.4397 |
 | tt | ICGx3_ASAP7_75t_L | SE | fall | 0.4346 | 0.4444 | -2.19 | 0.3503 to 0.4346 | 0.3700 to 0.4444 |
 | tt | SDFLx1_ASAP7_75t_SL | CLK | rise | 0.4805 | 0.4878 | -1.49 | 0.4805 to 0.4805 | 0.3878 to 0.4878 |
 | tt | SDFLx1_ASAP7_75t_SL | CLK | fall | 0.4806 | 0.4877 | -1.47 | 0.4805 to 0.4806 | 0.3799 to 0.4877 |
-| tt | SDFLx1_ASAP7_75t_SL | D | rise | 0.5696 | 0.5670 | +0.45 | 0.3644 to 0.5696 | 0.4683 to 0.5670 |
+| tt | SDFLx1_ASAP7_75t_SL | D | rise | 0.5696 | 0.5670 | +0.45 | 0.3656 to 0.5696 | 0.4683 to 0.5670 |
 | tt | SDFLx1_ASAP7_75t_SL | D | fall | 0.5745 | 0.5725 | +0.35 | 0.3779 to 0.5745 | 0.5044 to 0.5725 |
 | tt | SDFLx1_ASAP7_75t_SL | SE | rise | 1.4458 | 1.4602 | -0.99 | 1.1338 to 1.4458 | 1.2286 to 1.4602 |
 | tt | SDFLx1_ASAP7_75t_SL | SE | fall | 1.4486 | 1.4628 | -0.97 | 1.1454 to 1.4486 | 1.1852 to 1.4628 |
-| tt | SDFLx1_ASAP7_75t_SL | SI | rise | 0.6064 | 0.6086 | -0.37 | 0.3927 to 0.6064 | 0.4965 to 0.6086 |
+| tt | SDFLx1_ASAP7_75t_SL | SI | rise | 0.6066 | 0.6086 | -0.33 | 0.3940 to 0.6066 | 0.4965 to 0.6086 |
 | tt | SDFLx1_ASAP7_75t_SL | SI | fall | 0.6100 | 0.6139 | -0.63 | 0.3880 to 0.6100 | 0.5093 to 0.6139 |
 | ff | DFFASRHQNx1_ASAP7_75t_R | CLK | rise | 0.4997 | 0.5032 | -0.69 | 0.4996 to 0.4997 | 0.3828 to 0.5032 |
 | ff | DFFASRHQNx1_ASAP7_75t_R | CLK | fall | 0.4997 | 0.5030 | -0.65 | 0.4997 to 0.4997 | 0.3838 to 0.5030 |
 | ff | DFFASRHQNx1_ASAP7_75t_R | D | rise | 0.6237 | 0.6234 | +0.04 | 0.5081 to 0.6237 | 0.5594 to 0.6234 |
-| ff | DFFASRHQNx1_ASAP7_75t_R | D | fall | 0.6202 | 0.6205 | -0.04 | 0.5082 to 0.6202 | 0.5451 to 0.6205 |
+| ff | DFFASRHQNx1_ASAP7_75t_R | D | fall | 0.6202 | 0.6205 | -0.04 | 0.5083 to 0.6202 | 0.5451 to 0.6205 |
 | ff | DFFASRHQNx1_ASAP7_75t_R | RESETN | rise | 0.8161 | 0.8029 | +1.64 | 0.6709 to 0.8161 | 0.6975 to 0.8029 |
 | ff | DFFASRHQNx1_ASAP7_75t_R | RESETN | fall | 0.8172 | 0.8003 | +2.12 | 0.6658 to 0.8172 | 0.6592 to 0.8003 |
 | ff | DFFASRHQNx1_ASAP7_75t_R | SETN | rise | 1.1774 | 1.1621 | +1.31 | 0.9256 to 1.1774 | 0.9088 to 1.1621 |
 | ff | DFFASRHQNx1_ASAP7_75t_R | SETN | fall | 1.1813 | 1.1645 | +1.45 | 0.9113 to 1.1813 | 0.9035 to 1.1645 |
 | ff | DFFHQNx2_ASAP7_75t_R | CLK | rise | 0.5116 | 0.5174 | -1.13 | 0.5115 to 0.5116 | 0.4055 to 0.5174 |
 | ff | DFFHQNx2_ASAP7_75t_R | CLK | fall | 0.5117 | 0.5220 | -1.97 | 0.5116 to 0.5117 | 0.4046 to 0.5220 |
-| ff | DFFHQNx2_ASAP7_75t_R | D | rise | 0.6227 | 0.6216 | +0.18 | 0.5071 to 0.6227 | 0.5621 to 0.6216 |
+| ff | DFFHQNx2_ASAP7_75t_R | D | rise | 0.6226 | 0.6216 | +0.16 | 0.5071 to 0.6226 | 0.5621 to 0.6216 |
 | ff | DFFHQNx2_ASAP7_75t_R | D | fall | 0.6192 | 0.6194 | -0.03 | 0.5073 to 0.6192 | 0.5480 to 0.6194 |
 | ff | DHLx2_ASAP7_75t_L | CLK | rise | 0.5295 | 0.5365 | -1.30 | 0.5295 to 0.5295 | 0.4388 to 0.5365 |
 | ff | DHLx2_ASAP7_75t_L | CLK | fall | 0.5295 | 0.5365 | -1.29 | 0.5295 to 0.5295 | 0.4320 to 0.5365 |
-| ff | DHLx2_ASAP7_75t_L | D | rise | 0.6481 | 0.6538 | -0.87 | 0.5285 to 0.6481 | 0.5256 to 0.6538 |
+| ff | DHLx2_ASAP7_75t_L | D | rise | 0.6481 | 0.6538 | -0.88 | 0.5285 to 0.6481 | 0.5256 to 0.6538 |
 | ff | DHLx2_ASAP7_75t_L | D | fall | 0.6446 | 0.6499 | -0.82 | 0.5269 to 0.6446 | 0.5296 to 0.6499 |
 | ff | DLLx1_ASAP7_75t_R | CLK | rise | 0.5124 | 0.5197 | -1.41 | 0.5123 to 0.5124 | 0.4140 to 0.5197 |
 | ff | DLLx1_ASAP7_75t_R | CLK | fall | 0.5124 | 0.5267 | -2.71 | 0.5123 to 0.5124 | 0.4052 to 0.5267 |
 | ff | DLLx1_ASAP7_75t_R | D | rise | 0.6200 | 0.6263 | -1.01 | 0.5008 to 0.6200 | 0.4972 to 0.6263 |
 | ff | DLLx1_ASAP7_75t_R | D | fall | 0.6163 | 0.6218 | -0.90 | 0.5005 to 0.6163 | 0.4979 to 0.6218 |
-| ff | ICGx3_ASAP7_75t_L | CLK | rise | 2.3905 | 2.4243 | -1.39 | 1.7950 to 2.3905 | 1.7218 to 2.4243 |
-| ff | ICGx3_ASAP7_75t_L | CLK | fall | 2.4614 | 2.4911 | -1.19 | 1.7788 to 2.4614 | 1.8069 to 2.4911 |
+| ff | ICGx3_ASAP7_75t_L | CLK | rise | 2.3905 | 2.4243 | -1.40 | 1.7949 to 2.3905 | 1.7218 to 2.4243 |
+| ff | ICGx3_ASAP7_75t_L | CLK | fall | 2.4613 | 2.4911 | -1.19 | 1.7788 to 2.4613 | 1.8069 to 2.4911 |
 | ff | ICGx3_ASAP7_75t_L | ENA | rise | 0.4826 | 0.4884 | -1.17 | 0.2890 to 0.4826 | 0.4109 to 0.4884 |
 | ff | ICGx3_ASAP7_75t_L | ENA | fall | 0.4824 | 0.4884 | -1.23 | 0.2785 to 0.4824 | 0.3507 to 0.4884 |
 | ff | ICGx3_ASAP7_75t_L | SE | rise | 0.4767 | 0.4854 | -1.80 | 0.3887 to 0.4767 | 0.4219 to 0.4854 |
@@ -96,892 +96,1016 @@ kit's ranges and are not gated.
 | ss | DFFASRHQNx1_ASAP7_75t_R | RESETN | rise | 0.7159 | 0.7040 | +1.69 | 0.5770 to 0.7159 | 0.5876 to 0.7040 |
 | ss | DFFASRHQNx1_ASAP7_75t_R | RESETN | fall | 0.7143 | 0.7011 | +1.89 | 0.5726 to 0.7143 | 0.5483 to 0.7011 |
 | ss | DFFASRHQNx1_ASAP7_75t_R | SETN | rise | 1.0440 | 1.0264 | +1.71 | 0.7993 to 1.0440 | 0.7576 to 1.0264 |
-| ss | DFFASRHQNx1_ASAP7_75t_R | SETN | fall | 1.0441 | 1.0259 | +1.77 | 0.7870 to 1.0441 | 0.7395 to 1.0259 |
+| ss | DFFASRHQNx1_ASAP7_75t_R | SETN | fall | 1.0440 | 1.0259 | +1.77 | 0.7870 to 1.0440 | 0.7395 to 1.0259 |
 | ss | DFFHQNx2_ASAP7_75t_R | CLK | rise | 0.4424 | 0.4482 | -1.30 | 0.4423 to 0.4424 | 0.3227 to 0.4482 |
 | ss | DFFHQNx2_ASAP7_75t_R | CLK | fall | 0.4424 | 0.4466 | -0.93 | 0.4424 to 0.4424 | 0.3191 to 0.4466 |
 | ss | DFFHQNx2_ASAP7_75t_R | D | rise | 0.5248 | 0.5251 | -0.06 | 0.4164 to 0.5248 | 0.4507 to 0.5251 |
 | ss | DFFHQNx2_ASAP7_75t_R | D | fall | 0.5165 | 0.5191 | -0.49 | 0.4118 to 0.5165 | 0.4420 to 0.5191 |
-| ss | DHLx2_ASAP7_75t_L | CLK | rise | 0.4543 | 0.4598 | -1.21 | 0.4542 to 0.4543 | 0.3431 to 0.4598 |
+| ss | DHLx2_ASAP7_75t_L | CLK | rise | 0.4543 | 0.4598 | -1.22 | 0.4542 to 0.4543 | 0.3431 to 0.4598 |
 | ss | DHLx2_ASAP7_75t_L | CLK | fall | 0.4543 | 0.4599 | -1.22 | 0.4543 to 0.4543 | 0.3358 to 0.4599 |
 | ss | DHLx2_ASAP7_75t_L | D | rise | 0.5393 | 0.5433 | -0.75 | 0.4295 to 0.5393 | 0.4237 to 0.5433 |
 | ss | DHLx2_ASAP7_75t_L | D | fall | 0.5334 | 0.5383 | -0.90 | 0.4249 to 0.5334 | 0.4256 to 0.5383 |
-| ss | DLLx1_ASAP7_75t_R | CLK | rise | 0.4431 | 0.4491 | -1.34 | 0.4430 to 0.4431 | 0.3225 to 0.4491 |
+| ss | DLLx1_ASAP7_75t_R | CLK | rise | 0.4430 | 0.4491 | -1.34 | 0.4430 to 0.4430 | 0.3225 to 0.4491 |
 | ss | DLLx1_ASAP7_75t_R | CLK | fall | 0.4431 | 0.4514 | -1.84 | 0.4430 to 0.4431 | 0.3163 to 0.4514 |
 | ss | DLLx1_ASAP7_75t_R | D | rise | 0.5221 | 0.5259 | -0.71 | 0.4101 to 0.5221 | 0.4023 to 0.5259 |
 | ss | DLLx1_ASAP7_75t_R | D | fall | 0.5134 | 0.5182 | -0.92 | 0.4051 to 0.5134 | 0.4020 to 0.5182 |
 | ss | ICGx3_ASAP7_75t_L | CLK | rise | 2.0363 | 2.0637 | -1.33 | 1.5811 to 2.0363 | 1.3927 to 2.0637 |
 | ss | ICGx3_ASAP7_75t_L | CLK | fall | 2.1073 | 2.1293 | -1.03 | 1.5592 to 2.1073 | 1.4135 to 2.1293 |
-| ss | ICGx3_ASAP7_75t_L | ENA | rise | 0.4073 | 0.4122 | -1.19 | 0.2469 to 0.4073 | 0.3148 to 0.4122 |
+| ss | ICGx3_ASAP7_75t_L | ENA | rise | 0.4073 | 0.4122 | -1.19 | 0.4073 to 0.4073 | 0.3148 to 0.4122 |
 | ss | ICGx3_ASAP7_75t_L | ENA | fall | 0.4072 | 0.4126 | -1.30 | 0.2354 to 0.4072 | 0.2796 to 0.4126 |
 | ss | ICGx3_ASAP7_75t_L | SE | rise | 0.4039 | 0.4116 | -1.85 | 0.3220 to 0.4039 | 0.3353 to 0.4116 |
 | ss | ICGx3_ASAP7_75t_L | SE | fall | 0.4048 | 0.4143 | -2.29 | 0.3236 to 0.4048 | 0.3384 to 0.4143 |
 | ss | SDFLx1_ASAP7_75t_SL | CLK | rise | 0.4485 | 0.4547 | -1.36 | 0.4485 to 0.4485 | 0.3482 to 0.4547 |
 | ss | SDFLx1_ASAP7_75t_SL | CLK | fall | 0.4486 | 0.4552 | -1.45 | 0.4485 to 0.4486 | 0.3413 to 0.4552 |
 | ss | SDFLx1_ASAP7_75t_SL | D | rise | 0.5237 | 0.5192 | +0.87 | 0.3451 to 0.5237 | 0.4227 to 0.5192 |
-| ss | SDFLx1_ASAP7_75t_SL | D | fall | 0.5258 | 0.5234 | +0.47 | 0.3542 to 0.5258 | 0.4526 to 0.5234 |
+| ss | SDFLx1_ASAP7_75t_SL | D | fall | 0.5258 | 0.5234 | +0.47 | 0.3453 to 0.5258 | 0.4526 to 0.5234 |
 | ss | SDFLx1_ASAP7_75t_SL | SE | rise | 1.3517 | 1.3646 | -0.95 | 1.0641 to 1.3517 | 1.1019 to 1.3646 |
 | ss | SDFLx1_ASAP7_75t_SL | SE | fall | 1.3522 | 1.3659 | -1.00 | 1.0691 to 1.3522 | 1.0607 to 1.3659 |
-| ss | SDFLx1_ASAP7_75t_SL | SI | rise | 0.5608 | 0.5623 | -0.25 | 0.3734 to 0.5608 | 0.4532 to 0.5623 |
-| ss | SDFLx1_ASAP7_75t_SL | SI | fall | 0.5617 | 0.5653 | -0.64 | 0.3707 to 0.5617 | 0.4520 to 0.5653 |
+| ss | SDFLx1_ASAP7_75t_SL | SI | rise | 0.5608 | 0.5623 | -0.26 | 0.3734 to 0.5608 | 0.4532 to 0.5623 |
+| ss | SDFLx1_ASAP7_75t_SL | SI | fall | 0.5617 | 0.5653 | -0.64 | 0.3735 to 0.5617 | 0.4520 to 0.5653 |
+
+## Settling and static current
+
+Each point's charge is the source charge less the static current of the initial state until
+the ramp's middle and of the final state after it. A point is settled when the charge still to
+come, estimated from the decay of the excess current over the last half of the tail, is under
+1 % of its charge. An unsettled point runs again with its tail doubled. The first
+table counts the points of every pin, edge, state, slew and copy of the records by the tail at
+which they settled, and names those still unsettled at the last tail, which stand on the
+pending list. The second gives, for every Liberty value, the share of the charge that the
+static current carried and that was taken out of it.
+
+| Corner | 200 ps | 400 ps | 800 ps | 1600 ps | 3200 ps | Unsettled at 3200 ps | Unsettled points |
+|---|---|---|---|---|---|---|---|
+| tt | 1906 | 4 | 20 | 0 | 2 | 48 | ICGx3_ASAP7_75t_L/ENA rise CLK=0 SE=1 at 10 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=0 SE=1 at 20 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=0 SE=1 at 40 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=0 SE=1 at 320 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=0 SE=1 at 640 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=1 SE=1 stored=0 at 5 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=1 SE=1 stored=0 at 10 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=1 SE=1 stored=0 at 20 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=1 SE=1 stored=0 at 40 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=1 SE=1 stored=0 at 80 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=1 SE=1 stored=0 at 160 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=1 SE=1 stored=0 at 320 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=1 SE=1 stored=0 at 640 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=1 SE=1 stored=1 at 5 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=1 SE=1 stored=1 at 10 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=1 SE=1 stored=1 at 20 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=1 SE=1 stored=1 at 40 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=1 SE=1 stored=1 at 80 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=1 SE=1 stored=1 at 160 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=1 SE=1 stored=1 at 320 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=1 SE=1 stored=1 at 640 ps, SDFLx1_ASAP7_75t_SL/D rise CLK=0 SE=1 SI=0 stored=0 at 5 ps, SDFLx1_ASAP7_75t_SL/D rise CLK=0 SE=1 SI=0 stored=0 at 10 ps, SDFLx1_ASAP7_75t_SL/D rise CLK=0 SE=1 SI=0 stored=0 at 20 ps, SDFLx1_ASAP7_75t_SL/D rise CLK=0 SE=1 SI=0 stored=0 at 40 ps, SDFLx1_ASAP7_75t_SL/D rise CLK=0 SE=1 SI=0 stored=0 at 80 ps, SDFLx1_ASAP7_75t_SL/D rise CLK=0 SE=1 SI=0 stored=1 at 5 ps, SDFLx1_ASAP7_75t_SL/D rise CLK=0 SE=1 SI=0 stored=1 at 10 ps, SDFLx1_ASAP7_75t_SL/D rise CLK=0 SE=1 SI=0 stored=1 at 20 ps, SDFLx1_ASAP7_75t_SL/D rise CLK=0 SE=1 SI=0 stored=1 at 40 ps, SDFLx1_ASAP7_75t_SL/D rise CLK=0 SE=1 SI=0 stored=1 at 80 ps, SDFLx1_ASAP7_75t_SL/SE fall CLK=0 D=1 SI=1 stored=0 at 80 ps, SDFLx1_ASAP7_75t_SL/SE fall CLK=0 D=1 SI=1 stored=0 at 160 ps, SDFLx1_ASAP7_75t_SL/SE fall CLK=0 D=1 SI=1 stored=0 at 320 ps, SDFLx1_ASAP7_75t_SL/SE fall CLK=0 D=1 SI=1 stored=0 at 640 ps, SDFLx1_ASAP7_75t_SL/SE fall CLK=0 D=1 SI=1 stored=1 at 160 ps, SDFLx1_ASAP7_75t_SL/SE fall CLK=0 D=1 SI=1 stored=1 at 320 ps, SDFLx1_ASAP7_75t_SL/SE fall CLK=0 D=1 SI=1 stored=1 at 640 ps, SDFLx1_ASAP7_75t_SL/SI rise CLK=0 D=0 SE=0 stored=0 at 5 ps, SDFLx1_ASAP7_75t_SL/SI rise CLK=0 D=0 SE=0 stored=0 at 10 ps, SDFLx1_ASAP7_75t_SL/SI rise CLK=0 D=0 SE=0 stored=0 at 20 ps, SDFLx1_ASAP7_75t_SL/SI rise CLK=0 D=0 SE=0 stored=0 at 40 ps, SDFLx1_ASAP7_75t_SL/SI rise CLK=0 D=0 SE=0 stored=0 at 80 ps, SDFLx1_ASAP7_75t_SL/SI rise CLK=0 D=0 SE=0 stored=1 at 5 ps, SDFLx1_ASAP7_75t_SL/SI rise CLK=0 D=0 SE=0 stored=1 at 10 ps, SDFLx1_ASAP7_75t_SL/SI rise CLK=0 D=0 SE=0 stored=1 at 20 ps, SDFLx1_ASAP7_75t_SL/SI rise CLK=0 D=0 SE=0 stored=1 at 40 ps, SDFLx1_ASAP7_75t_SL/SI rise CLK=0 D=0 SE=0 stored=1 at 80 ps |
+| ff | 1681 | 1 | 1 | 0 | 0 | 21 | ICGx3_ASAP7_75t_L/ENA rise CLK=1 SE=1 stored=0 at 80 ps, SDFLx1_ASAP7_75t_SL/D rise CLK=0 SE=1 SI=0 stored=0 at 5 ps, SDFLx1_ASAP7_75t_SL/D rise CLK=0 SE=1 SI=0 stored=0 at 10 ps, SDFLx1_ASAP7_75t_SL/D rise CLK=0 SE=1 SI=0 stored=0 at 20 ps, SDFLx1_ASAP7_75t_SL/D rise CLK=0 SE=1 SI=0 stored=0 at 40 ps, SDFLx1_ASAP7_75t_SL/D rise CLK=0 SE=1 SI=0 stored=0 at 80 ps, SDFLx1_ASAP7_75t_SL/D rise CLK=0 SE=1 SI=0 stored=1 at 5 ps, SDFLx1_ASAP7_75t_SL/D rise CLK=0 SE=1 SI=0 stored=1 at 10 ps, SDFLx1_ASAP7_75t_SL/D rise CLK=0 SE=1 SI=0 stored=1 at 20 ps, SDFLx1_ASAP7_75t_SL/D rise CLK=0 SE=1 SI=0 stored=1 at 40 ps, SDFLx1_ASAP7_75t_SL/D rise CLK=0 SE=1 SI=0 stored=1 at 80 ps, SDFLx1_ASAP7_75t_SL/SI rise CLK=0 D=0 SE=0 stored=0 at 5 ps, SDFLx1_ASAP7_75t_SL/SI rise CLK=0 D=0 SE=0 stored=0 at 10 ps, SDFLx1_ASAP7_75t_SL/SI rise CLK=0 D=0 SE=0 stored=0 at 20 ps, SDFLx1_ASAP7_75t_SL/SI rise CLK=0 D=0 SE=0 stored=0 at 40 ps, SDFLx1_ASAP7_75t_SL/SI rise CLK=0 D=0 SE=0 stored=0 at 80 ps, SDFLx1_ASAP7_75t_SL/SI rise CLK=0 D=0 SE=0 stored=1 at 5 ps, SDFLx1_ASAP7_75t_SL/SI rise CLK=0 D=0 SE=0 stored=1 at 10 ps, SDFLx1_ASAP7_75t_SL/SI rise CLK=0 D=0 SE=0 stored=1 at 20 ps, SDFLx1_ASAP7_75t_SL/SI rise CLK=0 D=0 SE=0 stored=1 at 40 ps, SDFLx1_ASAP7_75t_SL/SI rise CLK=0 D=0 SE=0 stored=1 at 80 ps |
+| ss | 1608 | 21 | 10 | 20 | 30 | 15 | ICGx3_ASAP7_75t_L/ENA rise CLK=0 SE=1 at 5 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=0 SE=1 at 10 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=0 SE=1 at 20 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=0 SE=1 at 40 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=0 SE=1 at 80 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=1 SE=1 stored=0 at 5 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=1 SE=1 stored=0 at 10 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=1 SE=1 stored=0 at 20 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=1 SE=1 stored=0 at 40 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=1 SE=1 stored=0 at 80 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=1 SE=1 stored=1 at 5 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=1 SE=1 stored=1 at 10 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=1 SE=1 stored=1 at 20 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=1 SE=1 stored=1 at 40 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=1 SE=1 stored=1 at 80 ps |
+
+| Corner | Liberty values | Median change (%) | Largest change (%) |
+|---|---|---|---|
+| tt | 34 | 0.0003 | 0.0011 |
+| ff | 34 | 0.0003 | 0.0010 |
+| ss | 34 | 0.0004 | 0.0023 |
+| all | 102 | 0.0003 | 0.0023 |
 
 ## Every state at 20 ps
 
 Total, static and Miller capacitance of each measured state, and the ramp-window capacitance
-that the ladder models will use as the end load, all in fF. The last column is the source
-current at the end of the window as a share of its peak, which must stay under 1 %. The
-Liberty value of a pin and edge is the largest total.
+that the ladder models will use as the end load, all in fF. The tail is the one at which the
+full copy settled, the next column its charge still to come as a share of its charge, and the
+last the static current's charge that was taken out, in fF. The Liberty value of a pin and
+edge is the largest total.
 
-| Corner | Cell | Pin | Edge | State | Total | Static | Miller | Ramp window | End current (%) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | DFFASRHQNx1_ASAP7_75t_R | CLK | rise | D=0 RESETN=0 SETN=0 | 0.4577 | 0.3258 | +0.1319 | 0.3843 | 9.8e-05 |
-| tt | DFFASRHQNx1_ASAP7_75t_R | CLK | rise | D=0 RESETN=0 SETN=1 | 0.4577 | 0.3258 | +0.1319 | 0.3806 | 8.9e-05 |
-| tt | DFFASRHQNx1_ASAP7_75t_R | CLK | rise | D=0 RESETN=1 SETN=0 | 0.4577 | 0.3258 | +0.1319 | 0.3850 | 1.7e-04 |
-| tt | DFFASRHQNx1_ASAP7_75t_R | CLK | rise | D=0 RESETN=1 SETN=1 stored=0 | 0.4577 | 0.3258 | +0.1319 | 0.3807 | 9.2e-05 |
-| tt | DFFASRHQNx1_ASAP7_75t_R | CLK | rise | D=0 RESETN=1 SETN=1 stored=1 | 0.4577 | 0.3258 | +0.1319 | 0.3844 | 7.8e-05 |
-| tt | DFFASRHQNx1_ASAP7_75t_R | CLK | rise | D=1 RESETN=0 SETN=0 | 0.4577 | 0.3258 | +0.1319 | 0.3788 | 9.8e-05 |
-| tt | DFFASRHQNx1_ASAP7_75t_R | CLK | rise | D=1 RESETN=0 SETN=1 | 0.4577 | 0.3258 | +0.1319 | 0.3757 | 8.8e-05 |
-| tt | DFFASRHQNx1_ASAP7_75t_R | CLK | rise | D=1 RESETN=1 SETN=0 | 0.4577 | 0.3258 | +0.1319 | 0.3793 | 9.5e-05 |
-| tt | DFFASRHQNx1_ASAP7_75t_R | CLK | rise | D=1 RESETN=1 SETN=1 stored=0 | 0.4577 | 0.3258 | +0.1319 | 0.3763 | 1.4e-04 |
-| tt | DFFASRHQNx1_ASAP7_75t_R | CLK | rise | D=1 RESETN=1 SETN=1 stored=1 | 0.4577 | 0.3258 | +0.1319 | 0.3796 | 9.0e-05 |
-| tt | DFFASRHQNx1_ASAP7_75t_R | CLK | fall | D=0 RESETN=0 SETN=0 | 0.4577 | 0.3247 | +0.1331 | 0.3697 | 5.1e-04 |
-| tt | DFFASRHQNx1_ASAP7_75t_R | CLK | fall | D=0 RESETN=0 SETN=1 | 0.4577 | 0.3247 | +0.1331 | 0.3702 | 3.2e-04 |
-| tt | DFFASRHQNx1_ASAP7_75t_R | CLK | fall | D=0 RESETN=1 SETN=0 | 0.4577 | 0.3247 | +0.1331 | 0.3730 | 4.6e-04 |
-| tt | DFFASRHQNx1_ASAP7_75t_R | CLK | fall | D=0 RESETN=1 SETN=1 stored=0 | 0.4577 | 0.3247 | +0.1331 | 0.3707 | 3.1e-04 |
-| tt | DFFASRHQNx1_ASAP7_75t_R | CLK | fall | D=0 RESETN=1 SETN=1 stored=1 | 0.4577 | 0.3247 | +0.1331 | 0.3734 | 4.6e-04 |
-| tt | DFFASRHQNx1_ASAP7_75t_R | CLK | fall | D=1 RESETN=0 SETN=0 | 0.4577 | 0.3247 | +0.1331 | 0.3686 | 1.9e-04 |
-| tt | DFFASRHQNx1_ASAP7_75t_R | CLK | fall | D=1 RESETN=0 SETN=1 | 0.4577 | 0.3247 | +0.1331 | 0.3692 | 2.7e-05 |
-| tt | DFFASRHQNx1_ASAP7_75t_R | CLK | fall | D=1 RESETN=1 SETN=0 | 0.4577 | 0.3247 | +0.1331 | 0.3718 | 1.5e-04 |
-| tt | DFFASRHQNx1_ASAP7_75t_R | CLK | fall | D=1 RESETN=1 SETN=1 stored=0 | 0.4577 | 0.3247 | +0.1331 | 0.3696 | 2.8e-05 |
-| tt | DFFASRHQNx1_ASAP7_75t_R | CLK | fall | D=1 RESETN=1 SETN=1 stored=1 | 0.4577 | 0.3247 | +0.1331 | 0.3721 | 1.5e-04 |
-| tt | DFFASRHQNx1_ASAP7_75t_R | D | rise | CLK=0 RESETN=0 SETN=0 | 0.5624 | 0.4410 | +0.1214 | 0.5256 | 3.2e-02 |
-| tt | DFFASRHQNx1_ASAP7_75t_R | D | rise | CLK=0 RESETN=0 SETN=1 | 0.5623 | 0.4410 | +0.1213 | 0.5233 | 3.3e-02 |
-| tt | DFFASRHQNx1_ASAP7_75t_R | D | rise | CLK=0 RESETN=1 SETN=0 | 0.5623 | 0.4410 | +0.1213 | 0.5256 | 3.2e-02 |
-| tt | DFFASRHQNx1_ASAP7_75t_R | D | rise | CLK=0 RESETN=1 SETN=1 stored=0 | 0.5624 | 0.4410 | +0.1213 | 0.5233 | 3.3e-02 |
-| tt | DFFASRHQNx1_ASAP7_75t_R | D | rise | CLK=0 RESETN=1 SETN=1 stored=1 | 0.5625 | 0.4410 | +0.1214 | 0.5234 | 3.3e-02 |
-| tt | DFFASRHQNx1_ASAP7_75t_R | D | rise | CLK=1 RESETN=0 SETN=0 | 0.4520 | 0.4565 | -0.0045 | 0.4482 | 2.7e-02 |
-| tt | DFFASRHQNx1_ASAP7_75t_R | D | rise | CLK=1 RESETN=0 SETN=1 | 0.4520 | 0.4565 | -0.0045 | 0.4482 | 2.7e-02 |
-| tt | DFFASRHQNx1_ASAP7_75t_R | D | rise | CLK=1 RESETN=1 SETN=0 | 0.4501 | 0.4589 | -0.0088 | 0.4457 | 3.3e-02 |
-| tt | DFFASRHQNx1_ASAP7_75t_R | D | rise | CLK=1 RESETN=1 SETN=1 stored=0 | 0.4520 | 0.4565 | -0.0045 | 0.4482 | 2.7e-02 |
-| tt | DFFASRHQNx1_ASAP7_75t_R | D | rise | CLK=1 RESETN=1 SETN=1 stored=1 | 0.4501 | 0.4589 | -0.0088 | 0.4457 | 3.3e-02 |
-| tt | DFFASRHQNx1_ASAP7_75t_R | D | fall | CLK=0 RESETN=0 SETN=0 | 0.5567 | 0.4392 | +0.1174 | 0.5084 | 4.7e-02 |
-| tt | DFFASRHQNx1_ASAP7_75t_R | D | fall | CLK=0 RESETN=0 SETN=1 | 0.5567 | 0.4392 | +0.1174 | 0.5082 | 4.8e-02 |
-| tt | DFFASRHQNx1_ASAP7_75t_R | D | fall | CLK=0 RESETN=1 SETN=0 | 0.5567 | 0.4392 | +0.1174 | 0.5085 | 4.7e-02 |
-| tt | DFFASRHQNx1_ASAP7_75t_R | D | fall | CLK=0 RESETN=1 SETN=1 stored=0 | 0.5567 | 0.4392 | +0.1174 | 0.5083 | 4.8e-02 |
-| tt | DFFASRHQNx1_ASAP7_75t_R | D | fall | CLK=0 RESETN=1 SETN=1 stored=1 | 0.5567 | 0.4392 | +0.1174 | 0.5083 | 4.8e-02 |
-| tt | DFFASRHQNx1_ASAP7_75t_R | D | fall | CLK=1 RESETN=0 SETN=0 | 0.4489 | 0.4588 | -0.0099 | 0.4467 | 5.0e-03 |
-| tt | DFFASRHQNx1_ASAP7_75t_R | D | fall | CLK=1 RESETN=0 SETN=1 | 0.4489 | 0.4588 | -0.0099 | 0.4467 | 5.0e-03 |
-| tt | DFFASRHQNx1_ASAP7_75t_R | D | fall | CLK=1 RESETN=1 SETN=0 | 0.4510 | 0.4560 | -0.0050 | 0.4489 | 3.6e-03 |
-| tt | DFFASRHQNx1_ASAP7_75t_R | D | fall | CLK=1 RESETN=1 SETN=1 stored=0 | 0.4489 | 0.4588 | -0.0099 | 0.4467 | 5.0e-03 |
-| tt | DFFASRHQNx1_ASAP7_75t_R | D | fall | CLK=1 RESETN=1 SETN=1 stored=1 | 0.4510 | 0.4560 | -0.0050 | 0.4489 | 3.6e-03 |
-| tt | DFFASRHQNx1_ASAP7_75t_R | RESETN | rise | CLK=0 D=0 SETN=0 | 0.6841 | 0.6044 | +0.0797 | 0.6656 | 1.6e-03 |
-| tt | DFFASRHQNx1_ASAP7_75t_R | RESETN | rise | CLK=0 D=0 SETN=1 | 0.6185 | 0.6151 | +0.0034 | 0.6157 | 1.2e-04 |
-| tt | DFFASRHQNx1_ASAP7_75t_R | RESETN | rise | CLK=0 D=1 SETN=0 | 0.6834 | 0.6051 | +0.0783 | 0.6647 | 2.2e-03 |
-| tt | DFFASRHQNx1_ASAP7_75t_R | RESETN | rise | CLK=0 D=1 SETN=1 | 0.6123 | 0.6154 | -0.0032 | 0.6093 | 2.4e-03 |
-| tt | DFFASRHQNx1_ASAP7_75t_R | RESETN | rise | CLK=1 D=0 SETN=0 | 0.7540 | 0.5992 | +0.1548 | 0.6862 | 2.9e-02 |
-| tt | DFFASRHQNx1_ASAP7_75t_R | RESETN | rise | CLK=1 D=0 SETN=1 | 0.6189 | 0.6147 | +0.0042 | 0.6154 | 1.2e-04 |
-| tt | DFFASRHQNx1_ASAP7_75t_R | RESETN | rise | CLK=1 D=1 SETN=0 | 0.7540 | 0.5992 | +0.1548 | 0.6861 | 2.9e-02 |
-| tt | DFFASRHQNx1_ASAP7_75t_R | RESETN | rise | CLK=1 D=1 SETN=1 | 0.6189 | 0.6147 | +0.0042 | 0.6154 | 1.2e-04 |
-| tt | DFFASRHQNx1_ASAP7_75t_R | RESETN | fall | CLK=0 D=0 SETN=0 | 0.6824 | 0.6100 | +0.0724 | 0.6378 | 2.1e-02 |
-| tt | DFFASRHQNx1_ASAP7_75t_R | RESETN | fall | CLK=0 D=0 SETN=1 stored=0 | 0.6071 | 0.6171 | -0.0100 | 0.6030 | 1.9e-02 |
-| tt | DFFASRHQNx1_ASAP7_75t_R | RESETN | fall | CLK=0 D=0 SETN=1 stored=1 | 0.6273 | 0.6105 | +0.0168 | 0.6351 | 3.0e-03 |
-| tt | DFFASRHQNx1_ASAP7_75t_R | RESETN | fall | CLK=0 D=1 SETN=0 | 0.6841 | 0.6085 | +0.0756 | 0.6395 | 2.1e-02 |
-| tt | DFFASRHQNx1_ASAP7_75t_R | RESETN | fall | CLK=0 D=1 SETN=1 stored=0 | 0.6118 | 0.6150 | -0.0032 | 0.6072 | 1.3e-02 |
-| tt | DFFASRHQNx1_ASAP7_75t_R | RESETN | fall | CLK=0 D=1 SETN=1 stored=1 | 0.6321 | 0.6085 | +0.0236 | 0.6396 | 2.1e-03 |
-| tt | DFFASRHQNx1_ASAP7_75t_R | RESETN | fall | CLK=1 D=0 SETN=0 | 0.7539 | 0.5974 | +0.1565 | 0.6753 | 3.0e-02 |
-| tt | DFFASRHQNx1_ASAP7_75t_R | RESETN | fall | CLK=1 D=0 SETN=1 stored=0 | 0.6073 | 0.6171 | -0.0098 | 0.6022 | 2.0e-02 |
-| tt | DFFASRHQNx1_ASAP7_75t_R | RESETN | fall | CLK=1 D=0 SETN=1 stored=1 | 0.6638 | 0.5974 | +0.0664 | 0.6765 | 1.8e-04 |
-| tt | DFFASRHQNx1_ASAP7_75t_R | RESETN | fall | CLK=1 D=1 SETN=0 | 0.7539 | 0.5974 | +0.1565 | 0.6753 | 3.0e-02 |
-| tt | DFFASRHQNx1_ASAP7_75t_R | RESETN | fall | CLK=1 D=1 SETN=1 stored=0 | 0.6073 | 0.6171 | -0.0098 | 0.6022 | 2.0e-02 |
-| tt | DFFASRHQNx1_ASAP7_75t_R | RESETN | fall | CLK=1 D=1 SETN=1 stored=1 | 0.6638 | 0.5974 | +0.0664 | 0.6765 | 1.8e-04 |
-| tt | DFFASRHQNx1_ASAP7_75t_R | SETN | rise | CLK=0 D=0 RESETN=0 | 1.0946 | 0.8222 | +0.2724 | 0.9477 | 3.1e-02 |
-| tt | DFFASRHQNx1_ASAP7_75t_R | SETN | rise | CLK=0 D=0 RESETN=1 | 0.9993 | 0.8325 | +0.1668 | 0.9113 | 1.2e-04 |
-| tt | DFFASRHQNx1_ASAP7_75t_R | SETN | rise | CLK=0 D=1 RESETN=0 | 0.9436 | 0.8325 | +0.1112 | 0.8721 | 3.5e-02 |
-| tt | DFFASRHQNx1_ASAP7_75t_R | SETN | rise | CLK=0 D=1 RESETN=1 | 0.8484 | 0.8427 | +0.0057 | 0.8389 | 1.3e-04 |
-| tt | DFFASRHQNx1_ASAP7_75t_R | SETN | rise | CLK=1 D=0 RESETN=0 | 1.0033 | 0.8323 | +0.1709 | 0.8884 | 1.9e-03 |
-| tt | DFFASRHQNx1_ASAP7_75t_R | SETN | rise | CLK=1 D=0 RESETN=1 | 0.8477 | 0.8435 | +0.0042 | 0.8380 | 1.4e-04 |
-| tt | DFFASRHQNx1_ASAP7_75t_R | SETN | rise | CLK=1 D=1 RESETN=0 | 1.0033 | 0.8323 | +0.1709 | 0.8884 | 1.9e-03 |
-| tt | DFFASRHQNx1_ASAP7_75t_R | SETN | rise | CLK=1 D=1 RESETN=1 | 0.8477 | 0.8435 | +0.0042 | 0.8380 | 1.4e-04 |
-| tt | DFFASRHQNx1_ASAP7_75t_R | SETN | fall | CLK=0 D=0 RESETN=0 | 1.0969 | 0.8199 | +0.2770 | 0.9585 | 2.8e-02 |
-| tt | DFFASRHQNx1_ASAP7_75t_R | SETN | fall | CLK=0 D=0 RESETN=1 stored=0 | 1.0535 | 0.8199 | +0.2335 | 0.9592 | 1.3e-02 |
-| tt | DFFASRHQNx1_ASAP7_75t_R | SETN | fall | CLK=0 D=0 RESETN=1 stored=1 | 0.9851 | 0.8330 | +0.1521 | 0.8980 | 2.1e-02 |
-| tt | DFFASRHQNx1_ASAP7_75t_R | SETN | fall | CLK=0 D=1 RESETN=0 | 0.9449 | 0.8330 | +0.1119 | 0.8831 | 2.6e-02 |
-| tt | DFFASRHQNx1_ASAP7_75t_R | SETN | fall | CLK=0 D=1 RESETN=1 stored=0 | 0.9015 | 0.8330 | +0.0686 | 0.8837 | 8.2e-03 |
-| tt | DFFASRHQNx1_ASAP7_75t_R | SETN | fall | CLK=0 D=1 RESETN=1 stored=1 | 0.8332 | 0.8461 | -0.0129 | 0.8243 | 2.0e-02 |
-| tt | DFFASRHQNx1_ASAP7_75t_R | SETN | fall | CLK=1 D=0 RESETN=0 | 1.0053 | 0.8305 | +0.1748 | 0.8865 | 1.5e-02 |
-| tt | DFFASRHQNx1_ASAP7_75t_R | SETN | fall | CLK=1 D=0 RESETN=1 stored=0 | 0.9289 | 0.8305 | +0.0984 | 0.8881 | 2.0e-02 |
-| tt | DFFASRHQNx1_ASAP7_75t_R | SETN | fall | CLK=1 D=0 RESETN=1 stored=1 | 0.8330 | 0.8461 | -0.0131 | 0.8235 | 1.8e-02 |
-| tt | DFFASRHQNx1_ASAP7_75t_R | SETN | fall | CLK=1 D=1 RESETN=0 | 1.0054 | 0.8305 | +0.1749 | 0.8866 | 1.5e-02 |
-| tt | DFFASRHQNx1_ASAP7_75t_R | SETN | fall | CLK=1 D=1 RESETN=1 stored=0 | 0.9289 | 0.8305 | +0.0984 | 0.8881 | 2.0e-02 |
-| tt | DFFASRHQNx1_ASAP7_75t_R | SETN | fall | CLK=1 D=1 RESETN=1 stored=1 | 0.8330 | 0.8461 | -0.0131 | 0.8235 | 1.8e-02 |
-| tt | DFFHQNx2_ASAP7_75t_R | CLK | rise | D=0 stored=0 | 0.4697 | 0.3354 | +0.1342 | 0.4005 | 1.0e-04 |
-| tt | DFFHQNx2_ASAP7_75t_R | CLK | rise | D=0 stored=1 | 0.4697 | 0.3354 | +0.1342 | 0.4030 | 7.0e-05 |
-| tt | DFFHQNx2_ASAP7_75t_R | CLK | rise | D=1 stored=0 | 0.4697 | 0.3354 | +0.1343 | 0.3945 | 5.3e-04 |
-| tt | DFFHQNx2_ASAP7_75t_R | CLK | rise | D=1 stored=1 | 0.4697 | 0.3354 | +0.1343 | 0.3968 | 1.1e-05 |
-| tt | DFFHQNx2_ASAP7_75t_R | CLK | fall | D=0 stored=0 | 0.4697 | 0.3343 | +0.1354 | 0.3896 | 3.2e-04 |
-| tt | DFFHQNx2_ASAP7_75t_R | CLK | fall | D=0 stored=1 | 0.4697 | 0.3343 | +0.1354 | 0.3898 | 4.5e-04 |
-| tt | DFFHQNx2_ASAP7_75t_R | CLK | fall | D=1 stored=0 | 0.4697 | 0.3343 | +0.1354 | 0.3880 | 1.9e-05 |
-| tt | DFFHQNx2_ASAP7_75t_R | CLK | fall | D=1 stored=1 | 0.4697 | 0.3343 | +0.1354 | 0.3882 | 1.6e-04 |
-| tt | DFFHQNx2_ASAP7_75t_R | D | rise | CLK=0 stored=0 | 0.5614 | 0.4400 | +0.1214 | 0.5272 | 3.3e-02 |
-| tt | DFFHQNx2_ASAP7_75t_R | D | rise | CLK=0 stored=1 | 0.5613 | 0.4400 | +0.1213 | 0.5271 | 3.3e-02 |
-| tt | DFFHQNx2_ASAP7_75t_R | D | rise | CLK=1 stored=0 | 0.4510 | 0.4555 | -0.0045 | 0.4472 | 2.7e-02 |
-| tt | DFFHQNx2_ASAP7_75t_R | D | rise | CLK=1 stored=1 | 0.4491 | 0.4579 | -0.0088 | 0.4447 | 3.3e-02 |
-| tt | DFFHQNx2_ASAP7_75t_R | D | fall | CLK=0 stored=0 | 0.5557 | 0.4382 | +0.1174 | 0.5107 | 4.7e-02 |
-| tt | DFFHQNx2_ASAP7_75t_R | D | fall | CLK=0 stored=1 | 0.5557 | 0.4382 | +0.1174 | 0.5108 | 4.7e-02 |
-| tt | DFFHQNx2_ASAP7_75t_R | D | fall | CLK=1 stored=0 | 0.4479 | 0.4578 | -0.0099 | 0.4457 | 5.0e-03 |
-| tt | DFFHQNx2_ASAP7_75t_R | D | fall | CLK=1 stored=1 | 0.4500 | 0.4549 | -0.0049 | 0.4479 | 3.6e-03 |
-| tt | DHLx2_ASAP7_75t_L | CLK | rise | D=0 stored=0 | 0.4839 | 0.3480 | +0.1359 | 0.4380 | 2.9e-04 |
-| tt | DHLx2_ASAP7_75t_L | CLK | rise | D=0 stored=1 | 0.4839 | 0.3480 | +0.1358 | 0.4367 | 3.5e-04 |
-| tt | DHLx2_ASAP7_75t_L | CLK | rise | D=1 stored=0 | 0.4839 | 0.3480 | +0.1359 | 0.4382 | 5.0e-05 |
-| tt | DHLx2_ASAP7_75t_L | CLK | rise | D=1 stored=1 | 0.4839 | 0.3480 | +0.1358 | 0.4394 | 8.9e-06 |
-| tt | DHLx2_ASAP7_75t_L | CLK | fall | D=0 | 0.4840 | 0.3457 | +0.1382 | 0.4175 | 1.0e-04 |
-| tt | DHLx2_ASAP7_75t_L | CLK | fall | D=1 | 0.4840 | 0.3457 | +0.1382 | 0.4228 | 1.1e-04 |
-| tt | DHLx2_ASAP7_75t_L | D | rise | CLK=0 stored=0 | 0.4672 | 0.4680 | -0.0007 | 0.4623 | 3.3e-02 |
-| tt | DHLx2_ASAP7_75t_L | D | rise | CLK=0 stored=1 | 0.4655 | 0.4704 | -0.0050 | 0.4597 | 3.7e-02 |
-| tt | DHLx2_ASAP7_75t_L | D | rise | CLK=1 | 0.5807 | 0.4518 | +0.1289 | 0.5315 | 3.2e-02 |
-| tt | DHLx2_ASAP7_75t_L | D | fall | CLK=0 stored=0 | 0.4629 | 0.4705 | -0.0076 | 0.4600 | 2.0e-02 |
-| tt | DHLx2_ASAP7_75t_L | D | fall | CLK=0 stored=1 | 0.4647 | 0.4677 | -0.0029 | 0.4622 | 1.6e-02 |
-| tt | DHLx2_ASAP7_75t_L | D | fall | CLK=1 | 0.5759 | 0.4483 | +0.1277 | 0.5158 | 5.1e-02 |
-| tt | DLLx1_ASAP7_75t_R | CLK | rise | D=0 | 0.4703 | 0.3340 | +0.1363 | 0.4145 | 8.8e-05 |
-| tt | DLLx1_ASAP7_75t_R | CLK | rise | D=1 | 0.4704 | 0.3340 | +0.1364 | 0.4064 | 1.1e-05 |
-| tt | DLLx1_ASAP7_75t_R | CLK | fall | D=0 stored=0 | 0.4704 | 0.3329 | +0.1375 | 0.3982 | 2.6e-04 |
-| tt | DLLx1_ASAP7_75t_R | CLK | fall | D=0 stored=1 | 0.4704 | 0.3329 | +0.1375 | 0.4008 | 2.7e-04 |
-| tt | DLLx1_ASAP7_75t_R | CLK | fall | D=1 stored=0 | 0.4704 | 0.3329 | +0.1375 | 0.3960 | 2.7e-06 |
-| tt | DLLx1_ASAP7_75t_R | CLK | fall | D=1 stored=1 | 0.4704 | 0.3329 | +0.1375 | 0.3984 | 4.1e-06 |
-| tt | DLLx1_ASAP7_75t_R | D | rise | CLK=0 | 0.5588 | 0.4337 | +0.1251 | 0.5114 | 3.3e-02 |
-| tt | DLLx1_ASAP7_75t_R | D | rise | CLK=1 stored=0 | 0.4447 | 0.4491 | -0.0044 | 0.4409 | 2.7e-02 |
-| tt | DLLx1_ASAP7_75t_R | D | rise | CLK=1 stored=1 | 0.4427 | 0.4515 | -0.0088 | 0.4383 | 3.3e-02 |
-| tt | DLLx1_ASAP7_75t_R | D | fall | CLK=0 | 0.5526 | 0.4319 | +0.1208 | 0.4950 | 5.0e-02 |
-| tt | DLLx1_ASAP7_75t_R | D | fall | CLK=1 stored=0 | 0.4410 | 0.4514 | -0.0104 | 0.4389 | 5.6e-03 |
-| tt | DLLx1_ASAP7_75t_R | D | fall | CLK=1 stored=1 | 0.4432 | 0.4486 | -0.0054 | 0.4411 | 4.1e-03 |
-| tt | ICGx3_ASAP7_75t_L | CLK | rise | ENA=0 SE=0 | 1.6673 | 1.6477 | +0.0196 | 1.6587 | 1.4e-02 |
-| tt | ICGx3_ASAP7_75t_L | CLK | rise | ENA=0 SE=1 | 2.1763 | 1.7243 | +0.4520 | 2.0102 | 4.2e-03 |
-| tt | ICGx3_ASAP7_75t_L | CLK | rise | ENA=1 SE=0 | 2.1763 | 1.7243 | +0.4520 | 2.0102 | 4.2e-03 |
-| tt | ICGx3_ASAP7_75t_L | CLK | rise | ENA=1 SE=1 | 2.1763 | 1.7243 | +0.4520 | 2.0102 | 4.2e-03 |
-| tt | ICGx3_ASAP7_75t_L | CLK | fall | ENA=0 SE=0 stored=0 | 1.6487 | 1.5977 | +0.0510 | 1.6401 | 1.6e-02 |
-| tt | ICGx3_ASAP7_75t_L | CLK | fall | ENA=0 SE=0 stored=1 | 1.8855 | 1.7127 | +0.1728 | 1.9535 | 1.3e-03 |
-| tt | ICGx3_ASAP7_75t_L | CLK | fall | ENA=0 SE=1 stored=0 | 1.9704 | 1.6020 | +0.3685 | 1.8166 | 1.8e-02 |
-| tt | ICGx3_ASAP7_75t_L | CLK | fall | ENA=0 SE=1 stored=1 | 2.2453 | 1.7127 | +0.5326 | 2.0675 | 1.2e-02 |
-| tt | ICGx3_ASAP7_75t_L | CLK | fall | ENA=1 SE=0 stored=0 | 1.9704 | 1.6020 | +0.3685 | 1.8166 | 1.8e-02 |
-| tt | ICGx3_ASAP7_75t_L | CLK | fall | ENA=1 SE=0 stored=1 | 2.2453 | 1.7127 | +0.5326 | 2.0675 | 1.2e-02 |
-| tt | ICGx3_ASAP7_75t_L | CLK | fall | ENA=1 SE=1 stored=0 | 1.9704 | 1.6020 | +0.3685 | 1.8167 | 1.8e-02 |
-| tt | ICGx3_ASAP7_75t_L | CLK | fall | ENA=1 SE=1 stored=1 | 2.2453 | 1.7127 | +0.5326 | 2.0674 | 1.2e-02 |
-| tt | ICGx3_ASAP7_75t_L | ENA | rise | CLK=0 SE=0 | 0.4369 | 0.3203 | +0.1166 | 0.4123 | 2.2e-04 |
-| tt | ICGx3_ASAP7_75t_L | ENA | rise | CLK=0 SE=1 | 0.2647 | 0.2825 | -0.0177 | 0.2634 | 1.2e-03 |
-| tt | ICGx3_ASAP7_75t_L | ENA | rise | CLK=1 SE=0 stored=0 | 0.4370 | 0.3203 | +0.1167 | 0.4165 | 8.8e-05 |
-| tt | ICGx3_ASAP7_75t_L | ENA | rise | CLK=1 SE=0 stored=1 | 0.4370 | 0.3203 | +0.1167 | 0.4169 | 9.6e-05 |
-| tt | ICGx3_ASAP7_75t_L | ENA | rise | CLK=1 SE=1 stored=0 | 0.2647 | 0.2825 | -0.0177 | 0.2634 | 1.2e-03 |
-| tt | ICGx3_ASAP7_75t_L | ENA | rise | CLK=1 SE=1 stored=1 | 0.2647 | 0.2825 | -0.0177 | 0.2634 | 1.2e-03 |
-| tt | ICGx3_ASAP7_75t_L | ENA | fall | CLK=0 SE=0 | 0.4369 | 0.3180 | +0.1189 | 0.3449 | 7.3e-04 |
-| tt | ICGx3_ASAP7_75t_L | ENA | fall | CLK=0 SE=1 | 0.2542 | 0.3151 | -0.0609 | 0.2605 | 5.4e-02 |
-| tt | ICGx3_ASAP7_75t_L | ENA | fall | CLK=1 SE=0 stored=0 | 0.4369 | 0.3180 | +0.1190 | 0.3454 | 4.3e-04 |
-| tt | ICGx3_ASAP7_75t_L | ENA | fall | CLK=1 SE=0 stored=1 | 0.4369 | 0.3180 | +0.1190 | 0.3454 | 3.6e-04 |
-| tt | ICGx3_ASAP7_75t_L | ENA | fall | CLK=1 SE=1 stored=0 | 0.2542 | 0.3151 | -0.0608 | 0.2605 | 5.4e-02 |
-| tt | ICGx3_ASAP7_75t_L | ENA | fall | CLK=1 SE=1 stored=1 | 0.2542 | 0.3151 | -0.0609 | 0.2605 | 5.4e-02 |
-| tt | ICGx3_ASAP7_75t_L | SE | rise | CLK=0 ENA=0 | 0.4315 | 0.3367 | +0.0948 | 0.4038 | 2.6e-02 |
-| tt | ICGx3_ASAP7_75t_L | SE | rise | CLK=0 ENA=1 | 0.3465 | 0.3491 | -0.0026 | 0.3441 | 2.8e-02 |
-| tt | ICGx3_ASAP7_75t_L | SE | rise | CLK=1 ENA=0 stored=0 | 0.4315 | 0.3367 | +0.0948 | 0.4067 | 2.5e-02 |
-| tt | ICGx3_ASAP7_75t_L | SE | rise | CLK=1 ENA=0 stored=1 | 0.4316 | 0.3367 | +0.0948 | 0.4069 | 2.5e-02 |
-| tt | ICGx3_ASAP7_75t_L | SE | rise | CLK=1 ENA=1 stored=0 | 0.3465 | 0.3491 | -0.0026 | 0.3441 | 2.8e-02 |
-| tt | ICGx3_ASAP7_75t_L | SE | rise | CLK=1 ENA=1 stored=1 | 0.3465 | 0.3491 | -0.0026 | 0.3441 | 2.8e-02 |
-| tt | ICGx3_ASAP7_75t_L | SE | fall | CLK=0 ENA=0 | 0.4346 | 0.3344 | +0.1002 | 0.3898 | 3.6e-04 |
-| tt | ICGx3_ASAP7_75t_L | SE | fall | CLK=0 ENA=1 | 0.3503 | 0.3473 | +0.0030 | 0.3491 | 4.6e-06 |
-| tt | ICGx3_ASAP7_75t_L | SE | fall | CLK=1 ENA=0 stored=0 | 0.4346 | 0.3344 | +0.1002 | 0.3902 | 2.1e-04 |
-| tt | ICGx3_ASAP7_75t_L | SE | fall | CLK=1 ENA=0 stored=1 | 0.4346 | 0.3344 | +0.1002 | 0.3901 | 1.7e-04 |
-| tt | ICGx3_ASAP7_75t_L | SE | fall | CLK=1 ENA=1 stored=0 | 0.3503 | 0.3473 | +0.0030 | 0.3491 | 5.6e-06 |
-| tt | ICGx3_ASAP7_75t_L | SE | fall | CLK=1 ENA=1 stored=1 | 0.3503 | 0.3473 | +0.0030 | 0.3491 | 4.8e-06 |
-| tt | SDFLx1_ASAP7_75t_SL | CLK | rise | D=0 SE=0 SI=0 stored=0 | 0.4805 | 0.3513 | +0.1292 | 0.4330 | 6.1e-05 |
-| tt | SDFLx1_ASAP7_75t_SL | CLK | rise | D=0 SE=0 SI=0 stored=1 | 0.4805 | 0.3513 | +0.1292 | 0.4307 | 2.3e-04 |
-| tt | SDFLx1_ASAP7_75t_SL | CLK | rise | D=0 SE=0 SI=1 stored=0 | 0.4805 | 0.3513 | +0.1292 | 0.4333 | 7.0e-05 |
-| tt | SDFLx1_ASAP7_75t_SL | CLK | rise | D=0 SE=0 SI=1 stored=1 | 0.4805 | 0.3513 | +0.1292 | 0.4315 | 2.4e-04 |
-| tt | SDFLx1_ASAP7_75t_SL | CLK | rise | D=0 SE=1 SI=0 stored=0 | 0.4805 | 0.3513 | +0.1292 | 0.4331 | 6.1e-05 |
-| tt | SDFLx1_ASAP7_75t_SL | CLK | rise | D=0 SE=1 SI=0 stored=1 | 0.4805 | 0.3513 | +0.1292 | 0.4310 | 2.3e-04 |
-| tt | SDFLx1_ASAP7_75t_SL | CLK | rise | D=0 SE=1 SI=1 stored=0 | 0.4805 | 0.3513 | +0.1292 | 0.4351 | 2.2e-04 |
-| tt | SDFLx1_ASAP7_75t_SL | CLK | rise | D=0 SE=1 SI=1 stored=1 | 0.4805 | 0.3513 | +0.1292 | 0.4348 | 2.4e-05 |
-| tt | SDFLx1_ASAP7_75t_SL | CLK | rise | D=1 SE=0 SI=0 stored=0 | 0.4805 | 0.3513 | +0.1292 | 0.4341 | 3.2e-04 |
-| tt | SDFLx1_ASAP7_75t_SL | CLK | rise | D=1 SE=0 SI=0 stored=1 | 0.4805 | 0.3513 | +0.1292 | 0.4328 | 1.0e-04 |
-| tt | SDFLx1_ASAP7_75t_SL | CLK | rise | D=1 SE=0 SI=1 stored=0 | 0.4805 | 0.3513 | +0.1292 | 0.4343 | 3.0e-04 |
-| tt | SDFLx1_ASAP7_75t_SL | CLK | rise | D=1 SE=0 SI=1 stored=1 | 0.4805 | 0.3513 | +0.1292 | 0.4333 | 9.2e-05 |
-| tt | SDFLx1_ASAP7_75t_SL | CLK | rise | D=1 SE=1 SI=0 stored=0 | 0.4805 | 0.3513 | +0.1292 | 0.4333 | 6.7e-05 |
-| tt | SDFLx1_ASAP7_75t_SL | CLK | rise | D=1 SE=1 SI=0 stored=1 | 0.4805 | 0.3513 | +0.1292 | 0.4314 | 2.4e-04 |
-| tt | SDFLx1_ASAP7_75t_SL | CLK | rise | D=1 SE=1 SI=1 stored=0 | 0.4805 | 0.3513 | +0.1292 | 0.4351 | 2.2e-04 |
-| tt | SDFLx1_ASAP7_75t_SL | CLK | rise | D=1 SE=1 SI=1 stored=1 | 0.4805 | 0.3513 | +0.1292 | 0.4348 | 2.5e-05 |
-| tt | SDFLx1_ASAP7_75t_SL | CLK | fall | D=0 SE=0 SI=0 stored=0 | 0.4805 | 0.3472 | +0.1334 | 0.4165 | 6.4e-05 |
-| tt | SDFLx1_ASAP7_75t_SL | CLK | fall | D=0 SE=0 SI=0 stored=1 | 0.4805 | 0.3472 | +0.1334 | 0.4156 | 8.3e-06 |
-| tt | SDFLx1_ASAP7_75t_SL | CLK | fall | D=0 SE=0 SI=1 stored=0 | 0.4805 | 0.3472 | +0.1334 | 0.4168 | 6.3e-05 |
-| tt | SDFLx1_ASAP7_75t_SL | CLK | fall | D=0 SE=0 SI=1 stored=1 | 0.4805 | 0.3472 | +0.1334 | 0.4159 | 2.5e-05 |
-| tt | SDFLx1_ASAP7_75t_SL | CLK | fall | D=0 SE=1 SI=0 stored=0 | 0.4805 | 0.3472 | +0.1334 | 0.4165 | 6.6e-05 |
-| tt | SDFLx1_ASAP7_75t_SL | CLK | fall | D=0 SE=1 SI=0 stored=1 | 0.4806 | 0.3472 | +0.1334 | 0.4156 | 1.6e-05 |
-| tt | SDFLx1_ASAP7_75t_SL | CLK | fall | D=0 SE=1 SI=1 stored=0 | 0.4805 | 0.3472 | +0.1334 | 0.4201 | 1.3e-04 |
-| tt | SDFLx1_ASAP7_75t_SL | CLK | fall | D=0 SE=1 SI=1 stored=1 | 0.4805 | 0.3472 | +0.1334 | 0.4193 | 1.3e-04 |
-| tt | SDFLx1_ASAP7_75t_SL | CLK | fall | D=1 SE=0 SI=0 stored=0 | 0.4805 | 0.3472 | +0.1334 | 0.4201 | 1.3e-04 |
-| tt | SDFLx1_ASAP7_75t_SL | CLK | fall | D=1 SE=0 SI=0 stored=1 | 0.4805 | 0.3472 | +0.1334 | 0.4193 | 1.3e-04 |
-| tt | SDFLx1_ASAP7_75t_SL | CLK | fall | D=1 SE=0 SI=1 stored=0 | 0.4805 | 0.3472 | +0.1334 | 0.4202 | 1.3e-04 |
-| tt | SDFLx1_ASAP7_75t_SL | CLK | fall | D=1 SE=0 SI=1 stored=1 | 0.4805 | 0.3472 | +0.1334 | 0.4193 | 1.2e-04 |
-| tt | SDFLx1_ASAP7_75t_SL | CLK | fall | D=1 SE=1 SI=0 stored=0 | 0.4805 | 0.3472 | +0.1334 | 0.4168 | 6.7e-05 |
-| tt | SDFLx1_ASAP7_75t_SL | CLK | fall | D=1 SE=1 SI=0 stored=1 | 0.4805 | 0.3472 | +0.1334 | 0.4158 | 2.2e-05 |
-| tt | SDFLx1_ASAP7_75t_SL | CLK | fall | D=1 SE=1 SI=1 stored=0 | 0.4805 | 0.3472 | +0.1334 | 0.4202 | 1.3e-04 |
-| tt | SDFLx1_ASAP7_75t_SL | CLK | fall | D=1 SE=1 SI=1 stored=1 | 0.4805 | 0.3472 | +0.1334 | 0.4193 | 1.3e-04 |
-| tt | SDFLx1_ASAP7_75t_SL | D | rise | CLK=0 SE=0 SI=0 stored=0 | 0.4759 | 0.4761 | -0.0002 | 0.4719 | 8.2e-03 |
-| tt | SDFLx1_ASAP7_75t_SL | D | rise | CLK=0 SE=0 SI=0 stored=1 | 0.4752 | 0.4780 | -0.0028 | 0.4710 | 1.3e-02 |
-| tt | SDFLx1_ASAP7_75t_SL | D | rise | CLK=0 SE=0 SI=1 stored=0 | 0.4756 | 0.4765 | -0.0008 | 0.4714 | 1.1e-02 |
-| tt | SDFLx1_ASAP7_75t_SL | D | rise | CLK=0 SE=0 SI=1 stored=1 | 0.4751 | 0.4780 | -0.0029 | 0.4707 | 1.6e-02 |
-| tt | SDFLx1_ASAP7_75t_SL | D | rise | CLK=0 SE=1 SI=0 stored=0 | 0.3808 | 0.4753 | -0.0946 | 0.3788 | 3.4e-02 |
-| tt | SDFLx1_ASAP7_75t_SL | D | rise | CLK=0 SE=1 SI=0 stored=1 | 0.3823 | 0.4780 | -0.0957 | 0.3798 | 5.1e-02 |
-| tt | SDFLx1_ASAP7_75t_SL | D | rise | CLK=0 SE=1 SI=1 stored=0 | 0.4779 | 0.4780 | -0.0001 | 0.4713 | 7.1e-05 |
-| tt | SDFLx1_ASAP7_75t_SL | D | rise | CLK=0 SE=1 SI=1 stored=1 | 0.4779 | 0.4780 | -0.0001 | 0.4713 | 6.9e-05 |
-| tt | SDFLx1_ASAP7_75t_SL | D | rise | CLK=1 SE=0 SI=0 stored=0 | 0.5696 | 0.4596 | +0.1100 | 0.4929 | 7.2e-02 |
-| tt | SDFLx1_ASAP7_75t_SL | D | rise | CLK=1 SE=0 SI=0 stored=1 | 0.5696 | 0.4596 | +0.1100 | 0.4929 | 7.2e-02 |
-| tt | SDFLx1_ASAP7_75t_SL | D | rise | CLK=1 SE=0 SI=1 stored=0 | 0.5688 | 0.4596 | +0.1092 | 0.4900 | 7.2e-02 |
-| tt | SDFLx1_ASAP7_75t_SL | D | rise | CLK=1 SE=0 SI=1 stored=1 | 0.5688 | 0.4596 | +0.1092 | 0.4900 | 7.2e-02 |
-| tt | SDFLx1_ASAP7_75t_SL | D | rise | CLK=1 SE=1 SI=0 stored=0 | 0.3644 | 0.4550 | -0.0906 | 0.3649 | 1.4e-02 |
-| tt | SDFLx1_ASAP7_75t_SL | D | rise | CLK=1 SE=1 SI=0 stored=1 | 0.3644 | 0.4550 | -0.0906 | 0.3649 | 1.4e-02 |
-| tt | SDFLx1_ASAP7_75t_SL | D | rise | CLK=1 SE=1 SI=1 stored=0 | 0.4779 | 0.4780 | -0.0001 | 0.4714 | 7.0e-05 |
-| tt | SDFLx1_ASAP7_75t_SL | D | rise | CLK=1 SE=1 SI=1 stored=1 | 0.4779 | 0.4780 | -0.0001 | 0.4714 | 7.0e-05 |
-| tt | SDFLx1_ASAP7_75t_SL | D | fall | CLK=0 SE=0 SI=0 stored=0 | 0.4775 | 0.4781 | -0.0005 | 0.4729 | 2.0e-02 |
-| tt | SDFLx1_ASAP7_75t_SL | D | fall | CLK=0 SE=0 SI=0 stored=1 | 0.4791 | 0.4762 | +0.0028 | 0.4747 | 1.7e-02 |
-| tt | SDFLx1_ASAP7_75t_SL | D | fall | CLK=0 SE=0 SI=1 stored=0 | 0.4771 | 0.4781 | -0.0010 | 0.4743 | 1.2e-02 |
-| tt | SDFLx1_ASAP7_75t_SL | D | fall | CLK=0 SE=0 SI=1 stored=1 | 0.4788 | 0.4762 | +0.0026 | 0.4762 | 8.9e-03 |
-| tt | SDFLx1_ASAP7_75t_SL | D | fall | CLK=0 SE=1 SI=0 stored=0 | 0.4705 | 0.4750 | -0.0044 | 0.4555 | 5.2e-02 |
-| tt | SDFLx1_ASAP7_75t_SL | D | fall | CLK=0 SE=1 SI=0 stored=1 | 0.4746 | 0.4781 | -0.0035 | 0.4596 | 5.0e-02 |
-| tt | SDFLx1_ASAP7_75t_SL | D | fall | CLK=0 SE=1 SI=1 stored=0 | 0.4771 | 0.4781 | -0.0010 | 0.4727 | 2.1e-02 |
-| tt | SDFLx1_ASAP7_75t_SL | D | fall | CLK=0 SE=1 SI=1 stored=1 | 0.4771 | 0.4781 | -0.0010 | 0.4727 | 2.1e-02 |
-| tt | SDFLx1_ASAP7_75t_SL | D | fall | CLK=1 SE=0 SI=0 stored=0 | 0.5745 | 0.4534 | +0.1211 | 0.5316 | 1.9e-02 |
-| tt | SDFLx1_ASAP7_75t_SL | D | fall | CLK=1 SE=0 SI=0 stored=1 | 0.5745 | 0.4534 | +0.1211 | 0.5316 | 1.9e-02 |
-| tt | SDFLx1_ASAP7_75t_SL | D | fall | CLK=1 SE=0 SI=1 stored=0 | 0.5732 | 0.4534 | +0.1198 | 0.5304 | 2.2e-02 |
-| tt | SDFLx1_ASAP7_75t_SL | D | fall | CLK=1 SE=0 SI=1 stored=1 | 0.5732 | 0.4534 | +0.1198 | 0.5305 | 2.2e-02 |
-| tt | SDFLx1_ASAP7_75t_SL | D | fall | CLK=1 SE=1 SI=0 stored=0 | 0.3779 | 0.3960 | -0.0181 | 0.3718 | 1.6e-02 |
-| tt | SDFLx1_ASAP7_75t_SL | D | fall | CLK=1 SE=1 SI=0 stored=1 | 0.3779 | 0.3960 | -0.0181 | 0.3718 | 1.6e-02 |
-| tt | SDFLx1_ASAP7_75t_SL | D | fall | CLK=1 SE=1 SI=1 stored=0 | 0.4771 | 0.4781 | -0.0009 | 0.4726 | 2.1e-02 |
-| tt | SDFLx1_ASAP7_75t_SL | D | fall | CLK=1 SE=1 SI=1 stored=1 | 0.4771 | 0.4781 | -0.0009 | 0.4726 | 2.1e-02 |
-| tt | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=0 D=0 SI=0 stored=0 | 1.3521 | 1.1163 | +0.2358 | 1.3354 | 9.6e-05 |
-| tt | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=0 D=0 SI=0 stored=1 | 1.3515 | 1.1171 | +0.2344 | 1.3347 | 8.8e-05 |
-| tt | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=0 D=0 SI=1 stored=0 | 1.3484 | 1.1155 | +0.2328 | 1.3299 | 1.0e-02 |
-| tt | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=0 D=0 SI=1 stored=1 | 1.3483 | 1.1171 | +0.2312 | 1.3291 | 1.2e-02 |
-| tt | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=0 D=1 SI=0 stored=0 | 1.3513 | 1.1171 | +0.2343 | 1.3337 | 6.7e-05 |
-| tt | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=0 D=1 SI=0 stored=1 | 1.3439 | 1.1134 | +0.2305 | 1.3264 | 6.7e-05 |
-| tt | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=0 D=1 SI=1 stored=0 | 1.3463 | 1.1171 | +0.2293 | 1.3244 | 1.5e-02 |
-| tt | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=0 D=1 SI=1 stored=1 | 1.3399 | 1.1134 | +0.2265 | 1.3176 | 1.5e-02 |
-| tt | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=1 D=0 SI=0 stored=0 | 1.3530 | 1.1146 | +0.2383 | 1.3361 | 8.1e-05 |
-| tt | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=1 D=0 SI=0 stored=1 | 1.3527 | 1.1146 | +0.2381 | 1.3358 | 8.6e-05 |
-| tt | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=1 D=0 SI=1 stored=0 | 1.4458 | 1.0987 | +0.3471 | 1.3967 | 1.8e-02 |
-| tt | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=1 D=0 SI=1 stored=1 | 1.4458 | 1.0987 | +0.3471 | 1.3967 | 1.8e-02 |
-| tt | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=1 D=1 SI=0 stored=0 | 1.1342 | 1.0302 | +0.1040 | 1.1554 | 6.0e-05 |
-| tt | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=1 D=1 SI=0 stored=1 | 1.1338 | 1.0302 | +0.1037 | 1.1551 | 6.6e-05 |
-| tt | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=1 D=1 SI=1 stored=0 | 1.1973 | 1.0302 | +0.1671 | 1.1680 | 2.0e-02 |
-| tt | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=1 D=1 SI=1 stored=1 | 1.1973 | 1.0302 | +0.1671 | 1.1679 | 2.0e-02 |
-| tt | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=0 D=0 SI=0 stored=0 | 1.3507 | 1.1109 | +0.2399 | 1.3086 | 6.8e-03 |
-| tt | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=0 D=0 SI=0 stored=1 | 1.3506 | 1.1109 | +0.2397 | 1.3087 | 6.1e-03 |
-| tt | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=0 D=0 SI=1 stored=0 | 1.3507 | 1.1108 | +0.2399 | 1.3099 | 3.4e-03 |
-| tt | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=0 D=0 SI=1 stored=1 | 1.3524 | 1.1090 | +0.2434 | 1.3118 | 2.5e-03 |
-| tt | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=0 D=1 SI=0 stored=0 | 1.3474 | 1.1109 | +0.2365 | 1.3061 | 8.2e-03 |
-| tt | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=0 D=1 SI=0 stored=1 | 1.3470 | 1.1108 | +0.2361 | 1.3062 | 5.2e-03 |
-| tt | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=0 D=1 SI=1 stored=0 | 1.3464 | 1.1108 | +0.2356 | 1.3079 | 2.4e-03 |
-| tt | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=0 D=1 SI=1 stored=1 | 1.3478 | 1.1090 | +0.2387 | 1.3097 | 6.7e-04 |
-| tt | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=1 D=0 SI=0 stored=0 | 1.3511 | 1.1108 | +0.2403 | 1.3088 | 8.1e-03 |
-| tt | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=1 D=0 SI=0 stored=1 | 1.3511 | 1.1108 | +0.2403 | 1.3088 | 8.1e-03 |
-| tt | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=1 D=0 SI=1 stored=0 | 1.4486 | 1.0862 | +0.3625 | 1.3348 | 8.8e-03 |
-| tt | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=1 D=0 SI=1 stored=1 | 1.4486 | 1.0862 | +0.3625 | 1.3348 | 8.8e-03 |
-| tt | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=1 D=1 SI=0 stored=0 | 1.1454 | 1.1108 | +0.0345 | 1.2721 | 4.7e-02 |
-| tt | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=1 D=1 SI=0 stored=1 | 1.1454 | 1.1108 | +0.0345 | 1.2721 | 4.7e-02 |
-| tt | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=1 D=1 SI=1 stored=0 | 1.2132 | 1.0862 | +0.1271 | 1.2497 | 5.0e-02 |
-| tt | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=1 D=1 SI=1 stored=1 | 1.2132 | 1.0862 | +0.1271 | 1.2497 | 5.0e-02 |
-| tt | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=0 D=0 SE=0 stored=0 | 0.4092 | 0.5036 | -0.0944 | 0.4052 | 3.3e-02 |
-| tt | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=0 D=0 SE=0 stored=1 | 0.4107 | 0.5063 | -0.0956 | 0.4061 | 4.8e-02 |
-| tt | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=0 D=0 SE=1 stored=0 | 0.5027 | 0.5044 | -0.0017 | 0.4962 | 3.7e-02 |
-| tt | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=0 D=0 SE=1 stored=1 | 0.5025 | 0.5063 | -0.0038 | 0.4953 | 4.4e-02 |
-| tt | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=0 D=1 SE=0 stored=0 | 0.4912 | 0.5063 | -0.0150 | 0.4618 | 1.3e-01 |
-| tt | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=0 D=1 SE=0 stored=1 | 0.4857 | 0.5026 | -0.0169 | 0.4580 | 1.4e-01 |
-| tt | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=0 D=1 SE=1 stored=0 | 0.5023 | 0.5048 | -0.0024 | 0.4952 | 4.0e-02 |
-| tt | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=0 D=1 SE=1 stored=1 | 0.5024 | 0.5063 | -0.0039 | 0.4945 | 4.6e-02 |
-| tt | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=1 D=0 SE=0 stored=0 | 0.3927 | 0.4834 | -0.0906 | 0.3910 | 1.4e-02 |
-| tt | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=1 D=0 SE=0 stored=1 | 0.3927 | 0.4834 | -0.0906 | 0.3910 | 1.4e-02 |
-| tt | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=1 D=0 SE=1 stored=0 | 0.6064 | 0.4879 | +0.1184 | 0.5436 | 5.8e-02 |
-| tt | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=1 D=0 SE=1 stored=1 | 0.6064 | 0.4879 | +0.1184 | 0.5436 | 5.8e-02 |
-| tt | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=1 D=1 SE=0 stored=0 | 0.4077 | 0.4194 | -0.0117 | 0.3841 | 1.5e-01 |
-| tt | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=1 D=1 SE=0 stored=1 | 0.4077 | 0.4194 | -0.0117 | 0.3841 | 1.5e-01 |
-| tt | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=1 D=1 SE=1 stored=0 | 0.6060 | 0.4879 | +0.1180 | 0.5359 | 5.9e-02 |
-| tt | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=1 D=1 SE=1 stored=1 | 0.6062 | 0.4879 | +0.1183 | 0.5361 | 5.9e-02 |
-| tt | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=0 D=0 SE=0 stored=0 | 0.4988 | 0.5032 | -0.0044 | 0.4767 | 5.0e-02 |
-| tt | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=0 D=0 SE=0 stored=1 | 0.5029 | 0.5064 | -0.0034 | 0.4808 | 4.8e-02 |
-| tt | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=0 D=0 SE=1 stored=0 | 0.5058 | 0.5063 | -0.0006 | 0.4975 | 1.9e-02 |
-| tt | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=0 D=0 SE=1 stored=1 | 0.5075 | 0.5045 | +0.0030 | 0.4996 | 1.6e-02 |
-| tt | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=0 D=1 SE=0 stored=0 | 0.4370 | 0.5063 | -0.0693 | 0.4326 | 4.3e-02 |
-| tt | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=0 D=1 SE=0 stored=1 | 0.4343 | 0.5027 | -0.0684 | 0.4300 | 3.7e-02 |
-| tt | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=0 D=1 SE=1 stored=0 | 0.5054 | 0.5063 | -0.0010 | 0.4952 | 1.1e-02 |
-| tt | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=0 D=1 SE=1 stored=1 | 0.5073 | 0.5045 | +0.0027 | 0.4972 | 8.5e-03 |
-| tt | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=1 D=0 SE=0 stored=0 | 0.4061 | 0.4242 | -0.0181 | 0.3925 | 1.5e-02 |
-| tt | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=1 D=0 SE=0 stored=1 | 0.4061 | 0.4242 | -0.0181 | 0.3925 | 1.5e-02 |
-| tt | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=1 D=0 SE=1 stored=0 | 0.6100 | 0.4817 | +0.1284 | 0.5488 | 1.8e-02 |
-| tt | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=1 D=0 SE=1 stored=1 | 0.6100 | 0.4817 | +0.1284 | 0.5488 | 1.8e-02 |
-| tt | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=1 D=1 SE=0 stored=0 | 0.3880 | 0.4196 | -0.0317 | 0.3832 | 5.5e-02 |
-| tt | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=1 D=1 SE=0 stored=1 | 0.3880 | 0.4196 | -0.0317 | 0.3832 | 5.5e-02 |
-| tt | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=1 D=1 SE=1 stored=0 | 0.6095 | 0.4817 | +0.1278 | 0.5192 | 2.4e-02 |
-| tt | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=1 D=1 SE=1 stored=1 | 0.6095 | 0.4817 | +0.1278 | 0.5192 | 2.4e-02 |
-| ff | DFFASRHQNx1_ASAP7_75t_R | CLK | rise | D=0 RESETN=0 SETN=0 | 0.4996 | 0.3626 | +0.1370 | 0.4484 | 8.2e-05 |
-| ff | DFFASRHQNx1_ASAP7_75t_R | CLK | rise | D=0 RESETN=0 SETN=1 | 0.4996 | 0.3626 | +0.1370 | 0.4441 | 8.0e-05 |
-| ff | DFFASRHQNx1_ASAP7_75t_R | CLK | rise | D=0 RESETN=1 SETN=0 | 0.4996 | 0.3626 | +0.1370 | 0.4499 | 3.7e-05 |
-| ff | DFFASRHQNx1_ASAP7_75t_R | CLK | rise | D=0 RESETN=1 SETN=1 stored=0 | 0.4996 | 0.3626 | +0.1370 | 0.4443 | 8.1e-05 |
-| ff | DFFASRHQNx1_ASAP7_75t_R | CLK | rise | D=0 RESETN=1 SETN=1 stored=1 | 0.4996 | 0.3626 | +0.1370 | 0.4490 | 8.1e-05 |
-| ff | DFFASRHQNx1_ASAP7_75t_R | CLK | rise | D=1 RESETN=0 SETN=0 | 0.4996 | 0.3626 | +0.1370 | 0.4411 | 8.1e-05 |
-| ff | DFFASRHQNx1_ASAP7_75t_R | CLK | rise | D=1 RESETN=0 SETN=1 | 0.4997 | 0.3626 | +0.1371 | 0.4368 | 8.0e-05 |
-| ff | DFFASRHQNx1_ASAP7_75t_R | CLK | rise | D=1 RESETN=1 SETN=0 | 0.4996 | 0.3626 | +0.1370 | 0.4430 | 2.2e-05 |
-| ff | DFFASRHQNx1_ASAP7_75t_R | CLK | rise | D=1 RESETN=1 SETN=1 stored=0 | 0.4997 | 0.3626 | +0.1371 | 0.4384 | 2.6e-05 |
-| ff | DFFASRHQNx1_ASAP7_75t_R | CLK | rise | D=1 RESETN=1 SETN=1 stored=1 | 0.4996 | 0.3626 | +0.1370 | 0.4434 | 1.9e-05 |
-| ff | DFFASRHQNx1_ASAP7_75t_R | CLK | fall | D=0 RESETN=0 SETN=0 | 0.4997 | 0.3600 | +0.1397 | 0.4312 | 2.6e-04 |
-| ff | DFFASRHQNx1_ASAP7_75t_R | CLK | fall | D=0 RESETN=0 SETN=1 | 0.4997 | 0.3600 | +0.1397 | 0.4320 | 1.7e-04 |
-| ff | DFFASRHQNx1_ASAP7_75t_R | CLK | fall | D=0 RESETN=1 SETN=0 | 0.4997 | 0.3600 | +0.1397 | 0.4363 | 2.5e-04 |
-| ff | DFFASRHQNx1_ASAP7_75t_R | CLK | fall | D=0 RESETN=1 SETN=1 stored=0 | 0.4997 | 0.3600 | +0.1397 | 0.4324 | 1.7e-04 |
-| ff | DFFASRHQNx1_ASAP7_75t_R | CLK | fall | D=0 RESETN=1 SETN=1 stored=1 | 0.4997 | 0.3600 | +0.1397 | 0.4366 | 2.4e-04 |
-| ff | DFFASRHQNx1_ASAP7_75t_R | CLK | fall | D=1 RESETN=0 SETN=0 | 0.4997 | 0.3600 | +0.1397 | 0.4287 | 1.0e-04 |
-| ff | DFFASRHQNx1_ASAP7_75t_R | CLK | fall | D=1 RESETN=0 SETN=1 | 0.4997 | 0.3600 | +0.1397 | 0.4297 | 8.5e-08 |
-| ff | DFFASRHQNx1_ASAP7_75t_R | CLK | fall | D=1 RESETN=1 SETN=0 | 0.4997 | 0.3600 | +0.1397 | 0.4338 | 8.7e-05 |
-| ff | DFFASRHQNx1_ASAP7_75t_R | CLK | fall | D=1 RESETN=1 SETN=1 stored=0 | 0.4997 | 0.3600 | +0.1397 | 0.4300 | 5.9e-08 |
-| ff | DFFASRHQNx1_ASAP7_75t_R | CLK | fall | D=1 RESETN=1 SETN=1 stored=1 | 0.4997 | 0.3600 | +0.1397 | 0.4341 | 8.9e-05 |
-| ff | DFFASRHQNx1_ASAP7_75t_R | D | rise | CLK=0 RESETN=0 SETN=0 | 0.6237 | 0.4964 | +0.1273 | 0.5996 | 2.4e-02 |
-| ff | DFFASRHQNx1_ASAP7_75t_R | D | rise | CLK=0 RESETN=0 SETN=1 | 0.6237 | 0.4964 | +0.1273 | 0.5960 | 2.5e-02 |
-| ff | DFFASRHQNx1_ASAP7_75t_R | D | rise | CLK=0 RESETN=1 SETN=0 | 0.6236 | 0.4964 | +0.1272 | 0.5996 | 2.4e-02 |
-| ff | DFFASRHQNx1_ASAP7_75t_R | D | rise | CLK=0 RESETN=1 SETN=1 stored=0 | 0.6235 | 0.4964 | +0.1271 | 0.5959 | 2.5e-02 |
-| ff | DFFASRHQNx1_ASAP7_75t_R | D | rise | CLK=0 RESETN=1 SETN=1 stored=1 | 0.6235 | 0.4964 | +0.1271 | 0.5958 | 2.5e-02 |
-| ff | DFFASRHQNx1_ASAP7_75t_R | D | rise | CLK=1 RESETN=0 SETN=0 | 0.5098 | 0.5146 | -0.0049 | 0.5067 | 1.6e-02 |
-| ff | DFFASRHQNx1_ASAP7_75t_R | D | rise | CLK=1 RESETN=0 SETN=1 | 0.5098 | 0.5146 | -0.0049 | 0.5067 | 1.6e-02 |
-| ff | DFFASRHQNx1_ASAP7_75t_R | D | rise | CLK=1 RESETN=1 SETN=0 | 0.5081 | 0.5174 | -0.0093 | 0.5044 | 2.2e-02 |
-| ff | DFFASRHQNx1_ASAP7_75t_R | D | rise | CLK=1 RESETN=1 SETN=1 stored=0 | 0.5098 | 0.5146 | -0.0049 | 0.5067 | 1.6e-02 |
-| ff | DFFASRHQNx1_ASAP7_75t_R | D | rise | CLK=1 RESETN=1 SETN=1 stored=1 | 0.5081 | 0.5174 | -0.0093 | 0.5044 | 2.2e-02 |
-| ff | DFFASRHQNx1_ASAP7_75t_R | D | fall | CLK=0 RESETN=0 SETN=0 | 0.6202 | 0.4922 | +0.1281 | 0.5836 | 3.4e-02 |
-| ff | DFFASRHQNx1_ASAP7_75t_R | D | fall | CLK=0 RESETN=0 SETN=1 | 0.6202 | 0.4922 | +0.1280 | 0.5824 | 3.5e-02 |
-| ff | DFFASRHQNx1_ASAP7_75t_R | D | fall | CLK=0 RESETN=1 SETN=0 | 0.6202 | 0.4922 | +0.1281 | 0.5837 | 3.4e-02 |
-| ff | DFFASRHQNx1_ASAP7_75t_R | D | fall | CLK=0 RESETN=1 SETN=1 stored=0 | 0.6202 | 0.4922 | +0.1280 | 0.5825 | 3.5e-02 |
-| ff | DFFASRHQNx1_ASAP7_75t_R | D | fall | CLK=0 RESETN=1 SETN=1 stored=1 | 0.6202 | 0.4922 | +0.1280 | 0.5826 | 3.5e-02 |
-| ff | DFFASRHQNx1_ASAP7_75t_R | D | fall | CLK=1 RESETN=0 SETN=0 | 0.5082 | 0.5166 | -0.0083 | 0.5062 | 2.5e-03 |
-| ff | DFFASRHQNx1_ASAP7_75t_R | D | fall | CLK=1 RESETN=0 SETN=1 | 0.5083 | 0.5165 | -0.0081 | 0.5062 | 2.5e-03 |
-| ff | DFFASRHQNx1_ASAP7_75t_R | D | fall | CLK=1 RESETN=1 SETN=0 | 0.5113 | 0.5116 | -0.0003 | 0.5093 | 1.7e-03 |
-| ff | DFFASRHQNx1_ASAP7_75t_R | D | fall | CLK=1 RESETN=1 SETN=1 stored=0 | 0.5083 | 0.5165 | -0.0081 | 0.5062 | 2.5e-03 |
-| ff | DFFASRHQNx1_ASAP7_75t_R | D | fall | CLK=1 RESETN=1 SETN=1 stored=1 | 0.5113 | 0.5116 | -0.0002 | 0.5093 | 1.7e-03 |
-| ff | DFFASRHQNx1_ASAP7_75t_R | RESETN | rise | CLK=0 D=0 SETN=0 | 0.7444 | 0.6605 | +0.0839 | 0.7365 | 5.8e-04 |
-| ff | DFFASRHQNx1_ASAP7_75t_R | RESETN | rise | CLK=0 D=0 SETN=1 | 0.6769 | 0.6733 | +0.0036 | 0.6743 | 1.1e-04 |
-| ff | DFFASRHQNx1_ASAP7_75t_R | RESETN | rise | CLK=0 D=1 SETN=0 | 0.7438 | 0.6615 | +0.0824 | 0.7359 | 9.1e-04 |
-| ff | DFFASRHQNx1_ASAP7_75t_R | RESETN | rise | CLK=0 D=1 SETN=1 | 0.6709 | 0.6736 | -0.0026 | 0.6682 | 9.9e-04 |
-| ff | DFFASRHQNx1_ASAP7_75t_R | RESETN | rise | CLK=1 D=0 SETN=0 | 0.8161 | 0.6546 | +0.1615 | 0.7620 | 2.1e-02 |
-| ff | DFFASRHQNx1_ASAP7_75t_R | RESETN | rise | CLK=1 D=0 SETN=1 | 0.6773 | 0.6728 | +0.0045 | 0.6742 | 1.1e-04 |
-| ff | DFFASRHQNx1_ASAP7_75t_R | RESETN | rise | CLK=1 D=1 SETN=0 | 0.8161 | 0.6546 | +0.1615 | 0.7620 | 2.1e-02 |
-| ff | DFFASRHQNx1_ASAP7_75t_R | RESETN | rise | CLK=1 D=1 SETN=1 | 0.6773 | 0.6728 | +0.0045 | 0.6742 | 1.1e-04 |
-| ff | DFFASRHQNx1_ASAP7_75t_R | RESETN | fall | CLK=0 D=0 SETN=0 | 0.7535 | 0.6566 | +0.0969 | 0.7226 | 1.6e-02 |
-| ff | DFFASRHQNx1_ASAP7_75t_R | RESETN | fall | CLK=0 D=0 SETN=1 stored=0 | 0.6658 | 0.6757 | -0.0099 | 0.6623 | 1.3e-02 |
-| ff | DFFASRHQNx1_ASAP7_75t_R | RESETN | fall | CLK=0 D=0 SETN=1 stored=1 | 0.6873 | 0.6673 | +0.0200 | 0.7085 | 2.0e-03 |
-| ff | DFFASRHQNx1_ASAP7_75t_R | RESETN | fall | CLK=0 D=1 SETN=0 | 0.7611 | 0.6524 | +0.1087 | 0.7302 | 1.6e-02 |
-| ff | DFFASRHQNx1_ASAP7_75t_R | RESETN | fall | CLK=0 D=1 SETN=1 stored=0 | 0.6866 | 0.6608 | +0.0258 | 0.6826 | 8.2e-03 |
-| ff | DFFASRHQNx1_ASAP7_75t_R | RESETN | fall | CLK=0 D=1 SETN=1 stored=1 | 0.7083 | 0.6524 | +0.0559 | 0.7291 | 1.4e-03 |
-| ff | DFFASRHQNx1_ASAP7_75t_R | RESETN | fall | CLK=1 D=0 SETN=0 | 0.8172 | 0.6504 | +0.1669 | 0.7562 | 2.2e-02 |
-| ff | DFFASRHQNx1_ASAP7_75t_R | RESETN | fall | CLK=1 D=0 SETN=1 stored=0 | 0.6660 | 0.6757 | -0.0097 | 0.6617 | 1.3e-02 |
-| ff | DFFASRHQNx1_ASAP7_75t_R | RESETN | fall | CLK=1 D=0 SETN=1 stored=1 | 0.7257 | 0.6504 | +0.0754 | 0.7565 | 4.3e-06 |
-| ff | DFFASRHQNx1_ASAP7_75t_R | RESETN | fall | CLK=1 D=1 SETN=0 | 0.8172 | 0.6504 | +0.1669 | 0.7561 | 2.2e-02 |
-| ff | DFFASRHQNx1_ASAP7_75t_R | RESETN | fall | CLK=1 D=1 SETN=1 stored=0 | 0.6660 | 0.6757 | -0.0097 | 0.6617 | 1.3e-02 |
-| ff | DFFASRHQNx1_ASAP7_75t_R | RESETN | fall | CLK=1 D=1 SETN=1 stored=1 | 0.7257 | 0.6504 | +0.0754 | 0.7565 | 4.4e-06 |
-| ff | DFFASRHQNx1_ASAP7_75t_R | SETN | rise | CLK=0 D=0 RESETN=0 | 1.1774 | 0.8960 | +0.2814 | 1.0705 | 2.3e-02 |
-| ff | DFFASRHQNx1_ASAP7_75t_R | SETN | rise | CLK=0 D=0 RESETN=1 | 1.0796 | 0.9081 | +0.1715 | 1.0226 | 1.1e-04 |
-| ff | DFFASRHQNx1_ASAP7_75t_R | SETN | rise | CLK=0 D=1 RESETN=0 | 1.0241 | 0.9081 | +0.1160 | 0.9605 | 2.6e-02 |
-| ff | DFFASRHQNx1_ASAP7_75t_R | SETN | rise | CLK=0 D=1 RESETN=1 | 0.9263 | 0.9201 | +0.0061 | 0.9179 | 1.1e-04 |
-| ff | DFFASRHQNx1_ASAP7_75t_R | SETN | rise | CLK=1 D=0 RESETN=0 | 1.0842 | 0.9076 | +0.1766 | 0.9893 | 7.3e-04 |
-| ff | DFFASRHQNx1_ASAP7_75t_R | SETN | rise | CLK=1 D=0 RESETN=1 | 0.9256 | 0.9211 | +0.0045 | 0.9171 | 1.1e-04 |
-| ff | DFFASRHQNx1_ASAP7_75t_R | SETN | rise | CLK=1 D=1 RESETN=0 | 1.0842 | 0.9076 | +0.1766 | 0.9893 | 7.3e-04 |
-| ff | DFFASRHQNx1_ASAP7_75t_R | SETN | rise | CLK=1 D=1 RESETN=1 | 0.9256 | 0.9211 | +0.0045 | 0.9171 | 1.1e-04 |
-| ff | DFFASRHQNx1_ASAP7_75t_R | SETN | fall | CLK=0 D=0 RESETN=0 | 1.1813 | 0.8906 | +0.2907 | 1.0810 | 2.1e-02 |
-| ff | DFFASRHQNx1_ASAP7_75t_R | SETN | fall | CLK=0 D=0 RESETN=1 stored=0 | 1.1366 | 0.8906 | +0.2460 | 1.0797 | 1.0e-02 |
-| ff | DFFASRHQNx1_ASAP7_75t_R | SETN | fall | CLK=0 D=0 RESETN=1 stored=1 | 1.0661 | 0.9075 | +0.1587 | 1.0144 | 1.6e-02 |
-| ff | DFFASRHQNx1_ASAP7_75t_R | SETN | fall | CLK=0 D=1 RESETN=0 | 1.0264 | 0.9074 | +0.1191 | 0.9662 | 1.9e-02 |
-| ff | DFFASRHQNx1_ASAP7_75t_R | SETN | fall | CLK=0 D=1 RESETN=1 stored=0 | 0.9817 | 0.9074 | +0.0743 | 0.9673 | 5.8e-03 |
-| ff | DFFASRHQNx1_ASAP7_75t_R | SETN | fall | CLK=0 D=1 RESETN=1 stored=1 | 0.9114 | 0.9243 | -0.0129 | 0.9038 | 1.3e-02 |
-| ff | DFFASRHQNx1_ASAP7_75t_R | SETN | fall | CLK=1 D=0 RESETN=0 | 1.1147 | 0.8916 | +0.2231 | 1.0199 | 1.1e-02 |
-| ff | DFFASRHQNx1_ASAP7_75t_R | SETN | fall | CLK=1 D=0 RESETN=1 stored=0 | 1.0374 | 0.8916 | +0.1458 | 1.0223 | 1.4e-02 |
-| ff | DFFASRHQNx1_ASAP7_75t_R | SETN | fall | CLK=1 D=0 RESETN=1 stored=1 | 0.9113 | 0.9243 | -0.0129 | 0.9031 | 1.2e-02 |
-| ff | DFFASRHQNx1_ASAP7_75t_R | SETN | fall | CLK=1 D=1 RESETN=0 | 1.1148 | 0.8916 | +0.2232 | 1.0200 | 1.1e-02 |
-| ff | DFFASRHQNx1_ASAP7_75t_R | SETN | fall | CLK=1 D=1 RESETN=1 stored=0 | 1.0372 | 0.8917 | +0.1455 | 1.0221 | 1.4e-02 |
-| ff | DFFASRHQNx1_ASAP7_75t_R | SETN | fall | CLK=1 D=1 RESETN=1 stored=1 | 0.9113 | 0.9243 | -0.0129 | 0.9031 | 1.2e-02 |
-| ff | DFFHQNx2_ASAP7_75t_R | CLK | rise | D=0 stored=0 | 0.5116 | 0.3723 | +0.1393 | 0.4675 | 9.3e-05 |
-| ff | DFFHQNx2_ASAP7_75t_R | CLK | rise | D=0 stored=1 | 0.5116 | 0.3723 | +0.1393 | 0.4694 | 9.3e-05 |
-| ff | DFFHQNx2_ASAP7_75t_R | CLK | rise | D=1 stored=0 | 0.5115 | 0.3723 | +0.1392 | 0.4601 | 5.2e-05 |
-| ff | DFFHQNx2_ASAP7_75t_R | CLK | rise | D=1 stored=1 | 0.5115 | 0.3723 | +0.1392 | 0.4627 | 4.6e-05 |
-| ff | DFFHQNx2_ASAP7_75t_R | CLK | fall | D=0 stored=0 | 0.5116 | 0.3696 | +0.1420 | 0.4545 | 1.9e-04 |
-| ff | DFFHQNx2_ASAP7_75t_R | CLK | fall | D=0 stored=1 | 0.5117 | 0.3696 | +0.1420 | 0.4545 | 2.5e-04 |
-| ff | DFFHQNx2_ASAP7_75t_R | CLK | fall | D=1 stored=0 | 0.5117 | 0.3696 | +0.1420 | 0.4502 | 3.0e-05 |
-| ff | DFFHQNx2_ASAP7_75t_R | CLK | fall | D=1 stored=1 | 0.5117 | 0.3696 | +0.1420 | 0.4513 | 9.4e-05 |
-| ff | DFFHQNx2_ASAP7_75t_R | D | rise | CLK=0 stored=0 | 0.6225 | 0.4954 | +0.1271 | 0.5993 | 2.5e-02 |
-| ff | DFFHQNx2_ASAP7_75t_R | D | rise | CLK=0 stored=1 | 0.6227 | 0.4954 | +0.1273 | 0.5995 | 2.5e-02 |
-| ff | DFFHQNx2_ASAP7_75t_R | D | rise | CLK=1 stored=0 | 0.5088 | 0.5136 | -0.0049 | 0.5056 | 1.6e-02 |
-| ff | DFFHQNx2_ASAP7_75t_R | D | rise | CLK=1 stored=1 | 0.5071 | 0.5164 | -0.0093 | 0.5034 | 2.2e-02 |
-| ff | DFFHQNx2_ASAP7_75t_R | D | fall | CLK=0 stored=0 | 0.6192 | 0.4912 | +0.1280 | 0.5858 | 3.4e-02 |
-| ff | DFFHQNx2_ASAP7_75t_R | D | fall | CLK=0 stored=1 | 0.6192 | 0.4912 | +0.1280 | 0.5858 | 3.4e-02 |
-| ff | DFFHQNx2_ASAP7_75t_R | D | fall | CLK=1 stored=0 | 0.5073 | 0.5155 | -0.0082 | 0.5052 | 2.5e-03 |
-| ff | DFFHQNx2_ASAP7_75t_R | D | fall | CLK=1 stored=1 | 0.5103 | 0.5106 | -0.0003 | 0.5082 | 1.7e-03 |
-| ff | DHLx2_ASAP7_75t_L | CLK | rise | D=0 stored=0 | 0.5295 | 0.3905 | +0.1390 | 0.4952 | 2.1e-04 |
-| ff | DHLx2_ASAP7_75t_L | CLK | rise | D=0 stored=1 | 0.5295 | 0.3905 | +0.1391 | 0.4926 | 2.4e-04 |
-| ff | DHLx2_ASAP7_75t_L | CLK | rise | D=1 stored=0 | 0.5295 | 0.3905 | +0.1390 | 0.4970 | 4.9e-07 |
-| ff | DHLx2_ASAP7_75t_L | CLK | rise | D=1 stored=1 | 0.5295 | 0.3905 | +0.1390 | 0.4998 | 2.1e-05 |
-| ff | DHLx2_ASAP7_75t_L | CLK | fall | D=0 | 0.5295 | 0.3847 | +0.1449 | 0.4789 | 7.4e-05 |
-| ff | DHLx2_ASAP7_75t_L | CLK | fall | D=1 | 0.5295 | 0.3847 | +0.1449 | 0.4852 | 4.9e-05 |
-| ff | DHLx2_ASAP7_75t_L | D | rise | CLK=0 stored=0 | 0.5300 | 0.5313 | -0.0013 | 0.5259 | 2.3e-02 |
-| ff | DHLx2_ASAP7_75t_L | D | rise | CLK=0 stored=1 | 0.5285 | 0.5343 | -0.0058 | 0.5235 | 2.7e-02 |
-| ff | DHLx2_ASAP7_75t_L | D | rise | CLK=1 | 0.6481 | 0.5154 | +0.1327 | 0.6022 | 2.4e-02 |
-| ff | DHLx2_ASAP7_75t_L | D | fall | CLK=0 stored=0 | 0.5269 | 0.5343 | -0.0074 | 0.5244 | 1.3e-02 |
-| ff | DHLx2_ASAP7_75t_L | D | fall | CLK=0 stored=1 | 0.5289 | 0.5306 | -0.0017 | 0.5266 | 8.9e-03 |
-| ff | DHLx2_ASAP7_75t_L | D | fall | CLK=1 | 0.6446 | 0.5065 | +0.1380 | 0.5874 | 3.7e-02 |
-| ff | DLLx1_ASAP7_75t_R | CLK | rise | D=0 | 0.5124 | 0.3708 | +0.1415 | 0.4810 | 8.1e-05 |
-| ff | DLLx1_ASAP7_75t_R | CLK | rise | D=1 | 0.5123 | 0.3708 | +0.1414 | 0.4751 | 3.9e-05 |
-| ff | DLLx1_ASAP7_75t_R | CLK | fall | D=0 stored=0 | 0.5123 | 0.3682 | +0.1441 | 0.4655 | 1.4e-04 |
-| ff | DLLx1_ASAP7_75t_R | CLK | fall | D=0 stored=1 | 0.5124 | 0.3682 | +0.1442 | 0.4650 | 1.5e-04 |
-| ff | DLLx1_ASAP7_75t_R | CLK | fall | D=1 stored=0 | 0.5123 | 0.3682 | +0.1441 | 0.4606 | 1.7e-06 |
-| ff | DLLx1_ASAP7_75t_R | CLK | fall | D=1 stored=1 | 0.5123 | 0.3682 | +0.1441 | 0.4628 | 1.4e-06 |
-| ff | DLLx1_ASAP7_75t_R | D | rise | CLK=0 | 0.6200 | 0.4890 | +0.1309 | 0.5789 | 2.5e-02 |
-| ff | DLLx1_ASAP7_75t_R | D | rise | CLK=1 stored=0 | 0.5025 | 0.5072 | -0.0047 | 0.4994 | 1.6e-02 |
-| ff | DLLx1_ASAP7_75t_R | D | rise | CLK=1 stored=1 | 0.5008 | 0.5101 | -0.0093 | 0.4971 | 2.2e-02 |
-| ff | DLLx1_ASAP7_75t_R | D | fall | CLK=0 | 0.6163 | 0.4848 | +0.1314 | 0.5650 | 3.6e-02 |
-| ff | DLLx1_ASAP7_75t_R | D | fall | CLK=1 stored=0 | 0.5005 | 0.5091 | -0.0086 | 0.4985 | 2.8e-03 |
-| ff | DLLx1_ASAP7_75t_R | D | fall | CLK=1 stored=1 | 0.5034 | 0.5044 | -0.0009 | 0.5015 | 1.9e-03 |
-| ff | ICGx3_ASAP7_75t_L | CLK | rise | ENA=0 SE=0 | 1.7950 | 1.8293 | -0.0344 | 1.7866 | 1.2e-02 |
-| ff | ICGx3_ASAP7_75t_L | CLK | rise | ENA=0 SE=1 | 2.3905 | 1.9356 | +0.4549 | 2.2226 | 3.1e-03 |
-| ff | ICGx3_ASAP7_75t_L | CLK | rise | ENA=1 SE=0 | 2.3905 | 1.9356 | +0.4549 | 2.2226 | 3.1e-03 |
-| ff | ICGx3_ASAP7_75t_L | CLK | rise | ENA=1 SE=1 | 2.3905 | 1.9356 | +0.4549 | 2.2226 | 3.1e-03 |
-| ff | ICGx3_ASAP7_75t_L | CLK | fall | ENA=0 SE=0 stored=0 | 1.7788 | 1.7398 | +0.0390 | 1.7786 | 1.2e-02 |
-| ff | ICGx3_ASAP7_75t_L | CLK | fall | ENA=0 SE=0 stored=1 | 2.0697 | 1.9031 | +0.1666 | 2.0961 | 6.4e-04 |
-| ff | ICGx3_ASAP7_75t_L | CLK | fall | ENA=0 SE=1 stored=0 | 2.1303 | 1.7460 | +0.3843 | 1.9413 | 1.3e-02 |
-| ff | ICGx3_ASAP7_75t_L | CLK | fall | ENA=0 SE=1 stored=1 | 2.4614 | 1.9032 | +0.5582 | 2.2999 | 8.9e-03 |
-| ff | ICGx3_ASAP7_75t_L | CLK | fall | ENA=1 SE=0 stored=0 | 2.1303 | 1.7460 | +0.3843 | 1.9413 | 1.3e-02 |
-| ff | ICGx3_ASAP7_75t_L | CLK | fall | ENA=1 SE=0 stored=1 | 2.4614 | 1.9032 | +0.5582 | 2.2999 | 8.9e-03 |
-| ff | ICGx3_ASAP7_75t_L | CLK | fall | ENA=1 SE=1 stored=0 | 2.1303 | 1.7460 | +0.3843 | 1.9414 | 1.3e-02 |
-| ff | ICGx3_ASAP7_75t_L | CLK | fall | ENA=1 SE=1 stored=1 | 2.4614 | 1.9032 | +0.5582 | 2.3000 | 8.9e-03 |
-| ff | ICGx3_ASAP7_75t_L | ENA | rise | CLK=0 SE=0 | 0.4826 | 0.3627 | +0.1200 | 0.4711 | 1.5e-04 |
-| ff | ICGx3_ASAP7_75t_L | ENA | rise | CLK=0 SE=1 | 0.2890 | 0.3074 | -0.0184 | 0.2876 | 2.2e-04 |
-| ff | ICGx3_ASAP7_75t_L | ENA | rise | CLK=1 SE=0 stored=0 | 0.4826 | 0.3627 | +0.1199 | 0.4739 | 7.1e-05 |
-| ff | ICGx3_ASAP7_75t_L | ENA | rise | CLK=1 SE=0 stored=1 | 0.4825 | 0.3627 | +0.1198 | 0.4741 | 7.7e-05 |
-| ff | ICGx3_ASAP7_75t_L | ENA | rise | CLK=1 SE=1 stored=0 | 0.2890 | 0.3074 | -0.0184 | 0.2876 | 2.2e-04 |
-| ff | ICGx3_ASAP7_75t_L | ENA | rise | CLK=1 SE=1 stored=1 | 0.2890 | 0.3074 | -0.0184 | 0.2876 | 2.2e-04 |
-| ff | ICGx3_ASAP7_75t_L | ENA | fall | CLK=0 SE=0 | 0.4824 | 0.3569 | +0.1255 | 0.3966 | 4.1e-04 |
-| ff | ICGx3_ASAP7_75t_L | ENA | fall | CLK=0 SE=1 | 0.2785 | 0.3527 | -0.0742 | 0.2843 | 4.2e-02 |
-| ff | ICGx3_ASAP7_75t_L | ENA | fall | CLK=1 SE=0 stored=0 | 0.4823 | 0.3569 | +0.1254 | 0.4007 | 2.2e-04 |
-| ff | ICGx3_ASAP7_75t_L | ENA | fall | CLK=1 SE=0 stored=1 | 0.4823 | 0.3569 | +0.1254 | 0.4003 | 1.7e-04 |
-| ff | ICGx3_ASAP7_75t_L | ENA | fall | CLK=1 SE=1 stored=0 | 0.2785 | 0.3527 | -0.0742 | 0.2843 | 4.2e-02 |
-| ff | ICGx3_ASAP7_75t_L | ENA | fall | CLK=1 SE=1 stored=1 | 0.2785 | 0.3527 | -0.0742 | 0.2843 | 4.2e-02 |
-| ff | ICGx3_ASAP7_75t_L | SE | rise | CLK=0 ENA=0 | 0.4766 | 0.3791 | +0.0975 | 0.4607 | 2.0e-02 |
-| ff | ICGx3_ASAP7_75t_L | SE | rise | CLK=0 ENA=1 | 0.3887 | 0.3917 | -0.0030 | 0.3866 | 2.0e-02 |
-| ff | ICGx3_ASAP7_75t_L | SE | rise | CLK=1 ENA=0 stored=0 | 0.4767 | 0.3791 | +0.0975 | 0.4629 | 1.9e-02 |
-| ff | ICGx3_ASAP7_75t_L | SE | rise | CLK=1 ENA=0 stored=1 | 0.4767 | 0.3791 | +0.0975 | 0.4630 | 1.9e-02 |
-| ff | ICGx3_ASAP7_75t_L | SE | rise | CLK=1 ENA=1 stored=0 | 0.3887 | 0.3917 | -0.0030 | 0.3866 | 2.0e-02 |
-| ff | ICGx3_ASAP7_75t_L | SE | rise | CLK=1 ENA=1 stored=1 | 0.3887 | 0.3917 | -0.0030 | 0.3866 | 2.0e-02 |
-| ff | ICGx3_ASAP7_75t_L | SE | fall | CLK=0 ENA=0 | 0.4801 | 0.3732 | +0.1069 | 0.4424 | 1.9e-04 |
-| ff | ICGx3_ASAP7_75t_L | SE | fall | CLK=0 ENA=1 | 0.3930 | 0.3892 | +0.0038 | 0.3917 | 7.0e-07 |
-| ff | ICGx3_ASAP7_75t_L | SE | fall | CLK=1 ENA=0 stored=0 | 0.4801 | 0.3732 | +0.1069 | 0.4451 | 1.3e-04 |
-| ff | ICGx3_ASAP7_75t_L | SE | fall | CLK=1 ENA=0 stored=1 | 0.4801 | 0.3732 | +0.1069 | 0.4450 | 9.0e-05 |
-| ff | ICGx3_ASAP7_75t_L | SE | fall | CLK=1 ENA=1 stored=0 | 0.3930 | 0.3892 | +0.0038 | 0.3917 | 2.9e-06 |
-| ff | ICGx3_ASAP7_75t_L | SE | fall | CLK=1 ENA=1 stored=1 | 0.3930 | 0.3892 | +0.0038 | 0.3917 | 2.9e-06 |
-| ff | SDFLx1_ASAP7_75t_SL | CLK | rise | D=0 SE=0 SI=0 stored=0 | 0.5295 | 0.3993 | +0.1301 | 0.4916 | 6.1e-05 |
-| ff | SDFLx1_ASAP7_75t_SL | CLK | rise | D=0 SE=0 SI=0 stored=1 | 0.5295 | 0.3993 | +0.1301 | 0.4861 | 1.7e-04 |
-| ff | SDFLx1_ASAP7_75t_SL | CLK | rise | D=0 SE=0 SI=1 stored=0 | 0.5294 | 0.3993 | +0.1301 | 0.4919 | 6.4e-05 |
-| ff | SDFLx1_ASAP7_75t_SL | CLK | rise | D=0 SE=0 SI=1 stored=1 | 0.5295 | 0.3993 | +0.1301 | 0.4876 | 1.7e-04 |
-| ff | SDFLx1_ASAP7_75t_SL | CLK | rise | D=0 SE=1 SI=0 stored=0 | 0.5295 | 0.3993 | +0.1301 | 0.4915 | 6.3e-05 |
-| ff | SDFLx1_ASAP7_75t_SL | CLK | rise | D=0 SE=1 SI=0 stored=1 | 0.5295 | 0.3993 | +0.1301 | 0.4863 | 1.7e-04 |
-| ff | SDFLx1_ASAP7_75t_SL | CLK | rise | D=0 SE=1 SI=1 stored=0 | 0.5295 | 0.3993 | +0.1301 | 0.4939 | 1.1e-04 |
-| ff | SDFLx1_ASAP7_75t_SL | CLK | rise | D=0 SE=1 SI=1 stored=1 | 0.5295 | 0.3993 | +0.1301 | 0.4934 | 1.1e-05 |
-| ff | SDFLx1_ASAP7_75t_SL | CLK | rise | D=1 SE=0 SI=0 stored=0 | 0.5295 | 0.3993 | +0.1301 | 0.4934 | 1.5e-04 |
-| ff | SDFLx1_ASAP7_75t_SL | CLK | rise | D=1 SE=0 SI=0 stored=1 | 0.5295 | 0.3993 | +0.1301 | 0.4905 | 3.0e-05 |
-| ff | SDFLx1_ASAP7_75t_SL | CLK | rise | D=1 SE=0 SI=1 stored=0 | 0.5295 | 0.3993 | +0.1301 | 0.4936 | 1.5e-04 |
-| ff | SDFLx1_ASAP7_75t_SL | CLK | rise | D=1 SE=0 SI=1 stored=1 | 0.5295 | 0.3993 | +0.1301 | 0.4914 | 2.4e-05 |
-| ff | SDFLx1_ASAP7_75t_SL | CLK | rise | D=1 SE=1 SI=0 stored=0 | 0.5295 | 0.3993 | +0.1301 | 0.4919 | 7.0e-05 |
-| ff | SDFLx1_ASAP7_75t_SL | CLK | rise | D=1 SE=1 SI=0 stored=1 | 0.5295 | 0.3993 | +0.1301 | 0.4875 | 1.7e-04 |
-| ff | SDFLx1_ASAP7_75t_SL | CLK | rise | D=1 SE=1 SI=1 stored=0 | 0.5295 | 0.3993 | +0.1301 | 0.4939 | 1.0e-04 |
-| ff | SDFLx1_ASAP7_75t_SL | CLK | rise | D=1 SE=1 SI=1 stored=1 | 0.5294 | 0.3993 | +0.1301 | 0.4935 | 1.1e-05 |
-| ff | SDFLx1_ASAP7_75t_SL | CLK | fall | D=0 SE=0 SI=0 stored=0 | 0.5295 | 0.3896 | +0.1400 | 0.4765 | 4.4e-05 |
-| ff | SDFLx1_ASAP7_75t_SL | CLK | fall | D=0 SE=0 SI=0 stored=1 | 0.5295 | 0.3896 | +0.1400 | 0.4752 | 2.1e-05 |
-| ff | SDFLx1_ASAP7_75t_SL | CLK | fall | D=0 SE=0 SI=1 stored=0 | 0.5295 | 0.3896 | +0.1400 | 0.4767 | 3.7e-05 |
-| ff | SDFLx1_ASAP7_75t_SL | CLK | fall | D=0 SE=0 SI=1 stored=1 | 0.5295 | 0.3896 | +0.1400 | 0.4753 | 7.3e-06 |
-| ff | SDFLx1_ASAP7_75t_SL | CLK | fall | D=0 SE=1 SI=0 stored=0 | 0.5295 | 0.3896 | +0.1400 | 0.4765 | 5.6e-05 |
-| ff | SDFLx1_ASAP7_75t_SL | CLK | fall | D=0 SE=1 SI=0 stored=1 | 0.5295 | 0.3896 | +0.1400 | 0.4751 | 6.0e-07 |
-| ff | SDFLx1_ASAP7_75t_SL | CLK | fall | D=0 SE=1 SI=1 stored=0 | 0.5295 | 0.3896 | +0.1400 | 0.4813 | 5.4e-05 |
-| ff | SDFLx1_ASAP7_75t_SL | CLK | fall | D=0 SE=1 SI=1 stored=1 | 0.5295 | 0.3896 | +0.1400 | 0.4801 | 7.5e-05 |
-| ff | SDFLx1_ASAP7_75t_SL | CLK | fall | D=1 SE=0 SI=0 stored=0 | 0.5295 | 0.3896 | +0.1400 | 0.4813 | 6.0e-05 |
-| ff | SDFLx1_ASAP7_75t_SL | CLK | fall | D=1 SE=0 SI=0 stored=1 | 0.5295 | 0.3896 | +0.1400 | 0.4801 | 7.8e-05 |
-| ff | SDFLx1_ASAP7_75t_SL | CLK | fall | D=1 SE=0 SI=1 stored=0 | 0.5295 | 0.3896 | +0.1400 | 0.4814 | 8.4e-05 |
-| ff | SDFLx1_ASAP7_75t_SL | CLK | fall | D=1 SE=0 SI=1 stored=1 | 0.5295 | 0.3896 | +0.1400 | 0.4802 | 7.1e-05 |
-| ff | SDFLx1_ASAP7_75t_SL | CLK | fall | D=1 SE=1 SI=0 stored=0 | 0.5295 | 0.3896 | +0.1400 | 0.4767 | 1.6e-05 |
-| ff | SDFLx1_ASAP7_75t_SL | CLK | fall | D=1 SE=1 SI=0 stored=1 | 0.5295 | 0.3896 | +0.1400 | 0.4753 | 8.9e-07 |
-| ff | SDFLx1_ASAP7_75t_SL | CLK | fall | D=1 SE=1 SI=1 stored=0 | 0.5295 | 0.3896 | +0.1400 | 0.4814 | 6.1e-05 |
-| ff | SDFLx1_ASAP7_75t_SL | CLK | fall | D=1 SE=1 SI=1 stored=1 | 0.5295 | 0.3896 | +0.1400 | 0.4802 | 8.6e-05 |
-| ff | SDFLx1_ASAP7_75t_SL | D | rise | CLK=0 SE=0 SI=0 stored=0 | 0.5449 | 0.5447 | +0.0002 | 0.5404 | 2.7e-03 |
-| ff | SDFLx1_ASAP7_75t_SL | D | rise | CLK=0 SE=0 SI=0 stored=1 | 0.5442 | 0.5471 | -0.0029 | 0.5395 | 5.2e-03 |
-| ff | SDFLx1_ASAP7_75t_SL | D | rise | CLK=0 SE=0 SI=1 stored=0 | 0.5446 | 0.5452 | -0.0005 | 0.5399 | 3.8e-03 |
-| ff | SDFLx1_ASAP7_75t_SL | D | rise | CLK=0 SE=0 SI=1 stored=1 | 0.5440 | 0.5471 | -0.0030 | 0.5391 | 7.0e-03 |
-| ff | SDFLx1_ASAP7_75t_SL | D | rise | CLK=0 SE=1 SI=0 stored=0 | 0.4192 | 0.5438 | -0.1245 | 0.4179 | 1.8e-02 |
-| ff | SDFLx1_ASAP7_75t_SL | D | rise | CLK=0 SE=1 SI=0 stored=1 | 0.4206 | 0.5471 | -0.1264 | 0.4189 | 2.7e-02 |
-| ff | SDFLx1_ASAP7_75t_SL | D | rise | CLK=0 SE=1 SI=1 stored=0 | 0.5470 | 0.5471 | -0.0001 | 0.5389 | 6.2e-05 |
-| ff | SDFLx1_ASAP7_75t_SL | D | rise | CLK=0 SE=1 SI=1 stored=1 | 0.5470 | 0.5471 | -0.0001 | 0.5389 | 6.2e-05 |
-| ff | SDFLx1_ASAP7_75t_SL | D | rise | CLK=1 SE=0 SI=0 stored=0 | 0.6427 | 0.5315 | +0.1112 | 0.5664 | 5.3e-02 |
-| ff | SDFLx1_ASAP7_75t_SL | D | rise | CLK=1 SE=0 SI=0 stored=1 | 0.6427 | 0.5315 | +0.1112 | 0.5664 | 5.3e-02 |
-| ff | SDFLx1_ASAP7_75t_SL | D | rise | CLK=1 SE=0 SI=1 stored=0 | 0.6421 | 0.5315 | +0.1106 | 0.5643 | 5.2e-02 |
-| ff | SDFLx1_ASAP7_75t_SL | D | rise | CLK=1 SE=0 SI=1 stored=1 | 0.6421 | 0.5315 | +0.1106 | 0.5643 | 5.2e-02 |
-| ff | SDFLx1_ASAP7_75t_SL | D | rise | CLK=1 SE=1 SI=0 stored=0 | 0.3996 | 0.5249 | -0.1253 | 0.4005 | 5.3e-03 |
-| ff | SDFLx1_ASAP7_75t_SL | D | rise | CLK=1 SE=1 SI=0 stored=1 | 0.3996 | 0.5249 | -0.1253 | 0.4005 | 5.3e-03 |
-| ff | SDFLx1_ASAP7_75t_SL | D | rise | CLK=1 SE=1 SI=1 stored=0 | 0.5469 | 0.5471 | -0.0001 | 0.5390 | 6.2e-05 |
-| ff | SDFLx1_ASAP7_75t_SL | D | rise | CLK=1 SE=1 SI=1 stored=1 | 0.5469 | 0.5471 | -0.0001 | 0.5390 | 6.2e-05 |
-| ff | SDFLx1_ASAP7_75t_SL | D | fall | CLK=0 SE=0 SI=0 stored=0 | 0.5464 | 0.5471 | -0.0008 | 0.5420 | 1.7e-02 |
-| ff | SDFLx1_ASAP7_75t_SL | D | fall | CLK=0 SE=0 SI=0 stored=1 | 0.5481 | 0.5446 | +0.0035 | 0.5440 | 1.4e-02 |
-| ff | SDFLx1_ASAP7_75t_SL | D | fall | CLK=0 SE=0 SI=1 stored=0 | 0.5461 | 0.5471 | -0.0011 | 0.5435 | 6.8e-03 |
-| ff | SDFLx1_ASAP7_75t_SL | D | fall | CLK=0 SE=0 SI=1 stored=1 | 0.5480 | 0.5446 | +0.0034 | 0.5455 | 4.9e-03 |
-| ff | SDFLx1_ASAP7_75t_SL | D | fall | CLK=0 SE=1 SI=0 stored=0 | 0.5382 | 0.5433 | -0.0052 | 0.5239 | 4.1e-02 |
-| ff | SDFLx1_ASAP7_75t_SL | D | fall | CLK=0 SE=1 SI=0 stored=1 | 0.5430 | 0.5472 | -0.0042 | 0.5285 | 4.0e-02 |
-| ff | SDFLx1_ASAP7_75t_SL | D | fall | CLK=0 SE=1 SI=1 stored=0 | 0.5458 | 0.5472 | -0.0013 | 0.5418 | 1.8e-02 |
-| ff | SDFLx1_ASAP7_75t_SL | D | fall | CLK=0 SE=1 SI=1 stored=1 | 0.5458 | 0.5472 | -0.0013 | 0.5418 | 1.8e-02 |
-| ff | SDFLx1_ASAP7_75t_SL | D | fall | CLK=1 SE=0 SI=0 stored=0 | 0.6480 | 0.5167 | +0.1312 | 0.6112 | 1.6e-02 |
-| ff | SDFLx1_ASAP7_75t_SL | D | fall | CLK=1 SE=0 SI=0 stored=1 | 0.6480 | 0.5167 | +0.1312 | 0.6112 | 1.6e-02 |
-| ff | SDFLx1_ASAP7_75t_SL | D | fall | CLK=1 SE=0 SI=1 stored=0 | 0.6468 | 0.5167 | +0.1301 | 0.6070 | 1.7e-02 |
-| ff | SDFLx1_ASAP7_75t_SL | D | fall | CLK=1 SE=0 SI=1 stored=1 | 0.6468 | 0.5167 | +0.1301 | 0.6070 | 1.7e-02 |
-| ff | SDFLx1_ASAP7_75t_SL | D | fall | CLK=1 SE=1 SI=0 stored=0 | 0.4143 | 0.4336 | -0.0193 | 0.4082 | 1.8e-02 |
-| ff | SDFLx1_ASAP7_75t_SL | D | fall | CLK=1 SE=1 SI=0 stored=1 | 0.4143 | 0.4336 | -0.0193 | 0.4082 | 1.8e-02 |
-| ff | SDFLx1_ASAP7_75t_SL | D | fall | CLK=1 SE=1 SI=1 stored=0 | 0.5459 | 0.5472 | -0.0013 | 0.5417 | 1.8e-02 |
-| ff | SDFLx1_ASAP7_75t_SL | D | fall | CLK=1 SE=1 SI=1 stored=1 | 0.5459 | 0.5472 | -0.0013 | 0.5417 | 1.8e-02 |
-| ff | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=0 D=0 SI=0 stored=0 | 1.4942 | 1.2573 | +0.2370 | 1.4811 | 7.3e-05 |
-| ff | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=0 D=0 SI=0 stored=1 | 1.4941 | 1.2582 | +0.2359 | 1.4810 | 7.0e-05 |
-| ff | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=0 D=0 SI=1 stored=0 | 1.4902 | 1.2563 | +0.2339 | 1.4765 | 5.3e-03 |
-| ff | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=0 D=0 SI=1 stored=1 | 1.4901 | 1.2582 | +0.2319 | 1.4758 | 7.4e-03 |
-| ff | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=0 D=1 SI=0 stored=0 | 1.4935 | 1.2581 | +0.2354 | 1.4800 | 5.6e-05 |
-| ff | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=0 D=1 SI=0 stored=1 | 1.4844 | 1.2530 | +0.2314 | 1.4709 | 5.1e-05 |
-| ff | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=0 D=1 SI=1 stored=0 | 1.4876 | 1.2581 | +0.2295 | 1.4718 | 9.4e-03 |
-| ff | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=0 D=1 SI=1 stored=1 | 1.4796 | 1.2530 | +0.2266 | 1.4632 | 1.0e-02 |
-| ff | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=1 D=0 SI=0 stored=0 | 1.4951 | 1.2552 | +0.2398 | 1.4820 | 7.7e-05 |
-| ff | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=1 D=0 SI=0 stored=1 | 1.4954 | 1.2552 | +0.2401 | 1.4822 | 7.4e-05 |
-| ff | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=1 D=0 SI=1 stored=0 | 1.5919 | 1.2426 | +0.3494 | 1.5534 | 1.4e-02 |
-| ff | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=1 D=0 SI=1 stored=1 | 1.5919 | 1.2426 | +0.3494 | 1.5534 | 1.4e-02 |
-| ff | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=1 D=1 SI=0 stored=0 | 1.2426 | 1.1422 | +0.1004 | 1.2635 | 1.0e-05 |
-| ff | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=1 D=1 SI=0 stored=1 | 1.2426 | 1.1422 | +0.1004 | 1.2635 | 8.2e-06 |
-| ff | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=1 D=1 SI=1 stored=0 | 1.3075 | 1.1422 | +0.1653 | 1.2846 | 1.6e-02 |
-| ff | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=1 D=1 SI=1 stored=1 | 1.3075 | 1.1422 | +0.1653 | 1.2846 | 1.6e-02 |
-| ff | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=0 D=0 SI=0 stored=0 | 1.4930 | 1.2435 | +0.2494 | 1.4645 | 5.8e-03 |
-| ff | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=0 D=0 SI=0 stored=1 | 1.4929 | 1.2435 | +0.2494 | 1.4645 | 5.3e-03 |
-| ff | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=0 D=0 SI=1 stored=0 | 1.4932 | 1.2435 | +0.2497 | 1.4658 | 1.9e-03 |
-| ff | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=0 D=0 SI=1 stored=1 | 1.4951 | 1.2410 | +0.2541 | 1.4678 | 1.3e-03 |
-| ff | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=0 D=1 SI=0 stored=0 | 1.4835 | 1.2435 | +0.2400 | 1.4589 | 6.6e-03 |
-| ff | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=0 D=1 SI=0 stored=1 | 1.4833 | 1.2435 | +0.2398 | 1.4590 | 5.8e-03 |
-| ff | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=0 D=1 SI=1 stored=0 | 1.4814 | 1.2435 | +0.2379 | 1.4592 | 1.3e-03 |
-| ff | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=0 D=1 SI=1 stored=1 | 1.4832 | 1.2410 | +0.2422 | 1.4611 | 3.9e-04 |
-| ff | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=1 D=0 SI=0 stored=0 | 1.4934 | 1.2435 | +0.2498 | 1.4652 | 6.6e-03 |
-| ff | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=1 D=0 SI=0 stored=1 | 1.4934 | 1.2435 | +0.2498 | 1.4652 | 6.6e-03 |
-| ff | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=1 D=0 SI=1 stored=0 | 1.5955 | 1.2131 | +0.3824 | 1.4957 | 7.2e-03 |
-| ff | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=1 D=0 SI=1 stored=1 | 1.5955 | 1.2131 | +0.3824 | 1.4957 | 7.2e-03 |
-| ff | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=1 D=1 SI=0 stored=0 | 1.2550 | 1.2435 | +0.0115 | 1.3813 | 3.3e-02 |
-| ff | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=1 D=1 SI=0 stored=1 | 1.2550 | 1.2435 | +0.0115 | 1.3815 | 3.3e-02 |
-| ff | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=1 D=1 SI=1 stored=0 | 1.3255 | 1.2131 | +0.1124 | 1.3609 | 3.8e-02 |
-| ff | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=1 D=1 SI=1 stored=1 | 1.3255 | 1.2131 | +0.1124 | 1.3609 | 3.8e-02 |
-| ff | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=0 D=0 SE=0 stored=0 | 0.4476 | 0.5721 | -0.1245 | 0.4446 | 1.7e-02 |
-| ff | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=0 D=0 SE=0 stored=1 | 0.4490 | 0.5754 | -0.1264 | 0.4457 | 2.5e-02 |
-| ff | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=0 D=0 SE=1 stored=0 | 0.5709 | 0.5730 | -0.0022 | 0.5648 | 2.1e-02 |
-| ff | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=0 D=0 SE=1 stored=1 | 0.5707 | 0.5754 | -0.0047 | 0.5639 | 2.9e-02 |
-| ff | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=0 D=1 SE=0 stored=0 | 0.5577 | 0.5753 | -0.0175 | 0.5268 | 1.0e-01 |
-| ff | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=0 D=1 SE=0 stored=1 | 0.5509 | 0.5702 | -0.0192 | 0.5216 | 1.0e-01 |
-| ff | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=0 D=1 SE=1 stored=0 | 0.5705 | 0.5735 | -0.0030 | 0.5639 | 2.4e-02 |
-| ff | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=0 D=1 SE=1 stored=1 | 0.5706 | 0.5754 | -0.0048 | 0.5632 | 3.1e-02 |
-| ff | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=1 D=0 SE=0 stored=0 | 0.4282 | 0.5532 | -0.1251 | 0.4272 | 5.2e-03 |
-| ff | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=1 D=0 SE=0 stored=1 | 0.4280 | 0.5532 | -0.1253 | 0.4270 | 5.2e-03 |
-| ff | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=1 D=0 SE=1 stored=0 | 0.6792 | 0.5598 | +0.1193 | 0.6232 | 4.4e-02 |
-| ff | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=1 D=0 SE=1 stored=1 | 0.6792 | 0.5598 | +0.1193 | 0.6232 | 4.4e-02 |
-| ff | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=1 D=1 SE=0 stored=0 | 0.4463 | 0.4594 | -0.0132 | 0.4214 | 1.2e-01 |
-| ff | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=1 D=1 SE=0 stored=1 | 0.4463 | 0.4594 | -0.0132 | 0.4214 | 1.2e-01 |
-| ff | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=1 D=1 SE=1 stored=0 | 0.6789 | 0.5598 | +0.1191 | 0.6149 | 4.4e-02 |
-| ff | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=1 D=1 SE=1 stored=1 | 0.6789 | 0.5598 | +0.1191 | 0.6149 | 4.4e-02 |
-| ff | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=0 D=0 SE=0 stored=0 | 0.5665 | 0.5716 | -0.0051 | 0.5449 | 4.0e-02 |
-| ff | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=0 D=0 SE=0 stored=1 | 0.5713 | 0.5755 | -0.0042 | 0.5495 | 3.8e-02 |
-| ff | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=0 D=0 SE=1 stored=0 | 0.5746 | 0.5754 | -0.0008 | 0.5665 | 1.6e-02 |
-| ff | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=0 D=0 SE=1 stored=1 | 0.5765 | 0.5729 | +0.0035 | 0.5687 | 1.3e-02 |
-| ff | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=0 D=1 SE=0 stored=0 | 0.4907 | 0.5754 | -0.0847 | 0.4871 | 2.6e-02 |
-| ff | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=0 D=1 SE=0 stored=1 | 0.4872 | 0.5703 | -0.0831 | 0.4837 | 2.4e-02 |
-| ff | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=0 D=1 SE=1 stored=0 | 0.5744 | 0.5754 | -0.0011 | 0.5641 | 6.5e-03 |
-| ff | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=0 D=1 SE=1 stored=1 | 0.5764 | 0.5730 | +0.0035 | 0.5663 | 4.7e-03 |
-| ff | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=1 D=0 SE=0 stored=0 | 0.4425 | 0.4618 | -0.0193 | 0.4286 | 1.8e-02 |
-| ff | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=1 D=0 SE=0 stored=1 | 0.4425 | 0.4618 | -0.0193 | 0.4286 | 1.8e-02 |
-| ff | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=1 D=0 SE=1 stored=0 | 0.6835 | 0.5451 | +0.1384 | 0.6298 | 1.5e-02 |
-| ff | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=1 D=0 SE=1 stored=1 | 0.6835 | 0.5451 | +0.1384 | 0.6297 | 1.5e-02 |
-| ff | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=1 D=1 SE=0 stored=0 | 0.4260 | 0.4598 | -0.0338 | 0.4222 | 3.4e-02 |
-| ff | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=1 D=1 SE=0 stored=1 | 0.4260 | 0.4598 | -0.0338 | 0.4222 | 3.4e-02 |
-| ff | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=1 D=1 SE=1 stored=0 | 0.6829 | 0.5451 | +0.1378 | 0.5901 | 1.9e-02 |
-| ff | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=1 D=1 SE=1 stored=1 | 0.6829 | 0.5451 | +0.1378 | 0.5901 | 1.9e-02 |
-| ss | DFFASRHQNx1_ASAP7_75t_R | CLK | rise | D=0 RESETN=0 SETN=0 | 0.4304 | 0.3037 | +0.1267 | 0.3361 | 1.3e-04 |
-| ss | DFFASRHQNx1_ASAP7_75t_R | CLK | rise | D=0 RESETN=0 SETN=1 | 0.4304 | 0.3037 | +0.1267 | 0.3342 | 1.1e-04 |
-| ss | DFFASRHQNx1_ASAP7_75t_R | CLK | rise | D=0 RESETN=1 SETN=0 | 0.4304 | 0.3037 | +0.1267 | 0.3364 | 2.3e-03 |
-| ss | DFFASRHQNx1_ASAP7_75t_R | CLK | rise | D=0 RESETN=1 SETN=1 stored=0 | 0.4304 | 0.3037 | +0.1267 | 0.3342 | 1.3e-04 |
-| ss | DFFASRHQNx1_ASAP7_75t_R | CLK | rise | D=0 RESETN=1 SETN=1 stored=1 | 0.4304 | 0.3037 | +0.1267 | 0.3361 | 1.0e-03 |
-| ss | DFFASRHQNx1_ASAP7_75t_R | CLK | rise | D=1 RESETN=0 SETN=0 | 0.4304 | 0.3037 | +0.1267 | 0.3333 | 1.4e-04 |
-| ss | DFFASRHQNx1_ASAP7_75t_R | CLK | rise | D=1 RESETN=0 SETN=1 | 0.4304 | 0.3037 | +0.1267 | 0.3318 | 1.5e-04 |
-| ss | DFFASRHQNx1_ASAP7_75t_R | CLK | rise | D=1 RESETN=1 SETN=0 | 0.4304 | 0.3037 | +0.1267 | 0.3335 | 5.1e-04 |
-| ss | DFFASRHQNx1_ASAP7_75t_R | CLK | rise | D=1 RESETN=1 SETN=1 stored=0 | 0.4303 | 0.3037 | +0.1267 | 0.3321 | 7.1e-03 |
-| ss | DFFASRHQNx1_ASAP7_75t_R | CLK | rise | D=1 RESETN=1 SETN=1 stored=1 | 0.4304 | 0.3037 | +0.1267 | 0.3337 | 5.7e-04 |
-| ss | DFFASRHQNx1_ASAP7_75t_R | CLK | fall | D=0 RESETN=0 SETN=0 | 0.4305 | 0.3020 | +0.1284 | 0.3274 | 1.7e-03 |
-| ss | DFFASRHQNx1_ASAP7_75t_R | CLK | fall | D=0 RESETN=0 SETN=1 | 0.4304 | 0.3020 | +0.1284 | 0.3275 | 9.4e-04 |
-| ss | DFFASRHQNx1_ASAP7_75t_R | CLK | fall | D=0 RESETN=1 SETN=0 | 0.4304 | 0.3020 | +0.1284 | 0.3290 | 1.5e-03 |
-| ss | DFFASRHQNx1_ASAP7_75t_R | CLK | fall | D=0 RESETN=1 SETN=1 stored=0 | 0.4304 | 0.3020 | +0.1284 | 0.3279 | 9.3e-04 |
-| ss | DFFASRHQNx1_ASAP7_75t_R | CLK | fall | D=0 RESETN=1 SETN=1 stored=1 | 0.4304 | 0.3020 | +0.1284 | 0.3292 | 1.7e-03 |
-| ss | DFFASRHQNx1_ASAP7_75t_R | CLK | fall | D=1 RESETN=0 SETN=0 | 0.4304 | 0.3020 | +0.1284 | 0.3268 | 6.0e-04 |
-| ss | DFFASRHQNx1_ASAP7_75t_R | CLK | fall | D=1 RESETN=0 SETN=1 | 0.4304 | 0.3020 | +0.1284 | 0.3269 | 2.3e-04 |
-| ss | DFFASRHQNx1_ASAP7_75t_R | CLK | fall | D=1 RESETN=1 SETN=0 | 0.4304 | 0.3020 | +0.1284 | 0.3282 | 4.1e-04 |
-| ss | DFFASRHQNx1_ASAP7_75t_R | CLK | fall | D=1 RESETN=1 SETN=1 stored=0 | 0.4304 | 0.3020 | +0.1284 | 0.3272 | 2.9e-04 |
-| ss | DFFASRHQNx1_ASAP7_75t_R | CLK | fall | D=1 RESETN=1 SETN=1 stored=1 | 0.4304 | 0.3020 | +0.1284 | 0.3284 | 4.9e-04 |
-| ss | DFFASRHQNx1_ASAP7_75t_R | D | rise | CLK=0 RESETN=0 SETN=0 | 0.5258 | 0.4079 | +0.1180 | 0.4766 | 4.7e-02 |
-| ss | DFFASRHQNx1_ASAP7_75t_R | D | rise | CLK=0 RESETN=0 SETN=1 | 0.5258 | 0.4079 | +0.1179 | 0.4756 | 4.8e-02 |
-| ss | DFFASRHQNx1_ASAP7_75t_R | D | rise | CLK=0 RESETN=1 SETN=0 | 0.5258 | 0.4079 | +0.1179 | 0.4766 | 4.7e-02 |
-| ss | DFFASRHQNx1_ASAP7_75t_R | D | rise | CLK=0 RESETN=1 SETN=1 stored=0 | 0.5258 | 0.4079 | +0.1179 | 0.4756 | 4.8e-02 |
-| ss | DFFASRHQNx1_ASAP7_75t_R | D | rise | CLK=0 RESETN=1 SETN=1 stored=1 | 0.5258 | 0.4079 | +0.1179 | 0.4756 | 4.8e-02 |
-| ss | DFFASRHQNx1_ASAP7_75t_R | D | rise | CLK=1 RESETN=0 SETN=0 | 0.4198 | 0.4200 | -0.0002 | 0.4128 | 5.4e-02 |
-| ss | DFFASRHQNx1_ASAP7_75t_R | D | rise | CLK=1 RESETN=0 SETN=1 | 0.4198 | 0.4200 | -0.0002 | 0.4128 | 5.4e-02 |
-| ss | DFFASRHQNx1_ASAP7_75t_R | D | rise | CLK=1 RESETN=1 SETN=0 | 0.4174 | 0.4222 | -0.0048 | 0.4097 | 5.9e-02 |
-| ss | DFFASRHQNx1_ASAP7_75t_R | D | rise | CLK=1 RESETN=1 SETN=1 stored=0 | 0.4198 | 0.4200 | -0.0002 | 0.4128 | 5.4e-02 |
-| ss | DFFASRHQNx1_ASAP7_75t_R | D | rise | CLK=1 RESETN=1 SETN=1 stored=1 | 0.4174 | 0.4222 | -0.0048 | 0.4097 | 5.9e-02 |
-| ss | DFFASRHQNx1_ASAP7_75t_R | D | fall | CLK=0 RESETN=0 SETN=0 | 0.5175 | 0.4053 | +0.1122 | 0.4593 | 7.6e-02 |
-| ss | DFFASRHQNx1_ASAP7_75t_R | D | fall | CLK=0 RESETN=0 SETN=1 | 0.5174 | 0.4053 | +0.1121 | 0.4592 | 7.8e-02 |
-| ss | DFFASRHQNx1_ASAP7_75t_R | D | fall | CLK=0 RESETN=1 SETN=0 | 0.5175 | 0.4053 | +0.1122 | 0.4594 | 7.6e-02 |
-| ss | DFFASRHQNx1_ASAP7_75t_R | D | fall | CLK=0 RESETN=1 SETN=1 stored=0 | 0.5174 | 0.4053 | +0.1121 | 0.4593 | 7.7e-02 |
-| ss | DFFASRHQNx1_ASAP7_75t_R | D | fall | CLK=0 RESETN=1 SETN=1 stored=1 | 0.5174 | 0.4053 | +0.1121 | 0.4593 | 7.7e-02 |
-| ss | DFFASRHQNx1_ASAP7_75t_R | D | fall | CLK=1 RESETN=0 SETN=0 | 0.4128 | 0.4223 | -0.0094 | 0.4092 | 2.5e-02 |
-| ss | DFFASRHQNx1_ASAP7_75t_R | D | fall | CLK=1 RESETN=0 SETN=1 | 0.4128 | 0.4223 | -0.0094 | 0.4092 | 2.5e-02 |
-| ss | DFFASRHQNx1_ASAP7_75t_R | D | fall | CLK=1 RESETN=1 SETN=0 | 0.4149 | 0.4199 | -0.0049 | 0.4116 | 2.0e-02 |
-| ss | DFFASRHQNx1_ASAP7_75t_R | D | fall | CLK=1 RESETN=1 SETN=1 stored=0 | 0.4128 | 0.4223 | -0.0094 | 0.4092 | 2.5e-02 |
-| ss | DFFASRHQNx1_ASAP7_75t_R | D | fall | CLK=1 RESETN=1 SETN=1 stored=1 | 0.4150 | 0.4199 | -0.0049 | 0.4116 | 2.0e-02 |
-| ss | DFFASRHQNx1_ASAP7_75t_R | RESETN | rise | CLK=0 D=0 SETN=0 | 0.6466 | 0.5701 | +0.0765 | 0.6130 | 1.4e-02 |
-| ss | DFFASRHQNx1_ASAP7_75t_R | RESETN | rise | CLK=0 D=0 SETN=1 | 0.5823 | 0.5785 | +0.0037 | 0.5786 | 1.6e-04 |
-| ss | DFFASRHQNx1_ASAP7_75t_R | RESETN | rise | CLK=0 D=1 SETN=0 | 0.6460 | 0.5708 | +0.0751 | 0.6121 | 1.6e-02 |
-| ss | DFFASRHQNx1_ASAP7_75t_R | RESETN | rise | CLK=0 D=1 SETN=1 | 0.5770 | 0.5789 | -0.0020 | 0.5720 | 1.8e-02 |
-| ss | DFFASRHQNx1_ASAP7_75t_R | RESETN | rise | CLK=1 D=0 SETN=0 | 0.7159 | 0.5661 | +0.1499 | 0.6298 | 5.0e-02 |
-| ss | DFFASRHQNx1_ASAP7_75t_R | RESETN | rise | CLK=1 D=0 SETN=1 | 0.5827 | 0.5782 | +0.0045 | 0.5782 | 1.5e-04 |
-| ss | DFFASRHQNx1_ASAP7_75t_R | RESETN | rise | CLK=1 D=1 SETN=0 | 0.7159 | 0.5661 | +0.1499 | 0.6297 | 5.0e-02 |
-| ss | DFFASRHQNx1_ASAP7_75t_R | RESETN | rise | CLK=1 D=1 SETN=1 | 0.5827 | 0.5782 | +0.0045 | 0.5782 | 1.5e-04 |
-| ss | DFFASRHQNx1_ASAP7_75t_R | RESETN | fall | CLK=0 D=0 SETN=0 | 0.6445 | 0.5747 | +0.0698 | 0.5873 | 3.2e-02 |
-| ss | DFFASRHQNx1_ASAP7_75t_R | RESETN | fall | CLK=0 D=0 SETN=1 stored=0 | 0.5726 | 0.5804 | -0.0078 | 0.5657 | 4.0e-02 |
-| ss | DFFASRHQNx1_ASAP7_75t_R | RESETN | fall | CLK=0 D=0 SETN=1 stored=1 | 0.5909 | 0.5747 | +0.0162 | 0.5851 | 6.5e-03 |
-| ss | DFFASRHQNx1_ASAP7_75t_R | RESETN | fall | CLK=0 D=1 SETN=0 | 0.6458 | 0.5737 | +0.0721 | 0.5887 | 3.1e-02 |
-| ss | DFFASRHQNx1_ASAP7_75t_R | RESETN | fall | CLK=0 D=1 SETN=1 stored=0 | 0.5757 | 0.5794 | -0.0038 | 0.5684 | 2.7e-02 |
-| ss | DFFASRHQNx1_ASAP7_75t_R | RESETN | fall | CLK=0 D=1 SETN=1 stored=1 | 0.5941 | 0.5737 | +0.0204 | 0.5882 | 5.0e-03 |
-| ss | DFFASRHQNx1_ASAP7_75t_R | RESETN | fall | CLK=1 D=0 SETN=0 | 0.7143 | 0.5635 | +0.1508 | 0.6192 | 4.4e-02 |
-| ss | DFFASRHQNx1_ASAP7_75t_R | RESETN | fall | CLK=1 D=0 SETN=1 stored=0 | 0.5728 | 0.5804 | -0.0076 | 0.5646 | 4.1e-02 |
-| ss | DFFASRHQNx1_ASAP7_75t_R | RESETN | fall | CLK=1 D=0 SETN=1 stored=1 | 0.6253 | 0.5635 | +0.0618 | 0.6195 | 1.4e-02 |
-| ss | DFFASRHQNx1_ASAP7_75t_R | RESETN | fall | CLK=1 D=1 SETN=0 | 0.7143 | 0.5635 | +0.1508 | 0.6191 | 4.4e-02 |
-| ss | DFFASRHQNx1_ASAP7_75t_R | RESETN | fall | CLK=1 D=1 SETN=1 stored=0 | 0.5728 | 0.5804 | -0.0076 | 0.5646 | 4.1e-02 |
-| ss | DFFASRHQNx1_ASAP7_75t_R | RESETN | fall | CLK=1 D=1 SETN=1 stored=1 | 0.6253 | 0.5635 | +0.0618 | 0.6195 | 1.4e-02 |
-| ss | DFFASRHQNx1_ASAP7_75t_R | SETN | rise | CLK=0 D=0 RESETN=0 | 1.0440 | 0.7780 | +0.2660 | 0.8604 | 5.2e-02 |
-| ss | DFFASRHQNx1_ASAP7_75t_R | SETN | rise | CLK=0 D=0 RESETN=1 | 0.9481 | 0.7860 | +0.1620 | 0.8324 | 1.5e-04 |
-| ss | DFFASRHQNx1_ASAP7_75t_R | SETN | rise | CLK=0 D=1 RESETN=0 | 0.8960 | 0.7861 | +0.1100 | 0.8140 | 5.8e-02 |
-| ss | DFFASRHQNx1_ASAP7_75t_R | SETN | rise | CLK=0 D=1 RESETN=1 | 0.8001 | 0.7941 | +0.0060 | 0.7875 | 1.7e-04 |
-| ss | DFFASRHQNx1_ASAP7_75t_R | SETN | rise | CLK=1 D=0 RESETN=0 | 0.9534 | 0.7860 | +0.1674 | 0.8204 | 1.7e-02 |
-| ss | DFFASRHQNx1_ASAP7_75t_R | SETN | rise | CLK=1 D=0 RESETN=1 | 0.7993 | 0.7948 | +0.0046 | 0.7866 | 5.3e-04 |
-| ss | DFFASRHQNx1_ASAP7_75t_R | SETN | rise | CLK=1 D=1 RESETN=0 | 0.9534 | 0.7860 | +0.1674 | 0.8204 | 1.7e-02 |
-| ss | DFFASRHQNx1_ASAP7_75t_R | SETN | rise | CLK=1 D=1 RESETN=1 | 0.7993 | 0.7948 | +0.0046 | 0.7866 | 5.3e-04 |
-| ss | DFFASRHQNx1_ASAP7_75t_R | SETN | fall | CLK=0 D=0 RESETN=0 | 1.0441 | 0.7745 | +0.2695 | 0.8697 | 4.3e-02 |
-| ss | DFFASRHQNx1_ASAP7_75t_R | SETN | fall | CLK=0 D=0 RESETN=1 stored=0 | 1.0015 | 0.7745 | +0.2270 | 0.8703 | 1.9e-02 |
-| ss | DFFASRHQNx1_ASAP7_75t_R | SETN | fall | CLK=0 D=0 RESETN=1 stored=1 | 0.9361 | 0.7858 | +0.1503 | 0.8164 | 3.7e-02 |
-| ss | DFFASRHQNx1_ASAP7_75t_R | SETN | fall | CLK=0 D=1 RESETN=0 | 0.8949 | 0.7858 | +0.1091 | 0.8251 | 4.4e-02 |
-| ss | DFFASRHQNx1_ASAP7_75t_R | SETN | fall | CLK=0 D=1 RESETN=1 stored=0 | 0.8524 | 0.7858 | +0.0666 | 0.8254 | 1.7e-02 |
-| ss | DFFASRHQNx1_ASAP7_75t_R | SETN | fall | CLK=0 D=1 RESETN=1 stored=1 | 0.7872 | 0.7972 | -0.0100 | 0.7731 | 4.0e-02 |
-| ss | DFFASRHQNx1_ASAP7_75t_R | SETN | fall | CLK=1 D=0 RESETN=0 | 0.9531 | 0.7846 | +0.1685 | 0.8130 | 2.6e-02 |
-| ss | DFFASRHQNx1_ASAP7_75t_R | SETN | fall | CLK=1 D=0 RESETN=1 stored=0 | 0.8781 | 0.7846 | +0.0936 | 0.8136 | 3.4e-02 |
-| ss | DFFASRHQNx1_ASAP7_75t_R | SETN | fall | CLK=1 D=0 RESETN=1 stored=1 | 0.7870 | 0.7972 | -0.0102 | 0.7724 | 3.7e-02 |
-| ss | DFFASRHQNx1_ASAP7_75t_R | SETN | fall | CLK=1 D=1 RESETN=0 | 0.9531 | 0.7846 | +0.1685 | 0.8129 | 2.6e-02 |
-| ss | DFFASRHQNx1_ASAP7_75t_R | SETN | fall | CLK=1 D=1 RESETN=1 stored=0 | 0.8781 | 0.7846 | +0.0936 | 0.8135 | 3.4e-02 |
-| ss | DFFASRHQNx1_ASAP7_75t_R | SETN | fall | CLK=1 D=1 RESETN=1 stored=1 | 0.7870 | 0.7972 | -0.0102 | 0.7724 | 3.7e-02 |
-| ss | DFFHQNx2_ASAP7_75t_R | CLK | rise | D=0 stored=0 | 0.4423 | 0.3133 | +0.1290 | 0.3496 | 1.3e-04 |
-| ss | DFFHQNx2_ASAP7_75t_R | CLK | rise | D=0 stored=1 | 0.4423 | 0.3133 | +0.1290 | 0.3510 | 1.2e-03 |
-| ss | DFFHQNx2_ASAP7_75t_R | CLK | rise | D=1 stored=0 | 0.4423 | 0.3133 | +0.1290 | 0.3466 | 9.0e-03 |
-| ss | DFFHQNx2_ASAP7_75t_R | CLK | rise | D=1 stored=1 | 0.4424 | 0.3133 | +0.1290 | 0.3478 | 2.4e-04 |
-| ss | DFFHQNx2_ASAP7_75t_R | CLK | fall | D=0 stored=0 | 0.4424 | 0.3117 | +0.1308 | 0.3427 | 1.0e-03 |
-| ss | DFFHQNx2_ASAP7_75t_R | CLK | fall | D=0 stored=1 | 0.4424 | 0.3117 | +0.1308 | 0.3428 | 1.6e-03 |
-| ss | DFFHQNx2_ASAP7_75t_R | CLK | fall | D=1 stored=0 | 0.4424 | 0.3117 | +0.1307 | 0.3417 | 7.4e-05 |
-| ss | DFFHQNx2_ASAP7_75t_R | CLK | fall | D=1 stored=1 | 0.4424 | 0.3117 | +0.1307 | 0.3418 | 5.6e-04 |
-| ss | DFFHQNx2_ASAP7_75t_R | D | rise | CLK=0 stored=0 | 0.5247 | 0.4069 | +0.1179 | 0.4771 | 4.8e-02 |
-| ss | DFFHQNx2_ASAP7_75t_R | D | rise | CLK=0 stored=1 | 0.5248 | 0.4069 | +0.1179 | 0.4771 | 4.8e-02 |
-| ss | DFFHQNx2_ASAP7_75t_R | D | rise | CLK=1 stored=0 | 0.4188 | 0.4190 | -0.0002 | 0.4118 | 5.4e-02 |
-| ss | DFFHQNx2_ASAP7_75t_R | D | rise | CLK=1 stored=1 | 0.4164 | 0.4212 | -0.0048 | 0.4087 | 5.9e-02 |
-| ss | DFFHQNx2_ASAP7_75t_R | D | fall | CLK=0 stored=0 | 0.5165 | 0.4043 | +0.1122 | 0.4604 | 7.6e-02 |
-| ss | DFFHQNx2_ASAP7_75t_R | D | fall | CLK=0 stored=1 | 0.5165 | 0.4043 | +0.1122 | 0.4605 | 7.6e-02 |
-| ss | DFFHQNx2_ASAP7_75t_R | D | fall | CLK=1 stored=0 | 0.4118 | 0.4213 | -0.0094 | 0.4082 | 2.5e-02 |
-| ss | DFFHQNx2_ASAP7_75t_R | D | fall | CLK=1 stored=1 | 0.4139 | 0.4189 | -0.0049 | 0.4106 | 2.0e-02 |
-| ss | DHLx2_ASAP7_75t_L | CLK | rise | D=0 stored=0 | 0.4542 | 0.3228 | +0.1314 | 0.3855 | 5.3e-04 |
-| ss | DHLx2_ASAP7_75t_L | CLK | rise | D=0 stored=1 | 0.4542 | 0.3228 | +0.1314 | 0.3844 | 7.2e-04 |
-| ss | DHLx2_ASAP7_75t_L | CLK | rise | D=1 stored=0 | 0.4543 | 0.3228 | +0.1314 | 0.3855 | 3.2e-04 |
-| ss | DHLx2_ASAP7_75t_L | CLK | rise | D=1 stored=1 | 0.4543 | 0.3228 | +0.1314 | 0.3851 | 1.1e-04 |
-| ss | DHLx2_ASAP7_75t_L | CLK | fall | D=0 | 0.4543 | 0.3208 | +0.1335 | 0.3684 | 2.3e-04 |
-| ss | DHLx2_ASAP7_75t_L | CLK | fall | D=1 | 0.4543 | 0.3208 | +0.1335 | 0.3720 | 3.8e-04 |
-| ss | DHLx2_ASAP7_75t_L | D | rise | CLK=0 stored=0 | 0.4317 | 0.4279 | +0.0037 | 0.4235 | 4.3e-02 |
-| ss | DHLx2_ASAP7_75t_L | D | rise | CLK=0 stored=1 | 0.4295 | 0.4302 | -0.0007 | 0.4205 | 5.3e-02 |
-| ss | DHLx2_ASAP7_75t_L | D | rise | CLK=1 | 0.5393 | 0.4140 | +0.1252 | 0.4833 | 3.8e-02 |
-| ss | DHLx2_ASAP7_75t_L | D | fall | CLK=0 stored=0 | 0.4249 | 0.4303 | -0.0053 | 0.4195 | 5.4e-02 |
-| ss | DHLx2_ASAP7_75t_L | D | fall | CLK=0 stored=1 | 0.4267 | 0.4278 | -0.0011 | 0.4219 | 4.5e-02 |
-| ss | DHLx2_ASAP7_75t_L | D | fall | CLK=1 | 0.5334 | 0.4110 | +0.1224 | 0.4667 | 8.3e-02 |
-| ss | DLLx1_ASAP7_75t_R | CLK | rise | D=0 | 0.4430 | 0.3119 | +0.1311 | 0.3576 | 2.8e-05 |
-| ss | DLLx1_ASAP7_75t_R | CLK | rise | D=1 | 0.4431 | 0.3119 | +0.1312 | 0.3528 | 1.3e-04 |
-| ss | DLLx1_ASAP7_75t_R | CLK | fall | D=0 stored=0 | 0.4431 | 0.3102 | +0.1329 | 0.3473 | 7.9e-04 |
-| ss | DLLx1_ASAP7_75t_R | CLK | fall | D=0 stored=1 | 0.4430 | 0.3102 | +0.1328 | 0.3488 | 8.9e-04 |
-| ss | DLLx1_ASAP7_75t_R | CLK | fall | D=1 stored=0 | 0.4431 | 0.3102 | +0.1329 | 0.3460 | 8.2e-05 |
-| ss | DLLx1_ASAP7_75t_R | CLK | fall | D=1 stored=1 | 0.4431 | 0.3102 | +0.1328 | 0.3474 | 2.8e-05 |
-| ss | DLLx1_ASAP7_75t_R | D | rise | CLK=0 | 0.5221 | 0.4005 | +0.1216 | 0.4669 | 5.0e-02 |
-| ss | DLLx1_ASAP7_75t_R | D | rise | CLK=1 stored=0 | 0.4125 | 0.4126 | -0.0001 | 0.4054 | 5.4e-02 |
-| ss | DLLx1_ASAP7_75t_R | D | rise | CLK=1 stored=1 | 0.4101 | 0.4149 | -0.0048 | 0.4023 | 6.0e-02 |
-| ss | DLLx1_ASAP7_75t_R | D | fall | CLK=0 | 0.5134 | 0.3980 | +0.1155 | 0.4490 | 8.2e-02 |
-| ss | DLLx1_ASAP7_75t_R | D | fall | CLK=1 stored=0 | 0.4051 | 0.4149 | -0.0099 | 0.4014 | 2.8e-02 |
-| ss | DLLx1_ASAP7_75t_R | D | fall | CLK=1 stored=1 | 0.4072 | 0.4125 | -0.0054 | 0.4037 | 2.2e-02 |
-| ss | ICGx3_ASAP7_75t_L | CLK | rise | ENA=0 SE=0 | 1.5811 | 1.5357 | +0.0453 | 1.5559 | 2.2e-02 |
-| ss | ICGx3_ASAP7_75t_L | CLK | rise | ENA=0 SE=1 | 2.0363 | 1.5985 | +0.4378 | 1.8274 | 5.7e-03 |
-| ss | ICGx3_ASAP7_75t_L | CLK | rise | ENA=1 SE=0 | 2.0363 | 1.5985 | +0.4378 | 1.8274 | 5.7e-03 |
-| ss | ICGx3_ASAP7_75t_L | CLK | rise | ENA=1 SE=1 | 2.0363 | 1.5985 | +0.4378 | 1.8274 | 5.7e-03 |
-| ss | ICGx3_ASAP7_75t_L | CLK | fall | ENA=0 SE=0 stored=0 | 1.5592 | 1.5064 | +0.0529 | 1.5126 | 2.2e-02 |
-| ss | ICGx3_ASAP7_75t_L | CLK | fall | ENA=0 SE=0 stored=1 | 1.7640 | 1.5912 | +0.1728 | 1.7953 | 1.0e-03 |
-| ss | ICGx3_ASAP7_75t_L | CLK | fall | ENA=0 SE=1 stored=0 | 1.8737 | 1.5100 | +0.3637 | 1.6497 | 3.0e-02 |
-| ss | ICGx3_ASAP7_75t_L | CLK | fall | ENA=0 SE=1 stored=1 | 2.1073 | 1.5912 | +0.5161 | 1.8491 | 1.9e-02 |
-| ss | ICGx3_ASAP7_75t_L | CLK | fall | ENA=1 SE=0 stored=0 | 1.8737 | 1.5100 | +0.3637 | 1.6497 | 3.0e-02 |
-| ss | ICGx3_ASAP7_75t_L | CLK | fall | ENA=1 SE=0 stored=1 | 2.1073 | 1.5912 | +0.5161 | 1.8491 | 1.9e-02 |
-| ss | ICGx3_ASAP7_75t_L | CLK | fall | ENA=1 SE=1 stored=0 | 1.8737 | 1.5100 | +0.3637 | 1.6495 | 3.0e-02 |
-| ss | ICGx3_ASAP7_75t_L | CLK | fall | ENA=1 SE=1 stored=1 | 2.1073 | 1.5912 | +0.5161 | 1.8488 | 1.9e-02 |
-| ss | ICGx3_ASAP7_75t_L | ENA | rise | CLK=0 SE=0 | 0.4073 | 0.2951 | +0.1122 | 0.3620 | 4.1e-04 |
-| ss | ICGx3_ASAP7_75t_L | ENA | rise | CLK=0 SE=1 | 0.2469 | 0.2646 | -0.0177 | 0.2460 | 2.8e-02 |
-| ss | ICGx3_ASAP7_75t_L | ENA | rise | CLK=1 SE=0 stored=0 | 0.4073 | 0.2951 | +0.1122 | 0.3638 | 1.8e-04 |
-| ss | ICGx3_ASAP7_75t_L | ENA | rise | CLK=1 SE=0 stored=1 | 0.4073 | 0.2951 | +0.1122 | 0.3640 | 2.0e-04 |
-| ss | ICGx3_ASAP7_75t_L | ENA | rise | CLK=1 SE=1 stored=0 | 0.2469 | 0.2646 | -0.0177 | 0.2460 | 2.8e-02 |
-| ss | ICGx3_ASAP7_75t_L | ENA | rise | CLK=1 SE=1 stored=1 | 0.2469 | 0.2646 | -0.0177 | 0.2460 | 2.8e-02 |
-| ss | ICGx3_ASAP7_75t_L | ENA | fall | CLK=0 SE=0 | 0.4072 | 0.2930 | +0.1142 | 0.3043 | 2.2e-03 |
-| ss | ICGx3_ASAP7_75t_L | ENA | fall | CLK=0 SE=1 | 0.2354 | 0.2907 | -0.0552 | 0.2425 | 5.7e-02 |
-| ss | ICGx3_ASAP7_75t_L | ENA | fall | CLK=1 SE=0 stored=0 | 0.4072 | 0.2930 | +0.1142 | 0.3044 | 1.3e-03 |
-| ss | ICGx3_ASAP7_75t_L | ENA | fall | CLK=1 SE=0 stored=1 | 0.4072 | 0.2930 | +0.1142 | 0.3044 | 1.2e-03 |
-| ss | ICGx3_ASAP7_75t_L | ENA | fall | CLK=1 SE=1 stored=0 | 0.2354 | 0.2907 | -0.0552 | 0.2425 | 5.7e-02 |
-| ss | ICGx3_ASAP7_75t_L | ENA | fall | CLK=1 SE=1 stored=1 | 0.2354 | 0.2907 | -0.0552 | 0.2425 | 5.7e-02 |
-| ss | ICGx3_ASAP7_75t_L | SE | rise | CLK=0 ENA=0 | 0.4039 | 0.3115 | +0.0924 | 0.3603 | 2.9e-02 |
-| ss | ICGx3_ASAP7_75t_L | SE | rise | CLK=0 ENA=1 | 0.3220 | 0.3224 | -0.0003 | 0.3177 | 4.1e-02 |
-| ss | ICGx3_ASAP7_75t_L | SE | rise | CLK=1 ENA=0 stored=0 | 0.4039 | 0.3115 | +0.0924 | 0.3612 | 2.8e-02 |
-| ss | ICGx3_ASAP7_75t_L | SE | rise | CLK=1 ENA=0 stored=1 | 0.4039 | 0.3115 | +0.0924 | 0.3613 | 2.7e-02 |
-| ss | ICGx3_ASAP7_75t_L | SE | rise | CLK=1 ENA=1 stored=0 | 0.3220 | 0.3224 | -0.0003 | 0.3177 | 4.1e-02 |
-| ss | ICGx3_ASAP7_75t_L | SE | rise | CLK=1 ENA=1 stored=1 | 0.3220 | 0.3224 | -0.0003 | 0.3177 | 4.1e-02 |
-| ss | ICGx3_ASAP7_75t_L | SE | fall | CLK=0 ENA=0 | 0.4048 | 0.3095 | +0.0953 | 0.3511 | 1.1e-03 |
-| ss | ICGx3_ASAP7_75t_L | SE | fall | CLK=0 ENA=1 | 0.3236 | 0.3207 | +0.0029 | 0.3221 | 1.0e-05 |
-| ss | ICGx3_ASAP7_75t_L | SE | fall | CLK=1 ENA=0 stored=0 | 0.4048 | 0.3095 | +0.0952 | 0.3512 | 6.4e-04 |
-| ss | ICGx3_ASAP7_75t_L | SE | fall | CLK=1 ENA=0 stored=1 | 0.4048 | 0.3095 | +0.0952 | 0.3512 | 5.9e-04 |
-| ss | ICGx3_ASAP7_75t_L | SE | fall | CLK=1 ENA=1 stored=0 | 0.3236 | 0.3207 | +0.0029 | 0.3221 | 1.3e-05 |
-| ss | ICGx3_ASAP7_75t_L | SE | fall | CLK=1 ENA=1 stored=1 | 0.3236 | 0.3207 | +0.0029 | 0.3221 | 1.2e-05 |
-| ss | SDFLx1_ASAP7_75t_SL | CLK | rise | D=0 SE=0 SI=0 stored=0 | 0.4485 | 0.3227 | +0.1258 | 0.3849 | 9.2e-05 |
-| ss | SDFLx1_ASAP7_75t_SL | CLK | rise | D=0 SE=0 SI=0 stored=1 | 0.4485 | 0.3227 | +0.1258 | 0.3840 | 4.0e-04 |
-| ss | SDFLx1_ASAP7_75t_SL | CLK | rise | D=0 SE=0 SI=1 stored=0 | 0.4485 | 0.3227 | +0.1258 | 0.3851 | 1.0e-04 |
-| ss | SDFLx1_ASAP7_75t_SL | CLK | rise | D=0 SE=0 SI=1 stored=1 | 0.4485 | 0.3227 | +0.1258 | 0.3844 | 4.3e-04 |
-| ss | SDFLx1_ASAP7_75t_SL | CLK | rise | D=0 SE=1 SI=0 stored=0 | 0.4485 | 0.3227 | +0.1258 | 0.3849 | 8.8e-05 |
-| ss | SDFLx1_ASAP7_75t_SL | CLK | rise | D=0 SE=1 SI=0 stored=1 | 0.4485 | 0.3227 | +0.1258 | 0.3842 | 4.0e-04 |
-| ss | SDFLx1_ASAP7_75t_SL | CLK | rise | D=0 SE=1 SI=1 stored=0 | 0.4485 | 0.3227 | +0.1258 | 0.3862 | 5.5e-04 |
-| ss | SDFLx1_ASAP7_75t_SL | CLK | rise | D=0 SE=1 SI=1 stored=1 | 0.4485 | 0.3227 | +0.1258 | 0.3861 | 8.9e-05 |
-| ss | SDFLx1_ASAP7_75t_SL | CLK | rise | D=1 SE=0 SI=0 stored=0 | 0.4485 | 0.3227 | +0.1258 | 0.3854 | 8.8e-04 |
-| ss | SDFLx1_ASAP7_75t_SL | CLK | rise | D=1 SE=0 SI=0 stored=1 | 0.4485 | 0.3227 | +0.1258 | 0.3850 | 3.5e-04 |
-| ss | SDFLx1_ASAP7_75t_SL | CLK | rise | D=1 SE=0 SI=1 stored=0 | 0.4485 | 0.3227 | +0.1258 | 0.3856 | 8.3e-04 |
-| ss | SDFLx1_ASAP7_75t_SL | CLK | rise | D=1 SE=0 SI=1 stored=1 | 0.4485 | 0.3227 | +0.1258 | 0.3852 | 3.2e-04 |
-| ss | SDFLx1_ASAP7_75t_SL | CLK | rise | D=1 SE=1 SI=0 stored=0 | 0.4485 | 0.3227 | +0.1258 | 0.3851 | 1.1e-04 |
-| ss | SDFLx1_ASAP7_75t_SL | CLK | rise | D=1 SE=1 SI=0 stored=1 | 0.4485 | 0.3227 | +0.1258 | 0.3844 | 4.3e-04 |
-| ss | SDFLx1_ASAP7_75t_SL | CLK | rise | D=1 SE=1 SI=1 stored=0 | 0.4485 | 0.3227 | +0.1258 | 0.3862 | 5.5e-04 |
-| ss | SDFLx1_ASAP7_75t_SL | CLK | rise | D=1 SE=1 SI=1 stored=1 | 0.4485 | 0.3227 | +0.1258 | 0.3861 | 9.0e-05 |
-| ss | SDFLx1_ASAP7_75t_SL | CLK | fall | D=0 SE=0 SI=0 stored=0 | 0.4485 | 0.3200 | +0.1285 | 0.3698 | 1.3e-04 |
-| ss | SDFLx1_ASAP7_75t_SL | CLK | fall | D=0 SE=0 SI=0 stored=1 | 0.4485 | 0.3200 | +0.1285 | 0.3692 | 3.0e-05 |
-| ss | SDFLx1_ASAP7_75t_SL | CLK | fall | D=0 SE=0 SI=1 stored=0 | 0.4485 | 0.3200 | +0.1285 | 0.3701 | 1.3e-04 |
-| ss | SDFLx1_ASAP7_75t_SL | CLK | fall | D=0 SE=0 SI=1 stored=1 | 0.4485 | 0.3200 | +0.1285 | 0.3694 | 2.2e-05 |
-| ss | SDFLx1_ASAP7_75t_SL | CLK | fall | D=0 SE=1 SI=0 stored=0 | 0.4485 | 0.3200 | +0.1285 | 0.3699 | 1.3e-04 |
-| ss | SDFLx1_ASAP7_75t_SL | CLK | fall | D=0 SE=1 SI=0 stored=1 | 0.4485 | 0.3200 | +0.1285 | 0.3692 | 3.0e-05 |
-| ss | SDFLx1_ASAP7_75t_SL | CLK | fall | D=0 SE=1 SI=1 stored=0 | 0.4486 | 0.3200 | +0.1285 | 0.3724 | 1.3e-04 |
-| ss | SDFLx1_ASAP7_75t_SL | CLK | fall | D=0 SE=1 SI=1 stored=1 | 0.4485 | 0.3200 | +0.1285 | 0.3717 | 3.0e-04 |
-| ss | SDFLx1_ASAP7_75t_SL | CLK | fall | D=1 SE=0 SI=0 stored=0 | 0.4486 | 0.3200 | +0.1285 | 0.3723 | 1.5e-04 |
-| ss | SDFLx1_ASAP7_75t_SL | CLK | fall | D=1 SE=0 SI=0 stored=1 | 0.4485 | 0.3200 | +0.1285 | 0.3717 | 3.1e-04 |
-| ss | SDFLx1_ASAP7_75t_SL | CLK | fall | D=1 SE=0 SI=1 stored=0 | 0.4486 | 0.3200 | +0.1285 | 0.3724 | 1.4e-04 |
-| ss | SDFLx1_ASAP7_75t_SL | CLK | fall | D=1 SE=0 SI=1 stored=1 | 0.4485 | 0.3200 | +0.1285 | 0.3717 | 3.1e-04 |
-| ss | SDFLx1_ASAP7_75t_SL | CLK | fall | D=1 SE=1 SI=0 stored=0 | 0.4485 | 0.3200 | +0.1285 | 0.3701 | 1.4e-04 |
-| ss | SDFLx1_ASAP7_75t_SL | CLK | fall | D=1 SE=1 SI=0 stored=1 | 0.4485 | 0.3200 | +0.1285 | 0.3694 | 3.1e-05 |
-| ss | SDFLx1_ASAP7_75t_SL | CLK | fall | D=1 SE=1 SI=1 stored=0 | 0.4486 | 0.3200 | +0.1285 | 0.3724 | 1.3e-04 |
-| ss | SDFLx1_ASAP7_75t_SL | CLK | fall | D=1 SE=1 SI=1 stored=1 | 0.4485 | 0.3200 | +0.1285 | 0.3717 | 3.1e-04 |
-| ss | SDFLx1_ASAP7_75t_SL | D | rise | CLK=0 SE=0 SI=0 stored=0 | 0.4340 | 0.4326 | +0.0014 | 0.4284 | 3.2e-02 |
-| ss | SDFLx1_ASAP7_75t_SL | D | rise | CLK=0 SE=0 SI=0 stored=1 | 0.4338 | 0.4343 | -0.0005 | 0.4273 | 4.5e-02 |
-| ss | SDFLx1_ASAP7_75t_SL | D | rise | CLK=0 SE=0 SI=1 stored=0 | 0.4339 | 0.4329 | +0.0010 | 0.4279 | 3.3e-02 |
-| ss | SDFLx1_ASAP7_75t_SL | D | rise | CLK=0 SE=0 SI=1 stored=1 | 0.4340 | 0.4343 | -0.0003 | 0.4271 | 4.7e-02 |
-| ss | SDFLx1_ASAP7_75t_SL | D | rise | CLK=0 SE=1 SI=0 stored=0 | 0.3629 | 0.4318 | -0.0689 | 0.3551 | 2.2e-01 |
-| ss | SDFLx1_ASAP7_75t_SL | D | rise | CLK=0 SE=1 SI=0 stored=1 | 0.3674 | 0.4343 | -0.0670 | 0.3564 | 3.3e-01 |
-| ss | SDFLx1_ASAP7_75t_SL | D | rise | CLK=0 SE=1 SI=1 stored=0 | 0.4343 | 0.4343 | -0.0001 | 0.4279 | 9.0e-05 |
-| ss | SDFLx1_ASAP7_75t_SL | D | rise | CLK=0 SE=1 SI=1 stored=1 | 0.4343 | 0.4343 | -0.0000 | 0.4279 | 8.8e-05 |
-| ss | SDFLx1_ASAP7_75t_SL | D | rise | CLK=1 SE=0 SI=0 stored=0 | 0.5237 | 0.4169 | +0.1068 | 0.4424 | 8.3e-02 |
-| ss | SDFLx1_ASAP7_75t_SL | D | rise | CLK=1 SE=0 SI=0 stored=1 | 0.5237 | 0.4169 | +0.1068 | 0.4424 | 8.3e-02 |
-| ss | SDFLx1_ASAP7_75t_SL | D | rise | CLK=1 SE=0 SI=1 stored=0 | 0.5226 | 0.4169 | +0.1057 | 0.4393 | 8.1e-02 |
-| ss | SDFLx1_ASAP7_75t_SL | D | rise | CLK=1 SE=0 SI=1 stored=1 | 0.5226 | 0.4169 | +0.1057 | 0.4393 | 8.1e-02 |
-| ss | SDFLx1_ASAP7_75t_SL | D | rise | CLK=1 SE=1 SI=0 stored=0 | 0.3451 | 0.4131 | -0.0680 | 0.3434 | 2.8e-02 |
-| ss | SDFLx1_ASAP7_75t_SL | D | rise | CLK=1 SE=1 SI=0 stored=1 | 0.3451 | 0.4131 | -0.0680 | 0.3434 | 2.8e-02 |
-| ss | SDFLx1_ASAP7_75t_SL | D | rise | CLK=1 SE=1 SI=1 stored=0 | 0.4342 | 0.4343 | -0.0001 | 0.4280 | 1.6e-04 |
-| ss | SDFLx1_ASAP7_75t_SL | D | rise | CLK=1 SE=1 SI=1 stored=1 | 0.4342 | 0.4343 | -0.0001 | 0.4280 | 1.6e-04 |
-| ss | SDFLx1_ASAP7_75t_SL | D | fall | CLK=0 SE=0 SI=0 stored=0 | 0.4351 | 0.4344 | +0.0007 | 0.4291 | 1.8e-02 |
-| ss | SDFLx1_ASAP7_75t_SL | D | fall | CLK=0 SE=0 SI=0 stored=1 | 0.4364 | 0.4329 | +0.0035 | 0.4309 | 9.6e-03 |
-| ss | SDFLx1_ASAP7_75t_SL | D | fall | CLK=0 SE=0 SI=1 stored=0 | 0.4345 | 0.4344 | +0.0001 | 0.4301 | 2.1e-02 |
-| ss | SDFLx1_ASAP7_75t_SL | D | fall | CLK=0 SE=0 SI=1 stored=1 | 0.4361 | 0.4329 | +0.0032 | 0.4320 | 1.4e-02 |
-| ss | SDFLx1_ASAP7_75t_SL | D | fall | CLK=0 SE=1 SI=0 stored=0 | 0.4299 | 0.4315 | -0.0016 | 0.4136 | 4.6e-02 |
-| ss | SDFLx1_ASAP7_75t_SL | D | fall | CLK=0 SE=1 SI=0 stored=1 | 0.4336 | 0.4344 | -0.0008 | 0.4178 | 3.4e-02 |
-| ss | SDFLx1_ASAP7_75t_SL | D | fall | CLK=0 SE=1 SI=1 stored=0 | 0.4343 | 0.4344 | -0.0000 | 0.4293 | 7.0e-03 |
-| ss | SDFLx1_ASAP7_75t_SL | D | fall | CLK=0 SE=1 SI=1 stored=1 | 0.4344 | 0.4344 | -0.0000 | 0.4293 | 7.0e-03 |
-| ss | SDFLx1_ASAP7_75t_SL | D | fall | CLK=1 SE=0 SI=0 stored=0 | 0.5258 | 0.4128 | +0.1130 | 0.4753 | 1.1e-02 |
-| ss | SDFLx1_ASAP7_75t_SL | D | fall | CLK=1 SE=0 SI=0 stored=1 | 0.5258 | 0.4128 | +0.1130 | 0.4753 | 1.1e-02 |
-| ss | SDFLx1_ASAP7_75t_SL | D | fall | CLK=1 SE=0 SI=1 stored=0 | 0.5244 | 0.4129 | +0.1115 | 0.4770 | 1.6e-02 |
-| ss | SDFLx1_ASAP7_75t_SL | D | fall | CLK=1 SE=0 SI=1 stored=1 | 0.5244 | 0.4129 | +0.1115 | 0.4770 | 1.6e-02 |
-| ss | SDFLx1_ASAP7_75t_SL | D | fall | CLK=1 SE=1 SI=0 stored=0 | 0.3542 | 0.3724 | -0.0183 | 0.3502 | 7.0e-02 |
-| ss | SDFLx1_ASAP7_75t_SL | D | fall | CLK=1 SE=1 SI=0 stored=1 | 0.3542 | 0.3724 | -0.0183 | 0.3502 | 7.0e-02 |
-| ss | SDFLx1_ASAP7_75t_SL | D | fall | CLK=1 SE=1 SI=1 stored=0 | 0.4343 | 0.4343 | +0.0000 | 0.4291 | 7.2e-03 |
-| ss | SDFLx1_ASAP7_75t_SL | D | fall | CLK=1 SE=1 SI=1 stored=1 | 0.4343 | 0.4343 | +0.0000 | 0.4291 | 7.2e-03 |
-| ss | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=0 D=0 SI=0 stored=0 | 1.2602 | 1.0299 | +0.2303 | 1.2230 | 9.2e-05 |
-| ss | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=0 D=0 SI=0 stored=1 | 1.2597 | 1.0306 | +0.2291 | 1.2224 | 1.0e-04 |
-| ss | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=0 D=0 SI=1 stored=0 | 1.2599 | 1.0292 | +0.2308 | 1.2178 | 1.0e-02 |
-| ss | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=0 D=0 SI=1 stored=1 | 1.2604 | 1.0306 | +0.2298 | 1.2170 | 1.5e-02 |
-| ss | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=0 D=1 SI=0 stored=0 | 1.2600 | 1.0306 | +0.2293 | 1.2194 | 8.6e-05 |
-| ss | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=0 D=1 SI=0 stored=1 | 1.2524 | 1.0275 | +0.2250 | 1.2125 | 8.2e-05 |
-| ss | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=0 D=1 SI=1 stored=0 | 1.2590 | 1.0306 | +0.2284 | 1.2138 | 1.2e-02 |
-| ss | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=0 D=1 SI=1 stored=1 | 1.2530 | 1.0275 | +0.2255 | 1.2074 | 1.6e-02 |
-| ss | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=1 D=0 SI=0 stored=0 | 1.2611 | 1.0283 | +0.2329 | 1.2234 | 3.7e-05 |
-| ss | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=1 D=0 SI=0 stored=1 | 1.2612 | 1.0283 | +0.2329 | 1.2234 | 4.2e-05 |
-| ss | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=1 D=0 SI=1 stored=0 | 1.3517 | 1.0132 | +0.3385 | 1.2697 | 1.3e-02 |
-| ss | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=1 D=0 SI=1 stored=1 | 1.3517 | 1.0132 | +0.3385 | 1.2697 | 1.3e-02 |
-| ss | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=1 D=1 SI=0 stored=0 | 1.0641 | 0.9593 | +0.1048 | 1.0881 | 2.4e-04 |
-| ss | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=1 D=1 SI=0 stored=1 | 1.0641 | 0.9593 | +0.1048 | 1.0881 | 2.4e-04 |
-| ss | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=1 D=1 SI=1 stored=0 | 1.1283 | 0.9593 | +0.1689 | 1.0839 | 1.2e-02 |
-| ss | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=1 D=1 SI=1 stored=1 | 1.1283 | 0.9593 | +0.1689 | 1.0838 | 1.2e-02 |
-| ss | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=0 D=0 SI=0 stored=0 | 1.2601 | 1.0265 | +0.2335 | 1.1810 | 4.2e-03 |
-| ss | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=0 D=0 SI=0 stored=1 | 1.2597 | 1.0265 | +0.2332 | 1.1810 | 3.4e-03 |
-| ss | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=0 D=0 SI=1 stored=0 | 1.2599 | 1.0265 | +0.2334 | 1.1815 | 6.3e-03 |
-| ss | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=0 D=0 SI=1 stored=1 | 1.2615 | 1.0250 | +0.2365 | 1.1835 | 4.2e-03 |
-| ss | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=0 D=1 SI=0 stored=0 | 1.2605 | 1.0265 | +0.2340 | 1.1787 | 2.1e-03 |
-| ss | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=0 D=1 SI=0 stored=1 | 1.2573 | 1.0265 | +0.2308 | 1.1788 | 2.1e-02 |
-| ss | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=0 D=1 SI=1 stored=0 | 1.2599 | 1.0265 | +0.2334 | 1.1805 | 6.6e-04 |
-| ss | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=0 D=1 SI=1 stored=1 | 1.2584 | 1.0250 | +0.2334 | 1.1822 | 2.0e-02 |
-| ss | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=1 D=0 SI=0 stored=0 | 1.2609 | 1.0265 | +0.2344 | 1.1807 | 6.4e-03 |
-| ss | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=1 D=0 SI=0 stored=1 | 1.2609 | 1.0265 | +0.2344 | 1.1807 | 6.4e-03 |
-| ss | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=1 D=0 SI=1 stored=0 | 1.3522 | 1.0050 | +0.3473 | 1.2029 | 6.3e-03 |
-| ss | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=1 D=0 SI=1 stored=1 | 1.3522 | 1.0050 | +0.3473 | 1.2029 | 6.3e-03 |
-| ss | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=1 D=1 SI=0 stored=0 | 1.0691 | 1.0265 | +0.0426 | 1.1705 | 6.5e-02 |
-| ss | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=1 D=1 SI=0 stored=1 | 1.0691 | 1.0265 | +0.0426 | 1.1704 | 6.5e-02 |
-| ss | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=1 D=1 SI=1 stored=0 | 1.1333 | 1.0050 | +0.1283 | 1.1563 | 5.7e-02 |
-| ss | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=1 D=1 SI=1 stored=1 | 1.1333 | 1.0050 | +0.1283 | 1.1562 | 5.7e-02 |
-| ss | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=0 D=0 SE=0 stored=0 | 0.3913 | 0.4601 | -0.0688 | 0.3802 | 2.1e-01 |
-| ss | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=0 D=0 SE=0 stored=1 | 0.3957 | 0.4626 | -0.0669 | 0.3815 | 3.0e-01 |
-| ss | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=0 D=0 SE=1 stored=0 | 0.4631 | 0.4609 | +0.0022 | 0.4529 | 3.6e-02 |
-| ss | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=0 D=0 SE=1 stored=1 | 0.4632 | 0.4626 | +0.0006 | 0.4518 | 5.1e-02 |
-| ss | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=0 D=1 SE=0 stored=0 | 0.4575 | 0.4626 | -0.0051 | 0.4237 | 1.5e-01 |
-| ss | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=0 D=1 SE=0 stored=1 | 0.4524 | 0.4595 | -0.0071 | 0.4199 | 1.6e-01 |
-| ss | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=0 D=1 SE=1 stored=0 | 0.4626 | 0.4612 | +0.0014 | 0.4513 | 3.8e-02 |
-| ss | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=0 D=1 SE=1 stored=1 | 0.4632 | 0.4626 | +0.0006 | 0.4506 | 5.2e-02 |
-| ss | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=1 D=0 SE=0 stored=0 | 0.3735 | 0.4414 | -0.0679 | 0.3684 | 2.9e-02 |
-| ss | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=1 D=0 SE=0 stored=1 | 0.3734 | 0.4414 | -0.0680 | 0.3684 | 2.9e-02 |
-| ss | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=1 D=0 SE=1 stored=0 | 0.5608 | 0.4452 | +0.1157 | 0.4848 | 4.4e-02 |
-| ss | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=1 D=0 SE=1 stored=1 | 0.5608 | 0.4452 | +0.1157 | 0.4848 | 4.4e-02 |
-| ss | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=1 D=1 SE=0 stored=0 | 0.3870 | 0.3913 | -0.0042 | 0.3598 | 1.4e-01 |
-| ss | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=1 D=1 SE=0 stored=1 | 0.3870 | 0.3913 | -0.0042 | 0.3598 | 1.4e-01 |
-| ss | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=1 D=1 SE=1 stored=0 | 0.5604 | 0.4452 | +0.1152 | 0.4788 | 4.6e-02 |
-| ss | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=1 D=1 SE=1 stored=1 | 0.5604 | 0.4452 | +0.1152 | 0.4787 | 4.6e-02 |
-| ss | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=0 D=0 SE=0 stored=0 | 0.4584 | 0.4598 | -0.0014 | 0.4338 | 4.4e-02 |
-| ss | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=0 D=0 SE=0 stored=1 | 0.4619 | 0.4627 | -0.0007 | 0.4378 | 3.3e-02 |
-| ss | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=0 D=0 SE=1 stored=0 | 0.4634 | 0.4627 | +0.0007 | 0.4530 | 1.7e-02 |
-| ss | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=0 D=0 SE=1 stored=1 | 0.4648 | 0.4611 | +0.0037 | 0.4552 | 9.0e-03 |
-| ss | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=0 D=1 SE=0 stored=0 | 0.4120 | 0.4627 | -0.0507 | 0.3988 | 2.6e-01 |
-| ss | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=0 D=1 SE=0 stored=1 | 0.4067 | 0.4595 | -0.0528 | 0.3963 | 1.8e-01 |
-| ss | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=0 D=1 SE=1 stored=0 | 0.4628 | 0.4627 | +0.0001 | 0.4496 | 2.0e-02 |
-| ss | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=0 D=1 SE=1 stored=1 | 0.4645 | 0.4611 | +0.0034 | 0.4517 | 1.4e-02 |
-| ss | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=1 D=0 SE=0 stored=0 | 0.3824 | 0.4006 | -0.0183 | 0.3697 | 6.5e-02 |
-| ss | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=1 D=0 SE=0 stored=1 | 0.3824 | 0.4006 | -0.0183 | 0.3697 | 6.5e-02 |
-| ss | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=1 D=0 SE=1 stored=0 | 0.5617 | 0.4411 | +0.1206 | 0.4920 | 1.0e-02 |
-| ss | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=1 D=0 SE=1 stored=1 | 0.5617 | 0.4411 | +0.1206 | 0.4920 | 1.0e-02 |
-| ss | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=1 D=1 SE=0 stored=0 | 0.3707 | 0.3915 | -0.0208 | 0.3569 | 3.0e-01 |
-| ss | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=1 D=1 SE=0 stored=1 | 0.3707 | 0.3915 | -0.0208 | 0.3569 | 3.0e-01 |
-| ss | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=1 D=1 SE=1 stored=0 | 0.5612 | 0.4410 | +0.1201 | 0.4690 | 1.8e-02 |
-| ss | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=1 D=1 SE=1 stored=1 | 0.5612 | 0.4410 | +0.1201 | 0.4690 | 1.8e-02 |
+| Corner | Cell | Pin | Edge | State | Total | Static | Miller | Ramp window | Tail (ps) | To come (%) | Static current (fF) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | DFFASRHQNx1_ASAP7_75t_R | CLK | rise | D=0 RESETN=0 SETN=0 | 0.4577 | 0.3258 | +0.1319 | 0.3843 | 200 | 2.9e-05 | +0.00000 |
+| tt | DFFASRHQNx1_ASAP7_75t_R | CLK | rise | D=0 RESETN=0 SETN=1 | 0.4577 | 0.3258 | +0.1319 | 0.3806 | 200 | 1.1e-03 | +0.00000 |
+| tt | DFFASRHQNx1_ASAP7_75t_R | CLK | rise | D=0 RESETN=1 SETN=0 | 0.4577 | 0.3258 | +0.1319 | 0.3850 | 200 | 2.7e-04 | +0.00000 |
+| tt | DFFASRHQNx1_ASAP7_75t_R | CLK | rise | D=0 RESETN=1 SETN=1 stored=0 | 0.4577 | 0.3258 | +0.1318 | 0.3807 | 200 | 1.5e-03 | +0.00000 |
+| tt | DFFASRHQNx1_ASAP7_75t_R | CLK | rise | D=0 RESETN=1 SETN=1 stored=1 | 0.4577 | 0.3258 | +0.1319 | 0.3844 | 200 | 2.0e-06 | +0.00000 |
+| tt | DFFASRHQNx1_ASAP7_75t_R | CLK | rise | D=1 RESETN=0 SETN=0 | 0.4577 | 0.3258 | +0.1319 | 0.3788 | 200 | 2.4e-05 | +0.00000 |
+| tt | DFFASRHQNx1_ASAP7_75t_R | CLK | rise | D=1 RESETN=0 SETN=1 | 0.4577 | 0.3258 | +0.1319 | 0.3757 | 200 | 4.4e-04 | +0.00000 |
+| tt | DFFASRHQNx1_ASAP7_75t_R | CLK | rise | D=1 RESETN=1 SETN=0 | 0.4577 | 0.3258 | +0.1319 | 0.3793 | 200 | 3.3e-04 | +0.00000 |
+| tt | DFFASRHQNx1_ASAP7_75t_R | CLK | rise | D=1 RESETN=1 SETN=1 stored=0 | 0.4577 | 0.3258 | +0.1319 | 0.3763 | 200 | 4.1e-05 | +0.00000 |
+| tt | DFFASRHQNx1_ASAP7_75t_R | CLK | rise | D=1 RESETN=1 SETN=1 stored=1 | 0.4577 | 0.3258 | +0.1319 | 0.3796 | 200 | 2.9e-04 | +0.00000 |
+| tt | DFFASRHQNx1_ASAP7_75t_R | CLK | fall | D=0 RESETN=0 SETN=0 | 0.4577 | 0.3247 | +0.1331 | 0.3697 | 200 | 1.2e-03 | +0.00000 |
+| tt | DFFASRHQNx1_ASAP7_75t_R | CLK | fall | D=0 RESETN=0 SETN=1 | 0.4577 | 0.3247 | +0.1331 | 0.3702 | 200 | 1.0e-03 | +0.00000 |
+| tt | DFFASRHQNx1_ASAP7_75t_R | CLK | fall | D=0 RESETN=1 SETN=0 | 0.4577 | 0.3247 | +0.1331 | 0.3730 | 200 | 1.2e-03 | +0.00000 |
+| tt | DFFASRHQNx1_ASAP7_75t_R | CLK | fall | D=0 RESETN=1 SETN=1 stored=0 | 0.4577 | 0.3247 | +0.1331 | 0.3707 | 200 | 1.0e-03 | +0.00000 |
+| tt | DFFASRHQNx1_ASAP7_75t_R | CLK | fall | D=0 RESETN=1 SETN=1 stored=1 | 0.4577 | 0.3247 | +0.1331 | 0.3734 | 200 | 9.8e-04 | +0.00000 |
+| tt | DFFASRHQNx1_ASAP7_75t_R | CLK | fall | D=1 RESETN=0 SETN=0 | 0.4577 | 0.3247 | +0.1331 | 0.3686 | 200 | 4.3e-04 | +0.00000 |
+| tt | DFFASRHQNx1_ASAP7_75t_R | CLK | fall | D=1 RESETN=0 SETN=1 | 0.4577 | 0.3247 | +0.1331 | 0.3692 | 200 | 2.0e-05 | +0.00000 |
+| tt | DFFASRHQNx1_ASAP7_75t_R | CLK | fall | D=1 RESETN=1 SETN=0 | 0.4577 | 0.3247 | +0.1331 | 0.3718 | 200 | 4.4e-04 | +0.00000 |
+| tt | DFFASRHQNx1_ASAP7_75t_R | CLK | fall | D=1 RESETN=1 SETN=1 stored=0 | 0.4577 | 0.3247 | +0.1331 | 0.3696 | 200 | 2.1e-05 | +0.00000 |
+| tt | DFFASRHQNx1_ASAP7_75t_R | CLK | fall | D=1 RESETN=1 SETN=1 stored=1 | 0.4577 | 0.3247 | +0.1331 | 0.3721 | 200 | 3.6e-04 | +0.00000 |
+| tt | DFFASRHQNx1_ASAP7_75t_R | D | rise | CLK=0 RESETN=0 SETN=0 | 0.5625 | 0.4410 | +0.1214 | 0.5257 | 200 | 2.4e-01 | +0.00001 |
+| tt | DFFASRHQNx1_ASAP7_75t_R | D | rise | CLK=0 RESETN=0 SETN=1 | 0.5625 | 0.4410 | +0.1214 | 0.5234 | 200 | 2.3e-01 | +0.00001 |
+| tt | DFFASRHQNx1_ASAP7_75t_R | D | rise | CLK=0 RESETN=1 SETN=0 | 0.5623 | 0.4410 | +0.1213 | 0.5256 | 200 | 2.4e-01 | +0.00001 |
+| tt | DFFASRHQNx1_ASAP7_75t_R | D | rise | CLK=0 RESETN=1 SETN=1 stored=0 | 0.5625 | 0.4410 | +0.1214 | 0.5234 | 200 | 2.3e-01 | +0.00001 |
+| tt | DFFASRHQNx1_ASAP7_75t_R | D | rise | CLK=0 RESETN=1 SETN=1 stored=1 | 0.5624 | 0.4410 | +0.1214 | 0.5234 | 200 | 2.3e-01 | +0.00001 |
+| tt | DFFASRHQNx1_ASAP7_75t_R | D | rise | CLK=1 RESETN=0 SETN=0 | 0.4520 | 0.4565 | -0.0045 | 0.4482 | 200 | 3.4e-01 | +0.00001 |
+| tt | DFFASRHQNx1_ASAP7_75t_R | D | rise | CLK=1 RESETN=0 SETN=1 | 0.4520 | 0.4565 | -0.0045 | 0.4482 | 200 | 3.4e-01 | +0.00001 |
+| tt | DFFASRHQNx1_ASAP7_75t_R | D | rise | CLK=1 RESETN=1 SETN=0 | 0.4501 | 0.4589 | -0.0088 | 0.4457 | 200 | 3.3e-01 | +0.00001 |
+| tt | DFFASRHQNx1_ASAP7_75t_R | D | rise | CLK=1 RESETN=1 SETN=1 stored=0 | 0.4520 | 0.4565 | -0.0045 | 0.4482 | 200 | 3.4e-01 | +0.00001 |
+| tt | DFFASRHQNx1_ASAP7_75t_R | D | rise | CLK=1 RESETN=1 SETN=1 stored=1 | 0.4501 | 0.4589 | -0.0088 | 0.4457 | 200 | 3.3e-01 | +0.00001 |
+| tt | DFFASRHQNx1_ASAP7_75t_R | D | fall | CLK=0 RESETN=0 SETN=0 | 0.5567 | 0.4393 | +0.1174 | 0.5084 | 200 | 3.3e-01 | +0.00000 |
+| tt | DFFASRHQNx1_ASAP7_75t_R | D | fall | CLK=0 RESETN=0 SETN=1 | 0.5567 | 0.4393 | +0.1174 | 0.5082 | 200 | 3.2e-01 | +0.00000 |
+| tt | DFFASRHQNx1_ASAP7_75t_R | D | fall | CLK=0 RESETN=1 SETN=0 | 0.5567 | 0.4393 | +0.1174 | 0.5085 | 200 | 3.3e-01 | +0.00000 |
+| tt | DFFASRHQNx1_ASAP7_75t_R | D | fall | CLK=0 RESETN=1 SETN=1 stored=0 | 0.5567 | 0.4393 | +0.1174 | 0.5083 | 200 | 3.2e-01 | +0.00000 |
+| tt | DFFASRHQNx1_ASAP7_75t_R | D | fall | CLK=0 RESETN=1 SETN=1 stored=1 | 0.5567 | 0.4393 | +0.1174 | 0.5083 | 200 | 3.2e-01 | +0.00000 |
+| tt | DFFASRHQNx1_ASAP7_75t_R | D | fall | CLK=1 RESETN=0 SETN=0 | 0.4489 | 0.4588 | -0.0099 | 0.4467 | 200 | 5.6e-01 | -0.00000 |
+| tt | DFFASRHQNx1_ASAP7_75t_R | D | fall | CLK=1 RESETN=0 SETN=1 | 0.4489 | 0.4588 | -0.0099 | 0.4467 | 200 | 5.5e-01 | -0.00000 |
+| tt | DFFASRHQNx1_ASAP7_75t_R | D | fall | CLK=1 RESETN=1 SETN=0 | 0.4510 | 0.4559 | -0.0049 | 0.4489 | 200 | 5.3e-01 | -0.00000 |
+| tt | DFFASRHQNx1_ASAP7_75t_R | D | fall | CLK=1 RESETN=1 SETN=1 stored=0 | 0.4489 | 0.4588 | -0.0099 | 0.4467 | 200 | 5.5e-01 | -0.00000 |
+| tt | DFFASRHQNx1_ASAP7_75t_R | D | fall | CLK=1 RESETN=1 SETN=1 stored=1 | 0.4510 | 0.4560 | -0.0050 | 0.4489 | 200 | 5.3e-01 | -0.00000 |
+| tt | DFFASRHQNx1_ASAP7_75t_R | RESETN | rise | CLK=0 D=0 SETN=0 | 0.6841 | 0.6044 | +0.0797 | 0.6656 | 200 | 1.5e-01 | +0.00001 |
+| tt | DFFASRHQNx1_ASAP7_75t_R | RESETN | rise | CLK=0 D=0 SETN=1 | 0.6185 | 0.6151 | +0.0034 | 0.6157 | 200 | 7.7e-04 | +0.00001 |
+| tt | DFFASRHQNx1_ASAP7_75t_R | RESETN | rise | CLK=0 D=1 SETN=0 | 0.6834 | 0.6051 | +0.0783 | 0.6647 | 200 | 1.9e-01 | +0.00001 |
+| tt | DFFASRHQNx1_ASAP7_75t_R | RESETN | rise | CLK=0 D=1 SETN=1 | 0.6123 | 0.6154 | -0.0032 | 0.6093 | 200 | 2.8e-01 | +0.00001 |
+| tt | DFFASRHQNx1_ASAP7_75t_R | RESETN | rise | CLK=1 D=0 SETN=0 | 0.7540 | 0.5992 | +0.1548 | 0.6861 | 200 | 1.5e-01 | +0.00001 |
+| tt | DFFASRHQNx1_ASAP7_75t_R | RESETN | rise | CLK=1 D=0 SETN=1 | 0.6189 | 0.6147 | +0.0042 | 0.6154 | 200 | 2.9e-07 | +0.00001 |
+| tt | DFFASRHQNx1_ASAP7_75t_R | RESETN | rise | CLK=1 D=1 SETN=0 | 0.7540 | 0.5992 | +0.1548 | 0.6861 | 200 | 1.5e-01 | +0.00001 |
+| tt | DFFASRHQNx1_ASAP7_75t_R | RESETN | rise | CLK=1 D=1 SETN=1 | 0.6189 | 0.6147 | +0.0042 | 0.6154 | 200 | 3.1e-07 | +0.00001 |
+| tt | DFFASRHQNx1_ASAP7_75t_R | RESETN | fall | CLK=0 D=0 SETN=0 | 0.6824 | 0.6100 | +0.0724 | 0.6378 | 200 | 1.4e-01 | -0.00000 |
+| tt | DFFASRHQNx1_ASAP7_75t_R | RESETN | fall | CLK=0 D=0 SETN=1 stored=0 | 0.6071 | 0.6171 | -0.0100 | 0.6030 | 200 | 2.8e-01 | -0.00000 |
+| tt | DFFASRHQNx1_ASAP7_75t_R | RESETN | fall | CLK=0 D=0 SETN=1 stored=1 | 0.6273 | 0.6105 | +0.0168 | 0.6351 | 200 | 4.6e-01 | -0.00000 |
+| tt | DFFASRHQNx1_ASAP7_75t_R | RESETN | fall | CLK=0 D=1 SETN=0 | 0.6841 | 0.6085 | +0.0756 | 0.6395 | 200 | 1.4e-01 | -0.00000 |
+| tt | DFFASRHQNx1_ASAP7_75t_R | RESETN | fall | CLK=0 D=1 SETN=1 stored=0 | 0.6118 | 0.6150 | -0.0032 | 0.6072 | 200 | 1.8e-01 | -0.00000 |
+| tt | DFFASRHQNx1_ASAP7_75t_R | RESETN | fall | CLK=0 D=1 SETN=1 stored=1 | 0.6322 | 0.6085 | +0.0236 | 0.6396 | 200 | 4.5e-03 | -0.00000 |
+| tt | DFFASRHQNx1_ASAP7_75t_R | RESETN | fall | CLK=1 D=0 SETN=0 | 0.7539 | 0.5974 | +0.1565 | 0.6753 | 200 | 1.9e-01 | +0.00000 |
+| tt | DFFASRHQNx1_ASAP7_75t_R | RESETN | fall | CLK=1 D=0 SETN=1 stored=0 | 0.6073 | 0.6171 | -0.0098 | 0.6022 | 200 | 2.7e-01 | -0.00000 |
+| tt | DFFASRHQNx1_ASAP7_75t_R | RESETN | fall | CLK=1 D=0 SETN=1 stored=1 | 0.6638 | 0.5974 | +0.0664 | 0.6765 | 200 | 1.3e-04 | -0.00000 |
+| tt | DFFASRHQNx1_ASAP7_75t_R | RESETN | fall | CLK=1 D=1 SETN=0 | 0.7539 | 0.5974 | +0.1565 | 0.6753 | 200 | 1.9e-01 | +0.00000 |
+| tt | DFFASRHQNx1_ASAP7_75t_R | RESETN | fall | CLK=1 D=1 SETN=1 stored=0 | 0.6073 | 0.6171 | -0.0098 | 0.6022 | 200 | 2.7e-01 | -0.00000 |
+| tt | DFFASRHQNx1_ASAP7_75t_R | RESETN | fall | CLK=1 D=1 SETN=1 stored=1 | 0.6638 | 0.5974 | +0.0664 | 0.6765 | 200 | 1.3e-04 | -0.00000 |
+| tt | DFFASRHQNx1_ASAP7_75t_R | SETN | rise | CLK=0 D=0 RESETN=0 | 1.0946 | 0.8222 | +0.2724 | 0.9477 | 200 | 1.7e-01 | +0.00001 |
+| tt | DFFASRHQNx1_ASAP7_75t_R | SETN | rise | CLK=0 D=0 RESETN=1 | 0.9993 | 0.8325 | +0.1668 | 0.9113 | 200 | 4.2e-06 | +0.00001 |
+| tt | DFFASRHQNx1_ASAP7_75t_R | SETN | rise | CLK=0 D=1 RESETN=0 | 0.9436 | 0.8325 | +0.1112 | 0.8721 | 200 | 1.9e-01 | +0.00001 |
+| tt | DFFASRHQNx1_ASAP7_75t_R | SETN | rise | CLK=0 D=1 RESETN=1 | 0.8484 | 0.8427 | +0.0057 | 0.8389 | 200 | 2.9e-06 | +0.00001 |
+| tt | DFFASRHQNx1_ASAP7_75t_R | SETN | rise | CLK=1 D=0 RESETN=0 | 1.0033 | 0.8323 | +0.1709 | 0.8884 | 200 | 2.2e-03 | +0.00001 |
+| tt | DFFASRHQNx1_ASAP7_75t_R | SETN | rise | CLK=1 D=0 RESETN=1 | 0.8477 | 0.8435 | +0.0042 | 0.8380 | 200 | 1.4e-05 | +0.00001 |
+| tt | DFFASRHQNx1_ASAP7_75t_R | SETN | rise | CLK=1 D=1 RESETN=0 | 1.0033 | 0.8323 | +0.1709 | 0.8884 | 200 | 2.2e-03 | +0.00001 |
+| tt | DFFASRHQNx1_ASAP7_75t_R | SETN | rise | CLK=1 D=1 RESETN=1 | 0.8477 | 0.8435 | +0.0042 | 0.8380 | 200 | 1.4e-05 | +0.00001 |
+| tt | DFFASRHQNx1_ASAP7_75t_R | SETN | fall | CLK=0 D=0 RESETN=0 | 1.0969 | 0.8199 | +0.2770 | 0.9585 | 200 | 1.6e-01 | -0.00000 |
+| tt | DFFASRHQNx1_ASAP7_75t_R | SETN | fall | CLK=0 D=0 RESETN=1 stored=0 | 1.0535 | 0.8199 | +0.2335 | 0.9592 | 200 | 8.2e-02 | -0.00000 |
+| tt | DFFASRHQNx1_ASAP7_75t_R | SETN | fall | CLK=0 D=0 RESETN=1 stored=1 | 0.9851 | 0.8330 | +0.1521 | 0.8980 | 200 | 1.7e-01 | -0.00000 |
+| tt | DFFASRHQNx1_ASAP7_75t_R | SETN | fall | CLK=0 D=1 RESETN=0 | 0.9449 | 0.8330 | +0.1119 | 0.8831 | 200 | 1.6e-01 | -0.00000 |
+| tt | DFFASRHQNx1_ASAP7_75t_R | SETN | fall | CLK=0 D=1 RESETN=1 stored=0 | 0.9015 | 0.8330 | +0.0686 | 0.8837 | 200 | 8.6e-02 | -0.00000 |
+| tt | DFFASRHQNx1_ASAP7_75t_R | SETN | fall | CLK=0 D=1 RESETN=1 stored=1 | 0.8332 | 0.8461 | -0.0130 | 0.8243 | 200 | 2.7e-01 | -0.00000 |
+| tt | DFFASRHQNx1_ASAP7_75t_R | SETN | fall | CLK=1 D=0 RESETN=0 | 1.0054 | 0.8305 | +0.1749 | 0.8865 | 200 | 6.1e-02 | -0.00000 |
+| tt | DFFASRHQNx1_ASAP7_75t_R | SETN | fall | CLK=1 D=0 RESETN=1 stored=0 | 0.9289 | 0.8305 | +0.0984 | 0.8881 | 200 | 2.0e-01 | -0.00000 |
+| tt | DFFASRHQNx1_ASAP7_75t_R | SETN | fall | CLK=1 D=0 RESETN=1 stored=1 | 0.8330 | 0.8461 | -0.0131 | 0.8235 | 200 | 2.6e-01 | -0.00000 |
+| tt | DFFASRHQNx1_ASAP7_75t_R | SETN | fall | CLK=1 D=1 RESETN=0 | 1.0054 | 0.8306 | +0.1748 | 0.8866 | 200 | 6.1e-02 | -0.00000 |
+| tt | DFFASRHQNx1_ASAP7_75t_R | SETN | fall | CLK=1 D=1 RESETN=1 stored=0 | 0.9289 | 0.8305 | +0.0984 | 0.8881 | 200 | 2.0e-01 | -0.00000 |
+| tt | DFFASRHQNx1_ASAP7_75t_R | SETN | fall | CLK=1 D=1 RESETN=1 stored=1 | 0.8330 | 0.8461 | -0.0131 | 0.8235 | 200 | 2.6e-01 | -0.00000 |
+| tt | DFFHQNx2_ASAP7_75t_R | CLK | rise | D=0 stored=0 | 0.4697 | 0.3354 | +0.1342 | 0.4005 | 200 | 4.1e-07 | +0.00001 |
+| tt | DFFHQNx2_ASAP7_75t_R | CLK | rise | D=0 stored=1 | 0.4696 | 0.3354 | +0.1342 | 0.4030 | 200 | 2.5e-05 | +0.00001 |
+| tt | DFFHQNx2_ASAP7_75t_R | CLK | rise | D=1 stored=0 | 0.4697 | 0.3354 | +0.1343 | 0.3945 | 200 | 4.8e-04 | +0.00001 |
+| tt | DFFHQNx2_ASAP7_75t_R | CLK | rise | D=1 stored=1 | 0.4697 | 0.3354 | +0.1343 | 0.3968 | 200 | 1.8e-04 | +0.00001 |
+| tt | DFFHQNx2_ASAP7_75t_R | CLK | fall | D=0 stored=0 | 0.4697 | 0.3343 | +0.1354 | 0.3896 | 200 | 8.8e-04 | +0.00000 |
+| tt | DFFHQNx2_ASAP7_75t_R | CLK | fall | D=0 stored=1 | 0.4697 | 0.3343 | +0.1354 | 0.3898 | 200 | 1.1e-03 | +0.00000 |
+| tt | DFFHQNx2_ASAP7_75t_R | CLK | fall | D=1 stored=0 | 0.4697 | 0.3343 | +0.1354 | 0.3880 | 200 | 1.7e-04 | +0.00000 |
+| tt | DFFHQNx2_ASAP7_75t_R | CLK | fall | D=1 stored=1 | 0.4697 | 0.3343 | +0.1354 | 0.3882 | 200 | 3.7e-04 | +0.00000 |
+| tt | DFFHQNx2_ASAP7_75t_R | D | rise | CLK=0 stored=0 | 0.5613 | 0.4400 | +0.1212 | 0.5271 | 200 | 2.3e-01 | +0.00001 |
+| tt | DFFHQNx2_ASAP7_75t_R | D | rise | CLK=0 stored=1 | 0.5612 | 0.4400 | +0.1212 | 0.5270 | 200 | 2.3e-01 | +0.00001 |
+| tt | DFFHQNx2_ASAP7_75t_R | D | rise | CLK=1 stored=0 | 0.4510 | 0.4555 | -0.0045 | 0.4472 | 200 | 3.4e-01 | +0.00001 |
+| tt | DFFHQNx2_ASAP7_75t_R | D | rise | CLK=1 stored=1 | 0.4491 | 0.4579 | -0.0088 | 0.4447 | 200 | 3.3e-01 | +0.00001 |
+| tt | DFFHQNx2_ASAP7_75t_R | D | fall | CLK=0 stored=0 | 0.5557 | 0.4382 | +0.1174 | 0.5107 | 200 | 3.3e-01 | +0.00000 |
+| tt | DFFHQNx2_ASAP7_75t_R | D | fall | CLK=0 stored=1 | 0.5557 | 0.4382 | +0.1174 | 0.5108 | 200 | 3.3e-01 | +0.00000 |
+| tt | DFFHQNx2_ASAP7_75t_R | D | fall | CLK=1 stored=0 | 0.4479 | 0.4578 | -0.0099 | 0.4457 | 200 | 5.4e-01 | -0.00000 |
+| tt | DFFHQNx2_ASAP7_75t_R | D | fall | CLK=1 stored=1 | 0.4500 | 0.4550 | -0.0050 | 0.4479 | 200 | 5.1e-01 | -0.00000 |
+| tt | DHLx2_ASAP7_75t_L | CLK | rise | D=0 stored=0 | 0.4839 | 0.3480 | +0.1359 | 0.4380 | 200 | 5.4e-04 | +0.00001 |
+| tt | DHLx2_ASAP7_75t_L | CLK | rise | D=0 stored=1 | 0.4839 | 0.3480 | +0.1358 | 0.4367 | 200 | 6.0e-04 | +0.00001 |
+| tt | DHLx2_ASAP7_75t_L | CLK | rise | D=1 stored=0 | 0.4839 | 0.3480 | +0.1359 | 0.4382 | 200 | 4.3e-04 | +0.00001 |
+| tt | DHLx2_ASAP7_75t_L | CLK | rise | D=1 stored=1 | 0.4839 | 0.3480 | +0.1358 | 0.4394 | 200 | 3.4e-04 | +0.00001 |
+| tt | DHLx2_ASAP7_75t_L | CLK | fall | D=0 | 0.4840 | 0.3457 | +0.1382 | 0.4175 | 200 | 3.5e-04 | +0.00000 |
+| tt | DHLx2_ASAP7_75t_L | CLK | fall | D=1 | 0.4840 | 0.3457 | +0.1382 | 0.4228 | 200 | 2.1e-04 | +0.00000 |
+| tt | DHLx2_ASAP7_75t_L | D | rise | CLK=0 stored=0 | 0.4672 | 0.4679 | -0.0007 | 0.4623 | 200 | 3.0e-01 | +0.00000 |
+| tt | DHLx2_ASAP7_75t_L | D | rise | CLK=0 stored=1 | 0.4654 | 0.4704 | -0.0050 | 0.4597 | 200 | 3.0e-01 | +0.00000 |
+| tt | DHLx2_ASAP7_75t_L | D | rise | CLK=1 | 0.5807 | 0.4518 | +0.1289 | 0.5315 | 200 | 2.1e-01 | +0.00000 |
+| tt | DHLx2_ASAP7_75t_L | D | fall | CLK=0 stored=0 | 0.4629 | 0.4705 | -0.0076 | 0.4600 | 200 | 5.0e-01 | +0.00000 |
+| tt | DHLx2_ASAP7_75t_L | D | fall | CLK=0 stored=1 | 0.4647 | 0.4677 | -0.0029 | 0.4622 | 200 | 4.9e-01 | +0.00000 |
+| tt | DHLx2_ASAP7_75t_L | D | fall | CLK=1 | 0.5759 | 0.4483 | +0.1277 | 0.5158 | 200 | 3.1e-01 | +0.00000 |
+| tt | DLLx1_ASAP7_75t_R | CLK | rise | D=0 | 0.4703 | 0.3340 | +0.1363 | 0.4145 | 200 | 2.9e-06 | +0.00000 |
+| tt | DLLx1_ASAP7_75t_R | CLK | rise | D=1 | 0.4704 | 0.3340 | +0.1364 | 0.4064 | 200 | 2.0e-04 | +0.00000 |
+| tt | DLLx1_ASAP7_75t_R | CLK | fall | D=0 stored=0 | 0.4704 | 0.3329 | +0.1375 | 0.3983 | 200 | 7.9e-04 | +0.00000 |
+| tt | DLLx1_ASAP7_75t_R | CLK | fall | D=0 stored=1 | 0.4704 | 0.3329 | +0.1375 | 0.4008 | 200 | 7.4e-04 | +0.00000 |
+| tt | DLLx1_ASAP7_75t_R | CLK | fall | D=1 stored=0 | 0.4704 | 0.3329 | +0.1375 | 0.3960 | 200 | 4.3e-04 | +0.00000 |
+| tt | DLLx1_ASAP7_75t_R | CLK | fall | D=1 stored=1 | 0.4704 | 0.3329 | +0.1375 | 0.3984 | 200 | 1.3e-03 | +0.00000 |
+| tt | DLLx1_ASAP7_75t_R | D | rise | CLK=0 | 0.5588 | 0.4337 | +0.1251 | 0.5114 | 200 | 2.3e-01 | +0.00000 |
+| tt | DLLx1_ASAP7_75t_R | D | rise | CLK=1 stored=0 | 0.4447 | 0.4491 | -0.0044 | 0.4409 | 200 | 3.4e-01 | +0.00000 |
+| tt | DLLx1_ASAP7_75t_R | D | rise | CLK=1 stored=1 | 0.4427 | 0.4515 | -0.0088 | 0.4383 | 200 | 3.3e-01 | +0.00000 |
+| tt | DLLx1_ASAP7_75t_R | D | fall | CLK=0 | 0.5526 | 0.4319 | +0.1208 | 0.4950 | 200 | 3.3e-01 | +0.00000 |
+| tt | DLLx1_ASAP7_75t_R | D | fall | CLK=1 stored=0 | 0.4410 | 0.4514 | -0.0104 | 0.4389 | 200 | 5.7e-01 | -0.00000 |
+| tt | DLLx1_ASAP7_75t_R | D | fall | CLK=1 stored=1 | 0.4432 | 0.4486 | -0.0054 | 0.4411 | 200 | 5.4e-01 | -0.00000 |
+| tt | ICGx3_ASAP7_75t_L | CLK | rise | ENA=0 SE=0 | 1.6673 | 1.6477 | +0.0196 | 1.6587 | 200 | 1.2e-01 | +0.00002 |
+| tt | ICGx3_ASAP7_75t_L | CLK | rise | ENA=0 SE=1 | 2.1763 | 1.7243 | +0.4520 | 2.0102 | 200 | 1.5e-02 | +0.00002 |
+| tt | ICGx3_ASAP7_75t_L | CLK | rise | ENA=1 SE=0 | 2.1763 | 1.7243 | +0.4520 | 2.0102 | 200 | 1.5e-02 | +0.00002 |
+| tt | ICGx3_ASAP7_75t_L | CLK | rise | ENA=1 SE=1 | 2.1763 | 1.7243 | +0.4520 | 2.0102 | 200 | 1.5e-02 | +0.00002 |
+| tt | ICGx3_ASAP7_75t_L | CLK | fall | ENA=0 SE=0 stored=0 | 1.6487 | 1.5977 | +0.0510 | 1.6401 | 200 | 1.1e-01 | +0.00000 |
+| tt | ICGx3_ASAP7_75t_L | CLK | fall | ENA=0 SE=0 stored=1 | 1.8855 | 1.7127 | +0.1728 | 1.9535 | 200 | 3.8e-03 | +0.00000 |
+| tt | ICGx3_ASAP7_75t_L | CLK | fall | ENA=0 SE=1 stored=0 | 1.9704 | 1.6020 | +0.3685 | 1.8166 | 200 | 1.3e-01 | +0.00000 |
+| tt | ICGx3_ASAP7_75t_L | CLK | fall | ENA=0 SE=1 stored=1 | 2.2453 | 1.7127 | +0.5326 | 2.0675 | 200 | 8.5e-02 | +0.00000 |
+| tt | ICGx3_ASAP7_75t_L | CLK | fall | ENA=1 SE=0 stored=0 | 1.9704 | 1.6020 | +0.3685 | 1.8166 | 200 | 1.3e-01 | +0.00000 |
+| tt | ICGx3_ASAP7_75t_L | CLK | fall | ENA=1 SE=0 stored=1 | 2.2453 | 1.7127 | +0.5326 | 2.0675 | 200 | 8.5e-02 | +0.00000 |
+| tt | ICGx3_ASAP7_75t_L | CLK | fall | ENA=1 SE=1 stored=0 | 1.9704 | 1.6020 | +0.3685 | 1.8167 | 200 | 1.3e-01 | +0.00000 |
+| tt | ICGx3_ASAP7_75t_L | CLK | fall | ENA=1 SE=1 stored=1 | 2.2453 | 1.7127 | +0.5326 | 2.0674 | 200 | 8.5e-02 | +0.00000 |
+| tt | ICGx3_ASAP7_75t_L | ENA | rise | CLK=0 SE=0 | 0.4369 | 0.3203 | +0.1166 | 0.4123 | 200 | 4.5e-04 | +0.00000 |
+| tt | ICGx3_ASAP7_75t_L | ENA | rise | CLK=0 SE=1 | 0.2643 | 0.2825 | -0.0182 | 0.2634 | 3200 | 1.1e+01 | +0.00005 |
+| tt | ICGx3_ASAP7_75t_L | ENA | rise | CLK=1 SE=0 stored=0 | 0.4370 | 0.3203 | +0.1167 | 0.4165 | 200 | 2.3e-04 | +0.00000 |
+| tt | ICGx3_ASAP7_75t_L | ENA | rise | CLK=1 SE=0 stored=1 | 0.4370 | 0.3203 | +0.1167 | 0.4168 | 200 | 2.7e-04 | +0.00000 |
+| tt | ICGx3_ASAP7_75t_L | ENA | rise | CLK=1 SE=1 stored=0 | 0.2643 | 0.2825 | -0.0182 | 0.2634 | 3200 | 1.4e+01 | +0.00005 |
+| tt | ICGx3_ASAP7_75t_L | ENA | rise | CLK=1 SE=1 stored=1 | 0.2643 | 0.2825 | -0.0182 | 0.2634 | 3200 | 1.4e+01 | +0.00005 |
+| tt | ICGx3_ASAP7_75t_L | ENA | fall | CLK=0 SE=0 | 0.4369 | 0.3180 | +0.1189 | 0.3449 | 200 | 1.5e-03 | +0.00000 |
+| tt | ICGx3_ASAP7_75t_L | ENA | fall | CLK=0 SE=1 | 0.2542 | 0.3151 | -0.0608 | 0.2605 | 200 | 3.5e-01 | -0.00000 |
+| tt | ICGx3_ASAP7_75t_L | ENA | fall | CLK=1 SE=0 stored=0 | 0.4369 | 0.3180 | +0.1190 | 0.3454 | 200 | 1.3e-03 | +0.00000 |
+| tt | ICGx3_ASAP7_75t_L | ENA | fall | CLK=1 SE=0 stored=1 | 0.4369 | 0.3180 | +0.1190 | 0.3454 | 200 | 1.4e-03 | +0.00000 |
+| tt | ICGx3_ASAP7_75t_L | ENA | fall | CLK=1 SE=1 stored=0 | 0.2542 | 0.3151 | -0.0608 | 0.2605 | 200 | 3.5e-01 | -0.00000 |
+| tt | ICGx3_ASAP7_75t_L | ENA | fall | CLK=1 SE=1 stored=1 | 0.2542 | 0.3151 | -0.0609 | 0.2605 | 200 | 3.5e-01 | -0.00000 |
+| tt | ICGx3_ASAP7_75t_L | SE | rise | CLK=0 ENA=0 | 0.4315 | 0.3367 | +0.0948 | 0.4038 | 200 | 1.6e-01 | +0.00000 |
+| tt | ICGx3_ASAP7_75t_L | SE | rise | CLK=0 ENA=1 | 0.3465 | 0.3491 | -0.0026 | 0.3441 | 200 | 2.3e-01 | +0.00000 |
+| tt | ICGx3_ASAP7_75t_L | SE | rise | CLK=1 ENA=0 stored=0 | 0.4315 | 0.3367 | +0.0948 | 0.4067 | 200 | 1.7e-01 | +0.00000 |
+| tt | ICGx3_ASAP7_75t_L | SE | rise | CLK=1 ENA=0 stored=1 | 0.4315 | 0.3367 | +0.0948 | 0.4069 | 200 | 1.7e-01 | +0.00000 |
+| tt | ICGx3_ASAP7_75t_L | SE | rise | CLK=1 ENA=1 stored=0 | 0.3465 | 0.3491 | -0.0026 | 0.3441 | 200 | 2.3e-01 | +0.00000 |
+| tt | ICGx3_ASAP7_75t_L | SE | rise | CLK=1 ENA=1 stored=1 | 0.3465 | 0.3491 | -0.0026 | 0.3441 | 200 | 2.3e-01 | +0.00000 |
+| tt | ICGx3_ASAP7_75t_L | SE | fall | CLK=0 ENA=0 | 0.4346 | 0.3344 | +0.1002 | 0.3898 | 200 | 7.9e-04 | +0.00000 |
+| tt | ICGx3_ASAP7_75t_L | SE | fall | CLK=0 ENA=1 | 0.3503 | 0.3473 | +0.0030 | 0.3491 | 200 | 5.1e-04 | +0.00000 |
+| tt | ICGx3_ASAP7_75t_L | SE | fall | CLK=1 ENA=0 stored=0 | 0.4346 | 0.3344 | +0.1002 | 0.3902 | 200 | 6.9e-04 | +0.00000 |
+| tt | ICGx3_ASAP7_75t_L | SE | fall | CLK=1 ENA=0 stored=1 | 0.4346 | 0.3344 | +0.1002 | 0.3901 | 200 | 6.2e-04 | +0.00000 |
+| tt | ICGx3_ASAP7_75t_L | SE | fall | CLK=1 ENA=1 stored=0 | 0.3503 | 0.3473 | +0.0030 | 0.3491 | 200 | 6.2e-05 | +0.00000 |
+| tt | ICGx3_ASAP7_75t_L | SE | fall | CLK=1 ENA=1 stored=1 | 0.3503 | 0.3473 | +0.0030 | 0.3491 | 200 | 5.8e-05 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | CLK | rise | D=0 SE=0 SI=0 stored=0 | 0.4805 | 0.3513 | +0.1292 | 0.4330 | 200 | 1.1e-04 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | CLK | rise | D=0 SE=0 SI=0 stored=1 | 0.4805 | 0.3513 | +0.1292 | 0.4307 | 200 | 3.1e-04 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | CLK | rise | D=0 SE=0 SI=1 stored=0 | 0.4805 | 0.3513 | +0.1292 | 0.4333 | 200 | 1.6e-04 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | CLK | rise | D=0 SE=0 SI=1 stored=1 | 0.4805 | 0.3513 | +0.1292 | 0.4315 | 200 | 3.1e-04 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | CLK | rise | D=0 SE=1 SI=0 stored=0 | 0.4805 | 0.3513 | +0.1292 | 0.4331 | 200 | 1.1e-04 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | CLK | rise | D=0 SE=1 SI=0 stored=1 | 0.4805 | 0.3513 | +0.1292 | 0.4310 | 200 | 3.1e-04 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | CLK | rise | D=0 SE=1 SI=1 stored=0 | 0.4805 | 0.3513 | +0.1292 | 0.4351 | 200 | 8.1e-04 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | CLK | rise | D=0 SE=1 SI=1 stored=1 | 0.4805 | 0.3513 | +0.1292 | 0.4348 | 200 | 3.2e-04 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | CLK | rise | D=1 SE=0 SI=0 stored=0 | 0.4805 | 0.3513 | +0.1292 | 0.4341 | 200 | 9.2e-04 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | CLK | rise | D=1 SE=0 SI=0 stored=1 | 0.4805 | 0.3513 | +0.1292 | 0.4328 | 200 | 4.5e-04 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | CLK | rise | D=1 SE=0 SI=1 stored=0 | 0.4805 | 0.3513 | +0.1292 | 0.4343 | 200 | 9.1e-04 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | CLK | rise | D=1 SE=0 SI=1 stored=1 | 0.4805 | 0.3513 | +0.1292 | 0.4333 | 200 | 4.3e-04 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | CLK | rise | D=1 SE=1 SI=0 stored=0 | 0.4805 | 0.3513 | +0.1292 | 0.4333 | 200 | 1.9e-04 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | CLK | rise | D=1 SE=1 SI=0 stored=1 | 0.4805 | 0.3513 | +0.1292 | 0.4314 | 200 | 3.0e-04 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | CLK | rise | D=1 SE=1 SI=1 stored=0 | 0.4805 | 0.3513 | +0.1292 | 0.4351 | 200 | 8.1e-04 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | CLK | rise | D=1 SE=1 SI=1 stored=1 | 0.4805 | 0.3513 | +0.1292 | 0.4348 | 200 | 3.2e-04 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | CLK | fall | D=0 SE=0 SI=0 stored=0 | 0.4805 | 0.3471 | +0.1334 | 0.4165 | 200 | 1.6e-04 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | CLK | fall | D=0 SE=0 SI=0 stored=1 | 0.4805 | 0.3471 | +0.1334 | 0.4156 | 200 | 2.9e-03 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | CLK | fall | D=0 SE=0 SI=1 stored=0 | 0.4805 | 0.3471 | +0.1334 | 0.4168 | 200 | 2.0e-04 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | CLK | fall | D=0 SE=0 SI=1 stored=1 | 0.4805 | 0.3471 | +0.1334 | 0.4159 | 200 | 3.3e-03 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | CLK | fall | D=0 SE=1 SI=0 stored=0 | 0.4805 | 0.3471 | +0.1334 | 0.4165 | 200 | 2.0e-04 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | CLK | fall | D=0 SE=1 SI=0 stored=1 | 0.4806 | 0.3471 | +0.1334 | 0.4156 | 200 | 5.1e-03 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | CLK | fall | D=0 SE=1 SI=1 stored=0 | 0.4805 | 0.3471 | +0.1334 | 0.4201 | 200 | 1.6e-02 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | CLK | fall | D=0 SE=1 SI=1 stored=1 | 0.4805 | 0.3471 | +0.1334 | 0.4193 | 200 | 2.7e-04 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | CLK | fall | D=1 SE=0 SI=0 stored=0 | 0.4805 | 0.3471 | +0.1334 | 0.4201 | 200 | 1.6e-02 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | CLK | fall | D=1 SE=0 SI=0 stored=1 | 0.4805 | 0.3471 | +0.1334 | 0.4193 | 200 | 2.8e-04 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | CLK | fall | D=1 SE=0 SI=1 stored=0 | 0.4805 | 0.3471 | +0.1334 | 0.4202 | 200 | 1.6e-02 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | CLK | fall | D=1 SE=0 SI=1 stored=1 | 0.4805 | 0.3471 | +0.1334 | 0.4193 | 200 | 2.4e-04 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | CLK | fall | D=1 SE=1 SI=0 stored=0 | 0.4805 | 0.3471 | +0.1334 | 0.4168 | 200 | 2.8e-04 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | CLK | fall | D=1 SE=1 SI=0 stored=1 | 0.4805 | 0.3471 | +0.1334 | 0.4158 | 200 | 3.0e-03 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | CLK | fall | D=1 SE=1 SI=1 stored=0 | 0.4805 | 0.3471 | +0.1334 | 0.4202 | 200 | 1.6e-02 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | CLK | fall | D=1 SE=1 SI=1 stored=1 | 0.4805 | 0.3471 | +0.1334 | 0.4193 | 200 | 2.5e-04 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | D | rise | CLK=0 SE=0 SI=0 stored=0 | 0.4759 | 0.4761 | -0.0002 | 0.4719 | 200 | 3.7e-01 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | D | rise | CLK=0 SE=0 SI=0 stored=1 | 0.4752 | 0.4780 | -0.0028 | 0.4710 | 200 | 4.4e-01 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | D | rise | CLK=0 SE=0 SI=1 stored=0 | 0.4756 | 0.4765 | -0.0008 | 0.4714 | 200 | 3.7e-01 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | D | rise | CLK=0 SE=0 SI=1 stored=1 | 0.4751 | 0.4780 | -0.0029 | 0.4707 | 200 | 4.3e-01 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | D | rise | CLK=0 SE=1 SI=0 stored=0 | 0.3975 | 0.4753 | -0.0778 | 0.3788 | 3200 | 1.3e+02 | +0.00004 |
+| tt | SDFLx1_ASAP7_75t_SL | D | rise | CLK=0 SE=1 SI=0 stored=1 | 0.4070 | 0.4780 | -0.0710 | 0.3798 | 3200 | 1.1e+02 | +0.00005 |
+| tt | SDFLx1_ASAP7_75t_SL | D | rise | CLK=0 SE=1 SI=1 stored=0 | 0.4779 | 0.4780 | -0.0001 | 0.4713 | 200 | 1.8e-04 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | D | rise | CLK=0 SE=1 SI=1 stored=1 | 0.4779 | 0.4780 | -0.0001 | 0.4713 | 200 | 2.3e-05 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | D | rise | CLK=1 SE=0 SI=0 stored=0 | 0.5696 | 0.4596 | +0.1099 | 0.4929 | 200 | 3.0e-01 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | D | rise | CLK=1 SE=0 SI=0 stored=1 | 0.5696 | 0.4596 | +0.1099 | 0.4929 | 200 | 3.0e-01 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | D | rise | CLK=1 SE=0 SI=1 stored=0 | 0.5688 | 0.4596 | +0.1092 | 0.4900 | 200 | 3.0e-01 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | D | rise | CLK=1 SE=0 SI=1 stored=1 | 0.5688 | 0.4596 | +0.1092 | 0.4900 | 200 | 3.0e-01 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | D | rise | CLK=1 SE=1 SI=0 stored=0 | 0.3656 | 0.4550 | -0.0894 | 0.3649 | 800 | 2.3e-01 | +0.00001 |
+| tt | SDFLx1_ASAP7_75t_SL | D | rise | CLK=1 SE=1 SI=0 stored=1 | 0.3656 | 0.4550 | -0.0894 | 0.3649 | 800 | 2.3e-01 | +0.00001 |
+| tt | SDFLx1_ASAP7_75t_SL | D | rise | CLK=1 SE=1 SI=1 stored=0 | 0.4779 | 0.4780 | -0.0001 | 0.4714 | 200 | 7.4e-06 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | D | rise | CLK=1 SE=1 SI=1 stored=1 | 0.4779 | 0.4780 | -0.0001 | 0.4714 | 200 | 3.9e-06 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | D | fall | CLK=0 SE=0 SI=0 stored=0 | 0.4775 | 0.4781 | -0.0005 | 0.4729 | 200 | 1.3e-01 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | D | fall | CLK=0 SE=0 SI=0 stored=1 | 0.4791 | 0.4762 | +0.0028 | 0.4747 | 200 | 9.9e-02 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | D | fall | CLK=0 SE=0 SI=1 stored=0 | 0.4771 | 0.4781 | -0.0010 | 0.4743 | 200 | 1.8e-01 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | D | fall | CLK=0 SE=0 SI=1 stored=1 | 0.4788 | 0.4762 | +0.0026 | 0.4762 | 200 | 1.5e-01 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | D | fall | CLK=0 SE=1 SI=0 stored=0 | 0.4705 | 0.4750 | -0.0044 | 0.4555 | 200 | 3.2e-01 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | D | fall | CLK=0 SE=1 SI=0 stored=1 | 0.4746 | 0.4781 | -0.0034 | 0.4596 | 200 | 3.0e-01 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | D | fall | CLK=0 SE=1 SI=1 stored=0 | 0.4771 | 0.4781 | -0.0010 | 0.4727 | 200 | 1.2e-01 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | D | fall | CLK=0 SE=1 SI=1 stored=1 | 0.4771 | 0.4781 | -0.0010 | 0.4727 | 200 | 1.2e-01 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | D | fall | CLK=1 SE=0 SI=0 stored=0 | 0.5745 | 0.4534 | +0.1211 | 0.5316 | 200 | 9.0e-02 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | D | fall | CLK=1 SE=0 SI=0 stored=1 | 0.5745 | 0.4534 | +0.1211 | 0.5316 | 200 | 9.0e-02 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | D | fall | CLK=1 SE=0 SI=1 stored=0 | 0.5732 | 0.4534 | +0.1198 | 0.5304 | 200 | 1.1e-01 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | D | fall | CLK=1 SE=0 SI=1 stored=1 | 0.5732 | 0.4534 | +0.1198 | 0.5305 | 200 | 1.1e-01 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | D | fall | CLK=1 SE=1 SI=0 stored=0 | 0.3779 | 0.3960 | -0.0181 | 0.3718 | 200 | 6.1e-02 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | D | fall | CLK=1 SE=1 SI=0 stored=1 | 0.3779 | 0.3960 | -0.0181 | 0.3718 | 200 | 6.1e-02 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | D | fall | CLK=1 SE=1 SI=1 stored=0 | 0.4771 | 0.4781 | -0.0009 | 0.4726 | 200 | 1.2e-01 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | D | fall | CLK=1 SE=1 SI=1 stored=1 | 0.4771 | 0.4781 | -0.0009 | 0.4726 | 200 | 1.2e-01 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=0 D=0 SI=0 stored=0 | 1.3518 | 1.1163 | +0.2356 | 1.3351 | 200 | 1.2e-04 | +0.00001 |
+| tt | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=0 D=0 SI=0 stored=1 | 1.3514 | 1.1171 | +0.2344 | 1.3347 | 200 | 7.7e-05 | +0.00001 |
+| tt | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=0 D=0 SI=1 stored=0 | 1.3484 | 1.1155 | +0.2328 | 1.3299 | 200 | 1.3e-01 | +0.00001 |
+| tt | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=0 D=0 SI=1 stored=1 | 1.3486 | 1.1171 | +0.2315 | 1.3294 | 200 | 1.4e-01 | +0.00001 |
+| tt | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=0 D=1 SI=0 stored=0 | 1.3515 | 1.1170 | +0.2345 | 1.3339 | 200 | 8.5e-04 | +0.00001 |
+| tt | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=0 D=1 SI=0 stored=1 | 1.3438 | 1.1134 | +0.2305 | 1.3263 | 200 | 2.8e-05 | +0.00001 |
+| tt | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=0 D=1 SI=1 stored=0 | 1.3466 | 1.1170 | +0.2295 | 1.3247 | 200 | 1.3e-01 | +0.00001 |
+| tt | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=0 D=1 SI=1 stored=1 | 1.3399 | 1.1134 | +0.2265 | 1.3176 | 200 | 1.4e-01 | +0.00001 |
+| tt | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=1 D=0 SI=0 stored=0 | 1.3527 | 1.1146 | +0.2381 | 1.3358 | 200 | 6.5e-05 | +0.00001 |
+| tt | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=1 D=0 SI=0 stored=1 | 1.3527 | 1.1146 | +0.2381 | 1.3358 | 200 | 6.2e-05 | +0.00001 |
+| tt | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=1 D=0 SI=1 stored=0 | 1.4458 | 1.0987 | +0.3471 | 1.3967 | 200 | 1.1e-01 | +0.00001 |
+| tt | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=1 D=0 SI=1 stored=1 | 1.4458 | 1.0987 | +0.3471 | 1.3967 | 200 | 1.1e-01 | +0.00001 |
+| tt | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=1 D=1 SI=0 stored=0 | 1.1342 | 1.0302 | +0.1040 | 1.1554 | 200 | 4.0e-04 | +0.00001 |
+| tt | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=1 D=1 SI=0 stored=1 | 1.1338 | 1.0302 | +0.1037 | 1.1551 | 200 | 4.1e-04 | +0.00001 |
+| tt | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=1 D=1 SI=1 stored=0 | 1.1973 | 1.0302 | +0.1671 | 1.1680 | 200 | 1.3e-01 | +0.00001 |
+| tt | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=1 D=1 SI=1 stored=1 | 1.1973 | 1.0302 | +0.1671 | 1.1679 | 200 | 1.3e-01 | +0.00001 |
+| tt | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=0 D=0 SI=0 stored=0 | 1.3507 | 1.1109 | +0.2399 | 1.3086 | 200 | 4.3e-02 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=0 D=0 SI=0 stored=1 | 1.3506 | 1.1108 | +0.2397 | 1.3087 | 200 | 3.6e-02 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=0 D=0 SI=1 stored=0 | 1.3507 | 1.1108 | +0.2399 | 1.3099 | 200 | 6.5e-02 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=0 D=0 SI=1 stored=1 | 1.3524 | 1.1090 | +0.2434 | 1.3118 | 200 | 5.2e-02 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=0 D=1 SI=0 stored=0 | 1.3474 | 1.1109 | +0.2365 | 1.3061 | 200 | 5.9e-02 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=0 D=1 SI=0 stored=1 | 1.3470 | 1.1108 | +0.2361 | 1.3062 | 200 | 2.8e-02 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=0 D=1 SI=1 stored=0 | 1.3464 | 1.1108 | +0.2356 | 1.3079 | 200 | 6.0e-01 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=0 D=1 SI=1 stored=1 | 1.3478 | 1.1090 | +0.2387 | 1.3097 | 200 | 1.5e-01 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=1 D=0 SI=0 stored=0 | 1.3511 | 1.1108 | +0.2403 | 1.3088 | 200 | 5.5e-02 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=1 D=0 SI=0 stored=1 | 1.3511 | 1.1108 | +0.2403 | 1.3088 | 200 | 5.5e-02 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=1 D=0 SI=1 stored=0 | 1.4486 | 1.0862 | +0.3625 | 1.3348 | 200 | 4.2e-02 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=1 D=0 SI=1 stored=1 | 1.4486 | 1.0862 | +0.3625 | 1.3348 | 200 | 4.2e-02 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=1 D=1 SI=0 stored=0 | 1.1456 | 1.1108 | +0.0348 | 1.2723 | 200 | 2.6e-01 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=1 D=1 SI=0 stored=1 | 1.1454 | 1.1108 | +0.0345 | 1.2721 | 200 | 2.6e-01 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=1 D=1 SI=1 stored=0 | 1.2132 | 1.0862 | +0.1271 | 1.2497 | 200 | 2.9e-01 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=1 D=1 SI=1 stored=1 | 1.2132 | 1.0862 | +0.1271 | 1.2497 | 200 | 2.9e-01 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=0 D=0 SE=0 stored=0 | 0.4259 | 0.5036 | -0.0777 | 0.4052 | 3200 | 1.2e+02 | +0.00007 |
+| tt | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=0 D=0 SE=0 stored=1 | 0.4354 | 0.5063 | -0.0709 | 0.4061 | 3200 | 9.9e+01 | +0.00007 |
+| tt | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=0 D=0 SE=1 stored=0 | 0.5027 | 0.5044 | -0.0017 | 0.4962 | 200 | 3.9e-01 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=0 D=0 SE=1 stored=1 | 0.5025 | 0.5063 | -0.0038 | 0.4953 | 200 | 4.1e-01 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=0 D=1 SE=0 stored=0 | 0.4912 | 0.5063 | -0.0150 | 0.4618 | 200 | 7.8e-01 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=0 D=1 SE=0 stored=1 | 0.4857 | 0.5026 | -0.0169 | 0.4580 | 200 | 8.1e-01 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=0 D=1 SE=1 stored=0 | 0.5023 | 0.5048 | -0.0024 | 0.4952 | 200 | 4.0e-01 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=0 D=1 SE=1 stored=1 | 0.5024 | 0.5063 | -0.0039 | 0.4945 | 200 | 4.1e-01 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=1 D=0 SE=0 stored=0 | 0.3940 | 0.4834 | -0.0894 | 0.3910 | 800 | 2.2e-01 | +0.00001 |
+| tt | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=1 D=0 SE=0 stored=1 | 0.3940 | 0.4834 | -0.0894 | 0.3910 | 800 | 2.2e-01 | +0.00001 |
+| tt | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=1 D=0 SE=1 stored=0 | 0.6066 | 0.4879 | +0.1186 | 0.5439 | 200 | 2.8e-01 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=1 D=0 SE=1 stored=1 | 0.6063 | 0.4879 | +0.1184 | 0.5436 | 200 | 2.8e-01 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=1 D=1 SE=0 stored=0 | 0.4077 | 0.4194 | -0.0117 | 0.3841 | 200 | 9.2e-01 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=1 D=1 SE=0 stored=1 | 0.4077 | 0.4194 | -0.0117 | 0.3841 | 200 | 9.2e-01 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=1 D=1 SE=1 stored=0 | 0.6060 | 0.4879 | +0.1180 | 0.5359 | 200 | 2.8e-01 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=1 D=1 SE=1 stored=1 | 0.6060 | 0.4879 | +0.1180 | 0.5359 | 200 | 2.8e-01 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=0 D=0 SE=0 stored=0 | 0.4988 | 0.5032 | -0.0044 | 0.4767 | 200 | 3.1e-01 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=0 D=0 SE=0 stored=1 | 0.5029 | 0.5063 | -0.0034 | 0.4808 | 200 | 2.8e-01 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=0 D=0 SE=1 stored=0 | 0.5058 | 0.5063 | -0.0006 | 0.4975 | 200 | 1.2e-01 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=0 D=0 SE=1 stored=1 | 0.5075 | 0.5045 | +0.0030 | 0.4996 | 200 | 9.3e-02 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=0 D=1 SE=0 stored=0 | 0.4370 | 0.5063 | -0.0693 | 0.4326 | 200 | 3.8e-01 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=0 D=1 SE=0 stored=1 | 0.4343 | 0.5027 | -0.0684 | 0.4300 | 200 | 2.9e-01 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=0 D=1 SE=1 stored=0 | 0.5054 | 0.5063 | -0.0010 | 0.4952 | 200 | 1.7e-01 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=0 D=1 SE=1 stored=1 | 0.5073 | 0.5045 | +0.0027 | 0.4972 | 200 | 1.4e-01 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=1 D=0 SE=0 stored=0 | 0.4061 | 0.4242 | -0.0181 | 0.3925 | 200 | 5.8e-02 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=1 D=0 SE=0 stored=1 | 0.4061 | 0.4242 | -0.0181 | 0.3925 | 200 | 5.8e-02 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=1 D=0 SE=1 stored=0 | 0.6100 | 0.4817 | +0.1284 | 0.5488 | 200 | 8.5e-02 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=1 D=0 SE=1 stored=1 | 0.6100 | 0.4817 | +0.1284 | 0.5488 | 200 | 8.5e-02 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=1 D=1 SE=0 stored=0 | 0.3880 | 0.4196 | -0.0317 | 0.3832 | 200 | 5.5e-01 | -0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=1 D=1 SE=0 stored=1 | 0.3880 | 0.4196 | -0.0317 | 0.3832 | 200 | 5.5e-01 | -0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=1 D=1 SE=1 stored=0 | 0.6095 | 0.4817 | +0.1278 | 0.5192 | 200 | 1.0e-01 | +0.00000 |
+| tt | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=1 D=1 SE=1 stored=1 | 0.6095 | 0.4817 | +0.1278 | 0.5192 | 200 | 1.0e-01 | +0.00000 |
+| ff | DFFASRHQNx1_ASAP7_75t_R | CLK | rise | D=0 RESETN=0 SETN=0 | 0.4996 | 0.3626 | +0.1370 | 0.4484 | 200 | 2.0e-05 | +0.00000 |
+| ff | DFFASRHQNx1_ASAP7_75t_R | CLK | rise | D=0 RESETN=0 SETN=1 | 0.4996 | 0.3626 | +0.1370 | 0.4441 | 200 | 6.8e-04 | +0.00000 |
+| ff | DFFASRHQNx1_ASAP7_75t_R | CLK | rise | D=0 RESETN=1 SETN=0 | 0.4996 | 0.3626 | +0.1370 | 0.4499 | 200 | 1.8e-04 | +0.00000 |
+| ff | DFFASRHQNx1_ASAP7_75t_R | CLK | rise | D=0 RESETN=1 SETN=1 stored=0 | 0.4996 | 0.3626 | +0.1370 | 0.4443 | 200 | 3.4e-05 | +0.00000 |
+| ff | DFFASRHQNx1_ASAP7_75t_R | CLK | rise | D=0 RESETN=1 SETN=1 stored=1 | 0.4996 | 0.3626 | +0.1370 | 0.4490 | 200 | 1.1e-03 | +0.00000 |
+| ff | DFFASRHQNx1_ASAP7_75t_R | CLK | rise | D=1 RESETN=0 SETN=0 | 0.4996 | 0.3626 | +0.1370 | 0.4411 | 200 | 1.2e-05 | +0.00000 |
+| ff | DFFASRHQNx1_ASAP7_75t_R | CLK | rise | D=1 RESETN=0 SETN=1 | 0.4997 | 0.3626 | +0.1371 | 0.4368 | 200 | 4.7e-04 | +0.00000 |
+| ff | DFFASRHQNx1_ASAP7_75t_R | CLK | rise | D=1 RESETN=1 SETN=0 | 0.4996 | 0.3626 | +0.1370 | 0.4430 | 200 | 2.4e-04 | +0.00000 |
+| ff | DFFASRHQNx1_ASAP7_75t_R | CLK | rise | D=1 RESETN=1 SETN=1 stored=0 | 0.4997 | 0.3626 | +0.1371 | 0.4384 | 200 | 1.6e-02 | +0.00000 |
+| ff | DFFASRHQNx1_ASAP7_75t_R | CLK | rise | D=1 RESETN=1 SETN=1 stored=1 | 0.4996 | 0.3626 | +0.1370 | 0.4434 | 200 | 2.2e-04 | +0.00000 |
+| ff | DFFASRHQNx1_ASAP7_75t_R | CLK | fall | D=0 RESETN=0 SETN=0 | 0.4997 | 0.3600 | +0.1397 | 0.4312 | 200 | 7.8e-04 | +0.00000 |
+| ff | DFFASRHQNx1_ASAP7_75t_R | CLK | fall | D=0 RESETN=0 SETN=1 | 0.4997 | 0.3600 | +0.1397 | 0.4320 | 200 | 5.2e-04 | +0.00000 |
+| ff | DFFASRHQNx1_ASAP7_75t_R | CLK | fall | D=0 RESETN=1 SETN=0 | 0.4997 | 0.3600 | +0.1397 | 0.4363 | 200 | 7.7e-04 | +0.00000 |
+| ff | DFFASRHQNx1_ASAP7_75t_R | CLK | fall | D=0 RESETN=1 SETN=1 stored=0 | 0.4997 | 0.3600 | +0.1397 | 0.4324 | 200 | 5.2e-04 | +0.00000 |
+| ff | DFFASRHQNx1_ASAP7_75t_R | CLK | fall | D=0 RESETN=1 SETN=1 stored=1 | 0.4997 | 0.3600 | +0.1397 | 0.4366 | 200 | 7.1e-04 | +0.00000 |
+| ff | DFFASRHQNx1_ASAP7_75t_R | CLK | fall | D=1 RESETN=0 SETN=0 | 0.4997 | 0.3600 | +0.1397 | 0.4287 | 200 | 3.0e-04 | +0.00000 |
+| ff | DFFASRHQNx1_ASAP7_75t_R | CLK | fall | D=1 RESETN=0 SETN=1 | 0.4997 | 0.3600 | +0.1397 | 0.4297 | 200 | 9.8e-04 | +0.00000 |
+| ff | DFFASRHQNx1_ASAP7_75t_R | CLK | fall | D=1 RESETN=1 SETN=0 | 0.4997 | 0.3600 | +0.1397 | 0.4338 | 200 | 3.1e-04 | +0.00000 |
+| ff | DFFASRHQNx1_ASAP7_75t_R | CLK | fall | D=1 RESETN=1 SETN=1 stored=0 | 0.4997 | 0.3600 | +0.1397 | 0.4300 | 200 | 9.8e-04 | +0.00000 |
+| ff | DFFASRHQNx1_ASAP7_75t_R | CLK | fall | D=1 RESETN=1 SETN=1 stored=1 | 0.4997 | 0.3600 | +0.1397 | 0.4341 | 200 | 2.8e-04 | +0.00000 |
+| ff | DFFASRHQNx1_ASAP7_75t_R | D | rise | CLK=0 RESETN=0 SETN=0 | 0.6235 | 0.4964 | +0.1272 | 0.5994 | 200 | 1.8e-01 | +0.00001 |
+| ff | DFFASRHQNx1_ASAP7_75t_R | D | rise | CLK=0 RESETN=0 SETN=1 | 0.6236 | 0.4964 | +0.1272 | 0.5960 | 200 | 1.8e-01 | +0.00001 |
+| ff | DFFASRHQNx1_ASAP7_75t_R | D | rise | CLK=0 RESETN=1 SETN=0 | 0.6237 | 0.4964 | +0.1273 | 0.5996 | 200 | 1.8e-01 | +0.00001 |
+| ff | DFFASRHQNx1_ASAP7_75t_R | D | rise | CLK=0 RESETN=1 SETN=1 stored=0 | 0.6236 | 0.4964 | +0.1272 | 0.5959 | 200 | 1.8e-01 | +0.00001 |
+| ff | DFFASRHQNx1_ASAP7_75t_R | D | rise | CLK=0 RESETN=1 SETN=1 stored=1 | 0.6236 | 0.4964 | +0.1272 | 0.5959 | 200 | 1.8e-01 | +0.00001 |
+| ff | DFFASRHQNx1_ASAP7_75t_R | D | rise | CLK=1 RESETN=0 SETN=0 | 0.5097 | 0.5146 | -0.0049 | 0.5067 | 200 | 2.7e-01 | +0.00001 |
+| ff | DFFASRHQNx1_ASAP7_75t_R | D | rise | CLK=1 RESETN=0 SETN=1 | 0.5097 | 0.5146 | -0.0049 | 0.5067 | 200 | 2.7e-01 | +0.00001 |
+| ff | DFFASRHQNx1_ASAP7_75t_R | D | rise | CLK=1 RESETN=1 SETN=0 | 0.5081 | 0.5174 | -0.0093 | 0.5044 | 200 | 2.6e-01 | +0.00001 |
+| ff | DFFASRHQNx1_ASAP7_75t_R | D | rise | CLK=1 RESETN=1 SETN=1 stored=0 | 0.5098 | 0.5146 | -0.0049 | 0.5067 | 200 | 2.7e-01 | +0.00001 |
+| ff | DFFASRHQNx1_ASAP7_75t_R | D | rise | CLK=1 RESETN=1 SETN=1 stored=1 | 0.5081 | 0.5174 | -0.0093 | 0.5044 | 200 | 2.6e-01 | +0.00001 |
+| ff | DFFASRHQNx1_ASAP7_75t_R | D | fall | CLK=0 RESETN=0 SETN=0 | 0.6202 | 0.4922 | +0.1281 | 0.5836 | 200 | 2.5e-01 | +0.00000 |
+| ff | DFFASRHQNx1_ASAP7_75t_R | D | fall | CLK=0 RESETN=0 SETN=1 | 0.6202 | 0.4922 | +0.1280 | 0.5824 | 200 | 2.5e-01 | +0.00000 |
+| ff | DFFASRHQNx1_ASAP7_75t_R | D | fall | CLK=0 RESETN=1 SETN=0 | 0.6202 | 0.4922 | +0.1281 | 0.5837 | 200 | 2.5e-01 | +0.00000 |
+| ff | DFFASRHQNx1_ASAP7_75t_R | D | fall | CLK=0 RESETN=1 SETN=1 stored=0 | 0.6202 | 0.4922 | +0.1280 | 0.5825 | 200 | 2.5e-01 | +0.00000 |
+| ff | DFFASRHQNx1_ASAP7_75t_R | D | fall | CLK=0 RESETN=1 SETN=1 stored=1 | 0.6202 | 0.4922 | +0.1280 | 0.5826 | 200 | 2.5e-01 | +0.00000 |
+| ff | DFFASRHQNx1_ASAP7_75t_R | D | fall | CLK=1 RESETN=0 SETN=0 | 0.5083 | 0.5164 | -0.0081 | 0.5062 | 200 | 4.4e-01 | -0.00000 |
+| ff | DFFASRHQNx1_ASAP7_75t_R | D | fall | CLK=1 RESETN=0 SETN=1 | 0.5083 | 0.5165 | -0.0082 | 0.5062 | 200 | 4.3e-01 | -0.00000 |
+| ff | DFFASRHQNx1_ASAP7_75t_R | D | fall | CLK=1 RESETN=1 SETN=0 | 0.5113 | 0.5116 | -0.0003 | 0.5093 | 200 | 4.3e-01 | -0.00000 |
+| ff | DFFASRHQNx1_ASAP7_75t_R | D | fall | CLK=1 RESETN=1 SETN=1 stored=0 | 0.5083 | 0.5165 | -0.0082 | 0.5062 | 200 | 4.3e-01 | -0.00000 |
+| ff | DFFASRHQNx1_ASAP7_75t_R | D | fall | CLK=1 RESETN=1 SETN=1 stored=1 | 0.5113 | 0.5116 | -0.0003 | 0.5093 | 200 | 4.2e-01 | -0.00000 |
+| ff | DFFASRHQNx1_ASAP7_75t_R | RESETN | rise | CLK=0 D=0 SETN=0 | 0.7444 | 0.6605 | +0.0839 | 0.7365 | 200 | 2.9e-02 | +0.00001 |
+| ff | DFFASRHQNx1_ASAP7_75t_R | RESETN | rise | CLK=0 D=0 SETN=1 | 0.6769 | 0.6733 | +0.0036 | 0.6743 | 200 | 5.2e-04 | +0.00001 |
+| ff | DFFASRHQNx1_ASAP7_75t_R | RESETN | rise | CLK=0 D=1 SETN=0 | 0.7438 | 0.6615 | +0.0824 | 0.7359 | 200 | 6.4e-02 | +0.00001 |
+| ff | DFFASRHQNx1_ASAP7_75t_R | RESETN | rise | CLK=0 D=1 SETN=1 | 0.6709 | 0.6736 | -0.0026 | 0.6682 | 200 | 2.6e-01 | +0.00001 |
+| ff | DFFASRHQNx1_ASAP7_75t_R | RESETN | rise | CLK=1 D=0 SETN=0 | 0.8161 | 0.6546 | +0.1615 | 0.7620 | 200 | 1.3e-01 | +0.00001 |
+| ff | DFFASRHQNx1_ASAP7_75t_R | RESETN | rise | CLK=1 D=0 SETN=1 | 0.6773 | 0.6728 | +0.0045 | 0.6742 | 200 | 1.2e-05 | +0.00001 |
+| ff | DFFASRHQNx1_ASAP7_75t_R | RESETN | rise | CLK=1 D=1 SETN=0 | 0.8161 | 0.6546 | +0.1615 | 0.7620 | 200 | 1.3e-01 | +0.00001 |
+| ff | DFFASRHQNx1_ASAP7_75t_R | RESETN | rise | CLK=1 D=1 SETN=1 | 0.6773 | 0.6728 | +0.0045 | 0.6742 | 200 | 1.6e-05 | +0.00001 |
+| ff | DFFASRHQNx1_ASAP7_75t_R | RESETN | fall | CLK=0 D=0 SETN=0 | 0.7535 | 0.6566 | +0.0969 | 0.7226 | 200 | 1.1e-01 | -0.00000 |
+| ff | DFFASRHQNx1_ASAP7_75t_R | RESETN | fall | CLK=0 D=0 SETN=1 stored=0 | 0.6658 | 0.6757 | -0.0099 | 0.6623 | 200 | 2.3e-01 | -0.00000 |
+| ff | DFFASRHQNx1_ASAP7_75t_R | RESETN | fall | CLK=0 D=0 SETN=1 stored=1 | 0.6873 | 0.6673 | +0.0200 | 0.7085 | 200 | 3.0e-01 | -0.00000 |
+| ff | DFFASRHQNx1_ASAP7_75t_R | RESETN | fall | CLK=0 D=1 SETN=0 | 0.7612 | 0.6524 | +0.1088 | 0.7302 | 200 | 1.1e-01 | -0.00000 |
+| ff | DFFASRHQNx1_ASAP7_75t_R | RESETN | fall | CLK=0 D=1 SETN=1 stored=0 | 0.6868 | 0.6608 | +0.0260 | 0.6828 | 200 | 1.4e-01 | -0.00000 |
+| ff | DFFASRHQNx1_ASAP7_75t_R | RESETN | fall | CLK=0 D=1 SETN=1 stored=1 | 0.7082 | 0.6524 | +0.0558 | 0.7290 | 200 | 5.0e-03 | -0.00000 |
+| ff | DFFASRHQNx1_ASAP7_75t_R | RESETN | fall | CLK=1 D=0 SETN=0 | 0.8172 | 0.6504 | +0.1669 | 0.7562 | 200 | 1.5e-01 | -0.00000 |
+| ff | DFFASRHQNx1_ASAP7_75t_R | RESETN | fall | CLK=1 D=0 SETN=1 stored=0 | 0.6660 | 0.6757 | -0.0097 | 0.6617 | 200 | 2.3e-01 | -0.00000 |
+| ff | DFFASRHQNx1_ASAP7_75t_R | RESETN | fall | CLK=1 D=0 SETN=1 stored=1 | 0.7257 | 0.6504 | +0.0754 | 0.7565 | 200 | 4.1e-04 | -0.00000 |
+| ff | DFFASRHQNx1_ASAP7_75t_R | RESETN | fall | CLK=1 D=1 SETN=0 | 0.8172 | 0.6504 | +0.1669 | 0.7561 | 200 | 1.5e-01 | -0.00000 |
+| ff | DFFASRHQNx1_ASAP7_75t_R | RESETN | fall | CLK=1 D=1 SETN=1 stored=0 | 0.6660 | 0.6757 | -0.0097 | 0.6617 | 200 | 2.3e-01 | -0.00000 |
+| ff | DFFASRHQNx1_ASAP7_75t_R | RESETN | fall | CLK=1 D=1 SETN=1 stored=1 | 0.7257 | 0.6504 | +0.0754 | 0.7565 | 200 | 4.1e-04 | -0.00000 |
+| ff | DFFASRHQNx1_ASAP7_75t_R | SETN | rise | CLK=0 D=0 RESETN=0 | 1.1774 | 0.8960 | +0.2814 | 1.0705 | 200 | 1.3e-01 | +0.00001 |
+| ff | DFFASRHQNx1_ASAP7_75t_R | SETN | rise | CLK=0 D=0 RESETN=1 | 1.0796 | 0.9081 | +0.1715 | 1.0226 | 200 | 7.9e-06 | +0.00001 |
+| ff | DFFASRHQNx1_ASAP7_75t_R | SETN | rise | CLK=0 D=1 RESETN=0 | 1.0241 | 0.9080 | +0.1160 | 0.9605 | 200 | 1.5e-01 | +0.00001 |
+| ff | DFFASRHQNx1_ASAP7_75t_R | SETN | rise | CLK=0 D=1 RESETN=1 | 0.9262 | 0.9201 | +0.0061 | 0.9179 | 200 | 3.5e-06 | +0.00001 |
+| ff | DFFASRHQNx1_ASAP7_75t_R | SETN | rise | CLK=1 D=0 RESETN=0 | 1.0842 | 0.9076 | +0.1766 | 0.9893 | 200 | 1.0e-03 | +0.00001 |
+| ff | DFFASRHQNx1_ASAP7_75t_R | SETN | rise | CLK=1 D=0 RESETN=1 | 0.9256 | 0.9211 | +0.0045 | 0.9171 | 200 | 8.0e-07 | +0.00001 |
+| ff | DFFASRHQNx1_ASAP7_75t_R | SETN | rise | CLK=1 D=1 RESETN=0 | 1.0842 | 0.9076 | +0.1766 | 0.9893 | 200 | 1.0e-03 | +0.00001 |
+| ff | DFFASRHQNx1_ASAP7_75t_R | SETN | rise | CLK=1 D=1 RESETN=1 | 0.9256 | 0.9211 | +0.0045 | 0.9171 | 200 | 6.5e-07 | +0.00001 |
+| ff | DFFASRHQNx1_ASAP7_75t_R | SETN | fall | CLK=0 D=0 RESETN=0 | 1.1813 | 0.8906 | +0.2907 | 1.0810 | 200 | 1.3e-01 | -0.00000 |
+| ff | DFFASRHQNx1_ASAP7_75t_R | SETN | fall | CLK=0 D=0 RESETN=1 stored=0 | 1.1366 | 0.8906 | +0.2460 | 1.0797 | 200 | 7.0e-02 | -0.00000 |
+| ff | DFFASRHQNx1_ASAP7_75t_R | SETN | fall | CLK=0 D=0 RESETN=1 stored=1 | 1.0661 | 0.9075 | +0.1587 | 1.0144 | 200 | 1.3e-01 | -0.00000 |
+| ff | DFFASRHQNx1_ASAP7_75t_R | SETN | fall | CLK=0 D=1 RESETN=0 | 1.0264 | 0.9074 | +0.1191 | 0.9663 | 200 | 1.3e-01 | -0.00000 |
+| ff | DFFASRHQNx1_ASAP7_75t_R | SETN | fall | CLK=0 D=1 RESETN=1 stored=0 | 0.9817 | 0.9074 | +0.0743 | 0.9673 | 200 | 9.0e-02 | -0.00000 |
+| ff | DFFASRHQNx1_ASAP7_75t_R | SETN | fall | CLK=0 D=1 RESETN=1 stored=1 | 0.9114 | 0.9243 | -0.0129 | 0.9038 | 200 | 2.2e-01 | -0.00000 |
+| ff | DFFASRHQNx1_ASAP7_75t_R | SETN | fall | CLK=1 D=0 RESETN=0 | 1.1148 | 0.8916 | +0.2231 | 1.0199 | 200 | 7.0e-02 | -0.00000 |
+| ff | DFFASRHQNx1_ASAP7_75t_R | SETN | fall | CLK=1 D=0 RESETN=1 stored=0 | 1.0372 | 0.8916 | +0.1456 | 1.0222 | 200 | 7.8e-02 | -0.00000 |
+| ff | DFFASRHQNx1_ASAP7_75t_R | SETN | fall | CLK=1 D=0 RESETN=1 stored=1 | 0.9113 | 0.9243 | -0.0129 | 0.9031 | 200 | 2.2e-01 | -0.00000 |
+| ff | DFFASRHQNx1_ASAP7_75t_R | SETN | fall | CLK=1 D=1 RESETN=0 | 1.1148 | 0.8916 | +0.2232 | 1.0200 | 200 | 7.0e-02 | -0.00000 |
+| ff | DFFASRHQNx1_ASAP7_75t_R | SETN | fall | CLK=1 D=1 RESETN=1 stored=0 | 1.0374 | 0.8916 | +0.1458 | 1.0223 | 200 | 7.8e-02 | -0.00000 |
+| ff | DFFASRHQNx1_ASAP7_75t_R | SETN | fall | CLK=1 D=1 RESETN=1 stored=1 | 0.9113 | 0.9243 | -0.0129 | 0.9031 | 200 | 2.2e-01 | -0.00000 |
+| ff | DFFHQNx2_ASAP7_75t_R | CLK | rise | D=0 stored=0 | 0.5116 | 0.3723 | +0.1393 | 0.4675 | 200 | 1.0e-04 | +0.00001 |
+| ff | DFFHQNx2_ASAP7_75t_R | CLK | rise | D=0 stored=1 | 0.5116 | 0.3723 | +0.1393 | 0.4694 | 200 | 2.7e-05 | +0.00001 |
+| ff | DFFHQNx2_ASAP7_75t_R | CLK | rise | D=1 stored=0 | 0.5115 | 0.3723 | +0.1392 | 0.4601 | 200 | 6.8e-03 | +0.00001 |
+| ff | DFFHQNx2_ASAP7_75t_R | CLK | rise | D=1 stored=1 | 0.5115 | 0.3723 | +0.1392 | 0.4627 | 200 | 6.5e-03 | +0.00001 |
+| ff | DFFHQNx2_ASAP7_75t_R | CLK | fall | D=0 stored=0 | 0.5116 | 0.3696 | +0.1420 | 0.4545 | 200 | 6.1e-04 | +0.00000 |
+| ff | DFFHQNx2_ASAP7_75t_R | CLK | fall | D=0 stored=1 | 0.5117 | 0.3696 | +0.1420 | 0.4545 | 200 | 7.4e-04 | +0.00000 |
+| ff | DFFHQNx2_ASAP7_75t_R | CLK | fall | D=1 stored=0 | 0.5117 | 0.3696 | +0.1420 | 0.4502 | 200 | 5.0e-03 | +0.00000 |
+| ff | DFFHQNx2_ASAP7_75t_R | CLK | fall | D=1 stored=1 | 0.5117 | 0.3696 | +0.1420 | 0.4513 | 200 | 3.1e-04 | +0.00000 |
+| ff | DFFHQNx2_ASAP7_75t_R | D | rise | CLK=0 stored=0 | 0.6225 | 0.4954 | +0.1271 | 0.5993 | 200 | 1.8e-01 | +0.00001 |
+| ff | DFFHQNx2_ASAP7_75t_R | D | rise | CLK=0 stored=1 | 0.6226 | 0.4954 | +0.1272 | 0.5994 | 200 | 1.8e-01 | +0.00001 |
+| ff | DFFHQNx2_ASAP7_75t_R | D | rise | CLK=1 stored=0 | 0.5088 | 0.5136 | -0.0049 | 0.5056 | 200 | 2.7e-01 | +0.00001 |
+| ff | DFFHQNx2_ASAP7_75t_R | D | rise | CLK=1 stored=1 | 0.5071 | 0.5164 | -0.0093 | 0.5034 | 200 | 2.6e-01 | +0.00001 |
+| ff | DFFHQNx2_ASAP7_75t_R | D | fall | CLK=0 stored=0 | 0.6192 | 0.4912 | +0.1280 | 0.5858 | 200 | 2.5e-01 | +0.00000 |
+| ff | DFFHQNx2_ASAP7_75t_R | D | fall | CLK=0 stored=1 | 0.6192 | 0.4912 | +0.1280 | 0.5858 | 200 | 2.5e-01 | +0.00000 |
+| ff | DFFHQNx2_ASAP7_75t_R | D | fall | CLK=1 stored=0 | 0.5073 | 0.5154 | -0.0081 | 0.5052 | 200 | 4.1e-01 | -0.00000 |
+| ff | DFFHQNx2_ASAP7_75t_R | D | fall | CLK=1 stored=1 | 0.5103 | 0.5105 | -0.0003 | 0.5082 | 200 | 3.8e-01 | -0.00000 |
+| ff | DHLx2_ASAP7_75t_L | CLK | rise | D=0 stored=0 | 0.5295 | 0.3905 | +0.1390 | 0.4952 | 200 | 3.7e-04 | +0.00001 |
+| ff | DHLx2_ASAP7_75t_L | CLK | rise | D=0 stored=1 | 0.5295 | 0.3905 | +0.1391 | 0.4926 | 200 | 4.5e-04 | +0.00001 |
+| ff | DHLx2_ASAP7_75t_L | CLK | rise | D=1 stored=0 | 0.5295 | 0.3905 | +0.1390 | 0.4970 | 200 | 2.9e-04 | +0.00001 |
+| ff | DHLx2_ASAP7_75t_L | CLK | rise | D=1 stored=1 | 0.5295 | 0.3905 | +0.1390 | 0.4998 | 200 | 2.3e-04 | +0.00001 |
+| ff | DHLx2_ASAP7_75t_L | CLK | fall | D=0 | 0.5295 | 0.3847 | +0.1449 | 0.4789 | 200 | 3.3e-04 | -0.00000 |
+| ff | DHLx2_ASAP7_75t_L | CLK | fall | D=1 | 0.5295 | 0.3847 | +0.1449 | 0.4852 | 200 | 7.9e-05 | -0.00000 |
+| ff | DHLx2_ASAP7_75t_L | D | rise | CLK=0 stored=0 | 0.5300 | 0.5313 | -0.0013 | 0.5259 | 200 | 2.4e-01 | +0.00000 |
+| ff | DHLx2_ASAP7_75t_L | D | rise | CLK=0 stored=1 | 0.5285 | 0.5343 | -0.0058 | 0.5235 | 200 | 2.3e-01 | +0.00000 |
+| ff | DHLx2_ASAP7_75t_L | D | rise | CLK=1 | 0.6481 | 0.5154 | +0.1327 | 0.6022 | 200 | 1.7e-01 | +0.00000 |
+| ff | DHLx2_ASAP7_75t_L | D | fall | CLK=0 stored=0 | 0.5269 | 0.5343 | -0.0074 | 0.5244 | 200 | 3.9e-01 | -0.00000 |
+| ff | DHLx2_ASAP7_75t_L | D | fall | CLK=0 stored=1 | 0.5289 | 0.5306 | -0.0017 | 0.5266 | 200 | 3.8e-01 | -0.00000 |
+| ff | DHLx2_ASAP7_75t_L | D | fall | CLK=1 | 0.6446 | 0.5065 | +0.1380 | 0.5874 | 200 | 2.4e-01 | +0.00000 |
+| ff | DLLx1_ASAP7_75t_R | CLK | rise | D=0 | 0.5124 | 0.3708 | +0.1415 | 0.4810 | 200 | 4.9e-06 | +0.00001 |
+| ff | DLLx1_ASAP7_75t_R | CLK | rise | D=1 | 0.5123 | 0.3708 | +0.1414 | 0.4751 | 200 | 1.4e-04 | +0.00001 |
+| ff | DLLx1_ASAP7_75t_R | CLK | fall | D=0 stored=0 | 0.5123 | 0.3682 | +0.1441 | 0.4655 | 200 | 4.9e-04 | +0.00000 |
+| ff | DLLx1_ASAP7_75t_R | CLK | fall | D=0 stored=1 | 0.5124 | 0.3682 | +0.1442 | 0.4650 | 200 | 5.0e-04 | +0.00000 |
+| ff | DLLx1_ASAP7_75t_R | CLK | fall | D=1 stored=0 | 0.5123 | 0.3682 | +0.1441 | 0.4606 | 200 | 9.5e-04 | +0.00000 |
+| ff | DLLx1_ASAP7_75t_R | CLK | fall | D=1 stored=1 | 0.5123 | 0.3682 | +0.1441 | 0.4628 | 200 | 1.3e-03 | +0.00000 |
+| ff | DLLx1_ASAP7_75t_R | D | rise | CLK=0 | 0.6200 | 0.4890 | +0.1309 | 0.5789 | 200 | 1.8e-01 | +0.00000 |
+| ff | DLLx1_ASAP7_75t_R | D | rise | CLK=1 stored=0 | 0.5025 | 0.5072 | -0.0047 | 0.4994 | 200 | 2.7e-01 | +0.00000 |
+| ff | DLLx1_ASAP7_75t_R | D | rise | CLK=1 stored=1 | 0.5008 | 0.5101 | -0.0093 | 0.4971 | 200 | 2.6e-01 | +0.00000 |
+| ff | DLLx1_ASAP7_75t_R | D | fall | CLK=0 | 0.6163 | 0.4848 | +0.1314 | 0.5650 | 200 | 2.6e-01 | +0.00000 |
+| ff | DLLx1_ASAP7_75t_R | D | fall | CLK=1 stored=0 | 0.5005 | 0.5092 | -0.0087 | 0.4985 | 200 | 4.3e-01 | -0.00000 |
+| ff | DLLx1_ASAP7_75t_R | D | fall | CLK=1 stored=1 | 0.5034 | 0.5043 | -0.0008 | 0.5015 | 200 | 4.0e-01 | -0.00000 |
+| ff | ICGx3_ASAP7_75t_L | CLK | rise | ENA=0 SE=0 | 1.7949 | 1.8293 | -0.0344 | 1.7866 | 200 | 9.3e-02 | +0.00002 |
+| ff | ICGx3_ASAP7_75t_L | CLK | rise | ENA=0 SE=1 | 2.3905 | 1.9356 | +0.4549 | 2.2226 | 200 | 1.6e-02 | +0.00002 |
+| ff | ICGx3_ASAP7_75t_L | CLK | rise | ENA=1 SE=0 | 2.3905 | 1.9356 | +0.4549 | 2.2226 | 200 | 1.6e-02 | +0.00002 |
+| ff | ICGx3_ASAP7_75t_L | CLK | rise | ENA=1 SE=1 | 2.3905 | 1.9356 | +0.4549 | 2.2226 | 200 | 1.6e-02 | +0.00002 |
+| ff | ICGx3_ASAP7_75t_L | CLK | fall | ENA=0 SE=0 stored=0 | 1.7788 | 1.7398 | +0.0390 | 1.7786 | 200 | 8.7e-02 | +0.00000 |
+| ff | ICGx3_ASAP7_75t_L | CLK | fall | ENA=0 SE=0 stored=1 | 2.0697 | 1.9031 | +0.1666 | 2.0961 | 200 | 1.8e-03 | +0.00000 |
+| ff | ICGx3_ASAP7_75t_L | CLK | fall | ENA=0 SE=1 stored=0 | 2.1303 | 1.7460 | +0.3843 | 1.9413 | 200 | 1.0e-01 | +0.00000 |
+| ff | ICGx3_ASAP7_75t_L | CLK | fall | ENA=0 SE=1 stored=1 | 2.4614 | 1.9032 | +0.5582 | 2.2999 | 200 | 6.6e-02 | +0.00000 |
+| ff | ICGx3_ASAP7_75t_L | CLK | fall | ENA=1 SE=0 stored=0 | 2.1303 | 1.7460 | +0.3843 | 1.9413 | 200 | 1.0e-01 | +0.00000 |
+| ff | ICGx3_ASAP7_75t_L | CLK | fall | ENA=1 SE=0 stored=1 | 2.4614 | 1.9032 | +0.5582 | 2.2999 | 200 | 6.6e-02 | +0.00000 |
+| ff | ICGx3_ASAP7_75t_L | CLK | fall | ENA=1 SE=1 stored=0 | 2.1303 | 1.7460 | +0.3843 | 1.9414 | 200 | 1.0e-01 | +0.00000 |
+| ff | ICGx3_ASAP7_75t_L | CLK | fall | ENA=1 SE=1 stored=1 | 2.4614 | 1.9032 | +0.5582 | 2.3000 | 200 | 6.6e-02 | +0.00000 |
+| ff | ICGx3_ASAP7_75t_L | ENA | rise | CLK=0 SE=0 | 0.4826 | 0.3627 | +0.1200 | 0.4711 | 200 | 3.2e-04 | +0.00000 |
+| ff | ICGx3_ASAP7_75t_L | ENA | rise | CLK=0 SE=1 | 0.2890 | 0.3074 | -0.0184 | 0.2876 | 200 | 3.0e-01 | +0.00000 |
+| ff | ICGx3_ASAP7_75t_L | ENA | rise | CLK=1 SE=0 stored=0 | 0.4826 | 0.3627 | +0.1199 | 0.4739 | 200 | 1.3e-04 | +0.00000 |
+| ff | ICGx3_ASAP7_75t_L | ENA | rise | CLK=1 SE=0 stored=1 | 0.4825 | 0.3627 | +0.1198 | 0.4741 | 200 | 1.7e-04 | +0.00000 |
+| ff | ICGx3_ASAP7_75t_L | ENA | rise | CLK=1 SE=1 stored=0 | 0.2890 | 0.3074 | -0.0184 | 0.2876 | 200 | 5.1e-02 | +0.00000 |
+| ff | ICGx3_ASAP7_75t_L | ENA | rise | CLK=1 SE=1 stored=1 | 0.2890 | 0.3074 | -0.0184 | 0.2876 | 200 | 5.1e-02 | +0.00000 |
+| ff | ICGx3_ASAP7_75t_L | ENA | fall | CLK=0 SE=0 | 0.4824 | 0.3569 | +0.1255 | 0.3966 | 200 | 9.7e-04 | +0.00000 |
+| ff | ICGx3_ASAP7_75t_L | ENA | fall | CLK=0 SE=1 | 0.2785 | 0.3527 | -0.0742 | 0.2843 | 200 | 2.8e-01 | -0.00000 |
+| ff | ICGx3_ASAP7_75t_L | ENA | fall | CLK=1 SE=0 stored=0 | 0.4823 | 0.3569 | +0.1254 | 0.4007 | 200 | 8.6e-04 | +0.00000 |
+| ff | ICGx3_ASAP7_75t_L | ENA | fall | CLK=1 SE=0 stored=1 | 0.4823 | 0.3569 | +0.1254 | 0.4003 | 200 | 8.2e-04 | +0.00000 |
+| ff | ICGx3_ASAP7_75t_L | ENA | fall | CLK=1 SE=1 stored=0 | 0.2785 | 0.3527 | -0.0742 | 0.2843 | 200 | 2.8e-01 | -0.00000 |
+| ff | ICGx3_ASAP7_75t_L | ENA | fall | CLK=1 SE=1 stored=1 | 0.2785 | 0.3527 | -0.0742 | 0.2843 | 200 | 2.8e-01 | -0.00000 |
+| ff | ICGx3_ASAP7_75t_L | SE | rise | CLK=0 ENA=0 | 0.4766 | 0.3791 | +0.0975 | 0.4607 | 200 | 1.3e-01 | +0.00000 |
+| ff | ICGx3_ASAP7_75t_L | SE | rise | CLK=0 ENA=1 | 0.3887 | 0.3917 | -0.0030 | 0.3866 | 200 | 1.8e-01 | +0.00000 |
+| ff | ICGx3_ASAP7_75t_L | SE | rise | CLK=1 ENA=0 stored=0 | 0.4767 | 0.3791 | +0.0975 | 0.4629 | 200 | 1.3e-01 | +0.00000 |
+| ff | ICGx3_ASAP7_75t_L | SE | rise | CLK=1 ENA=0 stored=1 | 0.4767 | 0.3791 | +0.0975 | 0.4630 | 200 | 1.3e-01 | +0.00000 |
+| ff | ICGx3_ASAP7_75t_L | SE | rise | CLK=1 ENA=1 stored=0 | 0.3887 | 0.3917 | -0.0030 | 0.3866 | 200 | 1.8e-01 | +0.00000 |
+| ff | ICGx3_ASAP7_75t_L | SE | rise | CLK=1 ENA=1 stored=1 | 0.3887 | 0.3917 | -0.0030 | 0.3866 | 200 | 1.8e-01 | +0.00000 |
+| ff | ICGx3_ASAP7_75t_L | SE | fall | CLK=0 ENA=0 | 0.4801 | 0.3732 | +0.1069 | 0.4424 | 200 | 4.6e-04 | +0.00000 |
+| ff | ICGx3_ASAP7_75t_L | SE | fall | CLK=0 ENA=1 | 0.3930 | 0.3892 | +0.0038 | 0.3917 | 200 | 3.3e-06 | -0.00000 |
+| ff | ICGx3_ASAP7_75t_L | SE | fall | CLK=1 ENA=0 stored=0 | 0.4801 | 0.3732 | +0.1069 | 0.4451 | 200 | 4.4e-04 | +0.00000 |
+| ff | ICGx3_ASAP7_75t_L | SE | fall | CLK=1 ENA=0 stored=1 | 0.4801 | 0.3732 | +0.1069 | 0.4450 | 200 | 4.7e-04 | +0.00000 |
+| ff | ICGx3_ASAP7_75t_L | SE | fall | CLK=1 ENA=1 stored=0 | 0.3930 | 0.3892 | +0.0037 | 0.3917 | 200 | 1.1e-04 | -0.00000 |
+| ff | ICGx3_ASAP7_75t_L | SE | fall | CLK=1 ENA=1 stored=1 | 0.3930 | 0.3892 | +0.0038 | 0.3917 | 200 | 1.6e-07 | -0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | CLK | rise | D=0 SE=0 SI=0 stored=0 | 0.5295 | 0.3993 | +0.1301 | 0.4916 | 200 | 8.1e-05 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | CLK | rise | D=0 SE=0 SI=0 stored=1 | 0.5295 | 0.3993 | +0.1301 | 0.4861 | 200 | 2.1e-04 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | CLK | rise | D=0 SE=0 SI=1 stored=0 | 0.5294 | 0.3993 | +0.1301 | 0.4919 | 200 | 1.0e-04 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | CLK | rise | D=0 SE=0 SI=1 stored=1 | 0.5295 | 0.3993 | +0.1301 | 0.4876 | 200 | 2.2e-04 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | CLK | rise | D=0 SE=1 SI=0 stored=0 | 0.5295 | 0.3993 | +0.1301 | 0.4915 | 200 | 7.1e-05 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | CLK | rise | D=0 SE=1 SI=0 stored=1 | 0.5295 | 0.3993 | +0.1301 | 0.4863 | 200 | 2.2e-04 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | CLK | rise | D=0 SE=1 SI=1 stored=0 | 0.5295 | 0.3993 | +0.1301 | 0.4939 | 200 | 5.4e-04 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | CLK | rise | D=0 SE=1 SI=1 stored=1 | 0.5295 | 0.3993 | +0.1301 | 0.4934 | 200 | 2.1e-04 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | CLK | rise | D=1 SE=0 SI=0 stored=0 | 0.5295 | 0.3993 | +0.1301 | 0.4934 | 200 | 6.0e-04 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | CLK | rise | D=1 SE=0 SI=0 stored=1 | 0.5295 | 0.3993 | +0.1301 | 0.4905 | 200 | 7.2e-05 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | CLK | rise | D=1 SE=0 SI=1 stored=0 | 0.5295 | 0.3993 | +0.1301 | 0.4936 | 200 | 6.0e-04 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | CLK | rise | D=1 SE=0 SI=1 stored=1 | 0.5295 | 0.3993 | +0.1301 | 0.4914 | 200 | 2.7e-04 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | CLK | rise | D=1 SE=1 SI=0 stored=0 | 0.5294 | 0.3993 | +0.1301 | 0.4919 | 200 | 6.9e-05 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | CLK | rise | D=1 SE=1 SI=0 stored=1 | 0.5295 | 0.3993 | +0.1301 | 0.4875 | 200 | 2.2e-04 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | CLK | rise | D=1 SE=1 SI=1 stored=0 | 0.5295 | 0.3993 | +0.1301 | 0.4939 | 200 | 5.4e-04 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | CLK | rise | D=1 SE=1 SI=1 stored=1 | 0.5294 | 0.3993 | +0.1301 | 0.4935 | 200 | 2.1e-04 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | CLK | fall | D=0 SE=0 SI=0 stored=0 | 0.5295 | 0.3896 | +0.1400 | 0.4765 | 200 | 1.1e-04 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | CLK | fall | D=0 SE=0 SI=0 stored=1 | 0.5295 | 0.3896 | +0.1400 | 0.4752 | 200 | 5.1e-03 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | CLK | fall | D=0 SE=0 SI=1 stored=0 | 0.5295 | 0.3896 | +0.1400 | 0.4767 | 200 | 1.3e-04 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | CLK | fall | D=0 SE=0 SI=1 stored=1 | 0.5295 | 0.3896 | +0.1400 | 0.4753 | 200 | 1.9e-03 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | CLK | fall | D=0 SE=1 SI=0 stored=0 | 0.5295 | 0.3896 | +0.1400 | 0.4765 | 200 | 1.5e-04 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | CLK | fall | D=0 SE=1 SI=0 stored=1 | 0.5295 | 0.3896 | +0.1400 | 0.4751 | 200 | 6.6e-04 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | CLK | fall | D=0 SE=1 SI=1 stored=0 | 0.5295 | 0.3896 | +0.1400 | 0.4813 | 200 | 6.3e-03 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | CLK | fall | D=0 SE=1 SI=1 stored=1 | 0.5295 | 0.3896 | +0.1400 | 0.4801 | 200 | 1.6e-04 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | CLK | fall | D=1 SE=0 SI=0 stored=0 | 0.5295 | 0.3896 | +0.1400 | 0.4813 | 200 | 5.4e-03 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | CLK | fall | D=1 SE=0 SI=0 stored=1 | 0.5295 | 0.3896 | +0.1400 | 0.4801 | 200 | 1.1e-04 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | CLK | fall | D=1 SE=0 SI=1 stored=0 | 0.5295 | 0.3896 | +0.1400 | 0.4814 | 200 | 7.0e-04 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | CLK | fall | D=1 SE=0 SI=1 stored=1 | 0.5295 | 0.3896 | +0.1400 | 0.4802 | 200 | 1.3e-04 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | CLK | fall | D=1 SE=1 SI=0 stored=0 | 0.5295 | 0.3896 | +0.1400 | 0.4767 | 200 | 9.2e-05 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | CLK | fall | D=1 SE=1 SI=0 stored=1 | 0.5295 | 0.3896 | +0.1400 | 0.4753 | 200 | 3.5e-03 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | CLK | fall | D=1 SE=1 SI=1 stored=0 | 0.5295 | 0.3896 | +0.1400 | 0.4814 | 200 | 1.1e-02 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | CLK | fall | D=1 SE=1 SI=1 stored=1 | 0.5295 | 0.3896 | +0.1400 | 0.4802 | 200 | 2.1e-04 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | D | rise | CLK=0 SE=0 SI=0 stored=0 | 0.5449 | 0.5447 | +0.0002 | 0.5404 | 200 | 3.2e-01 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | D | rise | CLK=0 SE=0 SI=0 stored=1 | 0.5442 | 0.5471 | -0.0029 | 0.5395 | 200 | 3.6e-01 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | D | rise | CLK=0 SE=0 SI=1 stored=0 | 0.5446 | 0.5452 | -0.0005 | 0.5399 | 200 | 3.0e-01 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | D | rise | CLK=0 SE=0 SI=1 stored=1 | 0.5440 | 0.5471 | -0.0030 | 0.5391 | 200 | 3.6e-01 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | D | rise | CLK=0 SE=1 SI=0 stored=0 | 0.4292 | 0.5438 | -0.1146 | 0.4179 | 3200 | 1.2e+02 | +0.00005 |
+| ff | SDFLx1_ASAP7_75t_SL | D | rise | CLK=0 SE=1 SI=0 stored=1 | 0.4354 | 0.5471 | -0.1116 | 0.4189 | 3200 | 1.1e+02 | +0.00005 |
+| ff | SDFLx1_ASAP7_75t_SL | D | rise | CLK=0 SE=1 SI=1 stored=0 | 0.5470 | 0.5471 | -0.0001 | 0.5389 | 200 | 6.6e-05 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | D | rise | CLK=0 SE=1 SI=1 stored=1 | 0.5470 | 0.5471 | -0.0001 | 0.5389 | 200 | 2.9e-04 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | D | rise | CLK=1 SE=0 SI=0 stored=0 | 0.6427 | 0.5315 | +0.1112 | 0.5664 | 200 | 2.4e-01 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | D | rise | CLK=1 SE=0 SI=0 stored=1 | 0.6427 | 0.5315 | +0.1112 | 0.5664 | 200 | 2.4e-01 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | D | rise | CLK=1 SE=0 SI=1 stored=0 | 0.6421 | 0.5315 | +0.1106 | 0.5643 | 200 | 2.4e-01 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | D | rise | CLK=1 SE=0 SI=1 stored=1 | 0.6421 | 0.5315 | +0.1106 | 0.5643 | 200 | 2.4e-01 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | D | rise | CLK=1 SE=1 SI=0 stored=0 | 0.3996 | 0.5249 | -0.1253 | 0.4005 | 200 | 7.9e-01 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | D | rise | CLK=1 SE=1 SI=0 stored=1 | 0.3996 | 0.5249 | -0.1253 | 0.4005 | 200 | 7.9e-01 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | D | rise | CLK=1 SE=1 SI=1 stored=0 | 0.5469 | 0.5471 | -0.0001 | 0.5390 | 200 | 1.2e-05 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | D | rise | CLK=1 SE=1 SI=1 stored=1 | 0.5469 | 0.5471 | -0.0001 | 0.5390 | 200 | 3.8e-05 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | D | fall | CLK=0 SE=0 SI=0 stored=0 | 0.5464 | 0.5471 | -0.0008 | 0.5420 | 200 | 1.2e-01 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | D | fall | CLK=0 SE=0 SI=0 stored=1 | 0.5480 | 0.5446 | +0.0034 | 0.5440 | 200 | 9.9e-02 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | D | fall | CLK=0 SE=0 SI=1 stored=0 | 0.5461 | 0.5471 | -0.0011 | 0.5435 | 200 | 1.6e-01 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | D | fall | CLK=0 SE=0 SI=1 stored=1 | 0.5479 | 0.5446 | +0.0033 | 0.5455 | 200 | 1.4e-01 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | D | fall | CLK=0 SE=1 SI=0 stored=0 | 0.5382 | 0.5433 | -0.0052 | 0.5239 | 200 | 2.7e-01 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | D | fall | CLK=0 SE=1 SI=0 stored=1 | 0.5430 | 0.5472 | -0.0042 | 0.5285 | 200 | 2.5e-01 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | D | fall | CLK=0 SE=1 SI=1 stored=0 | 0.5458 | 0.5472 | -0.0013 | 0.5418 | 200 | 1.1e-01 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | D | fall | CLK=0 SE=1 SI=1 stored=1 | 0.5458 | 0.5472 | -0.0013 | 0.5418 | 200 | 1.1e-01 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | D | fall | CLK=1 SE=0 SI=0 stored=0 | 0.6480 | 0.5167 | +0.1312 | 0.6112 | 200 | 8.4e-02 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | D | fall | CLK=1 SE=0 SI=0 stored=1 | 0.6480 | 0.5167 | +0.1312 | 0.6112 | 200 | 8.4e-02 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | D | fall | CLK=1 SE=0 SI=1 stored=0 | 0.6468 | 0.5167 | +0.1301 | 0.6070 | 200 | 9.5e-02 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | D | fall | CLK=1 SE=0 SI=1 stored=1 | 0.6468 | 0.5167 | +0.1301 | 0.6070 | 200 | 9.5e-02 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | D | fall | CLK=1 SE=1 SI=0 stored=0 | 0.4143 | 0.4336 | -0.0193 | 0.4082 | 200 | 9.2e-02 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | D | fall | CLK=1 SE=1 SI=0 stored=1 | 0.4143 | 0.4336 | -0.0193 | 0.4082 | 200 | 9.2e-02 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | D | fall | CLK=1 SE=1 SI=1 stored=0 | 0.5459 | 0.5472 | -0.0013 | 0.5417 | 200 | 1.1e-01 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | D | fall | CLK=1 SE=1 SI=1 stored=1 | 0.5459 | 0.5472 | -0.0013 | 0.5417 | 200 | 1.1e-01 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=0 D=0 SI=0 stored=0 | 1.4945 | 1.2573 | +0.2372 | 1.4814 | 200 | 4.3e-05 | +0.00001 |
+| ff | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=0 D=0 SI=0 stored=1 | 1.4938 | 1.2582 | +0.2356 | 1.4807 | 200 | 2.9e-05 | +0.00001 |
+| ff | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=0 D=0 SI=1 stored=0 | 1.4902 | 1.2563 | +0.2339 | 1.4765 | 200 | 1.2e-01 | +0.00001 |
+| ff | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=0 D=0 SI=1 stored=1 | 1.4901 | 1.2582 | +0.2318 | 1.4758 | 200 | 1.2e-01 | +0.00001 |
+| ff | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=0 D=1 SI=0 stored=0 | 1.4938 | 1.2581 | +0.2357 | 1.4802 | 200 | 1.1e-04 | +0.00001 |
+| ff | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=0 D=1 SI=0 stored=1 | 1.4847 | 1.2530 | +0.2317 | 1.4712 | 200 | 4.2e-02 | +0.00001 |
+| ff | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=0 D=1 SI=1 stored=0 | 1.4876 | 1.2581 | +0.2295 | 1.4718 | 200 | 1.1e-01 | +0.00001 |
+| ff | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=0 D=1 SI=1 stored=1 | 1.4800 | 1.2530 | +0.2270 | 1.4636 | 200 | 1.2e-01 | +0.00001 |
+| ff | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=1 D=0 SI=0 stored=0 | 1.4951 | 1.2552 | +0.2399 | 1.4820 | 200 | 5.2e-05 | +0.00001 |
+| ff | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=1 D=0 SI=0 stored=1 | 1.4951 | 1.2552 | +0.2398 | 1.4820 | 200 | 2.7e-05 | +0.00001 |
+| ff | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=1 D=0 SI=1 stored=0 | 1.5919 | 1.2426 | +0.3494 | 1.5534 | 200 | 9.3e-02 | +0.00001 |
+| ff | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=1 D=0 SI=1 stored=1 | 1.5919 | 1.2426 | +0.3494 | 1.5534 | 200 | 9.3e-02 | +0.00001 |
+| ff | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=1 D=1 SI=0 stored=0 | 1.2426 | 1.1422 | +0.1004 | 1.2635 | 200 | 2.8e-04 | +0.00001 |
+| ff | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=1 D=1 SI=0 stored=1 | 1.2426 | 1.1422 | +0.1004 | 1.2635 | 200 | 2.8e-04 | +0.00001 |
+| ff | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=1 D=1 SI=1 stored=0 | 1.3075 | 1.1422 | +0.1653 | 1.2846 | 200 | 1.1e-01 | +0.00001 |
+| ff | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=1 D=1 SI=1 stored=1 | 1.3075 | 1.1422 | +0.1653 | 1.2846 | 200 | 1.1e-01 | +0.00001 |
+| ff | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=0 D=0 SI=0 stored=0 | 1.4930 | 1.2435 | +0.2494 | 1.4645 | 200 | 4.2e-02 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=0 D=0 SI=0 stored=1 | 1.4929 | 1.2435 | +0.2494 | 1.4645 | 200 | 3.6e-02 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=0 D=0 SI=1 stored=0 | 1.4932 | 1.2435 | +0.2497 | 1.4658 | 200 | 5.4e-02 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=0 D=0 SI=1 stored=1 | 1.4951 | 1.2410 | +0.2541 | 1.4678 | 200 | 4.5e-02 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=0 D=1 SI=0 stored=0 | 1.4835 | 1.2435 | +0.2400 | 1.4589 | 200 | 5.4e-02 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=0 D=1 SI=0 stored=1 | 1.4833 | 1.2435 | +0.2398 | 1.4590 | 200 | 4.3e-02 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=0 D=1 SI=1 stored=0 | 1.4814 | 1.2435 | +0.2379 | 1.4592 | 200 | 2.1e-01 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=0 D=1 SI=1 stored=1 | 1.4832 | 1.2410 | +0.2422 | 1.4611 | 200 | 1.2e-01 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=1 D=0 SI=0 stored=0 | 1.4934 | 1.2435 | +0.2498 | 1.4652 | 200 | 4.9e-02 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=1 D=0 SI=0 stored=1 | 1.4934 | 1.2435 | +0.2498 | 1.4652 | 200 | 4.9e-02 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=1 D=0 SI=1 stored=0 | 1.5955 | 1.2131 | +0.3824 | 1.4957 | 200 | 3.9e-02 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=1 D=0 SI=1 stored=1 | 1.5955 | 1.2131 | +0.3824 | 1.4957 | 200 | 3.9e-02 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=1 D=1 SI=0 stored=0 | 1.2550 | 1.2435 | +0.0115 | 1.3813 | 200 | 2.0e-01 | -0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=1 D=1 SI=0 stored=1 | 1.2550 | 1.2435 | +0.0115 | 1.3815 | 200 | 2.0e-01 | -0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=1 D=1 SI=1 stored=0 | 1.3255 | 1.2131 | +0.1124 | 1.3609 | 200 | 2.3e-01 | -0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=1 D=1 SI=1 stored=1 | 1.3255 | 1.2131 | +0.1124 | 1.3609 | 200 | 2.3e-01 | -0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=0 D=0 SE=0 stored=0 | 0.4578 | 0.5721 | -0.1143 | 0.4448 | 3200 | 1.1e+02 | +0.00007 |
+| ff | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=0 D=0 SE=0 stored=1 | 0.4638 | 0.5754 | -0.1116 | 0.4457 | 3200 | 1.0e+02 | +0.00007 |
+| ff | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=0 D=0 SE=1 stored=0 | 0.5709 | 0.5730 | -0.0022 | 0.5648 | 200 | 3.4e-01 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=0 D=0 SE=1 stored=1 | 0.5707 | 0.5754 | -0.0047 | 0.5639 | 200 | 3.4e-01 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=0 D=1 SE=0 stored=0 | 0.5577 | 0.5753 | -0.0176 | 0.5268 | 200 | 5.9e-01 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=0 D=1 SE=0 stored=1 | 0.5510 | 0.5702 | -0.0192 | 0.5217 | 200 | 6.1e-01 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=0 D=1 SE=1 stored=0 | 0.5705 | 0.5735 | -0.0030 | 0.5639 | 200 | 3.4e-01 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=0 D=1 SE=1 stored=1 | 0.5706 | 0.5754 | -0.0048 | 0.5632 | 200 | 3.4e-01 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=1 D=0 SE=0 stored=0 | 0.4280 | 0.5532 | -0.1253 | 0.4270 | 200 | 7.4e-01 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=1 D=0 SE=0 stored=1 | 0.4280 | 0.5532 | -0.1253 | 0.4270 | 200 | 7.4e-01 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=1 D=0 SE=1 stored=0 | 0.6792 | 0.5598 | +0.1193 | 0.6232 | 200 | 2.3e-01 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=1 D=0 SE=1 stored=1 | 0.6792 | 0.5598 | +0.1193 | 0.6232 | 200 | 2.3e-01 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=1 D=1 SE=0 stored=0 | 0.4463 | 0.4594 | -0.0132 | 0.4214 | 200 | 7.4e-01 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=1 D=1 SE=0 stored=1 | 0.4463 | 0.4594 | -0.0132 | 0.4214 | 200 | 7.4e-01 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=1 D=1 SE=1 stored=0 | 0.6789 | 0.5598 | +0.1191 | 0.6149 | 200 | 2.3e-01 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=1 D=1 SE=1 stored=1 | 0.6788 | 0.5598 | +0.1191 | 0.6149 | 200 | 2.3e-01 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=0 D=0 SE=0 stored=0 | 0.5665 | 0.5716 | -0.0051 | 0.5449 | 200 | 2.6e-01 | -0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=0 D=0 SE=0 stored=1 | 0.5713 | 0.5755 | -0.0042 | 0.5495 | 200 | 2.4e-01 | -0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=0 D=0 SE=1 stored=0 | 0.5746 | 0.5754 | -0.0008 | 0.5665 | 200 | 1.1e-01 | -0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=0 D=0 SE=1 stored=1 | 0.5765 | 0.5729 | +0.0035 | 0.5687 | 200 | 9.4e-02 | -0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=0 D=1 SE=0 stored=0 | 0.4907 | 0.5754 | -0.0847 | 0.4870 | 200 | 2.0e-01 | -0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=0 D=1 SE=0 stored=1 | 0.4872 | 0.5703 | -0.0831 | 0.4837 | 200 | 1.8e-01 | -0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=0 D=1 SE=1 stored=0 | 0.5744 | 0.5754 | -0.0011 | 0.5641 | 200 | 1.5e-01 | -0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=0 D=1 SE=1 stored=1 | 0.5764 | 0.5729 | +0.0035 | 0.5663 | 200 | 1.3e-01 | -0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=1 D=0 SE=0 stored=0 | 0.4425 | 0.4618 | -0.0193 | 0.4286 | 200 | 8.6e-02 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=1 D=0 SE=0 stored=1 | 0.4425 | 0.4618 | -0.0193 | 0.4286 | 200 | 8.6e-02 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=1 D=0 SE=1 stored=0 | 0.6835 | 0.5451 | +0.1384 | 0.6298 | 200 | 8.0e-02 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=1 D=0 SE=1 stored=1 | 0.6835 | 0.5451 | +0.1384 | 0.6297 | 200 | 8.0e-02 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=1 D=1 SE=0 stored=0 | 0.4260 | 0.4598 | -0.0338 | 0.4222 | 200 | 3.0e-01 | -0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=1 D=1 SE=0 stored=1 | 0.4260 | 0.4598 | -0.0338 | 0.4222 | 200 | 3.0e-01 | -0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=1 D=1 SE=1 stored=0 | 0.6829 | 0.5451 | +0.1378 | 0.5901 | 200 | 9.0e-02 | +0.00000 |
+| ff | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=1 D=1 SE=1 stored=1 | 0.6829 | 0.5451 | +0.1378 | 0.5901 | 200 | 9.0e-02 | +0.00000 |
+| ss | DFFASRHQNx1_ASAP7_75t_R | CLK | rise | D=0 RESETN=0 SETN=0 | 0.4304 | 0.3037 | +0.1267 | 0.3361 | 200 | 6.7e-05 | +0.00000 |
+| ss | DFFASRHQNx1_ASAP7_75t_R | CLK | rise | D=0 RESETN=0 SETN=1 | 0.4304 | 0.3037 | +0.1267 | 0.3342 | 200 | 1.5e-05 | +0.00000 |
+| ss | DFFASRHQNx1_ASAP7_75t_R | CLK | rise | D=0 RESETN=1 SETN=0 | 0.4304 | 0.3037 | +0.1267 | 0.3364 | 200 | 2.3e-03 | +0.00000 |
+| ss | DFFASRHQNx1_ASAP7_75t_R | CLK | rise | D=0 RESETN=1 SETN=1 stored=0 | 0.4304 | 0.3037 | +0.1267 | 0.3342 | 200 | 3.9e-03 | +0.00000 |
+| ss | DFFASRHQNx1_ASAP7_75t_R | CLK | rise | D=0 RESETN=1 SETN=1 stored=1 | 0.4304 | 0.3037 | +0.1267 | 0.3361 | 200 | 9.7e-04 | +0.00000 |
+| ss | DFFASRHQNx1_ASAP7_75t_R | CLK | rise | D=1 RESETN=0 SETN=0 | 0.4304 | 0.3037 | +0.1267 | 0.3333 | 200 | 3.2e-05 | +0.00000 |
+| ss | DFFASRHQNx1_ASAP7_75t_R | CLK | rise | D=1 RESETN=0 SETN=1 | 0.4304 | 0.3037 | +0.1267 | 0.3318 | 200 | 2.2e-04 | +0.00000 |
+| ss | DFFASRHQNx1_ASAP7_75t_R | CLK | rise | D=1 RESETN=1 SETN=0 | 0.4304 | 0.3037 | +0.1267 | 0.3335 | 200 | 7.6e-04 | +0.00000 |
+| ss | DFFASRHQNx1_ASAP7_75t_R | CLK | rise | D=1 RESETN=1 SETN=1 stored=0 | 0.4303 | 0.3037 | +0.1267 | 0.3321 | 200 | 9.5e-01 | +0.00000 |
+| ss | DFFASRHQNx1_ASAP7_75t_R | CLK | rise | D=1 RESETN=1 SETN=1 stored=1 | 0.4304 | 0.3037 | +0.1267 | 0.3337 | 200 | 8.4e-04 | +0.00000 |
+| ss | DFFASRHQNx1_ASAP7_75t_R | CLK | fall | D=0 RESETN=0 SETN=0 | 0.4305 | 0.3020 | +0.1284 | 0.3274 | 200 | 2.6e-03 | +0.00000 |
+| ss | DFFASRHQNx1_ASAP7_75t_R | CLK | fall | D=0 RESETN=0 SETN=1 | 0.4304 | 0.3020 | +0.1284 | 0.3275 | 200 | 2.5e-03 | +0.00000 |
+| ss | DFFASRHQNx1_ASAP7_75t_R | CLK | fall | D=0 RESETN=1 SETN=0 | 0.4304 | 0.3020 | +0.1284 | 0.3290 | 200 | 1.7e-03 | +0.00000 |
+| ss | DFFASRHQNx1_ASAP7_75t_R | CLK | fall | D=0 RESETN=1 SETN=1 stored=0 | 0.4304 | 0.3020 | +0.1284 | 0.3279 | 200 | 2.4e-03 | +0.00000 |
+| ss | DFFASRHQNx1_ASAP7_75t_R | CLK | fall | D=0 RESETN=1 SETN=1 stored=1 | 0.4304 | 0.3020 | +0.1284 | 0.3292 | 200 | 1.7e-03 | +0.00000 |
+| ss | DFFASRHQNx1_ASAP7_75t_R | CLK | fall | D=1 RESETN=0 SETN=0 | 0.4304 | 0.3020 | +0.1284 | 0.3268 | 200 | 7.8e-02 | +0.00000 |
+| ss | DFFASRHQNx1_ASAP7_75t_R | CLK | fall | D=1 RESETN=0 SETN=1 | 0.4304 | 0.3020 | +0.1284 | 0.3269 | 200 | 2.0e-04 | +0.00000 |
+| ss | DFFASRHQNx1_ASAP7_75t_R | CLK | fall | D=1 RESETN=1 SETN=0 | 0.4304 | 0.3020 | +0.1284 | 0.3282 | 200 | 5.5e-02 | +0.00000 |
+| ss | DFFASRHQNx1_ASAP7_75t_R | CLK | fall | D=1 RESETN=1 SETN=1 stored=0 | 0.4304 | 0.3020 | +0.1284 | 0.3272 | 200 | 5.6e-04 | +0.00000 |
+| ss | DFFASRHQNx1_ASAP7_75t_R | CLK | fall | D=1 RESETN=1 SETN=1 stored=1 | 0.4304 | 0.3020 | +0.1284 | 0.3284 | 200 | 6.5e-02 | +0.00000 |
+| ss | DFFASRHQNx1_ASAP7_75t_R | D | rise | CLK=0 RESETN=0 SETN=0 | 0.5258 | 0.4079 | +0.1179 | 0.4765 | 200 | 3.1e-01 | +0.00001 |
+| ss | DFFASRHQNx1_ASAP7_75t_R | D | rise | CLK=0 RESETN=0 SETN=1 | 0.5258 | 0.4079 | +0.1179 | 0.4756 | 200 | 3.0e-01 | +0.00001 |
+| ss | DFFASRHQNx1_ASAP7_75t_R | D | rise | CLK=0 RESETN=1 SETN=0 | 0.5258 | 0.4079 | +0.1180 | 0.4766 | 200 | 3.1e-01 | +0.00001 |
+| ss | DFFASRHQNx1_ASAP7_75t_R | D | rise | CLK=0 RESETN=1 SETN=1 stored=0 | 0.5258 | 0.4079 | +0.1179 | 0.4756 | 200 | 3.0e-01 | +0.00001 |
+| ss | DFFASRHQNx1_ASAP7_75t_R | D | rise | CLK=0 RESETN=1 SETN=1 stored=1 | 0.5258 | 0.4079 | +0.1179 | 0.4756 | 200 | 3.0e-01 | +0.00001 |
+| ss | DFFASRHQNx1_ASAP7_75t_R | D | rise | CLK=1 RESETN=0 SETN=0 | 0.4198 | 0.4200 | -0.0002 | 0.4128 | 200 | 4.2e-01 | +0.00001 |
+| ss | DFFASRHQNx1_ASAP7_75t_R | D | rise | CLK=1 RESETN=0 SETN=1 | 0.4198 | 0.4200 | -0.0002 | 0.4128 | 200 | 4.2e-01 | +0.00001 |
+| ss | DFFASRHQNx1_ASAP7_75t_R | D | rise | CLK=1 RESETN=1 SETN=0 | 0.4174 | 0.4222 | -0.0048 | 0.4097 | 200 | 4.3e-01 | +0.00001 |
+| ss | DFFASRHQNx1_ASAP7_75t_R | D | rise | CLK=1 RESETN=1 SETN=1 stored=0 | 0.4198 | 0.4200 | -0.0002 | 0.4128 | 200 | 4.2e-01 | +0.00001 |
+| ss | DFFASRHQNx1_ASAP7_75t_R | D | rise | CLK=1 RESETN=1 SETN=1 stored=1 | 0.4174 | 0.4222 | -0.0048 | 0.4097 | 200 | 4.3e-01 | +0.00001 |
+| ss | DFFASRHQNx1_ASAP7_75t_R | D | fall | CLK=0 RESETN=0 SETN=0 | 0.5175 | 0.4053 | +0.1122 | 0.4593 | 200 | 4.6e-01 | +0.00000 |
+| ss | DFFASRHQNx1_ASAP7_75t_R | D | fall | CLK=0 RESETN=0 SETN=1 | 0.5174 | 0.4053 | +0.1121 | 0.4592 | 200 | 4.5e-01 | +0.00000 |
+| ss | DFFASRHQNx1_ASAP7_75t_R | D | fall | CLK=0 RESETN=1 SETN=0 | 0.5175 | 0.4053 | +0.1122 | 0.4594 | 200 | 4.6e-01 | +0.00000 |
+| ss | DFFASRHQNx1_ASAP7_75t_R | D | fall | CLK=0 RESETN=1 SETN=1 stored=0 | 0.5174 | 0.4053 | +0.1121 | 0.4593 | 200 | 4.5e-01 | +0.00000 |
+| ss | DFFASRHQNx1_ASAP7_75t_R | D | fall | CLK=0 RESETN=1 SETN=1 stored=1 | 0.5174 | 0.4053 | +0.1121 | 0.4593 | 200 | 4.5e-01 | +0.00000 |
+| ss | DFFASRHQNx1_ASAP7_75t_R | D | fall | CLK=1 RESETN=0 SETN=0 | 0.4128 | 0.4223 | -0.0094 | 0.4092 | 200 | 7.5e-01 | +0.00000 |
+| ss | DFFASRHQNx1_ASAP7_75t_R | D | fall | CLK=1 RESETN=0 SETN=1 | 0.4128 | 0.4223 | -0.0094 | 0.4092 | 200 | 7.5e-01 | +0.00000 |
+| ss | DFFASRHQNx1_ASAP7_75t_R | D | fall | CLK=1 RESETN=1 SETN=0 | 0.4149 | 0.4199 | -0.0049 | 0.4116 | 200 | 7.2e-01 | +0.00000 |
+| ss | DFFASRHQNx1_ASAP7_75t_R | D | fall | CLK=1 RESETN=1 SETN=1 stored=0 | 0.4128 | 0.4223 | -0.0094 | 0.4092 | 200 | 7.5e-01 | +0.00000 |
+| ss | DFFASRHQNx1_ASAP7_75t_R | D | fall | CLK=1 RESETN=1 SETN=1 stored=1 | 0.4150 | 0.4199 | -0.0049 | 0.4116 | 200 | 7.2e-01 | +0.00000 |
+| ss | DFFASRHQNx1_ASAP7_75t_R | RESETN | rise | CLK=0 D=0 SETN=0 | 0.6466 | 0.5701 | +0.0765 | 0.6130 | 200 | 3.3e-01 | +0.00001 |
+| ss | DFFASRHQNx1_ASAP7_75t_R | RESETN | rise | CLK=0 D=0 SETN=1 | 0.5823 | 0.5785 | +0.0037 | 0.5786 | 200 | 1.7e-04 | +0.00001 |
+| ss | DFFASRHQNx1_ASAP7_75t_R | RESETN | rise | CLK=0 D=1 SETN=0 | 0.6460 | 0.5708 | +0.0751 | 0.6121 | 200 | 3.3e-01 | +0.00001 |
+| ss | DFFASRHQNx1_ASAP7_75t_R | RESETN | rise | CLK=0 D=1 SETN=1 | 0.5770 | 0.5789 | -0.0020 | 0.5720 | 200 | 3.5e-01 | +0.00001 |
+| ss | DFFASRHQNx1_ASAP7_75t_R | RESETN | rise | CLK=1 D=0 SETN=0 | 0.7159 | 0.5661 | +0.1499 | 0.6298 | 200 | 1.5e-01 | +0.00001 |
+| ss | DFFASRHQNx1_ASAP7_75t_R | RESETN | rise | CLK=1 D=0 SETN=1 | 0.5827 | 0.5782 | +0.0045 | 0.5782 | 200 | 1.8e-05 | +0.00001 |
+| ss | DFFASRHQNx1_ASAP7_75t_R | RESETN | rise | CLK=1 D=1 SETN=0 | 0.7159 | 0.5661 | +0.1499 | 0.6297 | 200 | 1.5e-01 | +0.00001 |
+| ss | DFFASRHQNx1_ASAP7_75t_R | RESETN | rise | CLK=1 D=1 SETN=1 | 0.5827 | 0.5782 | +0.0045 | 0.5782 | 200 | 1.8e-05 | +0.00001 |
+| ss | DFFASRHQNx1_ASAP7_75t_R | RESETN | fall | CLK=0 D=0 SETN=0 | 0.6445 | 0.5747 | +0.0698 | 0.5873 | 200 | 2.0e-01 | +0.00000 |
+| ss | DFFASRHQNx1_ASAP7_75t_R | RESETN | fall | CLK=0 D=0 SETN=1 stored=0 | 0.5726 | 0.5804 | -0.0078 | 0.5657 | 200 | 3.6e-01 | -0.00000 |
+| ss | DFFASRHQNx1_ASAP7_75t_R | RESETN | fall | CLK=0 D=0 SETN=1 stored=1 | 0.5909 | 0.5747 | +0.0162 | 0.5851 | 200 | 9.3e-01 | -0.00000 |
+| ss | DFFASRHQNx1_ASAP7_75t_R | RESETN | fall | CLK=0 D=1 SETN=0 | 0.6458 | 0.5737 | +0.0721 | 0.5887 | 200 | 1.9e-01 | +0.00000 |
+| ss | DFFASRHQNx1_ASAP7_75t_R | RESETN | fall | CLK=0 D=1 SETN=1 stored=0 | 0.5757 | 0.5794 | -0.0038 | 0.5684 | 200 | 2.4e-01 | -0.00000 |
+| ss | DFFASRHQNx1_ASAP7_75t_R | RESETN | fall | CLK=0 D=1 SETN=1 stored=1 | 0.5941 | 0.5737 | +0.0204 | 0.5882 | 200 | 5.5e-03 | -0.00000 |
+| ss | DFFASRHQNx1_ASAP7_75t_R | RESETN | fall | CLK=1 D=0 SETN=0 | 0.7143 | 0.5635 | +0.1508 | 0.6192 | 200 | 3.1e-01 | +0.00000 |
+| ss | DFFASRHQNx1_ASAP7_75t_R | RESETN | fall | CLK=1 D=0 SETN=1 stored=0 | 0.5728 | 0.5804 | -0.0076 | 0.5646 | 200 | 3.4e-01 | -0.00000 |
+| ss | DFFASRHQNx1_ASAP7_75t_R | RESETN | fall | CLK=1 D=0 SETN=1 stored=1 | 0.6253 | 0.5635 | +0.0618 | 0.6195 | 200 | 1.4e-02 | -0.00000 |
+| ss | DFFASRHQNx1_ASAP7_75t_R | RESETN | fall | CLK=1 D=1 SETN=0 | 0.7143 | 0.5635 | +0.1508 | 0.6191 | 200 | 3.1e-01 | +0.00000 |
+| ss | DFFASRHQNx1_ASAP7_75t_R | RESETN | fall | CLK=1 D=1 SETN=1 stored=0 | 0.5728 | 0.5804 | -0.0076 | 0.5646 | 200 | 3.4e-01 | -0.00000 |
+| ss | DFFASRHQNx1_ASAP7_75t_R | RESETN | fall | CLK=1 D=1 SETN=1 stored=1 | 0.6253 | 0.5635 | +0.0618 | 0.6195 | 200 | 1.4e-02 | -0.00000 |
+| ss | DFFASRHQNx1_ASAP7_75t_R | SETN | rise | CLK=0 D=0 RESETN=0 | 1.0440 | 0.7780 | +0.2660 | 0.8604 | 200 | 1.9e-01 | +0.00001 |
+| ss | DFFASRHQNx1_ASAP7_75t_R | SETN | rise | CLK=0 D=0 RESETN=1 | 0.9481 | 0.7860 | +0.1620 | 0.8324 | 200 | 1.9e-05 | +0.00001 |
+| ss | DFFASRHQNx1_ASAP7_75t_R | SETN | rise | CLK=0 D=1 RESETN=0 | 0.8960 | 0.7860 | +0.1100 | 0.8140 | 200 | 2.2e-01 | +0.00001 |
+| ss | DFFASRHQNx1_ASAP7_75t_R | SETN | rise | CLK=0 D=1 RESETN=1 | 0.8001 | 0.7941 | +0.0060 | 0.7875 | 200 | 3.2e-05 | +0.00001 |
+| ss | DFFASRHQNx1_ASAP7_75t_R | SETN | rise | CLK=1 D=0 RESETN=0 | 0.9534 | 0.7860 | +0.1674 | 0.8204 | 200 | 2.2e-02 | +0.00001 |
+| ss | DFFASRHQNx1_ASAP7_75t_R | SETN | rise | CLK=1 D=0 RESETN=1 | 0.7993 | 0.7948 | +0.0046 | 0.7866 | 200 | 5.6e-04 | +0.00001 |
+| ss | DFFASRHQNx1_ASAP7_75t_R | SETN | rise | CLK=1 D=1 RESETN=0 | 0.9534 | 0.7860 | +0.1674 | 0.8204 | 200 | 2.2e-02 | +0.00001 |
+| ss | DFFASRHQNx1_ASAP7_75t_R | SETN | rise | CLK=1 D=1 RESETN=1 | 0.7993 | 0.7948 | +0.0046 | 0.7866 | 200 | 5.5e-04 | +0.00001 |
+| ss | DFFASRHQNx1_ASAP7_75t_R | SETN | fall | CLK=0 D=0 RESETN=0 | 1.0441 | 0.7745 | +0.2695 | 0.8697 | 200 | 1.6e-01 | +0.00000 |
+| ss | DFFASRHQNx1_ASAP7_75t_R | SETN | fall | CLK=0 D=0 RESETN=1 stored=0 | 1.0015 | 0.7745 | +0.2270 | 0.8703 | 200 | 5.2e-02 | +0.00000 |
+| ss | DFFASRHQNx1_ASAP7_75t_R | SETN | fall | CLK=0 D=0 RESETN=1 stored=1 | 0.9361 | 0.7858 | +0.1503 | 0.8164 | 200 | 2.5e-01 | +0.00000 |
+| ss | DFFASRHQNx1_ASAP7_75t_R | SETN | fall | CLK=0 D=1 RESETN=0 | 0.8949 | 0.7858 | +0.1091 | 0.8251 | 200 | 1.6e-01 | +0.00000 |
+| ss | DFFASRHQNx1_ASAP7_75t_R | SETN | fall | CLK=0 D=1 RESETN=1 stored=0 | 0.8524 | 0.7858 | +0.0666 | 0.8254 | 200 | 4.2e-02 | -0.00000 |
+| ss | DFFASRHQNx1_ASAP7_75t_R | SETN | fall | CLK=0 D=1 RESETN=1 stored=1 | 0.7872 | 0.7972 | -0.0100 | 0.7731 | 200 | 3.4e-01 | -0.00000 |
+| ss | DFFASRHQNx1_ASAP7_75t_R | SETN | fall | CLK=1 D=0 RESETN=0 | 0.9531 | 0.7846 | +0.1685 | 0.8130 | 200 | 4.5e-02 | +0.00000 |
+| ss | DFFASRHQNx1_ASAP7_75t_R | SETN | fall | CLK=1 D=0 RESETN=1 stored=0 | 0.8797 | 0.7846 | +0.0952 | 0.8136 | 400 | 1.2e-01 | +0.00000 |
+| ss | DFFASRHQNx1_ASAP7_75t_R | SETN | fall | CLK=1 D=0 RESETN=1 stored=1 | 0.7870 | 0.7972 | -0.0102 | 0.7724 | 200 | 3.2e-01 | -0.00000 |
+| ss | DFFASRHQNx1_ASAP7_75t_R | SETN | fall | CLK=1 D=1 RESETN=0 | 0.9531 | 0.7846 | +0.1685 | 0.8129 | 200 | 4.5e-02 | +0.00000 |
+| ss | DFFASRHQNx1_ASAP7_75t_R | SETN | fall | CLK=1 D=1 RESETN=1 stored=0 | 0.8797 | 0.7846 | +0.0952 | 0.8135 | 400 | 1.2e-01 | +0.00000 |
+| ss | DFFASRHQNx1_ASAP7_75t_R | SETN | fall | CLK=1 D=1 RESETN=1 stored=1 | 0.7870 | 0.7972 | -0.0102 | 0.7724 | 200 | 3.2e-01 | -0.00000 |
+| ss | DFFHQNx2_ASAP7_75t_R | CLK | rise | D=0 stored=0 | 0.4423 | 0.3133 | +0.1290 | 0.3496 | 200 | 1.1e-03 | +0.00001 |
+| ss | DFFHQNx2_ASAP7_75t_R | CLK | rise | D=0 stored=1 | 0.4423 | 0.3133 | +0.1290 | 0.3510 | 200 | 1.9e-01 | +0.00001 |
+| ss | DFFHQNx2_ASAP7_75t_R | CLK | rise | D=1 stored=0 | 0.4424 | 0.3133 | +0.1290 | 0.3466 | 400 | 4.9e-03 | +0.00001 |
+| ss | DFFHQNx2_ASAP7_75t_R | CLK | rise | D=1 stored=1 | 0.4423 | 0.3133 | +0.1290 | 0.3478 | 200 | 5.8e-04 | +0.00001 |
+| ss | DFFHQNx2_ASAP7_75t_R | CLK | fall | D=0 stored=0 | 0.4424 | 0.3117 | +0.1308 | 0.3427 | 200 | 1.8e-03 | +0.00000 |
+| ss | DFFHQNx2_ASAP7_75t_R | CLK | fall | D=0 stored=1 | 0.4424 | 0.3117 | +0.1308 | 0.3428 | 200 | 1.9e-03 | +0.00000 |
+| ss | DFFHQNx2_ASAP7_75t_R | CLK | fall | D=1 stored=0 | 0.4424 | 0.3117 | +0.1307 | 0.3417 | 200 | 5.5e-05 | +0.00000 |
+| ss | DFFHQNx2_ASAP7_75t_R | CLK | fall | D=1 stored=1 | 0.4424 | 0.3117 | +0.1307 | 0.3418 | 200 | 1.7e-03 | +0.00000 |
+| ss | DFFHQNx2_ASAP7_75t_R | D | rise | CLK=0 stored=0 | 0.5247 | 0.4069 | +0.1179 | 0.4771 | 200 | 3.1e-01 | +0.00001 |
+| ss | DFFHQNx2_ASAP7_75t_R | D | rise | CLK=0 stored=1 | 0.5248 | 0.4069 | +0.1179 | 0.4771 | 200 | 3.1e-01 | +0.00001 |
+| ss | DFFHQNx2_ASAP7_75t_R | D | rise | CLK=1 stored=0 | 0.4188 | 0.4190 | -0.0002 | 0.4118 | 200 | 4.2e-01 | +0.00001 |
+| ss | DFFHQNx2_ASAP7_75t_R | D | rise | CLK=1 stored=1 | 0.4164 | 0.4212 | -0.0048 | 0.4087 | 200 | 4.3e-01 | +0.00001 |
+| ss | DFFHQNx2_ASAP7_75t_R | D | fall | CLK=0 stored=0 | 0.5165 | 0.4043 | +0.1122 | 0.4604 | 200 | 4.6e-01 | +0.00000 |
+| ss | DFFHQNx2_ASAP7_75t_R | D | fall | CLK=0 stored=1 | 0.5165 | 0.4043 | +0.1122 | 0.4605 | 200 | 4.6e-01 | +0.00000 |
+| ss | DFFHQNx2_ASAP7_75t_R | D | fall | CLK=1 stored=0 | 0.4118 | 0.4213 | -0.0094 | 0.4082 | 200 | 7.5e-01 | +0.00000 |
+| ss | DFFHQNx2_ASAP7_75t_R | D | fall | CLK=1 stored=1 | 0.4139 | 0.4189 | -0.0049 | 0.4106 | 200 | 7.2e-01 | +0.00000 |
+| ss | DHLx2_ASAP7_75t_L | CLK | rise | D=0 stored=0 | 0.4542 | 0.3228 | +0.1314 | 0.3855 | 200 | 9.6e-04 | +0.00001 |
+| ss | DHLx2_ASAP7_75t_L | CLK | rise | D=0 stored=1 | 0.4542 | 0.3228 | +0.1314 | 0.3844 | 200 | 8.0e-04 | +0.00001 |
+| ss | DHLx2_ASAP7_75t_L | CLK | rise | D=1 stored=0 | 0.4543 | 0.3228 | +0.1314 | 0.3855 | 200 | 8.5e-04 | +0.00001 |
+| ss | DHLx2_ASAP7_75t_L | CLK | rise | D=1 stored=1 | 0.4542 | 0.3228 | +0.1314 | 0.3851 | 200 | 6.2e-04 | +0.00001 |
+| ss | DHLx2_ASAP7_75t_L | CLK | fall | D=0 | 0.4543 | 0.3208 | +0.1335 | 0.3684 | 200 | 6.2e-04 | +0.00000 |
+| ss | DHLx2_ASAP7_75t_L | CLK | fall | D=1 | 0.4543 | 0.3208 | +0.1335 | 0.3720 | 200 | 6.9e-04 | +0.00000 |
+| ss | DHLx2_ASAP7_75t_L | D | rise | CLK=0 stored=0 | 0.4317 | 0.4279 | +0.0037 | 0.4235 | 200 | 2.5e-01 | +0.00000 |
+| ss | DHLx2_ASAP7_75t_L | D | rise | CLK=0 stored=1 | 0.4295 | 0.4302 | -0.0007 | 0.4205 | 200 | 3.2e-01 | +0.00000 |
+| ss | DHLx2_ASAP7_75t_L | D | rise | CLK=1 | 0.5393 | 0.4140 | +0.1252 | 0.4833 | 200 | 1.8e-01 | +0.00000 |
+| ss | DHLx2_ASAP7_75t_L | D | fall | CLK=0 stored=0 | 0.4249 | 0.4303 | -0.0053 | 0.4195 | 200 | 6.4e-01 | +0.00000 |
+| ss | DHLx2_ASAP7_75t_L | D | fall | CLK=0 stored=1 | 0.4267 | 0.4278 | -0.0011 | 0.4219 | 200 | 5.8e-01 | +0.00000 |
+| ss | DHLx2_ASAP7_75t_L | D | fall | CLK=1 | 0.5334 | 0.4110 | +0.1224 | 0.4667 | 200 | 3.7e-01 | +0.00000 |
+| ss | DLLx1_ASAP7_75t_R | CLK | rise | D=0 | 0.4430 | 0.3119 | +0.1311 | 0.3576 | 200 | 1.0e-04 | +0.00001 |
+| ss | DLLx1_ASAP7_75t_R | CLK | rise | D=1 | 0.4430 | 0.3119 | +0.1312 | 0.3528 | 200 | 4.1e-04 | +0.00001 |
+| ss | DLLx1_ASAP7_75t_R | CLK | fall | D=0 stored=0 | 0.4431 | 0.3102 | +0.1329 | 0.3473 | 200 | 1.6e-03 | +0.00000 |
+| ss | DLLx1_ASAP7_75t_R | CLK | fall | D=0 stored=1 | 0.4430 | 0.3102 | +0.1328 | 0.3488 | 200 | 8.8e-04 | +0.00000 |
+| ss | DLLx1_ASAP7_75t_R | CLK | fall | D=1 stored=0 | 0.4431 | 0.3102 | +0.1329 | 0.3460 | 200 | 8.4e-05 | +0.00000 |
+| ss | DLLx1_ASAP7_75t_R | CLK | fall | D=1 stored=1 | 0.4431 | 0.3102 | +0.1328 | 0.3474 | 200 | 8.1e-06 | +0.00000 |
+| ss | DLLx1_ASAP7_75t_R | D | rise | CLK=0 | 0.5221 | 0.4005 | +0.1216 | 0.4669 | 200 | 3.0e-01 | +0.00000 |
+| ss | DLLx1_ASAP7_75t_R | D | rise | CLK=1 stored=0 | 0.4125 | 0.4126 | -0.0001 | 0.4054 | 200 | 4.3e-01 | +0.00000 |
+| ss | DLLx1_ASAP7_75t_R | D | rise | CLK=1 stored=1 | 0.4101 | 0.4149 | -0.0048 | 0.4023 | 200 | 4.4e-01 | +0.00000 |
+| ss | DLLx1_ASAP7_75t_R | D | fall | CLK=0 | 0.5134 | 0.3980 | +0.1155 | 0.4490 | 200 | 4.5e-01 | +0.00000 |
+| ss | DLLx1_ASAP7_75t_R | D | fall | CLK=1 stored=0 | 0.4051 | 0.4149 | -0.0099 | 0.4014 | 200 | 7.9e-01 | +0.00000 |
+| ss | DLLx1_ASAP7_75t_R | D | fall | CLK=1 stored=1 | 0.4072 | 0.4125 | -0.0054 | 0.4037 | 200 | 7.6e-01 | +0.00000 |
+| ss | ICGx3_ASAP7_75t_L | CLK | rise | ENA=0 SE=0 | 1.5811 | 1.5357 | +0.0453 | 1.5559 | 200 | 2.7e-01 | +0.00002 |
+| ss | ICGx3_ASAP7_75t_L | CLK | rise | ENA=0 SE=1 | 2.0363 | 1.5985 | +0.4378 | 1.8274 | 200 | 1.4e-02 | +0.00002 |
+| ss | ICGx3_ASAP7_75t_L | CLK | rise | ENA=1 SE=0 | 2.0363 | 1.5985 | +0.4378 | 1.8274 | 200 | 1.4e-02 | +0.00002 |
+| ss | ICGx3_ASAP7_75t_L | CLK | rise | ENA=1 SE=1 | 2.0363 | 1.5985 | +0.4378 | 1.8274 | 200 | 1.4e-02 | +0.00002 |
+| ss | ICGx3_ASAP7_75t_L | CLK | fall | ENA=0 SE=0 stored=0 | 1.5592 | 1.5064 | +0.0529 | 1.5126 | 200 | 1.4e-01 | +0.00000 |
+| ss | ICGx3_ASAP7_75t_L | CLK | fall | ENA=0 SE=0 stored=1 | 1.7640 | 1.5912 | +0.1728 | 1.7953 | 200 | 2.0e-03 | +0.00000 |
+| ss | ICGx3_ASAP7_75t_L | CLK | fall | ENA=0 SE=1 stored=0 | 1.8736 | 1.5100 | +0.3637 | 1.6497 | 200 | 1.5e-01 | +0.00000 |
+| ss | ICGx3_ASAP7_75t_L | CLK | fall | ENA=0 SE=1 stored=1 | 2.1073 | 1.5912 | +0.5161 | 1.8491 | 200 | 1.1e-01 | +0.00000 |
+| ss | ICGx3_ASAP7_75t_L | CLK | fall | ENA=1 SE=0 stored=0 | 1.8736 | 1.5100 | +0.3637 | 1.6497 | 200 | 1.5e-01 | +0.00000 |
+| ss | ICGx3_ASAP7_75t_L | CLK | fall | ENA=1 SE=0 stored=1 | 2.1073 | 1.5912 | +0.5161 | 1.8491 | 200 | 1.1e-01 | +0.00000 |
+| ss | ICGx3_ASAP7_75t_L | CLK | fall | ENA=1 SE=1 stored=0 | 1.8736 | 1.5100 | +0.3637 | 1.6495 | 200 | 1.5e-01 | +0.00000 |
+| ss | ICGx3_ASAP7_75t_L | CLK | fall | ENA=1 SE=1 stored=1 | 2.1073 | 1.5912 | +0.5161 | 1.8488 | 200 | 1.1e-01 | +0.00000 |
+| ss | ICGx3_ASAP7_75t_L | ENA | rise | CLK=0 SE=0 | 0.4073 | 0.2951 | +0.1122 | 0.3620 | 200 | 7.0e-04 | +0.00000 |
+| ss | ICGx3_ASAP7_75t_L | ENA | rise | CLK=0 SE=1 | 0.2383 | 0.2646 | -0.0263 | 0.2460 | 3200 | 1.1e+01 | +0.00005 |
+| ss | ICGx3_ASAP7_75t_L | ENA | rise | CLK=1 SE=0 stored=0 | 0.4073 | 0.2951 | +0.1122 | 0.3638 | 200 | 6.2e-04 | +0.00000 |
+| ss | ICGx3_ASAP7_75t_L | ENA | rise | CLK=1 SE=0 stored=1 | 0.4073 | 0.2951 | +0.1122 | 0.3640 | 200 | 6.6e-04 | +0.00000 |
+| ss | ICGx3_ASAP7_75t_L | ENA | rise | CLK=1 SE=1 stored=0 | 0.2383 | 0.2646 | -0.0263 | 0.2460 | 3200 | 1.1e+01 | +0.00005 |
+| ss | ICGx3_ASAP7_75t_L | ENA | rise | CLK=1 SE=1 stored=1 | 0.2383 | 0.2646 | -0.0263 | 0.2460 | 3200 | 1.1e+01 | +0.00005 |
+| ss | ICGx3_ASAP7_75t_L | ENA | fall | CLK=0 SE=0 | 0.4072 | 0.2930 | +0.1142 | 0.3043 | 200 | 3.0e-03 | +0.00000 |
+| ss | ICGx3_ASAP7_75t_L | ENA | fall | CLK=0 SE=1 | 0.2354 | 0.2907 | -0.0552 | 0.2425 | 200 | 2.9e-01 | -0.00000 |
+| ss | ICGx3_ASAP7_75t_L | ENA | fall | CLK=1 SE=0 stored=0 | 0.4072 | 0.2930 | +0.1142 | 0.3044 | 200 | 2.9e-03 | +0.00000 |
+| ss | ICGx3_ASAP7_75t_L | ENA | fall | CLK=1 SE=0 stored=1 | 0.4072 | 0.2930 | +0.1142 | 0.3044 | 200 | 2.7e-03 | +0.00000 |
+| ss | ICGx3_ASAP7_75t_L | ENA | fall | CLK=1 SE=1 stored=0 | 0.2354 | 0.2907 | -0.0552 | 0.2425 | 200 | 2.9e-01 | -0.00000 |
+| ss | ICGx3_ASAP7_75t_L | ENA | fall | CLK=1 SE=1 stored=1 | 0.2354 | 0.2907 | -0.0552 | 0.2425 | 200 | 2.9e-01 | -0.00000 |
+| ss | ICGx3_ASAP7_75t_L | SE | rise | CLK=0 ENA=0 | 0.4039 | 0.3115 | +0.0924 | 0.3603 | 200 | 1.3e-01 | +0.00000 |
+| ss | ICGx3_ASAP7_75t_L | SE | rise | CLK=0 ENA=1 | 0.3220 | 0.3224 | -0.0003 | 0.3177 | 200 | 2.4e-01 | +0.00000 |
+| ss | ICGx3_ASAP7_75t_L | SE | rise | CLK=1 ENA=0 stored=0 | 0.4039 | 0.3115 | +0.0924 | 0.3612 | 200 | 1.3e-01 | +0.00000 |
+| ss | ICGx3_ASAP7_75t_L | SE | rise | CLK=1 ENA=0 stored=1 | 0.4039 | 0.3115 | +0.0924 | 0.3613 | 200 | 1.3e-01 | +0.00000 |
+| ss | ICGx3_ASAP7_75t_L | SE | rise | CLK=1 ENA=1 stored=0 | 0.3220 | 0.3224 | -0.0003 | 0.3177 | 200 | 2.4e-01 | +0.00000 |
+| ss | ICGx3_ASAP7_75t_L | SE | rise | CLK=1 ENA=1 stored=1 | 0.3220 | 0.3224 | -0.0003 | 0.3177 | 200 | 2.4e-01 | +0.00000 |
+| ss | ICGx3_ASAP7_75t_L | SE | fall | CLK=0 ENA=0 | 0.4048 | 0.3095 | +0.0953 | 0.3511 | 200 | 1.5e-03 | +0.00000 |
+| ss | ICGx3_ASAP7_75t_L | SE | fall | CLK=0 ENA=1 | 0.3236 | 0.3207 | +0.0029 | 0.3221 | 200 | 4.5e-05 | +0.00000 |
+| ss | ICGx3_ASAP7_75t_L | SE | fall | CLK=1 ENA=0 stored=0 | 0.4048 | 0.3095 | +0.0952 | 0.3512 | 200 | 1.5e-03 | +0.00000 |
+| ss | ICGx3_ASAP7_75t_L | SE | fall | CLK=1 ENA=0 stored=1 | 0.4048 | 0.3095 | +0.0952 | 0.3512 | 200 | 1.4e-03 | +0.00000 |
+| ss | ICGx3_ASAP7_75t_L | SE | fall | CLK=1 ENA=1 stored=0 | 0.3236 | 0.3207 | +0.0029 | 0.3221 | 200 | 3.9e-05 | +0.00000 |
+| ss | ICGx3_ASAP7_75t_L | SE | fall | CLK=1 ENA=1 stored=1 | 0.3236 | 0.3207 | +0.0029 | 0.3221 | 200 | 5.7e-06 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | CLK | rise | D=0 SE=0 SI=0 stored=0 | 0.4485 | 0.3227 | +0.1258 | 0.3849 | 200 | 3.9e-05 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | CLK | rise | D=0 SE=0 SI=0 stored=1 | 0.4485 | 0.3227 | +0.1258 | 0.3840 | 200 | 4.9e-04 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | CLK | rise | D=0 SE=0 SI=1 stored=0 | 0.4485 | 0.3227 | +0.1258 | 0.3851 | 200 | 1.3e-03 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | CLK | rise | D=0 SE=0 SI=1 stored=1 | 0.4485 | 0.3227 | +0.1258 | 0.3844 | 200 | 4.8e-04 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | CLK | rise | D=0 SE=1 SI=0 stored=0 | 0.4485 | 0.3227 | +0.1258 | 0.3849 | 200 | 4.7e-05 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | CLK | rise | D=0 SE=1 SI=0 stored=1 | 0.4485 | 0.3227 | +0.1258 | 0.3842 | 200 | 5.1e-04 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | CLK | rise | D=0 SE=1 SI=1 stored=0 | 0.4485 | 0.3227 | +0.1258 | 0.3862 | 200 | 1.3e-03 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | CLK | rise | D=0 SE=1 SI=1 stored=1 | 0.4485 | 0.3227 | +0.1258 | 0.3861 | 200 | 4.6e-04 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | CLK | rise | D=1 SE=0 SI=0 stored=0 | 0.4485 | 0.3227 | +0.1258 | 0.3854 | 200 | 1.8e-03 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | CLK | rise | D=1 SE=0 SI=0 stored=1 | 0.4485 | 0.3227 | +0.1258 | 0.3850 | 200 | 9.4e-04 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | CLK | rise | D=1 SE=0 SI=1 stored=0 | 0.4485 | 0.3227 | +0.1258 | 0.3856 | 200 | 1.7e-03 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | CLK | rise | D=1 SE=0 SI=1 stored=1 | 0.4485 | 0.3227 | +0.1258 | 0.3852 | 200 | 9.0e-04 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | CLK | rise | D=1 SE=1 SI=0 stored=0 | 0.4485 | 0.3227 | +0.1258 | 0.3851 | 200 | 1.1e-03 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | CLK | rise | D=1 SE=1 SI=0 stored=1 | 0.4485 | 0.3227 | +0.1258 | 0.3844 | 200 | 4.8e-04 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | CLK | rise | D=1 SE=1 SI=1 stored=0 | 0.4485 | 0.3227 | +0.1258 | 0.3862 | 200 | 1.3e-03 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | CLK | rise | D=1 SE=1 SI=1 stored=1 | 0.4485 | 0.3227 | +0.1258 | 0.3861 | 200 | 4.6e-04 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | CLK | fall | D=0 SE=0 SI=0 stored=0 | 0.4485 | 0.3200 | +0.1285 | 0.3698 | 200 | 3.0e-04 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | CLK | fall | D=0 SE=0 SI=0 stored=1 | 0.4485 | 0.3200 | +0.1285 | 0.3692 | 200 | 5.1e-03 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | CLK | fall | D=0 SE=0 SI=1 stored=0 | 0.4485 | 0.3200 | +0.1285 | 0.3701 | 200 | 3.1e-04 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | CLK | fall | D=0 SE=0 SI=1 stored=1 | 0.4485 | 0.3200 | +0.1285 | 0.3694 | 200 | 5.4e-03 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | CLK | fall | D=0 SE=1 SI=0 stored=0 | 0.4485 | 0.3200 | +0.1285 | 0.3699 | 200 | 3.1e-04 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | CLK | fall | D=0 SE=1 SI=0 stored=1 | 0.4485 | 0.3200 | +0.1285 | 0.3692 | 200 | 6.2e-03 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | CLK | fall | D=0 SE=1 SI=1 stored=0 | 0.4486 | 0.3200 | +0.1285 | 0.3724 | 200 | 1.5e-02 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | CLK | fall | D=0 SE=1 SI=1 stored=1 | 0.4485 | 0.3200 | +0.1285 | 0.3717 | 200 | 4.9e-04 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | CLK | fall | D=1 SE=0 SI=0 stored=0 | 0.4486 | 0.3200 | +0.1285 | 0.3723 | 200 | 1.5e-02 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | CLK | fall | D=1 SE=0 SI=0 stored=1 | 0.4485 | 0.3200 | +0.1285 | 0.3717 | 200 | 5.0e-04 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | CLK | fall | D=1 SE=0 SI=1 stored=0 | 0.4486 | 0.3200 | +0.1285 | 0.3724 | 200 | 1.6e-02 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | CLK | fall | D=1 SE=0 SI=1 stored=1 | 0.4485 | 0.3200 | +0.1285 | 0.3717 | 200 | 5.1e-04 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | CLK | fall | D=1 SE=1 SI=0 stored=0 | 0.4485 | 0.3200 | +0.1285 | 0.3701 | 200 | 2.9e-04 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | CLK | fall | D=1 SE=1 SI=0 stored=1 | 0.4485 | 0.3200 | +0.1285 | 0.3694 | 200 | 5.4e-03 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | CLK | fall | D=1 SE=1 SI=1 stored=0 | 0.4486 | 0.3200 | +0.1285 | 0.3724 | 200 | 1.4e-02 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | CLK | fall | D=1 SE=1 SI=1 stored=1 | 0.4485 | 0.3200 | +0.1285 | 0.3717 | 200 | 4.9e-04 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | D | rise | CLK=0 SE=0 SI=0 stored=0 | 0.4340 | 0.4326 | +0.0014 | 0.4284 | 200 | 2.5e-01 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | D | rise | CLK=0 SE=0 SI=0 stored=1 | 0.4338 | 0.4343 | -0.0005 | 0.4273 | 200 | 3.7e-01 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | D | rise | CLK=0 SE=0 SI=1 stored=0 | 0.4339 | 0.4329 | +0.0010 | 0.4279 | 200 | 2.3e-01 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | D | rise | CLK=0 SE=0 SI=1 stored=1 | 0.4340 | 0.4343 | -0.0003 | 0.4271 | 200 | 3.5e-01 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | D | rise | CLK=0 SE=1 SI=0 stored=0 | 0.4308 | 0.4318 | -0.0010 | 0.3551 | 3200 | 2.1e-01 | +0.00005 |
+| ss | SDFLx1_ASAP7_75t_SL | D | rise | CLK=0 SE=1 SI=0 stored=1 | 0.4344 | 0.4343 | +0.0000 | 0.3564 | 3200 | 7.7e-04 | +0.00005 |
+| ss | SDFLx1_ASAP7_75t_SL | D | rise | CLK=0 SE=1 SI=1 stored=0 | 0.4343 | 0.4343 | -0.0001 | 0.4279 | 200 | 2.7e-05 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | D | rise | CLK=0 SE=1 SI=1 stored=1 | 0.4343 | 0.4343 | -0.0000 | 0.4279 | 200 | 1.0e-04 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | D | rise | CLK=1 SE=0 SI=0 stored=0 | 0.5237 | 0.4169 | +0.1068 | 0.4424 | 200 | 2.5e-01 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | D | rise | CLK=1 SE=0 SI=0 stored=1 | 0.5237 | 0.4169 | +0.1068 | 0.4424 | 200 | 2.5e-01 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | D | rise | CLK=1 SE=0 SI=1 stored=0 | 0.5226 | 0.4169 | +0.1057 | 0.4393 | 200 | 2.3e-01 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | D | rise | CLK=1 SE=0 SI=1 stored=1 | 0.5226 | 0.4169 | +0.1057 | 0.4393 | 200 | 2.3e-01 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | D | rise | CLK=1 SE=1 SI=0 stored=0 | 0.3451 | 0.4131 | -0.0680 | 0.3434 | 200 | 1.5e-01 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | D | rise | CLK=1 SE=1 SI=0 stored=1 | 0.3451 | 0.4131 | -0.0680 | 0.3434 | 200 | 1.5e-01 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | D | rise | CLK=1 SE=1 SI=1 stored=0 | 0.4342 | 0.4343 | -0.0001 | 0.4280 | 200 | 3.1e-04 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | D | rise | CLK=1 SE=1 SI=1 stored=1 | 0.4342 | 0.4343 | -0.0001 | 0.4280 | 200 | 3.2e-04 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | D | fall | CLK=0 SE=0 SI=0 stored=0 | 0.4351 | 0.4344 | +0.0007 | 0.4291 | 200 | 8.1e-02 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | D | fall | CLK=0 SE=0 SI=0 stored=1 | 0.4364 | 0.4329 | +0.0035 | 0.4309 | 200 | 3.5e-02 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | D | fall | CLK=0 SE=0 SI=1 stored=0 | 0.4345 | 0.4344 | +0.0001 | 0.4301 | 200 | 1.3e-01 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | D | fall | CLK=0 SE=0 SI=1 stored=1 | 0.4361 | 0.4329 | +0.0032 | 0.4320 | 200 | 8.2e-02 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | D | fall | CLK=0 SE=1 SI=0 stored=0 | 0.4299 | 0.4315 | -0.0016 | 0.4136 | 200 | 2.0e-01 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | D | fall | CLK=0 SE=1 SI=0 stored=1 | 0.4336 | 0.4344 | -0.0008 | 0.4178 | 200 | 1.3e-01 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | D | fall | CLK=0 SE=1 SI=1 stored=0 | 0.4343 | 0.4344 | -0.0000 | 0.4293 | 200 | 1.9e-02 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | D | fall | CLK=0 SE=1 SI=1 stored=1 | 0.4344 | 0.4344 | -0.0000 | 0.4293 | 200 | 1.9e-02 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | D | fall | CLK=1 SE=0 SI=0 stored=0 | 0.5258 | 0.4128 | +0.1130 | 0.4753 | 200 | 2.8e-02 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | D | fall | CLK=1 SE=0 SI=0 stored=1 | 0.5258 | 0.4128 | +0.1130 | 0.4753 | 200 | 2.8e-02 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | D | fall | CLK=1 SE=0 SI=1 stored=0 | 0.5244 | 0.4129 | +0.1115 | 0.4770 | 200 | 4.3e-02 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | D | fall | CLK=1 SE=0 SI=1 stored=1 | 0.5244 | 0.4129 | +0.1115 | 0.4770 | 200 | 4.3e-02 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | D | fall | CLK=1 SE=1 SI=0 stored=0 | 0.3453 | 0.3724 | -0.0271 | 0.3502 | 1600 | 6.1e-03 | +0.00001 |
+| ss | SDFLx1_ASAP7_75t_SL | D | fall | CLK=1 SE=1 SI=0 stored=1 | 0.3453 | 0.3724 | -0.0271 | 0.3502 | 1600 | 6.1e-03 | +0.00001 |
+| ss | SDFLx1_ASAP7_75t_SL | D | fall | CLK=1 SE=1 SI=1 stored=0 | 0.4343 | 0.4343 | +0.0000 | 0.4291 | 200 | 1.9e-02 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | D | fall | CLK=1 SE=1 SI=1 stored=1 | 0.4343 | 0.4343 | +0.0000 | 0.4291 | 200 | 1.9e-02 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=0 D=0 SI=0 stored=0 | 1.2602 | 1.0299 | +0.2303 | 1.2230 | 200 | 2.7e-05 | +0.00001 |
+| ss | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=0 D=0 SI=0 stored=1 | 1.2600 | 1.0306 | +0.2294 | 1.2228 | 200 | 7.6e-05 | +0.00001 |
+| ss | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=0 D=0 SI=1 stored=0 | 1.2599 | 1.0292 | +0.2308 | 1.2178 | 200 | 4.8e-02 | +0.00001 |
+| ss | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=0 D=0 SI=1 stored=1 | 1.2604 | 1.0306 | +0.2298 | 1.2170 | 200 | 8.0e-02 | +0.00001 |
+| ss | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=0 D=1 SI=0 stored=0 | 1.2597 | 1.0306 | +0.2291 | 1.2191 | 200 | 2.0e-05 | +0.00001 |
+| ss | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=0 D=1 SI=0 stored=1 | 1.2524 | 1.0275 | +0.2250 | 1.2125 | 200 | 2.3e-03 | +0.00001 |
+| ss | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=0 D=1 SI=1 stored=0 | 1.2589 | 1.0306 | +0.2283 | 1.2137 | 200 | 5.6e-02 | +0.00001 |
+| ss | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=0 D=1 SI=1 stored=1 | 1.2530 | 1.0275 | +0.2255 | 1.2074 | 200 | 8.5e-02 | +0.00001 |
+| ss | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=1 D=0 SI=0 stored=0 | 1.2611 | 1.0283 | +0.2329 | 1.2234 | 200 | 4.8e-04 | +0.00001 |
+| ss | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=1 D=0 SI=0 stored=1 | 1.2611 | 1.0283 | +0.2329 | 1.2234 | 200 | 3.1e-04 | +0.00001 |
+| ss | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=1 D=0 SI=1 stored=0 | 1.3517 | 1.0132 | +0.3385 | 1.2697 | 200 | 4.5e-02 | +0.00001 |
+| ss | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=1 D=0 SI=1 stored=1 | 1.3517 | 1.0132 | +0.3385 | 1.2697 | 200 | 4.5e-02 | +0.00001 |
+| ss | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=1 D=1 SI=0 stored=0 | 1.0641 | 0.9593 | +0.1048 | 1.0881 | 200 | 6.4e-04 | +0.00001 |
+| ss | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=1 D=1 SI=0 stored=1 | 1.0641 | 0.9593 | +0.1048 | 1.0881 | 200 | 6.5e-04 | +0.00001 |
+| ss | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=1 D=1 SI=1 stored=0 | 1.1282 | 0.9593 | +0.1689 | 1.0839 | 200 | 4.7e-02 | +0.00001 |
+| ss | SDFLx1_ASAP7_75t_SL | SE | rise | CLK=1 D=1 SI=1 stored=1 | 1.1284 | 0.9593 | +0.1691 | 1.0840 | 200 | 4.7e-02 | +0.00001 |
+| ss | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=0 D=0 SI=0 stored=0 | 1.2601 | 1.0265 | +0.2335 | 1.1810 | 200 | 1.7e-02 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=0 D=0 SI=0 stored=1 | 1.2597 | 1.0265 | +0.2332 | 1.1810 | 200 | 1.3e-02 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=0 D=0 SI=1 stored=0 | 1.2599 | 1.0265 | +0.2334 | 1.1815 | 200 | 4.4e-02 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=0 D=0 SI=1 stored=1 | 1.2615 | 1.0250 | +0.2365 | 1.1835 | 200 | 2.7e-02 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=0 D=1 SI=0 stored=0 | 1.2605 | 1.0265 | +0.2340 | 1.1787 | 200 | 3.1e-01 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=0 D=1 SI=0 stored=1 | 1.2554 | 1.0265 | +0.2289 | 1.1788 | 400 | 2.1e-01 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=0 D=1 SI=1 stored=0 | 1.2599 | 1.0265 | +0.2334 | 1.1805 | 200 | 8.2e-03 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=0 D=1 SI=1 stored=1 | 1.2584 | 1.0250 | +0.2334 | 1.1822 | 200 | 2.4e-01 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=1 D=0 SI=0 stored=0 | 1.2609 | 1.0265 | +0.2344 | 1.1807 | 200 | 2.6e-02 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=1 D=0 SI=0 stored=1 | 1.2609 | 1.0265 | +0.2344 | 1.1807 | 200 | 2.6e-02 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=1 D=0 SI=1 stored=0 | 1.3522 | 1.0050 | +0.3473 | 1.2029 | 200 | 1.7e-02 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=1 D=0 SI=1 stored=1 | 1.3522 | 1.0050 | +0.3473 | 1.2029 | 200 | 1.7e-02 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=1 D=1 SI=0 stored=0 | 1.0691 | 1.0265 | +0.0426 | 1.1705 | 200 | 2.6e-01 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=1 D=1 SI=0 stored=1 | 1.0691 | 1.0265 | +0.0426 | 1.1704 | 200 | 2.6e-01 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=1 D=1 SI=1 stored=0 | 1.1333 | 1.0050 | +0.1283 | 1.1563 | 200 | 2.3e-01 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | SE | fall | CLK=1 D=1 SI=1 stored=1 | 1.1333 | 1.0050 | +0.1283 | 1.1562 | 200 | 2.3e-01 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=0 D=0 SE=0 stored=0 | 0.4591 | 0.4601 | -0.0010 | 0.3802 | 3200 | 2.0e-01 | +0.00007 |
+| ss | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=0 D=0 SE=0 stored=1 | 0.4626 | 0.4626 | +0.0000 | 0.3815 | 3200 | 6.5e-04 | +0.00007 |
+| ss | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=0 D=0 SE=1 stored=0 | 0.4629 | 0.4608 | +0.0021 | 0.4528 | 200 | 1.5e-01 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=0 D=0 SE=1 stored=1 | 0.4632 | 0.4626 | +0.0006 | 0.4518 | 200 | 2.4e-01 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=0 D=1 SE=0 stored=0 | 0.4575 | 0.4626 | -0.0051 | 0.4237 | 200 | 6.7e-01 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=0 D=1 SE=0 stored=1 | 0.4524 | 0.4595 | -0.0071 | 0.4199 | 200 | 8.0e-01 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=0 D=1 SE=1 stored=0 | 0.4626 | 0.4612 | +0.0014 | 0.4513 | 200 | 1.5e-01 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=0 D=1 SE=1 stored=1 | 0.4632 | 0.4626 | +0.0006 | 0.4506 | 200 | 2.4e-01 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=1 D=0 SE=0 stored=0 | 0.3736 | 0.4414 | -0.0678 | 0.3686 | 200 | 1.4e-01 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=1 D=0 SE=0 stored=1 | 0.3734 | 0.4414 | -0.0680 | 0.3684 | 200 | 1.5e-01 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=1 D=0 SE=1 stored=0 | 0.5608 | 0.4451 | +0.1157 | 0.4848 | 200 | 1.2e-01 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=1 D=0 SE=1 stored=1 | 0.5608 | 0.4451 | +0.1157 | 0.4848 | 200 | 1.2e-01 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=1 D=1 SE=0 stored=0 | 0.3870 | 0.3913 | -0.0042 | 0.3598 | 200 | 5.9e-01 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=1 D=1 SE=0 stored=1 | 0.3870 | 0.3913 | -0.0042 | 0.3598 | 200 | 5.9e-01 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=1 D=1 SE=1 stored=0 | 0.5604 | 0.4452 | +0.1152 | 0.4788 | 200 | 1.2e-01 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | SI | rise | CLK=1 D=1 SE=1 stored=1 | 0.5604 | 0.4452 | +0.1152 | 0.4787 | 200 | 1.2e-01 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=0 D=0 SE=0 stored=0 | 0.4583 | 0.4598 | -0.0015 | 0.4337 | 200 | 1.9e-01 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=0 D=0 SE=0 stored=1 | 0.4619 | 0.4627 | -0.0007 | 0.4378 | 200 | 1.2e-01 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=0 D=0 SE=1 stored=0 | 0.4634 | 0.4627 | +0.0007 | 0.4530 | 200 | 7.6e-02 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=0 D=0 SE=1 stored=1 | 0.4648 | 0.4611 | +0.0037 | 0.4552 | 200 | 3.2e-02 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=0 D=1 SE=0 stored=0 | 0.4627 | 0.4627 | +0.0000 | 0.3988 | 3200 | 5.3e-03 | +0.00001 |
+| ss | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=0 D=1 SE=0 stored=1 | 0.4589 | 0.4595 | -0.0006 | 0.3963 | 3200 | 2.3e-01 | +0.00001 |
+| ss | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=0 D=1 SE=1 stored=0 | 0.4628 | 0.4627 | +0.0001 | 0.4496 | 200 | 1.2e-01 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=0 D=1 SE=1 stored=1 | 0.4645 | 0.4611 | +0.0034 | 0.4517 | 200 | 7.5e-02 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=1 D=0 SE=0 stored=0 | 0.3735 | 0.4006 | -0.0271 | 0.3697 | 1600 | 5.9e-03 | +0.00001 |
+| ss | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=1 D=0 SE=0 stored=1 | 0.3735 | 0.4006 | -0.0271 | 0.3697 | 1600 | 5.7e-03 | +0.00001 |
+| ss | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=1 D=0 SE=1 stored=0 | 0.5617 | 0.4411 | +0.1206 | 0.4920 | 200 | 2.6e-02 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=1 D=0 SE=1 stored=1 | 0.5617 | 0.4411 | +0.1206 | 0.4920 | 200 | 2.6e-02 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=1 D=1 SE=0 stored=0 | 0.3887 | 0.3915 | -0.0028 | 0.3569 | 800 | 8.4e-01 | -0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=1 D=1 SE=0 stored=1 | 0.3887 | 0.3915 | -0.0028 | 0.3569 | 800 | 8.4e-01 | -0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=1 D=1 SE=1 stored=0 | 0.5612 | 0.4410 | +0.1201 | 0.4690 | 200 | 4.1e-02 | +0.00000 |
+| ss | SDFLx1_ASAP7_75t_SL | SI | fall | CLK=1 D=1 SE=1 stored=1 | 0.5612 | 0.4410 | +0.1201 | 0.4690 | 200 | 4.1e-02 | +0.00000 |
+
+## Ladder formulas against ngspice
+
+The stable form of the ladder admittance Y_n and of the transfer to each probe node was compared
+with an ngspice `.ac` sweep of the same ladder at 20 log-spaced frequencies from 1 MHz to 1 THz,
+for n = 4, 6, 24, 100 and 128 and segment time constants of 1e-17, 1e-15, 1e-13, 1e-11, 1e-10
+and 3e-9 s, with an end load of 0.56 fF (3000 compared values). The limits are 0.1 % in
+magnitude and 0.1 degree in phase. Where the exact magnitude lies below the normal double range
+(deep inside long ladders at high frequency), ngspice must lie there too. These figures were
+made by `make report` (which runs `iris check ladder` first) at commit e98c772, with uncommitted changes in 2 files.
+
+| n | Compared | Values | Below the double range | Worst magnitude error (%) | At | Worst phase error (degrees) | At |
+|---|---|---|---|---|---|---|---|
+| 4 | Y_n at the head | 120 | 0 | 0.00042 | head, tau 1e-17 s, 1.129e+11 Hz | 0.00011 | head, tau 3e-09 s, 4.281e+06 Hz |
+| 4 | probe nodes | 480 | 0 | 0.00038 | node 3, tau 1e-10 s, 1.274e+10 Hz | 0.00014 | node 4, tau 1e-10 s, 1.274e+10 Hz |
+| 6 | Y_n at the head | 120 | 0 | 0.00035 | head, tau 1e-17 s, 1.129e+11 Hz | 0.00010 | head, tau 3e-09 s, 7.848e+07 Hz |
+| 6 | probe nodes | 480 | 0 | 0.00034 | node 3, tau 1e-10 s, 1.438e+09 Hz | 0.00013 | node 6, tau 1e-10 s, 3.36e+08 Hz |
+| 24 | Y_n at the head | 120 | 0 | 0.00043 | head, tau 1e-13 s, 3.36e+08 Hz | 0.00010 | head, tau 1e-11 s, 3.36e+08 Hz |
+| 24 | probe nodes | 480 | 0 | 0.00043 | node 12, tau 3e-09 s, 1.129e+11 Hz | 0.00018 | node 24, tau 3e-09 s, 8.859e+06 Hz |
+| 100 | Y_n at the head | 120 | 0 | 0.00040 | head, tau 1e-13 s, 8.859e+06 Hz | 0.00012 | head, tau 3e-09 s, 2.069e+06 Hz |
+| 100 | probe nodes | 480 | 5 | 0.00044 | node 25, tau 3e-09 s, 4.833e+11 Hz | 0.00014 | node 100, tau 1e-11 s, 1.833e+07 Hz |
+| 128 | Y_n at the head | 120 | 0 | 0.00036 | head, tau 1e-17 s, 7.848e+07 Hz | 0.00017 | head, tau 1e-10 s, 8.859e+06 Hz |
+| 128 | probe nodes | 480 | 12 | 0.00041 | node 64, tau 1e-13 s, 1e+12 Hz | 0.00018 | node 96, tau 3e-09 s, 2.069e+06 Hz |
+
+At one point of each regime, an ngspice transient of the ladder alone under a rising ideal ramp
+was compared with the modal solution. The head charge until the ramp ends (C_eff) must agree
+within 0.1 %, and the 50 % crossing of the end node within 0.1 % or one transient step,
+whichever is larger.
+
+| Regime | n | tau (s) | Slew (ps) | C_eff (fF) | ngspice (fF) | Error (%) | End crossing (ps) | ngspice (ps) | Error (ps) | Allowed (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| small | 24 | 1e-15 | 20 | 5.12127 | 5.12340 | 0.0417 | 12.8728 | 12.8728 | 0.0000 | 0.0379 |
+| same | 24 | 1e-13 | 20 | 2.28261 | 2.28277 | 0.0073 | 41.4366 | 41.4366 | 0.0000 | 0.0664 |
+| large | 6 | 3e-09 | 20 | 2.00831 | 2.00827 | 0.0019 | 51318.1651 | 51318.9000 | 0.7349 | 51.3430 |
+
+## Load models against direct runs
+
+Each held-out point is a direct ngspice run of the ladder with the cell's transistor netlist as
+its end, in the state that sets the pin's Liberty value on that edge, against every load model
+with its end load read from the same state's records. The slice holds one pin a cell
+(DFFHQNx2_ASAP7_75t_R CLK, DLLx1_ASAP7_75t_R D, DHLx2_ASAP7_75t_L D, ICGx3_ASAP7_75t_L ENA,
+SDFLx1_ASAP7_75t_SL SE and DFFASRHQNx1_ASAP7_75t_R SETN), n = 6, 24 and 100, segment time
+constants from 1e-17 to 3e-9 s, slews of 15, 33 and 60 ps and both edges, 648 points at
+tt. No value of it chose a constant of any model, threshold or alpha. These figures were
+made by `make report` (which runs `iris study --slice` first) at commit e98c772, with uncommitted changes in 2 files.
+
+Where the paper's rule at alpha = 10 claims a method, its C_eff must lie within 3 % or
+0.05 fF of the direct run, whichever is larger. A model is one method on one route class
+(short below kappa = 0.03, long above) at one corner. A model that misses stands on the pending
+list by name, and the gate fails on a miss of a model that is not listed.
+
+| Model | Claimed points | Missed | Worst error (%) | Worst error (fF) | At |
+|---|---|---|---|---|---|
+| admittance/short/tt | 192 | 0 | -1.73 | -0.0446 | SDFLx1_ASAP7_75t_SL SE rise, n = 6, tau = 1e-13 s, 60 ps |
+| admittance/long/tt | 456 | 5 | +5.59 | +0.1049 | SDFLx1_ASAP7_75t_SL SE rise, n = 6, tau = 1e-13 s, 15 ps |
+| lumped/short/tt | 180 | 0 | +1.88 | +0.1090 | SDFLx1_ASAP7_75t_SL SE fall, n = 24, tau = 1e-15 s, 15 ps |
+| lumped/long/tt | 36 | 36 | +26.01 | +4.1251 | SDFLx1_ASAP7_75t_SL SE rise, n = 100, tau = 1e-15 s, 15 ps |
+| two_term/short/tt | 180 | 0 | +1.83 | +0.1060 | SDFLx1_ASAP7_75t_SL SE fall, n = 24, tau = 1e-15 s, 15 ps |
+| two_term/long/tt | 36 | 36 | +25.70 | +4.0754 | SDFLx1_ASAP7_75t_SL SE rise, n = 100, tau = 1e-15 s, 15 ps |
+| two_term_moment/short/tt | 180 | 0 | -0.39 | -0.0068 | ICGx3_ASAP7_75t_L ENA fall, n = 6, tau = 1e-15 s, 60 ps |
+| two_term_moment/long/tt | 36 | 0 | +0.39 | +0.0693 | DFFASRHQNx1_ASAP7_75t_R SETN fall, n = 100, tau = 1e-15 s, 33 ps |
+| two_node/long/tt | 108 | 0 | +0.03 | +0.0005 | ICGx3_ASAP7_75t_L ENA fall, n = 100, tau = 3e-09 s, 15 ps |
+| regime/short/tt | 192 | 0 | +1.83 | +0.1060 | SDFLx1_ASAP7_75t_SL SE fall, n = 24, tau = 1e-15 s, 15 ps |
+| regime/long/tt | 456 | 41 | +25.70 | +4.0754 | SDFLx1_ASAP7_75t_SL SE rise, n = 100, tau = 1e-15 s, 15 ps |
+
+The chain column applies the same rule to the chain's Elmore time constant n(n + 1)tau/2, and is
+reported, not gated.
+
+| Model | Claimed by the paper's rule | Missed | Claimed by the chain column | Missed |
+|---|---|---|---|---|
+| admittance/long/tt | 456 | 5 | 456 | 5 |
+| admittance/short/tt | 192 | 0 | 192 | 0 |
+| lumped/long/tt | 36 | 36 | 0 | 0 |
+| lumped/short/tt | 180 | 0 | 84 | 0 |
+| regime/long/tt | 456 | 41 | 456 | 41 |
+| regime/short/tt | 192 | 0 | 192 | 0 |
+| two_node/long/tt | 108 | 0 | 324 | 72 |
+| two_node/short/tt | 0 | 0 | 0 | 0 |
+| two_term/long/tt | 36 | 36 | 0 | 0 |
+| two_term/short/tt | 180 | 0 | 84 | 0 |
+| two_term_moment/long/tt | 36 | 0 | 0 | 0 |
+| two_term_moment/short/tt | 180 | 0 | 84 | 0 |
+
+Inside the chain, each probe node's 50 % crossing is compared in ps, and as a share of the
+direct delay where that delay spans more than ten steps of the second transient. The swing error
+is the model's node voltage at the end of the ramp less the direct run's, over VDD. A model node
+that never crosses (two_node beyond node 1, held at the start level) is counted apart, and so is
+a node that the direct run did not cross before its crossing run ended: that run stops at the end
+node's crossing, or earlier where ngspice gives up on the cell switching behind a slow line
+(9 of 648 points: DFFHQNx2_ASAP7_75t_R/CLK rise). These are reported, not gated.
+
+| Method | Worst crossing error (ps) | Worst crossing error (%) | Worst swing error | Model nodes that never cross | Nodes the direct run did not cross |
+|---|---|---|---|---|---|
+| admittance | 268977.195 | 12.79 | 0.0284 | 0 | 9 |
+| lumped | 11786569.375 | 100.00 | 1.0000 | 0 | 9 |
+| two_term | 11786569.375 | 100.00 | 1.0000 | 0 | 9 |
+| two_term_moment | 11786569.375 | 100.00 | 1.0000 | 0 | 9 |
+| two_node | 0.000 | 0.00 | 0.0000 | 2592 | 0 |
+| regime | 3916.471 | 36.90 | 0.3055 | 432 | 3 |
