@@ -5,10 +5,12 @@ PYTHON ?= $(VENV)/bin/python
 IRIS = $(PYTHON) -m iris.cli
 STAGE = tools/stage
 WORKERS ?= 2
+FULL_WORKERS ?= $(shell nproc)
+PENDING ?= signoff/pending
 CORNERS = tt ff ss
 LIBS = $(foreach corner,$(CORNERS),lib/iris_seq_$(corner).lib)
 
-.PHONY: install run lib report study check-pins check-adapter checks unit sample signoff pending test benchmark benchmark-ladder benchmark-direct
+.PHONY: install run full release lib report figures study check-pins check-adapter checks unit sample signoff pending test benchmark benchmark-ladder benchmark-direct
 
 install: $(PYTHON)
 
@@ -21,8 +23,26 @@ run: install
 	$(STAGE) pincap $(IRIS) pincap --sample run --workers $(WORKERS)
 	$(STAGE) liberty $(MAKE) --no-print-directory lib
 	$(STAGE) ladder $(IRIS) check ladder --workers $(WORKERS)
-	$(STAGE) study $(IRIS) study --slice --corner tt --workers $(WORKERS) --out slice
+	$(STAGE) study $(IRIS) study --slice --corner $(CORNERS) --workers $(WORKERS) --out slice
 	$(STAGE) report $(IRIS) report --lib $(LIBS)
+
+# full build: the run sample, the libraries, the slices and the design grid at three corners,
+# the figures and the report; a stopped build resumes from the cache
+full: install
+	$(STAGE) pincap $(IRIS) pincap --sample run --workers $(FULL_WORKERS)
+	$(STAGE) liberty $(MAKE) --no-print-directory lib
+	$(STAGE) ladder $(IRIS) check ladder --workers $(FULL_WORKERS)
+	$(STAGE) study $(IRIS) study --slice --corner $(CORNERS) --workers $(FULL_WORKERS) --out slice
+	$(STAGE) grid $(IRIS) study --grid --corner $(CORNERS) --workers $(FULL_WORKERS) --out grid
+	$(STAGE) figures $(IRIS) figures --name grid --corner $(CORNERS) --out doc/figures
+	$(STAGE) report $(IRIS) report --lib $(LIBS)
+
+# a release needs an empty pending list before and after the full build
+release: install
+	tools/release check $(PENDING)
+	$(MAKE) --no-print-directory full
+	tools/release check $(PENDING)
+	tools/release tag $(PENDING)
 
 lib: install
 	for corner in $(CORNERS); do \
@@ -30,8 +50,11 @@ lib: install
 
 report: install
 	$(IRIS) check ladder --workers $(WORKERS)
-	$(IRIS) study --slice --corner tt --workers $(WORKERS) --out slice
+	$(IRIS) study --slice --corner $(CORNERS) --workers $(WORKERS) --out slice
 	$(IRIS) report --lib $(LIBS)
+
+figures: install
+	$(IRIS) figures --name slice --corner $(CORNERS) --out build/report
 
 check-pins: install
 	for corner in $(CORNERS); do \
@@ -49,9 +72,10 @@ sample: install
 	$(STAGE) liberty sh -c 'for corner in $(CORNERS); do \
 	    $(IRIS) liberty --corner $$corner --out build/lib/iris_seq_$$corner.lib || exit 1; done'
 
-# held-out slice of the study at tt, direct runs of ladder and cell
+# held-out slice of the study at tt and the reduced slices at ff and ss, with their histograms
 study: install
-	$(STAGE) study $(IRIS) study --slice --corner tt --workers $(WORKERS) --out slice
+	$(STAGE) study $(IRIS) study --slice --corner $(CORNERS) --workers $(WORKERS) --out slice
+	$(STAGE) figures $(MAKE) --no-print-directory figures
 
 checks: install
 	$(STAGE) ladder $(IRIS) check ladder --workers $(WORKERS)

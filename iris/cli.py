@@ -12,6 +12,7 @@ from iris import ROOT, IrisError, kit, liberty, pincap, write_text
 from iris.run import Stopped
 
 DEFAULT_SAMPLE = "run"
+CORNERS = ("tt", "ff", "ss")
 
 
 def _say(text: str) -> None:
@@ -42,36 +43,73 @@ def _pincap(args) -> int:
 def _study(args) -> int:
     from iris import study
     started = time.monotonic()
+    say = lambda text: print(f"study: {text}", flush=True)
+    if sum(map(bool, (args.slice, args.grid, args.pins and not args.grid))) != 1:
+        raise IrisError("give one of --slice, --grid, or the points to run with --pins CELL/PIN "
+                        "and the other axes")
+    pins = []
+    for name in args.pins or []:
+        cell, slash, pin = name.partition("/")
+        if not slash:
+            raise IrisError(f"--pins {name} is not CELL/PIN")
+        pins.append((cell, pin))
     if args.slice:
-        points = [point for corner in args.corner for point in study.held_out(corner)]
+        points = [point for corner in args.corner or ["tt"] for point in study.slice_points(corner)]
+    elif args.grid:
+        cells = args.cells or pincap.load_sample(DEFAULT_SAMPLE).cells
+        points = [point for point in study.design_grid(args.corner or list(CORNERS), cells)
+                  if (not pins or (point.cell, point.pin) in pins)
+                  and (args.edges is None or point.edge in args.edges)
+                  and (args.n is None or point.n in args.n)
+                  and (args.slews is None or point.slew_ps in args.slews)]
+        if not points:
+            raise IrisError("the design grid holds no point on the axes given")
+        seconds = study.cpu_estimate(points)
+        say(f"design grid: {len(study.group_points(points))} decks, {len(points)} points, "
+            f"estimated {seconds / 3600:.2f} CPU hours ({seconds / 3600 / args.workers:.2f} h on "
+            f"{args.workers} workers)")
     else:
-        if not args.pins:
-            raise IrisError("give --slice or the points to run with --pins CELL/PIN and the "
-                            "other axes")
-        points = []
-        for name in args.pins:
-            cell, slash, pin = name.partition("/")
-            if not slash:
-                raise IrisError(f"--pins {name} is not CELL/PIN")
-            points += [study.StudyPoint(cell, pin, corner, edge, n, tau, slew)
-                       for corner in args.corner for edge in args.edges for n in args.n
-                       for tau in args.tau for slew in args.slews]
-    rows = study.run(points, Path(args.build), args.workers,
-                     progress=lambda text: print(f"study: {text}", flush=True))
-    for row in rows:
-        print(f"{row['cell']}/{row['pin']} {row['edge']} {row['state']} at {row['corner']}, "
-              f"n = {row['n']}, tau = {row['tau']:g} s, {row['slew_ps']:g} ps: direct "
-              f"{row['direct_ff']:.4f} fF; regime {row['regime']}, chain {row['chain_regime']}, "
-              f"kappa {row['kappa']:.4g} ({row['route']})")
+        points = [study.StudyPoint(cell, pin, corner, edge, n, tau, slew)
+                  for cell, pin in pins for corner in args.corner or ["tt"]
+                  for edge in args.edges or pincap.EDGES for n in args.n or [24]
+                  for tau in args.tau or [1e-13] for slew in args.slews or [33.0]]
+    rows = study.run(points, Path(args.build), args.workers, progress=say, keep_going=args.grid)
+    failed = [row for row in rows if "failed" in row]
+    for row in rows if not args.grid else failed:
+        where = (f"{row['cell']}/{row['pin']} {row['edge']} {row['state']} at {row['corner']}, "
+                 f"n = {row['n']}, {row['ladder'] + ' route, ' if row.get('ladder') else ''}"
+                 f"tau = {row['tau']:g} s, {row['slew_ps']:g} ps")
+        if "failed" in row:
+            print(f"{where}: FAILED, {row['failed']}")
+            continue
+        print(f"{where}: direct {row['direct_ff']:.4f} fF; regime {row['regime']}, chain "
+              f"{row['chain_regime']}, kappa {row['kappa']:.4g} ({row['route']})")
         for method, entry in row["methods"].items():
             claim = "claimed" if entry["claimed"] else "not claimed"
             chain = "claimed" if entry["chain_claimed"] else "not claimed"
+            if entry["c_eff_ff"] is None:
+                print(f"  {method:16s} no value, {entry['reason']}")
+                continue
             print(f"  {method:16s} {entry['c_eff_ff']:.4f} fF {entry['error_pct']:+8.3f} % "
                   f"({claim}; chain column {chain})")
         print("  regime at alpha " + ", ".join(f"{alpha}: {pair[0]} (chain {pair[1]})"
                                                  for alpha, pair in row["sweep"].items()))
-    path = study.write(rows, Path(args.build), args.out)
-    print(f"study: {len(rows)} points, wrote {path}, {time.monotonic() - started:.1f} s")
+    out = args.out or ("grid" if args.grid else "slice" if args.slice else "points")
+    path = study.write(rows, Path(args.build), out, _commit(Path(args.build)))
+    unvalued = sum(1 for row in rows if "failed" not in row
+                   for entry in row["methods"].values() if entry["c_eff_ff"] is None)
+    print(f"study: {len(rows)} points, {len(failed)} failed, {unvalued} method values without "
+          f"an end load, wrote {path}, {time.monotonic() - started:.1f} s")
+    return 1 if failed and not args.grid else 0
+
+
+def _figures(args) -> int:
+    from iris import figures, study
+    rows = study.read(Path(args.build), args.name)
+    commit = study.read_commit(Path(args.build), args.name)
+    source = f"iris study --out {args.name} at commit {commit}"
+    for path in figures.draw_all(rows, args.corner, Path(args.out), source, args.name):
+        print(f"figures: wrote {path}")
     return 0
 
 
@@ -115,6 +153,7 @@ def _report(args) -> int:
                            settling=_settling_section(every))
     text += _ladder_section(Path(args.build), commit)
     text += _study_section(Path(args.build), commit)
+    text += _grid_section(Path(args.build), Path(args.out).parent / "figures")
     write_text(Path(args.out), text)
     print(f"report: kit median error {median:.2f} % over {len(rows)} pin edges, wrote {args.out}")
     return 0
@@ -203,6 +242,12 @@ def _study_section(build: Path, commit: str) -> str:
     node_rows = [f"| {method} | {figures['error_ps']:.3f} | {figures['error_pct']:.2f} "
                  f"| {figures['swing']:.4f} | {figures['model']} | {figures['direct']} |"
                  for method, figures in nodes.items()]
+    sweep = gate.sweep_table(rows)
+    methods = list(next(iter(sweep.values())))
+    sweep_header = ("| alpha | " + " | ".join(methods) + " |\n|---|" + "---|" * len(methods))
+    sweep_rows = {column: [f"| {alpha:g} | " + " | ".join(
+        f"{table[method][column][0]} / {table[method][column][1]}" for method in methods) + " |"
+        for alpha, table in sweep.items()] for column in ("paper", "chain")}
     corners = ", ".join(report["corners"])
     stopped = [row for row in rows if not row["end_crossed"]]
     stopped_pins = ", ".join(sorted({f"{row['cell']}/{row['pin']} {row['edge']}" for row in stopped}))
@@ -210,7 +255,61 @@ def _study_section(build: Path, commit: str) -> str:
                                  stopped=len(stopped), stopped_pins=stopped_pins or "none",
                                  bound_pct=bound_pct, bound_ff=bound_ff,
                                  models="\n".join(models), chains="\n".join(chains),
-                                 nodes="\n".join(node_rows))
+                                 nodes="\n".join(node_rows), sweep_header=sweep_header,
+                                 sweep_paper="\n".join(sweep_rows["paper"]),
+                                 sweep_chain="\n".join(sweep_rows["chain"]))
+
+
+def _grid_section(build: Path, folder: Path) -> str:
+    from iris import figures, study
+    from iris.checks import study as gate
+    if not study.result_path(build, "grid").exists():
+        return GRID_MISSING
+    rows = study.read(build, "grid")
+    commit = study.read_commit(build, "grid")
+    bound_pct, bound_ff = gate.bounds()
+    failed = [row for row in rows if "failed" in row]
+    lines, corners = [], [corner for corner in CORNERS if any(row["corner"] == corner
+                                                               for row in rows)]
+    for corner in corners:
+        chosen = [row for row in rows if row["corner"] == corner and "failed" not in row]
+        for method in regime_methods():
+            errors, claimed, missed, unvalued = [], 0, 0, 0
+            for row in chosen:
+                entry = row["methods"][method]
+                if entry["c_eff_ff"] is None:
+                    unvalued += 1
+                    continue
+                errors.append(entry["error_pct"])
+                if entry["claimed"]:
+                    claimed += 1
+                    missed += (abs(entry["c_eff_ff"] - row["direct_ff"])
+                               > max(bound_pct / 100 * row["direct_ff"], bound_ff))
+            median = statistics.median(abs(value) for value in errors) if errors else float("nan")
+            worst = max(errors, key=abs) if errors else float("nan")
+            lines.append(f"| {corner} | {method} | {len(errors)} | {unvalued} | {claimed} "
+                         f"| {missed} | {median:.2f} | {worst:+.2f} |")
+    pictures = []
+    for corner in corners:
+        for kind, title in (("ceff", "C_eff error per method and n"),
+                            ("crossing", "crossing error at the interior nodes per method")):
+            path = folder / f"grid_{kind}_{corner}.png"
+            if not path.is_file():
+                raise IrisError(f"figure {path} is missing; run iris figures --name grid")
+            pictures.append(f"![{title} at {corner}](figures/{path.name})")
+    return GRID_TEMPLATE.format(commit=commit, points=len(rows), failed=len(failed),
+                                corners=", ".join(corners), bound_pct=bound_pct,
+                                bound_ff=bound_ff, table="\n".join(lines),
+                                figures="\n\n".join(pictures),
+                                failures=", ".join(f"{row['cell']}/{row['pin']} {row['edge']} at "
+                                                   f"{row['corner']}, n = {row['n']}, tau = "
+                                                   f"{row['tau']:g} s, {row['slew_ps']:g} ps"
+                                                   for row in failed[:10]) or "none")
+
+
+def regime_methods() -> tuple:
+    from iris.regime import METHODS
+    return METHODS
 
 
 def _ladder_section(build: Path, commit: str) -> str:
@@ -317,12 +416,14 @@ STUDY_TEMPLATE = """
 
 Each held-out point is a direct ngspice run of the ladder with the cell's transistor netlist as
 its end, in the state that sets the pin's Liberty value on that edge, against every load model
-with its end load read from the same state's records. The slice holds one pin a cell
-(DFFHQNx2_ASAP7_75t_R CLK, DLLx1_ASAP7_75t_R D, DHLx2_ASAP7_75t_L D, ICGx3_ASAP7_75t_L ENA,
-SDFLx1_ASAP7_75t_SL SE and DFFASRHQNx1_ASAP7_75t_R SETN), n = 6, 24 and 100, segment time
-constants from 1e-17 to 3e-9 s, slews of 15, 33 and 60 ps and both edges, {points} points at
-{corners}. No value of it chose a constant of any model, threshold or alpha. These figures were
-made by `make report` (which runs `iris study --slice` first) at commit {commit}.
+with its end load read from the same state's records at the same corner. The held-out slice at
+tt holds one pin a cell (DFFHQNx2_ASAP7_75t_R CLK, DLLx1_ASAP7_75t_R D, DHLx2_ASAP7_75t_L D,
+ICGx3_ASAP7_75t_L ENA, SDFLx1_ASAP7_75t_SL SE and DFFASRHQNx1_ASAP7_75t_R SETN), n = 6, 24 and
+100, segment time constants from 1e-17 to 3e-9 s, slews of 15, 33 and 60 ps and both edges. The
+reduced slices at ff and ss hold the same pins at n = 6 and 100, tau = 1e-15 and 3e-9 s and
+slews of 15 and 60 ps. The gate judged {points} points at {corners}. No value of them chose a
+constant of any model, threshold or alpha. These figures were made by `make report` (which
+runs `iris study --slice` first) at commit {commit}.
 
 Where the paper's rule at alpha = 10 claims a method, its C_eff must lie within {bound_pct:g} % or
 {bound_ff:g} fF of the direct run, whichever is larger. A model is one method on one route class
@@ -351,6 +452,53 @@ node's crossing, or earlier where ngspice gives up on the cell switching behind 
 | Method | Worst crossing error (ps) | Worst crossing error (%) | Worst swing error | Model nodes that never cross | Nodes the direct run did not cross |
 |---|---|---|---|---|---|
 {nodes}
+
+### The rule across alpha
+
+Each cell gives the points that the rule claims for the method at that alpha over the slices
+above, and how many of them miss the bound. The regime method takes the method that its regime
+names at each alpha. Only alpha = 10 under the paper's rule is gated.
+
+Under the paper's rule on the segment time constant:
+
+{sweep_header}
+{sweep_paper}
+
+Under the chain column, the same rule on n(n + 1)tau/2:
+
+{sweep_header}
+{sweep_chain}
+"""
+
+
+GRID_MISSING = """
+## Design grid
+
+The design grid has not been run in this build. `make full` runs it and draws its histograms
+into `doc/figures/`.
+"""
+
+
+GRID_TEMPLATE = """
+## Design grid
+
+The design grid holds every input of the six cells on ladders of n = 4, 8, 16, 32, 64 and 128
+segments (segment time constants of 1e-17 to 3e-9 s, and M2 and M3 routes of 20, 50, 100 and
+200 um), at slews of 10, 20, 40 and 80 ps, both edges and {corners}, {points} points in all. It
+chose no constant and is not gated. Its figures were made by `make full` (which runs
+`iris study --grid` and `iris figures --name grid`) at commit {commit}, and the PNG files under
+`doc/figures/` are generated by that command.
+
+{failed} points failed and have no value (the first of them: {failures}). A method without a
+value is one whose end slew lies beyond the records where its C_eff is sensitive to the end load.
+The error is the model's C_eff less the direct run's, over the direct run. A claimed point misses
+where that error exceeds {bound_pct:g} % or {bound_ff:g} fF, whichever is larger.
+
+| Corner | Method | Points with a value | Without a value | Claimed | Missed | Median error magnitude (%) | Largest error (%) |
+|---|---|---|---|---|---|---|---|
+{table}
+
+{figures}
 """
 
 
@@ -460,17 +608,28 @@ def main(argv=None) -> int:
     sub.set_defaults(run=_pincap)
 
     sub = commands.add_parser("study", help="run load models against direct runs")
-    sub.add_argument("--slice", action="store_true", help="the held-out slice of each corner")
+    sub.add_argument("--slice", action="store_true",
+                     help="the held-out slice at tt and the reduced slice elsewhere")
+    sub.add_argument("--grid", action="store_true",
+                     help="the design grid, narrowed by any axis given")
     sub.add_argument("--pins", nargs="+", help="CELL/PIN of each sink")
-    sub.add_argument("--corner", nargs="+", default=["tt"], choices=sorted(kit.CORNER_CARDS))
-    sub.add_argument("--edges", nargs="+", default=list(pincap.EDGES), choices=pincap.EDGES)
-    sub.add_argument("--n", nargs="+", type=int, default=[24])
-    sub.add_argument("--tau", nargs="+", type=float, default=[1e-13])
-    sub.add_argument("--slews", nargs="+", type=float, default=[33.0])
-    sub.add_argument("--out", default="points")
+    sub.add_argument("--cells", nargs="+", help="the cells of the design grid")
+    sub.add_argument("--corner", nargs="+", choices=sorted(kit.CORNER_CARDS))
+    sub.add_argument("--edges", nargs="+", choices=pincap.EDGES)
+    sub.add_argument("--n", nargs="+", type=int)
+    sub.add_argument("--tau", nargs="+", type=float)
+    sub.add_argument("--slews", nargs="+", type=float)
+    sub.add_argument("--out")
     sub.add_argument("--build", default=str(ROOT / "build"))
     sub.add_argument("--workers", type=int, default=2)
-    sub.set_defaults(run=_study, cells=None)
+    sub.set_defaults(run=_study)
+
+    sub = commands.add_parser("figures", help="draw the error histograms of a study set")
+    sub.add_argument("--name", default="grid", help="the study results to draw")
+    sub.add_argument("--corner", nargs="+", default=list(CORNERS), choices=sorted(kit.CORNER_CARDS))
+    sub.add_argument("--out", default=str(ROOT / "build" / "report"))
+    sub.add_argument("--build", default=str(ROOT / "build"))
+    sub.set_defaults(run=_figures, cells=None)
 
     sub = commands.add_parser("liberty", help="write the per-cell library")
     common(sub)

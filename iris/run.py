@@ -6,6 +6,7 @@ import json
 import math
 import os
 import re
+import resource
 import secrets
 import shutil
 import signal
@@ -350,6 +351,7 @@ def run_deck(deck: Deck, build: Path) -> dict:
                     "notes": notes, "seconds": time.monotonic() - started}
         except RunError as error:
             notes.append(f"{error}; {_set_aside(cache)}, running the deck again")
+            _log_usage(build, deck.name, "set aside", 0.0, 0.0, 0)
 
     # run in the worker's folder
     stem = re.sub(r"[^A-Za-z0-9_.-]+", "_", deck.name)
@@ -361,7 +363,14 @@ def run_deck(deck: Deck, build: Path) -> dict:
     write_text(folder / ".spiceinit", spiceinit(deck.osdi))
     write_text(deck_path, deck.text)
     log_path.unlink(missing_ok=True)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     completed = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+    # the children's peak is the worker's largest so far, so it is this deck's own peak only
+    # where it rose during the deck
+    peak = after.ru_maxrss if after.ru_maxrss > before.ru_maxrss else 0
     with named(log_path):
         log = log_path.read_text(errors="replace") if log_path.is_file() else ""
     if completed.returncode != 0:
@@ -371,8 +380,42 @@ def run_deck(deck: Deck, build: Path) -> dict:
 
     # store only what passed
     write_entry(cache, deck, key, points)
+    seconds = time.monotonic() - started
+    _log_usage(build, deck.name, "ran", seconds, cpu, peak)
     return {"name": deck.name, "key": key, "cached": False, "points": points, "notes": notes,
-            "seconds": time.monotonic() - started}
+            "seconds": seconds, "cpu_s": cpu, "peak_kb": peak}
+
+
+def _log_usage(build: Path, name: str, how: str, seconds: float, cpu: float, peak: int) -> None:
+    """One line a deck in build/usage.jsonl, for the full build's CPU and memory figures."""
+    line = json.dumps({"deck": name, "how": how, "wall_s": round(seconds, 3),
+                       "cpu_s": round(cpu, 3), "peak_kb": peak}) + "\n"
+
+    # a single short append is atomic, so the workers can share the file
+    path = Path(build) / "usage.jsonl"
+    with named(path), open(path, "a") as stream:
+        stream.write(line)
+
+
+def read_usage(build: Path) -> list:
+    """The usage lines of every deck that ran, each checked."""
+    path = Path(build) / "usage.jsonl"
+    rows = []
+    with named(path):
+        text = path.read_text()
+    for number, line in enumerate(text.splitlines(), 1):
+        try:
+            row = json.loads(line)
+            valid = (sorted(row) == ["cpu_s", "deck", "how", "peak_kb", "wall_s"]
+                     and row["how"] in ("ran", "set aside")
+                     and all(isinstance(row[key], (int, float)) and not isinstance(row[key], bool)
+                             and row[key] >= 0 for key in ("cpu_s", "peak_kb", "wall_s")))
+        except (ValueError, TypeError, AttributeError):
+            valid = False
+        if not valid:
+            raise IrisError(f"{path} line {number} is garbled: {line[:80]!r}")
+        rows.append(row)
+    return rows
 
 
 @contextlib.contextmanager
@@ -394,23 +437,32 @@ def _stop_on_sigterm():
 def _report(result: dict, done: int, total: int, progress) -> None:
     for note in result.get("notes", []):
         print(f"iris: {note}", file=sys.stderr, flush=True)
-    if progress:
-        how = "from the cache" if result["cached"] else "ran"
+    if progress and "failed" in result:
+        progress(f"deck {done}/{total} {result['name']}: FAILED, {result['failed']}")
+    elif progress:
+        how = ("from the cache" if result["cached"]
+               else f"ran, {result['cpu_s']:.1f} s of CPU")
         progress(f"deck {done}/{total} {result['name']}: {how}, {result['seconds']:.1f} s")
 
 
-def run_decks(decks: list, build: Path, workers: int = WORKERS, progress=None) -> list:
-    """Run decks in a pool; SIGTERM kills the workers and their ngspice and caches nothing."""
+def run_decks(decks: list, build: Path, workers: int = WORKERS, progress=None,
+              keep_going: bool = False) -> list:
+    """Run decks in a pool; SIGTERM kills the workers and their ngspice and caches nothing.
+
+    With keep_going, a deck that fails gives a result that names its failure in place of
+    points, and the other decks go on.
+    """
     from joblib import Parallel, delayed
     results = [None] * len(decks)
     with _stop_on_sigterm():
         if workers <= 1 or len(decks) <= 1:
             for number, deck in enumerate(decks):
-                results[number] = run_deck(deck, build)
+                results[number] = _numbered(number, deck, build, keep_going)[1]
                 _report(results[number], number + 1, len(decks), progress)
             return results
         pool = Parallel(n_jobs=workers, backend="loky", return_as="generator_unordered")
-        finished = pool(delayed(_numbered)(number, deck, build) for number, deck in enumerate(decks))
+        finished = pool(delayed(_numbered)(number, deck, build, keep_going)
+                        for number, deck in enumerate(decks))
 
         # closing the generator on a signal or failure makes joblib kill the workers' trees
         try:
@@ -422,5 +474,10 @@ def run_decks(decks: list, build: Path, workers: int = WORKERS, progress=None) -
     return results
 
 
-def _numbered(number: int, deck: Deck, build: Path) -> tuple[int, dict]:
-    return number, run_deck(deck, build)
+def _numbered(number: int, deck: Deck, build: Path, keep_going: bool = False) -> tuple[int, dict]:
+    if not keep_going:
+        return number, run_deck(deck, build)
+    try:
+        return number, run_deck(deck, build)
+    except RunError as error:
+        return number, {"name": deck.name, "cached": False, "failed": str(error), "notes": []}

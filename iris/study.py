@@ -18,6 +18,16 @@ SLICE_PINS = (("DFFHQNx2_ASAP7_75t_R", "CLK"), ("DLLx1_ASAP7_75t_R", "D"),
 HELD_OUT_SEGMENTS = (6, 24, 100)
 HELD_OUT_SLEWS_PS = (15, 33, 60)
 
+# The reduced slice of the other corners
+REDUCED_SEGMENTS = (6, 100)
+REDUCED_TAUS = (1e-15, 3e-9)
+REDUCED_SLEWS_PS = (15, 60)
+
+# CPU of a direct-run point per node of ladder and cell, for the estimate printed before a run;
+# the tt slice took 275 s on two workers in the CI run of commit af8412b
+CELL_NODES = 40
+SECONDS_PER_NODE = 0.010
+
 HEAD_STEPS = regime.STEPS_PER_WINDOW
 CROSS_STEPS = 2000
 
@@ -38,10 +48,27 @@ class StudyPoint:
     n: int
     tau: float
     slew_ps: float
+    route: str = ""
 
     def label(self) -> str:
+        where = f"{self.route} route, " if self.route else ""
         return (f"{self.cell}/{self.pin} {self.edge} at {self.corner}, n = {self.n}, "
-                f"tau = {self.tau:g} s, {self.slew_ps:g} ps")
+                f"{where}tau = {self.tau:g} s, {self.slew_ps:g} ps")
+
+
+def route_of(route: str, n: int, tau: float) -> grids.Route:
+    """A metal route (LAYER/LENGTH in um), or the ladder of a segment time constant."""
+    if not route:
+        return grids.tau_route(tau, n)
+    layer, slash, length = route.partition("/")
+    try:
+        length_um = float(length)
+    except ValueError:
+        length_um = 0.0
+    if not slash or layer not in grids.ROUTE_LAYERS or not length_um > 0:
+        raise IrisError(f"route {route!r} is not LAYER/LENGTH with a layer of "
+                        f"{', '.join(grids.ROUTE_LAYERS)} and a length in um above zero")
+    return grids.route(layer, length_um, n)
 
 
 def check_point(point: StudyPoint) -> StudyPoint:
@@ -58,6 +85,10 @@ def check_point(point: StudyPoint) -> StudyPoint:
     spec = pincap.cell_spec(point.cell)
     if point.pin not in spec.inputs:
         raise IrisError(f"{point.cell} has no input {point.pin}")
+    if point.route:
+        route = route_of(point.route, point.n, point.tau)
+        if abs(route.r * route.c / point.tau - 1) > 1e-9:
+            raise IrisError(f"{point.label()}: tau is not the route's own {route.r * route.c:g} s")
     return point
 
 
@@ -66,6 +97,40 @@ def held_out(corner: str = "tt") -> list:
             for cell, pin in SLICE_PINS for edge in pincap.EDGES
             for n in HELD_OUT_SEGMENTS for tau in grids.DESIGN_TAUS
             for slew in HELD_OUT_SLEWS_PS]
+
+
+def reduced(corner: str) -> list:
+    return [StudyPoint(cell, pin, corner, edge, n, tau, float(slew))
+            for cell, pin in SLICE_PINS for edge in pincap.EDGES
+            for n in REDUCED_SEGMENTS for tau in REDUCED_TAUS for slew in REDUCED_SLEWS_PS]
+
+
+def slice_points(corner: str) -> list:
+    """The held-out slice at tt, and the reduced slice at every other corner."""
+    return held_out(corner) if corner == "tt" else reduced(corner)
+
+
+def design_grid(corners: list, cells: list) -> list:
+    """Every pin of the cells on every ladder of the design grid, at every slew and edge."""
+    points = []
+    for corner in corners:
+        for cell in cells:
+            for pin in pincap.cell_spec(cell).inputs:
+                for edge in pincap.EDGES:
+                    for n in grids.DESIGN_SEGMENTS:
+                        ladders = [("", tau) for tau in grids.DESIGN_TAUS]
+                        for layer in grids.ROUTE_LAYERS:
+                            for length in grids.ROUTE_LENGTHS_UM:
+                                route = grids.route(layer, length, n)
+                                ladders.append((f"{layer}/{length:g}", route.r * route.c))
+                        points += [StudyPoint(cell, pin, corner, edge, n, tau, float(slew), label)
+                                   for label, tau in ladders for slew in grids.DESIGN_SLEWS_PS]
+    return points
+
+
+def cpu_estimate(points: list) -> float:
+    """CPU seconds of the direct runs, from the nodes of ladder and cell in each point."""
+    return sum(SECONDS_PER_NODE * (point.n + CELL_NODES) for point in points)
 
 
 def sink_state(records: list, pin: str, edge: str) -> str:
@@ -101,16 +166,17 @@ class Group:
     tau: float
     slews: list
     state: str = ""
+    route: str = ""
 
 
 def group_points(points: list) -> list:
     groups = {}
     for point in points:
         key = (point.cell, point.pin, point.corner, point.edge, point.n, point.tau)
-        groups.setdefault(key, Group(*key, []))
-        if point.slew_ps in groups[key].slews:
+        group = groups.setdefault(key + (point.route,), Group(*key, [], route=point.route))
+        if point.slew_ps in group.slews:
             raise IrisError(f"point {point.label()} is named twice")
-        groups[key].slews.append(point.slew_ps)
+        group.slews.append(point.slew_ps)
     return list(groups.values())
 
 
@@ -120,7 +186,7 @@ def direct_deck(group: Group, netlist: Path, corner: pincap.Corner,
     cell_netlist = kit.read_cell(netlist, group.cell)
     state = next(item for item in pincap.states(spec, group.pin, group.edge)
                  if item.label == group.state)
-    route = grids.tau_route(group.tau, group.n)
+    route = route_of(group.route, group.n, group.tau)
     nodes = probe_nodes(group.n)
     ports, initial, probes = pincap.wiring(spec, cell_netlist, group.pin, group.edge, state,
                                            "x1", corner, f"h{group.n}")
@@ -153,8 +219,9 @@ def direct_deck(group: Group, netlist: Path, corner: pincap.Corner,
         extreme="vecmax" if rise else "vecmin", beyond=">" if rise else "<",
         half=_number(corner.vdd / 2), sense="rise" if rise else "fall",
         capacitor=f"{capacitor:.12g}" if capacitor is not None else "")
-    name = (f"direct/{group.corner}/{group.cell}/{group.pin}/{group.edge}/n{group.n}/"
-            f"tau{group.tau:g}" + ("" if capacitor is None else f"/capacitor{capacitor:.6g}"))
+    ladder = f"{group.route.replace('/', '_')}um" if group.route else f"tau{group.tau:g}"
+    name = (f"direct/{group.corner}/{group.cell}/{group.pin}/{group.edge}/n{group.n}/{ladder}"
+            + ("" if capacitor is None else f"/capacitor{capacitor:.6g}"))
     inputs = [path for path in (corner.osdi, corner.model_card, netlist) if path is not None]
     return Deck(name=name, text=text, inputs=inputs, points=deck_points, osdi=corner.osdi,
                 meta={"group": group, "nodes": nodes, "points": points, "probes": probes,
@@ -162,23 +229,36 @@ def direct_deck(group: Group, netlist: Path, corner: pincap.Corner,
                       "high": corner.slew_high, "route": route})
 
 
-def cross_stop(estimate: loads.Estimate, route: grids.Route, t_w: float) -> float:
+def cross_stop(load: float, route: grids.Route, t_w: float) -> float:
     """Twice the end node's 50 % crossing plus the ramp, from the exact ladder."""
-    ladder = Ladder(route.n, route.r, route.c, estimate.load)
+    ladder = Ladder(route.n, route.r, route.c, load)
     return 2 * (ladder.modes.crossing(route.n, 0.5, t_w) + t_w)
 
 
-def _estimates(route: grids.Route, t_w: float, load, low: float, high: float) -> dict:
-    return {method: loads.estimate(method, route.n, route.r, route.c, t_w, load, low, high)
-            for method in regime.METHODS}
+def _estimates(route: grids.Route, t_w: float, load, low: float, high: float,
+               keep_going: bool) -> dict:
+    found = {}
+    for method in regime.METHODS:
+        try:
+            found[method] = loads.estimate(method, route.n, route.r, route.c, t_w, load, low, high)
+        except loads.LoadError as error:
+            if not keep_going:
+                raise
+            found[method] = str(error)
+    return found
 
 
-def run(points: list, build: Path, workers: int = 2, progress=None) -> list:
-    """Direct runs of every point and every method's estimate beside them."""
+def run(points: list, build: Path, workers: int = 2, progress=None,
+        keep_going: bool = False) -> list:
+    """Direct runs of every point and every method's estimate beside them.
+
+    With keep_going, a point that cannot run gives a row that names its failure, and a method
+    whose end load cannot be read gives its reason in place of a value.
+    """
     build = Path(build)
     points = [check_point(point) for point in points]
     groups = group_points(points)
-    records, netlists, corners, prepared, decks = {}, {}, {}, [], []
+    records, netlists, corners, prepared, decks, failed = {}, {}, {}, [], [], []
     for group in groups:
         key = (group.corner, group.cell)
         if key not in records:
@@ -188,26 +268,47 @@ def run(points: list, build: Path, workers: int = 2, progress=None) -> list:
             netlists[group.cell] = kit.write_netlist(group.cell, build / "netlists")
         corner = corners[key]
         group.state = sink_state(records[key], group.pin, group.edge)
-        load = end_load(records[key], group.pin, group.edge, group.state)
-        route = grids.tau_route(group.tau, group.n)
+        route = route_of(group.route, group.n, group.tau)
         span = corner.slew_high - corner.slew_low
+        try:
+            load = end_load(records[key], group.pin, group.edge, group.state)
+        except IrisError as error:
+            if not keep_going:
+                raise
+            failed += failed_rows(group, str(error))
+            continue
         estimates, stops = [], []
         for slew in group.slews:
             t_w = slew / span * 1e-12
-            estimates.append(_estimates(route, t_w, load, corner.slew_low, corner.slew_high))
-            stops.append(cross_stop(estimates[-1]["admittance"], route, t_w))
+
+            # the crossing window only needs the end load near its end slew
+            estimates.append(_estimates(route, t_w, load, corner.slew_low, corner.slew_high,
+                                        keep_going))
+            exact = estimates[-1]["admittance"]
+            value = exact.load if isinstance(exact, loads.Estimate) else load.values[-1]
+            stops.append(cross_stop(value, route, t_w))
         decks.append(direct_deck(group, netlists[group.cell], corner, stops))
         prepared.append((group, estimates))
     if progress:
         progress(f"{len(decks)} direct-run decks, {len(points)} points, {workers} workers")
-    results = run_decks(decks, build, workers, progress)
+    results = run_decks(decks, build, workers, progress, keep_going)
     rows = []
     for deck, result, (group, estimates) in zip(decks, results, prepared):
-        rows += rows_of(deck, result, estimates)
-    return rows
+        if "failed" in result:
+            failed += failed_rows(group, result["failed"])
+            continue
+        rows += rows_of(deck, result, estimates, keep_going, failed)
+    return rows + failed
 
 
-def rows_of(deck: Deck, result: dict, estimates: list) -> list:
+def failed_rows(group: Group, reason: str) -> list:
+    return [{"cell": group.cell, "pin": group.pin, "corner": group.corner, "edge": group.edge,
+             "state": group.state, "n": group.n, "tau": group.tau, "ladder": group.route,
+             "slew_ps": slew, "failed": reason} for slew in group.slews]
+
+
+def rows_of(deck: Deck, result: dict, estimates: list, keep_going: bool = False,
+            failed: list | None = None) -> list:
     meta = deck.meta
     group, vdd, nodes = meta["group"], meta["vdd"], meta["nodes"]
     sign = -1.0 if group.edge == "rise" else 1.0
@@ -220,10 +321,14 @@ def rows_of(deck: Deck, result: dict, estimates: list) -> list:
         t_w = t1 - t0
         where = (f"{group.cell}/{group.pin} {group.edge} {group.state} at {group.corner}, "
                  f"n = {group.n}, tau = {group.tau:g} s, {slew:g} ps")
-        for probe in meta["probes"]:
-            level = head[probe["name"]]
-            if low < level < high:
-                raise IrisError(f"{where}: storage net of {probe['latch']} sits at {level:.3f} V")
+        stuck = [(probe["latch"], head[probe["name"]]) for probe in meta["probes"]
+                 if low < head[probe["name"]] < high]
+        if stuck:
+            reason = f"{where}: storage net of {stuck[0][0]} sits at {stuck[0][1]:.3f} V"
+            if not keep_going:
+                raise IrisError(reason)
+            failed += [dict(failed_rows(group, reason)[0], slew_ps=slew)]
+            continue
 
         # the crossing run stops at the end node's crossing, or earlier where the cell
         # switching behind a slow line makes ngspice give up; nodes not crossed by then are marked
@@ -234,7 +339,8 @@ def rows_of(deck: Deck, result: dict, estimates: list) -> list:
         step = float(point["cross_step"])
         judgement = regime.judge(group.n, group.tau, t_w)
         row = {"cell": group.cell, "pin": group.pin, "corner": group.corner, "edge": group.edge,
-               "state": group.state, "n": group.n, "tau": group.tau, "slew_ps": slew,
+               "state": group.state, "n": group.n, "tau": group.tau, "ladder": group.route,
+               "slew_ps": slew,
                "t_w_ps": t_w * 1e12, "direct_ff": direct * 1e15, "kappa": judgement.kappa,
                "route": judgement.route, "regime": judgement.regime,
                "chain_regime": judgement.chain_regime,
@@ -251,6 +357,12 @@ def rows_of(deck: Deck, result: dict, estimates: list) -> list:
                                        "share_allowed": delay is not None
                                        and delay > SHARE_STEPS * step}
         for method, found in estimate.items():
+            if isinstance(found, str):
+                row["methods"][method] = {"c_eff_ff": None, "reason": found,
+                                          "claimed": judgement.claimed(method),
+                                          "chain_claimed": method in judgement.chain_claims,
+                                          "error_pct": None, "nodes": {}}
+                continue
             entry = {"c_eff_ff": found.c_eff * 1e15, "model": found.model,
                      "claimed": judgement.claimed(method),
                      "chain_claimed": method in judgement.chain_claims,
@@ -277,10 +389,25 @@ def result_path(build: Path, name: str) -> Path:
     return Path(build) / "study" / f"{name}.json"
 
 
-def write(rows: list, build: Path, name: str) -> Path:
+def write(rows: list, build: Path, name: str, commit: str = "") -> Path:
     path = result_path(build, name)
     path.parent.mkdir(parents=True, exist_ok=True)
-    return write_text(path, json.dumps({"rows": rows}, indent=1, allow_nan=False))
+    return write_text(path, json.dumps({"commit": commit, "rows": rows}, indent=1,
+                                       allow_nan=False))
+
+
+def read_commit(build: Path, name: str) -> str:
+    """The commit of the tree that wrote a set of results."""
+    path = result_path(build, name)
+    try:
+        commit = json.loads(path.read_text())["commit"]
+    except FileNotFoundError as error:
+        raise IrisError(f"{path} is missing; run iris study first") from error
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise IrisError(f"{path} is unreadable or names no commit: {error}") from error
+    if not isinstance(commit, str) or not commit.strip():
+        raise IrisError(f"{path} names no commit")
+    return commit
 
 
 def read(build: Path, name: str) -> list:

@@ -243,7 +243,7 @@ def test_progress_names_each_deck_as_it_finishes(build):
     assert len(said) == 2
     assert {line.split(":")[0].split()[1] for line in said} == {"1/2", "2/2"}
     assert {line.split(":")[0].split()[2] for line in said} == {"three_points.sp", "other"}
-    assert all(re.search(r": ran, \d+\.\d s$", line) for line in said)
+    assert all(re.search(r": ran, \d+\.\d s of CPU, \d+\.\d s$", line) for line in said)
 
 
 # Cache key

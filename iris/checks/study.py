@@ -6,6 +6,7 @@ from pathlib import Path
 
 from iris import IrisError
 from iris.checks.common import acceptance
+from iris import regime
 from iris.regime import METHODS, route_class
 
 ROUTES = ("short", "long")
@@ -193,6 +194,39 @@ def pending_row(model: dict) -> str:
         raise IrisError(f"{model['key']} passes at {_claimed(model['claimed'])} and needs "
                         f"no pending row")
     return f"{PREFIX}{model['key']}{SEPARATOR}{_reason(model)}"
+
+
+# Alpha sweep
+
+def sweep_table(rows) -> dict:
+    """Claimed points and misses of each method at each alpha of the sweep, under the paper's
+    rule on the segment and under the same rule on the chain.
+
+    The regimes are found again from n, tau and the ramp of each row, and the regime method
+    takes the value of the method that its regime names at that alpha.
+    """
+    error_pct, error_ff = bounds()
+    table = {alpha: {method: {"paper": [0, 0], "chain": [0, 0]} for method in METHODS}
+             for alpha in regime.figures()["sweep"]}
+    for index, row in enumerate(rows, 1):
+        point = _point(index, row)
+        t_w = row.get("t_w_ps")
+        if not _finite(t_w) or not t_w > 0:
+            raise IrisError(f"{_name(index, row)}: t_w_ps is {t_w!r}, not a finite number "
+                            f"above zero")
+        values = {method: value for method, (value, _) in point["methods"].items()}
+        direct = point["direct_ff"]
+        for alpha, methods in table.items():
+            judgement = regime.judge(point["n"], point["tau"], t_w * 1e-12, alpha)
+            for column, regime_name in (("paper", judgement.regime),
+                                        ("chain", judgement.chain_regime)):
+                for method in regime.CLAIMS[regime_name]:
+                    value = values[regime.REGIME_METHOD[regime_name] if method == "regime"
+                                   else method]
+                    counts = methods[method][column]
+                    counts[0] += 1
+                    counts[1] += abs(value - direct) > max(error_pct / 100 * direct, error_ff)
+    return table
 
 
 # Pending list

@@ -1,0 +1,55 @@
+"""CPU and memory of a build"""
+
+import argparse
+import sys
+from pathlib import Path
+
+from iris import ROOT, IrisError
+from iris.run import read_usage
+
+
+def summary(rows: list) -> dict:
+    """CPU seconds and decks by kind, and the deck of the largest peak memory."""
+    kinds = {}
+    for row in rows:
+        if row["how"] != "ran":
+            continue
+        kind = row["deck"].split("/")[0]
+        entry = kinds.setdefault(kind, {"decks": 0, "cpu_s": 0.0, "wall_s": 0.0})
+        entry["decks"] += 1
+        entry["cpu_s"] += row["cpu_s"]
+        entry["wall_s"] += row["wall_s"]
+    ran = [row for row in rows if row["how"] == "ran"]
+    if not ran:
+        raise IrisError("the usage log holds no deck that ran")
+    largest = max(ran, key=lambda row: (row["peak_kb"], row["deck"]))
+    return {"kinds": kinds, "largest": largest,
+            "set_aside": sum(1 for row in rows if row["how"] == "set aside")}
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--build", default=str(ROOT / "build"))
+    args = parser.parse_args(argv)
+    try:
+        found = summary(read_usage(Path(args.build)))
+    except (IrisError, OSError) as error:
+        print(f"usage: {error}", file=sys.stderr)
+        return 2
+    total = 0.0
+    print("| Decks | Ran | CPU (h) | Worker time (h) |\n|---|---|---|---|")
+    for kind, entry in sorted(found["kinds"].items()):
+        total += entry["cpu_s"]
+        print(f"| {kind} | {entry['decks']} | {entry['cpu_s'] / 3600:.2f} "
+              f"| {entry['wall_s'] / 3600:.2f} |")
+    print(f"| all | {sum(entry['decks'] for entry in found['kinds'].values())} "
+          f"| {total / 3600:.2f} | {sum(e['wall_s'] for e in found['kinds'].values()) / 3600:.2f} |")
+    largest = found["largest"]
+    print(f"largest peak memory: {largest['peak_kb']} kB in deck {largest['deck']} "
+          f"({largest['cpu_s']:.1f} s of CPU)")
+    print(f"cache entries set aside: {found['set_aside']}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

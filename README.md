@@ -23,7 +23,7 @@ You need these tools on your PATH and the two kit variables set.
 | `FLOW_HOME` | the flow folder that holds `platforms/asap7/` (the kit's SEQ Liberty and the LEF) |
 
 `make install` makes a virtual environment in `.venv` and installs the package into it with
-NumPy, SciPy, joblib, Jinja2, liberty-parser and pytest from PyPI.
+NumPy, SciPy, joblib, Jinja2, liberty-parser, Matplotlib and pytest from PyPI.
 
 `signoff` is the sign-off. The last line of `signoff run` is its verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on
@@ -123,17 +123,20 @@ Paths that you give it (`--out`, `--lib`, `--build`) are taken from your current
 | `iris check pins --corner C --lib LIB` | compares a library with its records and measures one pin again |
 | `iris check ladder [--workers N]` | compares the ladder formulas with ngspice `.ac` sweeps and transients |
 | `iris study (--slice \| --pins CELL/PIN ...) [--corner C ...] [--n ...] [--tau ...] [--slews ...] [--edges ...]` | runs direct runs and every load model at the given points |
+| `iris study --grid [--cells CELL ...] [--pins CELL/PIN ...] [--corner C ...] [--n ...] [--slews ...] [--edges ...]` | runs the design grid, or the part of it on the axes given |
+| `iris figures [--name SET] [--corner C ...] [--out DIR]` | draws the error histograms of a study set |
 | `iris check study` | runs the study's gate on the slice |
 
 A sample is a named entry of `iris/samples.toml`: its cells, corners and slews, whether held
 copies run, and extra slews or held copies on named pins. A pin's slews are taken from 5, 10,
 20, 40 and 80 ps, for the end loads of long ladders also from 160, 320 and 640 ps, and always
 include 20 ps. `run` is every state at 5 to 80 ps with held copies, and adds 160, 320 and 640 ps
-at tt on the sink pins whose end loads the ladder study reads (DFFHQNx2_ASAP7_75t_R CLK and D,
-DLLx1_ASAP7_75t_R D, DHLx2_ASAP7_75t_L D, ICGx3_ASAP7_75t_L ENA, SDFLx1_ASAP7_75t_SL SE and
-DFFASRHQNx1_ASAP7_75t_R SETN). `ci` is every state at 20 ps at every corner, with every slew
-from 5 to 640 ps on those seven pins at tt, 5 to 80 ps on ICGx3_ASAP7_75t_L ENA at ff and ss,
-and held copies on DFFHQNx2_ASAP7_75t_R at tt. A `less` entry can leave slews out of named
+at every corner on the sink pins whose end loads the study slices and the macros read
+(DFFHQNx2_ASAP7_75t_R CLK and D, DLLx1_ASAP7_75t_R D, DHLx2_ASAP7_75t_L D, ICGx3_ASAP7_75t_L
+ENA, SDFLx1_ASAP7_75t_SL SE and DFFASRHQNx1_ASAP7_75t_R SETN). `ci` is every state at 20 ps at
+every corner, with every slew from 5 to 640 ps on those seven pins at tt and on the six slice
+pins (all but DFFHQNx2_ASAP7_75t_R D) at ff and ss, 5 to 80 ps on ICGx3_ASAP7_75t_L ENA at
+every corner, and held copies on DFFHQNx2_ASAP7_75t_R at tt. A `less` entry can leave slews out of named
 states of named pins
 at named corners, with the states given by label (`states = ["CLK=0 SE=1 SI=0 stored=1"]`) or
 by a condition on the other inputs (`when = "SE"`), but never a whole pin and never the Liberty
@@ -150,6 +153,8 @@ run or a file that it cannot read or write. A run stopped by SIGTERM exits 143.
 |---|---|
 | `make install` | makes `.venv` and installs the package with its test packages |
 | `make run` | measures the `run` sample and writes the three libraries and `doc/report.md` |
+| `make full` | the full build on every core: the `run` sample, the libraries, the ladder check, the slices, the design grid, the figures under `doc/figures/` and `doc/report.md` |
+| `make release` | refuses while `signoff/pending` holds a row, runs `make full`, and tags the version |
 | `make lib` | writes the three libraries again from the records in `build/` |
 | `make report` | runs the ladder check and writes `doc/report.md` again from the committed libraries, the records and the ladder check |
 | `make unit` | runs the unit tests |
@@ -163,7 +168,8 @@ run or a file that it cannot read or write. A run stopped by SIGTERM exits 143.
 | `make benchmark` | runs `benchmarks/pincap.py` |
 | `make benchmark-ladder` | runs `benchmarks/ladder.py` |
 | `make benchmark-direct` | runs `benchmarks/direct_run.py` (after `make run` or `make sample`, since it reads the records) |
-| `make study` | runs the held-out slice of the study at tt |
+| `make study` | runs the held-out slice of the study at tt and the reduced slices at ff and ss, and draws their histograms into `build/report/` |
+| `make figures` | draws the histograms of the slices into `build/report/` again |
 
 `make test` is the test command, and `.ci/run` calls it. `.ci/run` installs the Debian and
 Python packages that it uses into a fresh virtual environment, runs `make test` with an empty
@@ -326,15 +332,17 @@ claims it (and whether the chain column would), the regime at every alpha of the
 kappa with its route class, and writes `build/study/points.json`. A point is refused, naming the
 value, when n lies outside 1 to 128, tau or a slew is not above zero, or the pin or corner is
 unknown. The records of the sink's cell at that corner must hold the slews that the ladder puts
-at its end: the `run` and `ci` samples carry 5 to 640 ps at tt on DFFHQNx2_ASAP7_75t_R CLK and D,
-DLLx1_ASAP7_75t_R D, DHLx2_ASAP7_75t_L D, ICGx3_ASAP7_75t_L ENA, SDFLx1_ASAP7_75t_SL SE and
-DFFASRHQNx1_ASAP7_75t_R SETN.
+at its end: the `run` and `ci` samples carry 5 to 640 ps on the sink pins of the slices (see
+above).
 
 `make study` runs the held-out slice at tt: those six pins apart from DFFHQNx2_ASAP7_75t_R D,
 n = 6, 24 and 100, the six segment time constants from 1e-17 to 3e-9 s, slews of 15, 33 and
-60 ps and both edges (648 points in 216 decks), into `build/study/slice.json`. No value of the
-slice chose a constant of any model, a threshold or alpha. `iris check study` then runs the gate
-on it.
+60 ps and both edges (648 points in 216 decks). At ff and ss it runs a reduced slice of the same
+pins, n = 6 and 100, tau = 1e-15 and 3e-9 s, slews of 15 and 60 ps and both edges (96 points a
+corner), so that every method has claimed points at every corner. All of it goes into
+`build/study/slice.json`. No value of the slices chose a constant of any model, a threshold or
+alpha. `iris check study` then runs the gate on it and names the corners that it judged, and
+`make study` draws the histograms of the slices into `build/report/`.
 
 | Gate rule | |
 |---|---|
@@ -343,8 +351,35 @@ on it.
 | Listed | a model that misses stands on `signoff/pending` as `study:METHOD/CLASS/CORNER` with its figures, and is left out of every boundary option of its class and corner |
 | Fails | a miss of a model that is not listed, a listed model that passes or was not judged, a judged corner at which a method has no claimed point, and no rows at all |
 
-The gate never stands on the pending list. Points outside the claimed regime, the chain column
-and the errors inside the chain are reported in `doc/report.md` and not gated.
+The gate never stands on the pending list. Points outside the claimed regime, the chain column,
+the rule at the other alphas of the sweep (1, 2, 5, 20, 50 and 100) and the errors inside the
+chain are reported in `doc/report.md` and not gated.
+
+### The full build and the release
+
+`make full` runs every stage of the project on every core (`FULL_WORKERS`, by default the
+machine's count). Its design grid is every input of the six cells on n = 4, 8, 16, 32, 64 and
+128, the six segment time constants and the M2 and M3 routes of 20, 50, 100 and 200 um (R and C
+a micron from the flow's `setRC.tcl`), slews of 10, 20, 40 and 80 ps, both edges and three
+corners: 34,272 points in 8,568 decks. `iris study --grid` prints these counts and its CPU-hour
+estimate before it starts and one line a deck as each ends. A stopped build resumes from the
+cache, and a cache entry that does not read back is set aside under `build/cache/rejected/` and
+its deck runs again. A grid deck that fails, or a point whose sink state cannot serve as an end
+load, is kept as a failed row that names its reason, and a method whose end slew lies beyond the
+records where its C_eff is sensitive to the end load has no value at that point. Neither gets a
+number. Every deck that ran leaves a line in `build/usage.jsonl` with its CPU time and peak
+memory.
+
+The grid draws `doc/figures/grid_ceff_CORNER.png` (C_eff error per method and per n) and
+`doc/figures/grid_crossing_CORNER.png` (crossing error at the interior probe nodes per method),
+which `doc/report.md` shows with the commit that made them. `make study` draws the same figures
+of the CI slices into `build/report/`, which is not committed.
+
+`make release` refuses while `signoff/pending` holds a row, naming the rows, and otherwise runs
+`make full`, checks the list again and tags `vVERSION`. No release can be cut on this machine
+while the specification names ASYNC_DFFHx1_ASAP7_75t_R, which the kit lacks, and gates the
+paper's rule on long routes, where it claims lumped and two_term and they miss: both stand on the
+pending list.
 
 ## Runs, the cache and the records
 
