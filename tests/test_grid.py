@@ -155,14 +155,15 @@ def test_release_check_passes_an_empty_list_and_refuses_a_missing_one(tmp_path):
 def test_garbled_cache_entry_in_a_resumed_grid_is_run_again(build, capsys):
     write_records(build, LATCH, {"CLK": (0.5, 0.5), "D": (0.56, 0.55)})
     command = ["study", "--grid", "--cells", LATCH, "--pins", f"{LATCH}/D", "--corner", "tt",
-               "--n", "4", "--edges", "rise", "--slews", "20", "--build", str(build),
+               "--n", "4", "--edges", "rise", "--slews", "20", "80", "--build", str(build),
                "--workers", "2"]
     assert cli.main(command) == 0
     first = json.loads(study.result_path(build, "grid").read_text())["rows"]
     out = capsys.readouterr().out
     print(out)
-    assert "design grid: 14 decks, 14 points" in out and "CPU hours" in out
-    assert len(first) == 14
+    assert "design grid: 14 decks, 28 points" in out and "CPU hours" in out
+    assert "28 points, 0 failed" in out
+    assert len(first) == 28 and not any("failed" in row for row in first)
 
     # garble one entry, as a stop in the middle of a write would leave it
     entry = sorted((build / "cache").glob("*.json"))[0]

@@ -32,7 +32,8 @@ echo "@meas qhead $&qhead"
 echo "@meas i0 $&i0"
 {% for probe in probes %}meas tran {{ probe.name }} find v(x1.{{ probe.node }}) at={{ point.t0 }}
 echo "@meas {{ probe.name }} $&{{ probe.name }}"
-{% endfor %}{% for node in nodes %}meas tran vw{{ node }} find v(h{{ node }}) at={{ point.t1 }}
+{% endfor %}* the last time point can fall short of the ramp's end by rounding, so it is read in place
+{% for node in nodes %}let vw{{ node }} = v(h{{ node }})[length(time)-1]
 echo "@meas vw{{ node }} $&vw{{ node }}"
 {% endfor %}destroy $curplot
 
