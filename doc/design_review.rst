@@ -115,9 +115,10 @@ Findings of the first review
      - The CI study slice takes about 34 minutes at a fixed step.
      - high
      - Two transients a point, the second stepped from the modal solution.
-     - ``iris/templates/direct.sp``, whose slice of 648 points took 241 s on six workers
-       (``iris study --slice`` on the code of commit e98c772), and ``benchmarks/direct_run.py``.
-       ``.ci/run`` prints the time of each stage.
+     - ``iris/templates/direct.sp``, whose tt slice of 648 points took 275 s on two workers in
+       the CI run of commit af8412b, and whose slices at three corners (840 points) took 132 s
+       on eight workers in ``make full`` at commit 5116ff8. ``benchmarks/direct_run.py``
+       compares the forms, and ``.ci/run`` prints the time of each stage.
    * - B2
      - ngspice keeps every vector of every plot, 6.5 GB for one slice deck.
      - high
@@ -267,7 +268,7 @@ tables, and not runs of this project, except where the last column names one.
        (unsettled at 3200 ps, named with its charge at each tail), a 1 Mohm leak beside 1 fF
        (1.000 fF), and the SDFLx1_ASAP7_75t_SL SI state, which reads 0.3958 fF at 200 ps and
        settles at 3200 ps at 0.4626 fF against 0.4626 fF from one run to 3200 ps and to 6400 ps
-       (``pytest -s tests/test_pincap.py`` and ``benchmarks/tail.py`` at commit 8474316).
+       (``pytest -s tests/test_pincap.py -k scan_input`` and ``benchmarks/tail.py`` at commit 5116ff8).
    * - R11
      - With 100 kohm segments the resistive macro is of the same order at ss, where no two_node
        option can be written.
@@ -383,7 +384,7 @@ Changes made while building
      - Under the settle check of case R10 as first written, an excess that did not decay failed
        its point at every tail. A probe of four pins (DFFHQNx2_ASAP7_75t_R D and CLK at tt,
        SDFLx1_ASAP7_75t_SL SI at ss, DLLx1_ASAP7_75t_R D at ff, slews 5, 20 and 80 ps, 216
-       points, a probe script run on the code that became commit 870ab18 and not kept in the
+       points, a probe script run on the settle check as first written and not kept in the
        project) found 56 such points, most of them held copies,
        whose excess of 1e-14 to 5e-13 A is a mismatch between the final operating point and the
        transient's final state and carries about 1e-21 C.
@@ -396,7 +397,7 @@ Changes made while building
    * - C9
      - A 16 ps largest step on a 640 ps clock edge stopped the deck of DFFHQNx2_ASAP7_75t_R CLK
        (fall, D=1, stored=0) at tt with "timestep too small" (``iris pincap --sample run`` on the
-       code that became commit e98c772).
+       deck before its largest step was cut to 4 ps).
      - medium
      - No pin capacitance point steps more than 4 ps, which moves no slew up to 160 ps.
      - The 160 to 640 ps points of the ``run`` and ``ci`` samples at tt.
@@ -404,12 +405,13 @@ Changes made while building
      - Behind 1.5 Mohm segments (n = 24, tau = 3e-9 s) the direct run of DFFHQNx2_ASAP7_75t_R
        CLK rising stopped with "timestep too small" when the flop switched on the slow edge,
        whatever the solver options (trap, reltol 1e-4, itl4 1000, gmin and chgtol, each tried
-       in ngspice on that one deck, built by the code that became commit e98c772).
+       in ngspice on that one deck of the study).
      - medium
      - The crossing transient stops once the end node crosses, and it may end early with that
        message and nothing else. Its C_eff comes from the first transient, which must complete,
-       and the nodes that it did not cross are counted apart in the report (9 of 648 points,
-       all DFFHQNx2_ASAP7_75t_R CLK rising, in ``make test`` at commit c932458).
+       and the nodes that it did not cross are counted apart in the report (20 of the 840 slice
+       points of ``make full`` at commit 5116ff8: DFFHQNx2_ASAP7_75t_R CLK rising, 9 at tt and
+       4 at ff, CLK falling, 4 at ss, and ICGx3_ASAP7_75t_L ENA rising, 3 at ff).
      - ``tests/test_run.py::test_transient_that_stops_early_passes_only_where_the_point_allows_it``
        and the slice in ``make test``.
 

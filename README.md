@@ -59,32 +59,33 @@ missing cell stays on the pending list. The clock gate is written as the kit wri
 `state_function`.
 
 The pin stage runs 1704 decks and prints a line as each one finishes. It then runs every point
-whose charge has not settled again with a longer tail (see "How a pin is measured"), in 126 more
-decks. The first run after the settle check came in took 1312 s on six workers (`taskset -c 2-7
-.venv/bin/python -m iris.cli pincap --sample run --workers 6`, whose decks and measuring code are
-those of commit 870ab18). It printed this at the start, at the first and last rounds of longer
-tails, and at the end:
+whose charge has not settled again with a longer tail (see "How a pin is measured"), in 144 more
+decks. The pin stage of the full build took 758.5 s on five workers (`taskset -c 2-6
+.venv/bin/python -m iris.cli pincap --sample run --workers 5`, with the sample and measuring code
+of commit 9a3916b). 502 of its decks came from the cache of an earlier start of the same command,
+which had stopped on a 640 ps point of SDFLx1_ASAP7_75t_SL CLK at ff that the sample no longer
+holds. It printed this at the start, at the first and last rounds of longer tails, and at the
+end:
 
 ```
 pincap: sample run: DFFHQNx2_ASAP7_75t_R DLLx1_ASAP7_75t_R DHLx2_ASAP7_75t_L ICGx3_ASAP7_75t_L SDFLx1_ASAP7_75t_SL DFFASRHQNx1_ASAP7_75t_R at tt ff ss
-pincap: 1704 decks, 6816 points, 6 workers
-pincap: deck 1/1704 pincap/tt/DFFHQNx2_ASAP7_75t_R/CLK/rise/D=0,stored=0/held: ran, 0.6 s
+pincap: 1704 decks, 7644 points, 5 workers
+pincap: deck 1/1704 pincap/tt/DFFHQNx2_ASAP7_75t_R/CLK/rise/D=0,stored=0/full: from the cache, 0.0 s
 ...
-pincap: deck 1704/1704 pincap/ss/DFFASRHQNx1_ASAP7_75t_R/SETN/fall/CLK=1,D=1,RESETN=1,stored=1/full: ran, 4.0 s
-pincap: 176 points unsettled, running them again with a 400 ps tail in 43 decks
+pincap: deck 1704/1704 pincap/ss/DFFASRHQNx1_ASAP7_75t_R/SETN/fall/CLK=1,D=1,RESETN=1,stored=1/full: ran, 2.5 s of CPU, 2.5 s
+pincap: 217 points unsettled, running them again with a 400 ps tail in 51 decks
 ...
-pincap: 102 points unsettled, running them again with a 3200 ps tail in 23 decks
+pincap: 132 points unsettled, running them again with a 3200 ps tail in 26 decks
 ...
-pincap: deck 23/23 pincap/tt/SDFLx1_ASAP7_75t_SL/SI/rise/CLK=0,D=0,SE=0,stored=1/full/tail3200: ran, 43.2 s
-DFFHQNx2_ASAP7_75t_R tt: 80 records
+DFFHQNx2_ASAP7_75t_R tt: 128 records
 ...
-DFFASRHQNx1_ASAP7_75t_R ss: 400 records
-pincap: 1830 decks, 7495 points, 0 from cache, 1312.5 s
+DFFASRHQNx1_ASAP7_75t_R ss: 460 records
+pincap: 117 points settled at a longer tail, 100 unsettled at the last
+pincap: 1848 decks, 8473 points, 502 from cache, 758.5 s
 ```
 
-A run from the cache also prints how many points settled at a longer tail and names each point
-still unsettled at 3200 ps (106 and 70 in this run). Each deck's points are its slews and one
-operating point of the final state.
+Each point still unsettled at 3200 ps is also named on a line of its own. Each deck's points are
+its slews and one operating point of the final state.
 
 A deck is named by its corner, cell, pin, edge, state and copy.
 
@@ -214,7 +215,7 @@ stack whose nodes float and leak for over a nanosecond, and these states settle 
 3200 ps. SI rising in state CLK=0 D=0 SE=0 stored=1 at 20 ps reads 0.3958 fF at a 200 ps tail
 and settles at 0.4626 fF at 3200 ps, and a single run to 6400 ps reads 0.4626 fF
 (`benchmarks/tail.py --pin SI --state "CLK=0 D=0 SE=0 stored=1" --slew 20` and `pytest -s
-tests/test_pincap.py -k scan_input`, both at commit 8474316). `benchmarks/tail.py` prints the
+tests/test_pincap.py -k scan_input`, both at commit 5116ff8). `benchmarks/tail.py` prints the
 charge of one state against every tail.
 
 A point still unsettled at 3200 ps keeps its charge at each tail in its record. Its pin and edge

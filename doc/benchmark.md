@@ -169,7 +169,7 @@ same state reads 0.3674 fF with an end current of 0.33 % of its peak, between th
 sets neither end of the written range.
 
 With the settle check, `.venv/bin/python benchmarks/tail.py --pin SI --state "CLK=0 D=0 SE=0
-stored=1" --slew 20` at commit 8474316 (SDFLx1_ASAP7_75t_SL SI rising at ss, the state of case
+stored=1" --slew 20` at commit 5116ff8 (SDFLx1_ASAP7_75t_SL SI rising at ss, the state of case
 R10) printed this. The static current is the charge taken out, and the state settles only at
 the last tail.
 
