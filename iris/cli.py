@@ -103,6 +103,11 @@ def _study(args) -> int:
     return 1 if failed and not args.grid else 0
 
 
+def _chains(args) -> int:
+    from iris import chains
+    return chains.command(Path(args.path), args.net)
+
+
 def _figures(args) -> int:
     from iris import figures, study
     rows = study.read(Path(args.build), args.name)
@@ -154,6 +159,7 @@ def _report(args) -> int:
     text += _ladder_section(Path(args.build), commit)
     text += _study_section(Path(args.build), commit)
     text += _grid_section(Path(args.build), Path(args.out).parent / "figures")
+    text += _chains_section(commit)
     write_text(Path(args.out), text)
     print(f"report: kit median error {median:.2f} % over {len(rows)} pin edges, wrote {args.out}")
     return 0
@@ -305,6 +311,16 @@ def _grid_section(build: Path, folder: Path) -> str:
                                                    f"{row['corner']}, n = {row['n']}, tau = "
                                                    f"{row['tau']:g} s, {row['slew_ps']:g} ps"
                                                    for row in failed[:10]) or "none")
+
+
+def _chains_section(commit: str) -> str:
+    from iris import chains
+    path = ROOT / "tests" / "fixtures" / "gcd_6_final.spef"
+    found = chains.summary(path)
+    rows = [f"| accepted | {found['accepted']} |"]
+    rows += [f"| refused: {kind} | {count} |" for kind, count in found["refused"].items()]
+    return CHAINS_TEMPLATE.format(commit=commit, nets=found["nets"], rows="\n".join(rows),
+                                  path=path.relative_to(ROOT))
 
 
 def regime_methods() -> tuple:
@@ -471,6 +487,20 @@ Under the chain column, the same rule on n(n + 1)tau/2:
 """
 
 
+CHAINS_TEMPLATE = """
+## Chains in a routed design
+
+The chain detector read every net of the final extracted parasitics of the flow's ASAP7 design
+gcd ({nets} nets of `{path}`). Extracted nets have unequal segments, branches and coupling,
+so most are refused, each by the node and element that broke the chain. These counts were made by
+`make report` (which runs the detector through `iris report`) at commit {commit}.
+
+| Result | Nets |
+|---|---|
+{rows}
+"""
+
+
 GRID_MISSING = """
 ## Design grid
 
@@ -623,6 +653,11 @@ def main(argv=None) -> int:
     sub.add_argument("--build", default=str(ROOT / "build"))
     sub.add_argument("--workers", type=int, default=2)
     sub.set_defaults(run=_study)
+
+    sub = commands.add_parser("chains", help="find the uniform RC chains of a netlist or SPEF")
+    sub.add_argument("path", help="a flat SPICE netlist or a SPEF file (.spef or .spef.gz)")
+    sub.add_argument("--net", nargs="+", help="the nets to judge, by name")
+    sub.set_defaults(run=_chains, cells=None, build=str(ROOT / "build"))
 
     sub = commands.add_parser("figures", help="draw the error histograms of a study set")
     sub.add_argument("--name", default="grid", help="the study results to draw")

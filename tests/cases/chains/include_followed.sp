@@ -1,0 +1,3 @@
+* the single segment, read through an include
+.include single_segment.sp
+.end

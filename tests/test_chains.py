@@ -1,0 +1,189 @@
+import gzip
+import shutil
+
+import pytest
+
+from iris import IrisError, chains
+from conftest import CASES
+
+CHAINS = CASES / "chains"
+
+
+def only(name):
+    results = chains.check(CHAINS / name)
+    print(f"{name}: " + "; ".join(str(result) for result in results))
+    assert len(results) == 1
+    return results[0]
+
+
+def assert_chain(result, n, r, c, head, end, sink):
+    assert isinstance(result, chains.Chain), str(result)
+    assert (result.n, result.head, result.end, result.sink) == (n, head, end, sink)
+    assert result.r == pytest.approx(r, rel=1e-12)
+    assert result.c == pytest.approx(c, rel=1e-12)
+
+
+def test_clean_ladder_of_24_segments_into_a_gate():
+    result = only("clean_ladder.sp")
+    assert_chain(result, 24, 100.0, 1e-15, "route_clk_0", "route_clk_24", "the gate of MN5")
+    assert result.name == "route_clk"
+    assert result.c_head == pytest.approx(1e-15) and result.c_end == pytest.approx(1e-15)
+
+
+def test_ladder_tapped_by_a_gate_at_mid_length_is_refused_by_name():
+    result = only("tapped_ladder.sp")
+    assert str(result) == "route_clk refused: node route_clk_12 also holds the gate of N5"
+    assert (result.kind, result.node) == ("side branch", "route_clk_12")
+
+
+def test_unequal_resistors_name_both_values_and_both_resistors():
+    result = only("unequal_resistors.sp")
+    assert str(result) == ("route_clk refused: node route_clk_12 holds R13 of 120 ohm, unequal to "
+                           "R1 of 100 ohm")
+    assert result.kind == "unequal resistors"
+
+
+def test_unequal_capacitors_name_both_values_and_both_capacitors():
+    result = only("unequal_capacitors.sp")
+    assert str(result) == ("route_clk refused: node route_clk_4 holds C4 of 1.2 fF, unequal to "
+                           "C1 of 1 fF")
+    assert result.kind == "unequal capacitors"
+
+
+def test_coupling_capacitor_on_an_interior_node():
+    result = only("coupled_node.sp")
+    assert str(result) == ("route_clk refused: node route_clk_3 also holds the coupling "
+                           "capacitor Cc3")
+    assert result.kind == "coupling capacitor"
+
+
+def test_t_junction_names_the_third_resistor():
+    result = only("t_junction.sp")
+    assert str(result) == "route_clk refused: node route_clk_4 also holds a third resistor R9"
+    assert result.kind == "T-junction"
+
+
+def test_single_segment_takes_its_end_capacitor_as_c():
+    result = only("single_segment.sp")
+    assert_chain(result, 1, 250.0, 2e-15, "wire_0", "wire_1", "the gate of MN1")
+    assert result.c_head is None
+
+
+def test_chain_whose_end_holds_the_sink_pin_of_a_subckt():
+    result = only("sink_pin.sp")
+    assert_chain(result, 6, 80.0, 0.5e-15, "route_ck_0", "route_ck_6", "pin CLK of XFF1")
+    assert result.name == "route_ck"
+
+
+def test_clean_ladder_as_spef():
+    result = only("clean_ladder.spef")
+    assert_chain(result, 24, 100.0, 1e-15, "u_drv:Y", "u_sink:A", "pin A of u_sink")
+    assert result.name == "route_clk"
+    assert result.c_head == pytest.approx(0.5e-15) and result.c_end == pytest.approx(0.5e-15)
+
+
+def test_gzipped_spef_reads_as_the_plain_file(tmp_path):
+    packed = tmp_path / "clean_ladder.spef.gz"
+    with open(CHAINS / "clean_ladder.spef", "rb") as plain, gzip.open(packed, "wb") as stream:
+        shutil.copyfileobj(plain, stream)
+    results = chains.check(packed)
+    print(f"{packed.name}: {results[0]}")
+    assert [str(result) for result in results] == [str(only("clean_ladder.spef"))]
+
+
+def test_node_in_two_spellings_of_case_is_one_node():
+    result = only("case_spelling.sp")
+    assert_chain(result, 4, 100.0, 1e-15, "route_clk_0", "route_clk_4", "the gate of MN5")
+
+
+def test_include_is_followed_relative_to_the_file():
+    result = only("include_followed.sp")
+    assert_chain(result, 1, 250.0, 2e-15, "wire_0", "wire_1", "the gate of MN1")
+
+
+def test_include_that_cannot_be_followed_names_the_file():
+    path = CHAINS / "include_missing.sp"
+    with pytest.raises(IrisError) as error:
+        chains.check(path)
+    print(f"{path.name}: {error.value}")
+    assert str(error.value) == (f"{path}:2: cannot follow .include models_not_here.sp, netlist "
+                                f"{CHAINS / 'models_not_here.sp'} not found")
+
+
+def test_spef_cut_short_inside_a_net_names_the_net_and_the_file():
+    path = CHAINS / "cut_short.spef"
+    with pytest.raises(IrisError) as error:
+        chains.check(path)
+    print(f"{path.name}: {error.value}")
+    assert str(error.value) == f"{path}: net route_clk has no *END, the file ends inside it"
+
+
+def test_spef_net_that_cannot_be_parsed_names_the_net_and_the_line():
+    path = CHAINS / "garbled_net.spef"
+    with pytest.raises(IrisError) as error:
+        chains.check(path)
+    print(f"{path.name}: {error.value}")
+    assert str(error.value) == (f"{path}:37: net route_clk: cannot read '3 *1:2 *1:3 one' "
+                                f"('one' is not a value)")
+
+
+def test_spice_line_that_cannot_be_parsed_names_the_file_and_the_line():
+    path = CHAINS / "garbled_value.sp"
+    with pytest.raises(IrisError) as error:
+        chains.check(path)
+    print(f"{path.name}: {error.value}")
+    assert str(error.value) == (f"{path}:5: cannot read 'R2 wire_1 wire_2 {{rwire}}': '{{rwire}}' "
+                                f"is not a number")
+
+
+def test_resistor_of_zero_ohms_is_refused_as_a_short():
+    result = only("zero_ohm.sp")
+    assert str(result) == ("route_zero refused: node route_zero_2 holds R3 of 0 ohm, a short that "
+                           "no ladder can take")
+    assert result.kind == "zero resistor"
+
+
+@pytest.mark.parametrize("name", ["two_chains_accepted_first.sp", "two_chains_refused_first.sp"])
+def test_two_chains_in_one_file_one_accepted_and_one_refused(name):
+    results = {result.name: result for result in chains.check(CHAINS / name)}
+    print(f"{name}: " + "; ".join(str(result) for result in results.values()))
+    assert sorted(results) == ["route_a", "route_b"]
+    assert_chain(results["route_a"], 3, 100.0, 1e-15, "route_a_0", "route_a_3", "the gate of MNA")
+    assert str(results["route_b"]) == "route_b refused: node route_b_2 also holds the gate of MNT"
+    assert list(results) == (["route_a", "route_b"] if "accepted_first" in name
+                             else ["route_b", "route_a"])
+
+
+@pytest.mark.parametrize("text, value", [("100", 100.0), ("0.1k", 100.0), ("100ohm", 100.0),
+                                         ("1e2", 100.0), ("1f", 1e-15), ("0.001p", 1e-15),
+                                         ("1fF", 1e-15), ("2.5meg", 2.5e6), ("3MEG", 3e6),
+                                         ("4m", 4e-3), ("5u", 5e-6), ("6n", 6e-9), ("7g", 7e9),
+                                         ("8t", 8e12), (".5", 0.5), ("-1.5e-3k", -1.5)])
+def test_spice_suffixes(text, value):
+    print(f"{text} reads as {chains.spice_value(text)!r}")
+    assert chains.spice_value(text) == pytest.approx(value, rel=1e-12)
+
+
+def test_command_prints_a_line_a_net_and_returns_zero(capsys):
+    assert chains.command(CHAINS / "two_chains_accepted_first.sp", None) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines == ["route_a accepted: n 3, R 100 ohm, C 1 fF, head route_a_0, end route_a_3, "
+                     "sink the gate of MNA",
+                     "route_b refused: node route_b_2 also holds the gate of MNT"]
+    assert chains.command(CHAINS / "two_chains_accepted_first.sp", ["ROUTE_B"]) == 0
+    assert capsys.readouterr().out.splitlines() == lines[1:]
+    print("\n".join(lines))
+
+
+def test_command_fails_on_a_missing_file_or_net():
+    with pytest.raises(IrisError, match="netlist .*nowhere.sp not found"):
+        chains.command(CHAINS / "nowhere.sp", None)
+    with pytest.raises(IrisError, match="two_chains_accepted_first.sp: no net route_c"):
+        chains.command(CHAINS / "two_chains_accepted_first.sp", ["route_c"])
+    print("a missing file and a missing net both fail")
+
+
+def test_summary_counts_nets_by_outcome():
+    counts = chains.summary(CHAINS / "two_chains_refused_first.sp")
+    print(f"summary: {counts}")
+    assert counts == {"nets": 2, "accepted": 1, "refused": {"side branch": 1}}
