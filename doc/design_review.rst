@@ -25,11 +25,12 @@ Findings of the first review
      - high
      - The gate is judged per model, a missed model is left out of every boundary library and
        listed with its worst error, and two_term_moment and a chain column are reported.
-     - The gate of ``iris check study`` on the held-out slice at tt in ``make test``: lumped and
-       two_term on long routes miss at every claimed point (+26.0 % and +25.7 % at n = 100,
-       tau = 1e-15 s, 15 ps), and stand on the pending list, while two_term_moment passes
-       there (+0.39 %). The section of ``doc/report.md`` gives the chain column beside it. The
-       boundary libraries are not built yet: ``boundary:library``.
+     - The gate of ``iris check study`` on the slices in ``make test``: lumped and two_term on
+       long routes miss at every claimed point at tt, ff and ss (at tt +26.0 % and +25.7 % at
+       n = 100, tau = 1e-15 s, 15 ps), and stand on the pending list, while two_term_moment
+       passes there (+0.39 % at tt). The study section of ``doc/report.md`` gives the chain
+       column beside it and the rule at every alpha of the sweep. The boundary libraries are not
+       built yet: ``boundary:library``.
    * - O2
      - No held-out tau reaches the large regime, so two_node has no claimed point and its gate
        passes empty.
@@ -218,7 +219,11 @@ tables, and none of them comes from a run of this project.
      - high
      - A reduced slice at ff and ss (one pin a cell, n = 6 and 100, tau = 1e-15 and 3e-9 s, 15
        and 60 ps, both edges).
-     - Not built yet: ``study:corners``. The gate names the corners that it judged (tt).
+     - The slices of ``make study`` (96 points at ff and at ss beside the 648 at tt), and the
+       gate of ``iris check study``, which names the corners that it judged: tt, ff and ss. At
+       ff and ss, lumped and two_term on long routes miss at every claimed point (+26.5 % and
+       +25.6 % for lumped at n = 100, tau = 1e-15 s, 15 ps) and stand on the pending list
+       (``iris check study`` on the slices of ``make full`` at commit 5116ff8).
    * - R8
      - The resistive macro cannot fail, because its 0.2 fF segments put the whole value under
        the 0.05 fF floor.
@@ -250,9 +255,9 @@ tables, and not runs of this project, except where the last column names one.
      - high
      - The CI sample carries 160, 320 and 640 ps on the study and macro pins at every corner
        where they run.
-     - The ``ci`` and ``run`` samples at tt, on the seven sink pins. ff and ss come with
-       ``study:corners``. ``tests/test_loads.py`` holds the rule beyond the slowest record just
-       inside and past 0.1 %.
+     - The ``run`` sample at every corner on the seven sink pins, and the ``ci`` sample on
+       those pins at tt and on the six slice pins at ff and ss. ``tests/test_loads.py`` holds
+       the rule beyond the slowest record just inside and past 0.1 %.
    * - R10
      - The end-current check passed SDFLx1_ASAP7_75t_SL SI rising at ss (CLK=0 D=0 SE=0
        stored=1, 20 ps) at 0.30 % of its peak while its charge later grew by 16.9 %, and a bound
