@@ -10,6 +10,9 @@ from iris.regime import METHODS
 EDGES_PCT = (-30, -10, -3, -1, -0.3, 0.3, 1, 3, 10, 30, 100)
 CROSSING_EXTRA = ("under ten steps", "model never crosses", "direct did not cross")
 
+# The bins inside the gate's 3 % bound, shaded
+BAND = (EDGES_PCT.index(-3) + 1, EDGES_PCT.index(3))
+
 
 def bin_labels() -> list:
     labels = [f"< {EDGES_PCT[0]:g}"]
@@ -104,7 +107,7 @@ def draw_ceff(rows: list, corner: str, path: Path, source: str) -> Path:
             axis.bar(places, counts["claimed"], color="tab:blue", label="claimed at alpha = 10")
             axis.bar(places, counts["other"], bottom=counts["claimed"], color="tab:gray",
                      label="not claimed")
-            axis.axvspan(3.5, 7.5, color="tab:green", alpha=0.08)
+            axis.axvspan(BAND[0] - 0.5, BAND[1] + 0.5, color="tab:green", alpha=0.08)
             axis.tick_params(labelsize=6)
             if counts["no_value"]:
                 axis.text(0.98, 0.9, f"{counts['no_value']} without a value", ha="right",
@@ -120,7 +123,7 @@ def draw_ceff(rows: list, corner: str, path: Path, source: str) -> Path:
                     f" ({found['failed']} failed), {source}", fontsize=8)
     figure.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path, dpi=72)
+    figure.savefig(path, dpi=72, metadata={"Description": source})
     pyplot.close(figure)
     return path
 
@@ -143,9 +146,22 @@ def draw_crossing(rows: list, corner: str, path: Path, source: str) -> Path:
                     f"{found['points']} points ({found['failed']} failed), {source}", fontsize=8)
     figure.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path, dpi=72)
+    figure.savefig(path, dpi=72, metadata={"Description": source})
     pyplot.close(figure)
     return path
+
+
+def source_of(path: Path) -> str:
+    """The run and commit that a figure was drawn from, as its own metadata says."""
+    from PIL import Image, UnidentifiedImageError
+    try:
+        with Image.open(path) as image:
+            text = image.text.get("Description")
+    except (OSError, UnidentifiedImageError) as error:
+        raise IrisError(f"figure {path} is unreadable: {error}") from error
+    if not text:
+        raise IrisError(f"figure {path} names no run that drew it")
+    return text
 
 
 def draw_all(rows: list, corners: list, folder: Path, source: str, prefix: str) -> list:

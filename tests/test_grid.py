@@ -109,6 +109,7 @@ def test_histogram_of_two_methods_with_unequal_counts(lumped, two_term):
 def test_bins_on_their_edges():
     assert figures.bin_of(-31) == 0 and figures.bin_of(-30) == 1
     assert figures.bin_of(0.0) == 5 and figures.bin_of(101) == len(figures.EDGES_PCT)
+    assert [figures.bin_labels()[place] for place in figures.BAND] == ["-3 to -1", "1 to 3"]
     with pytest.raises(IrisError, match="nan"):
         figures.bin_of(float("nan"))
 
@@ -119,6 +120,10 @@ def test_figure_without_points_fails_naming_it(tmp_path):
     for path in paths:
         print(f"drew {path}, {path.stat().st_size} bytes")
         assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+        assert figures.source_of(path) == "test rows"
+    (tmp_path / "blank.png").write_bytes(b"\x89PNG\r\n\x1a\n")
+    with pytest.raises(IrisError, match="blank.png is unreadable"):
+        figures.source_of(tmp_path / "blank.png")
     with pytest.raises(IrisError, match="figure grid_ceff_ss.png has no points at ss"):
         figures.draw_ceff(rows, "ss", tmp_path / "grid_ceff_ss.png", "test rows")
     with pytest.raises(IrisError, match="figure grid_crossing_ff.png has no points at ff"):
