@@ -1,6 +1,7 @@
 """ASAP7 kit adapter"""
 
 import functools
+import gzip
 import os
 import re
 from dataclasses import dataclass
@@ -12,6 +13,7 @@ CORNER_CARDS = {"tt": "TT", "ff": "FF", "ss": "SS"}
 FLAVOURS = {"R": "RVT", "L": "LVT", "SL": "SLVT"}
 SUPPLIES = {"VDD", "VSS"}
 DEVICE_LETTER = "N"
+INVBUF_PREFIXES = ("INV", "BUF", "HB", "CKINV")
 
 
 @dataclass(frozen=True)
@@ -33,6 +35,17 @@ class Kit:
     def liberty(self, flavour: str, corner: str) -> Path:
         name = f"asap7sc7p5t_SEQ_{FLAVOURS[flavour]}_{corner_card(corner)}_nldm_220123.lib"
         return self.platform / "lib" / "NLDM" / name
+
+    def invbuf_liberty(self, flavour: str, corner: str) -> Path:
+        name = f"asap7sc7p5t_INVBUF_{FLAVOURS[flavour]}_{corner_card(corner)}_nldm_220122.lib.gz"
+        return self.platform / "lib" / "NLDM" / name
+
+    def cell_liberty(self, cell: str, corner: str) -> Path:
+        """The kit library that ships a cell: INVBUF for inverters and buffers, else SEQ."""
+        flavour = flavour_of(cell)
+        if cell.startswith(INVBUF_PREFIXES):
+            return self.invbuf_liberty(flavour, corner)
+        return self.liberty(flavour, corner)
 
     def lef(self, flavour: str) -> Path:
         return self.platform / "lef" / f"asap7sc7p5t_28_{flavour}_1x_220121a.lef"
@@ -275,9 +288,18 @@ def _parse_liberty(path: Path):
     if not path.is_file():
         raise IrisError(f"kit Liberty {path} not found")
     try:
+        if path.suffix == ".gz":
+            with gzip.open(path, "rt") as stream:
+                return parse_liberty(stream.read())
         return parse_liberty(path.read_text())
     except Exception as error:
         raise IrisError(f"kit Liberty {path} is unreadable: {error}") from error
+
+
+def cell_header(cell: str, corner: str, kit: Kit | None = None) -> dict:
+    """The header of the kit library that ships a cell."""
+    kit = kit or get_kit()
+    return parse_header(kit.cell_liberty(cell, corner))
 
 
 def read_header(corner: str, flavour: str = "R", kit: Kit | None = None) -> dict:
@@ -325,7 +347,7 @@ STORAGE_GROUPS = ("ff", "latch", "ff_bank", "latch_bank", "statetable")
 
 def _kit_cell_group(cell: str, corner: str, kit: Kit | None = None):
     kit = kit or get_kit()
-    path = kit.liberty(flavour_of(cell), corner)
+    path = kit.cell_liberty(cell, corner)
     library = _parse_liberty(path)
     groups = [group for group in library.get_groups("cell") if str(group.args[0]) == cell]
     if not groups:
@@ -351,6 +373,55 @@ def kit_pin_capacitance(cell: str, corner: str, kit: Kit | None = None) -> dict:
             entry[f"{edge}_range"] = tuple(float(value) for value in pin[f"{edge}_capacitance_range"])
         result[str(pin.args[0])] = entry
     return result
+
+
+ARC_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def kit_arc(cell: str, related: str, pin: str, timing_type: str, corner: str,
+            kit: Kit | None = None) -> dict:
+    """The kit's delay and slew tables of one arc: {table: (index_1, index_2, values)}."""
+    kit = kit or get_kit()
+    where = f"{kit.cell_liberty(cell, corner).name}: {cell} {related} to {pin}"
+    return arc_tables(_kit_cell_group(cell, corner, kit), related, pin, timing_type, where)
+
+
+def library_arc(path: Path, cell: str, related: str, pin: str, timing_type: str) -> dict:
+    """The delay and slew tables of one arc in any Liberty file."""
+    path = Path(path)
+
+    # read afresh, since a written library can change under the same name
+    library = _parse_liberty.__wrapped__(path)
+    groups = [group for group in library.get_groups("cell") if str(group.args[0]) == cell]
+    if not groups:
+        raise IrisError(f"cell {cell} not found in {path}")
+    return arc_tables(groups[0], related, pin, timing_type, f"{path}: {cell} {related} to {pin}")
+
+
+def arc_tables(cell_group, related: str, pin: str, timing_type: str, where: str) -> dict:
+    outputs = [group for group in cell_group.get_groups("pin") if str(group.args[0]) == pin]
+    if not outputs:
+        raise IrisError(f"{where}: the cell has no pin {pin}")
+    found = [timing for timing in outputs[0].get_groups("timing")
+             if str(timing["related_pin"]).strip('"') == related
+             and str(timing["timing_type"] or "combinational") == timing_type]
+    if len(found) != 1:
+        raise IrisError(f"{where}: {len(found)} {timing_type} arcs, not one")
+    tables = {}
+    for name in ARC_TABLES:
+        groups = found[0].get_groups(name)
+        if len(groups) != 1:
+            raise IrisError(f"{where}: no single {name} table")
+        try:
+            index_1 = [float(value) for value in groups[0].get_array("index_1")[0]]
+            index_2 = [float(value) for value in groups[0].get_array("index_2")[0]]
+            values = [[float(value) for value in row] for row in groups[0].get_array("values")]
+        except (TypeError, ValueError, IndexError, AttributeError) as error:
+            raise IrisError(f"{where}: the {name} table is garbled: {error}") from error
+        if len(values) != len(index_1) or any(len(row) != len(index_2) for row in values):
+            raise IrisError(f"{where}: the {name} table does not fit its indexes")
+        tables[name] = (index_1, index_2, values)
+    return tables
 
 
 def cell_area(cell: str, kit: Kit | None = None) -> float:

@@ -83,6 +83,8 @@ class CellSpec:
     internal: list = field(default_factory=list)
     attributes: dict = field(default_factory=dict)
     pin_attributes: dict = field(default_factory=dict)
+    library: str = "seq"
+    shunt: bool = True
 
 
 @dataclass
@@ -154,7 +156,8 @@ def load_cells(path: Path | None = None) -> dict:
                  "group": "a string", "group_state": "a list of strings",
                  "group_attributes": "a table of strings", "table": "a list of strings",
                  "internal": "a list of strings", "attributes": "a table of strings and booleans",
-                 "pin_attributes": "a table of pin tables of strings and booleans"}
+                 "pin_attributes": "a table of pin tables of strings and booleans",
+                 "library": "a string", "shunt": "true or false"}
     latch_keys = {"name": "a string", "open": "a string", "high": "a string", "low": "a string",
                   "forced": "a string"}
     try:
@@ -278,6 +281,14 @@ class Corner:
                    the_kit.model_card(name), the_kit.osdi)
 
 
+def solver_options(spec: CellSpec) -> str:
+    """The solver options, without the shunt to ground for a cell that the table says fails
+    with it."""
+    if spec.shunt:
+        return OPTIONS
+    return " ".join(word for word in OPTIONS.split() if not word.startswith("rshunt="))
+
+
 def build_deck(spec: CellSpec, netlist_path: Path, pin: str, corner: Corner,
                edges=EDGES, slews_ps=SLEWS_PS, copies=COPIES, require_devices: bool = True,
                only: dict | None = None, steps_per_ramp: int = STEPS_PER_RAMP,
@@ -339,8 +350,8 @@ def build_deck(spec: CellSpec, netlist_path: Path, pin: str, corner: Corner,
     final = {"index": len(points) + 1, "measures": [f"idc_{inst['name']}" for inst in instances]}
     text = TEMPLATES.get_template("pincap.sp").render(
         cell=spec.name, pin=pin, corner=corner.name, model_card=corner.model_card,
-        netlist=Path(netlist_path).resolve(), options=OPTIONS, temp=_number(corner.temp),
-        vdd=_number(corner.vdd), hold=f"{HOLD}F", held_subckt=held_text,
+        netlist=Path(netlist_path).resolve(), options=solver_options(spec),
+        temp=_number(corner.temp), vdd=_number(corner.vdd), hold=f"{HOLD}F", held_subckt=held_text,
         instances=instances, points=points, final=final, profile=profile,
         open_force=OPEN_FORCE, closed_force=CLOSED_FORCE)
     inputs = [path for path in (corner.osdi, corner.model_card, netlist_path) if path is not None]

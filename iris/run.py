@@ -56,6 +56,9 @@ class Point:
     analysis: str = "tran"
     may_stop: bool = False
 
+    # measure name -> (least, largest, what the measure shows), held on every read
+    bounds: dict = field(default_factory=dict)
+
 
 @dataclass
 class Deck:
@@ -271,6 +274,11 @@ def check_points(deck: Deck, points: dict, where: str) -> None:
                 raise RunError(f"{tag}: measure {name} is {value!r}, not a number")
             if not math.isfinite(value):
                 raise RunError(f"{tag}: measure {name} is {value}, not a finite number")
+            if name in point.bounds:
+                least, largest, what = point.bounds[name]
+                if not least <= value <= largest:
+                    raise RunError(f"{tag}: {what} ({name} is {value:.6g}, outside "
+                                   f"{least:.6g} to {largest:.6g})")
 
 
 # Cache

@@ -123,7 +123,9 @@ def test_project_tables_pass():
         print(f"sample {name}: {len(sample.cells)} cells at {sample.corners}")
     cells = pincap.load_cells()
     print(f"cell table: {', '.join(cells)}")
-    assert len(cells) == 6
+    assert [name for name, spec in cells.items() if spec.library == "seq"] == list(cells)[:6]
+    assert [name for name, spec in cells.items() if spec.library == "drivers"] == [
+        "BUFx2_ASAP7_75t_R"]
 
 
 def test_fault_in_another_sample_is_refused(tmp_path):

@@ -2,6 +2,7 @@ import pytest
 
 from iris import IrisError, kit, liberty, pincap
 from iris.checks import kitref, pins
+from iris.checks.common import seq_cells
 from conftest import write_records
 
 FLOP = "DFFHQNx2_ASAP7_75t_R"
@@ -126,7 +127,7 @@ def without_group(text, *headers):
 
 def every_cell_at(build, tmp_path, corner):
     """A library of every cell of the cell table at the kit's own values."""
-    cells = list(pincap.load_cells())
+    cells = seq_cells()
     for cell in cells:
         reference = kit.kit_pin_capacitance(cell, corner)
         write_records(build, cell, {pin: (entry["rise"], entry["fall"])

@@ -86,7 +86,8 @@ def test_samples(tmp_path):
     spec = pincap.cell_spec(FLOP)
     assert ci.plan(FLOP, "tt", spec) == {pin: {"slews": EVERY_SLEW, "held": True}
                                          for pin in ("CLK", "D")}
-    assert ci.plan(FLOP, "ss", spec) == {pin: {"slews": [20], "held": False} for pin in ("CLK", "D")}
+    assert ci.plan(FLOP, "ss", spec) == {"CLK": {"slews": EVERY_SLEW, "held": False},
+                                         "D": {"slews": [20], "held": False}}
     latch = ci.plan(LATCH, "tt", pincap.cell_spec(LATCH))
     assert latch["CLK"] == {"slews": [20], "held": False} and latch["D"]["slews"] == EVERY_SLEW
     run = pincap.load_sample("run")
@@ -95,7 +96,12 @@ def test_samples(tmp_path):
     for corner in run.corners:
         assert run.plan(scan.name, corner, scan)["D"] == {"slews": list(pincap.SLEWS_PS), "held": True}
 
-    # slow slews on the end-load pins at tt in both samples, and nowhere else
+    # slow slews on the end-load pins at every corner of run, and in ci at tt and on the slice
+    # pins (all but the flop's D) at ff and ss, and nowhere else
+    slice_pins = [pin for pin in END_LOAD_PINS if pin != f"{FLOP}/D"]
+    expected = {"ci": [("tt", pin) for pin in END_LOAD_PINS]
+                + [(corner, pin) for corner in ("ff", "ss") for pin in slice_pins],
+                "run": [(corner, pin) for corner in run.corners for pin in END_LOAD_PINS]}
     for sample in (ci, run):
         slow = []
         for cell in sample.cells:
@@ -106,7 +112,7 @@ def test_samples(tmp_path):
                         assert entry["slews"] == EVERY_SLEW
                         slow.append((corner, f"{cell}/{pin}"))
         print(f"sample {sample.name}: slow slews on {slow}")
-        assert sorted(slow) == sorted(("tt", pin) for pin in END_LOAD_PINS)
+        assert sorted(slow) == sorted(expected[sample.name])
 
     with pytest.raises(IrisError, match="sample 'nosample' is not in"):
         pincap.load_sample("nosample")

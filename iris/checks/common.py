@@ -64,9 +64,14 @@ def read_library(path: Path, header: bool = False):
 
 def missing_cells(path: str, library: dict, cells: list | None = None) -> list:
     """A line for each cell of the cell table, or of cells, that the library lacks."""
-    wanted = list(pincap.load_cells()) if cells is None else cells
+    wanted = seq_cells() if cells is None else cells
     return [f"library {path} lacks cell {cell} (inputs {', '.join(pincap.cell_spec(cell).inputs)})"
             for cell in wanted if cell not in library]
+
+
+def seq_cells() -> list:
+    """The cells of the cell table that the per-cell library holds."""
+    return [name for name, spec in pincap.load_cells().items() if spec.library == "seq"]
 
 
 def library_corner(path: str, header: dict) -> str:
