@@ -9,6 +9,7 @@ FULL_WORKERS ?= $(shell nproc)
 PENDING ?= signoff/pending
 CORNERS = tt ff ss
 LIBS = $(foreach corner,$(CORNERS),lib/iris_seq_$(corner).lib)
+DRIVERS = $(foreach corner,$(CORNERS),lib/iris_drivers_$(corner).lib)
 
 .PHONY: install run full release lib report figures study check-pins check-adapter checks unit sample signoff pending test benchmark benchmark-ladder benchmark-direct
 
@@ -18,9 +19,12 @@ $(VENV)/bin/python:
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet -e ".[test]"
 
-# main job: every slew and state of the six cells at every corner, and the committed libraries
+# main job: every slew and state of the six cells at every corner, the driver, the arc tables
+# and the committed libraries
 run: install
 	$(STAGE) pincap $(IRIS) pincap --sample run --workers $(WORKERS)
+	$(STAGE) drivers $(IRIS) pincap --sample drivers --workers $(WORKERS)
+	$(STAGE) arcs $(IRIS) arcs --workers $(WORKERS)
 	$(STAGE) liberty $(MAKE) --no-print-directory lib
 	$(STAGE) ladder $(IRIS) check ladder --workers $(WORKERS)
 	$(STAGE) study $(IRIS) study --slice --corner $(CORNERS) --workers $(WORKERS) --out slice
@@ -30,6 +34,8 @@ run: install
 # the figures and the report; a stopped build resumes from the cache
 full: install
 	$(STAGE) pincap $(IRIS) pincap --sample run --workers $(FULL_WORKERS)
+	$(STAGE) drivers $(IRIS) pincap --sample drivers --workers $(FULL_WORKERS)
+	$(STAGE) arcs $(IRIS) arcs --workers $(FULL_WORKERS)
 	$(STAGE) liberty $(MAKE) --no-print-directory lib
 	$(STAGE) ladder $(IRIS) check ladder --workers $(FULL_WORKERS)
 	$(STAGE) study $(IRIS) study --slice --corner $(CORNERS) --workers $(FULL_WORKERS) --out slice
@@ -46,7 +52,9 @@ release: install
 
 lib: install
 	for corner in $(CORNERS); do \
-	    $(IRIS) liberty --corner $$corner --out lib/iris_seq_$$corner.lib || exit 1; done
+	    $(IRIS) liberty --corner $$corner --out lib/iris_seq_$$corner.lib || exit 1; \
+	    $(IRIS) liberty --corner $$corner --kind drivers --out lib/iris_drivers_$$corner.lib \
+	        || exit 1; done
 
 report: install
 	$(IRIS) check ladder --workers $(WORKERS)
@@ -66,11 +74,16 @@ check-adapter: install
 unit: install
 	$(STAGE) unit $(PYTHON) -m pytest -q tests
 
-# CI sample: every state at 20 ps at every corner, rebuilt into build/lib for the rebuilt comparison
+# CI sample: every state at 20 ps at every corner, the driver and every arc table, rebuilt into
+# build/lib for the rebuilt comparison
 sample: install
 	$(STAGE) sample $(IRIS) pincap --sample ci --workers $(WORKERS)
+	$(STAGE) drivers $(IRIS) pincap --sample drivers --workers $(WORKERS)
+	$(STAGE) arcs $(IRIS) arcs --workers $(WORKERS)
 	$(STAGE) liberty sh -c 'for corner in $(CORNERS); do \
-	    $(IRIS) liberty --corner $$corner --out build/lib/iris_seq_$$corner.lib || exit 1; done'
+	    $(IRIS) liberty --corner $$corner --out build/lib/iris_seq_$$corner.lib || exit 1; \
+	    $(IRIS) liberty --corner $$corner --kind drivers \
+	        --out build/lib/iris_drivers_$$corner.lib || exit 1; done'
 
 # held-out slice of the study at tt and the reduced slices at ff and ss, with their histograms
 study: install
@@ -90,6 +103,7 @@ checks: install
 
 signoff:
 	$(STAGE) signoff signoff run signoff/iris_cells.toml
+	$(STAGE) signoff-drivers signoff run signoff/iris_drivers.toml
 
 pending:
 	@echo "=== signoff/pending"

@@ -12,6 +12,7 @@ from iris import ROOT, IrisError, kit, liberty, pincap, write_text
 from iris.run import Stopped
 
 DEFAULT_SAMPLE = "run"
+LIBRARY_SAMPLES = {"seq": DEFAULT_SAMPLE, "drivers": "drivers"}
 CORNERS = ("tt", "ff", "ss")
 
 
@@ -120,9 +121,28 @@ def _figures(args) -> int:
 
 def _liberty(args) -> int:
     command = f"iris liberty --corner {args.corner}"
-    cells = args.cells or pincap.load_sample(DEFAULT_SAMPLE).cells
-    path = liberty.write_library(cells, args.corner, Path(args.build), Path(args.out), command)
+    if args.kind == "drivers":
+        command += " --kind drivers"
+    cells = args.cells or pincap.load_sample(LIBRARY_SAMPLES[args.kind]).cells
+    path = liberty.write_library(cells, args.corner, Path(args.build), Path(args.out), command,
+                                 args.kind)
     print(f"liberty: wrote {path}")
+    return 0
+
+
+def _arcs(args) -> int:
+    from iris import arcs
+    started = time.monotonic()
+    say = lambda text: print(f"arcs: {text}", flush=True)
+    every = arcs.load_arcs()
+    chosen = [arcs.find_arc(name, every) for name in args.arcs] if args.arcs else every
+    corners = args.corner or list(CORNERS)
+    say(f"{', '.join(arc.name for arc in chosen)} at {' '.join(corners)}")
+    summary = arcs.characterise(chosen, corners, Path(args.build), args.workers, progress=say)
+    for (corner, cell), path in summary["written"].items():
+        print(f"{cell} {corner}: wrote {path}")
+    say(f"{summary['decks']} decks, {summary['points']} points, {summary['cached']} from cache, "
+        f"{time.monotonic() - started:.1f} s")
     return 0
 
 
@@ -160,6 +180,7 @@ def _report(args) -> int:
     text += _study_section(Path(args.build), commit)
     text += _grid_section(Path(args.build), Path(args.out).parent / "figures")
     text += _chains_section(commit)
+    text += _arcs_section(args.lib, args.drivers, commit)
     write_text(Path(args.out), text)
     print(f"report: kit median error {median:.2f} % over {len(rows)} pin edges, wrote {args.out}")
     return 0
@@ -311,6 +332,42 @@ def _grid_section(build: Path, folder: Path) -> str:
                                                    f"{row['corner']}, n = {row['n']}, tau = "
                                                    f"{row['tau']:g} s, {row['slew_ps']:g} ps"
                                                    for row in failed[:10]) or "none")
+
+
+def _arcs_section(seq_libs: list, driver_libs: list | None, commit: str) -> str:
+    """Each table of every arc in the arc table against the kit's, from the written libraries."""
+    from iris import arcs
+    if driver_libs is None:
+        driver_libs = [str(Path(path).with_name(Path(path).name.replace("iris_seq_", "iris_drivers_")))
+                       for path in seq_libs]
+    libraries = {}
+    for kind, paths in (("seq", seq_libs), ("drivers", driver_libs)):
+        for path in paths:
+            libraries[kind, library_corner_of(Path(path).name, kind)] = path
+    rows = []
+    for arc in arcs.load_arcs():
+        for corner in CORNERS:
+            if (arc.library, corner) not in libraries:
+                raise IrisError(f"no {arc.library} library at {corner} for {arc.name}; give it "
+                                f"with --lib or --drivers")
+            path = libraries[arc.library, corner]
+            ours = kit.library_arc(Path(path), arc.cell, arc.related, arc.pin, arc.timing_type)
+            theirs = kit.kit_arc(arc.cell, arc.related, arc.pin, arc.timing_type, corner)
+            for name, found in arcs.kit_errors(ours, theirs).items():
+                rows.append(f"| {corner} | {arc.cell} {arc.related} to {arc.pin} | {name} "
+                            f"| {found['points']} | {found['median_pct']:.2f} "
+                            f"| {found['worst_pct']:+.2f} | {found['at'][0]:g} ps, "
+                            f"{found['at'][1]:g} fF |")
+    return ARCS_TEMPLATE.format(commit=commit, rows="\n".join(rows),
+                                libs=" ".join(seq_libs), drivers=" ".join(driver_libs))
+
+
+def library_corner_of(name: str, kind: str) -> str:
+    stem = name.removesuffix(".lib")
+    prefix = f"iris_{kind}_"
+    if not stem.startswith(prefix) or stem[len(prefix):] not in CORNERS:
+        raise IrisError(f"library {name} is not named {prefix}CORNER.lib")
+    return stem[len(prefix):]
 
 
 def _chains_section(commit: str) -> str:
@@ -484,6 +541,26 @@ Under the chain column, the same rule on n(n + 1)tau/2:
 
 {sweep_header}
 {sweep_chain}
+"""
+
+
+ARCS_TEMPLATE = """
+## Delay and slew tables against the kit
+
+Every table of the arc table (BUFx2_ASAP7_75t_R A to Y in the driver library, and
+DFFHQNx2_ASAP7_75t_R CLK to QN in the per-cell library) was read back from the written
+libraries and compared with the kit's table of the same arc at the same corner, at every grid
+point of the kit's table. The error is the project's value over the kit's, less one. Where the
+project's grid holds more points than the kit's, its value is read at the kit's point by
+bilinear interpolation, and no point lies outside the project's grid. The kit's tables come
+from its own driver waveform and extracted views, so these figures are a reference and are
+gated only by the median bound of 25 % that `signoff` holds for plain netlists. They were made
+by `make report` (which runs `iris report --lib {libs}` and reads {drivers}) at commit
+{commit}.
+
+| Corner | Arc | Table | Points | Median error (%) | Worst error (%) | At |
+|---|---|---|---|---|---|---|
+{rows}
 """
 
 
@@ -666,13 +743,23 @@ def main(argv=None) -> int:
     sub.add_argument("--build", default=str(ROOT / "build"))
     sub.set_defaults(run=_figures, cells=None)
 
-    sub = commands.add_parser("liberty", help="write the per-cell library")
+    sub = commands.add_parser("liberty", help="write the per-cell or the driver library")
     common(sub)
+    sub.add_argument("--kind", default="seq", choices=sorted(LIBRARY_SAMPLES))
     sub.add_argument("--out", required=True)
     sub.set_defaults(run=_liberty)
 
+    sub = commands.add_parser("arcs", help="measure the delay and slew tables of the arc table")
+    sub.add_argument("--arcs", nargs="+", help="CELL/RELATED/PIN of each arc")
+    sub.add_argument("--corner", nargs="+", choices=sorted(kit.CORNER_CARDS))
+    sub.add_argument("--build", default=str(ROOT / "build"))
+    sub.add_argument("--workers", type=int, default=2)
+    sub.set_defaults(run=_arcs, cells=None)
+
     sub = commands.add_parser("report", help="write the pin capacitance report")
     common(sub, lib=True, corner=False)
+    sub.add_argument("--drivers", nargs="+",
+                     help="the driver libraries (default: iris_drivers_CORNER.lib beside each --lib)")
     sub.add_argument("--out", default=str(ROOT / "doc" / "report.md"))
     sub.set_defaults(run=_report)
 

@@ -32,7 +32,7 @@ def _capacitance(value: float) -> str:
     return f"{value:.6f}"
 
 
-def cell_entry(spec: pincap.CellSpec, values: dict, area: float) -> dict:
+def cell_entry(spec: pincap.CellSpec, values: dict, area: float, timings: dict | None = None) -> dict:
     inputs = []
     for pin in spec.inputs:
         if pin not in values:
@@ -52,7 +52,12 @@ def cell_entry(spec: pincap.CellSpec, values: dict, area: float) -> dict:
     for name, function in spec.outputs.items():
         kind, text = ("function", function) if isinstance(function, str) else _one_function(spec, name, function)
         outputs.append({"name": name, "kind": kind, "function": text,
-                        "attributes": _bare_attributes(spec, spec.pin_attributes.get(name, {}))})
+                        "attributes": _bare_attributes(spec, spec.pin_attributes.get(name, {})),
+                        "timings": (timings or {}).get(name, [])})
+    if spec.library == "drivers" and spec.group is None:
+        return {"name": spec.name, "area": f"{area:g}",
+                "attributes": _bare_attributes(spec, spec.attributes), "inputs": inputs,
+                "outputs": outputs, "internal": spec.internal, "group": None}
     if spec.group not in GROUPS:
         raise IrisError(f"{spec.name}: storage group '{spec.group}' is not one of {', '.join(GROUPS)}")
     if spec.group == "statetable":
@@ -90,6 +95,38 @@ def _bare_attributes(spec: pincap.CellSpec, attributes: dict) -> list:
     return pairs
 
 
+def _row(values: list) -> str:
+    return ", ".join(f"{value:.6g}" for value in values)
+
+
+def timing_entry(arc, entry: dict) -> dict:
+    """One timing group of an arc's four tables, in ps over input slew and load."""
+    index_1, index_2 = _row(entry["slews_ps"]), _row(entry["loads_ff"])
+    template = f"delay_template_{len(entry['slews_ps'])}x{len(entry['loads_ff'])}"
+    tables = []
+    for name in kit.ARC_TABLES:
+        rows = entry["tables"][name]
+        if not all(value > 0 for row in rows for value in row):
+            raise IrisError(f"{arc.name}: {name} holds a value that is not above 0")
+        tables.append({"name": name, "template": template, "index_1": index_1,
+                       "index_2": index_2, "rows": [_row(row) for row in rows]})
+    return {"related": arc.related, "timing_type": arc.timing_type,
+            "timing_sense": arc.timing_sense, "tables": tables}
+
+
+def templates_of(cells: list) -> list:
+    """A table template for each grid size, with the indexes of its first table."""
+    found = {}
+    for cell in cells:
+        for pin in cell["outputs"]:
+            for timing in pin["timings"]:
+                table = timing["tables"][0]
+                found.setdefault(table["template"], {"name": table["template"],
+                                                     "index_1": table["index_1"],
+                                                     "index_2": table["index_2"]})
+    return list(found.values())
+
+
 def render(library: str, header: dict, cells: list, command: str) -> str:
     attributes, default_conditions = [], None
     for name, value in header["attributes"]:
@@ -103,26 +140,37 @@ def render(library: str, header: dict, cells: list, command: str) -> str:
               f"with the header of the kit's {Path(header['path']).name}. Do not edit.")
     return pincap.TEMPLATES.get_template("cells.lib").render(
         banner=banner, library=library, attributes=attributes, conditions=conditions,
-        default_conditions=default_conditions, cells=cells)
+        default_conditions=default_conditions, cells=cells, templates=templates_of(cells))
 
 
-def write_library(cells: list, corner: str, build: Path, out: Path, command: str) -> Path:
+def write_library(cells: list, corner: str, build: Path, out: Path, command: str,
+                  kind: str = "seq") -> Path:
     """Write one corner's library from measured records; nothing is written on any error."""
+    from iris import arcs
     specs = pincap.load_cells()
+    every_arc = arcs.load_arcs()
     entries, header = [], None
     for cell in pincap.unique_cells(cells):
         if cell not in specs:
             raise IrisError(f"cell {cell} is not in the project's cell table")
-        cell_header = kit.read_header(corner, kit.flavour_of(cell))
+        if specs[cell].library != kind:
+            raise IrisError(f"cell {cell} belongs to the {specs[cell].library} library, not to "
+                            f"the {kind} library")
+        cell_header = kit.cell_header(cell, corner)
         if header is None:
             header = cell_header
         elif cell_header["attributes"] != header["attributes"]:
             raise IrisError(f"{cell}: the kit's header at {corner} differs between flavours")
         values = pincap.liberty_values(pincap.read_records(build, corner, cell))
-        entries.append(cell_entry(specs[cell], values, kit.cell_area(cell)))
+        timings = {}
+        for arc in every_arc:
+            if arc.cell == cell:
+                entry = arcs.read_tables(build, corner, arc)
+                timings.setdefault(arc.pin, []).append(timing_entry(arc, entry))
+        entries.append(cell_entry(specs[cell], values, kit.cell_area(cell), timings))
     if not entries:
         raise IrisError("no cell to write")
-    text = render(f"iris_seq_{corner}", header, entries, command)
+    text = render(f"iris_{kind}_{corner}", header, entries, command)
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     return write_text(out, text)

@@ -6,7 +6,7 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 import pytest
 
-from iris import kit, pincap
+from iris import arcs, kit, pincap
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -47,4 +47,24 @@ def write_records(build, cell, values, corner="tt", plan=None):
             record.update(static_ff=total, miller_ff=0.0, **settled_parts("static_"))
         records.append(record)
     kit.write_netlist(cell, build / "netlists")
+    write_arc_records(build, cell, corner)
     return pincap.write_records(build, corner, cell, pincap.code_digest(), plan, records)
+
+
+def write_arc_records(build, cell, corner="tt", delay=lambda slew, load: 20 + slew / 4 + 3 * load):
+    """Sealed arc records of every arc of a cell in the arc table, on its grid, with delays
+    and slews from the given function."""
+    found = {}
+    for arc in arcs.load_arcs():
+        if arc.cell != cell:
+            continue
+        slews, loads = arcs.grid(arc, corner)
+        table = [[delay(slew, load) for load in loads] for slew in slews]
+        found[arc.name] = {"timing_type": arc.timing_type, "timing_sense": arc.timing_sense,
+                           "slews_ps": slews, "loads_ff": loads, "every": [],
+                           "tables": {name: table for name in kit.ARC_TABLES},
+                           "states": {edge: [["only"] * len(loads)] * len(slews)
+                                      for edge in arcs.EDGES}}
+    if found:
+        kit.write_netlist(cell, build / "netlists")
+        arcs.write_records(build, corner, cell, found)

@@ -5,7 +5,13 @@ library ({{ library }}) {
 {% for key, value in entries %}    {{ key }} : {{ value }};
 {% endfor %}  }
 {% endfor %}{% if default_conditions %}  default_operating_conditions : {{ default_conditions }};
-{% endif %}
+{% endif %}{% for template in templates %}  lu_table_template ({{ template.name }}) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("{{ template.index_1 }}");
+    index_2 ("{{ template.index_2 }}");
+  }
+{% endfor %}
 {% for cell in cells %}  cell ({{ cell.name }}) {
     area : {{ cell.area }};
 {% for key, value in cell.attributes %}    {{ key }} : {{ value }};
@@ -35,13 +41,25 @@ library ({{ library }}) {
 {% endfor %}      {{ pin.kind }} : "{{ pin.function }}";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-    }
+{% for timing in pin.timings %}      timing () {
+        related_pin : "{{ timing.related }}";
+        timing_type : {{ timing.timing_type }};
+        timing_sense : {{ timing.timing_sense }};
+{% for table in timing.tables %}        {{ table.name }} ({{ table.template }}) {
+          index_1 ("{{ table.index_1 }}");
+          index_2 ("{{ table.index_2 }}");
+          values ( \
+{% for row in table.rows %}            "{{ row }}"{% if not loop.last %}, \{% else %} \{% endif %}
+{% endfor %}          );
+        }
+{% endfor %}      }
+{% endfor %}    }
 {% endfor %}{% for name in cell.internal %}    pin ({{ name }}) {
       direction : internal;
       internal_node : "{{ name }}";
     }
-{% endfor %}    {{ cell.group }} ({{ cell.state }}) {
+{% endfor %}{% if cell.group %}    {{ cell.group }} ({{ cell.state }}) {
 {% for key, value in cell.group_attributes %}      {{ key }} : {{ value }};
 {% endfor %}    }
-  }
+{% endif %}  }
 {% endfor %}}
