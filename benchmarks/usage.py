@@ -8,13 +8,14 @@ from iris import ROOT, IrisError
 from iris.run import read_usage
 
 
-def summary(rows: list) -> dict:
-    """CPU seconds and decks by kind, and the deck of the largest peak memory."""
+def summary(rows: list, depth: int = 1) -> dict:
+    """CPU seconds and decks by kind (the first depth parts of the deck's name), and the deck of
+    the largest peak memory."""
     kinds = {}
     for row in rows:
         if row["how"] != "ran":
             continue
-        kind = row["deck"].split("/")[0]
+        kind = "/".join(row["deck"].split("/")[:depth])
         entry = kinds.setdefault(kind, {"decks": 0, "cpu_s": 0.0, "wall_s": 0.0})
         entry["decks"] += 1
         entry["cpu_s"] += row["cpu_s"]
@@ -30,20 +31,21 @@ def summary(rows: list) -> dict:
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--build", default=str(ROOT / "build"))
+    parser.add_argument("--depth", type=int, default=1,
+                        help="parts of the deck name that make a kind (arc/tt/CELL is 3)")
     args = parser.parse_args(argv)
     try:
-        found = summary(read_usage(Path(args.build)))
+        found = summary(read_usage(Path(args.build)), args.depth)
     except (IrisError, OSError) as error:
         print(f"usage: {error}", file=sys.stderr)
         return 2
     total = 0.0
-    print("| Decks | Ran | CPU (h) | Worker time (h) |\n|---|---|---|---|")
+    print("| Decks | Ran | CPU (s) | Worker time (s) |\n|---|---|---|---|")
     for kind, entry in sorted(found["kinds"].items()):
         total += entry["cpu_s"]
-        print(f"| {kind} | {entry['decks']} | {entry['cpu_s'] / 3600:.2f} "
-              f"| {entry['wall_s'] / 3600:.2f} |")
+        print(f"| {kind} | {entry['decks']} | {entry['cpu_s']:.1f} | {entry['wall_s']:.1f} |")
     print(f"| all | {sum(entry['decks'] for entry in found['kinds'].values())} "
-          f"| {total / 3600:.2f} | {sum(e['wall_s'] for e in found['kinds'].values()) / 3600:.2f} |")
+          f"| {total:.1f} | {sum(e['wall_s'] for e in found['kinds'].values()):.1f} |")
     largest = found["largest"]
     print(f"largest peak memory: {largest['peak_kb']} kB in deck {largest['deck']} "
           f"({largest['cpu_s']:.1f} s of CPU)")
