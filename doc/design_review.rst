@@ -225,7 +225,9 @@ tables, and none of them comes from a run of this project.
      - medium
      - 2 fF segments of 100 kohm, the report shows two_node beside the head capacitor, BUFx2 is
        characterised down to the smallest written load, and short ENA is cut to 5 um.
-     - Not built yet: ``boundary:macros`` and ``cells:BUFx2_ASAP7_75t_R``.
+     - BUFx2_ASAP7_75t_R is characterised down to 0.36 fF at tt, ff and ss
+       (``lib/iris_drivers_CORNER.lib``, judged by ``signoff run signoff/iris_drivers.toml``).
+       Not built yet: ``boundary:macros``.
 
 Cases of the third review
 -------------------------

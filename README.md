@@ -1,7 +1,9 @@
 # iris-ladder
 
 iris-ladder measures the input pins of ASAP7 sequential cells in ngspice and writes the
-per-cell Liberty that macro integrators load, one library a corner (tt, ff and ss). It also
+per-cell Liberty that macro integrators load, one library a corner (tt, ff and ss), with the
+CLK to QN tables of DFFHQNx2_ASAP7_75t_R. It writes the driver library of BUFx2_ASAP7_75t_R,
+whose delay and slew tables the macros' design slew and timed path use. It also
 holds the uniform RC ladder that stands in front of each pin, with its exact admittance and the
 reduced load models of the RC long-chain paper, checked against ngspice. Later steps compare
 those models against full transistor-level runs of ladder and cell, and write the
@@ -39,8 +41,11 @@ make run
 ```
 
 It installs what it needs, measures the default sample on two workers, and writes
-`lib/iris_seq_tt.lib`, `lib/iris_seq_ff.lib`, `lib/iris_seq_ss.lib` and `doc/report.md`. The
-sample is every input of the six cells below at every corner, every slew and every state.
+`lib/iris_seq_tt.lib`, `lib/iris_seq_ff.lib`, `lib/iris_seq_ss.lib`, the driver libraries
+`lib/iris_drivers_tt.lib`, `lib/iris_drivers_ff.lib` and `lib/iris_drivers_ss.lib`, and
+`doc/report.md`. The sample is every input of the six cells below at every corner, every slew
+and every state. The driver's input A and the arc tables (see "Delay and slew tables") run after
+it.
 
 | Cell | Flavour | Inputs | Storage |
 |---|---|---|---|
@@ -103,9 +108,10 @@ starts again from the decks that were cached.
 | `build/cache/KEY.json` | one entry a deck that passed, with its measured values and their digest |
 | `build/cache/rejected/` | entries that failed their check on reading, kept for you to look at |
 | `build/pincap/CORNER/CELL.json` | the records of a cell at a corner, with the plan of slews and copies that made them |
+| `build/arcs/CORNER/CELL.json` | the delay and slew tables of a cell's arcs at a corner, with every side state's values |
 | `build/lib/` | the libraries that `make sample` rebuilds from the CI sample for the checks |
 | `build/signoff/` | the reports of `signoff run` |
-| `lib/` | the committed libraries, one a corner, written by `make run` |
+| `lib/` | the committed libraries, one per-cell and one driver library a corner, written by `make run` |
 | `doc/report.md` | the pin capacitance report, written by `make run` |
 
 ## Running iris yourself
@@ -117,8 +123,9 @@ Paths that you give it (`--out`, `--lib`, `--build`) are taken from your current
 | Command | What it does |
 |---|---|
 | `iris pincap [--sample run] [--corner C ...] [--cells CELL ...]` | measures every input of the sample's cells at its corners and writes their records |
-| `iris liberty --corner C [--cells CELL ...] --out LIB` | writes a per-cell library from the records of one corner |
-| `iris report --lib LIB ...` | writes `doc/report.md` from the libraries and the records |
+| `iris arcs [--arcs CELL/RELATED/PIN ...] [--corner C ...]` | measures the delay and slew tables of the arc table and writes their records |
+| `iris liberty --corner C [--kind drivers] [--cells CELL ...] --out LIB` | writes a per-cell library, or the driver library, from the records of one corner |
+| `iris report --lib LIB ... [--drivers LIB ...]` | writes `doc/report.md` from the libraries and the records (the driver libraries default to those beside each `--lib`) |
 | `iris check adapter [--cells CELL ...]` | compares each copied device with the kit's netlist |
 | `iris check kit --lib LIB ...` | compares libraries with the kit's NLDM pin capacitances |
 | `iris check pins --corner C --lib LIB` | compares a library with its records and measures one pin again |
@@ -157,14 +164,14 @@ run or a file that it cannot read or write. A run stopped by SIGTERM exits 143.
 | `make run` | measures the `run` sample and writes the three libraries and `doc/report.md` |
 | `make full` | the full build on every core: the `run` sample, the libraries, the ladder check, the slices, the design grid, the figures under `doc/figures/` and `doc/report.md` |
 | `make release` | refuses while `signoff/pending` holds a row, runs `make full`, and tags the version |
-| `make lib` | writes the three libraries again from the records in `build/` |
+| `make lib` | writes the three per-cell and the three driver libraries again from the records in `build/` |
 | `make report` | runs the ladder check and writes `doc/report.md` again from the committed libraries, the records and the ladder check |
 | `make unit` | runs the unit tests |
-| `make sample` | measures the `ci` sample into `build/` and writes the three libraries under `build/lib/` |
+| `make sample` | measures the `ci` and `drivers` samples and every arc table into `build/`, and writes the six libraries under `build/lib/` |
 | `make checks` | runs the ladder, adapter, kit, pin (each corner) and synthesis checks |
 | `make check-pins` | runs the pin check at each corner without its second ngspice run |
 | `make check-adapter` | runs the adapter check on every cell of the `run` sample |
-| `make signoff` | runs `signoff run signoff/iris_cells.toml` |
+| `make signoff` | runs `signoff run signoff/iris_cells.toml` and `signoff run signoff/iris_drivers.toml` |
 | `make test` | runs `unit`, `sample`, `study`, `checks` and `signoff` in that order |
 | `make pending` | prints `signoff/pending` |
 | `make benchmark` | runs `benchmarks/pincap.py` |
@@ -239,6 +246,66 @@ recorded as the ramp-window capacitance for the ladder models.
 The Liberty value of a pin and edge is its largest state at 20 ps, `capacitance` is the larger
 of rise and fall, and `rise_capacitance_range` and `fall_capacitance_range` run from the least
 to the largest state at 20 ps. `doc/report.md` keeps every state.
+
+## Delay and slew tables
+
+An arc table is measured by ngspice with an ideal ramp on the related input and a capacitor on
+the output. The ramp's full-rail time is the input slew times `slew_derate_from_library` over
+the span between the slew thresholds, so a 20 ps slew is a 25 ps ramp. The delay runs from the
+input's crossing of `input_threshold_pct_rise` (or `_fall`) to the output's first crossing of
+`output_threshold_pct_rise` (or `_fall`), and the slew is the time between the output's
+crossings of `slew_lower_threshold_pct_*` and `slew_upper_threshold_pct_*`, over the derate.
+Every threshold comes from the header of the kit library that ships the cell at that corner
+(50 % delay, 10 % to 90 % slew and a derate of 1 at tt, ff and ss), and a header that lacks one
+stops the run with the attribute named.
+
+A deck holds one cell, arc, corner, output edge, side state and input slew, with the loads as
+points, and runs through the same runner and cache as the pin decks. Each point runs its
+transient from zero to the end of the ramp plus 300 ps and 15 ps a fF of load. Its largest
+step is a 25th of the faster of the input ramp and the output's edge (taken as 5 ps and 4 ps a
+fF), between 0.1 ps and 1 ps. Before the related edge the output must lie within 10 % of VDD of
+its start rail, and at the end of the window within 2 % of VDD of its final rail. A point that
+misses either fails, naming the deck, the point's load and the rail, and nothing of its deck is
+cached. A quarter of that step moved no delay by more than 0.09 ps and no slew by more than
+0.07 ps on the driver at tt (5 to 320 ps, every load).
+
+| Arc | Library | Type | Sense | Slews (ps) | Loads (fF) |
+|---|---|---|---|---|---|
+| BUFx2_ASAP7_75t_R A to Y | `lib/iris_drivers_CORNER.lib` | combinational | positive_unate | 5, 10, 20, 40, 80, 160, 320 | 0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16 |
+| DFFHQNx2_ASAP7_75t_R CLK to QN | `lib/iris_seq_CORNER.lib` | rising_edge | non_unate | 5, 10, 20, 40, 80, 160, 320 | 1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16 |
+
+The grids are the kit's index grids of the same arc at each corner, read at run time, with the
+points of `iris/arcs.toml` added. The driver adds 0.36 and 0.72 fF below the kit's loads,
+because the boundary options write loads down to about 1.5 fF and a table read below its first
+load extrapolates. Only the indexes, the header, the area and the thresholds are read from the
+kit. Every table value comes from the project's own ngspice runs.
+
+A side state is a level of every other input, and for a flop the stored value, in which the
+related edge moves the output to the table's edge. Every side state is measured, and at each
+slew and load the table takes the delay of the slowest state and the slew of that same state.
+Equal delays go to the first state by label. The flop's stored value is set with `.ic` on its
+slave latch, whose high net carries IQNN, and its QN rises from D=0 stored=1 and falls from
+D=1 stored=0, one state an edge. D starts at the level that the flop holds, moves to its new
+level with a 20 ps slew, and its edge ends 200 ps before CLK starts to rise. Doubling that lead
+moves no delay or slew by 0.2 % (`pytest -s tests/test_arcs.py -k lead`). The flop still
+drifts by about 0.1 % a doubling from leakage, and with D held from the operating point QN
+falls 0.7 % sooner at ss.
+
+BUFx2_ASAP7_75t_R runs without the 1 pS shunt to ground (`shunt = false` in
+`iris/cells.toml`), because with it the buffer's operating point at ff fails in every ngspice
+method, and `signoff/iris_drivers.toml` gives `signoff` the same options. Its pin A is measured
+as the sequential pins are, every slew with held copies, by `iris pincap --sample drivers`, and
+the driver library holds A's `capacitance`, `rise_capacitance` and `fall_capacitance` with
+their ranges, Y's `function : "A"`, the area from the kit's LEF, the `pg_pin` groups and the
+header of the kit's INVBUF library of that corner.
+
+`signoff run signoff/iris_drivers.toml` judges the driver library at the three corners, and
+`signoff run signoff/iris_cells.toml` the CLK to QN tables with the per-cell libraries. Each
+re-simulates the tables on and between grid points and compares them with the kit's, and its
+`[[rebuilt]]` items hold the committed libraries to the ones that `make sample` rebuilds.
+`doc/report.md` gives the median and worst error of every table against the kit's at each
+corner. Where the project reads a table between its points, as the report does on a grid
+finer than the kit's, it interpolates bilinearly inside the grid and never extrapolates.
 
 ## The ladder and its load models
 
@@ -505,10 +572,11 @@ build, and requires the named check or command to fail there.
 
 | Path | Contents |
 |---|---|
-| `iris/` | the package: kit adapter, runner, pin capacitance, Liberty writer, ladder, load models, regime rule, study, figures, chain detector, command line |
+| `iris/` | the package: kit adapter, runner, pin capacitance, arc tables, Liberty writer, ladder, load models, regime rule, study, figures, chain detector, command line |
 | `iris/templates/` | SPICE deck and Liberty templates |
 | `iris/cells.toml` | the cells, their functions and their storage nets |
-| `iris/samples.toml` | the `run` and `ci` samples of pin capacitance |
+| `iris/arcs.toml` | the timing arcs, their extra grid points, moving side inputs and storage |
+| `iris/samples.toml` | the `run`, `ci` and `drivers` samples of pin capacitance |
 | `iris/checks/` | the project's own checks |
 | `lib/` | committed libraries, generated by `make run` and `make full` |
 | `sta/` | Tcl scripts that OpenSTA runs in the tests |

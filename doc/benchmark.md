@@ -237,3 +237,26 @@ The two forms agree on C_eff to five digits and on the end crossing within 1.1 p
 The one-transient form costs about 166 times the CPU and four times the memory, although it
 saves only the vectors that the deck reads. Halving the second transient's step moves the end
 crossing by 0.0015 %, under the 0.1 % that the study needs.
+
+## Delay and slew tables
+
+The table decks of both arcs at the three corners ran into an empty build folder, so no deck
+came from the cache, with `PYTHONPATH=. taskset -c 6,7 .venv/bin/python -m iris.cli arcs --build
+/tmp/arcx/bench --workers 2` at commit dbe2c97. The figures below were printed by
+`benchmarks/usage.py --build /tmp/arcx/bench --depth 3` from that build's usage log. CPU is the
+user and system time of each deck's ngspice. A `signoff run` shared the same two cores during
+the run, so the worker time, about twice the CPU, is not a figure of the decks alone.
+
+| Decks | Ran | CPU (s) |
+|---|---|---|
+| BUFx2_ASAP7_75t_R A to Y at tt (7 slews, 2 edges, 9 loads a deck) | 14 | 30.3 |
+| BUFx2_ASAP7_75t_R A to Y at ff | 14 | 37.6 |
+| BUFx2_ASAP7_75t_R A to Y at ss | 14 | 24.7 |
+| DFFHQNx2_ASAP7_75t_R CLK to QN at tt (7 slews, 2 edges, 7 loads a deck) | 14 | 67.4 |
+| DFFHQNx2_ASAP7_75t_R CLK to QN at ff | 14 | 65.7 |
+| DFFHQNx2_ASAP7_75t_R CLK to QN at ss | 14 | 67.7 |
+| all | 84 | 293.3 |
+
+The largest peak memory was 42,808 kB, in the buffer's rising deck at 5 ps and tt. The whole
+command took 281.6 s on its two workers, and it is the `arcs` stage of `make sample`, which CI
+runs.
