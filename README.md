@@ -266,8 +266,7 @@ step is a 25th of the faster of the input ramp and the output's edge (taken as 5
 fF), between 0.1 ps and 1 ps. Before the related edge the output must lie within 10 % of VDD of
 its start rail, and at the end of the window within 2 % of VDD of its final rail. A point that
 misses either fails, naming the deck, the point's load and the rail, and nothing of its deck is
-cached. A quarter of that step moved no delay by more than 0.09 ps and no slew by more than
-0.07 ps on the driver at tt (5 to 320 ps, every load).
+cached.
 
 | Arc | Library | Type | Sense | Slews (ps) | Loads (fF) |
 |---|---|---|---|---|---|
