@@ -297,12 +297,21 @@ def _grid_section(build: Path, folder: Path) -> str:
     commit = study.read_commit(build, "grid")
     bound_pct, bound_ff = gate.bounds()
     failed = [row for row in rows if "failed" in row]
+
+    # one line a failed deck, with what ngspice said
+    decks = {}
+    for row in failed:
+        key = (row["corner"], row["cell"], row["pin"], row["edge"], row["n"], row["tau"])
+        said = row["failed"].rsplit("ngspice reported ", 1)[-1]
+        ladder = f"{row['ladder']} um" if row.get("ladder") else f"tau = {row['tau']:g} s"
+        decks.setdefault(key, f"| {row['corner']} | {row['cell']} {row['pin']} {row['edge']} "
+                              f"| {row['n']} | {ladder.replace('/', ' ')} | {said} |")
     lines, corners = [], [corner for corner in CORNERS if any(row["corner"] == corner
                                                                for row in rows)]
     for corner in corners:
         chosen = [row for row in rows if row["corner"] == corner and "failed" not in row]
         for method in regime_methods():
-            errors, claimed, missed, unvalued = [], 0, 0, 0
+            errors, claimed, missed, unvalued = [], [], 0, 0
             for row in chosen:
                 entry = row["methods"][method]
                 if entry["c_eff_ff"] is None:
@@ -310,13 +319,13 @@ def _grid_section(build: Path, folder: Path) -> str:
                     continue
                 errors.append(entry["error_pct"])
                 if entry["claimed"]:
-                    claimed += 1
+                    claimed.append(entry["error_pct"])
                     missed += (abs(entry["c_eff_ff"] - row["direct_ff"])
                                > max(bound_pct / 100 * row["direct_ff"], bound_ff))
             median = statistics.median(abs(value) for value in errors) if errors else float("nan")
-            worst = max(errors, key=abs) if errors else float("nan")
-            lines.append(f"| {corner} | {method} | {len(errors)} | {unvalued} | {claimed} "
-                         f"| {missed} | {median:.2f} | {worst:+.2f} |")
+            worst = f"{max(claimed, key=abs):+.2f}" if claimed else "none claimed"
+            lines.append(f"| {corner} | {method} | {len(errors)} | {unvalued} | {len(claimed)} "
+                         f"| {missed} | {median:.2f} | {worst} |")
     pictures = []
     for corner in corners:
         for kind, title in (("ceff", "C_eff error per method and n"),
@@ -330,10 +339,7 @@ def _grid_section(build: Path, folder: Path) -> str:
                                 corners=", ".join(corners), bound_pct=bound_pct,
                                 bound_ff=bound_ff, table="\n".join(lines),
                                 figures="\n\n".join(pictures),
-                                failures=", ".join(f"{row['cell']}/{row['pin']} {row['edge']} at "
-                                                   f"{row['corner']}, n = {row['n']}, tau = "
-                                                   f"{row['tau']:g} s, {row['slew_ps']:g} ps"
-                                                   for row in failed[:10]) or "none")
+                                decks=len(decks), failures="\n".join(decks.values()) or NO_FAILURE)
 
 
 def _arcs_section(seq_libs: list, driver_libs: list | None, commit: str) -> str:
@@ -580,6 +586,9 @@ so most are refused, each by the node and element that broke the chain. These co
 """
 
 
+NO_FAILURE = "| none | | | | |"
+
+
 GRID_MISSING = """
 ## Design grid
 
@@ -598,14 +607,23 @@ chose no constant and is not gated. It was run by `make full` (which runs `iris 
 at commit {commit}. The PNG files under `doc/figures/` are generated from its results by
 `iris figures --name grid`, and each names below the run and the commit that drew it.
 
-{failed} points failed and have no value (the first of them: {failures}). A method without a
-value is one whose end slew lies beyond the records where its C_eff is sensitive to the end load.
-The error is the model's C_eff less the direct run's, over the direct run. A claimed point misses
-where that error exceeds {bound_pct:g} % or {bound_ff:g} fF, whichever is larger.
+The error is the model's C_eff less the direct run's, over the direct run. A claimed point
+misses where that error exceeds {bound_pct:g} % or {bound_ff:g} fF, whichever is larger. The
+median is taken over every point with a value, claimed or not, and the worst over the claimed
+points. A method without a value at a point is one whose end slew lies past the pin's slowest
+record where its C_eff is sensitive to the end load. Only the seven sink pins of the slices and
+macros carry records up to 640 ps, so on long routes the other pins' exact end slews pass their
+slowest record of 80 ps.
 
-| Corner | Method | Points with a value | Without a value | Claimed | Missed | Median error magnitude (%) | Largest error (%) |
+| Corner | Method | Points with a value | Without a value | Claimed | Missed | Median error magnitude (%) | Worst claimed error (%) |
 |---|---|---|---|---|---|---|---|
 {table}
+
+{failed} points of {decks} decks failed in ngspice and have no value.
+
+| Corner | Sink | n | Ladder | ngspice |
+|---|---|---|---|---|
+{failures}
 
 {figures}
 """

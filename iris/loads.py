@@ -17,6 +17,7 @@ END_SLEW_AGREEMENT = 0.005
 # Past the slowest record the end load is held there only while doubling or halving it moves
 # C_eff by less than this share; nothing is extrapolated
 END_LOAD_SENSITIVITY = 0.001
+RECORD_SLACK = 1e-9
 
 
 class LoadError(IrisError):
@@ -281,6 +282,11 @@ def read_end_load(end_load, slew_ps: float, bare: Ladder, t_w: float) -> float:
     if not isinstance(end_load, EndLoad):
         return end_load.at(slew_ps)
     fastest, slowest = end_load.slews_ps[0], end_load.slews_ps[-1]
+
+    # a head slew of 80 ps comes out a rounding step past 80, so the ends take a little slack
+    for end in (fastest, slowest):
+        if math.isfinite(slew_ps) and abs(slew_ps / end - 1) <= RECORD_SLACK:
+            slew_ps = end
     if not math.isfinite(slew_ps) or fastest <= slew_ps <= slowest:
         return end_load.at(slew_ps)
 

@@ -514,3 +514,21 @@ def test_estimate_refuses_an_end_load_read_outside_its_records():
                 f"80 ps, where doubling or halving the load moves C_eff by 7.747 %")):
             estimate(method, 6, 100.0, C, 200e-12, narrow)
         print(f"{method} refused a 160 ps head slew")
+
+
+def test_end_load_a_rounding_step_past_either_end_reads_that_record():
+    # a 100 ps ramp read at 10 to 90 % gives a head slew a rounding step past 80 ps
+    records = EndLoad(f"{CELL}/CLK rise D=1", (5.0, 20.0, 80.0), (0.5e-15, 0.6e-15, 0.7e-15))
+    sensitive = Ladder(24, 10.0, C)
+    head = 100e-12 * (0.9 - 0.1) * 1e12
+    print(f"head slew of a 100 ps ramp: {head!r} ps")
+    for slew, value in ((80.0 * (1 + 1e-10), 0.7e-15), (80.0 * (1 - 1e-10), 0.7e-15),
+                        (5.0 * (1 - 1e-10), 0.5e-15), (head, 0.7e-15)):
+        assert read_end_load(records, slew, sensitive, 100e-12) == value
+
+    # a share past the slack is past the records again, in both directions
+    assert end_load_sensitivity(sensitive, 0.7e-15, 100e-12) > END_LOAD_SENSITIVITY
+    with pytest.raises(LoadError, match="lies past its slowest record of 80 ps"):
+        read_end_load(records, 80.0 * (1 + 1e-8), sensitive, 100e-12)
+    with pytest.raises(LoadError, match="lies below its fastest record of 5 ps"):
+        read_end_load(records, 5.0 * (1 - 1e-8), sensitive, 100e-12)
