@@ -28,14 +28,28 @@ def summary(rows: list, depth: int = 1) -> dict:
             "set_aside": sum(1 for row in rows if row["how"] == "set aside")}
 
 
+def last_runs(rows: list) -> list:
+    """The last run of each deck, so that a deck run again after its entry went stale counts
+    once."""
+    last = {}
+    for row in rows:
+        if row["how"] == "ran":
+            last.pop(row["deck"], None)
+            last[row["deck"]] = row
+    return list(last.values()) + [row for row in rows if row["how"] != "ran"]
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--build", default=str(ROOT / "build"))
     parser.add_argument("--depth", type=int, default=1,
                         help="parts of the deck name that make a kind (arc/tt/CELL is 3)")
+    parser.add_argument("--every", action="store_true",
+                        help="count every run of a deck, not only its last")
     args = parser.parse_args(argv)
     try:
-        found = summary(read_usage(Path(args.build)), args.depth)
+        rows = read_usage(Path(args.build))
+        found = summary(rows if args.every else last_runs(rows), args.depth)
     except (IrisError, OSError) as error:
         print(f"usage: {error}", file=sys.stderr)
         return 2

@@ -133,7 +133,11 @@ Findings of the first review
      - ``make release`` takes about 19 hours.
      - medium
      - With B1 and B2 about 8 CPU hours, and the release prints its deck and point counts first.
-     - Not built yet: the design grid.
+     - ``make full``, whose grid printed 8568 decks, 34,272 points and 7.81 CPU hours before it
+       started, and took 10.82 CPU hours (6297 s on eight workers) at commit e02bd34, with 1.12
+       for the pin stage. The scan flop behind 1.5 Mohm segments took 7.09 of them (the full
+       build section of ``doc/benchmark.md``). ``make release`` refuses first while the pending
+       list holds a row (``tests/test_grid.py``).
 
 Cases of the second review
 --------------------------
@@ -501,3 +505,49 @@ patched copy.
      - low
      - The key names each input by its place in the deck's input list and digests its bytes.
      - ``tests/test_run.py::test_key_does_not_depend_on_where_the_clone_lies``.
+
+Cases found by the full build
+-----------------------------
+
+The first runs of ``make full`` and of the ``run`` sample with slow slews at every corner found
+the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - A grid deck failed whole where one head transient ended a rounding step short of the
+       ramp's end, on its node-swing measure ("find(AT) : out of interval"), in 323 of the first
+       635 decks.
+     - high
+     - Each node's swing is read at the head transient's last time point.
+     - ``tests/test_grid.py::test_garbled_cache_entry_in_a_resumed_grid_is_run_again``, which
+       runs 20 and 80 ps and fails on the old deck, where all 28 of its points failed.
+   * - F2
+     - A 100 ps ramp has a head slew of 80.00000000000001 ps, so lumped, two_term and
+       two_term_moment read the 80 ps record as past the slowest one and had no value on the
+       pins whose records end there.
+     - medium
+     - A slew within a relative 1e-9 of either end of a pin's records reads that record.
+     - ``tests/test_loads.py::test_end_load_a_rounding_step_past_either_end_reads_that_record``.
+   * - F3
+     - With 160 to 640 ps on every pin at every corner, SDFLx1_ASAP7_75t_SL CLK rising at ff at
+       640 ps (D=0 SE=1 SI=1 stored=0) stopped with "timestep too small" at 440 ps.
+     - low
+     - The ``run`` sample carries the slow slews on the seven sink pins only, as the fit set of
+       the plan does, so on long routes the grid has no admittance value for the other pins
+       where the end load matters. The failing point was not mended.
+     - The grid section of ``doc/report.md`` counts the values left out.
+   * - F4
+     - Four grid decks fail in ngspice (gmin stepping at DFFASRHQNx1_ASAP7_75t_R SETN falling at
+       ff, a timestep too small at DLLx1_ASAP7_75t_R D rising at ss, a singular matrix at
+       SDFLx1_ASAP7_75t_SL CLK rising at ss).
+     - low
+     - Not mended. Their 16 points have no value and are listed by deck.
+     - ``study:grid_decks`` on the pending list, and the grid section of ``doc/report.md``.

@@ -260,3 +260,28 @@ the run, so the worker time, about twice the CPU, is not a figure of the decks a
 The largest peak memory was 42,808 kB, in the buffer's rising deck at 5 ps and tt. The whole
 command took 281.6 s on its two workers, and it is the `arcs` stage of `make sample`, which CI
 runs.
+
+## Full build
+
+`make full FULL_WORKERS=8` ran once at commit e02bd34, on the eight cores of the machine. Its
+pin stage took every deck from the cache of `iris pincap --sample run --workers 5`, run a few
+minutes before with the same measuring code (the README's first run), and its slices and design
+grid ran in full. Two CI runs of `.ci/run` shared two of the cores during the last hour of the
+grid, so the wall times below are longer than on an idle machine. The CPU and memory come from
+`build/usage.jsonl`, one line a deck as it ran, read by `.venv/bin/python benchmarks/usage.py
+--depth 2` (the last run of each deck).
+
+| Stage | Decks | Points | CPU (h) | Wall time |
+|---|---|---|---|---|
+| pin capacitance, `run` sample | 1848 | 8473 | 1.12 | 758.5 s on five workers, in the earlier run |
+| slices at tt, ff and ss | 312 | 840 | 0.17 | 114 s on eight workers |
+| design grid | 8568, of which 4 failed in ngspice | 34,272 | 10.82 | 6297 s on eight workers |
+
+Before it started, the grid printed `8568 decks, 34272 points, estimated 7.81 CPU hours (0.98 h
+on 8 workers)`. The estimate counts the nodes of ladder and cell in each point, at 0.010 s a
+node from the tt slice in CI, and it missed the scan flop. SDFLx1_ASAP7_75t_SL took 7.09 of the
+10.82 CPU hours. Behind 1.5 Mohm segments (tau = 3e-9 s at n = 64 and 128) its input edge lasts
+microseconds, and ngspice takes very small steps while the SLVT latches switch on it. The
+largest deck, SDFLx1_ASAP7_75t_SL SI rising at tt with n = 128 and tau = 3e-9 s, took 2675 s of
+CPU and a peak of 615 MB (the largest resident set of an ngspice in its worker, from
+`getrusage`). By corner, the grid took 4.45 CPU hours at tt, 4.22 at ff and 2.14 at ss.
