@@ -603,14 +603,15 @@ GRID_TEMPLATE = """
 The design grid holds every input of the six cells on ladders of n = 4, 8, 16, 32, 64 and 128
 segments (segment time constants of 1e-17 to 3e-9 s, and M2 and M3 routes of 20, 50, 100 and
 200 um), at slews of 10, 20, 40 and 80 ps, both edges and {corners}, {points} points in all. It
-chose no constant and is not gated. It was run by `make full` (which runs `iris study --grid`)
-at commit {commit}. The PNG files under `doc/figures/` are generated from its results by
-`iris figures --name grid`, and each names below the run and the commit that drew it.
+chose no constant and is not gated. Its results were written by `make full` (which runs
+`iris study --grid`) at commit {commit}, which takes every direct run that an earlier build made
+of the same deck from the cache. The PNG files under `doc/figures/` are generated from these
+results by `iris figures --name grid`, and each names below the run and the commit that drew it.
 
 The error is the model's C_eff less the direct run's, over the direct run. A claimed point
 misses where that error exceeds {bound_pct:g} % or {bound_ff:g} fF, whichever is larger. The
-median is taken over every point with a value, claimed or not, and the worst over the claimed
-points. A method without a value at a point is one whose end slew lies past the pin's slowest
+median is taken over every point with a value, claimed or not, and the worst over the
+claimed points. A method without a value at a point is one whose end slew lies past the pin's slowest
 record where its C_eff is sensitive to the end load. Only the seven sink pins of the slices and
 macros carry records up to 640 ps, so on long routes the other pins' exact end slews pass their
 slowest record of 80 ps.
