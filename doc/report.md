@@ -8,7 +8,7 @@ The median error of the per-cell libraries against the kit's shipped NLDM pin ca
 1.09 % over 102 pin edges, every cell, pin, edge and corner taken together. The limit
 is 25 % for plain netlists, and it gates `rise_capacitance` and `fall_capacitance` only.
 These figures were made by `make report` (which runs `iris report --lib lib/iris_seq_tt.lib lib/iris_seq_ff.lib lib/iris_seq_ss.lib`) at commit
-e98c772, with uncommitted changes in 2 files.
+d8adc68.
 
 | Corner | Median error (%) | Pin edges |
 |---|---|---|
@@ -138,13 +138,13 @@ static current carried and that was taken out of it.
 | Corner | 200 ps | 400 ps | 800 ps | 1600 ps | 3200 ps | Unsettled at 3200 ps | Unsettled points |
 |---|---|---|---|---|---|---|---|
 | tt | 1906 | 4 | 20 | 0 | 2 | 48 | ICGx3_ASAP7_75t_L/ENA rise CLK=0 SE=1 at 10 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=0 SE=1 at 20 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=0 SE=1 at 40 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=0 SE=1 at 320 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=0 SE=1 at 640 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=1 SE=1 stored=0 at 5 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=1 SE=1 stored=0 at 10 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=1 SE=1 stored=0 at 20 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=1 SE=1 stored=0 at 40 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=1 SE=1 stored=0 at 80 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=1 SE=1 stored=0 at 160 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=1 SE=1 stored=0 at 320 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=1 SE=1 stored=0 at 640 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=1 SE=1 stored=1 at 5 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=1 SE=1 stored=1 at 10 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=1 SE=1 stored=1 at 20 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=1 SE=1 stored=1 at 40 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=1 SE=1 stored=1 at 80 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=1 SE=1 stored=1 at 160 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=1 SE=1 stored=1 at 320 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=1 SE=1 stored=1 at 640 ps, SDFLx1_ASAP7_75t_SL/D rise CLK=0 SE=1 SI=0 stored=0 at 5 ps, SDFLx1_ASAP7_75t_SL/D rise CLK=0 SE=1 SI=0 stored=0 at 10 ps, SDFLx1_ASAP7_75t_SL/D rise CLK=0 SE=1 SI=0 stored=0 at 20 ps, SDFLx1_ASAP7_75t_SL/D rise CLK=0 SE=1 SI=0 stored=0 at 40 ps, SDFLx1_ASAP7_75t_SL/D rise CLK=0 SE=1 SI=0 stored=0 at 80 ps, SDFLx1_ASAP7_75t_SL/D rise CLK=0 SE=1 SI=0 stored=1 at 5 ps, SDFLx1_ASAP7_75t_SL/D rise CLK=0 SE=1 SI=0 stored=1 at 10 ps, SDFLx1_ASAP7_75t_SL/D rise CLK=0 SE=1 SI=0 stored=1 at 20 ps, SDFLx1_ASAP7_75t_SL/D rise CLK=0 SE=1 SI=0 stored=1 at 40 ps, SDFLx1_ASAP7_75t_SL/D rise CLK=0 SE=1 SI=0 stored=1 at 80 ps, SDFLx1_ASAP7_75t_SL/SE fall CLK=0 D=1 SI=1 stored=0 at 80 ps, SDFLx1_ASAP7_75t_SL/SE fall CLK=0 D=1 SI=1 stored=0 at 160 ps, SDFLx1_ASAP7_75t_SL/SE fall CLK=0 D=1 SI=1 stored=0 at 320 ps, SDFLx1_ASAP7_75t_SL/SE fall CLK=0 D=1 SI=1 stored=0 at 640 ps, SDFLx1_ASAP7_75t_SL/SE fall CLK=0 D=1 SI=1 stored=1 at 160 ps, SDFLx1_ASAP7_75t_SL/SE fall CLK=0 D=1 SI=1 stored=1 at 320 ps, SDFLx1_ASAP7_75t_SL/SE fall CLK=0 D=1 SI=1 stored=1 at 640 ps, SDFLx1_ASAP7_75t_SL/SI rise CLK=0 D=0 SE=0 stored=0 at 5 ps, SDFLx1_ASAP7_75t_SL/SI rise CLK=0 D=0 SE=0 stored=0 at 10 ps, SDFLx1_ASAP7_75t_SL/SI rise CLK=0 D=0 SE=0 stored=0 at 20 ps, SDFLx1_ASAP7_75t_SL/SI rise CLK=0 D=0 SE=0 stored=0 at 40 ps, SDFLx1_ASAP7_75t_SL/SI rise CLK=0 D=0 SE=0 stored=0 at 80 ps, SDFLx1_ASAP7_75t_SL/SI rise CLK=0 D=0 SE=0 stored=1 at 5 ps, SDFLx1_ASAP7_75t_SL/SI rise CLK=0 D=0 SE=0 stored=1 at 10 ps, SDFLx1_ASAP7_75t_SL/SI rise CLK=0 D=0 SE=0 stored=1 at 20 ps, SDFLx1_ASAP7_75t_SL/SI rise CLK=0 D=0 SE=0 stored=1 at 40 ps, SDFLx1_ASAP7_75t_SL/SI rise CLK=0 D=0 SE=0 stored=1 at 80 ps |
-| ff | 1681 | 1 | 1 | 0 | 0 | 21 | ICGx3_ASAP7_75t_L/ENA rise CLK=1 SE=1 stored=0 at 80 ps, SDFLx1_ASAP7_75t_SL/D rise CLK=0 SE=1 SI=0 stored=0 at 5 ps, SDFLx1_ASAP7_75t_SL/D rise CLK=0 SE=1 SI=0 stored=0 at 10 ps, SDFLx1_ASAP7_75t_SL/D rise CLK=0 SE=1 SI=0 stored=0 at 20 ps, SDFLx1_ASAP7_75t_SL/D rise CLK=0 SE=1 SI=0 stored=0 at 40 ps, SDFLx1_ASAP7_75t_SL/D rise CLK=0 SE=1 SI=0 stored=0 at 80 ps, SDFLx1_ASAP7_75t_SL/D rise CLK=0 SE=1 SI=0 stored=1 at 5 ps, SDFLx1_ASAP7_75t_SL/D rise CLK=0 SE=1 SI=0 stored=1 at 10 ps, SDFLx1_ASAP7_75t_SL/D rise CLK=0 SE=1 SI=0 stored=1 at 20 ps, SDFLx1_ASAP7_75t_SL/D rise CLK=0 SE=1 SI=0 stored=1 at 40 ps, SDFLx1_ASAP7_75t_SL/D rise CLK=0 SE=1 SI=0 stored=1 at 80 ps, SDFLx1_ASAP7_75t_SL/SI rise CLK=0 D=0 SE=0 stored=0 at 5 ps, SDFLx1_ASAP7_75t_SL/SI rise CLK=0 D=0 SE=0 stored=0 at 10 ps, SDFLx1_ASAP7_75t_SL/SI rise CLK=0 D=0 SE=0 stored=0 at 20 ps, SDFLx1_ASAP7_75t_SL/SI rise CLK=0 D=0 SE=0 stored=0 at 40 ps, SDFLx1_ASAP7_75t_SL/SI rise CLK=0 D=0 SE=0 stored=0 at 80 ps, SDFLx1_ASAP7_75t_SL/SI rise CLK=0 D=0 SE=0 stored=1 at 5 ps, SDFLx1_ASAP7_75t_SL/SI rise CLK=0 D=0 SE=0 stored=1 at 10 ps, SDFLx1_ASAP7_75t_SL/SI rise CLK=0 D=0 SE=0 stored=1 at 20 ps, SDFLx1_ASAP7_75t_SL/SI rise CLK=0 D=0 SE=0 stored=1 at 40 ps, SDFLx1_ASAP7_75t_SL/SI rise CLK=0 D=0 SE=0 stored=1 at 80 ps |
-| ss | 1608 | 21 | 10 | 20 | 30 | 15 | ICGx3_ASAP7_75t_L/ENA rise CLK=0 SE=1 at 5 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=0 SE=1 at 10 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=0 SE=1 at 20 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=0 SE=1 at 40 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=0 SE=1 at 80 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=1 SE=1 stored=0 at 5 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=1 SE=1 stored=0 at 10 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=1 SE=1 stored=0 at 20 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=1 SE=1 stored=0 at 40 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=1 SE=1 stored=0 at 80 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=1 SE=1 stored=1 at 5 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=1 SE=1 stored=1 at 10 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=1 SE=1 stored=1 at 20 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=1 SE=1 stored=1 at 40 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=1 SE=1 stored=1 at 80 ps |
+| ff | 1948 | 3 | 1 | 0 | 0 | 28 | ICGx3_ASAP7_75t_L/ENA rise CLK=1 SE=1 stored=0 at 80 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=1 SE=1 stored=0 at 320 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=1 SE=1 stored=0 at 640 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=1 SE=1 stored=1 at 160 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=1 SE=1 stored=1 at 320 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=1 SE=1 stored=1 at 640 ps, SDFLx1_ASAP7_75t_SL/D rise CLK=0 SE=1 SI=0 stored=0 at 5 ps, SDFLx1_ASAP7_75t_SL/D rise CLK=0 SE=1 SI=0 stored=0 at 10 ps, SDFLx1_ASAP7_75t_SL/D rise CLK=0 SE=1 SI=0 stored=0 at 20 ps, SDFLx1_ASAP7_75t_SL/D rise CLK=0 SE=1 SI=0 stored=0 at 40 ps, SDFLx1_ASAP7_75t_SL/D rise CLK=0 SE=1 SI=0 stored=0 at 80 ps, SDFLx1_ASAP7_75t_SL/D rise CLK=0 SE=1 SI=0 stored=1 at 5 ps, SDFLx1_ASAP7_75t_SL/D rise CLK=0 SE=1 SI=0 stored=1 at 10 ps, SDFLx1_ASAP7_75t_SL/D rise CLK=0 SE=1 SI=0 stored=1 at 20 ps, SDFLx1_ASAP7_75t_SL/D rise CLK=0 SE=1 SI=0 stored=1 at 40 ps, SDFLx1_ASAP7_75t_SL/D rise CLK=0 SE=1 SI=0 stored=1 at 80 ps, SDFLx1_ASAP7_75t_SL/SE fall CLK=0 D=1 SI=1 stored=0 at 640 ps, SDFLx1_ASAP7_75t_SL/SE fall CLK=0 D=1 SI=1 stored=1 at 640 ps, SDFLx1_ASAP7_75t_SL/SI rise CLK=0 D=0 SE=0 stored=0 at 5 ps, SDFLx1_ASAP7_75t_SL/SI rise CLK=0 D=0 SE=0 stored=0 at 10 ps, SDFLx1_ASAP7_75t_SL/SI rise CLK=0 D=0 SE=0 stored=0 at 20 ps, SDFLx1_ASAP7_75t_SL/SI rise CLK=0 D=0 SE=0 stored=0 at 40 ps, SDFLx1_ASAP7_75t_SL/SI rise CLK=0 D=0 SE=0 stored=0 at 80 ps, SDFLx1_ASAP7_75t_SL/SI rise CLK=0 D=0 SE=0 stored=1 at 5 ps, SDFLx1_ASAP7_75t_SL/SI rise CLK=0 D=0 SE=0 stored=1 at 10 ps, SDFLx1_ASAP7_75t_SL/SI rise CLK=0 D=0 SE=0 stored=1 at 20 ps, SDFLx1_ASAP7_75t_SL/SI rise CLK=0 D=0 SE=0 stored=1 at 40 ps, SDFLx1_ASAP7_75t_SL/SI rise CLK=0 D=0 SE=0 stored=1 at 80 ps |
+| ss | 1869 | 26 | 11 | 20 | 30 | 24 | ICGx3_ASAP7_75t_L/ENA rise CLK=0 SE=1 at 5 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=0 SE=1 at 10 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=0 SE=1 at 20 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=0 SE=1 at 40 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=0 SE=1 at 80 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=0 SE=1 at 160 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=0 SE=1 at 320 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=0 SE=1 at 640 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=1 SE=1 stored=0 at 5 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=1 SE=1 stored=0 at 10 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=1 SE=1 stored=0 at 20 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=1 SE=1 stored=0 at 40 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=1 SE=1 stored=0 at 80 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=1 SE=1 stored=0 at 160 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=1 SE=1 stored=0 at 320 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=1 SE=1 stored=0 at 640 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=1 SE=1 stored=1 at 5 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=1 SE=1 stored=1 at 10 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=1 SE=1 stored=1 at 20 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=1 SE=1 stored=1 at 40 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=1 SE=1 stored=1 at 80 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=1 SE=1 stored=1 at 160 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=1 SE=1 stored=1 at 320 ps, ICGx3_ASAP7_75t_L/ENA rise CLK=1 SE=1 stored=1 at 640 ps |
 
 | Corner | Liberty values | Median change (%) | Largest change (%) |
 |---|---|---|---|
 | tt | 34 | 0.0003 | 0.0011 |
-| ff | 34 | 0.0003 | 0.0010 |
+| ff | 34 | 0.0003 | 0.0020 |
 | ss | 34 | 0.0004 | 0.0023 |
 | all | 102 | 0.0003 | 0.0023 |
 
@@ -523,7 +523,7 @@ edge is the largest total.
 | ff | DFFASRHQNx1_ASAP7_75t_R | SETN | fall | CLK=1 D=1 RESETN=1 stored=0 | 1.0374 | 0.8916 | +0.1458 | 1.0223 | 200 | 7.8e-02 | -0.00000 |
 | ff | DFFASRHQNx1_ASAP7_75t_R | SETN | fall | CLK=1 D=1 RESETN=1 stored=1 | 0.9113 | 0.9243 | -0.0129 | 0.9031 | 200 | 2.2e-01 | -0.00000 |
 | ff | DFFHQNx2_ASAP7_75t_R | CLK | rise | D=0 stored=0 | 0.5116 | 0.3723 | +0.1393 | 0.4675 | 200 | 1.0e-04 | +0.00001 |
-| ff | DFFHQNx2_ASAP7_75t_R | CLK | rise | D=0 stored=1 | 0.5116 | 0.3723 | +0.1393 | 0.4694 | 200 | 2.7e-05 | +0.00001 |
+| ff | DFFHQNx2_ASAP7_75t_R | CLK | rise | D=0 stored=1 | 0.5116 | 0.3723 | +0.1393 | 0.4694 | 200 | 1.3e-04 | +0.00001 |
 | ff | DFFHQNx2_ASAP7_75t_R | CLK | rise | D=1 stored=0 | 0.5115 | 0.3723 | +0.1392 | 0.4601 | 200 | 6.8e-03 | +0.00001 |
 | ff | DFFHQNx2_ASAP7_75t_R | CLK | rise | D=1 stored=1 | 0.5115 | 0.3723 | +0.1392 | 0.4627 | 200 | 6.5e-03 | +0.00001 |
 | ff | DFFHQNx2_ASAP7_75t_R | CLK | fall | D=0 stored=0 | 0.5116 | 0.3696 | +0.1420 | 0.4545 | 200 | 6.1e-04 | +0.00000 |
@@ -1019,7 +1019,7 @@ for n = 4, 6, 24, 100 and 128 and segment time constants of 1e-17, 1e-15, 1e-13,
 and 3e-9 s, with an end load of 0.56 fF (3000 compared values). The limits are 0.1 % in
 magnitude and 0.1 degree in phase. Where the exact magnitude lies below the normal double range
 (deep inside long ladders at high frequency), ngspice must lie there too. These figures were
-made by `make report` (which runs `iris check ladder` first) at commit e98c772, with uncommitted changes in 2 files.
+made by `make report` (which runs `iris check ladder` first) at commit d8adc68.
 
 | n | Compared | Values | Below the double range | Worst magnitude error (%) | At | Worst phase error (degrees) | At |
 |---|---|---|---|---|---|---|---|
@@ -1049,12 +1049,14 @@ whichever is larger.
 
 Each held-out point is a direct ngspice run of the ladder with the cell's transistor netlist as
 its end, in the state that sets the pin's Liberty value on that edge, against every load model
-with its end load read from the same state's records. The slice holds one pin a cell
-(DFFHQNx2_ASAP7_75t_R CLK, DLLx1_ASAP7_75t_R D, DHLx2_ASAP7_75t_L D, ICGx3_ASAP7_75t_L ENA,
-SDFLx1_ASAP7_75t_SL SE and DFFASRHQNx1_ASAP7_75t_R SETN), n = 6, 24 and 100, segment time
-constants from 1e-17 to 3e-9 s, slews of 15, 33 and 60 ps and both edges, 648 points at
-tt. No value of it chose a constant of any model, threshold or alpha. These figures were
-made by `make report` (which runs `iris study --slice` first) at commit e98c772, with uncommitted changes in 2 files.
+with its end load read from the same state's records at the same corner. The held-out slice at
+tt holds one pin a cell (DFFHQNx2_ASAP7_75t_R CLK, DLLx1_ASAP7_75t_R D, DHLx2_ASAP7_75t_L D,
+ICGx3_ASAP7_75t_L ENA, SDFLx1_ASAP7_75t_SL SE and DFFASRHQNx1_ASAP7_75t_R SETN), n = 6, 24 and
+100, segment time constants from 1e-17 to 3e-9 s, slews of 15, 33 and 60 ps and both edges. The
+reduced slices at ff and ss hold the same pins at n = 6 and 100, tau = 1e-15 and 3e-9 s and
+slews of 15 and 60 ps. The gate judged 840 points at tt, ff, ss. No value of them chose a
+constant of any model, threshold or alpha. These figures were made by `make report` (which
+runs `iris study --slice` first) at commit d8adc68.
 
 Where the paper's rule at alpha = 10 claims a method, its C_eff must lie within 3 % or
 0.05 fF of the direct run, whichever is larger. A model is one method on one route class
@@ -1064,33 +1066,79 @@ list by name, and the gate fails on a miss of a model that is not listed.
 | Model | Claimed points | Missed | Worst error (%) | Worst error (fF) | At |
 |---|---|---|---|---|---|
 | admittance/short/tt | 192 | 0 | -1.73 | -0.0446 | SDFLx1_ASAP7_75t_SL SE rise, n = 6, tau = 1e-13 s, 60 ps |
+| admittance/short/ff | 24 | 0 | -0.50 | -0.0141 | SDFLx1_ASAP7_75t_SL SE rise, n = 6, tau = 1e-15 s, 15 ps |
+| admittance/short/ss | 24 | 0 | -0.44 | -0.0076 | DFFHQNx2_ASAP7_75t_R CLK rise, n = 6, tau = 1e-15 s, 60 ps |
 | admittance/long/tt | 456 | 5 | +5.59 | +0.1049 | SDFLx1_ASAP7_75t_SL SE rise, n = 6, tau = 1e-13 s, 15 ps |
+| admittance/long/ff | 72 | 0 | +0.67 | +0.1065 | SDFLx1_ASAP7_75t_SL SE rise, n = 100, tau = 1e-15 s, 15 ps |
+| admittance/long/ss | 72 | 0 | +0.62 | +0.0982 | SDFLx1_ASAP7_75t_SL SE rise, n = 100, tau = 1e-15 s, 15 ps |
 | lumped/short/tt | 180 | 0 | +1.88 | +0.1090 | SDFLx1_ASAP7_75t_SL SE fall, n = 24, tau = 1e-15 s, 15 ps |
+| lumped/short/ff | 24 | 0 | +0.50 | +0.0115 | DFFASRHQNx1_ASAP7_75t_R SETN fall, n = 6, tau = 1e-15 s, 15 ps |
+| lumped/short/ss | 24 | 0 | -0.41 | -0.0071 | DFFHQNx2_ASAP7_75t_R CLK rise, n = 6, tau = 1e-15 s, 60 ps |
 | lumped/long/tt | 36 | 36 | +26.01 | +4.1251 | SDFLx1_ASAP7_75t_SL SE rise, n = 100, tau = 1e-15 s, 15 ps |
+| lumped/long/ff | 24 | 24 | +26.52 | +4.2232 | SDFLx1_ASAP7_75t_SL SE rise, n = 100, tau = 1e-15 s, 15 ps |
+| lumped/long/ss | 24 | 24 | +25.56 | +4.0410 | SDFLx1_ASAP7_75t_SL SE rise, n = 100, tau = 1e-15 s, 15 ps |
 | two_term/short/tt | 180 | 0 | +1.83 | +0.1060 | SDFLx1_ASAP7_75t_SL SE fall, n = 24, tau = 1e-15 s, 15 ps |
+| two_term/short/ff | 24 | 0 | +0.49 | +0.0113 | DFFASRHQNx1_ASAP7_75t_R SETN fall, n = 6, tau = 1e-15 s, 15 ps |
+| two_term/short/ss | 24 | 0 | -0.41 | -0.0071 | DFFHQNx2_ASAP7_75t_R CLK rise, n = 6, tau = 1e-15 s, 60 ps |
 | two_term/long/tt | 36 | 36 | +25.70 | +4.0754 | SDFLx1_ASAP7_75t_SL SE rise, n = 100, tau = 1e-15 s, 15 ps |
+| two_term/long/ff | 24 | 24 | +26.21 | +4.1735 | SDFLx1_ASAP7_75t_SL SE rise, n = 100, tau = 1e-15 s, 15 ps |
+| two_term/long/ss | 24 | 24 | +25.24 | +3.9913 | SDFLx1_ASAP7_75t_SL SE rise, n = 100, tau = 1e-15 s, 15 ps |
 | two_term_moment/short/tt | 180 | 0 | -0.39 | -0.0068 | ICGx3_ASAP7_75t_L ENA fall, n = 6, tau = 1e-15 s, 60 ps |
+| two_term_moment/short/ff | 24 | 0 | -0.50 | -0.0141 | SDFLx1_ASAP7_75t_SL SE rise, n = 6, tau = 1e-15 s, 15 ps |
+| two_term_moment/short/ss | 24 | 0 | -0.44 | -0.0076 | DFFHQNx2_ASAP7_75t_R CLK rise, n = 6, tau = 1e-15 s, 60 ps |
 | two_term_moment/long/tt | 36 | 0 | +0.39 | +0.0693 | DFFASRHQNx1_ASAP7_75t_R SETN fall, n = 100, tau = 1e-15 s, 33 ps |
+| two_term_moment/long/ff | 24 | 0 | -0.29 | -0.0566 | SDFLx1_ASAP7_75t_SL SE rise, n = 100, tau = 1e-15 s, 60 ps |
+| two_term_moment/long/ss | 24 | 0 | -0.26 | -0.0397 | ICGx3_ASAP7_75t_L ENA fall, n = 100, tau = 1e-15 s, 15 ps |
 | two_node/long/tt | 108 | 0 | +0.03 | +0.0005 | ICGx3_ASAP7_75t_L ENA fall, n = 100, tau = 3e-09 s, 15 ps |
+| two_node/long/ff | 48 | 0 | +0.02 | +0.0005 | SDFLx1_ASAP7_75t_SL SE fall, n = 6, tau = 3e-09 s, 60 ps |
+| two_node/long/ss | 48 | 0 | +0.03 | +0.0005 | DFFHQNx2_ASAP7_75t_R CLK rise, n = 100, tau = 3e-09 s, 15 ps |
 | regime/short/tt | 192 | 0 | +1.83 | +0.1060 | SDFLx1_ASAP7_75t_SL SE fall, n = 24, tau = 1e-15 s, 15 ps |
+| regime/short/ff | 24 | 0 | +0.49 | +0.0113 | DFFASRHQNx1_ASAP7_75t_R SETN fall, n = 6, tau = 1e-15 s, 15 ps |
+| regime/short/ss | 24 | 0 | -0.41 | -0.0071 | DFFHQNx2_ASAP7_75t_R CLK rise, n = 6, tau = 1e-15 s, 60 ps |
 | regime/long/tt | 456 | 41 | +25.70 | +4.0754 | SDFLx1_ASAP7_75t_SL SE rise, n = 100, tau = 1e-15 s, 15 ps |
+| regime/long/ff | 72 | 24 | +26.21 | +4.1735 | SDFLx1_ASAP7_75t_SL SE rise, n = 100, tau = 1e-15 s, 15 ps |
+| regime/long/ss | 72 | 24 | +25.24 | +3.9913 | SDFLx1_ASAP7_75t_SL SE rise, n = 100, tau = 1e-15 s, 15 ps |
 
 The chain column applies the same rule to the chain's Elmore time constant n(n + 1)tau/2, and is
 reported, not gated.
 
 | Model | Claimed by the paper's rule | Missed | Claimed by the chain column | Missed |
 |---|---|---|---|---|
+| admittance/long/ff | 72 | 0 | 72 | 0 |
+| admittance/long/ss | 72 | 0 | 72 | 0 |
 | admittance/long/tt | 456 | 5 | 456 | 5 |
+| admittance/short/ff | 24 | 0 | 24 | 0 |
+| admittance/short/ss | 24 | 0 | 24 | 0 |
 | admittance/short/tt | 192 | 0 | 192 | 0 |
+| lumped/long/ff | 24 | 24 | 0 | 0 |
+| lumped/long/ss | 24 | 24 | 0 | 0 |
 | lumped/long/tt | 36 | 36 | 0 | 0 |
+| lumped/short/ff | 24 | 0 | 12 | 0 |
+| lumped/short/ss | 24 | 0 | 12 | 0 |
 | lumped/short/tt | 180 | 0 | 84 | 0 |
+| regime/long/ff | 72 | 24 | 72 | 24 |
+| regime/long/ss | 72 | 24 | 72 | 24 |
 | regime/long/tt | 456 | 41 | 456 | 41 |
+| regime/short/ff | 24 | 0 | 24 | 0 |
+| regime/short/ss | 24 | 0 | 24 | 0 |
 | regime/short/tt | 192 | 0 | 192 | 0 |
+| two_node/long/ff | 48 | 0 | 48 | 0 |
+| two_node/long/ss | 48 | 0 | 48 | 0 |
 | two_node/long/tt | 108 | 0 | 324 | 72 |
+| two_node/short/ff | 0 | 0 | 0 | 0 |
+| two_node/short/ss | 0 | 0 | 0 | 0 |
 | two_node/short/tt | 0 | 0 | 0 | 0 |
+| two_term/long/ff | 24 | 24 | 0 | 0 |
+| two_term/long/ss | 24 | 24 | 0 | 0 |
 | two_term/long/tt | 36 | 36 | 0 | 0 |
+| two_term/short/ff | 24 | 0 | 12 | 0 |
+| two_term/short/ss | 24 | 0 | 12 | 0 |
 | two_term/short/tt | 180 | 0 | 84 | 0 |
+| two_term_moment/long/ff | 24 | 0 | 0 | 0 |
+| two_term_moment/long/ss | 24 | 0 | 0 | 0 |
 | two_term_moment/long/tt | 36 | 0 | 0 | 0 |
+| two_term_moment/short/ff | 24 | 0 | 12 | 0 |
+| two_term_moment/short/ss | 24 | 0 | 12 | 0 |
 | two_term_moment/short/tt | 180 | 0 | 84 | 0 |
 
 Inside the chain, each probe node's 50 % crossing is compared in ps, and as a share of the
@@ -1099,13 +1147,169 @@ is the model's node voltage at the end of the ramp less the direct run's, over V
 that never crosses (two_node beyond node 1, held at the start level) is counted apart, and so is
 a node that the direct run did not cross before its crossing run ended: that run stops at the end
 node's crossing, or earlier where ngspice gives up on the cell switching behind a slow line
-(9 of 648 points: DFFHQNx2_ASAP7_75t_R/CLK rise). These are reported, not gated.
+(20 of 840 points: DFFHQNx2_ASAP7_75t_R/CLK fall, DFFHQNx2_ASAP7_75t_R/CLK rise, ICGx3_ASAP7_75t_L/ENA rise). These are reported, not gated.
 
 | Method | Worst crossing error (ps) | Worst crossing error (%) | Worst swing error | Model nodes that never cross | Nodes the direct run did not cross |
 |---|---|---|---|---|---|
-| admittance | 268977.195 | 12.79 | 0.0284 | 0 | 9 |
-| lumped | 11786569.375 | 100.00 | 1.0000 | 0 | 9 |
-| two_term | 11786569.375 | 100.00 | 1.0000 | 0 | 9 |
-| two_term_moment | 11786569.375 | 100.00 | 1.0000 | 0 | 9 |
-| two_node | 0.000 | 0.00 | 0.0000 | 2592 | 0 |
-| regime | 3916.471 | 36.90 | 0.3055 | 432 | 3 |
+| admittance | 307976.130 | 12.79 | 0.0284 | 0 | 23 |
+| lumped | 11789352.500 | 100.00 | 1.0000 | 0 | 23 |
+| two_term | 11789352.500 | 100.00 | 1.0000 | 0 | 23 |
+| two_term_moment | 11789352.500 | 100.00 | 1.0000 | 0 | 23 |
+| two_node | 0.000 | 0.00 | 0.0000 | 3360 | 0 |
+| regime | 3916.471 | 37.30 | 0.3114 | 816 | 3 |
+
+### The rule across alpha
+
+Each cell gives the points that the rule claims for the method at that alpha over the slices
+above, and how many of them miss the bound. The regime method takes the method that its regime
+names at each alpha. Only alpha = 10 under the paper's rule is gated.
+
+Under the paper's rule on the segment time constant:
+
+| alpha | admittance | lumped | two_term | two_term_moment | two_node | regime |
+|---|---|---|---|---|---|---|
+| 1 | 840 / 5 | 384 / 155 | 384 / 155 | 384 / 45 | 312 / 0 | 840 / 159 |
+| 2 | 840 / 5 | 384 / 155 | 384 / 155 | 384 / 45 | 276 / 0 | 840 / 159 |
+| 5 | 840 / 5 | 312 / 84 | 312 / 84 | 312 / 0 | 240 / 0 | 840 / 89 |
+| 10 | 840 / 5 | 312 / 84 | 312 / 84 | 312 / 0 | 204 / 0 | 840 / 89 |
+| 20 | 840 / 5 | 312 / 84 | 312 / 84 | 312 / 0 | 204 / 0 | 840 / 89 |
+| 50 | 840 / 5 | 312 / 84 | 312 / 84 | 312 / 0 | 120 / 0 | 840 / 89 |
+| 100 | 840 / 5 | 228 / 48 | 228 / 48 | 228 / 0 | 84 / 0 | 840 / 53 |
+
+Under the chain column, the same rule on n(n + 1)tau/2:
+
+| alpha | admittance | lumped | two_term | two_term_moment | two_node | regime |
+|---|---|---|---|---|---|---|
+| 1 | 840 / 5 | 204 / 0 | 204 / 0 | 204 / 0 | 468 / 120 | 840 / 125 |
+| 2 | 840 / 5 | 180 / 0 | 180 / 0 | 180 / 0 | 456 / 108 | 840 / 113 |
+| 5 | 840 / 5 | 132 / 0 | 132 / 0 | 132 / 0 | 444 / 96 | 840 / 101 |
+| 10 | 840 / 5 | 108 / 0 | 108 / 0 | 108 / 0 | 420 / 72 | 840 / 77 |
+| 20 | 840 / 5 | 72 / 0 | 72 / 0 | 72 / 0 | 396 / 60 | 840 / 65 |
+| 50 | 840 / 5 | 60 / 0 | 60 / 0 | 60 / 0 | 360 / 36 | 840 / 41 |
+| 100 | 840 / 5 | 48 / 0 | 48 / 0 | 48 / 0 | 336 / 24 | 840 / 29 |
+
+## Design grid
+
+The design grid holds every input of the six cells on ladders of n = 4, 8, 16, 32, 64 and 128
+segments (segment time constants of 1e-17 to 3e-9 s, and M2 and M3 routes of 20, 50, 100 and
+200 um), at slews of 10, 20, 40 and 80 ps, both edges and tt, ff, ss, 34272 points in all. It
+chose no constant and is not gated. Its results were written by `make full` (which runs
+`iris study --grid`) at commit 126ad53, which takes every direct run that an earlier build made
+of the same deck from the cache. The PNG files under `doc/figures/` are generated from these
+results by `iris figures --name grid`, and each names below the run and the commit that drew it.
+
+The error is the model's C_eff less the direct run's, over the direct run. A claimed point
+misses where that error exceeds 3 % or 0.05 fF, whichever is larger. The
+median is taken over every point with a value, claimed or not, and the worst over the
+claimed points. A method without a value at a point is one whose end slew lies past the pin's slowest
+record where its C_eff is sensitive to the end load. Only the seven sink pins of the slices and
+macros carry records up to 640 ps, so on long routes the other pins' exact end slews pass their
+slowest record of 80 ps.
+
+| Corner | Method | Points with a value | Without a value | Claimed | Missed | Median error magnitude (%) | Worst claimed error (%) |
+|---|---|---|---|---|---|---|---|
+| tt | admittance | 10378 | 1046 | 10378 | 34 | 0.02 | +7.77 |
+| tt | lumped | 11424 | 0 | 3876 | 2081 | 80.57 | +280.09 |
+| tt | two_term | 11424 | 0 | 3876 | 2055 | 51.50 | +270.88 |
+| tt | two_term_moment | 11424 | 0 | 3876 | 632 | 27.33 | -772.16 |
+| tt | two_node | 11424 | 0 | 816 | 0 | 79.60 | +0.03 |
+| tt | regime | 10846 | 578 | 10846 | 2083 | 0.03 | +270.88 |
+| ff | admittance | 10347 | 1069 | 10347 | 32 | 0.02 | +8.03 |
+| ff | lumped | 11416 | 0 | 3872 | 2063 | 81.69 | +285.66 |
+| ff | two_term | 11416 | 0 | 3872 | 2044 | 52.23 | +276.45 |
+| ff | two_term_moment | 11416 | 0 | 3872 | 646 | 27.86 | -813.23 |
+| ff | two_node | 11416 | 0 | 812 | 0 | 79.90 | +0.03 |
+| ff | regime | 10820 | 596 | 10820 | 2070 | 0.03 | +276.45 |
+| ss | admittance | 10377 | 1039 | 10377 | 20 | 0.02 | +7.07 |
+| ss | lumped | 11416 | 0 | 3872 | 2076 | 80.17 | +275.79 |
+| ss | two_term | 11416 | 0 | 3872 | 2047 | 50.95 | +266.58 |
+| ss | two_term_moment | 11416 | 0 | 3872 | 625 | 26.86 | -741.27 |
+| ss | two_node | 11416 | 0 | 812 | 0 | 79.51 | +0.03 |
+| ss | regime | 10843 | 573 | 10843 | 2067 | 0.03 | +266.58 |
+
+16 points of 4 decks failed in ngspice and have no value.
+
+| Corner | Sink | n | Ladder | ngspice |
+|---|---|---|---|---|
+| ff | DFFASRHQNx1_ASAP7_75t_R SETN fall | 32 | M2 20 um | 'Warning: Dynamic gmin stepping failed' |
+| ff | DFFASRHQNx1_ASAP7_75t_R SETN fall | 64 | tau = 3e-09 s | 'Warning: Dynamic gmin stepping failed' |
+| ss | DLLx1_ASAP7_75t_R D rise | 64 | M3 50 um | 'doAnalyses: TRAN:  Timestep too small; time = 6.25e-16, timestep = 7.8125e-26: trouble with node "h1"' |
+| ss | SDFLx1_ASAP7_75t_SL CLK rise | 64 | tau = 3e-09 s | 'Warning: singular matrix:  check node n.x1.nm2#t' |
+
+![C_eff error per method and n at tt](figures/grid_ceff_tt.png)
+
+`grid_ceff_tt.png`: iris study --out grid at commit 126ad53, drawn at commit 126ad53.
+
+![crossing error at the interior nodes per method at tt](figures/grid_crossing_tt.png)
+
+`grid_crossing_tt.png`: iris study --out grid at commit 126ad53, drawn at commit 126ad53.
+
+![C_eff error per method and n at ff](figures/grid_ceff_ff.png)
+
+`grid_ceff_ff.png`: iris study --out grid at commit 126ad53, drawn at commit 126ad53.
+
+![crossing error at the interior nodes per method at ff](figures/grid_crossing_ff.png)
+
+`grid_crossing_ff.png`: iris study --out grid at commit 126ad53, drawn at commit 126ad53.
+
+![C_eff error per method and n at ss](figures/grid_ceff_ss.png)
+
+`grid_ceff_ss.png`: iris study --out grid at commit 126ad53, drawn at commit 126ad53.
+
+![crossing error at the interior nodes per method at ss](figures/grid_crossing_ss.png)
+
+`grid_crossing_ss.png`: iris study --out grid at commit 126ad53, drawn at commit 126ad53.
+
+## Chains in a routed design
+
+The chain detector read every net of the final extracted parasitics of the flow's ASAP7 design
+gcd (431 nets of `tests/fixtures/gcd_6_final.spef`). Extracted nets have unequal segments, branches and coupling,
+so most are refused, each by the node and element that broke the chain. These counts were made by
+`make report` (which runs the detector through `iris report`) at commit d8adc68.
+
+| Result | Nets |
+|---|---|
+| accepted | 5 |
+| refused: T-junction | 67 |
+| refused: coupling capacitor | 315 |
+| refused: unequal resistors | 44 |
+
+## Delay and slew tables against the kit
+
+Every table of the arc table (BUFx2_ASAP7_75t_R A to Y in the driver library, and
+DFFHQNx2_ASAP7_75t_R CLK to QN in the per-cell library) was read back from the written
+libraries and compared with the kit's table of the same arc at the same corner, at every grid
+point of the kit's table. The error is the project's value over the kit's, less one. Where the
+project's grid holds more points than the kit's, its value is read at the kit's point by
+bilinear interpolation, and no point lies outside the project's grid. The kit's tables come
+from its own driver waveform and extracted views, so these figures are a reference and are
+gated only by the median bound of 25 % that `signoff` holds for plain netlists. They were made
+by `make report` (which runs `iris report --lib lib/iris_seq_tt.lib lib/iris_seq_ff.lib lib/iris_seq_ss.lib` and reads lib/iris_drivers_tt.lib lib/iris_drivers_ff.lib lib/iris_drivers_ss.lib) at commit
+d8adc68.
+
+| Corner | Arc | Table | Points | Median error (%) | Worst error (%) | At |
+|---|---|---|---|---|---|---|
+| tt | BUFx2_ASAP7_75t_R A to Y | cell_rise | 49 | 2.98 | +13.88 | 320 ps, 1.44 fF |
+| tt | BUFx2_ASAP7_75t_R A to Y | cell_fall | 49 | 3.31 | +4.95 | 5 ps, 92.16 fF |
+| tt | BUFx2_ASAP7_75t_R A to Y | rise_transition | 49 | 2.07 | -3.33 | 40 ps, 1.44 fF |
+| tt | BUFx2_ASAP7_75t_R A to Y | fall_transition | 49 | 3.69 | -4.49 | 80 ps, 1.44 fF |
+| ff | BUFx2_ASAP7_75t_R A to Y | cell_rise | 49 | 2.28 | +14.95 | 320 ps, 1.44 fF |
+| ff | BUFx2_ASAP7_75t_R A to Y | cell_fall | 49 | 2.08 | +3.94 | 320 ps, 1.44 fF |
+| ff | BUFx2_ASAP7_75t_R A to Y | rise_transition | 49 | 1.14 | -2.65 | 80 ps, 1.44 fF |
+| ff | BUFx2_ASAP7_75t_R A to Y | fall_transition | 49 | 1.96 | -4.17 | 40 ps, 1.44 fF |
+| ss | BUFx2_ASAP7_75t_R A to Y | cell_rise | 49 | 4.25 | +11.67 | 320 ps, 1.44 fF |
+| ss | BUFx2_ASAP7_75t_R A to Y | cell_fall | 49 | 5.04 | +8.00 | 5 ps, 92.16 fF |
+| ss | BUFx2_ASAP7_75t_R A to Y | rise_transition | 49 | 3.54 | +3.71 | 10 ps, 1.44 fF |
+| ss | BUFx2_ASAP7_75t_R A to Y | fall_transition | 49 | 6.35 | +6.89 | 5 ps, 46.08 fF |
+| tt | DFFHQNx2_ASAP7_75t_R CLK to QN | cell_rise | 49 | 3.80 | +10.05 | 320 ps, 1.44 fF |
+| tt | DFFHQNx2_ASAP7_75t_R CLK to QN | cell_fall | 49 | 5.64 | +10.63 | 320 ps, 1.44 fF |
+| tt | DFFHQNx2_ASAP7_75t_R CLK to QN | rise_transition | 49 | 2.42 | +3.67 | 20 ps, 1.44 fF |
+| tt | DFFHQNx2_ASAP7_75t_R CLK to QN | fall_transition | 49 | 3.86 | +4.13 | 40 ps, 1.44 fF |
+| ff | DFFHQNx2_ASAP7_75t_R CLK to QN | cell_rise | 49 | 2.87 | +10.03 | 320 ps, 1.44 fF |
+| ff | DFFHQNx2_ASAP7_75t_R CLK to QN | cell_fall | 49 | 4.41 | +10.63 | 320 ps, 1.44 fF |
+| ff | DFFHQNx2_ASAP7_75t_R CLK to QN | rise_transition | 49 | 1.32 | +2.16 | 40 ps, 1.44 fF |
+| ff | DFFHQNx2_ASAP7_75t_R CLK to QN | fall_transition | 49 | 2.19 | +2.98 | 40 ps, 1.44 fF |
+| ss | DFFHQNx2_ASAP7_75t_R CLK to QN | cell_rise | 49 | 5.36 | +9.23 | 320 ps, 1.44 fF |
+| ss | DFFHQNx2_ASAP7_75t_R CLK to QN | cell_fall | 49 | 7.72 | +9.99 | 320 ps, 1.44 fF |
+| ss | DFFHQNx2_ASAP7_75t_R CLK to QN | rise_transition | 49 | 4.08 | +5.90 | 20 ps, 1.44 fF |
+| ss | DFFHQNx2_ASAP7_75t_R CLK to QN | fall_transition | 49 | 6.10 | +6.78 | 20 ps, 92.16 fF |
