@@ -79,8 +79,9 @@ def main() -> int:
     load = study.end_load(records, PIN, EDGE, group.state)
     route = grids.tau_route(TAU, N)
     t_w = SLEW_PS / (corner.slew_high - corner.slew_low) * 1e-12
-    estimates = study._estimates(route, t_w, load, corner.slew_low, corner.slew_high)
-    stop = study.cross_stop(estimates["admittance"], route, t_w)
+    estimates = study._estimates(route, t_w, load, corner.slew_low, corner.slew_high,
+                                 keep_going=False)
+    stop = study.cross_stop(estimates["admittance"].load, route, t_w)
     netlist = kit.write_netlist(CELL, BUILD / "netlists")
     deck = study.direct_deck(group, netlist, corner, [stop])
     vdd = corner.vdd
