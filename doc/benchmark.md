@@ -194,21 +194,21 @@ comes from the cache. Model time is the Python process's CPU time, and ngspice t
 child's user and system time.
 
 The figures below are the medians of three runs of `.venv/bin/python benchmarks/ladder.py`
-under `taskset -c 7` at commit 1d23001.
+under `taskset -c 6` at commit 06dd9fe, on an otherwise idle core.
 
 | Method | CPU over 672 points (s) |
 |---|---|
-| admittance | 2.434 |
-| lumped | 0.007 |
-| two_term | 0.007 |
-| two_term_moment | 0.039 |
-| two_node | 0.099 |
-| regime | 1.401 |
-| all six | 3.947 |
-| one ngspice run of the ladder, n = 128 | 0.079 |
+| admittance | 1.202 |
+| lumped | 0.003 |
+| two_term | 0.003 |
+| two_term_moment | 0.017 |
+| two_node | 0.049 |
+| regime | 0.683 |
+| all six | 1.958 |
+| one ngspice run of the ladder, n = 128 | 0.061 |
 
-All six methods over the whole grid cost about 52 ngspice runs of the bare ladder (47.0, 52.0
-and 52.1 in the three runs). The admittance method takes most of it, because it finds the exact
+All six methods over the whole grid cost about 32 ngspice runs of the bare ladder (27.8, 32.4
+and 33.4 in the three runs). The admittance method takes most of it, because it finds the exact
 end slew by passes, and each pass solves for two crossings of the end node. The regime method
 calls it wherever the rule finds the same order.
 
@@ -225,16 +225,16 @@ transient's `length(time)`, CPU is the child's user and system time, and peak me
 `/usr/bin/time`'s maximum resident set.
 
 The figures below were printed by `.venv/bin/python benchmarks/direct_run.py` under
-`taskset -c 7` at commit 863f1c0, with the time-point count that commit 6e6a930 added to the script.
+`taskset -c 7` at commit 03f27d9.
 
 | Form | Time points | CPU (s) | Peak memory (kB) | C_eff (fF) | End crossing (ps) |
 |---|---|---|---|---|---|
-| two transients (the product) | 1370 | 1.7 | 13,764 | 0.30093 | 41302.3 |
-| one fixed-step transient | 440,667 | 282.4 | 54,616 | 0.30093 | 41301.2 |
-| two transients, second at half its step | 2395 | 1.5 | 13,568 | 0.30093 | 41301.7 |
+| two transients (the product) | 1370 | 0.6 | 14,032 | 0.30093 | 41302.3 |
+| one fixed-step transient | 440,667 | 149.5 | 54,572 | 0.30093 | 41301.2 |
+| two transients, second at half its step | 2395 | 1.0 | 13,740 | 0.30093 | 41301.7 |
 
 The two forms agree on C_eff to five digits and on the end crossing within 1.1 ps of 41.3 ns.
-The one-transient form costs about 166 times the CPU and four times the memory, although it
+The one-transient form costs about 250 times the CPU and four times the memory, although it
 saves only the vectors that the deck reads. Halving the second transient's step moves the end
 crossing by 0.0015 %, under the 0.1 % that the study needs.
 
