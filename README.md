@@ -469,8 +469,8 @@ refusal names the node and the element. SPICE node names are matched in any case
 cannot be read, an `.include` that cannot be followed, a line that cannot be parsed and a SPEF
 cut short inside a `*D_NET` stop the command with exit 2, naming the file and line or net.
 
-No maintained SPEF reader for Python is on PyPI (the only SPEF package there, spef-extractor,
-writes SPEF from LEF and DEF), so `iris/chains.py` carries its own small reader. It takes the
+The one SPEF package found on PyPI, spef-extractor, writes SPEF from LEF and DEF and does not
+read it, so `iris/chains.py` carries its own small reader. It takes the
 header's units, divider and delimiter, the name map, the connections, grounded and coupling
 capacitors and resistors.
 
