@@ -1,6 +1,7 @@
 """RC chain detector"""
 
 import gzip
+import math
 import os
 import re
 from collections import Counter
@@ -151,7 +152,10 @@ def spice_value(text: str) -> float:
     if not match:
         raise ValueError(f"'{text}' is not a number")
     suffix = (match.group(2) or "").lower()
-    return float(match.group(1)) * SCALE.get(suffix, 1.0)
+    value = float(match.group(1)) * SCALE.get(suffix, 1.0)
+    if not math.isfinite(value):
+        raise ValueError(f"'{text}' is not a finite number")
+    return value
 
 
 def _strip_comment(line: str) -> str:
@@ -241,7 +245,11 @@ def _spice_element(fields: list, ports: dict) -> Element:
         else:
             raise ValueError("it has no value")
         multiplier = spice_value(params["m"]) if "m" in params else 1.0
+        if multiplier <= 0:
+            raise ValueError(f"the multiplier m={params['m']} of {name} is not above zero")
         value = value / multiplier if letter == "r" else value * multiplier
+        if not math.isfinite(value):
+            raise ValueError(f"the value of {name} is not finite once m={params['m']} is taken")
         kind = "resistor" if letter == "r" else "capacitor"
         return Element(name, kind, (positional[0].lower(), positional[1].lower()), value,
                        (positional[0], positional[1]))
@@ -386,16 +394,22 @@ def _unit(fields: list, table: dict, where: str) -> float:
     if len(fields) != 3 or not NUMBER.match(fields[1]) or fields[2].upper() not in table:
         raise IrisError(f"{where}: cannot read the unit '{' '.join(fields)}' "
                         f"(units known: {', '.join(table)})")
-    return float(fields[1]) * table[fields[2].upper()]
+    value = float(fields[1]) * table[fields[2].upper()]
+    if not math.isfinite(value) or value <= 0:
+        raise IrisError(f"{where}: the unit '{' '.join(fields)}' is not a finite number above zero")
+    return value
 
 
-def _spef_value(text: str) -> float:
+def _spef_value(text: str, unit: float) -> float:
     parts = text.split(":")
     if len(parts) not in (1, 3) or not all(NUMBER.match(part) for part in parts):
         raise ValueError(f"'{text}' is not a value")
 
     # a min:typ:max triplet is read at its typical value
-    return float(parts[len(parts) // 2])
+    value = float(parts[len(parts) // 2]) * unit
+    if not math.isfinite(value):
+        raise ValueError(f"'{text}' is not a finite value")
+    return value
 
 
 def read_spef(path: Path) -> list:
@@ -494,11 +508,11 @@ def _spef_net(path: Path, lines: list, index: int, header: _SpefHeader) -> tuple
                 nodes = tuple(node(text) for text in fields[1:-1])
                 elements.append(Element(f"C{fields[0]}", "capacitor",
                                         nodes + ("0",) * (2 - len(nodes)),
-                                        _spef_value(fields[-1]) * header.c_unit))
+                                        _spef_value(fields[-1], header.c_unit)))
             elif section == "*RES" and len(fields) == 4:
                 nodes = tuple(node(text) for text in fields[1:3])
                 elements.append(Element(f"R{fields[0]}", "resistor", nodes,
-                                        _spef_value(fields[3]) * header.r_unit))
+                                        _spef_value(fields[3], header.r_unit)))
             elif section == "*INDUC":
                 pass
             else:

@@ -3,7 +3,7 @@ import shutil
 
 import pytest
 
-from iris import IrisError, chains
+from iris import IrisError, chains, cli
 from conftest import CASES
 
 CHAINS = CASES / "chains"
@@ -187,3 +187,81 @@ def test_summary_counts_nets_by_outcome():
     counts = chains.summary(CHAINS / "two_chains_refused_first.sp")
     print(f"summary: {counts}")
     assert counts == {"nets": 2, "accepted": 1, "refused": {"side branch": 1}}
+
+
+def stopped(capsys, *arguments):
+    status = cli.main(["chains", *map(str, arguments)])
+    captured = capsys.readouterr()
+    print(f"iris chains {' '.join(map(str, arguments))}: exit {status}, {captured.err.strip()}")
+    assert captured.out == ""
+    return status, captured.err.strip()
+
+
+@pytest.mark.parametrize("name, line, element, multiplier", [
+    ("multiplier_zero.sp", 6, "R2 route_clk_1 route_clk_2 100 m=0", "m=0 of R2"),
+    ("multiplier_negative.sp", 6, "R2 route_clk_1 route_clk_2 100 m=-1", "m=-1 of R2"),
+    ("capacitor_multiplier_zero.sp", 7, "C2 route_clk_2 0 1f m=0", "m=0 of C2")])
+def test_multiplier_of_zero_or_below_stops_naming_the_element_and_line(capsys, name, line,
+                                                                       element, multiplier):
+    path = CHAINS / name
+    assert stopped(capsys, path) == (2, f"iris: {path}:{line}: cannot read '{element}': the "
+                                        f"multiplier {multiplier} is not above zero")
+
+
+def test_small_multiplier_divides_the_resistor():
+    result = only("multiplier_small.sp")
+    assert_chain(result, 4, 100.0, 1e-15, "route_clk_0", "route_clk_4", "the gate of MN5")
+
+
+def test_resistor_that_is_not_finite_stops_naming_the_value(capsys):
+    path = CHAINS / "infinite_resistor.sp"
+    assert stopped(capsys, path) == (2, f"iris: {path}:8: cannot read 'R3 route_clk_2 "
+                                        f"route_clk_3 1e999': '1e999' is not a finite number")
+
+
+@pytest.mark.parametrize("text", ["1e999", "-1e999", "1e308k"])
+def test_spice_value_that_is_not_finite_is_named(text):
+    with pytest.raises(ValueError) as error:
+        chains.spice_value(text)
+    print(f"{text}: {error.value}")
+    assert str(error.value) == f"'{text}' is not a finite number"
+    assert chains.spice_value("1e308") == 1e308
+
+
+def test_resistor_that_overflows_with_its_multiplier_is_named():
+    with pytest.raises(ValueError) as error:
+        chains._spice_element("R1 a b 1e300 m=1e-300".split(), {})
+    print(f"R1 a b 1e300 m=1e-300: {error.value}")
+    assert str(error.value) == "the value of R1 is not finite once m=1e-300 is taken"
+
+
+def test_spef_capacitor_that_is_not_finite_stops_naming_the_line(capsys):
+    path = CHAINS / "infinite_capacitor.spef"
+    assert stopped(capsys, path) == (2, f"iris: {path}:24: net route_clk: cannot read "
+                                        f"'3 route_clk:2 1e999' ('1e999' is not a finite value)")
+
+
+def test_spef_value_that_overflows_in_its_unit_is_named():
+    assert chains._spef_value("1e308", 1.0) == 1e308
+    with pytest.raises(ValueError, match="'1e308' is not a finite value"):
+        chains._spef_value("1e308", 1e3)
+    print("1e308 reads in ohms and overflows in kilohms")
+
+
+@pytest.mark.parametrize("name, line, unit", [
+    ("c_unit_zero.spef", 13, "*C_UNIT 0 FF"), ("c_unit_negative.spef", 13, "*C_UNIT -1 FF"),
+    ("r_unit_zero.spef", 14, "*R_UNIT 0 KOHM"), ("r_unit_negative.spef", 14, "*R_UNIT -1 KOHM")])
+def test_spef_unit_of_zero_or_below_stops_naming_the_line(capsys, name, line, unit):
+    path = CHAINS / name
+    assert stopped(capsys, path) == (2, f"iris: {path}:{line}: the unit '{unit}' is not a finite "
+                                        f"number above zero")
+
+
+@pytest.mark.parametrize("fields", [["*T_UNIT", "1e999", "PS"], ["*T_UNIT", "-0", "PS"]])
+def test_spef_unit_that_is_not_finite_or_is_zero_is_named(fields):
+    with pytest.raises(IrisError) as error:
+        chains._unit(fields, chains.SPEF_T_UNITS, "route.spef:11")
+    print(f"{' '.join(fields)}: {error.value}")
+    assert str(error.value) == (f"route.spef:11: the unit '{' '.join(fields)}' is not a finite "
+                                f"number above zero")
+    assert chains._unit(["*T_UNIT", "1e-3", "PS"], chains.SPEF_T_UNITS, "") == pytest.approx(1e-15)
