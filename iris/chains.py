@@ -704,6 +704,7 @@ def _interior(net: Net, node: str, path: list) -> None:
     if len(capacitors) > 1:
         raise Refused("second capacitor", node, f"node {spelled} also holds a second capacitor "
                                                 f"{capacitors[1].name} to ground")
+    _positive(net, node, capacitors[0])
     first = _ground_capacitors(net, path[1])[0]
     if not _same(capacitors[0].value, first.value):
         raise Refused("unequal capacitors", node,
@@ -730,7 +731,19 @@ def _end_capacitor(net: Net, node: str, head: bool) -> float | None:
     if len(capacitors) > 1:
         raise Refused("second capacitor", node, f"node {spelled} also holds a second capacitor "
                                                 f"{capacitors[1].name} to ground")
-    return capacitors[0].value if capacitors else None
+    if not capacitors:
+        return None
+    _positive(net, node, capacitors[0])
+    return capacitors[0].value
+
+
+def _positive(net: Net, node: str, capacitor: Element) -> None:
+    if capacitor.value > 0:
+        return
+    raise Refused("zero capacitor" if capacitor.value == 0 else "negative capacitor", node,
+                  f"node {net.spelled[node]} holds {capacitor.name} of "
+                  f"{femtofarads(capacitor.value)}, a capacitor of zero or below that no ladder "
+                  f"can take")
 
 
 # Files and commands

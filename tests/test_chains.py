@@ -197,6 +197,23 @@ def stopped(capsys, *arguments):
     return status, captured.err.strip()
 
 
+@pytest.mark.parametrize("name, node, capacitor, value, kind", [
+    ("zero_capacitors.sp", "route_clk_1", "C1", "0 fF", "zero capacitor"),
+    ("negative_capacitors.sp", "route_clk_1", "C1", "-1 fF", "negative capacitor"),
+    ("head_capacitor_zero.sp", "route_clk_0", "C0", "0 fF", "zero capacitor"),
+    ("negative_capacitor.spef", "route_clk:2", "C3", "-1 fF", "negative capacitor")])
+def test_capacitor_of_zero_or_below_is_refused_by_name(name, node, capacitor, value, kind):
+    result = only(name)
+    assert str(result) == (f"route_clk refused: node {node} holds {capacitor} of {value}, a "
+                           f"capacitor of zero or below that no ladder can take")
+    assert (result.kind, result.node) == (kind, node)
+
+
+def test_capacitors_just_above_zero_are_a_chain():
+    result = only("tiny_capacitors.sp")
+    assert_chain(result, 4, 100.0, 1e-30, "route_clk_0", "route_clk_4", "the gate of MN5")
+
+
 @pytest.mark.parametrize("name, line, element, multiplier", [
     ("multiplier_zero.sp", 6, "R2 route_clk_1 route_clk_2 100 m=0", "m=0 of R2"),
     ("multiplier_negative.sp", 6, "R2 route_clk_1 route_clk_2 100 m=-1", "m=-1 of R2"),
