@@ -41,6 +41,9 @@ SPEF_R_UNITS = {"OHM": 1.0, "KOHM": 1e3}
 SPEF_T_UNITS = {"NS": 1e-9, "PS": 1e-12}
 SPEF_L_UNITS = {"HENRY": 1.0, "MH": 1e-3, "UH": 1e-6}
 
+# header lines that change how every later net is read
+SPEF_SETTINGS = ("*DIVIDER", "*DELIMITER", "*C_UNIT", "*R_UNIT", "*T_UNIT", "*L_UNIT")
+
 
 @dataclass(eq=False)
 class Element:
@@ -67,6 +70,7 @@ class Net:
     incident: dict
     elements: list = field(default_factory=list)
     delimiter: str = ":"
+    line: int | None = None
 
     def held(self, node: str) -> list:
         return self.incident.get(node, [])
@@ -417,15 +421,29 @@ def read_spef(path: Path) -> list:
     path = Path(path)
     lines = _spef_tokens(_read_text(path))
     header = _SpefHeader()
-    nets, index, section = [], 0, None
+    nets, index, section, given, named = [], 0, None, {}, {}
     while index < len(lines):
         number, fields = lines[index]
         keyword = fields[0].upper()
         where = f"{path}:{number}"
         if keyword == "*D_NET":
             net, index = _spef_net(path, lines, index, header)
+            if net.name in named:
+                raise IrisError(f"{where}: net {net.name} is given a second time, first at line "
+                                f"{named[net.name].line}")
+            named[net.name] = net
             nets.append(net)
             continue
+
+        # a setting given twice or after a net would read the nets around it in two ways
+        if keyword in SPEF_SETTINGS and keyword in given:
+            raise IrisError(f"{where}: a second {keyword}, after the one at line {given[keyword]}")
+        if keyword in SPEF_SETTINGS and nets:
+            raise IrisError(f"{where}: {keyword} comes after the first net, at line "
+                            f"{nets[0].line}")
+        if keyword in SPEF_SETTINGS:
+            given[keyword] = number
+
         if keyword == "*R_NET":
             raise IrisError(f"{where}: net {fields[1] if len(fields) > 1 else '?'} is a reduced "
                             f"*R_NET, which is not read")
@@ -451,7 +469,11 @@ def read_spef(path: Path) -> list:
         elif re.match(r"^\*[A-Z_]+$", keyword):
             section = None
         elif section == "names" and re.match(r"^\*\d+$", fields[0]) and len(fields) == 2:
+            if fields[0][1:] in header.names:
+                raise IrisError(f"{where}: {fields[0]} is mapped a second time, first to "
+                                f"{header.names[fields[0][1:]]} at line {given[fields[0]]}")
             header.names[fields[0][1:]] = fields[1]
+            given[fields[0]] = number
         elif section != "skip":
             raise IrisError(f"{where}: cannot read '{' '.join(fields)[:60]}'")
         index += 1
@@ -469,6 +491,7 @@ def _spef_name(text: str, header: _SpefHeader) -> str:
 
 def _spef_net(path: Path, lines: list, index: int, header: _SpefHeader) -> tuple:
     number, fields = lines[index]
+    first = number
     if header.c_unit is None or header.r_unit is None:
         raise IrisError(f"{path}:{number}: the first *D_NET comes before *C_UNIT and *R_UNIT")
     try:
@@ -544,7 +567,7 @@ def _spef_net(path: Path, lines: list, index: int, header: _SpefHeader) -> tuple
                 incident[node] = []
                 nodes.append(node)
             incident[node].append(element)
-    return Net(name, nodes, spelled, incident, elements, header.delimiter), index + 1
+    return Net(name, nodes, spelled, incident, elements, header.delimiter, first), index + 1
 
 
 # Detection
@@ -771,21 +794,31 @@ def read(path: Path) -> list:
 
 
 def check(path: Path, nets: list[str] | None = None) -> list:
+    path = Path(path)
     found = read(path)
+    if not found:
+        raise IrisError(f"{path} holds no net")
     if not nets:
         return [detect(net) for net in found]
-    by_name = {net.name: net for net in found}
 
-    # SPICE names are matched in any case, SPEF names with or without their escapes
-    if is_spef(path):
-        by_name.update({net.name.replace("\\", ""): net for net in found})
-    else:
-        by_name.update({net.name.lower(): net for net in found})
-        nets = [name if name in by_name else name.lower() for name in nets]
-    missing = [name for name in nets if name not in by_name]
+    # an exact name first, then SPEF names without their escapes or SPICE names in any case
+    spef = is_spef(path)
+    exact, loose = {net.name: net for net in found}, {}
+    for net in found:
+        loose.setdefault(net.name.replace("\\", "") if spef else net.name.lower(), []).append(net)
+    chosen, missing = [], []
+    for name in nets:
+        matches = [exact[name]] if name in exact else loose.get(name if spef else name.lower(), [])
+        if len(matches) > 1:
+            raise IrisError(f"{path}: --net {name} matches " + " and ".join(
+                f"{net.name} at line {net.line}" for net in matches))
+        if matches:
+            chosen.append(matches[0])
+        else:
+            missing.append(name)
     if missing:
         raise IrisError(f"{path}: no net {', '.join(missing)} among its {len(found)} nets")
-    return [detect(by_name[name]) for name in nets]
+    return [detect(net) for net in chosen]
 
 
 def command(path: Path, nets: list[str] | None) -> int:

@@ -282,3 +282,51 @@ def test_spef_unit_that_is_not_finite_or_is_zero_is_named(fields):
     assert str(error.value) == (f"route.spef:11: the unit '{' '.join(fields)}' is not a finite "
                                 f"number above zero")
     assert chains._unit(["*T_UNIT", "1e-3", "PS"], chains.SPEF_T_UNITS, "") == pytest.approx(1e-15)
+
+
+@pytest.mark.parametrize("name", ["empty.sp", "empty.spef", "header_only.spef"])
+def test_file_that_holds_no_net_stops(capsys, name):
+    path = CHAINS / name
+    assert stopped(capsys, path) == (2, f"iris: {path} holds no net")
+    with pytest.raises(IrisError, match="holds no net"):
+        chains.summary(path)
+
+
+def test_second_capacitance_unit_between_nets_stops_naming_both_lines(capsys):
+    path = CHAINS / "second_c_unit.spef"
+    assert stopped(capsys, path) == (2, f"iris: {path}:34: a second *C_UNIT, after the one at "
+                                        f"line 13")
+
+
+def test_unit_first_given_after_a_net_stops_naming_both_lines(capsys):
+    path = CHAINS / "setting_after_net.spef"
+    assert stopped(capsys, path) == (2, f"iris: {path}:33: *L_UNIT comes after the first net, at "
+                                        f"line 16")
+
+
+def test_name_map_index_given_twice_stops_naming_both_lines(capsys):
+    path = CHAINS / "name_mapped_twice.spef"
+    assert stopped(capsys, path) == (2, f"iris: {path}:20: *1 is mapped a second time, first to "
+                                        f"route_clk at line 18")
+
+
+@pytest.mark.parametrize("nets", [[], ["clk"]])
+def test_two_nets_of_one_name_stop_naming_both_lines(capsys, nets):
+    path = CHAINS / "same_net_twice.spef"
+    arguments = [path, "--net", *nets] if nets else [path]
+    assert stopped(capsys, *arguments) == (2, f"iris: {path}:34: net clk is given a second time, "
+                                              f"first at line 17")
+
+
+@pytest.mark.parametrize("name, r", [("bus[0]", 100.0), ("bus\\[0\\]", 200.0),
+                                     ("bus\\[1\\]", 300.0)])
+def test_spef_name_written_exactly_is_taken_before_one_without_escapes(name, r):
+    result, = chains.check(CHAINS / "escaped_names.spef", [name])
+    print(f"--net {name}: {result}")
+    assert result.name == name and result.r == pytest.approx(r)
+
+
+def test_spef_name_that_two_nets_give_without_escapes_stops_naming_both(capsys):
+    path = CHAINS / "escaped_names.spef"
+    assert stopped(capsys, path, "--net", "bus[1]") == (
+        2, f"iris: {path}: --net bus[1] matches bus\\[1\\] at line 39 and bus[1\\] at line 50")
