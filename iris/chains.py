@@ -348,14 +348,27 @@ def _spice_nets(elements: list, spelled: dict) -> list:
     for node in sorted(parent, key=order.get):
         groups.setdefault(root(node), []).append(node)
 
-    nets = []
-    for nodes in groups.values():
-        inside = set(nodes)
-        members = [element for element in elements if any(node in inside for node in element.nodes)]
-        nets.append(Net("", nodes, spelled, {node: incident[node] for node in nodes}, members))
+    # each element joins the net of every node it holds, in the order of the file
+    members = {key: [] for key in groups}
+    for element in elements:
+        for key in dict.fromkeys(root(node) for node in element.nodes if node in parent):
+            members[key].append(element)
+    nets = [Net("", nodes, spelled, {node: incident[node] for node in nodes}, members[key])
+            for key, nodes in groups.items()]
+
+    # a name that two nets share, in any case, gives way to the net's head node
     names = [_prefix_name(net) for net in nets]
+    heads = [spelled[_head(net)] for net in nets]
+    while True:
+        counts = Counter(name.lower() for name in names)
+        shared = [index for index, name in enumerate(names)
+                  if (not name or counts[name.lower()] > 1) and name != heads[index]]
+        if not shared:
+            break
+        for index in shared:
+            names[index] = heads[index]
     for net, name in zip(nets, names):
-        net.name = name if name and names.count(name) == 1 else spelled[_head(net)]
+        net.name = name
     return nets
 
 
@@ -658,6 +671,7 @@ def _walk(net: Net) -> Chain:
                                     f"run has no end")
 
     path, joined, previous, node = [head], [], None, head
+    reached = {head}
     while True:
         outgoing = [element for element in net.resistors_at(node) if element is not previous]
         if len(outgoing) > 1:
@@ -682,15 +696,15 @@ def _walk(net: Net) -> Chain:
                           f"{ohms(resistor.value)}, unequal to {joined[0].name} of "
                           f"{ohms(joined[0].value)}")
         following = resistor.other(node)
-        if following in path:
+        if following in reached:
             raise Refused("loop", following, f"node {spelled[following]} closes a loop of "
                                              f"resistors through {resistor.name}")
         joined.append(resistor)
         path.append(following)
+        reached.add(following)
         previous, node = resistor, following
 
     end = node
-    reached = set(path)
     unreached = [other for other in net.nodes if other not in reached]
     if unreached:
         raise Refused("split net", unreached[0], f"node {spelled[unreached[0]]} is not joined "

@@ -8,6 +8,11 @@ from conftest import CASES
 
 CHAINS = CASES / "chains"
 
+# Hashes and comparisons of node names allowed a node. A linear walk takes a few dozen, and a
+# walk that finds each node in a list takes half the path, 50,000 at 100,000 segments.
+BUILD_PER_NODE = 100
+JUDGE_PER_NODE = 50
+
 
 def only(name):
     results = chains.check(CHAINS / name)
@@ -330,3 +335,78 @@ def test_spef_name_that_two_nets_give_without_escapes_stops_naming_both(capsys):
     path = CHAINS / "escaped_names.spef"
     assert stopped(capsys, path, "--net", "bus[1]") == (
         2, f"iris: {path}: --net bus[1] matches bus\\[1\\] at line 39 and bus[1\\] at line 50")
+
+
+@pytest.mark.parametrize("asked", ["clk", "CLK"])
+def test_spice_run_named_like_the_head_of_another_run_takes_its_own_head(asked):
+    results = chains.check(CHAINS / "name_clash.sp")
+    print("name_clash.sp: " + "; ".join(str(result) for result in results))
+    assert [result.name for result in results] == ["clk_0", "clk"]
+    result, = chains.check(CHAINS / "name_clash.sp", [asked])
+    assert_chain(result, 1, 300.0, 2e-15, "clk", "wire", "the gate of MN2")
+
+
+class OverBudget(Exception):
+    pass
+
+
+class Tally:
+    def __init__(self):
+        self.count, self.budget = 0, None
+
+    def tick(self):
+        self.count += 1
+        if self.budget is not None and self.count > self.budget:
+            raise OverBudget(f"{self.count} hashes and comparisons, over the budget of "
+                             f"{self.budget}")
+
+
+def counted_ladders(nets, segments, tally):
+    """Ladders from a source into a gate, with node names that tally each hash and comparison."""
+
+    class Node(str):
+        def __eq__(self, other):
+            tally.tick()
+            return str.__eq__(self, other)
+
+        def __hash__(self):
+            tally.tick()
+            return str.__hash__(self)
+
+    elements, spelled = [], {}
+    for net in range(nets):
+        nodes = [Node(f"wire{net}_{index}") for index in range(segments + 1)]
+        spelled.update((node, str(node)) for node in nodes)
+        elements.append(chains.Element(f"V{net}", "voltage source", (nodes[0], "0")))
+        for index, node in enumerate(nodes):
+            if index:
+                elements.append(chains.Element(f"R{net}_{index}", "resistor",
+                                               (nodes[index - 1], node), 100.0))
+            elements.append(chains.Element(f"C{net}_{index}", "capacitor", (node, "0"), 1e-15))
+        elements.append(chains.Element(f"MN{net}", "transistor",
+                                       ("out", nodes[-1], "vss", "vss"), None,
+                                       chains.TERMINALS["m"]))
+    return elements, spelled
+
+
+@pytest.mark.parametrize("nets, segments", [(1, 100_000), (10_000, 1)])
+def test_nets_are_built_and_judged_in_lookups_linear_in_their_nodes(nets, segments):
+    tally = Tally()
+    elements, spelled = counted_ladders(nets, segments, tally)
+    nodes = nets * (segments + 1)
+
+    # build the nets
+    tally.count, tally.budget = 0, BUILD_PER_NODE * nodes
+    found = chains._spice_nets(elements, spelled)
+    built = tally.count
+    print(f"{nets} nets of {segments} segments: built in {built} hashes and comparisons, "
+          f"{built / nodes:.1f} a node")
+    assert len(found) == nets
+
+    # judge every net
+    tally.count, tally.budget = 0, JUDGE_PER_NODE * nodes
+    results = [chains.detect(net) for net in found]
+    print(f"{nets} nets of {segments} segments: judged in {tally.count} hashes and comparisons, "
+          f"{tally.count / nodes:.1f} a node")
+    assert all(isinstance(result, chains.Chain) and result.n == segments for result in results)
+    assert results[-1].end == f"wire{nets - 1}_{segments}"
