@@ -8,8 +8,6 @@ import tempfile
 import time
 from pathlib import Path
 
-import iris
-
 ROOT = Path(__file__).resolve().parent.parent
 SEGMENTS = (1_000, 10_000, 100_000)
 
@@ -36,10 +34,16 @@ def main() -> int:
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True).stdout.strip() or "unknown"
     print(f"chains benchmark: {' '.join(sys.argv)} at commit {commit}", flush=True)
-    print(f"iris package: {Path(iris.__file__).parent}", flush=True)
 
     rows = []
     with tempfile.TemporaryDirectory(prefix="iris_chains_") as folder:
+
+        # run from the temporary folder, because python -m puts the working folder first on the
+        # path and would import a package found there instead of the installed one
+        package = subprocess.run([sys.executable, "-c", "import iris; print(iris.__file__)"],
+                                 cwd=folder, capture_output=True, text=True, check=True)
+        print(f"iris package: {Path(package.stdout.strip()).parent}", flush=True)
+
         for segments in args.segments:
             path = Path(folder) / f"ladder_{segments}.sp"
             write_ladder(path, segments)
@@ -49,7 +53,7 @@ def main() -> int:
             # the command as a user runs it, in a child so its CPU is its own
             command = [sys.executable, "-m", "iris.cli", "chains", str(path)]
             before, started = children_cpu(), time.perf_counter()
-            run = subprocess.run(command, capture_output=True, text=True)
+            run = subprocess.run(command, cwd=folder, capture_output=True, text=True)
             wall, cpu = time.perf_counter() - started, children_cpu() - before
             expected = (f"route_clk accepted: n {segments}, R 100 ohm, C 1 fF, head route_clk_0, "
                         f"end route_clk_{segments}, sink the gate of MN1")
