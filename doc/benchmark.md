@@ -285,3 +285,32 @@ microseconds, and ngspice takes very small steps while the SLVT latches switch o
 largest deck, SDFLx1_ASAP7_75t_SL SI rising at tt with n = 128 and tau = 3e-9 s, took 2675 s of
 CPU and a peak of 615 MB (the largest resident set of an ngspice in its worker, from
 `getrusage`). By corner, the grid took 4.45 CPU hours at tt, 4.22 at ff and 2.14 at ss.
+
+## Chain detector on long ladders
+
+The benchmark writes uniform ladders of 1,000, 10,000 and 100,000 segments (100 ohm and 1 fF a
+segment, from a voltage source into a transistor gate) to a temporary folder, and times
+`iris chains` on each as a child process, run from that folder. You run it with
+`.venv/bin/python benchmarks/chains.py`, and `--segments` takes other lengths. CI does not run
+it. The script prints the command, the commit, the package that the child imports, one line a
+ladder and a table. A run that exits with a nonzero status, or prints anything other than the
+ladder's one accepted line, stops the script with exit status 1.
+
+The figures were printed by `.venv/bin/python benchmarks/chains.py` at commit 9df992d. For the
+comparison, the same script at that commit was run from `/tmp` with `PYTHONPATH` set to a copy
+of the package at commit ae38bae (made by `git archive ae38bae iris`), and it printed that
+package as the one imported. CPU is the user and system time of the child, from
+`getrusage(RUSAGE_CHILDREN)`. The load average of the machine was about 12 on its 8 cores during
+both runs, so the wall times, which were within 0.1 s of the CPU at 10,000 segments and above,
+are left out.
+
+| Segments | CPU at 9df992d (s) | CPU a segment at 9df992d (us) | CPU at ae38bae (s) | CPU a segment at ae38bae (us) |
+|---|---|---|---|---|
+| 1,000 | 0.16 | 157 | 0.17 | 174 |
+| 10,000 | 0.43 | 43 | 0.91 | 91 |
+| 100,000 | 3.85 | 39 | 96.35 | 964 |
+
+About 0.15 s of every run is the start of Python and the import of the package, which is what a
+ladder of 100 segments took at 9df992d. Beyond that, the time at 9df992d grows with the number
+of segments, near 40 us a segment. At ae38bae the walk searched the path as a list at every step,
+so the time a segment grew tenfold from 10,000 to 100,000 segments.
