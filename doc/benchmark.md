@@ -310,7 +310,8 @@ are left out.
 | 10,000 | 0.43 | 43 | 0.91 | 91 |
 | 100,000 | 3.85 | 39 | 96.35 | 964 |
 
-About 0.15 s of every run is the start of Python and the import of the package, which is what a
-ladder of 100 segments took at 9df992d. Beyond that, the time at 9df992d grows with the number
-of segments, near 40 us a segment. At ae38bae the walk searched the path as a list at every step,
-so the time a segment grew tenfold from 10,000 to 100,000 segments.
+About 0.16 s of every run is the start of Python and the import of the package, which is what a
+ladder of 100 segments took (`.venv/bin/python benchmarks/chains.py --segments 100` at commit
+d3fd8c6, which changes only this page against 9df992d). Beyond that, the time at 9df992d grows
+with the number of segments, near 40 us a segment. At ae38bae the walk searched the path as a
+list at every step, so the time a segment grew tenfold from 10,000 to 100,000 segments.
