@@ -346,6 +346,17 @@ def test_spice_run_named_like_the_head_of_another_run_takes_its_own_head(asked):
     assert_chain(result, 1, 300.0, 2e-15, "clk", "wire", "the gate of MN2")
 
 
+def test_spice_runs_whose_prefixes_differ_only_in_case_are_named_by_their_heads():
+    results = chains.check(CHAINS / "prefix_case_clash.sp")
+    print("prefix_case_clash.sp: " + "; ".join(str(result) for result in results))
+    assert [result.name for result in results] == ["Route_0", "route_5"]
+    for asked, r in (("route_0", 100.0), ("ROUTE_5", 200.0)):
+        result, = chains.check(CHAINS / "prefix_case_clash.sp", [asked])
+        assert result.r == pytest.approx(r)
+    with pytest.raises(IrisError, match="no net ROUTE among its 2 nets"):
+        chains.check(CHAINS / "prefix_case_clash.sp", ["ROUTE"])
+
+
 class OverBudget(Exception):
     pass
 
