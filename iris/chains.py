@@ -1,6 +1,7 @@
 """RC chain detector"""
 
 import gzip
+import math
 import os
 import re
 from collections import Counter
@@ -40,6 +41,9 @@ SPEF_R_UNITS = {"OHM": 1.0, "KOHM": 1e3}
 SPEF_T_UNITS = {"NS": 1e-9, "PS": 1e-12}
 SPEF_L_UNITS = {"HENRY": 1.0, "MH": 1e-3, "UH": 1e-6}
 
+# header lines that change how every later net is read
+SPEF_SETTINGS = ("*DIVIDER", "*DELIMITER", "*C_UNIT", "*R_UNIT", "*T_UNIT", "*L_UNIT")
+
 
 @dataclass(eq=False)
 class Element:
@@ -66,6 +70,7 @@ class Net:
     incident: dict
     elements: list = field(default_factory=list)
     delimiter: str = ":"
+    line: int | None = None
 
     def held(self, node: str) -> list:
         return self.incident.get(node, [])
@@ -151,7 +156,10 @@ def spice_value(text: str) -> float:
     if not match:
         raise ValueError(f"'{text}' is not a number")
     suffix = (match.group(2) or "").lower()
-    return float(match.group(1)) * SCALE.get(suffix, 1.0)
+    value = float(match.group(1)) * SCALE.get(suffix, 1.0)
+    if not math.isfinite(value):
+        raise ValueError(f"'{text}' is not a finite number")
+    return value
 
 
 def _strip_comment(line: str) -> str:
@@ -241,7 +249,11 @@ def _spice_element(fields: list, ports: dict) -> Element:
         else:
             raise ValueError("it has no value")
         multiplier = spice_value(params["m"]) if "m" in params else 1.0
+        if multiplier <= 0:
+            raise ValueError(f"the multiplier m={params['m']} of {name} is not above zero")
         value = value / multiplier if letter == "r" else value * multiplier
+        if not math.isfinite(value):
+            raise ValueError(f"the value of {name} is not finite once m={params['m']} is taken")
         kind = "resistor" if letter == "r" else "capacitor"
         return Element(name, kind, (positional[0].lower(), positional[1].lower()), value,
                        (positional[0], positional[1]))
@@ -336,14 +348,27 @@ def _spice_nets(elements: list, spelled: dict) -> list:
     for node in sorted(parent, key=order.get):
         groups.setdefault(root(node), []).append(node)
 
-    nets = []
-    for nodes in groups.values():
-        inside = set(nodes)
-        members = [element for element in elements if any(node in inside for node in element.nodes)]
-        nets.append(Net("", nodes, spelled, {node: incident[node] for node in nodes}, members))
+    # each element joins the net of every node it holds, in the order of the file
+    members = {key: [] for key in groups}
+    for element in elements:
+        for key in dict.fromkeys(root(node) for node in element.nodes if node in parent):
+            members[key].append(element)
+    nets = [Net("", nodes, spelled, {node: incident[node] for node in nodes}, members[key])
+            for key, nodes in groups.items()]
+
+    # a name that two nets share, in any case, gives way to the net's head node
     names = [_prefix_name(net) for net in nets]
+    heads = [spelled[_head(net)] for net in nets]
+    while True:
+        counts = Counter(name.lower() for name in names)
+        shared = [index for index, name in enumerate(names)
+                  if (not name or counts[name.lower()] > 1) and name != heads[index]]
+        if not shared:
+            break
+        for index in shared:
+            names[index] = heads[index]
     for net, name in zip(nets, names):
-        net.name = name if name and names.count(name) == 1 else spelled[_head(net)]
+        net.name = name
     return nets
 
 
@@ -386,16 +411,22 @@ def _unit(fields: list, table: dict, where: str) -> float:
     if len(fields) != 3 or not NUMBER.match(fields[1]) or fields[2].upper() not in table:
         raise IrisError(f"{where}: cannot read the unit '{' '.join(fields)}' "
                         f"(units known: {', '.join(table)})")
-    return float(fields[1]) * table[fields[2].upper()]
+    value = float(fields[1]) * table[fields[2].upper()]
+    if not math.isfinite(value) or value <= 0:
+        raise IrisError(f"{where}: the unit '{' '.join(fields)}' is not a finite number above zero")
+    return value
 
 
-def _spef_value(text: str) -> float:
+def _spef_value(text: str, unit: float) -> float:
     parts = text.split(":")
     if len(parts) not in (1, 3) or not all(NUMBER.match(part) for part in parts):
         raise ValueError(f"'{text}' is not a value")
 
     # a min:typ:max triplet is read at its typical value
-    return float(parts[len(parts) // 2])
+    value = float(parts[len(parts) // 2]) * unit
+    if not math.isfinite(value):
+        raise ValueError(f"'{text}' is not a finite value")
+    return value
 
 
 def read_spef(path: Path) -> list:
@@ -403,15 +434,29 @@ def read_spef(path: Path) -> list:
     path = Path(path)
     lines = _spef_tokens(_read_text(path))
     header = _SpefHeader()
-    nets, index, section = [], 0, None
+    nets, index, section, given, named = [], 0, None, {}, {}
     while index < len(lines):
         number, fields = lines[index]
         keyword = fields[0].upper()
         where = f"{path}:{number}"
         if keyword == "*D_NET":
             net, index = _spef_net(path, lines, index, header)
+            if net.name in named:
+                raise IrisError(f"{where}: net {net.name} is given a second time, first at line "
+                                f"{named[net.name].line}")
+            named[net.name] = net
             nets.append(net)
             continue
+
+        # a setting given twice or after a net would read the nets around it in two ways
+        if keyword in SPEF_SETTINGS and keyword in given:
+            raise IrisError(f"{where}: a second {keyword}, after the one at line {given[keyword]}")
+        if keyword in SPEF_SETTINGS and nets:
+            raise IrisError(f"{where}: {keyword} comes after the first net, at line "
+                            f"{nets[0].line}")
+        if keyword in SPEF_SETTINGS:
+            given[keyword] = number
+
         if keyword == "*R_NET":
             raise IrisError(f"{where}: net {fields[1] if len(fields) > 1 else '?'} is a reduced "
                             f"*R_NET, which is not read")
@@ -437,7 +482,11 @@ def read_spef(path: Path) -> list:
         elif re.match(r"^\*[A-Z_]+$", keyword):
             section = None
         elif section == "names" and re.match(r"^\*\d+$", fields[0]) and len(fields) == 2:
+            if fields[0][1:] in header.names:
+                raise IrisError(f"{where}: {fields[0]} is mapped a second time, first to "
+                                f"{header.names[fields[0][1:]]} at line {given[fields[0]]}")
             header.names[fields[0][1:]] = fields[1]
+            given[fields[0]] = number
         elif section != "skip":
             raise IrisError(f"{where}: cannot read '{' '.join(fields)[:60]}'")
         index += 1
@@ -455,6 +504,7 @@ def _spef_name(text: str, header: _SpefHeader) -> str:
 
 def _spef_net(path: Path, lines: list, index: int, header: _SpefHeader) -> tuple:
     number, fields = lines[index]
+    first = number
     if header.c_unit is None or header.r_unit is None:
         raise IrisError(f"{path}:{number}: the first *D_NET comes before *C_UNIT and *R_UNIT")
     try:
@@ -494,11 +544,11 @@ def _spef_net(path: Path, lines: list, index: int, header: _SpefHeader) -> tuple
                 nodes = tuple(node(text) for text in fields[1:-1])
                 elements.append(Element(f"C{fields[0]}", "capacitor",
                                         nodes + ("0",) * (2 - len(nodes)),
-                                        _spef_value(fields[-1]) * header.c_unit))
+                                        _spef_value(fields[-1], header.c_unit)))
             elif section == "*RES" and len(fields) == 4:
                 nodes = tuple(node(text) for text in fields[1:3])
                 elements.append(Element(f"R{fields[0]}", "resistor", nodes,
-                                        _spef_value(fields[3]) * header.r_unit))
+                                        _spef_value(fields[3], header.r_unit)))
             elif section == "*INDUC":
                 pass
             else:
@@ -530,7 +580,7 @@ def _spef_net(path: Path, lines: list, index: int, header: _SpefHeader) -> tuple
                 incident[node] = []
                 nodes.append(node)
             incident[node].append(element)
-    return Net(name, nodes, spelled, incident, elements, header.delimiter), index + 1
+    return Net(name, nodes, spelled, incident, elements, header.delimiter, first), index + 1
 
 
 # Detection
@@ -621,6 +671,7 @@ def _walk(net: Net) -> Chain:
                                     f"run has no end")
 
     path, joined, previous, node = [head], [], None, head
+    reached = {head}
     while True:
         outgoing = [element for element in net.resistors_at(node) if element is not previous]
         if len(outgoing) > 1:
@@ -645,15 +696,15 @@ def _walk(net: Net) -> Chain:
                           f"{ohms(resistor.value)}, unequal to {joined[0].name} of "
                           f"{ohms(joined[0].value)}")
         following = resistor.other(node)
-        if following in path:
+        if following in reached:
             raise Refused("loop", following, f"node {spelled[following]} closes a loop of "
                                              f"resistors through {resistor.name}")
         joined.append(resistor)
         path.append(following)
+        reached.add(following)
         previous, node = resistor, following
 
     end = node
-    reached = set(path)
     unreached = [other for other in net.nodes if other not in reached]
     if unreached:
         raise Refused("split net", unreached[0], f"node {spelled[unreached[0]]} is not joined "
@@ -690,6 +741,7 @@ def _interior(net: Net, node: str, path: list) -> None:
     if len(capacitors) > 1:
         raise Refused("second capacitor", node, f"node {spelled} also holds a second capacitor "
                                                 f"{capacitors[1].name} to ground")
+    _positive(net, node, capacitors[0])
     first = _ground_capacitors(net, path[1])[0]
     if not _same(capacitors[0].value, first.value):
         raise Refused("unequal capacitors", node,
@@ -716,7 +768,19 @@ def _end_capacitor(net: Net, node: str, head: bool) -> float | None:
     if len(capacitors) > 1:
         raise Refused("second capacitor", node, f"node {spelled} also holds a second capacitor "
                                                 f"{capacitors[1].name} to ground")
-    return capacitors[0].value if capacitors else None
+    if not capacitors:
+        return None
+    _positive(net, node, capacitors[0])
+    return capacitors[0].value
+
+
+def _positive(net: Net, node: str, capacitor: Element) -> None:
+    if capacitor.value > 0:
+        return
+    raise Refused("zero capacitor" if capacitor.value == 0 else "negative capacitor", node,
+                  f"node {net.spelled[node]} holds {capacitor.name} of "
+                  f"{femtofarads(capacitor.value)}, a capacitor of zero or below that no ladder "
+                  f"can take")
 
 
 # Files and commands
@@ -744,21 +808,31 @@ def read(path: Path) -> list:
 
 
 def check(path: Path, nets: list[str] | None = None) -> list:
+    path = Path(path)
     found = read(path)
+    if not found:
+        raise IrisError(f"{path} holds no net")
     if not nets:
         return [detect(net) for net in found]
-    by_name = {net.name: net for net in found}
 
-    # SPICE names are matched in any case, SPEF names with or without their escapes
-    if is_spef(path):
-        by_name.update({net.name.replace("\\", ""): net for net in found})
-    else:
-        by_name.update({net.name.lower(): net for net in found})
-        nets = [name if name in by_name else name.lower() for name in nets]
-    missing = [name for name in nets if name not in by_name]
+    # an exact name first, then SPEF names without their escapes or SPICE names in any case
+    spef = is_spef(path)
+    exact, loose = {net.name: net for net in found}, {}
+    for net in found:
+        loose.setdefault(net.name.replace("\\", "") if spef else net.name.lower(), []).append(net)
+    chosen, missing = [], []
+    for name in nets:
+        matches = [exact[name]] if name in exact else loose.get(name if spef else name.lower(), [])
+        if len(matches) > 1:
+            raise IrisError(f"{path}: --net {name} matches " + " and ".join(
+                f"{net.name} at line {net.line}" for net in matches))
+        if matches:
+            chosen.append(matches[0])
+        else:
+            missing.append(name)
     if missing:
         raise IrisError(f"{path}: no net {', '.join(missing)} among its {len(found)} nets")
-    return [detect(by_name[name]) for name in nets]
+    return [detect(net) for net in chosen]
 
 
 def command(path: Path, nets: list[str] | None) -> int:
