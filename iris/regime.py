@@ -1,5 +1,6 @@
 """Regime rule of the RC long-chain paper"""
 
+import math
 import tomllib
 from dataclasses import dataclass
 from functools import cache
@@ -23,24 +24,41 @@ CLAIMS = {
 REGIME_METHOD = {"small": "two_term", "same": "admittance", "large": "two_node"}
 
 
-@cache
-def figures(path: Path = ACCEPTANCE) -> dict:
-    """alpha and its sweep from the acceptance figures."""
+def _section(path: Path) -> dict:
     try:
-        data = tomllib.loads(Path(path).read_text())
-        section = data["effective_capacitance"]
-        alpha, sweep = section["alpha"], section["alpha_sweep"]
+        section = tomllib.loads(Path(path).read_text())["effective_capacitance"]
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise IrisError(f"acceptance figures {path} are unreadable: {error}") from error
     except (KeyError, TypeError) as error:
         raise IrisError(f"acceptance figures {path} lack effective_capacitance {error}") from error
+    if not isinstance(section, dict):
+        raise IrisError(f"acceptance figures {path}: effective_capacitance is {section!r}, "
+                        f"not a table")
+    return section
+
+
+def _number(value) -> bool:
+    return not isinstance(value, bool) and isinstance(value, (int, float)) \
+        and math.isfinite(value) and value > 0
+
+
+@cache
+def figures(path: Path = ACCEPTANCE) -> dict:
+    """alpha and its sweep from the acceptance figures."""
+    section = _section(path)
+    try:
+        alpha, sweep = section["alpha"], section["alpha_sweep"]
+    except KeyError as error:
+        raise IrisError(f"acceptance figures {path} lack effective_capacitance {error}") from error
     if not isinstance(sweep, list) or not sweep:
         raise IrisError(f"acceptance figures {path}: alpha_sweep is {sweep!r}, not a list")
-    values = [alpha, *sweep]
-    if any(isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0
-           for value in values):
-        raise IrisError(f"acceptance figures {path}: alpha {alpha!r} and its sweep {sweep!r} "
-                        f"must be numbers above zero")
+    if not _number(alpha):
+        raise IrisError(f"acceptance figures {path}: [effective_capacitance] alpha is {alpha!r}, "
+                        f"it must be a finite number above zero")
+    for value in sweep:
+        if not _number(value):
+            raise IrisError(f"acceptance figures {path}: [effective_capacitance] alpha_sweep "
+                            f"holds {value!r}, every alpha must be a finite number above zero")
     if alpha not in sweep:
         raise IrisError(f"acceptance figures {path}: alpha {alpha} is not in its sweep {sweep}")
     return {"alpha": float(alpha), "sweep": tuple(float(value) for value in sweep)}

@@ -1,5 +1,6 @@
 """Shared readers for the checks"""
 
+import math
 import re
 import tomllib
 from pathlib import Path
@@ -11,11 +12,17 @@ LIBRARY_NAME = re.compile(r"^iris_seq_(\w+)$")
 
 
 def acceptance(section: str, key: str, path: Path = ACCEPTANCE) -> float:
+    """A bound of the specification, a finite number above zero."""
     try:
         data = tomllib.loads(Path(path).read_text())
-        return float(data[section][key])
-    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        value = data[section][key]
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
         raise IrisError(f"{path}: no readable [{section}] {key}: {error}") from error
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+            or not value > 0:
+        raise IrisError(f"{path}: [{section}] {key} is {value!r}, it must be a finite number "
+                        f"above zero")
+    return float(value)
 
 
 def read_library(path: Path, header: bool = False):
