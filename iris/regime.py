@@ -64,6 +64,23 @@ def figures(path: Path = ACCEPTANCE) -> dict:
     return {"alpha": float(alpha), "sweep": tuple(float(value) for value in sweep)}
 
 
+@cache
+def segments(path: Path = ACCEPTANCE) -> tuple[int, int]:
+    """The least and greatest n of a study ladder from the acceptance figures."""
+    section = _section(path)
+    bounds = []
+    for key in ("segments_min", "segments_max"):
+        value = section.get(key)
+        if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+            raise IrisError(f"acceptance figures {path}: [effective_capacitance] {key} is "
+                            f"{value!r}, it must be a whole number above zero")
+        bounds.append(value)
+    if bounds[0] > bounds[1]:
+        raise IrisError(f"acceptance figures {path}: [effective_capacitance] segments_min "
+                        f"{bounds[0]} lies above segments_max {bounds[1]}")
+    return bounds[0], bounds[1]
+
+
 def _positive(name: str, value) -> float:
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0 \
             or value == float("inf"):

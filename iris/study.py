@@ -73,8 +73,10 @@ def route_of(route: str, n: int, tau: float) -> grids.Route:
 
 def check_point(point: StudyPoint) -> StudyPoint:
     """A point that the study can run, or a refusal naming the value."""
-    if isinstance(point.n, bool) or not isinstance(point.n, int) or not 1 <= point.n <= 128:
-        raise IrisError(f"n is {point.n!r}, it must be a whole number from 1 to 128")
+    least, greatest = regime.segments()
+    if isinstance(point.n, bool) or not isinstance(point.n, int) \
+            or not least <= point.n <= greatest:
+        raise IrisError(f"n is {point.n!r}, it must be a whole number from {least} to {greatest}")
     for name, value in (("tau", point.tau), ("slew", point.slew_ps)):
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0 \
                 or not math.isfinite(value):

@@ -84,3 +84,27 @@ def test_infinite_alpha_in_its_sweep_is_refused(tmp_path):
     with pytest.raises(IrisError, match=re.escape(f"{path}: [effective_capacitance] alpha is inf")):
         regime.figures.__wrapped__(path)
 
+
+# Ladder length of the study
+
+def test_segments_come_from_the_acceptance_file():
+    assert regime.segments() == (4, 128)
+
+
+@pytest.mark.parametrize("key, value, words", [
+    ("segments_min", "0", "segments_min is 0"), ("segments_min", "-4", "segments_min is -4"),
+    ("segments_min", "4.5", "segments_min is 4.5"), ("segments_min", "nan", "segments_min is nan"),
+    ("segments_max", "inf", "segments_max is inf"),
+    ("segments_max", "true", "segments_max is True"),
+    ("segments_max", '"128"', "segments_max is '128'"),
+    ("segments_max", None, "segments_max is None"),
+    ("segments_max", "3", "segments_min 4 lies above segments_max 3")])
+def test_garbled_segments_are_refused(tmp_path, key, value, words):
+    path = copy_with(tmp_path, "effective_capacitance", key, value)
+    with pytest.raises(IrisError, match=re.escape(f"{path}: [effective_capacitance] {words}")):
+        regime.segments.__wrapped__(path)
+
+
+def test_segments_of_one_length_are_taken(tmp_path):
+    path = copy_with(tmp_path, "effective_capacitance", "segments_max", "4")
+    assert regime.segments.__wrapped__(path) == (4, 4)

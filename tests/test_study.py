@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from iris import IrisError, cli, grids, kit, loads, pincap, study
+from iris import IrisError, cli, grids, kit, loads, pincap, regime, study
 from iris.ladder import Ladder
 from iris.run import RunError, parse_log, run_deck
 
@@ -73,7 +73,8 @@ def test_sink_state_and_end_load_need_their_records():
 
 
 @pytest.mark.parametrize("field, value, words", [
-    ("n", 0, "n is 0"), ("n", 129, "n is 129"), ("tau", 0.0, "tau is 0.0"),
+    ("n", 0, "n is 0"), ("n", 3, "n is 3, it must be a whole number from 4 to 128"),
+    ("n", 129, "n is 129, it must be a whole number from 4 to 128"), ("tau", 0.0, "tau is 0.0"),
     ("tau", -1e-13, "tau is -1e-13"), ("slew_ps", 0.0, "slew is 0.0"),
     ("edge", "up", "edge 'up'"), ("corner", "nokit", "nokit"), ("pin", "Q", "has no input Q"),
     ("cell", "NOCELL_ASAP7_75t_R", "NOCELL")])
@@ -83,6 +84,26 @@ def test_point_refused_naming_the_value(field, value, words):
     print(point)
     with pytest.raises(IrisError, match=words):
         study.check_point(study.StudyPoint(**point))
+
+
+def test_point_at_each_end_of_the_segment_range_is_taken():
+    for n in (4, 128):
+        point = study.StudyPoint(LATCH, "D", "tt", "rise", n, 1e-13, 33.0)
+        assert study.check_point(point) is point
+
+
+def test_segment_range_comes_from_the_acceptance_file(tmp_path, monkeypatch):
+    path = tmp_path / "acceptance.toml"
+    path.write_text(regime.ACCEPTANCE.read_text().replace("segments_min = 4", "segments_min = 6")
+                    .replace("segments_max = 128", "segments_max = 64"))
+    read = regime.segments.__wrapped__
+    monkeypatch.setattr(regime, "segments", lambda: read(path))
+    print(f"segments 6 to 64 in {path}")
+    for n in (5, 65):
+        with pytest.raises(IrisError, match=f"n is {n}, it must be a whole number from 6 to 64"):
+            study.check_point(study.StudyPoint(LATCH, "D", "tt", "rise", n, 1e-13, 33.0))
+    for n in (6, 64):
+        study.check_point(study.StudyPoint(LATCH, "D", "tt", "rise", n, 1e-13, 33.0))
 
 
 def test_held_out_slice_counts():
@@ -103,3 +124,4 @@ def test_study_answers_for_a_point_in_no_set(build, capsys):
     assert "n = 10, tau = 2e-14 s, 25 ps: direct" in out and "admittance" in out
     rows = json.loads(study.result_path(build, "points").read_text())["rows"]
     assert len(rows) == 1 and set(rows[0]["methods"]) == set(loads.METHODS)
+
