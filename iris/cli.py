@@ -1,6 +1,7 @@
 """iris command line"""
 
 import argparse
+import re
 import signal
 import statistics
 import subprocess
@@ -14,6 +15,23 @@ from iris.run import Stopped
 DEFAULT_SAMPLE = "run"
 LIBRARY_SAMPLES = {"seq": DEFAULT_SAMPLE, "drivers": "drivers"}
 CORNERS = ("tt", "ff", "ss")
+
+# argparse takes "-2e-14" or "-inf" for an unknown option, so every form that float() reads
+# is made a value and a negative number reaches the check that names it
+NEGATIVE_NUMBER = re.compile(r"^-(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$|^-(inf|infinity|nan)$",
+                             re.IGNORECASE)
+
+
+class Parser(argparse.ArgumentParser):
+    """The command line, with negative numbers as values and each error on one line."""
+
+    def __init__(self, *args, **kwargs):
+        super().__init__(*args, **kwargs)
+        self._negative_number_matcher = NEGATIVE_NUMBER
+
+    def error(self, message):
+        command = self.prog.removeprefix("iris").strip()
+        raise IrisError(f"{command}: {message}" if command else message)
 
 
 def _say(text: str) -> None:
@@ -716,7 +734,7 @@ def _check(args) -> int:
 
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="iris")
+    parser = Parser(prog="iris")
     commands = parser.add_subparsers(dest="command", required=True)
 
     def common(sub, lib=False, corner=True):
@@ -795,10 +813,10 @@ def main(argv=None) -> int:
     sub.add_argument("--workers", type=int, default=2)
     sub.set_defaults(run=_check)
 
-    args = parser.parse_args(argv)
-    if getattr(args, "what", None) in ("kit", "pins") and not args.lib:
-        parser.error("--lib is required")
     try:
+        args = parser.parse_args(argv)
+        if getattr(args, "what", None) in ("kit", "pins") and not args.lib:
+            raise IrisError(f"check {args.what}: --lib is required")
         if Path(args.build).exists() and not Path(args.build).is_dir():
             raise IrisError(f"--build {args.build} is a file, not a folder")
         pincap.unique_cells(args.cells or [])

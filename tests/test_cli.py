@@ -1,7 +1,9 @@
 import pathlib
 import subprocess
 
-from iris import cli
+import pytest
+
+from iris import cli, study
 from conftest import write_records
 
 FLOP = "DFFHQNx2_ASAP7_75t_R"
@@ -85,3 +87,48 @@ def test_interrupt_gives_one_line(tmp_path, capsys, monkeypatch):
     monkeypatch.setattr(cli.liberty, "write_library", interrupted)
     status = cli.main(["liberty", "--cells", FLOP, "--out", str(tmp_path / "x.lib")])
     assert status == 130 and one_line(capsys).startswith("iris: stopped by SIGINT")
+
+
+# Parser errors and negative numbers
+
+@pytest.mark.parametrize("words, message", [
+    (["study", "--corner", "nokit"], "iris: study: argument --corner: invalid choice: 'nokit'"),
+    (["study", "--n", "x"], "iris: study: argument --n: invalid int value: 'x'"),
+    (["study", "--tau", "fast"], "iris: study: argument --tau: invalid float value: 'fast'"),
+    (["study", "--tau"], "iris: study: argument --tau: expected at least one argument"),
+    (["liberty", "--corner", "tt"], "iris: liberty: the following arguments are required: --out"),
+    (["pincap", "--what"], "iris: unrecognized arguments: --what"),
+    (["nocommand"], "iris: argument command: invalid choice: 'nocommand'"),
+    ([], "iris: the following arguments are required: command")])
+def test_parser_error_is_one_line(capsys, words, message):
+    status = cli.main(words)
+    captured = capsys.readouterr()
+    print(f"iris {' '.join(words)}: exit {status}, stdout {captured.out!r}, "
+          f"stderr {captured.err!r}")
+    assert status == 2 and captured.out == "" and captured.err.count("\n") == 1
+    assert captured.err.startswith(message)
+
+
+@pytest.mark.parametrize("option, value, message", [
+    ("--tau", "-2e-14", "tau is -2e-14, it must be a finite number above zero"),
+    ("--tau", "-1E+3", "tau is -1000.0, it must be a finite number above zero"),
+    ("--tau", "-.5", "tau is -0.5, it must be a finite number above zero"),
+    ("--tau", "-inf", "tau is -inf, it must be a finite number above zero"),
+    ("--slews", "-20", "slew is -20.0, it must be a finite number above zero"),
+    ("--n", "-3", "n is -3, it must be a whole number from 4 to 128")])
+def test_negative_number_reaches_the_point_check(tmp_path, capsys, monkeypatch, option, value,
+                                                 message):
+    def ran(*args, **kwargs):
+        raise AssertionError("the study ran although its point should have been refused")
+
+    monkeypatch.setattr(study, "run_decks", ran)
+    status = cli.main(["study", "--pins", f"{FLOP}/D", option, value, "--build", str(tmp_path)])
+    assert status == 2 and one_line(capsys) == f"iris: {message}"
+
+
+def test_help_still_prints_help(capsys):
+    with pytest.raises(SystemExit) as stopped:
+        cli.main(["study", "--help"])
+    out = capsys.readouterr().out
+    print(out.splitlines()[0])
+    assert stopped.value.code == 0 and out.startswith("usage: iris study")
