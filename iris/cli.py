@@ -38,14 +38,52 @@ def _say(text: str) -> None:
     print(f"pincap: {text}", flush=True)
 
 
+def _pin_names(names: list) -> list:
+    pins = []
+    for name in names:
+        cell, slash, pin = name.partition("/")
+        if not slash or not cell or not pin:
+            raise IrisError(f"--pins {name} is not CELL/PIN")
+        if (cell, pin) in pins:
+            raise IrisError(f"--pins names {name} twice")
+        pins.append((cell, pin))
+    return pins
+
+
 def _pincap(args) -> int:
     started = time.monotonic()
     sample = pincap.load_sample(args.sample)
     corners = args.corner or sample.corners
-    cells = args.cells or sample.cells
-    _say(f"sample {sample.name}: {' '.join(cells)} at {' '.join(corners)}")
+    plans = {}
+    if args.pins or args.slews:
+        if not args.pins or not args.slews:
+            raise IrisError("--pins and --slews go together: the pins, and the slews that they add")
+        if args.cells:
+            raise IrisError("give --pins or --cells, not both")
+        wanted = {}
+        for cell, pin in _pin_names(args.pins):
+            wanted.setdefault(cell, []).append(pin)
+        for corner in corners:
+            for cell, pins in wanted.items():
+                spec = pincap.cell_spec(cell)
+
+                # keep the plan of the records there, so only the named pins' decks run again
+                if pincap.record_path(Path(args.build), corner, cell).is_file():
+                    plan, origin = pincap.read_plan(Path(args.build), corner, cell), "its records"
+                else:
+                    plan, origin = sample.plan(cell, corner, spec), f"sample {sample.name}"
+                for pin in pins:
+                    plan = pincap.with_slews(spec, plan, pin, args.slews, f"--pins {cell}/{pin}")
+                plans[corner, cell] = plan
+                slews = ", ".join(f"{slew:g}" for slew in args.slews)
+                _say(f"{cell} at {corner}: the plan of {origin}, with {', '.join(pins)} at "
+                     f"{slews} ps")
+        cells = list(wanted)
+    else:
+        cells = args.cells or sample.cells
+        _say(f"sample {sample.name}: {' '.join(cells)} at {' '.join(corners)}")
     summary = pincap.characterise(cells, corners, Path(args.build), args.workers,
-                                  progress=_say, sample=sample)
+                                  progress=_say, sample=sample, plans=plans)
     for (corner, cell), records in summary["records"].items():
         print(f"{cell} {corner}: {len(records)} records")
     print(f"pincap: {summary['longer_tails']} points settled at a longer tail, "
@@ -66,12 +104,7 @@ def _study(args) -> int:
     if sum(map(bool, (args.slice, args.grid, args.pins and not args.grid))) != 1:
         raise IrisError("give one of --slice, --grid, or the points to run with --pins CELL/PIN "
                         "and the other axes")
-    pins = []
-    for name in args.pins or []:
-        cell, slash, pin = name.partition("/")
-        if not slash:
-            raise IrisError(f"--pins {name} is not CELL/PIN")
-        pins.append((cell, pin))
+    pins = _pin_names(args.pins or [])
     if args.slice:
         points = [point for corner in args.corner or ["tt"] for point in study.slice_points(corner)]
     elif args.grid:
@@ -750,6 +783,8 @@ def main(argv=None) -> int:
     sub.add_argument("--sample", default=DEFAULT_SAMPLE)
     sub.add_argument("--corner", nargs="+", choices=sorted(kit.CORNER_CARDS),
                      help="narrow the sample's corners")
+    sub.add_argument("--pins", nargs="+", help="CELL/PIN of each pin to measure at more slews")
+    sub.add_argument("--slews", nargs="+", type=float, help="the slews in ps that those pins add")
     sub.add_argument("--workers", type=int, default=2)
     sub.set_defaults(run=_pincap)
 

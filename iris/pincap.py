@@ -818,12 +818,38 @@ def full_plan(spec: CellSpec) -> dict:
     return {pin: {"slews": list(SLEWS_PS), "held": True} for pin in spec.inputs}
 
 
+def with_slews(spec: CellSpec, plan: dict, pin: str, slews: list, where: str) -> dict:
+    """A copy of a plan in which one pin also runs the given slews."""
+    known = SLEWS_PS + SLOW_SLEWS_PS
+    if pin not in spec.inputs:
+        raise IrisError(f"{where}: {spec.name} has no input {pin}")
+    for slew in slews:
+        if not _finite(slew) or not slew > 0:
+            raise IrisError(f"{where}: slew {slew!r} ps is not a finite number above zero")
+        if slew not in known:
+            raise IrisError(f"{where}: slew {slew:g} ps is not one that a plan runs "
+                            f"({', '.join(map(str, known))} ps)")
+    plan = json.loads(json.dumps(plan))
+    plan[pin]["slews"] = sorted(set(plan[pin]["slews"]) | {int(slew) for slew in slews})
+    return check_plan(spec, plan, where)
+
+
+def dropped_slews(old: dict, new: dict) -> dict:
+    """The slews of each pin that the old plan ran and the new one does not."""
+    return {pin: sorted(set(entry["slews"]) - set(new.get(pin, {}).get("slews", [])))
+            for pin, entry in old.items()
+            if set(entry["slews"]) - set(new.get(pin, {}).get("slews", []))}
+
+
 def characterise(cells: list, corners: list, build: Path, workers: int = 2, progress=None,
-                 sample: Sample | None = None) -> dict:
-    """Measure every input of the given cells at each corner and write their records."""
+                 sample: Sample | None = None, plans: dict | None = None) -> dict:
+    """Measure every input of the given cells at each corner and write their records.
+
+    A plan given for a corner and cell stands in place of the sample's.
+    """
     build = Path(build)
     specs = load_cells()
-    decks, plans, netlists, corners_of = [], {}, {}, {}
+    decks, chosen, netlists, corners_of = [], {}, {}, {}
     for corner_name in corners:
         for cell in unique_cells(cells):
             if cell not in specs:
@@ -835,8 +861,18 @@ def characterise(cells: list, corners: list, build: Path, workers: int = 2, prog
             netlist = netlists[cell]
             corner = Corner.from_kit(corner_name, kit.flavour_of(cell))
             corners_of[corner_name, cell] = corner
-            plan = sample.plan(cell, corner_name, spec) if sample else full_plan(spec)
-            plans[corner_name, cell] = plan
+            plan = (plans or {}).get((corner_name, cell))
+            if plan is None:
+                plan = sample.plan(cell, corner_name, spec) if sample else full_plan(spec)
+            chosen[corner_name, cell] = check_plan(spec, plan,
+                                                   f"the plan of {cell} at {corner_name}")
+
+            # name the slews that the records there ran and these will not
+            if progress:
+                for pin, slews in dropped_slews(earlier_plan(build, corner_name, cell),
+                                                plan).items():
+                    progress(f"{cell} at {corner_name}: the new plan leaves out {pin} at "
+                             f"{', '.join(map(str, slews))} ps, which the records there held")
             for pin in spec.inputs:
                 decks += pin_decks(spec, netlist, pin, corner, plan[pin])
     if progress:
@@ -848,17 +884,18 @@ def characterise(cells: list, corners: list, build: Path, workers: int = 2, prog
         for record in records_of(deck, result):
             parts[_part_key(deck, record)] = record
     retried = settle(parts, specs, netlists, corners_of, build, workers, progress)
-    measured = {key: [] for key in plans}
+    measured = {key: [] for key in chosen}
     for key, record in parts.items():
         measured[key[0], key[1]].append(record)
     code = code_digest()
     written = {}
     for (corner_name, cell), records in measured.items():
         records = merged(records)
+        plan = chosen[corner_name, cell]
         path = record_path(build, corner_name, cell)
-        check_records(specs[cell], corner_name, records, plans[corner_name, cell], str(path))
+        check_records(specs[cell], corner_name, records, plan, str(path))
         path.parent.mkdir(parents=True, exist_ok=True)
-        write_records(build, corner_name, cell, code, plans[corner_name, cell], records)
+        write_records(build, corner_name, cell, code, plan, records)
         written[corner_name, cell] = records
     return {"decks": len(decks) + retried["decks"],
             "points": sum(len(deck.points) for deck in decks) + retried["points"],
@@ -1003,6 +1040,23 @@ def check_settled(record: dict, prefix: str, where: str) -> None:
 def read_records(build: Path, corner: str, cell: str) -> list:
     """A cell's records, checked against the cell table, their plan, the measuring code and
     their seal."""
+    return read_sealed(build, corner, cell)["records"]
+
+
+def read_plan(build: Path, corner: str, cell: str) -> dict:
+    """The plan of a cell's records, once the records pass every check of read_records."""
+    return read_sealed(build, corner, cell)["plan"]
+
+
+def earlier_plan(build: Path, corner: str, cell: str) -> dict:
+    """The plan of the records there, or none where no reader would take them."""
+    try:
+        return read_plan(build, corner, cell)
+    except IrisError:
+        return {}
+
+
+def read_sealed(build: Path, corner: str, cell: str) -> dict:
     path = record_path(build, corner, cell)
     if not path.is_file():
         raise IrisError(f"no measured records for {cell} at {corner}: {path} is missing")
@@ -1023,4 +1077,4 @@ def read_records(build: Path, corner: str, cell: str) -> list:
         raise IrisError(f"records {path} are empty")
     check_records(cell_spec(cell), corner, records, plan, str(path))
     check_seal(data, build, path)
-    return records
+    return data

@@ -248,3 +248,42 @@ def test_pin_check_takes_its_corner(tmp_path, monkeypatch, capsys):
         print(f"check pins {' '.join(given)}: exit {status}, corner {corners[-1]}")
         assert status == 0
     assert corners == ["ff", "tt"]
+
+
+# More slews on a named pin
+
+PIN = f"{LATCH}/D"
+NOT_ABOVE_ZERO = "is not a finite number above zero"
+SLEW_CASES = [
+    (["--pins", PIN, "--slews", "-20"], f"--pins {PIN}: slew -20.0 ps {NOT_ABOVE_ZERO}"),
+    (["--pins", PIN, "--slews", "0"], f"--pins {PIN}: slew 0.0 ps {NOT_ABOVE_ZERO}"),
+    (["--pins", PIN, "--slews", "nan"], f"--pins {PIN}: slew nan ps {NOT_ABOVE_ZERO}"),
+    (["--pins", PIN, "--slews", "inf"], f"--pins {PIN}: slew inf ps {NOT_ABOVE_ZERO}"),
+    (["--pins", PIN, "--slews", "160", "100"], f"--pins {PIN}: slew 100 ps is not one that a plan runs"),
+    (["--pins", PIN, "--slews", "1280"], f"--pins {PIN}: slew 1280 ps is not one that a plan runs"),
+    (["--pins", f"{LATCH}/Q", "--slews", "160"], f"--pins {LATCH}/Q: {LATCH} has no input Q"),
+    (["--pins", "NOCELL_ASAP7_75t_R/D", "--slews", "160"], "cell NOCELL_ASAP7_75t_R is not in"),
+    (["--pins", LATCH, "--slews", "160"], f"--pins {LATCH} is not CELL/PIN"),
+    (["--pins", PIN, PIN, "--slews", "160"], f"--pins names {PIN} twice"),
+    (["--pins", PIN], "--pins and --slews go together"),
+    (["--slews", "160"], "--pins and --slews go together"),
+    (["--pins", PIN, "--slews", "160", "--cells", LATCH], "give --pins or --cells, not both"),
+]
+
+
+@pytest.mark.parametrize("words, message", SLEW_CASES,
+                         ids=[" ".join(words) for words, _ in SLEW_CASES])
+def test_more_slews_refused_on_bad_input(tmp_path, capsys, no_run, words, message):
+    line = refused(capsys, cli.main(["pincap", *words, "--corner", "tt",
+                                     "--build", str(tmp_path / "build")]))
+    assert line.startswith(f"iris: {message}")
+
+
+def test_more_slews_refused_on_records_that_no_reader_takes(build, capsys, no_run):
+    from conftest import write_records
+    path = write_records(build, LATCH, {"CLK": (0.40, 0.41), "D": (0.52, 0.51)})
+    path.write_text(path.read_text().replace('"total_ff": 0.52,', '"total_ff": 0.65,', 1))
+    print("one value of the records edited")
+    line = refused(capsys, cli.main(["pincap", "--pins", f"{LATCH}/D", "--slews", "160",
+                                     "--corner", "tt", "--build", str(build)]))
+    assert line.startswith(f"iris: records {path} do not match their digest")

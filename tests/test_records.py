@@ -391,3 +391,115 @@ def test_plan_with_a_garbled_omission_is_refused():
         print(point)
         with pytest.raises(IrisError, match="leaves out"):
             pincap.check_plan(spec, plan, "test")
+
+
+# More slews on a named pin
+
+class Measured(Exception):
+    """Raised in place of ngspice, once the decks of a run are known."""
+
+
+@pytest.fixture
+def planned(monkeypatch):
+    """The plans that iris pincap hands to characterise, which measures nothing."""
+    calls = []
+
+    def characterise(cells, corners, build, workers, progress=None, sample=None, plans=None):
+        calls.append({"cells": cells, "corners": corners, "plans": plans})
+        return {"records": {}, "decks": 0, "points": 0, "cached": 0, "longer_tails": 0,
+                "unsettled": []}
+
+    monkeypatch.setattr(pincap, "characterise", characterise)
+    return calls
+
+
+def test_pins_add_slews_to_the_plan_of_the_records_there(build, capsys, planned):
+    ci = {"CLK": {"slews": [20], "held": False}, "D": {"slews": [5, 10, 20, 40, 80], "held": False}}
+    write_records(build, LATCH, VALUES, plan=ci)
+    status = cli.main(["pincap", "--pins", f"{LATCH}/D", "--slews", "160", "320", "640",
+                       "--corner", "tt", "--build", str(build)])
+    out = capsys.readouterr().out
+    print(out)
+    assert status == 0
+    assert f"{LATCH} at tt: the plan of its records, with D at 160, 320, 640 ps" in out
+    assert planned == [{"cells": [LATCH], "corners": ["tt"], "plans": {("tt", LATCH): {
+        "CLK": {"slews": [20], "held": False},
+        "D": {"slews": [5, 10, 20, 40, 80, 160, 320, 640], "held": False}}}}]
+
+
+def test_pins_add_slews_to_the_sample_plan_where_no_records_are(build, capsys, planned):
+    other = "DHLx2_ASAP7_75t_L"
+    status = cli.main(["pincap", "--pins", f"{other}/CLK", f"{LATCH}/CLK", "--slews", "160",
+                       "--corner", "ff", "ss", "--build", str(build)])
+    print(capsys.readouterr().out)
+    run = pincap.load_sample("run")
+    assert status == 0 and planned[0]["cells"] == [other, LATCH]
+    for corner in ("ff", "ss"):
+        for cell in (other, LATCH):
+            plan = planned[0]["plans"][corner, cell]
+            sample = run.plan(cell, corner, pincap.cell_spec(cell))
+            print(f"{cell} at {corner}: CLK {plan['CLK']}, sample {sample['CLK']}")
+            assert plan["CLK"] == {"slews": [5, 10, 20, 40, 80, 160], "held": True}
+            assert sample["CLK"] == {"slews": [5, 10, 20, 40, 80], "held": True}
+            assert plan["D"] == sample["D"]
+
+
+def test_slews_of_a_named_pin_reach_its_decks_and_no_other(build, monkeypatch):
+    spec = pincap.cell_spec(LATCH)
+    sample = pincap.load_sample("ci")
+    plain = sample.plan(LATCH, "tt", spec)
+    plan = pincap.with_slews(spec, plain, "CLK", [160.0, 640.0], "test")
+    assert plain["CLK"]["slews"] == [20] and plan["CLK"]["slews"] == [20, 160, 640]
+    runs = []
+
+    def run_decks(decks, *args, **kwargs):
+        runs.append({deck.name: deck for deck in decks})
+        raise Measured
+
+    monkeypatch.setattr(pincap, "run_decks", run_decks)
+    for plans in (None, {("tt", LATCH): plan}):
+        with pytest.raises(Measured):
+            pincap.characterise([LATCH], ["tt"], build, sample=sample, plans=plans)
+    plain, more = runs
+    assert sorted(plain) == sorted(more)
+    for name, deck in more.items():
+        print(f"{name}: {deck.meta['slews']} ps")
+        if "/CLK/" in name:
+            assert deck.meta["slews"] == [20, 160, 640] and deck.text != plain[name].text
+        else:
+            assert deck.text == plain[name].text
+
+
+def test_new_plan_names_the_slews_that_it_leaves_out(build, monkeypatch):
+    more = {"CLK": {"slews": [20], "held": False},
+            "D": {"slews": [5, 10, 20, 40, 80, 160, 320, 640], "held": False}}
+    write_records(build, LATCH, VALUES, plan=more)
+    said = []
+
+    def run_decks(*args, **kwargs):
+        raise Measured
+
+    monkeypatch.setattr(pincap, "run_decks", run_decks)
+    sample = pincap.load_sample("ci")
+    with pytest.raises(Measured):
+        pincap.characterise([LATCH], ["ff"], build, progress=said.append, sample=sample)
+    with pytest.raises(Measured):
+        pincap.characterise([LATCH], ["tt"], build, progress=said.append, sample=sample,
+                            plans={("tt", LATCH): pincap.with_slews(
+                                pincap.cell_spec(LATCH), more, "CLK", [40], "test")})
+    assert not any("leaves out" in line for line in said)
+    plan = dict(more, D={"slews": [5, 20, 80], "held": False})
+    with pytest.raises(Measured):
+        pincap.characterise([LATCH], ["tt"], build, progress=said.append, sample=sample,
+                            plans={("tt", LATCH): plan})
+    print("\n".join(said))
+    assert f"{LATCH} at tt: the new plan leaves out D at 10, 40, 160, 320, 640 ps, which the " \
+           "records there held" in said
+
+
+def test_dropped_slews_in_either_direction():
+    small = {"CLK": {"slews": [20]}, "D": {"slews": [5, 20]}}
+    large = {"CLK": {"slews": [20, 160]}, "D": {"slews": [5, 20]}}
+    assert pincap.dropped_slews(large, small) == {"CLK": [160]}
+    assert pincap.dropped_slews(small, large) == {}
+    assert pincap.dropped_slews({}, large) == {}
