@@ -24,6 +24,15 @@ class LoadError(IrisError):
     """A model asked for outside its range, or an end load that cannot be read."""
 
 
+class PastRecords(LoadError):
+    """An end slew past the slowest record, where C_eff depends on the end load."""
+
+    def __init__(self, message: str, end_load: "EndLoad", slew_ps: float):
+        super().__init__(message)
+        self.end_load = end_load
+        self.slew_ps = slew_ps
+
+
 # End load
 
 @dataclass(frozen=True)
@@ -32,6 +41,8 @@ class EndLoad:
     name: str
     slews_ps: tuple
     values: tuple
+    sink: str = ""
+    corner: str = ""
 
     def __post_init__(self):
         if len(self.slews_ps) != len(self.values) or not self.slews_ps:
@@ -68,8 +79,9 @@ class EndLoad:
             raise LoadError(f"pin {pin} {edge}: no records of state {state}")
         slews = sorted(chosen)
         cell = records[0].get("cell", "")
-        name = f"{cell}/{pin} {edge} {state}".strip("/")
-        return cls(name, tuple(slews), tuple(chosen[slew] for slew in slews))
+        sink = f"{cell}/{pin}".strip("/")
+        return cls(f"{sink} {edge} {state}", tuple(slews), tuple(chosen[slew] for slew in slews),
+                   sink, records[0].get("corner", ""))
 
     def at(self, slew_ps: float) -> float:
         """Linear in log slew between records; a slew outside them is refused."""
@@ -299,10 +311,10 @@ def read_end_load(end_load, slew_ps: float, bare: Ladder, t_w: float) -> float:
                         f"fastest record of {fastest:g} ps, where doubling or halving the load "
                         f"moves C_eff by {100 * change:.4g} %, and it is not extrapolated")
     if change >= END_LOAD_SENSITIVITY:
-        raise LoadError(f"end load {end_load.name}: end slew {slew_ps:.4g} ps lies past its "
-                        f"slowest record of {slowest:g} ps, where doubling or halving the load "
-                        f"moves C_eff by {100 * change:.4g} %, not under "
-                        f"{100 * END_LOAD_SENSITIVITY:g} %")
+        raise PastRecords(f"end load {end_load.name}: end slew {slew_ps:.4g} ps lies past its "
+                          f"slowest record of {slowest:g} ps, where doubling or halving the load "
+                          f"moves C_eff by {100 * change:.4g} %, not under "
+                          f"{100 * END_LOAD_SENSITIVITY:g} %", end_load, slew_ps)
     return value
 
 

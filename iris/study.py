@@ -237,6 +237,26 @@ def cross_stop(load: float, route: grids.Route, t_w: float) -> float:
     return 2 * (ladder.modes.crossing(route.n, 0.5, t_w) + t_w)
 
 
+def more_records(error: loads.PastRecords) -> str:
+    """The records that an end slew past the slowest one needs, and the command that
+    measures them."""
+    load, needed = error.end_load, []
+    known = sorted(pincap.SLEWS_PS + pincap.SLOW_SLEWS_PS)
+    for slew in known:
+        if slew > load.slews_ps[-1]:
+            needed.append(slew)
+            if slew >= error.slew_ps:
+                break
+    where = f"{load.name} at {load.corner}"
+    if not needed or needed[-1] < error.slew_ps:
+        return (f"no slew that iris pincap runs for {where} reaches it (the slowest is "
+                f"{known[-1]} ps)")
+    words = [str(slew) for slew in needed]
+    listed = words[0] if len(words) == 1 else f"{', '.join(words[:-1])} and {words[-1]}"
+    return (f"{where} needs records at {listed} ps, which iris pincap --pins {load.sink} "
+            f"--corner {load.corner} --slews {' '.join(words)} measures")
+
+
 def _estimates(route: grids.Route, t_w: float, load, low: float, high: float,
                keep_going: bool) -> dict:
     found = {}
@@ -244,8 +264,11 @@ def _estimates(route: grids.Route, t_w: float, load, low: float, high: float,
         try:
             found[method] = loads.estimate(method, route.n, route.r, route.c, t_w, load, low, high)
         except loads.LoadError as error:
+            if isinstance(error, loads.PastRecords) and error.end_load.sink \
+                    and error.end_load.corner:
+                error = loads.LoadError(f"{error}; {more_records(error)}")
             if not keep_going:
-                raise
+                raise error
             found[method] = str(error)
     return found
 

@@ -1,4 +1,5 @@
 import json
+import re
 from pathlib import Path
 
 import pytest
@@ -6,6 +7,7 @@ import pytest
 from iris import IrisError, cli, grids, kit, loads, pincap, regime, study
 from iris.ladder import Ladder
 from iris.run import RunError, parse_log, run_deck
+from conftest import write_records
 
 LATCH = "DLLx1_ASAP7_75t_R"
 END_LOAD = 0.56e-15
@@ -125,3 +127,67 @@ def test_study_answers_for_a_point_in_no_set(build, capsys):
     rows = json.loads(study.result_path(build, "points").read_text())["rows"]
     assert len(rows) == 1 and set(rows[0]["methods"]) == set(loads.METHODS)
 
+
+# End slews past the records
+
+class Ran(Exception):
+    """Raised in place of the direct runs, once every estimate has its end load."""
+
+
+def test_end_slew_past_the_records_names_the_command_that_measures_them(build, capsys,
+                                                                        monkeypatch):
+    values = {"CLK": (0.40, 0.41), "D": (0.52, 0.51)}
+    write_records(build, LATCH, values)
+    point = ["study", "--pins", f"{LATCH}/D", "--n", "6", "--tau", "5e-12", "--slews", "70",
+             "--edges", "fall", "--build", str(build)]
+    status = cli.main(point)
+    err = capsys.readouterr().err
+    print(err)
+    assert status == 2 and err.count("\n") == 1
+    found = re.search(r"end slew ([\d.]+) ps lies past its slowest record of 80 ps.*; "
+                      rf"{LATCH}/D fall (CLK=\S+) at tt needs records at 160, 320 and 640 ps, "
+                      r"which iris pincap (.*) measures$", err.strip())
+    assert found and found.group(2) == study.sink_state(
+        pincap.read_records(build, "tt", LATCH), "D", "fall")
+    end_slew = float(found.group(1))
+
+    # the named command, with records of its plan written in place of ngspice
+    def characterise(cells, corners, build, workers, progress=None, sample=None, plans=None):
+        for (corner, cell), plan in plans.items():
+            write_records(build, cell, values, corner, plan)
+        return {"records": {}, "decks": 0, "points": 0, "cached": 0, "longer_tails": 0,
+                "unsettled": []}
+
+    monkeypatch.setattr(pincap, "characterise", characterise)
+    command = found.group(3).split()
+    assert cli.main(["pincap", *command, "--build", str(build)]) == 0
+    records = pincap.read_records(build, "tt", LATCH)
+    slowest = max(record["slew_ps"] for record in records if record["pin"] == "D")
+    print(f"iris pincap {' '.join(command)}: D up to {slowest} ps, end slew {end_slew} ps")
+    assert slowest >= end_slew
+
+    # the point now has every end load it needs
+    def run_decks(decks, *args, **kwargs):
+        raise Ran
+
+    monkeypatch.setattr(study, "run_decks", run_decks)
+    with pytest.raises(Ran):
+        cli.main(point)
+
+
+@pytest.mark.parametrize("slowest, end_slew, words", [
+    (80, 368.3, "needs records at 160, 320 and 640 ps, which iris pincap --pins "
+                f"{LATCH}/D --corner ss --slews 160 320 640 measures"),
+    (80, 160.0, "needs records at 160 ps, which iris pincap --pins "
+                f"{LATCH}/D --corner ss --slews 160 measures"),
+    (80, 160.1, "needs records at 160 and 320 ps"),
+    (320, 640.0, "needs records at 640 ps"),
+    (640, 640.1, "no slew that iris pincap runs for "
+                 f"{LATCH}/D rise CLK=0 at ss reaches it (the slowest is 640 ps)")])
+def test_records_named_for_an_end_slew_past_them(slowest, end_slew, words):
+    slews = tuple(slew for slew in pincap.SLEWS_PS + pincap.SLOW_SLEWS_PS if slew <= slowest)
+    load = loads.EndLoad(f"{LATCH}/D rise CLK=0", slews, (0.5e-15,) * len(slews), f"{LATCH}/D",
+                         "ss")
+    text = study.more_records(loads.PastRecords("past", load, end_slew))
+    print(text)
+    assert words in text
