@@ -123,6 +123,7 @@ Paths that you give it (`--out`, `--lib`, `--build`) are taken from your current
 | Command | What it does |
 |---|---|
 | `iris pincap [--sample run] [--corner C ...] [--cells CELL ...]` | measures every input of the sample's cells at its corners and writes their records |
+| `iris pincap --pins CELL/PIN ... --slews S ... [--corner C ...]` | measures the cells of the named pins again with those slews added to each named pin |
 | `iris arcs [--arcs CELL/RELATED/PIN ...] [--corner C ...]` | measures the delay and slew tables of the arc table and writes their records |
 | `iris liberty --corner C [--kind drivers] [--cells CELL ...] --out LIB` | writes a per-cell library, or the driver library, from the records of one corner |
 | `iris report --lib LIB ... [--drivers LIB ...]` | writes `doc/report.md` from the libraries and the records (the driver libraries default to those beside each `--lib`) |
@@ -153,8 +154,36 @@ slew of 20 ps. Neither sample has one now. `--corner` and `--cells` narrow a sam
 (`iris_seq_tt`) and fail when the library's voltage and temperature are not that corner's. The
 pin check also fails when that corner is not the one given with `--corner`.
 
+`--pins` and `--slews` add slews to named pins, so that any pin can serve as the end load of a
+long route. For example, the end loads of the SDFLx1_ASAP7_75t_SL SI point in "The study" are
+measured with:
+
+```
+.venv/bin/iris pincap --pins SDFLx1_ASAP7_75t_SL/SI --corner ff --slews 160 320 640
+```
+
+At each corner (by default the sample's) the command takes the plan of the cell's records in
+`build/`, or the sample's plan where the cell has no records there, and adds the slews to each
+named pin. It then measures the whole cell with that plan and writes its records, so the records
+file carries the added slews and every reader checks them as it checks the rest. Only the named
+pins' decks change, and the others come from the cache. A slew must be a finite number above
+zero and one of the slews that a plan runs (5, 10, 20, 40, 80, 160, 320 and 640 ps), and 20 ps
+always stays. A cell whose records there fail their checks is refused with the fault named, so
+you run its sample again first. A later `iris pincap` whose plan leaves out slews that the
+records there held prints a line naming the pin and those slews, for example:
+
+```
+pincap: SDFLx1_ASAP7_75t_SL at ff: the new plan leaves out SI at 160, 320, 640 ps, which the records there held
+```
+
 Each command prints one line starting `iris:` and exits 2 when it stops on bad input, a failed
-run or a file that it cannot read or write. A run stopped by SIGTERM exits 143.
+run or a file that it cannot read or write. The argument parser's own errors (an unknown corner,
+a value that is not a number, a missing argument) are printed the same way, without the usage
+text, and `--help` still prints the usage. A negative number such as `--tau -2e-14` is taken as
+a value, so the check that reads it refuses it by name. A bound of the acceptance figures (the
+study gate's bounds, the kit check's median, alpha and its sweep, and the range of n) that is
+not a finite number above zero stops the command that reads it, naming the key and the file. A
+run stopped by SIGTERM exits 143.
 
 ## Make targets
 
@@ -397,11 +426,39 @@ You run any set of points with, for example:
 
 It prints for each point the direct C_eff, each method's C_eff and error with whether the rule
 claims it (and whether the chain column would), the regime at every alpha of the sweep, and
-kappa with its route class, and writes `build/study/points.json`. A point is refused, naming the
-value, when n lies outside 1 to 128, tau or a slew is not above zero, or the pin or corner is
-unknown. The records of the sink's cell at that corner must hold the slews that the ladder puts
-at its end: the `run` and `ci` samples carry 5 to 640 ps on the sink pins of the slices (see
-above).
+kappa with its route class, and writes `build/study/points.json`. Every point is checked before
+anything runs, and a refused point stops the command with one `iris:` line and exit 2.
+
+| Refusal | The line names |
+|---|---|
+| n outside 4 to 128 (`segments_min` and `segments_max` of the acceptance figures) | n and the range (`iris: n is 3, it must be a whole number from 4 to 128`) |
+| tau or a slew that is not a finite number above zero | the value (`iris: tau is -2e-14, it must be a finite number above zero`) |
+| an unknown edge, corner, cell or pin | the value |
+| no records of the sink's cell at that corner, or records that fail their checks | the records file and its fault |
+| a record of the sink state that has not settled | the pin, edge, state and slew |
+| an end slew below the sink state's fastest record | the pin, edge and state, the end slew, and how far doubling or halving the load moves C_eff |
+| an end slew past the slowest record, where doubling or halving the load moves C_eff by 0.1 % or more | the same, the slews that reach the end slew, and the `iris pincap` command that measures them |
+
+The slews named for an end slew past the records are those of the plan series (up to 640 ps)
+above the slowest record, up to the first one at or beyond the end slew. An end slew past
+640 ps is named as one that no slew reaches. The `run` and `ci` samples carry 5 to 640 ps on
+the sink pins of the slices (see above), and any other pin takes them with `iris pincap --pins`.
+For example, at commit 2d2c19f, after `iris pincap --sample run --cells SDFLx1_ASAP7_75t_SL
+--corner ff` (280 decks in 364.1 s on two workers), the point
+
+```
+.venv/bin/iris study --pins SDFLx1_ASAP7_75t_SL/SI --corner ff --n 11 --tau 2e-12 --slews 70
+```
+
+is refused with
+
+```
+iris: end load SDFLx1_ASAP7_75t_SL/SI rise CLK=1 D=0 SE=1 stored=0: end slew 404.5 ps lies past its slowest record of 80 ps, where doubling or halving the load moves C_eff by 0.1174 %, not under 0.1 %; SDFLx1_ASAP7_75t_SL/SI rise CLK=1 D=0 SE=1 stored=0 at ff needs records at 160, 320 and 640 ps, which iris pincap --pins SDFLx1_ASAP7_75t_SL/SI --corner ff --slews 160 320 640 measures
+```
+
+The `iris pincap` command that it names ran 40 of its 280 decks in 127.3 s on two workers and
+took the others from the cache. The same point then runs, and the admittance model reads
+1.0151 fF against a direct C_eff of 1.0146 fF (+0.049 % rising and +0.052 % falling).
 
 `make study` runs the held-out slice at tt: those six pins apart from DFFHQNx2_ASAP7_75t_R D,
 n = 6, 24 and 100, the six segment time constants from 1e-17 to 3e-9 s, slews of 15, 33 and
