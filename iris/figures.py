@@ -1,9 +1,13 @@
 """Error histograms of the study"""
 
+import contextlib
 import math
+import os
+import secrets
+import shutil
 from pathlib import Path
 
-from iris import IrisError
+from iris import IrisError, staged
 from iris.regime import METHODS
 
 # Bin edges in percent, with a bin below the first and one above the last
@@ -122,10 +126,7 @@ def draw_ceff(rows: list, corner: str, path: Path, source: str) -> Path:
     figure.suptitle(f"C_eff error against the direct run (%), {corner}, {found['points']} points"
                     f" ({found['failed']} failed), {source}", fontsize=8)
     figure.tight_layout()
-    path.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path, dpi=72, metadata={"Description": source})
-    pyplot.close(figure)
-    return path
+    return _save(pyplot, figure, path, source)
 
 
 def draw_crossing(rows: list, corner: str, path: Path, source: str) -> Path:
@@ -145,9 +146,16 @@ def draw_crossing(rows: list, corner: str, path: Path, source: str) -> Path:
     figure.suptitle(f"50 % crossing error at the interior probe nodes (%), {corner}, "
                     f"{found['points']} points ({found['failed']} failed), {source}", fontsize=8)
     figure.tight_layout()
+    return _save(pyplot, figure, path, source)
+
+
+def _save(pyplot, figure, path: Path, source: str) -> Path:
     path.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path, dpi=72, metadata={"Description": source})
-    pyplot.close(figure)
+    try:
+        with staged(path) as temporary:
+            figure.savefig(temporary, format="png", dpi=72, metadata={"Description": source})
+    finally:
+        pyplot.close(figure)
     return path
 
 
@@ -165,10 +173,33 @@ def source_of(path: Path) -> str:
 
 
 def draw_all(rows: list, corners: list, folder: Path, source: str, prefix: str) -> list:
-    """Both histograms of every corner asked for, each named by its set and corner."""
-    paths = []
-    for corner in corners:
-        paths.append(draw_ceff(rows, corner, Path(folder) / f"{prefix}_ceff_{corner}.png", source))
-        paths.append(draw_crossing(rows, corner, Path(folder) / f"{prefix}_crossing_{corner}.png",
-                                   source))
-    return paths
+    """Both histograms of every corner asked for, each named by its set and corner.
+
+    Every figure is drawn into a staging folder and moved into place once all of them are drawn,
+    so a command that stops on an error leaves the folder as it was.
+    """
+    folder = Path(folder)
+    created = [parent for parent in (folder, *folder.parents) if not parent.exists()]
+    staging = folder / f".{prefix}.{os.getpid()}.{secrets.token_hex(4)}.part"
+    placed = []
+    try:
+        staging.mkdir(parents=True)
+        drawn = []
+        for corner in dict.fromkeys(corners):
+            drawn.append(draw_ceff(rows, corner, staging / f"{prefix}_ceff_{corner}.png", source))
+            drawn.append(draw_crossing(rows, corner, staging / f"{prefix}_crossing_{corner}.png",
+                                       source))
+
+        # move every figure into place
+        for path in drawn:
+            placed.append(path.replace(folder / path.name))
+    except BaseException:
+        for path in placed:
+            path.unlink(missing_ok=True)
+        shutil.rmtree(staging, ignore_errors=True)
+        for parent in created:
+            with contextlib.suppress(OSError):
+                parent.rmdir()
+        raise
+    staging.rmdir()
+    return placed

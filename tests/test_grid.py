@@ -210,3 +210,35 @@ def test_grid_figures_command_names_the_commit(build, tmp_path, capsys):
                      "--build", str(build)]) == 2
     assert "has no points at ff" in capsys.readouterr().err
     shutil.rmtree(tmp_path)
+
+
+def test_failed_figures_command_leaves_the_folder_as_it_was(build, tmp_path, capsys):
+    rows = grid_rows(2, 2)
+    for row in rows:
+        row["corner"] = "ff"
+    study.write(rows, build, "points", "abc1234")
+
+    # a folder that did not exist, and one that holds an older ff figure
+    missing = tmp_path / "missing" / "figures"
+    older = tmp_path / "older"
+    older.mkdir()
+    (older / "points_ceff_ff.png").write_bytes(b"older figure")
+    for folder in (missing, older):
+        before = sorted(path.name for path in folder.parent.rglob("*"))
+        status = cli.main(["figures", "--name", "points", "--corner", "ff", "tt", "--out",
+                           str(folder), "--build", str(build)])
+        captured = capsys.readouterr()
+        print(f"{folder}: exit {status}, {captured.err.strip()}")
+        assert status == 2 and "has no points at tt" in captured.err
+        assert "wrote" not in captured.out
+        assert sorted(path.name for path in folder.parent.rglob("*")) == before
+    assert not missing.parent.exists()
+    assert (older / "points_ceff_ff.png").read_bytes() == b"older figure"
+
+    # the same command at ff alone replaces the older figure and leaves nothing else
+    assert cli.main(["figures", "--name", "points", "--corner", "ff", "ff", "--out", str(older),
+                     "--build", str(build)]) == 0
+    print(capsys.readouterr().out)
+    assert sorted(path.name for path in older.iterdir()) == ["points_ceff_ff.png",
+                                                             "points_crossing_ff.png"]
+    assert figures.source_of(older / "points_ceff_ff.png").startswith("iris study --out points")

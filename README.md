@@ -442,6 +442,10 @@ The grid draws `doc/figures/grid_ceff_CORNER.png` (C_eff error per method and pe
 `doc/figures/grid_crossing_CORNER.png` (crossing error at the interior probe nodes per method),
 which `doc/report.md` shows with the commit that made them. `make study` draws the same figures
 of the CI slices into `build/report/`, which is not committed.
+`iris figures` draws every file of the command into a staging folder inside `--out` and moves
+them into place only when all of them are drawn. A command that stops on an error, such as a
+corner at which the set has no points, therefore leaves the folder as it was, and a folder that
+it had to make is removed again.
 
 `make release` refuses while `signoff/pending` holds a row, naming the rows, and otherwise runs
 `make full`, checks the list again and tags `vVERSION`. No release can be cut on this machine
