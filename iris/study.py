@@ -1,5 +1,6 @@
 """Load models against direct runs of ladder and cell"""
 
+import functools
 import json
 import math
 from dataclasses import asdict, dataclass
@@ -9,7 +10,7 @@ import jinja2
 
 from iris import IrisError, grids, kit, loads, pincap, regime, write_text
 from iris.ladder import Ladder, probe_nodes
-from iris.run import OPTIONS, Deck, Point, run_decks
+from iris.run import OPTIONS, Deck, Point, RunError, run_decks
 
 # One pin a cell, the held-out ladders and ramps
 SLICE_PINS = (("DFFHQNx2_ASAP7_75t_R", "CLK"), ("DLLx1_ASAP7_75t_R", "D"),
@@ -33,6 +34,22 @@ CROSS_STEPS = 2000
 
 # Crossing errors count as a share only where the direct delay spans this many steps
 SHARE_STEPS = 10
+
+
+@dataclass(frozen=True)
+class Setting:
+    """The ngspice options of a direct-run deck."""
+    name: str
+    options: str
+
+
+# A deck that fails runs once more with each later setting, in turn. The first setting's deck
+# text must stay as it is, because the cache key is the deck text. The second factors the
+# matrix with Sparse 1.3 in place of KLU and gives each step of the operating point 1000 Newton
+# iterations in place of 100, because KLU found the matrix of a few large ladders singular and
+# gmin stepping failed in others.
+SETTINGS = (Setting("klu", OPTIONS),
+            Setting("sparse", OPTIONS.replace("klu", "sparse") + " itl1=1000"))
 
 TEMPLATES = jinja2.Environment(
     loader=jinja2.FileSystemLoader(Path(__file__).parent / "templates"),
@@ -181,7 +198,8 @@ def group_points(points: list) -> list:
 
 
 def direct_deck(group: Group, netlist: Path, corner: pincap.Corner,
-                cross_stops: list, capacitor: float | None = None) -> Deck:
+                cross_stops: list, capacitor: float | None = None,
+                setting: Setting = SETTINGS[0]) -> Deck:
     spec = pincap.cell_spec(group.cell)
     cell_netlist = kit.read_cell(netlist, group.cell)
     state = next(item for item in pincap.states(spec, group.pin, group.edge)
@@ -211,7 +229,7 @@ def direct_deck(group: Group, netlist: Path, corner: pincap.Corner,
                               ["reached", *[f"tx{node}" for node in nodes]], may_stop=True)]
     text = TEMPLATES.get_template("direct.sp").render(
         cell=group.cell, pin=group.pin, corner=corner.name, n=group.n, tau=f"{group.tau:g}",
-        model_card=corner.model_card, netlist=Path(netlist).resolve(), options=OPTIONS,
+        model_card=corner.model_card, netlist=Path(netlist).resolve(), options=setting.options,
         temp=_number(corner.temp), vdd=_number(corner.vdd),
         start=_number(0 if rise else corner.vdd), end=_number(corner.vdd if rise else 0),
         r=f"{route.r:.12g}", c=f"{route.c:.12g}", ports=ports, ic=initial, probes=probes,
@@ -221,12 +239,13 @@ def direct_deck(group: Group, netlist: Path, corner: pincap.Corner,
         capacitor=f"{capacitor:.12g}" if capacitor is not None else "")
     ladder = f"{group.route.replace('/', '_')}um" if group.route else f"tau{group.tau:g}"
     name = (f"direct/{group.corner}/{group.cell}/{group.pin}/{group.edge}/n{group.n}/{ladder}"
-            + ("" if capacitor is None else f"/capacitor{capacitor:.6g}"))
+            + ("" if capacitor is None else f"/capacitor{capacitor:.6g}")
+            + ("" if setting == SETTINGS[0] else f"/{setting.name}"))
     inputs = [path for path in (corner.osdi, corner.model_card, netlist) if path is not None]
     return Deck(name=name, text=text, inputs=inputs, points=deck_points, osdi=corner.osdi,
                 meta={"group": group, "nodes": nodes, "points": points, "probes": probes,
                       "vdd": corner.vdd, "span": span, "low": corner.slew_low,
-                      "high": corner.slew_high, "route": route})
+                      "high": corner.slew_high, "route": route, "setting": setting.name})
 
 
 def cross_stop(load: float, route: grids.Route, t_w: float) -> float:
@@ -253,12 +272,13 @@ def run(points: list, build: Path, workers: int = 2, progress=None,
     """Direct runs of every point and every method's estimate beside them.
 
     With keep_going, a point that cannot run gives a row that names its failure, and a method
-    whose end load cannot be read gives its reason in place of a value.
+    whose end load cannot be read gives its reason in place of a value. Without it, a deck that
+    fails with every setting stops the run once every deck has had its turn.
     """
     build = Path(build)
     points = [check_point(point) for point in points]
     groups = group_points(points)
-    records, netlists, corners, prepared, decks, failed = {}, {}, {}, [], [], []
+    records, netlists, corners, prepared, makers, failed = {}, {}, {}, [], [], []
     for group in groups:
         key = (group.corner, group.cell)
         if key not in records:
@@ -287,24 +307,53 @@ def run(points: list, build: Path, workers: int = 2, progress=None,
             exact = estimates[-1]["admittance"]
             value = exact.load if isinstance(exact, loads.Estimate) else load.values[-1]
             stops.append(cross_stop(value, route, t_w))
-        decks.append(direct_deck(group, netlists[group.cell], corner, stops))
+        makers.append(functools.partial(direct_deck, group, netlists[group.cell], corner, stops))
         prepared.append((group, estimates))
     if progress:
-        progress(f"{len(decks)} direct-run decks, {len(points)} points, {workers} workers")
-    results = run_decks(decks, build, workers, progress, keep_going)
+        progress(f"{len(makers)} direct-run decks, {len(points)} points, {workers} workers")
     rows = []
-    for deck, result, (group, estimates) in zip(decks, results, prepared):
+    for (deck, result), (group, estimates) in zip(run_settings(makers, build, workers, progress),
+                                                  prepared):
         if "failed" in result:
+            if not keep_going:
+                raise RunError(result["failed"])
             failed += failed_rows(group, result["failed"])
             continue
         rows += rows_of(deck, result, estimates, keep_going, failed)
     return rows + failed
 
 
-def failed_rows(group: Group, reason: str) -> list:
+def run_settings(makers: list, build: Path, workers: int = 2, progress=None) -> list:
+    """Each deck with the first setting, and a deck that failed once more with each later one.
+
+    Each maker gives the deck of a setting. A deck that fails every setting gives a result whose
+    failure names each setting and its reason.
+    """
+    decks = [maker(setting=SETTINGS[0]) for maker in makers]
+    results = run_decks(decks, build, workers, progress, keep_going=True)
+    reasons = [[f"{SETTINGS[0].name} setting: {result['failed']}"] if "failed" in result else []
+               for result in results]
+    for setting in SETTINGS[1:]:
+        again = [number for number, result in enumerate(results) if "failed" in result]
+        if not again:
+            break
+        if progress:
+            progress(f"{len(again)} of {len(decks)} decks failed, running them once more with "
+                     f"the {setting.name} setting ({setting.options})")
+        retries = [makers[number](setting=setting) for number in again]
+        for number, deck, result in zip(again, retries,
+                                        run_decks(retries, build, workers, progress, True)):
+            if "failed" in result:
+                reasons[number].append(f"{setting.name} setting: {result['failed']}")
+                result = dict(result, failed="; ".join(reasons[number]))
+            decks[number], results[number] = deck, result
+    return list(zip(decks, results))
+
+
+def failed_rows(group: Group, reason: str, setting: str | None = None) -> list:
     return [{"cell": group.cell, "pin": group.pin, "corner": group.corner, "edge": group.edge,
              "state": group.state, "n": group.n, "tau": group.tau, "ladder": group.route,
-             "slew_ps": slew, "failed": reason} for slew in group.slews]
+             "slew_ps": slew, "setting": setting, "failed": reason} for slew in group.slews]
 
 
 def rows_of(deck: Deck, result: dict, estimates: list, keep_going: bool = False,
@@ -327,7 +376,7 @@ def rows_of(deck: Deck, result: dict, estimates: list, keep_going: bool = False,
             reason = f"{where}: storage net of {stuck[0][0]} sits at {stuck[0][1]:.3f} V"
             if not keep_going:
                 raise IrisError(reason)
-            failed += [dict(failed_rows(group, reason)[0], slew_ps=slew)]
+            failed += [dict(failed_rows(group, reason, meta["setting"])[0], slew_ps=slew)]
             continue
 
         # the crossing run stops at the end node's crossing, or earlier where the cell
@@ -340,7 +389,7 @@ def rows_of(deck: Deck, result: dict, estimates: list, keep_going: bool = False,
         judgement = regime.judge(group.n, group.tau, t_w)
         row = {"cell": group.cell, "pin": group.pin, "corner": group.corner, "edge": group.edge,
                "state": group.state, "n": group.n, "tau": group.tau, "ladder": group.route,
-               "slew_ps": slew,
+               "slew_ps": slew, "setting": meta["setting"],
                "t_w_ps": t_w * 1e12, "direct_ff": direct * 1e15, "kappa": judgement.kappa,
                "route": judgement.route, "regime": judgement.regime,
                "chain_regime": judgement.chain_regime,

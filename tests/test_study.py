@@ -1,11 +1,14 @@
+import hashlib
 import json
+import math
 from pathlib import Path
 
 import pytest
 
+from conftest import CASES, write_records
 from iris import IrisError, cli, grids, kit, loads, pincap, study
 from iris.ladder import Ladder
-from iris.run import RunError, parse_log, run_deck
+from iris.run import RunError, parse_log, read_usage, run_deck
 
 LATCH = "DLLx1_ASAP7_75t_R"
 END_LOAD = 0.56e-15
@@ -103,3 +106,102 @@ def test_study_answers_for_a_point_in_no_set(build, capsys):
     assert "n = 10, tau = 2e-14 s, 25 ps: direct" in out and "admittance" in out
     rows = json.loads(study.result_path(build, "points").read_text())["rows"]
     assert len(rows) == 1 and set(rows[0]["methods"]) == set(loads.METHODS)
+
+
+def latch_route_deck(build, setting=None):
+    """The direct-run deck of the latch's D rising at ss behind 4 segments of 50 um of M3."""
+    corner = pincap.Corner.from_kit("ss", "R")
+    route = study.route_of("M3/50", 4, 0.0)
+    group = study.Group(LATCH, "D", "ss", "rise", 4, route.r * route.c, [10.0, 20.0],
+                        state="CLK=1 stored=0", route="M3/50")
+    netlist = kit.write_netlist(LATCH, build / "netlists")
+    chosen = {} if setting is None else {"setting": setting}
+    deck = study.direct_deck(group, netlist, corner, [2e-10, 3e-10], **chosen)
+    return deck, deck.text.replace(str(Path(netlist).resolve()), "@netlist@").replace(
+        str(corner.model_card), "@model_card@")
+
+
+def test_first_setting_renders_the_deck_of_commit_ae38bae(build):
+    # the stored deck was rendered by commit ae38bae, whose decks fill the cache
+    stored = (CASES / "direct_dll_d_rise_ss.sp").read_bytes()
+    assert hashlib.sha256(stored).hexdigest() == (
+        "4c5e8c7d670e9abeb1c99fc8c3469fa5539e9c6e60b8194e5432ad54a26dedab")
+    deck, text = latch_route_deck(build)
+    print(f"{deck.name}: {len(text)} characters, key {deck.key()[:12]}")
+    assert text.encode() == stored
+    assert deck.name == "direct/ss/DLLx1_ASAP7_75t_R/D/rise/n4/M3_50um"
+
+
+def test_second_setting_differs_in_its_options_line_alone(build):
+    first, text = latch_route_deck(build, study.SETTINGS[0])
+    second, retry_text = latch_route_deck(build, study.SETTINGS[1])
+    changed = [(old, new) for old, new in zip(text.splitlines(), retry_text.splitlines())
+               if old != new]
+    print(f"{second.name}: {changed}")
+    assert len(text.splitlines()) == len(retry_text.splitlines())
+    assert changed == [(f".option {study.SETTINGS[0].options}",
+                        f".option {study.SETTINGS[1].options}")]
+    assert first.name + "/sparse" == second.name and second.key() != first.key()
+    assert first.meta["setting"] == "klu" and second.meta["setting"] == "sparse"
+
+
+def test_deck_that_fails_its_first_setting_is_served_by_the_second(build):
+    write_records(build, LATCH, {"CLK": (0.45, 0.45), "D": (0.52, 0.5)}, corner="ss")
+    points = []
+    for n in (32, 64, 128):
+        route = study.route_of("M3/50", n, 0.0)
+        points.append(study.StudyPoint(LATCH, "D", "ss", "rise", n, route.r * route.c, 10.0,
+                                       "M3/50"))
+
+    # with KLU the deck of 64 segments reaches its operating point at node voltages near 1e12 V,
+    # and its first transient stops
+    said = []
+    rows = study.run(points, build, workers=1, progress=said.append)
+    print("\n".join(said))
+    assert any("/n64/M3_50um: FAILED" in line and "Timestep too small" in line for line in said)
+    assert any("1 of 3 decks failed, running them once more with the sparse setting" in line
+               for line in said)
+    assert any("/n64/M3_50um/sparse: ran" in line for line in said)
+    assert [(row["n"], row["setting"]) for row in rows] == [(32, "klu"), (64, "sparse"),
+                                                           (128, "klu")]
+    assert all(row["end_crossed"] for row in rows)
+    assert [row["how"] for row in read_usage(build)] == ["ran"] * 3
+
+    # the ladder's error falls as 1/n, so 64 segments lie where 32 and 128 put them
+    direct = {row["n"]: row["direct_ff"] for row in rows}
+    slope = (direct[32] - direct[128]) / (1 / 32 - 1 / 128)
+    expected = direct[128] + slope * (1 / 64 - 1 / 128)
+    print(f"n = 64 with sparse: {direct[64]:.5f} fF, {expected:.5f} fF from n = 32 and 128")
+    assert math.isclose(direct[64], expected, rel_tol=1e-3)
+    assert not math.isclose(direct[64], direct[32], rel_tol=1e-3)
+
+
+@pytest.mark.parametrize("keep_going", [True, False])
+def test_deck_that_fails_both_settings_names_both_reasons(build, monkeypatch, keep_going):
+    write_records(build, LATCH, {"CLK": (0.45, 0.45), "D": (0.52, 0.5)})
+
+    # the latch beside a loop of two voltage sources, singular with either solver
+    copy = kit.write_netlist
+
+    def looped(cell, folder):
+        path = Path(folder) / f"{cell}_looped.sp"
+        path.write_text(copy(cell, folder).read_text() + (CASES / "source_loop.sp").read_text())
+        return path
+
+    monkeypatch.setattr(study.kit, "write_netlist", looped)
+    points = [study.StudyPoint(LATCH, "D", "tt", "rise", 4, 1e-13, slew) for slew in (10.0, 20.0)]
+    if not keep_going:
+        with pytest.raises(RunError, match="^klu setting: .*; sparse setting: .*_sparse.sp"):
+            study.run(points, build, workers=1)
+        return
+    said = []
+    rows = study.run(points, build, workers=1, progress=said.append, keep_going=True)
+    print("\n".join(said))
+    print(rows[0]["failed"])
+    assert [row["slew_ps"] for row in rows] == [10.0, 20.0]
+    for row in rows:
+        first, second = row["failed"].split("; sparse setting: ")
+        assert first.startswith("klu setting: ") and "n4_tau1e-13.sp: point 1" in first
+        assert "n4_tau1e-13_sparse.sp: point 1" in second
+        assert row["setting"] is None
+    assert sum("FAILED" in line for line in said) == 2

@@ -389,6 +389,24 @@ ramp (from the modal solution with the admittance model's end load), and gives t
 crossing of nodes (kn + 2)//4 (k = 1, 2, 3) and n. The deck saves only the vectors that it reads
 and destroys each point's plot.
 
+A direct-run deck first runs with the options of every other deck
+(`klu method=gear reltol=1e-3 chgtol=1e-16 rshunt=1e12`). A deck that fails with them runs once
+more with a second setting, which factors the matrix with Sparse 1.3 in place of KLU and allows
+1000 Newton iterations in place of 100 for each step of the operating point
+(`sparse method=gear reltol=1e-3 chgtol=1e-16 rshunt=1e12 itl1=1000`). This is needed because
+KLU found the operating point of a few large ladders singular, or gmin stepping failed, where
+the second setting reaches it. There is exactly one retry a deck, in the slices, the grid and any
+set of points alike. The retried deck differs from the first in its options line alone and its
+name ends in `/sparse`, so it has a cache entry of its own, and the first deck's text and cache
+entries are those of every earlier build. Each row names the setting that served in `setting`
+(`klu` or `sparse`).
+
+A deck that fails with both settings gives a failed row at each of its slews. The row holds the
+point (`cell`, `pin`, `corner`, `edge`, `state`, `n`, `tau`, `ladder` and `slew_ps`), `setting`
+as null and `failed`, which gives the reason of each setting in turn
+(`klu setting: ...; sparse setting: ...`). The grid keeps these rows and goes on, and the slices
+and `--pins` stop with both reasons.
+
 You run any set of points with, for example:
 
 ```
@@ -432,11 +450,11 @@ a micron from the flow's `setRC.tcl`), slews of 10, 20, 40 and 80 ps, both edges
 corners: 34,272 points in 8,568 decks. `iris study --grid` prints these counts and its CPU-hour
 estimate before it starts and one line a deck as each ends. A stopped build resumes from the
 cache, and a cache entry that does not read back is set aside under `build/cache/rejected/` and
-its deck runs again. A grid deck that fails, or a point whose sink state cannot serve as an end
-load, is kept as a failed row that names its reason, and a method whose end slew lies beyond the
-records where its C_eff is sensitive to the end load has no value at that point. Neither gets a
-number. Every deck that ran leaves a line in `build/usage.jsonl` with its CPU time and peak
-memory.
+its deck runs again. A grid deck that fails with both settings, or a point whose sink state
+cannot serve as an end load, is kept as a failed row that names its reason, and a method whose
+end slew lies beyond the records where its C_eff is sensitive to the end load has no value at
+that point. Neither gets a number. Every deck that ran leaves a line in `build/usage.jsonl`
+with its CPU time and peak memory.
 
 The grid draws `doc/figures/grid_ceff_CORNER.png` (C_eff error per method and per n) and
 `doc/figures/grid_crossing_CORNER.png` (crossing error at the interior probe nodes per method),
