@@ -44,12 +44,12 @@ class Setting:
 
 
 # A deck that fails runs once more with each later setting, in turn. The first setting's deck
-# text must stay as it is, because the cache key is the deck text. The second factors the
-# matrix with Sparse 1.3 in place of KLU and gives each step of the operating point 1000 Newton
-# iterations in place of 100, because KLU found the matrix of a few large ladders singular and
-# gmin stepping failed in others.
-SETTINGS = (Setting("klu", OPTIONS),
-            Setting("sparse", OPTIONS.replace("klu", "sparse") + " itl1=1000"))
+# text must stay as it is, because the cache key is the deck text. The second makes KLU keep a
+# diagonal pivot only where it is at least a hundredth of its column's largest entry, in place of
+# a thousandth, and gives each step of the operating point 1000 Newton iterations in place of
+# 100, because KLU found the matrix of a few large ladders singular and gmin stepping failed in
+# others.
+SETTINGS = (Setting("base", OPTIONS), Setting("pivot", OPTIONS + " pivrel=0.01 itl1=1000"))
 
 TEMPLATES = jinja2.Environment(
     loader=jinja2.FileSystemLoader(Path(__file__).parent / "templates"),

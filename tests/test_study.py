@@ -141,8 +141,8 @@ def test_second_setting_differs_in_its_options_line_alone(build):
     assert len(text.splitlines()) == len(retry_text.splitlines())
     assert changed == [(f".option {study.SETTINGS[0].options}",
                         f".option {study.SETTINGS[1].options}")]
-    assert first.name + "/sparse" == second.name and second.key() != first.key()
-    assert first.meta["setting"] == "klu" and second.meta["setting"] == "sparse"
+    assert first.name + "/pivot" == second.name and second.key() != first.key()
+    assert first.meta["setting"] == "base" and second.meta["setting"] == "pivot"
 
 
 def test_deck_that_fails_its_first_setting_is_served_by_the_second(build):
@@ -153,17 +153,17 @@ def test_deck_that_fails_its_first_setting_is_served_by_the_second(build):
         points.append(study.StudyPoint(LATCH, "D", "ss", "rise", n, route.r * route.c, 10.0,
                                        "M3/50"))
 
-    # with KLU the deck of 64 segments reaches its operating point at node voltages near 1e12 V,
-    # and its first transient stops
+    # with the first setting the deck of 64 segments reaches its operating point at node
+    # voltages near 1e12 V, and its first transient stops
     said = []
     rows = study.run(points, build, workers=1, progress=said.append)
     print("\n".join(said))
     assert any("/n64/M3_50um: FAILED" in line and "Timestep too small" in line for line in said)
-    assert any("1 of 3 decks failed, running them once more with the sparse setting" in line
+    assert any("1 of 3 decks failed, running them once more with the pivot setting" in line
                for line in said)
-    assert any("/n64/M3_50um/sparse: ran" in line for line in said)
-    assert [(row["n"], row["setting"]) for row in rows] == [(32, "klu"), (64, "sparse"),
-                                                           (128, "klu")]
+    assert any("/n64/M3_50um/pivot: ran" in line for line in said)
+    assert [(row["n"], row["setting"]) for row in rows] == [(32, "base"), (64, "pivot"),
+                                                           (128, "base")]
     assert all(row["end_crossed"] for row in rows)
     assert [row["how"] for row in read_usage(build)] == ["ran"] * 3
 
@@ -171,7 +171,8 @@ def test_deck_that_fails_its_first_setting_is_served_by_the_second(build):
     direct = {row["n"]: row["direct_ff"] for row in rows}
     slope = (direct[32] - direct[128]) / (1 / 32 - 1 / 128)
     expected = direct[128] + slope * (1 / 64 - 1 / 128)
-    print(f"n = 64 with sparse: {direct[64]:.5f} fF, {expected:.5f} fF from n = 32 and 128")
+    print(f"n = 64 with the second setting: {direct[64]:.5f} fF, {expected:.5f} fF from "
+          f"n = 32 and 128")
     assert math.isclose(direct[64], expected, rel_tol=1e-3)
     assert not math.isclose(direct[64], direct[32], rel_tol=1e-3)
 
@@ -180,7 +181,7 @@ def test_deck_that_fails_its_first_setting_is_served_by_the_second(build):
 def test_deck_that_fails_both_settings_names_both_reasons(build, monkeypatch, keep_going):
     write_records(build, LATCH, {"CLK": (0.45, 0.45), "D": (0.52, 0.5)})
 
-    # the latch beside a loop of two voltage sources, singular with either solver
+    # the latch beside a loop of two voltage sources, singular with either setting
     copy = kit.write_netlist
 
     def looped(cell, folder):
@@ -191,7 +192,7 @@ def test_deck_that_fails_both_settings_names_both_reasons(build, monkeypatch, ke
     monkeypatch.setattr(study.kit, "write_netlist", looped)
     points = [study.StudyPoint(LATCH, "D", "tt", "rise", 4, 1e-13, slew) for slew in (10.0, 20.0)]
     if not keep_going:
-        with pytest.raises(RunError, match="^klu setting: .*; sparse setting: .*_sparse.sp"):
+        with pytest.raises(RunError, match="^base setting: .*; pivot setting: .*_pivot.sp"):
             study.run(points, build, workers=1)
         return
     said = []
@@ -200,8 +201,8 @@ def test_deck_that_fails_both_settings_names_both_reasons(build, monkeypatch, ke
     print(rows[0]["failed"])
     assert [row["slew_ps"] for row in rows] == [10.0, 20.0]
     for row in rows:
-        first, second = row["failed"].split("; sparse setting: ")
-        assert first.startswith("klu setting: ") and "n4_tau1e-13.sp: point 1" in first
-        assert "n4_tau1e-13_sparse.sp: point 1" in second
+        first, second = row["failed"].split("; pivot setting: ")
+        assert first.startswith("base setting: ") and "n4_tau1e-13.sp: point 1" in first
+        assert "n4_tau1e-13_pivot.sp: point 1" in second
         assert row["setting"] is None
     assert sum("FAILED" in line for line in said) == 2

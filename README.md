@@ -390,21 +390,20 @@ crossing of nodes (kn + 2)//4 (k = 1, 2, 3) and n. The deck saves only the vecto
 and destroys each point's plot.
 
 A direct-run deck first runs with the options of every other deck
-(`klu method=gear reltol=1e-3 chgtol=1e-16 rshunt=1e12`). A deck that fails with them runs once
-more with a second setting, which factors the matrix with Sparse 1.3 in place of KLU and allows
-1000 Newton iterations in place of 100 for each step of the operating point
-(`sparse method=gear reltol=1e-3 chgtol=1e-16 rshunt=1e12 itl1=1000`). This is needed because
-KLU found the operating point of a few large ladders singular, or gmin stepping failed, where
-the second setting reaches it. There is exactly one retry a deck, in the slices, the grid and any
-set of points alike. The retried deck differs from the first in its options line alone and its
-name ends in `/sparse`, so it has a cache entry of its own, and the first deck's text and cache
-entries are those of every earlier build. Each row names the setting that served in `setting`
-(`klu` or `sparse`).
+(`klu method=gear reltol=1e-3 chgtol=1e-16 rshunt=1e12`), the `base` setting. A deck that fails
+with them runs once more with the `pivot` setting, which adds `pivrel=0.01 itl1=1000`. KLU then
+keeps a diagonal pivot only where it is at least a hundredth of the largest entry of its column,
+in place of a thousandth, and each step of the operating point may take 1000 Newton iterations in place
+of 100. With the `base` setting KLU found the matrix of a few large ladders singular, and gmin
+stepping failed in others. There is one retry a deck, in the slices, the grid and any set of
+points alike. The retried deck differs from the first in its options line alone and its name
+ends in `/pivot`, so it has a cache entry of its own, and the first deck's text and cache entries
+are those of every earlier build. Each row names the setting that served in `setting`.
 
 A deck that fails with both settings gives a failed row at each of its slews. The row holds the
 point (`cell`, `pin`, `corner`, `edge`, `state`, `n`, `tau`, `ladder` and `slew_ps`), `setting`
 as null and `failed`, which gives the reason of each setting in turn
-(`klu setting: ...; sparse setting: ...`). The grid keeps these rows and goes on, and the slices
+(`base setting: ...; pivot setting: ...`). The grid keeps these rows and goes on, and the slices
 and `--pins` stop with both reasons.
 
 You run any set of points with, for example:
