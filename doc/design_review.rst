@@ -549,5 +549,12 @@ the cases below.
        ff, a timestep too small at DLLx1_ASAP7_75t_R D rising at ss, a singular matrix at
        SDFLx1_ASAP7_75t_SL CLK rising at ss).
      - low
-     - Not mended. Their 16 points have no value and are listed by deck.
-     - ``study:grid_decks`` on the pending list, and the grid section of ``doc/report.md``.
+     - A failed direct-run deck runs once more with KLU's pivot threshold at 0.01 and 1000
+       Newton iterations for each step of the operating point (the ``pivot`` setting), and each
+       row names the setting that served it. All four decks ran on it (``iris study`` on each
+       deck at commit 0f1a909). The SDFLx1_ASAP7_75t_SL deck gives its head charges, but its
+       crossing run still stops at about 4.57 us before the end node crosses, which the row
+       marks.
+     - ``tests/test_study.py``: the real DLLx1_ASAP7_75t_R deck that fails its first setting,
+       within 0.1 % of the values at n = 32 and 128 on the second, and a deck that fails both,
+       whose rows name both reasons.

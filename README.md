@@ -418,6 +418,23 @@ ramp (from the modal solution with the admittance model's end load), and gives t
 crossing of nodes (kn + 2)//4 (k = 1, 2, 3) and n. The deck saves only the vectors that it reads
 and destroys each point's plot.
 
+A direct-run deck first runs with the options of every other deck
+(`klu method=gear reltol=1e-3 chgtol=1e-16 rshunt=1e12`), the `base` setting. A deck that fails
+with them runs once more with the `pivot` setting, which adds `pivrel=0.01 itl1=1000`. KLU then
+keeps a diagonal pivot only where it is at least a hundredth of the largest entry of its column,
+in place of a thousandth, and each step of the operating point may take 1000 Newton iterations in place
+of 100. With the `base` setting KLU found the matrix of a few large ladders singular, and gmin
+stepping failed in others. There is one retry a deck, in the slices, the grid and any set of
+points alike. The retried deck differs from the first in its options line alone and its name
+ends in `/pivot`, so it has a cache entry of its own, and the first deck's text and cache entries
+are those of every earlier build. Each row names the setting that served in `setting`.
+
+A deck that fails with both settings gives a failed row at each of its slews. The row holds the
+point (`cell`, `pin`, `corner`, `edge`, `state`, `n`, `tau`, `ladder` and `slew_ps`), `setting`
+as null and `failed`, which gives the reason of each setting in turn
+(`base setting: ...; pivot setting: ...`). The grid keeps these rows and goes on, and the slices
+and `--pins` stop with both reasons.
+
 You run any set of points with, for example:
 
 ```
@@ -489,16 +506,20 @@ a micron from the flow's `setRC.tcl`), slews of 10, 20, 40 and 80 ps, both edges
 corners: 34,272 points in 8,568 decks. `iris study --grid` prints these counts and its CPU-hour
 estimate before it starts and one line a deck as each ends. A stopped build resumes from the
 cache, and a cache entry that does not read back is set aside under `build/cache/rejected/` and
-its deck runs again. A grid deck that fails, or a point whose sink state cannot serve as an end
-load, is kept as a failed row that names its reason, and a method whose end slew lies beyond the
-records where its C_eff is sensitive to the end load has no value at that point. Neither gets a
-number. Every deck that ran leaves a line in `build/usage.jsonl` with its CPU time and peak
-memory.
+its deck runs again. A grid deck that fails with both settings, or a point whose sink state
+cannot serve as an end load, is kept as a failed row that names its reason, and a method whose
+end slew lies beyond the records where its C_eff is sensitive to the end load has no value at
+that point. Neither gets a number. Every deck that ran leaves a line in `build/usage.jsonl`
+with its CPU time and peak memory.
 
 The grid draws `doc/figures/grid_ceff_CORNER.png` (C_eff error per method and per n) and
 `doc/figures/grid_crossing_CORNER.png` (crossing error at the interior probe nodes per method),
 which `doc/report.md` shows with the commit that made them. `make study` draws the same figures
 of the CI slices into `build/report/`, which is not committed.
+`iris figures` draws every file of the command into a staging folder inside `--out` and moves
+them into place only when all of them are drawn. A command that stops on an error, such as a
+corner at which the set has no points, therefore leaves the folder as it was, and a folder that
+it had to make is removed again.
 
 `make release` refuses while `signoff/pending` holds a row, naming the rows, and otherwise runs
 `make full`, checks the list again and tags `vVERSION`. No release can be cut on this machine
