@@ -1,11 +1,12 @@
 """Uniform RC ladder"""
 
+import bisect
 import math
 from dataclasses import dataclass
 from functools import cached_property
 
 import numpy as np
-from scipy.linalg import eigh_tridiagonal
+from scipy.linalg import eigh_tridiagonal, solve_banded
 from scipy.optimize import brentq
 
 from iris import IrisError
@@ -247,3 +248,187 @@ def window_capacitance(ladder: Ladder, t_w: float, tail: float) -> float:
     """Charge over VDD from the ramp's start until tail after its end."""
     tail = _positive("tail", tail, allow_zero=True)
     return ladder.modes.charge(t_w + tail, t_w)
+
+
+# Nonlinear end
+
+# Steps of the fixed-step integration: over the ramp, then over each stretch of the tail until
+# the end node crosses 50 %, a stretch being twice the modal crossing and doubled while the end
+# node has not crossed
+RAMP_STEPS = 400
+TAIL_STEPS = 2000
+TAIL_STRETCHES = 8
+
+
+@dataclass(frozen=True)
+class ChargeCurve:
+    """Charge of an end load over its swing: q[k] coulombs per volt at k/steps of the swing."""
+    charges: tuple
+
+    def __post_init__(self):
+        charges = self.charges
+        if len(charges) < 2 or not all(
+                not isinstance(value, bool) and isinstance(value, (int, float))
+                and math.isfinite(value) for value in charges):
+            raise LadderError(f"charge curve {charges!r} is not two or more finite values")
+        if charges[0] != 0:
+            raise LadderError(f"charge curve starts at {charges[0]!r}, not at zero")
+        steps = np.diff(charges)
+        if np.any(steps <= 0):
+            where = int(np.argmax(steps <= 0)) + 1
+            raise LadderError(f"charge curve is not rising at step {where} of {len(steps)} "
+                              f"({charges[where - 1]:.6g} to {charges[where]:.6g})")
+
+    @property
+    def knots(self) -> np.ndarray:
+        return np.linspace(0.0, 1.0, len(self.charges))
+
+    @property
+    def full(self) -> float:
+        return float(self.charges[-1])
+
+    def charge(self, swing):
+        """Piecewise linear inside the curve, and on its end slopes outside it."""
+        knots, charges = self.knots, np.asarray(self.charges)
+        swing = np.asarray(swing, dtype=float)
+        inside = np.interp(swing, knots, charges)
+        below = charges[1] / knots[1] * swing
+        above = charges[-1] + (charges[-1] - charges[-2]) / (knots[-1] - knots[-2]) * (swing - 1)
+        return np.where(swing < 0, below, np.where(swing > 1, above, inside))
+
+
+class CurveSolution:
+    """The ladder driven by a unit ramp with a nonlinear end, by fixed-step BDF2.
+
+    Each step is one linear solve, because only the end node is nonlinear: with every other
+    node eliminated through a precomputed inverse, the end node's equation is a rising
+    piecewise-linear function of its voltage and is solved on the curve's own pieces.
+    """
+
+    def __init__(self, ladder: Ladder, curve: ChargeCurve, t_w: float):
+        if ladder.load:
+            raise LadderError(f"ladder {ladder} already has a linear end load beside its curve")
+        self.ladder, self.curve = ladder, curve
+        self.t_w = _positive("t_w", t_w)
+        n = ladder.n
+        self.times = [0.0]
+        self.states = [np.zeros(n)]
+        self._run(self.t_w / RAMP_STEPS, RAMP_STEPS)
+        self.window_charge = self._stored(self.states[-1], 1.0)
+
+        # the tail until the end node crosses 50 %
+        linear = ladder.with_load(curve.full)
+        stretch = 2 * linear.modes.crossing(n, 0.5, self.t_w)
+        for _ in range(TAIL_STRETCHES):
+            if self.states[-1][-1] >= 0.5:
+                break
+            self._run(stretch / TAIL_STEPS, TAIL_STEPS)
+            stretch *= 2
+        else:
+            raise LadderError(f"ladder {ladder}: the end node does not cross 50 % within "
+                              f"{TAIL_STRETCHES} stretches of the tail")
+        self.voltages = np.column_stack([self._drive(np.asarray(self.times)),
+                                         np.vstack(self.states)])
+
+    def _drive(self, time):
+        return np.minimum(np.asarray(time) / self.t_w, 1.0)
+
+    def _stored(self, state, head: float) -> float:
+        return self.ladder.c * (head + float(np.sum(state))) + float(self.curve.charge(state[-1]))
+
+    def _run(self, step: float, count: int) -> None:
+        """count steps of BDF2 from the last state, the first of them backward Euler."""
+        ladder, curve = self.ladder, self.curve
+        n, c, g = ladder.n, ladder.c, 1.0 / ladder.r
+        nominal = curve.full
+        knots = [float(value) for value in curve.knots]
+        charges = [float(value) for value in curve.charges]
+        systems = {}
+        for scale in (1.0 / step, 1.5 / step):
+
+            # the inverse of the tridiagonal system from a banded solve, because a threaded
+            # BLAS inverse of this size can take a hundred times longer on a busy machine
+            banded = np.zeros((3, n))
+            banded[0, 1:] = banded[2, :-1] = -g
+            banded[1, :] = 2 * g + scale * c
+            banded[1, -1] = g + scale * (c + nominal)
+            inverse = solve_banded((1, 1), banded, np.eye(n))
+            weight = float(inverse[-1, -1]) * scale
+
+            # the end equation v + weight (q(v) - nominal v) = free, at the curve's knots
+            base = [knot + weight * (charge - nominal * knot)
+                    for knot, charge in zip(knots, charges)]
+            systems[scale] = (inverse, inverse[:, -1].copy(), weight, base)
+        previous = None
+        for _ in range(count):
+            time = self.times[-1] + step
+            state = self.states[-1]
+            stored = c * state
+            stored[-1] += self._charge_at(float(state[-1]), knots, charges)
+            if previous is None:
+                scale = 1.0 / step
+                history = stored * scale
+            else:
+                scale = 1.5 / step
+                history = (2 * stored - 0.5 * previous) / step
+            inverse, end_column, weight, base = systems[scale]
+            history[0] += g * min(time / self.t_w, 1.0)
+            whole = inverse @ history
+            end = self._end_voltage(float(whole[-1]), weight, nominal, knots, charges, base)
+            fresh = whole - (self._charge_at(end, knots, charges) - nominal * end) * scale \
+                * end_column
+            fresh[-1] = end
+            previous = stored
+            self.times.append(time)
+            self.states.append(fresh)
+
+    @staticmethod
+    def _charge_at(volts: float, knots: list, charges: list) -> float:
+        """The curve at one voltage, on its end slopes outside it."""
+        right = min(max(bisect.bisect_right(knots, volts), 1), len(knots) - 1)
+        left = right - 1
+        slope = (charges[right] - charges[left]) / (knots[right] - knots[left])
+        return charges[left] + slope * (volts - knots[left])
+
+    @classmethod
+    def _end_voltage(cls, free: float, weight: float, nominal: float, knots: list,
+                     charges: list, base: list) -> float:
+        """The end voltage v with v + weight (q(v) - nominal v) = free, which rises with v, so
+        its piece is found among the knots and solved as a line."""
+        right = min(max(bisect.bisect_right(base, free), 1), len(base) - 1)
+        left = right - 1
+        low, high = knots[left], knots[right]
+        at_low, at_high = base[left], base[right]
+        if free < base[0] or free > base[-1]:
+            slope = (charges[right] - charges[left]) / (high - low)
+            return (free - base[left]) / (1 + weight * (slope - nominal)) + low
+        return low + (high - low) * (free - at_low) / (at_high - at_low)
+
+    def charge(self) -> float:
+        """Charge delivered by the unit ramp until it ends, in coulombs per volt."""
+        return self.window_charge
+
+    def voltage(self, node: int, time: float) -> float:
+        if isinstance(node, bool) or not isinstance(node, int) or not 0 <= node <= self.ladder.n:
+            raise LadderError(f"node {node!r} is not a node of a ladder of {self.ladder.n} segments")
+        times = np.asarray(self.times)
+        if not 0 <= time <= times[-1]:
+            raise LadderError(f"time {time:g} s lies outside the solution (0 to {times[-1]:g} s)")
+        return float(np.interp(time, times, self.voltages[:, node]))
+
+    def crossing(self, node: int, level: float) -> float:
+        if not 0 < level < 1:
+            raise LadderError(f"level {level!r} must lie between 0 and 1")
+        if isinstance(node, bool) or not isinstance(node, int) or not 0 <= node <= self.ladder.n:
+            raise LadderError(f"node {node!r} is not a node of a ladder of {self.ladder.n} segments")
+        if node == 0:
+            return level * self.t_w
+        column = self.voltages[:, node]
+        after = int(np.argmax(column >= level))
+        if column[after] < level:
+            raise LadderError(f"node {node} of {self.ladder} does not reach {level:g} of the "
+                              f"swing within the solution")
+        before = after - 1
+        times = self.times
+        share = (level - column[before]) / (column[after] - column[before])
+        return times[before] + share * (times[after] - times[before])

@@ -5,7 +5,9 @@ import math
 from dataclasses import dataclass
 
 from iris import IrisError
-from iris.ladder import Ladder, LadderError, effective_capacitance
+import numpy as np
+
+from iris.ladder import ChargeCurve, CurveSolution, Ladder, LadderError, effective_capacitance
 from iris import regime as rule
 
 METHODS = rule.METHODS
@@ -19,6 +21,9 @@ END_SLEW_AGREEMENT = 0.005
 END_LOAD_SENSITIVITY = 0.001
 RECORD_SLACK = 1e-9
 
+# Points of a record's charge curve, at each twentieth of the swing
+CURVE_STEPS = 20
+
 
 class LoadError(IrisError):
     """A model asked for outside its range, or an end load that cannot be read."""
@@ -28,10 +33,13 @@ class LoadError(IrisError):
 
 @dataclass(frozen=True)
 class EndLoad:
-    """Ramp-window capacitance of one pin, edge and state against slew, in ps and F."""
+    """Ramp-window capacitance of one pin, edge and state against slew, in ps and F, with the
+    charge curve of each slew over VDD (F at each twentieth of the swing). Without curves the
+    load is a linear capacitor at every slew."""
     name: str
     slews_ps: tuple
     values: tuple
+    curves: tuple | None = None
 
     def __post_init__(self):
         if len(self.slews_ps) != len(self.values) or not self.slews_ps:
@@ -48,42 +56,81 @@ class EndLoad:
         if list(self.slews_ps) != sorted(set(self.slews_ps)):
             raise LoadError(f"end load {self.name}: slews {list(self.slews_ps)} are not rising "
                             f"and distinct")
+        if self.curves is not None:
+            self._check_curves()
+
+    def _check_curves(self) -> None:
+        if len(self.curves) != len(self.slews_ps):
+            raise LoadError(f"end load {self.name}: {len(self.curves)} charge curves for "
+                            f"{len(self.slews_ps)} slews")
+        for slew, value, curve in zip(self.slews_ps, self.values, self.curves):
+            where = f"end load {self.name} at {slew:g} ps"
+            if not isinstance(curve, (tuple, list)) or len(curve) != CURVE_STEPS:
+                count = len(curve) if isinstance(curve, (tuple, list)) else curve
+                raise LoadError(f"{where}: its charge curve has {count!r} points, not "
+                                f"{CURVE_STEPS}")
+            try:
+                ChargeCurve((0.0, *curve))
+            except LadderError as error:
+                raise LoadError(f"{where}: {error}") from error
+            if curve[-1] != value:
+                raise LoadError(f"{where}: its charge curve ends at {curve[-1]!r} F, not on "
+                                f"its value {value!r} F")
 
     @classmethod
     def from_records(cls, records: list, pin: str, edge: str, state: str) -> "EndLoad":
         """The ramp-window capacitance of one state of a pin and edge from its pin records."""
-        chosen = {}
+        chosen, curves = {}, {}
         for record in records:
             if (record.get("pin"), record.get("edge"), record.get("state")) != (pin, edge, state):
                 continue
             slew, value = record.get("slew_ps"), record.get("window_ff")
+            curve = record.get("curve_ff")
             if isinstance(slew, bool) or not isinstance(slew, (int, float)):
                 raise LoadError(f"pin {pin} {edge} {state}: a record's slew_ps is {slew!r}")
             if slew in chosen:
                 raise LoadError(f"pin {pin} {edge} {state}: two records at {slew} ps")
             if isinstance(value, bool) or not isinstance(value, (int, float)):
                 raise LoadError(f"pin {pin} {edge} {state} at {slew} ps: window_ff is {value!r}")
+            if not isinstance(curve, list) or not all(
+                    isinstance(point, (int, float)) and not isinstance(point, bool)
+                    for point in curve):
+                raise LoadError(f"pin {pin} {edge} {state} at {slew} ps: curve_ff is {curve!r}")
             chosen[slew] = value * 1e-15
+            curves[slew] = tuple(point * 1e-15 for point in curve)
         if not chosen:
             raise LoadError(f"pin {pin} {edge}: no records of state {state}")
         slews = sorted(chosen)
         cell = records[0].get("cell", "")
         name = f"{cell}/{pin} {edge} {state}".strip("/")
-        return cls(name, tuple(slews), tuple(chosen[slew] for slew in slews))
+        return cls(name, tuple(slews), tuple(chosen[slew] for slew in slews),
+                   tuple(curves[slew] for slew in slews))
 
     def at(self, slew_ps: float) -> float:
         """Linear in log slew between records; a slew outside them is refused."""
+        return self._between(slew_ps, self.values)
+
+    def curve_at(self, slew_ps: float) -> ChargeCurve:
+        """The charge curve at a slew, each point linear in log slew between records."""
+        if self.curves is None:
+            value = self.at(slew_ps)
+            return ChargeCurve(tuple(value * step / CURVE_STEPS
+                                     for step in range(CURVE_STEPS + 1)))
+        points = self._between(slew_ps, [np.asarray(curve) for curve in self.curves])
+        return ChargeCurve((0.0, *(float(point) for point in points)))
+
+    def _between(self, slew_ps: float, values):
         low, high = self.slews_ps[0], self.slews_ps[-1]
         if not low <= slew_ps <= high:
             raise LoadError(f"end load {self.name}: slew {slew_ps:.6g} ps lies outside its "
                             f"records ({low:g} to {high:g} ps), and it is not extrapolated")
         if len(self.slews_ps) == 1:
-            return self.values[0]
+            return values[0]
         right = min(max(bisect.bisect_left(self.slews_ps, slew_ps), 1), len(self.slews_ps) - 1)
         left = right - 1
         share = (math.log(slew_ps / self.slews_ps[left])
                  / math.log(self.slews_ps[right] / self.slews_ps[left]))
-        return self.values[left] + share * (self.values[right] - self.values[left])
+        return values[left] + share * (values[right] - values[left])
 
 
 @dataclass(frozen=True)
@@ -114,6 +161,19 @@ class ExactNodes:
 
     def voltage(self, node: int, time: float, t_w: float) -> float:
         return self.ladder.modes.voltage(node, time, t_w)
+
+
+class CurveNodes:
+    """Every node from the integration of the ladder with its end's charge curve."""
+
+    def __init__(self, solution: CurveSolution):
+        self.solution = solution
+
+    def crossing(self, node: int, level: float, t_w: float) -> float | None:
+        return self.solution.crossing(node, level)
+
+    def voltage(self, node: int, time: float, t_w: float) -> float:
+        return self.solution.voltage(node, time)
 
 
 class HeadNodes:
@@ -243,9 +303,23 @@ def estimate(method: str, n: int, r: float, c: float, t_w: float, end_load,
         return Estimate(method, model, effective_capacitance(reduced, t_w), 0.0, None,
                         FirstTwoNodes(reduced, n))
     ladder, slew_ps = end_slew_load(bare, t_w, end_load, low, high)
+    if model == "admittance" and isinstance(end_load, EndLoad) and end_load.curves is not None:
+        try:
+            solution = CurveSolution(bare, read_end_curve(end_load, slew_ps), t_w)
+        except LadderError as error:
+            raise LoadError(f"{method}: {error}") from error
+        return Estimate(method, model, solution.charge(), ladder.load, slew_ps,
+                        CurveNodes(solution))
     nodes = ExactNodes(ladder) if model == "admittance" else FirstTwoNodes(ladder, n)
     return Estimate(method, model, effective_capacitance(ladder, t_w), ladder.load, slew_ps,
                     nodes)
+
+
+def read_end_curve(end_load: EndLoad, slew_ps: float) -> ChargeCurve:
+    """The charge curve at an end slew that read_end_load has accepted: past the slowest
+    record that record's curve, where the ladder barely depends on the end load."""
+    fastest, slowest = end_load.slews_ps[0], end_load.slews_ps[-1]
+    return end_load.curve_at(min(max(slew_ps, fastest), slowest))
 
 
 def end_slew_load(bare: Ladder, t_w: float, end_load, low: float = 0.1,

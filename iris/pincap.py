@@ -44,8 +44,13 @@ SAMPLES = PACKAGE / "samples.toml"
 # Files whose change can change a measured value; records carry their digest
 MEASURING_CODE = ("run.py", "pincap.py", "kit.py", "templates/pincap.sp", "cells.toml")
 POINT_MEASURES = ("qt", "qw", "i0", "imid", "iend")
+
+# Charge curve of the full copy: the charge taken when the ramp passes each twentieth of the
+# swing, the last one being the ramp-window charge
+CURVE_STEPS = 20
 RECORD_VALUES = ("total_ff", "window_ff", "tail_ps", "settle_share", "start_current_a",
                  "final_current_a", "leakage_ff")
+CURVE_VALUE = "curve_ff"
 HELD_VALUES = ("static_ff", "miller_ff", "static_tail_ps", "static_settle_share",
                "static_start_current_a", "static_final_current_a", "static_leakage_ff")
 
@@ -339,14 +344,18 @@ def build_deck(spec: CellSpec, netlist_path: Path, pin: str, corner: Corner,
         t0, t1 = START_PS * 1e-12, (START_PS + ramp) * 1e-12
         stop = (START_PS + ramp + tail_ps) * 1e-12
         middle = (START_PS + ramp + tail_ps / 2) * 1e-12
+        curve = [{"number": number, "time": _number(t0 + number / CURVE_STEPS * (t1 - t0))}
+                 for number in range(1, CURVE_STEPS)]
         measures = []
         for inst in instances:
             measures += [f"{kind}_{inst['name']}" for kind in POINT_MEASURES]
             measures += [probe["name"] for probe in inst["probes"]]
+            if inst["copy"] == "full":
+                measures += [f"qc{step['number']}_{inst['name']}" for step in curve]
         points.append({"index": index, "slew": slew, "t0": _number(t0), "t1": _number(t1),
                        "stop": _number(stop), "middle": _number(middle),
                        "step": _number(min(ramp / steps_per_ramp, LARGEST_STEP_PS) * 1e-12),
-                       "measures": measures})
+                       "measures": measures, "curve": curve})
     final = {"index": len(points) + 1, "measures": [f"idc_{inst['name']}" for inst in instances]}
     text = TEMPLATES.get_template("pincap.sp").render(
         cell=spec.name, pin=pin, corner=corner.name, model_card=corner.model_card,
@@ -364,8 +373,8 @@ def build_deck(spec: CellSpec, netlist_path: Path, pin: str, corner: Corner,
                                           analysis="op")],
         osdi=corner.osdi,
         meta={"cell": spec.name, "pin": pin, "corner": corner.name, "vdd": corner.vdd,
-              "instances": instances, "slews": list(slews_ps), "held_nets": held_nets,
-              "tail_ps": tail_ps, "span": span})
+              "instances": instances, "slews": list(slews_ps), "points": points,
+              "held_nets": held_nets, "tail_ps": tail_ps, "span": span})
 
 
 def wiring(spec: CellSpec, netlist: kit.CellNetlist, pin: str, edge: str, state: State,
@@ -480,12 +489,28 @@ def records_of(deck: Deck, result: dict) -> list:
                     sign * total / vdd * 1e15}
             if inst["copy"] == "full":
                 part["window_ff"] = sign * window / vdd * 1e15
+                part[CURVE_VALUE] = [sign * charge / vdd * 1e15 for charge in
+                                     curve_charges(values, name, meta["points"][index - 1],
+                                                   start, final_current)] + [part["window_ff"]]
             prefix = "" if inst["copy"] == "full" else "static_"
             part.update({f"{prefix}tail_ps": meta["tail_ps"], f"{prefix}settle_share": share,
                          f"{prefix}start_current_a": start, f"{prefix}final_current_a": final_current,
                          f"{prefix}leakage_ff": sign * leakage / vdd * 1e15})
             entry.update(part)
     return list(by_key.values())
+
+
+def curve_charges(values: dict, name: str, point: dict, start: float, final: float) -> list:
+    """Charge of each curve step less the static current: the initial one until the ramp's
+    middle and the final one after it, as for the point's own charge."""
+    t0, t1 = float(point["t0"]), float(point["t1"])
+    middle = (t1 - t0) / 2
+    charges = []
+    for step in point["curve"]:
+        elapsed = float(step["time"]) - t0
+        leakage = start * min(elapsed, middle) + final * max(elapsed - middle, 0.0)
+        charges.append(values[f"qc{step['number']}_{name}"] - leakage)
+    return charges
 
 
 def settle_share(middle: float, end: float, half_tail: float, charge: float, where: str) -> float:
@@ -970,6 +995,7 @@ def check_records(spec: CellSpec, corner: str, records: list, plan: dict, where:
                 raise IrisError(f"{where}: record {name} has {label} {record[label]!r}")
             if label not in wanted and label in record:
                 raise IrisError(f"{where}: record {name} has {label}, which its plan does not measure")
+        check_curve(record, f"{where}: record {name}")
         for prefix in ("", "static_") if expected[key] else ("",):
             check_settled(record, prefix, f"{where}: record {name}")
     for label, keys in (("missing", set(expected) - found),
@@ -978,6 +1004,17 @@ def check_records(spec: CellSpec, corner: str, records: list, plan: dict, where:
             pin, edge, state, slew = sorted(keys, key=str)[0]
             raise IrisError(f"{where}: record {pin} {edge} {state} at {slew} ps is {label}"
                             f"{f' ({len(keys)} in all)' if len(keys) > 1 else ''}")
+
+
+def check_curve(record: dict, where: str) -> None:
+    """A charge curve of every step, finite, ending on the ramp-window charge."""
+    curve = record.get(CURVE_VALUE)
+    if not isinstance(curve, list) or len(curve) != CURVE_STEPS \
+            or not all(_finite(value) for value in curve):
+        raise IrisError(f"{where} has no charge curve of {CURVE_STEPS} finite values: {curve!r}")
+    if curve[-1] != record["window_ff"]:
+        raise IrisError(f"{where}: its charge curve ends at {curve[-1]!r} fF, not on its "
+                        f"ramp-window charge of {record['window_ff']!r} fF")
 
 
 def check_settled(record: dict, prefix: str, where: str) -> None:

@@ -41,7 +41,8 @@ def write_records(build, cell, values, corner="tt", plan=None):
     for (pin, edge, state, slew), held in sorted(pincap.expected_records(spec, plan).items()):
         total = values[pin][0 if edge == "rise" else 1]
         record = {"cell": cell, "pin": pin, "corner": corner, "edge": edge, "state": state,
-                  "slew_ps": slew, "total_ff": total, "window_ff": total}
+                  "slew_ps": slew, "total_ff": total, "window_ff": total,
+                  "curve_ff": [total * step / 20 for step in range(1, 20)] + [total]}
         record.update(settled_parts(""))
         if held:
             record.update(static_ff=total, miller_ff=0.0, **settled_parts("static_"))

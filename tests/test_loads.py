@@ -263,7 +263,8 @@ def pin_records():
             window = value + 0.1 * index
             records.append({"cell": CELL, "pin": pin, "corner": "tt", "edge": edge,
                             "state": state, "slew_ps": slew, "total_ff": window + 0.01,
-                            "window_ff": window})
+                            "window_ff": window,
+                            "curve_ff": [window * step / 20 for step in range(1, 20)] + [window]})
     return records
 
 

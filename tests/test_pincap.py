@@ -174,12 +174,17 @@ def fake_deck(probe_level, expected=None):
                   "probes": [{"name": f"s_{copy[0]}r0_slave_h", "latch": "slave", "side": "h",
                               "expected": expected}]}
                  for copy in ("full", "held")]
+    # a 25 ps ramp from 10 ps, its charge curve rising evenly to the window charge
+    curve = [{"number": step, "time": f"{(10 + 25 * step / 20) * 1e-12:.6g}"}
+             for step in range(1, 20)]
+    points = [{"t0": "1e-11", "t1": "3.5e-11", "curve": curve}]
     meta = {"cell": FLOP, "pin": "D", "corner": "tt", "vdd": 0.7, "slews": [20],
-            "instances": instances, "tail_ps": 200.0, "span": 0.8}
+            "instances": instances, "tail_ps": 200.0, "span": 0.8, "points": points}
     values = {"qt_fr0": -3.9e-16, "qw_fr0": -3.6e-16, "qt_hr0": -3.1e-16, "qw_hr0": -3.1e-16,
               "s_fr0_slave_h": probe_level, "s_hr0_slave_h": probe_level,
               "i0_fr0": 0.0, "imid_fr0": -2e-9, "iend_fr0": -1e-12,
               "i0_hr0": 0.0, "imid_hr0": -1e-9, "iend_hr0": -1e-12}
+    values.update({f"qc{step}_fr0": -3.6e-16 * step / 20 for step in range(1, 20)})
     final = {"idc_fr0": 0.0, "idc_hr0": 0.0}
     return pincap.Deck("fake", "", [], [], meta=meta), {"points": {1: values, 2: final}}
 

@@ -10,7 +10,7 @@ import numpy as np
 
 from iris import IrisError, write_text
 from iris.grids import segment_capacitance
-from iris.ladder import Ladder, effective_capacitance, probe_nodes
+from iris.ladder import ChargeCurve, CurveSolution, Ladder, effective_capacitance, probe_nodes
 from iris.regime import classify
 from iris.run import OPTIONS, Deck, Point, run_decks
 
@@ -25,6 +25,17 @@ CROSSING_LIMIT = 1e-3
 
 # End load of about DFFHQNx2_ASAP7_75t_R D
 END_LOAD = 0.56e-15
+
+# Nonlinear end load: 0.9 fF below half the swing and 1.6 fF above it, a charge curve that
+# twenty points of the swing hold exactly
+CURVE_LOW = 0.9e-15
+CURVE_HIGH = 1.6e-15
+CURVE_STEPS = 20
+
+# The nonlinear end runs at reltol 1e-6, because at the project's 1e-3 ngspice stops its
+# Newton iterations early on the switched capacitance and the small-regime head charge came
+# out 1.07 % low against 0.005 % at 1e-6
+CURVE_OPTIONS = "klu method=gear reltol=1e-6 chgtol=1e-18"
 
 # Smallest normal double: below it neither side keeps a relative figure, so both must be
 # below it together
@@ -127,19 +138,44 @@ def crossing_stop(ladder: Ladder, t_w: float) -> float:
     return 2 * (ladder.modes.crossing(ladder.n, 0.5, t_w) + t_w)
 
 
-def transient_deck(ladder: Ladder, slew_ps: float, vdd: float = VDD) -> Deck:
+def end_charge(volts: float, vdd: float = VDD) -> float:
+    """Charge of the nonlinear end load at a voltage."""
+    knee = vdd / 2
+    if volts < knee:
+        return CURVE_LOW * volts
+    return CURVE_LOW * knee + CURVE_HIGH * (volts - knee)
+
+
+def end_curve(vdd: float = VDD) -> ChargeCurve:
+    """The nonlinear end load over VDD at each twentieth of the swing."""
+    return ChargeCurve(tuple(end_charge(vdd * step / CURVE_STEPS, vdd) / vdd
+                             for step in range(CURVE_STEPS + 1)))
+
+
+def transient_deck(ladder: Ladder, slew_ps: float, vdd: float = VDD, curve: bool = False) -> Deck:
+    """A transient of the ladder; with curve, its end load is the two-capacitance one in place
+    of the ladder's own linear load."""
     t_w = _six(slew_ps * 1e-12 / SLEW_SPAN)
-    stop = _six(crossing_stop(ladder, t_w))
+    linear = ladder.with_load(end_curve(vdd).full) if curve else ladder
+    stop = _six(crossing_stop(linear, t_w))
+    node = f"v(n{ladder.n})"
+    knee = vdd / 2
+    charge = (f"{node} < {_value(knee)} ? {_value(CURVE_LOW)}*{node} : "
+              f"{_value(CURVE_LOW * knee)} + {_value(CURVE_HIGH)}*({node} - {_value(knee)})")
     text = TEMPLATES.get_template("ladder_tran.sp").render(
         n=ladder.n, tau=f"{ladder.tau:g}", r=_value(ladder.r), c=_value(ladder.c),
-        load=_value(ladder.load) if ladder.load else "", options=OPTIONS, vdd=_value(vdd),
-        t_w=_value(t_w), charge_step=_value(t_w / RAMP_STEPS), stop=_value(stop),
-        cross_step=_value(stop / CROSS_STEPS), half=_value(vdd / 2))
-    return Deck(name=f"ladder/tran/n{ladder.n}/tau{ladder.tau:g}/slew{slew_ps:g}", text=text,
+        load=_value(ladder.load) if ladder.load and not curve else "",
+        options=CURVE_OPTIONS if curve else OPTIONS,
+        vdd=_value(vdd), t_w=_value(t_w), charge_step=_value(t_w / RAMP_STEPS),
+        stop=_value(stop), cross_step=_value(stop / CROSS_STEPS), half=_value(vdd / 2),
+        charge=charge if curve else "", knee=_value(knee))
+    name = f"ladder/tran/n{ladder.n}/tau{ladder.tau:g}/slew{slew_ps:g}" + ("/curve" if curve else "")
+    return Deck(name=name, text=text,
                 inputs=[], points=[Point(1, "head charge", t_w, ["qhead"]),
                                    Point(2, "end crossing", stop, ["tcross"])],
-                meta={"ladder": ladder, "t_w": t_w, "slew_ps": slew_ps, "vdd": vdd,
-                      "stop": stop, "cross_step": stop / CROSS_STEPS})
+                meta={"ladder": ladder.with_load(0.0) if curve else ladder, "t_w": t_w,
+                      "slew_ps": slew_ps, "vdd": vdd, "stop": stop,
+                      "cross_step": stop / CROSS_STEPS, "curve": curve})
 
 
 def transient_row(deck: Deck, points: dict, regime: str) -> dict:
@@ -149,11 +185,16 @@ def transient_row(deck: Deck, points: dict, regime: str) -> dict:
     if found != regime:
         raise IrisError(f"{deck.name}: the point is {found} at alpha = 10, not {regime}")
     charge = -points[1]["qhead"] / vdd
-    exact_charge = effective_capacitance(ladder, t_w)
+    if meta["curve"]:
+        solution = CurveSolution(ladder, end_curve(vdd), t_w)
+        exact_charge, exact_crossing = solution.charge(), solution.crossing(ladder.n, 0.5)
+    else:
+        exact_charge = effective_capacitance(ladder, t_w)
+        exact_crossing = ladder.modes.crossing(ladder.n, 0.5, t_w)
     crossing = points[2]["tcross"]
-    exact_crossing = ladder.modes.crossing(ladder.n, 0.5, t_w)
     allowed = max(CROSSING_LIMIT * exact_crossing, meta["cross_step"])
-    return {"regime": regime, "n": ladder.n, "tau": ladder.tau, "slew_ps": meta["slew_ps"],
+    return {"regime": regime, "end": "curve" if meta["curve"] else "linear",
+            "n": ladder.n, "tau": ladder.tau, "slew_ps": meta["slew_ps"],
             "c_eff_ff": exact_charge * 1e15, "ngspice_ff": charge * 1e15,
             "charge_error": abs(charge / exact_charge - 1),
             "crossing_ps": exact_crossing * 1e12, "ngspice_crossing_ps": crossing * 1e12,
@@ -173,7 +214,8 @@ def problems_of(ac: list, transient: list) -> list:
         if not row["phase"] <= PHASE_LIMIT_DEGREES:
             problems.append(f"ac {where}: phase off by {row['phase']:.4f} degrees")
     for row in transient:
-        where = f"transient {row['regime']} n = {row['n']}, tau = {row['tau']:g} s"
+        where = (f"transient {row['regime']} n = {row['n']}, tau = {row['tau']:g} s, "
+                 f"{row['end']} end")
         if not row["charge_error"] <= CHARGE_LIMIT:
             problems.append(f"{where}: head charge off by {row['charge_error']:.3%}")
         if not row["crossing_error_ps"] <= row["crossing_allowed_ps"]:
@@ -185,15 +227,16 @@ def problems_of(ac: list, transient: list) -> list:
 def run(build: Path, workers: int = 2, progress=None) -> dict:
     """Every AC case and transient point through ngspice, compared with the formulas."""
     ac_decks = [ac_deck(case_ladder(n, tau)) for n in SEGMENTS for tau in TAUS]
-    transient_decks = [transient_deck(case_ladder(point["n"], point["tau"]), point["slew_ps"])
-                       for point in TRANSIENT_POINTS]
+    cases = [(point, curve) for curve in (False, True) for point in TRANSIENT_POINTS]
+    transient_decks = [transient_deck(case_ladder(point["n"], point["tau"]), point["slew_ps"],
+                                      curve=curve) for point, curve in cases]
     results = run_decks(ac_decks + transient_decks, build, workers, progress)
     ac = []
     for deck, result in zip(ac_decks, results):
         ac += ac_rows(deck, result["points"])
     transient = [transient_row(deck, result["points"], point["regime"])
-                 for deck, result, point in zip(transient_decks, results[len(ac_decks):],
-                                                TRANSIENT_POINTS)]
+                 for deck, result, (point, _) in zip(transient_decks, results[len(ac_decks):],
+                                                     cases)]
     summary = {"ac": summarise(ac), "transient": transient, "points": len(ac),
                "problems": problems_of(ac, transient)}
     return summary
@@ -235,7 +278,7 @@ def read(build: Path) -> dict:
         raise IrisError(f"{path} is garbled")
     if summary["problems"]:
         raise IrisError(f"{path} records a failed check: {summary['problems'][0]}")
-    if len(summary["ac"]) != 2 * len(SEGMENTS) or len(summary["transient"]) != len(
+    if len(summary["ac"]) != 2 * len(SEGMENTS) or len(summary["transient"]) != 2 * len(
             TRANSIENT_POINTS):
         raise IrisError(f"{path} does not hold every n and every transient point")
     return summary

@@ -4,6 +4,8 @@ vin n0 0 pwl(0 0 {{ t_w }} {{ vdd }})
 {% for k in range(n) %}r{{ k }} n{{ k }} n{{ k + 1 }} {{ r }}
 {% endfor %}{% for k in range(n + 1) %}c{{ k }} n{{ k }} 0 {{ c }}
 {% endfor %}{% if load %}cload n{{ n }} 0 {{ load }}
+{% endif %}{% if charge %}* end load of two capacitances, switched at {{ knee }} V
+cend n{{ n }} 0 q='{{ charge }}'
 {% endif %}.save i(vin) v(n{{ n }})
 .control
 

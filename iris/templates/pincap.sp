@@ -37,7 +37,9 @@ echo "@meas qt_{{ inst.name }} $&qt_{{ inst.name }}"
 echo "@meas qw_{{ inst.name }} $&qw_{{ inst.name }}"
 echo "@meas i0_{{ inst.name }} $&i0_{{ inst.name }}"
 echo "@meas imid_{{ inst.name }} $&imid_{{ inst.name }}"
-let iend_{{ inst.name }} = i(vp_{{ inst.name }})[length(time)-1]
+{% if inst["copy"] == "full" %}{% for step in point.curve %}meas tran qc{{ step.number }}_{{ inst.name }} integ i(vp_{{ inst.name }}) from={{ point.t0 }} to={{ step.time }}
+echo "@meas qc{{ step.number }}_{{ inst.name }} $&qc{{ step.number }}_{{ inst.name }}"
+{% endfor %}{% endif %}let iend_{{ inst.name }} = i(vp_{{ inst.name }})[length(time)-1]
 echo "@meas iend_{{ inst.name }} $&iend_{{ inst.name }}"
 {% for probe in inst.probes %}meas tran {{ probe.name }} find v(x{{ inst.name }}.{{ probe.node }}) at={{ point.t0 }}
 echo "@meas {{ probe.name }} $&{{ probe.name }}"
