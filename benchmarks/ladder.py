@@ -8,6 +8,7 @@ import time
 from pathlib import Path
 
 from iris import grids, loads
+from iris.ladder import CurveSolution, Ladder
 from iris.checks import ladder as ladder_check
 from iris.run import run_deck
 
@@ -44,6 +45,17 @@ def main() -> int:
         print(f"  {method}: {seconds[method]:.3f} s CPU over {len(points)} points", flush=True)
     models = sum(seconds.values())
 
+    # the admittance method with a nonlinear end: one curve integration a point
+    curve = ladder_check.end_curve()
+    started = time.process_time()
+    for route, slew, edge in points:
+        t_w = slew * 1e-12 / 0.8
+        CurveSolution(Ladder(route.n, route.r, route.c), curve, t_w).charge()
+    integration = time.process_time() - started
+    print(f"  admittance with a charge curve at its end: {integration:.3f} s CPU over "
+          f"{len(points)} points, {integration / len(points) * 1e3:.2f} ms a point, "
+          f"{integration / seconds['admittance']:.1f} times the modal admittance", flush=True)
+
     # one ngspice run of the ladder alone at the largest n, from a fresh folder
     shutil.rmtree(BUILD, ignore_errors=True)
     ladder = ladder_check.case_ladder(max(grids.DESIGN_SEGMENTS), SPICE_TAU)
@@ -58,6 +70,8 @@ def main() -> int:
           f"and end crossing: {spice:.3f} s CPU", flush=True)
     print(f"six methods over the design grid: {models:.3f} s CPU, {models / spice:.2f} times one "
           f"ngspice ladder run")
+    print(f"curve integration over the design grid: {integration:.3f} s CPU, "
+          f"{integration / spice:.2f} times one ngspice ladder run")
     return 0
 
 

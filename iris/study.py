@@ -2,7 +2,7 @@
 
 import json
 import math
-from dataclasses import asdict, dataclass
+from dataclasses import asdict, dataclass, replace
 from pathlib import Path
 
 import jinja2
@@ -239,6 +239,14 @@ def _estimates(route: grids.Route, t_w: float, load, low: float, high: float,
                keep_going: bool) -> dict:
     found = {}
     for method in regime.METHODS:
+
+        # take the regime method's pick from the method itself, so an admittance point
+        # integrates its end's charge curve once
+        model = regime.judge(route.n, route.r * route.c, t_w).method if method == "regime" \
+            else method
+        if method == "regime" and isinstance(found.get(model), loads.Estimate):
+            found[method] = replace(found[model], method=method)
+            continue
         try:
             found[method] = loads.estimate(method, route.n, route.r, route.c, t_w, load, low, high)
         except loads.LoadError as error:

@@ -216,6 +216,14 @@ def test_static_currents_are_taken_out_of_the_charge():
     assert record["window_ff"] == pytest.approx(window, rel=1e-12)
     assert record["start_current_a"] == 1e-9 and record["final_current_a"] == 3e-9
 
+    # the charge curve takes the same currents out: 5 ps into the ramp only the initial one,
+    # 20 ps into it 12.5 ps of each
+    for step, leakage in ((4, 1e-9 * 5e-12), (16, 1e-9 * 12.5e-12 + 3e-9 * 7.5e-12)):
+        expected = -(-3.6e-16 * step / 20 - leakage) / 0.7 * 1e15
+        print(f"curve step {step}: {record['curve_ff'][step - 1]:.6f} fF against {expected:.6f}")
+        assert record["curve_ff"][step - 1] == pytest.approx(expected, rel=1e-9)
+    assert record["curve_ff"][-1] == record["window_ff"]
+
 
 def test_settle_share_just_inside_and_past_one_percent():
     where = "CELL A rise only at tt, slew 20 ps, full copy"

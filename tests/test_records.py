@@ -391,3 +391,20 @@ def test_plan_with_a_garbled_omission_is_refused():
         print(point)
         with pytest.raises(IrisError, match="leaves out"):
             pincap.check_plan(spec, plan, "test")
+
+
+def test_a_missing_or_garbled_charge_curve_is_named(build):
+    cases = ((lambda record: record.pop("curve_ff"), "has no charge curve of 20 finite values"),
+             (lambda record: record.update(curve_ff=record["curve_ff"][:19]),
+              "has no charge curve of 20 finite values"),
+             (lambda record: record["curve_ff"].__setitem__(4, float("nan")),
+              "has no charge curve of 20 finite values"),
+             (lambda record: record["curve_ff"].__setitem__(19, record["window_ff"] * 1.01),
+              "not on its ramp-window charge"))
+    for change, words in cases:
+        path = write_records(build, LATCH, VALUES)
+        edited(path, lambda data: change(data["records"][3]))
+        with pytest.raises(IrisError, match=words) as caught:
+            pincap.read_records(build, "tt", LATCH)
+        print(caught.value)
+        assert "record " in str(caught.value)
