@@ -243,6 +243,15 @@ operating point by 1 uF to ground, which holds them within nanovolts. Its charge
 part, and the Miller part is the total less the static part. The charge during the ramp alone is
 recorded as the ramp-window capacitance for the ladder models.
 
+The same transient also gives each full copy's charge curve (`curve_ff` in the records). It is
+the charge that the pin has taken when its ramp passes each twentieth of the swing, from 5 % to
+100 %, over VDD and less the static current as the point's own charge is. Its last point is the
+ramp-window capacitance. A pin's charge is not linear in its voltage. On SDFLx1_ASAP7_75t_SL SE
+rising (CLK=1 D=0 SI=1 stored=1, tt, 80 ps) dQ/dV runs from 0.97 fF near the rail to 2.59 fF
+at 65 % of the swing. The curve is the end load of the admittance model (see "The ladder and its
+load models"). A record whose curve is missing, has another count of points, holds a value that
+is not finite, or does not end on its ramp-window capacitance is refused on every read.
+
 The Liberty value of a pin and edge is its largest state at 20 ps, `capacitance` is the larger
 of rise and fall, and `rise_capacitance_range` and `fall_capacitance_range` run from the least
 to the largest state at 20 ps. `doc/report.md` keeps every state.
@@ -326,7 +335,7 @@ full-rail time t_w and a response at every node.
 
 | Method | C_eff | Nodes inside the chain |
 |---|---|---|
-| `admittance` | the exact ladder with its end load | exact, from the modal solution |
+| `admittance` | the exact ladder with the end's charge curve | exact, from the integration with the curve |
 | `lumped` | (n + 1)C + C_L | every node at the head voltage |
 | `two_term` | (n + 1)C + C_L - n(n + 1)RC^2/(2 t_w) | every node at the head voltage |
 | `two_term_moment` | (n + 1)C + C_L less the exact second moment of Y_n over t_w | every node at the head voltage |
@@ -346,6 +355,21 @@ ten), where a pass outside the records holds the nearest one. Nothing is extrapo
 below the fastest record is refused. A slew past the slowest record takes that record only where
 doubling and halving it both move the exact ladder's C_eff by under 0.1 %, and otherwise the
 point is refused. Either refusal names the pin, the slew and that change of C_eff.
+
+The admittance model takes the whole charge curve as a nonlinear end, because a linear end load
+puts too much charge on an end node that is still switching when the window closes. At
+SDFLx1_ASAP7_75t_SL SE rising (CLK=1 D=0 SI=1 stored=1, tt, n = 6, tau = 1e-13 s, 15 ps) the end
+node reaches 66 % of the swing at t_w, and the full-swing value read +5.59 % against the direct
+run where the curve reads +0.25 % (`iris study --pins SDFLx1_ASAP7_75t_SL/SE --corner tt --n 6
+--tau 1e-13 --slews 15 --edges rise`). The end slew is found by the passes above on the modal
+solution with the full-swing value, and the curve at that slew (each of its points linear in log
+slew between records) is then integrated once. The integration is BDF2 at a fixed 400 steps over
+the ramp, then 2000 steps over a stretch of twice the modal end crossing, repeated with the
+stretch doubled while the end node has not crossed 50 % (at most 8 stretches). Only the end node
+is nonlinear, so each step is one solve through a precomputed inverse and a piecewise-linear
+solve of the end node on the curve's own pieces. A curve that does not rise from zero at every
+step is refused. A linear end (`FixedLoad`, or an end load without curves) keeps the modal
+solution, and the two agree within 0.01 % in every regime (`tests/test_curve.py`).
 
 `iris/regime.py` holds the paper's regime rule. With the transient step s = t_w/200 and the
 window d = t_w, a segment is small when tau < s/alpha, large when tau > alpha d, and of the same
@@ -370,8 +394,13 @@ range, ngspice must lie there too. At one point of each regime an ngspice transi
 ladder alone must match the modal head charge at t_w within 0.1 %, and the end node's 50 %
 crossing within 0.1 % or one transient step. The first transient runs at the fixed step t_w/200
 until t_w, and the second from zero at a largest step of a 2000th of twice the end crossing plus
-the ramp. The check writes `build/ladder/check.json`, from which `make report` writes its
-section of `doc/report.md`.
+the ramp. The same three points run again with a nonlinear end load in place of the linear one,
+0.9 fF below half the swing and 1.6 fF above it (a charge-defined capacitor in ngspice, whose
+curve twenty points hold exactly), and the curve integration must match them within the same
+bounds. These decks run at reltol 1e-6, because at the project's 1e-3 ngspice ends its Newton
+iterations early on the switched capacitance and read the small-regime head charge 1.07 % low,
+against 0.005 % at 1e-6. The check writes `build/ladder/check.json`, from which `make report`
+writes its section of `doc/report.md`.
 
 ## The study
 
