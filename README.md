@@ -247,8 +247,9 @@ The same transient also gives each full copy's charge curve (`curve_ff` in the r
 the charge that the pin has taken when its ramp passes each twentieth of the swing, from 5 % to
 100 %, over VDD and less the static current as the point's own charge is. Its last point is the
 ramp-window capacitance. A pin's charge is not linear in its voltage. On SDFLx1_ASAP7_75t_SL SE
-rising (CLK=1 D=0 SI=1 stored=1, tt, 80 ps) dQ/dV runs from 0.97 fF near the rail to 2.59 fF
-at 65 % of the swing. The curve is the end load of the admittance model (see "The ladder and its
+rising (CLK=1 D=0 SI=1 stored=1, tt, 80 ps) the curve's steps give dQ/dV from 0.97 fF near the
+rail to 2.59 fF at 65 % of the swing (`iris pincap --sample ci --corner tt --cells
+SDFLx1_ASAP7_75t_SL` at commit 9c28e37). The curve is the end load of the admittance model (see "The ladder and its
 load models"). A record whose curve is missing, has another count of points, holds a value that
 is not finite, or does not end on its ramp-window capacitance is refused on every read.
 
@@ -399,7 +400,8 @@ the ramp. The same three points run again with a nonlinear end load in place of 
 curve twenty points hold exactly), and the curve integration must match them within the same
 bounds. These decks run at reltol 1e-6, because at the project's 1e-3 ngspice ends its Newton
 iterations early on the switched capacitance and read the small-regime head charge 1.07 % low,
-against 0.005 % at 1e-6. The check writes `build/ladder/check.json`, from which `make report`
+against 0.005 % at 1e-6 (the small-regime curve deck run at both settings on the code of commit
+9c28e37). The check writes `build/ladder/check.json`, from which `make report`
 writes its section of `doc/report.md`.
 
 ## The study
