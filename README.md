@@ -123,6 +123,7 @@ Paths that you give it (`--out`, `--lib`, `--build`) are taken from your current
 | Command | What it does |
 |---|---|
 | `iris pincap [--sample run] [--corner C ...] [--cells CELL ...]` | measures every input of the sample's cells at its corners and writes their records |
+| `iris pincap --pins CELL/PIN ... --slews S ... [--corner C ...]` | measures the cells of the named pins again with those slews added to each named pin |
 | `iris arcs [--arcs CELL/RELATED/PIN ...] [--corner C ...]` | measures the delay and slew tables of the arc table and writes their records |
 | `iris liberty --corner C [--kind drivers] [--cells CELL ...] --out LIB` | writes a per-cell library, or the driver library, from the records of one corner |
 | `iris report --lib LIB ... [--drivers LIB ...]` | writes `doc/report.md` from the libraries and the records (the driver libraries default to those beside each `--lib`) |
@@ -153,8 +154,36 @@ slew of 20 ps. Neither sample has one now. `--corner` and `--cells` narrow a sam
 (`iris_seq_tt`) and fail when the library's voltage and temperature are not that corner's. The
 pin check also fails when that corner is not the one given with `--corner`.
 
+`--pins` and `--slews` add slews to named pins, so that any pin can serve as the end load of a
+long route. For example, the end loads of the SDFLx1_ASAP7_75t_SL SI point in "The study" are
+measured with:
+
+```
+.venv/bin/iris pincap --pins SDFLx1_ASAP7_75t_SL/SI --corner ff --slews 160 320 640
+```
+
+At each corner (by default the sample's) the command takes the plan of the cell's records in
+`build/`, or the sample's plan where the cell has no records there, and adds the slews to each
+named pin. It then measures the whole cell with that plan and writes its records, so the records
+file carries the added slews and every reader checks them as it checks the rest. Only the named
+pins' decks change, and the others come from the cache. A slew must be a finite number above
+zero and one of the slews that a plan runs (5, 10, 20, 40, 80, 160, 320 and 640 ps), and 20 ps
+always stays. A cell whose records there fail their checks is refused with the fault named, so
+you run its sample again first. A later `iris pincap` whose plan leaves out slews that the
+records there held prints a line naming the pin and those slews, for example:
+
+```
+pincap: SDFLx1_ASAP7_75t_SL at ff: the new plan leaves out SI at 160, 320, 640 ps, which the records there held
+```
+
 Each command prints one line starting `iris:` and exits 2 when it stops on bad input, a failed
-run or a file that it cannot read or write. A run stopped by SIGTERM exits 143.
+run or a file that it cannot read or write. The argument parser's own errors (an unknown corner,
+a value that is not a number, a missing argument) are printed the same way, without the usage
+text, and `--help` still prints the usage. A negative number such as `--tau -2e-14` is taken as
+a value, so the check that reads it refuses it by name. A bound of the acceptance figures (the
+study gate's bounds, the kit check's median, alpha and its sweep, and the range of n) that is
+not a finite number above zero stops the command that reads it, naming the key and the file. A
+run stopped by SIGTERM exits 143.
 
 ## Make targets
 
@@ -428,11 +457,39 @@ You run any set of points with, for example:
 
 It prints for each point the direct C_eff, each method's C_eff and error with whether the rule
 claims it (and whether the chain column would), the regime at every alpha of the sweep, and
-kappa with its route class, and writes `build/study/points.json`. A point is refused, naming the
-value, when n lies outside 1 to 128, tau or a slew is not above zero, or the pin or corner is
-unknown. The records of the sink's cell at that corner must hold the slews that the ladder puts
-at its end: the `run` and `ci` samples carry 5 to 640 ps on the sink pins of the slices (see
-above).
+kappa with its route class, and writes `build/study/points.json`. Every point is checked before
+anything runs, and a refused point stops the command with one `iris:` line and exit 2.
+
+| Refusal | The line names |
+|---|---|
+| n outside 4 to 128 (`segments_min` and `segments_max` of the acceptance figures) | n and the range (`iris: n is 3, it must be a whole number from 4 to 128`) |
+| tau or a slew that is not a finite number above zero | the value (`iris: tau is -2e-14, it must be a finite number above zero`) |
+| an unknown edge, corner, cell or pin | the value |
+| no records of the sink's cell at that corner, or records that fail their checks | the records file and its fault |
+| a record of the sink state that has not settled | the pin, edge, state and slew |
+| an end slew below the sink state's fastest record | the pin, edge and state, the end slew, and how far doubling or halving the load moves C_eff |
+| an end slew past the slowest record, where doubling or halving the load moves C_eff by 0.1 % or more | the same, the slews that reach the end slew, and the `iris pincap` command that measures them |
+
+The slews named for an end slew past the records are those of the plan series (up to 640 ps)
+above the slowest record, up to the first one at or beyond the end slew. An end slew past
+640 ps is named as one that no slew reaches. The `run` and `ci` samples carry 5 to 640 ps on
+the sink pins of the slices (see above), and any other pin takes them with `iris pincap --pins`.
+For example, at commit 2d2c19f, after `iris pincap --sample run --cells SDFLx1_ASAP7_75t_SL
+--corner ff` (280 decks in 364.1 s on two workers), the point
+
+```
+.venv/bin/iris study --pins SDFLx1_ASAP7_75t_SL/SI --corner ff --n 11 --tau 2e-12 --slews 70
+```
+
+is refused with
+
+```
+iris: end load SDFLx1_ASAP7_75t_SL/SI rise CLK=1 D=0 SE=1 stored=0: end slew 404.5 ps lies past its slowest record of 80 ps, where doubling or halving the load moves C_eff by 0.1174 %, not under 0.1 %; SDFLx1_ASAP7_75t_SL/SI rise CLK=1 D=0 SE=1 stored=0 at ff needs records at 160, 320 and 640 ps, which iris pincap --pins SDFLx1_ASAP7_75t_SL/SI --corner ff --slews 160 320 640 measures
+```
+
+The `iris pincap` command that it names ran 40 of its 280 decks in 127.3 s on two workers and
+took the others from the cache. The same point then runs, and the admittance model reads
+1.0151 fF against a direct C_eff of 1.0146 fF (+0.049 % rising and +0.052 % falling).
 
 `make study` runs the held-out slice at tt: those six pins apart from DFFHQNx2_ASAP7_75t_R D,
 n = 6, 24 and 100, the six segment time constants from 1e-17 to 3e-9 s, slews of 15, 33 and
@@ -483,7 +540,8 @@ pending list.
 ## The chain detector
 
 `iris chains` reads a flat SPICE netlist, or the `*D_NET` sections of a SPEF file (`.spef` or
-`.spef.gz`), and judges every net, or the nets that you name with `--net`:
+`.spef.gz`), and judges every net, or the nets that you name with `--net`. It prints one line a
+net and exits 0:
 
 ```
 .venv/bin/iris chains tests/cases/chains/tapped_ladder.sp
@@ -493,24 +551,73 @@ route_clk refused: node route_clk_12 also holds the gate of N5
 A chain is a run of nodes joined by resistors of one value, in which each interior node holds
 exactly two of those resistors and one capacitor of one value to ground (node 0 or gnd), and
 nothing else. The end node may also hold the sink pin. Values within a relative 1e-9 count as
-one value. An accepted chain prints n, R, C, its head and end nodes and the sink. Any other
-element on an interior node (a transistor terminal, a coupling capacitor, a third resistor or a
-subcircuit pin), unequal values or a resistor of zero ohms refuse the whole chain, and the
-refusal names the node and the element. SPICE node names are matched in any case. A file that
-cannot be read, an `.include` that cannot be followed, a line that cannot be parsed and a SPEF
-cut short inside a `*D_NET` stop the command with exit 2, naming the file and line or net.
+one value, and every resistor and capacitor of the chain must be above zero. SPICE node names
+are matched in any case. An accepted chain prints n, R, C, its head and end nodes and the sink:
+
+```
+route_clk accepted: n 24, R 100 ohm, C 1 fF, head route_clk_0, end route_clk_24, sink the gate of MN5
+```
+
+A refused net prints `NET refused:` and the node and element that broke the chain. The reasons
+are as follows, with the examples taken from `tests/cases/chains/`.
+
+| Refusal | Printed reason |
+|---|---|
+| side branch | node route_clk_12 also holds the gate of N5 |
+| coupling capacitor | node route_clk_3 also holds the coupling capacitor Cc3 |
+| T-junction | node route_clk_4 also holds a third resistor R9 |
+| unequal resistors | node route_clk_12 holds R13 of 120 ohm, unequal to R1 of 100 ohm |
+| unequal capacitors | node route_clk_4 holds C4 of 1.2 fF, unequal to C1 of 1 fF |
+| zero resistor, negative resistor | node route_zero_2 holds R3 of 0 ohm, a short that no ladder can take |
+| zero capacitor, negative capacitor | node route_clk_1 holds C1 of 0 fF, a capacitor of zero or below that no ladder can take |
+| second capacitor | node NODE also holds a second capacitor C to ground |
+| no capacitor | node NODE holds no capacitor to ground |
+| no resistor | node NODE holds no resistor |
+| loop | node NODE closes a loop of resistors through R, or node NODE lies on a loop of resistors, so the run has no end |
+| split net | node NODE is not joined to the head HEAD by resistors |
+
+A SPICE net is named by the common prefix of its node names. When the prefix is empty, or
+another net has the same name in any case, the net is named by its head node instead, so no two
+nets share a name. `--net` takes a name exactly as printed first. Failing that, a SPICE name is
+matched in any case and a SPEF name without its escapes.
+
+The command stops with exit status 2 and prints one line on standard error, naming the file and
+line, when the input cannot be judged as written. Nothing is printed on standard output then.
+
+| Input | Printed |
+|---|---|
+| a file that is missing, or cannot be read | `iris: netlist FILE not found`, or `iris: netlist FILE cannot be read (REASON)` |
+| an `.include` that cannot be followed | `iris: FILE:2: cannot follow .include models_not_here.sp, netlist ... not found` |
+| a value that is not a number | `iris: FILE:5: cannot read 'R2 wire_1 wire_2 {rwire}': '{rwire}' is not a number` |
+| a value that is not finite (1e999, or 1e308k) | `iris: FILE:8: cannot read 'R3 route_clk_2 route_clk_3 1e999': '1e999' is not a finite number` |
+| a multiplier of zero or below | `iris: FILE:6: cannot read 'R2 route_clk_1 route_clk_2 100 m=0': the multiplier m=0 of R2 is not above zero` |
+| a file that holds no net | `iris: FILE holds no net` |
+| a SPEF unit of zero or below, or not finite | `iris: FILE:13: the unit '*C_UNIT 0 FF' is not a finite number above zero` |
+| a SPEF unit, divider or delimiter given twice | `iris: FILE:34: a second *C_UNIT, after the one at line 13` |
+| a SPEF unit, divider or delimiter given after the first net | `iris: FILE:33: *L_UNIT comes after the first net, at line 16` |
+| a name map index given twice | `iris: FILE:20: *1 is mapped a second time, first to route_clk at line 18` |
+| two SPEF nets of one name | `iris: FILE:34: net clk is given a second time, first at line 17` |
+| a SPEF value that is not a number or not finite | `iris: FILE:24: net route_clk: cannot read '3 route_clk:2 1e999' ('1e999' is not a finite value)` |
+| a SPEF cut short inside a `*D_NET` | `iris: FILE: net route_clk has no *END, the file ends inside it` |
+| a `--net` name that no net has | `iris: FILE: no net nothere among its 1 nets` |
+| a `--net` name that two SPEF nets give without their escapes | `iris: FILE: --net bus[1] matches bus\[1\] at line 39 and bus[1\] at line 50` |
+
+The detector's work grows linearly with the length of the chain and the number of nets. A
+ladder of 100,000 segments is judged by the unit tests, which count the hashes and comparisons
+of node names rather than the time. The time of the command on ladders of 1,000 to 100,000
+segments is given in the section "Chain detector on long ladders" of the pin capacitance
+benchmark.
 
 The one SPEF package found on PyPI, spef-extractor, writes SPEF from LEF and DEF and does not
-read it, so `iris/chains.py` carries its own small reader. It takes the
-header's units, divider and delimiter, the name map, the connections, grounded and coupling
-capacitors and resistors.
+read it, so `iris/chains.py` carries its own small reader. It takes the header's units, divider
+and delimiter, the name map, the connections, grounded and coupling capacitors and resistors.
 
 The cases are in `tests/cases/chains/`. `tests/fixtures/` holds the final extracted SPEF of the
 flow's ASAP7 design gcd with the command that made it, and `tests/test_chains_spef.py` reads
 every one of its nets and compares five of them with OpenSTA after `read_spef`
 (`sta/report_nets.tcl`): the total capacitance from `report_net`, the resistor count against the
-file's `*RES` entries (OpenSTA prints none), and the Elmore delay to every load. `doc/report.md`
-gives the counts of accepted and refused nets.
+file's `*RES` entries (OpenSTA prints none), and the Elmore delay to every load. The counts of
+accepted and refused nets are given in the section "Chains in a routed design" of the report.
 
 ## Runs, the cache and the records
 
