@@ -258,6 +258,7 @@ def window_capacitance(ladder: Ladder, t_w: float, tail: float) -> float:
 RAMP_STEPS = 400
 TAIL_STEPS = 2000
 TAIL_STRETCHES = 8
+END_SLACK = 1e-5
 
 
 @dataclass(frozen=True)
@@ -360,8 +361,9 @@ class CurveSolution:
                     for knot, charge in zip(knots, charges)]
             systems[scale] = (inverse, inverse[:, -1].copy(), weight, base)
         previous = None
-        for _ in range(count):
-            time = self.times[-1] + step
+        start = self.times[-1]
+        for number in range(1, count + 1):
+            time = start + number * step
             state = self.states[-1]
             stored = c * state
             stored[-1] += self._charge_at(float(state[-1]), knots, charges)
@@ -412,7 +414,9 @@ class CurveSolution:
         if isinstance(node, bool) or not isinstance(node, int) or not 0 <= node <= self.ladder.n:
             raise LadderError(f"node {node!r} is not a node of a ladder of {self.ladder.n} segments")
         times = np.asarray(self.times)
-        if not 0 <= time <= times[-1]:
+
+        # a window end read from a deck's six-digit times can fall a rounding step past the end
+        if not 0 <= time <= times[-1] * (1 + END_SLACK):
             raise LadderError(f"time {time:g} s lies outside the solution (0 to {times[-1]:g} s)")
         return float(np.interp(time, times, self.voltages[:, node]))
 

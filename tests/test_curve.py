@@ -180,3 +180,14 @@ def test_admittance_takes_the_curve_and_the_other_methods_its_full_value():
     same = estimate("admittance", n, tau / C, C, t_w,
                     EndLoad("X/D rise s", (10.0, 20.0, 80.0), VALUES, lines))
     assert math.isclose(same.c_eff, plain.c_eff, rel_tol=1e-4)
+
+
+def test_voltage_a_rounding_step_past_the_end_and_no_further():
+    # the end node crosses inside the ramp, so the solution ends with the ramp itself
+    t_w = 41.25e-12
+    solution = CurveSolution(Ladder(4, 1e-17 / C, C), linear_curve(LOAD), t_w)
+    assert solution.times[-1] == pytest.approx(t_w, rel=1e-12)
+    assert solution.voltage(4, t_w * (1 + 1e-6)) == pytest.approx(1.0, abs=1e-3)
+    with pytest.raises(LadderError, match="lies outside the solution"):
+        solution.voltage(4, t_w * 1.001)
+    print(f"end node at the window's end {solution.voltage(4, t_w):.6f}")
