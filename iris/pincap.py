@@ -18,6 +18,11 @@ SLEWS_PS = (5, 10, 20, 40, 80)
 # A plan may add these for the end loads of long ladders, whose end slews run far slower
 SLOW_SLEWS_PS = (160, 320, 640)
 LIBERTY_SLEW_PS = 20
+
+# Plan key of the slews at which only the state that sets a pin's Liberty value is measured.
+# That state is known once the Liberty slew has run, so these decks run in a second round.
+LIBERTY_STATE_SLEWS = "liberty_state_slews"
+
 START_PS = 10.0
 TAIL_PS = 200.0
 TAIL_DOUBLINGS = 4
@@ -694,6 +699,7 @@ class Sample:
     held: bool
     more: list
     less: list = field(default_factory=list)
+    liberty_state_slews: list = field(default_factory=list)
 
     def plan(self, cell: str, corner: str, spec: CellSpec) -> dict:
         """Slews and held copies of every input of a cell at one corner."""
@@ -710,6 +716,10 @@ class Sample:
                                          f"sample {self.name}, less entry {number}"))
                 chosen |= {tuple(point) for point in plan[pin].get("omit", [])}
                 plan[pin]["omit"] = [list(point) for point in sorted(chosen)]
+        for entry in plan.values():
+            extra = sorted(set(self.liberty_state_slews) - set(entry["slews"]))
+            if extra:
+                entry[LIBERTY_STATE_SLEWS] = extra
         return check_plan(spec, plan, f"sample {self.name}")
 
     def _pins(self, entry: dict, cell: str, corner: str, plan: dict) -> list:
@@ -733,7 +743,8 @@ def load_sample(name: str, path: Path | None = None) -> Sample:
     # keys of a sample and of its more and less entries
     sample_keys = {"cells": "a list of strings", "corners": "a list of strings",
                    "slews": "a list of whole picoseconds", "held": "true or false",
-                   "more": "a list of tables", "less": "a list of tables"}
+                   "more": "a list of tables", "less": "a list of tables",
+                   LIBERTY_STATE_SLEWS: "a list of whole picoseconds"}
     sample_required = ("cells", "corners", "slews", "held")
     more_keys = {"corners": "a list of strings", "pins": "a list of strings",
                  "slews": "a list of whole picoseconds", "held": "true or false"}
@@ -775,7 +786,8 @@ def load_sample(name: str, path: Path | None = None) -> Sample:
                         raise IrisError(f"{path}: {part}: key 'pins' names {pin}, whose cell it "
                                         f"does not hold")
         samples[label] = Sample(label, entry["cells"], entry["corners"], entry["slews"],
-                                entry["held"], entry.get("more", []), entry.get("less", []))
+                                entry["held"], entry.get("more", []), entry.get("less", []),
+                                entry.get(LIBERTY_STATE_SLEWS, []))
     if name not in samples:
         raise IrisError(f"sample '{name}' is not in {path} (known: {', '.join(sorted(samples))})")
     return samples[name]
@@ -826,9 +838,17 @@ def check_plan(spec: CellSpec, plan, where: str) -> dict:
         if LIBERTY_SLEW_PS not in slews or not set(slews) <= set(known) or len(set(slews)) != len(slews):
             raise IrisError(f"{where}: the plan of {spec.name}/{pin} has slews {slews}, which must "
                             f"hold {LIBERTY_SLEW_PS} ps and only {list(known)}")
-        unknown = sorted(set(entry) - {"slews", "held", "omit"})
+        unknown = sorted(set(entry) - {"slews", "held", "omit", LIBERTY_STATE_SLEWS})
         if unknown:
             raise IrisError(f"{where}: the plan of {spec.name}/{pin} has unknown key {unknown[0]}")
+        extra = entry.get(LIBERTY_STATE_SLEWS)
+        if extra is not None and (
+                not isinstance(extra, list) or not extra or extra != sorted(set(extra))
+                or not all(type(slew) is int and slew in SLEWS_PS and slew not in slews
+                           for slew in extra)):
+            raise IrisError(f"{where}: the plan of {spec.name}/{pin} measures its Liberty state "
+                            f"at {extra!r}, which must be slews of {list(SLEWS_PS)} in order "
+                            f"that the pin does not already measure in every state")
         labels = {(edge, state.label) for edge in EDGES for state in states(spec, pin, edge)}
         for point in entry.get("omit", []):
             if (not isinstance(point, list) or len(point) != 3 or tuple(point[:2]) not in labels
@@ -873,6 +893,24 @@ def characterise(cells: list, corners: list, build: Path, workers: int = 2, prog
         for record in records_of(deck, result):
             parts[_part_key(deck, record)] = record
     retried = settle(parts, specs, netlists, corners_of, build, workers, progress)
+
+    # second round: the Liberty state of each pin and edge at its plan's other slews
+    second = liberty_state_decks(parts, specs, netlists, corners_of, plans)
+    if second:
+        if progress:
+            progress(f"{len(second)} decks of the Liberty states at their other slews, "
+                     f"{sum(len(deck.points) for deck in second)} points")
+        more = {}
+        for deck, result in zip(second, run_decks(second, build, workers, progress)):
+            results.append(result)
+            for record in records_of(deck, result):
+                more[_part_key(deck, record)] = record
+        again = settle(more, specs, netlists, corners_of, build, workers, progress)
+        parts.update(more)
+        decks += second
+        for name in ("decks", "points", "cached", "longer"):
+            retried[name] += again[name]
+        retried["unsettled"] += again["unsettled"]
     measured = {key: [] for key in plans}
     for key, record in parts.items():
         measured[key[0], key[1]].append(record)
@@ -890,6 +928,33 @@ def characterise(cells: list, corners: list, build: Path, workers: int = 2, prog
             "cached": sum(1 for result in results if result["cached"]) + retried["cached"],
             "records": written, "longer_tails": retried["longer"],
             "unsettled": retried["unsettled"]}
+
+
+def liberty_state_decks(parts: dict, specs: dict, netlists: dict, corners: dict,
+                        plans: dict) -> list:
+    """A deck of the full copy for each pin and edge whose plan measures its Liberty state at
+    more slews, in the state that is largest at the Liberty slew."""
+    decks = []
+    for (corner_name, cell), plan in plans.items():
+        for pin, entry in plan.items():
+            slews = entry.get(LIBERTY_STATE_SLEWS)
+            if not slews:
+                continue
+            records = [record for key, record in parts.items()
+                       if key[:3] == (corner_name, cell, pin) and key[5] == "full"]
+            try:
+                largest = largest_states(records)[pin]
+            except (IrisError, KeyError) as error:
+                raise IrisError(f"{cell}/{pin} at {corner_name}: no Liberty state to measure at "
+                                f"{slews} ps ({error})") from error
+            for edge in EDGES:
+                state = largest[edge]["state"]
+                name = deck_name(corner_name, cell, pin, (edge,), ("full",), state) + "/liberty"
+                decks.append(build_deck(specs[cell], netlists[cell], pin,
+                                        corners[corner_name, cell], edges=(edge,),
+                                        slews_ps=slews, copies=("full",), only={edge: state},
+                                        name=name))
+    return decks
 
 
 def _part_key(deck: Deck, record: dict) -> tuple:
@@ -965,9 +1030,11 @@ def _finite(value) -> bool:
 
 
 def check_records(spec: CellSpec, corner: str, records: list, plan: dict, where: str) -> None:
-    """Every record that the plan measures, once, with finite values."""
+    """Every record that the plan measures, once, with finite values, and the Liberty state of
+    each pin and edge at the slews that its plan adds for that state alone."""
     check_plan(spec, plan, where)
     expected = expected_records(spec, plan)
+    extra_slews = {pin: entry.get(LIBERTY_STATE_SLEWS, []) for pin, entry in plan.items()}
     found = set()
     for record in records:
         if not isinstance(record, dict):
@@ -985,9 +1052,10 @@ def check_records(spec: CellSpec, corner: str, records: list, plan: dict, where:
         if key in found:
             raise IrisError(f"{where}: record {name} stands twice")
         found.add(key)
-        if key not in expected:
+        if key not in expected and key[3] not in extra_slews.get(key[0], []):
             continue
-        wanted = RECORD_VALUES + (HELD_VALUES if expected[key] else ())
+        held = expected.get(key, False)
+        wanted = RECORD_VALUES + (HELD_VALUES if held else ())
         for label in RECORD_VALUES + HELD_VALUES:
             if label in wanted and label not in record:
                 raise IrisError(f"{where}: record {name} lacks '{label}'")
@@ -996,14 +1064,46 @@ def check_records(spec: CellSpec, corner: str, records: list, plan: dict, where:
             if label not in wanted and label in record:
                 raise IrisError(f"{where}: record {name} has {label}, which its plan does not measure")
         check_curve(record, f"{where}: record {name}")
-        for prefix in ("", "static_") if expected[key] else ("",):
+        for prefix in ("", "static_") if held else ("",):
             check_settled(record, prefix, f"{where}: record {name}")
-    for label, keys in (("missing", set(expected) - found),
-                        ("not measured by the plan", found - set(expected))):
-        if keys:
-            pin, edge, state, slew = sorted(keys, key=str)[0]
-            raise IrisError(f"{where}: record {pin} {edge} {state} at {slew} ps is {label}"
-                            f"{f' ({len(keys)} in all)' if len(keys) > 1 else ''}")
+    _refuse_first(where, set(expected) - found, "missing")
+    unplanned = found - set(expected)
+    _refuse_first(where, {key for key in unplanned if key[3] not in extra_slews.get(key[0], [])},
+                   "not measured by the plan")
+
+    # the Liberty state alone at the slews that the plan adds for it
+    planned = [record for record in records
+               if (record["pin"], record["edge"], record["state"], record["slew_ps"]) in expected]
+    liberty_state = liberty_state_records(planned, extra_slews, where)
+    for pin, edge, state, slew in sorted(unplanned - liberty_state, key=str):
+        chosen = next((key[2] for key in liberty_state if key[:2] == (pin, edge)), "of no edge")
+        raise IrisError(f"{where}: record {pin} {edge} {state} at {slew} ps is of another state "
+                        f"than the Liberty state ({chosen}), the only state that the plan "
+                        f"measures at {slew} ps")
+    _refuse_first(where, liberty_state - found, "missing from the Liberty state's slews")
+
+
+def _refuse_first(where: str, keys: set, label: str) -> None:
+    if keys:
+        pin, edge, state, slew = sorted(keys, key=str)[0]
+        raise IrisError(f"{where}: record {pin} {edge} {state} at {slew} ps is {label}"
+                        f"{f' ({len(keys)} in all)' if len(keys) > 1 else ''}")
+
+
+def liberty_state_records(records: list, extra_slews: dict, where: str) -> set:
+    """Pin, edge, state and slew of each record that a plan adds for the Liberty state alone,
+    that state being the largest at the Liberty slew."""
+    keys = set()
+    for pin, slews in sorted(extra_slews.items()):
+        if not slews:
+            continue
+        try:
+            largest = largest_states([record for record in records if record["pin"] == pin])[pin]
+        except (IrisError, KeyError) as error:
+            raise IrisError(f"{where}: pin {pin} has no Liberty state at {LIBERTY_SLEW_PS} ps "
+                            f"({error})") from error
+        keys |= {(pin, edge, largest[edge]["state"], slew) for edge in EDGES for slew in slews}
+    return keys
 
 
 def check_curve(record: dict, where: str) -> None:

@@ -25,6 +25,42 @@ def edited(path, change):
     path.write_text(json.dumps(data))
 
 
+def resealed(build, cell, change, corner="tt"):
+    """Change a cell's records and seal them again, as a run of other code could have."""
+    path = pincap.record_path(build, corner, cell)
+    data = json.loads(path.read_text())
+    change(data["records"])
+    return pincap.write_records(build, corner, cell, data["code"], data["plan"], data["records"])
+
+
+def raised(records, pin, states, share=1.1):
+    """The given state of each edge made the largest at the Liberty slew."""
+    for record in records:
+        if (record["pin"] == pin and record["slew_ps"] == pincap.LIBERTY_SLEW_PS
+                and record["state"] == states[record["edge"]]):
+            record["total_ff"] *= share
+            record["curve_ff"] = [value * share for value in record["curve_ff"]]
+            record["window_ff"] = record["curve_ff"][-1]
+
+
+def with_liberty_state(build, cell, values, plan, states, corner="tt"):
+    """Sealed records of a plan whose pins add slews for their Liberty state, that state being
+    the one named for each edge."""
+    write_records(build, cell, values, corner, plan)
+
+    def add(records):
+        for pin, entry in plan.items():
+            if pin in states:
+                raised(records, pin, states[pin])
+            for edge in pincap.EDGES:
+                for slew in entry.get(pincap.LIBERTY_STATE_SLEWS, []):
+                    source = next(record for record in records if record["pin"] == pin
+                                  and record["edge"] == edge and record["slew_ps"] == 20
+                                  and record["state"] == states[pin][edge])
+                    records.append(dict(source, slew_ps=slew))
+    return resealed(build, cell, add, corner)
+
+
 def test_every_expected_record_of_the_latch():
     spec = pincap.cell_spec(LATCH)
     keys = pincap.expected_records(spec, pincap.full_plan(spec))
@@ -37,9 +73,14 @@ def test_every_expected_record_of_the_latch():
     assert keys[("CLK", "fall", "D=1 stored=0", 20)] is False and ("CLK", "fall", "D=1 stored=0", 5) not in keys
 
 
+EXTRA = [5, 10, 40, 80]
+CI_PLAN = {"CLK": {"slews": [20], "held": False, pincap.LIBERTY_STATE_SLEWS: EXTRA},
+           "D": {"slews": [5, 10, 20, 40, 80], "held": False}}
+CLOCK_STATES = {"CLK": {"rise": "D=1", "fall": "D=1 stored=0"}}
+
+
 def test_records_of_a_ci_plan(build, tmp_path):
-    plan = {"CLK": {"slews": [20], "held": False}, "D": {"slews": [5, 10, 20, 40, 80], "held": False}}
-    path = write_records(build, LATCH, VALUES, plan=plan)
+    path = with_liberty_state(build, LATCH, VALUES, CI_PLAN, CLOCK_STATES)
     records = pincap.read_records(build, "tt", LATCH)
     assert not any("static_ff" in record for record in records)
     liberty.write_library([LATCH], "tt", build, tmp_path / "lib.lib", "x")
@@ -48,6 +89,85 @@ def test_records_of_a_ci_plan(build, tmp_path):
     edited(path, lambda data: data["records"][0].update(static_ff=0.4, miller_ff=0.0))
     with pytest.raises(IrisError, match="which its plan does not measure"):
         pincap.read_records(build, "tt", LATCH)
+
+
+def test_liberty_state_alone_at_its_added_slews(build, tmp_path):
+    for states in (CLOCK_STATES, {"CLK": {"rise": "D=0", "fall": "D=0 stored=1"}}):
+        path = with_liberty_state(build, LATCH, VALUES, CI_PLAN, states)
+        records = pincap.read_records(build, "tt", LATCH)
+        rise, fall = states["CLK"]["rise"], states["CLK"]["fall"]
+        extra = sorted((record["edge"], record["state"], record["slew_ps"]) for record in records
+                       if record["pin"] == "CLK" and record["slew_ps"] != 20)
+        print(f"Liberty states {rise} and {fall}: {len(extra)} records at the added slews")
+        assert extra == sorted([("rise", rise, slew) for slew in EXTRA]
+                               + [("fall", fall, slew) for slew in EXTRA])
+        liberty.write_library([LATCH], "tt", build, tmp_path / "lib.lib", "x")
+        where = re.escape(str(path))
+
+        # the Liberty state lacks a slew
+        resealed(build, LATCH, lambda records: records.remove(next(
+            record for record in records if record["pin"] == "CLK" and record["edge"] == "rise"
+            and record["slew_ps"] == 40)))
+        with pytest.raises(IrisError, match=f"{where}: record CLK rise {rise} at 40 ps is missing "
+                                            f"from the Liberty state's slews"):
+            pincap.read_records(build, "tt", LATCH)
+
+        # another state carries that slew, in place of the Liberty state or beside it
+        other = "D=0" if rise == "D=1" else "D=1"
+        refusal = (f"{where}: record CLK rise {other} at 40 ps is of another state than the "
+                   f"Liberty state \\({rise}\\), the only state that the plan measures at 40 ps")
+        for keep in (False, True):
+            with_liberty_state(build, LATCH, VALUES, CI_PLAN, states)
+
+            def moved(records):
+                record = next(record for record in records if record["pin"] == "CLK"
+                              and record["edge"] == "rise" and record["slew_ps"] == 40)
+                if keep:
+                    records.append(dict(record, state=other))
+                else:
+                    record["state"] = other
+            resealed(build, LATCH, moved)
+            print(f"CLK rise at 40 ps for {other}, the Liberty state's record kept: {keep}")
+            with pytest.raises(IrisError, match=refusal):
+                pincap.read_records(build, "tt", LATCH)
+
+        # the largest state at 20 ps changes after the added slews were measured
+        with_liberty_state(build, LATCH, VALUES, CI_PLAN, states)
+        resealed(build, LATCH, lambda records: raised(
+            records, "CLK", {"rise": other, "fall": "none"}, share=1.2))
+        with pytest.raises(IrisError, match=f"record CLK rise {rise} at \\d+ ps is of another "
+                                            f"state than the Liberty state \\({other}\\)"):
+            pincap.read_records(build, "tt", LATCH)
+
+
+def test_added_slews_hold_every_value_and_no_slew_past_the_plan(build):
+    for change, words in (
+            (lambda record: record.update(total_ff=float("nan")), "has total_ff nan"),
+            (lambda record: record.pop("curve_ff"), "has no charge curve"),
+            (lambda record: record.update(static_ff=0.4), "which its plan does not measure"),
+            (lambda record: record.update(slew_ps=160), "record CLK rise D=1 at 160 ps is not "
+                                                         "measured by the plan")):
+        path = with_liberty_state(build, LATCH, VALUES, CI_PLAN, CLOCK_STATES)
+        edited(path, lambda data: change(next(
+            record for record in data["records"] if record["pin"] == "CLK"
+            and record["edge"] == "rise" and record["slew_ps"] == 80)))
+        print(words)
+        with pytest.raises(IrisError, match=words):
+            pincap.read_records(build, "tt", LATCH)
+
+
+def test_garbled_liberty_state_slews_are_refused():
+    spec = pincap.cell_spec(LATCH)
+    for extra in ([20], [160], [5, 5], [], "5", [40, 5], [5, 30], [True], [5.0]):
+        plan = {"CLK": {"slews": [20], "held": False, pincap.LIBERTY_STATE_SLEWS: extra},
+                "D": {"slews": [5, 20], "held": False}}
+        print(extra)
+        with pytest.raises(IrisError, match="measures its Liberty state at"):
+            pincap.check_plan(spec, plan, "test")
+    plan = {"CLK": {"slews": [20], "held": False},
+            "D": {"slews": [5, 20], "held": False, pincap.LIBERTY_STATE_SLEWS: [5, 10]}}
+    with pytest.raises(IrisError, match=re.escape("measures its Liberty state at [5, 10]")):
+        pincap.check_plan(spec, plan, "test")
 
 
 def test_garbled_plans_are_refused(build):
@@ -87,9 +207,11 @@ def test_samples(tmp_path):
     assert ci.plan(FLOP, "tt", spec) == {pin: {"slews": EVERY_SLEW, "held": True}
                                          for pin in ("CLK", "D")}
     assert ci.plan(FLOP, "ss", spec) == {"CLK": {"slews": EVERY_SLEW, "held": False},
-                                         "D": {"slews": [20], "held": False}}
+                                         "D": {"slews": [20], "held": False,
+                                               pincap.LIBERTY_STATE_SLEWS: [5, 10, 40, 80]}}
     latch = ci.plan(LATCH, "tt", pincap.cell_spec(LATCH))
-    assert latch["CLK"] == {"slews": [20], "held": False} and latch["D"]["slews"] == EVERY_SLEW
+    assert latch["CLK"] == {"slews": [20], "held": False, pincap.LIBERTY_STATE_SLEWS: [5, 10, 40, 80]}
+    assert latch["D"] == {"slews": EVERY_SLEW, "held": False}
     run = pincap.load_sample("run")
     assert run.corners == ["tt", "ff", "ss"] and len(run.cells) == 6
     scan = pincap.cell_spec("SDFLx1_ASAP7_75t_SL")
@@ -114,6 +236,22 @@ def test_samples(tmp_path):
         print(f"sample {sample.name}: slow slews on {slow}")
         assert sorted(slow) == sorted(expected[sample.name])
 
+    # every pin of ci has the Liberty slews in its Liberty state, in one deck an edge where
+    # it lacks them; run and drivers measure every state at every one of them
+    second = 0
+    for sample in (ci, run, pincap.load_sample("drivers")):
+        for cell in sample.cells:
+            owner = pincap.cell_spec(cell)
+            for corner in sample.corners:
+                for pin, entry in sample.plan(cell, corner, owner).items():
+                    extra = entry.get(pincap.LIBERTY_STATE_SLEWS, [])
+                    assert sorted(set(entry["slews"]) & set(pincap.SLEWS_PS) | set(extra)) \
+                        == list(pincap.SLEWS_PS)
+                    assert not extra or sample is ci
+                    second += 2 if extra else 0
+    print(f"ci: {second} decks of the Liberty states in the second round")
+    assert second == 64
+
     with pytest.raises(IrisError, match="sample 'nosample' is not in"):
         pincap.load_sample("nosample")
     table = tmp_path / "samples.toml"
@@ -127,6 +265,13 @@ def test_samples(tmp_path):
     table.write_text('[x]\ncells = ["A"]\nslews = [20]\nheld = false\n')
     with pytest.raises(IrisError, match="sample x lacks key 'corners'"):
         pincap.load_sample("x", table)
+    table.write_text(f'[x]\ncells = ["{FLOP}"]\ncorners = ["tt"]\nslews = [20]\nheld = false\n'
+                     f'liberty_state_slews = 5\n')
+    with pytest.raises(IrisError, match="key 'liberty_state_slews' is 5, not a list of whole"):
+        pincap.load_sample("x", table)
+    table.write_text(table.read_text().replace("= 5", "= [5, 160]"))
+    with pytest.raises(IrisError, match=re.escape("measures its Liberty state at [5, 160]")):
+        pincap.load_sample("x", table).plan(FLOP, "tt", spec)
 
     # a left-out slew, and the Liberty slew, which can never be left out
     base = (f'[x]\ncells = ["{FLOP}"]\ncorners = ["tt", "ss"]\nslews = [5, 20]\nheld = false\n'
@@ -391,3 +536,38 @@ def test_plan_with_a_garbled_omission_is_refused():
         print(point)
         with pytest.raises(IrisError, match="leaves out"):
             pincap.check_plan(spec, plan, "test")
+
+
+def parts_of(records, corner="tt"):
+    return {(corner, record["cell"], record["pin"], record["edge"], record["state"], "full",
+             record["slew_ps"]): record for record in records}
+
+
+def test_second_round_decks_of_the_larger_state_in_both_orders(build):
+    spec = pincap.cell_spec(LATCH)
+    netlist = kit.write_netlist(LATCH, build / "netlists")
+    corner = pincap.Corner.from_kit("tt")
+    plan = {"CLK": {"slews": [20], "held": False}, "D": CI_PLAN["D"]}
+    path = write_records(build, LATCH, VALUES, plan=plan)
+    records = json.loads(path.read_text())["records"]
+    for states in (CLOCK_STATES["CLK"], {"rise": "D=0", "fall": "D=0 stored=1"}):
+        changed = [dict(record, curve_ff=list(record["curve_ff"])) for record in records]
+        raised(changed, "CLK", states)
+        decks = pincap.liberty_state_decks(parts_of(changed), {LATCH: spec}, {LATCH: netlist},
+                                           {("tt", LATCH): corner}, {("tt", LATCH): CI_PLAN})
+        names = [deck.name for deck in decks]
+        print(names)
+        assert names == [f"pincap/tt/{LATCH}/CLK/{edge}/{states[edge].replace(' ', ',')}/full/liberty"
+                         for edge in pincap.EDGES]
+        for deck, edge in zip(decks, pincap.EDGES):
+            instance, = deck.meta["instances"]
+            assert deck.meta["slews"] == EXTRA and instance["label"] == states[edge]
+            assert instance["copy"] == "full" and instance["edge"] == edge
+
+    # a pin with no settled state at 20 ps has no Liberty state to measure
+    unsettled = [dict(record, settle_share=0.5) if record["pin"] == "CLK" and record["edge"] == "fall"
+                 else record for record in records]
+    with pytest.raises(IrisError, match=f"{LATCH}/CLK at tt: no Liberty state to measure at "
+                                        r"\[5, 10, 40, 80\] ps \(pin CLK has no fall record"):
+        pincap.liberty_state_decks(parts_of(unsettled), {LATCH: spec}, {LATCH: netlist},
+                                   {("tt", LATCH): corner}, {("tt", LATCH): CI_PLAN})
