@@ -11,6 +11,12 @@ HEADER_LAST = "default_operating_conditions"
 BARE = {"clear_preset_var1", "clear_preset_var2"}
 GROUPS = ("ff", "latch", "statetable")
 
+# Receiver capacitance: C1 up to the delay threshold and C2 over the rest of the swing
+RECEIVER_SLEWS_PS = pincap.SLEWS_PS
+RECEIVER_TABLES = tuple(f"receiver_capacitance{part}_{edge}" for edge in pincap.EDGES
+                        for part in (1, 2))
+RECEIVER_VARIABLE = "input_net_transition"
+
 
 def _format_value(value) -> str:
     if isinstance(value, list):
@@ -32,9 +38,12 @@ def _capacitance(value: float) -> str:
     return f"{value:.6f}"
 
 
-def cell_entry(spec: pincap.CellSpec, values: dict, area: float, timings: dict | None = None) -> dict:
+def cell_entry(spec: pincap.CellSpec, values: dict, area: float, timings: dict | None = None,
+               receivers: dict | None = None) -> dict:
     inputs = []
     for pin in spec.inputs:
+        if pin not in (receivers or {}):
+            raise IrisError(f"{spec.name}: no receiver capacitance for pin {pin}")
         if pin not in values:
             raise IrisError(f"{spec.name}: no measured value for pin {pin}")
         rise, fall = values[pin]["rise"], values[pin]["fall"]
@@ -47,7 +56,8 @@ def cell_entry(spec: pincap.CellSpec, values: dict, area: float, timings: dict |
             ranges[f"{edge}_range"] = (_capacitance(least), _capacitance(largest))
         inputs.append({"name": pin, "clock": pin in spec.clocks, "rise": _capacitance(rise),
                        "fall": _capacitance(fall), "capacitance": _capacitance(max(rise, fall)),
-                       "attributes": _bare_attributes(spec, spec.pin_attributes.get(pin, {})), **ranges})
+                       "attributes": _bare_attributes(spec, spec.pin_attributes.get(pin, {})),
+                       "receiver": receiver_entry(f"{spec.name}/{pin}", receivers[pin]), **ranges})
     outputs = []
     for name, function in spec.outputs.items():
         kind, text = ("function", function) if isinstance(function, str) else _one_function(spec, name, function)
@@ -95,6 +105,84 @@ def _bare_attributes(spec: pincap.CellSpec, attributes: dict) -> list:
     return pairs
 
 
+# Receiver capacitance
+
+def swing_share(threshold: float, edge: str) -> float:
+    """Share of the swing, from the starting rail, at which an edge crosses a threshold that
+    is given as a share of VDD."""
+    return threshold if edge == "rise" else 1 - threshold
+
+
+def curve_at(curve: list, share: float) -> float:
+    """Charge of a curve of twentieths at a share of the swing, linear between its points and
+    from zero at the starting rail."""
+    if not 0 < share < 1:
+        raise IrisError(f"a receiver threshold at {share!r} of the swing lies outside the rails")
+    points = [0.0, *curve]
+    position = share * len(curve)
+    low = min(int(position), len(curve) - 1)
+    return points[low] + (position - low) * (points[low + 1] - points[low])
+
+
+def receiver_pair(curve: list, share: float) -> tuple[float, float]:
+    """C1, the charge until the threshold over its span, and C2, the rest of the ramp-window
+    charge over the rest of the swing."""
+    split = curve_at(curve, share)
+    return split / share, (curve[-1] - split) / (1 - share)
+
+
+def receiver_tables(records: list, thresholds: dict, slews=RECEIVER_SLEWS_PS) -> dict:
+    """C1 and C2 of every pin and edge at each slew, all from the state that sets the pin's
+    Liberty value at the Liberty slew."""
+    largest = pincap.largest_states(records)
+    by_key = {(record["pin"], record["edge"], record["state"], record["slew_ps"]): record
+              for record in records}
+    tables = {}
+    for pin, edges in sorted(largest.items()):
+        entry = tables.setdefault(pin, {"slews_ps": list(slews)})
+        for edge in pincap.EDGES:
+            state = edges[edge]["state"]
+            share = swing_share(thresholds[edge], edge)
+            pairs = []
+            for slew in slews:
+                record = by_key.get((pin, edge, state, slew))
+                if record is None:
+                    raise IrisError(f"{edges[edge]['cell']}/{pin} {edge} at {edges[edge]['corner']}: "
+                                    f"the Liberty state {state} has no record at {slew} ps for "
+                                    f"the receiver capacitance")
+                pairs.append(receiver_pair(record["curve_ff"], share))
+            entry[f"receiver_capacitance1_{edge}"] = [pair[0] for pair in pairs]
+            entry[f"receiver_capacitance2_{edge}"] = [pair[1] for pair in pairs]
+            entry[f"{edge}_state"] = state
+    return tables
+
+
+def receiver_entry(where: str, tables: dict) -> dict:
+    slews = tables["slews_ps"]
+    written = []
+    for name in RECEIVER_TABLES:
+        if len(tables[name]) != len(slews):
+            raise IrisError(f"{where}: {name} holds {len(tables[name])} values for "
+                            f"{len(slews)} slews")
+        try:
+            row = ", ".join(_capacitance(value) for value in tables[name])
+        except IrisError as error:
+            raise IrisError(f"{where} {name}: {error}") from error
+        written.append({"name": name, "row": row})
+    return {"template": f"receiver_template_{len(slews)}", "index_1": _row(slews),
+            "tables": written}
+
+
+def threshold_attributes(header: dict) -> list:
+    """The library's receiver split at the kit's delay thresholds, as Liberty writes a split:
+    from the starting rail to the final one in percent of VDD."""
+    from iris import arcs
+    thresholds = arcs.read_thresholds(header).input
+    rise, fall = (f"{100 * thresholds[edge]:g}" for edge in pincap.EDGES)
+    return [("receiver_capacitance_rise_threshold_pct", f' ("0, {rise}, 100")'),
+            ("receiver_capacitance_fall_threshold_pct", f' ("100, {fall}, 0")')]
+
+
 def _row(values: list) -> str:
     return ", ".join(f"{value:.6g}" for value in values)
 
@@ -121,9 +209,15 @@ def templates_of(cells: list) -> list:
         for pin in cell["outputs"]:
             for timing in pin["timings"]:
                 table = timing["tables"][0]
-                found.setdefault(table["template"], {"name": table["template"],
-                                                     "index_1": table["index_1"],
-                                                     "index_2": table["index_2"]})
+                found.setdefault(table["template"], {
+                    "name": table["template"],
+                    "variables": ["input_net_transition", "total_output_net_capacitance"],
+                    "indexes": [table["index_1"], table["index_2"]]})
+        for pin in cell["inputs"]:
+            receiver = pin["receiver"]
+            found.setdefault(receiver["template"], {"name": receiver["template"],
+                                                    "variables": [RECEIVER_VARIABLE],
+                                                    "indexes": [receiver["index_1"]]})
     return list(found.values())
 
 
@@ -136,6 +230,7 @@ def render(library: str, header: dict, cells: list, command: str) -> str:
         attributes.append((name, _format_value(value)))
     conditions = [(name, [(key, _plain(value)) for key, value in entries])
                   for name, entries in header["operating_conditions"]]
+    attributes += threshold_attributes(header)
     banner = (f"Generated by `{command}` from the project's own ngspice records, "
               f"with the header of the kit's {Path(header['path']).name}. Do not edit.")
     return pincap.TEMPLATES.get_template("cells.lib").render(
@@ -161,13 +256,15 @@ def write_library(cells: list, corner: str, build: Path, out: Path, command: str
             header = cell_header
         elif cell_header["attributes"] != header["attributes"]:
             raise IrisError(f"{cell}: the kit's header at {corner} differs between flavours")
-        values = pincap.liberty_values(pincap.read_records(build, corner, cell))
+        records = pincap.read_records(build, corner, cell)
+        values = pincap.liberty_values(records)
+        receivers = receiver_tables(records, arcs.read_thresholds(cell_header).input)
         timings = {}
         for arc in every_arc:
             if arc.cell == cell:
                 entry = arcs.read_tables(build, corner, arc)
                 timings.setdefault(arc.pin, []).append(timing_entry(arc, entry))
-        entries.append(cell_entry(specs[cell], values, kit.cell_area(cell), timings))
+        entries.append(cell_entry(specs[cell], values, kit.cell_area(cell), timings, receivers))
     if not entries:
         raise IrisError("no cell to write")
     text = render(f"iris_{kind}_{corner}", header, entries, command)

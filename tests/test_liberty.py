@@ -1,13 +1,48 @@
 import json
+import math
 import subprocess
 
 import pytest
 
 from iris import IrisError, liberty, pincap
+from iris.checks import pins
 from iris.checks.common import read_library
+from iris.checks.synth import check_mapping
 from conftest import write_records
 
 CELLS = ["DFFHQNx2_ASAP7_75t_R", "DLLx1_ASAP7_75t_R"]
+SIX = ["DFFHQNx2_ASAP7_75t_R", "DLLx1_ASAP7_75t_R", "DHLx2_ASAP7_75t_L", "ICGx3_ASAP7_75t_L",
+       "SDFLx1_ASAP7_75t_SL", "DFFASRHQNx1_ASAP7_75t_R"]
+DRIVER = "BUFx2_ASAP7_75t_R"
+SIX_VALUES = {"DFFHQNx2_ASAP7_75t_R": {"CLK": (0.47, 0.46), "D": (0.55, 0.56)},
+              "DLLx1_ASAP7_75t_R": {"CLK": (0.40, 0.41), "D": (0.52, 0.51)},
+              "DHLx2_ASAP7_75t_L": {"CLK": (0.49, 0.49), "D": (0.59, 0.58)},
+              "ICGx3_ASAP7_75t_L": {"CLK": (2.18, 2.25), "ENA": (0.437, 0.436), "SE": (0.43, 0.44)},
+              "SDFLx1_ASAP7_75t_SL": {"CLK": (0.48, 0.48), "D": (0.57, 0.575), "SE": (1.45, 1.449),
+                                      "SI": (0.61, 0.606)},
+              "DFFASRHQNx1_ASAP7_75t_R": {"CLK": (0.46, 0.46), "D": (0.56, 0.55),
+                                          "RESETN": (0.74, 0.74), "SETN": (1.08, 1.08)}}
+
+
+def power_curve(total: float, slew: float) -> list:
+    """A charge curve that steepens over the swing and with the slew, ending on total."""
+    return [total * (step / 20) ** (1.5 + slew / 1000) for step in range(1, 21)]
+
+
+def recurved(build, cell, corner="tt"):
+    """Rewrite a cell's sealed records with power curves in place of straight ones."""
+    path = pincap.record_path(build, corner, cell)
+    data = json.loads(path.read_text())
+    for record in data["records"]:
+        record["curve_ff"] = power_curve(record["window_ff"], record["slew_ps"])
+        record["window_ff"] = record["curve_ff"][-1]
+    return pincap.write_records(build, corner, cell, data["code"], data["plan"], data["records"])
+
+
+def flat_receivers(spec, value=0.4):
+    slews = list(liberty.RECEIVER_SLEWS_PS)
+    return {pin: dict({name: [value] * len(slews) for name in liberty.RECEIVER_TABLES},
+                      slews_ps=slews) for pin in spec.inputs}
 
 
 def test_library_reads_back(build, tmp_path):
@@ -24,6 +59,158 @@ def test_library_reads_back(build, tmp_path):
     assert cells[CELLS[0]]["D"] == {"rise": 0.55, "fall": 0.56, "capacitance": 0.56,
                                     "rise_range": (0.55, 0.55), "fall_range": (0.56, 0.56)}
     assert cells[CELLS[1]]["D"]["rise"] == 0.52 and cells[CELLS[1]]["D"]["capacitance"] == 0.52
+
+    # straight curves give C1 = C2 = the Liberty value at every slew, split at the kit's 50 %
+    assert 'receiver_capacitance_rise_threshold_pct ("0, 50, 100");' in text
+    assert 'receiver_capacitance_fall_threshold_pct ("100, 50, 0");' in text
+    assert "lu_table_template (receiver_template_5) {\n    variable_1 : input_net_transition;\n" \
+           '    index_1 ("5, 10, 20, 40, 80");\n  }' in text
+    tables, thresholds, problems = pins.read_receivers(out)
+    print(f"thresholds {thresholds}, D of {CELLS[0]}: {tables[CELLS[0]]['D']}")
+    assert problems == [] and thresholds == {"rise": [0, 50, 100], "fall": [100, 50, 0]}
+    for name in liberty.RECEIVER_TABLES:
+        value = 0.55 if name.endswith("rise") else 0.56
+        assert tables[CELLS[0]]["D"][name] == {slew: pytest.approx(value, abs=1e-6)
+                                               for slew in (5, 10, 20, 40, 80)}
+    assert sorted(tables[CELLS[1]]) == ["CLK", "D"]
+
+
+def test_receiver_pieces_of_a_steepening_curve(build, tmp_path):
+    write_records(build, CELLS[0], {"CLK": (0.47, 0.46), "D": (0.55, 0.56)})
+    recurved(build, CELLS[0])
+    out = liberty.write_library(CELLS[:1], "tt", build, tmp_path / "lib.lib", "x")
+    tables, _, problems = pins.read_receivers(out)
+    assert problems == []
+
+    # by hand: q(s) = total s^p, so C1 = total 0.5^(p - 1) and C2 = total (1 - 0.5^p) / 0.5
+    for slew in (5, 40, 80):
+        power = 1.5 + slew / 1000
+        for name, total in (("receiver_capacitance1_rise", 0.55), ("receiver_capacitance2_fall", 0.56)):
+            hand = total * 0.5 ** (power - 1) if "1_" in name else total * (1 - 0.5 ** power) / 0.5
+            print(f"D {name} at {slew} ps: {tables[CELLS[0]]['D'][name][slew]:.6f} fF, hand {hand:.6f}")
+            assert tables[CELLS[0]]["D"][name][slew] == pytest.approx(hand, abs=1e-6)
+
+
+def test_curve_read_between_its_points_and_in_both_end_intervals():
+    # a curve whose every step differs: q_k = 0.6 k^2 / 400
+    curve = [0.6 * step ** 2 / 400 for step in range(1, 21)]
+    cases = ((0.5, 0.6 * 100 / 400),
+             (0.475, 0.6 * (81 + 100) / 2 / 400),
+             (0.02, 0.4 * 0.6 / 400),
+             (0.99, 0.6 * (361 + 0.8 * (400 - 361)) / 400),
+             (0.96, 0.6 * (361 + 0.2 * (400 - 361)) / 400))
+    for share, hand in cases:
+        found = liberty.curve_at(curve, share)
+        print(f"share {share}: {found:.8f} fF, hand {hand:.8f} fF")
+        assert found == pytest.approx(hand, rel=1e-12)
+    first, second = liberty.receiver_pair(curve, 0.3)
+    hand = 0.6 * 36 / 400
+    assert first == pytest.approx(hand / 0.3, rel=1e-12)
+    assert second == pytest.approx((0.6 - hand) / 0.7, rel=1e-12)
+    for share in (0.0, 1.0, -0.1, 1.2, math.nan):
+        with pytest.raises(IrisError, match="outside the rails"):
+            liberty.curve_at(curve, share)
+
+
+def receiver_records(order: int) -> list:
+    """Two states of D on both edges at every slew: s1 is the larger at 20 ps, s0 at every
+    other slew."""
+    records = []
+    for state, at_liberty, elsewhere in (("s0", 0.50, 0.60), ("s1", 0.55, 0.40)):
+        for edge in pincap.EDGES:
+            for slew in pincap.SLEWS_PS:
+                total = at_liberty if slew == 20 else elsewhere
+                records.append({"cell": "CELL", "corner": "tt", "pin": "D", "edge": edge,
+                                "state": state, "slew_ps": slew, "total_ff": total,
+                                "settle_share": 0.001, "curve_ff": power_curve(total, slew)})
+    return records[::order]
+
+
+def test_receiver_tables_follow_the_liberty_state_in_both_orders():
+    for order in (1, -1):
+        tables = liberty.receiver_tables(receiver_records(order), {"rise": 0.3, "fall": 0.3})
+        entry = tables["D"]
+        print(f"order {order}: states {entry['rise_state']} and {entry['fall_state']}, "
+              f"C1 rise {entry['receiver_capacitance1_rise']}")
+        assert entry["rise_state"] == entry["fall_state"] == "s1"
+        for index, slew in enumerate(pincap.SLEWS_PS):
+            total = 0.55 if slew == 20 else 0.40
+            power = 1.5 + slew / 1000
+
+            # a falling edge crosses 30 % of VDD at 70 % of its swing from VDD
+            for edge, share in (("rise", 0.3), ("fall", 0.7)):
+                curve = power_curve(total, slew)
+                first, second = liberty.receiver_pair(curve, share)
+                assert entry[f"receiver_capacitance1_{edge}"][index] == first
+                assert entry[f"receiver_capacitance2_{edge}"][index] == second
+                assert first == pytest.approx(liberty.curve_at(curve, share) / share)
+            if slew == 20:
+                assert entry["receiver_capacitance1_fall"][index] == pytest.approx(
+                    total * (0.7 ** power) / 0.7, rel=0.02)
+
+
+def test_liberty_state_without_a_slew_stops():
+    records = [record for record in receiver_records(1)
+               if not (record["state"] == "s1" and record["edge"] == "fall" and record["slew_ps"] == 40)]
+    with pytest.raises(IrisError, match="CELL/D fall at tt: the Liberty state s1 has no record "
+                                        "at 40 ps for the receiver capacitance"):
+        liberty.receiver_tables(records, {"rise": 0.5, "fall": 0.5})
+
+
+def test_receiver_value_not_above_zero_stops():
+    spec = pincap.cell_spec("DLLx1_ASAP7_75t_R")
+    values = {pin: {"rise": 0.4, "fall": 0.4, "rise_range": (0.4, 0.4), "fall_range": (0.4, 0.4)}
+              for pin in spec.inputs}
+    receivers = flat_receivers(spec)
+    receivers["D"]["receiver_capacitance2_fall"][3] = -0.01
+    with pytest.raises(IrisError, match="DLLx1_ASAP7_75t_R/D receiver_capacitance2_fall: "
+                                        "capacitance -0.01 fF is not positive"):
+        liberty.cell_entry(spec, values, 0.29, receivers=receivers)
+    receivers["D"]["receiver_capacitance2_fall"] = [0.4] * 4
+    with pytest.raises(IrisError, match="receiver_capacitance2_fall holds 4 values for 5 slews"):
+        liberty.cell_entry(spec, values, 0.29, receivers=receivers)
+    del receivers["CLK"]
+    with pytest.raises(IrisError, match="no receiver capacitance for pin CLK"):
+        liberty.cell_entry(spec, values, 0.29, receivers=receivers)
+
+
+def test_tools_read_both_libraries_without_a_warning(build, tmp_path):
+    for cell in SIX:
+        write_records(build, cell, SIX_VALUES[cell])
+        recurved(build, cell)
+    write_records(build, DRIVER, {"A": (0.53, 0.53)})
+    recurved(build, DRIVER)
+    seq = liberty.write_library(SIX, "tt", build, tmp_path / "iris_seq_tt.lib", "x")
+    drivers = liberty.write_library([DRIVER], "tt", build, tmp_path / "iris_drivers_tt.lib", "x",
+                                    kind="drivers")
+    for library, count in ((seq, 6), (drivers, 1)):
+        text = library.read_text()
+        groups = text.count("receiver_capacitance () {")
+        print(f"{library.name}: {groups} receiver groups")
+        assert groups == (17 if count == 6 else 1)
+        assert text.count("receiver_capacitance_rise_threshold_pct") == 1
+
+        # OpenSTA
+        script = tmp_path / "read.tcl"
+        script.write_text(f"read_liberty {library}\nputs \"cells [llength [get_lib_cells */*]]\"\n"
+                          f"exit\n")
+        result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
+                                capture_output=True, text=True)
+        print(f"sta: {result.stdout.strip()} {result.stderr.strip()}")
+        assert result.returncode == 0 and f"cells {count}" in result.stdout
+        assert "warning" not in (result.stdout + result.stderr).lower()
+
+        # Yosys
+        result = subprocess.run(["yosys", "-p", f"read_liberty -lib {library}"],
+                                capture_output=True, text=True)
+        lines = [line for line in (result.stdout + result.stderr).splitlines()
+                 if "warning" in line.lower() or "error" in line.lower()]
+        print(f"yosys: exit {result.returncode}, {lines or 'no warning'}")
+        assert result.returncode == 0 and lines == []
+        assert f"Imported {count} cell types from liberty file." in result.stdout
+    problems, summary = check_mapping(str(seq))
+    print(f"dfflibmap: {summary}, {problems}")
+    assert problems == [] and summary == {"DFFHQNx2_ASAP7_75t_R": 5}
 
 
 def test_async_flop_and_high_latch_groups(build, tmp_path):
@@ -80,12 +267,13 @@ def test_output_with_two_functions_stops(build, tmp_path):
     spec.outputs = {"GCLK": {"state_function": "CLK & IQ", "function": "CLK"}}
     values = {pin: {"rise": 0.4, "fall": 0.4, "rise_range": (0.4, 0.4), "fall_range": (0.4, 0.4)}
               for pin in spec.inputs}
+    receivers = flat_receivers(spec)
     with pytest.raises(IrisError, match="one function or state_function"):
-        liberty.cell_entry(spec, values, 0.29)
+        liberty.cell_entry(spec, values, 0.29, receivers=receivers)
     spec.outputs = {"GCLK": {"state_function": "CLK & IQ"}}
     spec.attributes = {"clock_gating_integrated_cell": "latch posedge"}
     with pytest.raises(IrisError, match="bare word"):
-        liberty.cell_entry(spec, values, 0.29)
+        liberty.cell_entry(spec, values, 0.29, receivers=receivers)
 
 
 def test_missing_records_write_nothing(build, tmp_path):

@@ -451,3 +451,50 @@ def test_settled_scan_input_agrees_with_one_run_to_the_last_tail(build):
     longer = pincap.records_of(deck, run_deck(deck, build))[0]
     print(f"one run to {2 * longest:g} ps: {longer['total_ff']:.5f} fF")
     assert abs(longer["total_ff"] / settled["total_ff"] - 1) < pincap.SETTLE_SHARE
+
+
+SECOND_ROUND = """[x]
+cells = ["DLLx1_ASAP7_75t_R"]
+corners = ["tt"]
+slews = [20]
+held = false
+liberty_state_slews = [5, 10, 40, 80]
+
+[[x.more]]
+pins = ["DLLx1_ASAP7_75t_R/D"]
+slews = [5, 10, 20, 40, 80]
+"""
+
+
+def test_second_round_measures_the_liberty_state_at_its_other_slews(build, tmp_path):
+    from iris import liberty
+    from iris.checks import pins
+    cell = "DLLx1_ASAP7_75t_R"
+    table = tmp_path / "samples.toml"
+    table.write_text(SECOND_ROUND)
+    sample = pincap.load_sample("x", table)
+    lines = []
+    summary = pincap.characterise([cell], ["tt"], build, workers=2, progress=lines.append,
+                                  sample=sample)
+    print("\n".join(line for line in lines if "deck " not in line))
+    assert "2 decks of the Liberty states at their other slews, 10 points" in lines
+    records = pincap.read_records(build, "tt", cell)
+    assert records == summary["records"]["tt", cell]
+
+    # the clock's largest state at 20 ps, and it alone, at 5, 10, 40 and 80 ps
+    largest = pincap.largest_states(records)["CLK"]
+    for edge in pincap.EDGES:
+        slews = sorted(record["slew_ps"] for record in records if record["pin"] == "CLK"
+                       and record["edge"] == edge and record["state"] == largest[edge]["state"])
+        others = {record["slew_ps"] for record in records if record["pin"] == "CLK"
+                  and record["edge"] == edge and record["state"] != largest[edge]["state"]}
+        print(f"CLK {edge}: {largest[edge]['state']} at {slews} ps, the others at {others} ps")
+        assert slews == list(pincap.SLEWS_PS) and others == {20}
+
+    # a library from them, which the pin check holds to those same records
+    out = liberty.write_library([cell], "tt", build, tmp_path / "iris_seq_tt.lib", "x")
+    problems, _ = pins.run(str(out), "tt", build, fresh=False, cells=[cell])
+    assert problems == []
+    tables, _, _ = pins.read_receivers(out)
+    print(f"CLK: {tables[cell]['CLK']}")
+    assert sorted(tables[cell]["CLK"]["receiver_capacitance1_fall"]) == [5, 10, 20, 40, 80]

@@ -6,11 +6,9 @@ library ({{ library }}) {
 {% endfor %}  }
 {% endfor %}{% if default_conditions %}  default_operating_conditions : {{ default_conditions }};
 {% endif %}{% for template in templates %}  lu_table_template ({{ template.name }}) {
-    variable_1 : input_net_transition;
-    variable_2 : total_output_net_capacitance;
-    index_1 ("{{ template.index_1 }}");
-    index_2 ("{{ template.index_2 }}");
-  }
+{% for variable in template.variables %}    variable_{{ loop.index }} : {{ variable }};
+{% endfor %}{% for index in template.indexes %}    index_{{ loop.index }} ("{{ index }}");
+{% endfor %}  }
 {% endfor %}
 {% for cell in cells %}  cell ({{ cell.name }}) {
     area : {{ cell.area }};
@@ -34,6 +32,12 @@ library ({{ library }}) {
       rise_capacitance_range ({{ pin.rise_range[0] }}, {{ pin.rise_range[1] }});
       fall_capacitance : {{ pin.fall }};
       fall_capacitance_range ({{ pin.fall_range[0] }}, {{ pin.fall_range[1] }});
+      receiver_capacitance () {
+{% for table in pin.receiver.tables %}        {{ table.name }} ({{ pin.receiver.template }}) {
+          index_1 ("{{ pin.receiver.index_1 }}");
+          values ("{{ table.row }}");
+        }
+{% endfor %}      }
     }
 {% endfor %}{% for pin in cell.outputs %}    pin ({{ pin.name }}) {
       direction : output;
