@@ -299,8 +299,7 @@ def test_flop_result_no_longer_moves_with_the_lead_of_d(build):
 # Libraries
 
 def test_driver_library_holds_the_tables_and_capacitances(build, tmp_path):
-    write_records(build, BUFFER, {"A": (0.53, 0.52)}, "tt",
-                  plan={"A": {"slews": [20], "held": False}})
+    write_records(build, BUFFER, {"A": (0.53, 0.52)}, "tt")
     write_arc_records(build, BUFFER, "tt", delay=lambda slew, load: 10 + slew + load / 3)
     out = liberty.write_library([BUFFER], "tt", build, tmp_path / "iris_drivers_tt.lib",
                                 "iris liberty --corner tt --kind drivers", kind="drivers")

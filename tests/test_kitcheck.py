@@ -157,4 +157,5 @@ def test_library_without_a_pin_fails_the_pin_check(build, tmp_path):
     print(f"pin D taken out of {LATCH} in {lib}")
     problems, _ = pins.run(str(lib), "tt", build, fresh=False)
     print(problems)
-    assert problems == [f"library {lib} lacks {LATCH}/D, which its records hold"]
+    assert problems == [f"library {lib} lacks {LATCH}/D, which its records hold",
+                        f"{LATCH}/D: no receiver capacitance in the library"]
