@@ -145,11 +145,22 @@ at every corner on the sink pins whose end loads the study slices and the macros
 ENA, SDFLx1_ASAP7_75t_SL SE and DFFASRHQNx1_ASAP7_75t_R SETN). `ci` is every state at 20 ps at
 every corner, with every slew from 5 to 640 ps on those seven pins at tt and on the six slice
 pins (all but DFFHQNx2_ASAP7_75t_R D) at ff and ss, 5 to 80 ps on ICGx3_ASAP7_75t_L ENA at
-every corner, and held copies on DFFHQNx2_ASAP7_75t_R at tt. A `less` entry can leave slews out of named
-states of named pins
-at named corners, with the states given by label (`states = ["CLK=0 SE=1 SI=0 stored=1"]`) or
-by a condition on the other inputs (`when = "SE"`), but never a whole pin and never the Liberty
-slew of 20 ps. Neither sample has one now. `--corner` and `--cells` narrow a sample. The kit and pin checks find each library's corner from its name
+every corner, and held copies on DFFHQNx2_ASAP7_75t_R at tt.
+
+`ci` also names `liberty_state_slews = [5, 10, 40, 80]`, so that every receiver capacitance in
+a library built from it has a fresh record. On each pin that lacks any of these slews, the state
+that sets the pin's Liberty value at 20 ps is measured at them too, in one deck an edge. That
+state is known only once the 20 ps decks have settled, so these decks run in a second round of
+`iris pincap`, which prints their count before they start. They are 64 decks, 20 at tt and 22
+each at ff and ss, which took 33.2 s, 44.8 s and 46.8 s of CPU (`iris pincap --sample ci --corner
+tt --workers 2` and `--corner ff ss`, at commit 49c8f1d). The `run` and `drivers` samples
+measure every state at every one of these slews and need no second round.
+
+A `less` entry can leave slews out of named states of named pins at named corners, with the
+states given by label (`states = ["CLK=0 SE=1 SI=0 stored=1"]`) or by a condition on the other
+inputs (`when = "SE"`), but never a whole pin and never the Liberty slew of 20 ps. Neither
+sample has one now. `--corner` and `--cells` narrow a sample. The kit and pin checks find each
+library's corner from its name
 (`iris_seq_tt`) and fail when the library's voltage and temperature are not that corner's. The
 pin check also fails when that corner is not the one given with `--corner`.
 
@@ -247,6 +258,40 @@ The Liberty value of a pin and edge is its largest state at 20 ps, `capacitance`
 of rise and fall, and `rise_capacitance_range` and `fall_capacitance_range` run from the least
 to the largest state at 20 ps. `doc/report.md` keeps every state.
 
+### Receiver capacitance
+
+Each full-copy point also keeps the charge curve of its pin: the charge over VDD that the pin
+has taken when the ramp passes each twentieth of the swing (5 % to 100 %), less the static
+current as for the point's own charge. A falling edge counts its swing from VDD down. The last
+value of the curve is the ramp-window charge.
+
+Every input of the per-cell library and A of the driver library carries a `receiver_capacitance`
+group in Liberty's CCS form, with four tables over the input transitions 5, 10, 20, 40 and 80 ps
+(template `receiver_template_5` on `input_net_transition`). The values are in the library's
+capacitance unit (fF).
+
+| Table | Value |
+|---|---|
+| `receiver_capacitance1_rise`, `receiver_capacitance1_fall` | the charge until the ramp crosses `input_threshold_pct_rise` (or `_fall`) of the kit's header, over that span of voltage |
+| `receiver_capacitance2_rise`, `receiver_capacitance2_fall` | the rest of the ramp-window charge, over the rest of the swing |
+
+The split is written once in the library header, from the starting rail to the final one in
+percent of VDD: `receiver_capacitance_rise_threshold_pct ("0, 50, 100")` and
+`receiver_capacitance_fall_threshold_pct ("100, 50, 0")` at the kit's 50 % thresholds. Where
+a threshold does not fall on a twentieth of the swing, the curve is read linearly between its
+two neighbours, and from zero at the starting rail below the first one. Because C2 ends with
+the ramp, the mean of C1 and C2 is the ramp-window capacitance, not the Liberty value, which
+also holds the charge of the 200 ps tail.
+
+All four tables of a pin come from one state on each edge, the state that sets its Liberty
+value at 20 ps, at every slew. That state is the largest at 20 ps and need not be the largest at
+the other slews. A Liberty state without a record at one of the five slews stops the writer with
+the cell, pin, edge, corner, state and slew named, and so does a value that is not above zero.
+OpenSTA 3.1 (`read_liberty`) and Yosys (`read_liberty -lib` and `dfflibmap`) read both libraries
+with the groups without a warning (`pytest -s tests/test_liberty.py -k tools`). OpenSTA does not
+use pin-level receiver groups for delay calculation, so its silence does not show that they are
+well formed. The pin check reads them.
+
 ## Delay and slew tables
 
 An arc table is measured by ngspice with an ideal ramp on the related input and a capacitor on
@@ -295,8 +340,9 @@ BUFx2_ASAP7_75t_R runs without the 1 pS shunt to ground (`shunt = false` in
 method, and `signoff/iris_drivers.toml` gives `signoff` the same options. Its pin A is measured
 as the sequential pins are, every slew with held copies, by `iris pincap --sample drivers`, and
 the driver library holds A's `capacitance`, `rise_capacitance` and `fall_capacitance` with
-their ranges, Y's `function : "A"`, the area from the kit's LEF, the `pg_pin` groups and the
-header of the kit's INVBUF library of that corner.
+their ranges and its receiver capacitance (see "Receiver capacitance"), Y's
+`function : "A"`, the area from the kit's LEF, the `pg_pin` groups and the header of the kit's
+INVBUF library of that corner.
 
 `signoff run signoff/iris_drivers.toml` judges the driver library at the three corners, and
 `signoff run signoff/iris_cells.toml` the CLK to QN tables with the per-cell libraries. Each
@@ -517,8 +563,11 @@ corner, code digest, plan and records (JSON with sorted keys), and with the SHA-
 file that made its values: the cell netlist in `build/netlists/`, the corner's model card and the
 OSDI binary. Before anything reads records, they are checked against the code's digest, the cell
 table and the plan: every pin, edge, state and slew of the plan must stand exactly once with finite
-values, and static and Miller parts stand exactly where held copies ran. The seal must then match
-the file's content and the kit files as they are now. Records of other code, with a state
+values, and static and Miller parts stand exactly where held copies ran. Where the plan of a pin
+names `liberty_state_slews`, the state that is largest at 20 ps must stand at each of those slews
+on each edge, and no other state may. A Liberty state that lacks one of them, or another state
+that carries one, stops the reader with the file, pin, edge, state and slew named. The seal
+must then match the file's content and the kit files as they are now. Records of other code, with a state
 missing, with a value edited, without a seal or made from another version of a kit file stop the
 reader with the file named, and the record or kit file that differs. Run `iris pincap` again to
 write them anew: a changed kit file changes the cache key of every deck that read it, so those
@@ -533,7 +582,7 @@ other.
 | ladder | `iris check ladder` | Y_n and the probe-node transfers within 0.1 % and 0.1 degree of ngspice `.ac`; head charge within 0.1 % and end crossing within 0.1 % or one step of an ngspice transient, at one point of each regime |
 | adapter | `iris check adapter` | every device's model, L and nfin equal to the kit's |
 | kit | `iris check kit --lib LIB ...` | median error of `rise_capacitance` and `fall_capacitance` against the kit's NLDM tables at most 25 %, over every cell, pin, edge and corner together; every cell of the cell table in each library |
-| pins | `iris check pins --corner C --lib LIB` | every cell of the cell table and every measured pin in the library; every rise and fall capacitance and both ends of each range within 0.5 % of its record, and at tt DFFHQNx2_ASAP7_75t_R D within 0.5 % of a second ngspice run |
+| pins | `iris check pins --corner C --lib LIB` | every cell of the cell table and every measured pin in the library; every rise and fall capacitance, both ends of each range and every receiver capacitance value within 0.5 % of its records; the receiver split equal to the kit's delay thresholds; at tt DFFHQNx2_ASAP7_75t_R D and its C1 and C2 rising at 20 ps within 0.5 % of a second ngspice run |
 | synthesis | `python -m iris.checks.synth --liberty LIB` | every register of `synth/regs.v` maps to DFFHQNx2_ASAP7_75t_R, the rising-edge ones clocked straight from `clk` and the falling-edge one through one inverter |
 
 The kit check also prints each corner's median and both ends of every range beside the kit's,
@@ -542,10 +591,35 @@ that has no record from the same build, on records made by other measuring code 
 files, on records edited after they were written and on a cell or measured pin that the library
 lacks, so a library that was not rebuilt from the current records of every cell cannot pass it.
 The kit check fails on a missing cell too, and both name the library, cell and pins of each
-missing cell. `signoff` compares each pin capacitance with its own charge over swing only within
+missing cell.
+
+The pin check computes every receiver value again from the records and the kit's header, and
+names the cell, pin, table and slew of each value that lies more than 0.5 % from it. It also
+fails, naming the pin, on a receiver group or table that is missing or garbled, a slew that has
+no record or is missing, a pin without a receiver group and records without charge curves. The
+second run measures DFFHQNx2_ASAP7_75t_R D rising at 20 ps in its Liberty state in a deck of its
+own (`iris/templates/receiver.sp`, not the pin deck). A `.meas` finds the time at which the pin
+crosses the delay threshold, and two more read the charge until that crossing and until the
+ramp's end. Both receiver pieces are compared, because C1 of this pin differs between its edges
+by less than the bound, and C2 by 5.5 %. The check printed these lines at tt:
+
+```
+  second run DFFHQNx2_ASAP7_75t_R/D rise: 0.561205 fF
+  second run DFFHQNx2_ASAP7_75t_R/D fall: 0.555580 fF
+  second run DFFHQNx2_ASAP7_75t_R/D receiver_capacitance1_rise at 20 ps: 0.435089 fF
+  second run DFFHQNx2_ASAP7_75t_R/D receiver_capacitance2_rise at 20 ps: 0.619043 fF
+pins check: PASS
+```
+
+The library built from the same records holds 0.435091 fF and 0.619019 fF (`iris check pins
+--corner tt --lib build/lib/iris_seq_tt.lib` after `iris pincap --sample ci --corner tt`, at
+commit 49c8f1d).
+
+`signoff` compares each pin capacitance with its own charge over swing only within
 a factor of 1.35, which is why the pin check holds the tighter bound. `signoff` judges the three
 libraries at their corners, and its `[[rebuilt]]` items hold each committed library to the one
-that CI rebuilds within 1 %.
+that CI rebuilds within 1 %. `signoff` does not judge receiver capacitance, so the pin check is
+the only check of those values.
 
 `synth/regs.v` holds four rising-edge registers and one falling-edge register. Yosys maps the
 falling-edge register to DFFHQNx2_ASAP7_75t_R with an inverter on its clock, which stays a Yosys
