@@ -85,7 +85,7 @@ def ac_row(magnitude=0.0, phase=0.0):
 
 
 def transient_row(charge=0.0, crossing=0.0, allowed=0.05):
-    return {"regime": "same", "n": 24, "tau": 1e-13, "charge_error": charge,
+    return {"regime": "same", "end": "curve", "n": 24, "tau": 1e-13, "charge_error": charge,
             "crossing_error_ps": crossing, "crossing_allowed_ps": allowed}
 
 
