@@ -551,3 +551,68 @@ the cases below.
      - low
      - Not mended. Their 16 points have no value and are listed by deck.
      - ``study:grid_decks`` on the pending list, and the grid section of ``doc/report.md``.
+
+Findings of the fourth review
+-----------------------------
+
+After the study was built at three corners, one reviewer who had no part in the plan read its
+next steps (the charge curve, the macro boundary, the timed path and the CI budget), and an
+independent deck and solver traced the one model that the study listed on its own method. The
+figures of R15 and R16 are the reviewer's, not runs of this project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R14
+     - A linear end load misses where the end node is still switching when the window closes.
+       At SDFLx1_ASAP7_75t_SL SE rising (CLK=1 D=0 SI=1 stored=1, tt, n = 6, tau = 1e-13 s,
+       15 ps) admittance read +5.59 % against the direct run, because the pin's dQ/dV runs from
+       about 1.0 to 1.84 fF and its full-swing value puts too much charge on an end node at 66 %
+       of the swing.
+     - high
+     - Each pin record keeps its charge curve at every twentieth of the swing, and the
+       admittance model integrates the exact ladder with the curve as its end. The same point
+       now reads +0.245 %.
+     - ``tests/test_curve.py`` (the integration against the modal solution within 0.01 % in
+       three regimes, and against ngspice with a switched capacitor within 0.1 %), the curve
+       points of ``iris check ladder``, and the study gate on the slices, where every admittance
+       model passes at tt, ff and ss (worst -0.49 %).
+   * - R15
+     - two_term_moment has no design slew on the ``long`` macro: its C(S) lies above the
+       driver's own slew from 30 to 320 ps and turns negative below about 22 ps.
+     - high
+     - Every model refuses C_eff of zero or below, and the fixed point is bracketed over the
+       driver's slew index before the passes.
+     - Not built yet: ``boundary:option_slew``.
+   * - R16
+     - One capacitance cannot stand for a resistive route at the driver. The path through BUFx2
+       and the ``long`` CLK route read 2.0 % to 6.8 % fast, but the driver stage 18 % to 24 %
+       slow and the head slew 58.4 against 103.8 ps.
+     - medium
+     - The written value stays each method's C_eff. The driver stage is reported on its own
+       and listed while it misses, and the pi-model export is its remedy.
+     - Not built yet: ``paths:clk_to_qn``.
+   * - R17
+     - Receiver capacitance written at every slew of the index for the largest state would
+       have had 512 values without a CI record.
+     - medium
+     - The receiver capacitance comes from the Liberty state of each pin and edge, and the
+       ``ci`` sample measures that state's four other slews in a second round (64 decks,
+       2.1 CPU minutes).
+     - The records check (the Liberty state alone carries the added slews), and the pin check,
+       which holds every receiver value to its records within 0.5 % and compares C1 and C2 of
+       DFFHQNx2_ASAP7_75t_R D rising with a separate ngspice deck within 0.5 %.
+   * - R18
+     - An implicit integration inside the end-slew passes would add 6 to 10 minutes to CI.
+     - medium
+     - The passes run on the modal solution with the curve's full-swing value, and one curve
+       integration is made a point. Inside it the end node is solved on the curve's pieces
+       through a precomputed inverse, so each step is one solve.
+     - The ladder benchmark (section "Load models against one ngspice ladder run" of the
+       benchmark page).
