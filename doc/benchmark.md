@@ -212,6 +212,17 @@ and 33.4 in the three runs). The admittance method takes most of it, because it 
 end slew by passes, and each pass solves for two crossings of the end node. The regime method
 calls it wherever the rule finds the same order.
 
+### The admittance method with a charge curve
+
+The admittance method of the study integrates the exact ladder once a point with the sink's
+charge curve as its end (review case R18). The benchmark times that integration over the same
+672 points with the two-capacitance end load of `iris check ladder` (0.9 fF below half the swing,
+1.6 fF above it). One run of `.venv/bin/python benchmarks/ladder.py` at commit a655117, on a
+machine whose eight cores were all busy with other runs, gave 18.9 s of CPU over the 672 points
+(28.2 ms a point), 4.1 times the modal admittance of the same run (4.6 s). The direct runs of
+the design grid took 10.82 CPU hours for 34,272 points (1.14 s a point, section "Full build"
+below), so the integration adds about 2.5 % to a point's cost.
+
 ## Direct run in one transient and in two
 
 `benchmarks/direct_run.py` runs one point of the study, DFFHQNx2_ASAP7_75t_R CLK rising at tt
