@@ -306,14 +306,22 @@ class CurveSolution:
     piecewise-linear function of its voltage and is solved on the curve's own pieces.
     """
 
-    def __init__(self, ladder: Ladder, curve: ChargeCurve, t_w: float):
+    def __init__(self, ladder: Ladder, curve: ChargeCurve, t_w: float, keep=None):
+        """keep names the nodes whose voltages are kept (every node by default), because a
+        grid of points holds thousands of solutions at once."""
         if ladder.load:
             raise LadderError(f"ladder {ladder} already has a linear end load beside its curve")
         self.ladder, self.curve = ladder, curve
         self.t_w = _positive("t_w", t_w)
         n = ladder.n
+        self.kept = list(range(n + 1)) if keep is None else sorted(set(keep) | {n})
+        for node in self.kept:
+            if isinstance(node, bool) or not isinstance(node, int) or not 0 <= node <= n:
+                raise LadderError(f"node {node!r} is not a node of a ladder of {n} segments")
+        self._columns = [node - 1 for node in self.kept if node > 0]
         self.times = [0.0]
         self.states = [np.zeros(n)]
+        self._kept_states = [self.states[-1][self._columns]]
         self._run(self.t_w / RAMP_STEPS, RAMP_STEPS)
         self.window_charge = self._stored(self.states[-1], 1.0)
 
@@ -328,8 +336,12 @@ class CurveSolution:
         else:
             raise LadderError(f"ladder {ladder}: the end node does not cross 50 % within "
                               f"{TAIL_STRETCHES} stretches of the tail")
-        self.voltages = np.column_stack([self._drive(np.asarray(self.times)),
-                                         np.vstack(self.states)])
+        self.times = np.asarray(self.times)
+        columns = np.vstack(self._kept_states)
+        if 0 in self.kept:
+            columns = np.column_stack([self._drive(self.times), columns])
+        self.voltages = columns
+        self.states = None
 
     def _drive(self, time):
         return np.minimum(np.asarray(time) / self.t_w, 1.0)
@@ -382,7 +394,8 @@ class CurveSolution:
             fresh[-1] = end
             previous = stored
             self.times.append(time)
-            self.states.append(fresh)
+            self.states = [fresh]
+            self._kept_states.append(fresh[self._columns])
 
     @staticmethod
     def _charge_at(volts: float, knots: list, charges: list) -> float:
@@ -406,6 +419,11 @@ class CurveSolution:
             return (free - base[left]) / (1 + weight * (slope - nominal)) + low
         return low + (high - low) * (free - at_low) / (at_high - at_low)
 
+    def _column(self, node: int) -> int:
+        if node not in self.kept:
+            raise LadderError(f"node {node} of {self.ladder} was not kept by the solution")
+        return self.kept.index(node)
+
     def charge(self) -> float:
         """Charge delivered by the unit ramp until it ends, in coulombs per volt."""
         return self.window_charge
@@ -418,7 +436,7 @@ class CurveSolution:
         # a window end read from a deck's six-digit times can fall a rounding step past the end
         if not 0 <= time <= times[-1] * (1 + END_SLACK):
             raise LadderError(f"time {time:g} s lies outside the solution (0 to {times[-1]:g} s)")
-        return float(np.interp(time, times, self.voltages[:, node]))
+        return float(np.interp(time, times, self.voltages[:, self._column(node)]))
 
     def crossing(self, node: int, level: float) -> float:
         if not 0 < level < 1:
@@ -427,7 +445,7 @@ class CurveSolution:
             raise LadderError(f"node {node!r} is not a node of a ladder of {self.ladder.n} segments")
         if node == 0:
             return level * self.t_w
-        column = self.voltages[:, node]
+        column = self.voltages[:, self._column(node)]
         after = int(np.argmax(column >= level))
         if column[after] < level:
             raise LadderError(f"node {node} of {self.ladder} does not reach {level:g} of the "

@@ -7,7 +7,8 @@ from dataclasses import dataclass
 from iris import IrisError
 import numpy as np
 
-from iris.ladder import ChargeCurve, CurveSolution, Ladder, LadderError, effective_capacitance
+from iris.ladder import (END_SLACK, RAMP_STEPS, ChargeCurve, CurveSolution, Ladder, LadderError,
+                         effective_capacitance, probe_nodes)
 from iris import regime as rule
 
 METHODS = rule.METHODS
@@ -175,16 +176,37 @@ class ExactNodes:
 
 
 class CurveNodes:
-    """Every node from the integration of the ladder with its end's charge curve."""
+    """The probe nodes from the integration of the ladder with its end's charge curve: their
+    50 % crossings, and their voltages over the steps around the ramp's end. Only these are
+    kept, because a grid holds every point's estimates until its direct runs are read."""
+
+    LEVEL = 0.5
 
     def __init__(self, solution: CurveSolution):
-        self.solution = solution
+        self.n = solution.ladder.n
+        self.crossings = {node: solution.crossing(node, self.LEVEL) for node in solution.kept}
+        around = slice(max(RAMP_STEPS - 1, 0), RAMP_STEPS + 2)
+        self.times = np.array(solution.times[around])
+        self.voltages = {node: np.array(solution.voltages[around, index])
+                         for index, node in enumerate(solution.kept)}
+
+    def _kept(self, node: int) -> int:
+        _node_of(node, self.n)
+        if node not in self.crossings:
+            raise LoadError(f"node {node} is not a probe node of the curve solution")
+        return node
 
     def crossing(self, node: int, level: float, t_w: float) -> float | None:
-        return self.solution.crossing(node, level)
+        if level != self.LEVEL:
+            raise LoadError(f"the curve solution keeps the {self.LEVEL:g} crossing, not {level!r}")
+        return self.crossings[self._kept(node)]
 
     def voltage(self, node: int, time: float, t_w: float) -> float:
-        return self.solution.voltage(node, time)
+        values = self.voltages[self._kept(node)]
+        if not self.times[0] <= time <= self.times[-1] * (1 + END_SLACK):
+            raise LoadError(f"the curve solution keeps node voltages from {self.times[0]:g} to "
+                            f"{self.times[-1]:g} s, not at {time:g} s")
+        return float(np.interp(time, self.times, values))
 
 
 class HeadNodes:
@@ -316,7 +338,8 @@ def estimate(method: str, n: int, r: float, c: float, t_w: float, end_load,
     ladder, slew_ps = end_slew_load(bare, t_w, end_load, low, high)
     if model == "admittance" and isinstance(end_load, EndLoad) and end_load.curves is not None:
         try:
-            solution = CurveSolution(bare, read_end_curve(end_load, slew_ps), t_w)
+            solution = CurveSolution(bare, read_end_curve(end_load, slew_ps), t_w,
+                                     keep=probe_nodes(n))
         except LadderError as error:
             raise LoadError(f"{method}: {error}") from error
         return Estimate(method, model, solution.charge(), ladder.load, slew_ps,
