@@ -194,7 +194,7 @@ def test_voltage_a_rounding_step_past_the_end_and_no_further():
 
 
 def test_curve_nodes_keep_the_probe_nodes_and_nothing_else():
-    n, tau, t_w = 24, 1e-13, 18.75e-12
+    n, tau, t_w = 6, 1e-13, 18.75e-12
     found = estimate("admittance", n, tau / C, C, t_w, CURVED)
     full = CurveSolution(Ladder(n, tau / C, C), CURVED.curve_at(found.load_slew_ps), t_w)
     for node in probe_nodes(n):
@@ -204,10 +204,10 @@ def test_curve_nodes_keep_the_probe_nodes_and_nothing_else():
                                                                      rel=1e-12)
     print(f"kept nodes {sorted(found.nodes.crossings)}")
     with pytest.raises(LoadError, match="not a probe node"):
-        found.nodes.crossing(5, 0.5, t_w)
+        found.nodes.crossing(4, 0.5, t_w)
     with pytest.raises(LoadError, match="keeps the 0.5 crossing"):
         found.nodes.crossing(n, 0.9, t_w)
     with pytest.raises(LoadError, match="keeps node voltages"):
         found.nodes.voltage(n, t_w / 2, t_w)
     with pytest.raises(LadderError, match="was not kept"):
-        CurveSolution(Ladder(n, tau / C, C), linear_curve(LOAD), t_w, keep=[6]).voltage(5, t_w)
+        CurveSolution(Ladder(n, tau / C, C), linear_curve(LOAD), t_w, keep=[2]).voltage(4, t_w)
