@@ -174,12 +174,17 @@ def fake_deck(probe_level, expected=None):
                   "probes": [{"name": f"s_{copy[0]}r0_slave_h", "latch": "slave", "side": "h",
                               "expected": expected}]}
                  for copy in ("full", "held")]
+    # a 25 ps ramp from 10 ps, its charge curve rising evenly to the window charge
+    curve = [{"number": step, "time": f"{(10 + 25 * step / 20) * 1e-12:.6g}"}
+             for step in range(1, 20)]
+    points = [{"t0": "1e-11", "t1": "3.5e-11", "curve": curve}]
     meta = {"cell": FLOP, "pin": "D", "corner": "tt", "vdd": 0.7, "slews": [20],
-            "instances": instances, "tail_ps": 200.0, "span": 0.8}
+            "instances": instances, "tail_ps": 200.0, "span": 0.8, "points": points}
     values = {"qt_fr0": -3.9e-16, "qw_fr0": -3.6e-16, "qt_hr0": -3.1e-16, "qw_hr0": -3.1e-16,
               "s_fr0_slave_h": probe_level, "s_hr0_slave_h": probe_level,
               "i0_fr0": 0.0, "imid_fr0": -2e-9, "iend_fr0": -1e-12,
               "i0_hr0": 0.0, "imid_hr0": -1e-9, "iend_hr0": -1e-12}
+    values.update({f"qc{step}_fr0": -3.6e-16 * step / 20 for step in range(1, 20)})
     final = {"idc_fr0": 0.0, "idc_hr0": 0.0}
     return pincap.Deck("fake", "", [], [], meta=meta), {"points": {1: values, 2: final}}
 
@@ -210,6 +215,14 @@ def test_static_currents_are_taken_out_of_the_charge():
     assert record["total_ff"] == pytest.approx(total, rel=1e-12)
     assert record["window_ff"] == pytest.approx(window, rel=1e-12)
     assert record["start_current_a"] == 1e-9 and record["final_current_a"] == 3e-9
+
+    # the charge curve takes the same currents out: 5 ps into the ramp only the initial one,
+    # 20 ps into it 12.5 ps of each
+    for step, leakage in ((4, 1e-9 * 5e-12), (16, 1e-9 * 12.5e-12 + 3e-9 * 7.5e-12)):
+        expected = -(-3.6e-16 * step / 20 - leakage) / 0.7 * 1e15
+        print(f"curve step {step}: {record['curve_ff'][step - 1]:.6f} fF against {expected:.6f}")
+        assert record["curve_ff"][step - 1] == pytest.approx(expected, rel=1e-9)
+    assert record["curve_ff"][-1] == record["window_ff"]
 
 
 def test_settle_share_just_inside_and_past_one_percent():
@@ -446,3 +459,50 @@ def test_settled_scan_input_agrees_with_one_run_to_the_last_tail(build):
     longer = pincap.records_of(deck, run_deck(deck, build))[0]
     print(f"one run to {2 * longest:g} ps: {longer['total_ff']:.5f} fF")
     assert abs(longer["total_ff"] / settled["total_ff"] - 1) < pincap.SETTLE_SHARE
+
+
+SECOND_ROUND = """[x]
+cells = ["DLLx1_ASAP7_75t_R"]
+corners = ["tt"]
+slews = [20]
+held = false
+liberty_state_slews = [5, 10, 40, 80]
+
+[[x.more]]
+pins = ["DLLx1_ASAP7_75t_R/D"]
+slews = [5, 10, 20, 40, 80]
+"""
+
+
+def test_second_round_measures_the_liberty_state_at_its_other_slews(build, tmp_path):
+    from iris import liberty
+    from iris.checks import pins
+    cell = "DLLx1_ASAP7_75t_R"
+    table = tmp_path / "samples.toml"
+    table.write_text(SECOND_ROUND)
+    sample = pincap.load_sample("x", table)
+    lines = []
+    summary = pincap.characterise([cell], ["tt"], build, workers=2, progress=lines.append,
+                                  sample=sample)
+    print("\n".join(line for line in lines if "deck " not in line))
+    assert "2 decks of the Liberty states at their other slews, 10 points" in lines
+    records = pincap.read_records(build, "tt", cell)
+    assert records == summary["records"]["tt", cell]
+
+    # the clock's largest state at 20 ps, and it alone, at 5, 10, 40 and 80 ps
+    largest = pincap.largest_states(records)["CLK"]
+    for edge in pincap.EDGES:
+        slews = sorted(record["slew_ps"] for record in records if record["pin"] == "CLK"
+                       and record["edge"] == edge and record["state"] == largest[edge]["state"])
+        others = {record["slew_ps"] for record in records if record["pin"] == "CLK"
+                  and record["edge"] == edge and record["state"] != largest[edge]["state"]}
+        print(f"CLK {edge}: {largest[edge]['state']} at {slews} ps, the others at {others} ps")
+        assert slews == list(pincap.SLEWS_PS) and others == {20}
+
+    # a library from them, which the pin check holds to those same records
+    out = liberty.write_library([cell], "tt", build, tmp_path / "iris_seq_tt.lib", "x")
+    problems, _ = pins.run(str(out), "tt", build, fresh=False, cells=[cell])
+    assert problems == []
+    tables, _, _ = pins.read_receivers(out)
+    print(f"CLK: {tables[cell]['CLK']}")
+    assert sorted(tables[cell]["CLK"]["receiver_capacitance1_fall"]) == [5, 10, 20, 40, 80]

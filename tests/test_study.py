@@ -188,8 +188,8 @@ def test_end_slew_past_the_records_names_the_command_that_measures_them(build, c
                  f"{LATCH}/D rise CLK=0 at ss reaches it (the slowest is 640 ps)")])
 def test_records_named_for_an_end_slew_past_them(slowest, end_slew, words):
     slews = tuple(slew for slew in pincap.SLEWS_PS + pincap.SLOW_SLEWS_PS if slew <= slowest)
-    load = loads.EndLoad(f"{LATCH}/D rise CLK=0", slews, (0.5e-15,) * len(slews), f"{LATCH}/D",
-                         "ss")
+    load = loads.EndLoad(f"{LATCH}/D rise CLK=0", slews, (0.5e-15,) * len(slews),
+                         sink=f"{LATCH}/D", corner="ss")
     text = study.more_records(loads.PastRecords("past", load, end_slew))
     print(text)
     assert words in text
