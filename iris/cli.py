@@ -458,7 +458,8 @@ def _ladder_section(build: Path, commit: str) -> str:
     transient_rows = []
     for row in summary["transient"]:
         transient_rows.append(
-            f"| {row['regime']} | {row['n']} | {row['tau']:.3g} | {row['slew_ps']:g} "
+            f"| {row['regime']} | {row['end']} | {row['n']} | {row['tau']:.3g} "
+            f"| {row['slew_ps']:g} "
             f"| {row['c_eff_ff']:.5f} | {row['ngspice_ff']:.5f} | {100 * row['charge_error']:.4f} "
             f"| {row['crossing_ps']:.4f} | {row['ngspice_crossing_ps']:.4f} "
             f"| {row['crossing_error_ps']:.4f} | {row['crossing_allowed_ps']:.4f} |")
@@ -548,7 +549,8 @@ STUDY_TEMPLATE = """
 
 Each held-out point is a direct ngspice run of the ladder with the cell's transistor netlist as
 its end, in the state that sets the pin's Liberty value on that edge, against every load model
-with its end load read from the same state's records at the same corner. The held-out slice at
+with its end load read from the same state's records at the same corner (the admittance model
+with the state's charge curve as a nonlinear end). The held-out slice at
 tt holds one pin a cell (DFFHQNx2_ASAP7_75t_R CLK, DLLx1_ASAP7_75t_R D, DHLx2_ASAP7_75t_L D,
 ICGx3_ASAP7_75t_L ENA, SDFLx1_ASAP7_75t_SL SE and DFFASRHQNx1_ASAP7_75t_R SETN), n = 6, 24 and
 100, segment time constants from 1e-17 to 3e-9 s, slews of 15, 33 and 60 ps and both edges. The
@@ -654,9 +656,9 @@ GRID_TEMPLATE = """
 The design grid holds every input of the six cells on ladders of n = 4, 8, 16, 32, 64 and 128
 segments (segment time constants of 1e-17 to 3e-9 s, and M2 and M3 routes of 20, 50, 100 and
 200 um), at slews of 10, 20, 40 and 80 ps, both edges and {corners}, {points} points in all. It
-chose no constant and is not gated. Its results were written by `make full` (which runs
-`iris study --grid`) at commit {commit}, which takes every direct run that an earlier build made
-of the same deck from the cache. The PNG files under `doc/figures/` are generated from these
+chose no constant and is not gated. Its results were written by `iris study --grid` (which
+`make full` runs at every corner) at commit {commit}, which takes every direct run that an
+earlier build made of the same deck from the cache. The PNG files under `doc/figures/` are generated from these
 results by `iris figures --name grid`, and each names below the run and the commit that drew it.
 
 The error is the model's C_eff less the direct run's, over the direct run. A claimed point
@@ -697,12 +699,14 @@ made by `make report` (which runs `iris check ladder` first) at commit {commit}.
 {worst}
 
 At one point of each regime, an ngspice transient of the ladder alone under a rising ideal ramp
-was compared with the modal solution. The head charge until the ramp ends (C_eff) must agree
-within 0.1 %, and the 50 % crossing of the end node within 0.1 % or one transient step,
-whichever is larger.
+was compared with the modal solution (linear end of 0.56 fF). The same points were run again
+with a nonlinear end, 0.9 fF below half the swing and 1.6 fF above it, against the integration
+with that charge curve that the admittance model uses (curve end, ngspice at reltol 1e-6). The
+head charge until the ramp ends (C_eff) must agree within 0.1 %, and the 50 % crossing of the
+end node within 0.1 % or one transient step, whichever is larger.
 
-| Regime | n | tau (s) | Slew (ps) | C_eff (fF) | ngspice (fF) | Error (%) | End crossing (ps) | ngspice (ps) | Error (ps) | Allowed (ps) |
-|---|---|---|---|---|---|---|---|---|---|---|
+| Regime | End | n | tau (s) | Slew (ps) | C_eff (fF) | ngspice (fF) | Error (%) | End crossing (ps) | ngspice (ps) | Error (ps) | Allowed (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
 {transient}
 """
 
