@@ -8,7 +8,7 @@ The median error of the per-cell libraries against the kit's shipped NLDM pin ca
 1.09 % over 102 pin edges, every cell, pin, edge and corner taken together. The limit
 is 25 % for plain netlists, and it gates `rise_capacitance` and `fall_capacitance` only.
 These figures were made by `make report` (which runs `iris report --lib lib/iris_seq_tt.lib lib/iris_seq_ff.lib lib/iris_seq_ss.lib`) at commit
-d8adc68.
+9730945.
 
 | Corner | Median error (%) | Pin edges |
 |---|---|---|
@@ -1019,7 +1019,7 @@ for n = 4, 6, 24, 100 and 128 and segment time constants of 1e-17, 1e-15, 1e-13,
 and 3e-9 s, with an end load of 0.56 fF (3000 compared values). The limits are 0.1 % in
 magnitude and 0.1 degree in phase. Where the exact magnitude lies below the normal double range
 (deep inside long ladders at high frequency), ngspice must lie there too. These figures were
-made by `make report` (which runs `iris check ladder` first) at commit d8adc68.
+made by `make report` (which runs `iris check ladder` first) at commit 9730945.
 
 | n | Compared | Values | Below the double range | Worst magnitude error (%) | At | Worst phase error (degrees) | At |
 |---|---|---|---|---|---|---|---|
@@ -1035,28 +1035,34 @@ made by `make report` (which runs `iris check ladder` first) at commit d8adc68.
 | 128 | probe nodes | 480 | 12 | 0.00041 | node 64, tau 1e-13 s, 1e+12 Hz | 0.00018 | node 96, tau 3e-09 s, 2.069e+06 Hz |
 
 At one point of each regime, an ngspice transient of the ladder alone under a rising ideal ramp
-was compared with the modal solution. The head charge until the ramp ends (C_eff) must agree
-within 0.1 %, and the 50 % crossing of the end node within 0.1 % or one transient step,
-whichever is larger.
+was compared with the modal solution (linear end of 0.56 fF). The same points were run again
+with a nonlinear end, 0.9 fF below half the swing and 1.6 fF above it, against the integration
+with that charge curve that the admittance model uses (curve end, ngspice at reltol 1e-6). The
+head charge until the ramp ends (C_eff) must agree within 0.1 %, and the 50 % crossing of the
+end node within 0.1 % or one transient step, whichever is larger.
 
-| Regime | n | tau (s) | Slew (ps) | C_eff (fF) | ngspice (fF) | Error (%) | End crossing (ps) | ngspice (ps) | Error (ps) | Allowed (ps) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| small | 24 | 1e-15 | 20 | 5.12127 | 5.12340 | 0.0417 | 12.8728 | 12.8728 | 0.0000 | 0.0379 |
-| same | 24 | 1e-13 | 20 | 2.28261 | 2.28277 | 0.0073 | 41.4366 | 41.4366 | 0.0000 | 0.0664 |
-| large | 6 | 3e-09 | 20 | 2.00831 | 2.00827 | 0.0019 | 51318.1651 | 51318.9000 | 0.7349 | 51.3430 |
+| Regime | End | n | tau (s) | Slew (ps) | C_eff (fF) | ngspice (fF) | Error (%) | End crossing (ps) | ngspice (ps) | Error (ps) | Allowed (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| small | linear | 24 | 1e-15 | 20 | 5.12127 | 5.12340 | 0.0417 | 12.8728 | 12.8728 | 0.0000 | 0.0379 |
+| same | linear | 24 | 1e-13 | 20 | 2.28261 | 2.28277 | 0.0073 | 41.4366 | 41.4366 | 0.0000 | 0.0664 |
+| large | linear | 6 | 3e-09 | 20 | 2.00831 | 2.00827 | 0.0019 | 51318.1651 | 51318.9000 | 0.7349 | 51.3430 |
+| small | curve | 24 | 1e-15 | 20 | 5.77462 | 5.77490 | 0.0049 | 12.9207 | 12.9184 | 0.0023 | 0.0380 |
+| same | curve | 24 | 1e-13 | 20 | 2.28642 | 2.28644 | 0.0008 | 44.5500 | 44.5494 | 0.0006 | 0.0727 |
+| large | curve | 6 | 3e-09 | 20 | 2.00831 | 2.00827 | 0.0019 | 53547.4153 | 53547.4000 | 0.0153 | 55.8500 |
 
 ## Load models against direct runs
 
 Each held-out point is a direct ngspice run of the ladder with the cell's transistor netlist as
 its end, in the state that sets the pin's Liberty value on that edge, against every load model
-with its end load read from the same state's records at the same corner. The held-out slice at
+with its end load read from the same state's records at the same corner (the admittance model
+with the state's charge curve as a nonlinear end). The held-out slice at
 tt holds one pin a cell (DFFHQNx2_ASAP7_75t_R CLK, DLLx1_ASAP7_75t_R D, DHLx2_ASAP7_75t_L D,
 ICGx3_ASAP7_75t_L ENA, SDFLx1_ASAP7_75t_SL SE and DFFASRHQNx1_ASAP7_75t_R SETN), n = 6, 24 and
 100, segment time constants from 1e-17 to 3e-9 s, slews of 15, 33 and 60 ps and both edges. The
 reduced slices at ff and ss hold the same pins at n = 6 and 100, tau = 1e-15 and 3e-9 s and
 slews of 15 and 60 ps. The gate judged 840 points at tt, ff, ss. No value of them chose a
 constant of any model, threshold or alpha. These figures were made by `make report` (which
-runs `iris study --slice` first) at commit d8adc68.
+runs `iris study --slice` first) at commit 9730945.
 
 Where the paper's rule at alpha = 10 claims a method, its C_eff must lie within 3 % or
 0.05 fF of the direct run, whichever is larger. A model is one method on one route class
@@ -1065,12 +1071,12 @@ list by name, and the gate fails on a miss of a model that is not listed.
 
 | Model | Claimed points | Missed | Worst error (%) | Worst error (fF) | At |
 |---|---|---|---|---|---|
-| admittance/short/tt | 192 | 0 | -1.73 | -0.0446 | SDFLx1_ASAP7_75t_SL SE rise, n = 6, tau = 1e-13 s, 60 ps |
-| admittance/short/ff | 24 | 0 | -0.50 | -0.0141 | SDFLx1_ASAP7_75t_SL SE rise, n = 6, tau = 1e-15 s, 15 ps |
-| admittance/short/ss | 24 | 0 | -0.44 | -0.0076 | DFFHQNx2_ASAP7_75t_R CLK rise, n = 6, tau = 1e-15 s, 60 ps |
-| admittance/long/tt | 456 | 5 | +5.59 | +0.1049 | SDFLx1_ASAP7_75t_SL SE rise, n = 6, tau = 1e-13 s, 15 ps |
-| admittance/long/ff | 72 | 0 | +0.67 | +0.1065 | SDFLx1_ASAP7_75t_SL SE rise, n = 100, tau = 1e-15 s, 15 ps |
-| admittance/long/ss | 72 | 0 | +0.62 | +0.0982 | SDFLx1_ASAP7_75t_SL SE rise, n = 100, tau = 1e-15 s, 15 ps |
+| admittance/short/tt | 192 | 0 | -0.43 | -0.0073 | DFFHQNx2_ASAP7_75t_R CLK rise, n = 6, tau = 1e-13 s, 60 ps |
+| admittance/short/ff | 24 | 0 | -0.49 | -0.0137 | SDFLx1_ASAP7_75t_SL SE rise, n = 6, tau = 1e-15 s, 15 ps |
+| admittance/short/ss | 24 | 0 | -0.45 | -0.0077 | DFFHQNx2_ASAP7_75t_R CLK rise, n = 6, tau = 1e-15 s, 60 ps |
+| admittance/long/tt | 456 | 0 | -0.40 | -0.0093 | SDFLx1_ASAP7_75t_SL SE rise, n = 6, tau = 1e-13 s, 33 ps |
+| admittance/long/ff | 72 | 0 | -0.04 | -0.0080 | DFFASRHQNx1_ASAP7_75t_R SETN rise, n = 100, tau = 1e-15 s, 60 ps |
+| admittance/long/ss | 72 | 0 | -0.05 | -0.0086 | SDFLx1_ASAP7_75t_SL SE fall, n = 100, tau = 1e-15 s, 60 ps |
 | lumped/short/tt | 180 | 0 | +1.88 | +0.1090 | SDFLx1_ASAP7_75t_SL SE fall, n = 24, tau = 1e-15 s, 15 ps |
 | lumped/short/ff | 24 | 0 | +0.50 | +0.0115 | DFFASRHQNx1_ASAP7_75t_R SETN fall, n = 6, tau = 1e-15 s, 15 ps |
 | lumped/short/ss | 24 | 0 | -0.41 | -0.0071 | DFFHQNx2_ASAP7_75t_R CLK rise, n = 6, tau = 1e-15 s, 60 ps |
@@ -1095,7 +1101,7 @@ list by name, and the gate fails on a miss of a model that is not listed.
 | regime/short/tt | 192 | 0 | +1.83 | +0.1060 | SDFLx1_ASAP7_75t_SL SE fall, n = 24, tau = 1e-15 s, 15 ps |
 | regime/short/ff | 24 | 0 | +0.49 | +0.0113 | DFFASRHQNx1_ASAP7_75t_R SETN fall, n = 6, tau = 1e-15 s, 15 ps |
 | regime/short/ss | 24 | 0 | -0.41 | -0.0071 | DFFHQNx2_ASAP7_75t_R CLK rise, n = 6, tau = 1e-15 s, 60 ps |
-| regime/long/tt | 456 | 41 | +25.70 | +4.0754 | SDFLx1_ASAP7_75t_SL SE rise, n = 100, tau = 1e-15 s, 15 ps |
+| regime/long/tt | 456 | 36 | +25.70 | +4.0754 | SDFLx1_ASAP7_75t_SL SE rise, n = 100, tau = 1e-15 s, 15 ps |
 | regime/long/ff | 72 | 24 | +26.21 | +4.1735 | SDFLx1_ASAP7_75t_SL SE rise, n = 100, tau = 1e-15 s, 15 ps |
 | regime/long/ss | 72 | 24 | +25.24 | +3.9913 | SDFLx1_ASAP7_75t_SL SE rise, n = 100, tau = 1e-15 s, 15 ps |
 
@@ -1106,7 +1112,7 @@ reported, not gated.
 |---|---|---|---|---|
 | admittance/long/ff | 72 | 0 | 72 | 0 |
 | admittance/long/ss | 72 | 0 | 72 | 0 |
-| admittance/long/tt | 456 | 5 | 456 | 5 |
+| admittance/long/tt | 456 | 0 | 456 | 0 |
 | admittance/short/ff | 24 | 0 | 24 | 0 |
 | admittance/short/ss | 24 | 0 | 24 | 0 |
 | admittance/short/tt | 192 | 0 | 192 | 0 |
@@ -1118,7 +1124,7 @@ reported, not gated.
 | lumped/short/tt | 180 | 0 | 84 | 0 |
 | regime/long/ff | 72 | 24 | 72 | 24 |
 | regime/long/ss | 72 | 24 | 72 | 24 |
-| regime/long/tt | 456 | 41 | 456 | 41 |
+| regime/long/tt | 456 | 36 | 456 | 36 |
 | regime/short/ff | 24 | 0 | 24 | 0 |
 | regime/short/ss | 24 | 0 | 24 | 0 |
 | regime/short/tt | 192 | 0 | 192 | 0 |
@@ -1151,12 +1157,12 @@ node's crossing, or earlier where ngspice gives up on the cell switching behind 
 
 | Method | Worst crossing error (ps) | Worst crossing error (%) | Worst swing error | Model nodes that never cross | Nodes the direct run did not cross |
 |---|---|---|---|---|---|
-| admittance | 307976.130 | 12.79 | 0.0284 | 0 | 23 |
+| admittance | 299981.776 | 6.39 | 0.0148 | 0 | 23 |
 | lumped | 11789352.500 | 100.00 | 1.0000 | 0 | 23 |
 | two_term | 11789352.500 | 100.00 | 1.0000 | 0 | 23 |
 | two_term_moment | 11789352.500 | 100.00 | 1.0000 | 0 | 23 |
 | two_node | 0.000 | 0.00 | 0.0000 | 3360 | 0 |
-| regime | 3916.471 | 37.30 | 0.3114 | 816 | 3 |
+| regime | 4163.379 | 37.30 | 0.3114 | 816 | 3 |
 
 ### The rule across alpha
 
@@ -1168,34 +1174,34 @@ Under the paper's rule on the segment time constant:
 
 | alpha | admittance | lumped | two_term | two_term_moment | two_node | regime |
 |---|---|---|---|---|---|---|
-| 1 | 840 / 5 | 384 / 155 | 384 / 155 | 384 / 45 | 312 / 0 | 840 / 159 |
-| 2 | 840 / 5 | 384 / 155 | 384 / 155 | 384 / 45 | 276 / 0 | 840 / 159 |
-| 5 | 840 / 5 | 312 / 84 | 312 / 84 | 312 / 0 | 240 / 0 | 840 / 89 |
-| 10 | 840 / 5 | 312 / 84 | 312 / 84 | 312 / 0 | 204 / 0 | 840 / 89 |
-| 20 | 840 / 5 | 312 / 84 | 312 / 84 | 312 / 0 | 204 / 0 | 840 / 89 |
-| 50 | 840 / 5 | 312 / 84 | 312 / 84 | 312 / 0 | 120 / 0 | 840 / 89 |
-| 100 | 840 / 5 | 228 / 48 | 228 / 48 | 228 / 0 | 84 / 0 | 840 / 53 |
+| 1 | 840 / 0 | 384 / 155 | 384 / 155 | 384 / 45 | 312 / 0 | 840 / 155 |
+| 2 | 840 / 0 | 384 / 155 | 384 / 155 | 384 / 45 | 276 / 0 | 840 / 155 |
+| 5 | 840 / 0 | 312 / 84 | 312 / 84 | 312 / 0 | 240 / 0 | 840 / 84 |
+| 10 | 840 / 0 | 312 / 84 | 312 / 84 | 312 / 0 | 204 / 0 | 840 / 84 |
+| 20 | 840 / 0 | 312 / 84 | 312 / 84 | 312 / 0 | 204 / 0 | 840 / 84 |
+| 50 | 840 / 0 | 312 / 84 | 312 / 84 | 312 / 0 | 120 / 0 | 840 / 84 |
+| 100 | 840 / 0 | 228 / 48 | 228 / 48 | 228 / 0 | 84 / 0 | 840 / 48 |
 
 Under the chain column, the same rule on n(n + 1)tau/2:
 
 | alpha | admittance | lumped | two_term | two_term_moment | two_node | regime |
 |---|---|---|---|---|---|---|
-| 1 | 840 / 5 | 204 / 0 | 204 / 0 | 204 / 0 | 468 / 120 | 840 / 125 |
-| 2 | 840 / 5 | 180 / 0 | 180 / 0 | 180 / 0 | 456 / 108 | 840 / 113 |
-| 5 | 840 / 5 | 132 / 0 | 132 / 0 | 132 / 0 | 444 / 96 | 840 / 101 |
-| 10 | 840 / 5 | 108 / 0 | 108 / 0 | 108 / 0 | 420 / 72 | 840 / 77 |
-| 20 | 840 / 5 | 72 / 0 | 72 / 0 | 72 / 0 | 396 / 60 | 840 / 65 |
-| 50 | 840 / 5 | 60 / 0 | 60 / 0 | 60 / 0 | 360 / 36 | 840 / 41 |
-| 100 | 840 / 5 | 48 / 0 | 48 / 0 | 48 / 0 | 336 / 24 | 840 / 29 |
+| 1 | 840 / 0 | 204 / 0 | 204 / 0 | 204 / 0 | 468 / 120 | 840 / 120 |
+| 2 | 840 / 0 | 180 / 0 | 180 / 0 | 180 / 0 | 456 / 108 | 840 / 108 |
+| 5 | 840 / 0 | 132 / 0 | 132 / 0 | 132 / 0 | 444 / 96 | 840 / 96 |
+| 10 | 840 / 0 | 108 / 0 | 108 / 0 | 108 / 0 | 420 / 72 | 840 / 72 |
+| 20 | 840 / 0 | 72 / 0 | 72 / 0 | 72 / 0 | 396 / 60 | 840 / 60 |
+| 50 | 840 / 0 | 60 / 0 | 60 / 0 | 60 / 0 | 360 / 36 | 840 / 36 |
+| 100 | 840 / 0 | 48 / 0 | 48 / 0 | 48 / 0 | 336 / 24 | 840 / 24 |
 
 ## Design grid
 
 The design grid holds every input of the six cells on ladders of n = 4, 8, 16, 32, 64 and 128
 segments (segment time constants of 1e-17 to 3e-9 s, and M2 and M3 routes of 20, 50, 100 and
-200 um), at slews of 10, 20, 40 and 80 ps, both edges and tt, ff, ss, 34272 points in all. It
-chose no constant and is not gated. Its results were written by `make full` (which runs
-`iris study --grid`) at commit 126ad53, which takes every direct run that an earlier build made
-of the same deck from the cache. The PNG files under `doc/figures/` are generated from these
+200 um), at slews of 10, 20, 40 and 80 ps, both edges and tt, 11424 points in all. It
+chose no constant and is not gated. Its results were written by `iris study --grid` (which
+`make full` runs at every corner) at commit a2c9ce6, which takes every direct run that an
+earlier build made of the same deck from the cache. The PNG files under `doc/figures/` are generated from these
 results by `iris figures --name grid`, and each names below the run and the commit that drew it.
 
 The error is the model's C_eff less the direct run's, over the direct run. A claimed point
@@ -1208,64 +1214,33 @@ slowest record of 80 ps.
 
 | Corner | Method | Points with a value | Without a value | Claimed | Missed | Median error magnitude (%) | Worst claimed error (%) |
 |---|---|---|---|---|---|---|---|
-| tt | admittance | 10378 | 1046 | 10378 | 34 | 0.02 | +7.77 |
+| tt | admittance | 10378 | 1046 | 10378 | 0 | 0.01 | -0.55 |
 | tt | lumped | 11424 | 0 | 3876 | 2081 | 80.57 | +280.09 |
 | tt | two_term | 11424 | 0 | 3876 | 2055 | 51.50 | +270.88 |
 | tt | two_term_moment | 11424 | 0 | 3876 | 632 | 27.33 | -772.16 |
 | tt | two_node | 11424 | 0 | 816 | 0 | 79.60 | +0.03 |
-| tt | regime | 10846 | 578 | 10846 | 2083 | 0.03 | +270.88 |
-| ff | admittance | 10347 | 1069 | 10347 | 32 | 0.02 | +8.03 |
-| ff | lumped | 11416 | 0 | 3872 | 2063 | 81.69 | +285.66 |
-| ff | two_term | 11416 | 0 | 3872 | 2044 | 52.23 | +276.45 |
-| ff | two_term_moment | 11416 | 0 | 3872 | 646 | 27.86 | -813.23 |
-| ff | two_node | 11416 | 0 | 812 | 0 | 79.90 | +0.03 |
-| ff | regime | 10820 | 596 | 10820 | 2070 | 0.03 | +276.45 |
-| ss | admittance | 10377 | 1039 | 10377 | 20 | 0.02 | +7.07 |
-| ss | lumped | 11416 | 0 | 3872 | 2076 | 80.17 | +275.79 |
-| ss | two_term | 11416 | 0 | 3872 | 2047 | 50.95 | +266.58 |
-| ss | two_term_moment | 11416 | 0 | 3872 | 625 | 26.86 | -741.27 |
-| ss | two_node | 11416 | 0 | 812 | 0 | 79.51 | +0.03 |
-| ss | regime | 10843 | 573 | 10843 | 2067 | 0.03 | +266.58 |
+| tt | regime | 10846 | 578 | 10846 | 2055 | 0.02 | +270.88 |
 
-16 points of 4 decks failed in ngspice and have no value.
+0 points of 0 decks failed in ngspice and have no value.
 
 | Corner | Sink | n | Ladder | ngspice |
 |---|---|---|---|---|
-| ff | DFFASRHQNx1_ASAP7_75t_R SETN fall | 32 | M2 20 um | 'Warning: Dynamic gmin stepping failed' |
-| ff | DFFASRHQNx1_ASAP7_75t_R SETN fall | 64 | tau = 3e-09 s | 'Warning: Dynamic gmin stepping failed' |
-| ss | DLLx1_ASAP7_75t_R D rise | 64 | M3 50 um | 'doAnalyses: TRAN:  Timestep too small; time = 6.25e-16, timestep = 7.8125e-26: trouble with node "h1"' |
-| ss | SDFLx1_ASAP7_75t_SL CLK rise | 64 | tau = 3e-09 s | 'Warning: singular matrix:  check node n.x1.nm2#t' |
+| none | | | | |
 
 ![C_eff error per method and n at tt](figures/grid_ceff_tt.png)
 
-`grid_ceff_tt.png`: iris study --out grid at commit 126ad53, drawn at commit 126ad53.
+`grid_ceff_tt.png`: iris study --out grid at commit a2c9ce6, drawn at commit 256823e, with uncommitted changes in 2 files.
 
 ![crossing error at the interior nodes per method at tt](figures/grid_crossing_tt.png)
 
-`grid_crossing_tt.png`: iris study --out grid at commit 126ad53, drawn at commit 126ad53.
-
-![C_eff error per method and n at ff](figures/grid_ceff_ff.png)
-
-`grid_ceff_ff.png`: iris study --out grid at commit 126ad53, drawn at commit 126ad53.
-
-![crossing error at the interior nodes per method at ff](figures/grid_crossing_ff.png)
-
-`grid_crossing_ff.png`: iris study --out grid at commit 126ad53, drawn at commit 126ad53.
-
-![C_eff error per method and n at ss](figures/grid_ceff_ss.png)
-
-`grid_ceff_ss.png`: iris study --out grid at commit 126ad53, drawn at commit 126ad53.
-
-![crossing error at the interior nodes per method at ss](figures/grid_crossing_ss.png)
-
-`grid_crossing_ss.png`: iris study --out grid at commit 126ad53, drawn at commit 126ad53.
+`grid_crossing_tt.png`: iris study --out grid at commit a2c9ce6, drawn at commit 256823e, with uncommitted changes in 2 files.
 
 ## Chains in a routed design
 
 The chain detector read every net of the final extracted parasitics of the flow's ASAP7 design
 gcd (431 nets of `tests/fixtures/gcd_6_final.spef`). Extracted nets have unequal segments, branches and coupling,
 so most are refused, each by the node and element that broke the chain. These counts were made by
-`make report` (which runs the detector through `iris report`) at commit d8adc68.
+`make report` (which runs the detector through `iris report`) at commit 9730945.
 
 | Result | Nets |
 |---|---|
@@ -1285,7 +1260,7 @@ bilinear interpolation, and no point lies outside the project's grid. The kit's 
 from its own driver waveform and extracted views, so these figures are a reference and are
 gated only by the median bound of 25 % that `signoff` holds for plain netlists. They were made
 by `make report` (which runs `iris report --lib lib/iris_seq_tt.lib lib/iris_seq_ff.lib lib/iris_seq_ss.lib` and reads lib/iris_drivers_tt.lib lib/iris_drivers_ff.lib lib/iris_drivers_ss.lib) at commit
-d8adc68.
+9730945.
 
 | Corner | Arc | Table | Points | Median error (%) | Worst error (%) | At |
 |---|---|---|---|---|---|---|
