@@ -297,6 +297,30 @@ largest deck, SDFLx1_ASAP7_75t_SL SI rising at tt with n = 128 and tau = 3e-9 s,
 CPU and a peak of 615 MB (the largest resident set of an ngspice in its worker, from
 `getrusage`). By corner, the grid took 4.45 CPU hours at tt, 4.22 at ff and 2.14 at ss.
 
+## CI stages
+
+`.ci/run` ran on a clean clone of commit 256823e with an empty HOME under `taskset -c 0,1`,
+while the other six cores ran the design grid and the report, and passed in 2190 s. The stage
+times are those that `tools/stage` printed.
+
+| Stage | Time (s) |
+|---|---|
+| apt packages and Python environment | 36 |
+| unit tests (546) | 128 |
+| `ci` sample of pin capacitance, with the Liberty states' second round | 961 |
+| driver pin | 9 |
+| arc tables | 197 |
+| libraries | 16 |
+| slices at tt, ff and ss (840 points), with one curve integration a point | 534 |
+| figures | 8 |
+| ladder, study gate, adapter, kit, pins and synthesis checks | 28 |
+| `signoff run` on both configurations, with 6 faults | 273 |
+| total | 2190 |
+
+The slice stage took 340 s in the CI run of commit ae38bae. Its decks are the same, and its
+points now read their end loads through the charge curve. Its share of a loaded machine is the
+rest of the difference, which this run does not separate.
+
 ## Chain detector on long ladders
 
 The benchmark writes uniform ladders of 1,000, 10,000 and 100,000 segments (100 ohm and 1 fF a
