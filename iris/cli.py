@@ -711,6 +711,26 @@ end node within 0.1 % or one transient step, whichever is larger.
 """
 
 
+def _boundary(args) -> int:
+    from iris import boundary
+    started = time.monotonic()
+    say = lambda text: print(f"boundary: {text}", flush=True)
+    corners = args.corner or list(CORNERS)
+    command = f"iris boundary --corner {' '.join(corners)} --out {args.out}"
+    found = boundary.characterise(args.macros, corners, Path(args.build), args.workers,
+                                  Path(args.pending), Path(args.libs), progress=say)
+    plain = boundary.to_rows(found["results"])
+    for path in boundary.write_results(plain, Path(args.build), _commit(Path(args.build))):
+        say(f"wrote {path}")
+    for path in boundary.write_libraries(found["results"], Path(args.out), Path(args.libs),
+                                         command):
+        say(f"wrote {path}")
+    for line in boundary.summary_lines(plain):
+        print(f"  {line}")
+    say(f"{time.monotonic() - started:.1f} s")
+    return 0
+
+
 def _check(args) -> int:
     if args.corner is not None and args.what != "pins":
         hint = (": it reads each library's corner from its name, so give --lib only the libraries "
@@ -834,6 +854,17 @@ def main(argv=None) -> int:
     sub.add_argument("--workers", type=int, default=2)
     sub.set_defaults(run=_arcs, cells=None)
 
+    sub = commands.add_parser("boundary", help="write the macro-boundary libraries")
+    sub.add_argument("--corner", nargs="+", choices=sorted(kit.CORNER_CARDS))
+    sub.add_argument("--macros", nargs="+", default=["short", "long", "resistive"])
+    sub.add_argument("--build", default=str(ROOT / "build"))
+    sub.add_argument("--libs", default=str(ROOT / "lib"),
+                     help="the folder of the driver and per-cell libraries that the options read")
+    sub.add_argument("--out", default=str(ROOT / "lib"))
+    sub.add_argument("--pending", default=str(ROOT / "signoff" / "pending"))
+    sub.add_argument("--workers", type=int, default=2)
+    sub.set_defaults(run=_boundary)
+
     sub = commands.add_parser("report", help="write the pin capacitance report")
     common(sub, lib=True, corner=False)
     sub.add_argument("--drivers", nargs="+",
@@ -858,7 +889,7 @@ def main(argv=None) -> int:
             raise IrisError(f"check {args.what}: --lib is required")
         if Path(args.build).exists() and not Path(args.build).is_dir():
             raise IrisError(f"--build {args.build} is a file, not a folder")
-        pincap.unique_cells(args.cells or [])
+        pincap.unique_cells(getattr(args, "cells", None) or [])
         if getattr(args, "workers", 1) < 1:
             raise IrisError(f"--workers {args.workers}: a run needs at least one worker")
         return args.run(args)

@@ -186,6 +186,7 @@ class Group:
     slews: list
     state: str = ""
     route: str = ""
+    ladder: grids.Route | None = None
 
 
 def group_points(points: list) -> list:
@@ -201,12 +202,12 @@ def group_points(points: list) -> list:
 
 def direct_deck(group: Group, netlist: Path, corner: pincap.Corner,
                 cross_stops: list, capacitor: float | None = None,
-                setting: Setting = SETTINGS[0]) -> Deck:
+                setting: Setting = SETTINGS[0], crossings: bool = True) -> Deck:
     spec = pincap.cell_spec(group.cell)
     cell_netlist = kit.read_cell(netlist, group.cell)
     state = next(item for item in pincap.states(spec, group.pin, group.edge)
                  if item.label == group.state)
-    route = route_of(group.route, group.n, group.tau)
+    route = group.ladder or route_of(group.route, group.n, group.tau)
     nodes = probe_nodes(group.n)
     ports, initial, probes = pincap.wiring(spec, cell_netlist, group.pin, group.edge, state,
                                            "x1", corner, f"h{group.n}")
@@ -225,10 +226,11 @@ def direct_deck(group: Group, netlist: Path, corner: pincap.Corner,
                        "stop": _number(stop), "cross_step": _number(stop / CROSS_STEPS)})
         head_measures = ["qhead", "i0", *[probe["name"] for probe in probes],
                          *[f"vw{node}" for node in nodes]]
-        deck_points += [Point(head, f"{slew:g} ps head charge", float(points[-1]["t1"]),
-                              head_measures),
-                        Point(cross, f"{slew:g} ps crossings", t0,
-                              ["reached", *[f"tx{node}" for node in nodes]], may_stop=True)]
+        deck_points.append(Point(head, f"{slew:g} ps head charge", float(points[-1]["t1"]),
+                                 head_measures))
+        if crossings:
+            deck_points.append(Point(cross, f"{slew:g} ps crossings", t0,
+                                     ["reached", *[f"tx{node}" for node in nodes]], may_stop=True))
     text = TEMPLATES.get_template("direct.sp").render(
         cell=group.cell, pin=group.pin, corner=corner.name, n=group.n, tau=f"{group.tau:g}",
         model_card=corner.model_card, netlist=Path(netlist).resolve(), options=setting.options,
@@ -238,11 +240,14 @@ def direct_deck(group: Group, netlist: Path, corner: pincap.Corner,
         nodes=nodes, points=points, head_steps=HEAD_STEPS, cross_steps=CROSS_STEPS,
         extreme="vecmax" if rise else "vecmin", beyond=">" if rise else "<",
         half=_number(corner.vdd / 2), sense="rise" if rise else "fall",
-        capacitor=f"{capacitor:.12g}" if capacitor is not None else "")
+        capacitor=f"{capacitor:.12g}" if capacitor is not None else "", crossings=crossings)
     ladder = f"{group.route.replace('/', '_')}um" if group.route else f"tau{group.tau:g}"
+    if group.ladder is not None:
+        ladder = group.ladder.label.replace(" ", "_").replace("/", "_")
     name = (f"direct/{group.corner}/{group.cell}/{group.pin}/{group.edge}/n{group.n}/{ladder}"
             + ("" if capacitor is None else f"/capacitor{capacitor:.6g}")
-            + ("" if setting == SETTINGS[0] else f"/{setting.name}"))
+            + ("" if setting == SETTINGS[0] else f"/{setting.name}")
+            + ("" if crossings else "/head"))
     inputs = [path for path in (corner.osdi, corner.model_card, netlist) if path is not None]
     return Deck(name=name, text=text, inputs=inputs, points=deck_points, osdi=corner.osdi,
                 meta={"group": group, "nodes": nodes, "points": points, "probes": probes,

@@ -37,7 +37,7 @@ echo "@meas {{ probe.name }} $&{{ probe.name }}"
 echo "@meas vw{{ node }} $&vw{{ node }}"
 {% endfor %}destroy $curplot
 
-* {{ point.slew }} ps: crossings from zero again, at a largest step of stop/{{ cross_steps }}
+{% if crossings %}* {{ point.slew }} ps: crossings from zero again, at a largest step of stop/{{ cross_steps }}
 * The run stops once the end node crosses, because the cell switching behind a slow line can
 * then stop it with "timestep too small" although every crossing is already in.
 echo "@begin {{ point.cross }}"
@@ -56,7 +56,7 @@ let tx{{ node }} = -1
 end
 echo "@meas tx{{ node }} $&tx{{ node }}"
 {% endfor %}destroy $curplot
-{% endfor %}
+{% endif %}{% endfor %}
 echo "@end"
 
 * an analysis that ended early makes batch ngspice exit 1, so the log alone is judged
