@@ -6,6 +6,7 @@ import secrets
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ("tt", "ff", "ss")
 
 
 class IrisError(Exception):

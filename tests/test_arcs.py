@@ -341,12 +341,12 @@ def test_arc_records_of_other_code_or_edited_are_refused(build, monkeypatch):
 
 
 def test_report_section_gives_every_table_against_the_kit():
-    from iris import cli
+    from iris import report
     libs = [str(Path("lib") / f"iris_seq_{corner}.lib") for corner in ("tt", "ff", "ss")]
-    text = cli._arcs_section(libs, None, "test")
+    text = report.arcs_section(libs, None, "test")
     rows = [line for line in text.splitlines() if line.startswith("| tt") or line.startswith("| ff")
             or line.startswith("| ss")]
     print("\n".join(rows))
     assert len(rows) == 3 * 2 * 4
     with pytest.raises(IrisError, match="no drivers library at ff"):
-        cli._arcs_section(libs, [str(Path("lib") / "iris_drivers_tt.lib")], "test")
+        report.arcs_section(libs, [str(Path("lib") / "iris_drivers_tt.lib")], "test")

@@ -4,6 +4,7 @@ import subprocess
 import pytest
 
 from iris import cli, study
+from iris.report import tree_commit
 from conftest import write_records
 
 FLOP = "DFFHQNx2_ASAP7_75t_R"
@@ -63,21 +64,22 @@ def test_report_commit_line_says_when_the_tree_was_changed(tmp_path):
     git(tmp_path, "add", "a.txt", "report.md")
     git(tmp_path, "commit", "-q", "-m", "first")
     report = tmp_path / "report.md"
-    clean = cli._commit(report, tmp_path)
+    clean = tree_commit(report, tmp_path)
     print(f"clean: {clean}")
     assert len(clean) >= 7 and "uncommitted" not in clean
 
     # the report itself is being rewritten, so its own change does not count
     report.write_text("new report\n")
-    assert cli._commit(report, tmp_path) == clean
+    assert tree_commit(report, tmp_path) == clean
     (tmp_path / "a.txt").write_text("b\n")
-    changed = cli._commit(report, tmp_path)
+    changed = tree_commit(report, tmp_path)
     print(f"changed: {changed}")
     assert changed == f"{clean}, with uncommitted changes in 1 file"
 
 
 def test_report_outside_a_checkout(tmp_path):
-    assert cli._commit(tmp_path / "report.md", tmp_path) == "none (the tree is not a git checkout)"
+    said = tree_commit(tmp_path / "report.md", tmp_path)
+    assert said == "none (the tree is not a git checkout)"
 
 
 def test_interrupt_gives_one_line(tmp_path, capsys, monkeypatch):

@@ -804,7 +804,7 @@ build, and requires the named check or command to fail there.
 
 | Path | Contents |
 |---|---|
-| `iris/` | the package: kit adapter, runner, pin capacitance, arc tables, Liberty writer, ladder, load models, regime rule, study, figures, chain detector, command line |
+| `iris/` | the package: kit adapter, runner, pin capacitance, arc tables, Liberty writer, ladder, load models, regime rule, study, figures, chain detector, report sections, command line |
 | `iris/templates/` | SPICE deck and Liberty templates |
 | `iris/cells.toml` | the cells, their functions and their storage nets |
 | `iris/arcs.toml` | the timing arcs, their extra grid points, moving side inputs and storage |
