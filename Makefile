@@ -11,7 +11,7 @@ CORNERS = tt ff ss
 LIBS = $(foreach corner,$(CORNERS),lib/iris_seq_$(corner).lib)
 DRIVERS = $(foreach corner,$(CORNERS),lib/iris_drivers_$(corner).lib)
 
-.PHONY: install run full release lib report figures study check-pins check-adapter checks unit sample signoff pending test benchmark benchmark-ladder benchmark-direct
+.PHONY: install run full release lib report figures study check-pins check-adapter check-boundary checks unit sample signoff pending test benchmark benchmark-ladder benchmark-direct
 
 install: $(PYTHON)
 
@@ -26,6 +26,7 @@ run: install
 	$(STAGE) drivers $(IRIS) pincap --sample drivers --workers $(WORKERS)
 	$(STAGE) arcs $(IRIS) arcs --workers $(WORKERS)
 	$(STAGE) liberty $(MAKE) --no-print-directory lib
+	$(STAGE) boundary $(IRIS) boundary --workers $(WORKERS) --out lib
 	$(STAGE) ladder $(IRIS) check ladder --workers $(WORKERS)
 	$(STAGE) study $(IRIS) study --slice --corner $(CORNERS) --workers $(WORKERS) --out slice
 	$(STAGE) report $(IRIS) report --lib $(LIBS)
@@ -37,6 +38,7 @@ full: install
 	$(STAGE) drivers $(IRIS) pincap --sample drivers --workers $(FULL_WORKERS)
 	$(STAGE) arcs $(IRIS) arcs --workers $(FULL_WORKERS)
 	$(STAGE) liberty $(MAKE) --no-print-directory lib
+	$(STAGE) boundary $(IRIS) boundary --workers $(FULL_WORKERS) --out lib
 	$(STAGE) ladder $(IRIS) check ladder --workers $(FULL_WORKERS)
 	$(STAGE) study $(IRIS) study --slice --corner $(CORNERS) --workers $(FULL_WORKERS) --out slice
 	$(STAGE) grid $(IRIS) study --grid --corner $(CORNERS) --workers $(FULL_WORKERS) --out grid
@@ -71,6 +73,10 @@ check-pins: install
 check-adapter: install
 	$(IRIS) check adapter
 
+# boundary libraries just built, against their direct runs, OpenSTA and the committed ones
+check-boundary: install
+	$(IRIS) check boundary --lib-dir build/lib --drivers build/lib --committed lib
+
 unit: install
 	$(STAGE) unit $(PYTHON) -m pytest -q tests
 
@@ -84,6 +90,7 @@ sample: install
 	    $(IRIS) liberty --corner $$corner --out build/lib/iris_seq_$$corner.lib || exit 1; \
 	    $(IRIS) liberty --corner $$corner --kind drivers \
 	        --out build/lib/iris_drivers_$$corner.lib || exit 1; done'
+	$(STAGE) boundary $(IRIS) boundary --workers $(WORKERS) --libs build/lib --out build/lib
 
 # held-out slice of the study at tt and the reduced slices at ff and ss, with their histograms
 study: install
@@ -94,6 +101,7 @@ checks: install
 	$(STAGE) ladder $(IRIS) check ladder --workers $(WORKERS)
 	$(STAGE) study-gate $(IRIS) check study
 	$(STAGE) adapter $(MAKE) --no-print-directory check-adapter
+	$(STAGE) boundary $(MAKE) --no-print-directory check-boundary
 	$(STAGE) kit $(IRIS) check kit --lib $(LIBS)
 	$(STAGE) pins-tt $(IRIS) check pins --corner tt --lib lib/iris_seq_tt.lib
 	$(STAGE) pins-ff $(IRIS) check pins --corner ff --lib lib/iris_seq_ff.lib --no-fresh
@@ -104,6 +112,7 @@ checks: install
 signoff:
 	$(STAGE) signoff signoff run signoff/iris_cells.toml
 	$(STAGE) signoff-drivers signoff run signoff/iris_drivers.toml
+	$(STAGE) signoff-boundary signoff run signoff/iris_boundary.toml
 
 pending:
 	@echo "=== signoff/pending"

@@ -242,7 +242,7 @@ def read_route(macro: Macro, route: RoutePin, build: Path) -> chains.Chain:
                         f"{len(named)} nets named {route.pin}, not one")
     chain = named[0]
     if isinstance(chain, chains.Refusal):
-        raise IrisError(f"macro {macro.name} route {route.pin} {chain}")
+        raise IrisError(f"macro {macro.name}: route {chain}")
     if chain.head.lower() != route.pin.lower():
         raise IrisError(f"macro {macro.name} route {route.pin}: the chain starts at {chain.head}, "
                         f"not at the port")
@@ -516,10 +516,14 @@ def design_slews(fixed: list, driver: Driver, progress=None) -> None:
     for item in fixed:
         item.start_ps = next(given)[edge_index[item.edge]]
         if not bracket_holds(item.bracket):
-            shown = ", ".join(f"{slew:g} ps: " + ("no C_eff" if gap is None else f"{gap:+.3g}")
-                              for slew, gap in item.bracket)
-            item.reason = (f"no fixed point: over the driver's slew index the driver's slew "
-                           f"into C_eff less the slew never falls through zero ({shown})")
+            valued = [(slew, gap) for slew, gap in item.bracket if gap is not None]
+            empty = [f"{slew:g}" for slew, gap in item.bracket if gap is None]
+            shown = (f"the driver's slew into C_eff less the slew runs from {valued[0][1]:+.3g} ps "
+                     f"at {valued[0][0]:g} ps to {valued[-1][1]:+.3g} ps at {valued[-1][0]:g} ps"
+                     if valued else "no slew of the index gives a C_eff")
+            if empty and valued:
+                shown += f", and there is no C_eff at {', '.join(empty)} ps"
+            item.reason = f"no fixed point over the driver's slew index ({shown})"
         else:
             item.passes.append(item.start_ps)
 
@@ -984,3 +988,23 @@ def summary_lines(plain: dict) -> list:
                 lines.append(f"{name}/{method}/{corner} {state}; " + "; ".join(pins)
                              + ("" if option["written"] else f" ({option['reasons'][0]})"))
     return lines
+
+
+def pending_line(name: str, method: str, corner: str, option: dict, commit: str) -> str:
+    """The pending row of an option left out, with each pin's measured error."""
+    parts = []
+    for pin_name, pin in option["pins"].items():
+        errors = pin.get("error_pct", {})
+        worst = max((edge for edge in pincap.EDGES if errors.get(edge) is not None),
+                    key=lambda edge: abs(errors[edge]), default=None)
+        if pin.get("slew_ps") is not None and worst:
+            parts.append(f"{pin_name} {errors[worst]:+.2f} % ({worst}) at its design slew of "
+                         f"{pin['slew_ps']:.2f} ps")
+        elif worst:
+            parts.append(f"{pin_name} has no design slew, {errors[worst]:+.2f} % ({worst}) at the "
+                         f"admittance option's {pin['at_admittance_slew_ps']:.2f} ps")
+        else:
+            parts.append(f"{pin_name} has no design slew and no measured error")
+    reason = option["reasons"][0]
+    return (f"boundary:{name}/{method}/{corner}   left out: {'; '.join(parts)}; {reason} "
+            f"(iris boundary at commit {commit})")

@@ -218,12 +218,18 @@ def _boundary(args) -> int:
         say(f"wrote {path}")
     for line in boundary.summary_lines(plain):
         print(f"  {line}")
+    commit = tree_commit(Path(args.build))
+    for corner, macros in plain.items():
+        for name, entry in macros.items():
+            for method, option in entry["options"].items():
+                if not option["written"]:
+                    print(f"pending row: {boundary.pending_line(name, method, corner, option, commit)}")
     say(f"{time.monotonic() - started:.1f} s")
     return 0
 
 
 def _check(args) -> int:
-    if args.corner is not None and args.what != "pins":
+    if args.corner is not None and args.what not in ("pins", "boundary"):
         hint = (": it reads each library's corner from its name, so give --lib only the libraries "
                 "of that corner" if args.what == "kit" else "")
         raise IrisError(f"check {args.what} takes no --corner{hint}")
@@ -271,6 +277,17 @@ def _check(args) -> int:
         rows = study.read(Path(args.build), args.name)
         report, problems = gate.gate(rows, Path(args.pending))
         for line in gate.summary_lines(report):
+            print(f"  {line}")
+    elif args.what == "boundary":
+        from iris.checks import boundary as boundary_check
+        corners = [args.corner] if args.corner else list(CORNERS)
+        lines, problems = boundary_check.run(
+            corners, Path(args.lib_dir), Path(args.build), Path(args.pending), Path(args.drivers),
+            progress=lambda text: print(f"boundary: {text}", flush=True))
+        if args.committed:
+            problems += boundary_check.committed_problems(Path(args.lib_dir), Path(args.committed),
+                                                          corners)
+        for line in lines:
             print(f"  {line}")
     elif args.what == "adapter":
         for cell in args.cells or pincap.load_sample(DEFAULT_SAMPLE).cells:
@@ -365,7 +382,7 @@ def main(argv=None) -> int:
     sub.set_defaults(run=_report)
 
     sub = commands.add_parser("check", help="run one of the project's checks")
-    sub.add_argument("what", choices=["kit", "pins", "adapter", "ladder", "study"])
+    sub.add_argument("what", choices=["kit", "pins", "adapter", "ladder", "study", "boundary"])
     common(sub)
     sub.set_defaults(corner=None)
     sub.add_argument("--lib", nargs="+")
@@ -373,6 +390,12 @@ def main(argv=None) -> int:
     sub.add_argument("--name", default="slice", help="the study results that the gate reads")
     sub.add_argument("--pending", default=str(ROOT / "signoff" / "pending"))
     sub.add_argument("--workers", type=int, default=2)
+    sub.add_argument("--lib-dir", default=str(ROOT / "lib"),
+                     help="the folder of the boundary libraries that the boundary check reads")
+    sub.add_argument("--drivers", default=str(ROOT / "lib"),
+                     help="the folder of the driver libraries")
+    sub.add_argument("--committed", help="the folder of committed boundary libraries that must "
+                     "agree with those of --lib-dir")
     sub.set_defaults(run=_check)
 
     try:

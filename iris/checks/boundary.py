@@ -1,0 +1,311 @@
+"""Boundary check"""
+
+import math
+import re
+from pathlib import Path
+
+from iris import IrisError, boundary, loads, pincap, regime
+from iris.ladder import Ladder
+
+HAND_TOLERANCE = 1e-6
+WRITTEN_FF = 1e-6
+STA_SLEW_PS = 0.01
+KEY = re.compile(r"^boundary:(\w+)/(\w+)/(\w+)$")
+
+
+def pending_rows(path: Path) -> dict:
+    """The boundary rows of the pending list, (macro, method, corner) to reason."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise IrisError(f"pending list {path} is unreadable: {error}") from error
+    rows = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split(maxsplit=1)
+        if not words or not words[0].startswith("boundary:"):
+            continue
+        match = KEY.match(words[0])
+        if not match or len(words) < 2:
+            raise IrisError(f"pending list {path} line {number}: {words[0]} is not "
+                            f"boundary:MACRO/METHOD/CORNER followed by a reason")
+        if match.group(1) not in boundary.MACRO_NAMES:
+            continue
+        rows[match.groups()] = words[1]
+    return rows
+
+
+def hand_values(n: int, r: float, c: float, load: float, t_w: float) -> dict:
+    """lumped and two_term by hand: (n + 1)C + C_L, and the same less n(n + 1)RC^2/(2 t_w)."""
+    total = (n + 1) * c + load
+    return {"lumped": total, "two_term": total - n * (n + 1) * r * c * c / (2 * t_w)}
+
+
+def hand_problems(macro: boundary.Macro, pin: str, chain, model: boundary.PinModel,
+                  slews: list) -> list:
+    """Each method's closed form against the model's own value, at every slew given."""
+    problems = []
+    for slew in sorted({boundary.slew_key(slew) for slew in slews}):
+        t_w = model.t_w(slew)
+        for edge in pincap.EDGES:
+            load = model.end_loads[edge].at(slew)
+            expected = hand_values(chain.n, chain.r, chain.c, load, t_w)
+            ladder = Ladder(chain.n, chain.r, chain.c, load)
+            for method, value in expected.items():
+
+                # the formula itself, and the estimate where it is above zero and so given
+                given = [("formula", loads.FORMULAS[method](ladder, t_w))]
+                found = model.estimate(method, edge, slew)
+                if not isinstance(found, str):
+                    given.append(("estimate", found.c_eff))
+                for kind, result in given:
+                    if abs(result - value) > HAND_TOLERANCE * abs(value):
+                        problems.append(
+                            f"{macro.name}/{pin} {method} {edge} at {slew:.2f} ps: the model's "
+                            f"{kind} gives {result * 1e15:.6f} fF, the hand calculation from "
+                            f"n = {chain.n}, R = {chain.r:.6g} ohm, C = {chain.c * 1e15:.6g} fF "
+                            f"and C_L = {load * 1e15:.6f} fF gives {value * 1e15:.6f} fF")
+    return problems
+
+
+def _number(value, where: str) -> float:
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise IrisError(f"{where} is {value!r}, not a number")
+    return float(value)
+
+
+def option_problems(name: str, method: str, corner: str, option: dict) -> list:
+    """A written option's values against its direct runs, from the stored results."""
+    problems = []
+    for pin_name, pin in option["pins"].items():
+        where = f"{name}/{method}/{corner} {pin_name}"
+        slew = _number(pin.get("slew_ps"), f"{where} design slew")
+        for edge in pincap.EDGES:
+            value = _number(pin["c_eff_ff"][edge], f"{where} {edge} value")
+            direct = _number(pin["direct_ff"][edge], f"{where} {edge} direct run")
+            if abs(value - direct) > boundary.bound_ff(direct):
+                problems.append(f"{where} {edge}: {value:.4f} fF against {direct:.4f} fF "
+                                f"direct at its design slew {slew:.2f} ps")
+            low = pin["low_ff"][edge]
+            at_sta = _number(low["direct_ff"], f"{where} {edge} direct run at OpenSTA's slew")
+            if at_sta - value > boundary.bound_ff(at_sta):
+                problems.append(f"{where} {edge}: {value:.4f} fF lies {at_sta - value:.4f} fF "
+                                f"below the direct run at OpenSTA's {low['slew_ps']:.2f} ps")
+    return problems
+
+
+def claim_problems(macro: boundary.Macro, corner: str, pin: str, chain, model, slews) -> list:
+    problems = []
+    for slew in sorted(set(slews)):
+        judged = regime.judge(chain.n, chain.r * chain.c, model.t_w(slew))
+        if (judged.regime, judged.route) != (macro.regime, macro.route_class):
+            problems.append(f"{macro.name}/{pin} at {corner}, {slew:.2f} ps: the rule finds "
+                            f"{judged.regime} and a {judged.route} route (kappa "
+                            f"{judged.kappa:.4g}), the macro claims {macro.regime} and "
+                            f"{macro.route_class}")
+    return problems
+
+
+def library_problems(path: Path, macro: boundary.Macro, option: dict) -> list:
+    """The written library against the option's stored values."""
+    from liberty.parser import parse_liberty
+    if not path.is_file():
+        return [f"{path} is missing, but the option is written"]
+    try:
+        library = parse_liberty(path.read_text())
+        cells = {str(cell.args[0]): cell for cell in library.get_groups("cell")}
+    except Exception as error:
+        return [f"{path} is unreadable: {error}"]
+    if list(cells) != [macro.cell]:
+        return [f"{path} holds cells {list(cells)}, not {macro.cell} alone"]
+    pins = {str(pin.args[0]): pin for pin in cells[macro.cell].get_groups("pin")}
+    problems = []
+    for route in macro.routes:
+        stored = option["pins"][route.pin]
+        if route.pin not in pins:
+            problems.append(f"{path}: no pin {route.pin}")
+            continue
+        pin = pins[route.pin]
+        try:
+            written = {edge: float(pin[f"{edge}_capacitance"]) for edge in pincap.EDGES}
+            limit = float(pin["max_transition"])
+        except (TypeError, ValueError) as error:
+            problems.append(f"{path}: {route.pin} lacks a value: {error}")
+            continue
+        for edge in pincap.EDGES:
+            if abs(written[edge] - stored["c_eff_ff"][edge]) > WRITTEN_FF:
+                problems.append(f"{path}: {route.pin} {edge}_capacitance {written[edge]} differs "
+                                f"from the stage's {stored['c_eff_ff'][edge]:.6f} fF")
+        if abs(limit - boundary.round_up(stored["slew_ps"])) > 1e-9:
+            problems.append(f"{path}: {route.pin} max_transition {limit} is not the design slew "
+                            f"{stored['slew_ps']:.4f} ps rounded up")
+    return problems
+
+
+def sta_problems(path: Path, macro: boundary.Macro, option: dict, driver_lib: Path) -> list:
+    """OpenSTA's slew at each boundary pin, driven by the macro's driver, against the pin's
+    max_transition and against the slew whose direct run the stage made."""
+    spec = pincap.cell_spec(macro.driver)
+    driver_in, driver_out = spec.inputs[0], next(iter(spec.outputs))
+    inputs, outputs = macro.ports()
+    routed = [route.pin for route in macro.routes]
+    ports = [f"p_{port}" for port in inputs + outputs]
+    lines = [f"module top ({', '.join(ports)});"]
+    lines += [f"  input p_{port};" for port in inputs]
+    lines += [f"  output p_{port};" for port in outputs]
+    lines += [f"  wire w_{pin};" for pin in routed]
+    lines += [f"  {macro.driver} u_{pin} (.{driver_in}(p_{pin}), .{driver_out}(w_{pin}));"
+              for pin in routed]
+    wiring = [f".{port}({'w_' if port in routed else 'p_'}{port})" for port in inputs + outputs]
+    lines += [f"  {macro.cell} macro ({', '.join(wiring)});", "endmodule"]
+    sdc = "\n".join(f"set_input_transition {macro.driver_slew_ps:.6g} [get_ports p_{pin}]"
+                    for pin in routed) + "\n"
+    pins = [f"macro/{pin}" for pin in routed]
+    slews, _ = boundary.run_sta([driver_lib, path], "\n".join(lines) + "\n", "top", sdc, pins)
+    problems = []
+    for pin in routed:
+        stored = option["pins"][pin]
+        limit = boundary.round_up(stored["slew_ps"])
+        for index, edge in enumerate(pincap.EDGES):
+            found = slews[f"macro/{pin}"][index]
+            if found > limit:
+                problems.append(f"{path}: OpenSTA's {edge} slew {found:.3f} ps at {pin} passes "
+                                f"its max_transition {limit:.1f} ps")
+            if abs(found - stored["sta_slew_ps"][edge]) > STA_SLEW_PS:
+                problems.append(f"{path}: OpenSTA's {edge} slew {found:.3f} ps at {pin} is not "
+                                f"the {stored['sta_slew_ps'][edge]:.3f} ps of the stage's "
+                                f"direct run")
+    return problems
+
+
+def run(corners: list, lib_dir: Path, build: Path, pending: Path, drivers: Path,
+        progress=None) -> tuple[list, list]:
+    """Lines of the report and the problems, over every macro and option at each corner."""
+    say = progress or (lambda text: None)
+    lines, problems = [], []
+    listed = pending_rows(pending)
+    seen = set()
+    for corner in corners:
+        data = boundary.read_results(build, corner)
+        for macro in boundary.load_macros():
+            if macro.name not in data["macros"]:
+                problems.append(f"{corner}: the results hold no macro {macro.name}")
+                continue
+            entry = data["macros"][macro.name]
+            options = entry.get("options")
+            claimed = boundary.claimed_methods(macro)
+            if not isinstance(options, dict) or sorted(options) != sorted(claimed):
+                problems.append(f"{macro.name} at {corner}: the results hold options "
+                                f"{sorted(options or [])}, not the claimed {sorted(claimed)}")
+                continue
+            driver_lib = Path(drivers) / f"iris_drivers_{corner}.lib"
+            for route in macro.routes:
+                chain = boundary.read_route(macro, route, build)
+                model = boundary.pin_model(macro, route, chain, corner, build)
+                slews = []
+                for method, option in options.items():
+                    pin = option["pins"].get(route.pin)
+                    if pin is None:
+                        problems.append(f"{macro.name}/{method}/{corner}: no pin {route.pin}")
+                        continue
+                    counted = (pin.get("n"), pin.get("r_ohm"), pin.get("c_f"))
+                    if counted[0] != chain.n or not all(
+                            isinstance(value, float) and math.isclose(value, ours, rel_tol=1e-12)
+                            for value, ours in zip(counted[1:], (chain.r, chain.c))):
+                        problems.append(f"{macro.name}/{method}/{corner} {route.pin}: the "
+                                        f"results count {counted}, the detector "
+                                        f"{(chain.n, chain.r, chain.c)}")
+                    for key in ("slew_ps", "at_admittance_slew_ps"):
+                        if pin.get(key) is not None:
+                            slews.append(_number(pin[key], f"{macro.name} {route.pin} {key}"))
+                if not slews:
+                    problems.append(f"{macro.name}/{route.pin} at {corner}: no option has a "
+                                    f"design slew, so nothing is judged")
+                problems += hand_problems(macro, route.pin, chain, model, slews)
+                problems += claim_problems(macro, corner, route.pin, chain, model, slews)
+                say(f"{macro.name}/{route.pin} at {corner}: hand calculations and claim at "
+                    f"{len(set(slews))} slews")
+            for method, option in options.items():
+                key = (macro.name, method, corner)
+                seen.add(key)
+                path = boundary.library_path(lib_dir, macro.name, method, corner)
+                if option.get("written") is True:
+                    found = option_problems(macro.name, method, corner, option)
+                    found += library_problems(path, macro, option)
+                    if not found:
+                        found += sta_problems(path, macro, option, driver_lib)
+                    problems += found
+                    if key in listed:
+                        problems.append(f"boundary:{macro.name}/{method}/{corner} is listed, but "
+                                        f"the option is written (the row is stale)")
+                    lines.append(f"{macro.name}/{method}/{corner}: written, "
+                                 f"{'FAIL' if found else 'pass'}")
+                elif option.get("written") is False:
+                    if path.exists():
+                        problems.append(f"{path} exists, but the option is left out")
+                    if key not in listed:
+                        problems.append(f"boundary:{macro.name}/{method}/{corner} is left out "
+                                        f"({option['reasons'][0]}) and not on the pending list")
+                    lines.append(f"{macro.name}/{method}/{corner}: left out, listed")
+                else:
+                    problems.append(f"{macro.name}/{method}/{corner}: the results do not say "
+                                    f"whether the option is written")
+    for key in listed:
+        if key[2] in corners and key not in seen:
+            problems.append(f"boundary:{'/'.join(key)} is listed, but no such option was judged")
+    return lines, problems
+
+
+# Committed libraries against the ones just built
+
+COMMITTED_SHARE = 0.005
+
+
+def boundary_pins(path: Path) -> dict:
+    """Rise and fall capacitance and max_transition of each routed pin of a boundary library."""
+    from liberty.parser import parse_liberty
+    try:
+        library = parse_liberty(Path(path).read_text())
+        found = {}
+        for cell in library.get_groups("cell"):
+            for pin in cell.get_groups("pin"):
+                if pin["max_transition"] is None:
+                    continue
+                found[f"{cell.args[0]}/{pin.args[0]}"] = (
+                    float(pin["rise_capacitance"]), float(pin["fall_capacitance"]),
+                    float(pin["max_transition"]))
+    except Exception as error:
+        raise IrisError(f"{path} is unreadable: {error}") from error
+    if not found:
+        raise IrisError(f"{path} has no boundary pin")
+    return found
+
+
+def committed_problems(built: Path, committed: Path, corners: list) -> list:
+    """Each committed boundary library against the one just built: the same files and pins,
+    each capacitance within 0.5 %, as the pin check holds committed values to fresh records,
+    and each max_transition within one step."""
+    problems = []
+    for corner in corners:
+        names = {path.name for folder in (built, committed)
+                 for path in Path(folder).glob(f"iris_boundary_*_{corner}.lib")}
+        if not names:
+            problems.append(f"no boundary library at {corner} in {built} or {committed}")
+        for name in sorted(names):
+            new, old = Path(built) / name, Path(committed) / name
+            if not new.exists() or not old.exists():
+                problems.append(f"{name} is {'built' if new.exists() else 'committed'} but not "
+                                f"{'committed' if new.exists() else 'built'}")
+                continue
+            fresh, written = boundary_pins(new), boundary_pins(old)
+            if sorted(fresh) != sorted(written):
+                problems.append(f"{name}: committed pins {sorted(written)}, built {sorted(fresh)}")
+                continue
+            for pin, values in fresh.items():
+                for label, ours, theirs in zip(("rise", "fall"), values[:2], written[pin][:2]):
+                    if abs(theirs / ours - 1) > COMMITTED_SHARE:
+                        problems.append(f"{name} {pin}: committed {label} {theirs} fF, built "
+                                        f"{ours} fF, more than 0.5 % apart")
+                if abs(values[2] - written[pin][2]) > boundary.SLEW_STEP_PS + 1e-9:
+                    problems.append(f"{name} {pin}: committed max_transition {written[pin][2]} "
+                                    f"ps, built {values[2]} ps")
+    return problems

@@ -1,0 +1,345 @@
+"""Macro boundary"""
+
+import math
+from pathlib import Path
+
+import pytest
+
+from iris import IrisError, boundary, grids, loads
+from iris.checks import boundary as check
+
+CASES = Path(__file__).parent / "cases" / "macros"
+SHORT = CASES / "short.toml"
+
+
+def write_macro_file(folder: Path, text: str, name: str = "trial") -> str:
+    (folder / f"{name}.toml").write_text(text)
+    return name
+
+
+def short_text(**changes) -> str:
+    text = SHORT.read_text()
+    for old, new in changes.items():
+        assert old in text
+        text = text.replace(old, new)
+    return text
+
+
+# Macro files
+
+def test_the_three_macros_load_with_their_ports():
+    macros = {macro.name: macro for macro in boundary.load_macros()}
+    assert macros["short"].ports() == (["D", "ENA", "CLK", "SE"], ["QN", "GCLK"])
+    assert macros["long"].ports() == (["CLK", "SETN", "D", "CLK2", "RESETN"], ["QN", "QN2"])
+    assert macros["resistive"].ports() == (["D", "CLK"], ["Q"])
+    assert (macros["resistive"].regime, macros["resistive"].route_class) == ("large", "long")
+
+
+@pytest.mark.parametrize("segments,good", [(3, False), (4, True), (128, True), (129, False)])
+def test_segments_just_past_each_end_are_refused(tmp_path, segments, good):
+    name = write_macro_file(tmp_path, short_text(**{"segments = 24": f"segments = {segments}"}))
+    if good:
+        assert boundary.load_macro(name, tmp_path).routes[0].segments == segments
+    else:
+        with pytest.raises(IrisError, match="segments is"):
+            boundary.load_macro(name, tmp_path)
+
+
+@pytest.mark.parametrize("change,says", [
+    ({'cell = "iris_short"': 'cell = "iris_short"\ncolour = "red"'}, "unknown key colour"),
+    ({'pins = { CLK = "CLK", QN = "QN" }': 'pins = { CLK = "CLK" }'}, "pin QN of sink flop"),
+    ({'pins = { CLK = "CLK", QN = "QN" }': 'pins = { CLK = "CLK", QN = "QN", D = "DX" }'},
+     "also wired"),
+    ({'to = "flop/D"': 'to = "flop/QN"'}, "not SINK/INPUT"),
+    ({'layer = "M2"\nlength_um = 6': 'layer = "M9"\nlength_um = 6'}, "layer M9"),
+    ({"length_um = 6": "length_um = -6"}, "above zero"),
+    ({'regime = "small"': 'regime = "tiny"'}, "needs a regime"),
+])
+def test_a_wrong_macro_file_is_refused_by_name(tmp_path, change, says):
+    name = write_macro_file(tmp_path, short_text(**change))
+    with pytest.raises(IrisError, match=says):
+        boundary.load_macro(name, tmp_path)
+
+
+def test_a_missing_or_garbled_macro_file_fails(tmp_path):
+    with pytest.raises(IrisError, match="not found"):
+        boundary.load_macro("nothing", tmp_path)
+    name = write_macro_file(tmp_path, "cell = [")
+    with pytest.raises(IrisError, match="unreadable"):
+        boundary.load_macro(name, tmp_path)
+
+
+# Routes
+
+def test_route_netlist_holds_the_layer_share_of_r_and_c(tmp_path):
+    macro = boundary.load_macro("short")
+    route = macro.routes[0]
+    text = boundary.route_text(macro, route)
+    resistors = [line for line in text.splitlines() if line.startswith("r")]
+    capacitors = [line for line in text.splitlines() if line.startswith("c")]
+    assert len(resistors) == 24 and len(capacitors) == 25
+    ohm_per_um, farad_per_um = grids.layer_rc("M2")
+
+    # 6 um in 24 segments: a quarter micron each
+    assert math.isclose(float(resistors[0].split()[3]), ohm_per_um * 0.25, rel_tol=1e-9)
+    assert math.isclose(float(capacitors[-1].split()[3]), farad_per_um * 0.25, rel_tol=1e-9)
+    path = tmp_path / "macros" / "routes" / "short_D.sp"
+    path.parent.mkdir(parents=True)
+    path.write_text(text)
+    chain = boundary.read_route(macro, route, tmp_path)
+    assert (chain.n, chain.head, chain.end) == (24, "D", "D_24")
+    assert math.isclose(chain.r, ohm_per_um * 0.25, rel_tol=1e-9)
+
+
+def test_a_tapped_route_stops_the_build_by_name(tmp_path):
+    macro = boundary.load_macro("tapped")
+    with pytest.raises(IrisError, match="macro tapped: route D refused: node D_4 also holds "
+                                        "the gate of mtap"):
+        boundary.write_macro(macro, tmp_path)
+
+
+# Design slews
+
+class FakeLoad:
+    def __init__(self, value):
+        self.values = [value]
+
+    def at(self, slew_ps):
+        return self.values[0]
+
+
+class FakeModel:
+    """C(S) in fF from a function, on a pin of the short macro."""
+
+    def __init__(self, function, total=20.0):
+        self.function, self.total = function, total
+        self.macro = boundary.load_macro("short")
+        self.route = self.macro.routes[0]
+        self.corner = type("Corner", (), {"name": "tt"})()
+
+    def c_eff(self, method, edge, slew_ps):
+        value = self.function(slew_ps)
+        return value if value > 0 else "C_eff is not above zero"
+
+    def total_ff(self, edge):
+        return self.total
+
+
+class FakeDriver:
+    """Slew in ps = base + gain * C, on both edges."""
+    index_ps = (5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0)
+
+    def __init__(self, base=5.0, gain=4.0):
+        self.base, self.gain, self.calls = base, gain, 0
+
+    def slews(self, loads_ff):
+        self.calls += 1
+        return [(self.base + self.gain * value,) * 2 for value in loads_ff]
+
+
+def test_bracket_needs_a_fall_through_zero_in_either_order():
+    assert boundary.bracket_holds([(5, None), (10, 1.0), (20, -1.0)])
+    assert boundary.bracket_holds([(10, 0.0), (20, -1.0)])
+    assert not boundary.bracket_holds([(10, -1.0), (20, 1.0)])
+    assert not boundary.bracket_holds([(10, 1.0), (20, None), (40, -1.0)])
+    assert not boundary.bracket_holds([(10, -1.0), (20, -2.0)])
+
+
+def test_passes_fall_to_the_fixed_point():
+    # S = 5 + 4 (1 + 0.05 S) has its fixed point at 11.25 ps
+    item = boundary.FixedPoint(FakeModel(lambda slew: 1 + 0.05 * slew), "lumped", "rise")
+    boundary.design_slews([item], FakeDriver())
+    assert not item.reason
+    assert item.passes[0] == 5 + 4 * 20.0
+    assert all(later < earlier for earlier, later in zip(item.passes, item.passes[1:]))
+    assert abs(item.slew_ps / 11.25 - 1) < 0.005
+
+
+def test_no_fixed_point_where_c_eff_falls_below_zero():
+    # R15: C(S) = 19.07 - 0.8 * 573 / S in fF, the driver's slew below S over the index
+    item = boundary.FixedPoint(FakeModel(lambda slew: 19.07 - 458.4 / slew),
+                               "two_term_moment", "rise")
+    boundary.design_slews([item], FakeDriver(base=0.0, gain=1.0))
+    assert item.slew_ps is None
+    assert "no fixed point over the driver's slew index" in item.reason
+    assert "no C_eff at 5, 10, 20 ps" in item.reason
+
+
+def passes_needed(q: float) -> int:
+    """Passes of S' = 10 + q (S - 10) from 100 ps until two agree within 0.5 %."""
+    slew = 100.0
+    for number in range(1, 100):
+        found = 10 + q * (slew - 10)
+        if abs(found - slew) <= boundary.AGREEMENT * found:
+            return number
+        slew = found
+    return 100
+
+
+@pytest.mark.parametrize("passes", [boundary.PASSES, boundary.PASSES + 1])
+def test_passes_stop_at_their_count(passes):
+    q = next(q / 1000 for q in range(1, 1000) if passes_needed(q / 1000) == passes)
+
+    # driver slew = base + gain C and C = S / gain give S' = base + S; write it as 10 + q (S - 10)
+    driver = FakeDriver(base=10 * (1 - q), gain=q)
+    item = boundary.FixedPoint(FakeModel(lambda slew: slew, total=100.0 / q - 10 * (1 - q) / q),
+                               "lumped", "rise")
+    boundary.design_slews([item], driver)
+    if passes <= boundary.PASSES:
+        assert item.slew_ps is not None and not item.reason
+    else:
+        assert item.slew_ps is None and "did not settle" in item.reason
+
+
+def test_round_up_to_the_written_step():
+    assert boundary.round_up(11.8) == 11.8
+    assert boundary.round_up(11.800000000001) == 11.8
+    assert boundary.round_up(11.8001) == 11.9
+    assert boundary.round_up(58.25) == 58.3
+
+
+def test_driver_refuses_a_load_of_zero_or_below():
+    driver = boundary.Driver("BUFx2_ASAP7_75t_R", Path("nowhere.lib"), 20.0, (5.0, 10.0))
+    with pytest.raises(IrisError, match="not above zero"):
+        driver.slews([1.0, 0.0])
+
+
+def test_every_model_refuses_c_eff_of_zero_or_below():
+    # two_term at n = 8, 200 kohm and 2 fF at a 16.9 ps ramp is about -1.7 pF
+    with pytest.raises(loads.LoadError, match="not above zero"):
+        loads.estimate("two_term", 8, 200e3, 2e-15, 16.9e-12, loads.FixedLoad(1e-15, "end"))
+
+
+# Judging an option
+
+def option(value: float, direct: float, sta_direct: float) -> dict:
+    pin = {"slew_ps": 50.0, "c_eff_ff": {"rise": value, "fall": value},
+           "sta_slew_ps": {"rise": 50.0, "fall": 40.0}}
+    return {"method": "admittance", "reasons": [], "pins": {"CLK": pin}}, {
+        (("long", "CLK"), "rise"): {50.0: direct},
+        (("long", "CLK"), "fall"): {50.0: direct, 40.0: sta_direct}}
+
+
+@pytest.mark.parametrize("value,written", [(10.0 * 1.0299, True), (10.0 * 1.0301, False),
+                                           (10.0 * 0.9701, True), (10.0 * 0.9699, False)])
+def test_an_option_is_held_to_three_percent_either_way(value, written):
+    macro = boundary.load_macro("long")
+    entry, direct = option(value, 10.0, 5.0)
+    entry["pins"] = {"CLK": entry["pins"]["CLK"]}
+    macro = macro.__class__(**{**macro.__dict__, "routes": macro.routes[:1]})
+    boundary.judge_option(entry, direct, macro)
+    assert entry["written"] is written
+
+
+@pytest.mark.parametrize("sta_direct,written", [(10.0, True), (10.0 + 0.3 - 1e-6, True),
+                                                (10.0 + 0.31, False)])
+def test_a_value_below_the_run_at_openstas_slew_is_refused(sta_direct, written):
+    macro = boundary.load_macro("long")
+    macro = macro.__class__(**{**macro.__dict__, "routes": macro.routes[:1]})
+    entry, direct = option(10.0, 10.0, sta_direct)
+    boundary.judge_option(entry, direct, macro)
+    assert entry["written"] is written
+
+
+def test_the_faster_edge_excess_is_kept():
+    macro = boundary.load_macro("long")
+    macro = macro.__class__(**{**macro.__dict__, "routes": macro.routes[:1]})
+    entry, direct = option(10.0, 10.0, 8.0)
+    boundary.judge_option(entry, direct, macro)
+    assert entry["pins"]["CLK"]["low_ff"]["fall"]["excess_ff"] == pytest.approx(2.0)
+
+
+# Hand calculations
+
+def test_hand_values_at_one_point():
+    # n = 2, R = 1 kohm, C = 1 fF, C_L = 0.5 fF and a 10 ps ramp
+    values = check.hand_values(2, 1e3, 1e-15, 0.5e-15, 10e-12)
+    assert values["lumped"] == pytest.approx(3.5e-15, rel=1e-12)
+    assert values["two_term"] == pytest.approx(3.2e-15, rel=1e-12)
+
+
+class HandModel:
+    def __init__(self):
+        self.end_loads = {"rise": FakeLoad(0.5e-15), "fall": FakeLoad(0.4e-15)}
+
+    def t_w(self, slew_ps):
+        return slew_ps / 0.8 * 1e-12
+
+    def estimate(self, method, edge, slew_ps):
+        return loads.estimate(method, 24, 11.5, 4.6e-17, self.t_w(slew_ps),
+                              loads.FixedLoad(self.end_loads[edge].values[0], "end"))
+
+
+def test_hand_calculation_passes_the_models_and_catches_nc(monkeypatch):
+    macro = boundary.load_macro("short")
+    chain = type("Chain", (), {"n": 24, "r": 11.5, "c": 4.6e-17})()
+    assert check.hand_problems(macro, "D", chain, HandModel(), [12.0]) == []
+    monkeypatch.setitem(loads.FORMULAS, "lumped",
+                        lambda ladder, t_w: ladder.total - ladder.c)
+    found = check.hand_problems(macro, "D", chain, HandModel(), [12.0])
+    assert found and all(line.startswith("short/D lumped") for line in found)
+
+
+def test_hand_calculation_catches_a_flipped_two_term_sign(monkeypatch):
+    macro = boundary.load_macro("short")
+    chain = type("Chain", (), {"n": 24, "r": 11.5, "c": 4.6e-17})()
+    flipped = lambda ladder, t_w: ladder.total + ladder.n * (ladder.n + 1) / 2 * ladder.r \
+        * ladder.c ** 2 / t_w
+    monkeypatch.setitem(loads.FORMULAS, "two_term", flipped)
+    found = check.hand_problems(macro, "ENA", chain, HandModel(), [10.5])
+    assert found and all(line.startswith("short/ENA two_term") for line in found)
+
+
+# Pending rows and libraries
+
+def test_pending_rows_read_and_a_garbled_row_fails(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("boundary:long/lumped/tt   left out\nstudy:x/y/z   other\n")
+    assert check.pending_rows(path) == {("long", "lumped", "tt"): "left out"}
+    path.write_text("boundary:long/lumped   left out\n")
+    with pytest.raises(IrisError, match="not boundary:MACRO/METHOD/CORNER"):
+        check.pending_rows(path)
+    with pytest.raises(IrisError, match="unreadable"):
+        check.pending_rows(tmp_path / "missing")
+
+
+def test_pending_line_names_each_pin_and_its_error():
+    entry = {"reasons": ["the study lists study:lumped/long/tt"], "pins": {
+        "CLK": {"slew_ps": 88.5, "error_pct": {"rise": 35.1, "fall": 35.0}},
+        "SETN": {"slew_ps": None, "at_admittance_slew_ps": 60.7,
+                 "error_pct": {"rise": -7.0, "fall": -7.3}}}}
+    line = boundary.pending_line("long", "lumped", "tt", entry, "abc1234")
+    assert line.startswith("boundary:long/lumped/tt   left out: CLK +35.10 % (rise) at its "
+                           "design slew of 88.50 ps; SETN has no design slew, -7.30 % (fall)")
+    assert line.endswith("(iris boundary at commit abc1234)")
+
+
+def library(folder: Path, name: str, rise: float, limit: float = 11.9) -> Path:
+    path = folder / name
+    path.write_text(
+        "library (trial) {\n  capacitive_load_unit (1, ff);\n  cell (iris_short) {\n"
+        "    pin (D) {\n      direction : input;\n      capacitance : 1.6;\n"
+        f"      rise_capacitance : {rise};\n      fall_capacitance : 1.6;\n"
+        f"      max_transition : {limit};\n    }}\n  }}\n}}\n")
+    return path
+
+
+@pytest.mark.parametrize("committed,fails", [(1.6 * 1.0049, False), (1.6 * 1.0051, True),
+                                             (1.6 / 1.0049, False), (1.6 / 1.0051, True)])
+def test_committed_library_within_half_a_percent(tmp_path, committed, fails):
+    built, kept = tmp_path / "built", tmp_path / "kept"
+    built.mkdir(), kept.mkdir()
+    library(built, "iris_boundary_short_lumped_tt.lib", 1.6)
+    library(kept, "iris_boundary_short_lumped_tt.lib", committed)
+    assert bool(check.committed_problems(built, kept, ["tt"])) is fails
+
+
+def test_committed_library_missing_or_garbled_fails(tmp_path):
+    built, kept = tmp_path / "built", tmp_path / "kept"
+    built.mkdir(), kept.mkdir()
+    library(built, "iris_boundary_short_lumped_tt.lib", 1.6)
+    assert "built but not committed" in check.committed_problems(built, kept, ["tt"])[0]
+    (kept / "iris_boundary_short_lumped_tt.lib").write_text("library (x) {")
+    with pytest.raises(IrisError, match="unreadable"):
+        check.committed_problems(built, kept, ["tt"])
+    assert check.committed_problems(tmp_path / "none", tmp_path / "none", ["tt"])
