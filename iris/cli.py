@@ -780,6 +780,14 @@ def _check(args) -> int:
         report, problems = gate.gate(rows, Path(args.pending))
         for line in gate.summary_lines(report):
             print(f"  {line}")
+    elif args.what == "dcalc":
+        from iris.checks import dcalc
+        rows, problems = dcalc.run(args.lib, Path(args.drivers),
+                                   progress=lambda text: print(f"dcalc: {text}", flush=True))
+        for row in rows:
+            print(f"  {Path(row['library']).name} {row['pin']} {row['edge']}: OpenSTA "
+                  f"{row['sta_ff']} fF, written {row['written_ff']:.6f} fF, driver delay "
+                  f"{row['delay_ps']:.6f} ps at {row['driver_slew_ps']:g} ps")
     elif args.what == "adapter":
         for cell in args.cells or pincap.load_sample(DEFAULT_SAMPLE).cells:
             kit.compare_devices(cell, Path(args.build) / "netlists" / f"{cell}.sp")
@@ -873,11 +881,13 @@ def main(argv=None) -> int:
     sub.set_defaults(run=_report)
 
     sub = commands.add_parser("check", help="run one of the project's checks")
-    sub.add_argument("what", choices=["kit", "pins", "adapter", "ladder", "study"])
+    sub.add_argument("what", choices=["kit", "pins", "adapter", "ladder", "study", "dcalc"])
     common(sub)
     sub.set_defaults(corner=None)
     sub.add_argument("--lib", nargs="+")
     sub.add_argument("--no-fresh", action="store_true")
+    sub.add_argument("--drivers", default=str(ROOT / "lib"),
+                     help="the folder of the driver libraries that the dcalc check reads")
     sub.add_argument("--name", default="slice", help="the study results that the gate reads")
     sub.add_argument("--pending", default=str(ROOT / "signoff" / "pending"))
     sub.add_argument("--workers", type=int, default=2)
@@ -885,7 +895,7 @@ def main(argv=None) -> int:
 
     try:
         args = parser.parse_args(argv)
-        if getattr(args, "what", None) in ("kit", "pins") and not args.lib:
+        if getattr(args, "what", None) in ("kit", "pins", "dcalc") and not args.lib:
             raise IrisError(f"check {args.what}: --lib is required")
         if Path(args.build).exists() and not Path(args.build).is_dir():
             raise IrisError(f"--build {args.build} is a file, not a folder")
