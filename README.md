@@ -131,6 +131,7 @@ Paths that you give it (`--out`, `--lib`, `--build`) are taken from your current
 | `iris check kit --lib LIB ...` | compares libraries with the kit's NLDM pin capacitances |
 | `iris check pins --corner C --lib LIB` | compares a library with its records and measures one pin again |
 | `iris check ladder [--workers N]` | compares the ladder formulas with ngspice `.ac` sweeps and transients |
+| `iris check dcalc --lib LIB ... [--drivers DIR]` | compares the load that OpenSTA puts on each boundary pin's driver with the pin's written capacitance |
 | `iris study (--slice \| --pins CELL/PIN ...) [--corner C ...] [--n ...] [--tau ...] [--slews ...] [--edges ...]` | runs direct runs and every load model at the given points |
 | `iris study --grid [--cells CELL ...] [--pins CELL/PIN ...] [--corner C ...] [--n ...] [--slews ...] [--edges ...]` | runs the design grid, or the part of it on the axes given |
 | `iris figures [--name SET] [--corner C ...] [--out DIR]` | draws the error histograms of a study set |
@@ -742,6 +743,7 @@ other.
 | adapter | `iris check adapter` | every device's model, L and nfin equal to the kit's |
 | kit | `iris check kit --lib LIB ...` | median error of `rise_capacitance` and `fall_capacitance` against the kit's NLDM tables at most 25 %, over every cell, pin, edge and corner together; every cell of the cell table in each library |
 | pins | `iris check pins --corner C --lib LIB` | every cell of the cell table and every measured pin in the library; every rise and fall capacitance, both ends of each range and every receiver capacitance value within 0.5 % of its records; the receiver split equal to the kit's delay thresholds; at tt DFFHQNx2_ASAP7_75t_R D and its C1 and C2 rising at 20 ps within 0.5 % of a second ngspice run |
+| dcalc | `iris check dcalc --lib LIB ... [--drivers DIR]` | the load of the rising and the falling arc of each boundary pin's driver in `report_dcalc` equal to the pin's `rise_capacitance` and `fall_capacitance`, to the six digits that OpenSTA prints |
 | synthesis | `python -m iris.checks.synth --liberty LIB` | every register of `synth/regs.v` maps to DFFHQNx2_ASAP7_75t_R, the rising-edge ones clocked straight from `clk` and the falling-edge one through one inverter |
 
 The kit check also prints each corner's median and both ends of every range beside the kit's,
@@ -786,6 +788,34 @@ gate because the library holds no combinational cell. It cannot map it to SDFLx1
 the library's only falling-edge flop, because `dfflibmap` takes only a flop whose `next_state`
 is one pin or its complement, and the scan flop's is the multiplexer of D and SI.
 
+The dcalc check reads each macro-boundary library with the driver library of its corner, which
+it takes from `--drivers` (by default `lib/`). A boundary pin is an input with `max_transition`,
+and these must be exactly the routed pins of the macro. In the netlist, each boundary pin is
+driven by a BUFx2_ASAP7_75t_R of its own, whose input is a port at the macro's
+`driver.input_slew_ps`, and every other pin of the macro is a port. `sta/dcalc.tcl` prints
+`report_dcalc -digits 6` for each driver, and the check reads `total_output_net_capacitance` of
+the rising and the falling arc. OpenSTA holds a capacitance in single precision in farads, so a
+written value can come back one off in the sixth digit (15.143793 fF is printed as 15.143794
+fF). The written value is therefore rounded the same way before it is compared. Any other
+difference fails, naming the library, pin and edge. The check also fails on a missing or
+unreadable library or driver library, on a library without a boundary pin, and on a report that
+lacks a pin, an arc, its load, its delay or the macro's input slew.
+
+Note that OpenSTA reads the same file as the check, so a value that is wrong in the file itself
+(the two edges swapped, for example) passes. The check shows that OpenSTA applies each written
+value to the right edge of the driver, not that the value is right.
+
+`iris check dcalc --lib /tmp/bnd/lib/*.lib` at commit 2176f31 compared 94 pin edges of the 28
+libraries that `iris boundary --corner tt ff ss --out /tmp/bnd/lib` wrote at commit d77b651, and
+passed. Six of those loads were printed one off in the sixth digit, all at ss.
+
+The max_transition test (`transition_limits` in `iris/checks/dcalc.py`) reads the long macro's
+admittance library of each corner from a folder. It drives the macro's CLK straight from a port
+at 1.2 and at 0.99 times the library's own `max_transition`. At 1.2,
+`report_check_types -max_slew -violators` must name `macro/CLK` with that limit and nothing
+else, and at 0.99 it must report nothing. The unit tests run it on copies of the three libraries
+in `tests/cases/boundary`, whose limits are 58.3 ps at tt, 31.0 ps at ff and 116.3 ps at ss.
+
 ## Planted faults
 
 `signoff run` plants each fault of `signoff/iris_cells.toml` in a copy of the project and its
@@ -811,7 +841,7 @@ build, and requires the named check or command to fail there.
 | `iris/samples.toml` | the `run`, `ci` and `drivers` samples of pin capacitance |
 | `iris/checks/` | the project's own checks |
 | `lib/` | committed libraries, generated by `make run` and `make full` |
-| `sta/` | Tcl scripts that OpenSTA runs in the tests |
+| `sta/` | Tcl scripts that OpenSTA runs for the boundary libraries, the dcalc check and the tests |
 | `tools/` | `tools/stage` (times a stage of a make target) and `tools/release` (the release's pending check and tag) |
 | `signoff/` | the `signoff` configuration, the locked limits and the pending list |
 | `spec/acceptance.toml` | the specification's figures (locked) |
