@@ -413,6 +413,19 @@ def driver_index(liberty: Path, cell: str) -> tuple:
 
 # Each method's C(S) at a pin
 
+def refuse_not_positive(estimate) -> loads.Estimate | str:
+    """A model's estimate, or the reason that it has none. A C_eff of zero or below is refused,
+    because two_term and two_term_moment fall through zero at fast ramps on long routes, and
+    such a value must never reach the driver's slew or a library."""
+    try:
+        found = estimate()
+    except (loads.LoadError, IrisError) as error:
+        return str(error)
+    if not found.c_eff > 0:
+        return (f"{found.method}: C_eff is {found.c_eff * 1e15:.6g} fF, not above zero")
+    return found
+
+
 @dataclass
 class PinModel:
     """One routed pin at one corner: its counted route, its sink's end load on each edge."""
@@ -434,12 +447,9 @@ class PinModel:
     def estimate(self, method: str, edge: str, slew_ps: float) -> loads.Estimate:
         key = (method, edge, round(slew_ps, 9))
         if key not in self.cache:
-            try:
-                self.cache[key] = loads.estimate(
-                    method, self.chain.n, self.chain.r, self.chain.c, self.t_w(slew_ps),
-                    self.end_loads[edge], self.corner.slew_low, self.corner.slew_high)
-            except (loads.LoadError, IrisError) as error:
-                self.cache[key] = str(error)
+            self.cache[key] = refuse_not_positive(lambda: loads.estimate(
+                method, self.chain.n, self.chain.r, self.chain.c, self.t_w(slew_ps),
+                self.end_loads[edge], self.corner.slew_low, self.corner.slew_high))
         return self.cache[key]
 
     def c_eff(self, method: str, edge: str, slew_ps: float) -> float | str:
@@ -752,6 +762,17 @@ def options_of(macro: Macro, fixed: list, models: dict, corner: str, listed: set
                 pin["at_admittance_slew_ps"] = slew
                 pin["c_eff_at_admittance_ff"] = {edge: model.c_eff(option["method"], edge, slew)
                                                  for edge in pincap.EDGES}
+
+    # the rule at the slew that each pin is judged at
+    for option in options.values():
+        for name, pin in option["pins"].items():
+            slew = pin["slew_ps"] if pin["slew_ps"] is not None else pin.get("at_admittance_slew_ps")
+            if slew is None:
+                continue
+            model = models[(macro.name, name)]
+            judged = regime.judge(model.chain.n, model.chain.r * model.chain.c, model.t_w(slew))
+            pin["rule"] = {"slew_ps": slew, "regime": judged.regime, "kappa": judged.kappa,
+                           "route": judged.route, "t_w_ps": model.t_w(slew) * 1e12}
     return options
 
 

@@ -312,17 +312,7 @@ def _check_ramp(t_w: float, low: float, high: float) -> None:
 def estimate(method: str, n: int, r: float, c: float, t_w: float, end_load,
              low: float = 0.1, high: float = 0.9, alpha: float | None = None) -> Estimate:
     """C_eff of one method under an ideal ramp of full-rail time t_w, with its end load read
-    at the slew that the method puts at the end of the ladder. A C_eff of zero or below is
-    refused, because two_term and two_term_moment fall through zero at fast ramps."""
-    found = _estimate(method, n, r, c, t_w, end_load, low, high, alpha)
-    if not found.c_eff > 0:
-        raise LoadError(f"{method}: C_eff is {found.c_eff * 1e15:.6g} fF at n = {n}, tau = "
-                        f"{r * c:g} s and t_w = {t_w * 1e12:.6g} ps, not above zero")
-    return found
-
-
-def _estimate(method: str, n: int, r: float, c: float, t_w: float, end_load,
-              low: float, high: float, alpha: float | None) -> Estimate:
+    at the slew that the method puts at the end of the ladder."""
     if method not in METHODS:
         raise LoadError(f"method {method!r} is not one of {', '.join(METHODS)}")
     _check_ramp(t_w, low, high)

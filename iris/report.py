@@ -21,6 +21,7 @@ def write(seq_libs: list, driver_libs: list | None, build: Path, out: Path) -> t
         grid_section(build, out.parent / "figures"),
         chains_section(commit),
         arcs_section(seq_libs, driver_libs, commit),
+        boundary_section(build),
     ]
     write_text(out, "".join(sections))
     return median, len(rows)
@@ -527,4 +528,82 @@ end node within 0.1 % or one transient step, whichever is larger.
 | Regime | End | n | tau (s) | Slew (ps) | C_eff (fF) | ngspice (fF) | Error (%) | End crossing (ps) | ngspice (ps) | Error (ps) | Allowed (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 {transient}
+"""
+
+
+def boundary_section(build: Path) -> str:
+    """Each macro, pin, corner and method: its design slew, C_eff, direct run and error."""
+    from iris import boundary
+    rows, heads, commits = [], [], set()
+    for corner in CORNERS:
+        data = boundary.read_results(build, corner)
+        commits.add(data["commit"])
+        for name, entry in data["macros"].items():
+            for method, option in entry["options"].items():
+                state = "written" if option["written"] else "left out: " + option["reasons"][0]
+                for pin_name, pin in option["pins"].items():
+                    rule = pin.get("rule")
+                    if pin.get("slew_ps") is not None:
+                        slew = f"{pin['slew_ps']:.2f}"
+                        values = pin["c_eff_ff"]
+                    elif pin.get("at_admittance_slew_ps") is not None:
+                        slew = f"none ({pin['at_admittance_slew_ps']:.2f})"
+                        values = pin["c_eff_at_admittance_ff"]
+                    else:
+                        rows.append(f"| {name} | {pin_name} | {corner} | {method} | | | none "
+                                    f"| | | | {state} |")
+                        continue
+                    cells = []
+                    for edge in pincap.EDGES:
+                        value, direct = values[edge], pin["direct_ff"][edge]
+                        shown = "none" if isinstance(value, str) else f"{value:.4f}"
+                        error = pin["error_pct"].get(edge)
+                        cells.append(f"{shown} | {direct:.4f} | "
+                                     + ("none" if error is None else f"{error:+.2f}"))
+                    excess = pin.get("low_ff", {})
+                    faster = min(excess, key=lambda edge: excess[edge]["slew_ps"]) if excess else None
+                    extra = (f"; faster edge ({faster}) {excess[faster]['excess_ff']:+.4f} fF over "
+                             f"its run at {excess[faster]['slew_ps']:.2f} ps" if faster else "")
+                    rows.append(f"| {name} | {pin_name} | {corner} | {method} | {rule['regime']} "
+                                f"| {rule['kappa']:.3g} | {slew} | {cells[0]} | {cells[1]} "
+                                f"| {state}{extra} |")
+                    if name == "resistive" and method == "two_node" and pin.get("slew_ps"):
+                        head = pin["c_f"] * 1e15
+                        heads.append(f"| {corner} | {pin_name} | {head:.4f} | "
+                                     f"{values['rise']:.4f} | {pin['direct_ff']['rise']:.4f} | "
+                                     f"{100 * (head / pin['direct_ff']['rise'] - 1):+.2f} | "
+                                     f"{pin['error_pct']['rise']:+.2f} |")
+    return BOUNDARY_TEMPLATE.format(commit=", ".join(sorted(commits)), rows="\n".join(rows),
+                                    heads="\n".join(heads))
+
+
+BOUNDARY_TEMPLATE = """
+## Macro boundary
+
+Each boundary pin of the three macros (`tests/cases/macros/`) was given its design slew for each
+claimed method: the slew of BUFx2_ASAP7_75t_R, as OpenSTA reads `lib/iris_drivers_CORNER.lib`
+with a 20 ps input transition, into the method's own C_eff at that slew, found by passes from
+the slew into the whole route until two agree within 0.5 %. The slower edge's slew is the pin's
+design slew, and both edges are written at it. The direct run is ngspice of the pin's route, as
+the chain detector counted it, and its sink cell in the state that sets the sink pin's Liberty
+value. The regime and kappa are the paper's rule at alpha = 10 and the chain's Elmore delay over
+the ramp, at the design slew. A method with no design slew is shown at the admittance option's
+design slew, in parentheses. An option is written where the study does not list its model and
+every pin passes within 3 % or 0.05 fF of its direct run, and no written value lies more than
+that below a direct run at the slew that OpenSTA computes into it on either edge. The faster
+edge's excess over its own run is given in the last column. The figures were made by
+`iris boundary` at commit {commit}.
+
+| Macro | Pin | Corner | Method | Regime | kappa | Design slew (ps) | Rise C_eff (fF) | Rise direct (fF) | Rise error (%) | Fall C_eff (fF) | Fall direct (fF) | Fall error (%) | Option |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+{rows}
+
+On `resistive` the line is 8 segments of 200 kohm and 2 fF, and behind the first resistor the
+rest of the line and the sink barely charge inside the window. The head capacitor alone and
+two_node both lie within the bound of the direct run, so the boundary check cannot tell them
+apart on this macro.
+
+| Corner | Pin | Head capacitor (fF) | two_node (fF) | Direct (fF) | Head capacitor error (%) | two_node error (%) |
+|---|---|---|---|---|---|---|
+{heads}
 """

@@ -204,10 +204,16 @@ def test_driver_refuses_a_load_of_zero_or_below():
         driver.slews([1.0, 0.0])
 
 
-def test_every_model_refuses_c_eff_of_zero_or_below():
-    # two_term at n = 8, 200 kohm and 2 fF at a 16.9 ps ramp is about -1.7 pF
-    with pytest.raises(loads.LoadError, match="not above zero"):
-        loads.estimate("two_term", 8, 200e3, 2e-15, 16.9e-12, loads.FixedLoad(1e-15, "end"))
+@pytest.mark.parametrize("method", ["two_term", "two_term_moment"])
+def test_every_model_refuses_c_eff_of_zero_or_below(method):
+    # at n = 8, 200 kohm and 2 fF and a 16.9 ps ramp both read about -1.7 pF
+    estimate = lambda: loads.estimate(method, 8, 200e3, 2e-15, 16.9e-12,
+                                      loads.FixedLoad(1e-15, "end"))
+    assert estimate().c_eff < 0
+    assert boundary.refuse_not_positive(estimate).endswith("not above zero")
+    assert boundary.refuse_not_positive(
+        lambda: loads.estimate("lumped", 8, 200e3, 2e-15, 16.9e-12,
+                               loads.FixedLoad(1e-15, "end"))).c_eff > 0
 
 
 # Judging an option
