@@ -76,6 +76,7 @@ check-adapter: install
 # boundary libraries just built, against their direct runs, OpenSTA and the committed ones
 check-boundary: install
 	$(IRIS) check boundary --lib-dir build/lib --drivers build/lib --committed lib
+	$(IRIS) check dcalc --lib build/lib/iris_boundary_*.lib --drivers build/lib --lib-dir build/lib
 
 unit: install
 	$(STAGE) unit $(PYTHON) -m pytest -q tests

@@ -297,6 +297,15 @@ def _check(args) -> int:
             print(f"  {Path(row['library']).name} {row['pin']} {row['edge']}: OpenSTA "
                   f"{row['sta_ff']} fF, written {row['written_ff']:.6f} fF, driver delay "
                   f"{row['delay_ps']:.6f} ps at {row['driver_slew_ps']:g} ps")
+
+        # the long macro's CLK just past and just under each corner's max_transition
+        limits, failed = dcalc.transition_limits(Path(args.lib_dir))
+        for row in limits:
+            reported = ", ".join(f"{pin} at {slew:g} ps" for pin, _, slew in row["violators"])
+            print(f"  {Path(row['library']).name} {row['pin']} at {row['slew_ps']:.4g} ps "
+                  f"({row['case']} its max_transition of {row['limit_ps']:g} ps): OpenSTA "
+                  f"reports {reported or 'no violation'}")
+        problems += failed
     elif args.what == "adapter":
         for cell in args.cells or pincap.load_sample(DEFAULT_SAMPLE).cells:
             kit.compare_devices(cell, Path(args.build) / "netlists" / f"{cell}.sp")
