@@ -349,3 +349,12 @@ def test_committed_library_missing_or_garbled_fails(tmp_path):
     with pytest.raises(IrisError, match="unreadable"):
         check.committed_problems(built, kept, ["tt"])
     assert check.committed_problems(tmp_path / "none", tmp_path / "none", ["tt"])
+
+
+def test_yosys_reads_a_boundary_library_and_refuses_a_garbled_one(tmp_path):
+    good = Path(__file__).parent / "cases" / "boundary" / "iris_boundary_long_admittance_tt.lib"
+    assert check.yosys_problems(good) == []
+    bad = tmp_path / "bad.lib"
+    bad.write_text("library (bad) {\n  cell (x) {\n")
+    assert check.yosys_problems(bad)
+    assert check.yosys_problems(tmp_path / "missing.lib")

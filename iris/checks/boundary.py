@@ -141,6 +141,23 @@ def library_problems(path: Path, macro: boundary.Macro, option: dict) -> list:
     return problems
 
 
+def yosys_problems(path: Path) -> list:
+    """Yosys reads the library with no warning."""
+    import subprocess
+    try:
+        done = subprocess.run(["yosys", "-p", f'read_liberty -lib "{Path(path).resolve()}"'],
+                              capture_output=True, text=True)
+    except OSError as error:
+        return [f"{path}: Yosys cannot run: {error}"]
+    text = done.stdout + done.stderr
+    said = [line for line in text.splitlines() if "warning" in line.lower()
+            or line.startswith("ERROR")]
+    if done.returncode != 0 or said:
+        return [f"{path}: Yosys read_liberty exits {done.returncode}"
+                + (f" and says {said[0].strip()}" if said else "")]
+    return []
+
+
 def sta_problems(path: Path, macro: boundary.Macro, option: dict, driver_lib: Path) -> list:
     """OpenSTA's slew at each boundary pin, driven by the macro's driver, against the pin's
     max_transition and against the slew whose direct run the stage made."""
@@ -233,6 +250,7 @@ def run(corners: list, lib_dir: Path, build: Path, pending: Path, drivers: Path,
                     found += library_problems(path, macro, option)
                     if not found:
                         found += sta_problems(path, macro, option, driver_lib)
+                        found += yosys_problems(path)
                     problems += found
                     if key in listed:
                         problems.append(f"boundary:{macro.name}/{method}/{corner} is listed, but "
