@@ -258,13 +258,13 @@ def end_node(macro: Macro, route: RoutePin, chain: chains.Chain) -> str:
 
 
 def macro_text(macro: Macro, routes: dict, netlists: dict, build: Path) -> str:
-    """The macro's subckt: its routes, included as written, and its sink cells."""
+    """The macro's subckt, its routes and sink cells pasted in, so that ngspice and signoff
+    read one file. The route lines are those of the route files that the detector read."""
     inputs, outputs = macro.ports()
-    lines = [f"* macro {macro.name}: routes and sink cells, written by {GENERATOR}"]
-    lines += [f'.include "{Path(path).resolve()}"' for path in sorted(set(netlists.values()))]
-    lines += ["", f".subckt {macro.cell} {' '.join(inputs + outputs)} VDD VSS"]
+    lines = [f"* macro {macro.name}: routes and sink cells, written by {GENERATOR}", "",
+             f".subckt {macro.cell} {' '.join(inputs + outputs)} VDD VSS"]
     for route in macro.routes:
-        lines.append(f'.include "{route_path(macro, route, build).resolve()}"')
+        lines += route_path(macro, route, build).read_text().rstrip("\n").split("\n")
     for sink in macro.sinks:
         ports = kit.read_cell(netlists[sink.cell], sink.cell).ports
         wired = []
@@ -279,6 +279,8 @@ def macro_text(macro: Macro, routes: dict, netlists: dict, build: Path) -> str:
                 wired.append(routes[route.pin].end)
         lines.append(f"x{sink.name} {' '.join(wired)} {sink.cell}")
     lines += [".ends", ""]
+    for cell in sorted(set(netlists)):
+        lines += [Path(netlists[cell]).read_text().rstrip("\n"), ""]
     return "\n".join(lines)
 
 
@@ -623,6 +625,89 @@ def head_charges(deck, result) -> list:
     return values
 
 
+# Leakage
+
+def leakage_deck(macro: Macro, netlist: Path, corner: pincap.Corner, sinks: list,
+                 setting: study.Setting = study.SETTINGS[0]) -> "Deck":
+    """One operating point for each vector of the macro's inputs."""
+    from itertools import product
+    from iris.run import Deck, Point
+    inputs, outputs = macro.ports()
+    vectors = []
+    for index, levels in enumerate(product((0, 1), repeat=len(inputs)), 1):
+        vectors.append({"index": index,
+                        "label": " ".join(f"{port}={level}" for port, level in zip(inputs, levels)),
+                        "levels": [(port, f"{level * corner.vdd:.6g}")
+                                   for port, level in zip(inputs, levels)]})
+
+    # both nets of every latch of every sink, to find an operating point that sits mid-rail
+    probes = []
+    for sink, path in zip(macro.sinks, sinks):
+        cell_netlist = kit.read_cell(path, sink.cell)
+        for latch in pincap.cell_spec(sink.cell).latches:
+            for side, net in (("h", latch.high), ("l", latch.low)):
+                probes.append({"name": f"s_{sink.name}_{latch.name}_{side}",
+                               "node": f"xmacro.x{sink.name}.{pincap._probe_node(cell_netlist, net)}",
+                               "latch": f"{sink.name} {latch.name}"})
+    text = study.TEMPLATES.get_template("leakage.sp").render(
+        cell=macro.cell, corner=corner.name, model_card=corner.model_card,
+        netlist=Path(netlist).resolve(), options=setting.options, temp=f"{corner.temp:.6g}",
+        vdd=f"{corner.vdd:.6g}", inputs=inputs, ports=inputs + outputs, vectors=vectors,
+        probes=probes)
+    points = [Point(vector["index"], vector["label"], 0.0,
+                    ["idd", *[probe["name"] for probe in probes]], analysis="op")
+              for vector in vectors]
+    files = [path for path in (corner.osdi, corner.model_card, netlist, *sinks) if path]
+    name = f"leakage/{corner.name}/{macro.name}" + (
+        "" if setting == study.SETTINGS[0] else f"/{setting.name}")
+    return Deck(name=name, text=text, inputs=files,
+                points=points, osdi=corner.osdi,
+                meta={"vdd": corner.vdd, "vectors": vectors, "probes": probes})
+
+
+def leakage_of(deck, result) -> dict:
+    """The mean leakage power in pW over the input vectors whose operating point holds every
+    latch at its rails. An operating point can settle a latch at its metastable point, where
+    both inverters conduct, so such a vector is left out and counted."""
+    powers, mid_rail = [], []
+    vdd = deck.meta["vdd"]
+    low, high = pincap.STORAGE_BAND[0] * vdd, pincap.STORAGE_BAND[1] * vdd
+    for vector in deck.meta["vectors"]:
+        measured = result["points"][vector["index"]]
+        stuck = [probe["latch"] for probe in deck.meta["probes"]
+                 if low < measured[probe["name"]] < high]
+        if stuck:
+            mid_rail.append(f"{vector['label']} ({stuck[0]})")
+            continue
+        current = measured["idd"]
+        power = -current * deck.meta["vdd"] * 1e12
+        if not (math.isfinite(power) and power > 0):
+            raise IrisError(f"{deck.name}: inputs {vector['label']} draw {power:g} pW from VDD, "
+                            f"not above zero")
+        powers.append(power)
+    if not powers:
+        raise IrisError(f"{deck.name}: every operating point holds a latch mid-rail")
+    return {"mean_pw": sum(powers) / len(powers), "least_pw": min(powers),
+            "largest_pw": max(powers), "vectors": len(powers), "mid_rail": mid_rail}
+
+
+def leakages(macros: list, corner: str, build: Path, workers: int) -> dict:
+    makers = []
+    for macro in macros:
+        corner_data = pincap.Corner.from_kit(corner, kit.flavour_of(macro.sinks[0].cell))
+        netlist = Path(build) / "macros" / f"{macro.name}.sp"
+        sinks = [Path(build) / "netlists" / f"{sink.cell}.sp" for sink in macro.sinks]
+        makers.append(functools.partial(leakage_deck, macro, netlist, corner_data, sinks))
+
+    # a singular matrix at an operating point gets the study's second setting
+    found = {}
+    for (deck, result), macro in zip(study.run_settings(makers, build, workers), macros):
+        if "failed" in result:
+            raise IrisError(f"leakage of macro {macro.name} at {corner}: {result['failed']}")
+        found[macro.name] = leakage_of(deck, result)
+    return found
+
+
 # Options
 
 def bound_ff(direct_ff: float) -> float:
@@ -696,6 +781,9 @@ def characterise(names: list, corners: list, build: Path, workers: int = 2,
                             wanted.add(slew_key(slew))
         say(f"direct runs at {corner}")
         direct = direct_runs(asked, models, build, workers, say)
+        say(f"leakage at {corner}")
+        for name, leakage in leakages(macros, corner, build, workers).items():
+            results[corner][name]["leakage"] = leakage
         for macro in macros:
             entry = results[corner][macro.name]
             for option in entry["options"].values():
@@ -891,7 +979,8 @@ def direct_pins(macro: Macro, seq_lib: Path) -> list:
     return pins
 
 
-def library_text(macro: Macro, option: dict, corner: str, seq_lib: Path, command: str) -> str:
+def library_text(macro: Macro, option: dict, corner: str, seq_lib: Path, command: str,
+                 leakage: dict) -> str:
     from iris import liberty
     header = kit.cell_header(macro.sinks[0].cell, corner)
     attributes, default_conditions = [], None
@@ -912,7 +1001,8 @@ def library_text(macro: Macro, option: dict, corner: str, seq_lib: Path, command
                        "max_transition": f"{pin['max_transition_ps']:.1f}"})
     inputs += direct_pins(macro, seq_lib)
     area = sum(kit.cell_area(sink.cell) for sink in macro.sinks)
-    cell = {"name": macro.cell, "area": f"{area:g}", "inputs": inputs, **logic_entry(macro)}
+    cell = {"name": macro.cell, "area": f"{area:g}", "inputs": inputs,
+            "leakage": f"{leakage['mean_pw']:.6g}", **logic_entry(macro)}
     banner = (f"Generated by `{command}`: macro {macro.name}, method {option['method']}, "
               f"from the project's own ngspice records and OpenSTA, with the header of the "
               f"kit's {Path(header['path']).name}. Do not edit.")
@@ -944,7 +1034,7 @@ def to_rows(results: dict) -> dict:
                 "driver": {"cell": macro.driver, "input_slew_ps": macro.driver_slew_ps,
                            "liberty": str(entry["driver"].liberty),
                            "sta_calls": entry["driver"].calls},
-                "options": entry["options"]}
+                "leakage": entry["leakage"], "options": entry["options"]}
     return plain
 
 
@@ -985,7 +1075,8 @@ def write_libraries(results: dict, folder: Path, seq_folder: Path, command: str)
                         path.unlink()
                     continue
                 text = library_text(entry["macro"], option, corner,
-                                    Path(seq_folder) / f"iris_seq_{corner}.lib", command)
+                                    Path(seq_folder) / f"iris_seq_{corner}.lib", command,
+                                    entry["leakage"])
                 Path(folder).mkdir(parents=True, exist_ok=True)
                 written.append(write_text(path, text))
     return written

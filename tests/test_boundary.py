@@ -302,6 +302,8 @@ def test_pending_rows_read_and_a_garbled_row_fails(tmp_path):
     path = tmp_path / "pending"
     path.write_text("boundary:long/lumped/tt   left out\nstudy:x/y/z   other\n")
     assert check.pending_rows(path) == {("long", "lumped", "tt"): "left out"}
+    path.write_text("boundary:long/lumped/tt   left out\nboundary:signoff/capacitance   tool: x\n")
+    assert check.pending_rows(path) == {("long", "lumped", "tt"): "left out"}
     path.write_text("boundary:long/lumped   left out\n")
     with pytest.raises(IrisError, match="not boundary:MACRO/METHOD/CORNER"):
         check.pending_rows(path)

@@ -25,6 +25,10 @@ def pending_rows(path: Path) -> dict:
         if not words or not words[0].startswith("boundary:"):
             continue
         match = KEY.match(words[0])
+
+        # a row of what signoff cannot serve stands beside the options, as its reason says
+        if not match and len(words) == 2 and words[1].startswith("tool:"):
+            continue
         if not match or len(words) < 2:
             raise IrisError(f"pending list {path} line {number}: {words[0]} is not "
                             f"boundary:MACRO/METHOD/CORNER followed by a reason")
@@ -105,8 +109,10 @@ def claim_problems(macro: boundary.Macro, corner: str, pin: str, chain, model, s
     return problems
 
 
-def library_problems(path: Path, macro: boundary.Macro, option: dict) -> list:
-    """The written library against the option's stored values."""
+def library_problems(path: Path, macro: boundary.Macro, option: dict,
+                     seq_lib: Path | None = None) -> list:
+    """The written library against the option's stored values, and each pin wired straight to
+    the sinks against the sum of their per-cell values."""
     from liberty.parser import parse_liberty
     if not path.is_file():
         return [f"{path} is missing, but the option is written"]
@@ -138,6 +144,22 @@ def library_problems(path: Path, macro: boundary.Macro, option: dict) -> list:
         if abs(limit - boundary.round_up(stored["slew_ps"])) > 1e-9:
             problems.append(f"{path}: {route.pin} max_transition {limit} is not the design slew "
                             f"{stored['slew_ps']:.4f} ps rounded up")
+    if seq_lib is None:
+        return problems
+    for expected in boundary.direct_pins(macro, seq_lib):
+        pin = pins.get(expected["name"])
+        if pin is None:
+            problems.append(f"{path}: no pin {expected['name']}")
+            continue
+        for key, edge in (("rise", "rise_capacitance"), ("fall", "fall_capacitance")):
+            try:
+                written = float(pin[edge])
+            except (TypeError, ValueError):
+                problems.append(f"{path}: {expected['name']} lacks {edge}")
+                continue
+            if abs(written - float(expected[key])) > WRITTEN_FF:
+                problems.append(f"{path}: {expected['name']} {edge} {written} is not the sum "
+                                f"{expected[key]} fF of its sinks in {seq_lib}")
     return problems
 
 
@@ -247,7 +269,8 @@ def run(corners: list, lib_dir: Path, build: Path, pending: Path, drivers: Path,
                 path = boundary.library_path(lib_dir, macro.name, method, corner)
                 if option.get("written") is True:
                     found = option_problems(macro.name, method, corner, option)
-                    found += library_problems(path, macro, option)
+                    found += library_problems(path, macro, option,
+                                              Path(drivers) / f"iris_seq_{corner}.lib")
                     if not found:
                         found += sta_problems(path, macro, option, driver_lib)
                         found += yosys_problems(path)

@@ -8,6 +8,7 @@ library ({{ library }}) {
 {% endif %}
   cell ({{ cell.name }}) {
     area : {{ cell.area }};
+    cell_leakage_power : {{ cell.leakage }};
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : "VDD";
