@@ -159,8 +159,11 @@ Cases of the second review
        class, so each method is written where it is claimed. The boundary check's hand
        calculation runs on every method of every pin, and the nC and sign faults sit on
        ``short``.
-     - Not built yet: ``boundary:macros``, ``faults:nC``, and the boundary part of
-       ``faults:two_term_sign``.
+     - ``short`` has its lumped, two_term, two_term_moment, regime and admittance options at
+       tt, ff and ss (``iris boundary`` at commit 621fdac). The faults ``lumped_nc`` and
+       ``two_term_sign_boundary`` of ``signoff/iris_boundary.toml`` fail the boundary check's
+       hand calculation on ``short`` D and ENA, and ``tests/test_boundary.py`` plants both in
+       a model of its own.
    * - R2
      - The boundary capacitance holds at one design slew, while a weaker driver sees about twice
        the effective capacitance.
@@ -168,7 +171,10 @@ Cases of the second review
      - Each pin's design slew is iterated with the named driver in OpenSTA until it agrees within
        0.5 %, written as ``max_transition``, and the slew check holds each value to a direct run
        at OpenSTA's slew.
-     - Not built yet: ``boundary:option_slew``.
+     - ``sta/slew.tcl`` and ``iris check boundary``, which holds every written value within 3 %
+       or 0.05 fF of a direct run at its design slew and no more than that below the run at
+       OpenSTA's slew on either edge; the max_transition test of ``iris check dcalc`` at 1.2 and
+       0.99 times each corner's limit on ``long`` CLK (58.3, 31.0 and 116.3 ps).
    * - R3
      - A change that moves every capacitance by 15 % leaves stale ff and ss libraries that CI
        never measures.
@@ -210,14 +216,21 @@ tables, and none of them comes from a run of this project.
      - medium
      - Each option finds its own design slew, starting from the slew into (n + 1)C + C_L and
        falling towards the answer, and writes the last slew rounded up to 0.1 ps.
-     - Not built yet: ``boundary:option_slew``.
+     - ``test_passes_fall_to_the_fixed_point`` and ``test_passes_stop_at_their_count`` of
+       ``tests/test_boundary.py``. On ``short`` D at tt admittance settles at 11.81 ps and
+       lumped at 11.92 ps, each written with its own ``max_transition`` (``iris boundary`` at commit 621fdac),
+       and the boundary check holds OpenSTA's slew into every written value within it.
    * - R6
      - One ``max_transition`` cannot guard two edges (56.2 ps rising against 38.4 ps falling on
        ``long`` CLK at tt).
      - medium
      - Each pin takes the slower edge's design slew for both edges, the slew check fails a value
        low against either edge, and the faster edge's excess is reported.
-     - Not built yet: ``boundary:option_slew`` and ``paths:clk_to_qn``.
+     - ``test_a_value_below_the_run_at_openstas_slew_is_refused`` and
+       ``test_the_faster_edge_excess_is_kept``. On ``long`` CLK at tt the admittance option is
+       written at 58.25 ps and stands 1.04 fF above the falling edge's run at OpenSTA's 46.66 ps
+       (``iris boundary`` at commit 621fdac). The timed path's part is not built yet:
+       ``paths:clk_to_qn``.
    * - R7
      - The CI slice covered tt only, so the gate had no claimed point at ff and ss.
      - high
@@ -236,7 +249,9 @@ tables, and none of them comes from a run of this project.
        characterised down to the smallest written load, and short ENA is cut to 5 um.
      - BUFx2_ASAP7_75t_R is characterised down to 0.36 fF at tt, ff and ss
        (``lib/iris_drivers_CORNER.lib``, judged by ``signoff run signoff/iris_drivers.toml``).
-       Not built yet: ``boundary:macros``.
+       The boundary section of ``doc/report.md`` gives the head capacitor beside two_node on
+       ``resistive`` at each corner (at tt 2.0000 and 2.0417 fF against 2.0413 fF direct,
+       ``iris boundary`` at commit 621fdac).
 
 Cases of the third review
 -------------------------
@@ -286,7 +301,10 @@ tables, and not runs of this project, except where the last column names one.
      - medium
      - 200 kohm segments (tau = 400 ps), and the boundary report fails when a macro's claim does
        not hold at a corner's design slew.
-     - Not built yet: ``boundary:macros``.
+     - The claim item of ``iris check boundary`` at every design slew, and
+       ``test_resistive_claim_fails_just_past_the_large_regime`` (31.9 and 32.1 ps). The design
+       slews of ``resistive`` are 13.53, 9.48 and 21.78 ps at tt, ff and ss, all large
+       (``iris boundary`` at commit 621fdac).
    * - R12
      - At tau = 3e-9 s with C = 0.1845 fF the 0.05 fF floor is 27 % of C_eff, so the head
        capacitor alone and a two_node with its resistor at R/10 both pass the gate.
@@ -596,7 +614,11 @@ figures of R15 and R16 are the reviewer's, not runs of this project.
      - high
      - Every model refuses C_eff of zero or below, and the fixed point is bracketed over the
        driver's slew index before the passes.
-     - Not built yet: ``boundary:option_slew``.
+     - ``test_no_fixed_point_where_c_eff_falls_below_zero`` and
+       ``test_every_model_refuses_c_eff_of_zero_or_below``. On ``long`` two_term_moment has no
+       fixed point at tt and ff and stands on the pending list with its error at the admittance
+       option's design slew (-8.49 % on CLK at tt), and at ss it settles at 116.01 ps on CLK and
+       is written (-0.21 %), ``iris boundary`` at commit 621fdac.
    * - R16
      - One capacitance cannot stand for a resistive route at the driver. The path through BUFx2
        and the ``long`` CLK route read 2.0 % to 6.8 % fast, but the driver stage 18 % to 24 %
@@ -623,3 +645,49 @@ figures of R15 and R16 are the reviewer's, not runs of this project.
        through a precomputed inverse, so each step is one solve.
      - The ladder benchmark (section "Load models against one ngspice ladder run" of the
        benchmark page).
+
+Findings of the boundary runs
+-----------------------------
+
+These cases were found by the runs that built the macro boundary, not by a review. Each changed
+the plan as its fix says, and the change has had no independent review yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R19
+     - The regime option of ``resistive`` was left out at every corner because the study lists
+       ``regime/long``, although all 36 of that model's misses at tt lie where the rule picks
+       two_term, and on ``resistive`` it picks two_node, which passes (+0.02 %).
+     - medium
+     - The regime option stands on the listing of the method that the rule picks for the
+       macro's claimed regime, so it stays out of ``long`` (two_term, listed) and is written on
+       ``resistive`` (two_node, not listed).
+     - ``resistive`` has its regime option at tt, ff and ss, and ``long`` has none
+       (``iris boundary`` at commit 621fdac).
+   * - R20
+     - An operating point of a macro can settle a latch at its metastable point, where both
+       inverters conduct. On ``long`` at ss one of 32 input vectors drew 3.88 uW against 4.6 to
+       8.0 nW for the others, which would have put the mean leakage at 127 nW.
+     - medium
+     - The leakage deck reads both storage nets of every latch of every sink, and a vector that
+       leaves one between 10 % and 90 % of VDD is left out and counted in the results.
+     - The leakage of ``long`` at ss is 6.18 nW over 31 vectors (``iris boundary`` at commit
+       621fdac), and ``signoff run signoff/iris_boundary.toml`` compares each macro's leakage
+       with its own runs.
+   * - R21
+     - With the project's solver options, ``signoff``'s logic bench of ``iris_resistive`` at ss
+       stops with a time step too small at node d_1 (111.85 ns) with either integration method
+       and with pivot or gmin changes, and its leakage and charge benches of ``iris_long`` at ff
+       find a singular matrix at their operating points. Reltol 1e-4 passes the first and fails
+       the second.
+     - ``signoff/iris_boundary.toml`` adds ``trtol=1`` and ``pivrel=0.01`` to the project's
+       options, which passes every one of those decks when run by hand. The project's own
+       boundary decks keep the project's options, with the pivot setting as their retry.
+     - ``signoff run signoff/iris_boundary.toml``.

@@ -360,3 +360,21 @@ def test_yosys_reads_a_boundary_library_and_refuses_a_garbled_one(tmp_path):
     bad.write_text("library (bad) {\n  cell (x) {\n")
     assert check.yosys_problems(bad)
     assert check.yosys_problems(tmp_path / "missing.lib")
+
+
+class RampModel:
+    """A ramp over 80 % of the swing, as the kit's slew thresholds give."""
+
+    def t_w(self, slew_ps):
+        return slew_ps / 0.8 * 1e-12
+
+
+@pytest.mark.parametrize("slew,holds", [(31.9, True), (32.1, False)])
+def test_resistive_claim_fails_just_past_the_large_regime(slew, holds):
+    # tau = 400 ps is large while 10 t_w stays under it, so up to a 32 ps slew
+    macro = boundary.load_macro("resistive")
+    chain = type("Chain", (), {"n": 8, "r": 200e3, "c": 2e-15})()
+    found = check.claim_problems(macro, "ss", "D", chain, RampModel(), [slew])
+    assert (found == []) is holds
+    if not holds:
+        assert "the rule finds same" in found[0] and "claims large" in found[0]

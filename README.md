@@ -6,8 +6,9 @@ CLK to QN tables of DFFHQNx2_ASAP7_75t_R. It writes the driver library of BUFx2_
 whose delay and slew tables the macros' design slew and timed path use. It also
 holds the uniform RC ladder that stands in front of each pin, with its exact admittance and the
 reduced load models of the RC long-chain paper, checked against ngspice. Later steps compare
-those models against full transistor-level runs of ladder and cell, and write the
-macro-boundary Liberty.
+those models against full transistor-level runs of ladder and cell, and it writes the
+macro-boundary Liberty of three macros, one library for each load model that holds on the
+macro's routes, which integrators load in place of the routes.
 
 ## Before you start
 
@@ -42,8 +43,9 @@ make run
 
 It installs what it needs, measures the default sample on two workers, and writes
 `lib/iris_seq_tt.lib`, `lib/iris_seq_ff.lib`, `lib/iris_seq_ss.lib`, the driver libraries
-`lib/iris_drivers_tt.lib`, `lib/iris_drivers_ff.lib` and `lib/iris_drivers_ss.lib`, and
-`doc/report.md`. The sample is every input of the six cells below at every corner, every slew
+`lib/iris_drivers_tt.lib`, `lib/iris_drivers_ff.lib` and `lib/iris_drivers_ss.lib`, the
+macro-boundary libraries `lib/iris_boundary_MACRO_METHOD_CORNER.lib` (see "The macro
+boundary"), and `doc/report.md`. The sample is every input of the six cells below at every corner, every slew
 and every state. The driver's input A and the arc tables (see "Delay and slew tables") run after
 it.
 
@@ -110,8 +112,10 @@ starts again from the decks that were cached.
 | `build/pincap/CORNER/CELL.json` | the records of a cell at a corner, with the plan of slews and copies that made them |
 | `build/arcs/CORNER/CELL.json` | the delay and slew tables of a cell's arcs at a corner, with every side state's values |
 | `build/lib/` | the libraries that `make sample` rebuilds from the CI sample for the checks |
+| `build/macros/` | each macro's netlist (`MACRO.sp`) and its route netlists (`routes/`) |
+| `build/boundary/CORNER.json` | the options of every macro at a corner: design slews, C_eff, direct runs and errors |
 | `build/signoff/` | the reports of `signoff run` |
-| `lib/` | the committed libraries, one per-cell and one driver library a corner, written by `make run` |
+| `lib/` | the committed libraries, one per-cell and one driver library a corner, and each written option of each macro, written by `make run` |
 | `doc/report.md` | the pin capacitance report, written by `make run` |
 
 ## Running iris yourself
@@ -131,6 +135,8 @@ Paths that you give it (`--out`, `--lib`, `--build`) are taken from your current
 | `iris check kit --lib LIB ...` | compares libraries with the kit's NLDM pin capacitances |
 | `iris check pins --corner C --lib LIB` | compares a library with its records and measures one pin again |
 | `iris check ladder [--workers N]` | compares the ladder formulas with ngspice `.ac` sweeps and transients |
+| `iris boundary [--corner C ...] [--macros NAME ...] [--libs DIR] [--out DIR]` | finds each option's design slews, runs the direct runs and writes the boundary libraries that pass |
+| `iris check boundary [--corner C] --lib-dir DIR --drivers DIR [--committed DIR]` | holds the boundary libraries to the stage's direct runs, hand calculations, OpenSTA and the pending list |
 | `iris check dcalc --lib LIB ... [--drivers DIR]` | compares the load that OpenSTA puts on each boundary pin's driver with the pin's written capacitance |
 | `iris study (--slice \| --pins CELL/PIN ...) [--corner C ...] [--n ...] [--tau ...] [--slews ...] [--edges ...]` | runs direct runs and every load model at the given points |
 | `iris study --grid [--cells CELL ...] [--pins CELL/PIN ...] [--corner C ...] [--n ...] [--slews ...] [--edges ...]` | runs the design grid, or the part of it on the axes given |
@@ -202,17 +208,18 @@ run stopped by SIGTERM exits 143.
 | Target | What it does |
 |---|---|
 | `make install` | makes `.venv` and installs the package with its test packages |
-| `make run` | measures the `run` sample and writes the three libraries and `doc/report.md` |
+| `make run` | measures the `run` sample and writes the per-cell, driver and boundary libraries and `doc/report.md` |
 | `make full` | the full build on every core: the `run` sample, the libraries, the ladder check, the slices, the design grid, the figures under `doc/figures/` and `doc/report.md` |
 | `make release` | refuses while `signoff/pending` holds a row, runs `make full`, and tags the version |
 | `make lib` | writes the three per-cell and the three driver libraries again from the records in `build/` |
 | `make report` | runs the ladder check and writes `doc/report.md` again from the committed libraries, the records and the ladder check |
 | `make unit` | runs the unit tests |
-| `make sample` | measures the `ci` and `drivers` samples and every arc table into `build/`, and writes the six libraries under `build/lib/` |
-| `make checks` | runs the ladder, adapter, kit, pin (each corner) and synthesis checks |
+| `make sample` | measures the `ci` and `drivers` samples and every arc table into `build/`, and writes the six libraries and the boundary libraries under `build/lib/` |
+| `make checks` | runs the ladder, study, adapter, boundary, kit, pin (each corner) and synthesis checks |
+| `make check-boundary` | runs the boundary check on `build/lib/` against `lib/`, the dcalc check and the max_transition test |
 | `make check-pins` | runs the pin check at each corner without its second ngspice run |
 | `make check-adapter` | runs the adapter check on every cell of the `run` sample |
-| `make signoff` | runs `signoff run signoff/iris_cells.toml` and `signoff run signoff/iris_drivers.toml` |
+| `make signoff` | runs `signoff run` on `signoff/iris_cells.toml`, `signoff/iris_drivers.toml` and `signoff/iris_boundary.toml` |
 | `make test` | runs `unit`, `sample`, `study`, `checks` and `signoff` in that order |
 | `make pending` | prints `signoff/pending` |
 | `make benchmark` | runs `benchmarks/pincap.py` |
@@ -605,6 +612,93 @@ while the specification names ASYNC_DFFHx1_ASAP7_75t_R, which the kit lacks, and
 paper's rule on long routes, where it claims lumped and two_term and they miss: both stand on the
 pending list.
 
+## The macro boundary
+
+A macro is described in `tests/cases/macros/MACRO.toml`: its Liberty cell name, the regime and
+route class that it claims, the driver that its design slews are found with, its sink cells and
+how their pins are wired, and one route for each boundary pin. `iris boundary` writes each route
+as a netlist of n resistors and n + 1 capacitors to ground (`build/macros/routes/MACRO_PIN.sp`,
+from the flow's per-micron R and C of M2 and M3, or from the R and C that the route names), reads
+it back through the chain detector, and writes the macro's own netlist `build/macros/MACRO.sp`
+with the routes and the sink cells pasted into one subckt. A route that the detector refuses
+stops the build, naming the macro, the route, the node and the element.
+
+| Macro | Cell | Pin | Route | Sink | Claim at alpha = 10 |
+|---|---|---|---|---|---|
+| `short` | `iris_short` | D | M2, 6 um in 24 segments | DFFHQNx2_ASAP7_75t_R D | small, short route |
+| `short` | `iris_short` | ENA | M2, 5 um in 16 segments | ICGx3_ASAP7_75t_L ENA | small, short route |
+| `long` | `iris_long` | CLK | M2, 100 um in 128 segments | DFFHQNx2_ASAP7_75t_R CLK | small, long route |
+| `long` | `iris_long` | SETN | M3, 120 um in 128 segments | DFFASRHQNx1_ASAP7_75t_R SETN | small, long route |
+| `resistive` | `iris_resistive` | D | 8 segments of 200 kohm and 2 fF | DLLx1_ASAP7_75t_R D | large, long route |
+
+The other inputs of the sinks are pins of the macro too, wired straight to them (`short` has CLK
+to both sinks and SE, `long` has D to both flops, CLK2 and RESETN, `resistive` has CLK), and so
+are the sinks' outputs (QN and GCLK, QN and QN2, Q).
+
+Each method that the macro's regime claims is an option, and each option finds its own design
+slew for every pin. OpenSTA (`sta/slew.tcl`) reads the driver library of the corner and gives
+the slew of BUFx2_ASAP7_75t_R, driven at 20 ps, into a capacitance. The passes start from the
+slew into (n + 1)C plus the sink's largest record, and each pass replaces the slew with the
+driver's slew into the method's C_eff at the last one, until two passes agree within 0.5 %, at
+most ten. Before the passes, the driver's slew into C_eff less the slew is taken at every slew
+of the driver's index (5 to 320 ps). Where it never falls through zero, the method has no fixed
+point and the option is left out. A C_eff of zero or below is refused, so two_term and
+two_term_moment have no value at fast ramps on the long routes. The slower edge's slew is the
+pin's design slew, both `rise_capacitance` and `fall_capacitance` are the method's C_eff at it,
+and it is written as `max_transition`, rounded up to 0.1 ps.
+
+The stage then runs ngspice on each pin's route, as the detector counted it, with its sink cell
+in the state that sets the sink pin's Liberty value, at the design slew of every option and at
+the slew that OpenSTA computes into each written value on each edge. An option is written as
+`lib/iris_boundary_MACRO_METHOD_CORNER.lib` only when the study does not list its model
+(method, route class and corner), and every pin lies within 3 % or 0.05 fF of its direct run
+and no more than that below the run at OpenSTA's slew on either edge. The regime option stands
+on the listing of the method that the rule picks for the macro (two_term on `short` and `long`,
+two_node on `resistive`), because the study's regime misses on long routes all lie where it picks
+two_term. An option left out prints its pending row, with each pin's measured error, and stands
+on `signoff/pending` as `boundary:MACRO/METHOD/CORNER`.
+
+Every option of a macro has the same cell, the same pins and logic (the sinks' ff, latch and
+statetable groups, their variables suffixed with the sink's name) and the same
+`cell_leakage_power`. The leakage is the mean over every vector of the macro's inputs of the
+power that an operating point of the macro netlist draws from VDD. An operating point can settle
+a latch at its metastable point, so a vector whose storage nets sit between 10 % and 90 % of VDD
+is left out (one of 32 vectors of `long` at ss). Pins wired straight to the sinks carry the sum
+of the sinks' values from the per-cell library of the same folder.
+
+`iris boundary --corner tt ff ss --out lib` wrote these options (at commit 621fdac; `make run`
+writes them, and `make sample` writes them from the CI sample into `build/lib/`):
+
+| Macro | tt | ff | ss |
+|---|---|---|---|
+| `short` | admittance, lumped, two_term, two_term_moment, regime | the same | the same |
+| `long` | admittance | admittance | admittance, two_term_moment |
+| `resistive` | admittance, two_node, regime | the same | the same |
+
+On `long` lumped, two_term and regime read 20 % to 54 % high at their own design slews and the
+study lists their models. two_term_moment has no fixed point at tt and ff, and at ss it settles
+at 116.0 ps on CLK and passes (-0.21 %). `doc/report.md` gives every pin, corner and method with
+its regime, kappa, design slew, C_eff, direct run and error, and on `resistive` the head
+capacitor beside two_node, which the check cannot tell apart.
+
+### The boundary check
+
+`iris check boundary --lib-dir DIR --drivers DIR [--committed DIR]` reads the stage's results in
+`build/boundary/CORNER.json` and fails on any of these:
+
+| Item | Bound |
+|---|---|
+| counts | n, R and C of every option equal to the detector's reading of the route |
+| hand calculation | lumped equal to (n + 1)C + C_L and two_term to that less n(n + 1)RC^2/(2 t_w), within 1e-6, on every pin at every design slew, written or not |
+| claim | the rule's regime and route class at every design slew equal to the macro's claim |
+| written values | every written pin within 3 % or 0.05 fF of its direct run, and no more than that below the run at OpenSTA's slew on either edge |
+| library | each written option's file holds the stage's values and `max_transition`, its straight pins hold the per-cell sums, OpenSTA reads it with no warning and its slew at each pin stays within `max_transition` and equals the slew of the stage's run, and Yosys reads it |
+| options | a left-out option has no file and stands on the pending list, a written one does not |
+| committed | with `--committed`, the same files, each capacitance within 0.5 % and each `max_transition` within 0.1 ps of the built ones |
+
+`make check-boundary` runs it on `build/lib/` against the committed `lib/`, and then runs the
+dcalc check and the max_transition test on `build/lib/`.
+
 ## The chain detector
 
 `iris chains` reads a flat SPICE netlist, or the `*D_NET` sections of a SPEF file (`.spef` or
@@ -818,8 +912,8 @@ in `tests/cases/boundary`, whose limits are 58.3 ps at tt, 31.0 ps at ff and 116
 
 ## Planted faults
 
-`signoff run` plants each fault of `signoff/iris_cells.toml` in a copy of the project and its
-build, and requires the named check or command to fail there.
+`signoff run` plants each fault of `signoff/iris_cells.toml` and `signoff/iris_boundary.toml`
+in a copy of the project and its build, and requires the named check or command to fail there.
 
 | Fault | Planted by | Must fail |
 |---|---|---|
@@ -828,6 +922,8 @@ build, and requires the named check or command to fail there.
 | `icg_length` | `tests/faults/icg_length.py` doubles L of each device that ENA gates in `build/netlists/ICGx3_ASAP7_75t_L.sp` and characterises the cell again at tt | `signoff` rebuilt on `lib/iris_seq_tt.lib`, where ENA reads 0.5297 fF against 0.4370 fF (`signoff run` in `.ci/run` at commit f9030d3) |
 | `icg_length_adapter` | the same script with `--edit-only` | the adapter check, naming device NM0 |
 | `two_term_sign` | `tests/faults/two_term_sign.patch` flips the sign of the second-derivative term of two_term | `test_two_term_matches_hand_calculation` of `tests/test_loads.py`, by name |
+| `lumped_nc` (`signoff/iris_boundary.toml`) | `tests/faults/lumped_nc.patch` makes lumped count nC in place of (n + 1)C | the boundary check's hand calculation on `short` D |
+| `two_term_sign_boundary` (`signoff/iris_boundary.toml`) | `tests/faults/two_term_sign.patch` | the boundary check's hand calculation on `short` ENA |
 | `detector` | `tests/faults/detector_tapped.patch` lets the detector pass over a gate or subcircuit pin on an interior node | `test_ladder_tapped_by_a_gate_at_mid_length_is_refused_by_name` of `tests/test_chains.py`, by name |
 
 ## Layout
