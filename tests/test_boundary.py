@@ -378,3 +378,54 @@ def test_resistive_claim_fails_just_past_the_large_regime(slew, holds):
     assert (found == []) is holds
     if not holds:
         assert "the rule finds same" in found[0] and "claims large" in found[0]
+
+
+@pytest.mark.parametrize("direct,fails", [(2.0 * 1.0049, False), (2.0 * 1.0051, True),
+                                          (2.0 / 1.0049, False), (2.0 / 1.0051, True)])
+def test_second_run_within_half_a_percent(monkeypatch, direct, fails):
+    # a head charge of 2 fF over 0.7 V at each edge, with no static current
+    from types import SimpleNamespace
+    import iris.run
+    decks = {edge: SimpleNamespace(meta={"t_w": 1e-11, "vdd": 0.7, "sign": sign})
+             for edge, sign in (("rise", -1.0), ("fall", 1.0))}
+    monkeypatch.setattr(check, "second_run_deck", lambda build, option, edge: decks[edge])
+    monkeypatch.setattr(iris.run, "run_decks", lambda found, *args, **kwargs: [
+        {"points": {1: {"qhead": deck.meta["sign"] * 1.4e-15, "i0": 0.0}}} for deck in found])
+    data = {"macros": {"resistive": {"options": {"admittance": {"pins": {"D": {
+        "slew_ps": 13.5, "direct_ff": {"rise": direct, "fall": 2.0}}}}}}}}
+    lines, problems = check.second_run_problems(Path("unused"), data)
+    assert len(lines) == 2
+    assert bool(problems) is fails
+    if fails:
+        assert problems[0].startswith("resistive/D rise at tt")
+
+
+def bilinear(table, slew_ps: float, load_ff: float) -> float:
+    """A table of the driver read by hand between its four neighbours."""
+    first = [float(value) for value in str(table["index_1"][0]).strip('"').split(",")]
+    second = [float(value) for value in str(table["index_2"][0]).strip('"').split(",")]
+    rows = [[float(value) for value in str(row).strip('"').split(",")] for row in table["values"]]
+    i = max(k for k in range(len(first) - 1) if first[k] <= slew_ps)
+    j = max(k for k in range(len(second) - 1) if second[k] <= load_ff)
+    u = (slew_ps - first[i]) / (first[i + 1] - first[i])
+    v = (load_ff - second[j]) / (second[j + 1] - second[j])
+    return ((1 - u) * (1 - v) * rows[i][j] + u * (1 - v) * rows[i + 1][j]
+            + (1 - u) * v * rows[i][j + 1] + u * v * rows[i + 1][j + 1])
+
+
+def test_driver_slew_by_hand():
+    # BUFx2 at 20 ps into 12.25 fF, the long CLK option's load at tt
+    from liberty.parser import parse_liberty
+    path = Path(__file__).parents[1] / "lib" / "iris_drivers_tt.lib"
+    cell = next(cell for cell in parse_liberty(path.read_text()).get_groups("cell")
+                if str(cell.args[0]) == "BUFx2_ASAP7_75t_R")
+    timing = cell.get_groups("pin")[-1].get_groups("timing")[0]
+    expected = [bilinear(timing.get_groups(f"{edge}_transition")[0], 20.0, 12.25)
+                for edge in ("rise", "fall")]
+    driver = boundary.Driver("BUFx2_ASAP7_75t_R", path, 20.0,
+                             boundary.driver_index(path, "BUFx2_ASAP7_75t_R"))
+    found = driver.slews([12.25])[0]
+    print(f"driver slew at 12.25 fF: OpenSTA {found}, by hand {expected}")
+    assert found[0] == pytest.approx(expected[0], abs=1e-3)
+    assert found[1] == pytest.approx(expected[1], abs=1e-3)
+    assert abs(found[0] - found[1]) > 5

@@ -278,8 +278,16 @@ def run(corners: list, lib_dir: Path, build: Path, pending: Path, drivers: Path,
                     if key in listed:
                         problems.append(f"boundary:{macro.name}/{method}/{corner} is listed, but "
                                         f"the option is written (the row is stale)")
+                    excess = []
+                    for name, pin in option["pins"].items():
+                        low = pin.get("low_ff", {})
+                        if low:
+                            edge = min(low, key=lambda edge: low[edge]["slew_ps"])
+                            excess.append(f"{name} {edge} {low[edge]['excess_ff']:+.4f} fF at "
+                                          f"{low[edge]['slew_ps']:.2f} ps")
                     lines.append(f"{macro.name}/{method}/{corner}: written, "
-                                 f"{'FAIL' if found else 'pass'}")
+                                 f"{'FAIL' if found else 'pass'}; faster edge's excess: "
+                                 f"{', '.join(excess)}")
                 elif option.get("written") is False:
                     if path.exists():
                         problems.append(f"{path} exists, but the option is left out")
@@ -290,6 +298,10 @@ def run(corners: list, lib_dir: Path, build: Path, pending: Path, drivers: Path,
                 else:
                     problems.append(f"{macro.name}/{method}/{corner}: the results do not say "
                                     f"whether the option is written")
+    if SECOND_CORNER in corners:
+        found_lines, found = second_run_problems(build, boundary.read_results(build, SECOND_CORNER))
+        lines += found_lines
+        problems += found
     for key in listed:
         if key[2] in corners and key not in seen:
             problems.append(f"boundary:{'/'.join(key)} is listed, but no such option was judged")
@@ -350,3 +362,69 @@ def committed_problems(built: Path, committed: Path, corners: list) -> list:
                     problems.append(f"{name} {pin}: committed max_transition {written[pin][2]} "
                                     f"ps, built {values[2]} ps")
     return problems
+
+
+# A second simulation of one direct run
+
+SECOND_MACRO, SECOND_PIN, SECOND_CORNER = "resistive", "D", "tt"
+SECOND_SHARE = 0.005
+
+
+def second_run_deck(build: Path, option: dict, edge: str):
+    """The resistive macro's own netlist, as signoff reads it, driven on D by an ideal ramp at
+    the admittance option's design slew, with every other input held low. Behind the first
+    200 kohm the latch barely moves inside the window, so its state does not matter here."""
+    from iris import kit, study
+    from iris.run import OPTIONS, Deck, Point
+    macro = boundary.load_macro(SECOND_MACRO)
+    corner = pincap.Corner.from_kit(SECOND_CORNER, kit.flavour_of(macro.sinks[0].cell))
+    netlist = Path(build) / "macros" / f"{macro.name}.sp"
+    if not netlist.is_file():
+        raise IrisError(f"{netlist} is missing; run iris boundary first")
+    inputs, outputs = macro.ports()
+    slew = option["pins"][SECOND_PIN]["slew_ps"]
+    t_w = slew / (corner.slew_high - corner.slew_low) * 1e-12
+    t0 = pincap.START_PS * 1e-12
+    rise = edge == "rise"
+    text = study.TEMPLATES.get_template("boundary_second.sp").render(
+        cell=macro.cell, pin=SECOND_PIN, corner=corner.name, model_card=corner.model_card,
+        netlist=netlist.resolve(), options=OPTIONS, temp=f"{corner.temp:.6g}",
+        vdd=f"{corner.vdd:.6g}", start=f"{0 if rise else corner.vdd:.6g}",
+        end=f"{corner.vdd if rise else 0:.6g}", t0=f"{t0:.6g}", t1=f"{t0 + t_w:.6g}",
+        step=f"{t_w / study.HEAD_STEPS:.6g}",
+        held=[(port, 0) for port in inputs if port != SECOND_PIN], ports=inputs + outputs)
+    point = Point(1, f"{slew:.2f} ps {edge}", t0 + t_w, ["qhead", "i0"])
+    files = [path for path in (corner.osdi, corner.model_card, netlist) if path]
+    return Deck(name=f"boundary_second/{corner.name}/{macro.name}/{edge}", text=text,
+                inputs=files, points=[point], osdi=corner.osdi,
+                meta={"t_w": t_w, "vdd": corner.vdd, "sign": -1.0 if rise else 1.0})
+
+
+def second_run_problems(build: Path, data: dict) -> tuple[list, list]:
+    """The stage's direct run of resistive D against the second deck, both edges, within
+    0.5 %."""
+    from iris.run import run_decks
+    option = data["macros"][SECOND_MACRO]["options"]["admittance"]
+    pin = option["pins"][SECOND_PIN]
+    if pin.get("slew_ps") is None:
+        return [], [f"{SECOND_MACRO}/{SECOND_PIN} at {SECOND_CORNER}: the admittance option has "
+                    f"no design slew for the second run"]
+    decks = [second_run_deck(build, option, edge) for edge in pincap.EDGES]
+    lines, problems = [], []
+    for deck, edge, result in zip(decks, pincap.EDGES, run_decks(decks, build, 1,
+                                                                 keep_going=True)):
+        if "failed" in result:
+            problems.append(f"second run of {SECOND_MACRO}/{SECOND_PIN} {edge}: {result['failed']}")
+            continue
+        head = result["points"][1]
+        meta = deck.meta
+        value = meta["sign"] * (head["qhead"] - head["i0"] * meta["t_w"]) / meta["vdd"] * 1e15
+        direct = pin["direct_ff"][edge]
+        lines.append(f"second run {SECOND_MACRO}/{SECOND_PIN} {edge} at {SECOND_CORNER}, "
+                     f"{pin['slew_ps']:.2f} ps: {value:.6f} fF, the stage's direct run "
+                     f"{direct:.6f} fF")
+        if not abs(value / direct - 1) <= SECOND_SHARE:
+            problems.append(f"{SECOND_MACRO}/{SECOND_PIN} {edge} at {SECOND_CORNER}: the stage's "
+                            f"direct run {direct:.6f} fF and the second run {value:.6f} fF are "
+                            f"more than 0.5 % apart")
+    return lines, problems
