@@ -8,7 +8,7 @@ The median error of the per-cell libraries against the kit's shipped NLDM pin ca
 1.09 % over 102 pin edges, every cell, pin, edge and corner taken together. The limit
 is 25 % for plain netlists, and it gates `rise_capacitance` and `fall_capacitance` only.
 These figures were made by `make report` (which runs `iris report --lib lib/iris_seq_tt.lib lib/iris_seq_ff.lib lib/iris_seq_ss.lib`) at commit
-c1c2ac9.
+3004fbb, with uncommitted changes in 1 file.
 
 | Corner | Median error (%) | Pin edges |
 |---|---|---|
@@ -1019,7 +1019,7 @@ for n = 4, 6, 24, 100 and 128 and segment time constants of 1e-17, 1e-15, 1e-13,
 and 3e-9 s, with an end load of 0.56 fF (3000 compared values). The limits are 0.1 % in
 magnitude and 0.1 degree in phase. Where the exact magnitude lies below the normal double range
 (deep inside long ladders at high frequency), ngspice must lie there too. These figures were
-made by `make report` (which runs `iris check ladder` first) at commit c1c2ac9.
+made by `make report` (which runs `iris check ladder` first) at commit 3004fbb, with uncommitted changes in 1 file.
 
 | n | Compared | Values | Below the double range | Worst magnitude error (%) | At | Worst phase error (degrees) | At |
 |---|---|---|---|---|---|---|---|
@@ -1062,7 +1062,7 @@ ICGx3_ASAP7_75t_L ENA, SDFLx1_ASAP7_75t_SL SE and DFFASRHQNx1_ASAP7_75t_R SETN),
 reduced slices at ff and ss hold the same pins at n = 6 and 100, tau = 1e-15 and 3e-9 s and
 slews of 15 and 60 ps. The gate judged 840 points at tt, ff, ss. No value of them chose a
 constant of any model, threshold or alpha. These figures were made by `make report` (which
-runs `iris study --slice` first) at commit c1c2ac9.
+runs `iris study --slice` first) at commit 3004fbb, with uncommitted changes in 1 file.
 
 Where the paper's rule at alpha = 10 claims a method, its C_eff must lie within 3 % or
 0.05 fF of the direct run, whichever is larger. A model is one method on one route class
@@ -1240,7 +1240,7 @@ slowest record of 80 ps.
 The chain detector read every net of the final extracted parasitics of the flow's ASAP7 design
 gcd (431 nets of `tests/fixtures/gcd_6_final.spef`). Extracted nets have unequal segments, branches and coupling,
 so most are refused, each by the node and element that broke the chain. These counts were made by
-`make report` (which runs the detector through `iris report`) at commit c1c2ac9.
+`make report` (which runs the detector through `iris report`) at commit 3004fbb, with uncommitted changes in 1 file.
 
 | Result | Nets |
 |---|---|
@@ -1260,7 +1260,7 @@ bilinear interpolation, and no point lies outside the project's grid. The kit's 
 from its own driver waveform and extracted views, so these figures are a reference and are
 gated only by the median bound of 25 % that `signoff` holds for plain netlists. They were made
 by `make report` (which runs `iris report --lib lib/iris_seq_tt.lib lib/iris_seq_ff.lib lib/iris_seq_ss.lib` and reads lib/iris_drivers_tt.lib lib/iris_drivers_ff.lib lib/iris_drivers_ss.lib) at commit
-c1c2ac9.
+3004fbb, with uncommitted changes in 1 file.
 
 | Corner | Arc | Table | Points | Median error (%) | Worst error (%) | At |
 |---|---|---|---|---|---|---|
@@ -1288,3 +1288,102 @@ c1c2ac9.
 | ss | DFFHQNx2_ASAP7_75t_R CLK to QN | cell_fall | 49 | 7.72 | +9.99 | 320 ps, 1.44 fF |
 | ss | DFFHQNx2_ASAP7_75t_R CLK to QN | rise_transition | 49 | 4.08 | +5.90 | 20 ps, 1.44 fF |
 | ss | DFFHQNx2_ASAP7_75t_R CLK to QN | fall_transition | 49 | 6.10 | +6.78 | 20 ps, 92.16 fF |
+
+## Macro boundary
+
+Each boundary pin of the three macros (`tests/cases/macros/`) was given its design slew for each
+claimed method: the slew of BUFx2_ASAP7_75t_R, as OpenSTA reads `lib/iris_drivers_CORNER.lib`
+with a 20 ps input transition, into the method's own C_eff at that slew, found by passes from
+the slew into the whole route until two agree within 0.5 %. The slower edge's slew is the pin's
+design slew, and both edges are written at it. The direct run is ngspice of the pin's route, as
+the chain detector counted it, and its sink cell in the state that sets the sink pin's Liberty
+value. The regime and kappa are the paper's rule at alpha = 10 and the chain's Elmore delay over
+the ramp, at the design slew. A method with no design slew is shown at the admittance option's
+design slew, in parentheses. An option is written where the study does not list its model and
+every pin passes within 3 % or 0.05 fF of its direct run, and no written value lies more than
+that below a direct run at the slew that OpenSTA computes into it on either edge. The faster
+edge's excess over its own run is given in the last column. The figures were made by
+`iris boundary` at commit 3004fbb, with uncommitted changes in 1 file.
+
+| Macro | Pin | Corner | Method | Regime | kappa | Design slew (ps) | Rise C_eff (fF) | Rise direct (fF) | Rise error (%) | Fall C_eff (fF) | Fall direct (fF) | Fall error (%) | Option |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| short | D | tt | admittance | small | 0.0108 | 11.81 | 1.6371 | 1.6368 | +0.02 | 1.6224 | 1.6215 | +0.06 | written; faster edge (fall) +0.0061 fF over its run at 10.66 ps |
+| short | ENA | tt | admittance | small | 0.00862 | 10.52 | 1.3343 | 1.3344 | -0.01 | 1.2825 | 1.2825 | +0.00 | written; faster edge (fall) +0.0047 fF over its run at 9.49 ps |
+| short | D | tt | lumped | small | 0.0107 | 11.92 | 1.6638 | 1.6373 | +1.62 | 1.6481 | 1.6219 | +1.62 | written; faster edge (fall) +0.0314 fF over its run at 10.74 ps |
+| short | ENA | tt | lumped | small | 0.00855 | 10.60 | 1.3531 | 1.3350 | +1.35 | 1.2963 | 1.2828 | +1.05 | written; faster edge (fall) +0.0183 fF over its run at 9.54 ps |
+| short | D | tt | two_term | small | 0.0107 | 11.92 | 1.6633 | 1.6373 | +1.59 | 1.6476 | 1.6219 | +1.59 | written; faster edge (fall) +0.0309 fF over its run at 10.74 ps |
+| short | ENA | tt | two_term | small | 0.00855 | 10.60 | 1.3526 | 1.3350 | +1.32 | 1.2958 | 1.2828 | +1.01 | written; faster edge (fall) +0.0178 fF over its run at 9.54 ps |
+| short | D | tt | two_term_moment | small | 0.0108 | 11.82 | 1.6394 | 1.6368 | +0.16 | 1.6244 | 1.6215 | +0.18 | written; faster edge (fall) +0.0081 fF over its run at 10.66 ps |
+| short | ENA | tt | two_term_moment | small | 0.0086 | 10.54 | 1.3384 | 1.3346 | +0.29 | 1.2834 | 1.2825 | +0.06 | written; faster edge (fall) +0.0056 fF over its run at 9.50 ps |
+| short | D | tt | regime | small | 0.0107 | 11.92 | 1.6633 | 1.6373 | +1.59 | 1.6476 | 1.6219 | +1.59 | written; faster edge (fall) +0.0309 fF over its run at 10.74 ps |
+| short | ENA | tt | regime | small | 0.00855 | 10.60 | 1.3526 | 1.3350 | +1.32 | 1.2958 | 1.2828 | +1.01 | written; faster edge (fall) +0.0178 fF over its run at 9.54 ps |
+| long | CLK | tt | admittance | small | 0.59 | 58.25 | 12.2498 | 12.2510 | -0.01 | 12.2498 | 12.2510 | -0.01 | written; faster edge (fall) +1.0374 fF over its run at 46.66 ps |
+| long | SETN | tt | admittance | small | 0.535 | 60.71 | 12.8036 | 12.8044 | -0.01 | 12.8048 | 12.8057 | -0.01 | written; faster edge (fall) +1.0677 fF over its run at 48.58 ps |
+| long | CLK | tt | lumped | small | 0.388 | 88.53 | 19.0642 | 14.1082 | +35.13 | 19.0604 | 14.1083 | +35.10 | left out: the study lists study:lumped/long/tt; faster edge (fall) +5.9543 fF over its run at 70.21 ps |
+| long | SETN | tt | lumped | small | 0.355 | 91.34 | 19.6959 | 14.6506 | +34.44 | 19.6910 | 14.6483 | +34.43 | left out: the study lists study:lumped/long/tt; faster edge (fall) +6.0651 fF over its run at 72.39 ps |
+| long | CLK | tt | two_term | small | 0.39 | 88.28 | 19.0080 | 14.0965 | +34.84 | 19.0042 | 14.0966 | +34.81 | left out: the study lists study:two_term/long/tt; faster edge (fall) +5.9105 fF over its run at 70.01 ps |
+| long | SETN | tt | two_term | small | 0.356 | 91.11 | 19.6444 | 14.6400 | +34.18 | 19.6395 | 14.6377 | +34.17 | left out: the study lists study:two_term/long/tt; faster edge (fall) +6.0256 fF over its run at 72.21 ps |
+| long | CLK | tt | two_term_moment | small | 0.59 | none (58.25) | 11.2103 | 12.2510 | -8.49 | 11.2123 | 12.2510 | -8.48 | left out: CLK rise: no fixed point over the driver's slew index (the driver's slew into C_eff less the slew runs from -2.18 ps at 40 ps to -238 ps at 320 ps, and there is no C_eff at 5, 10, 20 ps) |
+| long | SETN | tt | two_term_moment | small | 0.535 | none (60.71) | 11.8700 | 12.8044 | -7.30 | 11.8703 | 12.8057 | -7.30 | left out: CLK rise: no fixed point over the driver's slew index (the driver's slew into C_eff less the slew runs from -2.18 ps at 40 ps to -238 ps at 320 ps, and there is no C_eff at 5, 10, 20 ps) |
+| long | CLK | tt | regime | small | 0.39 | 88.28 | 19.0080 | 14.0965 | +34.84 | 19.0042 | 14.0966 | +34.81 | left out: the study lists study:two_term/long/tt; faster edge (fall) +5.9105 fF over its run at 70.01 ps |
+| long | SETN | tt | regime | small | 0.356 | 91.11 | 19.6444 | 14.6400 | +34.18 | 19.6395 | 14.6377 | +34.17 | left out: the study lists study:two_term/long/tt; faster edge (fall) +6.0256 fF over its run at 72.21 ps |
+| resistive | D | tt | admittance | large | 852 | 13.53 | 2.0417 | 2.0412 | +0.02 | 2.0417 | 2.0412 | +0.02 | written; faster edge (fall) +0.0050 fF over its run at 12.07 ps |
+| resistive | D | tt | two_node | large | 852 | 13.53 | 2.0417 | 2.0412 | +0.02 | 2.0417 | 2.0412 | +0.02 | written; faster edge (fall) +0.0049 fF over its run at 12.07 ps |
+| resistive | D | tt | regime | large | 852 | 13.53 | 2.0417 | 2.0412 | +0.02 | 2.0417 | 2.0412 | +0.02 | written; faster edge (fall) +0.0049 fF over its run at 12.07 ps |
+| short | D | ff | admittance | small | 0.0151 | 8.47 | 1.6777 | 1.6779 | -0.01 | 1.6653 | 1.6645 | +0.05 | written; faster edge (fall) +0.0067 fF over its run at 7.76 ps |
+| short | ENA | ff | admittance | small | 0.012 | 7.58 | 1.3655 | 1.3649 | +0.04 | 1.3086 | 1.3074 | +0.09 | written; faster edge (fall) +0.0062 fF over its run at 6.88 ps |
+| short | D | ff | lumped | small | 0.0149 | 8.59 | 1.7179 | 1.6788 | +2.32 | 1.7045 | 1.6654 | +2.35 | written; faster edge (fall) +0.0450 fF over its run at 7.85 ps |
+| short | ENA | ff | lumped | small | 0.0118 | 7.65 | 1.3913 | 1.3657 | +1.88 | 1.3285 | 1.3079 | +1.57 | written; faster edge (fall) +0.0257 fF over its run at 6.93 ps |
+| short | D | ff | two_term | small | 0.0149 | 8.58 | 1.7172 | 1.6788 | +2.28 | 1.7038 | 1.6653 | +2.31 | written; faster edge (fall) +0.0443 fF over its run at 7.85 ps |
+| short | ENA | ff | two_term | small | 0.0119 | 7.65 | 1.3907 | 1.3657 | +1.83 | 1.3278 | 1.3079 | +1.52 | written; faster edge (fall) +0.0250 fF over its run at 6.92 ps |
+| short | D | ff | two_term_moment | small | 0.0151 | 8.48 | 1.6807 | 1.6779 | +0.17 | 1.6682 | 1.6645 | +0.22 | written; faster edge (fall) +0.0095 fF over its run at 7.76 ps |
+| short | ENA | ff | two_term_moment | small | 0.0119 | 7.59 | 1.3694 | 1.3651 | +0.32 | 1.3094 | 1.3075 | +0.14 | written; faster edge (fall) +0.0069 fF over its run at 6.88 ps |
+| short | D | ff | regime | small | 0.0149 | 8.58 | 1.7172 | 1.6788 | +2.28 | 1.7038 | 1.6653 | +2.31 | written; faster edge (fall) +0.0443 fF over its run at 7.85 ps |
+| short | ENA | ff | regime | small | 0.0119 | 7.65 | 1.3907 | 1.3657 | +1.83 | 1.3278 | 1.3079 | +1.52 | written; faster edge (fall) +0.0250 fF over its run at 6.92 ps |
+| long | CLK | ff | admittance | small | 1.11 | 30.94 | 9.3408 | 9.3416 | -0.01 | 9.3409 | 9.3417 | -0.01 | written; faster edge (fall) +0.6562 fF over its run at 26.51 ps |
+| long | SETN | ff | admittance | small | 1 | 32.38 | 9.8263 | 9.8270 | -0.01 | 9.8267 | 9.8274 | -0.01 | written; faster edge (fall) +0.6915 fF over its run at 27.71 ps |
+| long | CLK | ff | lumped | small | 0.572 | 60.14 | 19.1050 | 12.4052 | +54.01 | 19.0993 | 12.4053 | +53.96 | left out: the study lists study:lumped/long/ff; faster edge (fall) +7.4822 fF over its run at 50.82 ps |
+| long | SETN | ff | lumped | small | 0.522 | 62.16 | 19.7752 | 12.9289 | +52.95 | 19.7756 | 12.9302 | +52.94 | left out: the study lists study:lumped/long/ff; faster edge (fall) +7.6544 fF over its run at 52.52 ps |
+| long | CLK | ff | two_term | small | 0.574 | 59.90 | 19.0221 | 12.3860 | +53.58 | 19.0164 | 12.3861 | +53.53 | left out: the study lists study:two_term/long/ff; faster edge (fall) +7.4185 fF over its run at 50.62 ps |
+| long | SETN | ff | two_term | small | 0.524 | 61.93 | 19.6994 | 12.9116 | +52.57 | 19.6998 | 12.9128 | +52.56 | left out: the study lists study:two_term/long/ff; faster edge (fall) +7.5961 fF over its run at 52.33 ps |
+| long | CLK | ff | two_term_moment | small | 1.11 | none (30.94) | 4.2423 | 9.3416 | -54.59 | 4.2613 | 9.3417 | -54.38 | left out: CLK rise: no fixed point over the driver's slew index (the driver's slew into C_eff less the slew runs from -14.3 ps at 40 ps to -264 ps at 320 ps, and there is no C_eff at 5, 10, 20 ps) |
+| long | SETN | ff | two_term_moment | small | 1 | none (32.38) | 4.9617 | 9.8270 | -49.51 | 4.9588 | 9.8274 | -49.54 | left out: CLK rise: no fixed point over the driver's slew index (the driver's slew into C_eff less the slew runs from -14.3 ps at 40 ps to -264 ps at 320 ps, and there is no C_eff at 5, 10, 20 ps) |
+| long | CLK | ff | regime | small | 0.574 | 59.90 | 19.0221 | 12.3860 | +53.58 | 19.0164 | 12.3861 | +53.53 | left out: the study lists study:two_term/long/ff; faster edge (fall) +7.4185 fF over its run at 50.62 ps |
+| long | SETN | ff | regime | small | 0.524 | 61.93 | 19.6994 | 12.9116 | +52.57 | 19.6998 | 12.9128 | +52.56 | left out: the study lists study:two_term/long/ff; faster edge (fall) +7.5961 fF over its run at 52.33 ps |
+| resistive | D | ff | admittance | large | 1.22e+03 | 9.48 | 2.0293 | 2.0288 | +0.02 | 2.0293 | 2.0288 | +0.02 | written; faster edge (fall) +0.0031 fF over its run at 8.64 ps |
+| resistive | D | ff | two_node | large | 1.22e+03 | 9.48 | 2.0293 | 2.0288 | +0.02 | 2.0293 | 2.0288 | +0.02 | written; faster edge (fall) +0.0031 fF over its run at 8.64 ps |
+| resistive | D | ff | regime | large | 1.22e+03 | 9.48 | 2.0293 | 2.0288 | +0.02 | 2.0293 | 2.0288 | +0.02 | written; faster edge (fall) +0.0031 fF over its run at 8.64 ps |
+| short | D | ss | admittance | small | 0.00687 | 18.62 | 1.6129 | 1.6135 | -0.04 | 1.5970 | 1.5971 | -0.00 | written; faster edge (fall) +0.0046 fF over its run at 16.60 ps |
+| short | ENA | ss | admittance | small | 0.00547 | 16.58 | 1.3207 | 1.3204 | +0.02 | 1.2700 | 1.2694 | +0.05 | written; faster edge (fall) +0.0052 fF over its run at 14.90 ps |
+| short | D | ss | lumped | small | 0.00683 | 18.73 | 1.6287 | 1.6137 | +0.93 | 1.6124 | 1.5973 | +0.94 | written; faster edge (fall) +0.0197 fF over its run at 16.68 ps |
+| short | ENA | ss | lumped | small | 0.00544 | 16.66 | 1.3321 | 1.3208 | +0.86 | 1.2786 | 1.2696 | +0.71 | written; faster edge (fall) +0.0137 fF over its run at 14.95 ps |
+| short | D | ss | two_term | small | 0.00684 | 18.72 | 1.6284 | 1.6137 | +0.91 | 1.6120 | 1.5973 | +0.92 | written; faster edge (fall) +0.0194 fF over its run at 16.68 ps |
+| short | ENA | ss | two_term | small | 0.00544 | 16.66 | 1.3318 | 1.3208 | +0.84 | 1.2783 | 1.2696 | +0.69 | written; faster edge (fall) +0.0134 fF over its run at 14.94 ps |
+| short | D | ss | two_term_moment | small | 0.00687 | 18.62 | 1.6141 | 1.6135 | +0.04 | 1.5982 | 1.5971 | +0.07 | written; faster edge (fall) +0.0057 fF over its run at 16.61 ps |
+| short | ENA | ss | two_term_moment | small | 0.00546 | 16.60 | 1.3232 | 1.3205 | +0.21 | 1.2708 | 1.2694 | +0.11 | written; faster edge (fall) +0.0059 fF over its run at 14.90 ps |
+| short | D | ss | regime | small | 0.00684 | 18.72 | 1.6284 | 1.6137 | +0.91 | 1.6120 | 1.5973 | +0.92 | written; faster edge (fall) +0.0194 fF over its run at 16.68 ps |
+| short | ENA | ss | regime | small | 0.00544 | 16.66 | 1.3318 | 1.3208 | +0.84 | 1.2783 | 1.2696 | +0.69 | written; faster edge (fall) +0.0134 fF over its run at 14.94 ps |
+| long | CLK | ss | admittance | small | 0.296 | 116.25 | 15.1438 | 15.1447 | -0.01 | 15.1453 | 15.1460 | -0.00 | written; faster edge (fall) +1.1450 fF over its run at 86.42 ps |
+| long | SETN | ss | admittance | small | 0.27 | 120.39 | 15.7094 | 15.7089 | +0.00 | 15.7108 | 15.7100 | +0.00 | written; faster edge (fall) +1.1701 fF over its run at 89.37 ps |
+| long | CLK | ss | lumped | small | 0.238 | 144.68 | 19.0382 | 15.8634 | +20.01 | 19.0408 | 15.8659 | +20.01 | left out: the study lists study:lumped/long/ss; faster edge (fall) +4.2035 fF over its run at 106.79 ps |
+| long | SETN | ss | lumped | small | 0.218 | 149.14 | 19.6474 | 16.4292 | +19.59 | 19.6449 | 16.4316 | +19.56 | left out: the study lists study:lumped/long/ss; faster edge (fall) +4.2712 fF over its run at 109.95 ps |
+| long | CLK | ss | two_term | small | 0.238 | 144.43 | 19.0039 | 15.8581 | +19.84 | 19.0064 | 15.8606 | +19.83 | left out: the study lists study:two_term/long/ss; faster edge (fall) +4.1754 fF over its run at 106.61 ps |
+| long | SETN | ss | two_term | small | 0.218 | 148.91 | 19.6159 | 16.4243 | +19.43 | 19.6134 | 16.4267 | +19.40 | left out: the study lists study:two_term/long/ss; faster edge (fall) +4.2454 fF over its run at 109.79 ps |
+| long | CLK | ss | two_term_moment | small | 0.296 | 116.01 | 15.1088 | 15.1374 | -0.19 | 15.1075 | 15.1388 | -0.21 | written; faster edge (fall) +1.1168 fF over its run at 86.22 ps |
+| long | SETN | ss | two_term_moment | small | 0.269 | 120.55 | 15.7295 | 15.7135 | +0.10 | 15.7289 | 15.7147 | +0.09 | written; faster edge (fall) +1.1837 fF over its run at 89.47 ps |
+| long | CLK | ss | regime | small | 0.238 | 144.43 | 19.0039 | 15.8581 | +19.84 | 19.0064 | 15.8606 | +19.83 | left out: the study lists study:two_term/long/ss; faster edge (fall) +4.1754 fF over its run at 106.61 ps |
+| long | SETN | ss | regime | small | 0.218 | 148.91 | 19.6159 | 16.4243 | +19.43 | 19.6134 | 16.4267 | +19.40 | left out: the study lists study:two_term/long/ss; faster edge (fall) +4.2454 fF over its run at 109.79 ps |
+| resistive | D | ss | admittance | large | 529 | 21.78 | 2.0666 | 2.0661 | +0.02 | 2.0666 | 2.0661 | +0.02 | written; faster edge (fall) +0.0088 fF over its run at 19.00 ps |
+| resistive | D | ss | two_node | large | 529 | 21.78 | 2.0666 | 2.0661 | +0.02 | 2.0666 | 2.0661 | +0.02 | written; faster edge (fall) +0.0088 fF over its run at 19.00 ps |
+| resistive | D | ss | regime | large | 529 | 21.78 | 2.0666 | 2.0661 | +0.02 | 2.0666 | 2.0661 | +0.02 | written; faster edge (fall) +0.0088 fF over its run at 19.00 ps |
+
+On `resistive` the line is 8 segments of 200 kohm and 2 fF, and behind the first resistor the
+rest of the line and the sink barely charge inside the window. The head capacitor alone and
+two_node both lie within the bound of the direct run, so the boundary check cannot tell them
+apart on this macro.
+
+| Corner | Pin | Head capacitor (fF) | two_node (fF) | Direct (fF) | Head capacitor error (%) | two_node error (%) |
+|---|---|---|---|---|---|---|
+| tt | D | 2.0000 | 2.0417 | 2.0412 | -2.02 | +0.02 |
+| ff | D | 2.0000 | 2.0293 | 2.0288 | -1.42 | +0.02 |
+| ss | D | 2.0000 | 2.0666 | 2.0661 | -3.20 | +0.02 |
