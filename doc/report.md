@@ -8,7 +8,7 @@ The median error of the per-cell libraries against the kit's shipped NLDM pin ca
 1.09 % over 102 pin edges, every cell, pin, edge and corner taken together. The limit
 is 25 % for plain netlists, and it gates `rise_capacitance` and `fall_capacitance` only.
 These figures were made by `make report` (which runs `iris report --lib lib/iris_seq_tt.lib lib/iris_seq_ff.lib lib/iris_seq_ss.lib`) at commit
-3004fbb, with uncommitted changes in 1 file.
+c01ba1d.
 
 | Corner | Median error (%) | Pin edges |
 |---|---|---|
@@ -1019,7 +1019,7 @@ for n = 4, 6, 24, 100 and 128 and segment time constants of 1e-17, 1e-15, 1e-13,
 and 3e-9 s, with an end load of 0.56 fF (3000 compared values). The limits are 0.1 % in
 magnitude and 0.1 degree in phase. Where the exact magnitude lies below the normal double range
 (deep inside long ladders at high frequency), ngspice must lie there too. These figures were
-made by `make report` (which runs `iris check ladder` first) at commit 3004fbb, with uncommitted changes in 1 file.
+made by `make report` (which runs `iris check ladder` first) at commit c01ba1d.
 
 | n | Compared | Values | Below the double range | Worst magnitude error (%) | At | Worst phase error (degrees) | At |
 |---|---|---|---|---|---|---|---|
@@ -1062,7 +1062,7 @@ ICGx3_ASAP7_75t_L ENA, SDFLx1_ASAP7_75t_SL SE and DFFASRHQNx1_ASAP7_75t_R SETN),
 reduced slices at ff and ss hold the same pins at n = 6 and 100, tau = 1e-15 and 3e-9 s and
 slews of 15 and 60 ps. The gate judged 840 points at tt, ff, ss. No value of them chose a
 constant of any model, threshold or alpha. These figures were made by `make report` (which
-runs `iris study --slice` first) at commit 3004fbb, with uncommitted changes in 1 file.
+runs `iris study --slice` first) at commit c01ba1d.
 
 Where the paper's rule at alpha = 10 claims a method, its C_eff must lie within 3 % or
 0.05 fF of the direct run, whichever is larger. A model is one method on one route class
@@ -1240,7 +1240,7 @@ slowest record of 80 ps.
 The chain detector read every net of the final extracted parasitics of the flow's ASAP7 design
 gcd (431 nets of `tests/fixtures/gcd_6_final.spef`). Extracted nets have unequal segments, branches and coupling,
 so most are refused, each by the node and element that broke the chain. These counts were made by
-`make report` (which runs the detector through `iris report`) at commit 3004fbb, with uncommitted changes in 1 file.
+`make report` (which runs the detector through `iris report`) at commit c01ba1d.
 
 | Result | Nets |
 |---|---|
@@ -1260,7 +1260,7 @@ bilinear interpolation, and no point lies outside the project's grid. The kit's 
 from its own driver waveform and extracted views, so these figures are a reference and are
 gated only by the median bound of 25 % that `signoff` holds for plain netlists. They were made
 by `make report` (which runs `iris report --lib lib/iris_seq_tt.lib lib/iris_seq_ff.lib lib/iris_seq_ss.lib` and reads lib/iris_drivers_tt.lib lib/iris_drivers_ff.lib lib/iris_drivers_ss.lib) at commit
-3004fbb, with uncommitted changes in 1 file.
+c01ba1d.
 
 | Corner | Arc | Table | Points | Median error (%) | Worst error (%) | At |
 |---|---|---|---|---|---|---|
