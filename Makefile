@@ -91,7 +91,8 @@ sample: install
 	    $(IRIS) liberty --corner $$corner --out build/lib/iris_seq_$$corner.lib || exit 1; \
 	    $(IRIS) liberty --corner $$corner --kind drivers \
 	        --out build/lib/iris_drivers_$$corner.lib || exit 1; done'
-	$(STAGE) boundary $(IRIS) boundary --workers $(WORKERS) --libs build/lib --out build/lib
+	$(STAGE) boundary $(IRIS) boundary --workers $(WORKERS) --arc-grid ci --libs build/lib \
+	    --out build/lib
 
 # held-out slice of the study at tt and the reduced slices at ff and ss, with their histograms
 study: install

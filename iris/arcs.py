@@ -300,8 +300,10 @@ def deck_name(corner: str, arc: Arc, edge: str, state: SideState, slew_ps: float
 def build_deck(spec: pincap.CellSpec, netlist_path: Path, arc: Arc, corner: pincap.Corner,
                thresholds: Thresholds, edge: str, state: SideState, slew_ps: float, loads: list,
                lead_ps: float = LEAD_PS, require_devices: bool = True,
-               name: str | None = None) -> Deck:
-    """One related edge at one slew into every load, each load a point."""
+               name: str | None = None, route=None) -> Deck:
+    """One related edge at one slew into every load, each load a point. With a route (n, r and
+    c of a uniform ladder), the ramp drives the route's head and the related pin sits at its
+    end, so the delay runs from the head."""
     netlist = kit.read_cell(netlist_path, spec.name, require_devices=require_devices)
     if not loads or not all(_positive(load) for load in loads) or not _positive(slew_ps):
         raise IrisError(f"{arc.name}: a deck needs a positive slew and loads, not {slew_ps} "
@@ -333,7 +335,7 @@ def build_deck(spec: pincap.CellSpec, netlist_path: Path, arc: Arc, corner: pinc
         elif upper == "VDD":
             ports.append("vdd")
         elif port == arc.related:
-            ports.append("rel")
+            ports.append("rel" if route is None else f"rel_{route.n}")
         elif port == arc.pin:
             ports.append("out")
         elif port in moved:
@@ -362,7 +364,13 @@ def build_deck(spec: pincap.CellSpec, netlist_path: Path, arc: Arc, corner: pinc
         points.append({"index": index, "load": f"{load:.6g}f", "load_ff": load,
                        "step": _number(step_ps(ramp, load) * 1e-12), "stop": _number(stop)})
     level = lambda share: _number(share * vdd)
-    text = pincap.TEMPLATES.get_template("arc.sp").render(
+    route_lines = []
+    if route is not None:
+        node = lambda k: "rel" if k == 0 else f"rel_{k}"
+        route_lines = [f"* route of {route.n} segments to {arc.related}"]
+        route_lines += [f"rr{k} {node(k)} {node(k + 1)} {route.r:.12g}" for k in range(route.n)]
+        route_lines += [f"cr{k} {node(k)} 0 {route.c:.12g}" for k in range(route.n + 1)]
+    text = pincap.TEMPLATES.get_template("arc.sp").render(route_lines=route_lines,
         cell=spec.name, related=arc.related, pin=arc.pin, edge=edge, label=state.label,
         corner=corner.name, slew=f"{slew_ps:g}", model_card=corner.model_card,
         netlist=Path(netlist_path).resolve(), options=pincap.solver_options(spec),
@@ -457,9 +465,11 @@ def characterise(arcs: list, corners: list, build: Path, workers: int = 2,
             "cached": sum(1 for result in results if result["cached"]), "written": written}
 
 
-def tables_of(arc: Arc, corner: str, rows: dict) -> dict:
-    """The four tables of an arc, each point from its slowest side state."""
-    slews, loads = grid(arc, corner)
+def tables_of(arc: Arc, corner: str, rows: dict, slews=None, loads=None) -> dict:
+    """The four tables of an arc, each point from its slowest side state, on the arc's grid
+    or on the slews and loads given."""
+    if slews is None or loads is None:
+        slews, loads = grid(arc, corner)
     entry = {"timing_type": arc.timing_type, "timing_sense": arc.timing_sense,
              "slews_ps": slews, "loads_ff": loads, "tables": {}, "states": {}, "every": []}
     for edge, (delay_name, slew_name) in TABLES.items():

@@ -26,7 +26,7 @@ AGREEMENT = 0.005
 SLEW_STEP_PS = 0.1
 SLEW_DIGITS = 4
 
-MACRO_KEYS = {"cell", "claim", "driver", "sink", "route"}
+MACRO_KEYS = {"cell", "claim", "driver", "sink", "route", "arc"}
 SINK_KEYS = {"name", "cell", "pins"}
 ROUTE_KEYS = {"pin", "to", "layer", "length_um", "segments", "r_ohm", "c_ff", "netlist"}
 
@@ -62,6 +62,7 @@ class Macro:
     sinks: tuple
     routes: tuple
     path: Path
+    arcs: tuple = ()
 
     def sink(self, name: str) -> Sink:
         return next(sink for sink in self.sinks if sink.name == name)
@@ -190,7 +191,24 @@ def load_macro(name: str, folder: Path = MACROS) -> Macro:
     for route in routes:
         if any(route.pin == port for sink in sinks for port in sink.pins.values()):
             raise IrisError(f"{where}: routed pin {route.pin} is also wired straight to a sink")
-    return macro
+
+    # arcs from a routed pin through its sink's own arc to an output
+    found_arcs = []
+    for number, entry in enumerate(data.get("arc", []), 1):
+        at = f"{where} arc {number}"
+        if not isinstance(entry, dict):
+            raise IrisError(f"{at}: not a table")
+        _unknown(entry, {"from", "to"}, at)
+        start, end = _need(entry, "from", str, at), _need(entry, "to", str, at)
+        route = next((route for route in routes if route.pin == start), None)
+        if route is None or end not in outputs:
+            raise IrisError(f"{at}: from {start} to {end} is not from a routed pin to an output")
+        sink = macro.sink(route.sink)
+        if sink.pins.get(next((pin for pin, port in sink.pins.items() if port == end), ""),
+                         None) != end:
+            raise IrisError(f"{at}: {end} is not an output of {sink.name}, the sink of {start}")
+        found_arcs.append((start, end))
+    return Macro(**{**macro.__dict__, "arcs": tuple(found_arcs)})
 
 
 def load_macros(names=MACRO_NAMES, folder: Path = MACROS) -> list:
@@ -708,6 +726,78 @@ def leakages(macros: list, corner: str, build: Path, workers: int) -> dict:
     return found
 
 
+# Macro arcs
+
+def sink_arc(macro: Macro, start: str, end: str):
+    """The sink cell's own arc behind a macro arc, and the route in front of it."""
+    from iris import arcs
+    route = next(route for route in macro.routes if route.pin == start)
+    sink = macro.sink(route.sink)
+    cell_pin = next(pin for pin, port in sink.pins.items() if port == end)
+    return arcs.find_arc(f"{sink.cell}/{route.sink_pin}/{cell_pin}"), route
+
+
+def arc_grid(arc, corner: str, limit_ps: float, index_ps: tuple, reduced: bool) -> tuple:
+    """The driver's slews up to the first at or past the pin's largest max_transition, and the
+    kit's loads of the sink's arc; the CI grid keeps the first, middle and last of each."""
+    from iris import arcs
+    _, loads = arcs.grid(arc, corner)
+    past = [slew for slew in index_ps if slew >= limit_ps]
+    if not past:
+        raise IrisError(f"{arc.name} at {corner}: max_transition {limit_ps} ps lies past the "
+                        f"driver's slowest slew {index_ps[-1]} ps")
+    slews = [slew for slew in index_ps if slew < limit_ps] + past[:1]
+    if reduced:
+        pick = lambda values: [values[0], values[len(values) // 2], values[-1]]
+        slews, loads = pick(slews), pick(loads)
+    return slews, loads
+
+
+def macro_arc_decks(macro: Macro, start: str, end: str, chain: chains.Chain, corner: str,
+                    build: Path, slews: list, loads: list) -> tuple:
+    from iris import arcs
+    arc, route = sink_arc(macro, start, end)
+    spec = pincap.cell_spec(arc.cell)
+    netlist = kit.write_netlist(arc.cell, Path(build) / "netlists")
+    corner_data = pincap.Corner.from_kit(corner, kit.flavour_of(arc.cell))
+    thresholds = arcs.read_thresholds(kit.cell_header(arc.cell, corner))
+    ladder = grids.Route(f"{macro.name} {start}", chain.n, chain.r, chain.c)
+    decks = []
+    for edge in arcs.EDGES:
+        for state in arcs.side_states(spec, arc, edge):
+            for slew in slews:
+                name = (f"arc/{corner}/{macro.cell}/{start}/{end}/{edge}/"
+                        f"{state.label.replace(' ', ',')}/{slew:g}")
+                decks.append(arcs.build_deck(spec, netlist, arc, corner_data, thresholds, edge,
+                                             state, slew, loads, name=name, route=ladder))
+    return arc, decks
+
+
+def macro_arcs(macro: Macro, corner: str, chains_of: dict, limits: dict, index_ps: tuple,
+               build: Path, workers: int, reduced: bool, progress=None) -> dict:
+    """The tables of every arc of a macro, each point from its slowest side state."""
+    from iris import arcs
+    found = {}
+    for start, end in macro.arcs:
+        if start not in limits:
+            continue
+        arc, _ = sink_arc(macro, start, end)
+        slews, loads = arc_grid(arc, corner, limits[start], index_ps, reduced)
+        arc, decks = macro_arc_decks(macro, start, end, chains_of[start], corner, build, slews,
+                                     loads)
+        if progress:
+            progress(f"{macro.name} {start} to {end} at {corner}: {len(decks)} decks, "
+                     f"{sum(len(deck.points) for deck in decks)} points")
+        rows = {}
+        for deck, result in zip(decks, run_decks(decks, build, workers, progress)):
+            for row in arcs.values_of(deck, result):
+                rows.setdefault((deck.meta["edge"], deck.meta["slew_ps"], row["load_ff"]),
+                                []).append(row)
+        entry = arcs.tables_of(arc, corner, rows, slews, loads)
+        found[f"{start}/{end}"] = dict(entry, related=start, pin=end, reduced=reduced)
+    return found
+
+
 # Options
 
 def bound_ff(direct_ff: float) -> float:
@@ -733,7 +823,7 @@ def study_listed(pending: Path) -> set:
 
 def characterise(names: list, corners: list, build: Path, workers: int = 2,
                  pending: Path = ROOT / "signoff" / "pending", drivers: Path | None = None,
-                 progress=None) -> dict:
+                 progress=None, reduced: bool = False) -> dict:
     """Every option of every macro at every corner, with its design slews and direct runs."""
     build = Path(build)
     say = progress or (lambda text: None)
@@ -784,10 +874,25 @@ def characterise(names: list, corners: list, build: Path, workers: int = 2,
         say(f"leakage at {corner}")
         for name, leakage in leakages(macros, corner, build, workers).items():
             results[corner][name]["leakage"] = leakage
+
         for macro in macros:
             entry = results[corner][macro.name]
             for option in entry["options"].values():
                 judge_option(option, direct, macro)
+
+        # arcs up to the largest max_transition that any written option gives the pin
+        for macro in macros:
+            entry = results[corner][macro.name]
+            limits = {}
+            for option in entry["options"].values():
+                if not option["written"]:
+                    continue
+                for pin_name, pin in option["pins"].items():
+                    limits[pin_name] = max(limits.get(pin_name, 0.0), pin["max_transition_ps"])
+            chains_of = {route.pin: models[(macro.name, route.pin)].chain
+                         for route in macro.routes}
+            entry["arcs"] = macro_arcs(macro, corner, chains_of, limits, entry["driver"].index_ps,
+                                       build, workers, reduced, say)
     return {"results": results, "models": None}
 
 
@@ -980,7 +1085,7 @@ def direct_pins(macro: Macro, seq_lib: Path) -> list:
 
 
 def library_text(macro: Macro, option: dict, corner: str, seq_lib: Path, command: str,
-                 leakage: dict) -> str:
+                 leakage: dict, macro_arcs_of: dict | None = None) -> str:
     from iris import liberty
     header = kit.cell_header(macro.sinks[0].cell, corner)
     attributes, default_conditions = [], None
@@ -1003,13 +1108,43 @@ def library_text(macro: Macro, option: dict, corner: str, seq_lib: Path, command
     area = sum(kit.cell_area(sink.cell) for sink in macro.sinks)
     cell = {"name": macro.cell, "area": f"{area:g}", "inputs": inputs,
             "leakage": f"{leakage['mean_pw']:.6g}", **logic_entry(macro)}
+    for key, entry in (macro_arcs_of or {}).items():
+        timing = liberty.timing_entry(_ArcName(entry, key), entry)
+        pin = next(pin for pin in cell["outputs"] if pin["name"] == entry["pin"])
+        pin.setdefault("timings", []).append(timing)
+    for pin in cell["outputs"]:
+        pin.setdefault("timings", [])
+    templates = liberty.templates_of([{"outputs": cell["outputs"], "inputs": []}])
     banner = (f"Generated by `{command}`: macro {macro.name}, method {option['method']}, "
               f"from the project's own ngspice records and OpenSTA, with the header of the "
               f"kit's {Path(header['path']).name}. Do not edit.")
     return pincap.TEMPLATES.get_template("boundary.lib").render(
         banner=banner, library=f"iris_boundary_{macro.name}_{option['method']}_{corner}",
         attributes=attributes, conditions=conditions, default_conditions=default_conditions,
-        cell=cell)
+        cell=cell, templates=templates)
+
+
+@dataclass(frozen=True)
+class _ArcName:
+    """A macro arc as the Liberty writer names it."""
+    entry: dict
+    key: str
+
+    @property
+    def name(self) -> str:
+        return self.key
+
+    @property
+    def related(self) -> str:
+        return self.entry["related"]
+
+    @property
+    def timing_type(self) -> str:
+        return self.entry["timing_type"]
+
+    @property
+    def timing_sense(self) -> str:
+        return self.entry["timing_sense"]
 
 
 def library_path(folder: Path, macro: str, method: str, corner: str) -> Path:
@@ -1034,7 +1169,8 @@ def to_rows(results: dict) -> dict:
                 "driver": {"cell": macro.driver, "input_slew_ps": macro.driver_slew_ps,
                            "liberty": str(entry["driver"].liberty),
                            "sta_calls": entry["driver"].calls},
-                "leakage": entry["leakage"], "options": entry["options"]}
+                "leakage": entry["leakage"], "arcs": entry["arcs"],
+                "options": entry["options"]}
     return plain
 
 
@@ -1076,7 +1212,7 @@ def write_libraries(results: dict, folder: Path, seq_folder: Path, command: str)
                     continue
                 text = library_text(entry["macro"], option, corner,
                                     Path(seq_folder) / f"iris_seq_{corner}.lib", command,
-                                    entry["leakage"])
+                                    entry["leakage"], entry.get("arcs"))
                 Path(folder).mkdir(parents=True, exist_ok=True)
                 written.append(write_text(path, text))
     return written

@@ -207,9 +207,11 @@ def _boundary(args) -> int:
     started = time.monotonic()
     say = lambda text: print(f"boundary: {text}", flush=True)
     corners = args.corner or list(CORNERS)
-    command = f"iris boundary --corner {' '.join(corners)} --out {args.out}"
+    command = (f"iris boundary --corner {' '.join(corners)} --arc-grid {args.arc_grid} "
+               f"--out {args.out}")
     found = boundary.characterise(args.macros, corners, Path(args.build), args.workers,
-                                  Path(args.pending), Path(args.libs), progress=say)
+                                  Path(args.pending), Path(args.libs), progress=say,
+                                  reduced=args.arc_grid == "ci")
     plain = boundary.to_rows(found["results"])
     for path in boundary.write_results(plain, Path(args.build), tree_commit(Path(args.build))):
         say(f"wrote {path}")
@@ -389,6 +391,9 @@ def main(argv=None) -> int:
     sub.add_argument("--out", default=str(ROOT / "lib"))
     sub.add_argument("--pending", default=str(ROOT / "signoff" / "pending"))
     sub.add_argument("--workers", type=int, default=2)
+    sub.add_argument("--arc-grid", choices=["full", "ci"], default="full",
+                     help="the macro arcs on the driver's slews and the kit's loads, or on three "
+                     "of each for CI")
     sub.set_defaults(run=_boundary)
 
     sub = commands.add_parser("report", help="write the pin capacitance report")

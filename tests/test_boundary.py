@@ -429,3 +429,47 @@ def test_driver_slew_by_hand():
     assert found[0] == pytest.approx(expected[0], abs=1e-3)
     assert found[1] == pytest.approx(expected[1], abs=1e-3)
     assert abs(found[0] - found[1]) > 5
+
+
+# Macro arcs
+
+def test_long_macro_has_its_clock_arc_and_a_wrong_arc_is_refused(tmp_path):
+    assert boundary.load_macro("long").arcs == (("CLK", "QN"),)
+    text = (CASES / "long.toml").read_text()
+    for wrong, says in (('to = "QN"', 'to = "QN2"'), ('from = "CLK"', 'from = "D"')):
+        name = write_macro_file(tmp_path, text.replace(wrong, says), "wrong_arc")
+        with pytest.raises(IrisError, match="arc 1"):
+            boundary.load_macro(name, tmp_path)
+
+
+@pytest.mark.parametrize("limit,slews", [(40.0, [5, 10, 20, 40]), (40.1, [5, 10, 20, 40, 80]),
+                                         (5.0, [5])])
+def test_arc_grid_runs_to_the_first_slew_at_or_past_the_limit(limit, slews):
+    from iris import arcs
+    arc = arcs.find_arc("DFFHQNx2_ASAP7_75t_R/CLK/QN")
+    index = (5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0)
+    found, loads = boundary.arc_grid(arc, "tt", limit, index, False)
+    assert found == slews and loads == [1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16]
+    reduced, few = boundary.arc_grid(arc, "tt", 40.1, index, True)
+    assert reduced == [5, 20, 80] and few == [1.44, 11.52, 92.16]
+    with pytest.raises(IrisError, match="past the driver's slowest slew"):
+        boundary.arc_grid(arc, "tt", 320.5, index, False)
+
+
+def table(value: float, slews=(5.0, 20.0, 80.0), loads=(1.44, 11.52, 92.16)) -> dict:
+    return {("iris_long", "QN", "CLK", "cell_rise"):
+            (list(slews), list(loads), [[value] * len(loads) for _ in slews])}
+
+
+@pytest.mark.parametrize("built,kept,fails", [
+    (100.0, 104.99, False), (100.0, 105.01, True), (100.0, 95.01, False), (100.0, 94.99, True),
+    (30.0, 31.99, False), (30.0, 32.01, True), (30.0, 28.01, False), (30.0, 27.99, True)])
+def test_built_arc_within_five_percent_or_two_ps_of_the_committed(built, kept, fails):
+    problems = check.arc_problems("trial", table(built), table(kept, (5.0, 10.0, 20.0, 80.0)))
+    assert bool(problems) is fails
+
+
+def test_built_arc_point_off_the_committed_grid_fails():
+    problems = check.arc_problems("trial", table(100.0, (5.0, 30.0, 80.0)), table(100.0))
+    assert problems and "not a point of the committed table" in problems[0]
+    assert check.arc_problems("trial", table(100.0), {})

@@ -110,7 +110,7 @@ def claim_problems(macro: boundary.Macro, corner: str, pin: str, chain, model, s
 
 
 def library_problems(path: Path, macro: boundary.Macro, option: dict,
-                     seq_lib: Path | None = None) -> list:
+                     seq_lib: Path | None = None, macro_arcs: dict | None = None) -> list:
     """The written library against the option's stored values, and each pin wired straight to
     the sinks against the sum of their per-cell values."""
     from liberty.parser import parse_liberty
@@ -144,6 +144,24 @@ def library_problems(path: Path, macro: boundary.Macro, option: dict,
         if abs(limit - boundary.round_up(stored["slew_ps"])) > 1e-9:
             problems.append(f"{path}: {route.pin} max_transition {limit} is not the design slew "
                             f"{stored['slew_ps']:.4f} ps rounded up")
+    tables = timing_tables(path)
+    expected_keys = set()
+    for key, entry in (macro_arcs or {}).items():
+        for name, rows in entry["tables"].items():
+            where = (macro.cell, entry["pin"], entry["related"], name)
+            expected_keys.add(where)
+            if where not in tables:
+                problems.append(f"{path}: no {name} of {entry['related']} to {entry['pin']}")
+                continue
+            slews, loads, values = tables[where]
+            if slews != entry["slews_ps"] or loads != entry["loads_ff"] or any(
+                    abs(ours - theirs) > 1e-3 * max(1.0, abs(theirs))
+                    for row, stored in zip(values, rows) for ours, theirs in zip(row, stored)):
+                problems.append(f"{path}: {name} of {entry['related']} to {entry['pin']} is not "
+                                f"the stage's table")
+    extra = sorted(set(tables) - expected_keys)
+    if extra:
+        problems.append(f"{path}: timing tables that the stage did not measure: {extra[0]}")
     if seq_lib is None:
         return problems
     for expected in boundary.direct_pins(macro, seq_lib):
@@ -270,7 +288,8 @@ def run(corners: list, lib_dir: Path, build: Path, pending: Path, drivers: Path,
                 if option.get("written") is True:
                     found = option_problems(macro.name, method, corner, option)
                     found += library_problems(path, macro, option,
-                                              Path(drivers) / f"iris_seq_{corner}.lib")
+                                              Path(drivers) / f"iris_seq_{corner}.lib",
+                                              entry.get("arcs"))
                     if not found:
                         found += sta_problems(path, macro, option, driver_lib)
                         found += yosys_problems(path)
@@ -333,6 +352,53 @@ def boundary_pins(path: Path) -> dict:
     return found
 
 
+def timing_tables(path: Path) -> dict:
+    """Every table of every timing group of a library: (cell, pin, related, table) to its
+    indexes and values."""
+    from liberty.parser import parse_liberty
+    numbers = lambda text: [float(word) for word in str(text).strip('"').split(",")]
+    found = {}
+    try:
+        library = parse_liberty(Path(path).read_text())
+        for cell in library.get_groups("cell"):
+            for pin in cell.get_groups("pin"):
+                for timing in pin.get_groups("timing"):
+                    related = str(timing["related_pin"]).strip('"')
+                    for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                        for table in timing.get_groups(name):
+                            found[(str(cell.args[0]), str(pin.args[0]), related, name)] = (
+                                numbers(table["index_1"][0]), numbers(table["index_2"][0]),
+                                [numbers(row) for row in table["values"]])
+    except Exception as error:
+        raise IrisError(f"{path} is unreadable: {error}") from error
+    return found
+
+
+def arc_problems(name: str, built: dict, committed: dict) -> list:
+    """Each point of a built table against the committed table at the same slew and load,
+    within 5 % or 2 ps; every built point must be a grid point of the committed table."""
+    from iris.checks.common import acceptance
+    share = acceptance("arcs", "error_pct") / 100
+    floor_ps = acceptance("arcs", "error_ps")
+    problems = []
+    if sorted(built) != sorted(committed):
+        return [f"{name}: built timing tables {sorted(built)}, committed {sorted(committed)}"]
+    for key, (slews, loads, values) in built.items():
+        theirs_slews, theirs_loads, theirs = committed[key]
+        for i, slew in enumerate(slews):
+            for j, load in enumerate(loads):
+                if slew not in theirs_slews or load not in theirs_loads:
+                    problems.append(f"{name} {'/'.join(key)}: {slew:g} ps and {load:g} fF is not a "
+                                    f"point of the committed table")
+                    continue
+                ours = values[i][j]
+                kept = theirs[theirs_slews.index(slew)][theirs_loads.index(load)]
+                if abs(kept - ours) > max(share * abs(ours), floor_ps):
+                    problems.append(f"{name} {'/'.join(key)} at {slew:g} ps and {load:g} fF: "
+                                    f"committed {kept:g} ps, built {ours:g} ps")
+    return problems
+
+
 def committed_problems(built: Path, committed: Path, corners: list) -> list:
     """Each committed boundary library against the one just built: the same files and pins,
     each capacitance within 0.5 %, as the pin check holds committed values to fresh records,
@@ -353,6 +419,7 @@ def committed_problems(built: Path, committed: Path, corners: list) -> list:
             if sorted(fresh) != sorted(written):
                 problems.append(f"{name}: committed pins {sorted(written)}, built {sorted(fresh)}")
                 continue
+            problems += arc_problems(name, timing_tables(new), timing_tables(old))
             for pin, values in fresh.items():
                 for label, ours, theirs in zip(("rise", "fall"), values[:2], written[pin][:2]):
                     if abs(theirs / ours - 1) > COMMITTED_SHARE:

@@ -7,6 +7,7 @@
 vdd vdd 0 {{ vdd }}
 vrel rel 0 pwl(0 {{ start }} {{ t0 }} {{ start }} {{ t1 }} {{ end }})
 {% for side in sides %}vside_{{ side.pin }} side_{{ side.pin }} 0 pwl(0 {{ side.before }} {{ side.t0 }} {{ side.before }} {{ side.t1 }} {{ side.after }})
+{% endfor %}{% for line in route_lines %}{{ line }}
 {% endfor %}x1 {{ ports }} {{ cell }}
 cload out 0 {{ points[0].load }}
 {% for node, value in ic %}.ic v(x1.{{ node }})={{ value }}

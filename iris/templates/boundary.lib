@@ -5,7 +5,11 @@ library ({{ library }}) {
 {% for key, value in entries %}    {{ key }} : {{ value }};
 {% endfor %}  }
 {% endfor %}{% if default_conditions %}  default_operating_conditions : {{ default_conditions }};
-{% endif %}
+{% endif %}{% for template in templates %}  lu_table_template ({{ template.name }}) {
+{% for variable in template.variables %}    variable_{{ loop.index }} : {{ variable }};
+{% endfor %}{% for index in template.indexes %}    index_{{ loop.index }} ("{{ index }}");
+{% endfor %}  }
+{% endfor %}
   cell ({{ cell.name }}) {
     area : {{ cell.area }};
     cell_leakage_power : {{ cell.leakage }};
@@ -32,7 +36,19 @@ library ({{ library }}) {
       {{ pin.kind }} : "{{ pin.function }}";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-    }
+{% for timing in pin.timings %}      timing () {
+        related_pin : "{{ timing.related }}";
+        timing_type : {{ timing.timing_type }};
+        timing_sense : {{ timing.timing_sense }};
+{% for table in timing.tables %}        {{ table.name }} ({{ table.template }}) {
+          index_1 ("{{ table.index_1 }}");
+          index_2 ("{{ table.index_2 }}");
+          values ( \
+{% for row in table.rows %}            "{{ row }}"{% if not loop.last %}, \{% else %} \{% endif %}
+{% endfor %}          );
+        }
+{% endfor %}      }
+{% endfor %}    }
 {% endfor %}{% for name in cell.internal %}    pin ({{ name }}) {
       direction : internal;
       internal_node : "{{ name }}";

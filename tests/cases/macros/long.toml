@@ -27,3 +27,8 @@ to = "async/SETN"
 layer = "M3"
 length_um = 120
 segments = 128
+
+# the clock arc through the route and the flop, the same in every option
+[[arc]]
+from = "CLK"
+to = "QN"
