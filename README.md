@@ -666,6 +666,16 @@ a latch at its metastable point, so a vector whose storage nets sit between 10 %
 is left out (one of 32 vectors of `long` at ss). Pins wired straight to the sinks carry the sum
 of the sinks' values from the per-cell library of the same folder.
 
+The `long` macro's CLK has its arc to QN (`timing_type : rising_edge`), whose tables come from
+ngspice of the whole 128-segment route and DFFHQNx2_ASAP7_75t_R, driven by ideal ramps at the
+macro pin, with the delay measured from the pin. Each table point is taken from the slower of
+the flop's side states, as in the per-cell library. The slews are the driver library's up to
+the first at or past the largest `max_transition` of CLK among the corner's written options
+(5 to 80 ps at tt, 5 to 40 ps at ff, 5 to 160 ps at ss), and the loads are the kit's of the
+flop's own arc (1.44 to 92.16 fF). The arc is the same in every option of `long`. `make sample`
+builds it for CI on the first, middle and last of those slews and loads (`--arc-grid ci`), and
+the boundary check holds each of those points to the committed table within 5 % or 2 ps.
+
 `iris boundary --corner tt ff ss --out lib` wrote these options (at commit 621fdac; `make run`
 writes them, and `make sample` writes them from the CI sample into `build/lib/`):
 
@@ -694,7 +704,8 @@ capacitor beside two_node, which the check cannot tell apart.
 | written values | every written pin within 3 % or 0.05 fF of its direct run, and no more than that below the run at OpenSTA's slew on either edge |
 | library | each written option's file holds the stage's values and `max_transition`, its straight pins hold the per-cell sums, OpenSTA reads it with no warning and its slew at each pin stays within `max_transition` and equals the slew of the stage's run, and Yosys reads it |
 | options | a left-out option has no file and stands on the pending list, a written one does not |
-| committed | with `--committed`, the same files, each capacitance within 0.5 % and each `max_transition` within 0.1 ps of the built ones |
+| arcs | each written library's timing tables equal to the stage's, and no other |
+| committed | with `--committed`, the same files, each capacitance within 0.5 %, each `max_transition` within 0.1 ps and each built arc point within 5 % or 2 ps of the committed ones |
 
 `make check-boundary` runs it on `build/lib/` against the committed `lib/`, and then runs the
 dcalc check and the max_transition test on `build/lib/`.
