@@ -910,9 +910,8 @@ Note that OpenSTA reads the same file as the check, so a value that is wrong in 
 (the two edges swapped, for example) passes. The check shows that OpenSTA applies each written
 value to the right edge of the driver, not that the value is right.
 
-`iris check dcalc --lib /tmp/bnd/lib/*.lib` at commit 2176f31 compared 94 pin edges of the 28
-libraries that `iris boundary --corner tt ff ss --out /tmp/bnd/lib` wrote at commit d77b651, and
-passed. Six of those loads were printed one off in the sixth digit, all at ss.
+`iris check dcalc --lib lib/iris_boundary_*.lib --drivers lib --lib-dir lib` at commit 9d96782
+compared 94 pin edges of the 28 committed boundary libraries and passed.
 
 The max_transition test (`transition_limits` in `iris/checks/dcalc.py`) reads the long macro's
 admittance library of each corner from a folder. It drives the macro's CLK straight from a port
