@@ -73,10 +73,12 @@ check-pins: install
 check-adapter: install
 	$(IRIS) check adapter
 
-# boundary libraries just built, against their direct runs, OpenSTA and the committed ones
+# boundary libraries just built, against their direct runs, OpenSTA and the committed ones,
+# and the timed path through the long macro
 check-boundary: install
 	$(IRIS) check boundary --lib-dir build/lib --drivers build/lib --committed lib
 	$(IRIS) check dcalc --lib build/lib/iris_boundary_*.lib --drivers build/lib --lib-dir build/lib
+	$(IRIS) check path --lib-dir build/lib --drivers build/lib
 
 unit: install
 	$(STAGE) unit $(PYTHON) -m pytest -q tests

@@ -229,7 +229,7 @@ def _boundary(args) -> int:
 
 
 def _check(args) -> int:
-    if args.corner is not None and args.what not in ("pins", "boundary"):
+    if args.corner is not None and args.what not in ("pins", "boundary", "path"):
         hint = (": it reads each library's corner from its name, so give --lib only the libraries "
                 "of that corner" if args.what == "kit" else "")
         raise IrisError(f"check {args.what} takes no --corner{hint}")
@@ -250,8 +250,10 @@ def _check(args) -> int:
         from iris.checks import pins
         if len(args.lib) != 1:
             raise IrisError("the pin check reads one library a run")
-        problems, fresh = pins.run(args.lib[0], args.corner or "tt", Path(args.build),
-                                   not args.no_fresh)
+        if args.corner and len(args.corner) > 1:
+            raise IrisError("the pin check reads one corner a run")
+        problems, fresh = pins.run(args.lib[0], args.corner[0] if args.corner else "tt",
+                                   Path(args.build), not args.no_fresh)
         for edge, value in fresh.items():
             print(f"  second run {pins.FRESH_PIN[0]}/{pins.FRESH_PIN[1]} {edge}: {value:.6f} fF")
     elif args.what == "ladder":
@@ -280,7 +282,7 @@ def _check(args) -> int:
             print(f"  {line}")
     elif args.what == "boundary":
         from iris.checks import boundary as boundary_check
-        corners = [args.corner] if args.corner else list(CORNERS)
+        corners = args.corner or list(CORNERS)
         lines, problems = boundary_check.run(
             corners, Path(args.lib_dir), Path(args.build), Path(args.pending), Path(args.drivers),
             progress=lambda text: print(f"boundary: {text}", flush=True))
@@ -306,6 +308,17 @@ def _check(args) -> int:
                   f"({row['case']} its max_transition of {row['limit_ps']:g} ps): OpenSTA "
                   f"reports {reported or 'no violation'}")
         problems += failed
+    elif args.what == "path":
+        from iris.checks import path as path_check
+        corners = args.corner or list(CORNERS)
+        command = (f"iris check path --corner {' '.join(corners)} --lib-dir {args.lib_dir} "
+                   f"--drivers {args.drivers}")
+        lines, problems = path_check.run(
+            corners, Path(args.lib_dir), Path(args.drivers), Path(args.build), Path(args.pending),
+            command, tree_commit(Path(args.build)), args.workers,
+            progress=lambda text: print(f"path: {text}", flush=True))
+        for line in lines:
+            print(f"  {line}")
     elif args.what == "adapter":
         for cell in args.cells or pincap.load_sample(DEFAULT_SAMPLE).cells:
             kit.compare_devices(cell, Path(args.build) / "netlists" / f"{cell}.sp")
@@ -400,18 +413,22 @@ def main(argv=None) -> int:
 
     sub = commands.add_parser("check", help="run one of the project's checks")
     sub.add_argument("what", choices=["kit", "pins", "adapter", "ladder", "study", "boundary",
-                                      "dcalc"])
-    common(sub)
-    sub.set_defaults(corner=None)
+                                      "dcalc", "path"])
+    common(sub, corner=False)
+    sub.add_argument("--corner", nargs="+", choices=sorted(kit.CORNER_CARDS),
+                     help="the corners of the pin, boundary and path checks (the pin check "
+                     "takes one)")
     sub.add_argument("--lib", nargs="+")
     sub.add_argument("--no-fresh", action="store_true")
     sub.add_argument("--drivers", default=str(ROOT / "lib"),
-                     help="the folder of the driver libraries that the dcalc and boundary checks read")
+                     help="the folder of the driver libraries that the dcalc, boundary and path "
+                     "checks read")
     sub.add_argument("--name", default="slice", help="the study results that the gate reads")
     sub.add_argument("--pending", default=str(ROOT / "signoff" / "pending"))
     sub.add_argument("--workers", type=int, default=2)
     sub.add_argument("--lib-dir", default=str(ROOT / "lib"),
-                     help="the folder of the boundary libraries that the boundary check reads")
+                     help="the folder of the boundary libraries that the boundary and path checks "
+                     "read")
     sub.add_argument("--committed", help="the folder of committed boundary libraries that must "
                      "agree with those of --lib-dir")
     sub.set_defaults(run=_check)
