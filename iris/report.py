@@ -22,6 +22,7 @@ def write(seq_libs: list, driver_libs: list | None, build: Path, out: Path) -> t
         chains_section(commit),
         arcs_section(seq_libs, driver_libs, commit),
         boundary_section(build),
+        path_section(build),
     ]
     write_text(out, "".join(sections))
     return median, len(rows)
@@ -606,4 +607,90 @@ apart on this macro.
 | Corner | Pin | Head capacitor (fF) | two_node (fF) | Direct (fF) | Head capacitor error (%) | two_node error (%) |
 |---|---|---|---|---|---|---|
 {heads}
+"""
+
+
+def path_section(build: Path) -> str:
+    """The timed path and the driver stage at every corner and written option."""
+    from iris.checks import path as path_check
+    found = {corner: path_check.results_path(build, corner).exists() for corner in CORNERS}
+    if not any(found.values()):
+        return PATH_MISSING
+    paths, stages, listed, seconds, runs = [], [], [], [], set()
+    for corner in CORNERS:
+        data = path_check.read_results(build, corner)
+        runs.add(f"`{data['command']}` at commit {data['commit']}")
+        bound = data["limits"]["path_pct"]
+        for method, option in data["options"].items():
+            for row in option["path"]:
+                if row["sta_ps"] is None:
+                    paths.append(f"| {corner} | {method} | {row['edge']} | none "
+                                 f"| {row['spice_ps']:.2f} | | | fails |")
+                    continue
+                paths.append(f"| {corner} | {method} | {row['edge']} | {row['sta_ps']:.2f} "
+                             f"| {row['spice_ps']:.2f} | {row['error_pct']:+.2f} "
+                             f"| {row['margin_pct']:.2f} | {'passes' if row['passes'] else 'fails'} |")
+            for row in option["stage"]:
+                delay, slew = row["delay_ps"], row["slew_ps"]
+                stages.append(f"| {corner} | {method} | QN {row['deck']} | {row['edge']} "
+                              f"| {delay['sta']:.2f} | {delay['spice']:.2f} "
+                              f"| {delay['error_pct']:+.1f} | {slew['sta']:.2f} "
+                              f"| {slew['spice']:.2f} | {slew['error_pct']:+.1f} "
+                              f"| {option['max_transition_ps']:g} "
+                              f"| {'misses' if row['misses'] else 'passes'} |")
+        listed.append(f"| {corner} | {'misses' if data['stage']['misses'] else 'passes'} "
+                      f"| {'yes' if data['stage']['listed'] else 'no'} |")
+        second = data["second"]
+        if second is not None:
+            seconds.append(f"At {corner}, BUFx2_ASAP7_75t_R alone into {second['load_ff']:.6f} fF "
+                           f"(the {second['method']} option's CLK capacitance) gave "
+                           f"{second['spice_ps']:.3f} ps in ngspice on the {second['edge']} edge, "
+                           f"against {second['sta_ps']:.3f} ps in OpenSTA "
+                           f"({second['error_pct']:+.3f} %).")
+    return PATH_TEMPLATE.format(bound=f"{bound:g}", runs="; ".join(sorted(runs)),
+                                paths="\n".join(paths), stages="\n".join(stages),
+                                listed="\n".join(listed), second=" ".join(seconds))
+
+
+PATH_MISSING = """
+## Timed path
+
+The timed path check has not been run in this build. `iris check path`, which
+`make check-boundary` runs, writes its figures into `build/path/`.
+"""
+
+
+PATH_TEMPLATE = """
+## Timed path
+
+The path runs from an input port at a 20 ps transition through one BUFx2_ASAP7_75t_R into CLK of
+the `long` macro, over its 128-segment route to DFFHQNx2_ASAP7_75t_R, and out of QN into
+1.44 fF. OpenSTA times it through each written option of `long`, whose CLK carries one
+capacitance and whose arc starts at the macro pin. The reference is one ngspice transient of the
+same buffer and the macro's own netlist (the whole route and both sinks), whose input rises and
+then falls as an ideal ramp. The error is OpenSTA's arrival at QN over the transient's delay from
+the input's 50 % point to QN's, less one, and it must stay within {bound} % on both edges of QN
+at every corner. The margin is that bound less the error's magnitude. These figures were made by
+{runs}.
+
+| Corner | Option | QN edge | OpenSTA (ps) | ngspice (ps) | Error (%) | Margin (%) | Verdict |
+|---|---|---|---|---|---|---|---|
+{paths}
+
+The driver stage is the delay from the input's 50 % point to the macro pin's and the 10 % to
+90 % slew there, read from each transient (named by its QN edge) on each edge of the input. Its
+bound is 5 % or 2 ps, whichever is larger, and a corner that misses it stands on the pending
+list as `paths:driver_stage/CORNER`. The ngspice slew at the head is given beside the pin's
+`max_transition`. One capacitance at the driver cannot carry the resistive route's shielding,
+so OpenSTA's driver is slower than the transient's and its slew at the pin far faster.
+
+| Corner | Option | Transient | Input edge | OpenSTA delay (ps) | ngspice delay (ps) | Error (%) | OpenSTA slew (ps) | ngspice head slew (ps) | Error (%) | max_transition (ps) | Verdict |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+{stages}
+
+| Corner | Driver stage | On the pending list |
+|---|---|---|
+{listed}
+
+{second}
 """
