@@ -138,6 +138,7 @@ Paths that you give it (`--out`, `--lib`, `--build`) are taken from your current
 | `iris boundary [--corner C ...] [--macros NAME ...] [--libs DIR] [--out DIR]` | finds each option's design slews, runs the direct runs and writes the boundary libraries that pass |
 | `iris check boundary [--corner C] --lib-dir DIR --drivers DIR [--committed DIR]` | holds the boundary libraries to the stage's direct runs, hand calculations, OpenSTA and the pending list |
 | `iris check dcalc --lib LIB ... [--drivers DIR]` | compares the load that OpenSTA puts on each boundary pin's driver with the pin's written capacitance |
+| `iris check path [--corner C ...] --lib-dir DIR --drivers DIR` | times the path through BUFx2_ASAP7_75t_R and the `long` macro in OpenSTA against an ngspice transient |
 | `iris study (--slice \| --pins CELL/PIN ...) [--corner C ...] [--n ...] [--tau ...] [--slews ...] [--edges ...]` | runs direct runs and every load model at the given points |
 | `iris study --grid [--cells CELL ...] [--pins CELL/PIN ...] [--corner C ...] [--n ...] [--slews ...] [--edges ...]` | runs the design grid, or the part of it on the axes given |
 | `iris figures [--name SET] [--corner C ...] [--out DIR]` | draws the error histograms of a study set |
@@ -216,7 +217,7 @@ run stopped by SIGTERM exits 143.
 | `make unit` | runs the unit tests |
 | `make sample` | measures the `ci` and `drivers` samples and every arc table into `build/`, and writes the six libraries and the boundary libraries under `build/lib/` |
 | `make checks` | runs the ladder, study, adapter, boundary, kit, pin (each corner) and synthesis checks |
-| `make check-boundary` | runs the boundary check on `build/lib/` against `lib/`, the dcalc check and the max_transition test |
+| `make check-boundary` | runs the boundary check on `build/lib/` against `lib/`, the dcalc check, the max_transition test and the path check |
 | `make check-pins` | runs the pin check at each corner without its second ngspice run |
 | `make check-adapter` | runs the adapter check on every cell of the `run` sample |
 | `make signoff` | runs `signoff run` on `signoff/iris_cells.toml`, `signoff/iris_drivers.toml` and `signoff/iris_boundary.toml` |
@@ -697,7 +698,7 @@ capacitor beside two_node, which the check cannot tell apart.
 | committed | with `--committed`, the same files, each capacitance within 0.5 % and each `max_transition` within 0.1 ps of the built ones |
 
 `make check-boundary` runs it on `build/lib/` against the committed `lib/`, and then runs the
-dcalc check and the max_transition test on `build/lib/`.
+dcalc check, the max_transition test and the path check on `build/lib/`.
 
 ## The chain detector
 
@@ -838,6 +839,7 @@ other.
 | kit | `iris check kit --lib LIB ...` | median error of `rise_capacitance` and `fall_capacitance` against the kit's NLDM tables at most 25 %, over every cell, pin, edge and corner together; every cell of the cell table in each library |
 | pins | `iris check pins --corner C --lib LIB` | every cell of the cell table and every measured pin in the library; every rise and fall capacitance, both ends of each range and every receiver capacitance value within 0.5 % of its records; the receiver split equal to the kit's delay thresholds; at tt DFFHQNx2_ASAP7_75t_R D and its C1 and C2 rising at 20 ps within 0.5 % of a second ngspice run |
 | dcalc | `iris check dcalc --lib LIB ... [--drivers DIR]` | the load of the rising and the falling arc of each boundary pin's driver in `report_dcalc` equal to the pin's `rise_capacitance` and `fall_capacitance`, to the six digits that OpenSTA prints |
+| path | `iris check path [--corner C ...] --lib-dir DIR --drivers DIR` | OpenSTA's arrival at QN of the `long` macro within 10 % of an ngspice transient, on both QN edges, for every written option at every corner; the driver stage within 5 % or 2 ps, or listed as pending; the driver alone into its written load within 1 % of OpenSTA |
 | synthesis | `python -m iris.checks.synth --liberty LIB` | every register of `synth/regs.v` maps to DFFHQNx2_ASAP7_75t_R, the rising-edge ones clocked straight from `clk` and the falling-edge one through one inverter |
 
 The kit check also prints each corner's median and both ends of every range beside the kit's,
@@ -910,6 +912,57 @@ at 1.2 and at 0.99 times the library's own `max_transition`. At 1.2,
 else, and at 0.99 it must report nothing. The unit tests run it on copies of the three libraries
 in `tests/cases/boundary`, whose limits are 58.3 ps at tt, 31.0 ps at ff and 116.3 ps at ss.
 
+The path check times the specification's path from an input port at 20 ps through one
+BUFx2_ASAP7_75t_R into CLK of the `long` macro and through the macro's CLK to QN arc, with
+1.44 fF on QN. OpenSTA (`sta/path.tcl`) reads the driver library of the corner from `--drivers`
+and each written option of `long` from `--lib-dir`, clocks the macro from the input with a
+propagated clock, and prints the driver's delay and the slew at the macro pin on both edges and
+the arrival at QN for each edge of the input and of QN. A rising input must reach both QN
+edges, because the arc is non_unate, and a falling input must reach neither. Any warning or
+error of OpenSTA fails the check. The reference is an ngspice transient
+(`iris/templates/path.sp`) of the buffer's netlist driving the macro's own netlist
+`build/macros/long.sp`, which holds the whole route and both flops, with 1.44 fF on QN. The
+input is an ideal ramp whose full-rail time follows from the 20 ps slew and the header's slew
+thresholds, rising and then falling 1000 ps later. One transient runs for each QN edge, with
+the flop's stored value set on its slave latch by `.ic` and D moved 200 ps before the input
+rises to the level that makes QN switch, as in the arc decks. SETN and RESETN are held high and
+CLK2 low. Each transient gives the delay from the input's 50 % point to QN's, and the delay to
+the macro pin and its 10 % to 90 % slew on both input edges.
+
+| Item | Bound | On a miss |
+|---|---|---|
+| arrival at QN, each QN edge, each written option and corner | within 10 % of the transient (the specification's timed path figure) | fails, and it never stands on the pending list |
+| driver stage, the delay to the macro pin and the slew there, each input edge, in each transient | within 5 % or 2 ps, whichever is larger (the specification's arcs figure) | the corner stands on `signoff/pending` as `paths:driver_stage/CORNER` with its measured error |
+| the driver alone into the admittance option's CLK rise capacitance at tt, rising | OpenSTA's driver delay within 1 % of ngspice | fails |
+
+The check also fails on a corner without a written option of `long`, on a missing or unreadable
+library, driver library, macro netlist or OpenSTA report, on a corner whose driver stage misses
+without its row, and on a listed corner whose driver stage passes (the row is stale). It prints each figure,
+the transient's head slew beside the pin's `max_transition`, and the pending row of each corner
+whose driver stage misses. Its results go to `build/path/CORNER.json`, sealed with a digest,
+and the report's timed path section reads them back and checks them. Until the arc of `long`
+is written, OpenSTA times no path to QN and the check fails on that.
+
+The driver stage misses at every corner, because one capacitance cannot stand for a resistive
+route at the driver. OpenSTA's driver is 17 % to 28 % slower than the transient's, and its slew
+at the pin 28 % to 57 % faster than the head's. `iris check path --lib-dir lib --drivers lib` at
+commit 797f4ee printed these figures for the committed admittance options, from the transient
+of QN rising. They do not depend on the arc, which the committed libraries do not hold yet.
+
+| Corner | Edge | Delay, OpenSTA (ps) | Delay, ngspice (ps) | Slew, OpenSTA (ps) | Head slew, ngspice (ps) | max_transition (ps) |
+|---|---|---|---|---|---|---|
+| tt | rise | 45.24 | 36.44 | 58.18 | 103.76 | 58.3 |
+| tt | fall | 43.79 | 34.29 | 46.66 | 79.85 | 58.3 |
+| ff | rise | 28.49 | 23.47 | 30.88 | 72.58 | 31.0 |
+| ff | fall | 28.54 | 23.32 | 26.51 | 59.12 | 31.0 |
+| ss | rise | 77.74 | 66.18 | 116.21 | 165.62 | 116.3 |
+| ss | fall | 72.39 | 57.91 | 86.42 | 119.75 | 116.3 |
+
+The same run put the transient's path delay at 168.26 ps (QN rising) and 173.04 ps (QN falling)
+at tt, 126.85 ps and 128.87 ps at ff, and 242.45 ps and 254.09 ps at ss. The second simulation
+of the driver gave 45.249 ps in ngspice against OpenSTA's 45.244 ps (-0.010 %) into
+12.249811 fF at tt.
+
 ## Planted faults
 
 `signoff run` plants each fault of `signoff/iris_cells.toml` and `signoff/iris_boundary.toml`
@@ -937,7 +990,7 @@ in a copy of the project and its build, and requires the named check or command 
 | `iris/samples.toml` | the `run`, `ci` and `drivers` samples of pin capacitance |
 | `iris/checks/` | the project's own checks |
 | `lib/` | committed libraries, generated by `make run` and `make full` |
-| `sta/` | Tcl scripts that OpenSTA runs for the boundary libraries, the dcalc check and the tests |
+| `sta/` | Tcl scripts that OpenSTA runs for the boundary libraries, the dcalc and path checks and the tests |
 | `tools/` | `tools/stage` (times a stage of a make target) and `tools/release` (the release's pending check and tag) |
 | `signoff/` | the `signoff` configuration, the locked limits and the pending list |
 | `spec/acceptance.toml` | the specification's figures (locked) |
