@@ -552,7 +552,7 @@ def read_results(build: Path, corner: str) -> dict:
         bounds = data["limits"]
         if bounds != limits():
             raise ValueError(f"bounds {bounds}, the specification's are {limits()}")
-        stage = []
+        stage, spice = [], data["reference"]
         for method, option in data["options"].items():
             if [row["edge"] for row in option["path"]] != list(pincap.EDGES):
                 raise ValueError(f"{method} has path rows of {option['path']}")
@@ -570,6 +570,10 @@ def read_results(build: Path, corner: str) -> dict:
                 if row != again:
                     raise ValueError(f"{method} driver stage {row['deck']} {row['edge']} does "
                                      f"not follow from its figures")
+            if option["path"] != path_rows(method, option, spice, bounds["path_pct"]) \
+                    or option["stage"] != stage_rows(method, option, spice, bounds):
+                raise ValueError(f"{method}: the rows are not those of its figures and the "
+                                 f"reference")
             stage += option["stage"]
         if data["stage"]["misses"] != any(row["misses"] for row in stage):
             raise ValueError("the driver stage's verdict does not follow from its rows")
