@@ -46,7 +46,10 @@ Findings of the first review
      - high
      - The boundary library is a macro cell whose clock arc is characterised on the full route and
        flop.
-     - Not built yet: ``paths:clk_to_qn``.
+     - The ``long`` macro's CLK to QN arc in every option, and the timed path of
+       ``iris check path`` through BUFx2_ASAP7_75t_R, the macro pin and that arc against ngspice of
+       the driver, the whole route and the flop: -4.75 % at tt, -6.73 % at ff and -2.19 % at ss
+       on QN rising for the admittance option (``iris check path --lib-dir lib --drivers lib`` at commit 40a2b5d).
    * - O4
      - The nC fault can land closer to the direct run than (n + 1)C, and no gate looks at lumped.
      - medium
@@ -229,8 +232,8 @@ tables, and none of them comes from a run of this project.
      - ``test_a_value_below_the_run_at_openstas_slew_is_refused`` and
        ``test_the_faster_edge_excess_is_kept``. On ``long`` CLK at tt the admittance option is
        written at 58.25 ps and stands 1.04 fF above the falling edge's run at OpenSTA's 46.66 ps
-       (``iris boundary`` at commit 621fdac). The timed path's part is not built yet:
-       ``paths:clk_to_qn``.
+       (``iris boundary`` at commit 621fdac). The timed path fails when a corner has no written
+       ``long`` option (``tests/test_path.py``).
    * - R7
      - The CI slice covered tt only, so the gate had no claimed point at ff and ss.
      - high
@@ -626,7 +629,12 @@ figures of R15 and R16 are the reviewer's, not runs of this project.
      - medium
      - The written value stays each method's C_eff. The driver stage is reported on its own
        and listed while it misses, and the pi-model export is its remedy.
-     - Not built yet: ``paths:clk_to_qn``.
+     - The path check of ``iris check path``: the driver stage misses at every corner and stands
+       as ``paths:driver_stage/CORNER``. At tt OpenSTA gives 43.8 ps of driver delay against
+       34.3 ps in ngspice (+27.7 %, falling input) and a head slew of 58.2 ps against 103.8 ps,
+       while the whole path reads -4.75 %, inside the 10 % gate (``iris check path --lib-dir lib --drivers lib`` at commit 40a2b5d). A second
+       simulation of the driver alone into the written 12.25 fF gives 45.249 ps against 45.244 ps
+       in OpenSTA.
    * - R17
      - Receiver capacitance written at every slew of the index for the largest state would
        have had 512 values without a CI record.
