@@ -27,6 +27,7 @@ run: install
 	$(STAGE) arcs $(IRIS) arcs --workers $(WORKERS)
 	$(STAGE) liberty $(MAKE) --no-print-directory lib
 	$(STAGE) boundary $(IRIS) boundary --workers $(WORKERS) --out lib
+	$(STAGE) path $(IRIS) check path --lib-dir lib --drivers lib --workers $(WORKERS)
 	$(STAGE) ladder $(IRIS) check ladder --workers $(WORKERS)
 	$(STAGE) study $(IRIS) study --slice --corner $(CORNERS) --workers $(WORKERS) --out slice
 	$(STAGE) report $(IRIS) report --lib $(LIBS)
@@ -39,6 +40,7 @@ full: install
 	$(STAGE) arcs $(IRIS) arcs --workers $(FULL_WORKERS)
 	$(STAGE) liberty $(MAKE) --no-print-directory lib
 	$(STAGE) boundary $(IRIS) boundary --workers $(FULL_WORKERS) --out lib
+	$(STAGE) path $(IRIS) check path --lib-dir lib --drivers lib --workers $(FULL_WORKERS)
 	$(STAGE) ladder $(IRIS) check ladder --workers $(FULL_WORKERS)
 	$(STAGE) study $(IRIS) study --slice --corner $(CORNERS) --workers $(FULL_WORKERS) --out slice
 	$(STAGE) grid $(IRIS) study --grid --corner $(CORNERS) --workers $(FULL_WORKERS) --out grid
@@ -60,6 +62,7 @@ lib: install
 
 report: install
 	$(IRIS) check ladder --workers $(WORKERS)
+	$(IRIS) check path --lib-dir lib --drivers lib --workers $(WORKERS)
 	$(IRIS) study --slice --corner $(CORNERS) --workers $(WORKERS) --out slice
 	$(IRIS) report --lib $(LIBS)
 
