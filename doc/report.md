@@ -8,7 +8,7 @@ The median error of the per-cell libraries against the kit's shipped NLDM pin ca
 1.09 % over 102 pin edges, every cell, pin, edge and corner taken together. The limit
 is 25 % for plain netlists, and it gates `rise_capacitance` and `fall_capacitance` only.
 These figures were made by `make report` (which runs `iris report --lib lib/iris_seq_tt.lib lib/iris_seq_ff.lib lib/iris_seq_ss.lib`) at commit
-c01ba1d.
+92b0a17.
 
 | Corner | Median error (%) | Pin edges |
 |---|---|---|
@@ -1019,7 +1019,7 @@ for n = 4, 6, 24, 100 and 128 and segment time constants of 1e-17, 1e-15, 1e-13,
 and 3e-9 s, with an end load of 0.56 fF (3000 compared values). The limits are 0.1 % in
 magnitude and 0.1 degree in phase. Where the exact magnitude lies below the normal double range
 (deep inside long ladders at high frequency), ngspice must lie there too. These figures were
-made by `make report` (which runs `iris check ladder` first) at commit c01ba1d.
+made by `make report` (which runs `iris check ladder` first) at commit 92b0a17.
 
 | n | Compared | Values | Below the double range | Worst magnitude error (%) | At | Worst phase error (degrees) | At |
 |---|---|---|---|---|---|---|---|
@@ -1062,7 +1062,7 @@ ICGx3_ASAP7_75t_L ENA, SDFLx1_ASAP7_75t_SL SE and DFFASRHQNx1_ASAP7_75t_R SETN),
 reduced slices at ff and ss hold the same pins at n = 6 and 100, tau = 1e-15 and 3e-9 s and
 slews of 15 and 60 ps. The gate judged 840 points at tt, ff, ss. No value of them chose a
 constant of any model, threshold or alpha. These figures were made by `make report` (which
-runs `iris study --slice` first) at commit c01ba1d.
+runs `iris study --slice` first) at commit 92b0a17.
 
 Where the paper's rule at alpha = 10 claims a method, its C_eff must lie within 3 % or
 0.05 fF of the direct run, whichever is larger. A model is one method on one route class
@@ -1240,7 +1240,7 @@ slowest record of 80 ps.
 The chain detector read every net of the final extracted parasitics of the flow's ASAP7 design
 gcd (431 nets of `tests/fixtures/gcd_6_final.spef`). Extracted nets have unequal segments, branches and coupling,
 so most are refused, each by the node and element that broke the chain. These counts were made by
-`make report` (which runs the detector through `iris report`) at commit c01ba1d.
+`make report` (which runs the detector through `iris report`) at commit 92b0a17.
 
 | Result | Nets |
 |---|---|
@@ -1260,7 +1260,7 @@ bilinear interpolation, and no point lies outside the project's grid. The kit's 
 from its own driver waveform and extracted views, so these figures are a reference and are
 gated only by the median bound of 25 % that `signoff` holds for plain netlists. They were made
 by `make report` (which runs `iris report --lib lib/iris_seq_tt.lib lib/iris_seq_ff.lib lib/iris_seq_ss.lib` and reads lib/iris_drivers_tt.lib lib/iris_drivers_ff.lib lib/iris_drivers_ss.lib) at commit
-c01ba1d.
+92b0a17.
 
 | Corner | Arc | Table | Points | Median error (%) | Worst error (%) | At |
 |---|---|---|---|---|---|---|
@@ -1303,7 +1303,7 @@ design slew, in parentheses. An option is written where the study does not list 
 every pin passes within 3 % or 0.05 fF of its direct run, and no written value lies more than
 that below a direct run at the slew that OpenSTA computes into it on either edge. The faster
 edge's excess over its own run is given in the last column. The figures were made by
-`iris boundary` at commit 3004fbb, with uncommitted changes in 1 file.
+`iris boundary` at commit 92b0a17.
 
 | Macro | Pin | Corner | Method | Regime | kappa | Design slew (ps) | Rise C_eff (fF) | Rise direct (fF) | Rise error (%) | Fall C_eff (fF) | Fall direct (fF) | Fall error (%) | Option |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -1387,3 +1387,60 @@ apart on this macro.
 | tt | D | 2.0000 | 2.0417 | 2.0412 | -2.02 | +0.02 |
 | ff | D | 2.0000 | 2.0293 | 2.0288 | -1.42 | +0.02 |
 | ss | D | 2.0000 | 2.0666 | 2.0661 | -3.20 | +0.02 |
+
+## Timed path
+
+The path runs from an input port at a 20 ps transition through one BUFx2_ASAP7_75t_R into CLK of
+the `long` macro, over its 128-segment route to DFFHQNx2_ASAP7_75t_R, and out of QN into
+1.44 fF. OpenSTA times it through each written option of `long`, whose CLK carries one
+capacitance and whose arc starts at the macro pin. The reference is one ngspice transient of the
+same buffer and the macro's own netlist (the whole route and both sinks), whose input rises and
+then falls as an ideal ramp. The error is OpenSTA's arrival at QN over the transient's delay from
+the input's 50 % point to QN's, less one, and it must stay within 10 % on both edges of QN
+at every corner. The margin is that bound less the error's magnitude. These figures were made by
+`iris check path --corner tt ff ss --lib-dir lib --drivers lib` at commit 92b0a17.
+
+| Corner | Option | QN edge | OpenSTA (ps) | ngspice (ps) | Error (%) | Margin (%) | Verdict |
+|---|---|---|---|---|---|---|---|
+| tt | admittance | rise | 160.26 | 168.26 | -4.75 | 5.25 | passes |
+| tt | admittance | fall | 164.88 | 173.04 | -4.72 | 5.28 | passes |
+| ff | admittance | rise | 118.31 | 126.85 | -6.73 | 3.27 | passes |
+| ff | admittance | fall | 120.20 | 128.87 | -6.73 | 3.27 | passes |
+| ss | admittance | rise | 237.13 | 242.45 | -2.19 | 7.81 | passes |
+| ss | admittance | fall | 248.65 | 254.09 | -2.14 | 7.86 | passes |
+| ss | two_term_moment | rise | 236.96 | 242.45 | -2.27 | 7.73 | passes |
+| ss | two_term_moment | fall | 248.48 | 254.09 | -2.21 | 7.79 | passes |
+
+The driver stage is the delay from the input's 50 % point to the macro pin's and the 10 % to
+90 % slew there, read from each transient (named by its QN edge) on each edge of the input. Its
+bound is 5 % or 2 ps, whichever is larger, and a corner that misses it stands on the pending
+list as `paths:driver_stage/CORNER`. The ngspice slew at the head is given beside the pin's
+`max_transition`. One capacitance at the driver cannot carry the resistive route's shielding,
+so OpenSTA's driver is slower than the transient's and its slew at the pin far faster.
+
+| Corner | Option | Transient | Input edge | OpenSTA delay (ps) | ngspice delay (ps) | Error (%) | OpenSTA slew (ps) | ngspice head slew (ps) | Error (%) | max_transition (ps) | Verdict |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | admittance | QN rise | rise | 45.24 | 36.44 | +24.1 | 58.18 | 103.76 | -43.9 | 58.3 | misses |
+| tt | admittance | QN rise | fall | 43.79 | 34.29 | +27.7 | 46.66 | 79.85 | -41.6 | 58.3 | misses |
+| tt | admittance | QN fall | rise | 45.24 | 36.44 | +24.1 | 58.18 | 103.68 | -43.9 | 58.3 | misses |
+| tt | admittance | QN fall | fall | 43.79 | 34.28 | +27.7 | 46.66 | 79.85 | -41.6 | 58.3 | misses |
+| ff | admittance | QN rise | rise | 28.49 | 23.47 | +21.4 | 30.88 | 72.58 | -57.4 | 31 | misses |
+| ff | admittance | QN rise | fall | 28.54 | 23.32 | +22.4 | 26.51 | 59.12 | -55.2 | 31 | misses |
+| ff | admittance | QN fall | rise | 28.49 | 23.47 | +21.4 | 30.88 | 72.54 | -57.4 | 31 | misses |
+| ff | admittance | QN fall | fall | 28.54 | 23.32 | +22.4 | 26.51 | 59.12 | -55.2 | 31 | misses |
+| ss | admittance | QN rise | rise | 77.74 | 66.18 | +17.5 | 116.21 | 165.62 | -29.8 | 116.3 | misses |
+| ss | admittance | QN rise | fall | 72.39 | 57.91 | +25.0 | 86.42 | 119.75 | -27.8 | 116.3 | misses |
+| ss | admittance | QN fall | rise | 77.74 | 66.18 | +17.5 | 116.21 | 165.59 | -29.8 | 116.3 | misses |
+| ss | admittance | QN fall | fall | 72.39 | 57.91 | +25.0 | 86.42 | 119.74 | -27.8 | 116.3 | misses |
+| ss | two_term_moment | QN rise | rise | 77.63 | 66.18 | +17.3 | 115.95 | 165.62 | -30.0 | 116.1 | misses |
+| ss | two_term_moment | QN rise | fall | 72.29 | 57.91 | +24.8 | 86.22 | 119.75 | -28.0 | 116.1 | misses |
+| ss | two_term_moment | QN fall | rise | 77.63 | 66.18 | +17.3 | 115.95 | 165.59 | -30.0 | 116.1 | misses |
+| ss | two_term_moment | QN fall | fall | 72.29 | 57.91 | +24.8 | 86.22 | 119.74 | -28.0 | 116.1 | misses |
+
+| Corner | Driver stage | On the pending list |
+|---|---|---|
+| tt | misses | yes |
+| ff | misses | yes |
+| ss | misses | yes |
+
+At tt, BUFx2_ASAP7_75t_R alone into 12.249811 fF (the admittance option's CLK capacitance) gave 45.249 ps in ngspice on the rise edge, against 45.244 ps in OpenSTA (-0.010 %).
