@@ -3,9 +3,6 @@
 import functools
 import json
 import math
-import os
-import subprocess
-import tempfile
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -342,25 +339,11 @@ def _sta_text(names: list, loads_ff: list, input_slew_ps: float) -> tuple[str, s
 def run_sta(liberty: list, verilog: str, top: str, sdc: str, pins: list,
             violations: bool = False) -> tuple[dict, str]:
     """Each pin's slew on both edges from sta/slew.tcl, and the violation report if asked."""
-    with tempfile.TemporaryDirectory(prefix="iris_sta_") as folder:
-        folder = Path(folder)
-        (folder / "design.v").write_text(verilog)
-        (folder / "design.sdc").write_text(sdc)
-        env = dict(os.environ, IRIS_LIBERTY=" ".join(str(Path(path).resolve()) for path in liberty),
-                   IRIS_VERILOG=str(folder / "design.v"), IRIS_TOP=top,
-                   IRIS_SDC=str(folder / "design.sdc"), IRIS_PINS=" ".join(pins),
-                   IRIS_VIOLATIONS="1" if violations else "0")
-        try:
-            done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(SLEW_SCRIPT)],
-                                  capture_output=True, text=True, env=env, cwd=folder)
-        except OSError as error:
-            raise IrisError(f"OpenSTA (sta) cannot run: {error}") from error
-    text = done.stdout + done.stderr
-    if done.returncode != 0 or "slew: done" not in text:
-        raise IrisError(f"sta/slew.tcl failed (exit {done.returncode}): {text.strip()[-400:]}")
-    warnings = [line for line in text.splitlines() if line.startswith(("Warning", "Error"))]
-    if warnings:
-        raise IrisError(f"sta/slew.tcl: OpenSTA says {warnings[0]}")
+    from iris import sta
+    text = sta.run_script(SLEW_SCRIPT, liberty,
+                          {"IRIS_VERILOG": ("design.v", verilog), "IRIS_SDC": ("design.sdc", sdc)},
+                          {"IRIS_TOP": top, "IRIS_PINS": " ".join(pins),
+                           "IRIS_VIOLATIONS": "1" if violations else "0"})
     slews = {}
     for line in text.splitlines():
         words = line.split()

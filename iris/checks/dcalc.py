@@ -1,15 +1,12 @@
 """Boundary pin loads in OpenSTA"""
 
 import math
-import os
 import re
-import subprocess
-import tempfile
 from pathlib import Path
 
 import numpy
 
-from iris import ROOT, IrisError, boundary, kit, pincap
+from iris import ROOT, IrisError, boundary, kit, pincap, sta
 
 DCALC_SCRIPT = ROOT / "sta" / "dcalc.tcl"
 LIBRARY_NAME = re.compile(r"^iris_boundary_([A-Za-z0-9]+)_(\w+)_([a-z]+)$")
@@ -106,24 +103,9 @@ def netlist(library: dict, driven: list, driver: str | None = None) -> str:
 
 def sta_report(liberty: list, verilog: str, slew_ps: float, pins: list) -> str:
     """What sta/dcalc.tcl prints for the drivers of the given pins."""
-    with tempfile.TemporaryDirectory(prefix="iris_dcalc_") as folder:
-        folder = Path(folder)
-        (folder / "design.v").write_text(verilog)
-        env = dict(os.environ, IRIS_LIBERTY=" ".join(str(Path(path).resolve()) for path in liberty),
-                   IRIS_VERILOG=str(folder / "design.v"), IRIS_TOP=TOP, IRIS_SLEW=f"{slew_ps:.6g}",
-                   IRIS_PINS=" ".join(pins))
-        try:
-            done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(DCALC_SCRIPT)],
-                                  capture_output=True, text=True, env=env, cwd=folder)
-        except OSError as error:
-            raise IrisError(f"OpenSTA (sta) cannot run: {error}") from error
-    text = done.stdout + done.stderr
-    if done.returncode != 0 or "dcalc: done" not in text:
-        raise IrisError(f"sta/dcalc.tcl failed (exit {done.returncode}): {text.strip()[-400:]}")
-    warnings = [line for line in text.splitlines() if line.startswith(("Warning", "Error"))]
-    if warnings:
-        raise IrisError(f"sta/dcalc.tcl: OpenSTA says {warnings[0]}")
-    return text
+    return sta.run_script(DCALC_SCRIPT, liberty, {"IRIS_VERILOG": ("design.v", verilog)},
+                          {"IRIS_TOP": TOP, "IRIS_SLEW": f"{slew_ps:.6g}",
+                           "IRIS_PINS": " ".join(pins)})
 
 
 def parse_report(text: str, pins: list, driver: str, slew_ps: float) -> tuple[dict, list]:

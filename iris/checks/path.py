@@ -3,14 +3,12 @@
 import hashlib
 import json
 import math
-import os
 import re
-import subprocess
-import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
 from iris import CORNERS, ROOT, IrisError, arcs, boundary, kit, pincap, write_text
+from iris.sta import run_script
 from iris.checks import common, dcalc
 from iris.run import Deck, Point, run_decks
 
@@ -109,24 +107,8 @@ def written_options(lib_dir: Path, path: TimedPath, corner: str) -> dict:
 
 def sta_report(liberty: list, verilog: str, env: dict) -> str:
     """What sta/path.tcl prints; a warning, an error or an unfinished run fails."""
-    with tempfile.TemporaryDirectory(prefix="iris_path_") as folder:
-        folder = Path(folder)
-        (folder / "design.v").write_text(verilog)
-        env = dict(os.environ, **env,
-                   IRIS_LIBERTY=" ".join(str(Path(path).resolve()) for path in liberty),
-                   IRIS_VERILOG=str(folder / "design.v"), IRIS_TOP=dcalc.TOP)
-        try:
-            done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(PATH_SCRIPT)],
-                                  capture_output=True, text=True, env=env, cwd=folder)
-        except OSError as error:
-            raise IrisError(f"OpenSTA (sta) cannot run: {error}") from error
-    text = done.stdout + done.stderr
-    said = [line for line in text.splitlines() if line.startswith(("Warning", "Error"))]
-    if said:
-        raise IrisError(f"sta/path.tcl: OpenSTA says {said[0]}")
-    if done.returncode != 0 or "path: done" not in text:
-        raise IrisError(f"sta/path.tcl failed (exit {done.returncode}): {text.strip()[-400:]}")
-    return text
+    return run_script(PATH_SCRIPT, liberty, {"IRIS_VERILOG": ("design.v", verilog)},
+                          dict(env, IRIS_TOP=dcalc.TOP))
 
 
 def _figure(word: str, what: str) -> float:
