@@ -950,14 +950,14 @@ library, driver library, macro netlist or OpenSTA report, on a corner whose driv
 without its row, and on a listed corner whose driver stage passes (the row is stale). It prints each figure,
 the transient's head slew beside the pin's `max_transition`, and the pending row of each corner
 whose driver stage misses. Its results go to `build/path/CORNER.json`, sealed with a digest,
-and the report's timed path section reads them back and checks them. Until the arc of `long`
-is written, OpenSTA times no path to QN and the check fails on that.
+and the report's timed path section reads them back and checks them. A library of `long`
+without the arc gives no arrival at QN, and the check fails on it.
 
 The driver stage misses at every corner, because one capacitance cannot stand for a resistive
 route at the driver. OpenSTA's driver is 17 % to 28 % slower than the transient's, and its slew
 at the pin 28 % to 57 % faster than the head's. `iris check path --lib-dir lib --drivers lib` at
-commit 797f4ee printed these figures for the committed admittance options, from the transient
-of QN rising. They do not depend on the arc, which the committed libraries do not hold yet.
+commit 92b0a17 printed these figures for the committed admittance options, from the transient
+of QN rising.
 
 | Corner | Edge | Delay, OpenSTA (ps) | Delay, ngspice (ps) | Slew, OpenSTA (ps) | Head slew, ngspice (ps) | max_transition (ps) |
 |---|---|---|---|---|---|---|
@@ -968,10 +968,23 @@ of QN rising. They do not depend on the arc, which the committed libraries do no
 | ss | rise | 77.74 | 66.18 | 116.21 | 165.62 | 116.3 |
 | ss | fall | 72.39 | 57.91 | 86.42 | 119.75 | 116.3 |
 
-The same run put the transient's path delay at 168.26 ps (QN rising) and 173.04 ps (QN falling)
-at tt, 126.85 ps and 128.87 ps at ff, and 242.45 ps and 254.09 ps at ss. The second simulation
-of the driver gave 45.249 ps in ngspice against OpenSTA's 45.244 ps (-0.010 %) into
-12.249811 fF at tt.
+The whole path passes at every corner, and OpenSTA is fast on it by as much as the route's
+shielding lets the arc absorb the driver's error.
+
+| Corner | Option | QN edge | OpenSTA (ps) | ngspice (ps) | Error (%) |
+|---|---|---|---|---|---|
+| tt | admittance | rise | 160.26 | 168.26 | -4.75 |
+| tt | admittance | fall | 164.88 | 173.04 | -4.72 |
+| ff | admittance | rise | 118.31 | 126.85 | -6.73 |
+| ff | admittance | fall | 120.20 | 128.87 | -6.73 |
+| ss | admittance | rise | 237.13 | 242.45 | -2.19 |
+| ss | admittance | fall | 248.65 | 254.09 | -2.14 |
+| ss | two_term_moment | rise | 236.96 | 242.45 | -2.27 |
+| ss | two_term_moment | fall | 248.48 | 254.09 | -2.21 |
+
+The second simulation of the driver gave 45.249 ps in ngspice against OpenSTA's 45.244 ps
+(-0.010 %) into 12.249811 fF at tt. On the libraries that `make sample` builds, with the arc on
+three slews and three loads, the path read -4.45 % at tt, -6.73 % at ff and -1.96 % at ss.
 
 ## Planted faults
 
