@@ -968,8 +968,7 @@ of QN rising.
 | ss | rise | 77.74 | 66.18 | 116.21 | 165.62 | 116.3 |
 | ss | fall | 72.39 | 57.91 | 86.42 | 119.75 | 116.3 |
 
-The whole path passes at every corner, and OpenSTA is fast on it by as much as the route's
-shielding lets the arc absorb the driver's error.
+The whole path passes at every corner, with OpenSTA's arrival at QN 2.1 % to 6.7 % early.
 
 | Corner | Option | QN edge | OpenSTA (ps) | ngspice (ps) | Error (%) |
 |---|---|---|---|---|---|
