@@ -299,27 +299,36 @@ CPU and a peak of 615 MB (the largest resident set of an ngspice in its worker, 
 
 ## CI stages
 
-`.ci/run` ran on a clean clone of commit 256823e with an empty HOME under `taskset -c 0,1`,
-while the other six cores ran the design grid and the report, and passed in 2190 s. The stage
-times are those that `tools/stage` printed.
+`.ci/run` ran on a clean clone of commit 88dbbcd with an empty HOME under `taskset -c 2,3`,
+while another `.ci/run` of an earlier commit ran on cores 0 and 1, and passed in 3025 s. The
+stage times are those that `tools/stage` printed.
 
 | Stage | Time (s) |
 |---|---|
-| apt packages and Python environment | 36 |
-| unit tests (546) | 128 |
-| `ci` sample of pin capacitance, with the Liberty states' second round | 961 |
+| apt packages and Python environment | 35 |
+| unit tests (701) | 143 |
+| `ci` sample of pin capacitance, with the Liberty states' second round | 1011 |
 | driver pin | 9 |
 | arc tables | 197 |
-| libraries | 16 |
-| slices at tt, ff and ss (840 points), with one curve integration a point | 534 |
+| libraries | 13 |
+| boundary libraries of three macros at three corners: design slews, direct runs, leakage and the `long` arc on 3 slews and 3 loads | 143 |
+| slices at tt, ff and ss (840 points), with one curve integration a point | 441 |
 | figures | 8 |
 | ladder, study gate, adapter, kit, pins and synthesis checks | 28 |
-| `signoff run` on both configurations, with 6 faults | 273 |
-| total | 2190 |
+| boundary, dcalc and path checks (`make check-boundary`), with the path's ngspice reference | 68 |
+| `signoff run` on the per-cell and driver configurations, with 6 faults | 222 |
+| `signoff run signoff/iris_boundary.toml`, with 2 faults | 707 |
+| total | 3025 |
 
-The slice stage took 340 s in the CI run of commit ae38bae. Its decks are the same, and its
-points now read their end loads through the charge curve. Its share of a loaded machine is the
-rest of the difference, which this run does not separate.
+The boundary configuration is the largest new stage. Of its 707 s, the logic bench took 246 s
+and the arcs check 675 s (the two overlap), which holds the three macros' leakage at three
+corners and the `long` arc's tables against `signoff`'s own ngspice runs. A run of the same
+configuration on six cores gave 84 s and 485 s. The total stays under the 55 minutes at which
+the architecture's section CI and budgets pulls its levers.
+
+The run of commit b76c8e5 (the boundary libraries without the `long` arc and the path check, on
+cores 0 and 1 at the same time) passed in 2851 s, with 93 s for the boundary stage, 16 s for its
+check and 605 s for `signoff run signoff/iris_boundary.toml`.
 
 ## Chain detector on long ladders
 
