@@ -79,7 +79,7 @@ check-adapter: install
 # boundary libraries just built, against their direct runs, OpenSTA and the committed ones,
 # and the timed path through the long macro
 check-boundary: install
-	$(IRIS) check boundary --lib-dir build/lib --drivers build/lib --committed lib
+	$(IRIS) check boundary --arc-grid ci --lib-dir build/lib --drivers build/lib --committed lib
 	$(IRIS) check dcalc --lib build/lib/iris_boundary_*.lib --drivers build/lib --lib-dir build/lib
 	$(IRIS) check path --lib-dir build/lib --drivers build/lib
 

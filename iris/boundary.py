@@ -14,6 +14,7 @@ MACROS = ROOT / "tests" / "cases" / "macros"
 MACRO_NAMES = ("short", "long", "resistive")
 SLEW_SCRIPT = ROOT / "sta" / "slew.tcl"
 GENERATOR = "iris boundary"
+ARC_GRIDS = ("full", "ci")
 
 # Design slew passes: from the slew into the whole route, down to two passes within 0.5 %
 PASSES = 10
@@ -1136,8 +1137,13 @@ def library_path(folder: Path, macro: str, method: str, corner: str) -> Path:
 
 # Results
 
-def results_path(build: Path, corner: str) -> Path:
-    return Path(build) / "boundary" / f"{corner}.json"
+def results_path(build: Path, corner: str, grid: str = "full") -> Path:
+    """The results of one corner; those of the CI arc grid stand apart, so that the libraries
+    of make run and of make sample each keep their own."""
+    if grid not in ARC_GRIDS:
+        raise IrisError(f"arc grid {grid!r} is not one of {', '.join(ARC_GRIDS)}")
+    folder = Path(build) / "boundary"
+    return (folder if grid == "full" else folder / grid) / f"{corner}.json"
 
 
 def to_rows(results: dict) -> dict:
@@ -1157,18 +1163,18 @@ def to_rows(results: dict) -> dict:
     return plain
 
 
-def write_results(plain: dict, build: Path, commit: str) -> list:
+def write_results(plain: dict, build: Path, commit: str, grid: str = "full") -> list:
     paths = []
     for corner, macros in plain.items():
-        path = results_path(build, corner)
+        path = results_path(build, corner, grid)
         path.parent.mkdir(parents=True, exist_ok=True)
         paths.append(write_text(path, json.dumps({"commit": commit, "corner": corner,
                                                   "macros": macros}, indent=1, allow_nan=False)))
     return paths
 
 
-def read_results(build: Path, corner: str) -> dict:
-    path = results_path(build, corner)
+def read_results(build: Path, corner: str, grid: str = "full") -> dict:
+    path = results_path(build, corner, grid)
     try:
         data = json.loads(path.read_text())
     except FileNotFoundError as error:

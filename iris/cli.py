@@ -213,7 +213,8 @@ def _boundary(args) -> int:
                                   Path(args.pending), Path(args.libs), progress=say,
                                   reduced=args.arc_grid == "ci")
     plain = boundary.to_rows(found["results"])
-    for path in boundary.write_results(plain, Path(args.build), tree_commit(Path(args.build))):
+    for path in boundary.write_results(plain, Path(args.build), tree_commit(Path(args.build)),
+                                       args.arc_grid):
         say(f"wrote {path}")
     for path in boundary.write_libraries(found["results"], Path(args.out), Path(args.libs),
                                          command):
@@ -287,7 +288,7 @@ def _check(args) -> int:
         corners = args.corner or list(CORNERS)
         lines, problems = boundary_check.run(
             corners, Path(args.lib_dir), Path(args.build), Path(args.pending), Path(args.drivers),
-            progress=lambda text: print(f"boundary: {text}", flush=True))
+            progress=lambda text: print(f"boundary: {text}", flush=True), grid=args.arc_grid)
         if args.committed:
             problems += boundary_check.committed_problems(Path(args.lib_dir), Path(args.committed),
                                                           corners)
@@ -434,6 +435,9 @@ def main(argv=None) -> int:
     sub.add_argument("--lib-dir", default=str(ROOT / "lib"),
                      help="the folder of the boundary libraries that the boundary and path checks "
                      "read")
+    sub.add_argument("--arc-grid", choices=["full", "ci"], default="full",
+                     help="the results of iris boundary with that arc grid, which the boundary "
+                     "check reads")
     sub.add_argument("--committed", help="the folder of committed boundary libraries that must "
                      "agree with those of --lib-dir")
     sub.set_defaults(run=_check)

@@ -473,3 +473,24 @@ def test_built_arc_point_off_the_committed_grid_fails():
     problems = check.arc_problems("trial", table(100.0, (5.0, 30.0, 80.0)), table(100.0))
     assert problems and "not a point of the committed table" in problems[0]
     assert check.arc_problems("trial", table(100.0), {})
+
+
+def test_a_boundary_row_named_twice_fails(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("boundary:long/lumped/tt   left out\nboundary:long/lumped/tt   again\n")
+    with pytest.raises(IrisError, match="stands twice"):
+        check.pending_rows(path)
+    path.write_text("boundary:long/lumped/tt\n")
+    with pytest.raises(IrisError, match="has no reason"):
+        check.pending_rows(path)
+
+
+def test_results_of_each_arc_grid_stand_apart(tmp_path):
+    full, ci = (boundary.results_path(tmp_path, "tt", grid) for grid in ("full", "ci"))
+    assert full != ci and full.name == ci.name == "tt.json"
+    with pytest.raises(IrisError, match="arc grid 'nokit'"):
+        boundary.results_path(tmp_path, "tt", "nokit")
+    boundary.write_results({"tt": {"short": {}}}, tmp_path, "abc1234", "ci")
+    assert boundary.read_results(tmp_path, "tt", "ci")["commit"] == "abc1234"
+    with pytest.raises(IrisError, match="missing"):
+        boundary.read_results(tmp_path, "tt")

@@ -5,6 +5,7 @@ import re
 from pathlib import Path
 
 from iris import IrisError, boundary, loads, pincap, regime
+from iris.checks import common, dcalc
 from iris.ladder import Ladder
 
 HAND_TOLERANCE = 1e-6
@@ -15,26 +16,21 @@ KEY = re.compile(r"^boundary:(\w+)/(\w+)/(\w+)$")
 
 def pending_rows(path: Path) -> dict:
     """The boundary rows of the pending list, (macro, method, corner) to reason."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise IrisError(f"pending list {path} is unreadable: {error}") from error
     rows = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        words = line.split(maxsplit=1)
-        if not words or not words[0].startswith("boundary:"):
-            continue
-        match = KEY.match(words[0])
+    for number, key, reason in common.pending_rows(path, "boundary:"):
+        match = KEY.match(key)
 
         # a row of what signoff cannot serve stands beside the options, as its reason says
-        if not match and len(words) == 2 and words[1].startswith("tool:"):
+        if not match and reason.startswith("tool:"):
             continue
-        if not match or len(words) < 2:
-            raise IrisError(f"pending list {path} line {number}: {words[0]} is not "
+        if not match:
+            raise IrisError(f"pending list {path} line {number}: {key} is not "
                             f"boundary:MACRO/METHOD/CORNER followed by a reason")
         if match.group(1) not in boundary.MACRO_NAMES:
             continue
-        rows[match.groups()] = words[1]
+        if match.groups() in rows:
+            raise IrisError(f"pending list {path} line {number}: {key} stands twice")
+        rows[match.groups()] = reason
     return rows
 
 
@@ -201,48 +197,38 @@ def yosys_problems(path: Path) -> list:
 def sta_problems(path: Path, macro: boundary.Macro, option: dict, driver_lib: Path) -> list:
     """OpenSTA's slew at each boundary pin, driven by the macro's driver, against the pin's
     max_transition and against the slew whose direct run the stage made."""
-    spec = pincap.cell_spec(macro.driver)
-    driver_in, driver_out = spec.inputs[0], next(iter(spec.outputs))
-    inputs, outputs = macro.ports()
     routed = [route.pin for route in macro.routes]
-    ports = [f"p_{port}" for port in inputs + outputs]
-    lines = [f"module top ({', '.join(ports)});"]
-    lines += [f"  input p_{port};" for port in inputs]
-    lines += [f"  output p_{port};" for port in outputs]
-    lines += [f"  wire w_{pin};" for pin in routed]
-    lines += [f"  {macro.driver} u_{pin} (.{driver_in}(p_{pin}), .{driver_out}(w_{pin}));"
-              for pin in routed]
-    wiring = [f".{port}({'w_' if port in routed else 'p_'}{port})" for port in inputs + outputs]
-    lines += [f"  {macro.cell} macro ({', '.join(wiring)});", "endmodule"]
-    sdc = "\n".join(f"set_input_transition {macro.driver_slew_ps:.6g} [get_ports p_{pin}]"
+    verilog = dcalc.netlist(dcalc.read_boundary(path), routed, macro.driver)
+    sdc = "\n".join(f"set_input_transition {macro.driver_slew_ps:.6g} [get_ports in_{pin}]"
                     for pin in routed) + "\n"
-    pins = [f"macro/{pin}" for pin in routed]
-    slews, _ = boundary.run_sta([driver_lib, path], "\n".join(lines) + "\n", "top", sdc, pins)
+    pins = [f"{dcalc.INSTANCE}/{pin}" for pin in routed]
+    found, _ = boundary.run_sta([driver_lib, path], verilog, dcalc.TOP, sdc, pins)
+    slews = {pin: found[f"{dcalc.INSTANCE}/{pin}"] for pin in routed}
     problems = []
     for pin in routed:
         stored = option["pins"][pin]
         limit = boundary.round_up(stored["slew_ps"])
         for index, edge in enumerate(pincap.EDGES):
-            found = slews[f"macro/{pin}"][index]
-            if found > limit:
-                problems.append(f"{path}: OpenSTA's {edge} slew {found:.3f} ps at {pin} passes "
+            slew = slews[pin][index]
+            if slew > limit:
+                problems.append(f"{path}: OpenSTA's {edge} slew {slew:.3f} ps at {pin} passes "
                                 f"its max_transition {limit:.1f} ps")
-            if abs(found - stored["sta_slew_ps"][edge]) > STA_SLEW_PS:
-                problems.append(f"{path}: OpenSTA's {edge} slew {found:.3f} ps at {pin} is not "
+            if abs(slew - stored["sta_slew_ps"][edge]) > STA_SLEW_PS:
+                problems.append(f"{path}: OpenSTA's {edge} slew {slew:.3f} ps at {pin} is not "
                                 f"the {stored['sta_slew_ps'][edge]:.3f} ps of the stage's "
                                 f"direct run")
     return problems
 
 
 def run(corners: list, lib_dir: Path, build: Path, pending: Path, drivers: Path,
-        progress=None) -> tuple[list, list]:
+        progress=None, grid: str = "full") -> tuple[list, list]:
     """Lines of the report and the problems, over every macro and option at each corner."""
     say = progress or (lambda text: None)
     lines, problems = [], []
     listed = pending_rows(pending)
     seen = set()
     for corner in corners:
-        data = boundary.read_results(build, corner)
+        data = boundary.read_results(build, corner, grid)
         for macro in boundary.load_macros():
             if macro.name not in data["macros"]:
                 problems.append(f"{corner}: the results hold no macro {macro.name}")
@@ -318,7 +304,8 @@ def run(corners: list, lib_dir: Path, build: Path, pending: Path, drivers: Path,
                     problems.append(f"{macro.name}/{method}/{corner}: the results do not say "
                                     f"whether the option is written")
     if SECOND_CORNER in corners:
-        found_lines, found = second_run_problems(build, boundary.read_results(build, SECOND_CORNER))
+        found_lines, found = second_run_problems(
+            build, boundary.read_results(build, SECOND_CORNER, grid))
         lines += found_lines
         problems += found
     for key in listed:
@@ -334,22 +321,13 @@ COMMITTED_SHARE = 0.005
 
 def boundary_pins(path: Path) -> dict:
     """Rise and fall capacitance and max_transition of each routed pin of a boundary library."""
-    from liberty.parser import parse_liberty
-    try:
-        library = parse_liberty(Path(path).read_text())
-        found = {}
-        for cell in library.get_groups("cell"):
-            for pin in cell.get_groups("pin"):
-                if pin["max_transition"] is None:
-                    continue
-                found[f"{cell.args[0]}/{pin.args[0]}"] = (
-                    float(pin["rise_capacitance"]), float(pin["fall_capacitance"]),
-                    float(pin["max_transition"]))
-    except Exception as error:
-        raise IrisError(f"{path} is unreadable: {error}") from error
-    if not found:
+    library = dcalc.read_boundary(path)
+    if not library["boundary"]:
         raise IrisError(f"{path} has no boundary pin")
-    return found
+    return {f"{library['cell']}/{pin}": (library["inputs"][pin]["rise"],
+                                         library["inputs"][pin]["fall"],
+                                         library["inputs"][pin]["max_transition"])
+            for pin in library["boundary"]}
 
 
 def timing_tables(path: Path) -> dict:

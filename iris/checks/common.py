@@ -93,3 +93,21 @@ def library_corner(path: str, header: dict) -> str:
                         f"and {header['temperature']} C, not {reference['vdd']} V and "
                         f"{reference['temp']} C")
     return corner
+
+
+def pending_rows(path: Path, prefix: str) -> list:
+    """(line number, key, reason) of each row of the pending list whose key starts with the
+    prefix; a missing list fails, and so does such a key with no reason after it."""
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise IrisError(f"pending list {path} is unreadable: {error}") from error
+    rows = []
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split(maxsplit=1)
+        if not words or not words[0].startswith(prefix):
+            continue
+        if len(words) < 2:
+            raise IrisError(f"pending list {path} line {number}: {words[0]} has no reason")
+        rows.append((number, words[0], words[1]))
+    return rows

@@ -441,22 +441,15 @@ def stage_line(corner: str, rows: list, commit: str) -> str:
 
 def pending_rows(path: Path) -> dict:
     """The driver stage rows of the pending list, corner to reason."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise IrisError(f"pending list {path} is unreadable: {error}") from error
     rows = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        words = line.split(maxsplit=1)
-        if not words or not words[0].startswith("paths:driver_stage"):
-            continue
-        match = KEY.match(words[0])
-        if not match or match.group(1) not in CORNERS or len(words) < 2:
-            raise IrisError(f"pending list {path} line {number}: {words[0]} is not "
+    for number, key, reason in common.pending_rows(path, "paths:driver_stage"):
+        match = KEY.match(key)
+        if not match or match.group(1) not in CORNERS:
+            raise IrisError(f"pending list {path} line {number}: {key} is not "
                             f"paths:driver_stage/CORNER followed by a reason")
         if match.group(1) in rows:
-            raise IrisError(f"pending list {path} line {number}: {words[0]} stands twice")
-        rows[match.group(1)] = words[1]
+            raise IrisError(f"pending list {path} line {number}: {key} stands twice")
+        rows[match.group(1)] = reason
     return rows
 
 

@@ -113,7 +113,7 @@ starts again from the decks that were cached.
 | `build/arcs/CORNER/CELL.json` | the delay and slew tables of a cell's arcs at a corner, with every side state's values |
 | `build/lib/` | the libraries that `make sample` rebuilds from the CI sample for the checks |
 | `build/macros/` | each macro's netlist (`MACRO.sp`) and its route netlists (`routes/`) |
-| `build/boundary/CORNER.json` | the options of every macro at a corner: design slews, C_eff, direct runs and errors |
+| `build/boundary/CORNER.json` | the options of every macro at a corner: design slews, C_eff, direct runs and errors (`build/boundary/ci/` for the CI arc grid of `make sample`) |
 | `build/signoff/` | the reports of `signoff run` |
 | `lib/` | the committed libraries, one per-cell and one driver library a corner, and each written option of each macro, written by `make run` |
 | `doc/report.md` | the pin capacitance report, written by `make run` |
@@ -136,7 +136,7 @@ Paths that you give it (`--out`, `--lib`, `--build`) are taken from your current
 | `iris check pins --corner C --lib LIB` | compares a library with its records and measures one pin again |
 | `iris check ladder [--workers N]` | compares the ladder formulas with ngspice `.ac` sweeps and transients |
 | `iris boundary [--corner C ...] [--macros NAME ...] [--libs DIR] [--out DIR]` | finds each option's design slews, runs the direct runs and writes the boundary libraries that pass |
-| `iris check boundary [--corner C] --lib-dir DIR --drivers DIR [--committed DIR]` | holds the boundary libraries to the stage's direct runs, hand calculations, OpenSTA and the pending list |
+| `iris check boundary [--corner C] [--arc-grid ci] --lib-dir DIR --drivers DIR [--committed DIR]` | holds the boundary libraries to the stage's direct runs, hand calculations, OpenSTA and the pending list |
 | `iris check dcalc --lib LIB ... [--drivers DIR]` | compares the load that OpenSTA puts on each boundary pin's driver with the pin's written capacitance |
 | `iris check path [--corner C ...] --lib-dir DIR --drivers DIR` | times the path through BUFx2_ASAP7_75t_R and the `long` macro in OpenSTA against an ngspice transient |
 | `iris study (--slice \| --pins CELL/PIN ...) [--corner C ...] [--n ...] [--tau ...] [--slews ...] [--edges ...]` | runs direct runs and every load model at the given points |
@@ -694,8 +694,9 @@ capacitor beside two_node, which the check cannot tell apart.
 
 ### The boundary check
 
-`iris check boundary --lib-dir DIR --drivers DIR [--committed DIR]` reads the stage's results in
-`build/boundary/CORNER.json` and fails on any of these:
+`iris check boundary [--arc-grid ci] --lib-dir DIR --drivers DIR [--committed DIR]` reads the
+stage's results in `build/boundary/CORNER.json` (with `--arc-grid ci`, those that `make sample`
+wrote in `build/boundary/ci/`) and fails on any of these:
 
 | Item | Bound |
 |---|---|
