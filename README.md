@@ -984,7 +984,8 @@ The whole path passes at every corner, with OpenSTA's arrival at QN 2.1 % to 6.7
 
 The second simulation of the driver gave 45.249 ps in ngspice against OpenSTA's 45.244 ps
 (-0.010 %) into 12.249811 fF at tt. On the libraries that `make sample` builds, with the arc on
-three slews and three loads, the path read -4.45 % at tt, -6.73 % at ff and -1.96 % at ss.
+three slews and three loads, the path read -4.45 % at tt, -6.73 % at ff and -1.96 % at ss
+(`iris check path --lib-dir build/lib --drivers build/lib` at commit 40a2b5d).
 
 ## Planted faults
 
