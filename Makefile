@@ -54,11 +54,15 @@ release: install
 	tools/release check $(PENDING)
 	tools/release tag $(PENDING)
 
+# the per-cell libraries, the driver libraries, and the per-cell libraries on the CI arc grid
+# that CI's rebuilt libraries are compared with
 lib: install
 	for corner in $(CORNERS); do \
 	    $(IRIS) liberty --corner $$corner --out lib/iris_seq_$$corner.lib || exit 1; \
 	    $(IRIS) liberty --corner $$corner --kind drivers --out lib/iris_drivers_$$corner.lib \
-	        || exit 1; done
+	        || exit 1; \
+	    $(IRIS) liberty --corner $$corner --arc-grid ci --records full \
+	        --out lib/ci/iris_seq_$$corner.lib || exit 1; done
 
 report: install
 	$(IRIS) check ladder --workers $(WORKERS)
@@ -86,14 +90,15 @@ check-boundary: install
 unit: install
 	$(STAGE) unit $(PYTHON) -m pytest -q tests
 
-# CI sample: every state at 20 ps at every corner, the driver and every arc table, rebuilt into
-# build/lib for the rebuilt comparison
+# CI sample: every state at 20 ps at every corner, the driver and every arc table on the CI
+# grid, rebuilt into build/lib for the rebuilt comparison
 sample: install
 	$(STAGE) sample $(IRIS) pincap --sample ci --workers $(WORKERS)
 	$(STAGE) drivers $(IRIS) pincap --sample drivers --workers $(WORKERS)
-	$(STAGE) arcs $(IRIS) arcs --workers $(WORKERS)
+	$(STAGE) arcs $(IRIS) arcs --grid ci --workers $(WORKERS)
 	$(STAGE) liberty sh -c 'for corner in $(CORNERS); do \
-	    $(IRIS) liberty --corner $$corner --out build/lib/iris_seq_$$corner.lib || exit 1; \
+	    $(IRIS) liberty --corner $$corner --arc-grid ci \
+	        --out build/lib/iris_seq_$$corner.lib || exit 1; \
 	    $(IRIS) liberty --corner $$corner --kind drivers \
 	        --out build/lib/iris_drivers_$$corner.lib || exit 1; done'
 	$(STAGE) boundary $(IRIS) boundary --workers $(WORKERS) --arc-grid ci --libs build/lib \
@@ -110,6 +115,7 @@ checks: install
 	$(STAGE) adapter $(MAKE) --no-print-directory check-adapter
 	$(STAGE) boundary $(MAKE) --no-print-directory check-boundary
 	$(STAGE) kit $(IRIS) check kit --lib $(LIBS)
+	$(STAGE) arcs-check $(IRIS) check arcs --lib $(LIBS)
 	$(STAGE) pins-tt $(IRIS) check pins --corner tt --lib lib/iris_seq_tt.lib
 	$(STAGE) pins-ff $(IRIS) check pins --corner ff --lib lib/iris_seq_ff.lib --no-fresh
 	$(STAGE) pins-ss $(IRIS) check pins --corner ss --lib lib/iris_seq_ss.lib --no-fresh

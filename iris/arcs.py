@@ -16,8 +16,13 @@ from iris.run import Deck, Point, run_decks
 PACKAGE = Path(__file__).parent
 ARC_TABLE = PACKAGE / "arcs.toml"
 EDGES = ("rise", "fall")
-TIMING_TYPES = ("combinational", "rising_edge", "falling_edge")
+TIMING_TYPES = ("combinational", "combinational_rise", "combinational_fall", "rising_edge",
+                "falling_edge", "preset", "clear")
+CLOCKED = {"rising_edge": "rise", "falling_edge": "fall"}
+ONE_EDGE = {"combinational_rise": "rise", "combinational_fall": "fall", "preset": "rise",
+            "clear": "fall"}
 TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
+CI_GRIDS = ("full", "reduced")
 
 THRESHOLD_KEYS = ("input_threshold_pct_rise", "input_threshold_pct_fall",
                   "output_threshold_pct_rise", "output_threshold_pct_fall",
@@ -115,15 +120,33 @@ class Arc:
     more_loads: tuple = ()
     moving: tuple = ()
     storage: tuple = ()
+    when: tuple = ()
+    ci: str = "reduced"
 
     @property
     def name(self) -> str:
-        return f"{self.cell}/{self.related}/{self.pin}"
+        return f"{self.cell}/{self.related}/{self.pin}/{self.timing_type}"
+
+    @property
+    def edges(self) -> tuple:
+        """Output edges that the arc's tables describe."""
+        if self.timing_type in ONE_EDGE:
+            return (ONE_EDGE[self.timing_type],)
+        return EDGES
+
+    @property
+    def table_names(self) -> tuple:
+        return tuple(name for edge in self.edges for name in TABLES[edge])
+
+    @property
+    def groups(self) -> tuple:
+        """The when condition of each timing group; None is the group without one."""
+        return self.when or (None,)
 
 
 ARC_KEYS = {"cell": str, "library": str, "related": str, "pin": str, "timing_type": str,
             "timing_sense": str, "loads_below": list, "more_slews": list, "more_loads": list,
-            "moving": list, "storage": dict}
+            "moving": list, "storage": dict, "when": list, "ci": str}
 ARC_REQUIRED = ("cell", "library", "related", "pin", "timing_type", "timing_sense")
 LIBRARIES = ("seq", "drivers")
 
@@ -177,29 +200,73 @@ def check_arc(arc: Arc, cells: dict, where: str) -> None:
     if arc.timing_type not in TIMING_TYPES:
         raise IrisError(f"{where}: timing_type '{arc.timing_type}' is not one of "
                         f"{', '.join(TIMING_TYPES)}")
+    if arc.ci not in CI_GRIDS:
+        raise IrisError(f"{where}: ci '{arc.ci}' is not one of {', '.join(CI_GRIDS)}")
     if arc.related not in spec.inputs or arc.pin not in spec.outputs:
         raise IrisError(f"{where}: {arc.cell} has no arc from {arc.related} to {arc.pin}")
     unknown = [pin for pin in arc.moving if pin not in spec.inputs or pin == arc.related]
     if unknown:
         raise IrisError(f"{where}: moving side input {unknown[0]} is no other input of {arc.cell}")
-    if arc.timing_type != "combinational":
-        storage = dict(arc.storage)
+    for condition in arc.when:
+        if not isinstance(condition, str) or not condition.strip():
+            raise IrisError(f"{where}: when holds {condition!r}, not a condition")
+        sides = {pin: 0 for pin in spec.inputs if pin != arc.related}
+        try:
+            pincap.evaluate(condition, sides)
+        except IrisError as error:
+            raise IrisError(f"{where}: when '{condition}' is not a condition on the other "
+                            f"inputs of {arc.cell}") from error
+    if len(set(arc.when)) != len(arc.when):
+        raise IrisError(f"{where}: a when condition stands twice")
+    storage = dict(arc.storage)
+    if storage:
+        names = state_names(spec)
         latches = [latch.name for latch in spec.latches]
-        if spec.group != "ff" or sorted(storage) != ["carries", "latch"] \
-                or storage["latch"] not in latches or storage["carries"] not in spec.group_state:
-            raise IrisError(f"{where}: a clocked arc needs an ff cell and storage = {{ latch, "
-                            f"carries }} naming one of its latches ({', '.join(latches)}) and "
-                            f"state variables ({', '.join(spec.group_state)})")
-        if spec.group_attributes.get("clocked_on") != arc.related:
-            raise IrisError(f"{where}: {arc.cell} is clocked on "
-                            f"{spec.group_attributes.get('clocked_on')}, not {arc.related}")
+        if sorted(storage) not in (["carries"], ["carries", "latch"]) \
+                or storage["carries"] not in names \
+                or storage.get("latch", latches[0] if latches else None) not in latches:
+            raise IrisError(f"{where}: storage takes carries, one of the state variables "
+                            f"({', '.join(names)}), and latch, one of the latches "
+                            f"({', '.join(latches) or 'none'})")
+    if arc.timing_type in CLOCKED:
+        if spec.group not in ("ff", "latch"):
+            raise IrisError(f"{where}: a {arc.timing_type} arc needs an ff or latch cell")
+        edge = CLOCKED[arc.timing_type]
+        if _active_edge(spec, arc.related) != edge:
+            key = "clocked_on" if spec.group == "ff" else "enable"
+            raise IrisError(f"{where}: {arc.cell} is {key} "
+                            f"{spec.group_attributes.get(key)}, so {arc.related} has no "
+                            f"{arc.timing_type} arc")
+
+
+def _active_edge(spec: pincap.CellSpec, related: str) -> str | None:
+    """The edge of related that clocks a flop or opens a latch."""
+    key = {"ff": "clocked_on", "latch": "enable"}.get(spec.group)
+    if key is None or key not in spec.group_attributes:
+        return None
+    expression = spec.group_attributes[key]
+    found = []
+    for start in (0, 1):
+        levels = {pin: 0 for pin in spec.inputs}
+        levels[related] = start
+        before = pincap.evaluate(expression, levels)
+        levels[related] = 1 - start
+        if not before and pincap.evaluate(expression, levels):
+            found.append("rise" if start == 0 else "fall")
+    return found[0] if len(found) == 1 else None
 
 
 def find_arc(name: str, arcs: list | None = None) -> Arc:
+    """An arc by its full name, or by CELL/RELATED/PIN where one arc alone has them."""
     arcs = load_arcs() if arcs is None else arcs
-    for arc in arcs:
-        if arc.name == name:
-            return arc
+    found = [arc for arc in arcs if arc.name == name]
+    if not found:
+        found = [arc for arc in arcs if arc.name.rsplit("/", 1)[0] == name]
+    if len(found) == 1:
+        return found[0]
+    if found:
+        raise IrisError(f"arc {name} names {len(found)} arcs ({', '.join(arc.name for arc in found)}); "
+                        f"give its timing type")
     raise IrisError(f"arc {name} is not in the arc table (known: "
                     f"{', '.join(arc.name for arc in arcs)})")
 
@@ -208,14 +275,36 @@ def find_arc(name: str, arcs: list | None = None) -> Arc:
 
 def grid(arc: Arc, corner: str) -> tuple[list, list]:
     """Slews and loads: the kit's index grid of the arc, with the arc's own points added."""
-    tables = kit.kit_arc(arc.cell, arc.related, arc.pin, arc.timing_type, corner)
-    grids = {(tuple(index_1), tuple(index_2)) for index_1, index_2, _ in tables.values()}
+    grids = set()
+    for when in arc.groups:
+        tables = kit.kit_arc(arc.cell, arc.related, arc.pin, arc.timing_type, corner, when=when,
+                             names=arc.table_names)
+        grids |= {(tuple(index_1), tuple(index_2)) for index_1, index_2, _ in tables.values()}
     if len(grids) != 1:
-        raise IrisError(f"{arc.name} at {corner}: the kit's four tables have {len(grids)} grids")
+        raise IrisError(f"{arc.name} at {corner}: the kit's tables have {len(grids)} grids")
     slews, loads = next(iter(grids))
     slews = sorted(set(slews) | set(arc.more_slews))
     loads = sorted(set(loads) | set(arc.loads_below) | set(arc.more_loads))
     return slews, loads
+
+
+# CI measures a reduced arc on the first, middle and last slew and load at this corner, and on
+# the middle point alone at the others
+CI_CORNER = "tt"
+
+
+def ci_grid(arc: Arc, corner: str) -> tuple[list, list]:
+    slews, loads = grid(arc, corner)
+    if arc.ci == "full":
+        return slews, loads
+    middle = lambda values: values[len(values) // 2]
+    if corner == CI_CORNER:
+        pick = lambda values: sorted({values[0], middle(values), values[-1]})
+        return pick(slews), pick(loads)
+    return [middle(slews)], [middle(loads)]
+
+
+ARC_GRIDS = {"full": grid, "ci": ci_grid}
 
 
 # Side states
@@ -235,44 +324,137 @@ class SideState:
         return " ".join(words) or "only"
 
 
-def side_states(spec: pincap.CellSpec, arc: Arc, edge: str) -> list:
+def state_names(spec: pincap.CellSpec) -> tuple:
+    """The stored variable and its complement, as the output functions name them."""
+    if spec.group in ("ff", "latch"):
+        return tuple(spec.group_state)
+    if spec.group == "statetable":
+        return tuple(spec.internal[:1])
+    return ()
+
+
+def _forced(spec: pincap.CellSpec, levels: dict) -> int | None:
+    """The stored value that the asynchronous pins of a flop force, or None."""
+    attributes = spec.group_attributes
+    clear = "clear" in attributes and pincap.evaluate(attributes["clear"], levels)
+    preset = "preset" in attributes and pincap.evaluate(attributes["preset"], levels)
+    if clear and preset:
+        both = attributes.get("clear_preset_var1")
+        if both not in ("L", "H"):
+            raise IrisError(f"{spec.name}: clear and preset together give "
+                            f"clear_preset_var1 {both!r}, not L or H")
+        return 1 if both == "H" else 0
+    if clear or preset:
+        return 1 if preset else 0
+    return None
+
+
+def _table_next(spec: pincap.CellSpec, levels: dict, current: int) -> int:
+    """The next state of a one-variable statetable, from its first matching row."""
+    names = spec.group_state[0].split()
+    for row in spec.table:
+        inputs, _, following = (part.strip() for part in row.split(":"))
+        if all(word == "-" or int(word == "H") == levels[name]
+               for name, word in zip(names, inputs.split())):
+            if following == "N":
+                return current
+            return int(following == "H")
+    raise IrisError(f"{spec.name}: no statetable row matches {levels}")
+
+
+def steady(spec: pincap.CellSpec, levels: dict, current: int) -> int:
+    """The stored value with the inputs held at levels, from current."""
+    if spec.group == "ff":
+        forced = _forced(spec, levels)
+        return current if forced is None else forced
+    if spec.group == "latch":
+        attributes = spec.group_attributes
+        if pincap.evaluate(attributes["enable"], levels):
+            return int(pincap.evaluate(attributes["data_in"], levels))
+        return current
+    if spec.group == "statetable":
+        return _table_next(spec, levels, current)
+    return current
+
+
+def following(spec: pincap.CellSpec, before: dict, after: dict, current: int) -> int:
+    """The stored value after the inputs move from before to after."""
+    if spec.group == "ff":
+        forced = _forced(spec, after)
+        if forced is not None:
+            return forced
+        clocked = spec.group_attributes["clocked_on"]
+        if not pincap.evaluate(clocked, before) and pincap.evaluate(clocked, after):
+            return int(pincap.evaluate(spec.group_attributes["next_state"], after))
+        return current
+    return steady(spec, after, current)
+
+
+def output_level(spec: pincap.CellSpec, pin: str, levels: dict, stored: int) -> int:
+    function = spec.outputs[pin]
+    if isinstance(function, dict):
+        function = next(iter(function.values()))
+    names = state_names(spec)
+    values = dict(levels)
+    if names:
+        values[names[0]] = stored
+    if len(names) > 1:
+        values[names[1]] = 1 - stored
+    return int(pincap.evaluate(function, values))
+
+
+def side_states(spec: pincap.CellSpec, arc: Arc, edge: str, when: str | None = None) -> list:
     """Every state of the other inputs, and of the stored value, in which the related edge
-    moves the output to this edge."""
+    moves the output to this edge; with when, only the states that it allows."""
     sides = [pin for pin in spec.inputs if pin != arc.related]
-    function = spec.outputs[arc.pin]
-    if not isinstance(function, str):
-        raise IrisError(f"{arc.name}: output {arc.pin} has no plain function")
+    if not isinstance(spec.outputs[arc.pin], (str, dict)):
+        raise IrisError(f"{arc.name}: output {arc.pin} has no function")
+    if edge not in arc.edges:
+        raise IrisError(f"{arc.name}: a {arc.timing_type} arc has no {edge} output")
     wanted = 1 if edge == "rise" else 0
+    related_edges = (CLOCKED[arc.timing_type],) if arc.timing_type in CLOCKED else EDGES
+    storage = dict(arc.storage)
     found = []
     for combination in itertools.product((0, 1), repeat=len(sides)):
         after = dict(zip(sides, combination))
+        if when is not None and not pincap.evaluate(when, after):
+            continue
         before = {pin: 1 - level if pin in arc.moving else level for pin, level in after.items()}
-        if arc.timing_type == "combinational":
-            for related_edge in EDGES:
-                start = 0 if related_edge == "rise" else 1
-                old = pincap.evaluate(function, dict(after, **{arc.related: start}))
-                new = pincap.evaluate(function, dict(after, **{arc.related: 1 - start}))
-                if old != new and int(new) == wanted:
-                    found.append(SideState(related_edge, tuple(after.items()), tuple(after.items())))
-            continue
-        related_edge = "rise" if arc.timing_type == "rising_edge" else "fall"
-        attributes = spec.group_attributes
-        if any(key in attributes and pincap.evaluate(attributes[key], after)
-               for key in ("clear", "preset")):
-            continue
-        carries = dict(arc.storage)["carries"]
-        first, second = spec.group_state
-        for stored in (0, 1):
-            held = {carries: stored, (second if carries == first else first): 1 - stored}
-            following = int(pincap.evaluate(attributes["next_state"], after))
-            old = pincap.evaluate(function, held)
-            new = pincap.evaluate(function, {first: following, second: 1 - following})
-            if old != new and int(new) == wanted:
-                found.append(SideState(related_edge, tuple(after.items()), tuple(before.items()),
-                                       stored))
+        for related_edge in related_edges:
+            start = 0 if related_edge == "rise" else 1
+            settled = dict(after, **{arc.related: start})
+            moved = dict(after, **{arc.related: 1 - start})
+            holds = bool(state_names(spec)) \
+                and steady(spec, settled, 0) != steady(spec, settled, 1)
+            for value in ((0, 1) if holds else (None,)):
+                old = steady(spec, settled, value or 0)
+                new = following(spec, settled, moved, old)
+                if output_level(spec, arc.pin, settled, old) == wanted \
+                        or output_level(spec, arc.pin, moved, new) != wanted:
+                    continue
+                stored = None
+                if value is not None:
+                    if not storage:
+                        raise IrisError(f"{arc.name}: state {after} holds a stored value, and "
+                                        f"the arc has no storage = {{ carries }}")
+                    names = state_names(spec)
+                    stored = value if storage["carries"] == names[0] else 1 - value
+                found.append(SideState(related_edge, tuple(after.items()),
+                                       tuple(before.items()), stored))
     if not found:
-        raise IrisError(f"{arc.name}: no state of the other inputs gives a {edge} output")
+        raise IrisError(f"{arc.name}: no state of the other inputs gives a {edge} output"
+                        + (f" when {when}" if when else ""))
     return found
+
+
+def state_levels(label: str) -> dict:
+    """Pin levels of a side state's label, without its stored value."""
+    levels = {}
+    for word in label.split():
+        pin, _, level = word.partition("=")
+        if pin != "stored" and level in ("0", "1"):
+            levels[pin] = int(level)
+    return levels
 
 
 def slowest(values: dict) -> str:
@@ -347,12 +529,16 @@ def build_deck(spec: pincap.CellSpec, netlist_path: Path, arc: Arc, corner: pinc
         else:
             raise IrisError(f"{spec.name}: port {port} is neither an input nor an output")
 
-    # stored value on the storage latch
+    # stored value on every latch that holds one at the start
     initial = []
     if state.stored is not None:
-        latch = next(latch for latch in spec.latches if latch.name == dict(arc.storage)["latch"])
-        for net, level in ((latch.high, state.stored), (latch.low, 1 - state.stored)):
-            initial.append((pincap._probe_node(netlist, net), _number(level * vdd)))
+        first = dict(before, **{arc.related: 0 if related_edge == "rise" else 1})
+        holding = [latch for latch in spec.latches if latch.free(first)]
+        if not holding:
+            raise IrisError(f"{arc.name} {state.label}: no latch holds the stored value")
+        for latch in holding:
+            for net, level in ((latch.high, state.stored), (latch.low, 1 - state.stored)):
+                initial.append((pincap._probe_node(netlist, net), _number(level * vdd)))
 
     # points
     rising = edge == "rise"
@@ -419,35 +605,38 @@ def values_of(deck: Deck, result: dict) -> list:
 # Characterisation
 
 def arc_decks(arc: Arc, corner_name: str, build: Path, slews=None, loads=None,
-              netlists: dict | None = None) -> list:
+              netlists: dict | None = None, arc_grid: str = "full") -> list:
     spec = pincap.cell_spec(arc.cell)
     netlists = {} if netlists is None else netlists
     if arc.cell not in netlists:
         netlists[arc.cell] = kit.write_netlist(arc.cell, Path(build) / "netlists")
     corner = pincap.Corner.from_kit(corner_name, kit.flavour_of(arc.cell))
     thresholds = read_thresholds(kit.cell_header(arc.cell, corner_name))
-    kit_slews, kit_loads = grid(arc, corner_name)
+    grid_slews, grid_loads = ARC_GRIDS[arc_grid](arc, corner_name)
     decks = []
-    for edge in EDGES:
+    for edge in arc.edges:
         for state in side_states(spec, arc, edge):
-            for slew in slews or kit_slews:
+            for slew in slews or grid_slews:
                 decks.append(build_deck(spec, netlists[arc.cell], arc, corner, thresholds, edge,
-                                        state, slew, loads or kit_loads))
+                                        state, slew, loads or grid_loads))
     return decks
 
 
 def characterise(arcs: list, corners: list, build: Path, workers: int = 2,
-                 progress=None) -> dict:
+                 progress=None, arc_grid: str = "full") -> dict:
     """Every arc at every corner, written as one records file a cell and corner."""
     build = Path(build)
     decks, netlists = [], {}
     for corner in corners:
         for arc in arcs:
-            decks += arc_decks(arc, corner, build, netlists=netlists)
+            decks += arc_decks(arc, corner, build, netlists=netlists, arc_grid=arc_grid)
+    # a timing group that shares states with another arc of its pin shares their decks too
+    unique = list({deck.text: deck for deck in reversed(decks)}.values())[::-1]
     if progress:
-        progress(f"{len(decks)} decks, {sum(len(deck.points) for deck in decks)} points, "
+        progress(f"{len(unique)} decks, {sum(len(deck.points) for deck in unique)} points, "
                  f"{workers} workers")
-    results = run_decks(decks, build, workers, progress)
+    by_text = dict(zip((deck.text for deck in unique), run_decks(unique, build, workers, progress)))
+    results = [by_text[deck.text] for deck in decks]
     measured = {}
     for deck, result in zip(decks, results):
         key = (deck.meta["corner"], deck.meta["cell"])
@@ -459,28 +648,42 @@ def characterise(arcs: list, corners: list, build: Path, workers: int = 2,
         arcs_of = {}
         for name, rows in by_arc.items():
             arc = find_arc(name, arcs)
-            arcs_of[name] = tables_of(arc, corner, rows)
-        written[corner, cell] = write_records(build, corner, cell, arcs_of)
-    return {"decks": len(decks), "points": sum(len(deck.points) for deck in decks),
-            "cached": sum(1 for result in results if result["cached"]), "written": written}
+            arcs_of[name] = arc_entry(arc, corner, rows, *ARC_GRIDS[arc_grid](arc, corner))
+        written[corner, cell] = write_records(build, corner, cell, arcs_of, arc_grid)
+    return {"decks": len(unique), "points": sum(len(deck.points) for deck in unique),
+            "cached": sum(1 for result in by_text.values() if result["cached"]),
+            "written": written}
 
 
-def tables_of(arc: Arc, corner: str, rows: dict, slews=None, loads=None) -> dict:
-    """The four tables of an arc, each point from its slowest side state, on the arc's grid
-    or on the slews and loads given."""
+def arc_entry(arc: Arc, corner: str, rows: dict, slews: list, loads: list) -> dict:
+    """Records of an arc: one set of tables for each timing group."""
+    groups = [tables_of(arc, corner, rows, slews, loads, when) for when in arc.groups]
+    every = groups[0].pop("every")
+    for group in groups[1:]:
+        group.pop("every")
+    return {"timing_type": arc.timing_type, "timing_sense": arc.timing_sense,
+            "slews_ps": slews, "loads_ff": loads, "groups": groups, "every": every}
+
+
+def tables_of(arc: Arc, corner: str, rows: dict, slews=None, loads=None,
+              when: str | None = None) -> dict:
+    """The tables of an arc, each point from its slowest side state, on the arc's grid or on
+    the slews and loads given; with when, from the states that it allows."""
     if slews is None or loads is None:
         slews, loads = grid(arc, corner)
-    entry = {"timing_type": arc.timing_type, "timing_sense": arc.timing_sense,
+    entry = {"timing_type": arc.timing_type, "timing_sense": arc.timing_sense, "when": when,
              "slews_ps": slews, "loads_ff": loads, "tables": {}, "states": {}, "every": []}
-    for edge, (delay_name, slew_name) in TABLES.items():
+    allowed = lambda row: when is None or pincap.evaluate(when, state_levels(row["state"]))
+    for edge in arc.edges:
+        delay_name, slew_name = TABLES[edge]
         delays, transitions, chosen = [], [], []
         for slew in slews:
             delays.append([]), transitions.append([]), chosen.append([])
             for load in loads:
-                found = rows.get((edge, slew, load))
+                found = [row for row in rows.get((edge, slew, load), []) if allowed(row)]
                 if not found:
                     raise IrisError(f"{arc.name} at {corner}: no {edge} value at {slew:g} ps "
-                                    f"and {load:g} fF")
+                                    f"and {load:g} fF" + (f" when {when}" if when else ""))
                 by_state = {row["state"]: row for row in found}
                 label = slowest(by_state)
                 delays[-1].append(by_state[label]["delay_ps"])
@@ -499,37 +702,40 @@ def code_digest() -> str:
     return digest.hexdigest()
 
 
-def record_path(build: Path, corner: str, cell: str) -> Path:
-    return Path(build) / "arcs" / corner / f"{cell}.json"
+def record_path(build: Path, corner: str, cell: str, arc_grid: str = "full") -> Path:
+    folder = Path(build) / "arcs" / ("" if arc_grid == "full" else arc_grid)
+    return folder / corner / f"{cell}.json"
 
 
 def _records_digest(data: dict) -> str:
-    body = json.dumps({key: data[key] for key in ("cell", "corner", "code", "arcs")},
+    body = json.dumps({key: data[key] for key in ("cell", "corner", "code", "grid", "arcs")},
                       sort_keys=True, allow_nan=False)
     return hashlib.sha256(body.encode()).hexdigest()
 
 
-def write_records(build: Path, corner: str, cell: str, arcs_of: dict) -> Path:
-    data = {"cell": cell, "corner": corner, "code": code_digest(), "arcs": arcs_of}
+def write_records(build: Path, corner: str, cell: str, arcs_of: dict,
+                  arc_grid: str = "full") -> Path:
+    data = {"cell": cell, "corner": corner, "code": code_digest(), "grid": arc_grid,
+            "arcs": arcs_of}
     data["digest"] = _records_digest(data)
     data["kit"] = {name: pincap.file_digest(path)
                    for name, path in pincap.kit_files(build, corner, cell).items()}
-    path = record_path(build, corner, cell)
+    path = record_path(build, corner, cell, arc_grid)
     path.parent.mkdir(parents=True, exist_ok=True)
     return write_text(path, json.dumps(data, indent=1, allow_nan=False))
 
 
-def read_tables(build: Path, corner: str, arc: Arc) -> dict:
+def read_tables(build: Path, corner: str, arc: Arc, arc_grid: str = "full") -> dict:
     """An arc's tables from its records, checked against the code, the seal and its grid."""
-    path = record_path(build, corner, arc.cell)
-    again = "; run iris arcs again"
+    path = record_path(build, corner, arc.cell, arc_grid)
+    again = "; run iris arcs again" + ("" if arc_grid == "full" else f" with --grid {arc_grid}")
     if not path.is_file():
         raise IrisError(f"no arc records for {arc.cell} at {corner}: {path} is missing{again}")
     try:
         data = json.loads(path.read_text())
         owner, code, entry = (data["cell"], data["corner"]), data["code"], data["arcs"].get(arc.name)
         sealed = data["digest"] == _records_digest(data)
-        kit_seal = data["kit"]
+        kit_seal, measured_grid = data["kit"], data["grid"]
     except (OSError, UnicodeDecodeError, ValueError, KeyError, TypeError, AttributeError) as error:
         raise IrisError(f"arc records {path} are garbled: {error!r}") from error
     if owner != (arc.cell, corner):
@@ -539,22 +745,51 @@ def read_tables(build: Path, corner: str, arc: Arc) -> dict:
     if not sealed:
         raise IrisError(f"arc records {path} do not match their digest, so they were changed "
                         f"after iris arcs wrote them{again}")
+    if measured_grid != arc_grid:
+        raise IrisError(f"arc records {path} hold the {measured_grid} grid, not the {arc_grid} "
+                        f"grid{again}")
     for name, source in pincap.kit_files(build, corner, arc.cell).items():
         if not source.is_file() or kit_seal.get(name) != pincap.file_digest(source):
             raise IrisError(f"arc records {path} were measured with another {source}{again}")
     if entry is None:
         raise IrisError(f"arc records {path} hold no arc {arc.name}{again}")
-    slews, loads = grid(arc, corner)
-    if entry["slews_ps"] != slews or entry["loads_ff"] != loads:
+    slews, loads = ARC_GRIDS[arc_grid](arc, corner)
+    if entry.get("slews_ps") != slews or entry.get("loads_ff") != loads:
         raise IrisError(f"arc records {path}: {arc.name} was measured on another grid{again}")
-    for name in (name for pair in TABLES.values() for name in pair):
-        values = entry["tables"].get(name)
-        if (not isinstance(values, list) or len(values) != len(slews)
-                or any(len(row) != len(loads) for row in values)
-                or not all(pincap._finite(value) and value > 0 for row in values for value in row)):
-            raise IrisError(f"arc records {path}: {arc.name} {name} is not a full table of "
-                            f"positive values")
+    groups = entry.get("groups")
+    if not isinstance(groups, list) or [group.get("when") for group in groups] != list(arc.groups):
+        raise IrisError(f"arc records {path}: {arc.name} does not hold one group for each when "
+                        f"condition of the arc table{again}")
+    for group in groups:
+        for name in arc.table_names:
+            values = group.get("tables", {}).get(name)
+            if (not isinstance(values, list) or len(values) != len(slews)
+                    or any(not isinstance(row, list) or len(row) != len(loads) for row in values)
+                    or not all(pincap._finite(value) and value > 0
+                               for row in values for value in row)):
+                raise IrisError(f"arc records {path}: {arc.name} {name} is not a full table of "
+                                f"positive values")
+        extra = set(group.get("tables", {})) - set(arc.table_names)
+        if extra:
+            raise IrisError(f"arc records {path}: {arc.name} holds {sorted(extra)[0]}, which a "
+                            f"{arc.timing_type} arc has not")
     return entry
+
+
+def subset(entry: dict, slews: list, loads: list) -> dict:
+    """An arc's records on some of its own slews and loads, each value as measured."""
+    missing = [value for value in slews if value not in entry["slews_ps"]] \
+        + [value for value in loads if value not in entry["loads_ff"]]
+    if missing:
+        raise IrisError(f"{missing[0]:g} is not a point of the measured grid, so no subset of "
+                        f"it holds that point")
+    rows = [entry["slews_ps"].index(value) for value in slews]
+    columns = [entry["loads_ff"].index(value) for value in loads]
+    pick = lambda table: [[table[row][column] for column in columns] for row in rows]
+    groups = [dict(group, tables={name: pick(table) for name, table in group["tables"].items()},
+                   states={edge: pick(table) for edge, table in group["states"].items()})
+              for group in entry["groups"]]
+    return dict(entry, slews_ps=list(slews), loads_ff=list(loads), groups=groups, every=[])
 
 
 # Interpolation
@@ -583,7 +818,7 @@ def kit_errors(ours: dict, theirs: dict) -> dict:
     """Every table against the kit's at each of the kit's grid points, read from ours by
     interpolation: {table: {"median_pct", "worst_pct", "at", "points"}}."""
     found = {}
-    for name in kit.ARC_TABLES:
+    for name in ours:
         index_1, index_2, values = ours[name]
         kit_1, kit_2, reference = theirs[name]
         errors = []

@@ -173,9 +173,13 @@ def _liberty(args) -> int:
     command = f"iris liberty --corner {args.corner}"
     if args.kind == "drivers":
         command += " --kind drivers"
+    if args.arc_grid != "full":
+        command += f" --arc-grid {args.arc_grid}"
+    if args.records:
+        command += f" --records {args.records}"
     cells = args.cells or pincap.load_sample(LIBRARY_SAMPLES[args.kind]).cells
     path = liberty.write_library(cells, args.corner, Path(args.build), Path(args.out), command,
-                                 args.kind)
+                                 args.kind, args.arc_grid, args.records)
     print(f"liberty: wrote {path}")
     return 0
 
@@ -187,8 +191,9 @@ def _arcs(args) -> int:
     every = arcs.load_arcs()
     chosen = [arcs.find_arc(name, every) for name in args.arcs] if args.arcs else every
     corners = args.corner or list(CORNERS)
-    say(f"{', '.join(arc.name for arc in chosen)} at {' '.join(corners)}")
-    summary = arcs.characterise(chosen, corners, Path(args.build), args.workers, progress=say)
+    say(f"{', '.join(arc.name for arc in chosen)} at {' '.join(corners)}, {args.grid} grid")
+    summary = arcs.characterise(chosen, corners, Path(args.build), args.workers, progress=say,
+                                arc_grid=args.grid)
     for (corner, cell), path in summary["written"].items():
         print(f"{cell} {corner}: wrote {path}")
     say(f"{summary['decks']} decks, {summary['points']} points, {summary['cached']} from cache, "
@@ -386,11 +391,19 @@ def main(argv=None) -> int:
     sub = commands.add_parser("liberty", help="write the per-cell or the driver library")
     common(sub)
     sub.add_argument("--kind", default="seq", choices=sorted(LIBRARY_SAMPLES))
+    sub.add_argument("--arc-grid", default="full", choices=["full", "ci"],
+                     help="the arc tables on the kit's grid, or on the CI grid")
+    sub.add_argument("--records", choices=["full", "ci"],
+                     help="the arc records to read (default: those of --arc-grid); the CI grid "
+                     "from the full records is the committed counterpart of CI's library")
     sub.add_argument("--out", required=True)
     sub.set_defaults(run=_liberty)
 
     sub = commands.add_parser("arcs", help="measure the delay and slew tables of the arc table")
-    sub.add_argument("--arcs", nargs="+", help="CELL/RELATED/PIN of each arc")
+    sub.add_argument("--arcs", nargs="+", help="CELL/RELATED/PIN/TIMING_TYPE of each arc")
+    sub.add_argument("--grid", default="full", choices=["full", "ci"],
+                     help="the kit's grid, or the CI grid: reduced arcs on three slews by three "
+                     "loads at tt and on their middle point at ff and ss")
     sub.add_argument("--corner", nargs="+", choices=sorted(kit.CORNER_CARDS))
     sub.add_argument("--build", default=str(ROOT / "build"))
     sub.add_argument("--workers", type=int, default=2)

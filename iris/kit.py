@@ -379,14 +379,16 @@ ARC_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
 def kit_arc(cell: str, related: str, pin: str, timing_type: str, corner: str,
-            kit: Kit | None = None) -> dict:
+            kit: Kit | None = None, when: str | None = None, names=ARC_TABLES) -> dict:
     """The kit's delay and slew tables of one arc: {table: (index_1, index_2, values)}."""
     kit = kit or get_kit()
     where = f"{kit.cell_liberty(cell, corner).name}: {cell} {related} to {pin}"
-    return arc_tables(_kit_cell_group(cell, corner, kit), related, pin, timing_type, where)
+    return arc_tables(_kit_cell_group(cell, corner, kit), related, pin, timing_type, where,
+                      when, names)
 
 
-def library_arc(path: Path, cell: str, related: str, pin: str, timing_type: str) -> dict:
+def library_arc(path: Path, cell: str, related: str, pin: str, timing_type: str,
+                when: str | None = None, names=ARC_TABLES) -> dict:
     """The delay and slew tables of one arc in any Liberty file."""
     path = Path(path)
 
@@ -395,20 +397,31 @@ def library_arc(path: Path, cell: str, related: str, pin: str, timing_type: str)
     groups = [group for group in library.get_groups("cell") if str(group.args[0]) == cell]
     if not groups:
         raise IrisError(f"cell {cell} not found in {path}")
-    return arc_tables(groups[0], related, pin, timing_type, f"{path}: {cell} {related} to {pin}")
+    return arc_tables(groups[0], related, pin, timing_type, f"{path}: {cell} {related} to {pin}",
+                      when, names)
 
 
-def arc_tables(cell_group, related: str, pin: str, timing_type: str, where: str) -> dict:
+def condition(text) -> str | None:
+    """A when condition without quotes and blanks, so that two spellings compare equal."""
+    if text is None:
+        return None
+    return "".join(str(text).strip('"').split())
+
+
+def arc_tables(cell_group, related: str, pin: str, timing_type: str, where: str,
+               when: str | None = None, names=ARC_TABLES) -> dict:
     outputs = [group for group in cell_group.get_groups("pin") if str(group.args[0]) == pin]
     if not outputs:
         raise IrisError(f"{where}: the cell has no pin {pin}")
     found = [timing for timing in outputs[0].get_groups("timing")
              if str(timing["related_pin"]).strip('"') == related
-             and str(timing["timing_type"] or "combinational") == timing_type]
+             and str(timing["timing_type"] or "combinational") == timing_type
+             and condition(timing["when"]) == condition(when)]
+    label = f"{timing_type} arcs" + (f" when {when}" if when else " without a when condition")
     if len(found) != 1:
-        raise IrisError(f"{where}: {len(found)} {timing_type} arcs, not one")
+        raise IrisError(f"{where}: {len(found)} {label}, not one")
     tables = {}
-    for name in ARC_TABLES:
+    for name in names:
         groups = found[0].get_groups(name)
         if len(groups) != 1:
             raise IrisError(f"{where}: no single {name} table")

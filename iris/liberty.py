@@ -187,19 +187,24 @@ def _row(values: list) -> str:
     return ", ".join(f"{value:.6g}" for value in values)
 
 
-def timing_entry(arc, entry: dict) -> dict:
-    """One timing group of an arc's four tables, in ps over input slew and load."""
+def timing_entry(arc, entry: dict, group: dict | None = None) -> dict:
+    """One timing group of an arc's tables, in ps over input slew and load; group is one of
+    the entry's when groups, or the entry itself."""
+    group = entry if group is None else group
     index_1, index_2 = _row(entry["slews_ps"]), _row(entry["loads_ff"])
     template = f"delay_template_{len(entry['slews_ps'])}x{len(entry['loads_ff'])}"
+    names = [name for name in kit.ARC_TABLES if name in group["tables"]]
+    if not names:
+        raise IrisError(f"{arc.name}: no table to write")
     tables = []
-    for name in kit.ARC_TABLES:
-        rows = entry["tables"][name]
+    for name in names:
+        rows = group["tables"][name]
         if not all(value > 0 for row in rows for value in row):
             raise IrisError(f"{arc.name}: {name} holds a value that is not above 0")
         tables.append({"name": name, "template": template, "index_1": index_1,
                        "index_2": index_2, "rows": [_row(row) for row in rows]})
     return {"related": arc.related, "timing_type": arc.timing_type,
-            "timing_sense": arc.timing_sense, "tables": tables}
+            "timing_sense": arc.timing_sense, "when": group.get("when"), "tables": tables}
 
 
 def templates_of(cells: list) -> list:
@@ -239,7 +244,7 @@ def render(library: str, header: dict, cells: list, command: str) -> str:
 
 
 def write_library(cells: list, corner: str, build: Path, out: Path, command: str,
-                  kind: str = "seq") -> Path:
+                  kind: str = "seq", arc_grid: str = "full", records: str | None = None) -> Path:
     """Write one corner's library from measured records; nothing is written on any error."""
     from iris import arcs
     specs = pincap.load_cells()
@@ -262,8 +267,11 @@ def write_library(cells: list, corner: str, build: Path, out: Path, command: str
         timings = {}
         for arc in every_arc:
             if arc.cell == cell:
-                entry = arcs.read_tables(build, corner, arc)
-                timings.setdefault(arc.pin, []).append(timing_entry(arc, entry))
+                entry = arcs.read_tables(build, corner, arc, records or arc_grid)
+                if (records or arc_grid) != arc_grid:
+                    entry = arcs.subset(entry, *arcs.ARC_GRIDS[arc_grid](arc, corner))
+                for group in entry["groups"]:
+                    timings.setdefault(arc.pin, []).append(timing_entry(arc, entry, group))
         entries.append(cell_entry(specs[cell], values, kit.cell_area(cell), timings, receivers))
     if not entries:
         raise IrisError("no cell to write")

@@ -231,13 +231,19 @@ def arcs_section(seq_libs: list, driver_libs: list | None, commit: str) -> str:
                 raise IrisError(f"no {arc.library} library at {corner} for {arc.name}; give it "
                                 f"with --lib or --drivers")
             path = libraries[arc.library, corner]
-            ours = kit.library_arc(Path(path), arc.cell, arc.related, arc.pin, arc.timing_type)
-            theirs = kit.kit_arc(arc.cell, arc.related, arc.pin, arc.timing_type, corner)
-            for name, found in arcs.kit_errors(ours, theirs).items():
-                rows.append(f"| {corner} | {arc.cell} {arc.related} to {arc.pin} | {name} "
-                            f"| {found['points']} | {found['median_pct']:.2f} "
-                            f"| {found['worst_pct']:+.2f} | {found['at'][0]:g} ps, "
-                            f"{found['at'][1]:g} fF |")
+            for when in arc.groups:
+                ours = kit.library_arc(Path(path), arc.cell, arc.related, arc.pin,
+                                       arc.timing_type, when, arc.table_names)
+                theirs = kit.kit_arc(arc.cell, arc.related, arc.pin, arc.timing_type, corner,
+                                     when=when, names=arc.table_names)
+                label = f"{arc.cell} {arc.related} to {arc.pin} {arc.timing_type}"
+                if when:
+                    label += f" when {when}"
+                for name, found in arcs.kit_errors(ours, theirs).items():
+                    rows.append(f"| {corner} | {label} | {name} "
+                                f"| {found['points']} | {found['median_pct']:.2f} "
+                                f"| {found['worst_pct']:+.2f} | {found['at'][0]:g} ps, "
+                                f"{found['at'][1]:g} fF |")
     return ARCS_TEMPLATE.format(commit=commit, rows="\n".join(rows),
                                 libs=" ".join(seq_libs), drivers=" ".join(driver_libs))
 
@@ -429,10 +435,12 @@ Under the chain column, the same rule on n(n + 1)tau/2:
 ARCS_TEMPLATE = """
 ## Delay and slew tables against the kit
 
-Every table of the arc table (BUFx2_ASAP7_75t_R A to Y in the driver library, and
-DFFHQNx2_ASAP7_75t_R CLK to QN in the per-cell library) was read back from the written
-libraries and compared with the kit's table of the same arc at the same corner, at every grid
-point of the kit's table. The error is the project's value over the kit's, less one. Where the
+Every table of the arc table (BUFx2_ASAP7_75t_R A to Y in the driver library, and every delay
+arc of the six cells in the per-cell library) was read back from the written libraries and
+compared with the kit's table of the same arc, timing type and when condition at the same
+corner, at every grid point of the kit's table. Each point of a written table is the slowest
+side state that its when condition allows, while the kit writes one group for each state
+besides, so its unconditioned group is the one compared. The error is the project's value over the kit's, less one. Where the
 project's grid holds more points than the kit's, its value is read at the kit's point by
 bilinear interpolation, and no point lies outside the project's grid. The kit's tables come
 from its own driver waveform and extracted views, so these figures are a reference and are

@@ -49,7 +49,8 @@ library ({{ library }}) {
         related_pin : "{{ timing.related }}";
         timing_type : {{ timing.timing_type }};
         timing_sense : {{ timing.timing_sense }};
-{% for table in timing.tables %}        {{ table.name }} ({{ table.template }}) {
+{% if timing.when %}        when : "{{ timing.when }}";
+{% endif %}{% for table in timing.tables %}        {{ table.name }} ({{ table.template }}) {
           index_1 ("{{ table.index_1 }}");
           index_2 ("{{ table.index_2 }}");
           values ( \

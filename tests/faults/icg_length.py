@@ -11,7 +11,7 @@ import re
 import sys
 from pathlib import Path
 
-from iris import kit, liberty, pincap
+from iris import arcs, kit, liberty, pincap
 
 CELL = "ICGx3_ASAP7_75t_L"
 PIN = "ENA"
@@ -62,9 +62,15 @@ def main(argv=None) -> int:
     pincap.characterise([CELL], [CORNER], build, args.workers,
                         progress=lambda text: print(f"icg_length: {text}", flush=True), sample=sample)
 
+    # the cell's arcs on the CI grid, whose records are sealed with the netlist
+    own = [arc for arc in arcs.load_arcs() if arc.cell == CELL]
+    arcs.characterise(own, [CORNER], build, args.workers, arc_grid="ci",
+                      progress=lambda text: print(f"icg_length: {text}", flush=True))
+
     # rewrite the corner's library
     out = build / "lib" / f"iris_seq_{CORNER}.lib"
-    liberty.write_library(sample.cells, CORNER, build, out, f"iris liberty --corner {CORNER}")
+    liberty.write_library(sample.cells, CORNER, build, out,
+                          f"iris liberty --corner {CORNER} --arc-grid ci", arc_grid="ci")
     print(f"icg_length: rewrote {out}")
     return 0
 
