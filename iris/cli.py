@@ -327,6 +327,12 @@ def _check(args) -> int:
             progress=lambda text: print(f"path: {text}", flush=True))
         for line in lines:
             print(f"  {line}")
+    elif args.what == "arcs":
+        from iris.checks import arcs as arcs_check
+        lines, problems = arcs_check.run(args.lib, Path(args.build), args.workers,
+                                         progress=lambda text: print(f"arcs: {text}", flush=True))
+        for line in lines:
+            print(f"  {line}")
     elif args.what == "adapter":
         for cell in args.cells or pincap.load_sample(DEFAULT_SAMPLE).cells:
             kit.compare_devices(cell, Path(args.build) / "netlists" / f"{cell}.sp")
@@ -432,7 +438,7 @@ def main(argv=None) -> int:
 
     sub = commands.add_parser("check", help="run one of the project's checks")
     sub.add_argument("what", choices=["kit", "pins", "adapter", "ladder", "study", "boundary",
-                                      "dcalc", "path"])
+                                      "dcalc", "path", "arcs"])
     common(sub, corner=False)
     sub.add_argument("--corner", nargs="+", choices=sorted(kit.CORNER_CARDS),
                      help="the corners of the pin, boundary and path checks (the pin check "
@@ -457,7 +463,7 @@ def main(argv=None) -> int:
 
     try:
         args = parser.parse_args(argv)
-        if getattr(args, "what", None) in ("kit", "pins", "dcalc") and not args.lib:
+        if getattr(args, "what", None) in ("kit", "pins", "dcalc", "arcs") and not args.lib:
             raise IrisError(f"check {args.what}: --lib is required")
         if Path(args.build).exists() and not Path(args.build).is_dir():
             raise IrisError(f"--build {args.build} is a file, not a folder")
