@@ -52,20 +52,30 @@ def write_records(build, cell, values, corner="tt", plan=None):
     return pincap.write_records(build, corner, cell, pincap.code_digest(), plan, records)
 
 
-def write_arc_records(build, cell, corner="tt", delay=lambda slew, load: 20 + slew / 4 + 3 * load):
-    """Sealed arc records of every arc of a cell in the arc table, on its grid, with delays
-    and slews from the given function."""
+def arc_records(cell, corner="tt", delay=lambda slew, load: 20 + slew / 4 + 3 * load,
+                arc_grid="full"):
+    """Arc entries of every arc of a cell in the arc table, on the given grid, with delays and
+    slews from the given function: one group for each when condition of the arc, each with the
+    tables of the arc's edges."""
     found = {}
     for arc in arcs.load_arcs():
         if arc.cell != cell:
             continue
-        slews, loads = arcs.grid(arc, corner)
+        slews, loads = arcs.ARC_GRIDS[arc_grid](arc, corner)
         table = [[delay(slew, load) for load in loads] for slew in slews]
+        groups = [{"when": when, "tables": {name: table for name in arc.table_names},
+                   "states": {edge: [["only"] * len(loads) for _ in slews] for edge in arc.edges}}
+                  for when in arc.groups]
         found[arc.name] = {"timing_type": arc.timing_type, "timing_sense": arc.timing_sense,
-                           "slews_ps": slews, "loads_ff": loads, "every": [],
-                           "tables": {name: table for name in kit.ARC_TABLES},
-                           "states": {edge: [["only"] * len(loads)] * len(slews)
-                                      for edge in arcs.EDGES}}
+                           "slews_ps": slews, "loads_ff": loads, "groups": groups, "every": []}
+    return found
+
+
+def write_arc_records(build, cell, corner="tt", delay=lambda slew, load: 20 + slew / 4 + 3 * load,
+                      arc_grid="full"):
+    """Sealed arc records of every arc of a cell, beside the cell's netlist that the seal
+    names."""
+    found = arc_records(cell, corner, delay, arc_grid)
     if found:
         kit.write_netlist(cell, build / "netlists")
-        arcs.write_records(build, corner, cell, found)
+        arcs.write_records(build, corner, cell, found, arc_grid)

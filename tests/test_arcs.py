@@ -1,5 +1,7 @@
 import dataclasses
+import json
 import math
+import re
 from pathlib import Path
 
 import pytest
@@ -7,10 +9,15 @@ from scipy.optimize import brentq
 
 from iris import IrisError, arcs, kit, liberty, pincap
 from iris.run import RunError, run_deck, run_decks
-from conftest import CASES, write_arc_records, write_records
+from conftest import CASES, arc_records, write_arc_records, write_records
 
 BUFFER = "BUFx2_ASAP7_75t_R"
 FLOP = "DFFHQNx2_ASAP7_75t_R"
+LATCH = "DLLx1_ASAP7_75t_R"
+HIGH_LATCH = "DHLx2_ASAP7_75t_L"
+GATE = "ICGx3_ASAP7_75t_L"
+SCAN = "SDFLx1_ASAP7_75t_SL"
+RESET_FLOP = "DFFASRHQNx1_ASAP7_75t_R"
 PASSIVE = arcs.Arc("RCARC", "drivers", "A", "Y", "combinational", "positive_unate")
 
 
@@ -61,7 +68,13 @@ def test_arc_table_and_its_grids():
     table = arcs.load_arcs()
     names = [arc.name for arc in table]
     print(names)
-    assert names == [f"{BUFFER}/A/Y", f"{FLOP}/CLK/QN"]
+    assert names == [f"{BUFFER}/A/Y/combinational", f"{FLOP}/CLK/QN/rising_edge",
+                     f"{LATCH}/CLK/Q/falling_edge", f"{LATCH}/D/Q/combinational",
+                     f"{HIGH_LATCH}/CLK/Q/rising_edge", f"{HIGH_LATCH}/D/Q/combinational",
+                     f"{GATE}/CLK/GCLK/combinational", f"{GATE}/CLK/GCLK/combinational_fall",
+                     f"{SCAN}/CLK/QN/falling_edge", f"{RESET_FLOP}/CLK/QN/rising_edge",
+                     f"{RESET_FLOP}/RESETN/QN/preset", f"{RESET_FLOP}/SETN/QN/clear",
+                     f"{RESET_FLOP}/SETN/QN/preset"]
     for corner in ("tt", "ff", "ss"):
         slews, loads = arcs.grid(table[0], corner)
         print(f"{corner} driver grid: {slews} by {loads}")
@@ -91,7 +104,7 @@ def test_arc_table_refuses_a_garbled_entry(tmp_path, extra, message):
 def test_arc_of_a_cell_outside_the_table_or_of_a_wrong_clock_is_refused(tmp_path):
     table = tmp_path / "arcs.toml"
     for cell, related, message in (("NOKITx1_ASAP7_75t_R", "A", "not in the cell table"),
-                                   (FLOP, "D", "clocked on CLK, not D")):
+                                   (FLOP, "D", "is clocked_on CLK, so D has no rising_edge arc")):
         table.write_text(f'[[arc]]\ncell = "{cell}"\nlibrary = "seq"\nrelated = "{related}"\n'
                          f'pin = "QN"\ntiming_type = "rising_edge"\ntiming_sense = "non_unate"\n'
                          f'storage = {{ latch = "slave", carries = "IQNN" }}\n')
@@ -99,10 +112,27 @@ def test_arc_of_a_cell_outside_the_table_or_of_a_wrong_clock_is_refused(tmp_path
             arcs.load_arcs(table)
 
 
+def test_arc_found_by_its_full_name_or_by_a_three_part_name_of_one_arc():
+    table = arcs.load_arcs()
+    arc = arcs.find_arc(f"{GATE}/CLK/GCLK/combinational_fall", table)
+    print(f"full name: {arc.name}")
+    assert (arc.cell, arc.related, arc.pin, arc.timing_type) == (GATE, "CLK", "GCLK",
+                                                                  "combinational_fall")
+    assert arcs.find_arc(f"{LATCH}/CLK/Q", table).name == f"{LATCH}/CLK/Q/falling_edge"
+
+    # the clock gate's CLK to GCLK is two arcs, so three parts name neither
+    both = f"{GATE}/CLK/GCLK/combinational, {GATE}/CLK/GCLK/combinational_fall"
+    with pytest.raises(IrisError, match=re.escape(f"arc {GATE}/CLK/GCLK names 2 arcs ({both}); "
+                                                  f"give its timing type")):
+        arcs.find_arc(f"{GATE}/CLK/GCLK", table)
+    with pytest.raises(IrisError, match=f"arc {LATCH}/CLK/Q/rising_edge is not in the arc table"):
+        arcs.find_arc(f"{LATCH}/CLK/Q/rising_edge", table)
+
+
 # Side states
 
 def test_flop_side_states_follow_next_state():
-    arc = arcs.find_arc(f"{FLOP}/CLK/QN")
+    arc = arcs.find_arc(f"{FLOP}/CLK/QN/rising_edge")
     spec = pincap.cell_spec(FLOP)
     for edge, label in (("rise", "D=0 stored=1"), ("fall", "D=1 stored=0")):
         found = arcs.side_states(spec, arc, edge)
@@ -112,10 +142,161 @@ def test_flop_side_states_follow_next_state():
 
 
 def test_buffer_has_one_state_an_edge():
-    arc = arcs.find_arc(f"{BUFFER}/A/Y")
+    arc = arcs.find_arc(f"{BUFFER}/A/Y/combinational")
     for edge in arcs.EDGES:
         found = arcs.side_states(pincap.cell_spec(BUFFER), arc, edge)
         assert [(state.label, state.related_edge) for state in found] == [("only", edge)]
+
+
+# Every arc's side states, written out from its cell's function in iris/cells.toml: for each
+# output edge and when condition, the related edge and the label of each state
+SIDE_STATES = {
+    f"{BUFFER}/A/Y/combinational": {
+        ("rise", None): [("rise", "only")],
+        ("fall", None): [("fall", "only")]},
+
+    # the rising clock loads !D into IQN, which QN is, over the stored IQNN
+    f"{FLOP}/CLK/QN/rising_edge": {
+        ("rise", None): [("rise", "D=0 stored=1")],
+        ("fall", None): [("rise", "D=1 stored=0")]},
+
+    # the falling clock opens the latch, and Q takes D over the stored IQ
+    f"{LATCH}/CLK/Q/falling_edge": {
+        ("rise", None): [("fall", "D=1 stored=0")],
+        ("fall", None): [("fall", "D=0 stored=1")]},
+
+    # D passes to Q while the latch is open, with CLK low, and nothing is stored
+    f"{LATCH}/D/Q/combinational": {
+        ("rise", None): [("rise", "CLK=0")],
+        ("fall", None): [("fall", "CLK=0")]},
+
+    # the same on the rising clock, and with CLK high
+    f"{HIGH_LATCH}/CLK/Q/rising_edge": {
+        ("rise", None): [("rise", "D=1 stored=0")],
+        ("fall", None): [("rise", "D=0 stored=1")]},
+    f"{HIGH_LATCH}/D/Q/combinational": {
+        ("rise", None): [("rise", "CLK=1")],
+        ("fall", None): [("fall", "CLK=1")]},
+
+    # GCLK is CLK & IQ. It rises with CLK when the open latch passed ENA or SE, so nothing is
+    # stored, and falls with CLK when the closed latch holds a 1, whatever ENA and SE.
+    f"{GATE}/CLK/GCLK/combinational": {
+        ("rise", None): [("rise", "ENA=0 SE=1"), ("rise", "ENA=1 SE=0"), ("rise", "ENA=1 SE=1")],
+        ("fall", None): [("fall", "ENA=0 SE=0 stored=1"), ("fall", "ENA=0 SE=1 stored=1"),
+                         ("fall", "ENA=1 SE=0 stored=1"), ("fall", "ENA=1 SE=1 stored=1")]},
+    f"{GATE}/CLK/GCLK/combinational_fall": {
+        ("fall", "(ENA) + (!ENA * SE)"): [("fall", "ENA=0 SE=1 stored=1"),
+                                          ("fall", "ENA=1 SE=0 stored=1"),
+                                          ("fall", "ENA=1 SE=1 stored=1")],
+        ("fall", "(!ENA * !SE)"): [("fall", "ENA=0 SE=0 stored=1")]},
+
+    # the falling clock loads (SE * !SI) + (!SE * !D) into IQN over the stored IQNN
+    f"{SCAN}/CLK/QN/falling_edge": {
+        ("rise", None): [("fall", "D=0 SE=0 SI=0 stored=1"), ("fall", "D=0 SE=0 SI=1 stored=1"),
+                         ("fall", "D=0 SE=1 SI=0 stored=1"), ("fall", "D=1 SE=1 SI=0 stored=1")],
+        ("fall", None): [("fall", "D=0 SE=1 SI=1 stored=0"), ("fall", "D=1 SE=0 SI=0 stored=0"),
+                         ("fall", "D=1 SE=0 SI=1 stored=0"), ("fall", "D=1 SE=1 SI=1 stored=0")]},
+
+    # the clock moves QN only while neither RESETN nor SETN is low
+    f"{RESET_FLOP}/CLK/QN/rising_edge": {
+        ("rise", None): [("rise", "D=0 RESETN=1 SETN=1 stored=1")],
+        ("fall", None): [("rise", "D=1 RESETN=1 SETN=1 stored=0")]},
+
+    # RESETN falling with SETN high presets IQN from a stored 0, whatever CLK and D
+    f"{RESET_FLOP}/RESETN/QN/preset": {
+        ("rise", None): [("fall", "CLK=0 D=0 SETN=1 stored=1"),
+                         ("fall", "CLK=0 D=1 SETN=1 stored=1"),
+                         ("fall", "CLK=1 D=0 SETN=1 stored=1"),
+                         ("fall", "CLK=1 D=1 SETN=1 stored=1")]},
+
+    # SETN falling clears IQN: from a stored 1 with RESETN high, and from the preset 1 with
+    # RESETN low, since clear_preset_var1 is L, where nothing is stored
+    f"{RESET_FLOP}/SETN/QN/clear": {
+        ("fall", None): [("fall", "CLK=0 D=0 RESETN=0"), ("fall", "CLK=0 D=0 RESETN=1 stored=0"),
+                         ("fall", "CLK=0 D=1 RESETN=0"), ("fall", "CLK=0 D=1 RESETN=1 stored=0"),
+                         ("fall", "CLK=1 D=0 RESETN=0"), ("fall", "CLK=1 D=0 RESETN=1 stored=0"),
+                         ("fall", "CLK=1 D=1 RESETN=0"), ("fall", "CLK=1 D=1 RESETN=1 stored=0")]},
+
+    # SETN rising with RESETN low leaves the preset alone, so nothing is stored
+    f"{RESET_FLOP}/SETN/QN/preset": {
+        ("rise", None): [("rise", "CLK=0 D=0 RESETN=0"), ("rise", "CLK=0 D=1 RESETN=0"),
+                         ("rise", "CLK=1 D=0 RESETN=0"), ("rise", "CLK=1 D=1 RESETN=0")]},
+}
+
+
+def test_side_states_of_every_arc_follow_its_cell_function():
+    table = arcs.load_arcs()
+    assert sorted(arc.name for arc in table) == sorted(SIDE_STATES)
+    for arc in table:
+        spec = pincap.cell_spec(arc.cell)
+        expected = SIDE_STATES[arc.name]
+        assert set(expected) == {(edge, when) for edge in arc.edges for when in arc.groups}
+        for edge in arc.edges:
+            for when in arc.groups:
+                found = arcs.side_states(spec, arc, edge, when)
+                print(f"{arc.name} {edge}" + (f" when {when}" if when else "") + ": "
+                      + ", ".join(f"{state.label} ({state.related_edge})" for state in found))
+                found_states = [(state.related_edge, state.label) for state in found]
+                assert found_states == expected[edge, when]
+
+                # the moving side inputs, and they alone, start at the other level
+                for state in found:
+                    after = dict(state.after)
+                    assert {pin for pin, level in state.before if level != after[pin]} \
+                        == set(arc.moving)
+
+
+def test_side_states_under_a_when_condition_and_a_when_that_allows_none():
+    spec = pincap.cell_spec(GATE)
+    arc = arcs.find_arc(f"{GATE}/CLK/GCLK/combinational")
+    for edge, when, labels in (("rise", "ENA", ["ENA=1 SE=0", "ENA=1 SE=1"]),
+                               ("fall", "!SE", ["ENA=0 SE=0 stored=1", "ENA=1 SE=0 stored=1"])):
+        found = [state.label for state in arcs.side_states(spec, arc, edge, when)]
+        print(f"{edge} when {when}: {found}")
+        assert found == labels
+
+    # GCLK rises only when ENA or SE is high, so a rise arc when neither is has no state
+    rising = dataclasses.replace(arc, timing_type="combinational_rise", when=("!ENA * !SE",))
+    with pytest.raises(IrisError, match=re.escape(
+            f"{GATE}/CLK/GCLK/combinational_rise: no state of the other inputs gives a rise "
+            f"output when !ENA * !SE")):
+        arcs.side_states(spec, rising, "rise", rising.when[0])
+    with pytest.raises(IrisError, match="a combinational_rise arc has no fall output"):
+        arcs.side_states(spec, rising, "fall")
+
+
+def test_steady_and_following_of_the_set_reset_flop_by_hand():
+    spec = pincap.cell_spec(RESET_FLOP)
+    levels = lambda clk, d, resetn, setn: {"CLK": clk, "D": d, "RESETN": resetn, "SETN": setn}
+
+    # IQN held with both high, cleared by SETN low, preset by RESETN low, and L with both low
+    for current in (0, 1):
+        print(f"from IQN {current}")
+        assert arcs.steady(spec, levels(0, 1, 1, 1), current) == current
+        assert arcs.steady(spec, levels(1, 0, 1, 0), current) == 0
+        assert arcs.steady(spec, levels(0, 0, 0, 1), current) == 1
+        assert arcs.steady(spec, levels(1, 1, 0, 0), current) == 0
+
+    # the rising clock loads !D, a falling or a held clock keeps IQN, and a preset wins over
+    # the rising clock
+    assert arcs.following(spec, levels(0, 0, 1, 1), levels(1, 0, 1, 1), 0) == 1
+    assert arcs.following(spec, levels(0, 1, 1, 1), levels(1, 1, 1, 1), 1) == 0
+    assert arcs.following(spec, levels(1, 0, 1, 1), levels(0, 0, 1, 1), 0) == 0
+    assert arcs.following(spec, levels(1, 0, 1, 1), levels(1, 0, 1, 1), 0) == 0
+    assert arcs.following(spec, levels(0, 1, 1, 1), levels(1, 1, 0, 1), 0) == 1
+
+    # clear and preset together give clear_preset_var1, which must be L or H
+    high = dataclasses.replace(spec, group_attributes=dict(spec.group_attributes,
+                                                           clear_preset_var1="H"))
+    assert arcs.steady(high, levels(0, 0, 0, 0), 0) == 1
+    garbled = dataclasses.replace(spec, group_attributes=dict(spec.group_attributes,
+                                                              clear_preset_var1="X"))
+    print("clear_preset_var1 = X")
+    for move in (lambda: arcs.steady(garbled, levels(0, 0, 0, 0), 1),
+                 lambda: arcs.following(garbled, levels(0, 0, 1, 1), levels(1, 0, 0, 0), 1)):
+        with pytest.raises(IrisError, match=f"{RESET_FLOP}: clear and preset together give "
+                                            f"clear_preset_var1 'X', not L or H"):
+            move()
 
 
 def test_slower_side_state_is_chosen_in_both_orders():
@@ -131,7 +312,7 @@ def test_slower_side_state_is_chosen_in_both_orders():
 
 
 def test_tables_take_delay_and_slew_of_the_slower_state(monkeypatch):
-    arc = arcs.find_arc(f"{BUFFER}/A/Y")
+    arc = arcs.find_arc(f"{BUFFER}/A/Y/combinational")
     monkeypatch.setattr(arcs, "grid", lambda arc, corner: ([5.0, 10.0], [1.0]))
     for first, second in ((10.0, 12.0), (12.0, 10.0)):
         rows = {}
@@ -149,12 +330,112 @@ def test_tables_take_delay_and_slew_of_the_slower_state(monkeypatch):
 
 
 def test_missing_point_fails_naming_it(monkeypatch):
-    arc = arcs.find_arc(f"{BUFFER}/A/Y")
+    arc = arcs.find_arc(f"{BUFFER}/A/Y/combinational")
     monkeypatch.setattr(arcs, "grid", lambda arc, corner: ([5.0], [1.0, 2.0]))
     rows = {(edge, 5.0, 1.0): [{"state": "only", "load_ff": 1.0, "delay_ps": 1.0, "slew_ps": 1.0}]
             for edge in arcs.EDGES}
     with pytest.raises(IrisError, match="no rise value at 5 ps and 2 fF"):
         arcs.tables_of(arc, "tt", rows)
+
+
+def gate_rows(first, second, neither=50.0):
+    """Rows at one point of the clock gate's falling GCLK: ENA=0 SE=1 at first, ENA=1 SE=0 at
+    second, and ENA=0 SE=0, which only the second when condition allows, at neither."""
+    return {("fall", 5.0, 1.0): [
+        {"state": label, "load_ff": 1.0, "delay_ps": delay, "slew_ps": delay + 100}
+        for label, delay in (("ENA=0 SE=1 stored=1", first), ("ENA=1 SE=0 stored=1", second),
+                             ("ENA=0 SE=0 stored=1", neither))]}
+
+
+def test_tables_take_the_slowest_state_that_the_when_condition_allows():
+    arc = arcs.find_arc(f"{GATE}/CLK/GCLK/combinational_fall")
+    either, neither = arc.when
+    for first, second in ((10.0, 12.0), (12.0, 10.0)):
+        entry = arcs.tables_of(arc, "tt", gate_rows(first, second), [5.0], [1.0], either)
+        print(f"delays {first} and {second}, and 50 ps not allowed: {entry['tables']}, "
+              f"{entry['states']}")
+        assert entry["when"] == either
+        assert entry["tables"] == {"cell_fall": [[12.0]], "fall_transition": [[112.0]]}
+        assert entry["states"] == {"fall": [["ENA=1 SE=0 stored=1" if second > first
+                                             else "ENA=0 SE=1 stored=1"]]}
+        assert [row["state"] for row in entry["every"]] == ["ENA=0 SE=1 stored=1",
+                                                            "ENA=1 SE=0 stored=1"]
+        alone = arcs.tables_of(arc, "tt", gate_rows(first, second), [5.0], [1.0], neither)
+        assert alone["tables"]["cell_fall"] == [[50.0]]
+
+    # a point where no state that the condition allows was measured
+    rows = {key: found[:2] for key, found in gate_rows(10.0, 12.0).items()}
+    with pytest.raises(IrisError, match=re.escape(f"{arc.name} at tt: no fall value at 5 ps and "
+                                                  f"1 fF when (!ENA * !SE)")):
+        arcs.tables_of(arc, "tt", rows, [5.0], [1.0], neither)
+
+
+def test_records_of_an_arc_keep_the_rows_of_every_when_group():
+    arc = arcs.find_arc(f"{GATE}/CLK/GCLK/combinational_fall")
+    entry = arcs.arc_entry(arc, "tt", gate_rows(10.0, 12.0), [5.0], [1.0])
+    print(f"groups {[group['tables'] for group in entry['groups']]}, every "
+          f"{[row['state'] for row in entry['every']]}")
+    assert [group["when"] for group in entry["groups"]] == list(arc.when)
+    assert [group["tables"]["cell_fall"] for group in entry["groups"]] == [[[12.0]], [[50.0]]]
+
+    # the second group's table comes from ENA=0 SE=0, so its row stands among every row
+    assert sorted(row["state"] for row in entry["every"]) == [
+        "ENA=0 SE=0 stored=1", "ENA=0 SE=1 stored=1", "ENA=1 SE=0 stored=1"]
+
+
+# CI grid
+
+LATCH_SLEWS = [5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0]
+LATCH_LOADS = [0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08]
+
+
+def test_ci_grid_of_a_reduced_and_of_a_full_arc():
+    reduced = arcs.find_arc(f"{LATCH}/CLK/Q/falling_edge")
+    full = arcs.find_arc(f"{FLOP}/CLK/QN/rising_edge")
+    assert (reduced.ci, full.ci) == ("reduced", "full")
+    assert arcs.grid(reduced, "tt") == (LATCH_SLEWS, LATCH_LOADS)
+
+    # first, middle and last of seven at tt, and the middle point alone at ff and ss
+    for corner, slews, loads in (("tt", [5.0, 40.0, 320.0], [0.72, 5.76, 46.08]),
+                                 ("ff", [40.0], [5.76]), ("ss", [40.0], [5.76])):
+        print(f"{reduced.name} at {corner}: {arcs.ci_grid(reduced, corner)}")
+        assert arcs.ci_grid(reduced, corner) == (slews, loads)
+    for corner in ("tt", "ff"):
+        assert arcs.ci_grid(full, corner) == arcs.grid(full, corner)
+    assert arcs.ARC_GRIDS == {"full": arcs.grid, "ci": arcs.ci_grid}
+
+
+def test_subset_takes_each_value_as_measured():
+    first = {"when": "A",
+             "tables": {"cell_fall": [[11, 12, 13], [21, 22, 23], [31, 32, 33]],
+                        "fall_transition": [[41, 42, 43], [51, 52, 53], [61, 62, 63]]},
+             "states": {"fall": [["a", "b", "c"], ["d", "e", "f"], ["g", "h", "i"]]}}
+    second = {"when": "!A",
+              "tables": {"cell_fall": [[71, 72, 73], [81, 82, 83], [91, 92, 93]],
+                         "fall_transition": [[1, 2, 3], [4, 5, 6], [7, 8, 9]]},
+              "states": {"fall": [["j", "k", "l"], ["m", "n", "o"], ["p", "q", "r"]]}}
+    entry = {"timing_type": "combinational_fall", "slews_ps": [5.0, 10.0, 20.0],
+             "loads_ff": [1.0, 2.0, 4.0], "groups": [first, second], "every": [{"state": "a"}]}
+    found = arcs.subset(entry, [5.0, 20.0], [1.0, 4.0])
+    print(found)
+
+    # the four corners of each table: 5 ps and 1 fF, 5 ps and 4 fF, 20 ps and 1 fF, 20 ps and 4 fF
+    assert found["slews_ps"] == [5.0, 20.0] and found["loads_ff"] == [1.0, 4.0]
+    assert found["timing_type"] == "combinational_fall" and found["every"] == []
+    assert found["groups"] == [
+        {"when": "A", "tables": {"cell_fall": [[11, 13], [31, 33]],
+                                 "fall_transition": [[41, 43], [61, 63]]},
+         "states": {"fall": [["a", "c"], ["g", "i"]]}},
+        {"when": "!A", "tables": {"cell_fall": [[71, 73], [91, 93]],
+                                  "fall_transition": [[1, 3], [7, 9]]},
+         "states": {"fall": [["j", "l"], ["p", "r"]]}}]
+
+    # the measured entry itself is left as it was
+    assert first["tables"]["cell_fall"][1] == [21, 22, 23] and len(entry["every"]) == 1
+
+    for slews, loads, missing in (([5.0, 15.0], [1.0], "15"), ([5.0], [1.0, 3.0], "3")):
+        with pytest.raises(IrisError, match=f"^{missing} is not a point of the measured grid"):
+            arcs.subset(entry, slews, loads)
 
 
 # Interpolation
@@ -271,7 +552,7 @@ def test_point_bounds_hold_just_inside_and_fail_just_past():
 
 
 def test_flop_result_no_longer_moves_with_the_lead_of_d(build):
-    arc = arcs.find_arc(f"{FLOP}/CLK/QN")
+    arc = arcs.find_arc(f"{FLOP}/CLK/QN/rising_edge")
     spec = pincap.cell_spec(FLOP)
     netlist = kit.write_netlist(FLOP, build / "netlists")
     corner = pincap.Corner.from_kit("ss")
@@ -326,7 +607,7 @@ def test_flop_arc_is_written_into_the_per_cell_library(build, tmp_path):
 
 def test_arc_records_of_other_code_or_edited_are_refused(build, monkeypatch):
     write_arc_records(build, BUFFER, "tt")
-    arc = arcs.find_arc(f"{BUFFER}/A/Y")
+    arc = arcs.find_arc(f"{BUFFER}/A/Y/combinational")
     arcs.read_tables(build, "tt", arc)
     path = arcs.record_path(build, "tt", BUFFER)
     path.write_text(path.read_text().replace('"timing_sense": "positive_unate"',
@@ -340,13 +621,70 @@ def test_arc_records_of_other_code_or_edited_are_refused(build, monkeypatch):
         arcs.read_tables(build, "ff", arc)
 
 
-def test_report_section_gives_every_table_against_the_kit():
+def test_arc_records_that_do_not_fit_the_arc_are_refused(build):
+    arc = arcs.find_arc(f"{GATE}/CLK/GCLK/combinational_fall")
+    write_arc_records(build, GATE, "tt")
+    entry = arcs.read_tables(build, "tt", arc)
+    assert [group["when"] for group in entry["groups"]] == list(arc.when)
+    assert all(sorted(group["tables"]) == ["cell_fall", "fall_transition"]
+               for group in entry["groups"])
+
+    # sealed records that do not fit the arc's when list or its edges
+    groups = "does not hold one group for each when condition of the arc table"
+    for what, change, message in (
+            ("one group", lambda groups: groups.pop(), groups),
+            ("the groups swapped", lambda groups: groups.reverse(), groups),
+            ("a cell_rise table", lambda groups: groups[0]["tables"].update(
+                cell_rise=groups[0]["tables"]["cell_fall"]),
+             "holds cell_rise, which a combinational_fall arc has not"),
+            ("no fall_transition", lambda groups: groups[1]["tables"].pop("fall_transition"),
+             "fall_transition is not a full table")):
+        found = arc_records(GATE, "tt")
+        change(found[arc.name]["groups"])
+        arcs.write_records(build, "tt", GATE, found)
+        print(f"records with {what}")
+        with pytest.raises(IrisError, match=message):
+            arcs.read_tables(build, "tt", arc)
+
+    # records of the CI grid where those of the full grid belong
+    write_arc_records(build, GATE, "tt", arc_grid="ci")
+    assert arcs.read_tables(build, "tt", arc, "ci")["slews_ps"] == [5.0, 40.0, 320.0]
+    ci, full = arcs.record_path(build, "tt", GATE, "ci"), arcs.record_path(build, "tt", GATE)
+    full.write_text(ci.read_text())
+    with pytest.raises(IrisError, match="hold the ci grid, not the full grid"):
+        arcs.read_tables(build, "tt", arc)
+
+    # a value edited after the seal, and no records at all
+    data = json.loads(ci.read_text())
+    data["arcs"][arc.name]["groups"][1]["tables"]["cell_fall"][0][0] += 1
+    ci.write_text(json.dumps(data))
+    with pytest.raises(IrisError, match="do not match their digest"):
+        arcs.read_tables(build, "tt", arc, "ci")
+    with pytest.raises(IrisError, match=r"no arc records for ICGx3_ASAP7_75t_L at ff: .* is "
+                                        r"missing; run iris arcs again with --grid ci"):
+        arcs.read_tables(build, "ff", arc, "ci")
+
+
+def test_report_section_gives_every_table_against_the_kit(build, tmp_path):
     from iris import report
-    libs = [str(Path("lib") / f"iris_seq_{corner}.lib") for corner in ("tt", "ff", "ss")]
+    cells = list(dict.fromkeys(arc.cell for arc in arcs.load_arcs() if arc.library == "seq"))
+    libs = []
+    for corner in ("tt", "ff", "ss"):
+        for cell in cells + [BUFFER]:
+            write_records(build, cell, {pin: (0.5, 0.5) for pin in pincap.cell_spec(cell).inputs},
+                          corner)
+        libs.append(str(liberty.write_library(cells, corner, build,
+                                              tmp_path / f"iris_seq_{corner}.lib", "x")))
+        liberty.write_library([BUFFER], corner, build, tmp_path / f"iris_drivers_{corner}.lib",
+                              "x", kind="drivers")
     text = report.arcs_section(libs, None, "test")
     rows = [line for line in text.splitlines() if line.startswith("| tt") or line.startswith("| ff")
             or line.startswith("| ss")]
     print("\n".join(rows))
-    assert len(rows) == 3 * 2 * 4
+
+    # a corner: nine arcs of four tables, the clock gate's two combinational_fall groups of two
+    # tables, and the set-reset flop's three arcs of one edge, of two tables each
+    assert len(rows) == 3 * (9 * 4 + 2 * 2 + 3 * 2)
+    assert len([row for row in rows if "combinational_fall when (!ENA * !SE)" in row]) == 3 * 2
     with pytest.raises(IrisError, match="no drivers library at ff"):
-        report.arcs_section(libs, [str(Path("lib") / "iris_drivers_tt.lib")], "test")
+        report.arcs_section(libs, [str(tmp_path / "iris_drivers_tt.lib")], "test")

@@ -446,7 +446,7 @@ def test_long_macro_has_its_clock_arc_and_a_wrong_arc_is_refused(tmp_path):
                                          (5.0, [5])])
 def test_arc_grid_runs_to_the_first_slew_at_or_past_the_limit(limit, slews):
     from iris import arcs
-    arc = arcs.find_arc("DFFHQNx2_ASAP7_75t_R/CLK/QN")
+    arc = arcs.find_arc("DFFHQNx2_ASAP7_75t_R/CLK/QN/rising_edge")
     index = (5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0)
     found, loads = boundary.arc_grid(arc, "tt", limit, index, False)
     assert found == slews and loads == [1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16]

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -99,3 +100,36 @@ def test_area_from_lef():
     assert kit.cell_area(CELL) == pytest.approx(1.134 * 0.27)
     with pytest.raises(IrisError, match="no SIZE"):
         kit.cell_area("NOSUCHx1_ASAP7_75t_R")
+
+
+# When groups
+
+GATE = "ICGx3_ASAP7_75t_L"
+FALL_TABLES = ("cell_fall", "fall_transition")
+
+
+def test_kit_arc_selects_the_timing_group_by_its_when_condition():
+    either = kit.kit_arc(GATE, "CLK", "GCLK", "combinational_fall", "tt",
+                         when="(ENA) + (!ENA * SE)", names=FALL_TABLES)
+
+    # the kit writes "(!ENA * !SE)", and blanks and quotes do not matter
+    neither = kit.kit_arc(GATE, "CLK", "GCLK", "combinational_fall", "tt", when='"(!ENA*!SE)"',
+                          names=FALL_TABLES)
+    print(f"cell_fall at 5 ps: {either['cell_fall'][2][0][:3]} and "
+          f"{neither['cell_fall'][2][0][:3]}")
+    assert sorted(either) == sorted(neither) == sorted(FALL_TABLES)
+    assert either["cell_fall"][:2] == neither["cell_fall"][:2]
+    assert either["cell_fall"][2] != neither["cell_fall"][2]
+
+    # the combinational group without a condition holds all four tables
+    plain = kit.kit_arc(GATE, "CLK", "GCLK", "combinational", "tt")
+    assert sorted(plain) == sorted(kit.ARC_TABLES)
+
+    for when, message in (("ENA * SE", "0 combinational_fall arcs when ENA * SE, not one"),
+                          (None, "0 combinational_fall arcs without a when condition, not one")):
+        print(f"when {when}")
+        with pytest.raises(IrisError, match=re.escape(message)):
+            kit.kit_arc(GATE, "CLK", "GCLK", "combinational_fall", "tt", when=when,
+                        names=FALL_TABLES)
+    assert kit.condition('"(ENA) + (!ENA * SE)"') == "(ENA)+(!ENA*SE)"
+    assert kit.condition(None) is None

@@ -8,7 +8,7 @@ from iris import IrisError, liberty, pincap
 from iris.checks import pins
 from iris.checks.common import read_library
 from iris.checks.synth import check_mapping
-from conftest import write_records
+from conftest import write_arc_records, write_records
 
 CELLS = ["DFFHQNx2_ASAP7_75t_R", "DLLx1_ASAP7_75t_R"]
 SIX = ["DFFHQNx2_ASAP7_75t_R", "DLLx1_ASAP7_75t_R", "DHLx2_ASAP7_75t_L", "ICGx3_ASAP7_75t_L",
@@ -302,3 +302,62 @@ def test_garbled_records_stop(build, tmp_path):
 def test_unknown_cell_stops(build, tmp_path):
     with pytest.raises(IrisError, match="not in the project's cell table"):
         liberty.write_library(["NOSUCHx1_ASAP7_75t_R"], "tt", build, tmp_path / "lib.lib", "x")
+
+
+# Timing groups
+
+def test_when_group_writes_its_condition_and_only_its_own_tables(tmp_path):
+    from iris import arcs, kit
+    gate = "ICGx3_ASAP7_75t_L"
+    arc = arcs.find_arc(f"{gate}/CLK/GCLK/combinational_fall")
+    entry = {"slews_ps": [5.0, 40.0], "loads_ff": [1.44, 11.52]}
+    group = {"when": "(!ENA * !SE)", "tables": {"cell_fall": [[10.0, 20.0], [30.0, 40.0]],
+                                                "fall_transition": [[5.0, 6.0], [7.0, 8.0]]}}
+    timing = liberty.timing_entry(arc, entry, group)
+    assert timing["when"] == "(!ENA * !SE)"
+    assert [table["name"] for table in timing["tables"]] == ["cell_fall", "fall_transition"]
+
+    # written into a library and read back by its when condition
+    spec = pincap.cell_spec(gate)
+    values = {pin: {"rise": 0.4, "fall": 0.4, "rise_range": (0.4, 0.4), "fall_range": (0.4, 0.4)}
+              for pin in spec.inputs}
+    cell = liberty.cell_entry(spec, values, 0.29, {"GCLK": [timing]}, flat_receivers(spec))
+    out = tmp_path / "gate.lib"
+    out.write_text(liberty.render("iris_test", kit.cell_header(gate, "tt"), [cell], "test"))
+    text = out.read_text()
+    written = text[text.index("timing () {"):text.index("pin (IQ)")]
+    print(written)
+    assert 'timing_type : combinational_fall;' in written and 'when : "(!ENA * !SE)";' in written
+    assert "cell_rise" not in text and "rise_transition" not in text
+    tables = kit.library_arc(out, gate, "CLK", "GCLK", "combinational_fall", "(!ENA * !SE)",
+                             ("cell_fall", "fall_transition"))
+    assert tables["fall_transition"] == ([5.0, 40.0], [1.44, 11.52], [[5.0, 6.0], [7.0, 8.0]])
+
+    with pytest.raises(IrisError, match=f"{gate}/CLK/GCLK/combinational_fall: no table to write"):
+        liberty.timing_entry(arc, entry, {"when": "(!ENA * !SE)", "tables": {}})
+
+
+def test_library_of_each_arc_grid_and_the_ci_grid_from_the_full_records(build, tmp_path):
+    from iris import kit
+    cell = CELLS[1]
+
+    # full records at 20 + slew / 4 + 3 load, CI records at 500 + slew + load
+    write_records(build, cell, SIX_VALUES[cell])
+    write_arc_records(build, cell, "tt", lambda slew, load: 500 + slew + load, "ci")
+    libraries = {"full": liberty.write_library([cell], "tt", build, tmp_path / "full.lib", "x"),
+                 "ci": liberty.write_library([cell], "tt", build, tmp_path / "ci.lib", "x",
+                                             arc_grid="ci"),
+                 "ci from full": liberty.write_library([cell], "tt", build,
+                                                       tmp_path / "counterpart.lib", "x",
+                                                       arc_grid="ci", records="full")}
+    few = ([5.0, 40.0, 320.0], [0.72, 5.76, 46.08])
+    for name, slews, loads, value in (("full", [5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0],
+                                       [0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08], 47.28),
+                                      ("ci", *few, 545.76), ("ci from full", *few, 47.28)):
+        index_1, index_2, values = kit.library_arc(libraries[name], cell, "CLK", "Q",
+                                                   "falling_edge")["cell_rise"]
+        print(f"{name}: {index_1} by {index_2}, {values[len(index_1) // 2]}")
+        assert (index_1, index_2) == (slews, loads)
+
+        # at 40 ps and 5.76 fF
+        assert values[len(index_1) // 2][len(index_2) // 2] == pytest.approx(value)
