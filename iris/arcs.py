@@ -122,6 +122,11 @@ class Arc:
     storage: tuple = ()
     when: tuple = ()
     ci: str = "reduced"
+    settle_ps_per_ff: float = 0.0
+
+    @property
+    def settle_per_ff(self) -> float:
+        return self.settle_ps_per_ff or SETTLE_PS_PER_FF
 
     @property
     def name(self) -> str:
@@ -146,7 +151,8 @@ class Arc:
 
 ARC_KEYS = {"cell": str, "library": str, "related": str, "pin": str, "timing_type": str,
             "timing_sense": str, "loads_below": list, "more_slews": list, "more_loads": list,
-            "moving": list, "storage": dict, "when": list, "ci": str}
+            "moving": list, "storage": dict, "when": list, "ci": str,
+            "settle_ps_per_ff": (int, float)}
 ARC_REQUIRED = ("cell", "library", "related", "pin", "timing_type", "timing_sense")
 LIBRARIES = ("seq", "drivers")
 
@@ -170,13 +176,17 @@ def load_arcs(path: Path | None = None) -> list:
             if key not in ARC_KEYS:
                 raise IrisError(f"{where} has unknown key '{key}'")
             if not isinstance(value, ARC_KEYS[key]):
-                raise IrisError(f"{where}: key '{key}' is {value!r}, not a {ARC_KEYS[key].__name__}")
+                kind = "number" if key == "settle_ps_per_ff" else ARC_KEYS[key].__name__
+                raise IrisError(f"{where}: key '{key}' is {value!r}, not a {kind}")
         for key in ARC_REQUIRED:
             if key not in entry:
                 raise IrisError(f"{where} lacks key '{key}'")
         for key in ("loads_below", "more_slews", "more_loads"):
             if not all(_positive(value) for value in entry.get(key, [])):
                 raise IrisError(f"{where}: key '{key}' holds {entry[key]!r}, not positive numbers")
+        if "settle_ps_per_ff" in entry and not _positive(entry["settle_ps_per_ff"]):
+            raise IrisError(f"{where}: settle_ps_per_ff is {entry['settle_ps_per_ff']!r}, not a "
+                            f"positive number")
         arc = Arc(**{key: tuple(value) if isinstance(value, list)
                      else tuple(sorted(value.items())) if isinstance(value, dict) else value
                      for key, value in entry.items()})
@@ -546,7 +556,7 @@ def build_deck(spec: pincap.CellSpec, netlist_path: Path, arc: Arc, corner: pinc
     begin, final = (0.0, vdd) if rising else (vdd, 0.0)
     points = []
     for index, load in enumerate(loads, 1):
-        stop = (start + ramp + SETTLE_PS + SETTLE_PS_PER_FF * load) * 1e-12
+        stop = (start + ramp + SETTLE_PS + arc.settle_per_ff * load) * 1e-12
         points.append({"index": index, "load": f"{load:.6g}f", "load_ff": load,
                        "step": _number(step_ps(ramp, load) * 1e-12), "stop": _number(stop)})
     level = lambda share: _number(share * vdd)
@@ -658,9 +668,13 @@ def characterise(arcs: list, corners: list, build: Path, workers: int = 2,
 def arc_entry(arc: Arc, corner: str, rows: dict, slews: list, loads: list) -> dict:
     """Records of an arc: one set of tables for each timing group."""
     groups = [tables_of(arc, corner, rows, slews, loads, when) for when in arc.groups]
-    every = groups[0].pop("every")
-    for group in groups[1:]:
-        group.pop("every")
+    every, seen = [], set()
+    for group in groups:
+        for row in group.pop("every"):
+            key = (row["edge"], row["slew_in_ps"], row["load_ff"], row["state"])
+            if key not in seen:
+                seen.add(key)
+                every.append(row)
     return {"timing_type": arc.timing_type, "timing_sense": arc.timing_sense,
             "slews_ps": slews, "loads_ff": loads, "groups": groups, "every": every}
 

@@ -261,9 +261,9 @@ def write_library(cells: list, corner: str, build: Path, out: Path, command: str
             header = cell_header
         elif cell_header["attributes"] != header["attributes"]:
             raise IrisError(f"{cell}: the kit's header at {corner} differs between flavours")
-        records = pincap.read_records(build, corner, cell)
-        values = pincap.liberty_values(records)
-        receivers = receiver_tables(records, arcs.read_thresholds(cell_header).input)
+        pin_records = pincap.read_records(build, corner, cell)
+        values = pincap.liberty_values(pin_records)
+        receivers = receiver_tables(pin_records, arcs.read_thresholds(cell_header).input)
         timings = {}
         for arc in every_arc:
             if arc.cell == cell:

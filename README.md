@@ -1,12 +1,12 @@
 # iris-ladder
 
-iris-ladder measures the input pins of ASAP7 sequential cells in ngspice and writes the
-per-cell Liberty that macro integrators load, one library a corner (tt, ff and ss), with the
-CLK to QN tables of DFFHQNx2_ASAP7_75t_R. It writes the driver library of BUFx2_ASAP7_75t_R,
-whose delay and slew tables the macros' design slew and timed path use. It also
-holds the uniform RC ladder that stands in front of each pin, with its exact admittance and the
-reduced load models of the RC long-chain paper, checked against ngspice. Later steps compare
-those models against full transistor-level runs of ladder and cell, and it writes the
+iris-ladder measures the input pins and the delay arcs of six ASAP7 sequential cells in ngspice
+and writes the per-cell Liberty that macro integrators load, one library a corner (tt, ff and
+ss), with the pin capacitances and the delay and slew tables of every clock, data and
+asynchronous output arc of the flops, the latches and the clock gate. It writes the driver
+library of BUFx2_ASAP7_75t_R, whose tables the macros' design slew and timed path use. It puts
+a uniform RC ladder in front of each pin and compares the reduced load models of the RC
+long-chain paper with full transistor-level runs of ladder and cell, and it writes the
 macro-boundary Liberty of three macros, one library for each load model that holds on the
 macro's routes, which integrators load in place of the routes.
 
@@ -110,12 +110,13 @@ starts again from the decks that were cached.
 | `build/cache/KEY.json` | one entry a deck that passed, with its measured values and their digest |
 | `build/cache/rejected/` | entries that failed their check on reading, kept for you to look at |
 | `build/pincap/CORNER/CELL.json` | the records of a cell at a corner, with the plan of slews and copies that made them |
-| `build/arcs/CORNER/CELL.json` | the delay and slew tables of a cell's arcs at a corner, with every side state's values |
+| `build/arcs/CORNER/CELL.json` | the delay and slew tables of a cell's arcs at a corner, with every side state's values (`build/arcs/ci/` for the CI arc grid of `make sample`) |
 | `build/lib/` | the libraries that `make sample` rebuilds from the CI sample for the checks |
 | `build/macros/` | each macro's netlist (`MACRO.sp`) and its route netlists (`routes/`) |
 | `build/boundary/CORNER.json` | the options of every macro at a corner: design slews, C_eff, direct runs and errors (`build/boundary/ci/` for the CI arc grid of `make sample`) |
 | `build/signoff/` | the reports of `signoff run` |
 | `lib/` | the committed libraries, one per-cell and one driver library a corner, and each written option of each macro, written by `make run` |
+| `lib/ci/` | the per-cell libraries on the CI arc grid, from the same records, which CI's rebuilt libraries are compared with |
 | `doc/report.md` | the pin capacitance report, written by `make run` |
 
 ## Running iris yourself
@@ -212,11 +213,11 @@ run stopped by SIGTERM exits 143.
 | `make run` | measures the `run` sample and writes the per-cell, driver and boundary libraries and `doc/report.md` |
 | `make full` | the full build on every core: the `run` sample, the libraries, the ladder check, the slices, the design grid, the figures under `doc/figures/` and `doc/report.md` |
 | `make release` | refuses while `signoff/pending` holds a row, runs `make full`, and tags the version |
-| `make lib` | writes the three per-cell and the three driver libraries again from the records in `build/` |
+| `make lib` | writes the three per-cell, the three driver and the three CI-grid libraries again from the records in `build/` |
 | `make report` | runs the ladder check and writes `doc/report.md` again from the committed libraries, the records and the ladder check |
 | `make unit` | runs the unit tests |
-| `make sample` | measures the `ci` and `drivers` samples and every arc table into `build/`, and writes the six libraries and the boundary libraries under `build/lib/` |
-| `make checks` | runs the ladder, study, adapter, boundary, kit, pin (each corner) and synthesis checks |
+| `make sample` | measures the `ci` and `drivers` samples and every arc table on the CI arc grid into `build/`, and writes the six libraries and the boundary libraries under `build/lib/` |
+| `make checks` | runs the ladder, study, adapter, boundary, kit, arc, pin (each corner) and synthesis checks |
 | `make check-boundary` | runs the boundary check on `build/lib/` against `lib/`, the dcalc check, the max_transition test and the path check |
 | `make check-pins` | runs the pin check at each corner without its second ngspice run |
 | `make check-adapter` | runs the adapter check on every cell of the `run` sample |
@@ -361,27 +362,62 @@ its start rail, and at the end of the window within 2 % of VDD of its final rail
 misses either fails, naming the deck, the point's load and the rail, and nothing of its deck is
 cached.
 
-| Arc | Library | Type | Sense | Slews (ps) | Loads (fF) |
-|---|---|---|---|---|---|
-| BUFx2_ASAP7_75t_R A to Y | `lib/iris_drivers_CORNER.lib` | combinational | positive_unate | 5, 10, 20, 40, 80, 160, 320 | 0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16 |
-| DFFHQNx2_ASAP7_75t_R CLK to QN | `lib/iris_seq_CORNER.lib` | rising_edge | non_unate | 5, 10, 20, 40, 80, 160, 320 | 1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16 |
+| Arc | Library | Type | Sense | Side states an edge (rise, fall) |
+|---|---|---|---|---|
+| BUFx2_ASAP7_75t_R A to Y | `lib/iris_drivers_CORNER.lib` | combinational | positive_unate | 1, 1 |
+| DFFHQNx2_ASAP7_75t_R CLK to QN | `lib/iris_seq_CORNER.lib` | rising_edge | non_unate | 1, 1 |
+| DLLx1_ASAP7_75t_R CLK to Q | `lib/iris_seq_CORNER.lib` | falling_edge | non_unate | 1, 1 |
+| DLLx1_ASAP7_75t_R D to Q | `lib/iris_seq_CORNER.lib` | combinational | positive_unate | 1, 1 |
+| DHLx2_ASAP7_75t_L CLK to Q | `lib/iris_seq_CORNER.lib` | rising_edge | non_unate | 1, 1 |
+| DHLx2_ASAP7_75t_L D to Q | `lib/iris_seq_CORNER.lib` | combinational | positive_unate | 1, 1 |
+| ICGx3_ASAP7_75t_L CLK to GCLK | `lib/iris_seq_CORNER.lib` | combinational | positive_unate | 3, 4 |
+| ICGx3_ASAP7_75t_L CLK to GCLK, when `(ENA) + (!ENA * SE)` | `lib/iris_seq_CORNER.lib` | combinational_fall | positive_unate | none, 3 |
+| ICGx3_ASAP7_75t_L CLK to GCLK, when `(!ENA * !SE)` | `lib/iris_seq_CORNER.lib` | combinational_fall | positive_unate | none, 1 |
+| SDFLx1_ASAP7_75t_SL CLK to QN | `lib/iris_seq_CORNER.lib` | falling_edge | non_unate | 4, 4 |
+| DFFASRHQNx1_ASAP7_75t_R CLK to QN | `lib/iris_seq_CORNER.lib` | rising_edge | non_unate | 1, 1 |
+| DFFASRHQNx1_ASAP7_75t_R RESETN to QN | `lib/iris_seq_CORNER.lib` | preset | negative_unate | 4, none |
+| DFFASRHQNx1_ASAP7_75t_R SETN to QN | `lib/iris_seq_CORNER.lib` | clear | positive_unate | none, 8 |
+| DFFASRHQNx1_ASAP7_75t_R SETN to QN | `lib/iris_seq_CORNER.lib` | preset | positive_unate | 4, none |
 
-The grids are the kit's index grids of the same arc at each corner, read at run time, with the
-points of `iris/arcs.toml` added. The driver adds 0.36 and 0.72 fF below the kit's loads,
-because the boundary options write loads down to about 1.5 fF and a table read below its first
-load extrapolates. Only the indexes, the header, the area and the thresholds are read from the
-kit. Every table value comes from the project's own ngspice runs.
+The grids are the kit's index grids of the same arc, timing type and `when` condition at each
+corner, read at run time, with the points of `iris/arcs.toml` added. The slews are 5 to 320 ps
+in seven steps for every arc. The loads are the kit's seven, which start at 0.72 fF for the x1
+cells and at 1.44 fF for the x2 and x3 cells. The driver adds 0.36 and 0.72 fF below the kit's
+loads, because the boundary options write loads down to about 1.5 fF and a table read below its
+first load extrapolates. Only the indexes, the header, the area and the thresholds are read from
+the kit. Every table value comes from the project's own ngspice runs.
 
-A side state is a level of every other input, and for a flop the stored value, in which the
-related edge moves the output to the table's edge. Every side state is measured, and at each
-slew and load the table takes the delay of the slowest state and the slew of that same state.
-Equal delays go to the first state by label. The flop's stored value is set with `.ic` on its
-slave latch, whose high net carries IQNN, and its QN rises from D=0 stored=1 and falls from
-D=1 stored=0, one state an edge. D starts at the level that the flop holds, moves to its new
-level with a 20 ps slew, and its edge ends 200 ps before CLK starts to rise. Doubling that lead
-moves no delay or slew by 0.2 % (`pytest -s tests/test_arcs.py -k lead`). The flop still
-drifts by about 0.1 % a doubling from leakage, and with D held from the operating point QN
-falls 0.7 % sooner at ss.
+A side state is a level of every other input, and where the cell holds a value, the stored
+value, in which the related edge moves the output to the table's edge. The states come from the
+cell's storage group in `iris/cells.toml` (`ff`, `latch` or the clock gate's `statetable`): the
+project works out the stored value before the related edge and after it, and keeps each state
+in which the output moves to the table's edge. Every side state is measured, and at each slew
+and load the table takes the delay of the slowest state and the slew of that same state. Equal
+delays go to the first state by label. A timing group with a `when` condition takes the
+slowest of the states that its condition allows. The clock gate's `combinational_fall` groups
+are written with the kit's two conditions and no unconditioned group, as the kit writes them,
+and they share their decks with the fall of the `combinational` group.
+
+| Arc kind | Related edge | Side states |
+|---|---|---|
+| flop clock (DFFHQNx2, DFFASRHQNx1, SDFLx1) | the edge of `clocked_on` | the data inputs at the levels that capture the new value, the asynchronous pins inactive, the old value stored |
+| latch clock (DLLx1, DHLx2) | the edge that opens the latch | D at the new value, the old value stored |
+| latch D to Q | both | CLK at the level that holds the latch open, no stored value |
+| clock gate CLK to GCLK | rising with ENA or SE high; falling with a 1 stored | ENA and SE at every level that allows the edge |
+| preset and clear | the edge that asserts or releases the pin | CLK and D at both levels, the other asynchronous pin at both levels where the function allows the edge, and the old value stored where no pin forces it |
+
+A stored value is set with `.ic` on the high and low nets of every latch that holds a value when
+the deck starts (the slave of a rising-edge flop with CLK low, the master of DFFASRHQNx1 with
+CLK high), and `storage.carries` in `iris/arcs.toml` names the state variable on those high
+nets (IQNN on the flops, IQ on the latches and the clock gate). A moving data input (D of the
+flops, and D and SI of the scan flop) starts at the level that the flop holds, moves to its new
+level with a 20 ps slew, and its edge ends 200 ps before the related edge starts. Doubling that
+lead moves no delay or slew of DFFHQNx2_ASAP7_75t_R by 0.2 % (`pytest -s tests/test_arcs.py -k
+lead`). The flop still drifts by about 0.1 % a doubling from leakage, and with D held from the
+operating point QN falls 0.7 % sooner at ss. The scan flop's `.ic` on its slave holds only when
+the master already carries the same value, which the moving inputs ensure. Every point checks
+that the output starts at its old rail and ends at its new one, so a stored value that did not
+hold fails its deck by name.
 
 BUFx2_ASAP7_75t_R runs without the 1 pS shunt to ground (`shunt = false` in
 `iris/cells.toml`), because with it the buffer's operating point at ff fails in every ngspice
@@ -393,12 +429,28 @@ their ranges and its receiver capacitance (see "Receiver capacitance"), Y's
 INVBUF library of that corner.
 
 `signoff run signoff/iris_drivers.toml` judges the driver library at the three corners, and
-`signoff run signoff/iris_cells.toml` the CLK to QN tables with the per-cell libraries. Each
-re-simulates the tables on and between grid points and compares them with the kit's, and its
-`[[rebuilt]]` items hold the committed libraries to the ones that `make sample` rebuilds.
-`doc/report.md` gives the median and worst error of every table against the kit's at each
-corner. Where the project reads a table between its points, as the report does on a grid
-finer than the kit's, it interpolates bilinearly inside the grid and never extrapolates.
+`signoff run signoff/iris_cells.toml` every arc of the per-cell libraries. Each re-simulates
+the tables on and between grid points and compares them with the kit's. `doc/report.md` gives
+the median and worst error of every table against the kit's at each corner. Where the project
+reads a table between its points, as the report does on a grid finer than the kit's, it
+interpolates bilinearly inside the grid and never extrapolates.
+
+### The CI arc grid
+
+The full tables of the five newer cells cost about 70 CPU minutes at three corners, so CI
+measures them on a reduced grid. Each arc with `ci = "reduced"` in `iris/arcs.toml` is measured
+at tt on the first, middle and last of the kit's slews and loads (5, 40 and 320 ps by three
+loads), and at ff and ss at the middle point alone. The buffer and DFFHQNx2_ASAP7_75t_R CLK to
+QN keep their full grids in CI. `iris arcs --grid ci` writes these records under
+`build/arcs/ci/`, and `iris liberty --arc-grid ci` writes a library from them.
+
+`make lib` writes `lib/ci/iris_seq_CORNER.lib` beside each per-cell library. It is the same
+library on the CI grid, taken from the same records as `lib/iris_seq_CORNER.lib`, with every
+value as measured (`iris liberty --arc-grid ci --records full`). The `[[rebuilt]]` items of
+`signoff/iris_cells.toml` hold it to the library that `make sample` writes into `build/lib/`
+within 1 % or 0.5 ps, and `iris check arcs` holds it to the full library, value by value, so a
+table point that CI measures again is held to the committed table. The other points of the
+full tables are held by `signoff`'s own runs on and between grid points.
 
 ## The ladder and its load models
 
