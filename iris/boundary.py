@@ -3,14 +3,21 @@
 import functools
 import json
 import math
+import os
+import re
+import secrets
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from iris import ROOT, IrisError, chains, grids, kit, loads, pincap, regime, study, write_text
+from iris import (ROOT, IrisError, chains, grids, kit, loads, named, pincap, regime, study,
+                  write_text)
+from iris import pending as pending_list
+from iris.acceptance import acceptance
+from iris.libraries import read_library
 from iris.run import run_decks
 
-MACROS = ROOT / "tests" / "cases" / "macros"
+MACROS = pending_list.MACROS
 MACRO_NAMES = ("short", "long", "resistive")
 SLEW_SCRIPT = ROOT / "sta" / "slew.tcl"
 GENERATOR = "iris boundary"
@@ -27,6 +34,15 @@ SLEW_DIGITS = 4
 MACRO_KEYS = {"cell", "claim", "driver", "sink", "route", "arc"}
 SINK_KEYS = {"name", "cell", "pins"}
 ROUTE_KEYS = {"pin", "to", "layer", "length_um", "segments", "r_ohm", "c_ff", "netlist"}
+ROUTE_KINDS = {"layer": {"layer", "length_um"}, "r_ohm": {"r_ohm", "c_ff"}, "netlist": {"netlist"}}
+
+# Names that ngspice, Verilog and Liberty all read as one word
+NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
+
+# The study holds the models up to the slowest segment of its design grid, and R times C of
+# a segment may pass it by rounding
+SLOWEST_TAU = max(grids.DESIGN_TAUS)
+TAU_ROUNDING = 1e-9
 
 
 @dataclass(frozen=True)
@@ -97,8 +113,78 @@ def _unknown(table: dict, known: set, where: str) -> None:
         raise IrisError(f"{where}: unknown key {', '.join(extra)}")
 
 
+def _name(table: dict, key: str, where: str) -> str:
+    value = _need(table, key, str, where)
+    if not NAME.match(value):
+        raise IrisError(f"{where}: {key} {value!r} is not a name (a letter or underscore, then "
+                        f"letters, digits and underscores)")
+    return value
+
+
+def _route(entry: dict, pin: str, target: str, sink_pin: str, segments: int, folder: Path,
+           at: str) -> RoutePin:
+    """One route of its own kind, with no key of another kind beside it."""
+    kinds = [kind for kind in ROUTE_KINDS if kind in entry]
+    if len(kinds) != 1:
+        raise IrisError(f"{at}: give one of layer and length_um, r_ohm and c_ff, or netlist")
+    stray = sorted(set(entry) - {"pin", "to", "segments"} - ROUTE_KINDS[kinds[0]])
+    if stray:
+        raise IrisError(f"{at}: {', '.join(stray)} cannot stand beside {kinds[0]}; give one of "
+                        f"layer and length_um, r_ohm and c_ff, or netlist")
+    if "layer" in entry:
+        layer = _need(entry, "layer", str, at)
+        if layer not in grids.ROUTE_LAYERS:
+            raise IrisError(f"{at}: layer {layer} is not one of {', '.join(grids.ROUTE_LAYERS)}")
+        route = RoutePin(pin, target, sink_pin, segments, layer=layer,
+                         length_um=_need(entry, "length_um", float, at))
+        given = f"length_um {route.length_um:g} on {layer} in {segments} segments"
+    elif "r_ohm" in entry:
+        route = RoutePin(pin, target, sink_pin, segments, r_ohm=_need(entry, "r_ohm", float, at),
+                         c_f=_need(entry, "c_ff", float, at) * 1e-15)
+        given = f"r_ohm {route.r_ohm:g} and c_ff {route.c_f * 1e15:g}"
+    else:
+        return RoutePin(pin, target, sink_pin, segments,
+                        netlist=Path(folder) / _need(entry, "netlist", str, at))
+
+    # a segment past the design grid would reach the runs without a model that holds there
+    values = route_values(route)
+    tau = values.r * values.c
+    if not (math.isfinite(tau) and tau <= SLOWEST_TAU * (1 + TAU_ROUNDING)):
+        raise IrisError(f"{at}: {given}: a segment tau of {tau:.3g} s lies past "
+                        f"{SLOWEST_TAU:g} s, the slowest segment of the study's design grid")
+    return route
+
+
+def _port_problems(macro: Macro, where: str) -> None:
+    """Ports that ngspice or the library would merge, or read as a supply."""
+    inputs, outputs = macro.ports()
+    for port in inputs + outputs:
+        if port.upper() in kit.SUPPLIES:
+            raise IrisError(f"{where}: port {port} is named as a supply, which the macro's "
+                            f"subckt holds as its own")
+
+    # ngspice reads node names in any case as one
+    spelled = {}
+    for port in inputs + outputs:
+        spelled.setdefault(port.lower(), []).append(port)
+    for route in macro.routes:
+        for index in range(1, route.segments + 1):
+            node = f"{route.pin}_{index}"
+            if node.lower() in spelled:
+                raise IrisError(f"{where}: port {spelled[node.lower()][0]} is also node {index} of "
+                                f"route {route.pin}")
+    for names in spelled.values():
+        if len(names) > 1:
+            raise IrisError(f"{where}: ports {' and '.join(names)} differ only in case, and "
+                            f"ngspice reads them as one node")
+
+
 def load_macro(name: str, folder: Path = MACROS) -> Macro:
     """A macro's description, refused by name where a key, a sink or a route is wrong."""
+    if not isinstance(name, str) or not pending_list.MACRO_NAME.match(name):
+        raise IrisError(f"macro {name!r}: a macro name is lower-case letters and digits, "
+                        f"beginning with a letter, because it stands between underscores in "
+                        f"iris_boundary_MACRO_METHOD_CORNER")
     path = Path(folder) / f"{name}.toml"
     try:
         data = tomllib.loads(path.read_text())
@@ -108,7 +194,7 @@ def load_macro(name: str, folder: Path = MACROS) -> Macro:
         raise IrisError(f"macro {name}: {path} is unreadable: {error}") from error
     where = f"macro {name}"
     _unknown(data, MACRO_KEYS, where)
-    cell = _need(data, "cell", str, where)
+    cell = _name(data, "cell", where)
     claim = _need(data, "claim", dict, where)
     _unknown(claim, {"regime", "route"}, f"{where} claim")
     if claim.get("regime") not in regime.REGIMES or claim.get("route") not in ("short", "long"):
@@ -124,52 +210,61 @@ def load_macro(name: str, folder: Path = MACROS) -> Macro:
     sinks = []
     for number, entry in enumerate(_need(data, "sink", list, where), 1):
         at = f"{where} sink {number}"
+        if not isinstance(entry, dict):
+            raise IrisError(f"{at}: not a table")
         _unknown(entry, SINK_KEYS, at)
-        sink = Sink(_need(entry, "name", str, at), _need(entry, "cell", str, at),
+        sink = Sink(_name(entry, "name", at), _need(entry, "cell", str, at),
                     dict(_need(entry, "pins", dict, at)))
         spec = pincap.cell_spec(sink.cell)
         for cell_pin, port in sink.pins.items():
             if cell_pin not in spec.inputs and cell_pin not in spec.outputs:
                 raise IrisError(f"{at}: {sink.cell} has no pin {cell_pin}")
-            if not isinstance(port, str) or not port.isidentifier():
+            if not isinstance(port, str) or not NAME.match(port):
                 raise IrisError(f"{at}: port {port!r} of {cell_pin} is not a name")
-        if any(sink.name == other.name for other in sinks):
+        if any(sink.name.lower() == other.name.lower() for other in sinks):
             raise IrisError(f"{at}: sink {sink.name} is named twice")
         sinks.append(sink)
+
+    # each output port is driven by one sink output
+    drivers = {}
+    for sink in sinks:
+        spec = pincap.cell_spec(sink.cell)
+        for cell_pin, port in sink.pins.items():
+            if cell_pin not in spec.outputs:
+                continue
+            if port in drivers:
+                raise IrisError(f"{where}: port {port} is driven by both {drivers[port]} and "
+                                f"{sink.name} {cell_pin}")
+            drivers[port] = f"{sink.name} {cell_pin}"
 
     routes = []
     for number, entry in enumerate(_need(data, "route", list, where), 1):
         at = f"{where} route {number}"
+        if not isinstance(entry, dict):
+            raise IrisError(f"{at}: not a table")
         _unknown(entry, ROUTE_KEYS, at)
-        pin = _need(entry, "pin", str, at)
+        pin = _name(entry, "pin", at)
         target, slash, sink_pin = _need(entry, "to", str, at).partition("/")
         found = [sink for sink in sinks if sink.name == target]
         if not slash or not found or sink_pin not in pincap.cell_spec(found[0].cell).inputs:
             raise IrisError(f"{at}: to {entry['to']!r} is not SINK/INPUT of a sink of the macro")
         if sink_pin in found[0].pins:
             raise IrisError(f"{at}: {entry['to']} is also wired to port {found[0].pins[sink_pin]}")
+        earlier = next((route for route in routes if route.pin == pin), None)
+        if earlier is not None:
+            raise IrisError(f"{at}: pin {pin} has a route already; two routes share a pin")
+        earlier = next((route for route in routes
+                        if (route.sink, route.sink_pin) == (target, sink_pin)), None)
+        if earlier is not None:
+            raise IrisError(f"{at}: sink pin {entry['to']} is routed from pin {earlier.pin} "
+                            f"already; a sink pin takes one route")
         segments = entry.get("segments")
         least, greatest = regime.segments()
         if isinstance(segments, bool) or not isinstance(segments, int) \
                 or not least <= segments <= greatest:
             raise IrisError(f"{at}: segments is {segments!r}, it must be a whole number from "
                             f"{least} to {greatest}")
-        kinds = [key for key in ("layer", "r_ohm", "netlist") if key in entry]
-        if len(kinds) != 1:
-            raise IrisError(f"{at}: give one of layer and length_um, r_ohm and c_ff, or netlist")
-        if "layer" in entry:
-            layer = _need(entry, "layer", str, at)
-            if layer not in grids.ROUTE_LAYERS:
-                raise IrisError(f"{at}: layer {layer} is not one of {', '.join(grids.ROUTE_LAYERS)}")
-            route = RoutePin(pin, target, sink_pin, segments, layer=layer,
-                             length_um=_need(entry, "length_um", float, at))
-        elif "r_ohm" in entry:
-            route = RoutePin(pin, target, sink_pin, segments, r_ohm=_need(entry, "r_ohm", float, at),
-                             c_f=_need(entry, "c_ff", float, at) * 1e-15)
-        else:
-            route = RoutePin(pin, target, sink_pin, segments,
-                             netlist=Path(folder) / _need(entry, "netlist", str, at))
-        routes.append(route)
+        routes.append(_route(entry, pin, target, sink_pin, segments, folder, at))
     if not routes:
         raise IrisError(f"{where}: no route")
 
@@ -183,12 +278,13 @@ def load_macro(name: str, folder: Path = MACROS) -> Macro:
             if cell_pin not in sink.pins and cell_pin not in routed:
                 raise IrisError(f"{where}: pin {cell_pin} of sink {sink.name} is not wired")
     inputs, outputs = macro.ports()
-    if len(set(inputs) | set(outputs)) != len(inputs) + len(outputs) \
-            or len({route.pin for route in routes}) != len(routes):
-        raise IrisError(f"{where}: a port is both an input and an output, or two routes share a pin")
+    both = [port for port in inputs if port in outputs]
+    if both:
+        raise IrisError(f"{where}: port {both[0]} is both an input and an output")
     for route in routes:
         if any(route.pin == port for sink in sinks for port in sink.pins.values()):
             raise IrisError(f"{where}: routed pin {route.pin} is also wired straight to a sink")
+    _port_problems(macro, where)
 
     # arcs from a routed pin through its sink's own arc to an output
     found_arcs = []
@@ -314,6 +410,10 @@ def write_macro(macro: Macro, build: Path) -> tuple[Path, dict]:
         if chain.n != route.segments:
             raise IrisError(f"macro {macro.name} route {route.pin}: the detector counts "
                             f"{chain.n} segments, the macro gives {route.segments}")
+        if not chain.r * chain.c <= SLOWEST_TAU * (1 + TAU_ROUNDING):
+            raise IrisError(f"macro {macro.name} route {route.pin}: the detector reads a segment "
+                            f"tau of {chain.r * chain.c:.3g} s, past {SLOWEST_TAU:g} s, the "
+                            f"slowest segment of the study's design grid")
     netlists = {sink.cell: kit.write_netlist(sink.cell, build / "netlists")
                 for sink in macro.sinks}
     path = build / "macros" / f"{macro.name}.sp"
@@ -584,6 +684,8 @@ def direct_runs(asked: dict, models: dict, build: Path, workers: int, progress=N
     {slew: C_eff in fF}."""
     makers, keys = [], []
     for (key, edge), slews in sorted(asked.items()):
+        if not slews:
+            continue
         model = models[key]
         slews = sorted(slews)
         sink = model.macro.sink(model.route.sink)
@@ -599,6 +701,8 @@ def direct_runs(asked: dict, models: dict, build: Path, workers: int, progress=N
         keys.append((key, edge, slews))
     if progress:
         progress(f"{len(makers)} direct-run decks, {sum(len(k[2]) for k in keys)} points")
+    if not makers:
+        return {}
     found = {}
     for (deck, result), (key, edge, slews) in zip(study.run_settings(makers, build, workers,
                                                                      progress), keys):
@@ -786,8 +890,8 @@ def macro_arcs(macro: Macro, corner: str, chains_of: dict, limits: dict, index_p
 
 def bound_ff(direct_ff: float) -> float:
     """3 % or 0.05 fF of a direct run, whichever is larger."""
-    from iris.checks import study as gate
-    percent, floor_ff = gate.bounds()
+    percent = acceptance("effective_capacitance", "error_pct")
+    floor_ff = acceptance("effective_capacitance", "error_ff")
     return max(percent / 100 * abs(direct_ff), floor_ff)
 
 
@@ -797,12 +901,8 @@ def claimed_methods(macro: Macro) -> tuple:
 
 def study_listed(pending: Path) -> set:
     """Models that the study lists, as (method, route class, corner)."""
-    from iris.checks import study as gate
-    found = set()
-    for key in gate.listed(pending):
-        method, route, corner = key.removeprefix("study:").split("/")
-        found.add((method, route, corner))
-    return found
+    return {row.parts for row in pending_list.family_rows(pending, "study")
+            if not row.tool and row.parts[0] in regime.METHODS}
 
 
 def characterise(names: list, corners: list, build: Path, workers: int = 2,
@@ -1042,7 +1142,6 @@ def _value(value: float) -> str:
 
 def direct_pins(macro: Macro, seq_lib: Path) -> list:
     """Pins wired straight to sinks, with the sum of their sinks' per-cell values."""
-    from iris.checks.common import read_library
     cells = read_library(seq_lib)
     inputs, _ = macro.ports()
     routed = {route.pin for route in macro.routes}
@@ -1163,13 +1262,17 @@ def to_rows(results: dict) -> dict:
     return plain
 
 
+def results_text(corner: str, macros: dict, commit: str) -> str:
+    return json.dumps({"commit": commit, "corner": corner, "macros": macros}, indent=1,
+                      allow_nan=False)
+
+
 def write_results(plain: dict, build: Path, commit: str, grid: str = "full") -> list:
     paths = []
     for corner, macros in plain.items():
         path = results_path(build, corner, grid)
         path.parent.mkdir(parents=True, exist_ok=True)
-        paths.append(write_text(path, json.dumps({"commit": commit, "corner": corner,
-                                                  "macros": macros}, indent=1, allow_nan=False)))
+        paths.append(write_text(path, results_text(corner, macros, commit)))
     return paths
 
 
@@ -1188,23 +1291,134 @@ def read_results(build: Path, corner: str, grid: str = "full") -> dict:
     return data
 
 
-def write_libraries(results: dict, folder: Path, seq_folder: Path, command: str) -> list:
-    """Each written option's library; a stale library of an option left out is removed."""
-    written = []
+def kept_results(build: Path, corners: list, names: list, grid: str = "full") -> dict:
+    """The results of every macro that a run of the named macros leaves alone, each with the
+    commit that made it. A results file that cannot be read is refused before the run unless
+    the run replaces every macro of the project."""
+    kept = {}
+    for corner in corners:
+        kept[corner] = {}
+        if not results_path(build, corner, grid).exists():
+            continue
+        try:
+            data = read_results(build, corner, grid)
+        except IrisError as error:
+            if set(names) >= set(MACRO_NAMES):
+                continue
+            raise IrisError(f"{error}; run every macro, or remove the file, to start the "
+                            f"results afresh") from error
+        for name, entry in data["macros"].items():
+            if name not in names:
+                kept[corner][name] = dict(entry, commit=entry.get("commit", data["commit"]))
+    return kept
+
+
+def _order(name: str) -> tuple:
+    return (MACRO_NAMES.index(name) if name in MACRO_NAMES else len(MACRO_NAMES), name)
+
+
+def _free_folder(folder: Path, what: str) -> None:
+    """Refuse a folder that a file stands in the way of, or that cannot take a new file."""
+    folder = Path(folder)
+    existing = folder
+    while not existing.exists() and existing != existing.parent:
+        existing = existing.parent
+    if not existing.is_dir():
+        raise IrisError(f"{what} {folder}: {existing} is a file in the way, not a folder")
+
+    # a new file proves the folder writable where the mode bits do not, as for root
+    probe = existing / f"iris_probe.{os.getpid()}.{secrets.token_hex(4)}.part"
+    try:
+        os.close(os.open(probe, os.O_WRONLY | os.O_CREAT | os.O_EXCL, 0o644))
+        os.unlink(probe)
+    except OSError as error:
+        raise IrisError(f"{what} {folder} cannot be written: "
+                        f"{error.strerror or error}") from error
+
+
+def check_outputs(macros: list, corners: list, out: Path, build: Path,
+                  grid: str = "full") -> None:
+    """Refuse, before any run, a library or results folder that cannot take every file of
+    the run, and a folder standing where one of those files goes."""
+    _free_folder(out, "library folder")
+    _free_folder(results_path(build, corners[0], grid).parent, "results folder")
+    paths = [results_path(build, corner, grid) for corner in corners]
+    paths += [library_path(out, macro.name, method, corner) for macro in macros
+              for method in claimed_methods(macro) for corner in corners]
+    for path in paths:
+        if path.exists() and not path.is_file():
+            raise IrisError(f"{path} is in the way: it is not a file, and the run would write "
+                            f"one there")
+
+
+def library_texts(results: dict, folder: Path, seq_folder: Path, command: str) -> dict:
+    """Each written option's library text by path, and None for an option left out, whose
+    stale library is removed."""
+    texts = {}
     for corner, macros in results.items():
         for name, entry in macros.items():
             for method, option in entry["options"].items():
                 path = library_path(folder, name, method, corner)
                 if not option["written"]:
-                    if path.exists():
-                        path.unlink()
+                    texts[path] = None
                     continue
-                text = library_text(entry["macro"], option, corner,
-                                    Path(seq_folder) / f"iris_seq_{corner}.lib", command,
-                                    entry["leakage"], entry.get("arcs"))
-                Path(folder).mkdir(parents=True, exist_ok=True)
-                written.append(write_text(path, text))
-    return written
+                texts[path] = library_text(entry["macro"], option, corner,
+                                           Path(seq_folder) / f"iris_seq_{corner}.lib", command,
+                                           entry["leakage"], entry.get("arcs"))
+    return texts
+
+
+def replace_files(texts: dict) -> list:
+    """Write every text beside its file, and move them into place only once all are written;
+    a path given None is removed then. A failed write leaves every file as it was."""
+    staged, made = [], []
+    try:
+        for path, text in texts.items():
+            if text is None:
+                continue
+            path = Path(path)
+            missing = [folder for folder in (path.parent, *path.parent.parents)
+                       if not folder.exists()]
+            path.parent.mkdir(parents=True, exist_ok=True)
+            made += reversed(missing)
+            temporary = path.with_name(f"{path.name}.{os.getpid()}.{secrets.token_hex(4)}.part")
+            staged.append((temporary, path))
+            with named(path, temporary):
+                temporary.write_text(text)
+        for temporary, path in staged:
+            with named(path, temporary):
+                temporary.replace(path)
+        made = []
+        for path, text in texts.items():
+            if text is None:
+                Path(path).unlink(missing_ok=True)
+    finally:
+        for temporary, _ in staged:
+            temporary.unlink(missing_ok=True)
+
+        # folders made for a write that failed
+        for folder in reversed(made):
+            try:
+                folder.rmdir()
+            except OSError:
+                pass
+    return [Path(path) for path, text in texts.items() if text is not None]
+
+
+def publish(results: dict, kept: dict, build: Path, out: Path, seq_folder: Path, command: str,
+            commit: str, grid: str = "full") -> tuple[dict, list]:
+    """This run's results beside the kept results of every other macro, and the libraries of
+    this run's macros, all moved into place together. Returns this run's results as plain
+    data and the files written."""
+    plain = to_rows(results)
+    texts = {}
+    for corner, macros in plain.items():
+        merged = dict(kept.get(corner, {}))
+        merged.update({name: dict(entry, commit=commit) for name, entry in macros.items()})
+        merged = {name: merged[name] for name in sorted(merged, key=_order)}
+        texts[results_path(build, corner, grid)] = results_text(corner, merged, commit)
+    texts.update(library_texts(results, out, seq_folder, command))
+    return plain, replace_files(texts)
 
 
 def summary_lines(plain: dict) -> list:

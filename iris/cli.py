@@ -208,25 +208,34 @@ def _report(args) -> int:
 
 
 def _boundary(args) -> int:
-    from iris import boundary
+    from iris import boundary, pending
     started = time.monotonic()
     say = lambda text: print(f"boundary: {text}", flush=True)
     corners = args.corner or list(CORNERS)
+    build, out = Path(args.build), Path(args.out)
     command = (f"iris boundary --corner {' '.join(corners)} --arc-grid {args.arc_grid} "
                f"--out {args.out}")
-    found = boundary.characterise(args.macros, corners, Path(args.build), args.workers,
-                                  Path(args.pending), Path(args.libs), progress=say,
-                                  reduced=args.arc_grid == "ci")
-    plain = boundary.to_rows(found["results"])
-    for path in boundary.write_results(plain, Path(args.build), tree_commit(Path(args.build)),
-                                       args.arc_grid):
+
+    # refuse a bad pending row, macro, results file or output folder before any run
+    pending.read(Path(args.pending))
+    if len(set(args.macros)) != len(args.macros):
+        raise IrisError(f"boundary: --macros names a macro twice ({' '.join(args.macros)})")
+    macros = boundary.load_macros(args.macros)
+    kept = boundary.kept_results(build, corners, args.macros, args.arc_grid)
+    boundary.check_outputs(macros, corners, out, build, args.arc_grid)
+
+    found = boundary.characterise(args.macros, corners, build, args.workers, Path(args.pending),
+                                  Path(args.libs), progress=say, reduced=args.arc_grid == "ci")
+    commit = tree_commit(build)
+    plain, written = boundary.publish(found["results"], kept, build, out, Path(args.libs),
+                                      command, commit, args.arc_grid)
+    for path in written:
         say(f"wrote {path}")
-    for path in boundary.write_libraries(found["results"], Path(args.out), Path(args.libs),
-                                         command):
-        say(f"wrote {path}")
+    for corner, names in kept.items():
+        if names:
+            say(f"kept the results of {', '.join(names)} at {corner}")
     for line in boundary.summary_lines(plain):
         print(f"  {line}")
-    commit = tree_commit(Path(args.build))
     for corner, macros in plain.items():
         for name, entry in macros.items():
             for method, option in entry["options"].items():
@@ -241,6 +250,11 @@ def _check(args) -> int:
         hint = (": it reads each library's corner from its name, so give --lib only the libraries "
                 "of that corner" if args.what == "kit" else "")
         raise IrisError(f"check {args.what} takes no --corner{hint}")
+
+    # every row of the pending list is read before any other work of the checks that read it
+    if args.what in ("study", "boundary", "path"):
+        from iris import pending
+        pending.read(Path(args.pending))
     problems = []
     if args.what == "kit":
         from iris.checks import kitref

@@ -300,14 +300,14 @@ def test_hand_calculation_catches_a_flipped_two_term_sign(monkeypatch):
 
 def test_pending_rows_read_and_a_garbled_row_fails(tmp_path):
     path = tmp_path / "pending"
-    path.write_text("boundary:long/lumped/tt   left out\nstudy:x/y/z   other\n")
+    path.write_text("boundary:long/lumped/tt   left out\nstudy:lumped/long/tt   other\n")
     assert check.pending_rows(path) == {("long", "lumped", "tt"): "left out"}
     path.write_text("boundary:long/lumped/tt   left out\nboundary:signoff/capacitance   tool: x\n")
     assert check.pending_rows(path) == {("long", "lumped", "tt"): "left out"}
     path.write_text("boundary:long/lumped   left out\n")
     with pytest.raises(IrisError, match="not boundary:MACRO/METHOD/CORNER"):
         check.pending_rows(path)
-    with pytest.raises(IrisError, match="unreadable"):
+    with pytest.raises(IrisError, match="not found"):
         check.pending_rows(tmp_path / "missing")
 
 
@@ -437,7 +437,7 @@ def test_long_macro_has_its_clock_arc_and_a_wrong_arc_is_refused(tmp_path):
     assert boundary.load_macro("long").arcs == (("CLK", "QN"),)
     text = (CASES / "long.toml").read_text()
     for wrong, says in (('to = "QN"', 'to = "QN2"'), ('from = "CLK"', 'from = "D"')):
-        name = write_macro_file(tmp_path, text.replace(wrong, says), "wrong_arc")
+        name = write_macro_file(tmp_path, text.replace(wrong, says), "wrongarc")
         with pytest.raises(IrisError, match="arc 1"):
             boundary.load_macro(name, tmp_path)
 
@@ -481,7 +481,7 @@ def test_a_boundary_row_named_twice_fails(tmp_path):
     with pytest.raises(IrisError, match="stands twice"):
         check.pending_rows(path)
     path.write_text("boundary:long/lumped/tt\n")
-    with pytest.raises(IrisError, match="has no reason"):
+    with pytest.raises(IrisError, match="not followed by three spaces and a reason"):
         check.pending_rows(path)
 
 
@@ -494,3 +494,208 @@ def test_results_of_each_arc_grid_stand_apart(tmp_path):
     assert boundary.read_results(tmp_path, "tt", "ci")["commit"] == "abc1234"
     with pytest.raises(IrisError, match="missing"):
         boundary.read_results(tmp_path, "tt")
+
+
+# Macro files that are refused at load
+
+BAD = CASES / "bad"
+
+
+@pytest.mark.parametrize("name,says", [
+    ("far", "route 1: length_um 1e+09 on M2 in 24 segments: a segment tau of"),
+    ("layered", "route 1: c_ff cannot stand beside layer"),
+    ("twosinkpin", "route 2: sink pin latch/D is routed from pin D already"),
+    ("twooutputs", "port Q is driven by both latch Q and second Q"),
+    ("spacedpin", "route 1: pin 'D D' is not a name"),
+    ("spacedsink", "sink 1: name 'my latch' is not a name"),
+    ("spacedcell", "cell 'iris probe' is not a name"),
+    ("cased", "ports clk and CLK differ only in case"),
+    ("supply", "port VDD is named as a supply"),
+    ("ground", "port vss is named as a supply"),
+    ("sharedpin", "route 2: pin D has a route already"),
+    ("my_macro", "macro 'my_macro': a macro name is lower-case letters and digits")])
+def test_a_bad_macro_file_is_refused_at_load_by_name(name, says):
+    with pytest.raises(IrisError) as caught:
+        boundary.load_macro(name, BAD)
+    print(f"{BAD / name}.toml: {caught.value}")
+    assert says in str(caught.value)
+
+
+def test_a_layer_route_is_refused_with_r_ohm_as_with_c_ff(tmp_path):
+    for extra in ("r_ohm = 10", "c_ff = 2", "netlist = \"tapped_route.sp\""):
+        name = write_macro_file(tmp_path,
+                                short_text(**{"length_um = 6": f"length_um = 6\n{extra}"}))
+        with pytest.raises(IrisError, match="route 1: .*layer") as caught:
+            boundary.load_macro(name, tmp_path)
+        print(f"layer with {extra}: {caught.value}")
+
+
+def test_a_segment_at_the_slowest_tau_of_the_grid_is_taken(tmp_path):
+    # 8 segments of 1.5 Mohm and 2 fF give 3e-9 s, the design grid's slowest
+    text = (CASES / "resistive.toml").read_text()
+    for r_ohm, good in (("1.5e6", True), ("1.5001e6", False)):
+        name = write_macro_file(tmp_path, text.replace("r_ohm = 200e3", f"r_ohm = {r_ohm}"))
+        if good:
+            assert boundary.load_macro(name, tmp_path).routes[0].r_ohm == float(r_ohm)
+        else:
+            with pytest.raises(IrisError, match="past 3e-09 s"):
+                boundary.load_macro(name, tmp_path)
+        print(f"r_ohm {r_ohm} and c_ff 2: {'taken' if good else 'refused'}")
+
+
+def test_direct_runs_skip_a_pin_with_no_slew_to_run(tmp_path):
+    # a pin whose every option lost its design slew asks for no run
+    assert boundary.direct_runs({(("short", "D"), "rise"): set()}, {}, tmp_path / "build", 1) == {}
+    assert not (tmp_path / "build").exists()
+    print("no deck for a pin and edge with no slew")
+
+
+# Partial runs and their results
+
+def fake_results(names, written=False, corner="tt"):
+    """What characterise gives, with every claimed option of each macro written or left out."""
+    from types import SimpleNamespace
+    results = {corner: {}}
+    for name in names:
+        macro = boundary.load_macro(name)
+        options = {method: {"method": method, "pins": {}, "written": written,
+                            "reasons": [] if written else ["left out by the test"]}
+                   for method in boundary.claimed_methods(macro)}
+        results[corner][name] = {"macro": macro, "fixed": [], "leakage": {"mean_pw": 1.0},
+                                 "driver": SimpleNamespace(liberty=Path("nowhere.lib"), calls=0),
+                                 "arcs": {}, "options": options}
+    return {"results": results, "models": None}
+
+
+def boundary_words(build, out, *macros) -> list:
+    return ["boundary", "--macros", *macros, "--corner", "tt", "--build", str(build),
+            "--out", str(out), "--workers", "1"]
+
+
+def test_a_run_of_one_macro_keeps_the_results_of_the_others(tmp_path, monkeypatch):
+    from iris import cli
+    build = tmp_path / "build"
+    boundary.write_results({"tt": {name: {"options": {}, "made": "before"}
+                                   for name in ("short", "long", "resistive")}}, build, "old1234")
+    monkeypatch.setattr(boundary, "characterise",
+                        lambda names, corners, *args, **kwargs: fake_results(names))
+    assert cli.main(boundary_words(build, tmp_path / "out", "resistive")) == 0
+    data = boundary.read_results(build, "tt")
+    for name, entry in data["macros"].items():
+        print(f"{name}: made {entry.get('made', 'now')}, commit {entry.get('commit')}")
+    assert list(data["macros"]) == ["short", "long", "resistive"]
+    assert data["macros"]["short"]["made"] == data["macros"]["long"]["made"] == "before"
+    assert data["macros"]["short"]["commit"] == "old1234"
+    assert "made" not in data["macros"]["resistive"]
+    assert sorted(data["macros"]["resistive"]["options"]) == ["admittance", "regime", "two_node"]
+
+
+def test_the_check_names_each_macro_that_the_results_lack(tmp_path):
+    build = tmp_path / "build"
+    boundary.write_results({"tt": {"tapped": {"options": {}}}}, build, "abc1234")
+    pending = tmp_path / "pending"
+    pending.write_text("bench:load_share   a row of another family\n")
+    lines, problems = check.run(["tt"], tmp_path / "lib", build, pending,
+                                Path(__file__).parents[1] / "lib")
+    for problem in problems:
+        print(f"FAIL {problem}")
+    for name in ("short", "long", "resistive"):
+        assert any(f"the results hold no macro {name};" in problem for problem in problems)
+    assert any("its second run is not made" in problem for problem in problems)
+
+
+@pytest.mark.parametrize("blocker", ["out is a file", "a file above out",
+                                     "a folder where a library goes", "out takes no new file"])
+def test_an_output_that_cannot_be_written_is_refused_before_any_run(tmp_path, monkeypatch,
+                                                                    capsys, blocker):
+    import errno
+    import os
+    from iris import cli
+    build, out = tmp_path / "build", tmp_path / "out"
+    boundary.write_results({"tt": {"resistive": {"options": {}}}}, build, "old1234")
+    results = boundary.results_path(build, "tt")
+    before = results.read_bytes()
+    out.mkdir()
+    kept = out / "iris_boundary_resistive_two_node_tt.lib"
+    kept.write_text("library kept from before\n")
+    if blocker == "out is a file":
+        kept.unlink()
+        out.rmdir()
+        out.write_text("a file\n")
+    elif blocker == "a file above out":
+        (tmp_path / "file").write_text("a file\n")
+        out = tmp_path / "file" / "out"
+    elif blocker == "a folder where a library goes":
+        (out / "iris_boundary_resistive_admittance_tt.lib").mkdir()
+    else:
+        # root writes past the mode bits, so the folder's refusal is made here
+        opened = os.open
+
+        def refuse(path, *args, **kwargs):
+            if Path(path).parent == out:
+                raise PermissionError(errno.EACCES, "Permission denied", str(path))
+            return opened(path, *args, **kwargs)
+        monkeypatch.setattr(os, "open", refuse)
+    calls = []
+    monkeypatch.setattr(boundary, "characterise",
+                        lambda names, *args, **kwargs: calls.append(names) or fake_results(names))
+    status = cli.main(boundary_words(build, out, "resistive"))
+    said = capsys.readouterr().err.strip()
+    print(f"{blocker}: status {status}, {said}")
+    assert status == 2 and not calls
+    assert results.read_bytes() == before
+    assert not kept.exists() or kept.read_text() == "library kept from before\n"
+
+
+def test_a_write_that_fails_leaves_the_libraries_and_results_as_they_were(tmp_path, monkeypatch,
+                                                                          capsys):
+    import errno
+    from iris import cli
+    build, out = tmp_path / "build", tmp_path / "out"
+    boundary.write_results({"tt": {"resistive": {"options": {}}}}, build, "old1234")
+    results = boundary.results_path(build, "tt")
+    before = results.read_bytes()
+    out.mkdir()
+    libraries = [boundary.library_path(out, "resistive", method, "tt")
+                 for method in ("admittance", "two_node", "regime")]
+    for path in libraries:
+        path.write_text("library kept from before\n")
+    monkeypatch.setattr(boundary, "characterise",
+                        lambda names, *args, **kwargs: fake_results(names, written=True))
+    monkeypatch.setattr(boundary, "library_text",
+                        lambda macro, option, *args, **kwargs: f"library of {option['method']}\n")
+
+    # the disk fills on the second file
+    written, plain = [], Path.write_text
+
+    def fill(self, *args, **kwargs):
+        written.append(self)
+        if len(written) == 2:
+            raise OSError(errno.ENOSPC, "No space left on device")
+        return plain(self, *args, **kwargs)
+    monkeypatch.setattr(Path, "write_text", fill)
+    status = cli.main(boundary_words(build, out, "resistive"))
+    monkeypatch.undo()
+    print(f"status {status}, {capsys.readouterr().err.strip()}")
+    assert status == 2
+    assert results.read_bytes() == before
+    for path in libraries:
+        assert path.read_text() == "library kept from before\n"
+    left = sorted(path.name for folder in (out, results.parent) for path in folder.iterdir())
+    print(f"left in the folders: {left}")
+    assert left == sorted([path.name for path in libraries] + [results.name])
+
+
+def test_the_dcalc_check_reads_a_library_name_by_the_same_macro_rule():
+    from iris.checks import dcalc
+    for name, parts in (("iris_boundary_short_two_term_moment_tt",
+                         ("short", "two_term_moment", "tt")),
+                        ("iris_boundary_my_macro_admittance_tt", None)):
+        library = {"path": Path(f"{name}.lib"), "name": name}
+        if parts:
+            assert dcalc.name_parts(library) == parts
+            print(f"{name}: {parts}")
+            continue
+        with pytest.raises(IrisError, match="lower-case letters and digits") as caught:
+            dcalc.name_parts(library)
+        print(caught.value)

@@ -40,7 +40,7 @@ def run_check(tmp_path, monkeypatch, spice, pending_rows=(), libraries=(TRIAL,),
     for library in libraries:
         shutil.copy(library, lib_dir / "iris_boundary_long_admittance_tt.lib")
     pending = tmp_path / "pending"
-    pending.write_text("paths:clk_to_qn   not built yet\n"
+    pending.write_text("bench:load_share   a row of another family\n"
                        + "".join(f"{row}\n" for row in pending_rows))
     monkeypatch.setattr(path_check, "reference",
                         lambda build, corner, path, workers, progress=None: spice)
@@ -138,7 +138,7 @@ def test_driver_stage_stands_on_the_pending_list_while_it_misses(tmp_path, monke
 
 def test_pending_rows_of_the_driver_stage_are_read_and_a_garbled_one_fails(tmp_path):
     pending = tmp_path / "pending"
-    pending.write_text(f"paths:clk_to_qn   not built yet\n{STAGE_ROW}\n"
+    pending.write_text(f"bench:load_share   a row of another family\n{STAGE_ROW}\n"
                        f"paths:driver_stage/ss   misses\n")
     assert sorted(path_check.pending_rows(pending)) == ["ss", "tt"]
     for text in ("paths:driver_stage/nokit   misses", "paths:driver_stage/tt",
@@ -147,7 +147,7 @@ def test_pending_rows_of_the_driver_stage_are_read_and_a_garbled_one_fails(tmp_p
         with pytest.raises(IrisError) as error:
             path_check.pending_rows(pending)
         print(error.value)
-    with pytest.raises(IrisError, match="unreadable"):
+    with pytest.raises(IrisError, match="not found"):
         path_check.pending_rows(tmp_path / "missing")
 
 

@@ -1,37 +1,24 @@
 """Boundary check"""
 
 import math
-import re
 from pathlib import Path
 
 from iris import IrisError, boundary, loads, pincap, regime
-from iris.checks import common, dcalc
+from iris import pending as pending_list
+from iris.acceptance import acceptance
+from iris.checks import dcalc
 from iris.ladder import Ladder
 
 HAND_TOLERANCE = 1e-6
 WRITTEN_FF = 1e-6
 STA_SLEW_PS = 0.01
-KEY = re.compile(r"^boundary:(\w+)/(\w+)/(\w+)$")
 
 
 def pending_rows(path: Path) -> dict:
-    """The boundary rows of the pending list, (macro, method, corner) to reason."""
-    rows = {}
-    for number, key, reason in common.pending_rows(path, "boundary:"):
-        match = KEY.match(key)
-
-        # a row of what signoff cannot serve stands beside the options, as its reason says
-        if not match and reason.startswith("tool:"):
-            continue
-        if not match:
-            raise IrisError(f"pending list {path} line {number}: {key} is not "
-                            f"boundary:MACRO/METHOD/CORNER followed by a reason")
-        if match.group(1) not in boundary.MACRO_NAMES:
-            continue
-        if match.groups() in rows:
-            raise IrisError(f"pending list {path} line {number}: {key} stands twice")
-        rows[match.groups()] = reason
-    return rows
+    """The boundary rows of the pending list, (macro, method, corner) to reason. A row of what
+    a tool cannot serve stands beside the options, as its reason says."""
+    return {row.parts: row.reason for row in pending_list.family_rows(path, "boundary")
+            if not row.tool}
 
 
 def hand_values(n: int, r: float, c: float, load: float, t_w: float) -> dict:
@@ -231,7 +218,8 @@ def run(corners: list, lib_dir: Path, build: Path, pending: Path, drivers: Path,
         data = boundary.read_results(build, corner, grid)
         for macro in boundary.load_macros():
             if macro.name not in data["macros"]:
-                problems.append(f"{corner}: the results hold no macro {macro.name}")
+                problems.append(f"{corner}: the results hold no macro {macro.name}; run iris "
+                                f"boundary --macros {macro.name} --corner {corner}")
                 continue
             entry = data["macros"][macro.name]
             options = entry.get("options")
@@ -304,10 +292,15 @@ def run(corners: list, lib_dir: Path, build: Path, pending: Path, drivers: Path,
                     problems.append(f"{macro.name}/{method}/{corner}: the results do not say "
                                     f"whether the option is written")
     if SECOND_CORNER in corners:
-        found_lines, found = second_run_problems(
-            build, boundary.read_results(build, SECOND_CORNER, grid))
-        lines += found_lines
-        problems += found
+        data = boundary.read_results(build, SECOND_CORNER, grid)
+        admittance = data["macros"].get(SECOND_MACRO, {}).get("options", {}).get("admittance")
+        if isinstance(admittance, dict) and SECOND_PIN in admittance.get("pins", {}):
+            found_lines, found = second_run_problems(build, data)
+            lines += found_lines
+            problems += found
+        else:
+            problems.append(f"{SECOND_CORNER}: the results hold no admittance option of "
+                            f"{SECOND_MACRO}/{SECOND_PIN}, so its second run is not made")
     for key in listed:
         if key[2] in corners and key not in seen:
             problems.append(f"boundary:{'/'.join(key)} is listed, but no such option was judged")
@@ -355,7 +348,6 @@ def timing_tables(path: Path) -> dict:
 def arc_problems(name: str, built: dict, committed: dict) -> list:
     """Each point of a built table against the committed table at the same slew and load,
     within 5 % or 2 ps; every built point must be a grid point of the committed table."""
-    from iris.checks.common import acceptance
     share = acceptance("arcs", "error_pct") / 100
     floor_ps = acceptance("arcs", "error_ps")
     problems = []

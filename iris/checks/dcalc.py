@@ -6,10 +6,10 @@ from pathlib import Path
 
 import numpy
 
-from iris import ROOT, IrisError, boundary, kit, pincap, sta
+from iris import ROOT, IrisError, boundary, kit, pending, pincap, regime, sta
 
 DCALC_SCRIPT = ROOT / "sta" / "dcalc.tcl"
-LIBRARY_NAME = re.compile(r"^iris_boundary_([A-Za-z0-9]+)_(\w+)_([a-z]+)$")
+LIBRARY_NAME = re.compile(rf"^iris_boundary_({pending.MACRO_PATTERN})_(\w+)_([a-z]+)$")
 DRIVER_PINS = ("A", "Y")
 EDGES = {"^": "rise", "v": "fall"}
 ARC = re.compile(r"^(\w+) ([\^v]) -> (\w+) ([\^v])$")
@@ -65,9 +65,10 @@ def read_boundary(path: Path) -> dict:
 def name_parts(library: dict) -> tuple[str, str, str]:
     """Macro, method and corner of a library, from its own name."""
     match = LIBRARY_NAME.match(library["name"])
-    if not match or match.group(3) not in kit.CORNER_CARDS:
+    if not match or match.group(2) not in regime.METHODS or match.group(3) not in kit.CORNER_CARDS:
         raise IrisError(f"library {library['path']} is named {library['name']}, not "
-                        f"iris_boundary_MACRO_METHOD_CORNER")
+                        f"iris_boundary_MACRO_METHOD_CORNER with a macro name of lower-case "
+                        f"letters and digits and a method of {', '.join(regime.METHODS)}")
     return match.group(1), match.group(2), match.group(3)
 
 

@@ -3,11 +3,11 @@
 import hashlib
 import json
 import math
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from iris import CORNERS, ROOT, IrisError, arcs, boundary, kit, pincap, write_text
+from iris import ROOT, IrisError, arcs, boundary, kit, pincap, write_text
+from iris import pending as pending_list
 from iris.sta import run_script
 from iris.checks import common, dcalc
 from iris.run import Deck, Point, run_decks
@@ -35,7 +35,6 @@ HEAD_MEASURES = ("vhead", "vtop", "vbottom", "tin", "thead", "tlow", "thigh", "t
                  "theadfall", "tlowfall", "thighfall")
 OUTPUT_MEASURES = ("vstart", "vend", "tout")
 QUANTITIES = ("delay_ps", "slew_ps")
-KEY = re.compile(r"^paths:driver_stage/(\w+)$")
 RESULT_KEYS = sorted(["commit", "command", "corner", "digest", "limits", "options", "reference",
                       "second", "stage"])
 
@@ -441,16 +440,8 @@ def stage_line(corner: str, rows: list, commit: str) -> str:
 
 def pending_rows(path: Path) -> dict:
     """The driver stage rows of the pending list, corner to reason."""
-    rows = {}
-    for number, key, reason in common.pending_rows(path, "paths:driver_stage"):
-        match = KEY.match(key)
-        if not match or match.group(1) not in CORNERS:
-            raise IrisError(f"pending list {path} line {number}: {key} is not "
-                            f"paths:driver_stage/CORNER followed by a reason")
-        if match.group(1) in rows:
-            raise IrisError(f"pending list {path} line {number}: {key} stands twice")
-        rows[match.group(1)] = reason
-    return rows
+    return {row.parts[1]: row.reason for row in pending_list.family_rows(path, "paths")
+            if row.parts[0] == "driver_stage"}
 
 
 def stage_problems(corner: str, rows: list, listed: dict) -> list:
@@ -571,8 +562,8 @@ def run(corners: list, lib_dir: Path, drivers: Path, build: Path, pending: Path,
         progress=None) -> tuple[list, list]:
     """Lines of the report and the problems, over every written option at each corner."""
     say = progress or (lambda text: None)
-    bounds = limits()
     listed = pending_rows(pending)
+    bounds = limits()
     path = load_path(macros)
     lines, problems = [], []
     for corner in corners:

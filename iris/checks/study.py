@@ -1,12 +1,10 @@
 """Load models against direct runs"""
 
 import math
-import re
 from pathlib import Path
 
-from iris import IrisError
-from iris.checks.common import acceptance
-from iris import regime
+from iris import IrisError, pending, regime
+from iris.acceptance import acceptance
 from iris.regime import METHODS, route_class
 
 ROUTES = ("short", "long")
@@ -16,8 +14,7 @@ NAMES = ("cell", "pin", "corner", "edge", "state")
 
 # Pending rows of a model
 PREFIX = "study:"
-SEPARATOR = "   "
-MODEL_KEY = re.compile(r"^study:[^/\s]+/[^/\s]+/[^/\s]+$")
+SEPARATOR = pending.SEPARATOR
 
 
 def bounds() -> tuple[float, float]:
@@ -233,28 +230,8 @@ def sweep_table(rows) -> dict:
 
 def listed(path) -> dict:
     """The study rows of the pending list that name a model, key to reason."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError as error:
-        raise IrisError(f"pending list {path} not found") from error
-    except (OSError, UnicodeDecodeError) as error:
-        raise IrisError(f"pending list {path} is unreadable: {error}") from error
-
-    rows = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        words = line.split(maxsplit=1)
-        if not words or not MODEL_KEY.match(words[0]):
-            continue
-        key = words[0]
-        reason = line[len(key) + len(SEPARATOR):].strip()
-        if not line.startswith(key + SEPARATOR) or not reason:
-            raise IrisError(f"pending list {path} line {number}: {key} is not followed by three "
-                            f"spaces and a reason")
-        if key in rows:
-            raise IrisError(f"pending list {path} line {number}: {key} is listed twice")
-        rows[key] = reason
-    return rows
+    return {row.key: row.reason for row in pending.family_rows(Path(path), "study")
+            if not row.tool and row.parts[0] in METHODS}
 
 
 # Gate

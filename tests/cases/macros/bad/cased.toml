@@ -1,0 +1,16 @@
+# a route pin clk beside the straight port CLK, one node to ngspice
+cell = "iris_cased"
+claim = { regime = "large", route = "long" }
+driver = { cell = "BUFx2_ASAP7_75t_R", input_slew_ps = 20 }
+
+[[sink]]
+name = "latch"
+cell = "DLLx1_ASAP7_75t_R"
+pins = { CLK = "CLK", Q = "Q" }
+
+[[route]]
+pin = "clk"
+to = "latch/D"
+r_ohm = 200e3
+c_ff = 2
+segments = 8

@@ -1,0 +1,23 @@
+# D and D2 both routed to the latch's D, so one of the routes would end on nothing
+cell = "iris_twosinkpin"
+claim = { regime = "large", route = "long" }
+driver = { cell = "BUFx2_ASAP7_75t_R", input_slew_ps = 20 }
+
+[[sink]]
+name = "latch"
+cell = "DLLx1_ASAP7_75t_R"
+pins = { CLK = "CLK", Q = "Q" }
+
+[[route]]
+pin = "D"
+to = "latch/D"
+r_ohm = 200e3
+c_ff = 2
+segments = 8
+
+[[route]]
+pin = "D2"
+to = "latch/D"
+r_ohm = 200e3
+c_ff = 2
+segments = 8
