@@ -699,3 +699,58 @@ the plan as its fix says, and the change has had no independent review yet.
        options, which passes every one of those decks when run by hand. The project's own
        boundary decks keep the project's options, with the pivot setting as their retry.
      - ``signoff run signoff/iris_boundary.toml``.
+
+Findings of the delay arc runs
+------------------------------
+
+These cases were found by the runs that built the delay arcs of the five newer cells, not by a
+review. Each changed the plan as its fix says, and the change has had no independent review
+yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R29
+     - DLLx1_ASAP7_75t_R CLK to Q at ss, 10 ps and 46.08 fF: Q stood at 0.607 V, outside 2 % of
+       its 0.63 V rail, at the end of a window of 300 ps and 15 ps a fF after the ramp. An x1
+       cell's output edge lasts about 14 ps a fF at ss (the kit's slew at the largest load),
+       twice the x2 and x3 cells'.
+     - high
+     - The x1 arcs (DLLx1, SDFLx1 and DFFASRHQNx1) take 30 ps a fF (``settle_ps_per_ff`` in
+       ``iris/arcs.toml``). The window only sets where the output is read at its rail, and the
+       step does not depend on it, so no measured delay or slew moves with it.
+     - Every point of ``iris arcs`` at three corners reaches its rail (the runner refuses a
+       point that does not).
+   * - R30
+     - The clock gate's ``combinational_fall`` groups and the fall of its ``combinational`` group
+       share their side states, so their decks have the same text. The cache found each entry
+       named for the other deck, moved it to ``rejected/`` and ran it again.
+     - low
+     - ``iris arcs`` runs each deck text once and hands its result to every arc that needs it.
+     - The deck counts of ``iris arcs`` (945 decks for 13 arcs at three corners).
+   * - R31
+     - ``signoff``'s ``[[rebuilt]]`` requires the committed and built libraries to hold the same
+       tables, so a library rebuilt on a reduced CI grid fails against the full one (12 entries
+       of DFFHQNx2_ASAP7_75t_R differed when one table was cut to 3 by 3), and the full grids of
+       the five newer cells cost about 70 CPU minutes, more than CI holds.
+     - high
+     - ``make lib`` also writes ``lib/ci/iris_seq_CORNER.lib``, the same library on the CI grid
+       from the same records, and ``[[rebuilt]]`` compares that with CI's library. ``iris check
+       arcs`` holds it to the full library value by value, and ``signoff`` still simulates every
+       full table on and between its points.
+     - ``signoff run signoff/iris_cells.toml`` (rebuilt) and ``iris check arcs``.
+   * - R32
+     - On SDFLx1_ASAP7_75t_SL with CLK high and D low, ``.ic`` of 1 on the slave's high net left
+       QN high, while with D high it set QN low. The stored value holds only where the master,
+       which is open while CLK is high, already carries it.
+     - medium
+     - D and SI both move to their new levels before the falling clock, so the master carries
+       the old value when the deck starts, as the stored value needs.
+     - Every side state of the scan flop's CLK to QN arc starts QN at its old rail (the runner
+       refuses a point that does not).

@@ -688,6 +688,23 @@ The other inputs of the sinks are pins of the macro too, wired straight to them 
 to both sinks and SE, `long` has D to both flops, CLK2 and RESETN, `resistive` has CLK), and so
 are the sinks' outputs (QN and GCLK, QN and QN2, Q).
 
+A macro's name is its file's name, in lower-case letters and digits beginning with a letter,
+because it stands between underscores in `iris_boundary_MACRO_METHOD_CORNER`. The cell and every
+sink, pin and port are names of letters, digits and underscores that begin with a letter or an
+underscore. A route gives one of `layer` and `length_um`, `r_ohm` and `c_ff`, or `netlist`, and
+its segment tau must not pass 3e-9 s, the slowest segment of the study's design grid. Each pin
+and each sink pin takes one route, and each output port one sink output. No port may be named
+VDD or VSS, and no two ports may differ only in case, because ngspice reads them as one node.
+`iris boundary` refuses a file that breaks a rule when it reads it, before any run, naming the
+macro, the entry and the key.
+
+`iris boundary --macros NAME` characterises the named macros alone and keeps the results of
+every other macro in `build/boundary/CORNER.json`, each with the commit that made it. Before any
+run it reads the pending list, the macro files and the results that it keeps, and it refuses a
+library or results folder that cannot take a new file or that has a file in the way. Every
+library and results file is written beside its place and moved there only when all are written,
+so a failed write leaves the libraries and results as they were.
+
 Each method that the macro's regime claims is an option, and each option finds its own design
 slew for every pin. OpenSTA (`sta/slew.tcl`) reads the driver library of the corner and gives
 the slew of BUFx2_ASAP7_75t_R, driven at 20 ps, into a capacitance. The passes start from the
@@ -760,6 +777,8 @@ wrote in `build/boundary/ci/`) and fails on any of these:
 | options | a left-out option has no file and stands on the pending list, a written one does not |
 | arcs | each written library's timing tables equal to the stage's, and no other |
 | committed | with `--committed`, the same files, each capacitance within 0.5 %, each `max_transition` within 0.1 ps and each built arc point within 5 % or 2 ps of the committed ones |
+
+The check also fails, naming each one, on results that lack a macro of the project.
 
 `make check-boundary` runs it on `build/lib/` against the committed `lib/`, and then runs the
 dcalc check, the max_transition test and the path check on `build/lib/`.
@@ -904,6 +923,7 @@ other.
 | pins | `iris check pins --corner C --lib LIB` | every cell of the cell table and every measured pin in the library; every rise and fall capacitance, both ends of each range and every receiver capacitance value within 0.5 % of its records; the receiver split equal to the kit's delay thresholds; at tt DFFHQNx2_ASAP7_75t_R D and its C1 and C2 rising at 20 ps within 0.5 % of a second ngspice run |
 | dcalc | `iris check dcalc --lib LIB ... [--drivers DIR]` | the load of the rising and the falling arc of each boundary pin's driver in `report_dcalc` equal to the pin's `rise_capacitance` and `fall_capacitance`, to the six digits that OpenSTA prints |
 | path | `iris check path [--corner C ...] --lib-dir DIR --drivers DIR` | OpenSTA's arrival at QN of the `long` macro within 10 % of an ngspice transient, on both QN edges, for every written option at every corner; the driver stage within 5 % or 2 ps, or listed as pending; the driver alone into its written load within 1 % of OpenSTA |
+| arcs | `iris check arcs --lib LIB ...` | each `lib/ci/` library equal to the full library of its name at every table point and input capacitance that it holds, and no timing group in one that the other lacks; DLLx1_ASAP7_75t_R D to Q at tt, 20 ps and 2.88 fF, cell_rise, cell_fall, rise_transition and fall_transition within 1 % of a second ngspice deck with its own measures |
 | synthesis | `python -m iris.checks.synth --liberty LIB` | every register of `synth/regs.v` maps to DFFHQNx2_ASAP7_75t_R, the rising-edge ones clocked straight from `clk` and the falling-edge one through one inverter |
 
 The kit check also prints each corner's median and both ends of every range beside the kit's,
@@ -1039,6 +1059,18 @@ The second simulation of the driver gave 45.249 ps in ngspice against OpenSTA's 
 three slews and three loads, the path read -4.45 % at tt, -6.73 % at ff and -1.96 % at ss
 (`iris check path --lib-dir build/lib --drivers build/lib` at commit 40a2b5d).
 
+### The pending list
+
+Each row of `signoff/pending` is a key, three spaces and a reason. The project's keys are
+`cells:CELL`, `arcs:CELL/RELATED/PIN/TIMING_TYPE`, `pincap:CELL/ITEM`,
+`study:METHOD/ROUTE/CORNER` or `study:ITEM`, `paths:driver_stage/CORNER`, `bench:ITEM` and
+`boundary:MACRO/METHOD/CORNER`. A row of something that a tool cannot serve is
+`FAMILY:TOOL/ITEM` (for example `boundary:signoff/capacitance`), and its reason begins with
+`tool:`. signoff's own rows are `NAME:CHECK:ITEM`, with NAME a configuration in `signoff/`.
+`iris boundary` and the study, boundary and path checks read the whole list before any other
+work. They refuse a row of no known form, an unknown macro, method or corner, a key that stands
+twice and a key not followed by three spaces, naming the file, the line and the key.
+
 ## Planted faults
 
 `signoff run` plants each fault of `signoff/iris_cells.toml` and `signoff/iris_boundary.toml`
@@ -1048,7 +1080,7 @@ in a copy of the project and its build, and requires the named check or command 
 |---|---|---|
 | `rise_fall_swapped` | `tests/faults/swap_rise_fall.patch` swaps rise and fall of DFFHQNx2_ASAP7_75t_R D in the writer | the pin check, naming that pin |
 | `ff_as_pf` | `tests/faults/ff_as_pf.patch` writes the unit as pF | `signoff` arcs, on the capacitances |
-| `icg_length` | `tests/faults/icg_length.py` doubles L of each device that ENA gates in `build/netlists/ICGx3_ASAP7_75t_L.sp` and characterises the cell again at tt | `signoff` rebuilt on `lib/iris_seq_tt.lib`, where ENA reads 0.5297 fF against 0.4370 fF (`signoff run` in `.ci/run` at commit f9030d3) |
+| `icg_length` | `tests/faults/icg_length.py` doubles L of each device that ENA gates in `build/netlists/ICGx3_ASAP7_75t_L.sp` and characterises the cell and its arcs on the CI grid again at tt | `signoff` rebuilt on `lib/ci/iris_seq_tt.lib`, where ENA reads 0.5297 fF against 0.4370 fF (`signoff run` in `.ci/run` at commit f9030d3) |
 | `icg_length_adapter` | the same script with `--edit-only` | the adapter check, naming device NM0 |
 | `two_term_sign` | `tests/faults/two_term_sign.patch` flips the sign of the second-derivative term of two_term | `test_two_term_matches_hand_calculation` of `tests/test_loads.py`, by name |
 | `lumped_nc` (`signoff/iris_boundary.toml`) | `tests/faults/lumped_nc.patch` makes lumped count nC in place of (n + 1)C | the boundary check's hand calculation on `short` D |
@@ -1059,13 +1091,13 @@ in a copy of the project and its build, and requires the named check or command 
 
 | Path | Contents |
 |---|---|
-| `iris/` | the package: kit adapter, runner, pin capacitance, arc tables, Liberty writer, ladder, load models, regime rule, study, figures, chain detector, report sections, command line |
+| `iris/` | the package: kit adapter, runner, pin capacitance, arc tables, Liberty writer and reader, pending list reader, ladder, load models, regime rule, study, figures, chain detector, report sections, command line |
 | `iris/templates/` | SPICE deck and Liberty templates |
 | `iris/cells.toml` | the cells, their functions and their storage nets |
-| `iris/arcs.toml` | the timing arcs, their extra grid points, moving side inputs and storage |
+| `iris/arcs.toml` | the timing arcs, their extra grid points, moving side inputs, storage, when conditions, settling windows and CI grids |
 | `iris/samples.toml` | the `run`, `ci` and `drivers` samples of pin capacitance |
 | `iris/checks/` | the project's own checks |
-| `lib/` | committed libraries, generated by `make run` and `make full` |
+| `lib/` | committed libraries, generated by `make run` and `make full`; `lib/ci/` the per-cell libraries on the CI arc grid |
 | `sta/` | Tcl scripts that OpenSTA runs for the boundary libraries, the dcalc and path checks and the tests |
 | `tools/` | `tools/stage` (times a stage of a make target) and `tools/release` (the release's pending check and tag) |
 | `signoff/` | the `signoff` configuration, the locked limits and the pending list |
