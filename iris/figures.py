@@ -9,6 +9,7 @@ from pathlib import Path
 
 from iris import IrisError, staged
 from iris.regime import METHODS
+from iris.run import stop_on_sigterm
 
 # Bin edges in percent, with a bin below the first and one above the last
 EDGES_PCT = (-30, -10, -3, -1, -0.3, 0.3, 1, 3, 10, 30, 100)
@@ -182,24 +183,28 @@ def draw_all(rows: list, corners: list, folder: Path, source: str, prefix: str) 
     created = [parent for parent in (folder, *folder.parents) if not parent.exists()]
     staging = folder / f".{prefix}.{os.getpid()}.{secrets.token_hex(4)}.part"
     placed = []
-    try:
-        staging.mkdir(parents=True)
-        drawn = []
-        for corner in dict.fromkeys(corners):
-            drawn.append(draw_ceff(rows, corner, staging / f"{prefix}_ceff_{corner}.png", source))
-            drawn.append(draw_crossing(rows, corner, staging / f"{prefix}_crossing_{corner}.png",
-                                       source))
 
-        # move every figure into place
-        for path in drawn:
-            placed.append(path.replace(folder / path.name))
-    except BaseException:
-        for path in placed:
-            path.unlink(missing_ok=True)
-        shutil.rmtree(staging, ignore_errors=True)
-        for parent in created:
-            with contextlib.suppress(OSError):
-                parent.rmdir()
-        raise
-    staging.rmdir()
+    # SIGTERM (a timeout, a stopped job) would otherwise end the process before the clean-up
+    with stop_on_sigterm("the figures of this run and their staging folder were removed"):
+        try:
+            staging.mkdir(parents=True)
+            drawn = []
+            for corner in dict.fromkeys(corners):
+                drawn.append(draw_ceff(rows, corner, staging / f"{prefix}_ceff_{corner}.png",
+                                       source))
+                drawn.append(draw_crossing(rows, corner,
+                                           staging / f"{prefix}_crossing_{corner}.png", source))
+
+            # move every figure into place
+            for path in drawn:
+                placed.append(path.replace(folder / path.name))
+            staging.rmdir()
+        except BaseException:
+            for path in placed:
+                path.unlink(missing_ok=True)
+            shutil.rmtree(staging, ignore_errors=True)
+            for parent in created:
+                with contextlib.suppress(OSError):
+                    parent.rmdir()
+            raise
     return placed

@@ -1,5 +1,6 @@
 """iris report sections"""
 
+import re
 import statistics
 import subprocess
 from pathlib import Path
@@ -174,7 +175,7 @@ def grid_section(build: Path, folder: Path) -> str:
     decks = {}
     for row in failed:
         key = (row["corner"], row["cell"], row["pin"], row["edge"], row["n"], row["tau"])
-        said = row["failed"].rsplit("ngspice reported ", 1)[-1]
+        said = deck_failure(row["failed"])
         ladder = f"{row['ladder']} um" if row.get("ladder") else f"tau = {row['tau']:g} s"
         decks.setdefault(key, f"| {row['corner']} | {row['cell']} {row['pin']} {row['edge']} "
                               f"| {row['n']} | {ladder.replace('/', ' ')} | {said} |")
@@ -212,6 +213,23 @@ def grid_section(build: Path, folder: Path) -> str:
                                 bound_ff=bound_ff, table="\n".join(lines),
                                 figures="\n\n".join(pictures),
                                 decks=len(decks), failures="\n".join(decks.values()) or NO_FAILURE)
+
+
+def deck_failure(reason: str) -> str:
+    """What ngspice said of a failed deck under each setting that ran it, without the deck's
+    path."""
+    from iris import study
+    names = "|".join(re.escape(setting.name) for setting in study.SETTINGS)
+    parts = re.split(rf"(?:^|; )({names}) setting: ", reason)
+    pairs = list(zip(parts[1::2], parts[2::2])) if parts[0] == "" else [("", reason)]
+    said = []
+    for setting, text in pairs:
+        if "ngspice reported " in text:
+            text = text.rsplit("ngspice reported ", 1)[-1]
+        else:
+            text = re.sub(r"^\S+\.sp: ", "", text)
+        said.append(f"{setting}: {text}" if setting else text)
+    return "; ".join(said).replace("|", "\\|")
 
 
 def arcs_section(seq_libs: list, driver_libs: list | None, commit: str) -> str:

@@ -30,6 +30,12 @@ KNOWN_MODEL_WARNINGS = {"version", "coremod", "capmod", "nseg"}
 STOPPED = (re.compile(r"doAnalyses: TRAN:\s+Timestep too small"),
            re.compile(r"^tran simulation\(s\) aborted$"))
 
+# In batch mode ngspice prints every node of the operating point that starts a transient, under
+# this title, whether or not the deck saves the node
+SOLUTION = "Initial Transient Solution"
+SUPPLY = "vdd"
+RAIL_MARGIN = 0.1
+
 FAILURE = re.compile(r"warning|error|too small|abort|fail|not found|singular|cannot|can't", re.I)
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 
@@ -38,13 +44,15 @@ class RunError(IrisError):
     """A deck that ngspice did not finish, or whose output is incomplete."""
 
 
+RUNS_STOPPED = "every ngspice still running was killed and nothing of its deck was cached"
+
+
 class Stopped(IrisError):
     """The run was stopped by a signal; whatever was still running was killed."""
 
-    def __init__(self, number: int):
+    def __init__(self, number: int, outcome: str = RUNS_STOPPED):
         self.number = number
-        super().__init__(f"stopped by {signal.Signals(number).name}; every ngspice still "
-                         f"running was killed and nothing of its deck was cached")
+        super().__init__(f"stopped by {signal.Signals(number).name}; {outcome}")
 
 
 @dataclass
@@ -182,6 +190,70 @@ def _recovered(lines: list, start: int) -> int | None:
     return None
 
 
+def initial_solutions(lines: list, tag: str) -> list:
+    """The node voltages of each initial transient solution in a point's lines."""
+    tables, number = [], 0
+    while number < len(lines):
+        if lines[number].strip() != SOLUTION:
+            number += 1
+            continue
+
+        # skip the underline and find the column titles
+        number += 1
+        while number < len(lines) and not lines[number].strip(" -"):
+            number += 1
+        if number >= len(lines) or lines[number].split() != ["Node", "Voltage"]:
+            found = lines[number].strip() if number < len(lines) else "the end of the log"
+            raise RunError(f"{tag}: garbled initial transient solution (no column titles, "
+                           f"found '{found[:80]}')")
+        number += 1
+        if number < len(lines) and not lines[number].strip(" -"):
+            number += 1
+
+        # read node and value to the first blank line
+        table = {}
+        while number < len(lines) and lines[number].strip():
+            fields = lines[number].split()
+            try:
+                if len(fields) != 2:
+                    raise ValueError
+                value = float(fields[1])
+            except ValueError:
+                raise RunError(f"{tag}: garbled initial transient solution line "
+                               f"'{lines[number].strip()[:80]}'") from None
+            if not fields[0].endswith("#branch"):
+                table[fields[0]] = value
+            number += 1
+        if not table:
+            raise RunError(f"{tag}: initial transient solution without a node")
+        tables.append(table)
+    return tables
+
+
+def check_rails(tables: list, tag: str) -> None:
+    """Every node of an initial solution within 10 % of VDD of the rails, ground and vdd.
+
+    An operating point reached by gmin stepping, source stepping or the transient operating
+    point can put nodes at absurd voltages (DLLx1_ASAP7_75t_R behind 64 segments of M3 at ss
+    had h1 at -2.4e12 V), and the transient behind it may still finish. A deck without a node
+    vdd has no rails to hold.
+    """
+    for table in tables:
+        vdd = table.get(SUPPLY)
+        if vdd is None:
+            continue
+        margin = RAIL_MARGIN * abs(vdd)
+        low, high = min(0.0, vdd) - margin, max(0.0, vdd) + margin
+        outside = [(node, value) for node, value in table.items()
+                   if not (math.isfinite(value) and low <= value <= high)]
+        if outside:
+            node, value = outside[0]
+            more = f" (and {len(outside) - 1} more nodes)" if len(outside) > 1 else ""
+            raise RunError(f"{tag}: node {node} sits at {value:.6g} V in the initial transient "
+                           f"solution{more}, more than {100 * RAIL_MARGIN:g} % of VDD beyond the "
+                           f"rails of 0 and {vdd:g} V, so the operating point is refused")
+
+
 def parse_log(deck: Deck, log: str, where: str) -> dict:
     """Accept a deck only when every point reached its stop time and every measure parsed."""
     preamble, segments, ended = _segments(log)
@@ -202,6 +274,7 @@ def parse_log(deck: Deck, log: str, where: str) -> dict:
         if point.index not in segments:
             raise RunError(f"{tag}: never started")
         lines = segments[point.index]
+        check_rails(initial_solutions(lines, tag), tag)
         stopped = False
         if point.may_stop:
             kept = [line for line in lines if not any(pattern.search(line.strip())
@@ -308,11 +381,16 @@ def read_entry(path: Path, deck: Deck, key: str) -> dict:
         raise RunError(f"{where} is garbled (a {type(entry).__name__}, not a table)")
     if sorted(entry) != ["digest", "key", "name", "points"]:
         raise RunError(f"{where} is garbled (fields {', '.join(sorted(entry))})")
-    if entry["key"] != key or entry["name"] != deck.name:
+    if entry["key"] != key:
         raise RunError(f"{where} belongs to deck {entry['name']} with key {str(entry['key'])[:12]}")
+    if not isinstance(entry["name"], str):
+        raise RunError(f"{where} is garbled (deck name {entry['name']!r})")
+
+    # The key holds the deck's text and inputs, so an entry serves every deck of that text
+    # (two macros that render one deck, for example), and the digest holds the writer's name.
     stored = entry["points"]
     try:
-        digest = _entry_digest(key, deck.name, stored)
+        digest = _entry_digest(key, entry["name"], stored)
     except (TypeError, ValueError) as error:
         raise RunError(f"{where} holds a value that is not a finite number ({error})") from error
     if digest != entry["digest"]:
@@ -427,13 +505,14 @@ def read_usage(build: Path) -> list:
 
 
 @contextlib.contextmanager
-def _stop_on_sigterm():
+def stop_on_sigterm(outcome: str = RUNS_STOPPED):
+    """Raise Stopped on SIGTERM, so that the code inside can clean up as on any error."""
     if threading.current_thread() is not threading.main_thread():
         yield
         return
 
     def stop(number, frame):
-        raise Stopped(number)
+        raise Stopped(number, outcome)
 
     previous = signal.signal(signal.SIGTERM, stop)
     try:
@@ -462,7 +541,7 @@ def run_decks(decks: list, build: Path, workers: int = WORKERS, progress=None,
     """
     from joblib import Parallel, delayed
     results = [None] * len(decks)
-    with _stop_on_sigterm():
+    with stop_on_sigterm():
         if workers <= 1 or len(decks) <= 1:
             for number, deck in enumerate(decks):
                 results[number] = _numbered(number, deck, build, keep_going)[1]

@@ -242,3 +242,75 @@ def test_failed_figures_command_leaves_the_folder_as_it_was(build, tmp_path, cap
     assert sorted(path.name for path in older.iterdir()) == ["points_ceff_ff.png",
                                                              "points_crossing_ff.png"]
     assert figures.source_of(older / "points_ceff_ff.png").startswith("iris study --out points")
+
+
+def test_failed_deck_table_keeps_the_reason_of_each_setting(build, tmp_path):
+    from iris import report
+    failed = {"cell": LATCH, "pin": "D", "corner": "tt", "edge": "rise", "state": "CLK=0", "n": 64,
+              "tau": 3.4e-15, "ladder": "M3/50", "slew_ps": 10.0, "setting": None,
+              "failed": "base setting: /b/run/worker1/direct_tt_n64.sp: point 1 (10 ps head "
+                        "charge): node h1 sits at -2.39927e+12 V in the initial transient "
+                        "solution, more than 10 % of VDD beyond the rails of 0 and 0.7 V, so the "
+                        "operating point is refused; pivot setting: /b/run/worker1/direct_tt_n64"
+                        "_pivot.sp: point 2 (10 ps crossings): ngspice reported 'doAnalyses: "
+                        "TRAN:  Timestep too small; time = 6.25e-16, timestep = 7.8e-26'"}
+    unloaded = dict(failed, n=4, ladder="", tau=1e-13,
+                    failed=f"{LATCH}/D rise CLK=0 at 40 ps is unsettled, so it cannot serve as "
+                           f"an end load")
+    rows = grid_rows(2, 2) + [failed, unloaded]
+    study.write(rows, build, "grid", "abc1234")
+    folder = tmp_path / "figures"
+    figures.draw_all(rows, ["tt"], folder, "test rows", "grid")
+    section = report.grid_section(build, folder)
+    lines = [line for line in section.splitlines() if line.startswith("| tt | DLLx1")]
+    print("\n".join(lines))
+    assert lines == [
+        f"| tt | {LATCH} D rise | 64 | M3 50 um | base: point 1 (10 ps head charge): node h1 "
+        f"sits at -2.39927e+12 V in the initial transient solution, more than 10 % of VDD beyond "
+        f"the rails of 0 and 0.7 V, so the operating point is refused; pivot: 'doAnalyses: "
+        f"TRAN:  Timestep too small; time = 6.25e-16, timestep = 7.8e-26' |",
+        f"| tt | {LATCH} D rise | 4 | tau = 1e-13 s | {LATCH}/D rise CLK=0 at 40 ps is "
+        f"unsettled, so it cannot serve as an end load |"]
+    assert "2 points of 2 decks failed in ngspice" in section
+
+
+STOPPED_FIGURES = """
+import os
+import signal
+import sys
+from iris import cli, figures
+
+drawn = figures.draw_crossing
+
+
+def stop_after(*args, **kwargs):
+    path = drawn(*args, **kwargs)
+    print(f"drew {path.name}, sending SIGTERM", flush=True)
+    os.kill(os.getpid(), signal.SIGTERM)
+    return path
+
+
+figures.draw_crossing = stop_after
+sys.exit(cli.main(sys.argv[1:]))
+"""
+
+
+def test_stopped_figures_command_leaves_no_staging_folder(build, tmp_path):
+    import sys
+    rows = grid_rows(2, 2)
+    for corner in ("ff", "ss"):
+        rows += [dict(row, corner=corner) for row in grid_rows(2, 2)]
+    study.write(rows, build, "grid", "abc1234")
+    folder = tmp_path / "figures"
+    folder.mkdir()
+    (folder / "grid_ceff_tt.png").write_bytes(b"older figure")
+    done = subprocess.run([sys.executable, "-c", STOPPED_FIGURES, "figures", "--name", "grid",
+                           "--corner", "tt", "ff", "ss", "--out", str(folder), "--build",
+                           str(build)], cwd=ROOT, capture_output=True, text=True, timeout=300)
+    left = sorted(path.name for path in folder.iterdir())
+    print(f"exit {done.returncode}: {done.stdout.strip()} {done.stderr.strip()}; left {left}")
+    assert done.returncode == 128 + 15
+    assert done.stderr.strip() == ("iris: stopped by SIGTERM; the figures of this run and their "
+                                   "staging folder were removed")
+    assert left == ["grid_ceff_tt.png"]
+    assert (folder / "grid_ceff_tt.png").read_bytes() == b"older figure"

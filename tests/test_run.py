@@ -138,6 +138,55 @@ def test_operating_point_reached_by_a_later_method_passes():
         parse_log(deck, log_of(stray + GOOD.format(i=1)), "synthetic")
 
 
+def test_node_beyond_the_rails_fails_its_point_by_name(build):
+    deck = Deck("beyond_rails", (CASES / "beyond_rails.sp").read_text(), [], POINTS[:1])
+    print("running a deck whose node sub sits at -0.1 V beside a vdd of 0.7 V")
+    with pytest.raises(RunError) as refused:
+        run_deck(deck, build)
+    print(refused.value)
+    assert re.search(r"beyond_rails\.sp: point 1 \(point 1\): node sub sits at -0\.1 V in the "
+                     r"initial transient solution, more than 10 % of VDD beyond the rails of 0 "
+                     r"and 0\.7 V", str(refused.value))
+    assert not (build / "cache").exists() or list((build / "cache").glob("*.json")) == []
+
+    # within 10 % of VDD the same deck runs
+    inside = Deck("inside_rails", deck.text.replace("vsub sub 0 -0.1", "vsub sub 0 -0.06"), [],
+                  POINTS[:1])
+    print(run_deck(inside, build)["points"])
+
+
+SOLUTION = ("Initial Transient Solution\n--------------------------\n\n"
+            "Node                                   Voltage\n----                                   -------\n"
+            "vdd                                       0.63\nh0                                           0\n"
+            "h1                                {h1}\nvin#branch                         -5.3e+09\n\n\n"
+            "No. of Data Rows : 1\n")
+
+
+def test_operating_point_from_gmin_stepping_is_held_to_the_rails():
+    deck = Deck("synthetic", "", [], POINTS[:1])
+    stepping = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+    absurd = stepping + SOLUTION.format(h1="-2.39927e+12") + GOOD.format(i=1)
+    print("gmin stepping completed with h1 at -2.4e12 V")
+    with pytest.raises(RunError, match=r"synthetic: point 1 \(point 1\): node h1 sits at "
+                                       r"-2\.39927e\+12 V"):
+        parse_log(deck, log_of(absurd), "synthetic")
+    for h1, passes in (("0.692", True), ("0.694", False), ("-0.062", True), ("-0.064", False),
+                      ("nan", False)):
+        log = log_of(stepping + SOLUTION.format(h1=h1) + GOOD.format(i=1))
+        print(f"h1 at {h1} V beside a vdd of 0.63 V")
+        if passes:
+            assert parse_log(deck, log, "synthetic")[1]["q"] == -7e-16
+        else:
+            with pytest.raises(RunError, match=f"node h1 sits at {h1} V"):
+                parse_log(deck, log, "synthetic")
+
+    # a table that cannot be read fails the point
+    for garbled in (SOLUTION.format(h1="-2.4e12 V"), SOLUTION.replace("Node  ", "Nodes "),
+                    SOLUTION.format(h1="x")):
+        with pytest.raises(RunError, match="garbled initial transient solution"):
+            parse_log(deck, log_of(garbled + GOOD.format(i=1)), "synthetic")
+
+
 def test_only_known_model_card_warnings_pass():
     deck = Deck("synthetic", "", [], POINTS[:1])
     known = ("Warning: Model issue on line 99 :\n  .model nmos_rvt bsimcmg_va type=1 ...\n"
@@ -264,6 +313,39 @@ def test_key_does_not_depend_on_where_the_clone_lies(tmp_path):
     assert keys[0] == keys[1]
     netlist.write_text(netlist.read_text() + "* changed\n")
     assert deck.key() != keys[0]
+
+
+def test_two_decks_of_one_text_share_one_entry(build):
+    deck, first, path = cached_entry(build)
+    twin = Deck("macro_b/three_points.sp", deck.text, [], POINTS)
+    print(f"deck {twin.name} with the text of {deck.name}, key {twin.key()[:12]}")
+    again = run_deck(twin, build)
+    print(again["notes"])
+    assert again["cached"] and again["points"] == first["points"] and again["notes"] == []
+    assert rejected(build) == [] and path.is_file()
+    assert json.loads(path.read_text())["name"] == deck.name
+    assert run_deck(deck, build)["cached"]
+
+    # an entry of other text under the twin's key is still refused
+    original = json.loads(path.read_text())
+    other = dict(original, key="0" * 64)
+    other["digest"] = _entry_digest(other["key"], other["name"], other["points"])
+    path.write_text(json.dumps(other))
+    print("entry whose key is of other text")
+    refused = run_deck(twin, build)
+    print(refused["notes"])
+    assert not refused["cached"] and "belongs to deck three_points.sp" in refused["notes"][0]
+    assert len(rejected(build)) == 1
+
+    # and so is one whose values were changed
+    entry = json.loads(path.read_text())
+    assert entry["name"] == twin.name
+    entry["points"]["1"]["q"] *= 2
+    path.write_text(json.dumps(entry))
+    changed = run_deck(deck, build)
+    print(changed["notes"])
+    assert not changed["cached"] and "does not match its digest" in changed["notes"][0]
+    assert len(rejected(build)) == 2
 
 
 def test_entry_that_is_not_a_table_or_lacks_fields(build):

@@ -238,12 +238,14 @@ def test_deck_that_fails_its_first_setting_is_served_by_the_second(build):
         points.append(study.StudyPoint(LATCH, "D", "ss", "rise", n, route.r * route.c, 10.0,
                                        "M3/50"))
 
-    # with the first setting the deck of 64 segments reaches its operating point at node
-    # voltages near 1e12 V, and its first transient stops
+    # with the first setting gmin stepping takes the deck of 64 segments to an operating point
+    # with h1 near -2.4e12 V, which fails the point before its transient stops
     said = []
     rows = study.run(points, build, workers=1, progress=said.append)
     print("\n".join(said))
-    assert any("/n64/M3_50um: FAILED" in line and "Timestep too small" in line for line in said)
+    assert any("/n64/M3_50um: FAILED" in line and "point 1 (10 ps head charge): node h1 sits at "
+               "-2.39927e+12 V in the initial transient solution" in line
+               and "beyond the rails of 0 and 0.63 V" in line for line in said)
     assert any("1 of 3 decks failed, running them once more with the pivot setting" in line
                for line in said)
     assert any("/n64/M3_50um/pivot: ran" in line for line in said)
