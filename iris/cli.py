@@ -1,6 +1,7 @@
 """iris command line"""
 
 import argparse
+import math
 import re
 import signal
 import sys
@@ -18,6 +19,21 @@ LIBRARY_SAMPLES = {"seq": DEFAULT_SAMPLE, "drivers": "drivers"}
 # is made a value and a negative number reaches the check that names it
 NEGATIVE_NUMBER = re.compile(r"^-(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$|^-(inf|infinity|nan)$",
                              re.IGNORECASE)
+
+
+def _float(text: str) -> float:
+    """A number of the command line, refused where double precision rounds it to zero or to
+    infinity, because the check that follows would only see the rounded value."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"invalid float value: {text!r}") from None
+    mantissa = text.lower().partition("e")[0]
+    if value == 0 and any(digit in mantissa for digit in "123456789"):
+        raise argparse.ArgumentTypeError(f"{text} underflows to zero in double precision")
+    if math.isinf(value) and "inf" not in text.lower():
+        raise argparse.ArgumentTypeError(f"{text} overflows to infinity in double precision")
+    return value
 
 
 class Parser(argparse.ArgumentParser):
@@ -179,7 +195,8 @@ def _liberty(args) -> int:
         command += f" --records {args.records}"
     cells = args.cells or pincap.load_sample(LIBRARY_SAMPLES[args.kind]).cells
     path = liberty.write_library(cells, args.corner, Path(args.build), Path(args.out), command,
-                                 args.kind, args.arc_grid, args.records)
+                                 args.kind, args.arc_grid, args.records,
+                                 progress=lambda text: print(f"liberty: {text}", flush=True))
     print(f"liberty: wrote {path}")
     return 0
 
@@ -275,7 +292,8 @@ def _check(args) -> int:
         if args.corner and len(args.corner) > 1:
             raise IrisError("the pin check reads one corner a run")
         problems, fresh = pins.run(args.lib[0], args.corner[0] if args.corner else "tt",
-                                   Path(args.build), not args.no_fresh)
+                                   Path(args.build), not args.no_fresh,
+                                   progress=lambda text: print(f"  {text}", flush=True))
         for edge, value in fresh.items():
             print(f"  second run {pins.FRESH_PIN[0]}/{pins.FRESH_PIN[1]} {edge}: {value:.6f} fF")
     elif args.what == "ladder":
@@ -375,7 +393,7 @@ def main(argv=None) -> int:
     sub.add_argument("--corner", nargs="+", choices=sorted(kit.CORNER_CARDS),
                      help="narrow the sample's corners")
     sub.add_argument("--pins", nargs="+", help="CELL/PIN of each pin to measure at more slews")
-    sub.add_argument("--slews", nargs="+", type=float, help="the slews in ps that those pins add")
+    sub.add_argument("--slews", nargs="+", type=_float, help="the slews in ps that those pins add")
     sub.add_argument("--workers", type=int, default=2)
     sub.set_defaults(run=_pincap)
 
@@ -389,8 +407,8 @@ def main(argv=None) -> int:
     sub.add_argument("--corner", nargs="+", choices=sorted(kit.CORNER_CARDS))
     sub.add_argument("--edges", nargs="+", choices=pincap.EDGES)
     sub.add_argument("--n", nargs="+", type=int)
-    sub.add_argument("--tau", nargs="+", type=float)
-    sub.add_argument("--slews", nargs="+", type=float)
+    sub.add_argument("--tau", nargs="+", type=_float)
+    sub.add_argument("--slews", nargs="+", type=_float)
     sub.add_argument("--out")
     sub.add_argument("--build", default=str(ROOT / "build"))
     sub.add_argument("--workers", type=int, default=2)

@@ -44,6 +44,9 @@ def cell_entry(spec: pincap.CellSpec, values: dict, area: float, timings: dict |
     for pin in spec.inputs:
         if pin not in (receivers or {}):
             raise IrisError(f"{spec.name}: no receiver capacitance for pin {pin}")
+        receiver = None
+        if "unsettled" not in receivers[pin]:
+            receiver = receiver_entry(f"{spec.name}/{pin}", receivers[pin])
         if pin not in values:
             raise IrisError(f"{spec.name}: no measured value for pin {pin}")
         rise, fall = values[pin]["rise"], values[pin]["fall"]
@@ -57,7 +60,7 @@ def cell_entry(spec: pincap.CellSpec, values: dict, area: float, timings: dict |
         inputs.append({"name": pin, "clock": pin in spec.clocks, "rise": _capacitance(rise),
                        "fall": _capacitance(fall), "capacitance": _capacitance(max(rise, fall)),
                        "attributes": _bare_attributes(spec, spec.pin_attributes.get(pin, {})),
-                       "receiver": receiver_entry(f"{spec.name}/{pin}", receivers[pin]), **ranges})
+                       "receiver": receiver, **ranges})
     outputs = []
     for name, function in spec.outputs.items():
         kind, text = ("function", function) if isinstance(function, str) else _one_function(spec, name, function)
@@ -133,13 +136,18 @@ def receiver_pair(curve: list, share: float) -> tuple[float, float]:
 
 def receiver_tables(records: list, thresholds: dict, slews=RECEIVER_SLEWS_PS) -> dict:
     """C1 and C2 of every pin and edge at each slew, all from the state that sets the pin's
-    Liberty value at the Liberty slew."""
+    Liberty value at the Liberty slew.
+
+    A pin whose Liberty state is unsettled at one of the slews has no tables. Its entry holds
+    those records under "unsettled" instead, and its receiver group is left out.
+    """
     largest = pincap.largest_states(records)
     by_key = {(record["pin"], record["edge"], record["state"], record["slew_ps"]): record
               for record in records}
     tables = {}
     for pin, edges in sorted(largest.items()):
         entry = tables.setdefault(pin, {"slews_ps": list(slews)})
+        unsettled = []
         for edge in pincap.EDGES:
             state = edges[edge]["state"]
             share = swing_share(thresholds[edge], edge)
@@ -150,11 +158,34 @@ def receiver_tables(records: list, thresholds: dict, slews=RECEIVER_SLEWS_PS) ->
                     raise IrisError(f"{edges[edge]['cell']}/{pin} {edge} at {edges[edge]['corner']}: "
                                     f"the Liberty state {state} has no record at {slew} ps for "
                                     f"the receiver capacitance")
+                if not pincap.settled(record["settle_share"]):
+                    unsettled.append(record)
+                    continue
                 pairs.append(receiver_pair(record["curve_ff"], share))
             entry[f"receiver_capacitance1_{edge}"] = [pair[0] for pair in pairs]
             entry[f"receiver_capacitance2_{edge}"] = [pair[1] for pair in pairs]
             entry[f"{edge}_state"] = state
+        if unsettled:
+            tables[pin] = {"slews_ps": list(slews), "unsettled": unsettled}
     return tables
+
+
+def unsettled_points(records: list) -> str:
+    """Each edge, state and slew of a pin whose charge has not settled, with its charge at each
+    tail and the share still to come."""
+    points = []
+    for record in records:
+        charges = record.get("tail_charges_ff") or [[record["tail_ps"], record["total_ff"]]]
+        history = ", ".join(f"{charge:.4f} fF at {tail:g} ps" for tail, charge in charges)
+        points.append(f"{record['edge']} {record['state']} at {record['slew_ps']:g} ps "
+                      f"({history}, charge still to come {100 * record['settle_share']:.1f} %)")
+    return "; ".join(points)
+
+
+def left_out_line(records: list) -> str:
+    first = records[0]
+    return (f"{first['cell']}/{first['pin']} at {first['corner']}: receiver capacitance left "
+            f"out, because its Liberty state is unsettled on {unsettled_points(records)}")
 
 
 def receiver_entry(where: str, tables: dict) -> dict:
@@ -220,6 +251,8 @@ def templates_of(cells: list) -> list:
                     "indexes": [table["index_1"], table["index_2"]]})
         for pin in cell["inputs"]:
             receiver = pin["receiver"]
+            if receiver is None:
+                continue
             found.setdefault(receiver["template"], {"name": receiver["template"],
                                                     "variables": [RECEIVER_VARIABLE],
                                                     "indexes": [receiver["index_1"]]})
@@ -244,8 +277,12 @@ def render(library: str, header: dict, cells: list, command: str) -> str:
 
 
 def write_library(cells: list, corner: str, build: Path, out: Path, command: str,
-                  kind: str = "seq", arc_grid: str = "full", records: str | None = None) -> Path:
-    """Write one corner's library from measured records; nothing is written on any error."""
+                  kind: str = "seq", arc_grid: str = "full", records: str | None = None,
+                  progress=None) -> Path:
+    """Write one corner's library from measured records; nothing is written on any error.
+
+    Progress is given a line for each pin whose receiver group is left out.
+    """
     from iris import arcs
     specs = pincap.load_cells()
     every_arc = arcs.load_arcs()
@@ -264,6 +301,9 @@ def write_library(cells: list, corner: str, build: Path, out: Path, command: str
         pin_records = pincap.read_records(build, corner, cell)
         values = pincap.liberty_values(pin_records)
         receivers = receiver_tables(pin_records, arcs.read_thresholds(cell_header).input)
+        for entry in receivers.values():
+            if "unsettled" in entry and progress:
+                progress(left_out_line(entry["unsettled"]))
         timings = {}
         for arc in every_arc:
             if arc.cell == cell:

@@ -245,7 +245,9 @@ def test_garbled_or_missing_receiver_tables_fail_by_pin(build, tmp_path):
               "values (0.55, 0.55, 0.55, 0.55, 0.55)",
               f"{FLOP}/D receiver_capacitance1_rise is garbled"),
              ("      receiver_capacitance () {", "      receiver_capacitance_off () {",
-              f"{FLOP}/D: 0 receiver_capacitance groups, not one"))
+              f"{FLOP}/D: no receiver capacitance in the library"),
+             ("      receiver_capacitance () {", "      receiver_capacitance () {\n      }\n"
+              "      receiver_capacitance () {", f"{FLOP}/D: 2 receiver_capacitance groups, not one"))
     for old, new, words in cases:
         lib.write_text(text[:start] + text[start:].replace(old, new, 1))
         problems, _ = pins.run(str(lib), "tt", build, fresh=False, cells=[FLOP])
@@ -352,3 +354,49 @@ def test_second_run_agrees_with_the_pin_deck_curve(build, monkeypatch, threshold
               f"{found[1]:.6f} fF, from the pin deck's curve {expected[0]:.6f} and {expected[1]:.6f}")
         for ours, theirs in zip(found, expected):
             assert ours == pytest.approx(theirs, rel=pins.RECORD_TOLERANCE)
+
+
+def test_pin_check_holds_the_driver_library_to_its_records(build, tmp_path, capsys):
+    from iris import cli
+    driver = "BUFx2_ASAP7_75t_R"
+    write_records(build, driver, {"A": (0.53, 0.531)})
+    lib = liberty.write_library([driver], "tt", build, tmp_path / "iris_drivers_tt.lib", "x",
+                                kind="drivers")
+    assert pins.run(str(lib), "tt", build, fresh=False) == ([], {})
+    status = cli.main(["check", "pins", "--corner", "tt", "--lib", str(lib), "--no-fresh",
+                       "--build", str(build)])
+    out = capsys.readouterr().out
+    print(out)
+    assert status == 0 and out.strip().endswith("pins check: PASS")
+
+    # a receiver value and a capacitance each 0.6 % from their records
+    text = lib.read_text()
+    row = 'values ("0.530000, 0.530000, 0.530000, 0.530000, 0.530000");'
+    assert text.count(row) == 2
+    for old, new, words in ((row, row.replace("0.530000\")", "0.533180\")"),
+                             f"{driver}/A receiver_capacitance1_rise at 80 ps 0.533180 fF is "
+                             f"0.60 % from its record 0.530000 fF (state only)"),
+                            ("rise_capacitance : 0.530000;", "rise_capacitance : 0.533180;",
+                             f"{driver}/A rise_capacitance 0.533180 fF is 0.60 % from its record "
+                             f"0.530000 fF")):
+        lib.write_text(text.replace(old, new, 1))
+        problems, _ = pins.run(str(lib), "tt", build, fresh=False)
+        print(problems)
+        assert words in problems
+
+    # without records, without the cell, or with the second run, the check cannot pass
+    lib.write_text(text)
+    pincap.record_path(build, "tt", driver).unlink()
+    problems, _ = pins.run(str(lib), "tt", build, fresh=False)
+    print(problems)
+    assert problems and problems[0].startswith(f"no measured records for {driver} at tt")
+    lib.write_text(text.replace(f"cell ({driver})", "cell (OTHERx1_ASAP7_75t_R)"))
+    problems, _ = pins.run(str(lib), "tt", build, fresh=False)
+    print(problems)
+    assert f"library {lib} lacks cell {driver} (inputs A)" in problems
+    with pytest.raises(IrisError, match="is the drivers library, which lacks "
+                                        "DFFHQNx2_ASAP7_75t_R/D of the second run; give --no-fresh"):
+        pins.run(str(lib), "tt", build)
+    lib.write_text(text.replace("library (iris_drivers_tt)", "library (iris_buffers_tt)"))
+    with pytest.raises(IrisError, match="not iris_seq_CORNER or iris_drivers_CORNER"):
+        pins.run(str(lib), "tt", build, fresh=False)

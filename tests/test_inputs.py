@@ -287,3 +287,27 @@ def test_more_slews_refused_on_records_that_no_reader_takes(build, capsys, no_ru
     line = refused(capsys, cli.main(["pincap", "--pins", f"{LATCH}/D", "--slews", "160",
                                      "--corner", "tt", "--build", str(build)]))
     assert line.startswith(f"iris: records {path} do not match their digest")
+
+
+ROUNDED_CASES = [
+    (["pincap", "--pins", PIN, "--slews", "1e-999"],
+     "pincap: argument --slews: 1e-999 underflows to zero in double precision"),
+    (["pincap", "--pins", PIN, "--slews", "20", "1e999"],
+     "pincap: argument --slews: 1e999 overflows to infinity in double precision"),
+    (["study", "--pins", PIN, "--tau", "1e-999"],
+     "study: argument --tau: 1e-999 underflows to zero in double precision"),
+    (["study", "--pins", PIN, "--tau", "-1e-999"],
+     "study: argument --tau: -1e-999 underflows to zero in double precision"),
+    (["study", "--pins", PIN, "--slews", "2.5e-400"],
+     "study: argument --slews: 2.5e-400 underflows to zero in double precision"),
+]
+
+
+@pytest.mark.parametrize("words, message", ROUNDED_CASES,
+                         ids=[" ".join(words) for words, _ in ROUNDED_CASES])
+def test_number_that_double_precision_rounds_away_is_named(tmp_path, capsys, monkeypatch, no_run,
+                                                           words, message):
+    from iris import study
+    monkeypatch.setattr(study, "run", lambda *args, **kwargs: pytest.fail("the study ran"))
+    line = refused(capsys, cli.main([*words, "--build", str(tmp_path / "build")]))
+    assert line == f"iris: {message}"

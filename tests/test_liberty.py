@@ -361,3 +361,68 @@ def test_library_of_each_arc_grid_and_the_ci_grid_from_the_full_records(build, t
 
         # at 40 ps and 5.76 fF
         assert values[len(index_1) // 2][len(index_2) // 2] == pytest.approx(value)
+
+
+def unsettled_at(build, cell, pin, edge, slew, corner="tt"):
+    """Reseal a cell's records with its Liberty state on one edge unsettled at one slew, as at
+    the last tail, and give that state."""
+    path = pincap.record_path(build, corner, cell)
+    data = json.loads(path.read_text())
+    state = pincap.largest_states(data["records"])[pin][edge]["state"]
+    tails = [pincap.TAIL_PS * 2 ** doubling for doubling in range(pincap.TAIL_DOUBLINGS + 1)]
+    for record in data["records"]:
+        if (record["pin"], record["edge"], record["state"], record["slew_ps"]) == (pin, edge,
+                                                                                   state, slew):
+            charges = [[tail, record["total_ff"] * (0.9 + 0.02 * step)]
+                       for step, tail in enumerate(tails)]
+            record.update(tail_ps=tails[-1], settle_share=0.04, tail_charges_ff=charges,
+                          total_ff=charges[-1][1])
+    pincap.write_records(build, corner, cell, data["code"], data["plan"], data["records"])
+    return state
+
+
+def test_receiver_group_left_out_where_the_liberty_state_is_unsettled(build, tmp_path):
+    latch = CELLS[1]
+    write_records(build, latch, {"CLK": (0.40, 0.41), "D": (0.52, 0.51)})
+    settled = liberty.write_library([latch], "tt", build, tmp_path / "settled" / "iris_seq_tt.lib",
+                                    "x")
+    state = unsettled_at(build, latch, "D", "fall", 40)
+    print(f"{latch}/D fall in its Liberty state {state} unsettled at 40 ps")
+
+    # the writer leaves out the receiver group of D alone
+    out = liberty.write_library([latch], "tt", build, tmp_path / "iris_seq_tt.lib", "x")
+    text = out.read_text()
+    d_pin = text[text.index("pin (D)"):text.index("pin (Q)")]
+    assert "receiver_capacitance ()" not in d_pin and "fall_capacitance : 0.510000;" in d_pin
+    tables, _, problems = pins.read_receivers(out)
+    assert problems == [] and tables[latch]["D"] is None
+    assert sorted(tables[latch]["CLK"]) == sorted(liberty.RECEIVER_TABLES)
+
+    # and names the pin, state and slew with the charge still to come
+    said = []
+    liberty.write_library([latch], "tt", build, tmp_path / "iris_seq_tt.lib", "x",
+                          progress=said.append)
+    print("\n".join(said))
+    assert said == [f"{latch}/D at tt: receiver capacitance left out, because its Liberty state "
+                    f"is unsettled on fall {state} at 40 ps (0.4590 fF at 200 ps, 0.4692 fF at "
+                    f"400 ps, 0.4794 fF at 800 ps, 0.4896 fF at 1600 ps, 0.4998 fF at 3200 ps, "
+                    f"charge still to come 4.0 %)"]
+    assert out.read_text() == text
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {out}\nexit\n")
+    result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
+                            capture_output=True, text=True)
+    print(f"sta: exit {result.returncode}, {(result.stdout + result.stderr).strip() or 'silent'}")
+    assert result.returncode == 0 and "warning" not in (result.stdout + result.stderr).lower()
+
+    # the pin check takes the library without the group, and refuses one written from the record
+    lines = []
+    assert pins.run(str(out), "tt", build, fresh=False, cells=[latch], progress=lines.append)[0] == []
+    print(f"pin check: {lines}")
+    assert lines == said
+    problems, _ = pins.run(str(settled), "tt", build, fresh=False, cells=[latch])
+    print(f"pin check of a library with the group: {problems}")
+    assert problems == [f"{latch}/D: receiver capacitance written although its Liberty state is "
+                        f"unsettled on fall {state} at 40 ps (0.4590 fF at 200 ps, 0.4692 fF at "
+                        f"400 ps, 0.4794 fF at 800 ps, 0.4896 fF at 1600 ps, 0.4998 fF at "
+                        f"3200 ps, charge still to come 4.0 %)"]

@@ -1,9 +1,10 @@
 """Written capacitances against measured records and a second run"""
 
+import re
 from pathlib import Path
 
 from iris import IrisError, arcs, kit, liberty, pincap
-from iris.checks.common import library_corner, missing_cells, read_library
+from iris.checks.common import missing_cells, read_library
 from iris.run import Deck, Point, run_decks
 
 RECORD_TOLERANCE = 0.005
@@ -13,6 +14,28 @@ FRESH_STEPS_PER_RAMP = 200
 # The second run's receiver values: C1 and C2 of the rising edge at the Liberty slew. C1 of
 # DFFHQNx2_ASAP7_75t_R D differs by under 0.5 % between its edges at tt, so C2 catches a swap.
 FRESH_RECEIVER = ("rise", pincap.LIBERTY_SLEW_PS)
+
+# The per-cell and the driver library, each named by its kind and corner
+LIBRARY_NAME = re.compile(r"^iris_(seq|drivers)_(\w+)$")
+
+
+def library_kind(path: str, header: dict) -> tuple[str, str]:
+    """The kind and corner that a library names, held to that corner's kit voltage and
+    temperature."""
+    match = LIBRARY_NAME.match(header["name"])
+    if not match:
+        raise IrisError(f"library {path} is named {header['name']}, not iris_seq_CORNER or "
+                        f"iris_drivers_CORNER")
+    kind, corner = match.groups()
+    if corner not in kit.CORNER_CARDS:
+        raise IrisError(f"library {path} names corner {corner}, which the kit does not have "
+                        f"(known: {', '.join(kit.CORNER_CARDS)})")
+    reference = kit.read_header(corner)
+    if (header["voltage"], header["temperature"]) != (reference["vdd"], reference["temp"]):
+        raise IrisError(f"library {path} names corner {corner} but holds {header['voltage']} V "
+                        f"and {header['temperature']} C, not {reference['vdd']} V and "
+                        f"{reference['temp']} C")
+    return kind, corner
 
 
 def _relative(ours: float, reference: float) -> float:
@@ -80,6 +103,9 @@ def read_receivers(path: str) -> tuple[dict, dict, list]:
                 continue
             where = f"{cell.args[0]}/{pin.args[0]}"
             groups = pin.get_groups("receiver_capacitance")
+            if not groups:
+                tables.setdefault(str(cell.args[0]), {})[str(pin.args[0])] = None
+                continue
             if len(groups) != 1:
                 problems.append(f"{where}: {len(groups)} receiver_capacitance groups, not one")
                 continue
@@ -113,9 +139,13 @@ def split_thresholds(header: dict) -> dict:
 
 
 def against_receivers(tables: dict, records: dict, thresholds: dict,
-                      tolerance: float = RECORD_TOLERANCE) -> list:
+                      tolerance: float = RECORD_TOLERANCE, progress=None) -> list:
     """Every written receiver value within tolerance of the value of its records, at the
-    delay thresholds of each cell's kit header, and every measured pin with all four tables."""
+    delay thresholds of each cell's kit header, and every measured pin with all four tables.
+
+    A pin whose Liberty state is unsettled at one of the slews must have no receiver group,
+    and progress is given a line for each such pin.
+    """
     problems = []
     for cell, pins in sorted(tables.items()):
         if cell not in records:
@@ -130,6 +160,19 @@ def against_receivers(tables: dict, records: dict, thresholds: dict,
                 problems.append(f"{cell}/{pin}: receiver capacitance without a measured record")
                 continue
             expected = measured[pin]
+
+            # a receiver group from an unsettled record, or none where every record settled
+            if "unsettled" in expected:
+                if found is not None:
+                    problems.append(f"{cell}/{pin}: receiver capacitance written although its "
+                                    f"Liberty state is unsettled on "
+                                    f"{liberty.unsettled_points(expected['unsettled'])}")
+                elif progress:
+                    progress(liberty.left_out_line(expected["unsettled"]))
+                continue
+            if found is None:
+                problems.append(f"{cell}/{pin}: no receiver capacitance in the library")
+                continue
             for name in sorted(set(found) - set(liberty.RECEIVER_TABLES)):
                 problems.append(f"{cell}/{pin}: {name} is no receiver table of the writer")
             for name in liberty.RECEIVER_TABLES:
@@ -280,13 +323,19 @@ def against_fresh_receiver(tables: dict, fresh: dict, cell: str, pin: str,
 
 
 def run(library_path: str, corner: str, build: Path, fresh: bool = True,
-        cells: list | None = None) -> tuple[list, dict]:
-    """The library against its records and a second run, holding every cell of the cell table
-    (or of cells)."""
+        cells: list | None = None, progress=None) -> tuple[list, dict]:
+    """The library against its records and a second run, holding every cell of its kind in
+    the cell table (or of cells). Progress is given a line for each receiver group that is
+    left out."""
     library, header = read_library(library_path, header=True)
-    named = library_corner(library_path, header)
+    kind, named = library_kind(library_path, header)
     if named != corner:
         raise IrisError(f"library {library_path} is of corner {named}, not {corner}")
+    if fresh and kind != "seq":
+        raise IrisError(f"library {library_path} is the {kind} library, which lacks "
+                        f"{FRESH_PIN[0]}/{FRESH_PIN[1]} of the second run; give --no-fresh")
+    if cells is None:
+        cells = [name for name, spec in pincap.load_cells().items() if spec.library == kind]
     records, unread = {}, []
     for cell in library:
         try:
@@ -300,7 +349,7 @@ def run(library_path: str, corner: str, build: Path, fresh: bool = True,
     tables, written, garbled = read_receivers(library_path)
     headers = {cell: kit.cell_header(cell, corner) for cell in records}
     thresholds = {cell: arcs.read_thresholds(header).input for cell, header in headers.items()}
-    problems += garbled + against_receivers(tables, records, thresholds)
+    problems += garbled + against_receivers(tables, records, thresholds, progress=progress)
     for edge in pincap.EDGES:
         wanted = {cell: split_thresholds(header)[edge] for cell, header in headers.items()}
         differ = sorted(cell for cell, split in wanted.items() if written.get(edge, split) != split)

@@ -32,13 +32,13 @@ library ({{ library }}) {
       rise_capacitance_range ({{ pin.rise_range[0] }}, {{ pin.rise_range[1] }});
       fall_capacitance : {{ pin.fall }};
       fall_capacitance_range ({{ pin.fall_range[0] }}, {{ pin.fall_range[1] }});
-      receiver_capacitance () {
+{% if pin.receiver %}      receiver_capacitance () {
 {% for table in pin.receiver.tables %}        {{ table.name }} ({{ pin.receiver.template }}) {
           index_1 ("{{ pin.receiver.index_1 }}");
           values ("{{ table.row }}");
         }
 {% endfor %}      }
-    }
+{% endif %}    }
 {% endfor %}{% for pin in cell.outputs %}    pin ({{ pin.name }}) {
       direction : output;
 {% for key, value in pin.attributes %}      {{ key }} : {{ value }};
