@@ -11,7 +11,7 @@ CORNERS = tt ff ss
 LIBS = $(foreach corner,$(CORNERS),lib/iris_seq_$(corner).lib)
 DRIVERS = $(foreach corner,$(CORNERS),lib/iris_drivers_$(corner).lib)
 
-.PHONY: install run full release lib report figures study check-pins check-adapter check-boundary checks unit sample signoff pending test benchmark benchmark-ladder benchmark-direct
+.PHONY: install run full release lib lib-sample report figures study check-pins check-adapter check-boundary checks unit sample signoff pending test benchmark benchmark-ladder benchmark-direct
 
 install: $(PYTHON)
 
@@ -63,6 +63,13 @@ lib: install
 	        || exit 1; \
 	    $(IRIS) liberty --corner $$corner --arc-grid ci --records full \
 	        --out lib/ci/iris_seq_$$corner.lib || exit 1; done
+
+# the per-cell libraries in lib/ from the records of make sample, whose reduced arcs are on the CI
+# grid; the planted faults of the Liberty writer rebuild their copy's libraries with it
+lib-sample: install
+	for corner in $(CORNERS); do \
+	    $(IRIS) liberty --corner $$corner --arc-grid ci --out lib/iris_seq_$$corner.lib \
+	        || exit 1; done
 
 report: install
 	$(IRIS) check ladder --workers $(WORKERS)

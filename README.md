@@ -214,6 +214,7 @@ run stopped by SIGTERM exits 143.
 | `make full` | the full build on every core: the `run` sample, the libraries, the ladder check, the slices, the design grid, the figures under `doc/figures/` and `doc/report.md` |
 | `make release` | refuses while `signoff/pending` holds a row, runs `make full`, and tags the version |
 | `make lib` | writes the three per-cell, the three driver and the three CI-grid libraries again from the records in `build/` |
+| `make lib-sample` | writes the three per-cell libraries into `lib/` from the records of `make sample`, with the reduced arcs on the CI grid (the build of the planted faults of the Liberty writer) |
 | `make report` | runs the ladder check and writes `doc/report.md` again from the committed libraries, the records and the ladder check |
 | `make unit` | runs the unit tests |
 | `make sample` | measures the `ci` and `drivers` samples and every arc table on the CI arc grid into `build/`, and writes the six libraries and the boundary libraries under `build/lib/` |
