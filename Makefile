@@ -126,6 +126,9 @@ checks: install
 	$(STAGE) pins-tt $(IRIS) check pins --corner tt --lib lib/iris_seq_tt.lib
 	$(STAGE) pins-ff $(IRIS) check pins --corner ff --lib lib/iris_seq_ff.lib --no-fresh
 	$(STAGE) pins-ss $(IRIS) check pins --corner ss --lib lib/iris_seq_ss.lib --no-fresh
+	$(STAGE) pins-drivers sh -c 'for corner in $(CORNERS); do \
+	    $(IRIS) check pins --corner $$corner --lib lib/iris_drivers_$$corner.lib --no-fresh \
+	        || exit 1; done'
 	$(STAGE) synth sh -c 'for lib in $(LIBS) $(LIBS:lib/%=build/lib/%); do \
 	    $(PYTHON) -m iris.checks.synth --liberty $$lib || exit 1; done'
 

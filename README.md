@@ -337,6 +337,10 @@ All four tables of a pin come from one state on each edge, the state that sets i
 value at 20 ps, at every slew. That state is the largest at 20 ps and need not be the largest at
 the other slews. A Liberty state without a record at one of the five slews stops the writer with
 the cell, pin, edge, corner, state and slew named, and so does a value that is not above zero.
+Where that state is unsettled at one of the five slews, the pin's receiver group is left out,
+and `iris liberty` prints the cell, pin, corner, edge, state and slew with the charge still to
+come. The pin then stands on `signoff/pending` as `pincap:CELL/PIN/receiver/CORNER`, and a tool
+uses the pin's rise and fall capacitance, which come from settled records.
 OpenSTA 3.1 (`read_liberty`) and Yosys (`read_liberty -lib` and `dfflibmap`) read both libraries
 with the groups without a warning (`pytest -s tests/test_liberty.py -k tools`). OpenSTA does not
 use pin-level receiver groups for delay calculation, so its silence does not show that they are
@@ -884,13 +888,20 @@ A deck is accepted only when its log reaches the deck's closing marker, every po
 transient plot that reached its stop time, every measure parsed as a finite number, and ngspice
 printed no warning or error beyond the known model-card notices. An operating point that ngspice
 reached by gmin stepping, source stepping or its transient operating point is accepted only when
-the log reports that method's completion. A log that stops early (a full disk, a killed ngspice)
-is reported as such before any point is blamed. A failed deck raises with its path and point,
-and nothing of it is cached.
+the log reports that method's completion. In batch mode ngspice prints every node of the
+operating point that starts a transient, saved or not, and a point fails, naming the node, its
+voltage, the deck and the point, when any node lies more than 10 % of VDD beyond ground or the
+node vdd, whatever method reached the operating point. An `op` analysis prints no node voltages,
+so the final static point of a pin deck is not held to the rails. A log that stops early (a full
+disk, a killed ngspice) is reported as such before any point is blamed. A failed deck raises
+with its path and point, and nothing of it is cached.
 
 The cache key is the SHA-256 of the deck text, with each input's path replaced by its place in
 the deck's list, and the bytes of the OSDI binary, the model card and the cell netlist. Moving
 the clone therefore keeps its cache. Each entry stores a digest of its key, deck name and values.
+An entry serves every deck whose text and inputs give its key, whatever its name, so two macros
+that render the same deck share one entry. Entries written before the rails check above were not
+held to it, so a build that must be held to it starts from an empty cache.
 On every read the digest is checked and the values pass the same checks as a fresh log. An entry
 that fails is moved to `build/cache/rejected/`, named in one `iris:` line, and its deck runs
 again.
@@ -921,7 +932,7 @@ other.
 | ladder | `iris check ladder` | Y_n and the probe-node transfers within 0.1 % and 0.1 degree of ngspice `.ac`; head charge within 0.1 % and end crossing within 0.1 % or one step of an ngspice transient, at one point of each regime |
 | adapter | `iris check adapter` | every device's model, L and nfin equal to the kit's |
 | kit | `iris check kit --lib LIB ...` | median error of `rise_capacitance` and `fall_capacitance` against the kit's NLDM tables at most 25 %, over every cell, pin, edge and corner together; every cell of the cell table in each library |
-| pins | `iris check pins --corner C --lib LIB` | every cell of the cell table and every measured pin in the library; every rise and fall capacitance, both ends of each range and every receiver capacitance value within 0.5 % of its records; the receiver split equal to the kit's delay thresholds; at tt DFFHQNx2_ASAP7_75t_R D and its C1 and C2 rising at 20 ps within 0.5 % of a second ngspice run |
+| pins | `iris check pins --corner C --lib LIB [--no-fresh]`, LIB an `iris_seq_CORNER` or `iris_drivers_CORNER` library | every cell of the cell table and every measured pin in the library; every rise and fall capacitance, both ends of each range and every receiver capacitance value within 0.5 % of its records; the receiver split equal to the kit's delay thresholds; no receiver group written from an unsettled record; at tt, for the per-cell library, DFFHQNx2_ASAP7_75t_R D and its C1 and C2 rising at 20 ps within 0.5 % of a second ngspice run |
 | dcalc | `iris check dcalc --lib LIB ... [--drivers DIR]` | the load of the rising and the falling arc of each boundary pin's driver in `report_dcalc` equal to the pin's `rise_capacitance` and `fall_capacitance`, to the six digits that OpenSTA prints |
 | path | `iris check path [--corner C ...] --lib-dir DIR --drivers DIR` | OpenSTA's arrival at QN of the `long` macro within 10 % of an ngspice transient, on both QN edges, for every written option at every corner; the driver stage within 5 % or 2 ps, or listed as pending; the driver alone into its written load within 1 % of OpenSTA |
 | arcs | `iris check arcs --lib LIB ...` | each `lib/ci/` library equal to the full library of its name at every table point and input capacitance that it holds, and no timing group in one that the other lacks; DLLx1_ASAP7_75t_R D to Q at tt, 20 ps and 2.88 fF, cell_rise, cell_fall, rise_transition and fall_transition within 1 % of a second ngspice deck with its own measures |
