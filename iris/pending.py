@@ -70,9 +70,13 @@ def _project_parts(family: str, item: str, reason: str, macros: list) -> tuple:
         raise ValueError(f"it is not {FORMS[family]}")
 
     # a row that a tool cannot serve names the tool and gives its reason as tool: ...
+    # an arc names itself whole after the tool
     if parts[0] in TOOLS or reason.startswith("tool:"):
-        if len(parts) != 2 or parts[0] not in TOOLS or not reason.startswith("tool:"):
-            raise ValueError(f"a row of what a tool cannot serve is {family}:TOOL/ITEM, with "
+        whole = len(parts) == 2 or (family == "arcs" and len(parts) == 5
+                                    and all(WORD.match(part) for part in parts))
+        if not whole or parts[0] not in TOOLS or not reason.startswith("tool:"):
+            item = "CELL/RELATED/PIN/TIMING_TYPE" if family == "arcs" else "ITEM"
+            raise ValueError(f"a row of what a tool cannot serve is {family}:TOOL/{item}, with "
                              f"TOOL one of {', '.join(TOOLS)}, and its reason begins with tool:")
         return parts
 

@@ -334,3 +334,59 @@ def test_second_simulation_measures_what_the_arc_deck_measures(tmp_path):
             print(f"{name} at tt, 20 ps and 2.88 fF: arc deck {value:.4f} ps, second simulation "
                   f"{second[name]:.4f} ps, {100 * share:+.3f} %")
             assert abs(share) <= arcs_check.SECOND_SHARE
+
+
+# Stand-in for the tables that signoff does not simulate
+
+def stand_in_rows(delay, other):
+    """Two states at one point; the slower one has the 60 ps slew of the tables below."""
+    slew = lambda mine, theirs: 60.0 if mine >= theirs else 50.0
+    return {("rise", 30.0, 4.32): [{"state": "CLK=0 D=0 RESETN=0", "delay_ps": delay,
+                                    "slew_ps": slew(delay, other)},
+                                   {"state": "CLK=1 D=1 RESETN=0", "delay_ps": other,
+                                    "slew_ps": slew(other, delay)}]}
+
+
+def stand_in_table(at_point):
+    # a table whose corners all differ, read at 30 ps and 4.32 fF, halfway along both axes
+    values = [[at_point - 1.0, at_point - 0.5], [at_point + 0.25, at_point + 1.25]]
+    return ([20.0, 40.0], [2.88, 5.76], values)
+
+
+def test_stand_in_holds_the_slowest_state_to_the_table_in_both_orders():
+    arc = arcs.find_arc(arcs_check.STAND_IN[0])
+    written = {"cell_rise": stand_in_table(100.0), "rise_transition": stand_in_table(60.0)}
+    for delay, other in ((90.0, 100.0), (100.0, 90.0)):
+        lines, problems = arcs_check.stand_in_compare(arc, "tt", written,
+                                                      stand_in_rows(delay, other), 5.0, 2.0)
+        print(lines, problems)
+        assert not problems
+        assert all("+0.000 ps" in line for line in lines)
+
+
+def test_stand_in_bound_just_inside_and_just_past():
+    arc = arcs.find_arc(arcs_check.STAND_IN[0])
+    written = {"cell_rise": stand_in_table(100.0), "rise_transition": stand_in_table(60.0)}
+
+    # 5 % of 100 ps is 5 ps, past the 2 ps floor; the slew table stays at 60 ps
+    for measured, fails in ((95.3, False), (104.7, False), (94.9, True), (105.3, True)):
+        _, problems = arcs_check.stand_in_compare(arc, "tt", written,
+                                                  stand_in_rows(measured, 0.0), 5.0, 2.0)
+        print(f"{measured} ps: {problems}")
+        assert bool(problems) == fails
+        assert not fails or "cell_rise" in problems[0]
+
+    # at 20 ps the floor of 2 ps governs
+    written["cell_rise"] = stand_in_table(20.0)
+    for measured, fails in ((21.9, False), (22.1, True)):
+        _, problems = arcs_check.stand_in_compare(arc, "tt", written,
+                                                  stand_in_rows(measured, 0.0), 5.0, 2.0)
+        print(f"{measured} ps against 20 ps: {problems}")
+        assert bool(problems) == fails
+
+
+def test_stand_in_without_a_table_fails():
+    arc = arcs.find_arc(arcs_check.STAND_IN[0])
+    with pytest.raises(IrisError, match="no rise_transition"):
+        arcs_check.stand_in_compare(arc, "tt", {"cell_rise": stand_in_table(100.0)},
+                                    stand_in_rows(100.0, 90.0), 5.0, 2.0)

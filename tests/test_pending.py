@@ -32,6 +32,15 @@ def test_every_key_form_of_the_project_and_signoff_is_read():
     assert rows[10].parts == ("iris_cells", "liberty", "ff/present")
 
 
+def test_a_tool_row_of_an_arc_names_the_arc_whole(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("arcs:signoff/DFFASRHQNx1_ASAP7_75t_R/SETN/QN/preset   tool: not simulated\n")
+    rows = pending.read(path)
+    print(rows[0].parts)
+    assert rows[0].tool and rows[0].parts == ("signoff", "DFFASRHQNx1_ASAP7_75t_R", "SETN", "QN",
+                                              "preset")
+
+
 def test_the_committed_list_is_read_whole():
     rows = pending.read()
     print(f"{ROOT / 'signoff' / 'pending'}: {len(rows)} rows")
@@ -61,6 +70,8 @@ def test_a_typo_is_refused_with_the_file_line_and_key(case, line, key, says):
     ("study:lumped/long   misses", "study:METHOD/ROUTE/CORNER"),
     ("paths:driver_stage/xx   misses", "corner xx"),
     ("arcs:DLLx1_ASAP7_75t_R/CLK/D   not written", "arcs:CELL/RELATED/PIN/TIMING_TYPE"),
+    ("arcs:signoff/DLLx1_ASAP7_75t_R/CLK/Q   tool: not simulated", "arcs:TOOL/CELL/RELATED"),
+    ("arcs:nokit/DLLx1_ASAP7_75t_R/CLK/Q/falling_edge   tool: no", "TOOL one of"),
     ("cells:   absent", "FAMILY:ITEM"),
     ("cells:DLLx1_ASAP7_75t_R    absent", "three spaces"),
     ("cells:DLLx1_ASAP7_75t_R\tabsent", "three spaces"),

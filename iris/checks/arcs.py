@@ -4,6 +4,7 @@ main ones"""
 from pathlib import Path
 
 from iris import IrisError, arcs, kit, pincap
+from iris.acceptance import acceptance
 from iris.checks.common import library_corner, read_library
 from iris.run import Deck, Point, run_decks
 
@@ -313,6 +314,86 @@ def ci_problems(main: Path, ci: Path) -> tuple[list, list]:
     return lines, problems
 
 
+# Stand-in for signoff
+
+# signoff finds no input sequence of its own that shows these arcs, so it simulates none of
+# their tables; the check runs each at one grid point and one point between grid points, every
+# side state, at every corner given
+STAND_IN = ("DFFASRHQNx1_ASAP7_75t_R/SETN/QN/preset",)
+STAND_IN_POINTS = ((20.0, 5.76), (30.0, 4.32))
+
+
+def stand_in_decks(arc: arcs.Arc, corner: str, build: Path) -> list:
+    spec = pincap.cell_spec(arc.cell)
+    netlist = kit.write_netlist(arc.cell, Path(build) / "netlists")
+    corner_data = pincap.Corner.from_kit(corner, kit.flavour_of(arc.cell))
+    thresholds = arcs.read_thresholds(kit.cell_header(arc.cell, corner))
+    decks = []
+    for slew, load in STAND_IN_POINTS:
+        for edge in arc.edges:
+            for state in arcs.side_states(spec, arc, edge):
+                name = (f"stand_in/{corner}/{arc.name}/{edge}/"
+                        f"{state.label.replace(' ', ',')}/{slew:g}/{load:g}")
+                decks.append(arcs.build_deck(spec, netlist, arc, corner_data, thresholds, edge,
+                                             state, slew, [load], name=name))
+    return decks
+
+
+def stand_in_compare(arc: arcs.Arc, corner: str, written: dict, rows: dict,
+                     bound_pct: float, bound_ps: float) -> tuple[list, list]:
+    """Each table read at each point against the slowest side state's run there, within the
+    larger of bound_pct and bound_ps; rows are {(edge, slew, load): [row of each state]}."""
+    lines, problems = [], []
+    for (edge, slew, load), found in sorted(rows.items()):
+        by_state = {row["state"]: row for row in found}
+        state = arcs.slowest(by_state)
+        delay_name, slew_name = arcs.TABLES[edge]
+        for name, measured in ((delay_name, by_state[state]["delay_ps"]),
+                               (slew_name, by_state[state]["slew_ps"])):
+            if name not in written:
+                raise IrisError(f"{arc.name} at {corner}: the library has no {name}")
+            table = arcs.interpolate(*written[name], slew, load)
+            allowed = max(bound_pct / 100 * abs(measured), bound_ps)
+            at = f"{arc.name} at {corner}, {slew:g} ps and {load:g} fF, {name}"
+            lines.append(f"{at}: table {table:.4g} ps, ngspice {measured:.4g} ps ({state}), "
+                         f"{table - measured:+.3f} ps")
+            if not abs(table - measured) <= allowed:
+                problems.append(f"{at}: table {table:.4g} ps against {measured:.4g} ps in "
+                                f"ngspice ({state}), past {allowed:.3g} ps")
+    return lines, problems
+
+
+def stand_in_problems(by_corner: dict, build: Path, workers: int = 1,
+                      progress=None) -> tuple[list, list]:
+    bound_pct, bound_ps = acceptance("arcs", "error_pct"), acceptance("arcs", "error_ps")
+    lines, problems = [], []
+    for name in STAND_IN:
+        arc = arcs.find_arc(name)
+        for corner, path in sorted(by_corner.items()):
+            written = {}
+            for when in arc.groups:
+                written.update(kit.library_arc(path, arc.cell, arc.related, arc.pin,
+                                               arc.timing_type, when, arc.table_names))
+            decks = stand_in_decks(arc, corner, build)
+            rows, failed = {}, []
+            for deck, result in zip(decks, run_decks(decks, build, workers, progress,
+                                                     keep_going=True)):
+                if "failed" in result:
+                    failed.append(f"stand-in {deck.name}: {result['failed']}")
+                    continue
+                for row in arcs.values_of(deck, result):
+                    rows.setdefault((deck.meta["edge"], deck.meta["slew_ps"], row["load_ff"]),
+                                    []).append(row)
+            if failed:
+                problems += failed
+                continue
+            found_lines, found = stand_in_compare(arc, corner, written, rows, bound_pct,
+                                                  bound_ps)
+            lines += [f"stand-in for signoff: {line}" for line in found_lines]
+            problems += found
+    return lines, problems
+
+
 # The check
 
 def run(paths: list, build: Path, workers: int = 1, progress=None) -> tuple[list, list]:
@@ -337,4 +418,8 @@ def run(paths: list, build: Path, workers: int = 1, progress=None) -> tuple[list
     say(f"{SECOND_CORNER}: second simulation of {SECOND_ARC} at {SECOND_SLEW_PS:g} ps and "
         f"{SECOND_LOAD_FF:g} fF, both edges")
     found_lines, found = second_problems(by_corner[SECOND_CORNER], build, workers, say)
+    lines, problems = lines + found_lines, problems + found
+    say(f"{', '.join(STAND_IN)}: the tables that signoff does not simulate, at "
+        f"{' '.join(sorted(by_corner))}")
+    found_lines, found = stand_in_problems(by_corner, build, workers, say)
     return lines + found_lines, problems + found
