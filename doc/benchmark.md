@@ -251,26 +251,46 @@ crossing by 0.0015 %, under the 0.1 % that the study needs.
 
 ## Delay and slew tables
 
-The table decks of both arcs at the three corners ran into an empty build folder, so no deck
-came from the cache, with `PYTHONPATH=. taskset -c 6,7 .venv/bin/python -m iris.cli arcs --build
-/tmp/arcx/bench --workers 2` at commit dbe2c97. The figures below were printed by
-`benchmarks/usage.py --build /tmp/arcx/bench --depth 3` from that build's usage log. CPU is the
-user and system time of each deck's ngspice. A `signoff run` shared the same two cores during
-the run, so the worker time, about twice the CPU, is not a figure of the decks alone.
+The full grids of every arc at the three corners ran with `.venv/bin/python -m iris.cli arcs
+--workers 6` on the code of commit 1883201, and their records were written again from the cache
+by the same command at commit cc16d57 (945 decks, all from the cache, 17 s). The figures below
+were printed by `benchmarks/usage.py --build build --depth 3` from that build's usage log. CPU is
+the user and system time of each deck's ngspice. The grid of the design study ran on four other
+workers at the same time, so the worker times are not figures of the decks alone. Every deck
+with the same text runs once, so the clock gate's `combinational_fall` groups add no deck.
+
+| Cell | Decks a corner | CPU at tt (s) | CPU at ff (s) | CPU at ss (s) |
+|---|---|---|---|---|
+| BUFx2_ASAP7_75t_R | 14 | 35.7 | 55.7 | 30.0 |
+| DFFHQNx2_ASAP7_75t_R | 14 | 81.3 | 91.0 | 83.1 |
+| DLLx1_ASAP7_75t_R | 28 | 106.1 | 94.5 | 108.2 |
+| DHLx2_ASAP7_75t_L | 28 | 77.0 | 88.6 | 90.8 |
+| ICGx3_ASAP7_75t_L | 49 | 212.5 | 250.9 | 242.5 |
+| SDFLx1_ASAP7_75t_SL | 56 | 934.3 | 2262.0 | 749.8 |
+| DFFASRHQNx1_ASAP7_75t_R | 126 | 983.9 | 962.9 | 927.5 |
+
+The five newer cells took 8,093 CPU seconds (2.25 CPU hours), against the tenfold of the flop's
+67 s a corner that the plan expected. The scan flop at ff is the largest share: its SLVT latches
+take steps of a few femtoseconds while the slow clock ramps pass through them, as in the study's
+grid, and its decks took 30 to 40 s each. The set-reset flop has the most side states (18 state
+and edge pairs a corner).
+
+### The CI arc grid
+
+`make sample` runs `iris arcs --grid ci`. Its cost was measured with
+`taskset -c 6,7 .venv/bin/python -m iris.cli arcs --grid ci --workers 2 --build
+/tmp/cimeasure/build` at commit cc16d57, into an empty build folder, while four workers of the
+design grid, a boundary build and two test runs shared the other cores. The command took 515 s.
 
 | Decks | Ran | CPU (s) |
 |---|---|---|
-| BUFx2_ASAP7_75t_R A to Y at tt (7 slews, 2 edges, 9 loads a deck) | 14 | 30.3 |
-| BUFx2_ASAP7_75t_R A to Y at ff | 14 | 37.6 |
-| BUFx2_ASAP7_75t_R A to Y at ss | 14 | 24.7 |
-| DFFHQNx2_ASAP7_75t_R CLK to QN at tt (7 slews, 2 edges, 7 loads a deck) | 14 | 67.4 |
-| DFFHQNx2_ASAP7_75t_R CLK to QN at ff | 14 | 65.7 |
-| DFFHQNx2_ASAP7_75t_R CLK to QN at ss | 14 | 67.7 |
-| all | 84 | 293.3 |
+| BUFx2_ASAP7_75t_R and DFFHQNx2_ASAP7_75t_R, full grids at three corners | 84 | 392.2 |
+| the five newer cells at tt, 3 slews by 3 loads | 123 | 539.2 |
+| the five newer cells at ff and ss, one point | 82 | 56.4 |
+| all | 289 | 987.8 |
 
-The largest peak memory was 42,808 kB, in the buffer's rising deck at 5 ps and tt. The whole
-command took 281.6 s on its two workers, and it is the `arcs` stage of `make sample`, which CI
-runs.
+The reduced arcs add about 300 s to the stage on two workers, most of it at tt, where the
+320 ps slew and the largest load of the set-reset and scan flops cost the most.
 
 ## Full build
 
