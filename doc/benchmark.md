@@ -270,10 +270,9 @@ with the same text runs once, so the clock gate's `combinational_fall` groups ad
 | DFFASRHQNx1_ASAP7_75t_R | 126 | 983.9 | 962.9 | 927.5 |
 
 The five newer cells took 8,093 CPU seconds (2.25 CPU hours), against the tenfold of the flop's
-67 s a corner that the plan expected. The scan flop at ff is the largest share: its SLVT latches
-take steps of a few femtoseconds while the slow clock ramps pass through them, as in the study's
-grid, and its decks took 30 to 40 s each. The set-reset flop has the most side states (18 state
-and edge pairs a corner).
+67 s a corner that the plan expected. The scan flop at ff is the largest share, with decks of 30
+to 40 s against about 10 s at tt, and the cause was not looked into. The set-reset flop has the
+most side states (18 state and edge pairs a corner).
 
 ### The CI arc grid
 
