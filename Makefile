@@ -55,14 +55,17 @@ release: install
 	tools/release tag $(PENDING)
 
 # the per-cell libraries, the driver libraries, and the per-cell libraries on the CI arc grid
-# that CI's rebuilt libraries are compared with
+# that CI's rebuilt libraries are compared with; the states at 20 ps beside them, and the CI
+# sample's lists of the states that hold or could hold their values
 lib: install
 	for corner in $(CORNERS); do \
 	    $(IRIS) liberty --corner $$corner --out lib/iris_seq_$$corner.lib || exit 1; \
 	    $(IRIS) liberty --corner $$corner --kind drivers --out lib/iris_drivers_$$corner.lib \
 	        || exit 1; \
 	    $(IRIS) liberty --corner $$corner --arc-grid ci --records full \
-	        --out lib/ci/iris_seq_$$corner.lib || exit 1; done
+	        --out lib/ci/iris_seq_$$corner.lib || exit 1; \
+	    $(IRIS) states record --corner $$corner --lib lib || exit 1; done
+	$(IRIS) states list --lib lib
 
 # the per-cell libraries in lib/ from the records of make sample, whose reduced arcs are on the CI
 # grid; the planted faults of the Liberty writer rebuild their copy's libraries with it
@@ -97,8 +100,8 @@ check-boundary: install
 unit: install
 	$(STAGE) unit $(PYTHON) -m pytest -q tests
 
-# CI sample: every state at 20 ps at every corner, the driver and every arc table on the CI
-# grid, rebuilt into build/lib for the rebuilt comparison
+# CI sample: every state at 20 ps at tt and the committed states at ff and ss, the driver and
+# every arc table on the CI grid, rebuilt into build/lib for the rebuilt comparison
 sample: install
 	$(STAGE) sample $(IRIS) pincap --sample ci --workers $(WORKERS)
 	$(STAGE) drivers $(IRIS) pincap --sample drivers --workers $(WORKERS)

@@ -5,10 +5,11 @@ import math
 import re
 import signal
 import sys
+import tempfile
 import time
 from pathlib import Path
 
-from iris import CORNERS, ROOT, IrisError, kit, liberty, pincap
+from iris import CORNERS, ROOT, IrisError, kit, liberty, pincap, write_text
 from iris.report import ac_point, tree_commit, value_range, write as write_report
 from iris.run import Stopped
 
@@ -262,6 +263,51 @@ def _boundary(args) -> int:
     return 0
 
 
+def _states(args) -> int:
+    say = lambda text: print(f"states: {text}", flush=True)
+    folder = Path(args.lib)
+    corners = args.corner or list(CORNERS)
+    if args.action == "record":
+        cells = pincap.load_sample(DEFAULT_SAMPLE).cells
+        for corner in corners:
+            rows = []
+            for cell in cells:
+                rows += pincap.state_rows(cell, pincap.read_records(Path(args.build), corner, cell))
+            path = pincap.write_state_file(pincap.state_path(folder, corner), rows,
+                                           f"iris states record --corner {corner}")
+            say(f"wrote {path}, {len(rows)} states at {pincap.LIBERTY_SLEW_PS} ps")
+        return 0
+
+    # the lists of every corner from the committed files, into the sample table
+    lists, sources = {}, []
+    for corner in corners:
+        path = pincap.state_path(folder, corner)
+        rows = pincap.read_state_file(path)
+        lists[corner] = pincap.committed_states(rows)
+        sources.append(path.relative_to(ROOT) if path.is_relative_to(ROOT) else path)
+        chosen = sum(len(labels) for labels in lists[corner].values())
+        say(f"{corner}: {chosen} of {len(rows)} states at {pincap.LIBERTY_SLEW_PS} ps hold or "
+            f"could hold a committed value")
+    table = Path(args.samples)
+    text = table.read_text()
+    again = pincap.with_committed_block(text, pincap.committed_block(lists, sources))
+    if args.check:
+        if again != text:
+            raise IrisError(f"{table} holds other committed states than {', '.join(map(str, sources))}; "
+                            f"run iris states list")
+        say(f"{table} holds the lists of {', '.join(map(str, sources))}")
+        return 0
+
+    # the table must still load with its new lists before it replaces the old one
+    with tempfile.TemporaryDirectory() as folder:
+        trial = Path(folder) / table.name
+        trial.write_text(again)
+        pincap.load_sample(args.sample, trial)
+    write_text(table, again)
+    say(f"wrote the lists into {table}")
+    return 0
+
+
 def _check(args) -> int:
     if args.corner is not None and args.what not in ("pins", "boundary", "path"):
         hint = (": it reads each library's corner from its name, so give --lib only the libraries "
@@ -467,6 +513,20 @@ def main(argv=None) -> int:
                      help="the driver libraries (default: iris_drivers_CORNER.lib beside each --lib)")
     sub.add_argument("--out", default=str(ROOT / "doc" / "report.md"))
     sub.set_defaults(run=_report)
+
+    sub = commands.add_parser("states", help="write the committed states at the Liberty slew, "
+                              "or their lists in the sample table")
+    sub.add_argument("action", choices=["record", "list"],
+                     help="record: lib/states_CORNER.csv from the records in --build; list: the "
+                     "lists of the ci sample from those files")
+    sub.add_argument("--corner", nargs="+", choices=sorted(kit.CORNER_CARDS))
+    sub.add_argument("--build", default=str(ROOT / "build"))
+    sub.add_argument("--lib", default=str(ROOT / "lib"), help="the folder of the state files")
+    sub.add_argument("--samples", default=str(pincap.SAMPLES))
+    sub.add_argument("--sample", default="ci", help="the sample whose lists are written")
+    sub.add_argument("--check", action="store_true",
+                     help="compare the lists with the sample table and write nothing")
+    sub.set_defaults(run=_states, cells=None)
 
     sub = commands.add_parser("check", help="run one of the project's checks")
     sub.add_argument("what", choices=["kit", "pins", "adapter", "ladder", "study", "boundary",

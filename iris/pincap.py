@@ -4,6 +4,7 @@ import hashlib
 import itertools
 import json
 import math
+import textwrap
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -22,6 +23,14 @@ LIBERTY_SLEW_PS = 20
 # Plan key of the slews at which only the state that sets a pin's Liberty value is measured.
 # That state is known once the Liberty slew has run, so these decks run in a second round.
 LIBERTY_STATE_SLEWS = "liberty_state_slews"
+
+# Plan keys of the states that a pin measures, and of the states whose unsettled points run again
+# with longer tails, each a list of state labels an edge
+MEASURED_STATES = "states"
+SETTLED_STATES = "settle"
+
+# A state within this share under the Liberty state could set the written value on another run
+NEAR_TIE = 0.05
 
 START_PS = 10.0
 TAIL_PS = 200.0
@@ -139,6 +148,7 @@ VALUE_KINDS = {
     "a table of strings and booleans": _table_of(_word),
     "a table of pin tables of strings and booleans": _table_of(_table_of(_word)),
     "a table of output functions": _table_of(lambda item: _text(item) or _table_of(_text)(item)),
+    "a table of corner tables of state lists": _table_of(_table_of(_list_of(_text))),
 }
 
 
@@ -437,6 +447,8 @@ def pin_decks(spec: CellSpec, netlist_path: Path, pin: str, corner: Corner, plan
     omitted = {tuple(point) for point in plan.get("omit", [])}
     for edge in EDGES:
         for state in states(spec, pin, edge):
+            if not measures(plan, edge, state.label):
+                continue
             slews = [slew for slew in plan["slews"] if (edge, state.label, slew) not in omitted]
             runs = [(("full",), slews)]
             if plan["held"]:
@@ -700,6 +712,8 @@ class Sample:
     more: list
     less: list = field(default_factory=list)
     liberty_state_slews: list = field(default_factory=list)
+    committed: dict = field(default_factory=dict)
+    committed_only: list = field(default_factory=list)
 
     def plan(self, cell: str, corner: str, spec: CellSpec) -> dict:
         """Slews and held copies of every input of a cell at one corner."""
@@ -720,6 +734,16 @@ class Sample:
             extra = sorted(set(self.liberty_state_slews) - set(entry["slews"]))
             if extra:
                 entry[LIBERTY_STATE_SLEWS] = extra
+
+        # the committed states: settled at every corner that lists them, and alone where
+        # the sample measures no other
+        listed = self.committed.get(corner)
+        if listed is not None:
+            for pin, entry in plan.items():
+                chosen = {edge: list(listed[f"{cell}/{pin}/{edge}"]) for edge in EDGES}
+                entry[SETTLED_STATES] = chosen
+                if corner in self.committed_only:
+                    entry[MEASURED_STATES] = {edge: list(labels) for edge, labels in chosen.items()}
         return check_plan(spec, plan, f"sample {self.name}")
 
     def _pins(self, entry: dict, cell: str, corner: str, plan: dict) -> list:
@@ -744,7 +768,9 @@ def load_sample(name: str, path: Path | None = None) -> Sample:
     sample_keys = {"cells": "a list of strings", "corners": "a list of strings",
                    "slews": "a list of whole picoseconds", "held": "true or false",
                    "more": "a list of tables", "less": "a list of tables",
-                   LIBERTY_STATE_SLEWS: "a list of whole picoseconds"}
+                   LIBERTY_STATE_SLEWS: "a list of whole picoseconds",
+                   "committed": "a table of corner tables of state lists",
+                   "committed_only": "a list of strings"}
     sample_required = ("cells", "corners", "slews", "held")
     more_keys = {"corners": "a list of strings", "pins": "a list of strings",
                  "slews": "a list of whole picoseconds", "held": "true or false"}
@@ -785,12 +811,41 @@ def load_sample(name: str, path: Path | None = None) -> Sample:
                     if owner not in entry["cells"]:
                         raise IrisError(f"{path}: {part}: key 'pins' names {pin}, whose cell it "
                                         f"does not hold")
+        committed = entry.get("committed", {})
+        known_corners(f"{where}, key 'committed'", list(committed))
+        for corner, lists in committed.items():
+            check_committed(path, f"{where}, committed states at {corner}", entry["cells"], lists)
+        for corner in entry.get("committed_only", []):
+            if corner not in committed:
+                raise IrisError(f"{path}: {where}: key 'committed_only' names {corner}, which "
+                                f"has no committed states")
         samples[label] = Sample(label, entry["cells"], entry["corners"], entry["slews"],
                                 entry["held"], entry.get("more", []), entry.get("less", []),
-                                entry.get(LIBERTY_STATE_SLEWS, []))
+                                entry.get(LIBERTY_STATE_SLEWS, []), committed,
+                                entry.get("committed_only", []))
     if name not in samples:
         raise IrisError(f"sample '{name}' is not in {path} (known: {', '.join(sorted(samples))})")
     return samples[name]
+
+
+def check_committed(path: Path, where: str, cells: list, lists: dict) -> None:
+    """Every pin and edge of the cells named once, CELL/PIN/EDGE, with its own states."""
+    specs = load_cells()
+    wanted = {f"{cell}/{pin}/{edge}": cell for cell in cells if cell in specs
+              for pin in specs[cell].inputs for edge in EDGES}
+    for name, labels in lists.items():
+        if name not in wanted:
+            raise IrisError(f"{path}: {where}: '{name}' is no CELL/PIN/EDGE of the sample's cells")
+        cell, pin, edge = name.split("/")
+        known = {state.label for state in states(specs[cell], pin, edge)}
+        unknown = [label for label in labels if label not in known]
+        if unknown or not labels or len(set(labels)) != len(labels):
+            raise IrisError(f"{path}: {where}: {name} names {labels}, not its own states once "
+                            f"each{f' ({unknown[0]!r} is none)' if unknown else ''}")
+    missing = sorted(set(wanted) - set(lists))
+    if missing:
+        raise IrisError(f"{path}: {where}: {missing[0]} has no states"
+                        f"{f' ({len(missing)} pin edges in all)' if len(missing) > 1 else ''}")
 
 
 def omit_points(spec: CellSpec, pin: str, entry: dict, slews: list, where: str) -> list:
@@ -838,7 +893,8 @@ def check_plan(spec: CellSpec, plan, where: str) -> dict:
         if LIBERTY_SLEW_PS not in slews or not set(slews) <= set(known) or len(set(slews)) != len(slews):
             raise IrisError(f"{where}: the plan of {spec.name}/{pin} has slews {slews}, which must "
                             f"hold {LIBERTY_SLEW_PS} ps and only {list(known)}")
-        unknown = sorted(set(entry) - {"slews", "held", "omit", LIBERTY_STATE_SLEWS})
+        unknown = sorted(set(entry) - {"slews", "held", "omit", LIBERTY_STATE_SLEWS,
+                                       MEASURED_STATES, SETTLED_STATES})
         if unknown:
             raise IrisError(f"{where}: the plan of {spec.name}/{pin} has unknown key {unknown[0]}")
         extra = entry.get(LIBERTY_STATE_SLEWS)
@@ -850,6 +906,21 @@ def check_plan(spec: CellSpec, plan, where: str) -> dict:
                             f"at {extra!r}, which must be slews of {list(SLEWS_PS)} in order "
                             f"that the pin does not already measure in every state")
         labels = {(edge, state.label) for edge in EDGES for state in states(spec, pin, edge)}
+        for key in (MEASURED_STATES, SETTLED_STATES):
+            chosen = entry.get(key)
+            if chosen is None:
+                continue
+            if not isinstance(chosen, dict) or sorted(chosen) != sorted(EDGES) or not all(
+                    isinstance(items, list) and items and len(set(items)) == len(items)
+                    and all((edge, item) in labels for item in items)
+                    for edge, items in chosen.items()):
+                raise IrisError(f"{where}: the plan of {spec.name}/{pin} has {key} {chosen!r}, "
+                                f"which must name some of its own states on each edge, once each")
+            if key == SETTLED_STATES and not all(measures(entry, edge, item)
+                                                 for edge, items in chosen.items()
+                                                 for item in items):
+                raise IrisError(f"{where}: the plan of {spec.name}/{pin} settles states that it "
+                                f"does not measure")
         for point in entry.get("omit", []):
             if (not isinstance(point, list) or len(point) != 3 or tuple(point[:2]) not in labels
                     or point[2] not in slews or point[2] == LIBERTY_SLEW_PS):
@@ -928,7 +999,7 @@ def characterise(cells: list, corners: list, build: Path, workers: int = 2, prog
     for deck, result in zip(decks, results):
         for record in records_of(deck, result):
             parts[_part_key(deck, record)] = record
-    retried = settle(parts, specs, netlists, corners_of, build, workers, progress)
+    retried = settle(parts, specs, netlists, corners_of, build, workers, progress, plans=chosen)
 
     # second round: the Liberty state of each pin and edge at its plan's other slews
     second = liberty_state_decks(parts, specs, netlists, corners_of, chosen)
@@ -944,7 +1015,7 @@ def characterise(cells: list, corners: list, build: Path, workers: int = 2, prog
         again = settle(more, specs, netlists, corners_of, build, workers, progress)
         parts.update(more)
         decks += second
-        for name in ("decks", "points", "cached", "longer"):
+        for name in ("decks", "points", "cached", "longer", "left"):
             retried[name] += again[name]
         retried["unsettled"] += again["unsettled"]
     measured = {key: [] for key in chosen}
@@ -964,7 +1035,7 @@ def characterise(cells: list, corners: list, build: Path, workers: int = 2, prog
             "points": sum(len(deck.points) for deck in decks) + retried["points"],
             "cached": sum(1 for result in results if result["cached"]) + retried["cached"],
             "records": written, "longer_tails": retried["longer"],
-            "unsettled": retried["unsettled"]}
+            "unsettled": retried["unsettled"], "left": retried["left"]}
 
 
 def liberty_state_decks(parts: dict, specs: dict, netlists: dict, corners: dict,
@@ -1007,13 +1078,29 @@ def _unsettled(record: dict) -> bool:
 
 
 def settle(parts: dict, specs: dict, netlists: dict, corners: dict, build: Path, workers: int,
-           progress=None, require_devices: bool = True) -> dict:
+           progress=None, require_devices: bool = True, plans: dict | None = None) -> dict:
     """Run every unsettled point again with its tail doubled, at most TAIL_DOUBLINGS times, and
     keep the charge of the first tail where it settles. A point unsettled at the last tail
-    keeps its charge at each tail."""
-    history = {key: {record.get("tail_ps", record.get("static_tail_ps")): record}
-               for key, record in parts.items() if _unsettled(record)}
-    counts = {"decks": 0, "points": 0, "cached": 0, "longer": 0, "unsettled": []}
+    keeps its charge at each tail.
+
+    Where a plan of plans names the states to settle, an unsettled point of another state
+    keeps its first tail and its charge there.
+    """
+    history, left = {}, 0
+    for key, record in parts.items():
+        if not _unsettled(record):
+            continue
+        plan = (plans or {}).get(key[:2], {}).get(key[2], {})
+        if settles(plan, key[3], key[4]):
+            history[key] = {record.get("tail_ps", record.get("static_tail_ps")): record}
+            continue
+        prefix, value = ("", "total_ff") if key[5] == "full" else ("static_", "static_ff")
+        record[f"{prefix}tail_charges_ff"] = [[record[f"{prefix}tail_ps"], record[value]]]
+        left += 1
+    if left and progress:
+        progress(f"{left} points unsettled at {TAIL_PS:g} ps in states that no committed value "
+                 f"reads, kept at that tail")
+    counts = {"decks": 0, "points": 0, "cached": 0, "longer": 0, "unsettled": [], "left": left}
     for doubling in range(1, TAIL_DOUBLINGS + 1):
         waiting = sorted(key for key in history if _unsettled(parts[key]))
         if not waiting:
@@ -1059,7 +1146,20 @@ def expected_records(spec: CellSpec, plan: dict) -> dict:
     return {(pin, edge, state.label, slew): plan[pin]["held"] and slew == LIBERTY_SLEW_PS
             for pin in spec.inputs for edge in EDGES
             for state in states(spec, pin, edge) for slew in plan[pin]["slews"]
-            if [edge, state.label, slew] not in plan[pin].get("omit", [])}
+            if [edge, state.label, slew] not in plan[pin].get("omit", [])
+            and measures(plan[pin], edge, state.label)}
+
+
+def measures(entry: dict, edge: str, state: str) -> bool:
+    """Whether a pin's plan measures a state, which every plan does unless it names its states."""
+    chosen = entry.get(MEASURED_STATES)
+    return chosen is None or state in chosen[edge]
+
+
+def settles(entry: dict, edge: str, state: str) -> bool:
+    """Whether a pin's plan runs an unsettled point of a state again with longer tails."""
+    chosen = entry.get(SETTLED_STATES)
+    return chosen is None or state in chosen[edge]
 
 
 def _finite(value) -> bool:
@@ -1101,8 +1201,9 @@ def check_records(spec: CellSpec, corner: str, records: list, plan: dict, where:
             if label not in wanted and label in record:
                 raise IrisError(f"{where}: record {name} has {label}, which its plan does not measure")
         check_curve(record, f"{where}: record {name}")
+        kept = not settles(plan.get(key[0], {}), key[1], key[2])
         for prefix in ("", "static_") if held else ("",):
-            check_settled(record, prefix, f"{where}: record {name}")
+            check_settled(record, prefix, f"{where}: record {name}", kept)
     _refuse_first(where, set(expected) - found, "missing")
     unplanned = found - set(expected)
     _refuse_first(where, {key for key in unplanned if key[3] not in extra_slews.get(key[0], [])},
@@ -1154,9 +1255,10 @@ def check_curve(record: dict, where: str) -> None:
                         f"ramp-window charge of {record['window_ff']!r} fF")
 
 
-def check_settled(record: dict, prefix: str, where: str) -> None:
+def check_settled(record: dict, prefix: str, where: str, kept: bool = False) -> None:
     """A settled point with its tail, or an unsettled one at the last tail with its charge at
-    each tail."""
+    each tail. A kept point, of a state that its plan does not settle, may also stand
+    unsettled at the first tail with its charge there."""
     tails = [TAIL_PS * 2 ** doubling for doubling in range(TAIL_DOUBLINGS + 1)]
     share, tail = record[f"{prefix}settle_share"], record[f"{prefix}tail_ps"]
     history = record.get(f"{prefix}tail_charges_ff")
@@ -1166,6 +1268,9 @@ def check_settled(record: dict, prefix: str, where: str) -> None:
     if settled(share):
         if history is not None:
             raise IrisError(f"{where} settled but carries {prefix}tail_charges_ff")
+        return
+    value = record.get("total_ff" if not prefix else "static_ff")
+    if kept and tail == tails[0] and history == [[tail, value]]:
         return
     if tail != tails[-1] or not isinstance(history, list) or [
             item[0] if isinstance(item, list) and len(item) == 2 else None
@@ -1215,3 +1320,133 @@ def read_sealed(build: Path, corner: str, cell: str) -> dict:
     check_records(cell_spec(cell), corner, records, plan, str(path))
     check_seal(data, build, path)
     return data
+
+
+# Committed states
+
+STATE_COLUMNS = ("cell", "pin", "edge", "state", "total_ff", "settled")
+GENERATED = "# Generated by iris states list"
+GENERATED_END = "# End of the lists of iris states list"
+
+
+def state_path(folder: Path, corner: str) -> Path:
+    return Path(folder) / f"states_{corner}.csv"
+
+
+def state_rows(cell: str, records: list) -> list:
+    """Every state of every pin and edge of a cell at the Liberty slew, in the order of states."""
+    spec = cell_spec(cell)
+    found = {(record["pin"], record["edge"], record["state"]): record for record in records
+             if record["slew_ps"] == LIBERTY_SLEW_PS}
+    rows = []
+    for pin in spec.inputs:
+        for edge in EDGES:
+            for state in states(spec, pin, edge):
+                record = found.get((pin, edge, state.label))
+                if record is None:
+                    raise IrisError(f"{cell}/{pin} {edge} {state.label} has no record at "
+                                    f"{LIBERTY_SLEW_PS} ps, so the committed states need "
+                                    f"records of every state")
+                rows.append({"cell": cell, "pin": pin, "edge": edge, "state": state.label,
+                             "total_ff": f"{record['total_ff']:.6f}",
+                             "settled": "yes" if settled(record["settle_share"]) else "no"})
+    return rows
+
+
+def write_state_file(path: Path, rows: list, command: str) -> Path:
+    lines = [f"# Written by {command} from the records of iris pincap --sample run; iris states "
+             f"list reads it", ",".join(STATE_COLUMNS)]
+    for row in rows:
+        if any("," in row[column] for column in STATE_COLUMNS):
+            raise IrisError(f"{row['cell']}/{row['pin']} {row['state']}: a comma in a field")
+        lines.append(",".join(row[column] for column in STATE_COLUMNS))
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    return write_text(Path(path), "\n".join(lines) + "\n")
+
+
+def read_state_file(path: Path) -> list:
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise IrisError(f"committed states {path} are unreadable: {error.strerror or error}; "
+                        f"make lib writes them") from error
+    if len(lines) < 3 or not lines[0].startswith("# Written by iris states record") \
+            or lines[1] != ",".join(STATE_COLUMNS):
+        raise IrisError(f"committed states {path} lack the line of iris states record or the "
+                        f"columns {','.join(STATE_COLUMNS)}")
+    rows = []
+    for number, line in enumerate(lines[2:], 3):
+        fields = line.split(",")
+        try:
+            row = dict(zip(STATE_COLUMNS, fields, strict=True))
+            row["total_ff"] = float(row["total_ff"])
+        except ValueError as error:
+            raise IrisError(f"{path}, line {number}: {line!r} is garbled ({error})") from error
+        if row["edge"] not in EDGES or row["settled"] not in ("yes", "no") \
+                or not math.isfinite(row["total_ff"]):
+            raise IrisError(f"{path}, line {number}: {line!r} is garbled")
+        rows.append(row)
+    return rows
+
+
+def committed_states(rows: list) -> dict:
+    """The states of each CELL/PIN/EDGE that hold or could hold a committed value: the Liberty
+    state, the least state and every state within NEAR_TIE under the Liberty state."""
+    groups = {}
+    for row in rows:
+        groups.setdefault(f"{row['cell']}/{row['pin']}/{row['edge']}", []).append(row)
+    chosen = {}
+    for name, group in groups.items():
+        steady = [row for row in group if row["settled"] == "yes"]
+        if not steady:
+            raise IrisError(f"{name}: no state settled at {LIBERTY_SLEW_PS} ps")
+        largest = max(row["total_ff"] for row in steady)
+        least = min(row["total_ff"] for row in steady)
+        chosen[name] = [row["state"] for row in group
+                        if row["total_ff"] >= (1 - NEAR_TIE) * largest
+                        or (row["settled"] == "yes" and row["total_ff"] in (largest, least))]
+    return chosen
+
+
+def committed_block(lists: dict, sources: list) -> str:
+    """The committed states of each corner as tables of the ci sample."""
+    names = [str(source) for source in sources]
+    listed = names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
+    text = (f"{GENERATED} from {listed}, which make lib writes. Run the command again in place "
+            f"of editing these tables. Each pin and edge names its Liberty state, its least "
+            f"state and every state within {NEAR_TIE * 100:g} % under the Liberty state at "
+            f"{LIBERTY_SLEW_PS} ps. Only these states run longer tails, and at the corners of "
+            f"committed_only no other state is measured.")
+    lines = textwrap.wrap(text, 98, initial_indent="", subsequent_indent="# ",
+                          break_on_hyphens=False)
+    for corner, chosen in lists.items():
+        lines.append(f"[ci.committed.{corner}]")
+        for name, labels in sorted(chosen.items()):
+            words = [f'"{label}"' for label in labels]
+            line = f'"{name}" = [{", ".join(words)}]'
+            if len(line) <= 100:
+                lines.append(line)
+                continue
+            lines.append(f'"{name}" = [')
+            row = "    "
+            for word in words:
+                if len(row) + len(word) + 2 > 100:
+                    lines.append(row.rstrip())
+                    row = "    "
+                row += word + ", "
+            lines += [row.rstrip().rstrip(","), "]"]
+        lines.append("")
+    lines.append(GENERATED_END)
+    return "\n".join(lines) + "\n"
+
+
+def with_committed_block(text: str, block: str) -> str:
+    """The sample table with its generated block replaced, or added at its end."""
+    start = text.find(GENERATED)
+    if start < 0:
+        return text.rstrip("\n") + "\n\n" + block
+    end = text.find(GENERATED_END, start)
+    if end < 0:
+        raise IrisError(f"the sample table has '{GENERATED}' without '{GENERATED_END}'")
+    return text[:start] + block + text[end + len(GENERATED_END) + 1:]

@@ -201,15 +201,22 @@ def test_plan_takes_the_slow_slews_and_no_other():
         pincap.check_plan(spec, plan, "test")
 
 
+def without_states(plan):
+    """A plan without the lists of committed states, which test_states.py holds."""
+    return {pin: {key: value for key, value in entry.items()
+                  if key not in (pincap.MEASURED_STATES, pincap.SETTLED_STATES)}
+            for pin, entry in plan.items()}
+
+
 def test_samples(tmp_path):
     ci = pincap.load_sample("ci")
     spec = pincap.cell_spec(FLOP)
-    assert ci.plan(FLOP, "tt", spec) == {pin: {"slews": EVERY_SLEW, "held": True}
-                                         for pin in ("CLK", "D")}
-    assert ci.plan(FLOP, "ss", spec) == {"CLK": {"slews": EVERY_SLEW, "held": False},
-                                         "D": {"slews": [20], "held": False,
-                                               pincap.LIBERTY_STATE_SLEWS: [5, 10, 40, 80]}}
-    latch = ci.plan(LATCH, "tt", pincap.cell_spec(LATCH))
+    assert without_states(ci.plan(FLOP, "tt", spec)) == {
+        pin: {"slews": EVERY_SLEW, "held": True} for pin in ("CLK", "D")}
+    assert without_states(ci.plan(FLOP, "ss", spec)) == {
+        "CLK": {"slews": EVERY_SLEW, "held": False},
+        "D": {"slews": [20], "held": False, pincap.LIBERTY_STATE_SLEWS: [5, 10, 40, 80]}}
+    latch = without_states(ci.plan(LATCH, "tt", pincap.cell_spec(LATCH)))
     assert latch["CLK"] == {"slews": [20], "held": False, pincap.LIBERTY_STATE_SLEWS: [5, 10, 40, 80]}
     assert latch["D"] == {"slews": EVERY_SLEW, "held": False}
     run = pincap.load_sample("run")
