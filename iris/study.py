@@ -19,10 +19,11 @@ SLICE_PINS = (("DFFHQNx2_ASAP7_75t_R", "CLK"), ("DLLx1_ASAP7_75t_R", "D"),
 HELD_OUT_SEGMENTS = (6, 24, 100)
 HELD_OUT_SLEWS_PS = (15, 33, 60)
 
-# The reduced slice of the other corners
+# The reduced slice of the other corners. One slew claims every method at ff and ss as two
+# did, and 15 ps holds the worst misses of lumped and two_term on long routes at both.
 REDUCED_SEGMENTS = (6, 100)
 REDUCED_TAUS = (1e-15, 3e-9)
-REDUCED_SLEWS_PS = (15, 60)
+REDUCED_SLEWS_PS = (15,)
 
 # CPU of a direct-run point per node of ladder and cell, for the estimate printed before a run;
 # the tt slice took 275 s on two workers in the CI run of commit af8412b

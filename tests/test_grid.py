@@ -39,7 +39,8 @@ def test_design_grid_and_reduced_slice_counts():
     assert len(grid) == 34272 and len(decks) == 8568
     for corner in ("ff", "ss"):
         points = study.slice_points(corner)
-        assert len(points) == 96 and {point.corner for point in points} == {corner}
+        assert len(points) == 48 and {point.corner for point in points} == {corner}
+        assert len(study.group_points(points)) == 48
     assert len(study.slice_points("tt")) == 648
 
 
