@@ -654,6 +654,76 @@ figures of R15 and R16 are the reviewer's, not runs of this project.
      - The ladder benchmark (section "Load models against one ngspice ladder run" of the
        benchmark page).
 
+Findings of the fifth review
+----------------------------
+
+Before the constraint arcs, the route export and the same-order recurrence were built, one
+reviewer who had no part in the plan read those sections and the CI budget, and worked the cases
+below from the project's measured figures. The figures are the reviewer's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R22
+     - DLLx1_ASAP7_75t_R at tt with D rising 20 ps before the closing edge: Q rises about 8.6 ps
+       after that edge because it follows D through the open latch, while the reference with D
+       1 ns earlier puts Q about 991 ps before it. A push-out rule on the delay from the closing
+       edge asks for a delay below -1090 ps, so no latch setup table could be written.
+     - high
+     - A latch's setup is the offset at which the delay from D's edge to Q's grows 10 % over its
+       transparent value, and its hold the offset at which Q moves by less than 10 % of VDD.
+     - Not built yet: the constraints of both latches stand on the pending list as ``arcs:``
+       rows.
+   * - R23
+     - A pi export with the sink inside it counts the sink twice in OpenSTA 3.1 unless
+       ``read_spef -pin_cap_included`` is given: on ``long`` CLK at tt the net read 19.54 fF
+       against y1 = 19.07 fF, and on ``short`` D the extra load is about a third of the pi.
+     - high
+     - The pi option's routed pins carry zero capacitance, and the export check holds OpenSTA's
+       net total to y1 within 0.5 % with and without ``-pin_cap_included``.
+     - Not built yet: the route export.
+   * - R24
+     - With the pi, OpenSTA's slew at ``long`` CLK is 104.6 ps at tt, past the macro arc's last
+       index of 80 ps and its ``max_transition`` of 58.3 ps, so the arc is extrapolated.
+     - high
+     - The pi option takes its own ``max_transition``, the arc grid reaches the first driver slew
+       past it, and the path check fails on an arc read past its last index.
+     - Not built yet: the route export; ``paths:driver_stage/CORNER`` stands on the pending list.
+   * - R25
+     - With the head capacitor inside the recurrence, the exact n = 1 current needs V(k - 2), and
+       an order 1 fit at s/tau = 10 passed the 1 % selection with gamma(1) = 0.0499 against
+       exp(-10).
+     - high
+     - The head capacitor's current is taken out exactly, so one RC section is exactly order 1
+       with gamma(1) = exp(-s/tau).
+     - Not built yet: the same-order recurrence.
+   * - R26
+     - The CI budget's constraint row was about 2.5 times low (about 1970 CPU s for 204 tables
+       at 14 transients a point), and the levers then named left about 66 minutes.
+     - high
+     - CI bisects each table's one point from the committed value plus and minus 1 ps, and two
+       more levers are named: the ff and ss sample at the committed states, and settle reruns only
+       where CI compares a value.
+     - The CI stage times of the benchmark page, with the levers taken before the constraints.
+   * - R27
+     - At 320 by 320 ps a bisection bracket is 1040 ps wide, and twelve halvings leave 0.254 ps,
+       past the 0.2 ps that the tables need.
+     - medium
+     - The halving count is ceil(log2(width / 0.2 ps)).
+     - Not built yet: the constraint arcs.
+   * - R28
+     - For n = 1 with no sink the pi has C1 = C2 = C, so a writer that swaps the near and far
+       capacitors passes its hand case.
+     - medium
+     - A second hand case with a sink C_L, whose pi is exactly C1 = C, R and C2 = C + C_L.
+     - Not built yet: the route export.
+
 Findings of the boundary runs
 -----------------------------
 
