@@ -657,9 +657,11 @@ figures of R15 and R16 are the reviewer's, not runs of this project.
 Findings of the fifth review
 ----------------------------
 
-Before the constraint arcs, the route export and the same-order recurrence were built, one
-reviewer who had no part in the plan read those sections and the CI budget, and worked the cases
-below from the project's measured figures. The figures are the reviewer's.
+After the macro boundary and the timed path were built, one reviewer who had no part in the plan
+read its next steps (the constraint arcs, the route export, the same-order recurrence and the CI
+budget). The figures are the reviewer's, from OpenSTA runs on the committed driver and boundary
+libraries with a pi written as SPEF, a least-squares fit of one RC section, the kit's tables and
+the project's benchmark, and none comes from an ngspice run of this project.
 
 .. list-table::
    :header-rows: 1
