@@ -98,7 +98,7 @@ check-boundary: install
 	$(IRIS) check path --lib-dir build/lib --drivers build/lib
 
 unit: install
-	$(STAGE) unit $(PYTHON) -m pytest -q tests
+	$(STAGE) unit $(PYTHON) -m pytest -q -n $(WORKERS) tests
 
 # CI sample: every state at 20 ps at tt and the committed states at ff and ss, the driver and
 # every arc table on the CI grid, rebuilt into build/lib for the rebuilt comparison
@@ -114,7 +114,8 @@ sample: install
 	$(STAGE) boundary $(IRIS) boundary --workers $(WORKERS) --arc-grid ci --libs build/lib \
 	    --out build/lib
 
-# held-out slice of the study at tt and the reduced slices at ff and ss, with their histograms
+# held-out slice of the study at tt and the reduced slices at ff and ss at 15 ps, with their
+# histograms
 study: install
 	$(STAGE) study $(IRIS) study --slice --corner $(CORNERS) --workers $(WORKERS) --out slice
 	$(STAGE) figures $(MAKE) --no-print-directory figures
