@@ -16,6 +16,14 @@ AT_POINT = {"cell_rise": 36.35, "cell_fall": 39.21, "rise_transition": 31.23,
 CI_POINT = (40.0, 5.76)
 
 
+
+@pytest.fixture(autouse=True)
+def latch_alone(request, monkeypatch):
+    """The small libraries here hold the latch alone, so the stand-in for the set-reset flop's
+    tables, which has tests of its own below, is left out of the check's runs."""
+    if "stand_in" not in request.node.name:
+        monkeypatch.setattr(arcs_check, "STAND_IN", ())
+
 def table(name, slews, loads):
     base = AT_POINT[name]
     return [[base + (slew - 20) / 4 + 3 * (load - 2.88) for load in loads] for slew in slews]
