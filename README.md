@@ -26,7 +26,7 @@ You need these tools on your PATH and the two kit variables set.
 | `FLOW_HOME` | the flow folder that holds `platforms/asap7/` (the kit's SEQ Liberty and the LEF) |
 
 `make install` makes a virtual environment in `.venv` and installs the package into it with
-NumPy, SciPy, joblib, Jinja2, liberty-parser, Matplotlib and pytest from PyPI.
+NumPy, SciPy, joblib, Jinja2, liberty-parser, Matplotlib, pytest and pytest-xdist from PyPI.
 
 `signoff` is the sign-off. The last line of `signoff run` is its verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on
@@ -213,11 +213,11 @@ run stopped by SIGTERM exits 143.
 | `make run` | measures the `run` sample and writes the per-cell, driver and boundary libraries and `doc/report.md` |
 | `make full` | the full build on every core: the `run` sample, the libraries, the ladder check, the slices, the design grid, the figures under `doc/figures/` and `doc/report.md` |
 | `make release` | refuses while `signoff/pending` holds a row, runs `make full`, and tags the version |
-| `make lib` | writes the three per-cell, the three driver and the three CI-grid libraries again from the records in `build/` |
+| `make lib` | writes the three per-cell, the three driver and the three CI-grid libraries again from the records in `build/`, the states at 20 ps into `lib/states_CORNER.csv`, and the lists of committed states of the `ci` sample into `iris/samples.toml` |
 | `make lib-sample` | writes the three per-cell libraries into `lib/` from the records of `make sample`, with the reduced arcs on the CI grid (the build of the planted faults of the Liberty writer) |
 | `make report` | runs the ladder check and writes `doc/report.md` again from the committed libraries, the records and the ladder check |
-| `make unit` | runs the unit tests |
-| `make sample` | measures the `ci` and `drivers` samples and every arc table on the CI arc grid into `build/`, and writes the six libraries and the boundary libraries under `build/lib/` |
+| `make unit` | runs the unit tests on two workers (pytest-xdist) |
+| `make sample` | measures the `ci` sample (every state at tt, the committed states at ff and ss), the `drivers` sample and every arc table on the CI arc grid into `build/`, and writes the six libraries and the boundary libraries under `build/lib/` |
 | `make checks` | runs the ladder, study, adapter, boundary, kit, arc, pin (each corner) and synthesis checks |
 | `make check-boundary` | runs the boundary check on `build/lib/` against `lib/`, the dcalc check, the max_transition test and the path check |
 | `make check-pins` | runs the pin check at each corner without its second ngspice run |

@@ -73,6 +73,18 @@ The Liberty value of a pin and edge is its largest state at 20 ps, `capacitance`
 of rise and fall, and `rise_capacitance_range` and `fall_capacitance_range` run from the least
 to the largest state at 20 ps. `doc/report.md` keeps every state.
 
+The `ci` sample measures every state at tt. At ff and ss it measures, at every slew of a pin,
+only the states that hold or could hold a committed value: the Liberty state of each pin and
+edge, its least state (the lower end of `rise_capacitance_range` and `fall_capacitance_range`)
+and every state within 5 % under the Liberty state, so that a near tie cannot change a written
+value unseen. `make lib` writes every state at 20 ps from the records of the `run` sample into
+`lib/states_CORNER.csv`, and `iris states list` writes the lists from those files into
+`iris/samples.toml`, so you must not edit the lists by hand. `tests/test_states.py` fails on a
+list that differs from the files and on a committed value whose state the list leaves out. Only
+the listed states run longer tails in CI. A point of another state that has not settled at
+200 ps keeps that tail and its charge there, and the library writer stops if it lies within 3 %
+of the largest settled state.
+
 ### Receiver capacitance
 
 Each full-copy point also keeps the charge curve of its pin: the charge over VDD that the pin

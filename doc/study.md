@@ -166,8 +166,9 @@ took the others from the cache. The same point then runs, and the admittance mod
 `make study` runs the held-out slice at tt: those six pins apart from DFFHQNx2_ASAP7_75t_R D,
 n = 6, 24 and 100, the six segment time constants from 1e-17 to 3e-9 s, slews of 15, 33 and
 60 ps and both edges (648 points in 216 decks). At ff and ss it runs a reduced slice of the same
-pins, n = 6 and 100, tau = 1e-15 and 3e-9 s, slews of 15 and 60 ps and both edges (96 points a
-corner), so that every method has claimed points at every corner. All of it goes into
+pins, n = 6 and 100, tau = 1e-15 and 3e-9 s, a slew of 15 ps and both edges (48 points a
+corner), so that every method has claimed points at every corner. At 3e-9 s the end slew of
+every point lies past 640 ps, so each slice pin reads its records at 160, 320 and 640 ps there. All of it goes into
 `build/study/slice.json`. No value of the slices chose a constant of any model, a threshold or
 alpha. `iris check study` then runs the gate on it and names the corners that it judged, and
 `make study` draws the histograms of the slices into `build/report/`.
