@@ -5,9 +5,8 @@ from pathlib import Path
 from iris import IrisError
 
 
-def read_library(path: Path, header: bool = False):
-    """Rise and fall capacitance and ranges of every input of every cell in a written
-    library, and with header=True its name, nominal voltage and temperature too."""
+def parse(path: Path):
+    """A written library, parsed, whose capacitive load unit is 1 fF."""
     from liberty.parser import parse_liberty
     path = Path(path)
     if not path.is_file():
@@ -19,6 +18,14 @@ def read_library(path: Path, header: bool = False):
     unit = library["capacitive_load_unit"]
     if unit is None or [str(item).lower() for item in unit] != ["1", "ff"]:
         raise IrisError(f"library {path}: capacitive_load_unit is {unit}, expected (1,ff)")
+    return library
+
+
+def read_library(path: Path, header: bool = False):
+    """Rise and fall capacitance and ranges of every input of every cell in a written
+    library, and with header=True its name, nominal voltage and temperature too."""
+    path = Path(path)
+    library = parse(path)
     cells = {}
     for cell in library.get_groups("cell"):
         pins = {}

@@ -203,14 +203,9 @@ def ci_path(path: Path) -> Path:
 def timing_groups(path: Path) -> dict:
     """Every table of every timing group of a library: (cell, pin, related pin, timing type,
     when) to {table: (index_1, index_2, values)}."""
-    from liberty.parser import parse_liberty
+    from iris import libraries
     path = Path(path)
-    if not path.is_file():
-        raise IrisError(f"library {path} not found")
-    try:
-        library = parse_liberty(path.read_text())
-    except Exception as error:
-        raise IrisError(f"library {path} is unreadable: {error}") from error
+    library = libraries.parse(path)
     found = {}
     for cell in library.get_groups("cell"):
         for pin in cell.get_groups("pin"):

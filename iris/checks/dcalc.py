@@ -25,17 +25,9 @@ FARAD_PER_FF = numpy.float32(1e-15)
 
 def read_boundary(path: Path) -> dict:
     """The name, cell and pins of a macro-boundary library, with the limit of each routed pin."""
-    from liberty.parser import parse_liberty
+    from iris import libraries
     path = Path(path)
-    if not path.is_file():
-        raise IrisError(f"library {path} not found")
-    try:
-        library = parse_liberty(path.read_text())
-    except Exception as error:
-        raise IrisError(f"library {path} is unreadable: {error}") from error
-    unit = library["capacitive_load_unit"]
-    if unit is None or [str(item).lower() for item in unit] != ["1", "ff"]:
-        raise IrisError(f"library {path}: capacitive_load_unit is {unit}, expected (1,ff)")
+    library = libraries.parse(path)
     cells = library.get_groups("cell")
     if len(cells) != 1:
         raise IrisError(f"library {path} holds {len(cells)} cells, not one macro")
