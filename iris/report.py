@@ -400,7 +400,7 @@ tt holds one pin a cell (DFFHQNx2_ASAP7_75t_R CLK, DLLx1_ASAP7_75t_R D, DHLx2_AS
 ICGx3_ASAP7_75t_L ENA, SDFLx1_ASAP7_75t_SL SE and DFFASRHQNx1_ASAP7_75t_R SETN), n = 6, 24 and
 100, segment time constants from 1e-17 to 3e-9 s, slews of 15, 33 and 60 ps and both edges. The
 reduced slices at ff and ss hold the same pins at n = 6 and 100, tau = 1e-15 and 3e-9 s and
-slews of 15 and 60 ps. The gate judged {points} points at {corners}. No value of them chose a
+a slew of 15 ps. The gate judged {points} points at {corners}. No value of them chose a
 constant of any model, threshold or alpha. These figures were made by `make report` (which
 runs `iris study --slice` first) at commit {commit}.
 
