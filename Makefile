@@ -109,7 +109,7 @@ sample: install
 	$(STAGE) liberty sh -c 'for corner in $(CORNERS); do \
 	    $(IRIS) liberty --corner $$corner --arc-grid ci \
 	        --out build/lib/iris_seq_$$corner.lib || exit 1; \
-	    $(IRIS) liberty --corner $$corner --kind drivers \
+	    $(IRIS) liberty --corner $$corner --kind drivers --arc-grid ci \
 	        --out build/lib/iris_drivers_$$corner.lib || exit 1; done'
 	$(STAGE) boundary $(IRIS) boundary --workers $(WORKERS) --arc-grid ci --libs build/lib \
 	    --out build/lib
