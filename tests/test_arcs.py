@@ -391,7 +391,7 @@ LATCH_LOADS = [0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08]
 
 def test_ci_grid_of_a_reduced_and_of_a_full_arc():
     reduced = arcs.find_arc(f"{LATCH}/CLK/Q/falling_edge")
-    full = arcs.find_arc(f"{FLOP}/CLK/QN/rising_edge")
+    full = arcs.find_arc(f"{BUFFER}/A/Y/combinational")
     assert (reduced.ci, full.ci) == ("reduced", "full")
     assert arcs.grid(reduced, "tt") == (LATCH_SLEWS, LATCH_LOADS)
 

@@ -99,8 +99,9 @@ interpolates bilinearly inside the grid and never extrapolates.
 The full tables of the five newer cells cost about 2.2 CPU hours at three corners (section
 "Delay and slew tables" of the benchmark page), so CI measures them on a reduced grid. Each arc with `ci = "reduced"` in `iris/arcs.toml` is measured
 at tt on the first, middle and last of the kit's slews and loads (5, 40 and 320 ps by three
-loads), and at ff and ss at the middle point alone. The buffer and DFFHQNx2_ASAP7_75t_R CLK to
-QN keep their full grids in CI. `iris arcs --grid ci` writes these records under
+loads), and at ff and ss at the middle point alone. Every arc of the per-cell library is
+reduced. The buffer keeps its full grid in CI, because the boundary stage finds its design slews
+from the driver library that CI rebuilds. `iris arcs --grid ci` writes these records under
 `build/arcs/ci/`, and `iris liberty --arc-grid ci` writes a library from them.
 
 `make lib` writes `lib/ci/iris_seq_CORNER.lib` beside each per-cell library. It is the same
