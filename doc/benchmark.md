@@ -318,6 +318,47 @@ CPU and a peak of 615 MB (the largest resident set of an ngspice in its worker, 
 
 ## CI stages
 
+Two `.ci/run` of commit a7e20c0 ran side by side, each on a clean clone with an empty HOME, one
+under `taskset -c 0,1` and one under `taskset -c 2,3` (started 55 s later, so that the two apt
+steps did not meet), while a design grid held the other four cores. Both passed, in 2857 s
+(47.6 minutes) and 2885 s (48.1 minutes). The stage times are those that `tools/stage` printed.
+
+| Stage | Cores 0 and 1 (s) | Cores 2 and 3 (s) |
+|---|---|---|
+| apt packages and Python environment | 42 | 41 |
+| unit tests (831) on two workers | 132 | 153 |
+| `ci` sample of pin capacitance: every state at tt, the committed states at ff and ss | 648 | 651 |
+| driver pin | 9 | 10 |
+| arc tables of the thirteen arcs on the CI grid | 388 | 394 |
+| libraries | 15 | 16 |
+| boundary libraries | 142 | 133 |
+| held-out slice at tt and reduced slices at ff and ss at 15 ps | 365 | 373 |
+| figures | 7 | 6 |
+| ladder, study gate, adapter, kit, arc, pin and synthesis checks | 44 | 47 |
+| boundary, dcalc and path checks (`make check-boundary`) | 65 | 69 |
+| `signoff run signoff/iris_cells.toml`, with 6 faults | 298 | 304 |
+| `signoff run signoff/iris_drivers.toml` | 3 | 3 |
+| `signoff run signoff/iris_boundary.toml`, with 2 faults | 699 | 685 |
+| total | 2857 | 2885 |
+
+Against the run of 0051f5b (3663 s on two cores with the other six busy), the levers of the
+architecture's section CI and budgets were taken in its order:
+
+| Lever | Stage at 0051f5b (s) | Stage at a7e20c0 (s) |
+|---|---|---|
+| at ff and ss, the sample measures at 20 ps only each pin's Liberty state and the states within 5 % of it (`iris/samples.toml`, written by `iris states list`), with every state at tt | 1274 (sample) | 648 |
+| settle reruns only for the states whose records CI compares with a committed value | in the sample | in the sample |
+| the unit tests on two workers (pytest-xdist) | 206 | 132 |
+| the reduced slices at ff and ss at one slew (15 ps), the held-out slice at tt whole | 526 | 365 |
+| the slow slews at ff and ss only on pins that a CI point at that corner reads | in the sample | in the sample |
+| the delay arcs on the CI grid at tt (first, middle and last slew and load) with the middle point at ff and ss | 254 (driver, arcs and libraries with two arcs) | 412 (thirteen arcs) |
+
+No gate was eased. The held-out slice at tt keeps every point, and `signoff` runs whole on each
+configuration, now with the tables of the thirteen arcs at three corners. The two levers that
+have no stage of their own are inside the sample stage's 648 s.
+
+The run before these, of commit 88dbbcd, is kept below for comparison.
+
 `.ci/run` ran on a clean clone of commit 88dbbcd with an empty HOME under `taskset -c 2,3`,
 while another `.ci/run` of an earlier commit ran on cores 0 and 1, and passed in 3025 s. The
 stage times are those that `tools/stage` printed.
