@@ -25,6 +25,7 @@ run: install
 	$(STAGE) pincap $(IRIS) pincap --sample run --workers $(WORKERS)
 	$(STAGE) drivers $(IRIS) pincap --sample drivers --workers $(WORKERS)
 	$(STAGE) arcs $(IRIS) arcs --workers $(WORKERS)
+	$(STAGE) constraints $(IRIS) constraints --workers $(WORKERS)
 	$(STAGE) liberty $(MAKE) --no-print-directory lib
 	$(STAGE) boundary $(IRIS) boundary --workers $(WORKERS) --out lib
 	$(STAGE) path $(IRIS) check path --lib-dir lib --drivers lib --workers $(WORKERS)
@@ -38,6 +39,7 @@ full: install
 	$(STAGE) pincap $(IRIS) pincap --sample run --workers $(FULL_WORKERS)
 	$(STAGE) drivers $(IRIS) pincap --sample drivers --workers $(FULL_WORKERS)
 	$(STAGE) arcs $(IRIS) arcs --workers $(FULL_WORKERS)
+	$(STAGE) constraints $(IRIS) constraints --workers $(FULL_WORKERS)
 	$(STAGE) liberty $(MAKE) --no-print-directory lib
 	$(STAGE) boundary $(IRIS) boundary --workers $(FULL_WORKERS) --out lib
 	$(STAGE) path $(IRIS) check path --lib-dir lib --drivers lib --workers $(FULL_WORKERS)
@@ -55,11 +57,13 @@ release: install
 	tools/release tag $(PENDING)
 
 # the per-cell libraries, the driver libraries, and the per-cell libraries on the CI arc grid
-# that CI's rebuilt libraries are compared with; the states at 20 ps beside them, and the CI
-# sample's lists of the states that hold or could hold their values
+# that CI's rebuilt libraries are compared with; the states at 20 ps beside them, the CI
+# sample's lists of the states that hold or could hold their values, and each constraint
+# table's states at its CI point
 lib: install
 	for corner in $(CORNERS); do \
 	    $(IRIS) liberty --corner $$corner --out lib/iris_seq_$$corner.lib || exit 1; \
+	    $(IRIS) constraints --record --corner $$corner --lib lib || exit 1; \
 	    $(IRIS) liberty --corner $$corner --kind drivers --out lib/iris_drivers_$$corner.lib \
 	        || exit 1; \
 	    $(IRIS) liberty --corner $$corner --arc-grid ci --records full \

@@ -219,6 +219,39 @@ def _arcs(args) -> int:
     return 0
 
 
+def _constraints(args) -> int:
+    from iris import constraints
+    started = time.monotonic()
+    say = lambda text: print(f"constraints: {text}", flush=True)
+    every = constraints.load_constraints()
+    chosen = ([constraints.find_constraint(name, every) for name in args.constraints]
+              if args.constraints else every)
+    if args.cells:
+        chosen = [constraint for constraint in chosen if constraint.cell in args.cells]
+    corners = args.corner or list(CORNERS)
+    if args.record:
+        for corner in corners:
+            command = f"iris constraints --record --corner {corner}"
+            print(f"constraints: wrote "
+                  f"{constraints.record_states(Path(args.build), Path(args.lib), corner, chosen, command)}")
+        return 0
+    say(f"{', '.join(constraint.name for constraint in chosen)} at {' '.join(corners)}, "
+        f"{args.grid} grid")
+    if args.grid == "ci":
+        summary = constraints.characterise_ci(chosen, corners, Path(args.build), Path(args.lib),
+                                              args.workers, progress=say)
+    else:
+        summary = constraints.characterise(chosen, corners, Path(args.build), args.workers,
+                                           progress=say)
+    for (corner, cell), path in summary["written"].items():
+        print(f"{cell} {corner}: wrote {path}")
+    for label, reason in summary["failed"].items():
+        print(f"FAILED {label}: {reason}")
+    say(f"{summary['points']} points, {len(summary['failed'])} tables and states without a "
+        f"value, {time.monotonic() - started:.1f} s")
+    return 0
+
+
 def _report(args) -> int:
     median, count = write_report(args.lib, args.drivers, Path(args.build), Path(args.out))
     print(f"report: kit median error {median:.2f} % over {count} pin edges, wrote {args.out}")
@@ -411,6 +444,15 @@ def _check(args) -> int:
                                          progress=lambda text: print(f"arcs: {text}", flush=True))
         for line in lines:
             print(f"  {line}")
+    elif args.what == "constraints":
+        from iris import pending
+        from iris.checks import constraints as constraints_check
+        listed = {row.key for row in pending.read(Path(args.pending))}
+        lines, problems = constraints_check.run(
+            args.lib, Path(args.build), Path(args.lib_dir), listed, args.workers,
+            progress=lambda text: print(f"constraints: {text}", flush=True))
+        for line in lines:
+            print(f"  {line}")
     elif args.what == "adapter":
         for cell in args.cells or pincap.load_sample(DEFAULT_SAMPLE).cells:
             kit.compare_devices(cell, Path(args.build) / "netlists" / f"{cell}.sp")
@@ -493,6 +535,24 @@ def main(argv=None) -> int:
     sub.add_argument("--workers", type=int, default=2)
     sub.set_defaults(run=_arcs, cells=None)
 
+    sub = commands.add_parser("constraints", help="measure the setup, hold and pulse width "
+                              "tables of the constraint table")
+    sub.add_argument("--constraints", nargs="+", help="CELL/RELATED/PIN/TIMING_TYPE of each")
+    sub.add_argument("--cells", nargs="+")
+    sub.add_argument("--grid", default="full", choices=["full", "ci"],
+                     help="the kit's grid with each point bracketed about its neighbour's value, "
+                     "or the CI point (20 ps by 20 ps) of each table and state bracketed about "
+                     "its committed value")
+    sub.add_argument("--corner", nargs="+", choices=sorted(kit.CORNER_CARDS))
+    sub.add_argument("--build", default=str(ROOT / "build"))
+    sub.add_argument("--lib", default=str(ROOT / "lib"),
+                     help="the folder of the committed state values that the CI point reads")
+    sub.add_argument("--record", action="store_true",
+                     help="write each corner's state values at the CI point into --lib from the "
+                     "full records, and measure nothing")
+    sub.add_argument("--workers", type=int, default=2)
+    sub.set_defaults(run=_constraints)
+
     sub = commands.add_parser("boundary", help="write the macro-boundary libraries")
     sub.add_argument("--corner", nargs="+", choices=sorted(kit.CORNER_CARDS))
     sub.add_argument("--macros", nargs="+", default=["short", "long", "resistive"])
@@ -530,7 +590,7 @@ def main(argv=None) -> int:
 
     sub = commands.add_parser("check", help="run one of the project's checks")
     sub.add_argument("what", choices=["kit", "pins", "adapter", "ladder", "study", "boundary",
-                                      "dcalc", "path", "arcs"])
+                                      "dcalc", "path", "arcs", "constraints"])
     common(sub, corner=False)
     sub.add_argument("--corner", nargs="+", choices=sorted(kit.CORNER_CARDS),
                      help="the corners of the pin, boundary and path checks (the pin check "
@@ -555,7 +615,8 @@ def main(argv=None) -> int:
 
     try:
         args = parser.parse_args(argv)
-        if getattr(args, "what", None) in ("kit", "pins", "dcalc", "arcs") and not args.lib:
+        if getattr(args, "what", None) in ("kit", "pins", "dcalc", "arcs", "constraints") \
+                and not args.lib:
             raise IrisError(f"check {args.what}: --lib is required")
         if Path(args.build).exists() and not Path(args.build).is_dir():
             raise IrisError(f"--build {args.build} is a file, not a folder")

@@ -39,7 +39,7 @@ def _capacitance(value: float) -> str:
 
 
 def cell_entry(spec: pincap.CellSpec, values: dict, area: float, timings: dict | None = None,
-               receivers: dict | None = None) -> dict:
+               receivers: dict | None = None, checks: dict | None = None) -> dict:
     inputs = []
     for pin in spec.inputs:
         if pin not in (receivers or {}):
@@ -60,7 +60,7 @@ def cell_entry(spec: pincap.CellSpec, values: dict, area: float, timings: dict |
         inputs.append({"name": pin, "clock": pin in spec.clocks, "rise": _capacitance(rise),
                        "fall": _capacitance(fall), "capacitance": _capacitance(max(rise, fall)),
                        "attributes": _bare_attributes(spec, spec.pin_attributes.get(pin, {})),
-                       "receiver": receiver, **ranges})
+                       "receiver": receiver, "timings": (checks or {}).get(pin, []), **ranges})
     outputs = []
     for name, function in spec.outputs.items():
         kind, text = ("function", function) if isinstance(function, str) else _one_function(spec, name, function)
@@ -238,10 +238,42 @@ def timing_entry(arc, entry: dict, group: dict | None = None) -> dict:
             "timing_sense": arc.timing_sense, "when": group.get("when"), "tables": tables}
 
 
+CONSTRAINT_VARIABLES = ("constrained_pin_transition", "related_pin_transition")
+
+
+def constraint_entry(constraint, entry: dict, group: dict) -> dict:
+    """One timing group of a constraint's tables in ps: constrained pin's slew by related pin's
+    slew, or over the pin's slew alone for a pulse width."""
+    index_1 = _row(entry["index_1"])
+    index_2 = _row(entry["index_2"]) if entry["index_2"] else None
+    size = f"{len(entry['index_1'])}x{len(entry['index_2'])}" if index_2 \
+        else f"{len(entry['index_1'])}"
+    template = ("constraint_template_" if index_2 else "mpw_constraint_template_") + size
+    tables = []
+    for name in ("rise_constraint", "fall_constraint"):
+        if name not in group["tables"]:
+            continue
+        rows = group["tables"][name]
+        tables.append({"name": name, "template": template, "index_1": index_1,
+                       "index_2": index_2, "rows": [_row(row) for row in rows]})
+    if not tables:
+        raise IrisError(f"{constraint.name}: no table to write")
+    return {"related": constraint.related, "timing_type": constraint.timing_type,
+            "timing_sense": None, "when": group.get("when"), "tables": tables}
+
+
 def templates_of(cells: list) -> list:
     """A table template for each grid size, with the indexes of its first table."""
     found = {}
     for cell in cells:
+        for pin in cell["inputs"]:
+            for timing in pin.get("timings", []):
+                table = timing["tables"][0]
+                two = table["index_2"] is not None
+                found.setdefault(table["template"], {
+                    "name": table["template"],
+                    "variables": list(CONSTRAINT_VARIABLES[:2 if two else 1]),
+                    "indexes": [table["index_1"]] + ([table["index_2"]] if two else [])})
         for pin in cell["outputs"]:
             for timing in pin["timings"]:
                 table = timing["tables"][0]
@@ -281,11 +313,14 @@ def write_library(cells: list, corner: str, build: Path, out: Path, command: str
                   progress=None) -> Path:
     """Write one corner's library from measured records; nothing is written on any error.
 
-    Progress is given a line for each pin whose receiver group is left out.
+    Progress is given a line for each pin whose receiver group is left out, and for each
+    constraint table left out. The constraint tables stand in the library on the full arc grid
+    only, since CI measures one point of each.
     """
-    from iris import arcs
+    from iris import arcs, constraints
     specs = pincap.load_cells()
     every_arc = arcs.load_arcs()
+    every_constraint = constraints.load_constraints() if arc_grid == "full" else []
     entries, header = [], None
     for cell in pincap.unique_cells(cells):
         if cell not in specs:
@@ -312,7 +347,22 @@ def write_library(cells: list, corner: str, build: Path, out: Path, command: str
                     entry = arcs.subset(entry, *arcs.ARC_GRIDS[arc_grid](arc, corner))
                 for group in entry["groups"]:
                     timings.setdefault(arc.pin, []).append(timing_entry(arc, entry, group))
-        entries.append(cell_entry(specs[cell], values, kit.cell_area(cell), timings, receivers))
+        checks = {}
+        for constraint in every_constraint:
+            if constraint.cell != cell:
+                continue
+            entry = constraints.read_entry(build, corner, constraint)
+            for group in entry["groups"]:
+                for name, reason in group.get("missing", {}).items():
+                    if progress:
+                        progress(f"{constraint.name} {name}"
+                                 + (f" when {group['when']}" if group["when"] else "")
+                                 + f" left out: {reason}")
+                if group["tables"]:
+                    checks.setdefault(constraint.pin, []).append(
+                        constraint_entry(constraint, entry, group))
+        entries.append(cell_entry(specs[cell], values, kit.cell_area(cell), timings, receivers,
+                                  checks))
     if not entries:
         raise IrisError("no cell to write")
     text = render(f"iris_{kind}_{corner}", header, entries, command)

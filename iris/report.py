@@ -22,6 +22,7 @@ def write(seq_libs: list, driver_libs: list | None, build: Path, out: Path) -> t
         grid_section(build, out.parent / "figures"),
         chains_section(commit),
         arcs_section(seq_libs, driver_libs, commit),
+        constraints_section(seq_libs, commit),
         boundary_section(build),
         path_section(build),
     ]
@@ -266,6 +267,70 @@ def arcs_section(seq_libs: list, driver_libs: list | None, commit: str) -> str:
                                 libs=" ".join(seq_libs), drivers=" ".join(driver_libs))
 
 
+def constraint_differences(ours: dict, theirs: dict) -> dict:
+    """Every table against the kit's at each of the kit's points, which the written table
+    shares: {table: {"median_ps", "worst_ps", "median_pct", "worst_pct", "at", "points"}}. The
+    percent is of the kit's value, and a kit value of zero has none."""
+    found = {}
+    for name, (index_1, index_2, values) in ours.items():
+        kit_1, kit_2, reference = theirs[name]
+        if kit_1 != index_1 or kit_2 != index_2:
+            raise IrisError(f"{name}: the written table's grid is not the kit's")
+        pairs = []
+        for row, (mine, kits) in enumerate(zip(values, reference)):
+            for column, (value, kit_value) in enumerate(zip(mine, kits)):
+                at = (index_1[row], index_2[column]) if index_2 else (index_1[column], None)
+                pairs.append((value - kit_value, kit_value, at))
+        worst = max(pairs, key=lambda pair: (abs(pair[0]), -pair[2][0], -(pair[2][1] or 0)))
+        percents = [100 * difference / kit_value for difference, kit_value, _ in pairs
+                    if kit_value != 0]
+        found[name] = {"median_ps": statistics.median(abs(pair[0]) for pair in pairs),
+                       "worst_ps": worst[0],
+                       "median_pct": statistics.median(abs(value) for value in percents)
+                       if percents else float("nan"),
+                       "worst_pct": max(percents, key=abs) if percents else float("nan"),
+                       "at": worst[2], "points": len(pairs)}
+    return found
+
+
+def constraints_section(seq_libs: list, commit: str) -> str:
+    """Each constraint table of the written libraries against the kit's, reported and not
+    gated."""
+    from iris import constraints
+    from iris.checks import constraints as check
+    libraries = {library_corner_of(Path(path).name, "seq"): path for path in seq_libs}
+    rows, left_out = [], []
+    for constraint in constraints.load_constraints():
+        for corner in CORNERS:
+            if corner not in libraries:
+                raise IrisError(f"no per-cell library at {corner}; give it with --lib")
+            written = check.written_tables(Path(libraries[corner]), constraint)
+            for when in constraint.groups:
+                label = f"{constraint.cell} {constraint.pin} {constraint.timing_type}"
+                if when:
+                    label += f" when {when}"
+                ours = written.get(when, {})
+                theirs = constraints.kit_group(constraint, corner, when)
+                for name in constraint.tables_of(when):
+                    if name not in ours:
+                        left_out.append(f"{corner} {label} {name}")
+                        continue
+                    found = constraint_differences({name: ours[name]}, {name: theirs[name]})[name]
+                    at = f"{found['at'][0]:g} ps" + (
+                        f", {found['at'][1]:g} ps" if found["at"][1] is not None else "")
+                    rows.append(f"| {corner} | {label} | {name} | {found['points']} "
+                                f"| {found['median_ps']:.2f} | {found['worst_ps']:+.2f} "
+                                f"| {found['median_pct']:.1f} | {found['worst_pct']:+.1f} "
+                                f"| {at} |")
+    missing = ("Every table of the constraint table is written." if not left_out else
+               "Left out of the libraries, and listed on signoff/pending: "
+               + "; ".join(left_out) + ".")
+    return CONSTRAINTS_TEMPLATE.format(commit=commit, rows="\n".join(rows), missing=missing,
+                                       libs=" ".join(seq_libs),
+                                       push=f"{100 * constraints.PUSH_OUT:g}",
+                                       disturb=f"{100 * constraints.DISTURB:g}")
+
+
 def library_corner_of(name: str, kind: str) -> str:
     stem = name.removesuffix(".lib")
     prefix = f"iris_{kind}_"
@@ -468,6 +533,30 @@ by `make report` (which runs `iris report --lib {libs}` and reads {drivers}) at 
 
 | Corner | Arc | Table | Points | Median error (%) | Worst error (%) | At |
 |---|---|---|---|---|---|---|
+{rows}
+"""
+
+
+CONSTRAINTS_TEMPLATE = """
+## Constraint tables against the kit
+
+Every table of the constraint table was read back from the written per-cell libraries and
+compared with the kit's table of the same pin, timing type and when condition at the same
+corner, at each of its points (the written grid is the kit's). A setup or hold point is the
+offset at which the cell still works with at most {push} % push-out of its delay against a
+run with the other edge 1 ns away, or with its output moving by less than {disturb} % of VDD
+where it should hold; a latch's setup is timed from D's edge and its hold judged by that
+disturbance (finding R22); a pulse width is the narrowest pulse that still writes with at most
+{push} % push-out. Each point takes the largest constraint of its side states, found by
+bisection to 0.2 ps. The kit's definition of a constraint is not published, so these
+differences are reported and not gated. The difference is the project's value less the kit's,
+in ps and in percent of the kit's value (a kit value of zero has no percent). They were made by
+`make report` (which runs `iris report --lib {libs}`) at commit {commit}.
+
+{missing}
+
+| Corner | Constraint | Table | Points | Median difference (ps) | Worst difference (ps) | Median difference (%) | Worst difference (%) | At (constrained, related) |
+|---|---|---|---|---|---|---|---|---|
 {rows}
 """
 

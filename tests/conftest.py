@@ -49,6 +49,7 @@ def write_records(build, cell, values, corner="tt", plan=None):
         records.append(record)
     kit.write_netlist(cell, build / "netlists")
     write_arc_records(build, cell, corner)
+    write_constraint_records(build, cell, corner)
     return pincap.write_records(build, corner, cell, pincap.code_digest(), plan, records)
 
 
@@ -79,3 +80,54 @@ def write_arc_records(build, cell, corner="tt", delay=lambda slew, load: 20 + sl
     if found:
         kit.write_netlist(cell, build / "netlists")
         arcs.write_records(build, corner, cell, found, arc_grid)
+
+
+def constraint_entries(cell, corner="tt", value=lambda constrained, related: 5 + constrained / 10
+                       - (related or 0) / 20, unbounded=()):
+    """Constraint entries of every constraint of a cell in the constraint table, on the kit's
+    grid: each state's table from the given function less 1 ps for each state after the first,
+    and no bound for the states named in unbounded."""
+    from iris import constraints
+    spec = pincap.cell_spec(cell)
+    found = {}
+    for constraint in constraints.load_constraints():
+        if constraint.cell != cell:
+            continue
+        constrained, related = constraints.grid(constraint, corner)
+        chains = {}
+        for when in constraint.groups:
+            for edge in constraint.edges_of(when):
+                for state in constraints.side_states(spec, constraint, edge, when):
+                    chains.setdefault((edge, state.label), state)
+        values = {}
+        for number, (edge, label) in enumerate(chains):
+            shift = number
+            if label in unbounded:
+                values[edge, label] = None
+            elif related is None:
+                values[edge, label] = {(slew, None): value(slew, None) - shift
+                                       for slew in constrained}
+            else:
+                values[edge, label] = {(slew, other): value(slew, other) - shift
+                                       for slew in constrained for other in related}
+        chain_list = []
+        for (edge, label), state in chains.items():
+            chain = constraints.Chain(constraint, corner, None, edge, state,
+                                      constraints._snake(constrained, related), {})
+            if values[edge, label] is None:
+                chain.values = {point: None for point in chain.points}
+            else:
+                chain.values = values[edge, label]
+            chain_list.append(chain)
+        found[constraint.name] = constraints.entry_of(constraint, corner, chain_list, {})
+    return found
+
+
+def write_constraint_records(build, cell, corner="tt", **options):
+    """Sealed constraint records of every constraint of a cell, beside the cell's netlist."""
+    from iris import constraints
+    found = constraint_entries(cell, corner, **options)
+    if found:
+        kit.write_netlist(cell, build / "netlists")
+        constraints.write_records(build, corner, cell, found, "full")
+    return found

@@ -6,7 +6,7 @@ import pytest
 
 from iris import IrisError, kit, pincap
 from iris.run import run_deck
-from conftest import CASES, write_arc_records
+from conftest import CASES, write_arc_records, write_constraint_records
 
 FLOP = "DFFHQNx2_ASAP7_75t_R"
 
@@ -499,9 +499,10 @@ def test_second_round_measures_the_liberty_state_at_its_other_slews(build, tmp_p
         print(f"CLK {edge}: {largest[edge]['state']} at {slews} ps, the others at {others} ps")
         assert slews == list(pincap.SLEWS_PS) and others == {20}
 
-    # a library from them and the cell's arc tables, which the pin check holds to those same
-    # records
+    # a library from them and the cell's arc and constraint tables, which the pin check holds
+    # to those same records
     write_arc_records(build, cell, "tt")
+    write_constraint_records(build, cell, "tt")
     out = liberty.write_library([cell], "tt", build, tmp_path / "iris_seq_tt.lib", "x")
     problems, _ = pins.run(str(out), "tt", build, fresh=False, cells=[cell])
     assert problems == []

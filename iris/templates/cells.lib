@@ -38,7 +38,19 @@ library ({{ library }}) {
           values ("{{ table.row }}");
         }
 {% endfor %}      }
-{% endif %}    }
+{% endif %}{% for timing in pin.timings %}      timing () {
+        related_pin : "{{ timing.related }}";
+        timing_type : {{ timing.timing_type }};
+{% if timing.when %}        when : "{{ timing.when }}";
+{% endif %}{% for table in timing.tables %}        {{ table.name }} ({{ table.template }}) {
+          index_1 ("{{ table.index_1 }}");
+{% if table.index_2 %}          index_2 ("{{ table.index_2 }}");
+{% endif %}          values ( \
+{% for row in table.rows %}            "{{ row }}"{% if not loop.last %}, \{% else %} \{% endif %}
+{% endfor %}          );
+        }
+{% endfor %}      }
+{% endfor %}    }
 {% endfor %}{% for pin in cell.outputs %}    pin ({{ pin.name }}) {
       direction : output;
 {% for key, value in pin.attributes %}      {{ key }} : {{ value }};

@@ -1,0 +1,42 @@
+* iris constraint second simulation {{ name }}, {{ table }}, {{ label }}, {{ corner }}, {{ what }}
+.include "{{ model_card }}"
+.include "{{ netlist }}"
+.option {{ options }}
+.temp {{ temp }}
+
+vdd vdd 0 {{ vdd }}
+vrel rel 0 pwl({{ rel_pwl }})
+{% if con_pwl %}vcon con 0 pwl({{ con_pwl }})
+{% endif %}x1 {{ ports }} {{ cell }}
+cload out 0 {{ load }}
+{% for node, value in ic %}.ic v(x1.{{ node }})={{ value }}
+{% endfor %}.save v(out)
+.tran {{ step }} {{ stop }} 0 {{ step }}
+
+* each measure that can have no value is taken only where it has one, and -1 stands for none
+.control
+echo "@begin 1"
+run
+echo "@point 1 $curplot"
+let tlast = time[length(time)-1]
+echo "@tlast $&tlast"
+meas tran vfrom find v(out) at={{ tfrom }}
+meas tran vfin find v(out) at={{ stop }}
+meas tran vmax max v(out) from=0 to={{ stop }}
+meas tran vmin min v(out) from=0 to={{ stop }}
+meas tran vlate {{ "max" if rising else "min" }} v(out) from={{ tfrom }} to={{ stop }}
+let tout = -1
+let vback = -1
+if (vfrom {{ "<" if rising else ">" }} {{ half }}) & (vlate {{ ">" if rising else "<" }} {{ half }})
+meas tran tout when v(out)={{ half }} {{ "rise" if rising else "fall" }}=1 td={{ tfrom }}
+end
+if vlate {{ ">" if rising else "<" }} {{ near }}
+meas tran tnear when v(out)={{ near }} {{ "rise" if rising else "fall" }}=1 td={{ tfrom }}
+meas tran vback {{ "min" if rising else "max" }} v(out) from=$&tnear to={{ stop }}
+end
+{% for name in measures %}echo "@meas {{ name }} $&{{ name }}"
+{% endfor %}destroy $curplot
+echo "@end"
+quit
+.endc
+.end
