@@ -425,7 +425,7 @@ def test_second_decks_place_the_edges_at_the_offset(tmp_path, name, table, sign)
     spec = pincap.cell_spec(FLOP)
     state = constraints.side_states(spec, constraint, constraints.TABLE_EDGES[table])[0]
     decks = check.second_decks(constraint, table, state, 7.5, tmp_path)
-    assert [deck.meta["what"] for deck in decks] == ["reference", "passing", "failing"]
+    assert [deck.meta["what"] for deck in decks] == ["reference", "above", "below"]
     for deck, offset in zip(decks, (1000.0, 8.5, 6.5)):
         related = crossing(source(deck.text, "vrel"), 0.35)
         constrained = crossing(source(deck.text, "vcon"), 0.35)
@@ -441,9 +441,9 @@ def test_second_deck_of_a_pulse_is_as_wide_as_its_offset(tmp_path):
     constraint = flop(PULSE)
     spec = pincap.cell_spec(FLOP)
     state = constraints.side_states(spec, constraint, "fall", "D")[0]
-    reference, passing, failing = check.second_decks(constraint, "fall_constraint", state, 25.0,
+    reference, above, below = check.second_decks(constraint, "fall_constraint", state, 25.0,
                                                      tmp_path)
-    text = source(passing.text, "vrel")
+    text = source(above.text, "vrel")
     numbers = [float(word) for word in text.split()]
     points = list(zip(numbers[::2], numbers[1::2]))
     crossings = []
@@ -453,7 +453,7 @@ def test_second_deck_of_a_pulse_is_as_wide_as_its_offset(tmp_path):
     assert points[0][1] == pytest.approx(0.7) and crossings[1] - crossings[0] == pytest.approx(26.0)
 
     # at 24 ps the ramps of 25 ps meet at 0.014 V, short of the low rail, so the pulse is cut there
-    cut = source(failing.text, "vrel")
+    cut = source(below.text, "vrel")
     levels = [float(word) for word in cut.split()[1::2]]
     assert len(levels) == 4 and min(levels) == pytest.approx(0.7 - 0.7 * 24.5 / 25, abs=1e-4)
     with pytest.raises(IrisError, match="has no pulse"):

@@ -130,8 +130,8 @@ def compare_corner(path: Path, corner: str, lib: Path, build: Path, listed: set,
 
 def second_decks(constraint: constraints.Constraint, table: str, state, value_ps: float,
                  build: Path, corner_name: str = SECOND_CORNER) -> list:
-    """The reference deck and the decks at the value plus and minus 1 ps, each one transient
-    with the sources placed here."""
+    """The reference deck and the decks at the value plus 1 ps (above) and minus 1 ps (below),
+    each one transient with the sources placed here."""
     spec = pincap.cell_spec(constraint.cell)
     netlist_path = kit.write_netlist(constraint.cell, Path(build) / "netlists")
     netlist = kit.read_cell(netlist_path, spec.name)
@@ -152,8 +152,9 @@ def second_decks(constraint: constraints.Constraint, table: str, state, value_ps
         return cross_ps - before, cross_ps - before + full
 
     decks = []
-    for what, offset in (("reference", REFERENCE_PS), ("passing", value_ps + SECOND_OFFSET_PS),
-                         ("failing", value_ps - SECOND_OFFSET_PS)):
+    # the run names stay clear of the words that the runner reads as an ngspice failure
+    for what, offset in (("reference", REFERENCE_PS), ("above", value_ps + SECOND_OFFSET_PS),
+                         ("below", value_ps - SECOND_OFFSET_PS)):
         levels = lambda pin: (start[pin] * vdd, (1 - start[pin]) * vdd)
         if constraint.kind == "mpw":
             first = SECOND_START_PS + 2 * slew + SECOND_MARGIN_PS
@@ -235,7 +236,7 @@ def second_decks(constraint: constraints.Constraint, table: str, state, value_ps
             con_pwl=pwl(con) if con else None, ports=" ".join(ports), cell=spec.name,
             load=f"{constraint.load_ff:.6g}f", ic=initial,
             step=f"{SECOND_STEP_PS * 1e-12:.6g}", stop=f"{stop * 1e-12:.9g}",
-            tfrom=f"{starts[cause] * 1e-12:.9g}", rising=rising,
+            tfrom=f"{starts[cause] * 1e-12:.9g}", rising=rising, moves=bool(moves),
             half=f"{thresholds.output['rise' if rising else 'fall'] * vdd:.6g}",
             near=f"{(target - DISTURB if rising else target + DISTURB) * vdd:.6g}",
             measures=SECOND_MEASURES)
@@ -307,11 +308,11 @@ def second_problems(lib: Path, build: Path, workers: int = 1,
                             f"{REFERENCE_PS:g} ps away, does not pass")
             continue
         verdicts = {what: judge(runs[what][0].meta, runs[what][1], reference)
-                    for what in ("passing", "failing")}
+                    for what in ("above", "below")}
         said = ", ".join(f"{what} {'passes' if verdict[0] else 'fails'}"
                          + (f" (delay {verdict[1]:.2f} ps)" if verdict[1] is not None else "")
                          for what, verdict in verdicts.items())
-        if not verdicts["passing"][0] or verdicts["failing"][0]:
+        if not verdicts["above"][0] or verdicts["below"][0]:
             problems.append(f"{where}: at plus and minus {SECOND_OFFSET_PS:g} ps, {said}")
         else:
             lines.append(f"{where}: {said}, reference delay "

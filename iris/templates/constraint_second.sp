@@ -21,20 +21,20 @@ echo "@point 1 $curplot"
 let tlast = time[length(time)-1]
 echo "@tlast $&tlast"
 meas tran vfrom find v(out) at={{ tfrom }}
-meas tran vfin find v(out) at={{ stop }}
+let vfin = v(out)[length(time)-1]
 meas tran vmax max v(out) from=0 to={{ stop }}
 meas tran vmin min v(out) from=0 to={{ stop }}
 meas tran vlate {{ "max" if rising else "min" }} v(out) from={{ tfrom }} to={{ stop }}
 let tout = -1
 let vback = -1
-if (vfrom {{ "<" if rising else ">" }} {{ half }}) & (vlate {{ ">" if rising else "<" }} {{ half }})
+{% if moves %}if (vfrom {{ "<" if rising else ">" }} {{ half }}) & (vlate {{ ">" if rising else "<" }} {{ half }})
 meas tran tout when v(out)={{ half }} {{ "rise" if rising else "fall" }}=1 td={{ tfrom }}
 end
 if vlate {{ ">" if rising else "<" }} {{ near }}
 meas tran tnear when v(out)={{ near }} {{ "rise" if rising else "fall" }}=1 td={{ tfrom }}
 meas tran vback {{ "min" if rising else "max" }} v(out) from=$&tnear to={{ stop }}
 end
-{% for name in measures %}echo "@meas {{ name }} $&{{ name }}"
+{% endif %}{% for name in measures %}echo "@meas {{ name }} $&{{ name }}"
 {% endfor %}destroy $curplot
 echo "@end"
 quit
