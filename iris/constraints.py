@@ -20,6 +20,11 @@ KINDS = {"setup_rising": ("setup", "rise"), "setup_falling": ("setup", "fall"),
          "hold_rising": ("hold", "rise"), "hold_falling": ("hold", "fall"),
          "min_pulse_width": ("mpw", None)}
 TABLE_EDGES = {"rise_constraint": "rise", "fall_constraint": "fall"}
+
+# every constraint timing type of Liberty, built here or not
+CONSTRAINT_TYPES = {f"{kind}_{edge}" for kind in ("setup", "hold", "recovery", "removal",
+                                                   "non_seq_setup", "non_seq_hold")
+                    for edge in ("rising", "falling")} | {"min_pulse_width", "minimum_period"}
 EDGE_TABLES = {edge: name for name, edge in TABLE_EDGES.items()}
 
 PUSH_OUT = 0.10

@@ -318,9 +318,14 @@ def test_library_writes_the_constraints_on_the_input_pins(build, tmp_path):
     assert rows[2][2] == pytest.approx(5 + 20 / 10 - 20 / 20)
     pulse = check.written_tables(out, flop(PULSE))
     assert set(pulse) == {"D", "!D"} and pulse["D"]["rise_constraint"][1] is None
-    ci = liberty.write_library([FLOP], "tt", build, tmp_path / "ci.lib", "test", arc_grid="ci",
-                               records="full")
+    ci = liberty.write_library([FLOP], "tt", build, tmp_path / "ci" / "iris_seq_tt.lib", "test",
+                               arc_grid="ci", records="full")
     assert "constraint" not in ci.read_text()
+
+    # the CI library's delay groups still match, and the constraint groups are not asked of it
+    from iris.checks import arcs as arcs_check
+    lines, problems = arcs_check.ci_problems(out, ci)
+    assert problems == [], problems
 
 
 # The CI comparison

@@ -201,15 +201,18 @@ def ci_path(path: Path) -> Path:
 
 
 def timing_groups(path: Path) -> dict:
-    """Every table of every timing group of a library: (cell, pin, related pin, timing type,
-    when) to {table: (index_1, index_2, values)}."""
-    from iris import libraries
+    """Every table of every delay timing group of a library: (cell, pin, related pin, timing
+    type, when) to {table: (index_1, index_2, values)}. Constraint groups are left out, since
+    the libraries on the CI arc grid hold none."""
+    from iris import constraints, libraries
     path = Path(path)
     library = libraries.parse(path)
     found = {}
     for cell in library.get_groups("cell"):
         for pin in cell.get_groups("pin"):
             for timing in pin.get_groups("timing"):
+                if str(timing["timing_type"]) in constraints.CONSTRAINT_TYPES:
+                    continue
                 related = timing["related_pin"]
                 if related is None:
                     raise IrisError(f"library {path}: a timing group of {cell.args[0]}/"
