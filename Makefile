@@ -105,11 +105,13 @@ unit: install
 	$(STAGE) unit $(PYTHON) -m pytest -q -n $(WORKERS) tests
 
 # CI sample: every state at 20 ps at tt and the committed states at ff and ss, the driver and
-# every arc table on the CI grid, rebuilt into build/lib for the rebuilt comparison
+# every arc table on the CI grid, rebuilt into build/lib for the rebuilt comparison, and the CI
+# point of every constraint table and state from its committed value
 sample: install
 	$(STAGE) sample $(IRIS) pincap --sample ci --workers $(WORKERS)
 	$(STAGE) drivers $(IRIS) pincap --sample drivers --workers $(WORKERS)
 	$(STAGE) arcs $(IRIS) arcs --grid ci --workers $(WORKERS)
+	$(STAGE) constraints $(IRIS) constraints --grid ci --workers $(WORKERS)
 	$(STAGE) liberty sh -c 'for corner in $(CORNERS); do \
 	    $(IRIS) liberty --corner $$corner --arc-grid ci \
 	        --out build/lib/iris_seq_$$corner.lib || exit 1; \
@@ -131,6 +133,7 @@ checks: install
 	$(STAGE) boundary $(MAKE) --no-print-directory check-boundary
 	$(STAGE) kit $(IRIS) check kit --lib $(LIBS)
 	$(STAGE) arcs-check $(IRIS) check arcs --lib $(LIBS)
+	$(STAGE) constraints-check $(IRIS) check constraints --lib $(LIBS) --workers $(WORKERS)
 	$(STAGE) pins-tt $(IRIS) check pins --corner tt --lib lib/iris_seq_tt.lib
 	$(STAGE) pins-ff $(IRIS) check pins --corner ff --lib lib/iris_seq_ff.lib --no-fresh
 	$(STAGE) pins-ss $(IRIS) check pins --corner ss --lib lib/iris_seq_ss.lib --no-fresh

@@ -680,8 +680,10 @@ the project's benchmark, and none comes from an ngspice run of this project.
      - high
      - A latch's setup is the offset at which the delay from D's edge to Q's grows 10 % over its
        transparent value, and its hold the offset at which Q moves by less than 10 % of VDD.
-     - Not built yet: the constraints of both latches stand on the pending list as ``arcs:``
-       rows.
+     - The latch setup and hold tables of DLLx1_ASAP7_75t_R and DHLx2_ASAP7_75t_L (the latch
+       setup deck times Q from the D edge, ``test_latch_deck_times_the_move_from_the_data_edge``),
+       and the second simulation of ``iris check constraints``, which runs one latch setup and one
+       latch hold point at the written value plus and minus 1 ps.
    * - R23
      - A pi export with the sink inside it counts the sink twice in OpenSTA 3.1 unless
        ``read_spef -pin_cap_included`` is given: on ``long`` CLK at tt the net read 19.54 fF
@@ -718,7 +720,9 @@ the project's benchmark, and none comes from an ngspice run of this project.
        past the 0.2 ps that the tables need.
      - medium
      - The halving count is ceil(log2(width / 0.2 ps)).
-     - Not built yet: the constraint arcs.
+     - ``test_halving_count_at_the_widest_bracket_ends_under_the_resolution`` (1040 ps takes 13
+       halvings), and every point's record, whose final bracket must lie between 0.1 and 0.2 ps
+       wide (``test_bisection_must_end_at_the_resolution``).
    * - R28
      - For n = 1 with no sink the pi has C1 = C2 = C, so a writer that swaps the near and far
        capacitors passes its hand case.

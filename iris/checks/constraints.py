@@ -28,6 +28,9 @@ SECOND_POINTS = {
     "pulse width": ("DFFHQNx2_ASAP7_75t_R/CLK/CLK/min_pulse_width", "rise_constraint"),
     "latch setup": ("DLLx1_ASAP7_75t_R/CLK/D/setup_rising", "rise_constraint"),
     "latch hold": ("DLLx1_ASAP7_75t_R/CLK/D/hold_rising", "fall_constraint"),
+
+    # signoff finds no input sequence that shows the gate's high pulse, so this point stands in
+    "gate pulse width": ("ICGx3_ASAP7_75t_L/CLK/CLK/min_pulse_width", "rise_constraint"),
 }
 
 

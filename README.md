@@ -2,8 +2,9 @@
 
 iris-ladder measures the input pins and the delay arcs of six ASAP7 sequential cells in ngspice
 and writes the per-cell Liberty that macro integrators load, one library a corner (tt, ff and
-ss), with the pin capacitances and the delay and slew tables of every clock, data and
-asynchronous output arc of the flops, the latches and the clock gate. It writes the driver
+ss), with the pin capacitances, the delay and slew tables of every clock, data and
+asynchronous output arc of the flops, the latches and the clock gate, and the setup, hold and
+pulse width tables of the flop, the two latches and the clock gate. It writes the driver
 library of BUFx2_ASAP7_75t_R, whose tables the macros' design slew and timed path use. It puts
 a uniform RC ladder in front of each pin and compares the reduced load models of the RC
 long-chain paper with full transistor-level runs of ladder and cell, and it writes the
@@ -129,12 +130,15 @@ Paths that you give it (`--out`, `--lib`, `--build`) are taken from your current
 | `iris pincap [--sample run] [--corner C ...] [--cells CELL ...]` | measures every input of the sample's cells at its corners and writes their records |
 | `iris pincap --pins CELL/PIN ... --slews S ... [--corner C ...]` | measures the cells of the named pins again with those slews added to each named pin |
 | `iris arcs [--arcs CELL/RELATED/PIN/TIMING_TYPE ...] [--corner C ...] [--grid ci]` | measures the delay and slew tables of the arc table, on the kit's grids or on the CI grid, and writes their records |
+| `iris constraints [--constraints CELL/RELATED/PIN/TIMING_TYPE ...] [--cells CELL ...] [--corner C ...] [--grid ci]` | measures the setup, hold and pulse width tables of the constraint table, on the kit's grids or at each table's CI point from its committed value, and writes their records |
+| `iris constraints --record [--corner C ...] --lib DIR` | writes each corner's constraint states at the CI point into `DIR/constraints_CORNER.csv` from the full records |
 | `iris liberty --corner C [--kind drivers] [--arc-grid ci [--records full]] [--cells CELL ...] --out LIB` | writes a per-cell library, or the driver library, from the records of one corner, with the arcs on the kit's grids or on the CI grid |
 | `iris report --lib LIB ... [--drivers LIB ...]` | writes `doc/report.md` from the libraries and the records (the driver libraries default to those beside each `--lib`) |
 | `iris check adapter [--cells CELL ...]` | compares each copied device with the kit's netlist |
 | `iris check kit --lib LIB ...` | compares libraries with the kit's NLDM pin capacitances |
 | `iris check pins --corner C --lib LIB` | compares a per-cell or driver library with its records and measures one pin again |
 | `iris check arcs --lib LIB ...` | holds each CI-grid library to its full library, one latch arc to a second simulation, and the tables that `signoff` leaves out to the project's own runs |
+| `iris check constraints --lib LIB ... [--lib-dir DIR]` | holds each constraint table's CI point to its committed states within 0.5 ps, each written table to those states, and one point of each kind to a second simulation |
 | `iris check ladder [--workers N]` | compares the ladder formulas with ngspice `.ac` sweeps and transients |
 | `iris boundary [--corner C ...] [--macros NAME ...] [--libs DIR] [--out DIR]` | finds each option's design slews, runs the direct runs and writes the boundary libraries that pass |
 | `iris check boundary [--corner C] [--arc-grid ci] --lib-dir DIR --drivers DIR [--committed DIR]` | holds the boundary libraries to the stage's direct runs, hand calculations, OpenSTA and the pending list |
@@ -210,15 +214,15 @@ run stopped by SIGTERM exits 143.
 | Target | What it does |
 |---|---|
 | `make install` | makes `.venv` and installs the package with its test packages |
-| `make run` | measures the `run` sample and writes the per-cell, driver and boundary libraries and `doc/report.md` |
+| `make run` | measures the `run` sample, the arc tables and the constraint tables, and writes the per-cell, driver and boundary libraries and `doc/report.md` |
 | `make full` | the full build on every core: the `run` sample, the libraries, the ladder check, the slices, the design grid, the figures under `doc/figures/` and `doc/report.md` |
 | `make release` | refuses while `signoff/pending` holds a row, runs `make full`, and tags the version |
-| `make lib` | writes the three per-cell, the three driver and the three CI-grid libraries again from the records in `build/`, the states at 20 ps into `lib/states_CORNER.csv`, and the lists of committed states of the `ci` sample into `iris/samples.toml` |
+| `make lib` | writes the three per-cell, the three driver and the three CI-grid libraries again from the records in `build/`, the states at 20 ps into `lib/states_CORNER.csv`, the constraint states at the CI point into `lib/constraints_CORNER.csv`, and the lists of committed states of the `ci` sample into `iris/samples.toml` |
 | `make lib-sample` | writes the three per-cell libraries into `lib/` from the records of `make sample`, with the reduced arcs on the CI grid (the build of the planted faults of the Liberty writer) |
 | `make report` | runs the ladder check and writes `doc/report.md` again from the committed libraries, the records and the ladder check |
 | `make unit` | runs the unit tests on two workers (pytest-xdist) |
-| `make sample` | measures the `ci` sample (every state at tt, the committed states at ff and ss), the `drivers` sample and every arc table on the CI arc grid into `build/`, and writes the six libraries and the boundary libraries under `build/lib/` |
-| `make checks` | runs the ladder, study, adapter, boundary, kit, arc, pin (each corner) and synthesis checks |
+| `make sample` | measures the `ci` sample (every state at tt, the committed states at ff and ss), the `drivers` sample, every arc table on the CI arc grid and each constraint table's CI point into `build/`, and writes the six libraries and the boundary libraries under `build/lib/` |
+| `make checks` | runs the ladder, study, adapter, boundary, kit, arc, constraint, pin (each corner) and synthesis checks |
 | `make check-boundary` | runs the boundary check on `build/lib/` against `lib/`, the dcalc check, the max_transition test and the path check |
 | `make check-pins` | runs the pin check at each corner without its second ngspice run |
 | `make check-adapter` | runs the adapter check on every cell of the `run` sample |
@@ -244,6 +248,7 @@ benchmark figures (`doc/benchmark.md`) and the design review table (`doc/design_
 |---|---|---|
 | Pin capacitance | `doc/pin-capacitance.md` | how a pin is measured: ramps, states, held copies, settling and receiver capacitance |
 | Delay arcs | `doc/delay-arcs.md` | the delay and slew tables, their side states and the CI arc grid |
+| Constraint tables | `doc/constraints.md` | setup, hold and pulse width by bisection, their pass criteria, side states, CI point and second simulation |
 | Load models and the study | `doc/study.md` | the ladder, the load models, the regime rule, the study's slices and grid, the full build and the release |
 | Macro boundary | `doc/macro-boundary.md` | the macros, their options, design slews and arcs, and the boundary check |
 | Chain detector | `doc/chains.md` | the chain detector and its refusals |
@@ -257,6 +262,7 @@ benchmark figures (`doc/benchmark.md`) and the design review table (`doc/design_
 | `iris/templates/` | SPICE deck and Liberty templates |
 | `iris/cells.toml` | the cells, their functions and their storage nets |
 | `iris/arcs.toml` | the timing arcs, their extra grid points, moving side inputs, storage, when conditions, settling windows and CI grids |
+| `iris/constraints.toml` | the setup, hold and pulse width constraints, the output that judges each, its load and when conditions |
 | `iris/samples.toml` | the `run`, `ci` and `drivers` samples of pin capacitance |
 | `iris/checks/` | the project's own checks |
 | `lib/` | committed libraries, generated by `make run` and `make full`; `lib/ci/` the per-cell libraries on the CI arc grid |
