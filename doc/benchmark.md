@@ -316,6 +316,24 @@ largest deck, SDFLx1_ASAP7_75t_SL SI rising at tt with n = 128 and tau = 3e-9 s,
 CPU and a peak of 615 MB (the largest resident set of an ngspice in its worker, from
 `getrusage`). By corner, the grid took 4.45 CPU hours at tt, 4.22 at ff and 2.14 at ss.
 
+## Constraint tables
+
+`iris constraints --workers 4` measured the 4095 points of the fourteen constraints of
+`iris/constraints.toml` (153 tables and side states at three corners) in 5925 s on four
+workers, from a copy of the working tree made just before commit ed76549, and every point's
+bracket held. `iris constraints` at commit 774beb5 then took all 4095 decks from the cache, so
+they are that commit's decks, and wrote the records again in 14 s. The CPU that `build/usage.jsonl` holds for the
+decks of the constraint grids is 7.56 CPU hours, an upper bound, since it also counts decks of
+runs that were stopped and started again after the deck template changed.
+
+The CI point of every table and state (153 decks, each a reference, both ends of a bracket of the
+committed value plus and minus 1 ps and four halvings) took 191 s on two workers under
+`taskset -c 0,1` while a design grid held the other cores (`iris constraints --grid ci
+--workers 2` at commit 774beb5), and 361 s of ngspice CPU. Of these, the 16 decks of
+DFFHQNx2_ASAP7_75t_R took 38.0 s of CPU at tt, 36.8 s at ff and 42.6 s at ss, about 2.4 s a
+side state, against the architecture's estimate of about six transients at 0.69 s a side
+state. `iris check constraints` on the three libraries took 17 s.
+
 ## CI stages
 
 Two `.ci/run` of commit a7e20c0 ran side by side, each on a clean clone with an empty HOME, one

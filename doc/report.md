@@ -8,7 +8,7 @@ The median error of the per-cell libraries against the kit's shipped NLDM pin ca
 1.09 % over 102 pin edges, every cell, pin, edge and corner taken together. The limit
 is 25 % for plain netlists, and it gates `rise_capacitance` and `fall_capacitance` only.
 These figures were made by `make report` (which runs `iris report --lib lib/iris_seq_tt.lib lib/iris_seq_ff.lib lib/iris_seq_ss.lib`) at commit
-92b0a17.
+104ea31.
 
 | Corner | Median error (%) | Pin edges |
 |---|---|---|
@@ -1019,7 +1019,7 @@ for n = 4, 6, 24, 100 and 128 and segment time constants of 1e-17, 1e-15, 1e-13,
 and 3e-9 s, with an end load of 0.56 fF (3000 compared values). The limits are 0.1 % in
 magnitude and 0.1 degree in phase. Where the exact magnitude lies below the normal double range
 (deep inside long ladders at high frequency), ngspice must lie there too. These figures were
-made by `make report` (which runs `iris check ladder` first) at commit 92b0a17.
+made by `make report` (which runs `iris check ladder` first) at commit 104ea31.
 
 | n | Compared | Values | Below the double range | Worst magnitude error (%) | At | Worst phase error (degrees) | At |
 |---|---|---|---|---|---|---|---|
@@ -1060,9 +1060,9 @@ tt holds one pin a cell (DFFHQNx2_ASAP7_75t_R CLK, DLLx1_ASAP7_75t_R D, DHLx2_AS
 ICGx3_ASAP7_75t_L ENA, SDFLx1_ASAP7_75t_SL SE and DFFASRHQNx1_ASAP7_75t_R SETN), n = 6, 24 and
 100, segment time constants from 1e-17 to 3e-9 s, slews of 15, 33 and 60 ps and both edges. The
 reduced slices at ff and ss hold the same pins at n = 6 and 100, tau = 1e-15 and 3e-9 s and
-slews of 15 and 60 ps. The gate judged 840 points at tt, ff, ss. No value of them chose a
+a slew of 15 ps. The gate judged 744 points at tt, ff, ss. No value of them chose a
 constant of any model, threshold or alpha. These figures were made by `make report` (which
-runs `iris study --slice` first) at commit 92b0a17.
+runs `iris study --slice` first) at commit 104ea31.
 
 Where the paper's rule at alpha = 10 claims a method, its C_eff must lie within 3 % or
 0.05 fF of the direct run, whichever is larger. A model is one method on one route class
@@ -1072,79 +1072,79 @@ list by name, and the gate fails on a miss of a model that is not listed.
 | Model | Claimed points | Missed | Worst error (%) | Worst error (fF) | At |
 |---|---|---|---|---|---|
 | admittance/short/tt | 192 | 0 | -0.43 | -0.0073 | DFFHQNx2_ASAP7_75t_R CLK rise, n = 6, tau = 1e-13 s, 60 ps |
-| admittance/short/ff | 24 | 0 | -0.49 | -0.0137 | SDFLx1_ASAP7_75t_SL SE rise, n = 6, tau = 1e-15 s, 15 ps |
-| admittance/short/ss | 24 | 0 | -0.45 | -0.0077 | DFFHQNx2_ASAP7_75t_R CLK rise, n = 6, tau = 1e-15 s, 60 ps |
+| admittance/short/ff | 12 | 0 | -0.49 | -0.0137 | SDFLx1_ASAP7_75t_SL SE rise, n = 6, tau = 1e-15 s, 15 ps |
+| admittance/short/ss | 12 | 0 | -0.10 | -0.0017 | DLLx1_ASAP7_75t_R D rise, n = 6, tau = 1e-15 s, 15 ps |
 | admittance/long/tt | 456 | 0 | -0.40 | -0.0093 | SDFLx1_ASAP7_75t_SL SE rise, n = 6, tau = 1e-13 s, 33 ps |
-| admittance/long/ff | 72 | 0 | -0.04 | -0.0080 | DFFASRHQNx1_ASAP7_75t_R SETN rise, n = 100, tau = 1e-15 s, 60 ps |
-| admittance/long/ss | 72 | 0 | -0.05 | -0.0086 | SDFLx1_ASAP7_75t_SL SE fall, n = 100, tau = 1e-15 s, 60 ps |
+| admittance/long/ff | 36 | 0 | +0.03 | +0.0045 | SDFLx1_ASAP7_75t_SL SE rise, n = 100, tau = 1e-15 s, 15 ps |
+| admittance/long/ss | 36 | 0 | +0.03 | +0.0005 | DFFHQNx2_ASAP7_75t_R CLK rise, n = 100, tau = 3e-09 s, 15 ps |
 | lumped/short/tt | 180 | 0 | +1.88 | +0.1090 | SDFLx1_ASAP7_75t_SL SE fall, n = 24, tau = 1e-15 s, 15 ps |
-| lumped/short/ff | 24 | 0 | +0.50 | +0.0115 | DFFASRHQNx1_ASAP7_75t_R SETN fall, n = 6, tau = 1e-15 s, 15 ps |
-| lumped/short/ss | 24 | 0 | -0.41 | -0.0071 | DFFHQNx2_ASAP7_75t_R CLK rise, n = 6, tau = 1e-15 s, 60 ps |
+| lumped/short/ff | 12 | 0 | +0.50 | +0.0115 | DFFASRHQNx1_ASAP7_75t_R SETN fall, n = 6, tau = 1e-15 s, 15 ps |
+| lumped/short/ss | 12 | 0 | +0.33 | +0.0080 | SDFLx1_ASAP7_75t_SL SE fall, n = 6, tau = 1e-15 s, 15 ps |
 | lumped/long/tt | 36 | 36 | +26.01 | +4.1251 | SDFLx1_ASAP7_75t_SL SE rise, n = 100, tau = 1e-15 s, 15 ps |
-| lumped/long/ff | 24 | 24 | +26.52 | +4.2232 | SDFLx1_ASAP7_75t_SL SE rise, n = 100, tau = 1e-15 s, 15 ps |
-| lumped/long/ss | 24 | 24 | +25.56 | +4.0410 | SDFLx1_ASAP7_75t_SL SE rise, n = 100, tau = 1e-15 s, 15 ps |
+| lumped/long/ff | 12 | 12 | +26.52 | +4.2232 | SDFLx1_ASAP7_75t_SL SE rise, n = 100, tau = 1e-15 s, 15 ps |
+| lumped/long/ss | 12 | 12 | +25.56 | +4.0410 | SDFLx1_ASAP7_75t_SL SE rise, n = 100, tau = 1e-15 s, 15 ps |
 | two_term/short/tt | 180 | 0 | +1.83 | +0.1060 | SDFLx1_ASAP7_75t_SL SE fall, n = 24, tau = 1e-15 s, 15 ps |
-| two_term/short/ff | 24 | 0 | +0.49 | +0.0113 | DFFASRHQNx1_ASAP7_75t_R SETN fall, n = 6, tau = 1e-15 s, 15 ps |
-| two_term/short/ss | 24 | 0 | -0.41 | -0.0071 | DFFHQNx2_ASAP7_75t_R CLK rise, n = 6, tau = 1e-15 s, 60 ps |
+| two_term/short/ff | 12 | 0 | +0.49 | +0.0113 | DFFASRHQNx1_ASAP7_75t_R SETN fall, n = 6, tau = 1e-15 s, 15 ps |
+| two_term/short/ss | 12 | 0 | +0.32 | +0.0078 | SDFLx1_ASAP7_75t_SL SE fall, n = 6, tau = 1e-15 s, 15 ps |
 | two_term/long/tt | 36 | 36 | +25.70 | +4.0754 | SDFLx1_ASAP7_75t_SL SE rise, n = 100, tau = 1e-15 s, 15 ps |
-| two_term/long/ff | 24 | 24 | +26.21 | +4.1735 | SDFLx1_ASAP7_75t_SL SE rise, n = 100, tau = 1e-15 s, 15 ps |
-| two_term/long/ss | 24 | 24 | +25.24 | +3.9913 | SDFLx1_ASAP7_75t_SL SE rise, n = 100, tau = 1e-15 s, 15 ps |
+| two_term/long/ff | 12 | 12 | +26.21 | +4.1735 | SDFLx1_ASAP7_75t_SL SE rise, n = 100, tau = 1e-15 s, 15 ps |
+| two_term/long/ss | 12 | 12 | +25.24 | +3.9913 | SDFLx1_ASAP7_75t_SL SE rise, n = 100, tau = 1e-15 s, 15 ps |
 | two_term_moment/short/tt | 180 | 0 | -0.39 | -0.0068 | ICGx3_ASAP7_75t_L ENA fall, n = 6, tau = 1e-15 s, 60 ps |
-| two_term_moment/short/ff | 24 | 0 | -0.50 | -0.0141 | SDFLx1_ASAP7_75t_SL SE rise, n = 6, tau = 1e-15 s, 15 ps |
-| two_term_moment/short/ss | 24 | 0 | -0.44 | -0.0076 | DFFHQNx2_ASAP7_75t_R CLK rise, n = 6, tau = 1e-15 s, 60 ps |
+| two_term_moment/short/ff | 12 | 0 | -0.50 | -0.0141 | SDFLx1_ASAP7_75t_SL SE rise, n = 6, tau = 1e-15 s, 15 ps |
+| two_term_moment/short/ss | 12 | 0 | +0.12 | +0.0026 | DFFASRHQNx1_ASAP7_75t_R SETN rise, n = 6, tau = 1e-15 s, 15 ps |
 | two_term_moment/long/tt | 36 | 0 | +0.39 | +0.0693 | DFFASRHQNx1_ASAP7_75t_R SETN fall, n = 100, tau = 1e-15 s, 33 ps |
-| two_term_moment/long/ff | 24 | 0 | -0.29 | -0.0566 | SDFLx1_ASAP7_75t_SL SE rise, n = 100, tau = 1e-15 s, 60 ps |
-| two_term_moment/long/ss | 24 | 0 | -0.26 | -0.0397 | ICGx3_ASAP7_75t_L ENA fall, n = 100, tau = 1e-15 s, 15 ps |
+| two_term_moment/long/ff | 12 | 0 | -0.23 | -0.0363 | DHLx2_ASAP7_75t_L D fall, n = 100, tau = 1e-15 s, 15 ps |
+| two_term_moment/long/ss | 12 | 0 | -0.26 | -0.0397 | ICGx3_ASAP7_75t_L ENA fall, n = 100, tau = 1e-15 s, 15 ps |
 | two_node/long/tt | 108 | 0 | +0.03 | +0.0005 | ICGx3_ASAP7_75t_L ENA fall, n = 100, tau = 3e-09 s, 15 ps |
-| two_node/long/ff | 48 | 0 | +0.02 | +0.0005 | SDFLx1_ASAP7_75t_SL SE fall, n = 6, tau = 3e-09 s, 60 ps |
-| two_node/long/ss | 48 | 0 | +0.03 | +0.0005 | DFFHQNx2_ASAP7_75t_R CLK rise, n = 100, tau = 3e-09 s, 15 ps |
+| two_node/long/ff | 24 | 0 | +0.02 | +0.0005 | ICGx3_ASAP7_75t_L ENA rise, n = 100, tau = 3e-09 s, 15 ps |
+| two_node/long/ss | 24 | 0 | +0.03 | +0.0005 | DFFHQNx2_ASAP7_75t_R CLK rise, n = 100, tau = 3e-09 s, 15 ps |
 | regime/short/tt | 192 | 0 | +1.83 | +0.1060 | SDFLx1_ASAP7_75t_SL SE fall, n = 24, tau = 1e-15 s, 15 ps |
-| regime/short/ff | 24 | 0 | +0.49 | +0.0113 | DFFASRHQNx1_ASAP7_75t_R SETN fall, n = 6, tau = 1e-15 s, 15 ps |
-| regime/short/ss | 24 | 0 | -0.41 | -0.0071 | DFFHQNx2_ASAP7_75t_R CLK rise, n = 6, tau = 1e-15 s, 60 ps |
+| regime/short/ff | 12 | 0 | +0.49 | +0.0113 | DFFASRHQNx1_ASAP7_75t_R SETN fall, n = 6, tau = 1e-15 s, 15 ps |
+| regime/short/ss | 12 | 0 | +0.32 | +0.0078 | SDFLx1_ASAP7_75t_SL SE fall, n = 6, tau = 1e-15 s, 15 ps |
 | regime/long/tt | 456 | 36 | +25.70 | +4.0754 | SDFLx1_ASAP7_75t_SL SE rise, n = 100, tau = 1e-15 s, 15 ps |
-| regime/long/ff | 72 | 24 | +26.21 | +4.1735 | SDFLx1_ASAP7_75t_SL SE rise, n = 100, tau = 1e-15 s, 15 ps |
-| regime/long/ss | 72 | 24 | +25.24 | +3.9913 | SDFLx1_ASAP7_75t_SL SE rise, n = 100, tau = 1e-15 s, 15 ps |
+| regime/long/ff | 36 | 12 | +26.21 | +4.1735 | SDFLx1_ASAP7_75t_SL SE rise, n = 100, tau = 1e-15 s, 15 ps |
+| regime/long/ss | 36 | 12 | +25.24 | +3.9913 | SDFLx1_ASAP7_75t_SL SE rise, n = 100, tau = 1e-15 s, 15 ps |
 
 The chain column applies the same rule to the chain's Elmore time constant n(n + 1)tau/2, and is
 reported, not gated.
 
 | Model | Claimed by the paper's rule | Missed | Claimed by the chain column | Missed |
 |---|---|---|---|---|
-| admittance/long/ff | 72 | 0 | 72 | 0 |
-| admittance/long/ss | 72 | 0 | 72 | 0 |
+| admittance/long/ff | 36 | 0 | 36 | 0 |
+| admittance/long/ss | 36 | 0 | 36 | 0 |
 | admittance/long/tt | 456 | 0 | 456 | 0 |
-| admittance/short/ff | 24 | 0 | 24 | 0 |
-| admittance/short/ss | 24 | 0 | 24 | 0 |
+| admittance/short/ff | 12 | 0 | 12 | 0 |
+| admittance/short/ss | 12 | 0 | 12 | 0 |
 | admittance/short/tt | 192 | 0 | 192 | 0 |
-| lumped/long/ff | 24 | 24 | 0 | 0 |
-| lumped/long/ss | 24 | 24 | 0 | 0 |
+| lumped/long/ff | 12 | 12 | 0 | 0 |
+| lumped/long/ss | 12 | 12 | 0 | 0 |
 | lumped/long/tt | 36 | 36 | 0 | 0 |
-| lumped/short/ff | 24 | 0 | 12 | 0 |
-| lumped/short/ss | 24 | 0 | 12 | 0 |
+| lumped/short/ff | 12 | 0 | 0 | 0 |
+| lumped/short/ss | 12 | 0 | 0 | 0 |
 | lumped/short/tt | 180 | 0 | 84 | 0 |
-| regime/long/ff | 72 | 24 | 72 | 24 |
-| regime/long/ss | 72 | 24 | 72 | 24 |
+| regime/long/ff | 36 | 12 | 36 | 12 |
+| regime/long/ss | 36 | 12 | 36 | 12 |
 | regime/long/tt | 456 | 36 | 456 | 36 |
-| regime/short/ff | 24 | 0 | 24 | 0 |
-| regime/short/ss | 24 | 0 | 24 | 0 |
+| regime/short/ff | 12 | 0 | 12 | 0 |
+| regime/short/ss | 12 | 0 | 12 | 0 |
 | regime/short/tt | 192 | 0 | 192 | 0 |
-| two_node/long/ff | 48 | 0 | 48 | 0 |
-| two_node/long/ss | 48 | 0 | 48 | 0 |
+| two_node/long/ff | 24 | 0 | 24 | 0 |
+| two_node/long/ss | 24 | 0 | 24 | 0 |
 | two_node/long/tt | 108 | 0 | 324 | 72 |
 | two_node/short/ff | 0 | 0 | 0 | 0 |
 | two_node/short/ss | 0 | 0 | 0 | 0 |
 | two_node/short/tt | 0 | 0 | 0 | 0 |
-| two_term/long/ff | 24 | 24 | 0 | 0 |
-| two_term/long/ss | 24 | 24 | 0 | 0 |
+| two_term/long/ff | 12 | 12 | 0 | 0 |
+| two_term/long/ss | 12 | 12 | 0 | 0 |
 | two_term/long/tt | 36 | 36 | 0 | 0 |
-| two_term/short/ff | 24 | 0 | 12 | 0 |
-| two_term/short/ss | 24 | 0 | 12 | 0 |
+| two_term/short/ff | 12 | 0 | 0 | 0 |
+| two_term/short/ss | 12 | 0 | 0 | 0 |
 | two_term/short/tt | 180 | 0 | 84 | 0 |
-| two_term_moment/long/ff | 24 | 0 | 0 | 0 |
-| two_term_moment/long/ss | 24 | 0 | 0 | 0 |
+| two_term_moment/long/ff | 12 | 0 | 0 | 0 |
+| two_term_moment/long/ss | 12 | 0 | 0 | 0 |
 | two_term_moment/long/tt | 36 | 0 | 0 | 0 |
-| two_term_moment/short/ff | 24 | 0 | 12 | 0 |
-| two_term_moment/short/ss | 24 | 0 | 12 | 0 |
+| two_term_moment/short/ff | 12 | 0 | 0 | 0 |
+| two_term_moment/short/ss | 12 | 0 | 0 | 0 |
 | two_term_moment/short/tt | 180 | 0 | 84 | 0 |
 
 Inside the chain, each probe node's 50 % crossing is compared in ps, and as a share of the
@@ -1153,16 +1153,16 @@ is the model's node voltage at the end of the ramp less the direct run's, over V
 that never crosses (two_node beyond node 1, held at the start level) is counted apart, and so is
 a node that the direct run did not cross before its crossing run ended: that run stops at the end
 node's crossing, or earlier where ngspice gives up on the cell switching behind a slow line
-(20 of 840 points: DFFHQNx2_ASAP7_75t_R/CLK fall, DFFHQNx2_ASAP7_75t_R/CLK rise, ICGx3_ASAP7_75t_L/ENA rise). These are reported, not gated.
+(14 of 744 points: DFFHQNx2_ASAP7_75t_R/CLK fall, DFFHQNx2_ASAP7_75t_R/CLK rise, ICGx3_ASAP7_75t_L/ENA rise). These are reported, not gated.
 
 | Method | Worst crossing error (ps) | Worst crossing error (%) | Worst swing error | Model nodes that never cross | Nodes the direct run did not cross |
 |---|---|---|---|---|---|
-| admittance | 299981.776 | 6.39 | 0.0148 | 0 | 23 |
-| lumped | 11789352.500 | 100.00 | 1.0000 | 0 | 23 |
-| two_term | 11789352.500 | 100.00 | 1.0000 | 0 | 23 |
-| two_term_moment | 11789352.500 | 100.00 | 1.0000 | 0 | 23 |
-| two_node | 0.000 | 0.00 | 0.0000 | 3360 | 0 |
-| regime | 4163.379 | 37.30 | 0.3114 | 816 | 3 |
+| admittance | 299955.757 | 6.39 | 0.0148 | 0 | 15 |
+| lumped | 11789280.625 | 100.00 | 1.0000 | 0 | 15 |
+| two_term | 11789280.625 | 100.00 | 1.0000 | 0 | 15 |
+| two_term_moment | 11789280.625 | 100.00 | 1.0000 | 0 | 15 |
+| two_node | 0.000 | 0.00 | 0.0000 | 2976 | 0 |
+| regime | 4163.379 | 37.30 | 0.3114 | 624 | 3 |
 
 ### The rule across alpha
 
@@ -1174,33 +1174,33 @@ Under the paper's rule on the segment time constant:
 
 | alpha | admittance | lumped | two_term | two_term_moment | two_node | regime |
 |---|---|---|---|---|---|---|
-| 1 | 840 / 0 | 384 / 155 | 384 / 155 | 384 / 45 | 312 / 0 | 840 / 155 |
-| 2 | 840 / 0 | 384 / 155 | 384 / 155 | 384 / 45 | 276 / 0 | 840 / 155 |
-| 5 | 840 / 0 | 312 / 84 | 312 / 84 | 312 / 0 | 240 / 0 | 840 / 84 |
-| 10 | 840 / 0 | 312 / 84 | 312 / 84 | 312 / 0 | 204 / 0 | 840 / 84 |
-| 20 | 840 / 0 | 312 / 84 | 312 / 84 | 312 / 0 | 204 / 0 | 840 / 84 |
-| 50 | 840 / 0 | 312 / 84 | 312 / 84 | 312 / 0 | 120 / 0 | 840 / 84 |
-| 100 | 840 / 0 | 228 / 48 | 228 / 48 | 228 / 0 | 84 / 0 | 840 / 48 |
+| 1 | 744 / 0 | 336 / 131 | 336 / 131 | 336 / 45 | 264 / 0 | 744 / 131 |
+| 2 | 744 / 0 | 336 / 131 | 336 / 131 | 336 / 45 | 228 / 0 | 744 / 131 |
+| 5 | 744 / 0 | 264 / 60 | 264 / 60 | 264 / 0 | 192 / 0 | 744 / 60 |
+| 10 | 744 / 0 | 264 / 60 | 264 / 60 | 264 / 0 | 156 / 0 | 744 / 60 |
+| 20 | 744 / 0 | 264 / 60 | 264 / 60 | 264 / 0 | 156 / 0 | 744 / 60 |
+| 50 | 744 / 0 | 264 / 60 | 264 / 60 | 264 / 0 | 120 / 0 | 744 / 60 |
+| 100 | 744 / 0 | 180 / 24 | 180 / 24 | 180 / 0 | 84 / 0 | 744 / 24 |
 
 Under the chain column, the same rule on n(n + 1)tau/2:
 
 | alpha | admittance | lumped | two_term | two_term_moment | two_node | regime |
 |---|---|---|---|---|---|---|
-| 1 | 840 / 0 | 204 / 0 | 204 / 0 | 204 / 0 | 468 / 120 | 840 / 120 |
-| 2 | 840 / 0 | 180 / 0 | 180 / 0 | 180 / 0 | 456 / 108 | 840 / 108 |
-| 5 | 840 / 0 | 132 / 0 | 132 / 0 | 132 / 0 | 444 / 96 | 840 / 96 |
-| 10 | 840 / 0 | 108 / 0 | 108 / 0 | 108 / 0 | 420 / 72 | 840 / 72 |
-| 20 | 840 / 0 | 72 / 0 | 72 / 0 | 72 / 0 | 396 / 60 | 840 / 60 |
-| 50 | 840 / 0 | 60 / 0 | 60 / 0 | 60 / 0 | 360 / 36 | 840 / 36 |
-| 100 | 840 / 0 | 48 / 0 | 48 / 0 | 48 / 0 | 336 / 24 | 840 / 24 |
+| 1 | 744 / 0 | 180 / 0 | 180 / 0 | 180 / 0 | 420 / 120 | 744 / 120 |
+| 2 | 744 / 0 | 156 / 0 | 156 / 0 | 156 / 0 | 408 / 108 | 744 / 108 |
+| 5 | 744 / 0 | 108 / 0 | 108 / 0 | 108 / 0 | 396 / 96 | 744 / 96 |
+| 10 | 744 / 0 | 84 / 0 | 84 / 0 | 84 / 0 | 372 / 72 | 744 / 72 |
+| 20 | 744 / 0 | 72 / 0 | 72 / 0 | 72 / 0 | 348 / 60 | 744 / 60 |
+| 50 | 744 / 0 | 60 / 0 | 60 / 0 | 60 / 0 | 312 / 36 | 744 / 36 |
+| 100 | 744 / 0 | 48 / 0 | 48 / 0 | 48 / 0 | 288 / 24 | 744 / 24 |
 
 ## Design grid
 
 The design grid holds every input of the six cells on ladders of n = 4, 8, 16, 32, 64 and 128
 segments (segment time constants of 1e-17 to 3e-9 s, and M2 and M3 routes of 20, 50, 100 and
-200 um), at slews of 10, 20, 40 and 80 ps, both edges and tt, 11424 points in all. It
+200 um), at slews of 10, 20, 40 and 80 ps, both edges and ff, ss, 22848 points in all. It
 chose no constant and is not gated. Its results were written by `iris study --grid` (which
-`make full` runs at every corner) at commit a2c9ce6, which takes every direct run that an
+`make full` runs at every corner) at commit a7e20c0, which takes every direct run that an
 earlier build made of the same deck from the cache. The PNG files under `doc/figures/` are generated from these
 results by `iris figures --name grid`, and each names below the run and the commit that drew it.
 
@@ -1214,12 +1214,18 @@ slowest record of 80 ps.
 
 | Corner | Method | Points with a value | Without a value | Claimed | Missed | Median error magnitude (%) | Worst claimed error (%) |
 |---|---|---|---|---|---|---|---|
-| tt | admittance | 10378 | 1046 | 10378 | 0 | 0.01 | -0.55 |
-| tt | lumped | 11424 | 0 | 3876 | 2081 | 80.57 | +280.09 |
-| tt | two_term | 11424 | 0 | 3876 | 2055 | 51.50 | +270.88 |
-| tt | two_term_moment | 11424 | 0 | 3876 | 632 | 27.33 | -772.16 |
-| tt | two_node | 11424 | 0 | 816 | 0 | 79.60 | +0.03 |
-| tt | regime | 10846 | 578 | 10846 | 2055 | 0.02 | +270.88 |
+| ff | admittance | 10355 | 1069 | 10355 | 0 | 0.01 | +0.49 |
+| ff | lumped | 11424 | 0 | 3876 | 2066 | 81.69 | +285.66 |
+| ff | two_term | 11424 | 0 | 3876 | 2047 | 52.23 | +276.45 |
+| ff | two_term_moment | 11424 | 0 | 3876 | 646 | 27.86 | -813.23 |
+| ff | two_node | 11424 | 0 | 816 | 0 | 79.90 | +0.03 |
+| ff | regime | 10828 | 596 | 10828 | 2047 | 0.02 | +276.45 |
+| ss | admittance | 10385 | 1039 | 10385 | 0 | 0.01 | -0.76 |
+| ss | lumped | 11424 | 0 | 3876 | 2080 | 80.17 | +275.79 |
+| ss | two_term | 11424 | 0 | 3876 | 2051 | 50.97 | +266.58 |
+| ss | two_term_moment | 11424 | 0 | 3876 | 626 | 26.86 | -741.27 |
+| ss | two_node | 11424 | 0 | 816 | 0 | 79.51 | +0.03 |
+| ss | regime | 10851 | 573 | 10851 | 2051 | 0.02 | +266.58 |
 
 0 points of 0 decks failed in ngspice and have no value.
 
@@ -1227,20 +1233,28 @@ slowest record of 80 ps.
 |---|---|---|---|---|
 | none | | | | |
 
-![C_eff error per method and n at tt](figures/grid_ceff_tt.png)
+![C_eff error per method and n at ff](figures/grid_ceff_ff.png)
 
-`grid_ceff_tt.png`: iris study --out grid at commit a2c9ce6, drawn at commit 6c1a640.
+`grid_ceff_ff.png`: iris study --out grid at commit a7e20c0, drawn at commit 774beb5, with uncommitted changes in 9 files.
 
-![crossing error at the interior nodes per method at tt](figures/grid_crossing_tt.png)
+![crossing error at the interior nodes per method at ff](figures/grid_crossing_ff.png)
 
-`grid_crossing_tt.png`: iris study --out grid at commit a2c9ce6, drawn at commit 6c1a640.
+`grid_crossing_ff.png`: iris study --out grid at commit a7e20c0, drawn at commit 774beb5, with uncommitted changes in 9 files.
+
+![C_eff error per method and n at ss](figures/grid_ceff_ss.png)
+
+`grid_ceff_ss.png`: iris study --out grid at commit a7e20c0, drawn at commit 774beb5, with uncommitted changes in 9 files.
+
+![crossing error at the interior nodes per method at ss](figures/grid_crossing_ss.png)
+
+`grid_crossing_ss.png`: iris study --out grid at commit a7e20c0, drawn at commit 774beb5, with uncommitted changes in 9 files.
 
 ## Chains in a routed design
 
 The chain detector read every net of the final extracted parasitics of the flow's ASAP7 design
 gcd (431 nets of `tests/fixtures/gcd_6_final.spef`). Extracted nets have unequal segments, branches and coupling,
 so most are refused, each by the node and element that broke the chain. These counts were made by
-`make report` (which runs the detector through `iris report`) at commit 92b0a17.
+`make report` (which runs the detector through `iris report`) at commit 104ea31.
 
 | Result | Nets |
 |---|---|
@@ -1251,43 +1265,296 @@ so most are refused, each by the node and element that broke the chain. These co
 
 ## Delay and slew tables against the kit
 
-Every table of the arc table (BUFx2_ASAP7_75t_R A to Y in the driver library, and
-DFFHQNx2_ASAP7_75t_R CLK to QN in the per-cell library) was read back from the written
-libraries and compared with the kit's table of the same arc at the same corner, at every grid
-point of the kit's table. The error is the project's value over the kit's, less one. Where the
+Every table of the arc table (BUFx2_ASAP7_75t_R A to Y in the driver library, and every delay
+arc of the six cells in the per-cell library) was read back from the written libraries and
+compared with the kit's table of the same arc, timing type and when condition at the same
+corner, at every grid point of the kit's table. Each point of a written table is the slowest
+side state that its when condition allows, while the kit writes one group for each state
+besides, so its unconditioned group is the one compared. The error is the project's value over the kit's, less one. Where the
 project's grid holds more points than the kit's, its value is read at the kit's point by
 bilinear interpolation, and no point lies outside the project's grid. The kit's tables come
 from its own driver waveform and extracted views, so these figures are a reference and are
 gated only by the median bound of 25 % that `signoff` holds for plain netlists. They were made
 by `make report` (which runs `iris report --lib lib/iris_seq_tt.lib lib/iris_seq_ff.lib lib/iris_seq_ss.lib` and reads lib/iris_drivers_tt.lib lib/iris_drivers_ff.lib lib/iris_drivers_ss.lib) at commit
-92b0a17.
+104ea31.
 
 | Corner | Arc | Table | Points | Median error (%) | Worst error (%) | At |
 |---|---|---|---|---|---|---|
-| tt | BUFx2_ASAP7_75t_R A to Y | cell_rise | 49 | 2.98 | +13.88 | 320 ps, 1.44 fF |
-| tt | BUFx2_ASAP7_75t_R A to Y | cell_fall | 49 | 3.31 | +4.95 | 5 ps, 92.16 fF |
-| tt | BUFx2_ASAP7_75t_R A to Y | rise_transition | 49 | 2.07 | -3.33 | 40 ps, 1.44 fF |
-| tt | BUFx2_ASAP7_75t_R A to Y | fall_transition | 49 | 3.69 | -4.49 | 80 ps, 1.44 fF |
-| ff | BUFx2_ASAP7_75t_R A to Y | cell_rise | 49 | 2.28 | +14.95 | 320 ps, 1.44 fF |
-| ff | BUFx2_ASAP7_75t_R A to Y | cell_fall | 49 | 2.08 | +3.94 | 320 ps, 1.44 fF |
-| ff | BUFx2_ASAP7_75t_R A to Y | rise_transition | 49 | 1.14 | -2.65 | 80 ps, 1.44 fF |
-| ff | BUFx2_ASAP7_75t_R A to Y | fall_transition | 49 | 1.96 | -4.17 | 40 ps, 1.44 fF |
-| ss | BUFx2_ASAP7_75t_R A to Y | cell_rise | 49 | 4.25 | +11.67 | 320 ps, 1.44 fF |
-| ss | BUFx2_ASAP7_75t_R A to Y | cell_fall | 49 | 5.04 | +8.00 | 5 ps, 92.16 fF |
-| ss | BUFx2_ASAP7_75t_R A to Y | rise_transition | 49 | 3.54 | +3.71 | 10 ps, 1.44 fF |
-| ss | BUFx2_ASAP7_75t_R A to Y | fall_transition | 49 | 6.35 | +6.89 | 5 ps, 46.08 fF |
-| tt | DFFHQNx2_ASAP7_75t_R CLK to QN | cell_rise | 49 | 3.80 | +10.05 | 320 ps, 1.44 fF |
-| tt | DFFHQNx2_ASAP7_75t_R CLK to QN | cell_fall | 49 | 5.64 | +10.63 | 320 ps, 1.44 fF |
-| tt | DFFHQNx2_ASAP7_75t_R CLK to QN | rise_transition | 49 | 2.42 | +3.67 | 20 ps, 1.44 fF |
-| tt | DFFHQNx2_ASAP7_75t_R CLK to QN | fall_transition | 49 | 3.86 | +4.13 | 40 ps, 1.44 fF |
-| ff | DFFHQNx2_ASAP7_75t_R CLK to QN | cell_rise | 49 | 2.87 | +10.03 | 320 ps, 1.44 fF |
-| ff | DFFHQNx2_ASAP7_75t_R CLK to QN | cell_fall | 49 | 4.41 | +10.63 | 320 ps, 1.44 fF |
-| ff | DFFHQNx2_ASAP7_75t_R CLK to QN | rise_transition | 49 | 1.32 | +2.16 | 40 ps, 1.44 fF |
-| ff | DFFHQNx2_ASAP7_75t_R CLK to QN | fall_transition | 49 | 2.19 | +2.98 | 40 ps, 1.44 fF |
-| ss | DFFHQNx2_ASAP7_75t_R CLK to QN | cell_rise | 49 | 5.36 | +9.23 | 320 ps, 1.44 fF |
-| ss | DFFHQNx2_ASAP7_75t_R CLK to QN | cell_fall | 49 | 7.72 | +9.99 | 320 ps, 1.44 fF |
-| ss | DFFHQNx2_ASAP7_75t_R CLK to QN | rise_transition | 49 | 4.08 | +5.90 | 20 ps, 1.44 fF |
-| ss | DFFHQNx2_ASAP7_75t_R CLK to QN | fall_transition | 49 | 6.10 | +6.78 | 20 ps, 92.16 fF |
+| tt | BUFx2_ASAP7_75t_R A to Y combinational | cell_rise | 49 | 2.98 | +13.88 | 320 ps, 1.44 fF |
+| tt | BUFx2_ASAP7_75t_R A to Y combinational | rise_transition | 49 | 2.07 | -3.33 | 40 ps, 1.44 fF |
+| tt | BUFx2_ASAP7_75t_R A to Y combinational | cell_fall | 49 | 3.31 | +4.95 | 5 ps, 92.16 fF |
+| tt | BUFx2_ASAP7_75t_R A to Y combinational | fall_transition | 49 | 3.69 | -4.49 | 80 ps, 1.44 fF |
+| ff | BUFx2_ASAP7_75t_R A to Y combinational | cell_rise | 49 | 2.28 | +14.95 | 320 ps, 1.44 fF |
+| ff | BUFx2_ASAP7_75t_R A to Y combinational | rise_transition | 49 | 1.14 | -2.65 | 80 ps, 1.44 fF |
+| ff | BUFx2_ASAP7_75t_R A to Y combinational | cell_fall | 49 | 2.08 | +3.94 | 320 ps, 1.44 fF |
+| ff | BUFx2_ASAP7_75t_R A to Y combinational | fall_transition | 49 | 1.96 | -4.17 | 40 ps, 1.44 fF |
+| ss | BUFx2_ASAP7_75t_R A to Y combinational | cell_rise | 49 | 4.25 | +11.67 | 320 ps, 1.44 fF |
+| ss | BUFx2_ASAP7_75t_R A to Y combinational | rise_transition | 49 | 3.54 | +3.71 | 10 ps, 1.44 fF |
+| ss | BUFx2_ASAP7_75t_R A to Y combinational | cell_fall | 49 | 5.04 | +8.00 | 5 ps, 92.16 fF |
+| ss | BUFx2_ASAP7_75t_R A to Y combinational | fall_transition | 49 | 6.35 | +6.89 | 5 ps, 46.08 fF |
+| tt | DFFHQNx2_ASAP7_75t_R CLK to QN rising_edge | cell_rise | 49 | 3.80 | +10.05 | 320 ps, 1.44 fF |
+| tt | DFFHQNx2_ASAP7_75t_R CLK to QN rising_edge | rise_transition | 49 | 2.42 | +3.67 | 20 ps, 1.44 fF |
+| tt | DFFHQNx2_ASAP7_75t_R CLK to QN rising_edge | cell_fall | 49 | 5.64 | +10.63 | 320 ps, 1.44 fF |
+| tt | DFFHQNx2_ASAP7_75t_R CLK to QN rising_edge | fall_transition | 49 | 3.86 | +4.13 | 40 ps, 1.44 fF |
+| ff | DFFHQNx2_ASAP7_75t_R CLK to QN rising_edge | cell_rise | 49 | 2.87 | +10.03 | 320 ps, 1.44 fF |
+| ff | DFFHQNx2_ASAP7_75t_R CLK to QN rising_edge | rise_transition | 49 | 1.32 | +2.16 | 40 ps, 1.44 fF |
+| ff | DFFHQNx2_ASAP7_75t_R CLK to QN rising_edge | cell_fall | 49 | 4.41 | +10.63 | 320 ps, 1.44 fF |
+| ff | DFFHQNx2_ASAP7_75t_R CLK to QN rising_edge | fall_transition | 49 | 2.19 | +2.98 | 40 ps, 1.44 fF |
+| ss | DFFHQNx2_ASAP7_75t_R CLK to QN rising_edge | cell_rise | 49 | 5.36 | +9.23 | 320 ps, 1.44 fF |
+| ss | DFFHQNx2_ASAP7_75t_R CLK to QN rising_edge | rise_transition | 49 | 4.08 | +5.90 | 20 ps, 1.44 fF |
+| ss | DFFHQNx2_ASAP7_75t_R CLK to QN rising_edge | cell_fall | 49 | 7.72 | +9.99 | 320 ps, 1.44 fF |
+| ss | DFFHQNx2_ASAP7_75t_R CLK to QN rising_edge | fall_transition | 49 | 6.10 | +6.78 | 20 ps, 92.16 fF |
+| tt | DLLx1_ASAP7_75t_R CLK to Q falling_edge | cell_rise | 49 | 2.62 | +4.64 | 320 ps, 0.72 fF |
+| tt | DLLx1_ASAP7_75t_R CLK to Q falling_edge | rise_transition | 49 | 2.15 | +2.37 | 10 ps, 1.44 fF |
+| tt | DLLx1_ASAP7_75t_R CLK to Q falling_edge | cell_fall | 49 | 4.13 | +5.00 | 320 ps, 46.08 fF |
+| tt | DLLx1_ASAP7_75t_R CLK to Q falling_edge | fall_transition | 49 | 3.84 | +4.07 | 320 ps, 46.08 fF |
+| ff | DLLx1_ASAP7_75t_R CLK to Q falling_edge | cell_rise | 49 | 1.86 | +3.69 | 320 ps, 0.72 fF |
+| ff | DLLx1_ASAP7_75t_R CLK to Q falling_edge | rise_transition | 49 | 1.22 | +1.38 | 10 ps, 1.44 fF |
+| ff | DLLx1_ASAP7_75t_R CLK to Q falling_edge | cell_fall | 49 | 2.84 | +3.71 | 160 ps, 0.72 fF |
+| ff | DLLx1_ASAP7_75t_R CLK to Q falling_edge | fall_transition | 49 | 2.12 | +2.29 | 320 ps, 23.04 fF |
+| ss | DLLx1_ASAP7_75t_R CLK to Q falling_edge | cell_rise | 49 | 4.05 | +5.83 | 5 ps, 0.72 fF |
+| ss | DLLx1_ASAP7_75t_R CLK to Q falling_edge | rise_transition | 49 | 3.57 | +3.98 | 20 ps, 0.72 fF |
+| ss | DLLx1_ASAP7_75t_R CLK to Q falling_edge | cell_fall | 49 | 6.03 | +7.83 | 5 ps, 46.08 fF |
+| ss | DLLx1_ASAP7_75t_R CLK to Q falling_edge | fall_transition | 49 | 6.56 | +6.96 | 10 ps, 46.08 fF |
+| tt | DLLx1_ASAP7_75t_R D to Q combinational | cell_rise | 49 | 3.77 | +14.85 | 320 ps, 0.72 fF |
+| tt | DLLx1_ASAP7_75t_R D to Q combinational | rise_transition | 49 | 2.11 | +2.31 | 10 ps, 1.44 fF |
+| tt | DLLx1_ASAP7_75t_R D to Q combinational | cell_fall | 49 | 3.65 | +4.92 | 5 ps, 46.08 fF |
+| tt | DLLx1_ASAP7_75t_R D to Q combinational | fall_transition | 49 | 3.50 | +4.06 | 10 ps, 46.08 fF |
+| ff | DLLx1_ASAP7_75t_R D to Q combinational | cell_rise | 49 | 2.91 | +16.41 | 320 ps, 0.72 fF |
+| ff | DLLx1_ASAP7_75t_R D to Q combinational | rise_transition | 49 | 1.13 | +1.34 | 10 ps, 2.88 fF |
+| ff | DLLx1_ASAP7_75t_R D to Q combinational | cell_fall | 49 | 2.51 | +3.14 | 160 ps, 0.72 fF |
+| ff | DLLx1_ASAP7_75t_R D to Q combinational | fall_transition | 49 | 1.78 | +2.29 | 10 ps, 23.04 fF |
+| ss | DLLx1_ASAP7_75t_R D to Q combinational | cell_rise | 49 | 5.35 | +12.99 | 320 ps, 0.72 fF |
+| ss | DLLx1_ASAP7_75t_R D to Q combinational | rise_transition | 49 | 3.56 | +3.91 | 20 ps, 0.72 fF |
+| ss | DLLx1_ASAP7_75t_R D to Q combinational | cell_fall | 49 | 5.60 | +7.87 | 5 ps, 46.08 fF |
+| ss | DLLx1_ASAP7_75t_R D to Q combinational | fall_transition | 49 | 6.11 | +6.96 | 10 ps, 46.08 fF |
+| tt | DHLx2_ASAP7_75t_L CLK to Q rising_edge | cell_rise | 49 | 3.40 | +13.09 | 320 ps, 1.44 fF |
+| tt | DHLx2_ASAP7_75t_L CLK to Q rising_edge | rise_transition | 49 | 1.68 | +2.26 | 40 ps, 1.44 fF |
+| tt | DHLx2_ASAP7_75t_L CLK to Q rising_edge | cell_fall | 49 | 4.16 | +13.42 | 320 ps, 1.44 fF |
+| tt | DHLx2_ASAP7_75t_L CLK to Q rising_edge | fall_transition | 49 | 2.49 | +2.83 | 40 ps, 92.16 fF |
+| ff | DHLx2_ASAP7_75t_L CLK to Q rising_edge | cell_rise | 49 | 2.83 | +11.92 | 320 ps, 1.44 fF |
+| ff | DHLx2_ASAP7_75t_L CLK to Q rising_edge | rise_transition | 49 | 0.97 | +1.43 | 160 ps, 2.88 fF |
+| ff | DHLx2_ASAP7_75t_L CLK to Q rising_edge | cell_fall | 49 | 3.34 | +13.17 | 320 ps, 1.44 fF |
+| ff | DHLx2_ASAP7_75t_L CLK to Q rising_edge | fall_transition | 49 | 1.36 | +1.57 | 5 ps, 46.08 fF |
+| ss | DHLx2_ASAP7_75t_L CLK to Q rising_edge | cell_rise | 49 | 4.71 | +12.98 | 320 ps, 1.44 fF |
+| ss | DHLx2_ASAP7_75t_L CLK to Q rising_edge | rise_transition | 49 | 2.91 | +3.51 | 20 ps, 1.44 fF |
+| ss | DHLx2_ASAP7_75t_L CLK to Q rising_edge | cell_fall | 49 | 5.94 | +13.17 | 320 ps, 1.44 fF |
+| ss | DHLx2_ASAP7_75t_L CLK to Q rising_edge | fall_transition | 49 | 4.60 | +5.02 | 10 ps, 92.16 fF |
+| tt | DHLx2_ASAP7_75t_L D to Q combinational | cell_rise | 49 | 3.71 | +16.85 | 320 ps, 1.44 fF |
+| tt | DHLx2_ASAP7_75t_L D to Q combinational | rise_transition | 49 | 1.49 | +2.06 | 10 ps, 1.44 fF |
+| tt | DHLx2_ASAP7_75t_L D to Q combinational | cell_fall | 49 | 2.53 | +3.80 | 5 ps, 92.16 fF |
+| tt | DHLx2_ASAP7_75t_L D to Q combinational | fall_transition | 49 | 2.23 | -3.34 | 320 ps, 1.44 fF |
+| ff | DHLx2_ASAP7_75t_L D to Q combinational | cell_rise | 49 | 2.72 | +16.87 | 320 ps, 1.44 fF |
+| ff | DHLx2_ASAP7_75t_L D to Q combinational | rise_transition | 49 | 0.82 | -1.95 | 320 ps, 1.44 fF |
+| ff | DHLx2_ASAP7_75t_L D to Q combinational | cell_fall | 49 | 1.40 | +2.54 | 5 ps, 2.88 fF |
+| ff | DHLx2_ASAP7_75t_L D to Q combinational | fall_transition | 49 | 1.35 | -6.56 | 320 ps, 1.44 fF |
+| ss | DHLx2_ASAP7_75t_L D to Q combinational | cell_rise | 49 | 5.04 | +15.78 | 320 ps, 1.44 fF |
+| ss | DHLx2_ASAP7_75t_L D to Q combinational | rise_transition | 49 | 2.76 | +3.48 | 10 ps, 1.44 fF |
+| ss | DHLx2_ASAP7_75t_L D to Q combinational | cell_fall | 49 | 4.39 | +6.11 | 5 ps, 92.16 fF |
+| ss | DHLx2_ASAP7_75t_L D to Q combinational | fall_transition | 49 | 4.11 | +5.02 | 5 ps, 92.16 fF |
+| tt | ICGx3_ASAP7_75t_L CLK to GCLK combinational | cell_rise | 49 | 3.15 | +17.69 | 320 ps, 1.44 fF |
+| tt | ICGx3_ASAP7_75t_L CLK to GCLK combinational | rise_transition | 49 | 1.45 | +1.65 | 5 ps, 5.76 fF |
+| tt | ICGx3_ASAP7_75t_L CLK to GCLK combinational | cell_fall | 49 | 1.79 | +3.53 | 5 ps, 92.16 fF |
+| tt | ICGx3_ASAP7_75t_L CLK to GCLK combinational | fall_transition | 49 | 2.33 | -16.34 | 160 ps, 1.44 fF |
+| ff | ICGx3_ASAP7_75t_L CLK to GCLK combinational | cell_rise | 49 | 2.72 | +16.50 | 320 ps, 1.44 fF |
+| ff | ICGx3_ASAP7_75t_L CLK to GCLK combinational | rise_transition | 49 | 0.58 | -1.04 | 80 ps, 1.44 fF |
+| ff | ICGx3_ASAP7_75t_L CLK to GCLK combinational | cell_fall | 49 | 1.25 | +2.45 | 80 ps, 1.44 fF |
+| ff | ICGx3_ASAP7_75t_L CLK to GCLK combinational | fall_transition | 49 | 1.50 | -20.18 | 160 ps, 1.44 fF |
+| ss | ICGx3_ASAP7_75t_L CLK to GCLK combinational | cell_rise | 49 | 4.09 | +17.78 | 320 ps, 1.44 fF |
+| ss | ICGx3_ASAP7_75t_L CLK to GCLK combinational | rise_transition | 49 | 2.57 | +3.05 | 10 ps, 1.44 fF |
+| ss | ICGx3_ASAP7_75t_L CLK to GCLK combinational | cell_fall | 49 | 3.24 | +5.99 | 5 ps, 92.16 fF |
+| ss | ICGx3_ASAP7_75t_L CLK to GCLK combinational | fall_transition | 49 | 4.11 | -14.12 | 160 ps, 1.44 fF |
+| tt | ICGx3_ASAP7_75t_L CLK to GCLK combinational_fall when (ENA) + (!ENA * SE) | cell_fall | 49 | 1.58 | +3.53 | 5 ps, 92.16 fF |
+| tt | ICGx3_ASAP7_75t_L CLK to GCLK combinational_fall when (ENA) + (!ENA * SE) | fall_transition | 49 | 2.47 | -3.56 | 320 ps, 1.44 fF |
+| tt | ICGx3_ASAP7_75t_L CLK to GCLK combinational_fall when (!ENA * !SE) | cell_fall | 49 | 2.07 | +3.57 | 5 ps, 92.16 fF |
+| tt | ICGx3_ASAP7_75t_L CLK to GCLK combinational_fall when (!ENA * !SE) | fall_transition | 49 | 2.59 | +2.89 | 10 ps, 2.88 fF |
+| ff | ICGx3_ASAP7_75t_L CLK to GCLK combinational_fall when (ENA) + (!ENA * SE) | cell_fall | 49 | 1.11 | +2.04 | 5 ps, 92.16 fF |
+| ff | ICGx3_ASAP7_75t_L CLK to GCLK combinational_fall when (ENA) + (!ENA * SE) | fall_transition | 49 | 1.44 | -5.95 | 320 ps, 1.44 fF |
+| ff | ICGx3_ASAP7_75t_L CLK to GCLK combinational_fall when (!ENA * !SE) | cell_fall | 49 | 1.44 | +2.27 | 160 ps, 92.16 fF |
+| ff | ICGx3_ASAP7_75t_L CLK to GCLK combinational_fall when (!ENA * !SE) | fall_transition | 49 | 1.49 | -5.68 | 320 ps, 1.44 fF |
+| ss | ICGx3_ASAP7_75t_L CLK to GCLK combinational_fall when (ENA) + (!ENA * SE) | cell_fall | 49 | 2.99 | +5.99 | 5 ps, 92.16 fF |
+| ss | ICGx3_ASAP7_75t_L CLK to GCLK combinational_fall when (ENA) + (!ENA * SE) | fall_transition | 49 | 4.32 | +5.00 | 5 ps, 46.08 fF |
+| ss | ICGx3_ASAP7_75t_L CLK to GCLK combinational_fall when (!ENA * !SE) | cell_fall | 49 | 3.50 | +6.02 | 5 ps, 92.16 fF |
+| ss | ICGx3_ASAP7_75t_L CLK to GCLK combinational_fall when (!ENA * !SE) | fall_transition | 49 | 4.69 | +5.10 | 20 ps, 11.52 fF |
+| tt | SDFLx1_ASAP7_75t_SL CLK to QN falling_edge | cell_rise | 49 | 1.46 | +2.69 | 5 ps, 2.88 fF |
+| tt | SDFLx1_ASAP7_75t_SL CLK to QN falling_edge | rise_transition | 49 | 1.19 | -2.40 | 320 ps, 0.72 fF |
+| tt | SDFLx1_ASAP7_75t_SL CLK to QN falling_edge | cell_fall | 49 | 2.89 | +4.47 | 5 ps, 2.88 fF |
+| tt | SDFLx1_ASAP7_75t_SL CLK to QN falling_edge | fall_transition | 49 | 2.16 | +2.71 | 20 ps, 2.88 fF |
+| ff | SDFLx1_ASAP7_75t_SL CLK to QN falling_edge | cell_rise | 49 | 0.78 | +1.68 | 5 ps, 5.76 fF |
+| ff | SDFLx1_ASAP7_75t_SL CLK to QN falling_edge | rise_transition | 49 | 0.69 | -4.60 | 320 ps, 0.72 fF |
+| ff | SDFLx1_ASAP7_75t_SL CLK to QN falling_edge | cell_fall | 49 | 1.94 | +3.15 | 5 ps, 2.88 fF |
+| ff | SDFLx1_ASAP7_75t_SL CLK to QN falling_edge | fall_transition | 49 | 1.19 | -2.36 | 320 ps, 0.72 fF |
+| ss | SDFLx1_ASAP7_75t_SL CLK to QN falling_edge | cell_rise | 49 | 2.56 | +4.09 | 5 ps, 2.88 fF |
+| ss | SDFLx1_ASAP7_75t_SL CLK to QN falling_edge | rise_transition | 49 | 2.17 | +2.34 | 20 ps, 5.76 fF |
+| ss | SDFLx1_ASAP7_75t_SL CLK to QN falling_edge | cell_fall | 49 | 4.51 | +6.31 | 5 ps, 2.88 fF |
+| ss | SDFLx1_ASAP7_75t_SL CLK to QN falling_edge | fall_transition | 49 | 3.84 | +4.24 | 40 ps, 2.88 fF |
+| tt | DFFASRHQNx1_ASAP7_75t_R CLK to QN rising_edge | cell_rise | 49 | 4.66 | +10.96 | 320 ps, 0.72 fF |
+| tt | DFFASRHQNx1_ASAP7_75t_R CLK to QN rising_edge | rise_transition | 49 | 2.55 | +3.21 | 20 ps, 1.44 fF |
+| tt | DFFASRHQNx1_ASAP7_75t_R CLK to QN rising_edge | cell_fall | 49 | 6.07 | +10.55 | 320 ps, 0.72 fF |
+| tt | DFFASRHQNx1_ASAP7_75t_R CLK to QN rising_edge | fall_transition | 49 | 3.96 | +5.18 | 40 ps, 0.72 fF |
+| ff | DFFASRHQNx1_ASAP7_75t_R CLK to QN rising_edge | cell_rise | 49 | 3.77 | +11.16 | 320 ps, 0.72 fF |
+| ff | DFFASRHQNx1_ASAP7_75t_R CLK to QN rising_edge | rise_transition | 49 | 1.44 | +1.94 | 20 ps, 1.44 fF |
+| ff | DFFASRHQNx1_ASAP7_75t_R CLK to QN rising_edge | cell_fall | 49 | 4.41 | +10.88 | 320 ps, 0.72 fF |
+| ff | DFFASRHQNx1_ASAP7_75t_R CLK to QN rising_edge | fall_transition | 49 | 2.43 | +3.66 | 40 ps, 0.72 fF |
+| ss | DFFASRHQNx1_ASAP7_75t_R CLK to QN rising_edge | cell_rise | 49 | 6.24 | +10.14 | 320 ps, 0.72 fF |
+| ss | DFFASRHQNx1_ASAP7_75t_R CLK to QN rising_edge | rise_transition | 49 | 4.05 | +5.41 | 20 ps, 0.72 fF |
+| ss | DFFASRHQNx1_ASAP7_75t_R CLK to QN rising_edge | cell_fall | 49 | 8.02 | +9.91 | 320 ps, 1.44 fF |
+| ss | DFFASRHQNx1_ASAP7_75t_R CLK to QN rising_edge | fall_transition | 49 | 6.62 | +7.11 | 80 ps, 0.72 fF |
+| tt | DFFASRHQNx1_ASAP7_75t_R RESETN to QN preset | cell_rise | 49 | 3.77 | +5.41 | 320 ps, 0.72 fF |
+| tt | DFFASRHQNx1_ASAP7_75t_R RESETN to QN preset | rise_transition | 49 | 2.01 | +2.27 | 160 ps, 5.76 fF |
+| ff | DFFASRHQNx1_ASAP7_75t_R RESETN to QN preset | cell_rise | 49 | 12.62 | +29.62 | 5 ps, 0.72 fF |
+| ff | DFFASRHQNx1_ASAP7_75t_R RESETN to QN preset | rise_transition | 49 | 3.73 | +12.10 | 40 ps, 0.72 fF |
+| ss | DFFASRHQNx1_ASAP7_75t_R RESETN to QN preset | cell_rise | 49 | 5.46 | +6.95 | 5 ps, 0.72 fF |
+| ss | DFFASRHQNx1_ASAP7_75t_R RESETN to QN preset | rise_transition | 49 | 3.68 | +4.51 | 160 ps, 1.44 fF |
+| tt | DFFASRHQNx1_ASAP7_75t_R SETN to QN clear | cell_fall | 49 | 3.69 | +5.42 | 5 ps, 2.88 fF |
+| tt | DFFASRHQNx1_ASAP7_75t_R SETN to QN clear | fall_transition | 49 | 3.65 | +4.04 | 20 ps, 23.04 fF |
+| ff | DFFASRHQNx1_ASAP7_75t_R SETN to QN clear | cell_fall | 49 | 2.65 | +3.84 | 320 ps, 0.72 fF |
+| ff | DFFASRHQNx1_ASAP7_75t_R SETN to QN clear | fall_transition | 49 | 2.13 | -2.77 | 320 ps, 0.72 fF |
+| ss | DFFASRHQNx1_ASAP7_75t_R SETN to QN clear | cell_fall | 49 | 6.13 | +8.06 | 5 ps, 46.08 fF |
+| ss | DFFASRHQNx1_ASAP7_75t_R SETN to QN clear | fall_transition | 49 | 6.03 | +6.91 | 80 ps, 46.08 fF |
+| tt | DFFASRHQNx1_ASAP7_75t_R SETN to QN preset | cell_rise | 49 | 4.51 | +10.89 | 320 ps, 0.72 fF |
+| tt | DFFASRHQNx1_ASAP7_75t_R SETN to QN preset | rise_transition | 49 | 1.80 | +2.44 | 10 ps, 11.52 fF |
+| ff | DFFASRHQNx1_ASAP7_75t_R SETN to QN preset | cell_rise | 49 | 3.38 | +11.66 | 320 ps, 0.72 fF |
+| ff | DFFASRHQNx1_ASAP7_75t_R SETN to QN preset | rise_transition | 49 | 1.03 | -1.78 | 160 ps, 0.72 fF |
+| ss | DFFASRHQNx1_ASAP7_75t_R SETN to QN preset | cell_rise | 49 | 6.06 | +9.74 | 320 ps, 0.72 fF |
+| ss | DFFASRHQNx1_ASAP7_75t_R SETN to QN preset | rise_transition | 49 | 3.56 | +4.25 | 5 ps, 0.72 fF |
+
+## Constraint tables against the kit
+
+Every table of the constraint table was read back from the written per-cell libraries and
+compared with the kit's table of the same pin, timing type and when condition at the same
+corner, at each of its points (the written grid is the kit's). A setup or hold point is the
+offset at which the cell still works with at most 10 % push-out of its delay against a
+run with the other edge 1 ns away, or with its output moving by less than 10 % of VDD
+where it should hold; a latch's setup is timed from D's edge and its hold judged by that
+disturbance (finding R22); a pulse width is the narrowest pulse that still writes with at most
+10 % push-out. Each point takes the largest constraint of its side states, found by
+bisection to 0.2 ps. The kit's definition of a constraint is not published, so these
+differences are reported and not gated. The difference is the project's value less the kit's,
+in ps and in percent of the kit's value (a kit value of zero has no percent). They were made by
+`make report` (which runs `iris report --lib lib/iris_seq_tt.lib lib/iris_seq_ff.lib lib/iris_seq_ss.lib`) at commit 104ea31.
+
+Every table of the constraint table is written.
+
+| Corner | Constraint | Table | Points | Median difference (ps) | Worst difference (ps) | Median difference (%) | Worst difference (%) | At (constrained, related) |
+|---|---|---|---|---|---|---|---|---|
+| tt | DFFHQNx2_ASAP7_75t_R D setup_rising | rise_constraint | 49 | 1.57 | -8.34 | 13.6 | -6935.2 | 5 ps, 320 ps |
+| tt | DFFHQNx2_ASAP7_75t_R D setup_rising | fall_constraint | 49 | 2.60 | -9.71 | 25.7 | -498.3 | 20 ps, 320 ps |
+| ff | DFFHQNx2_ASAP7_75t_R D setup_rising | rise_constraint | 49 | 1.80 | -5.12 | 16.7 | +979.7 | 80 ps, 320 ps |
+| ff | DFFHQNx2_ASAP7_75t_R D setup_rising | fall_constraint | 49 | 1.94 | -8.40 | 26.0 | -850.5 | 80 ps, 320 ps |
+| ss | DFFHQNx2_ASAP7_75t_R D setup_rising | rise_constraint | 49 | 1.86 | +9.04 | 11.2 | +396.1 | 320 ps, 40 ps |
+| ss | DFFHQNx2_ASAP7_75t_R D setup_rising | fall_constraint | 49 | 2.57 | -10.36 | 17.3 | -1300.0 | 80 ps, 320 ps |
+| tt | DFFHQNx2_ASAP7_75t_R D hold_rising | rise_constraint | 49 | 3.43 | -8.25 | 41.2 | +2391.2 | 320 ps, 5 ps |
+| tt | DFFHQNx2_ASAP7_75t_R D hold_rising | fall_constraint | 49 | 2.58 | +6.24 | 11.7 | -232.3 | 80 ps, 320 ps |
+| ff | DFFHQNx2_ASAP7_75t_R D hold_rising | rise_constraint | 49 | 3.33 | -5.96 | 118.0 | +7023.1 | 320 ps, 5 ps |
+| ff | DFFHQNx2_ASAP7_75t_R D hold_rising | fall_constraint | 49 | 2.26 | -9.41 | 16.3 | -2499.4 | 320 ps, 80 ps |
+| ss | DFFHQNx2_ASAP7_75t_R D hold_rising | rise_constraint | 49 | 3.78 | -9.77 | 41.0 | +1613.1 | 320 ps, 40 ps |
+| ss | DFFHQNx2_ASAP7_75t_R D hold_rising | fall_constraint | 49 | 1.48 | +9.54 | 7.3 | -50.3 | 5 ps, 320 ps |
+| tt | DFFHQNx2_ASAP7_75t_R CLK min_pulse_width when D | rise_constraint | 7 | 1.99 | -216.36 | 4.0 | -67.4 | 320 ps |
+| tt | DFFHQNx2_ASAP7_75t_R CLK min_pulse_width when D | fall_constraint | 7 | 6.38 | -234.80 | 15.8 | -73.1 | 320 ps |
+| tt | DFFHQNx2_ASAP7_75t_R CLK min_pulse_width when !D | rise_constraint | 7 | 1.85 | -229.33 | 4.6 | -71.4 | 320 ps |
+| tt | DFFHQNx2_ASAP7_75t_R CLK min_pulse_width when !D | fall_constraint | 7 | 3.72 | -232.61 | 9.2 | -72.5 | 320 ps |
+| ff | DFFHQNx2_ASAP7_75t_R CLK min_pulse_width when D | rise_constraint | 7 | 1.65 | -249.80 | 4.7 | -77.8 | 320 ps |
+| ff | DFFHQNx2_ASAP7_75t_R CLK min_pulse_width when D | fall_constraint | 7 | 14.19 | -253.86 | 35.2 | -79.1 | 320 ps |
+| ff | DFFHQNx2_ASAP7_75t_R CLK min_pulse_width when !D | rise_constraint | 7 | 11.38 | -261.83 | 28.2 | -81.6 | 320 ps |
+| ff | DFFHQNx2_ASAP7_75t_R CLK min_pulse_width when !D | fall_constraint | 7 | 12.47 | -252.30 | 31.0 | -78.6 | 320 ps |
+| ss | DFFHQNx2_ASAP7_75t_R CLK min_pulse_width when D | rise_constraint | 7 | 5.39 | -175.42 | 7.5 | -54.6 | 320 ps |
+| ss | DFFHQNx2_ASAP7_75t_R CLK min_pulse_width when D | fall_constraint | 7 | 1.12 | -219.95 | 3.5 | -68.5 | 320 ps |
+| ss | DFFHQNx2_ASAP7_75t_R CLK min_pulse_width when !D | rise_constraint | 7 | 2.39 | -190.26 | 4.9 | -59.3 | 320 ps |
+| ss | DFFHQNx2_ASAP7_75t_R CLK min_pulse_width when !D | fall_constraint | 7 | 2.22 | -215.89 | 5.4 | -67.2 | 320 ps |
+| tt | DLLx1_ASAP7_75t_R D setup_rising | rise_constraint | 49 | 1.57 | +5.77 | 7.7 | -25.2 | 320 ps, 40 ps |
+| tt | DLLx1_ASAP7_75t_R D setup_rising | fall_constraint | 49 | 1.78 | -10.57 | 16.3 | -290.0 | 20 ps, 320 ps |
+| ff | DLLx1_ASAP7_75t_R D setup_rising | rise_constraint | 49 | 1.55 | +4.50 | 10.2 | -27.8 | 320 ps, 40 ps |
+| ff | DLLx1_ASAP7_75t_R D setup_rising | fall_constraint | 49 | 0.95 | -8.25 | 10.6 | +629.5 | 20 ps, 320 ps |
+| ss | DLLx1_ASAP7_75t_R D setup_rising | rise_constraint | 49 | 0.87 | +7.02 | 3.4 | -17.9 | 320 ps, 40 ps |
+| ss | DLLx1_ASAP7_75t_R D setup_rising | fall_constraint | 49 | 1.34 | -10.07 | 6.9 | -5526.9 | 320 ps, 320 ps |
+| tt | DLLx1_ASAP7_75t_R D hold_rising | rise_constraint | 49 | 3.84 | -10.61 | 32.7 | +802.4 | 320 ps, 5 ps |
+| tt | DLLx1_ASAP7_75t_R D hold_rising | fall_constraint | 49 | 2.87 | +6.83 | 17.8 | +882.6 | 5 ps, 320 ps |
+| ff | DLLx1_ASAP7_75t_R D hold_rising | rise_constraint | 49 | 2.86 | -7.83 | 43.0 | +1809.2 | 320 ps, 80 ps |
+| ff | DLLx1_ASAP7_75t_R D hold_rising | fall_constraint | 49 | 2.49 | -6.10 | 30.7 | -735.5 | 160 ps, 10 ps |
+| ss | DLLx1_ASAP7_75t_R D hold_rising | rise_constraint | 49 | 3.36 | -11.53 | 19.7 | -362.3 | 320 ps, 5 ps |
+| ss | DLLx1_ASAP7_75t_R D hold_rising | fall_constraint | 49 | 2.20 | +7.00 | 15.8 | -873.6 | 40 ps, 320 ps |
+| tt | DLLx1_ASAP7_75t_R CLK min_pulse_width when D | fall_constraint | 7 | 4.97 | -226.36 | 12.5 | -70.5 | 320 ps |
+| tt | DLLx1_ASAP7_75t_R CLK min_pulse_width when !D | fall_constraint | 7 | 7.16 | -234.95 | 17.8 | -73.2 | 320 ps |
+| ff | DLLx1_ASAP7_75t_R CLK min_pulse_width when D | fall_constraint | 7 | 13.10 | -248.08 | 32.5 | -77.3 | 320 ps |
+| ff | DLLx1_ASAP7_75t_R CLK min_pulse_width when !D | fall_constraint | 7 | 15.13 | -254.64 | 37.6 | -79.3 | 320 ps |
+| ss | DLLx1_ASAP7_75t_R CLK min_pulse_width when D | fall_constraint | 7 | 1.57 | -208.86 | 4.5 | -65.1 | 320 ps |
+| ss | DLLx1_ASAP7_75t_R CLK min_pulse_width when !D | fall_constraint | 7 | 1.46 | -219.33 | 3.9 | -68.3 | 320 ps |
+| tt | DHLx2_ASAP7_75t_L D setup_falling | rise_constraint | 49 | 1.15 | +5.11 | 15.3 | +241.5 | 320 ps, 20 ps |
+| tt | DHLx2_ASAP7_75t_L D setup_falling | fall_constraint | 49 | 0.92 | -4.14 | 5.5 | -21.5 | 320 ps, 20 ps |
+| ff | DHLx2_ASAP7_75t_L D setup_falling | rise_constraint | 49 | 0.79 | +4.58 | 12.9 | +1731.2 | 320 ps, 10 ps |
+| ff | DHLx2_ASAP7_75t_L D setup_falling | fall_constraint | 49 | 2.80 | -4.45 | 10.3 | -30.4 | 320 ps, 20 ps |
+| ss | DHLx2_ASAP7_75t_L D setup_falling | rise_constraint | 49 | 1.32 | +7.50 | 10.6 | +527080287.6 | 320 ps, 320 ps |
+| ss | DHLx2_ASAP7_75t_L D setup_falling | fall_constraint | 49 | 1.11 | +4.98 | 4.4 | +18.0 | 10 ps, 320 ps |
+| tt | DHLx2_ASAP7_75t_L D hold_falling | rise_constraint | 49 | 4.17 | -9.55 | 47.1 | +1202.8 | 320 ps, 160 ps |
+| tt | DHLx2_ASAP7_75t_L D hold_falling | fall_constraint | 49 | 2.78 | -4.55 | 28.0 | +1342.3 | 320 ps, 10 ps |
+| ff | DHLx2_ASAP7_75t_L D hold_falling | rise_constraint | 49 | 3.50 | -7.99 | 46.4 | +2662.2 | 320 ps, 5 ps |
+| ff | DHLx2_ASAP7_75t_L D hold_falling | fall_constraint | 49 | 2.06 | -4.89 | 36.9 | +1163.6 | 5 ps, 320 ps |
+| ss | DHLx2_ASAP7_75t_L D hold_falling | rise_constraint | 49 | 4.33 | -11.81 | 47.2 | -1955.4 | 320 ps, 20 ps |
+| ss | DHLx2_ASAP7_75t_L D hold_falling | fall_constraint | 49 | 3.50 | -6.19 | 37.9 | +5708.9 | 20 ps, 320 ps |
+| tt | DHLx2_ASAP7_75t_L CLK min_pulse_width when D | rise_constraint | 7 | 17.16 | -276.51 | 42.6 | -86.1 | 320 ps |
+| tt | DHLx2_ASAP7_75t_L CLK min_pulse_width when !D | rise_constraint | 7 | 12.31 | -263.70 | 30.6 | -82.1 | 320 ps |
+| ff | DHLx2_ASAP7_75t_L CLK min_pulse_width when D | rise_constraint | 7 | 22.94 | -293.39 | 56.9 | -91.4 | 320 ps |
+| ff | DHLx2_ASAP7_75t_L CLK min_pulse_width when !D | rise_constraint | 7 | 18.88 | -282.92 | 46.9 | -88.1 | 320 ps |
+| ss | DHLx2_ASAP7_75t_L CLK min_pulse_width when D | rise_constraint | 7 | 9.19 | -251.83 | 22.8 | -78.4 | 320 ps |
+| ss | DHLx2_ASAP7_75t_L CLK min_pulse_width when !D | rise_constraint | 7 | 2.47 | -236.36 | 6.1 | -73.6 | 320 ps |
+| tt | ICGx3_ASAP7_75t_L ENA setup_rising when !SE | rise_constraint | 49 | 2.69 | +8.61 | 4.1 | +23.2 | 320 ps, 10 ps |
+| tt | ICGx3_ASAP7_75t_L ENA setup_rising when !SE | fall_constraint | 49 | 2.02 | -8.22 | 3.7 | -20.5 | 10 ps, 320 ps |
+| tt | ICGx3_ASAP7_75t_L ENA setup_rising | rise_constraint | 49 | 2.69 | +8.61 | 4.1 | +23.2 | 320 ps, 10 ps |
+| tt | ICGx3_ASAP7_75t_L ENA setup_rising | fall_constraint | 49 | 2.02 | -8.22 | 3.7 | -20.5 | 10 ps, 320 ps |
+| ff | ICGx3_ASAP7_75t_L ENA setup_rising when !SE | rise_constraint | 49 | 1.46 | +6.33 | 4.9 | +29.9 | 320 ps, 10 ps |
+| ff | ICGx3_ASAP7_75t_L ENA setup_rising when !SE | fall_constraint | 49 | 3.01 | -8.02 | 7.5 | -21.8 | 20 ps, 320 ps |
+| ff | ICGx3_ASAP7_75t_L ENA setup_rising | rise_constraint | 49 | 1.46 | +6.33 | 4.9 | +29.9 | 320 ps, 10 ps |
+| ff | ICGx3_ASAP7_75t_L ENA setup_rising | fall_constraint | 49 | 3.01 | -8.02 | 7.5 | -21.8 | 20 ps, 320 ps |
+| ss | ICGx3_ASAP7_75t_L ENA setup_rising when !SE | rise_constraint | 49 | 3.25 | +12.02 | 5.5 | +14.9 | 320 ps, 160 ps |
+| ss | ICGx3_ASAP7_75t_L ENA setup_rising when !SE | fall_constraint | 49 | 1.38 | -12.27 | 3.2 | -24.2 | 10 ps, 320 ps |
+| ss | ICGx3_ASAP7_75t_L ENA setup_rising | rise_constraint | 49 | 3.25 | +12.02 | 5.5 | +14.9 | 320 ps, 160 ps |
+| ss | ICGx3_ASAP7_75t_L ENA setup_rising | fall_constraint | 49 | 1.38 | -12.27 | 3.2 | -24.2 | 10 ps, 320 ps |
+| tt | ICGx3_ASAP7_75t_L ENA hold_rising when !SE | rise_constraint | 49 | 19.55 | -36.27 | 89.1 | +145.7 | 320 ps, 320 ps |
+| tt | ICGx3_ASAP7_75t_L ENA hold_rising when !SE | fall_constraint | 49 | 5.15 | -6.87 | 18.6 | +51.8 | 80 ps, 160 ps |
+| tt | ICGx3_ASAP7_75t_L ENA hold_rising | rise_constraint | 49 | 19.55 | -36.27 | 89.1 | +145.7 | 320 ps, 320 ps |
+| tt | ICGx3_ASAP7_75t_L ENA hold_rising | fall_constraint | 49 | 5.15 | -6.87 | 18.6 | +51.8 | 80 ps, 160 ps |
+| ff | ICGx3_ASAP7_75t_L ENA hold_rising when !SE | rise_constraint | 49 | 14.04 | -39.57 | 97.0 | +391.3 | 320 ps, 320 ps |
+| ff | ICGx3_ASAP7_75t_L ENA hold_rising when !SE | fall_constraint | 49 | 4.40 | -6.69 | 20.8 | +65.7 | 160 ps, 40 ps |
+| ff | ICGx3_ASAP7_75t_L ENA hold_rising | rise_constraint | 49 | 14.04 | -39.57 | 97.0 | +391.3 | 320 ps, 320 ps |
+| ff | ICGx3_ASAP7_75t_L ENA hold_rising | fall_constraint | 49 | 4.40 | -6.69 | 20.8 | +65.7 | 160 ps, 40 ps |
+| ss | ICGx3_ASAP7_75t_L ENA hold_rising when !SE | rise_constraint | 49 | 24.97 | -44.69 | 89.1 | +213.3 | 320 ps, 320 ps |
+| ss | ICGx3_ASAP7_75t_L ENA hold_rising when !SE | fall_constraint | 49 | 4.37 | -8.02 | 15.2 | +48.1 | 5 ps, 80 ps |
+| ss | ICGx3_ASAP7_75t_L ENA hold_rising | rise_constraint | 49 | 24.97 | -44.69 | 89.1 | +213.3 | 320 ps, 320 ps |
+| ss | ICGx3_ASAP7_75t_L ENA hold_rising | fall_constraint | 49 | 4.37 | -8.02 | 15.2 | +48.1 | 5 ps, 80 ps |
+| tt | ICGx3_ASAP7_75t_L SE setup_rising when !ENA | rise_constraint | 49 | 1.69 | +7.98 | 4.4 | +16.7 | 320 ps, 40 ps |
+| tt | ICGx3_ASAP7_75t_L SE setup_rising when !ENA | fall_constraint | 49 | 1.05 | -8.95 | 2.7 | -22.0 | 10 ps, 320 ps |
+| tt | ICGx3_ASAP7_75t_L SE setup_rising | rise_constraint | 49 | 1.69 | +7.98 | 4.4 | +16.7 | 320 ps, 40 ps |
+| tt | ICGx3_ASAP7_75t_L SE setup_rising | fall_constraint | 49 | 1.05 | -8.95 | 2.7 | -22.0 | 10 ps, 320 ps |
+| ff | ICGx3_ASAP7_75t_L SE setup_rising when !ENA | rise_constraint | 49 | 1.72 | +6.82 | 5.0 | +20.5 | 320 ps, 80 ps |
+| ff | ICGx3_ASAP7_75t_L SE setup_rising when !ENA | fall_constraint | 49 | 2.73 | -7.97 | 7.2 | -21.0 | 20 ps, 320 ps |
+| ff | ICGx3_ASAP7_75t_L SE setup_rising | rise_constraint | 49 | 1.72 | +6.82 | 5.0 | +20.5 | 320 ps, 80 ps |
+| ff | ICGx3_ASAP7_75t_L SE setup_rising | fall_constraint | 49 | 2.73 | -7.97 | 7.2 | -21.0 | 20 ps, 320 ps |
+| ss | ICGx3_ASAP7_75t_L SE setup_rising when !ENA | rise_constraint | 49 | 3.61 | +11.95 | 5.3 | +16.0 | 320 ps, 80 ps |
+| ss | ICGx3_ASAP7_75t_L SE setup_rising when !ENA | fall_constraint | 49 | 1.17 | -12.10 | 2.8 | -24.1 | 5 ps, 320 ps |
+| ss | ICGx3_ASAP7_75t_L SE setup_rising | rise_constraint | 49 | 3.61 | +11.95 | 5.3 | +16.0 | 320 ps, 80 ps |
+| ss | ICGx3_ASAP7_75t_L SE setup_rising | fall_constraint | 49 | 1.17 | -12.10 | 2.8 | -24.1 | 5 ps, 320 ps |
+| tt | ICGx3_ASAP7_75t_L SE hold_rising when !ENA | rise_constraint | 49 | 18.33 | -38.71 | 81.8 | +210.6 | 320 ps, 320 ps |
+| tt | ICGx3_ASAP7_75t_L SE hold_rising when !ENA | fall_constraint | 49 | 4.39 | -7.80 | 17.9 | +57.2 | 320 ps, 80 ps |
+| tt | ICGx3_ASAP7_75t_L SE hold_rising | rise_constraint | 49 | 18.33 | -38.71 | 81.8 | +210.6 | 320 ps, 320 ps |
+| tt | ICGx3_ASAP7_75t_L SE hold_rising | fall_constraint | 49 | 4.39 | -7.80 | 17.9 | +57.2 | 320 ps, 80 ps |
+| ff | ICGx3_ASAP7_75t_L SE hold_rising when !ENA | rise_constraint | 49 | 15.08 | -39.97 | 96.9 | +245.5 | 320 ps, 320 ps |
+| ff | ICGx3_ASAP7_75t_L SE hold_rising when !ENA | fall_constraint | 49 | 4.01 | -7.26 | 23.1 | +67.5 | 320 ps, 20 ps |
+| ff | ICGx3_ASAP7_75t_L SE hold_rising | rise_constraint | 49 | 15.08 | -39.97 | 96.9 | +245.5 | 320 ps, 320 ps |
+| ff | ICGx3_ASAP7_75t_L SE hold_rising | fall_constraint | 49 | 4.01 | -7.26 | 23.1 | +67.5 | 320 ps, 20 ps |
+| ss | ICGx3_ASAP7_75t_L SE hold_rising when !ENA | rise_constraint | 49 | 25.09 | -46.98 | 90.4 | +219.1 | 320 ps, 320 ps |
+| ss | ICGx3_ASAP7_75t_L SE hold_rising when !ENA | fall_constraint | 49 | 5.54 | -8.10 | 17.9 | +44.2 | 160 ps, 160 ps |
+| ss | ICGx3_ASAP7_75t_L SE hold_rising | rise_constraint | 49 | 25.09 | -46.98 | 90.4 | +219.1 | 320 ps, 320 ps |
+| ss | ICGx3_ASAP7_75t_L SE hold_rising | fall_constraint | 49 | 5.54 | -8.10 | 17.9 | +44.2 | 160 ps, 160 ps |
+| tt | ICGx3_ASAP7_75t_L CLK min_pulse_width when (ENA) + (!ENA * SE) | rise_constraint | 7 | 18.41 | -282.14 | 45.7 | -87.9 | 320 ps |
+| tt | ICGx3_ASAP7_75t_L CLK min_pulse_width when (ENA) + (!ENA * SE) | fall_constraint | 7 | 6.06 | -245.26 | 15.1 | -76.4 | 320 ps |
+| tt | ICGx3_ASAP7_75t_L CLK min_pulse_width when (!ENA * !SE) | fall_constraint | 7 | 15.60 | -262.61 | 38.7 | -81.8 | 320 ps |
+| ff | ICGx3_ASAP7_75t_L CLK min_pulse_width when (ENA) + (!ENA * SE) | rise_constraint | 7 | 22.94 | -293.70 | 56.9 | -91.5 | 320 ps |
+| ff | ICGx3_ASAP7_75t_L CLK min_pulse_width when (ENA) + (!ENA * SE) | fall_constraint | 7 | 13.72 | -255.58 | 34.1 | -79.6 | 320 ps |
+| ff | ICGx3_ASAP7_75t_L CLK min_pulse_width when (!ENA * !SE) | fall_constraint | 7 | 20.44 | -271.05 | 50.7 | -84.4 | 320 ps |
+| ss | ICGx3_ASAP7_75t_L CLK min_pulse_width when (ENA) + (!ENA * SE) | rise_constraint | 7 | 11.38 | -260.73 | 30.3 | -81.2 | 320 ps |
+| ss | ICGx3_ASAP7_75t_L CLK min_pulse_width when (ENA) + (!ENA * SE) | fall_constraint | 7 | 0.90 | -234.95 | 2.3 | -73.2 | 320 ps |
+| ss | ICGx3_ASAP7_75t_L CLK min_pulse_width when (!ENA * !SE) | fall_constraint | 7 | 9.50 | -254.95 | 23.6 | -79.4 | 320 ps |
 
 ## Macro boundary
 
@@ -1303,7 +1570,7 @@ design slew, in parentheses. An option is written where the study does not list 
 every pin passes within 3 % or 0.05 fF of its direct run, and no written value lies more than
 that below a direct run at the slew that OpenSTA computes into it on either edge. The faster
 edge's excess over its own run is given in the last column. The figures were made by
-`iris boundary` at commit 92b0a17.
+`iris boundary` at commit none (the tree is not a git checkout).
 
 | Macro | Pin | Corner | Method | Regime | kappa | Design slew (ps) | Rise C_eff (fF) | Rise direct (fF) | Rise error (%) | Fall C_eff (fF) | Fall direct (fF) | Fall error (%) | Option |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -1398,7 +1665,7 @@ same buffer and the macro's own netlist (the whole route and both sinks), whose 
 then falls as an ideal ramp. The error is OpenSTA's arrival at QN over the transient's delay from
 the input's 50 % point to QN's, less one, and it must stay within 10 % on both edges of QN
 at every corner. The margin is that bound less the error's magnitude. These figures were made by
-`iris check path --corner tt ff ss --lib-dir lib --drivers lib` at commit 92b0a17.
+`iris check path --corner tt ff ss --lib-dir lib --drivers lib` at commit 104ea31.
 
 | Corner | Option | QN edge | OpenSTA (ps) | ngspice (ps) | Error (%) | Margin (%) | Verdict |
 |---|---|---|---|---|---|---|---|
