@@ -38,6 +38,14 @@ CI_SLEW_PS = 20.0
 CI_TOLERANCE_PS = 0.5
 START_PS = 10.0
 
+# The checks' decks start from the operating point, and the inputs store the complement of the
+# state's value and then the value, each held by the clock, before the measured edges.
+WRITE_START_PS = 20.0
+WRITE_SPACING_PS = 150.0
+WRITE_SLEW_PS = 20.0
+WRITE_GAP_PS = 200.0
+WRITE_LIMIT = 8
+
 # room before the first edge for negative offsets
 MARGIN_PS = 150.0
 
@@ -374,6 +382,96 @@ def state_levels(label: str) -> dict:
     return levels
 
 
+def start_levels(constraint: Constraint, edge: str, state: ConstraintState) -> dict:
+    """Every input's level when the measured edges begin."""
+    start, _ = _events(constraint, edge)
+    return dict(state.sides, **start)
+
+
+def write_sequence(spec: pincap.CellSpec, constraint: Constraint, edge: str,
+                   state: ConstraintState) -> list:
+    """The shortest list of (input, level) steps from the start levels that holds the
+    complement of the state's value, then holds the value, and ends at the start levels with
+    the value stored, whatever the operating point stored."""
+    names = state_names(spec)
+    if not names:
+        raise IrisError(f"{constraint.name}: {spec.name} stores nothing to write")
+    levels = start_levels(constraint, edge, state)
+
+    # the clock and the constrained pin move first where a side input could do the same
+    order = list(dict.fromkeys([constraint.related, constraint.pin]
+                               + [pin for pin in spec.inputs if pin in levels]))
+    if sorted(order) != sorted(levels):
+        raise IrisError(f"{constraint.name} {state.label}: the state does not set every input")
+    holds = lambda each: steady(spec, each, 0) != steady(spec, each, 1)
+    if state.stored is None:
+        if holds(levels):
+            raise IrisError(f"{constraint.name} {state.label}: the cell holds a value here, and "
+                            f"the state names none")
+        value = steady(spec, levels, 0)
+    else:
+        value = state.stored if dict(constraint.storage)["carries"] == names[0] \
+            else 1 - state.stored
+    first = tuple(levels[pin] for pin in order)
+
+    # breadth first over the inputs, each step moving one of them
+    start = (first, frozenset({steady(spec, levels, 0), steady(spec, levels, 1)}), 0)
+    paths = {start: []}
+    frontier = [start]
+    for _ in range(WRITE_LIMIT):
+        following_frontier = []
+        for vector, stored, phase in frontier:
+            before = dict(zip(order, vector))
+            for position, pin in enumerate(order):
+                after = dict(before, **{pin: 1 - before[pin]})
+                now = frozenset(following(spec, before, after, each) for each in stored)
+                reached = phase
+                if phase == 0 and now == {1 - value} and holds(after):
+                    reached = 1
+                elif phase == 1 and now == {value} and holds(after):
+                    reached = 2
+                moved = vector[:position] + (after[pin],) + vector[position + 1:]
+                node = (moved, now, reached)
+                if node in paths:
+                    continue
+                paths[node] = paths[(vector, stored, phase)] + [(pin, after[pin])]
+                if reached == 2 and moved == first and now == {value}:
+                    return paths[node]
+                following_frontier.append(node)
+        frontier = following_frontier
+    raise IrisError(f"{constraint.name} {state.label}: no {WRITE_LIMIT} input steps store the "
+                    f"complement and then the value of the state")
+
+
+def write_waves(spec: pincap.CellSpec, constraint: Constraint, edge: str,
+                state: ConstraintState, thresholds: Thresholds) -> tuple[dict, float]:
+    """{input: [(time in ps, level), ...]} of the write, from the start levels through each
+    step's ramp, and the time in ps at which the measured part begins."""
+    levels = start_levels(constraint, edge, state)
+    waves = {pin: [(0.0, level)] for pin, level in levels.items()}
+    steps = write_sequence(spec, constraint, edge, state)
+    for number, (pin, level) in enumerate(steps):
+        begin = WRITE_START_PS + number * WRITE_SPACING_PS
+        full = thresholds.full_rail(WRITE_SLEW_PS, "rise" if level else "fall")
+        waves[pin] += [(begin, 1 - level), (begin + full, level)]
+    ready = WRITE_START_PS + (len(steps) - 1) * WRITE_SPACING_PS + WRITE_GAP_PS
+    return waves, ready
+
+
+def written_nets(spec: pincap.CellSpec, netlist, constraint: Constraint, edge: str,
+                 state: ConstraintState) -> list:
+    """(node, level 0 or 1) of both storage nets of every latch that holds the stored value
+    when the measured edges begin."""
+    if state.stored is None:
+        return []
+    holding = [each for each in spec.latches
+               if each.free(start_levels(constraint, edge, state))]
+    if not holding:
+        raise IrisError(f"{constraint.name} {state.label}: no latch holds the stored value")
+    return [(pincap._probe_node(netlist, net), level) for each in holding
+            for net, level in ((each.high, state.stored), (each.low, 1 - state.stored))]
+
+
 def largest(values: dict) -> str | None:
     """The state of the largest bounded constraint at one point; equal values go to the first
     label, and None when no state is bounded."""
@@ -398,6 +496,40 @@ def deck_name(corner: str, constraint: Constraint, edge: str, state: ConstraintS
     slews = f"{constrained:g}" + ("" if related is None else f"x{related:g}")
     return (f"constraint/{arc_grid}/{corner}/{constraint.name}/{edge}/"
             f"{state.label.replace(' ', ',')}/{slews}")
+
+
+def pwl_text(points: list, vdd: float) -> str:
+    return " ".join(f"{_number(time * 1e-12)} {_number(value * vdd)}" for time, value in points)
+
+
+def deck_ports(spec: pincap.CellSpec, netlist, constraint: Constraint, state: ConstraintState,
+               waves: dict, vdd: float) -> tuple[list, list]:
+    """The cell's ports in netlist order, and (source, node, pwl) of each side input that the
+    write moves; a side that stays put is tied to its rail."""
+    sides = dict(state.sides)
+    ports, sources = [], []
+    for port in netlist.ports:
+        upper = port.upper()
+        if upper == "VSS":
+            ports.append("0")
+        elif upper == "VDD":
+            ports.append("vdd")
+        elif port == constraint.related:
+            ports.append("rel")
+        elif port == constraint.pin:
+            ports.append("con")
+        elif port == constraint.output:
+            ports.append("out")
+        elif port in sides and len(waves.get(port, ())) > 1:
+            ports.append(f"side_{port}")
+            sources.append((f"vside_{port}", f"side_{port}", pwl_text(waves[port], vdd)))
+        elif port in sides:
+            ports.append("vdd" if sides[port] else "0")
+        elif port in spec.outputs:
+            ports.append(f"open_{port}")
+        else:
+            raise IrisError(f"{spec.name}: port {port} is neither an input nor an output")
+    return ports, sources
 
 
 def build_deck(spec: pincap.CellSpec, netlist_path: Path, constraint: Constraint,

@@ -5,6 +5,7 @@ import pytest
 
 from iris import IrisError, constraints, kit, liberty, pincap
 from iris.checks import constraints as check
+from iris.run import Deck
 from conftest import CASES, constraint_entries, write_constraint_records, write_records
 
 FLOP = "DFFHQNx2_ASAP7_75t_R"
@@ -136,6 +137,94 @@ def test_largest_state_is_taken_in_both_orders():
 
 
 # Decks
+
+# The write
+
+def named_state(constraint, edge, label):
+    spec = pincap.cell_spec(constraint.cell)
+    return next(state for when in constraint.groups if edge in constraint.edges_of(when)
+                for state in constraints.side_states(spec, constraint, edge, when)
+                if state.label == label)
+
+
+def steps_of(constraint, edge, label):
+    spec = pincap.cell_spec(constraint.cell)
+    sequence = constraints.write_sequence(spec, constraint, edge,
+                                          named_state(constraint, edge, label))
+    return [f"{pin}{'+' if level else '-'}" for pin, level in sequence]
+
+
+def test_write_stores_the_complement_then_the_value():
+    # stored=1 is IQNN = D: D low stores 0, then D high stores 1, and D ends high for its fall
+    assert steps_of(flop(SETUP), "fall", "stored=1") == ["D-", "CLK+", "CLK-", "D+", "CLK+",
+                                                          "CLK-"]
+    assert steps_of(flop(SETUP), "rise", "stored=0") == ["D+", "CLK+", "CLK-", "D-", "CLK+",
+                                                          "CLK-"]
+
+    # an open latch holds the complement and then its data's level before it opens again
+    latch = constraints.find_constraint(f"{LATCH}/CLK/D/setup_rising")
+    assert steps_of(latch, "rise", "only") == ["D+", "CLK+", "CLK-", "D-", "CLK+", "CLK-"]
+
+
+def test_write_moves_a_side_input_only_where_the_clock_and_pin_cannot_store_the_value():
+    gate = constraints.find_constraint(f"{GATE}/CLK/CLK/min_pulse_width")
+    assert steps_of(gate, "fall", "ENA=0 SE=0 stored=1") == ["CLK-", "CLK+", "CLK-", "ENA+",
+                                                              "CLK+", "ENA-"]
+    enable = constraints.find_constraint(f"{GATE}/CLK/SE/setup_rising")
+    assert steps_of(enable, "rise", "ENA=0") == ["SE+", "CLK+", "CLK-", "SE-", "CLK+", "CLK-"]
+
+
+def test_write_ends_with_the_value_whatever_the_operating_point_stored():
+    from iris.arcs import following, steady
+    for constraint in constraints.load_constraints():
+        spec = pincap.cell_spec(constraint.cell)
+        for when in constraint.groups:
+            for edge in constraint.edges_of(when):
+                for state in constraints.side_states(spec, constraint, edge, when):
+                    start = constraints.start_levels(constraint, edge, state)
+                    ends = set()
+                    for stored in (0, 1):
+                        levels, now = dict(start), steady(spec, start, stored)
+                        for pin, level in constraints.write_sequence(spec, constraint, edge,
+                                                                     state):
+                            after = dict(levels, **{pin: level})
+                            now = following(spec, levels, after, now)
+                            levels = after
+                        assert levels == start
+                        ends.add(now)
+                    assert len(ends) == 1, (constraint.name, state.label)
+                    initial = state.levels[0]
+                    from iris.arcs import output_level
+                    assert output_level(spec, constraint.output, start, ends.pop()) == initial
+
+
+def test_write_that_needs_more_steps_than_the_limit_fails(monkeypatch):
+    monkeypatch.setattr(constraints, "WRITE_LIMIT", 5)
+    with pytest.raises(IrisError, match="no 5 input steps store the complement"):
+        steps_of(flop(SETUP), "fall", "stored=1")
+
+
+def test_write_refuses_a_state_that_names_no_value_where_the_cell_holds_one():
+    spec = pincap.cell_spec(FLOP)
+    state = constraints.ConstraintState((), None, (0, 0, 1), ())
+    with pytest.raises(IrisError, match="holds a value here"):
+        constraints.write_sequence(spec, flop(SETUP), "rise", state)
+
+
+def test_write_waves_by_hand():
+    spec = pincap.cell_spec(FLOP)
+    state = named_state(flop(SETUP), "fall", "stored=1")
+    thresholds = constraints.read_thresholds(kit.cell_header(FLOP, "tt"))
+    waves, ready = constraints.write_waves(spec, flop(SETUP), "fall", state, thresholds)
+
+    # steps at 20, 170, ... ps with 25 ps ramps (20 ps between 10 % and 90 %, no derate), and
+    # the measured part 200 ps after the sixth step's start
+    assert thresholds.full_rail(20.0, "rise") == pytest.approx(25.0)
+    assert waves["D"] == [(0.0, 1), (20.0, 1), (45.0, 0), (470.0, 0), (495.0, 1)]
+    assert waves["CLK"] == [(0.0, 0), (170.0, 0), (195.0, 1), (320.0, 1), (345.0, 0),
+                            (620.0, 0), (645.0, 1), (770.0, 1), (795.0, 0)]
+    assert ready == pytest.approx(20 + 5 * 150 + 200)
+
 
 def deck(name=SETUP, edge="rise", state_number=0, related=20.0, **options):
     constraint = flop(name) if isinstance(name, str) else name
@@ -392,9 +481,10 @@ def test_stale_state_file_fails_against_the_library(build, tmp_path):
 # Second simulation
 
 def test_judge_of_a_second_run():
-    meta = {"vdd": 0.7, "levels": (1, 1, 0), "moves": [(2, 0)], "cause_ps": 200.0}
+    meta = {"vdd": 0.7, "levels": (1, 1, 0), "moves": [(2, 0)], "cause_ps": 200.0,
+            "what": "above"}
     good = {"vfrom": 0.7, "vfin": 0.0, "vmax": 0.7, "vmin": 0.0, "vlate": 0.0,
-            "tout": 260e-12, "vback": 0.01}
+            "tout": 260e-12, "vback": 0.01, "unwritten": 0}
     assert check.judge(meta, good, None) == (True, pytest.approx(60.0))
     assert check.judge(meta, good, 60.0 / 1.1 + 0.01)[0] is True
     assert check.judge(meta, good, 60.0 / 1.1 - 0.01)[0] is False
@@ -402,16 +492,19 @@ def test_judge_of_a_second_run():
     assert check.judge(meta, dict(good, vfin=0.06), None)[0] is True
     assert check.judge(meta, dict(good, tout=-1), None)[0] is False
     assert check.judge(meta, dict(good, vback=0.08), None)[0] is False
-    stays = {"vdd": 0.7, "levels": (0, 0, 0), "moves": [], "cause_ps": 0.0}
+    with pytest.raises(IrisError, match="above run began its measured edges with 1 storage"):
+        check.judge(meta, dict(good, unwritten=1), None)
+    stays = {"vdd": 0.7, "levels": (0, 0, 0), "moves": [], "cause_ps": 0.0, "what": "below"}
     quiet = dict(good, vfin=0.0, vmax=0.069, vmin=-0.01)
     assert check.judge(stays, quiet, None)[0] is True
     assert check.judge(stays, dict(quiet, vmax=0.071), None)[0] is False
 
 
-def crossing(pwl_text, level):
-    """Time in ps at which a rendered pwl crosses a level."""
+def crossing(pwl_text, level, after_ps=0.0):
+    """Time in ps at which a rendered pwl first crosses a level after a time."""
     numbers = [float(word) for word in pwl_text.split()]
-    points = list(zip(numbers[::2], numbers[1::2]))
+    points = [(time, value) for time, value in zip(numbers[::2], numbers[1::2])
+              if time * 1e12 >= after_ps]
     for (t0, v0), (t1, v1) in zip(points, points[1:]):
         if min(v0, v1) <= level <= max(v0, v1) and v0 != v1:
             return (t0 + (t1 - t0) * (level - v0) / (v1 - v0)) * 1e12
@@ -431,9 +524,11 @@ def test_second_decks_place_the_edges_at_the_offset(tmp_path, name, table, sign)
     state = constraints.side_states(spec, constraint, constraints.TABLE_EDGES[table])[0]
     decks = check.second_decks(constraint, table, state, 7.5, tmp_path)
     assert [deck.meta["what"] for deck in decks] == ["reference", "above", "below"]
+    ready = constraints.write_waves(spec, constraint, constraints.TABLE_EDGES[table], state,
+                                    constraints.read_thresholds(kit.cell_header(FLOP, "tt")))[1]
     for deck, offset in zip(decks, (1000.0, 8.5, 6.5)):
-        related = crossing(source(deck.text, "vrel"), 0.35)
-        constrained = crossing(source(deck.text, "vcon"), 0.35)
+        related = crossing(source(deck.text, "vrel"), 0.35, ready)
+        constrained = crossing(source(deck.text, "vcon"), 0.35, ready)
 
         # setup: the related edge after the constrained one; hold: before it
         assert sign * (related - constrained) == pytest.approx(offset, abs=1e-6)
@@ -448,9 +543,12 @@ def test_second_deck_of_a_pulse_is_as_wide_as_its_offset(tmp_path):
     state = constraints.side_states(spec, constraint, "fall", "D")[0]
     reference, above, below = check.second_decks(constraint, "fall_constraint", state, 25.0,
                                                      tmp_path)
+    ready = constraints.write_waves(spec, constraint, "fall", state,
+                                    constraints.read_thresholds(kit.cell_header(FLOP, "tt")))[1]
     text = source(above.text, "vrel")
     numbers = [float(word) for word in text.split()]
-    points = list(zip(numbers[::2], numbers[1::2]))
+    points = [(time, value) for time, value in zip(numbers[::2], numbers[1::2])
+              if time * 1e12 >= ready]
     crossings = []
     for (t0, v0), (t1, v1) in zip(points, points[1:]):
         if min(v0, v1) < 0.35 < max(v0, v1):
@@ -459,8 +557,9 @@ def test_second_deck_of_a_pulse_is_as_wide_as_its_offset(tmp_path):
 
     # at 24 ps the ramps of 25 ps meet at 0.014 V, short of the low rail, so the pulse is cut there
     cut = source(below.text, "vrel")
-    levels = [float(word) for word in cut.split()[1::2]]
-    assert len(levels) == 4 and min(levels) == pytest.approx(0.7 - 0.7 * 24.5 / 25, abs=1e-4)
+    levels = [float(value) for time, value in zip(cut.split()[::2], cut.split()[1::2])
+              if float(time) * 1e12 >= ready]
+    assert len(levels) == 3 and min(levels) == pytest.approx(0.7 - 0.7 * 24.5 / 25, abs=1e-4)
     with pytest.raises(IrisError, match="has no pulse"):
         check.second_decks(constraint, "fall_constraint", state, -30.0, tmp_path)
 
@@ -484,3 +583,160 @@ def test_constraint_differences_by_hand():
     with pytest.raises(IrisError, match="not the kit's"):
         constraint_differences({"rise_constraint": ([5.0, 20.0], index, [[1, 2], [3, 4]])},
                                theirs)
+
+
+# Direct runs
+
+DIRECT = check.DIRECT_POINTS[0]
+
+
+def test_direct_deck_places_its_own_write_and_edges(tmp_path):
+    constraint = flop(DIRECT.constraint)
+    state = named_state(constraint, "fall", DIRECT.state)
+    made = check.timed_deck(constraint, DIRECT.table, state, 3.0, "direct", tmp_path,
+                            DIRECT.corner, DIRECT.slews, DIRECT.write, DIRECT.ready_ps)
+    assert ".ic" not in made.text
+    half = 0.63 / 2
+
+    # CLK pulses at 100 and 250 ps, D falls 190 ps after the measured part begins at 1300 ps
+    # (20 ps ramps and 150 ps margin), and CLK rises 3 ps after it
+    clock = source(made.text, "vrel")
+    assert crossing(clock, half) == pytest.approx(112.5, abs=1e-6)
+    assert crossing(clock, half, 200.0) == pytest.approx(262.5, abs=1e-6)
+    assert crossing(clock, half, 1000.0) == pytest.approx(1493.0, abs=1e-6)
+    assert crossing(source(made.text, "vcon"), half) == pytest.approx(1490.0, abs=1e-6)
+    assert made.meta["cause_ps"] == pytest.approx(1493.0)
+
+
+@pytest.mark.parametrize("write, ready, said", [
+    ((("CLK", 0, 100.0),), 1300.0, "does not move CLK"),
+    ((("CLK", 1, 100.0), ("CLK", 0, 90.0)), 1300.0, "does not move CLK"),
+    ((("CLK", 1, 100.0),), 1300.0, "does not end at the start levels"),
+    ((("CLK", 1, 100.0), ("CLK", 0, 250.0)), 200.0, "begins before the write ends"),
+    ((("CLK", 1, 100.0), ("CLK", 0, 250.0)), None, "begins before the write ends"),
+    ((("SE", 1, 100.0),), 1300.0, "does not move SE"),
+])
+def test_direct_deck_refuses_a_write_that_does_not_hold(tmp_path, write, ready, said):
+    constraint = flop(DIRECT.constraint)
+    state = named_state(constraint, "fall", DIRECT.state)
+    with pytest.raises(IrisError, match=said):
+        check.timed_deck(constraint, DIRECT.table, state, 3.0, "direct", tmp_path, "ss",
+                         DIRECT.slews, write, ready)
+
+
+@pytest.mark.parametrize("direct, bound", [(40.0, 2.0), (39.0, 2.0), (41.0, 2.05),
+                                           (-60.0, 3.0), (0.0, 2.0)])
+def test_direct_bound_is_five_percent_or_two_ps(direct, bound):
+    assert check.direct_bound(direct) == pytest.approx(bound)
+
+
+class FakeRuns:
+    """Decks and runs in place of ngspice: a run passes at or above the threshold."""
+
+    def __init__(self, monkeypatch, threshold, reference_passes=True):
+        self.offsets = []
+        monkeypatch.setattr(check, "timed_deck", self.deck)
+        monkeypatch.setattr(check, "run_decks", self.run)
+        monkeypatch.setattr(check, "judge", self.judge)
+        self.threshold, self.reference_passes = threshold, reference_passes
+
+    def deck(self, constraint, table, state, offset, what, *rest):
+        return Deck(name=what, text=what, inputs=[], points=[],
+                    meta={"what": what, "offset_ps": offset})
+
+    def run(self, decks, build, workers, progress):
+        self.offsets += [deck.meta["offset_ps"] for deck in decks]
+        return [{"points": {1: {"offset": deck.meta["offset_ps"],
+                                "reference": deck.meta["what"] == "reference"}}}
+                for deck in decks]
+
+    def judge(self, meta, values, reference):
+        if values["reference"]:
+            return self.reference_passes, 88.5
+        return values["offset"] >= self.threshold, 90.0
+
+
+def direct_of(threshold, written, monkeypatch, **options):
+    fake = FakeRuns(monkeypatch, threshold, **options)
+    found = check.direct_value(DIRECT, flop(DIRECT.constraint), None, written, "build")
+    return found, fake
+
+
+
+def test_direct_value_bisects_to_the_resolution(monkeypatch):
+    (value, reference, count), fake = direct_of(3.76, 0.78, monkeypatch)
+    assert 3.76 <= value <= 3.76 + 0.2 and reference == 88.5
+    assert fake.offsets[:3] == [1000.0, 8.78, -7.22] and count == len(fake.offsets)
+
+
+@pytest.mark.parametrize("threshold", [40.0, -40.0])
+def test_direct_value_grows_a_bracket_that_does_not_hold(monkeypatch, threshold):
+    (value, _, _), fake = direct_of(threshold, 0.78, monkeypatch)
+    assert threshold <= value <= threshold + 0.2
+    assert max(fake.offsets[1:], key=abs) == pytest.approx(0.78 + (64 if threshold > 0 else -64))
+
+
+@pytest.mark.parametrize("threshold", [0.78 + 128.5, 0.78 - 128.5])
+def test_direct_value_fails_after_four_growths(monkeypatch, threshold):
+    with pytest.raises(IrisError, match="does not hold after 4 growths"):
+        direct_of(threshold, 0.78, monkeypatch)
+
+
+def test_direct_value_fails_when_its_reference_fails(monkeypatch):
+    with pytest.raises(IrisError, match="reference run"):
+        direct_of(3.76, 0.78, monkeypatch, reference_passes=False)
+
+
+def direct_library(build, tmp_path):
+    values = {pin: (0.5, 0.6) for pin in pincap.cell_spec(FLOP).inputs}
+    write_records(build, FLOP, values, corner="ss")
+    return liberty.write_library([FLOP], "ss", build, tmp_path / "iris_seq_ss.lib", "test")
+
+
+def written_at_direct_point(path):
+    tables = check.written_tables(path, flop(DIRECT.constraint))[None]
+    return check.at_point(tables, DIRECT.table, DIRECT.slews)
+
+
+@pytest.mark.parametrize("shift, passes", [(1.99, True), (-1.99, True), (2.01, False),
+                                           (-2.01, False)])
+def test_direct_point_holds_the_written_table_within_two_ps(build, tmp_path, monkeypatch,
+                                                            shift, passes):
+    path = direct_library(build, tmp_path)
+    written = written_at_direct_point(path)
+    monkeypatch.setattr(check, "direct_value",
+                        lambda point, *rest: (written - shift, 88.5, 10))
+    lines, problems = check.direct_problems([path], build)
+    assert (problems == []) == passes, problems
+    said = (lines + problems)[0]
+    assert f"written {written:.2f} ps, direct {written - shift:.2f} ps" in said
+    assert f"{shift:+.2f} ps against 2.00 ps" in said
+
+
+def test_direct_point_without_its_library_or_table_fails(build, tmp_path, monkeypatch):
+    monkeypatch.setattr(check, "direct_value", lambda *rest: (0.0, 88.5, 10))
+    path = direct_library(build, tmp_path)
+    _, problems = check.direct_problems([], build)
+    assert problems and "no library at ss" in problems[0]
+
+    # the table renamed, and the library cut short
+    text = path.read_text()
+    renamed = tmp_path / "renamed" / "iris_seq_ss.lib"
+    renamed.parent.mkdir()
+    renamed.write_text(text.replace("fall_constraint (", "fall_transition ("))
+    _, problems = check.direct_problems([renamed], build)
+    assert problems and "leaves the table out" in problems[0], problems
+    cut = tmp_path / "cut" / "iris_seq_ss.lib"
+    cut.parent.mkdir()
+    cut.write_text(text[:len(text) // 2])
+    with pytest.raises(IrisError):
+        check.direct_problems([cut], build)
+
+
+def test_at_point_off_the_written_grid_fails():
+    index = [5.0, 10.0, 20.0]
+    tables = {"fall_constraint": (index, index, [[1, 2, 3], [4, 5, 6], [7, 8, 9]])}
+    assert check.at_point(tables, "fall_constraint", (20.0, 10.0)) == 8
+    assert check.at_point(tables, "fall_constraint", (10.0, 20.0)) == 6
+    with pytest.raises(IrisError, match="not on the written grid"):
+        check.at_point(tables, "fall_constraint", (15.0, 20.0))

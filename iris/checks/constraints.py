@@ -1,8 +1,11 @@
-"""Constraint tables against their CI points and a second simulation"""
+"""Constraint tables against their CI points, a second simulation and direct runs"""
 
+import math
+from dataclasses import dataclass
 from pathlib import Path
 
 from iris import IrisError, constraints, kit, pincap
+from iris.acceptance import acceptance
 from iris.checks.common import library_corner, read_library
 from iris.constraints import DISTURB, EDGE_TABLES, PUSH_OUT, REFERENCE_PS
 from iris.run import Deck, Point, run_decks
@@ -16,8 +19,7 @@ WRITTEN_PS = 1e-3
 SECOND_CORNER = "tt"
 SECOND_STEP_PS = 0.25
 SECOND_OFFSET_PS = 1.0
-SECOND_MEASURES = ("vfrom", "vfin", "vmax", "vmin", "vlate", "tout", "vback")
-SECOND_START_PS = 10.0
+SECOND_MEASURES = ("vfrom", "vfin", "vmax", "vmin", "vlate", "tout", "vback", "unwritten")
 SECOND_MARGIN_PS = 150.0
 SECOND_SETTLE_PS = 300.0
 
@@ -131,10 +133,13 @@ def compare_corner(path: Path, corner: str, lib: Path, build: Path, listed: set,
 
 # Second simulation
 
-def second_decks(constraint: constraints.Constraint, table: str, state, value_ps: float,
-                 build: Path, corner_name: str = SECOND_CORNER) -> list:
-    """The reference deck and the decks at the value plus 1 ps (above) and minus 1 ps (below),
-    each one transient with the sources placed here."""
+def timed_deck(constraint: constraints.Constraint, table: str, state, offset_ps: float,
+               what: str, build: Path, corner_name: str = SECOND_CORNER,
+               slews: tuple = (constraints.CI_SLEW_PS, constraints.CI_SLEW_PS),
+               write: tuple | None = None, ready_ps: float | None = None) -> Deck:
+    """One transient with the sources placed here: the write, then the two measured edges at
+    offset_ps. The write is that of write_waves unless write gives (input, level, time in ps)
+    of each step, with the measured part beginning at ready_ps."""
     spec = pincap.cell_spec(constraint.cell)
     netlist_path = kit.write_netlist(constraint.cell, Path(build) / "netlists")
     netlist = kit.read_cell(netlist_path, spec.name)
@@ -143,121 +148,135 @@ def second_decks(constraint: constraints.Constraint, table: str, state, value_ps
     vdd = corner.vdd
     edge = constraints.TABLE_EDGES[table]
     start, events = constraints._events(constraint, edge)
-    slew = constraints.CI_SLEW_PS
+    constrained_slew, related_slew = slews
+    if constraint.kind == "mpw":
+        related_slew = constrained_slew
     related_edge = "rise" if start[constraint.related] == 0 else "fall"
     back = "fall" if related_edge == "rise" else "rise"
 
-    def ramp(first_level: int, edge_name: str, cross_ps: float) -> tuple:
+    # the write
+    if write is None:
+        waves, ready = constraints.write_waves(spec, constraint, edge, state, thresholds)
+    else:
+        waves = {pin: [(0.0, level)]
+                 for pin, level in constraints.start_levels(constraint, edge, state).items()}
+        ready = ready_ps
+        for pin, level, time in write:
+            if pin not in waves or waves[pin][-1][1] == level or time <= waves[pin][-1][0]:
+                raise IrisError(f"{constraint.name}: write step {pin}={level} at {time:g} ps "
+                                f"does not move {pin} after its last step")
+            full = thresholds.full_rail(constraints.WRITE_SLEW_PS,
+                                        "rise" if level else "fall")
+            waves[pin] += [(time, 1 - level), (time + full, level)]
+        if any(waves[pin][-1][1] != level for pin, level in
+               constraints.start_levels(constraint, edge, state).items()):
+            raise IrisError(f"{constraint.name}: the write does not end at the start levels")
+        if ready is None or ready < max(wave[-1][0] for wave in waves.values()):
+            raise IrisError(f"{constraint.name}: the measured part begins before the write ends")
+
+    def ramp(edge_name: str, cross_ps: float, slew: float) -> tuple:
         """Start and end of an ideal ramp whose threshold crossing is at cross_ps."""
         full = thresholds.full_rail(slew, edge_name)
         share = thresholds.input[edge_name]
         before = full * (share if edge_name == "rise" else 1 - share)
         return cross_ps - before, cross_ps - before + full
 
-    decks = []
-    # the run names stay clear of the words that the runner reads as an ngspice failure
-    for what, offset in (("reference", REFERENCE_PS), ("above", value_ps + SECOND_OFFSET_PS),
-                         ("below", value_ps - SECOND_OFFSET_PS)):
-        levels = lambda pin: (start[pin] * vdd, (1 - start[pin]) * vdd)
-        if constraint.kind == "mpw":
-            first = SECOND_START_PS + 2 * slew + SECOND_MARGIN_PS
-            a0, a1 = ramp(start[constraint.related], related_edge, first)
-            b0, b1 = ramp(1 - start[constraint.related], back, first + offset)
-            low, high = levels(constraint.related)
-            if b0 < a1:
-                # the ramps meet before either reaches its rail: the pulse is cut where they
-                # cross, at the level they reach there
-                middle = (a0 + b1) / 2
-                if middle <= a0:
-                    raise IrisError(f"{constraint.name}: a second simulation at {offset:g} ps "
-                                    f"has no pulse")
-                peak = low + (high - low) * (middle - a0) / (a1 - a0)
-                rel = [(0, low), (a0, low), (middle, peak), (b1, low)]
-            else:
-                rel = [(0, low), (a0, low), (a1, high), (b0, high), (b1, low)]
-            con = None
-            times = {1: first, 2: first + offset}
-            starts = {1: a0, 2: b0}
-            last = b1
+    levels = lambda pin: (start[pin] * vdd, (1 - start[pin]) * vdd)
+    scaled = lambda pin: [(time, level * vdd) for time, level in waves[pin]]
+    if constraint.kind == "mpw":
+        first = ready + 2 * related_slew + SECOND_MARGIN_PS
+        a0, a1 = ramp(related_edge, first, related_slew)
+        b0, b1 = ramp(back, first + offset_ps, related_slew)
+        low, high = levels(constraint.related)
+        if b0 < a1:
+            # the ramps meet before either reaches its rail: the pulse is cut where they
+            # cross, at the level they reach there
+            middle = (a0 + b1) / 2
+            if middle <= a0:
+                raise IrisError(f"{constraint.name}: a second simulation at {offset_ps:g} ps "
+                                f"has no pulse")
+            peak = low + (high - low) * (middle - a0) / (a1 - a0)
+            rel = scaled(constraint.related) + [(a0, low), (middle, peak), (b1, low)]
         else:
-            if constraint.kind == "setup":
-                con_cross = SECOND_START_PS + 2 * slew + SECOND_MARGIN_PS
-                rel_cross = con_cross + offset
-            else:
-                rel_cross = SECOND_START_PS + 2 * slew + SECOND_MARGIN_PS
-                con_cross = rel_cross + offset
-            r0, r1 = ramp(start[constraint.related], related_edge, rel_cross)
-            c0, c1 = ramp(start[constraint.pin], edge, con_cross)
-            low, high = levels(constraint.related)
-            rel = [(0, low), (r0, low), (r1, high)]
-            low, high = levels(constraint.pin)
-            con = [(0, low), (c0, low), (c1, high)]
-            order = {"rel": (rel_cross, r0), "con": (con_cross, c0)}
-            times = {number: order[source][0] for number, (source, _) in enumerate(events, 1)}
-            starts = {number: order[source][1] for number, (source, _) in enumerate(events, 1)}
-            last = max(r1, c1)
-        if min(point for point, _ in (rel + (con or []))[1:]) < 0:
-            raise IrisError(f"{constraint.name}: a second simulation at {offset:g} ps starts "
-                            f"before 0")
-        stop = last + SECOND_SETTLE_PS
-        moves = state.moves
-        rising = bool(moves) and moves[0][1] == 1
-        target = moves[0][1] if moves else state.levels[0]
-        ports = []
-        sides = dict(state.sides)
-        for port in netlist.ports:
-            if port.upper() == "VSS":
-                ports.append("0")
-            elif port.upper() == "VDD":
-                ports.append("vdd")
-            elif port == constraint.related:
-                ports.append("rel")
-            elif port == constraint.pin:
-                ports.append("con")
-            elif port == constraint.output:
-                ports.append("out")
-            elif port in sides:
-                ports.append("vdd" if sides[port] else "0")
-            elif port in spec.outputs:
-                ports.append(f"open_{port}")
-            else:
-                raise IrisError(f"{spec.name}: port {port} is neither an input nor an output")
-        initial = []
-        if state.stored is not None:
-            first_levels = dict(sides, **start)
-            for latch in spec.latches:
-                if latch.free(first_levels):
-                    for net, level in ((latch.high, state.stored), (latch.low, 1 - state.stored)):
-                        initial.append((pincap._probe_node(netlist, net), f"{level * vdd:.6g}"))
-        pwl = lambda points: " ".join(f"{time * 1e-12:.9g} {level:.6g}" for time, level in points)
-        cause = moves[0][0] if moves else 1
-        text = pincap.TEMPLATES.get_template("constraint_second.sp").render(
-            name=constraint.name, table=table, label=state.label, corner=corner_name,
-            what=f"{what} at {offset:g} ps", model_card=corner.model_card,
-            netlist=Path(netlist_path).resolve(), options=pincap.solver_options(spec),
-            temp=f"{corner.temp:.6g}", vdd=f"{vdd:.6g}", rel_pwl=pwl(rel),
-            con_pwl=pwl(con) if con else None, ports=" ".join(ports), cell=spec.name,
-            load=f"{constraint.load_ff:.6g}f", ic=initial,
-            step=f"{SECOND_STEP_PS * 1e-12:.6g}", stop=f"{stop * 1e-12:.9g}",
-            tfrom=f"{starts[cause] * 1e-12:.9g}", rising=rising, moves=bool(moves),
-            half=f"{thresholds.output['rise' if rising else 'fall'] * vdd:.6g}",
-            near=f"{(target - DISTURB if rising else target + DISTURB) * vdd:.6g}",
-            measures=SECOND_MEASURES)
-        inputs = [path for path in (corner.osdi, corner.model_card, netlist_path)
-                  if path is not None]
-        decks.append(Deck(
-            name=f"constraint_second/{corner_name}/{constraint.name}/{table}/{what}", text=text,
-            inputs=inputs, points=[Point(1, what, stop * 1e-12, list(SECOND_MEASURES))],
-            osdi=corner.osdi,
-            meta={"what": what, "offset_ps": offset, "cause_ps": times[cause], "vdd": vdd,
-                  "levels": state.levels, "moves": moves}))
-    return decks
+            rel = scaled(constraint.related) + [(a0, low), (a1, high), (b0, high), (b1, low)]
+        con = None
+        times = {1: first, 2: first + offset_ps}
+        starts = {1: a0, 2: b0}
+        last = b1
+    else:
+        if constraint.kind == "setup":
+            con_cross = ready + constrained_slew + related_slew + SECOND_MARGIN_PS
+            rel_cross = con_cross + offset_ps
+        else:
+            rel_cross = ready + constrained_slew + related_slew + SECOND_MARGIN_PS
+            con_cross = rel_cross + offset_ps
+        r0, r1 = ramp(related_edge, rel_cross, related_slew)
+        c0, c1 = ramp(edge, con_cross, constrained_slew)
+        low, high = levels(constraint.related)
+        rel = scaled(constraint.related) + [(r0, low), (r1, high)]
+        low, high = levels(constraint.pin)
+        con = scaled(constraint.pin) + [(c0, low), (c1, high)]
+        order = {"rel": (rel_cross, r0), "con": (con_cross, c0)}
+        times = {number: order[source][0] for number, (source, _) in enumerate(events, 1)}
+        starts = {number: order[source][1] for number, (source, _) in enumerate(events, 1)}
+        last = max(r1, c1)
+    for points in (rel, con or []):
+        if any(later <= earlier for (earlier, _), (later, _) in zip(points, points[1:])):
+            raise IrisError(f"{constraint.name}: a second simulation at {offset_ps:g} ps puts "
+                            f"an edge inside the write")
+    # a whole ps, so that the end time that ngspice echoes to six digits reaches it
+    stop = math.ceil(last + SECOND_SETTLE_PS)
+    moves = state.moves
+    rising = bool(moves) and moves[0][1] == 1
+    target = moves[0][1] if moves else state.levels[0]
+    ports, sides = constraints.deck_ports(spec, netlist, constraint, state, waves, vdd)
+    pwl = lambda points: " ".join(f"{time * 1e-12:.9g} {level:.6g}" for time, level in points)
+    cause = moves[0][0] if moves else 1
+    text = pincap.TEMPLATES.get_template("constraint_second.sp").render(
+        name=constraint.name, table=table, label=state.label, corner=corner_name,
+        what=f"{what} at {offset_ps:g} ps", model_card=corner.model_card,
+        netlist=Path(netlist_path).resolve(), options=pincap.solver_options(spec),
+        temp=f"{corner.temp:.6g}", vdd=f"{vdd:.6g}", rel_pwl=pwl(rel),
+        con_pwl=pwl(con) if con else None, sides=sides, ports=" ".join(ports),
+        written=[(node, f"{level * vdd:.6g}") for node, level in
+                 constraints.written_nets(spec, netlist, constraint, edge, state)],
+        ready=f"{ready * 1e-12:.9g}", start_level=f"{state.levels[0] * vdd:.6g}",
+        dev=f"{DISTURB * vdd:.6g}",
+        cell=spec.name, load=f"{constraint.load_ff:.6g}f",
+        step=f"{SECOND_STEP_PS * 1e-12:.6g}", stop=f"{stop * 1e-12:.9g}",
+        tfrom=f"{starts[cause] * 1e-12:.9g}", rising=rising, moves=bool(moves),
+        half=f"{thresholds.output['rise' if rising else 'fall'] * vdd:.6g}",
+        near=f"{(target - DISTURB if rising else target + DISTURB) * vdd:.6g}",
+        measures=SECOND_MEASURES)
+    inputs = [path for path in (corner.osdi, corner.model_card, netlist_path)
+              if path is not None]
+    return Deck(
+        name=f"constraint_second/{corner_name}/{constraint.name}/{table}/{what}", text=text,
+        inputs=inputs, points=[Point(1, what, stop * 1e-12, list(SECOND_MEASURES))],
+        osdi=corner.osdi,
+        meta={"what": what, "offset_ps": offset_ps, "cause_ps": times[cause], "vdd": vdd,
+              "levels": state.levels, "moves": moves})
+
+
+def second_decks(constraint: constraints.Constraint, table: str, state, value_ps: float,
+                 build: Path, corner_name: str = SECOND_CORNER) -> list:
+    """The reference deck and the decks at the value plus 1 ps (above) and minus 1 ps (below)."""
+    # the run names stay clear of the words that the runner reads as an ngspice failure
+    return [timed_deck(constraint, table, state, offset, what, build, corner_name)
+            for what, offset in (("reference", REFERENCE_PS),
+                                 ("above", value_ps + SECOND_OFFSET_PS),
+                                 ("below", value_ps - SECOND_OFFSET_PS))]
 
 
 def judge(meta: dict, values: dict, reference_delay: float | None) -> tuple[bool, float | None]:
-    """Whether one second-simulation run passes, by the kind's criterion, and its delay in ps."""
+    """Whether one second-simulation run passes, by the kind's criterion, and its delay in ps;
+    a run whose write did not leave the state fails by name."""
     vdd, levels, moves = meta["vdd"], meta["levels"], meta["moves"]
     band = DISTURB * vdd
+    if values["unwritten"] != 0:
+        raise IrisError(f"the {meta['what']} run began its measured edges with "
+                        f"{values['unwritten']:g} storage nets or the output off the level "
+                        f"that the write should have left")
     if abs(values["vfin"] - levels[-1] * vdd) > band:
         return False, None
     if not moves:
@@ -304,14 +323,17 @@ def second_problems(lib: Path, build: Path, workers: int = 1,
         by_kind.setdefault(owner, {})[deck.meta["what"]] = (deck, result["points"][1])
     for (kind, name, table, label, value), runs in by_kind.items():
         deck, values = runs["reference"]
-        passed, reference = judge(deck.meta, values, None)
         where = f"second simulation of the {kind} ({name} {table}, {label}, {value:.2f} ps)"
-        if not passed:
-            problems.append(f"{where}: the reference run, the other edge "
-                            f"{REFERENCE_PS:g} ps away, does not pass")
+        try:
+            passed, reference = judge(deck.meta, values, None)
+            if not passed:
+                raise IrisError(f"the reference run, the other edge {REFERENCE_PS:g} ps away, "
+                                f"does not pass")
+            verdicts = {what: judge(runs[what][0].meta, runs[what][1], reference)
+                        for what in ("above", "below")}
+        except IrisError as error:
+            problems.append(f"{where}: {error}")
             continue
-        verdicts = {what: judge(runs[what][0].meta, runs[what][1], reference)
-                    for what in ("above", "below")}
         said = ", ".join(f"{what} {'passes' if verdict[0] else 'fails'}"
                          + (f" (delay {verdict[1]:.2f} ps)" if verdict[1] is not None else "")
                          for what, verdict in verdicts.items())
@@ -320,6 +342,148 @@ def second_problems(lib: Path, build: Path, workers: int = 1,
         else:
             lines.append(f"{where}: {said}, reference delay "
                          + (f"{reference:.2f} ps" if reference is not None else "none"))
+    return lines, problems
+
+
+# Direct runs
+
+@dataclass(frozen=True)
+class DirectPoint:
+    """One point of a written table, run by bisection with separate decks whose write is
+    given here as (input, level, time in ps) of each step."""
+    constraint: str
+    table: str
+    state: str
+    corner: str
+    slews: tuple
+    write: tuple
+    ready_ps: float
+
+
+DIRECT_POINTS = (
+    # D stays high while one clock pulse stores it, and the measured clock edge comes near
+    # 1.5 ns
+    DirectPoint("DFFHQNx2_ASAP7_75t_R/CLK/D/setup_rising", "fall_constraint", "stored=1", "ss",
+                (20.0, 20.0), (("CLK", 1, 100.0), ("CLK", 0, 250.0)), 1300.0),
+)
+DIRECT_HALF_WIDTH_PS = 8.0
+DIRECT_GROWTHS = 4
+
+
+def direct_bound(direct_ps: float) -> float:
+    """The largest difference allowed between a written value and its direct run."""
+    return max(acceptance("arcs", "error_pct") / 100 * abs(direct_ps),
+               acceptance("arcs", "error_ps"))
+
+
+def at_point(tables: dict, name: str, slews: tuple) -> float:
+    index_1, index_2, values = tables[name]
+    constrained, related = slews
+    if constrained not in index_1 or (index_2 is not None and related not in index_2):
+        raise IrisError(f"{name}: {constrained:g} ps by {related:g} ps is not on the written "
+                        f"grid")
+    if index_2 is None:
+        return values[0][index_1.index(constrained)]
+    return values[index_1.index(constrained)][index_2.index(related)]
+
+
+def direct_value(point: DirectPoint, constraint: constraints.Constraint, state,
+                 written_ps: float, build: Path, workers: int = 1,
+                 progress=None) -> tuple[float, float, int]:
+    """The direct run's constraint at the point in ps, its reference delay and its run count:
+    a bracket about the written value, grown until its ends hold, then halved to the
+    resolution."""
+    def runs(offsets: dict) -> dict:
+        decks = [timed_deck(constraint, point.table, state, offset, what, build, point.corner,
+                            point.slews, point.write, point.ready_ps)
+                 for what, offset in offsets.items()]
+        found = run_decks(decks, build, workers, progress)
+        return {deck.meta["what"]: (deck.meta, result["points"][1])
+                for deck, result in zip(decks, found)}
+
+    name = lambda offset: f"direct at {offset:+.4f}"
+    half = DIRECT_HALF_WIDTH_PS
+    high, low = written_ps + half, written_ps - half
+    first = runs({"reference": REFERENCE_PS, name(high): high, name(low): low})
+    passed, reference = judge(*first["reference"], None)
+    if not passed:
+        raise IrisError(f"the reference run, the other edge {REFERENCE_PS:g} ps away, does not "
+                        f"pass")
+    count = 3
+    high_passes = judge(*first[name(high)], reference)[0]
+    low_passes = judge(*first[name(low)], reference)[0]
+    for _ in range(DIRECT_GROWTHS):
+        if high_passes and not low_passes:
+            break
+        half *= 2
+        if not high_passes:
+            low, high = high, written_ps + half
+            high_passes = judge(*runs({name(high): high})[name(high)], reference)[0]
+        else:
+            high, low = low, written_ps - half
+            low_passes = judge(*runs({name(low): low})[name(low)], reference)[0]
+        count += 1
+    if not high_passes or low_passes:
+        raise IrisError(f"the bracket from {low:.2f} to {high:.2f} ps does not hold after "
+                        f"{DIRECT_GROWTHS} growths")
+    while high - low > constraints.RESOLUTION_PS * (1 + 1e-9):
+        middle = (low + high) / 2
+        if judge(*runs({name(middle): middle})[name(middle)], reference)[0]:
+            high = middle
+        else:
+            low = middle
+        count += 1
+    return high, reference, count
+
+
+def direct_problems(paths: list, build: Path, workers: int = 1,
+                    progress=None) -> tuple[list, list]:
+    """Each direct point against the written table of its corner's library."""
+    lines, problems = [], []
+    libraries = {}
+    for path in paths:
+        _, header = read_library(path, header=True)
+        libraries[library_corner(path, header)] = Path(path)
+    every = constraints.load_constraints()
+    for point in DIRECT_POINTS:
+        where = (f"direct run of {point.constraint} {point.table}, {point.state}, at "
+                 f"{point.corner}, {point.slews[0]:g} ps by {point.slews[1]:g} ps")
+        if point.corner not in libraries:
+            problems.append(f"{where}: no library at {point.corner} was given")
+            continue
+        constraint = constraints.find_constraint(point.constraint, every)
+        spec = pincap.cell_spec(constraint.cell)
+        edge = constraints.TABLE_EDGES[point.table]
+        states = {state.label: state for when in constraint.groups
+                  if edge in constraint.edges_of(when)
+                  for state in constraints.side_states(spec, constraint, edge, when)}
+        if point.state not in states:
+            problems.append(f"{where}: the constraint has no state {point.state}")
+            continue
+        written = written_tables(libraries[point.corner], constraint)
+        tables = [group[point.table] for group in written.values() if point.table in group]
+        if not tables:
+            problems.append(f"{where}: the library leaves the table out")
+            continue
+        values = {at_point({point.table: table}, point.table, point.slews) for table in tables}
+        if len(values) != 1:
+            problems.append(f"{where}: the library's groups write {sorted(values)} ps")
+            continue
+        value = values.pop()
+        try:
+            direct, reference, count = direct_value(point, constraint, states[point.state],
+                                                    value, build, workers, progress)
+        except IrisError as error:
+            problems.append(f"{where}: {error}")
+            continue
+        bound = direct_bound(direct)
+        said = (f"{where}: written {value:.2f} ps, direct {direct:.2f} ps in {count} runs "
+                f"(reference delay {reference:.2f} ps), {value - direct:+.2f} ps against "
+                f"{bound:.2f} ps")
+        if not math.isfinite(value) or abs(value - direct) > bound:
+            problems.append(said)
+        else:
+            lines.append(said)
     return lines, problems
 
 
@@ -333,4 +497,6 @@ def run(paths: list, build: Path, lib: Path, pending_keys: set, workers: int = 1
         lines += found
         problems += failed
     found, failed = second_problems(lib, build, workers, progress)
+    lines, problems = lines + found, problems + failed
+    found, failed = direct_problems(paths, build, workers, progress)
     return lines + found, problems + failed

@@ -7,10 +7,10 @@
 vdd vdd 0 {{ vdd }}
 vrel rel 0 pwl({{ rel_pwl }})
 {% if con_pwl %}vcon con 0 pwl({{ con_pwl }})
-{% endif %}x1 {{ ports }} {{ cell }}
+{% endif %}{% for source, node, wave in sides %}{{ source }} {{ node }} 0 pwl({{ wave }})
+{% endfor %}x1 {{ ports }} {{ cell }}
 cload out 0 {{ load }}
-{% for node, value in ic %}.ic v(x1.{{ node }})={{ value }}
-{% endfor %}.save v(out)
+.save v(out){% for node, _ in written %} v(x1.{{ node }}){% endfor %}
 .tran {{ step }} {{ stop }} 0 {{ step }}
 
 * each measure that can have no value is taken only where it has one, and -1 stands for none
@@ -20,10 +20,20 @@ run
 echo "@point 1 $curplot"
 let tlast = time[length(time)-1]
 echo "@tlast $&tlast"
-meas tran vfrom find v(out) at={{ tfrom }}
+* the write left the output{% if written %} and the holding latches{% endif %} at their levels
+let unwritten = 0
+meas tran vready find v(out) at={{ ready }}
+if abs(vready - {{ start_level }}) > {{ dev }}
+let unwritten = unwritten + 1
+end
+{% for node, value in written %}meas tran vnet{{ loop.index }} find v(x1.{{ node }}) at={{ ready }}
+if abs(vnet{{ loop.index }} - {{ value }}) > {{ dev }}
+let unwritten = unwritten + 1
+end
+{% endfor %}meas tran vfrom find v(out) at={{ tfrom }}
 let vfin = v(out)[length(time)-1]
-meas tran vmax max v(out) from=0 to={{ stop }}
-meas tran vmin min v(out) from=0 to={{ stop }}
+meas tran vmax max v(out) from={{ ready }} to={{ stop }}
+meas tran vmin min v(out) from={{ ready }} to={{ stop }}
 meas tran vlate {{ "max" if rising else "min" }} v(out) from={{ tfrom }} to={{ stop }}
 let tout = -1
 let vback = -1

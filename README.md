@@ -138,7 +138,7 @@ Paths that you give it (`--out`, `--lib`, `--build`) are taken from your current
 | `iris check kit --lib LIB ...` | compares libraries with the kit's NLDM pin capacitances |
 | `iris check pins --corner C --lib LIB` | compares a per-cell or driver library with its records and measures one pin again |
 | `iris check arcs --lib LIB ...` | holds each CI-grid library to its full library, one latch arc to a second simulation, and the tables that `signoff` leaves out to the project's own runs |
-| `iris check constraints --lib LIB ... [--lib-dir DIR]` | holds each constraint table's CI point to its committed states within 0.5 ps, each written table to those states, and one point of each kind to a second simulation |
+| `iris check constraints --lib LIB ... [--lib-dir DIR]` | holds each constraint table's CI point to its committed states within 0.5 ps, each written table to those states, one point of each kind to a second simulation, and one point to a direct run |
 | `iris check ladder [--workers N]` | compares the ladder formulas with ngspice `.ac` sweeps and transients |
 | `iris boundary [--corner C ...] [--macros NAME ...] [--libs DIR] [--out DIR]` | finds each option's design slews, runs the direct runs and writes the boundary libraries that pass |
 | `iris check boundary [--corner C] [--arc-grid ci] --lib-dir DIR --drivers DIR [--committed DIR]` | holds the boundary libraries to the stage's direct runs, hand calculations, OpenSTA and the pending list |

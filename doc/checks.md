@@ -66,7 +66,7 @@ other.
 | dcalc | `iris check dcalc --lib LIB ... [--drivers DIR]` | the load of the rising and the falling arc of each boundary pin's driver in `report_dcalc` equal to the pin's `rise_capacitance` and `fall_capacitance`, to the six digits that OpenSTA prints |
 | path | `iris check path [--corner C ...] --lib-dir DIR --drivers DIR` | OpenSTA's arrival at QN of the `long` macro within 10 % of an ngspice transient, on both QN edges, for every written option at every corner; the driver stage within 5 % or 2 ps, or listed as pending; the driver alone into its written load within 1 % of OpenSTA |
 | arcs | `iris check arcs --lib LIB ...` | each `lib/ci/` library equal to the full library of its name at every table point and input capacitance that it holds, and no delay timing group in one that the other lacks; DLLx1_ASAP7_75t_R D to Q at tt, 20 ps and 2.88 fF, cell_rise, cell_fall, rise_transition and fall_transition within 1 % of a second ngspice deck with its own measures |
-| constraints | `iris check constraints --lib LIB ... [--lib-dir DIR]` | each table's CI point in every side state within 0.5 ps of its committed value in `DIR/constraints_CORNER.csv`, and a state with no bound still without one; a CI bracket that does not hold fails; each written table at its CI point equal to the largest committed state within 0.001 ps; a table that a library leaves out listed as `arcs:` on the pending list; at tt, one setup, hold, pulse width, latch setup and latch hold point passing at the written value plus 1 ps and failing at minus 1 ps in a second set of decks with their own measures |
+| constraints | `iris check constraints --lib LIB ... [--lib-dir DIR]` | each table's CI point in every side state within 0.5 ps of its committed value in `DIR/constraints_CORNER.csv`, and a state with no bound still without one; a CI bracket that does not hold fails; each written table at its CI point equal to the largest committed state within 0.001 ps; a table that a library leaves out listed as `arcs:` on the pending list; at tt, one setup, hold, pulse width, latch setup, latch hold and clock gate pulse width point passing at the written value plus 1 ps and failing at minus 1 ps in a second set of decks with their own measures; at ss, the direct run of one setup point within 5 % or 2 ps of the written table |
 | synthesis | `python -m iris.checks.synth --liberty LIB` | every register of `synth/regs.v` maps to DFFHQNx2_ASAP7_75t_R, the rising-edge ones clocked straight from `clk` and the falling-edge one through one inverter |
 
 The kit check also prints each corner's median and both ends of every range beside the kit's,

@@ -77,7 +77,7 @@ of the CPU of 0.25 ps.
 | `iris constraints` | every point of every table, side state and corner, in waves of one point a table and state, written to `build/constraints/full/CORNER/CELL.json` |
 | `iris constraints --record --lib lib` | `lib/constraints_CORNER.csv`: every state's value at the CI point, from the full records |
 | `iris constraints --grid ci` | each table's CI point (20 ps by 20 ps) in every state, bracketed by its committed value plus and minus 1 ps, with no growth, written to `build/constraints/ci/` |
-| `iris check constraints --lib LIBS` | the CI points against the committed states within 0.5 ps, each written table at its CI point against the largest committed state, and the second simulation |
+| `iris check constraints --lib LIBS` | the CI points against the committed states within 0.5 ps, each written table at its CI point against the largest committed state, the second simulation and the direct run |
 
 `make run` and `make full` run the full grid, and `make lib` writes the constraint tables into
 `lib/iris_seq_CORNER.lib` and the state files beside them. The libraries on the CI arc grid
@@ -91,7 +91,11 @@ bound must give none again.
 that gives the written value, with separate decks (`iris/templates/constraint_second.sp`): a
 reference, the written value plus 1 ps and the written value minus 1 ps. The sources are placed
 by the check itself, and the criterion of each kind is applied to the decks' own measures. The
-run at plus 1 ps must pass and the run at minus 1 ps must fail.
+run at plus 1 ps must pass and the run at minus 1 ps must fail. Each deck reaches its state
+through the cell's pins. From the operating point, the inputs store the complement of the
+state's value and then the value, each held by the clock, with a step every 150 ps, and the
+measured part begins 200 ps after the last step. A run fails by name when the output or a
+holding latch's storage net is more than 10 % of VDD off its level there.
 
 | Kind | Point |
 |---|---|
@@ -104,3 +108,14 @@ run at plus 1 ps must pass and the run at minus 1 ps must fail.
 The report's section on constraint tables gives each table's median and worst difference from
 the kit's, in ps and in percent, at each corner. The kit does not publish its definition of a
 constraint, so these differences are reported and not gated.
+
+## Direct run
+
+`iris check constraints` also holds one written point to a direct run at ss. The run is a
+bisection to 0.2 ps with separate decks, and its write is given in the check, apart from the
+characterisation's. The written value must lie within 5 % or 2 ps, whichever is larger, of the
+run's value, which is the specification's bound against direct transistor-level runs.
+
+| Point | Write before the measured edges |
+|---|---|
+| DFFHQNx2_ASAP7_75t_R D `setup_rising`, `fall_constraint`, stored=1, 20 ps by 20 ps | D stays high while CLK rises at 100 ps and falls at 250 ps, and the measured CLK edge comes near 1.5 ns |
