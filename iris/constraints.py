@@ -36,10 +36,11 @@ HALF_WIDTH_PS = 5.0
 CI_HALF_WIDTH_PS = 1.0
 CI_SLEW_PS = 20.0
 CI_TOLERANCE_PS = 0.5
-START_PS = 10.0
 
-# The checks' decks start from the operating point, and the inputs store the complement of the
-# state's value and then the value, each held by the clock, before the measured edges.
+# A deck starts from its operating point, and its inputs store the complement of the state's
+# value and then the value, each held by the clock, before the measured edges. Nodes between
+# series devices that float in the final state keep the charge that the write left on them,
+# which moves a setup by up to 3 ps against a state set with .ic, so no deck uses .ic.
 WRITE_START_PS = 20.0
 WRITE_SPACING_PS = 150.0
 WRITE_SLEW_PS = 20.0
@@ -54,8 +55,8 @@ SETTLE_PS = 300.0
 SETTLE_PS_PER_FF = 15.0
 
 # The step is a 25th of the faster ramp, from 1 to 2 ps. The setup of DFFHQNx2_ASAP7_75t_R at
-# tt came out the same at 20 ps by 20 ps with steps of 0.43, 1 and 2 ps, and at 5 ps by 5 ps
-# with 0.25 and 1 ps, where 2 ps moved it by 0.16 ps
+# tt came out the same with steps of 0.43 and 1 ps at 20 ps by 20 ps, and of 0.25 and 1 ps at
+# 5 ps by 5 ps, and a step of 2 ps moved each by 0.16 ps
 STEPS_PER_RAMP = 25
 LEAST_STEP_PS = 1.0
 LARGEST_STEP_PS = 2.0
@@ -64,7 +65,7 @@ LARGEST_STEP_PS = 2.0
 RUN_LIMIT = 60
 
 MEASURES = ("refpass", "dref", "value", "low", "good", "bound", "hifail", "lopass", "grows",
-            "runs", "cut")
+            "runs", "cut", "unwritten")
 MEASURING_CODE = ("run.py", "constraints.py", "arcs.py", "kit.py", "templates/constraint.sp",
                   "constraints.toml", "cells.toml")
 
@@ -537,8 +538,9 @@ def build_deck(spec: pincap.CellSpec, netlist_path: Path, constraint: Constraint
                state: ConstraintState, constrained: float, related: float | None,
                centre_ps: float, half_width_ps: float = HALF_WIDTH_PS,
                grow_limit: int = GROW_LIMIT, arc_grid: str = "full",
-               require_devices: bool = True) -> Deck:
-    """One table point of one side state: the reference run and the bisection."""
+               require_devices: bool = True, step_ps: float | None = None) -> Deck:
+    """One table point of one side state: the reference run and the bisection; step_ps
+    replaces the step that the ramps set."""
     netlist = kit.read_cell(netlist_path, spec.name, require_devices=require_devices)
     if not constrained > 0 or (related is not None and not related > 0):
         raise IrisError(f"{constraint.name}: a point needs positive slews")
@@ -578,42 +580,20 @@ def build_deck(spec: pincap.CellSpec, netlist_path: Path, constraint: Constraint
     rising = bool(moves) and moves[0][1] == 1
     returns = len(moves) > 1
 
-    # ports
-    sides = dict(state.sides)
-    ports = []
-    for port in netlist.ports:
-        upper = port.upper()
-        if upper == "VSS":
-            ports.append("0")
-        elif upper == "VDD":
-            ports.append("vdd")
-        elif port == constraint.related:
-            ports.append("rel")
-        elif port == constraint.pin:
-            ports.append("con")
-        elif port == constraint.output:
-            ports.append("out")
-        elif port in sides:
-            ports.append("vdd" if sides[port] else "0")
-        elif port in spec.outputs:
-            ports.append(f"open_{port}")
-        else:
-            raise IrisError(f"{spec.name}: port {port} is neither an input nor an output")
-
-    # stored value on every latch that holds one at the start
-    initial = []
-    if state.stored is not None:
-        first = dict(sides, **start)
-        holding = [each for each in spec.latches if each.free(first)]
-        if not holding:
-            raise IrisError(f"{constraint.name} {state.label}: no latch holds the stored value")
-        for each in holding:
-            for net, level in ((each.high, state.stored), (each.low, 1 - state.stored)):
-                initial.append((pincap._probe_node(netlist, net), _number(level * vdd)))
+    # ports, with a source on each side input that the write moves
+    waves, ready = write_waves(spec, constraint, edge, state, thresholds)
+    ports, side_sources = deck_ports(spec, netlist, constraint, state, waves, vdd)
+    written = [(node, _number(value * vdd))
+               for node, value in written_nets(spec, netlist, constraint, edge, state)]
+    prefix = lambda pin: pwl_text(waves[pin], vdd)
 
     level = lambda value: _number(value * vdd)
     ramps = [full_related] + ([full_constrained] if kind != "mpw" else [])
     step = min(max(min(ramps) / STEPS_PER_RAMP, LEAST_STEP_PS), LARGEST_STEP_PS)
+    if step_ps is not None:
+        if not step_ps > 0:
+            raise IrisError(f"{constraint.name}: a step of {step_ps} ps is not above 0")
+        step = step_ps
     settle = SETTLE_PS + (constraint.settle_ps_per_ff or SETTLE_PS_PER_FF) * constraint.load_ff
     ps = lambda value: _number(value * 1e-12)
     first_rail = moves[0][1] if moves else state.levels[0]
@@ -627,14 +607,16 @@ def build_deck(spec: pincap.CellSpec, netlist_path: Path, constraint: Constraint
         con_levels=([level(start[constraint.pin]), level(1 - start[constraint.pin])]
                     if kind != "mpw" else []),
         constrained_source=kind != "mpw", ports=" ".join(ports), cell=spec.name,
-        load=f"{constraint.load_ff:.6g}f", ic=initial, kind=kind,
+        load=f"{constraint.load_ff:.6g}f", sides=side_sources, written=written,
+        rel_write=prefix(constraint.related),
+        con_write=prefix(constraint.pin) if kind != "mpw" else "", kind=kind,
         offset_meaning={"setup": "the related edge's threshold time less the constrained "
                                  "edge's",
                         "hold": "the constrained edge's threshold time less the related edge's",
                         "mpw": "the pulse width between its threshold crossings"}[kind],
         full_related=ps(full_related), full_constrained=ps(full_constrained),
         frac_related=_number(frac_related), frac_constrained=_number(frac_constrained),
-        frac_second=_number(frac_second), dev=_number(DISTURB * vdd), start=ps(START_PS),
+        frac_second=_number(frac_second), dev=_number(DISTURB * vdd), start=ps(ready),
         margin=ps(MARGIN_PS), settle=ps(settle), step=ps(step),
         final=level(state.levels[-1]), start_level=level(state.levels[0]), moves=bool(moves),
         cause=cause, cause_frac=_number(cause_frac) if moves else "0",
@@ -649,6 +631,9 @@ def build_deck(spec: pincap.CellSpec, netlist_path: Path, constraint: Constraint
     inputs = [path for path in (corner.osdi, corner.model_card, netlist_path) if path is not None]
     point = Point(1, f"{EDGE_TABLES[edge]} {state.label}", 0.0, list(MEASURES),
                   bounds={"cut": (0, 0, "a transient stopped short of its end"),
+                          "unwritten": (0, 0, "a transient began its measured edges with a "
+                                              "storage net or the output off the level that "
+                                              "the write should have left"),
                           "refpass": (1, 1, f"the reference run, with the other edge "
                                             f"{REFERENCE_PS:g} ps away, did not pass")})
     return Deck(name=deck_name(corner.name, constraint, edge, state, constrained, related,

@@ -175,7 +175,7 @@ def test_write_moves_a_side_input_only_where_the_clock_and_pin_cannot_store_the_
 
 
 def test_write_ends_with_the_value_whatever_the_operating_point_stored():
-    from iris.arcs import following, steady
+    from iris.arcs import following, output_level, steady
     for constraint in constraints.load_constraints():
         spec = pincap.cell_spec(constraint.cell)
         for when in constraint.groups:
@@ -193,9 +193,8 @@ def test_write_ends_with_the_value_whatever_the_operating_point_stored():
                         assert levels == start
                         ends.add(now)
                     assert len(ends) == 1, (constraint.name, state.label)
-                    initial = state.levels[0]
-                    from iris.arcs import output_level
-                    assert output_level(spec, constraint.output, start, ends.pop()) == initial
+                    assert output_level(spec, constraint.output, start, ends.pop()) \
+                        == state.levels[0]
 
 
 def test_write_that_needs_more_steps_than_the_limit_fails(monkeypatch):
@@ -246,6 +245,50 @@ def test_deck_renders_its_bracket_and_names_the_point(tmp_path):
     assert "let w = 1e-12" in ci.text and "if grows >= 0" in ci.text
 
 
+def test_deck_writes_the_state_through_the_pins_and_checks_it(tmp_path):
+    # stored=1 with D falling: the steps of test_write_waves_by_hand
+    text = deck(edge="fall", state_number=0, build=tmp_path).text
+    assert ".ic" not in text
+    assert "alter @vrel[pwl] = [ 0 0 1.7e-10 0 1.95e-10 0.7 3.2e-10 0.7 3.45e-10 0 6.2e-10 0 " \
+           "6.45e-10 0.7 7.7e-10 0.7 7.95e-10 0 $&ra" in text
+    assert "alter @vcon[pwl] = [ 0 0.7 2e-11 0.7 4.5e-11 0 4.7e-10 0 4.95e-10 0.7 $&ca" in text
+    assert "meas tran vready find v(out) at=9.7e-10" in text
+    assert ".save v(rel) v(con) v(out) v(x1.N_M10_g) v(x1.N_M22_g)" in text
+
+    # QN holds its level with D rising onto stored=1, judged from the end of the write
+    assert "meas tran vhi max v(out) from=9.7e-10" in deck(edge="rise", state_number=0,
+                                                              build=tmp_path).text
+    bounds = deck(build=tmp_path).points[0].bounds
+    assert bounds["unwritten"][:2] == (0, 0)
+
+    # a side input that the write moves gets a source of its own
+    pulse = constraints.find_constraint(f"{GATE}/CLK/CLK/min_pulse_width")
+    spec = pincap.cell_spec(GATE)
+    state = named_state(pulse, "fall", "ENA=0 SE=0 stored=1")
+    made = constraints.build_deck(spec, kit.write_netlist(GATE, tmp_path), pulse,
+                                  pincap.Corner.from_kit("tt", kit.flavour_of(GATE)),
+                                  constraints.read_thresholds(kit.cell_header(GATE, "tt")),
+                                  "fall", state, 20.0, None, 20.0)
+    assert "vside_ENA side_ENA 0 pwl(0 0 4.7e-10 0 4.95e-10 0.7 7.7e-10 0.7 7.95e-10 0)" \
+        in made.text
+
+
+def test_run_whose_write_left_a_net_off_its_level_fails_by_name(tmp_path):
+    from iris.run import RunError, check_points
+    made = deck(build=tmp_path)
+    values = {name: value for name, value in result()["points"][1].items()}
+    check_points(made, {1: dict(values, unwritten=0)}, "deck")
+    with pytest.raises(RunError, match="off the level that the write should have left"):
+        check_points(made, {1: dict(values, unwritten=1)}, "deck")
+
+
+def test_deck_takes_a_step_in_place_of_the_ramps_own(tmp_path):
+    assert "tran 1e-12 $&stop 0 1e-12" in deck(build=tmp_path).text
+    assert "tran 4.3e-13 $&stop 0 4.3e-13" in deck(build=tmp_path, step_ps=0.43).text
+    with pytest.raises(IrisError, match="not above 0"):
+        deck(build=tmp_path, step_ps=0.0)
+
+
 def test_latch_deck_times_the_move_from_the_data_edge(tmp_path):
     setup = made(LATCH, "CLK", "D", "setup_rising", "Q", storage=(("carries", "IQ"),))
     text = deck(setup, related=20.0, build=tmp_path).text
@@ -261,7 +304,8 @@ def test_deck_refuses_a_bracket_without_width_or_too_many_growths(tmp_path):
 
 def result(**values):
     base = {"refpass": 1, "dref": 6e-11, "value": 9.84375e-12, "low": 9.6875e-12, "good": 1,
-            "bound": 1, "hifail": 0, "lopass": 0, "grows": 0, "runs": 8, "cut": 0}
+            "bound": 1, "hifail": 0, "lopass": 0, "grows": 0, "runs": 8, "cut": 0,
+            "unwritten": 0}
     base.update(values)
     return {"points": {1: base}}
 

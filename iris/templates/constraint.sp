@@ -8,10 +8,10 @@
 vdd vdd 0 {{ vdd }}
 vrel rel 0 pwl(0 {{ rel_levels[0] }} 1 {{ rel_levels[0] }})
 {% if constrained_source %}vcon con 0 pwl(0 {{ con_levels[0] }} 1 {{ con_levels[0] }})
-{% endif %}x1 {{ ports }} {{ cell }}
+{% endif %}{% for source, node, wave in sides %}{{ source }} {{ node }} 0 pwl({{ wave }})
+{% endfor %}x1 {{ ports }} {{ cell }}
 cload out 0 {{ load }}
-{% for node, value in ic %}.ic v(x1.{{ node }})={{ value }}
-{% endfor %}.save v(rel){% if constrained_source %} v(con){% endif %} v(out)
+.save v(rel){% if constrained_source %} v(con){% endif %} v(out){% for node, _ in written %} v(x1.{{ node }}){% endfor %}
 
 .control
 * offsets in s; {{ kind }}: {{ offset_meaning }}
@@ -24,6 +24,7 @@ let dev = {{ dev }}
 * every vector that outlives a transient is made here, in the constant plot, since the
 * transient's own plot is destroyed after it
 let cut = 0
+let unwritten = 0
 let dref = -1
 let pass = 1
 let delay = -1
@@ -65,15 +66,15 @@ let lpk = {{ rel_levels[0] }} + ({{ rel_levels[1] }} - {{ rel_levels[0] }}) * (r
 let rb = rm - 0.5e-13
 let rc = rm + 0.5e-13
 end
-alter @vrel[pwl] = [ 0 {{ rel_levels[0] }} $&ra {{ rel_levels[0] }} $&rb $&lpk $&rc $&lpk $&rd {{ rel_levels[0] }} ]
+alter @vrel[pwl] = [ {{ rel_write }} $&ra {{ rel_levels[0] }} $&rb $&lpk $&rc $&lpk $&rd {{ rel_levels[0] }} ]
 let tlate = rd
 {%- else -%}
 let ra = trel - fracr * fullr
 let rb = ra + fullr
 let ca = tcon - fracc * fullc
 let cb = ca + fullc
-alter @vrel[pwl] = [ 0 {{ rel_levels[0] }} $&ra {{ rel_levels[0] }} $&rb {{ rel_levels[1] }} ]
-alter @vcon[pwl] = [ 0 {{ con_levels[0] }} $&ca {{ con_levels[0] }} $&cb {{ con_levels[1] }} ]
+alter @vrel[pwl] = [ {{ rel_write }} $&ra {{ rel_levels[0] }} $&rb {{ rel_levels[1] }} ]
+alter @vcon[pwl] = [ {{ con_write }} $&ca {{ con_levels[0] }} $&cb {{ con_levels[1] }} ]
 let tlate = rb
 if cb > rb
 let tlate = cb
@@ -87,15 +88,24 @@ echo "@tlast $&tlast"
 if tlast < stop - 1e-14
 let cut = cut + 1
 end
-let pass = 1
+* the write left the output{% if written %} and the holding latches{% endif %} at their levels
+meas tran vready find v(out) at={{ start }}
+if abs(vready - {{ start_level }}) > dev
+let unwritten = unwritten + 1
+end
+{% for node, value in written %}meas tran vnet{{ loop.index }} find v(x1.{{ node }}) at={{ start }}
+if abs(vnet{{ loop.index }} - {{ value }}) > dev
+let unwritten = unwritten + 1
+end
+{% endfor %}let pass = 1
 let vfin = v(out)[length(time)-1]
 if abs(vfin - {{ final }}) > dev
 let pass = 0
 end
 {% if not moves -%}
-* the output holds its level through the whole run
-meas tran vhi max v(out) from=0 to=$&stop
-meas tran vlo min v(out) from=0 to=$&stop
+* the output holds its level from the end of the write
+meas tran vhi max v(out) from={{ start }} to=$&stop
+meas tran vlo min v(out) from={{ start }} to=$&stop
 if abs(vhi - {{ start_level }}) > dev
 let pass = 0
 end
@@ -250,6 +260,7 @@ echo "@meas lopass $&lopass"
 echo "@meas grows $&grows"
 echo "@meas runs $&runs"
 echo "@meas cut $&cut"
+echo "@meas unwritten $&unwritten"
 echo "@end"
 .endc
 .end
