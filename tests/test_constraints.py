@@ -255,6 +255,9 @@ def test_deck_writes_the_state_through_the_pins_and_checks_it(tmp_path):
     assert "meas tran vready find v(out) at=9.7e-10" in text
     assert ".save v(rel) v(con) v(out) v(x1.N_M10_g) v(x1.N_M22_g)" in text
 
+    # the output's stay near its rail is watched from one step past the crossing of the band
+    assert "let twatch = tnear + 1e-12" in text and "from=$&twatch" in text
+
     # QN holds its level with D rising onto stored=1, judged from the end of the write
     assert "meas tran vhi max v(out) from=9.7e-10" in deck(edge="rise", state_number=0,
                                                               build=tmp_path).text

@@ -141,7 +141,9 @@ end
 * once near its rail, the output stays there
 if pass = 1
 meas tran tnear when v(out)={{ near }} {{ "rise" if rising else "fall" }}=1 td=$&tout
-meas tran vback {{ "min" if rising else "max" }} v(out) from=$&tnear to=$&stop
+* watched from one step past the crossing, whose own value lies on the band's edge
+let twatch = tnear + {{ step }}
+meas tran vback {{ "min" if rising else "max" }} v(out) from=$&twatch to=$&stop
 if abs(vback - {{ first_rail }}) > dev
 let pass = 0
 end

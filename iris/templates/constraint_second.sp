@@ -42,7 +42,9 @@ meas tran tout when v(out)={{ half }} {{ "rise" if rising else "fall" }}=1 td={{
 end
 if vlate {{ ">" if rising else "<" }} {{ near }}
 meas tran tnear when v(out)={{ near }} {{ "rise" if rising else "fall" }}=1 td={{ tfrom }}
-meas tran vback {{ "min" if rising else "max" }} v(out) from=$&tnear to={{ stop }}
+* watched from one step past the crossing, whose own value lies on the band's edge
+let twatch = tnear + {{ step }}
+meas tran vback {{ "min" if rising else "max" }} v(out) from=$&twatch to={{ stop }}
 end
 {% endif %}{% for name in measures %}echo "@meas {{ name }} $&{{ name }}"
 {% endfor %}destroy $curplot
