@@ -830,3 +830,24 @@ yet.
        the old value when the deck starts, as the stored value needs.
      - Every side state of the scan flop's CLK to QN arc starts QN at its old rail (the runner
        refuses a point that does not).
+
+Findings of the constraint runs
+-------------------------------
+
+This case was found after the constraint tables were written, not by a review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R33
+     - DFFHQNx2_ASAP7_75t_R setup, D falling, stored=1, ss: 0.78 ps written, 3.78 ps run, since
+       ``.ic`` left floating nodes at leakage level.
+     - high
+     - Every constraint deck writes its state through the pins.
+     - The direct run of ``iris check constraints``.

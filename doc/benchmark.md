@@ -318,21 +318,21 @@ CPU and a peak of 615 MB (the largest resident set of an ngspice in its worker, 
 
 ## Constraint tables
 
-`iris constraints --workers 4` measured the 4095 points of the fourteen constraints of
-`iris/constraints.toml` (153 tables and side states at three corners) in 5925 s on four
-workers, from a copy of the working tree made just before commit ed76549, and every point's
-bracket held. `iris constraints` at commit 774beb5 then took all 4095 decks from the cache, so
-they are that commit's decks, and wrote the records again in 14 s. The CPU that `build/usage.jsonl` holds for the
-decks of the constraint grids is 7.56 CPU hours, an upper bound, since it also counts decks of
-runs that were stopped and started again after the deck template changed.
+`iris constraints --workers 6` measured the 4095 points of the fourteen constraints of
+`iris/constraints.toml` (153 tables and side states at three corners) in 5215 s on six workers,
+from a copy of the measuring code of commit ce662b5, while a design grid held the other two
+cores, and every point's bracket held. Decks whose text had not changed since an earlier start
+of the same grid came from the cache. The last run of each deck in `build/usage.jsonl` adds up
+to 10.18 CPU hours, against 7.56 before the decks wrote their states through the pins, because
+each transient now carries the write (about 1 ns at the step of the measured part).
 
 The CI point of every table and state (153 decks, each a reference, both ends of a bracket of the
-committed value plus and minus 1 ps and four halvings) took 191 s on two workers under
-`taskset -c 0,1` while a design grid held the other cores (`iris constraints --grid ci
---workers 2` at commit 774beb5), and 361 s of ngspice CPU. Of these, the 16 decks of
-DFFHQNx2_ASAP7_75t_R took 38.0 s of CPU at tt, 36.8 s at ff and 42.6 s at ss, about 2.4 s a
-side state, against the architecture's estimate of about six transients at 0.69 s a side
-state. `iris check constraints` on the three libraries took 17 s.
+committed value plus and minus 1 ps and four halvings) took 634 s on two workers while the
+design grid ran on six others (`iris constraints --grid ci --workers 2` after `make lib` of the
+same records), and 1227 s of ngspice CPU, against 191 s and 361 s before the write. Of these,
+the 16 decks of DFFHQNx2_ASAP7_75t_R took 113.1 s of CPU at tt, 131.9 s at ff and 120.2 s at
+ss, about 7.5 s a side state. `iris check constraints` on the three libraries, with its second
+simulation and direct run, took 69 s.
 
 ## CI stages
 

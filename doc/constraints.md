@@ -26,6 +26,22 @@ breakpoints with `alter` and reruns `tran`, so the models load once a point. The
 related edge's time less the constrained edge's for a setup, the constrained edge's time less the
 related edge's for a hold, and the width between the two 50 % points for a pulse.
 
+Every transient first writes the side state through the cell's pins, since the nodes between
+series devices that float in that state keep the charge that the last write left on them, and a
+state set with `.ic` leaves them at their leakage level instead. From the operating point, the
+inputs store the complement of the state's value and then the value, each held by the clock, and
+end at the state's levels. The steps are the shortest such sequence on the cell's function, and
+the clock and the constrained pin move before a side input does. A step comes every 150 ps with
+a 20 ps ramp, and the measured part begins 200 ps after the last step. There, the output and
+both storage nets of each holding latch must be within 10 % of VDD of their levels, or the point
+fails by name.
+
+| Cell and state | Steps before the measured edges |
+|---|---|
+| DFFHQNx2_ASAP7_75t_R, D falling onto stored=1 | D falls, CLK pulses, D rises, CLK pulses |
+| DLLx1_ASAP7_75t_R, D rising into the open latch | D rises, CLK pulses, D falls, CLK pulses |
+| ICGx3_ASAP7_75t_L, a low CLK pulse with ENA=0, SE=0 and stored=1 | CLK pulses low, ENA rises, CLK pulses low, ENA falls |
+
 Each point runs in this order:
 
 1. A reference run with the other edge 1 ns away (a 1 ns pulse for a pulse width), which must
@@ -65,10 +81,20 @@ stores D, for example) gives no bound, and a point where no state gives one fail
 
 The output drives `load_ff` (the smallest load of the kit's delay tables of that cell) and gets
 300 ps plus 15 ps a fF after the last edge to settle (30 ps a fF on DLLx1_ASAP7_75t_R). The step
-is a 25th of the faster ramp, from 1 to 2 ps. The setup of DFFHQNx2_ASAP7_75t_R at tt came out
-the same at 20 ps by 20 ps (9.84 ps) with steps of 0.43, 1 and 2 ps, and at 5 ps by 5 ps
-(9.78 ps) with steps of 0.25 and 1 ps, where 2 ps gave 9.63 ps. The step of 1 ps took a third
-of the CPU of 0.25 ps.
+is a 25th of the faster ramp, from 1 to 2 ps. The table below is the `rise_constraint` of
+DFFHQNx2_ASAP7_75t_R D `setup_rising` at tt, each state from a bracket about 0 ps
+(`.venv/bin/python benchmarks/constraint_step.py --workers 2` at commit ce662b5). The step of 1 ps
+gives the table's value of the finest step at both points, in a quarter to a half of its CPU,
+and a step of 2 ps moves it by 0.16 ps.
+
+| Slews (ps) | Step (ps) | stored=1 (ps) | stored=0 (ps) | Table (ps) | CPU (s) |
+|---|---|---|---|---|---|
+| 20 by 20 | 1 (the product's) | 5.16 | 9.22 | 9.22 | 14.9 |
+| 20 by 20 | 0.43 | 5.00 | 9.22 | 9.22 | 32.1 |
+| 20 by 20 | 2 | 5.31 | 9.38 | 9.38 | 9.4 |
+| 5 by 5 | 1 (the product's) | 4.53 | 9.38 | 9.38 | 13.8 |
+| 5 by 5 | 0.25 | 4.53 | 9.38 | 9.38 | 53.4 |
+| 5 by 5 | 2 | 4.38 | 9.22 | 9.22 | 8.1 |
 
 ## Runs and records
 
@@ -91,11 +117,9 @@ bound must give none again.
 that gives the written value, with separate decks (`iris/templates/constraint_second.sp`): a
 reference, the written value plus 1 ps and the written value minus 1 ps. The sources are placed
 by the check itself, and the criterion of each kind is applied to the decks' own measures. The
-run at plus 1 ps must pass and the run at minus 1 ps must fail. Each deck reaches its state
-through the cell's pins. From the operating point, the inputs store the complement of the
-state's value and then the value, each held by the clock, with a step every 150 ps, and the
-measured part begins 200 ps after the last step. A run fails by name when the output or a
-holding latch's storage net is more than 10 % of VDD off its level there.
+run at plus 1 ps must pass and the run at minus 1 ps must fail. Each deck writes its state
+through the pins as the characterisation does, with the same check of the levels that the write
+leaves.
 
 | Kind | Point |
 |---|---|
