@@ -8,7 +8,7 @@ The median error of the per-cell libraries against the kit's shipped NLDM pin ca
 1.09 % over 102 pin edges, every cell, pin, edge and corner taken together. The limit
 is 25 % for plain netlists, and it gates `rise_capacitance` and `fall_capacitance` only.
 These figures were made by `make report` (which runs `iris report --lib lib/iris_seq_tt.lib lib/iris_seq_ff.lib lib/iris_seq_ss.lib`) at commit
-104ea31.
+62b6c4b.
 
 | Corner | Median error (%) | Pin edges |
 |---|---|---|
@@ -1019,7 +1019,7 @@ for n = 4, 6, 24, 100 and 128 and segment time constants of 1e-17, 1e-15, 1e-13,
 and 3e-9 s, with an end load of 0.56 fF (3000 compared values). The limits are 0.1 % in
 magnitude and 0.1 degree in phase. Where the exact magnitude lies below the normal double range
 (deep inside long ladders at high frequency), ngspice must lie there too. These figures were
-made by `make report` (which runs `iris check ladder` first) at commit 104ea31.
+made by `make report` (which runs `iris check ladder` first) at commit 62b6c4b.
 
 | n | Compared | Values | Below the double range | Worst magnitude error (%) | At | Worst phase error (degrees) | At |
 |---|---|---|---|---|---|---|---|
@@ -1062,7 +1062,7 @@ ICGx3_ASAP7_75t_L ENA, SDFLx1_ASAP7_75t_SL SE and DFFASRHQNx1_ASAP7_75t_R SETN),
 reduced slices at ff and ss hold the same pins at n = 6 and 100, tau = 1e-15 and 3e-9 s and
 a slew of 15 ps. The gate judged 744 points at tt, ff, ss. No value of them chose a
 constant of any model, threshold or alpha. These figures were made by `make report` (which
-runs `iris study --slice` first) at commit 104ea31.
+runs `iris study --slice` first) at commit 62b6c4b.
 
 Where the paper's rule at alpha = 10 claims a method, its C_eff must lie within 3 % or
 0.05 fF of the direct run, whichever is larger. A model is one method on one route class
@@ -1200,7 +1200,7 @@ The design grid holds every input of the six cells on ladders of n = 4, 8, 16, 3
 segments (segment time constants of 1e-17 to 3e-9 s, and M2 and M3 routes of 20, 50, 100 and
 200 um), at slews of 10, 20, 40 and 80 ps, both edges and ff, ss, 22848 points in all. It
 chose no constant and is not gated. Its results were written by `iris study --grid` (which
-`make full` runs at every corner) at commit a7e20c0, which takes every direct run that an
+`make full` runs at every corner) at commit ae2a329, which takes every direct run that an
 earlier build made of the same deck from the cache. The PNG files under `doc/figures/` are generated from these
 results by `iris figures --name grid`, and each names below the run and the commit that drew it.
 
@@ -1254,7 +1254,7 @@ slowest record of 80 ps.
 The chain detector read every net of the final extracted parasitics of the flow's ASAP7 design
 gcd (431 nets of `tests/fixtures/gcd_6_final.spef`). Extracted nets have unequal segments, branches and coupling,
 so most are refused, each by the node and element that broke the chain. These counts were made by
-`make report` (which runs the detector through `iris report`) at commit 104ea31.
+`make report` (which runs the detector through `iris report`) at commit 62b6c4b.
 
 | Result | Nets |
 |---|---|
@@ -1276,7 +1276,7 @@ bilinear interpolation, and no point lies outside the project's grid. The kit's 
 from its own driver waveform and extracted views, so these figures are a reference and are
 gated only by the median bound of 25 % that `signoff` holds for plain netlists. They were made
 by `make report` (which runs `iris report --lib lib/iris_seq_tt.lib lib/iris_seq_ff.lib lib/iris_seq_ss.lib` and reads lib/iris_drivers_tt.lib lib/iris_drivers_ff.lib lib/iris_drivers_ss.lib) at commit
-104ea31.
+62b6c4b.
 
 | Corner | Arc | Table | Points | Median error (%) | Worst error (%) | At |
 |---|---|---|---|---|---|---|
@@ -1432,128 +1432,128 @@ disturbance (finding R22); a pulse width is the narrowest pulse that still write
 bisection to 0.2 ps. The kit's definition of a constraint is not published, so these
 differences are reported and not gated. The difference is the project's value less the kit's,
 in ps and in percent of the kit's value (a kit value of zero has no percent). They were made by
-`make report` (which runs `iris report --lib lib/iris_seq_tt.lib lib/iris_seq_ff.lib lib/iris_seq_ss.lib`) at commit 104ea31.
+`make report` (which runs `iris report --lib lib/iris_seq_tt.lib lib/iris_seq_ff.lib lib/iris_seq_ss.lib`) at commit 62b6c4b.
 
 Every table of the constraint table is written.
 
 | Corner | Constraint | Table | Points | Median difference (ps) | Worst difference (ps) | Median difference (%) | Worst difference (%) | At (constrained, related) |
 |---|---|---|---|---|---|---|---|---|
-| tt | DFFHQNx2_ASAP7_75t_R D setup_rising | rise_constraint | 49 | 1.57 | -8.34 | 13.6 | -6935.2 | 5 ps, 320 ps |
-| tt | DFFHQNx2_ASAP7_75t_R D setup_rising | fall_constraint | 49 | 2.60 | -9.71 | 25.7 | -498.3 | 20 ps, 320 ps |
-| ff | DFFHQNx2_ASAP7_75t_R D setup_rising | rise_constraint | 49 | 1.80 | -5.12 | 16.7 | +979.7 | 80 ps, 320 ps |
-| ff | DFFHQNx2_ASAP7_75t_R D setup_rising | fall_constraint | 49 | 1.94 | -8.40 | 26.0 | -850.5 | 80 ps, 320 ps |
-| ss | DFFHQNx2_ASAP7_75t_R D setup_rising | rise_constraint | 49 | 1.86 | +9.04 | 11.2 | +396.1 | 320 ps, 40 ps |
-| ss | DFFHQNx2_ASAP7_75t_R D setup_rising | fall_constraint | 49 | 2.57 | -10.36 | 17.3 | -1300.0 | 80 ps, 320 ps |
-| tt | DFFHQNx2_ASAP7_75t_R D hold_rising | rise_constraint | 49 | 3.43 | -8.25 | 41.2 | +2391.2 | 320 ps, 5 ps |
-| tt | DFFHQNx2_ASAP7_75t_R D hold_rising | fall_constraint | 49 | 2.58 | +6.24 | 11.7 | -232.3 | 80 ps, 320 ps |
-| ff | DFFHQNx2_ASAP7_75t_R D hold_rising | rise_constraint | 49 | 3.33 | -5.96 | 118.0 | +7023.1 | 320 ps, 5 ps |
-| ff | DFFHQNx2_ASAP7_75t_R D hold_rising | fall_constraint | 49 | 2.26 | -9.41 | 16.3 | -2499.4 | 320 ps, 80 ps |
-| ss | DFFHQNx2_ASAP7_75t_R D hold_rising | rise_constraint | 49 | 3.78 | -9.77 | 41.0 | +1613.1 | 320 ps, 40 ps |
-| ss | DFFHQNx2_ASAP7_75t_R D hold_rising | fall_constraint | 49 | 1.48 | +9.54 | 7.3 | -50.3 | 5 ps, 320 ps |
-| tt | DFFHQNx2_ASAP7_75t_R CLK min_pulse_width when D | rise_constraint | 7 | 1.99 | -216.36 | 4.0 | -67.4 | 320 ps |
+| tt | DFFHQNx2_ASAP7_75t_R D setup_rising | rise_constraint | 49 | 2.04 | -9.59 | 15.4 | -8929.0 | 5 ps, 320 ps |
+| tt | DFFHQNx2_ASAP7_75t_R D setup_rising | fall_constraint | 49 | 1.58 | -8.93 | 19.3 | -249.3 | 20 ps, 320 ps |
+| ff | DFFHQNx2_ASAP7_75t_R D setup_rising | rise_constraint | 49 | 1.87 | -5.90 | 24.0 | +1187.3 | 80 ps, 320 ps |
+| ff | DFFHQNx2_ASAP7_75t_R D setup_rising | fall_constraint | 49 | 1.77 | -8.25 | 24.4 | -770.1 | 80 ps, 320 ps |
+| ss | DFFHQNx2_ASAP7_75t_R D setup_rising | rise_constraint | 49 | 2.49 | -8.95 | 11.8 | +547.1 | 20 ps, 320 ps |
+| ss | DFFHQNx2_ASAP7_75t_R D setup_rising | fall_constraint | 49 | 2.11 | -7.67 | 9.7 | +918.2 | 5 ps, 320 ps |
+| tt | DFFHQNx2_ASAP7_75t_R D hold_rising | rise_constraint | 49 | 2.77 | -7.63 | 60.3 | +2035.3 | 320 ps, 5 ps |
+| tt | DFFHQNx2_ASAP7_75t_R D hold_rising | fall_constraint | 49 | 1.87 | +7.49 | 11.7 | -92.2 | 80 ps, 320 ps |
+| ff | DFFHQNx2_ASAP7_75t_R D hold_rising | rise_constraint | 49 | 2.89 | -5.80 | 106.3 | -6500.4 | 320 ps, 5 ps |
+| ff | DFFHQNx2_ASAP7_75t_R D hold_rising | fall_constraint | 49 | 0.98 | +4.87 | 8.5 | -876.3 | 80 ps, 320 ps |
+| ss | DFFHQNx2_ASAP7_75t_R D hold_rising | rise_constraint | 49 | 3.11 | -8.83 | 35.0 | +1317.7 | 320 ps, 40 ps |
+| ss | DFFHQNx2_ASAP7_75t_R D hold_rising | fall_constraint | 49 | 1.18 | +9.85 | 6.0 | +57.4 | 5 ps, 320 ps |
+| tt | DFFHQNx2_ASAP7_75t_R CLK min_pulse_width when D | rise_constraint | 7 | 2.30 | -216.67 | 4.6 | -67.5 | 320 ps |
 | tt | DFFHQNx2_ASAP7_75t_R CLK min_pulse_width when D | fall_constraint | 7 | 6.38 | -234.80 | 15.8 | -73.1 | 320 ps |
-| tt | DFFHQNx2_ASAP7_75t_R CLK min_pulse_width when !D | rise_constraint | 7 | 1.85 | -229.33 | 4.6 | -71.4 | 320 ps |
-| tt | DFFHQNx2_ASAP7_75t_R CLK min_pulse_width when !D | fall_constraint | 7 | 3.72 | -232.61 | 9.2 | -72.5 | 320 ps |
-| ff | DFFHQNx2_ASAP7_75t_R CLK min_pulse_width when D | rise_constraint | 7 | 1.65 | -249.80 | 4.7 | -77.8 | 320 ps |
+| tt | DFFHQNx2_ASAP7_75t_R CLK min_pulse_width when !D | rise_constraint | 7 | 2.00 | -229.33 | 5.0 | -71.4 | 320 ps |
+| tt | DFFHQNx2_ASAP7_75t_R CLK min_pulse_width when !D | fall_constraint | 7 | 3.88 | -233.39 | 9.6 | -72.7 | 320 ps |
+| ff | DFFHQNx2_ASAP7_75t_R CLK min_pulse_width when D | rise_constraint | 7 | 2.94 | -250.42 | 7.3 | -78.0 | 320 ps |
 | ff | DFFHQNx2_ASAP7_75t_R CLK min_pulse_width when D | fall_constraint | 7 | 14.19 | -253.86 | 35.2 | -79.1 | 320 ps |
-| ff | DFFHQNx2_ASAP7_75t_R CLK min_pulse_width when !D | rise_constraint | 7 | 11.38 | -261.83 | 28.2 | -81.6 | 320 ps |
-| ff | DFFHQNx2_ASAP7_75t_R CLK min_pulse_width when !D | fall_constraint | 7 | 12.47 | -252.30 | 31.0 | -78.6 | 320 ps |
-| ss | DFFHQNx2_ASAP7_75t_R CLK min_pulse_width when D | rise_constraint | 7 | 5.39 | -175.42 | 7.5 | -54.6 | 320 ps |
-| ss | DFFHQNx2_ASAP7_75t_R CLK min_pulse_width when D | fall_constraint | 7 | 1.12 | -219.95 | 3.5 | -68.5 | 320 ps |
-| ss | DFFHQNx2_ASAP7_75t_R CLK min_pulse_width when !D | rise_constraint | 7 | 2.39 | -190.26 | 4.9 | -59.3 | 320 ps |
-| ss | DFFHQNx2_ASAP7_75t_R CLK min_pulse_width when !D | fall_constraint | 7 | 2.22 | -215.89 | 5.4 | -67.2 | 320 ps |
-| tt | DLLx1_ASAP7_75t_R D setup_rising | rise_constraint | 49 | 1.57 | +5.77 | 7.7 | -25.2 | 320 ps, 40 ps |
-| tt | DLLx1_ASAP7_75t_R D setup_rising | fall_constraint | 49 | 1.78 | -10.57 | 16.3 | -290.0 | 20 ps, 320 ps |
-| ff | DLLx1_ASAP7_75t_R D setup_rising | rise_constraint | 49 | 1.55 | +4.50 | 10.2 | -27.8 | 320 ps, 40 ps |
-| ff | DLLx1_ASAP7_75t_R D setup_rising | fall_constraint | 49 | 0.95 | -8.25 | 10.6 | +629.5 | 20 ps, 320 ps |
-| ss | DLLx1_ASAP7_75t_R D setup_rising | rise_constraint | 49 | 0.87 | +7.02 | 3.4 | -17.9 | 320 ps, 40 ps |
-| ss | DLLx1_ASAP7_75t_R D setup_rising | fall_constraint | 49 | 1.34 | -10.07 | 6.9 | -5526.9 | 320 ps, 320 ps |
-| tt | DLLx1_ASAP7_75t_R D hold_rising | rise_constraint | 49 | 3.84 | -10.61 | 32.7 | +802.4 | 320 ps, 5 ps |
-| tt | DLLx1_ASAP7_75t_R D hold_rising | fall_constraint | 49 | 2.87 | +6.83 | 17.8 | +882.6 | 5 ps, 320 ps |
-| ff | DLLx1_ASAP7_75t_R D hold_rising | rise_constraint | 49 | 2.86 | -7.83 | 43.0 | +1809.2 | 320 ps, 80 ps |
-| ff | DLLx1_ASAP7_75t_R D hold_rising | fall_constraint | 49 | 2.49 | -6.10 | 30.7 | -735.5 | 160 ps, 10 ps |
-| ss | DLLx1_ASAP7_75t_R D hold_rising | rise_constraint | 49 | 3.36 | -11.53 | 19.7 | -362.3 | 320 ps, 5 ps |
-| ss | DLLx1_ASAP7_75t_R D hold_rising | fall_constraint | 49 | 2.20 | +7.00 | 15.8 | -873.6 | 40 ps, 320 ps |
-| tt | DLLx1_ASAP7_75t_R CLK min_pulse_width when D | fall_constraint | 7 | 4.97 | -226.36 | 12.5 | -70.5 | 320 ps |
-| tt | DLLx1_ASAP7_75t_R CLK min_pulse_width when !D | fall_constraint | 7 | 7.16 | -234.95 | 17.8 | -73.2 | 320 ps |
-| ff | DLLx1_ASAP7_75t_R CLK min_pulse_width when D | fall_constraint | 7 | 13.10 | -248.08 | 32.5 | -77.3 | 320 ps |
-| ff | DLLx1_ASAP7_75t_R CLK min_pulse_width when !D | fall_constraint | 7 | 15.13 | -254.64 | 37.6 | -79.3 | 320 ps |
-| ss | DLLx1_ASAP7_75t_R CLK min_pulse_width when D | fall_constraint | 7 | 1.57 | -208.86 | 4.5 | -65.1 | 320 ps |
-| ss | DLLx1_ASAP7_75t_R CLK min_pulse_width when !D | fall_constraint | 7 | 1.46 | -219.33 | 3.9 | -68.3 | 320 ps |
-| tt | DHLx2_ASAP7_75t_L D setup_falling | rise_constraint | 49 | 1.15 | +5.11 | 15.3 | +241.5 | 320 ps, 20 ps |
-| tt | DHLx2_ASAP7_75t_L D setup_falling | fall_constraint | 49 | 0.92 | -4.14 | 5.5 | -21.5 | 320 ps, 20 ps |
-| ff | DHLx2_ASAP7_75t_L D setup_falling | rise_constraint | 49 | 0.79 | +4.58 | 12.9 | +1731.2 | 320 ps, 10 ps |
-| ff | DHLx2_ASAP7_75t_L D setup_falling | fall_constraint | 49 | 2.80 | -4.45 | 10.3 | -30.4 | 320 ps, 20 ps |
-| ss | DHLx2_ASAP7_75t_L D setup_falling | rise_constraint | 49 | 1.32 | +7.50 | 10.6 | +527080287.6 | 320 ps, 320 ps |
-| ss | DHLx2_ASAP7_75t_L D setup_falling | fall_constraint | 49 | 1.11 | +4.98 | 4.4 | +18.0 | 10 ps, 320 ps |
-| tt | DHLx2_ASAP7_75t_L D hold_falling | rise_constraint | 49 | 4.17 | -9.55 | 47.1 | +1202.8 | 320 ps, 160 ps |
-| tt | DHLx2_ASAP7_75t_L D hold_falling | fall_constraint | 49 | 2.78 | -4.55 | 28.0 | +1342.3 | 320 ps, 10 ps |
-| ff | DHLx2_ASAP7_75t_L D hold_falling | rise_constraint | 49 | 3.50 | -7.99 | 46.4 | +2662.2 | 320 ps, 5 ps |
-| ff | DHLx2_ASAP7_75t_L D hold_falling | fall_constraint | 49 | 2.06 | -4.89 | 36.9 | +1163.6 | 5 ps, 320 ps |
-| ss | DHLx2_ASAP7_75t_L D hold_falling | rise_constraint | 49 | 4.33 | -11.81 | 47.2 | -1955.4 | 320 ps, 20 ps |
-| ss | DHLx2_ASAP7_75t_L D hold_falling | fall_constraint | 49 | 3.50 | -6.19 | 37.9 | +5708.9 | 20 ps, 320 ps |
-| tt | DHLx2_ASAP7_75t_L CLK min_pulse_width when D | rise_constraint | 7 | 17.16 | -276.51 | 42.6 | -86.1 | 320 ps |
-| tt | DHLx2_ASAP7_75t_L CLK min_pulse_width when !D | rise_constraint | 7 | 12.31 | -263.70 | 30.6 | -82.1 | 320 ps |
-| ff | DHLx2_ASAP7_75t_L CLK min_pulse_width when D | rise_constraint | 7 | 22.94 | -293.39 | 56.9 | -91.4 | 320 ps |
-| ff | DHLx2_ASAP7_75t_L CLK min_pulse_width when !D | rise_constraint | 7 | 18.88 | -282.92 | 46.9 | -88.1 | 320 ps |
+| ff | DFFHQNx2_ASAP7_75t_R CLK min_pulse_width when !D | rise_constraint | 7 | 11.53 | -261.98 | 28.6 | -81.6 | 320 ps |
+| ff | DFFHQNx2_ASAP7_75t_R CLK min_pulse_width when !D | fall_constraint | 7 | 12.63 | -252.76 | 31.3 | -78.7 | 320 ps |
+| ss | DFFHQNx2_ASAP7_75t_R CLK min_pulse_width when D | rise_constraint | 7 | 5.86 | -175.42 | 8.0 | -54.6 | 320 ps |
+| ss | DFFHQNx2_ASAP7_75t_R CLK min_pulse_width when D | fall_constraint | 7 | 0.96 | -219.95 | 3.1 | -68.5 | 320 ps |
+| ss | DFFHQNx2_ASAP7_75t_R CLK min_pulse_width when !D | rise_constraint | 7 | 1.92 | -190.26 | 3.9 | -59.3 | 320 ps |
+| ss | DFFHQNx2_ASAP7_75t_R CLK min_pulse_width when !D | fall_constraint | 7 | 1.90 | -216.67 | 4.6 | -67.5 | 320 ps |
+| tt | DLLx1_ASAP7_75t_R D setup_rising | rise_constraint | 49 | 2.03 | +5.30 | 10.9 | -31.1 | 320 ps, 40 ps |
+| tt | DLLx1_ASAP7_75t_R D setup_rising | fall_constraint | 49 | 1.67 | -10.73 | 24.8 | +621.3 | 20 ps, 320 ps |
+| ff | DLLx1_ASAP7_75t_R D setup_rising | rise_constraint | 49 | 1.63 | +4.50 | 9.8 | -31.6 | 320 ps, 40 ps |
+| ff | DLLx1_ASAP7_75t_R D setup_rising | fall_constraint | 49 | 0.91 | -8.40 | 12.7 | +612.9 | 20 ps, 320 ps |
+| ss | DLLx1_ASAP7_75t_R D setup_rising | rise_constraint | 49 | 1.47 | +6.55 | 5.8 | -26.1 | 320 ps, 40 ps |
+| ss | DLLx1_ASAP7_75t_R D setup_rising | fall_constraint | 49 | 2.36 | -8.26 | 20.6 | -439.2 | 20 ps, 320 ps |
+| tt | DLLx1_ASAP7_75t_R D hold_rising | rise_constraint | 49 | 3.24 | -10.15 | 30.3 | +1073.1 | 320 ps, 5 ps |
+| tt | DLLx1_ASAP7_75t_R D hold_rising | fall_constraint | 49 | 3.45 | +6.83 | 21.0 | +972.0 | 5 ps, 320 ps |
+| ff | DLLx1_ASAP7_75t_R D hold_rising | rise_constraint | 49 | 2.66 | -7.67 | 46.2 | +1662.3 | 320 ps, 80 ps |
+| ff | DLLx1_ASAP7_75t_R D hold_rising | fall_constraint | 49 | 2.53 | -6.10 | 26.7 | -735.6 | 160 ps, 10 ps |
+| ss | DLLx1_ASAP7_75t_R D hold_rising | rise_constraint | 49 | 2.91 | -10.75 | 20.9 | -506.6 | 320 ps, 5 ps |
+| ss | DLLx1_ASAP7_75t_R D hold_rising | fall_constraint | 49 | 2.52 | -7.33 | 31.2 | -1928.6 | 160 ps, 20 ps |
+| tt | DLLx1_ASAP7_75t_R CLK min_pulse_width when D | fall_constraint | 7 | 4.81 | -226.05 | 12.0 | -70.4 | 320 ps |
+| tt | DLLx1_ASAP7_75t_R CLK min_pulse_width when !D | fall_constraint | 7 | 7.16 | -235.73 | 17.8 | -73.4 | 320 ps |
+| ff | DLLx1_ASAP7_75t_R CLK min_pulse_width when D | fall_constraint | 7 | 12.94 | -247.76 | 32.1 | -77.2 | 320 ps |
+| ff | DLLx1_ASAP7_75t_R CLK min_pulse_width when !D | fall_constraint | 7 | 15.13 | -255.11 | 37.6 | -79.5 | 320 ps |
+| ss | DLLx1_ASAP7_75t_R CLK min_pulse_width when D | fall_constraint | 7 | 1.73 | -208.70 | 4.5 | -65.0 | 320 ps |
+| ss | DLLx1_ASAP7_75t_R CLK min_pulse_width when !D | fall_constraint | 7 | 1.46 | -220.11 | 3.9 | -68.6 | 320 ps |
+| tt | DHLx2_ASAP7_75t_L D setup_falling | rise_constraint | 49 | 1.15 | +5.27 | 14.0 | +241.5 | 320 ps, 20 ps |
+| tt | DHLx2_ASAP7_75t_L D setup_falling | fall_constraint | 49 | 0.53 | -3.37 | 3.3 | -22.4 | 20 ps, 80 ps |
+| ff | DHLx2_ASAP7_75t_L D setup_falling | rise_constraint | 49 | 0.89 | +4.73 | 12.9 | +1897.7 | 320 ps, 10 ps |
+| ff | DHLx2_ASAP7_75t_L D setup_falling | fall_constraint | 49 | 2.57 | -4.49 | 9.6 | -28.8 | 320 ps, 320 ps |
+| ss | DHLx2_ASAP7_75t_L D setup_falling | rise_constraint | 49 | 1.27 | +7.82 | 12.6 | +526996022.1 | 320 ps, 320 ps |
+| ss | DHLx2_ASAP7_75t_L D setup_falling | fall_constraint | 49 | 1.16 | +4.98 | 5.0 | +18.0 | 10 ps, 320 ps |
+| tt | DHLx2_ASAP7_75t_L D hold_falling | rise_constraint | 49 | 4.01 | -9.55 | 40.3 | +1202.9 | 320 ps, 160 ps |
+| tt | DHLx2_ASAP7_75t_L D hold_falling | fall_constraint | 49 | 2.78 | -4.55 | 26.4 | +1342.4 | 320 ps, 10 ps |
+| ff | DHLx2_ASAP7_75t_L D hold_falling | rise_constraint | 49 | 3.50 | -8.15 | 44.5 | +2662.2 | 320 ps, 5 ps |
+| ff | DHLx2_ASAP7_75t_L D hold_falling | fall_constraint | 49 | 2.06 | -4.73 | 36.9 | +1115.0 | 5 ps, 320 ps |
+| ss | DHLx2_ASAP7_75t_L D hold_falling | rise_constraint | 49 | 4.21 | -11.87 | 45.5 | -1902.4 | 320 ps, 10 ps |
+| ss | DHLx2_ASAP7_75t_L D hold_falling | fall_constraint | 49 | 3.50 | -6.19 | 37.9 | +5709.1 | 20 ps, 320 ps |
+| tt | DHLx2_ASAP7_75t_L CLK min_pulse_width when D | rise_constraint | 7 | 17.31 | -276.67 | 43.0 | -86.2 | 320 ps |
+| tt | DHLx2_ASAP7_75t_L CLK min_pulse_width when !D | rise_constraint | 7 | 12.00 | -263.23 | 29.8 | -82.0 | 320 ps |
+| ff | DHLx2_ASAP7_75t_L CLK min_pulse_width when D | rise_constraint | 7 | 23.10 | -293.55 | 57.3 | -91.4 | 320 ps |
+| ff | DHLx2_ASAP7_75t_L CLK min_pulse_width when !D | rise_constraint | 7 | 18.72 | -282.61 | 46.5 | -88.0 | 320 ps |
 | ss | DHLx2_ASAP7_75t_L CLK min_pulse_width when D | rise_constraint | 7 | 9.19 | -251.83 | 22.8 | -78.4 | 320 ps |
-| ss | DHLx2_ASAP7_75t_L CLK min_pulse_width when !D | rise_constraint | 7 | 2.47 | -236.36 | 6.1 | -73.6 | 320 ps |
-| tt | ICGx3_ASAP7_75t_L ENA setup_rising when !SE | rise_constraint | 49 | 2.69 | +8.61 | 4.1 | +23.2 | 320 ps, 10 ps |
-| tt | ICGx3_ASAP7_75t_L ENA setup_rising when !SE | fall_constraint | 49 | 2.02 | -8.22 | 3.7 | -20.5 | 10 ps, 320 ps |
-| tt | ICGx3_ASAP7_75t_L ENA setup_rising | rise_constraint | 49 | 2.69 | +8.61 | 4.1 | +23.2 | 320 ps, 10 ps |
-| tt | ICGx3_ASAP7_75t_L ENA setup_rising | fall_constraint | 49 | 2.02 | -8.22 | 3.7 | -20.5 | 10 ps, 320 ps |
-| ff | ICGx3_ASAP7_75t_L ENA setup_rising when !SE | rise_constraint | 49 | 1.46 | +6.33 | 4.9 | +29.9 | 320 ps, 10 ps |
-| ff | ICGx3_ASAP7_75t_L ENA setup_rising when !SE | fall_constraint | 49 | 3.01 | -8.02 | 7.5 | -21.8 | 20 ps, 320 ps |
-| ff | ICGx3_ASAP7_75t_L ENA setup_rising | rise_constraint | 49 | 1.46 | +6.33 | 4.9 | +29.9 | 320 ps, 10 ps |
-| ff | ICGx3_ASAP7_75t_L ENA setup_rising | fall_constraint | 49 | 3.01 | -8.02 | 7.5 | -21.8 | 20 ps, 320 ps |
-| ss | ICGx3_ASAP7_75t_L ENA setup_rising when !SE | rise_constraint | 49 | 3.25 | +12.02 | 5.5 | +14.9 | 320 ps, 160 ps |
-| ss | ICGx3_ASAP7_75t_L ENA setup_rising when !SE | fall_constraint | 49 | 1.38 | -12.27 | 3.2 | -24.2 | 10 ps, 320 ps |
-| ss | ICGx3_ASAP7_75t_L ENA setup_rising | rise_constraint | 49 | 3.25 | +12.02 | 5.5 | +14.9 | 320 ps, 160 ps |
-| ss | ICGx3_ASAP7_75t_L ENA setup_rising | fall_constraint | 49 | 1.38 | -12.27 | 3.2 | -24.2 | 10 ps, 320 ps |
-| tt | ICGx3_ASAP7_75t_L ENA hold_rising when !SE | rise_constraint | 49 | 19.55 | -36.27 | 89.1 | +145.7 | 320 ps, 320 ps |
-| tt | ICGx3_ASAP7_75t_L ENA hold_rising when !SE | fall_constraint | 49 | 5.15 | -6.87 | 18.6 | +51.8 | 80 ps, 160 ps |
-| tt | ICGx3_ASAP7_75t_L ENA hold_rising | rise_constraint | 49 | 19.55 | -36.27 | 89.1 | +145.7 | 320 ps, 320 ps |
-| tt | ICGx3_ASAP7_75t_L ENA hold_rising | fall_constraint | 49 | 5.15 | -6.87 | 18.6 | +51.8 | 80 ps, 160 ps |
-| ff | ICGx3_ASAP7_75t_L ENA hold_rising when !SE | rise_constraint | 49 | 14.04 | -39.57 | 97.0 | +391.3 | 320 ps, 320 ps |
-| ff | ICGx3_ASAP7_75t_L ENA hold_rising when !SE | fall_constraint | 49 | 4.40 | -6.69 | 20.8 | +65.7 | 160 ps, 40 ps |
-| ff | ICGx3_ASAP7_75t_L ENA hold_rising | rise_constraint | 49 | 14.04 | -39.57 | 97.0 | +391.3 | 320 ps, 320 ps |
-| ff | ICGx3_ASAP7_75t_L ENA hold_rising | fall_constraint | 49 | 4.40 | -6.69 | 20.8 | +65.7 | 160 ps, 40 ps |
-| ss | ICGx3_ASAP7_75t_L ENA hold_rising when !SE | rise_constraint | 49 | 24.97 | -44.69 | 89.1 | +213.3 | 320 ps, 320 ps |
-| ss | ICGx3_ASAP7_75t_L ENA hold_rising when !SE | fall_constraint | 49 | 4.37 | -8.02 | 15.2 | +48.1 | 5 ps, 80 ps |
-| ss | ICGx3_ASAP7_75t_L ENA hold_rising | rise_constraint | 49 | 24.97 | -44.69 | 89.1 | +213.3 | 320 ps, 320 ps |
-| ss | ICGx3_ASAP7_75t_L ENA hold_rising | fall_constraint | 49 | 4.37 | -8.02 | 15.2 | +48.1 | 5 ps, 80 ps |
-| tt | ICGx3_ASAP7_75t_L SE setup_rising when !ENA | rise_constraint | 49 | 1.69 | +7.98 | 4.4 | +16.7 | 320 ps, 40 ps |
-| tt | ICGx3_ASAP7_75t_L SE setup_rising when !ENA | fall_constraint | 49 | 1.05 | -8.95 | 2.7 | -22.0 | 10 ps, 320 ps |
-| tt | ICGx3_ASAP7_75t_L SE setup_rising | rise_constraint | 49 | 1.69 | +7.98 | 4.4 | +16.7 | 320 ps, 40 ps |
-| tt | ICGx3_ASAP7_75t_L SE setup_rising | fall_constraint | 49 | 1.05 | -8.95 | 2.7 | -22.0 | 10 ps, 320 ps |
-| ff | ICGx3_ASAP7_75t_L SE setup_rising when !ENA | rise_constraint | 49 | 1.72 | +6.82 | 5.0 | +20.5 | 320 ps, 80 ps |
-| ff | ICGx3_ASAP7_75t_L SE setup_rising when !ENA | fall_constraint | 49 | 2.73 | -7.97 | 7.2 | -21.0 | 20 ps, 320 ps |
-| ff | ICGx3_ASAP7_75t_L SE setup_rising | rise_constraint | 49 | 1.72 | +6.82 | 5.0 | +20.5 | 320 ps, 80 ps |
-| ff | ICGx3_ASAP7_75t_L SE setup_rising | fall_constraint | 49 | 2.73 | -7.97 | 7.2 | -21.0 | 20 ps, 320 ps |
-| ss | ICGx3_ASAP7_75t_L SE setup_rising when !ENA | rise_constraint | 49 | 3.61 | +11.95 | 5.3 | +16.0 | 320 ps, 80 ps |
-| ss | ICGx3_ASAP7_75t_L SE setup_rising when !ENA | fall_constraint | 49 | 1.17 | -12.10 | 2.8 | -24.1 | 5 ps, 320 ps |
-| ss | ICGx3_ASAP7_75t_L SE setup_rising | rise_constraint | 49 | 3.61 | +11.95 | 5.3 | +16.0 | 320 ps, 80 ps |
-| ss | ICGx3_ASAP7_75t_L SE setup_rising | fall_constraint | 49 | 1.17 | -12.10 | 2.8 | -24.1 | 5 ps, 320 ps |
-| tt | ICGx3_ASAP7_75t_L SE hold_rising when !ENA | rise_constraint | 49 | 18.33 | -38.71 | 81.8 | +210.6 | 320 ps, 320 ps |
-| tt | ICGx3_ASAP7_75t_L SE hold_rising when !ENA | fall_constraint | 49 | 4.39 | -7.80 | 17.9 | +57.2 | 320 ps, 80 ps |
-| tt | ICGx3_ASAP7_75t_L SE hold_rising | rise_constraint | 49 | 18.33 | -38.71 | 81.8 | +210.6 | 320 ps, 320 ps |
-| tt | ICGx3_ASAP7_75t_L SE hold_rising | fall_constraint | 49 | 4.39 | -7.80 | 17.9 | +57.2 | 320 ps, 80 ps |
-| ff | ICGx3_ASAP7_75t_L SE hold_rising when !ENA | rise_constraint | 49 | 15.08 | -39.97 | 96.9 | +245.5 | 320 ps, 320 ps |
-| ff | ICGx3_ASAP7_75t_L SE hold_rising when !ENA | fall_constraint | 49 | 4.01 | -7.26 | 23.1 | +67.5 | 320 ps, 20 ps |
-| ff | ICGx3_ASAP7_75t_L SE hold_rising | rise_constraint | 49 | 15.08 | -39.97 | 96.9 | +245.5 | 320 ps, 320 ps |
-| ff | ICGx3_ASAP7_75t_L SE hold_rising | fall_constraint | 49 | 4.01 | -7.26 | 23.1 | +67.5 | 320 ps, 20 ps |
-| ss | ICGx3_ASAP7_75t_L SE hold_rising when !ENA | rise_constraint | 49 | 25.09 | -46.98 | 90.4 | +219.1 | 320 ps, 320 ps |
-| ss | ICGx3_ASAP7_75t_L SE hold_rising when !ENA | fall_constraint | 49 | 5.54 | -8.10 | 17.9 | +44.2 | 160 ps, 160 ps |
-| ss | ICGx3_ASAP7_75t_L SE hold_rising | rise_constraint | 49 | 25.09 | -46.98 | 90.4 | +219.1 | 320 ps, 320 ps |
-| ss | ICGx3_ASAP7_75t_L SE hold_rising | fall_constraint | 49 | 5.54 | -8.10 | 17.9 | +44.2 | 160 ps, 160 ps |
+| ss | DHLx2_ASAP7_75t_L CLK min_pulse_width when !D | rise_constraint | 7 | 2.31 | -236.05 | 5.7 | -73.5 | 320 ps |
+| tt | ICGx3_ASAP7_75t_L ENA setup_rising when !SE | rise_constraint | 49 | 3.04 | +8.61 | 4.4 | +23.2 | 320 ps, 10 ps |
+| tt | ICGx3_ASAP7_75t_L ENA setup_rising when !SE | fall_constraint | 49 | 2.33 | -8.69 | 4.3 | -21.4 | 10 ps, 320 ps |
+| tt | ICGx3_ASAP7_75t_L ENA setup_rising | rise_constraint | 49 | 3.04 | +8.61 | 4.4 | +23.2 | 320 ps, 10 ps |
+| tt | ICGx3_ASAP7_75t_L ENA setup_rising | fall_constraint | 49 | 2.33 | -8.69 | 4.3 | -21.4 | 10 ps, 320 ps |
+| ff | ICGx3_ASAP7_75t_L ENA setup_rising when !SE | rise_constraint | 49 | 1.31 | +6.33 | 4.5 | +29.9 | 320 ps, 10 ps |
+| ff | ICGx3_ASAP7_75t_L ENA setup_rising when !SE | fall_constraint | 49 | 3.13 | -8.33 | 7.9 | -22.2 | 20 ps, 320 ps |
+| ff | ICGx3_ASAP7_75t_L ENA setup_rising | rise_constraint | 49 | 1.31 | +6.33 | 4.5 | +29.9 | 320 ps, 10 ps |
+| ff | ICGx3_ASAP7_75t_L ENA setup_rising | fall_constraint | 49 | 3.13 | -8.33 | 7.9 | -22.2 | 20 ps, 320 ps |
+| ss | ICGx3_ASAP7_75t_L ENA setup_rising when !SE | rise_constraint | 49 | 4.03 | +12.64 | 6.3 | +15.6 | 320 ps, 160 ps |
+| ss | ICGx3_ASAP7_75t_L ENA setup_rising when !SE | fall_constraint | 49 | 1.38 | -12.43 | 3.2 | -24.5 | 10 ps, 320 ps |
+| ss | ICGx3_ASAP7_75t_L ENA setup_rising | rise_constraint | 49 | 4.03 | +12.64 | 6.3 | +15.6 | 320 ps, 160 ps |
+| ss | ICGx3_ASAP7_75t_L ENA setup_rising | fall_constraint | 49 | 1.38 | -12.43 | 3.2 | -24.5 | 10 ps, 320 ps |
+| tt | ICGx3_ASAP7_75t_L ENA hold_rising when !SE | rise_constraint | 49 | 20.18 | -38.30 | 95.3 | +155.4 | 320 ps, 320 ps |
+| tt | ICGx3_ASAP7_75t_L ENA hold_rising when !SE | fall_constraint | 49 | 4.74 | -6.25 | 16.7 | +49.1 | 20 ps, 40 ps |
+| tt | ICGx3_ASAP7_75t_L ENA hold_rising | rise_constraint | 49 | 20.18 | -38.30 | 95.3 | +155.4 | 320 ps, 320 ps |
+| tt | ICGx3_ASAP7_75t_L ENA hold_rising | fall_constraint | 49 | 4.74 | -6.25 | 16.7 | +49.1 | 20 ps, 40 ps |
+| ff | ICGx3_ASAP7_75t_L ENA hold_rising when !SE | rise_constraint | 49 | 14.55 | -41.76 | 101.4 | +412.9 | 320 ps, 320 ps |
+| ff | ICGx3_ASAP7_75t_L ENA hold_rising when !SE | fall_constraint | 49 | 4.08 | -6.37 | 19.6 | +62.4 | 160 ps, 40 ps |
+| ff | ICGx3_ASAP7_75t_L ENA hold_rising | rise_constraint | 49 | 14.55 | -41.76 | 101.4 | +412.9 | 320 ps, 320 ps |
+| ff | ICGx3_ASAP7_75t_L ENA hold_rising | fall_constraint | 49 | 4.08 | -6.37 | 19.6 | +62.4 | 160 ps, 40 ps |
+| ss | ICGx3_ASAP7_75t_L ENA hold_rising when !SE | rise_constraint | 49 | 26.54 | -47.66 | 95.8 | +229.2 | 320 ps, 320 ps |
+| ss | ICGx3_ASAP7_75t_L ENA hold_rising when !SE | fall_constraint | 49 | 4.06 | -7.71 | 13.9 | +46.3 | 5 ps, 80 ps |
+| ss | ICGx3_ASAP7_75t_L ENA hold_rising | rise_constraint | 49 | 26.54 | -47.66 | 95.8 | +229.2 | 320 ps, 320 ps |
+| ss | ICGx3_ASAP7_75t_L ENA hold_rising | fall_constraint | 49 | 4.06 | -7.71 | 13.9 | +46.3 | 5 ps, 80 ps |
+| tt | ICGx3_ASAP7_75t_L SE setup_rising when !ENA | rise_constraint | 49 | 2.12 | +7.98 | 5.0 | +16.7 | 320 ps, 40 ps |
+| tt | ICGx3_ASAP7_75t_L SE setup_rising when !ENA | fall_constraint | 49 | 1.31 | -9.41 | 3.1 | -23.1 | 5 ps, 320 ps |
+| tt | ICGx3_ASAP7_75t_L SE setup_rising | rise_constraint | 49 | 2.12 | +7.98 | 5.0 | +16.7 | 320 ps, 40 ps |
+| tt | ICGx3_ASAP7_75t_L SE setup_rising | fall_constraint | 49 | 1.31 | -9.41 | 3.1 | -23.1 | 5 ps, 320 ps |
+| ff | ICGx3_ASAP7_75t_L SE setup_rising when !ENA | rise_constraint | 49 | 1.94 | +6.98 | 5.3 | +20.5 | 320 ps, 80 ps |
+| ff | ICGx3_ASAP7_75t_L SE setup_rising when !ENA | fall_constraint | 49 | 2.74 | -8.28 | 7.5 | -21.8 | 20 ps, 320 ps |
+| ff | ICGx3_ASAP7_75t_L SE setup_rising | rise_constraint | 49 | 1.94 | +6.98 | 5.3 | +20.5 | 320 ps, 80 ps |
+| ff | ICGx3_ASAP7_75t_L SE setup_rising | fall_constraint | 49 | 2.74 | -8.28 | 7.5 | -21.8 | 20 ps, 320 ps |
+| ss | ICGx3_ASAP7_75t_L SE setup_rising when !ENA | rise_constraint | 49 | 3.92 | +12.57 | 6.4 | +16.9 | 320 ps, 80 ps |
+| ss | ICGx3_ASAP7_75t_L SE setup_rising when !ENA | fall_constraint | 49 | 1.26 | -12.25 | 2.8 | -24.4 | 5 ps, 320 ps |
+| ss | ICGx3_ASAP7_75t_L SE setup_rising | rise_constraint | 49 | 3.92 | +12.57 | 6.4 | +16.9 | 320 ps, 80 ps |
+| ss | ICGx3_ASAP7_75t_L SE setup_rising | fall_constraint | 49 | 1.26 | -12.25 | 2.8 | -24.4 | 5 ps, 320 ps |
+| tt | ICGx3_ASAP7_75t_L SE hold_rising when !ENA | rise_constraint | 49 | 19.12 | -40.75 | 86.3 | +222.7 | 320 ps, 320 ps |
+| tt | ICGx3_ASAP7_75t_L SE hold_rising when !ENA | fall_constraint | 49 | 3.99 | -7.33 | 15.4 | +53.2 | 320 ps, 80 ps |
+| tt | ICGx3_ASAP7_75t_L SE hold_rising | rise_constraint | 49 | 19.12 | -40.75 | 86.3 | +222.7 | 320 ps, 320 ps |
+| tt | ICGx3_ASAP7_75t_L SE hold_rising | fall_constraint | 49 | 3.99 | -7.33 | 15.4 | +53.2 | 320 ps, 80 ps |
+| ff | ICGx3_ASAP7_75t_L SE hold_rising when !ENA | rise_constraint | 49 | 15.39 | -42.16 | 100.3 | +261.5 | 320 ps, 320 ps |
+| ff | ICGx3_ASAP7_75t_L SE hold_rising when !ENA | fall_constraint | 49 | 3.70 | -6.94 | 21.5 | +64.3 | 320 ps, 20 ps |
+| ff | ICGx3_ASAP7_75t_L SE hold_rising | rise_constraint | 49 | 15.39 | -42.16 | 100.3 | +261.5 | 320 ps, 320 ps |
+| ff | ICGx3_ASAP7_75t_L SE hold_rising | fall_constraint | 49 | 3.70 | -6.94 | 21.5 | +64.3 | 320 ps, 20 ps |
+| ss | ICGx3_ASAP7_75t_L SE hold_rising when !ENA | rise_constraint | 49 | 26.50 | -49.94 | 97.4 | +233.6 | 320 ps, 320 ps |
+| ss | ICGx3_ASAP7_75t_L SE hold_rising when !ENA | fall_constraint | 49 | 5.41 | -7.95 | 16.5 | +42.4 | 160 ps, 160 ps |
+| ss | ICGx3_ASAP7_75t_L SE hold_rising | rise_constraint | 49 | 26.50 | -49.94 | 97.4 | +233.6 | 320 ps, 320 ps |
+| ss | ICGx3_ASAP7_75t_L SE hold_rising | fall_constraint | 49 | 5.41 | -7.95 | 16.5 | +42.4 | 160 ps, 160 ps |
 | tt | ICGx3_ASAP7_75t_L CLK min_pulse_width when (ENA) + (!ENA * SE) | rise_constraint | 7 | 18.41 | -282.14 | 45.7 | -87.9 | 320 ps |
-| tt | ICGx3_ASAP7_75t_L CLK min_pulse_width when (ENA) + (!ENA * SE) | fall_constraint | 7 | 6.06 | -245.26 | 15.1 | -76.4 | 320 ps |
+| tt | ICGx3_ASAP7_75t_L CLK min_pulse_width when (ENA) + (!ENA * SE) | fall_constraint | 7 | 5.75 | -245.26 | 14.3 | -76.4 | 320 ps |
 | tt | ICGx3_ASAP7_75t_L CLK min_pulse_width when (!ENA * !SE) | fall_constraint | 7 | 15.60 | -262.61 | 38.7 | -81.8 | 320 ps |
 | ff | ICGx3_ASAP7_75t_L CLK min_pulse_width when (ENA) + (!ENA * SE) | rise_constraint | 7 | 22.94 | -293.70 | 56.9 | -91.5 | 320 ps |
-| ff | ICGx3_ASAP7_75t_L CLK min_pulse_width when (ENA) + (!ENA * SE) | fall_constraint | 7 | 13.72 | -255.58 | 34.1 | -79.6 | 320 ps |
-| ff | ICGx3_ASAP7_75t_L CLK min_pulse_width when (!ENA * !SE) | fall_constraint | 7 | 20.44 | -271.05 | 50.7 | -84.4 | 320 ps |
-| ss | ICGx3_ASAP7_75t_L CLK min_pulse_width when (ENA) + (!ENA * SE) | rise_constraint | 7 | 11.38 | -260.73 | 30.3 | -81.2 | 320 ps |
-| ss | ICGx3_ASAP7_75t_L CLK min_pulse_width when (ENA) + (!ENA * SE) | fall_constraint | 7 | 0.90 | -234.95 | 2.3 | -73.2 | 320 ps |
+| ff | ICGx3_ASAP7_75t_L CLK min_pulse_width when (ENA) + (!ENA * SE) | fall_constraint | 7 | 13.56 | -255.42 | 33.7 | -79.6 | 320 ps |
+| ff | ICGx3_ASAP7_75t_L CLK min_pulse_width when (!ENA * !SE) | fall_constraint | 7 | 20.28 | -271.05 | 50.4 | -84.4 | 320 ps |
+| ss | ICGx3_ASAP7_75t_L CLK min_pulse_width when (ENA) + (!ENA * SE) | rise_constraint | 7 | 11.38 | -260.89 | 30.3 | -81.3 | 320 ps |
+| ss | ICGx3_ASAP7_75t_L CLK min_pulse_width when (ENA) + (!ENA * SE) | fall_constraint | 7 | 0.75 | -234.95 | 2.1 | -73.2 | 320 ps |
 | ss | ICGx3_ASAP7_75t_L CLK min_pulse_width when (!ENA * !SE) | fall_constraint | 7 | 9.50 | -254.95 | 23.6 | -79.4 | 320 ps |
 
 ## Macro boundary
@@ -1570,7 +1570,7 @@ design slew, in parentheses. An option is written where the study does not list 
 every pin passes within 3 % or 0.05 fF of its direct run, and no written value lies more than
 that below a direct run at the slew that OpenSTA computes into it on either edge. The faster
 edge's excess over its own run is given in the last column. The figures were made by
-`iris boundary` at commit none (the tree is not a git checkout).
+`iris boundary` at commit ae2a329.
 
 | Macro | Pin | Corner | Method | Regime | kappa | Design slew (ps) | Rise C_eff (fF) | Rise direct (fF) | Rise error (%) | Fall C_eff (fF) | Fall direct (fF) | Fall error (%) | Option |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -1665,7 +1665,7 @@ same buffer and the macro's own netlist (the whole route and both sinks), whose 
 then falls as an ideal ramp. The error is OpenSTA's arrival at QN over the transient's delay from
 the input's 50 % point to QN's, less one, and it must stay within 10 % on both edges of QN
 at every corner. The margin is that bound less the error's magnitude. These figures were made by
-`iris check path --corner tt ff ss --lib-dir lib --drivers lib` at commit 104ea31.
+`iris check path --corner tt ff ss --lib-dir lib --drivers lib` at commit 62b6c4b.
 
 | Corner | Option | QN edge | OpenSTA (ps) | ngspice (ps) | Error (%) | Margin (%) | Verdict |
 |---|---|---|---|---|---|---|---|
