@@ -71,7 +71,9 @@ is not finite, or does not end on its ramp-window capacitance is refused on ever
 
 The Liberty value of a pin and edge is its largest state at 20 ps, `capacitance` is the larger
 of rise and fall, and `rise_capacitance_range` and `fall_capacitance_range` run from the least
-to the largest state at 20 ps. `doc/report.md` keeps every state.
+settled state to the largest state at 20 ps. A state still unsettled at 3200 ps is left out of
+the range, as ICGx3_ASAP7_75t_L ENA rise with SE=1 is at tt and ss (about 0.264 fF at tt and
+0.238 fF at ss in the records). `doc/report.md` keeps every state.
 
 The `ci` sample measures every state at tt. At ff and ss it measures, at every slew of a pin,
 only the states that hold or could hold a committed value: the Liberty state of each pin and
